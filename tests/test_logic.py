@@ -1,0 +1,192 @@
+"""Logic bench measurement tests"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(__file__)
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
+import analog_model as am  # noqa: E402
+import logic  # noqa: E402
+import mash_model  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# Band plan of the behavioural VCO
+
+def test_band_centres_step_down_two_percent():
+    assert am.band_centre(0) == pytest.approx(3.517e9)
+    assert am.band_centre(1) / am.band_centre(0) == pytest.approx(0.98)
+    assert am.band_centre(7) < am.band_centre(6)
+
+
+def test_band_outside_range_fails():
+    with pytest.raises(ValueError):
+        am.band_centre(8)
+    with pytest.raises(ValueError):
+        am.band_centre(-1)
+
+
+def test_vco_tunes_up_with_vtune_and_saturates():
+    low = am.vco_frequency(3, am.V_LOW)
+    high = am.vco_frequency(3, am.V_HIGH)
+    assert high > low
+    assert (high - low) / am.band_centre(3) == pytest.approx(0.036)
+    assert am.vco_frequency(3, 1.2) == high
+    assert am.vco_frequency(3, 0.0) == low
+
+
+def test_search_count_is_24_n():
+    # 13.2 x 2 x 125 MHz counted at ratio 8 over 192 reference cycles
+    assert am.expected_count(3.3e9) == pytest.approx(24 * 13.2)
+
+
+def test_nearest_band_either_side_of_midpoint():
+    middle = (am.band_centre(3) + am.band_centre(4)) / 2
+    assert am.nearest_band(middle * 1.001) == 3
+    assert am.nearest_band(middle * 0.999) == 4
+    assert am.nearest_band(4e9) == 0
+    assert am.nearest_band(2e9) == 7
+
+
+def test_pfd_wraps_whole_cycles_with_sign():
+    assert am.pfd_error(1.25) == (pytest.approx(0.25), 1)
+    assert am.pfd_error(-1.25) == (pytest.approx(-0.25), -1)
+    assert am.pfd_error(0.5) == (0.5, 0)
+
+
+# Amplitude and filter
+
+def test_oscillator_needs_start_code_to_restart():
+    amp = am.AmplitudeModel(hold_code=(5,) * 8, amp_code=(5,) * 8, start_cycles=3)
+    for _ in range(20):
+        amp.step(14, 4)
+    assert amp.running and amp.amp_ok
+    amp.step(4, 4)
+    assert not amp.running and not amp.amp_ok
+    for _ in range(20):
+        amp.step(5, 4)
+    assert not amp.running
+    for _ in range(20):
+        amp.step(14, 4)
+    assert amp.running
+
+
+def test_amp_ok_falls_on_a_weak_band_only():
+    amp = am.AmplitudeModel(amp_code=(3, 3, 3, 3, 3, 5, 5, 5), start_cycles=1, fall_cycles=2)
+    for _ in range(20):
+        amp.step(14, 4)
+    for _ in range(5):
+        amp.step(4, 4)
+    assert amp.amp_ok
+    for _ in range(5):
+        amp.step(4, 6)
+    assert amp.running and not amp.amp_ok
+
+
+def test_filter_keeps_charge_and_raises_vtune_for_late_feedback():
+    model = am.LoopModel()
+    before = am.C1 * model.vc1 + am.C2 * model.vtune
+    charge = am.I_PUMP * 1e-9
+    model.filter(charge)
+    after = am.C1 * model.vc1 + am.C2 * model.vtune
+    assert after - before == pytest.approx(charge, rel=1e-9)
+    assert model.vtune_mean > am.V_PRESET
+
+
+def test_loop_pumps_up_when_feedback_lags():
+    model = am.LoopModel()
+    model.step(10, 9.0, 3, 14, preset=False, pump_enable=True)
+    model.step(11, 9.7, 3, 14, preset=False, pump_enable=True)
+    assert model.error == pytest.approx(2.4e-9)
+    assert model.late and not model.early
+    assert model.vtune_mean > am.V_PRESET
+
+
+def test_loop_pumps_down_when_feedback_leads():
+    model = am.LoopModel()
+    model.step(10, 9.0, 3, 14, preset=False, pump_enable=True)
+    model.step(11, 10.3, 3, 14, preset=False, pump_enable=True)
+    assert model.error == pytest.approx(-2.4e-9)
+    assert model.early and not model.late
+    assert model.vtune_mean < am.V_PRESET
+
+
+# MASH reference model
+
+def test_mash_mean_is_n_over_a_period():
+    # Skip the pipeline fill, then average over whole periods of the sequence
+    sequence = mash_model.sequence(13, 1 << 18, cycles=4096 + 20)
+    assert sum(sequence[20:]) / 4096 == pytest.approx(13.25)
+
+
+def test_mash_stays_in_range_and_tracks_n():
+    n_frac = 209715
+    sequence = mash_model.sequence(13, n_frac, seed=0x12345, cycles=20000)
+    assert min(sequence) >= 10 and max(sequence) <= 17
+    error = 0.0
+    for k, ratio in enumerate(sequence):
+        error += ratio - (13 + n_frac / 2**20)
+        if k > 10:
+            assert abs(error) < 3
+
+
+def test_mash_noise_is_third_order():
+    # 60 dB a decade gives 42 dB over the 0.7 decade between the bands, 2nd order only 28
+    count = 1 << 15
+    sequence = np.array(mash_model.sequence(13, 209715, cycles=count + 100, dither=True)[100:], float)
+    power = np.abs(np.fft.rfft((sequence - sequence.mean()) * np.hanning(count))) ** 2
+    frequency = np.arange(len(power)) / count
+
+    def band(low, high):
+        return 10 * np.log10(power[(frequency >= low) & (frequency < high)].mean())
+
+    assert band(0.01, 0.02) - band(0.002, 0.004) > 35
+
+
+def test_mash_seed_changes_sequence():
+    first = mash_model.sequence(13, 209715, seed=0, cycles=200)
+    second = mash_model.sequence(13, 209715, seed=0x80000, cycles=200)
+    assert first != second
+
+
+def test_mash_clamps_to_divider_range():
+    assert min(mash_model.sequence(8, 1 << 19, cycles=200)) == 8
+    assert max(mash_model.sequence(31, 1 << 19, cycles=200)) == 31
+
+
+def test_mash_rejects_wide_words():
+    with pytest.raises(ValueError):
+        mash_model.sequence(13, 1 << 20)
+    with pytest.raises(ValueError):
+        mash_model.sequence(13, 0, seed=-1)
+
+
+# Bench result parsing
+
+def test_results_list_failed_skipped_and_missing_cases():
+    path = os.path.join(CASES, "logic_results_one_failure.xml")
+    failed = logic.parse_results(path, ["cold_start", "band_fail_above", "no_start", "classc_stop"])
+    assert failed == ["band_fail_above", "no_start", "classc_stop"]
+
+
+def test_results_garbled_or_missing_fail():
+    with pytest.raises(ValueError):
+        logic.parse_results(os.path.join(CASES, "logic_results_garbled.xml"), ["cold_start"])
+    with pytest.raises(ValueError):
+        logic.parse_results(os.path.join(CASES, "logic_results_absent.xml"), ["cold_start"])
+
+
+def test_reset_count_read():
+    with open(os.path.join(CASES, "logic_reset_ok.log")) as handle:
+        assert logic.parse_reset(handle.read()) == 2
+
+
+def test_reset_cut_short_fails():
+    with open(os.path.join(CASES, "logic_reset_cut.log")) as handle:
+        with pytest.raises(ValueError):
+            logic.parse_reset(handle.read())
