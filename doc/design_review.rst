@@ -1,0 +1,100 @@
+Design review
+=============
+
+The plan was read before any design work by reviewers who had no part in it and who got only the requirements and the plan. They worked concrete cases through it by calculation and reported only faults they could show. The first review gave ten findings (R1 to R10), and a second reading of the plan gave four cases (S1 to S4). Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where the covering run does not exist yet, the row names the part that will bring it, and the item stands in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The filter was sized for a 1 MHz crossover, but the rows judge the closed-loop -3 dB bandwidth. With C3 added to C2 the second pole fell to 2.5 MHz, and the loop gave about 2.1 MHz and 2.5 dB of peaking.
+     - high
+     - Size for a 1.0 MHz -3 dB bandwidth with the crossover near 0.65 MHz: R1 18 kΩ, C1 90 pF, C2 3 pF, R3 3 kΩ, C3 1 pF (C3 at most C2/3).
+     - Rows bandwidth_min, bandwidth_max and peaking (``model`` bench). ``tests/test_model_loop.py`` checks the model against a hand calculation of crossover, margin and bandwidth.
+   * - R2
+     - A table from band to pump current assumed that Kvco follows the band. Kvco at lock follows the lock frequency (f³ and the varactor slope), so at ss the table gave 0.63 MHz and at ff 1.52 MHz.
+     - high
+     - No band-indexed pump current. Icp·R1 follows only the supply through the V/R reference (cp_ref), and the varactor is split into sections with staggered bias.
+     - Rows bandwidth_min and bandwidth_max at the lock point of every band the search can choose. The ``vco`` bench prints Kvco along each sweep.
+   * - R3
+     - With bands 3.0% wide stepped at 0.7 of a band, the overlap was exactly 30% at tt and fell to about 20% at ss, where cmim grows and the varactor oxide thickens.
+     - high
+     - Bands at least 3.6% wide with a step of at most 0.56 of a band at tt.
+     - Row band_overlap (``vco`` bench) at every corner.
+   * - R4
+     - The band search aimed N = 12.8 at 2.81 GHz, rounded by three sign comparisons to a band up to 0.7 of a band off, and could not tell a target outside every band.
+     - high
+     - Count at ratio 8 over 192 cycles, round to the nearest band against the target shifted by half a step, and check the chosen band with a fourth count (BAND_FAIL beyond 0.45 of a band).
+     - ``logic`` bench: targets one count either side of each band decision, and targets above and below every band ending in BAND_FAIL. Row lock_time (model).
+   * - R5
+     - The lock detector counted 64-cycle windows, so a 1360 ppm error reported lock and loss of lock needed more than 1.6%.
+     - high
+     - Judge lock by phase. lock_sampler flags errors outside the window, lock after 512 clean cycles, loss when 4 of 16 cycles are flagged.
+     - ``logic`` bench: a 1000 ppm offset either way never reports lock, and a loss of lock after lock.
+   * - R6
+     - Without a tail the class-C amplitude grows until the conducting device enters triode, so the core current is at least V_diff/Rp. With Rp = 450 Ω the core drew 3.5 mW at 1.26 V, and the class-C cut was at most 24%.
+     - high
+     - Coil of 2.9 nH (Rp about 650 Ω) and a start-up code sized from the measured class-C current.
+     - Rows core_power (``vco_noise`` bench), classc_cut and classc_amplitude (``vco_startup`` bench).
+   * - R7
+     - The ladder was walked to class C on the reset band. Rp falls toward the low bands, so moving to the lowest band after the search cut the amplitude to 0.55 V.
+     - medium
+     - Reset on band 4, recheck amp_ok for 16 cycles on the chosen band, and fall back if it drops.
+     - Row classc_amplitude at the bands that hold 3.20 and 3.36 GHz (``vco_startup`` bench). ``logic`` bench case where amp_ok drops after the search.
+   * - R8
+     - Ratios 16 and 17 use the fourth 2/3 cell and 9 to 15 the range extension, which toggles in a few percent of cycles in lock. A bench that held each ratio, and a ten-cycle run that crossed 15/16 only sometimes, would pass a late P or extension bit.
+     - medium
+     - The divider bench drives the MMD at 1.79 GHz from mash111 through kit buffers with the real fb_clk-to-P delay, including 15 to 16, 16 to 15, 9 to 17 and 17 to 9, and counts every period. The ten-cycle run seeds the MASH to cross 15/16.
+     - Rows divider_ratios (``divider`` bench) and lock_count_tt (``loop`` bench).
+   * - R9
+     - A behavioural VCO at 3.3 GHz in the settling run needs 0.66 to 2.6 million time steps, and the CPU budget left out the mismatch samples, the flow and the faults.
+     - medium
+     - The settling run joins the behavioural VCO and dividers in one phase-domain block that emits only fb_clk. The budget counts every bench.
+     - ``loop`` bench settling run. The CI log prints the time of each bench.
+   * - R10
+     - The MASH was given 0.3 ps of the jitter budget, but through this filter it is 0.34 to 0.69 ps, and a 3% pump mismatch folds MASH noise into the band for another 0.7 to 0.9 ps.
+     - medium
+     - A constant pump offset keeps the pump on one side of zero (raised by S4 below).
+     - Row jitter (model, with the folding term of the measured mismatch). Stretch rows jitter_stretch and frac_spur.
+
+Second reading
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Backing up one ladder code cannot restart a class-C oscillator that has stopped. On a slow, cold part the amplitude collapses within about 1 ns, one code up is still below threshold, and the sequencer went on to band search with fb_clk stopped. The recheck had the same fault.
+     - high
+     - On any amp_ok drop the ladder returns to the start-up code, waits for amp_ok, then steps down only to one code above the failing one. The recheck does the same.
+     - ``logic`` bench cases with an oscillator model that stops below a threshold code, in the ladder walk, in the search, after the search and in the recheck. A copy of the logic with the old rule fails three of them.
+   * - S2
+     - The lock window is a delay of kit cells. At ff, 1.26 V and -40 °C a 2 ns chain is near 1.3 ns, which flags normal cycles inside the MASH wander, so a locked loop reports lock late or never.
+     - medium
+     - Size the window from its fast-corner minimum, above the static error plus the MASH wander with margin, and measure both thresholds at every corner.
+     - ``pfd_cp`` bench prints both window thresholds at each corner.
+   * - S3
+     - The chosen band has no budget for supply and temperature drift after lock. At ss the search may leave vtune near the top of its range, and a supply step of 120 mV plus temperature drift can push it past the pump's compliance.
+     - medium
+     - Budget drift after lock with a bench that holds the chosen band while supply and temperature cross their ranges.
+     - Not built yet: the drift bench is listed in ``signoff/pending``.
+   * - S4
+     - A 5% pump offset is balanced by a 0.4 ns pulse, while the MASH wanders the phase by ±1.2 ns, so the error crosses zero and the UP/DN mismatch folds MASH noise into the band.
+     - medium
+     - Set the offset above 15% of Icp with corner margin and centre the lock window on the resulting static error.
+     - ``pfd_cp`` bench prints the offset at each corner. The model's time-domain run includes the measured offset and mismatch (rows jitter and frac_spur).
