@@ -1,0 +1,62 @@
+"""VCO phase noise and core power"""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import vco_noise_lib  # noqa: E402
+from vco_lib import MeasureError  # noqa: E402
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def report(name, value, digits=3):
+    if not (isinstance(value, (int, float)) and value == value and abs(value) != float("inf")):
+        raise MeasureError(f"{name} has no value")
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def main():
+    env = environment()
+    started = time.monotonic()
+    vco_noise_lib.echo_default(f"corner {env['SIGNOFF_CORNER']}, estimate from the ISF and device noise")
+
+    # Measure the ISF and the sources, then combine them
+    result = vco_noise_lib.measure(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    parts = result["white_parts"]
+    total = sum(parts.values())
+    vco_noise_lib.echo_default("white noise shares: " + ", ".join(
+        f"{name} {100 * value / total:.0f}%" for name, value in parts.items()))
+    vco_noise_lib.echo_default(f"outn against outp half a cycle later differs by {result['asymmetry'] * 1e3:.1f} mV")
+
+    # Print the figures and the pieces behind them
+    report("pn_1mhz_dbc", float(result["pn_1mhz"]), 2)
+    report("core_mw", float(result["core_power"] * 1e3), 3)
+    report("isf_rms", float(result["isf_rms"]), 4)
+    report("isf_dc", float(result["isf_dc"]), 4)
+    report("amplitude_diff_v", float(result["amplitude"]), 3)
+    report("freq_ghz", float(result["freq"] / 1e9), 4)
+    report("flicker_corner_khz", float(result["flicker_corner"] / 1e3), 1)
+    report("band", float(result["band"]), 0)
+    report("tank_rp_diff_ohm", float(2 / result["tank_conductance"]), 1)
+    report("pn_isf_1mhz_dbc", float(result["pn_isf_1mhz"]), 2)
+    report("pn_bias_1mhz_dbc", float(result["pn_bias_1mhz"]), 2)
+    for name, gain in result["fm_gains"].items():
+        report(f"kfm_{name}_mhz_v", float(gain / 1e6), 1)
+    vco_noise_lib.echo_default(f"done in {time.monotonic() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, OSError, ValueError) as error:
+        print(f"vco_noise: FAILED: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -1,0 +1,402 @@
+"""VCO phase noise measurements"""
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
+import vco_noise_lib as noise  # noqa: E402
+import vco_lib  # noqa: E402
+from vco_lib import MeasureError  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
+FREQ = 3.3e9
+PERIOD = 1 / FREQ
+CAPACITANCE = 1.5e-12
+AMPLITUDE = 0.7
+
+
+def uneven_time(stop, points, seed=3):
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5, 1.5, points)
+    return np.concatenate([[0.0], np.cumsum(steps)]) * stop / steps.sum()
+
+
+def kicked_tank(times, charges, stop, points=120000):
+    """Lossless LC node voltage, V0 sin(wt) at the start, kicked by charges at times."""
+    omega = 2 * np.pi * FREQ
+    time = uneven_time(stop, points)
+    phasor = AMPLITUDE + 0j
+    value = np.empty_like(time)
+    edges = np.concatenate([[0.0], times, [np.inf]])
+    for k in range(len(edges) - 1):
+        inside = (time >= edges[k]) & (time < edges[k + 1])
+        value[inside] = np.imag(phasor * np.exp(1j * omega * time[inside]))
+        if k < len(times):
+            # The capacitor voltage steps and the coil current holds.
+            phasor += 1j * charges[k] / CAPACITANCE * np.exp(-1j * omega * times[k])
+    return time, value
+
+
+def jumped_wave(times, shifts, stop, drift=0.0, points=120000, seed=5):
+    """Sine whose phase steps by shifts at times, on a slow frequency drift."""
+    time = uneven_time(stop, points, seed)
+    steps = np.zeros_like(time)
+    for centre, shift in zip(times, shifts):
+        steps += np.where(time >= centre, shift, 0.0)
+    phase = 2 * np.pi * FREQ * time + drift * (1 - np.exp(-time / 10e-9)) + steps
+    return time, np.sin(phase)
+
+
+def standard_kicks():
+    crossings = (np.arange(noise.KICKS * noise.KICK_SPACING + 10) + 0.0) * PERIOD
+    times = noise.kick_plan(crossings)
+    stop = times[-1] + (noise.KICK_SPACING + 0.3) * PERIOD
+    return times, stop
+
+
+def lc_runs(scale=1e-3):
+    times, stop = standard_kicks()
+    charges = scale * CAPACITANCE * AMPLITUDE * noise.kick_signs()
+    reference = kicked_tank(times, np.zeros(len(times)), stop)
+    kicked = kicked_tank(times, charges, stop)
+    return reference, kicked, times, charges
+
+
+# ISF from kicks
+def test_lc_tank_kick_gives_cosine_isf():
+    reference, kicked, times, charges = lc_runs()
+    isf = noise.extract_isf(*reference, *kicked, times, charges, half_width=1e-13)
+    gamma = isf["sensitivity"] * CAPACITANCE * AMPLITUDE
+    assert len(gamma) == noise.KICKS
+    assert np.allclose(gamma, np.cos(isf["phase"]), atol=0.01)
+    assert isf["period"] == pytest.approx(PERIOD, rel=1e-5)
+
+
+def test_kick_phases_step_evenly_through_the_cycle():
+    reference, kicked, times, charges = lc_runs()
+    isf = noise.extract_isf(*reference, *kicked, times, charges, half_width=1e-13)
+    expected = 2 * np.pi * (np.arange(noise.KICKS) + 0.5) / noise.KICKS
+    assert np.allclose(isf["phase"], expected, atol=0.01)
+
+
+def test_kick_plan_follows_the_reference_cycles():
+    crossings = np.cumsum(np.linspace(1.0, 1.01, noise.KICKS * noise.KICK_SPACING + 10)) * PERIOD
+    times = noise.kick_plan(crossings)
+    index = np.searchsorted(crossings, times) - 1
+    fraction = (times - crossings[index]) / (crossings[index + 1] - crossings[index])
+    assert np.allclose(fraction, (np.arange(noise.KICKS) + 0.5) / noise.KICKS)
+    assert np.all(np.diff(index) == noise.KICK_SPACING)
+
+
+def test_short_reference_run_fails():
+    with pytest.raises(MeasureError):
+        noise.kick_plan(np.arange(noise.KICKS * noise.KICK_SPACING) * PERIOD)
+
+
+def test_swapped_runs_flip_the_isf():
+    reference, kicked, times, charges = lc_runs()
+    forward = noise.extract_isf(*reference, *kicked, times, charges, half_width=1e-13)
+    backward = noise.extract_isf(*kicked, *reference, times, charges, half_width=1e-13)
+    assert np.allclose(backward["sensitivity"], -forward["sensitivity"], rtol=0.02, atol=0.02 * np.abs(
+        forward["sensitivity"]).max())
+
+
+def test_offset_isf_survives_a_common_bias_and_drift():
+    _, stop = standard_kicks()
+    stop += 3 * PERIOD
+    reference = jumped_wave([], [], stop, drift=0.5)
+    times = noise.kick_plan(vco_lib.rising_crossings(*reference))
+    signs = noise.kick_signs()
+    charges = 1e-14 * signs
+    x = 2 * np.pi * (np.arange(noise.KICKS) + 0.5) / noise.KICKS
+    isf = 0.3 + np.sin(x) + 0.2 * np.cos(2 * x)
+    # Each kick also carries the same 1e-4 rad, as a breakpoint would.
+    shifts = 0.01 * signs * isf + 1e-4
+    kicked = jumped_wave(times, shifts, stop, drift=0.5, seed=6)
+    result = noise.extract_isf(*reference, *kicked, times, charges, half_width=1e-13)
+    assert np.allclose(result["shift"], shifts, atol=2e-5)
+    coefficients = noise.fourier_fit(result["phase"], result["sensitivity"] * 1e-14 / 0.01)
+    middle = noise.HARMONICS
+    assert np.real(coefficients[middle]) == pytest.approx(0.3, abs=0.005)
+    assert abs(coefficients[middle + 1]) == pytest.approx(0.5, abs=0.005)
+    assert abs(coefficients[middle + 2]) == pytest.approx(0.1, abs=0.005)
+
+
+def test_kick_pwl_carries_its_charge():
+    times = np.array([1e-9, 2e-9])
+    pairs = np.array(noise.kick_pwl(times, [2e-14, -3e-14]).split(), dtype=float).reshape(-1, 2)
+    assert np.trapezoid(pairs[:, 1], pairs[:, 0]) == pytest.approx(-1e-14, rel=1e-6)
+    assert np.trapezoid(pairs[:4, 1], pairs[:4, 0]) == pytest.approx(2e-14, rel=1e-6)
+
+
+def test_runs_half_a_cycle_apart_fail():
+    times, stop = standard_kicks()
+    time, value = jumped_wave(times, np.zeros(len(times)), stop)
+    with pytest.raises(MeasureError):
+        noise.extract_isf(time, value, time + PERIOD / 2, value, times, np.full(len(times), 1e-14))
+
+
+def test_missing_samples_fail():
+    times, stop = standard_kicks()
+    time, value = jumped_wave(times, np.zeros(len(times)), stop)
+    garbled = value.copy()
+    garbled[len(garbled) // 2:] = np.nan
+    with pytest.raises(MeasureError):
+        noise.extract_isf(time, garbled, time, value, times, np.full(len(times), 1e-14))
+
+
+def test_run_that_stops_before_the_last_kick_fails():
+    times, stop = standard_kicks()
+    time, value = jumped_wave(times, np.zeros(len(times)), stop)
+    short = time < times[-3]
+    with pytest.raises(MeasureError):
+        noise.extract_isf(time[short], value[short], time[short], value[short], times, np.full(len(times), 1e-14))
+
+
+def test_unordered_kicks_fail():
+    times, stop = standard_kicks()
+    time, value = jumped_wave(times, np.zeros(len(times)), stop)
+    with pytest.raises(MeasureError):
+        noise.extract_isf(time, value, time, value, times[::-1], np.full(len(times), 1e-14))
+
+
+def test_zero_charge_fails():
+    times, stop = standard_kicks()
+    time, value = jumped_wave(times, np.zeros(len(times)), stop)
+    charges = np.full(len(times), 1e-14)
+    charges[3] = 0
+    with pytest.raises(MeasureError):
+        noise.extract_isf(time, value, time, value, times, charges)
+
+
+def test_too_few_kicks_for_the_harmonics_fail():
+    with pytest.raises(MeasureError):
+        noise.fourier_fit(np.linspace(0, 6, 10), np.ones(10), harmonics=6)
+
+
+def test_kick_phases_with_a_gap_fail():
+    phase = np.linspace(0, 4.3, 20)
+    with pytest.raises(MeasureError):
+        noise.fourier_fit(phase, np.cos(phase))
+
+
+# combination into dBc/Hz
+def closed_form_tank(resistance, offset, temperature=300.0):
+    """L(f) of a parallel RLC driven only by its resistor's noise."""
+    return 10 * np.log10(noise.K_BOLTZMANN * temperature
+                         / (resistance * (CAPACITANCE * AMPLITUDE) ** 2 * (2 * np.pi * offset) ** 2))
+
+
+def cosine_isf():
+    x = 2 * np.pi * np.arange(40) / 40
+    return noise.fourier_fit(x, np.cos(x) / (CAPACITANCE * AMPLITUDE))
+
+
+def test_white_stationary_source_matches_the_tank_formula():
+    density = 4 * noise.K_BOLTZMANN * 300.0 / 500.0
+    white = noise.stationary_term(cosine_isf(), np.full(noise.HARMONICS, density))
+    result = noise.phase_noise_dbc(white, 0.0, 1e6)
+    assert result == pytest.approx(closed_form_tank(500.0, 1e6), abs=0.05)
+    assert noise.phase_noise_dbc(white, 0.0, 1e5) == pytest.approx(result + 20, abs=1e-9)
+
+
+def test_constant_cyclostationary_source_matches_the_stationary_one():
+    density = 4 * noise.K_BOLTZMANN * 300.0 / 500.0
+    coefficients = cosine_isf()
+    grid = 2 * np.pi * np.arange(64) / 64
+    white, flicker = noise.cyclostationary_terms(noise.series_value(coefficients, grid),
+                                                 np.full(64, density), np.zeros(64))
+    assert white == pytest.approx(noise.stationary_term(coefficients, np.full(noise.HARMONICS, density)),
+                                  rel=1e-6)
+    assert flicker == 0.0
+
+
+def test_flicker_corner_follows_the_isf_dc_value():
+    grid = 2 * np.pi * np.arange(64) / 64
+    charge = CAPACITANCE * AMPLITUDE
+    sensitivity = (0.2 + np.cos(grid)) / charge
+    white, flicker = noise.cyclostationary_terms(sensitivity, np.full(64, 1e-22), np.full(64, 1e-16))
+    assert white == pytest.approx((0.04 + 0.5) * 1e-22 / charge ** 2, rel=1e-9)
+    assert flicker == pytest.approx(0.04 * 1e-16 / charge ** 2, rel=1e-9)
+    assert flicker / white == pytest.approx(0.04e6 / 0.54, rel=1e-9)
+
+
+def test_noise_pulsed_where_the_isf_vanishes_adds_little():
+    grid = 2 * np.pi * np.arange(64) / 64
+    sensitivity = np.cos(grid)
+    quiet = np.where(np.abs(np.cos(grid)) < 0.3, 1.0, 0.0)
+    loud = np.where(np.abs(np.cos(grid)) > 0.95, 1.0, 0.0)
+    assert noise.cyclostationary_terms(sensitivity, quiet, quiet)[0] < noise.cyclostationary_terms(
+        sensitivity, loud, loud)[0] / 10
+
+
+def test_negative_or_missing_density_fails():
+    with pytest.raises(MeasureError):
+        noise.cyclostationary_terms(np.ones(4), np.array([1.0, -1.0, 1.0, 1.0]), np.zeros(4))
+    with pytest.raises(MeasureError):
+        noise.stationary_term(cosine_isf(), np.full(noise.HARMONICS - 1, 1e-22))
+    with pytest.raises(MeasureError):
+        noise.phase_noise_dbc(0.0, 0.0, 1e6)
+
+
+# band choice
+def test_nearest_band_in_either_order():
+    assert noise.nearest_band({3: 3.36e9, 4: 3.29e9}) == 4
+    assert noise.nearest_band({4: 3.29e9, 3: 3.36e9}) == 4
+    assert noise.nearest_band({5: 3.31e9, 4: 3.37e9}) == 5
+    assert noise.nearest_band({4: 3.37e9, 5: 3.31e9}) == 5
+
+
+def test_band_without_frequency_fails():
+    with pytest.raises(MeasureError):
+        noise.nearest_band({4: float("nan"), 5: 3.3e9})
+    with pytest.raises(MeasureError):
+        noise.nearest_band({})
+
+
+# netlist and log parsing
+def test_pair_devices_found_by_their_nodes():
+    netlist = os.path.join(CASES, "vco_noise_core.spice")
+    assert noise.pair_device(netlist, "outp")["gate"] == "gate1"
+    assert noise.pair_device(netlist, "outn")["gate"] == "gate2"
+    assert noise.pair_device(netlist, "outn")["params"] == "w=48u l=0.26u ng=12 m=1"
+
+
+def test_two_devices_on_one_node_fail():
+    with pytest.raises(MeasureError):
+        noise.pair_device(os.path.join(CASES, "vco_noise_core_two_on_outp.spice"), "outp")
+
+
+def test_device_noise_log_read_in_order():
+    with open(os.path.join(CASES, "vco_noise_device.log")) as f:
+        result = noise.parse_noise_log(f.read(), 3)
+    assert np.allclose(result["current"], [2.08769e-04, 9.93523e-03, 1.08786e-07])
+    assert np.allclose(result["low"], [1.018861e-19, 1.172912e-17, 4.825223e-28])
+    assert np.allclose(result["high"], [4.813652e-23, 5.061435e-22, 1.780695e-27])
+
+
+def test_device_noise_log_with_a_missing_line_fails():
+    with open(os.path.join(CASES, "vco_noise_device_garbled.log")) as f:
+        text = f.read()
+    with pytest.raises(MeasureError):
+        noise.parse_noise_log(text, 3)
+    with open(os.path.join(CASES, "vco_noise_device.log")) as f:
+        with pytest.raises(MeasureError):
+            noise.parse_noise_log(f.read(), 4)
+
+
+def test_coil_log_read():
+    with open(os.path.join(CASES, "vco_noise_coil.log")) as f:
+        values = noise.parse_coil_log(f.read(), 6)
+    assert values["yre"] == pytest.approx(2.980412e-03)
+    assert values["lim"] == pytest.approx(9.108301e-03)
+    assert values["noise"][0] == pytest.approx(4 * noise.K_BOLTZMANN * 300.15 * values["yre"], rel=1e-4)
+    assert np.all(np.diff(values["noise"]) < 0)
+
+
+def test_garbled_coil_log_fails():
+    with open(os.path.join(CASES, "vco_noise_coil_garbled.log")) as f:
+        with pytest.raises(MeasureError):
+            noise.parse_coil_log(f.read(), 6)
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    with pytest.raises(MeasureError):
+        noise.header_temp(str(header))
+    header.write_text(".temp 125\n.param vdd=1.14\n")
+    assert noise.header_temp(str(header)) == 125.0
+
+
+def test_flicker_corner_doubles_the_density_there():
+    white, flicker = 2.0, 6e5
+    corner = flicker / white
+    level = noise.phase_noise_dbc(white, 0.0, corner)
+    assert noise.phase_noise_dbc(white, flicker, corner) == pytest.approx(level + 10 * np.log10(2), abs=1e-9)
+
+
+# bias-node frequency modulation
+def test_varactor_bias_node_found_through_its_resistors():
+    varactor = noise.varactor_bias(os.path.join(CASES, "vco_noise_core.spice"))
+    assert varactor == {"node": "vvar", "gates": ["varg1", "varg2"]}
+    assert noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_on_outp.spice")) is None
+
+
+def test_varactor_sections_fed_from_two_nodes_fail():
+    with pytest.raises(MeasureError):
+        noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_feeds.spice"))
+
+
+def test_fm_of_flat_bias_noise_matches_the_closed_form():
+    table = np.column_stack([noise.BIAS_OFFSETS, np.full(len(noise.BIAS_OFFSETS), 1e-16)])
+    density = noise.fm_density({"gate": 1e8}, {"gate": table}, 1e6)
+    assert 10 * np.log10(density / 2) == pytest.approx(10 * np.log10(1e16 * 1e-16 / 1e12 / 2), abs=1e-6)
+    assert noise.fm_density({"gate": -1e8}, {"gate": table}, 1e5) == pytest.approx(100 * density)
+
+
+def test_fm_adds_to_the_isf_part():
+    white = 2 * (2 * np.pi * 1e6) ** 2 * 1e-13
+    alone = noise.phase_noise_dbc(white, 0.0, 1e6)
+    assert alone == pytest.approx(-130.0, abs=1e-9)
+    assert noise.phase_noise_dbc(white, 0.0, 1e6, 2e-13) == pytest.approx(10 * np.log10(2e-13), abs=1e-9)
+
+
+def test_fm_outside_the_noise_table_fails():
+    table = np.column_stack([noise.BIAS_OFFSETS, np.full(len(noise.BIAS_OFFSETS), 1e-16)])
+    with pytest.raises(MeasureError):
+        noise.fm_density({"gate": 1e8}, {"gate": table}, 1e9)
+
+
+def test_bias_noise_log_read():
+    with open(os.path.join(CASES, "vco_noise_bias.log")) as f:
+        text = f.read()
+    tables = noise.parse_noise_tables(text, ["gate", "var"])
+    assert np.allclose(tables["gate"][:, 0], noise.BIAS_OFFSETS)
+    assert np.all(tables["var"][:, 1] > 0)
+    assert noise.parse_op(text, ["vgate"])["vgate"] > 0
+
+
+def test_garbled_bias_noise_log_fails():
+    with open(os.path.join(CASES, "vco_noise_bias_garbled.log")) as f:
+        with pytest.raises(MeasureError):
+            noise.parse_noise_tables(f.read(), ["gate", "var"])
+    with open(os.path.join(CASES, "vco_noise_bias.log")) as f:
+        with pytest.raises(MeasureError):
+            noise.parse_op(f.read(), ["xvco.missing"])
+
+
+# band walk
+def walk(freqs):
+    visited = []
+
+    def measure(band):
+        visited.append(band)
+        return freqs(band)
+
+    band, _ = noise.find_band(measure, echo=lambda message: None)
+    return band, visited
+
+
+def test_walk_down_in_frequency_picks_the_nearer_band():
+    assert walk(lambda band: 3.58e9 - 60e6 * band) == (5, [4, 5])
+
+
+def test_walk_up_in_frequency_picks_the_nearer_band():
+    assert walk(lambda band: 3.50e9 - 60e6 * band) == (3, [4, 3])
+
+
+def test_walk_keeps_the_start_when_it_is_nearest():
+    assert walk(lambda band: 3.55e9 - 62e6 * band) == (4, [4, 5])
+
+
+def test_walk_stops_at_the_last_band():
+    assert walk(lambda band: 4.0e9 - 10e6 * band) == (7, [4, 5, 6, 7])
+
+
+def test_walk_with_a_failed_band_fails():
+    with pytest.raises(MeasureError):
+        walk(lambda band: float("nan") if band == 5 else 3.58e9 - 60e6 * band)
