@@ -1,0 +1,106 @@
+"""PFD, charge pump and loop filter in lock"""
+
+import os
+import sys
+import time
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import pump_lib  # noqa: E402
+from pump_lib import MeasureError  # noqa: E402
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise MeasureError("not set: " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def report(name, value, digits=3):
+    print(f"{name} = {value:.{digits}f}", flush=True)
+
+
+def main():
+    env = environment()
+    workdir = os.path.abspath(env["SIGNOFF_DIR"])
+    header = env["SIGNOFF_HEADER"]
+    netlist = env["SIGNOFF_NETLIST"]
+    sample = os.environ.get("SIGNOFF_SEED", "").strip()
+    vdd = pump_lib.header_vdd(header)
+    started = time.monotonic()
+    print(f"pfd_cp: corner {env['SIGNOFF_CORNER']} at {vdd} V" + (f", mismatch sample {sample}" if sample else ""),
+          flush=True)
+
+    # Sweep the pump over its compliance range
+    currents = pump_lib.pump_currents(workdir, header, netlist, vdd=vdd)
+    print("pfd_cp: pump currents swept", flush=True)
+
+    # Fit the filter elements
+    impedance = pump_lib.filter_impedance(workdir, header, netlist)
+    elements = pump_lib.fit_filter(impedance["freq"], impedance["z_in"], impedance["z_tune"])
+    print("pfd_cp: filter fitted", flush=True)
+
+    # Find the band and vtune that give 3.30 GHz
+    vco = pump_lib.measure_kvco(workdir, header, netlist)
+
+    # Place fb at the static error of the lock point
+    pump = pump_lib.pump_figures(currents, at=vco["vtune"])
+    iup = pump["icp_up_ua"] * 1e-6
+    idn = pump["icp_dn_ua"] * 1e-6
+    ioff = pump["offset_pct"] / 100 * iup
+    lag = pump_lib.static_error(iup, idn, ioff, reset=0.4e-9)
+    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=8, vdd=vdd)
+    first = pump_lib.lock_figures(run, vdd, elements, analysed=4)
+
+    # Hold again at the lag that leaves no charge over a cycle
+    static = pump_lib.balanced_lag(first["lag_ns"] * 1e-9, first["charge_fc_per_cycle"] * 1e-15, iup)
+    lag += static - first["lag_ns"] * 1e-9
+    print(f"pfd_cp: fb moved from {first['lag_ns']:.3f} to {static * 1e9:.3f} ns after ref", flush=True)
+    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=12, vdd=vdd)
+    lock = pump_lib.lock_figures(run, vdd, elements, analysed=6)
+    static = pump_lib.balanced_lag(lock["lag_ns"] * 1e-9, lock["charge_fc_per_cycle"] * 1e-15, iup)
+    spur = pump_lib.spur_dbc(vco["kvco"], lock["ripple"][0])
+    print("pfd_cp: lock run measured", flush=True)
+
+    report("ref_spur_dbc", spur, 2)
+    report("ripple_mv", lock["ripple"][0] * 1e3, 4)
+    report("kvco_mhz_per_v", vco["kvco"] / 1e6, 1)
+    report("vtune_lock_v", vco["vtune"])
+    report("band", vco["band"], 0)
+    for name in ("icp_up_ua", "icp_dn_ua", "offset_pct", "updn_mismatch_pct", "updn_mismatch_worst_pct",
+                 "offset_min_pct", "icp_spread_pct"):
+        report(name, pump[name])
+    report("reset_pulse_ps", lock["reset_pulse_ps"], 1)
+    report("pfd_uw", lock["pfd_uw"], 1)
+    report("sampler_uw", lock["sampler_uw"], 1)
+    report("pump_uw", lock["pump_uw"], 1)
+    report("static_error_ns", static * 1e9)
+    report("residual_charge_fc", lock["charge_fc_per_cycle"], 2)
+    report("r1_kohm", elements["r1"] / 1e3)
+    report("c1_pf", elements["c1"] * 1e12, 2)
+    report("c2_pf", elements["c2"] * 1e12)
+    report("r3_kohm", elements["r3"] / 1e3)
+    report("c3_pf", elements["c3"] * 1e12)
+    report("icp_r1_over_vdd", iup * elements["r1"] / vdd, 4)
+
+    # Sweep the lock window at the corners only
+    if sample:
+        print("pfd_cp: mismatch sample, lock window not swept", flush=True)
+    else:
+        early, late = pump_lib.window_run(workdir, header, netlist, vctrl=vco["vtune"], vdd=vdd)
+        window = pump_lib.window_figures(early, late, static)
+        report("window_early_ns", early * 1e9)
+        report("window_late_ns", late * 1e9)
+        report("window_margin_ns", window["window_margin_ns"])
+        report("window_exit_cycles", window["window_exit_cycles"], 0)
+    print(f"pfd_cp: done in {time.monotonic() - started:.0f} s", flush=True)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, OSError, ValueError) as error:
+        print(f"pfd_cp: failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,3 @@
+* ss
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss
+.temp 125
