@@ -1,0 +1,412 @@
+# Divider bench
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+STDCELLS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+MASH_LIB = os.path.join(ROOT, "build/cosim/mash_cosim.so")
+
+F_IN = 1.79e9
+STEPS_PER_CYCLE = 50
+CLOCK_EDGE = 40e-12
+CLOCK_SOURCE_OHM = 150
+START_PERIODS = 3
+
+# Allow for power-up, which took 30 input periods before the first whole period at ss
+START_CYCLES = 48
+
+# Ratio sequences
+STAIRCASE = list(range(8, 32))
+PATTERN = [16, 15, 16, 9, 17, 9]
+REQUIRED_CHANGES = [(15, 16), (16, 15), (9, 17), (17, 9)]
+
+# MASH settings, chosen so that the first periods cross between ratios below 16 and 16 or more
+MASH_INT = 13
+MASH_FRAC = 638
+MASH_SEED = 1856
+MASH_PERIODS = 8
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_wrdata(path, count):
+    """Return time and `count` columns from an ngspice wrdata file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} is missing")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} does not parse: {error}") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * count:
+        raise MeasureError(f"{path} has shape {data.shape}, expected {2 * count} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    time = data[:, 0]
+    for column in range(2, 2 * count, 2):
+        if not np.array_equal(data[:, column], time):
+            raise MeasureError(f"{path} has columns on different time points")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError(f"{path} has time points out of order")
+    return time, [data[:, 2 * k + 1] for k in range(count)]
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value rises through threshold, interpolated linearly."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("waveform and time axis do not match")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time axis is not increasing")
+    above = value >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    slope = (value[index + 1] - value[index]) / (time[index + 1] - time[index])
+    return time[index] + (threshold - value[index]) / slope
+
+
+def count_cycles(clock_edges, out_edges):
+    """Input clock edges in each output period, from one output edge to the next."""
+    clock_edges = np.asarray(clock_edges, dtype=float)
+    out_edges = np.asarray(out_edges, dtype=float)
+    if clock_edges.size < 3 or out_edges.size < 2:
+        raise MeasureError("too few edges to count")
+    period = np.median(np.diff(clock_edges))
+    if out_edges[0] <= clock_edges[0] or out_edges[-1] > clock_edges[-1] + period:
+        raise MeasureError("output edges fall outside the clock record")
+
+    # Refuse an output edge too close to a clock edge, where one cycle more or less is a matter of rounding
+    before = clock_edges[np.searchsorted(clock_edges, out_edges) - 1]
+    lag = (out_edges - before) / period
+    if np.any(lag < 0.05) or np.any(lag > 0.95):
+        raise MeasureError("an output edge lies within 5% of a clock period from a clock edge")
+
+    positions = np.searchsorted(clock_edges, out_edges, side="right")
+    return [int(n) for n in np.diff(positions)]
+
+
+def sample_bits(time, bits, instants, low, high):
+    """Read the word on bits (LSB first) at each instant, refusing levels between low and high."""
+    words = []
+    for instant in instants:
+        if instant < time[0] or instant > time[-1]:
+            raise MeasureError("sample instant outside the record")
+        word = 0
+        for position, waveform in enumerate(bits):
+            level = float(np.interp(instant, time, waveform))
+            if low < level < high:
+                raise MeasureError(f"bit {position} is at {level:.3f} V when read")
+            word |= int(level >= high) << position
+        words.append(word)
+    return words
+
+
+def compare(counts, ratios):
+    """Mismatches between counted periods and their commanded ratios."""
+    if len(counts) != len(ratios):
+        raise MeasureError("counts and ratios differ in length")
+    return [(index, ratio, count) for index, (ratio, count) in enumerate(zip(ratios, counts)) if ratio != count]
+
+
+def changes_found(ratios, wanted):
+    seen = set(zip(ratios, ratios[1:]))
+    return [pair for pair in wanted if pair in seen]
+
+
+def analyse(path, vdd, skip):
+    """Count each output period and read the ratio commanded for it.
+
+    P is read at each output edge, before the change that the edge starts, and
+    commands the period that begins at that edge.
+    """
+    time, (clock, out, *bits) = read_wrdata(path, 7)
+    clock_edges = rising_edges(time, clock, vdd / 2)
+    out_edges = rising_edges(time, out, vdd / 2)
+    if out_edges.size < skip + 2:
+        raise MeasureError(f"only {out_edges.size} output edges in {path}")
+    out_edges = out_edges[skip:]
+    counts = count_cycles(clock_edges, out_edges)
+    ratios = sample_bits(time, bits, out_edges[:-1], 0.2 * vdd, 0.8 * vdd)
+    before = clock_edges[np.searchsorted(clock_edges, out_edges) - 1]
+    return counts, ratios, out_edges - before
+
+
+def locate(ratios, wanted):
+    """Index at which the sequence wanted starts in ratios."""
+    for start in range(len(ratios) - len(wanted) + 1):
+        if ratios[start:start + len(wanted)] == wanted:
+            return start
+    raise MeasureError(f"commanded sequence {wanted} not found in {ratios}")
+
+
+def run_ngspice(workdir, name, deck):
+    path = os.path.join(workdir, name + ".spice")
+    with open(path, "w") as handle:
+        handle.write(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, env=env, capture_output=True, text=True)
+    with open(os.path.join(workdir, name + ".log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode})")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
+            raise MeasureError(f"ngspice reported on {name}: {line.strip()}")
+    return result.stdout
+
+
+def read_measure(output, name):
+    for line in output.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0] == name and words[1] == "=":
+            return float(words[2])
+    raise MeasureError(f"measure {name} is missing")
+
+
+def includes_stdcells(path):
+    with open(path) as handle:
+        text = handle.read().lower()
+    return "sg13g2_stdcell.spice" in text or ".subckt sg13g2_buf_1 " in text
+
+
+def deck_head(title, header, netlist, vdd, fin):
+    period = 1 / fin
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+    ]
+    if not any(includes_stdcells(path) for path in (header, netlist)):
+        lines.append(f".include {STDCELLS}")
+    lines += [
+        f".include {os.path.join(ROOT, 'spice/mmd.spice')}",
+        ".options method=trap",
+        "",
+        "* Supplies, MMD apart from the bench",
+        f"vmmd vm 0 {vdd}",
+        f"vbench vb 0 {vdd}",
+        "",
+        "* Input clock with the edges and drive of the cml2cmos output",
+        f"vclk src 0 pulse(0 {vdd} 0 {CLOCK_EDGE} {CLOCK_EDGE} {period / 2 - CLOCK_EDGE:.6e} {period:.6e})",
+        f"rclk src clk {CLOCK_SOURCE_OHM}",
+        "cclk clk 0 5f",
+        "",
+        "* Divider under test, loaded by the PFD and the logic",
+        "xmmd clk pb4 pb3 pb2 pb1 pb0 out vm 0 mmd",
+        "cout out 0 10f",
+        "",
+        "* P through kit buffers",
+    ]
+    for bit in range(5):
+        lines.append(f"xbuf{bit} pb{bit} pa{bit} vb 0 sg13g2_buf_1")
+    lines += [
+        "adac [pd4 pd3 pd2 pd1 pd0] [pa4 pa3 pa2 pa1 pa0] dacp",
+        f".model dacp dac_bridge(out_low=0 out_high={vdd} t_rise=30e-12 t_fall=30e-12)",
+        "aclk [out] [fbd] adcp",
+        f".model adcp adc_bridge(in_low={0.45 * vdd:.4f} in_high={0.55 * vdd:.4f} rise_delay=1e-12 fall_delay=1e-12)",
+        "vzero zero 0 0",
+        f"vone one 0 {vdd}",
+        "aconst [zero one] [lod hid] adcp",
+    ]
+    return lines
+
+
+def deck_tail(fin, stop, start_power):
+    step = 1 / fin / STEPS_PER_CYCLE
+    return [
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) i(vmmd)",
+        f"tran {step:.6e} {stop:.6e}",
+        "wrdata wave.txt v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4)",
+        f"meas tran immd avg i(vmmd) from={start_power:.6e} to={stop:.6e}",
+        ".endc",
+        ".end",
+        "",
+    ]
+
+
+def state_file(ratios):
+    lines = []
+    for state, ratio in enumerate(ratios):
+        levels = " ".join("1s" if (ratio >> bit) & 1 else "0s" for bit in range(4, -1, -1))
+        following = min(state + 1, len(ratios) - 1)
+        for dummy in "01":
+            lines.append(f"{state} {levels} {dummy} -> {following}")
+    return "\n".join(lines) + "\n"
+
+
+def pattern_deck(header, netlist, vdd, fin, delay, ratios, path):
+    lines = deck_head("divider bench, staircase and pattern", header, netlist, vdd, fin)
+    lines += [
+        "",
+        "* P pattern stepped by out, with the MASH flip-flop delay",
+        "astate [lod] fbd lod [pd4 pd3 pd2 pd1 pd0] pattern",
+        f".model pattern d_state(clk_delay={delay:.4e} reset_delay=1e-12 state_file=\"{path}\" reset_state=0)",
+    ]
+    stop = (sum(ratios) + START_CYCLES) / fin
+    return "\n".join(lines + deck_tail(fin, stop, START_PERIODS * ratios[0] / fin))
+
+
+def mash_deck(header, netlist, vdd, fin, delay, enable_at, stop):
+    lines = deck_head("divider bench, MASH sequence", header, netlist, vdd, fin)
+    frac = [f"{'hid' if (MASH_FRAC >> bit) & 1 else 'lod'}" for bit in range(10, -1, -1)]
+    seed = [f"{'hid' if (MASH_SEED >> bit) & 1 else 'lod'}" for bit in range(10, -1, -1)]
+    whole = [f"{'hid' if (MASH_INT >> bit) & 1 else 'lod'}" for bit in range(4, -1, -1)]
+    inputs = ["fbd", "rstd", "end", "lod"] + whole + frac + seed
+    lines += [
+        "",
+        "* MASH 1-1-1 clocked by out",
+        f"vrst rst 0 pwl(0 0 1n 0 1.05n {vdd})",
+        f"ven en 0 pwl(0 0 {enable_at:.6e} 0 {enable_at + 50e-12:.6e} {vdd})",
+        "acontrol [rst en] [rstd end] adcp",
+        f"amash [{' '.join(inputs)}] [md4 md3 md2 md1 md0] mash",
+        f".model mash d_cosim(simulation=\"{MASH_LIB}\")",
+        "",
+        "* Delay P by the clock-to-output time of the MASH flip-flops",
+    ]
+    for bit in range(5):
+        lines.append(f"adelay{bit} md{bit} pd{bit} flop")
+    lines.append(f".model flop d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})")
+    return "\n".join(lines + deck_tail(fin, stop, enable_at))
+
+
+def flop_deck(header, vdd):
+    lines = [
+        "* kit flip-flop clock to output",
+        f".include {header}",
+    ]
+    if not includes_stdcells(header):
+        lines.append(f".include {STDCELLS}")
+    lines += [
+        ".options method=trap",
+        f"vdd vdd 0 {vdd}",
+        f"vclk src 0 pulse(0 {vdd} 1n {CLOCK_EDGE} {CLOCK_EDGE} 2n 4n)",
+        f"rclk src clk {CLOCK_SOURCE_OHM}",
+        "xflop q qn clk qn vdd vdd 0 sg13g2_dfrbp_1",
+        "xload y q vdd 0 sg13g2_buf_1",
+        ".control",
+        "set num_threads=1",
+        "tran 5e-12 16n",
+        f"meas tran first trig v(clk) val={vdd / 2} rise=3 targ v(q) val={vdd / 2} cross=1 td=8.9n",
+        f"meas tran second trig v(clk) val={vdd / 2} rise=4 targ v(q) val={vdd / 2} cross=1 td=12.9n",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="MMD divider bench")
+    parser.add_argument("--fin", type=float, default=F_IN, help="input clock frequency in Hz")
+    parser.add_argument("--ratios", type=lambda text: [int(word) for word in text.split(",")], default=STAIRCASE,
+                        help="staircase of ratios, for frequency sweeps by hand")
+    parser.add_argument("--skip-mash", action="store_true", help="leave out the MASH sequence")
+    args = parser.parse_args()
+
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        print(f"divider: environment lacks {', '.join(missing)}", file=sys.stderr)
+        return 2
+    workdir = os.path.abspath(os.environ["SIGNOFF_DIR"])
+    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
+    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    fin = args.fin
+    for path in (header, netlist, SPICEINIT, MASH_LIB, os.path.join(ROOT, "spice/mmd.spice")):
+        if not os.path.isfile(path):
+            print(f"divider: {path} is missing", file=sys.stderr)
+            return 2
+    os.makedirs(workdir, exist_ok=True)
+    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+    print(f"divider: corner {os.environ['SIGNOFF_CORNER']} at {vdd} V, input clock {fin / 1e9:.3f} GHz", flush=True)
+
+    try:
+        # Measure the kit flip-flop that stands for the MASH output register
+        output = run_ngspice(workdir, "flop", flop_deck(header, vdd))
+        delay = max(read_measure(output, "first"), read_measure(output, "second"))
+        if not 10e-12 < delay < 2e-9:
+            raise MeasureError(f"flip-flop delay {delay:.3e} s is implausible")
+        print(f"divider: MASH flip-flop clock to P taken as {delay * 1e12:.0f} ps", flush=True)
+
+        # Run the staircase of every ratio, then the pattern of changes
+        ratios = [args.ratios[0]] * START_PERIODS + args.ratios + PATTERN
+        states = os.path.join(workdir, "pattern.txt")
+        with open(states, "w") as handle:
+            handle.write(state_file(ratios))
+        print(f"divider: staircase {args.ratios[0]} to {args.ratios[-1]} and pattern {PATTERN}, "
+              f"{sum(ratios)} input periods", flush=True)
+        output = run_ngspice(workdir, "pattern", pattern_deck(header, netlist, vdd, fin, delay, ratios, states))
+        shutil.move(os.path.join(workdir, "wave.txt"), os.path.join(workdir, "pattern.wave"))
+        counts, commanded, stair_lag = analyse(os.path.join(workdir, "pattern.wave"), vdd, 1)
+        start = locate(commanded, args.ratios + PATTERN)
+        middle = start + len(args.ratios)
+        staircase_counts, staircase_ratios = counts[start:middle], commanded[start:middle]
+        pattern_counts = counts[middle:middle + len(PATTERN)]
+        pattern_ratios = commanded[middle:middle + len(PATTERN)]
+        held_errors = compare(staircase_counts, staircase_ratios)
+        pattern_errors = compare(pattern_counts, pattern_ratios)
+        print(f"divider: staircase counts {staircase_counts}", flush=True)
+        print(f"divider: pattern ratios {pattern_ratios}, counts {pattern_counts}", flush=True)
+        mash_counts, mash_ratios, mash_errors, crossings, power, lag = [], [], [], 0, None, stair_lag
+
+        # Run the MASH sequence
+        if not args.skip_mash:
+            enable_at = (START_CYCLES + START_PERIODS * MASH_INT + 0.5) / fin
+            stop = enable_at + (MASH_PERIODS + 2) * (MASH_INT + 1) / fin
+            print(f"divider: MASH sequence, int {MASH_INT}, fraction {MASH_FRAC}/2048, seed {MASH_SEED}", flush=True)
+            output = run_ngspice(workdir, "mash", mash_deck(header, netlist, vdd, fin, delay, enable_at, stop))
+            power = -read_measure(output, "immd") * vdd
+            shutil.move(os.path.join(workdir, "wave.txt"), os.path.join(workdir, "mash.wave"))
+            counts, commanded, lag = analyse(os.path.join(workdir, "mash.wave"), vdd, START_PERIODS)
+            mash_counts, mash_ratios = counts, commanded
+            mash_errors = compare(mash_counts, mash_ratios)
+            print(f"divider: MASH ratios {mash_ratios}, counts {mash_counts}", flush=True)
+            upward = sum(1 for a, b in zip(mash_ratios, mash_ratios[1:]) if a < 16 <= b)
+            downward = sum(1 for a, b in zip(mash_ratios, mash_ratios[1:]) if b < 16 <= a)
+            crossings = upward + downward
+            if not (upward and downward):
+                raise MeasureError("the MASH sequence never crossed ratio 16 in both directions")
+
+        found = set(changes_found(staircase_ratios + pattern_ratios, REQUIRED_CHANGES))
+        found |= set(changes_found(mash_ratios, REQUIRED_CHANGES))
+        if len(found) != len(REQUIRED_CHANGES):
+            raise MeasureError(f"changes missing from the sequence: {set(REQUIRED_CHANGES) - set(found)}")
+    except MeasureError as error:
+        print(f"divider: {error}", file=sys.stderr)
+        return 1
+
+    for index, ratio, count in held_errors + pattern_errors + mash_errors:
+        print(f"divider: ratio {ratio} counted as {count} (period {index})", flush=True)
+    sequence_errors = len(pattern_errors) + len(mash_errors)
+    period = 1 / fin
+    print(f"held_periods = {len(staircase_counts)}")
+    print(f"held_errors = {len(held_errors)}")
+    print(f"sequence_periods = {len(pattern_counts) + len(mash_counts)}")
+    print(f"sequence_errors = {sequence_errors}")
+    print(f"mode_crossings = {crossings}")
+    print(f"ratio_errors = {len(held_errors) + sequence_errors}")
+    print(f"clk_to_out_ps = {float(np.mean(np.concatenate([stair_lag, lag]))) * 1e12:.1f}")
+    print(f"clk_to_out_spread_ps = {float(np.ptp(np.concatenate([stair_lag, lag]))) * 1e12:.2f}")
+    if power is not None:
+        print(f"mmd_power_mw = {power * 1e3:.3f}")
+    print(f"input_period_ps = {period * 1e12:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
