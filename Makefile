@@ -5,6 +5,7 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 CORNER ?= tt
 N ?= 13.2
+export JIAFRAC_N := $(N)
 PYTHON ?= python3
 CONFIG := signoff/jiafrac.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -17,7 +18,12 @@ RTL := $(filter-out rtl/cosim/%,$(wildcard rtl/*.sv))
 
 .PHONY: all netlist cosim loop model logic flow test signoff clean
 
-all: netlist cosim
+all: build/.deps netlist cosim
+
+# Install the Python packages
+build/.deps: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
 # Netlist leaf schematics
 netlist: $(NETLISTS)

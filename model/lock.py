@@ -1,0 +1,75 @@
+"""Cold start and band choice"""
+
+import numpy as np
+
+from . import mash
+from .timedomain import LoopSimulator
+
+# Sequencer timing in reference cycles, from the register defaults
+STARTUP_CODE = 14
+CLASSC_CODE = 4
+CYCLES_PER_CODE = 16
+SEARCH_TRIALS = 4
+SEARCH_SETTLE = 16
+SEARCH_COUNT = 192
+RECHECK = 16
+
+# VCO start and the first amp_ok, not simulated by this model
+AMPLITUDE_ALLOWANCE_S = 1.5e-6
+
+SEARCH_RATIO = 8
+WINDOW = 32
+LOCK_PPM = 50.0
+
+
+def sequence_times(f_ref):
+    """Time (s) of each step before acquisition."""
+    t_ref = 1.0 / f_ref
+    return {
+        "amplitude": AMPLITUDE_ALLOWANCE_S,
+        "classc": (STARTUP_CODE - CLASSC_CODE) * CYCLES_PER_CODE * t_ref,
+        "search": SEARCH_TRIALS * (SEARCH_SETTLE + SEARCH_COUNT) * t_ref,
+        "recheck": RECHECK * t_ref,
+    }
+
+
+def count_step_hz(f_ref):
+    """VCO frequency of one count of the band search."""
+    return 2 * SEARCH_RATIO * f_ref / SEARCH_COUNT
+
+
+def candidate_bands(presets, target, f_ref):
+    """Bands the search can return for a target, from each band's preset frequency.
+
+    The search rounds to the band whose preset frequency is nearest, so a
+    band within one count of the nearest one may also be returned.
+    """
+    distance = {band: abs(f - target) for band, f in presets.items()}
+    nearest = min(distance.values())
+    return sorted(band for band, d in distance.items() if d <= nearest + count_step_hz(f_ref))
+
+
+def settled_index(freq_error_ppm, window=WINDOW, limit=LOCK_PPM):
+    """First cycle after which every window average stays within the limit, or None."""
+    error = np.asarray(freq_error_ppm, dtype=float)
+    if error.ndim != 1 or error.size < window or not np.all(np.isfinite(error)):
+        raise ValueError("frequency error needs a finite sequence longer than the window")
+    average = np.convolve(error, np.ones(window) / window, mode="valid")
+    outside = np.nonzero(np.abs(average) > limit)[0]
+    if outside.size == 0:
+        return window
+    last = outside[-1]
+    if last == average.size - 1:
+        return None
+    return int(last + 1 + window)
+
+
+def acquisition(p, curve, v_start, phase_start, cycles, seed=(0, 0, 0)):
+    """Cycles from preset to 50 ppm for one band and target, with the MASH running."""
+    simulator = LoopSimulator(p, frequency=curve.frequency, slope=curve.kvco)
+    moduli = mash.moduli(p.n, cycles + 16, seed)
+    result = simulator.run(cycles, np.full(3, v_start), phase_start, moduli)
+    integer, frac = mash.fraction_word(p.n)
+    target = 2 * (integer + frac / (1 << mash.WIDTH)) * p.f_ref
+    error = (np.diff(result["vco_phase"]) / p.t_ref / target - 1) * 1e6
+    return settled_index(error), result
