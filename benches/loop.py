@@ -1,0 +1,765 @@
+#!/usr/bin/env python3
+"""Loop bench"""
+
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop_lib as lib  # noqa: E402
+
+PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
+STDCELL = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+BEHAV = ROOT / "spice" / "behav_vco_div.spice"
+F_REF = 125e6
+T_REF = 1 / F_REF
+
+# Settling run
+SETTLE_RESET = 2e-9
+SETTLE_STOP = 4.5e-6
+SETTLE_WINDOWS = 2
+SETTLE_WINDOW_S = 1e-6
+SETTLE_MAX_STEP = 250e-12
+SETTLE_COMPARED = 125
+
+# Estimates, not fitted: the varactor gate load on vtune, and the divider's
+# delay to fb, which moves only the static phase
+VARACTOR_LOAD = 300e-15
+MMD_DELAY = 250e-12
+
+CTRL_OUTPUTS = ["band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0", "preset",
+                "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1", "state0"]
+
+
+CLOSED_CORNERS = ("tt",)
+
+
+def log(message):
+    print(f"loop: {message}", flush=True)
+
+
+class Corner:
+    def __init__(self, env):
+        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
+                   if not env.get(name)]
+        if missing:
+            raise lib.MeasureError("missing " + ", ".join(missing))
+        self.name = env.get("SIGNOFF_CORNER", "unnamed")
+        self.workdir = Path(env["SIGNOFF_DIR"]).resolve()
+        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
+        self.vdd = float(env["SIGNOFF_VDD"])
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise lib.MeasureError(f"{path} does not exist")
+        self.workdir.mkdir(parents=True, exist_ok=True)
+
+
+# Logic for ngspice
+
+def build_cosim(corner, source, name, parameters):
+    """Build a logic wrapper for d_cosim with chosen parameter values."""
+    folder = corner.workdir / f"cosim_{name}"
+    if folder.exists():
+        subprocess.run(["rm", "-rf", str(folder)], check=True)
+    folder.mkdir()
+    wrapper = folder / f"{name}.v"
+    wrapper.write_text((ROOT / "rtl" / "cosim" / f"{source}.sv").read_text().replace(
+        f"module {source}", f"module {name}"))
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    options = [f"-G{key}={int(value)}" for key, value in parameters.items()]
+
+    # ngspice reads options before the script name, so they follow "--"
+    command = ["ngspice", "vlnggen", "--", "--default-language", "1800-2017", "-Wno-fatal",
+               "--top-module", name, *options, wrapper.name, *sources]
+    with open(folder / "vlnggen.log", "w") as handle:
+        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=900)
+    library = folder / f"{name}.so"
+    if result.returncode != 0 or not library.is_file():
+        raise lib.MeasureError(f"logic build failed, see {folder / 'vlnggen.log'}")
+    return library
+
+
+def ctrl_lines(library, vdd, bridged, driven):
+    """Logic through d_cosim.
+
+    The bridged outputs become analog levels l_NAME, and the driven ones among
+    them reach the analog side through kit buffers as NAME.
+    """
+    lines = [
+        "* control logic",
+        "aclkin [ref fb rst_a amp_a early late] [d_ref d_fb d_rst d_amp d_early d_late] logic_in",
+        ".model logic_in adc_bridge(in_low={0:.3f} in_high={1:.3f} rise_delay=10p fall_delay=10p)".format(
+            0.45 * vdd, 0.55 * vdd),
+        "actrl [d_ref d_fb d_rst d_amp d_early d_late] [{}] control".format(
+            " ".join(f"d_{name}" for name in CTRL_OUTPUTS)),
+        f".model control d_cosim(simulation=\"{library}\")",
+        "aout [{}] [{}] logic_out".format(" ".join(f"d_{name}" for name in bridged),
+                                          " ".join(f"l_{name}" for name in bridged)),
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+    ]
+    for name in driven:
+        lines.append(f"xbuf_{name} {name} l_{name} vdd 0 sg13g2_buf_1")
+    return lines
+
+
+def reference_lines(vdd, delay):
+    """125 MHz reference from a 50 ohm source, squared by a kit buffer."""
+    return [
+        "* reference clock",
+        f"vrefsrc refsrc 0 pulse(0 {vdd} {delay:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "rrefsrc refsrc refin 50",
+        "xrefbuf ref refin vdd 0 sg13g2_buf_4",
+    ]
+
+
+# Behavioural VCO fit
+
+def behav_fit(curve, v_centre):
+    """Polynomial of the tuning curve about v_centre, as behav_vco_div parameters.
+
+    The degree is three, or one less than the number of sweep points.
+    """
+    offset = np.asarray(curve.vtune, dtype=float) - v_centre
+    degree = min(3, offset.size - 1)
+    if degree < 1:
+        raise lib.MeasureError(f"band {curve.band} has fewer than two sweep points")
+    coefficients = np.polyfit(offset, curve.freq, degree)
+    k3, k2, k1, f0 = np.concatenate((np.zeros(3 - degree), coefficients))
+    error = np.max(np.abs(np.polyval(coefficients, offset) / curve.freq - 1))
+    if error > 2e-3:
+        raise lib.MeasureError(f"polynomial misses the band {curve.band} sweep by {error * 100:.2f} %")
+    return {"f0": f0, "v0": v_centre, "k1": k1, "k2": k2, "k3": k3}
+
+
+def behav_frequency(fit, v):
+    dv = np.asarray(v) - fit["v0"]
+    return fit["f0"] + fit["k1"] * dv + fit["k2"] * dv ** 2 + fit["k3"] * dv ** 3
+
+
+# Settling run
+
+SETTLE_SAVED = ["ref", "fb", "vtune", "vctrl", "zero", "icp", "ratio", "preset", "lock", "state3", "state2",
+                "state1", "state0", "early", "late"]
+
+
+def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
+    vdd = corner.vdd
+    lines = [
+        "* jiafrac settling run",
+        f".include {corner.header}",
+        f".include {STDCELL}",
+        f".include {corner.netlist}",
+        f".include {BEHAV}",
+        ".option method=trap",
+        "",
+        "vsup vdd 0 {}".format(vdd),
+        "",
+        *reference_lines(vdd, T_REF / 2),
+        "",
+        "* pump, filter and lock sampler on transistors",
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "xcpref iref vdd 0 cp_ref",
+        "xcp up upb dn dnb iref vcp vdd 0 cp",
+        "* A zero-volt probe joins pump and filter. Without it the run stopped once",
+        "* on a too-small time step at tt.",
+        "vsense vcp vctrl 0",
+        "xfilter vctrl vtune preset vdd 0 loop_filter",
+        "xsampler ref up dn early late vdd 0 lock_sampler",
+        "",
+        "* VCO and dividers in the phase domain",
+        "* The behavioural divider reads the ratio word as logic levels, so no buffer sits on P.",
+        ("xvco vtune d_p4 d_p3 d_p2 d_p1 d_p0 fb vdd 0 behav_vco_div f0={f0:.6e} v0={v0:.4f} k1={k1:.6e} k2={k2:.6e} "
+         "k3={k3:.6e} pinit={pinit} delay={delay:.3e} phase={phase:.2f} cvar={cvar:.3e}").format(
+            pinit=n_int, delay=MMD_DELAY, phase=phase_deg, cvar=VARACTOR_LOAD, **fit),
+        "",
+        "* reset, and amp_ok held high because this run has no detector",
+        f"vrst rstsrc 0 pwl(0 0 {SETTLE_RESET:.4e} 0 {SETTLE_RESET + 100e-12:.4e} {vdd})",
+        "rrst rstsrc rst_a 1k",
+        f"vamp amp_a 0 {vdd}",
+        "",
+        *ctrl_lines(library, vdd, ["preset", "lock", "state3", "state2", "state1", "state0"], ["preset"]),
+        "",
+        "* filter at the preset voltage",
+        f".ic v(vctrl)={v_preset:.4f} v(vtune)={v_preset:.4f} v(xfilter.zero)={v_preset:.4f}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save v(ref) v(fb) v(vtune) v(vctrl) v(xfilter.zero) i(vsense) v(xvco.ratio) v(preset) v(l_lock) "
+        "v(l_state3) v(l_state2) v(l_state1) v(l_state0) v(early) v(late)",
+        "* ngspice lowers trtol to 1 here because of the XSPICE devices. Raising it",
+        "* back to 7 saved no time and stopped the run twice on a too-small step.",
+        f"tran 100p {SETTLE_STOP:.4e} 0 {SETTLE_MAX_STEP:.4e}",
+        "echo settle: transient done",
+        "wrdata settle.txt v(ref) v(fb) v(vtune) v(vctrl) v(xfilter.zero) i(vsense) v(xvco.ratio) v(preset) v(l_lock) "
+        "v(l_state3) v(l_state2) v(l_state1) v(l_state0) v(early) v(late)",
+        "rusage totiter traniter tranpoints",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def settle_measure(table, vdd, n_exact, fit):
+    """Figures of the settling run from its waveforms."""
+    t = table["time"]
+    half = vdd / 2
+    ref = lib.edge_times(t, table["ref"], half)
+    fb = lib.edge_times(t, table["fb"], half)
+
+    # Find where the loop closes: preset falls
+    released = lib.edge_times(t, table["preset"], half, rising=False)
+    if released.size == 0:
+        raise lib.MeasureError("preset was never released")
+    closed = released[0]
+    state = [int(table[f"state{k}"][-1] > half) for k in (3, 2, 1, 0)]
+
+    # Ratio of each fb period, read mid-period from the latched word
+    fb_after = fb[fb > closed]
+    if fb_after.size < 200:
+        raise lib.MeasureError("too few fb edges after the loop closed")
+    middle = 0.5 * (fb_after[1:] + fb_after[:-1])
+    ratios = np.rint(np.interp(middle, t, table["ratio"])).astype(int)
+
+    # Hold the frequency over the last windows
+    first = int(np.argmax(fb_after >= t[-1] - SETTLE_WINDOW_S))
+    target = 2 * n_exact * F_REF
+    error_ppm = lib.settle_ppm(fb_after[first:], ratios[first:], target, SETTLE_WINDOWS)
+
+    # Phase error and VCO frequency per ref cycle from the close on
+    ref_after = ref[(ref > closed + T_REF) & (ref < t[-1] - T_REF)]
+    errors = lib.phase_errors(ref_after, fb, T_REF)
+    f_vco = behav_frequency(fit, table["vtune"])
+    freq_ppm = []
+    for a, b in zip(ref_after[:-1], ref_after[1:]):
+        grid = np.linspace(a, b, 65)
+        freq_ppm.append((np.mean(np.interp(grid, t, f_vco)) / target - 1) * 1e6)
+    window = t >= t[-1] - SETTLE_WINDOW_S
+    static = float(np.mean(errors[ref_after >= t[-1] - SETTLE_WINDOW_S]))
+
+    # Find where the modulator takes over from the search ratio
+    running = np.nonzero(ratios != 8)[0]
+    if running.size == 0:
+        raise lib.MeasureError("the modulator never took over")
+    landing = int(np.searchsorted(ref_after, fb_after[running[0]] + T_REF / 2))
+    nearest = int(np.argmin(np.abs(fb_after - ref_after[landing])))
+    return {
+        "settle_ppm": abs(error_ppm),
+        "signed_ppm": error_ppm,
+        "closed_s": closed,
+        "state_end": lib.ratio_word(state),
+        "lock_end": bool(table["lock"][-1] > half),
+        "ref_after": ref_after,
+        "phase_error_s": errors,
+        "freq_error_ppm": np.array(freq_ppm),
+        "ratios": ratios,
+        "static_error_s": static,
+        "vtune_end": float(np.mean(table["vtune"][window])),
+        "landing_index": landing,
+        "state_at_landing": [float(np.interp(ref_after[landing], t, table[name]))
+                             for name in ("zero", "vctrl", "vtune")],
+        "moduli_from_landing": ratios[nearest:],
+    }
+
+
+def start_settling(corner, fit, n_int, n_frac, band, classc, v_preset):
+    log(f"settling run: band {band}, ladder code {classc}, N = {n_int} + {n_frac}/2^20")
+    library = build_cosim(corner, "ctrl_cosim", "ctrl_settle", {
+        "MANUAL_RESET": 1, "BAND_RESET": band, "CLASSC_CODE_RESET": classc,
+        "N_INT_RESET": n_int, "N_FRAC_RESET": n_frac})
+    log("settling run: logic built, transient started")
+    deck = corner.workdir / "settle.sp"
+    deck.write_text(settle_deck(corner, library, fit, n_int, 90.0, v_preset))
+    return lib.start_ngspice(str(deck), str(corner.workdir)), time.monotonic()
+
+
+def finish_settling(corner, job, fit, n_exact):
+    text = lib.finish_ngspice(job[0])
+    log(f"settling run: {time.monotonic() - job[1]:.0f} s of ngspice")
+    if "settle: transient done" not in text:
+        raise lib.MeasureError("settling transient did not finish")
+    table = lib.read_wrdata(str(corner.workdir / "settle.txt"), SETTLE_SAVED)
+    if table["time"][-1] < 0.999 * SETTLE_STOP:
+        raise lib.MeasureError(f"settling run stopped at {table['time'][-1] * 1e6:.3f} us")
+    return settle_measure(table, corner.vdd, n_exact, fit)
+
+
+# Ten-cycle run
+
+TEN_CYCLES = 10
+TEN_SETTLE = 8e-9
+TEN_FIRST_STOP = 17e-9
+TEN_MAX_STEP = 6e-12
+TEN_PHASE_STEP = 1.0e-9
+TEN_DEADBAND = 25e-12
+MMD_LATENCY = 1
+SEED_TOP_BITS = 11
+
+TEN_SAVED = ["ref", "fb", "outp", "outn", "icp", "isup", "clk_out", "vtune", "p4", "p3", "p2", "p1", "p0",
+             "early", "late", "amp_ok"]
+
+
+def cosim_word(value, width):
+    return [(value >> k) & 1 for k in reversed(range(width))]
+
+
+def mash_inputs(n_int, frac_top, seed_top):
+    """mash_cosim input nodes, MSB first, for fixed words."""
+    nodes = ["d_mclk", "d_high", "d_enable", "d_low"]
+    for bit in cosim_word(n_int, 5) + cosim_word(frac_top, SEED_TOP_BITS) + cosim_word(seed_top, SEED_TOP_BITS):
+        nodes.append("d_high" if bit else "d_low")
+    return nodes
+
+
+def mash_cosim_n(n_int, frac_top):
+    """N that mash_cosim runs at: the fraction keeps its top bits and an LSB of 1."""
+    return n_int + ((frac_top << 9) | 1) / 2 ** 20
+
+
+def ten_deck(corner, title, ref_lines, stop, settings, save):
+    vdd = corner.vdd
+    s = settings
+    lines = [
+        f"* jiafrac ten-cycle run, {title}",
+        f".include {corner.header}",
+        f".include {STDCELL}",
+        f".include {corner.netlist}",
+        f".include {ROOT / 'spice' / 'coil.spice'}",
+        f".include {ROOT / 'spice' / 'mmd.spice'}",
+        f".include {ROOT / 'spice' / 'jiafrac_top.spice'}",
+        ".option method=trap",
+        "",
+        f"vsup vdd 0 {vdd}",
+        "xtop ref_clk clk_out fb_clk amp_ok early late band2 band1 band0 ladder3 ladder2 ladder1 ladder0 "
+        "preset p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
+        "",
+        "* output load and logic input estimates",
+        "cload clk_out 0 100f",
+        "cfb fb_clk 0 2f",
+        "camp amp_ok 0 2f",
+        "cearly early 0 2f",
+        "clate late 0 2f",
+        "",
+        *ref_lines,
+        "",
+        "* band, ladder code and preset held at their lock values from 1 kohm sources",
+    ]
+    levels = dict(zip(["band2", "band1", "band0"], cosim_word(s["band"], 3)))
+    levels.update(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(s["classc"], 4)))
+    levels["preset"] = 0
+    for name, bit in levels.items():
+        lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
+    lines += [
+        "",
+        "* modulator, clocked once by a start pulse before the divider runs",
+        f"vstart start_src 0 pwl(0 0 0.2n 0 0.25n {vdd} 0.7n {vdd} 0.75n 0)",
+        "rstart start_src start 1k",
+        "xmclk mclk fb_clk start vdd 0 sg13g2_or2_1",
+        (f"venable enable_src 0 pwl(0 0 {s['enable_at']:.6e} 0 {s['enable_at'] + 100e-12:.6e} {vdd})"
+         if s["enable_at"] < stop else "venable enable_src 0 0"),
+        "renable enable_src enable 1k",
+        "amashin [mclk enable vdd 0] [d_mclk d_enable d_high d_low] logic_in",
+        ".model logic_in adc_bridge(in_low={0:.3f} in_high={1:.3f} rise_delay=10p fall_delay=10p)".format(
+            0.45 * vdd, 0.55 * vdd),
+        "amash [{}] [d_p4 d_p3 d_p2 d_p1 d_p0] modulator".format(
+            " ".join(mash_inputs(s["n_int"], s["frac_top"], s["seed_top"]))),
+        f".model modulator d_cosim(simulation=\"{s['library']}\")",
+        "apout [d_p4 d_p3 d_p2 d_p1 d_p0] [p4 p3 p2 p1 p0] logic_out",
+        f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        "",
+        "* oscillator kick and filter at the lock point",
+        "* The run starts from these values with uic. The DC operating point of the",
+        "* whole loop with a kicked tank does not converge, and every logic node",
+        "* settles within the first nanosecond, long before the judged cycles.",
+        ".ic v(xtop.outp)={0:.3f} v(xtop.outn)={1:.3f} v(xtop.vctrl)={2:.4f} v(xtop.vtune)={2:.4f} "
+        "v(xtop.xfilter.zero)={2:.4f} v(xtop.vgate)={3:.3f} v(xtop.xcore.gate1)={3:.3f} "
+        "v(xtop.xcore.gate2)={3:.3f}".format(vdd + 0.25, vdd - 0.25, s["v_lock"], 0.2 + 0.04 * s["classc"]),
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "* trtol 3 rather than the default 7, which stops on the start from uic",
+        "set xtrtol=3",
+        f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e} uic",
+        f"echo ten: {title} done",
+        "wrdata {}.txt {}".format(title, " ".join(save)),
+        "rusage totiter traniter tranpoints",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.xtop.vprobe)", "i(vsup)",
+               "v(clk_out)", "v(xtop.vtune)", "v(xtop.p4_b)", "v(xtop.p3_b)", "v(xtop.p2_b)", "v(xtop.p1_b)",
+               "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)"]
+
+
+def first_pass_ref(vdd):
+    """Reference that follows fb_clk through a kit buffer, so the pump stays quiet."""
+    return [
+        "* reference following fb_clk",
+        "xfollow ref_clk fb_clk vdd 0 sg13g2_buf_4",
+    ]
+
+
+def replay_ref(vdd, edges, stop):
+    """Reference from a 50 ohm source with 50 ps edges at the given rising times."""
+    points = [(0.0, 0.0)]
+    for rise in edges:
+        fall = rise + T_REF / 2
+        points += [(rise, 0.0), (rise + 50e-12, vdd), (fall, vdd), (fall + 50e-12, 0.0)]
+    if points[-1][0] < stop:
+        points.append((stop, 0.0))
+    text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
+    return ["* reference from a 50 ohm source", f"vrefsrc refsrc 0 pwl({text})", "rrefsrc refsrc ref_clk 50"]
+
+
+def crossings_15_16(ratios):
+    """Indices k where ratios k and k + 1 lie on opposite sides of 15/16, up and down."""
+    up = [k for k in range(len(ratios) - 1) if ratios[k] <= 15 < ratios[k + 1]]
+    down = [k for k in range(len(ratios) - 1) if ratios[k + 1] <= 15 < ratios[k]]
+    return up, down
+
+
+def choose_seed(n_int, frac_top, cycles):
+    """First seed whose ratios cross 15/16 both ways within the given cycles."""
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    from mash_model import sequence
+    frac = (frac_top << 9) | 1
+    for seed_top in range(1 << SEED_TOP_BITS):
+        ratios = sequence(n_int, frac, seed_top << 9, cycles=cycles)
+        up, down = crossings_15_16(ratios)
+        if up and down:
+            return seed_top, ratios
+    raise lib.MeasureError("no seed crosses 15/16 both ways")
+
+
+def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
+    log(f"ten-cycle run: band {band}, ladder code {classc}, vtune {v_lock:.4f} V")
+    seed_top, sequence = choose_seed(n_int, frac_top, 8)
+    log(f"ten-cycle run: seed {seed_top << 9} gives ratios {' '.join(map(str, sequence))}")
+    library = build_cosim(corner, "mash_cosim", "mash_ten", {})
+    settings = {"band": band, "classc": classc, "v_lock": v_lock, "n_int": n_int, "frac_top": frac_top,
+                "seed_top": seed_top, "library": library}
+
+    # Find the divider's edges with a reference that follows it
+    settings["enable_at"] = 1.0
+    deck = corner.workdir / "ten_first.sp"
+    deck.write_text(ten_deck(corner, "ten_first", first_pass_ref(corner.vdd), TEN_FIRST_STOP, settings,
+                             ["v(ref_clk)", "v(xtop.ref)", "v(fb_clk)"]))
+    started = time.monotonic()
+    text = lib.run_ngspice(str(deck), str(corner.workdir))
+    if "ten: ten_first done" not in text:
+        raise lib.MeasureError("first pass did not finish")
+    log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s")
+    first = lib.read_wrdata(str(corner.workdir / "ten_first.txt"), ["ref_clk", "ref", "fb"])
+    half = corner.vdd / 2
+    fb_first = lib.edge_times(first["time"], first["fb"], half)
+    pin_edges = lib.edge_times(first["time"], first["ref_clk"], half)
+    inner_edges = lib.edge_times(first["time"], first["ref"], half)
+    later = fb_first[fb_first > TEN_SETTLE]
+    if later.size == 0 or pin_edges.size == 0 or inner_edges.size != pin_edges.size:
+        raise lib.MeasureError("first pass gave no usable fb or ref edges")
+    start = later[0]
+    buffer_delay = float(np.median(inner_edges - pin_edges))
+
+    # Replay the early reference, then step its phase
+    replay = pin_edges[pin_edges < start - T_REF / 2]
+    first_ref = start - static_error - TEN_PHASE_STEP - buffer_delay
+    periodic = first_ref + T_REF * np.arange(TEN_CYCLES + 1)
+    stop = periodic[-1] + T_REF / 2 + 1e-9
+    settings["enable_at"] = start - 1.5e-9
+    deck = corner.workdir / "ten.sp"
+    deck.write_text(ten_deck(corner, "ten", replay_ref(corner.vdd, np.concatenate((replay, periodic)), stop),
+                             stop, settings, TEN_VECTORS))
+    log(f"ten-cycle run: judged cycles from {first_ref * 1e9:.3f} ns, ref buffer {buffer_delay * 1e12:.0f} ps")
+    started = time.monotonic()
+    text = lib.run_ngspice(str(deck), str(corner.workdir))
+    if "ten: ten done" not in text:
+        raise lib.MeasureError("ten-cycle transient did not finish")
+    log(f"ten-cycle run: {time.monotonic() - started:.0f} s of ngspice")
+    table = lib.read_wrdata(str(corner.workdir / "ten.txt"), TEN_SAVED)
+    if table["time"][-1] < 0.999 * stop:
+        raise lib.MeasureError(f"ten-cycle run stopped at {table['time'][-1] * 1e9:.2f} ns")
+    return ten_measure(table, corner.vdd, first_ref + buffer_delay)
+
+
+def ten_measure(table, vdd, first_ref):
+    """Figures of the ten-cycle run."""
+    t = table["time"]
+    half = vdd / 2
+    ref = lib.edge_times(t, table["ref"], half)
+    fb = lib.edge_times(t, table["fb"], half)
+    judged_ref = ref[ref > first_ref - T_REF / 4][:TEN_CYCLES]
+    if judged_ref.size != TEN_CYCLES:
+        raise lib.MeasureError(f"{judged_ref.size} judged ref edges, expected {TEN_CYCLES}")
+
+    # Count VCO cycles in each divider period of the window
+    vco = lib.edge_times(t, table["outp"] - table["outn"], 0.0)
+    window_fb = fb[(fb > judged_ref[0] - T_REF / 2) & (fb < judged_ref[-1] + T_REF / 2)]
+    counts = lib.cycle_counts(vco, window_fb)
+    before = fb[fb < window_fb[0]]
+    if before.size < MMD_LATENCY:
+        raise lib.MeasureError("no divider period before the window to read the first ratio from")
+    edges_for_ratio = np.concatenate((before[-MMD_LATENCY:], window_fb))
+    middle = 0.5 * (edges_for_ratio[1:] + edges_for_ratio[:-1])
+    bits = [table[f"p{k}"] for k in (4, 3, 2, 1, 0)]
+    commanded = lib.sample_ratios(t, bits, middle[:counts.size], vdd)
+    errors = lib.count_errors(counts, commanded)
+
+    # Pump charge and phase error, cycle by cycle
+    phase = lib.paired_phase_errors(judged_ref, fb, T_REF)
+    charge = lib.cycle_charge(t, table["icp"], judged_ref, T_REF)
+
+    # Supply power and output duty over the window
+    span = (judged_ref[0], judged_ref[-1])
+    power = lib.mean_power(t, -table["isup"], vdd, *span)
+    inside = (t >= span[0]) & (t <= span[1])
+    duty = lib.duty_pct(t[inside], table["clk_out"][inside], half)
+    return {
+        "count_errors": errors,
+        "counts": counts,
+        "commanded": commanded,
+        "phase_error_s": phase,
+        "charge_c": charge,
+        "power_mw": power * 1e3,
+        "duty_pct": duty,
+        "early_flags": int(np.count_nonzero(np.interp(judged_ref + T_REF / 2, t, table["early"]) > half)),
+        "late_flags": int(np.count_nonzero(np.interp(judged_ref + T_REF / 2, t, table["late"]) > half)),
+    }
+
+
+# Comparison with the model
+
+def response_error_pct(run, model, scale):
+    """rms difference of two per-cycle responses as % of a scale."""
+    run = np.asarray(run, dtype=float)
+    model = np.asarray(model, dtype=float)
+    if run.size == 0 or run.shape != model.shape:
+        raise lib.MeasureError("responses do not pair up")
+    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model))):
+        raise lib.MeasureError("a response holds a missing cycle")
+    if not scale > 0:
+        raise lib.MeasureError("comparison scale must be positive")
+    return 100 * float(np.sqrt(np.mean((run - model) ** 2))) / scale
+
+
+def settle_comparison(settle, params, fit):
+    """Model run from the filter state where the modulator took over, against the run.
+
+    The model starts from the three capacitor voltages and the phase error
+    that the run shows there, with the behavioural VCO's tuning curve and the
+    run's ratios, and both are compared cycle by cycle on frequency error.
+    """
+    from model.timedomain import LoopSimulator
+
+    start = settle["landing_index"]
+    cycles = min(SETTLE_COMPARED, settle["freq_error_ppm"].size - start)
+    if cycles < SETTLE_COMPARED // 2:
+        raise lib.MeasureError("too few settling cycles to compare")
+
+    def slope(v):
+        dv = v - fit["v0"]
+        return fit["k1"] + 2 * fit["k2"] * dv + 3 * fit["k3"] * dv ** 2
+
+    simulator = LoopSimulator(params, frequency=lambda v: float(behav_frequency(fit, v)), slope=slope)
+    model = simulator.run(cycles, settle["state_at_landing"], settle["phase_error_s"][start],
+                          moduli=settle["moduli_from_landing"])
+    run = settle["freq_error_ppm"][start:start + cycles]
+    scale = float(np.max(np.abs(run)))
+    return response_error_pct(run, model["freq_error_ppm"][:cycles], scale), run[0]
+
+
+def step_comparison(ten, params, static_error):
+    """Model phase-step response with the run's ratios, against the ten-cycle run."""
+    from model.timedomain import phase_step_response
+
+    run = ten["phase_error_s"]
+    step = run[0] - static_error
+    model = phase_step_response(params, run[0] - params.static_error, TEN_CYCLES, moduli=ten["commanded"])
+    return response_error_pct(run, model["phase_error_s"][:run.size], abs(step)), step
+
+
+# Plot of the settling run
+
+def plot_settling(folder, output):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = lib.read_wrdata(str(Path(folder) / "settle.txt"), SETTLE_SAVED)
+    t = table["time"]
+    half = float(np.max(table["ref"])) / 2
+    ref = lib.edge_times(t, table["ref"], half)
+    fb = lib.edge_times(t, table["fb"], half)
+    ref = ref[(ref > t[0] + T_REF) & (ref < t[-1] - T_REF)]
+    keep = [k for k, when in enumerate(ref) if np.min(np.abs(fb - when)) < T_REF / 2]
+    errors = lib.phase_errors(ref[keep], fb, T_REF)
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6, 4), dpi=100)
+    top.plot(t * 1e6, table["vtune"], linewidth=0.8)
+    top.set_ylabel("vtune (V)")
+    bottom.plot(ref[keep] * 1e6, errors * 1e9, ".", markersize=1.5)
+    bottom.set_ylabel("fb - ref (ns)")
+    bottom.set_xlabel("time (us)")
+    top.set_title("Settling run at tt (schematic pump and filter, behavioural VCO)", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+# Bench
+
+FIGURES = ["settle_ppm", "count_errors", "wrong_sign_cycles", "step_error_pct", "settle_error_pct",
+           "power_mw", "duty_pct"]
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def loop_work(corner, nominal, details):
+    from model import lock
+    import vco_lib
+
+    n_int, n_frac = int(np.floor(nominal.n)), int(round((nominal.n - np.floor(nominal.n)) * 2 ** 20))
+    target = 2 * (n_int + n_frac / 2 ** 20) * F_REF
+    curves, presets = details["curves"], details["presets"]
+    bands = [b for b in lock.candidate_bands(presets, target, F_REF) if b in curves]
+    if not bands:
+        raise lib.MeasureError("no measured band can hold the target")
+    band = min(bands, key=lambda b: abs(presets[b] - target))
+    classc = vco_lib.CLASS_C_CODE
+    v_lock = curves[band].vtune_at(target)
+    if v_lock is None:
+        raise lib.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+    fit = behav_fit(curves[band], v_lock)
+    preset_ppm = (float(behav_frequency(fit, nominal.v_preset)) / target - 1) * 1e6
+    log(f"band {band}, lock at vtune {v_lock:.4f} V, preset {nominal.v_preset:.4f} V is {preset_ppm:.0f} ppm off")
+    results = {}
+    failures = []
+
+    # Start the settling run, which runs beside the ten-cycle run unless LOOP_JOBS is 1
+    settle_job = None
+    try:
+        settle_job = start_settling(corner, fit, n_int, n_frac, band, classc, nominal.v_preset)
+        if os.environ.get("LOOP_JOBS", "2") == "1":
+            lib.finish_ngspice(settle_job[0])
+    except (lib.MeasureError, subprocess.SubprocessError) as problem:
+        failures.append(f"settling run: {problem}")
+        settle_job = None
+
+    # Ten cycles on transistors
+    ten = None
+    try:
+        frac_top = n_frac >> 9
+        n_ten = mash_cosim_n(n_int, frac_top)
+        v_ten = curves[band].vtune_at(2 * n_ten * F_REF)
+        ten = ten_cycle_run(corner, band, classc, v_ten, n_int, frac_top, nominal.static_error)
+        for name in ("count_errors", "power_mw", "duty_pct"):
+            results[name] = ten[name]
+        log("ten-cycle run: counts " + " ".join(map(str, ten["counts"])) + ", commanded "
+            + " ".join(str(2 * r) for r in ten["commanded"]))
+        log("ten-cycle run: phase error (ps) " + " ".join(f"{e * 1e12:.0f}" for e in ten["phase_error_s"]))
+        log("ten-cycle run: charge (fC) " + " ".join(f"{q * 1e15:.1f}" for q in ten["charge_c"]))
+        log(f"ten-cycle run: early {ten['early_flags']}, late {ten['late_flags']}")
+    except (lib.MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+        failures.append(f"ten-cycle run: {problem}")
+
+    # Finish the settling run
+    static_error = None
+    if settle_job is not None:
+        try:
+            settle = finish_settling(corner, settle_job, fit, n_int + n_frac / 2 ** 20)
+            results["settle_ppm"] = settle["settle_ppm"]
+            static_error = settle["static_error_s"]
+            log(f"settling run: {settle['signed_ppm']:.2f} ppm over the last {SETTLE_WINDOW_S * 1e6:.1f} us, "
+                f"state {settle['state_end']}, lock {int(settle['lock_end'])}, "
+                f"static error {static_error * 1e12:.0f} ps, vtune {settle['vtune_end']:.4f} V")
+            error, f_error = settle_comparison(settle, nominal, fit)
+            results["settle_error_pct"] = error
+            log(f"settling run: model compared from {f_error:.0f} ppm over {SETTLE_COMPARED} cycles")
+        except (lib.MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+            failures.append(f"settling run: {problem}")
+
+    # Judge the pump's sign against the lock point of the settling run
+    if ten is not None and static_error is not None:
+        try:
+            wrong, judged = lib.wrong_sign_cycles(ten["phase_error_s"], ten["charge_c"], static_error,
+                                                  TEN_DEADBAND)
+            results["wrong_sign_cycles"] = wrong
+            log(f"ten-cycle run: {judged} cycles judged for sign")
+            params = nominal.with_values(n=n_ten, v_lock=v_ten, kvco=float(curves[band].kvco(v_ten)))
+            error, step = step_comparison(ten, params, static_error)
+            results["step_error_pct"] = error
+            log(f"ten-cycle run: step of {step * 1e12:.0f} ps compared with the model")
+        except (lib.MeasureError, ValueError, RuntimeError) as problem:
+            failures.append(f"ten-cycle comparison: {problem}")
+    return results, failures
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "plot":
+        plot_settling(argv[2], ROOT / "doc" / "img" / "lock_transient.png")
+        return 0
+    if len(argv) != 2 or argv[1] not in ("model", "loop"):
+        print("usage: loop.py model|loop, or loop.py plot FOLDER", file=sys.stderr)
+        return 2
+    from model import bench as model_bench
+    from model.fit import FitError
+
+    # Refuse the corners whose whole-loop runs are not closed yet
+    # The settling and ten-cycle runs have been brought up at tt only, so the
+    # other corners fail at once instead of spending an hour of CPU on them.
+    corner_name = os.environ.get("SIGNOFF_CORNER", "")
+    if argv[1] == "loop" and corner_name not in CLOSED_CORNERS:
+        print(f"loop: the whole-loop runs are not closed at corner {corner_name or '(unset)'} yet, "
+              f"only at {', '.join(CLOSED_CORNERS)}", file=sys.stderr)
+        return 1
+
+    started = time.monotonic()
+    try:
+        corner = Corner(os.environ)
+        details = {}
+        figures, nominal = model_bench.run_model(os.environ, details=details)
+    except (lib.MeasureError, FitError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+        print(f"loop: model failed: {problem}", file=sys.stderr)
+        return 1
+    log(f"model done after {time.monotonic() - started:.0f} s")
+    if argv[1] == "model":
+        for name, value in figures.items():
+            print_figure(name, value)
+        return 0
+
+    for name, value in figures.items():
+        log(f"model {name}: {value:.4g}")
+    try:
+        results, failures = loop_work(corner, nominal, details)
+    except (lib.MeasureError, FitError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+        results, failures = {}, [str(problem)]
+    for name in FIGURES:
+        if name in results:
+            print_figure(name, results[name])
+    missing = [name for name in FIGURES if name not in results]
+    for failure in failures:
+        print(f"loop: failed: {failure}", file=sys.stderr)
+    if missing:
+        print(f"loop: not measured: {', '.join(missing)}", file=sys.stderr)
+    log(f"bench done after {time.monotonic() - started:.0f} s")
+    return 1 if failures or missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
