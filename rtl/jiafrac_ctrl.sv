@@ -10,14 +10,15 @@ module jiafrac_ctrl #(
     parameter logic [19:0] N_FRAC_RESET = 20'd209715,
     parameter logic [19:0] SEED_RESET = 20'd0,
     parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
-    parameter logic [3:0]  CLASSC_CODE_RESET = 4'd4,
+    parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
     parameter logic [2:0]  BAND_RESET = 3'd4,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1,
     parameter int          LOCK_CYCLES = 512,
     parameter int          LOSS_WINDOW = 16,
     parameter int          LOSS_ERRORS = 4,
     parameter int          SEARCH_HALF_STEP = 51,
-    parameter int          SEARCH_ACCEPT = 82
+    parameter int          SEARCH_ACCEPT = 82,
+    parameter int          DWELL_CYCLES = 16
 ) (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -114,7 +115,9 @@ module jiafrac_ctrl #(
         .last_count   (last_count)
     );
 
-    startup_sequencer sequencer (
+    startup_sequencer #(
+        .DWELL_CYCLES (DWELL_CYCLES)
+    ) sequencer (
         .clk          (ref_clk),
         .rst_n        (ref_rst_n),
         .run          (run),

@@ -66,9 +66,9 @@ class AmplitudeModel:
     oscillator running at or above amp_code of the band.
     """
 
-    start_code: int = 8
-    hold_code: tuple = (2,) * 8
-    amp_code: tuple = (3,) * 8
+    start_code: int = 10
+    hold_code: tuple = (4,) * 8
+    amp_code: tuple = (5,) * 8
     start_cycles: int = 100
     rise_cycles: int = 8
     fall_cycles: int = 4

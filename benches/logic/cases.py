@@ -215,7 +215,7 @@ async def cold_start(dut):
     await lock_from_cold(bench)
     expected = am.nearest_band(bench.target)
     bench.check(int(dut.band.value) == expected, f"band {int(dut.band.value)} is the nearest band {expected}")
-    bench.check(int(dut.ladder.value) == 4, f"ladder at the class-C code 4 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 6, f"ladder at the class-C code 6 ({int(dut.ladder.value)})")
 
     # Hold lock and settle to 50 ppm
     since = bench.ref_cycles
@@ -342,7 +342,7 @@ async def amplitude_case(dut, name, n, amplitude, expected_ladder):
     bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
     bench.check(int(dut.ladder.value) == expected_ladder,
                 f"ladder one code above the failing code: {expected_ladder} ({int(dut.ladder.value)})")
-    first_low = next((e[0] for e in bench.trace if e[4] <= 4), None)
+    first_low = next((e[0] for e in bench.trace if e[4] <= 6), None)
     returned = first_low is not None and any(e[4] == 14 for e in bench.trace if e[0] > first_low)
     bench.check(returned, "ladder went back to the start-up code after the drop")
     return bench
@@ -351,16 +351,16 @@ async def amplitude_case(dut, name, n, amplitude, expected_ladder):
 @cocotb.test()
 async def amp_drop_after_search(dut):
     """amp_ok falls slowly on the chosen low band, after the search has ended."""
-    amplitude = am.AmplitudeModel(amp_code=(3, 3, 3, 3, 3, 5, 5, 5), fall_cycles=400)
-    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 5)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 7, 7, 7), fall_cycles=400)
+    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 7)
     bench.finish()
 
 
 @cocotb.test()
 async def amp_drop_in_search(dut):
     """amp_ok falls at once on the lowest band, met only in the last count."""
-    amplitude = am.AmplitudeModel(amp_code=(3, 3, 3, 3, 3, 3, 3, 5))
-    bench = await amplitude_case(dut, "amp_drop_in_search", 12.18, amplitude, 5)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7))
+    bench = await amplitude_case(dut, "amp_drop_in_search", 12.18, amplitude, 7)
     bench.finish()
 
 
@@ -368,8 +368,8 @@ async def amp_drop_in_search(dut):
 async def amp_drop_in_recheck(dut):
     """amp_ok falls on the lowest band during the 16-cycle recheck."""
     # The check count leaves about 215 cycles on band 7 before the recheck
-    amplitude = am.AmplitudeModel(amp_code=(3, 3, 3, 3, 3, 3, 3, 5), fall_cycles=222)
-    bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 5)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7), fall_cycles=222)
+    bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 7)
     states = [before[1] for before, after in zip(bench.trace, bench.trace[1:])
               if after[4] == 14 and before[4] < 14]
     bench.check(states[:1] == [RECHECK], f"drop met in RECHECK ({[STATE_NAMES[s] for s in states]})")
@@ -379,8 +379,8 @@ async def amp_drop_in_recheck(dut):
 @cocotb.test()
 async def classc_stop(dut):
     """The oscillator stops at the class-C code and needs the start-up bias again."""
-    amplitude = am.AmplitudeModel(hold_code=(5,) * 8, amp_code=(5,) * 8)
-    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 5)
+    amplitude = am.AmplitudeModel(hold_code=(7,) * 8, amp_code=(7,) * 8)
+    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 7)
     counts_ok = all(e[6] for e in bench.trace if e[1] == SEARCH)
     bench.check(counts_ok, "oscillator running through every search count")
     bench.finish()

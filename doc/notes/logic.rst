@@ -36,7 +36,7 @@ Offset Name     Bits    Reset   Function
 0x04   DIVIDER  19:0    209715  fraction of N in units of 2^-20
 0x08   SEED     19:0    0       first-stage accumulator value loaded while the modulator is off
 0x0C   LADDER   3:0     14      start-up code
-0x0C   LADDER   7:4     4       class-C code
+0x0C   LADDER   7:4     6       class-C code
 0x10   BAND     2:0     4       band for the ladder walk, or the band in manual mode
 0x14   PUMP     1:0     1       value on the pump_scale port
 0x18   STATUS   3:0     RO      state
@@ -62,7 +62,7 @@ N_INT_RESET          13      DIVIDER integer part
 N_FRAC_RESET         209715  DIVIDER fraction, round(0.2 x 2^20)
 SEED_RESET           0       SEED
 STARTUP_CODE_RESET   14      LADDER start-up code
-CLASSC_CODE_RESET    4       LADDER class-C code
+CLASSC_CODE_RESET    6       LADDER class-C code
 BAND_RESET           4       BAND
 PUMP_SCALE_RESET     1       PUMP
 LOCK_CYCLES          512     clean cycles before lock (must exceed 500, the clean run of a 1000 ppm error)
@@ -70,6 +70,7 @@ LOSS_WINDOW          16      cycles in the loss-of-lock window
 LOSS_ERRORS          4       flagged cycles in the window that drop lock
 SEARCH_HALF_STEP     51      half a band step in sixteenths of a count (1% of 24 N at N = 13.2)
 SEARCH_ACCEPT        82      acceptance limit of the check count in sixteenths of a count (0.45 x 3.6% of 24 N)
+DWELL_CYCLES         16      reference cycles at each ladder code and in the recheck
 ==================== ======= ==========================================================
 
 A bench can start the logic in a chosen state by building its own copy of the wrapper with Verilator ``-G`` options. No test-only mode is involved, because a product part can reach the same state through the registers.

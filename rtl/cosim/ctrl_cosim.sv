@@ -24,14 +24,15 @@ module ctrl_cosim #(
     parameter logic [19:0] N_FRAC_RESET = 20'd209715,
     parameter logic [19:0] SEED_RESET = 20'd0,
     parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
-    parameter logic [3:0]  CLASSC_CODE_RESET = 4'd4,
+    parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
     parameter logic [2:0]  BAND_RESET = 3'd4,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1,
     parameter int          LOCK_CYCLES = 512,
     parameter int          LOSS_WINDOW = 16,
     parameter int          LOSS_ERRORS = 4,
     parameter int          SEARCH_HALF_STEP = 51,
-    parameter int          SEARCH_ACCEPT = 82
+    parameter int          SEARCH_ACCEPT = 82,
+    parameter int          DWELL_CYCLES = 16
 ) (
     input  logic [5:0]  in,
     output logic [17:0] out
@@ -56,7 +57,8 @@ module ctrl_cosim #(
         .LOSS_WINDOW        (LOSS_WINDOW),
         .LOSS_ERRORS        (LOSS_ERRORS),
         .SEARCH_HALF_STEP   (SEARCH_HALF_STEP),
-        .SEARCH_ACCEPT      (SEARCH_ACCEPT)
+        .SEARCH_ACCEPT      (SEARCH_ACCEPT),
+        .DWELL_CYCLES       (DWELL_CYCLES)
     ) control (
         .ref_clk     (in[5]),
         .fb_clk      (in[4]),
