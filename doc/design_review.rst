@@ -44,7 +44,7 @@ First review
      - Without a tail the class-C amplitude grows until the conducting device enters triode, so the core current is at least V_diff/Rp. With Rp = 450 Ω the core drew 3.5 mW at 1.26 V, and the class-C cut was at most 24%.
      - high
      - Coil of 2.9 nH (Rp about 650 Ω) and a start-up code sized from the measured class-C current.
-     - Rows core_power (``vco_noise`` bench), classc_cut and classc_amplitude (``vco_startup`` bench).
+     - Rows core_power (``vco_noise`` bench), classc_cut and classc_amplitude (``vco_startup`` bench). The fix did not hold: the first-cut core still swings until its drains bottom near ground, so core_power and classc_cut are missed and listed in ``signoff/pending``, with three recorded attempts in the design notes.
    * - R7
      - The ladder was walked to class C on the reset band. Rp falls toward the low bands, so moving to the lowest band after the search cut the amplitude to 0.55 V.
      - medium
@@ -54,7 +54,7 @@ First review
      - Ratios 16 and 17 use the fourth 2/3 cell and 9 to 15 the range extension, which toggles in a few percent of cycles in lock. A bench that held each ratio, and a ten-cycle run that crossed 15/16 only sometimes, would pass a late P or extension bit.
      - medium
      - The divider bench drives the MMD at 1.79 GHz from mash111 through kit buffers with the real fb_clk-to-P delay, including 15 to 16, 16 to 15, 9 to 17 and 17 to 9, and counts every period. The ten-cycle run seeds the MASH to cross 15/16.
-     - Rows divider_ratios (``divider`` bench) and lock_count_tt (``loop`` bench).
+     - Row divider_ratios (``divider`` bench), met at tt, ss and ff. Row lock_count_tt (``loop`` bench) is not reached yet and is listed in ``signoff/pending``. No MASH 1-1-1 output at N = 13.2 steps directly between 15 and 16, so the divider bench adds a pattern through the same kit buffers for the four changes.
    * - R9
      - A behavioural VCO at 3.3 GHz in the settling run needs 0.66 to 2.6 million time steps, and the CPU budget left out the mismatch samples, the flow and the faults.
      - medium
@@ -64,7 +64,7 @@ First review
      - The MASH was given 0.3 ps of the jitter budget, but through this filter it is 0.34 to 0.69 ps, and a 3% pump mismatch folds MASH noise into the band for another 0.7 to 0.9 ps.
      - medium
      - A constant pump offset keeps the pump on one side of zero (raised by S4 below).
-     - Row jitter (model, with the folding term of the measured mismatch). Stretch rows jitter_stretch and frac_spur.
+     - Row jitter (model, with the measured offset and mismatch in its time-domain run), missed at ss (2.30 ps) and listed in ``signoff/pending``. Stretch rows jitter_stretch and frac_spur.
 
 Second reading
 --------------
@@ -82,11 +82,11 @@ Second reading
      - Backing up one ladder code cannot restart a class-C oscillator that has stopped. On a slow, cold part the amplitude collapses within about 1 ns, one code up is still below threshold, and the sequencer went on to band search with fb_clk stopped. The recheck had the same fault.
      - high
      - On any amp_ok drop the ladder returns to the start-up code, waits for amp_ok, then steps down only to one code above the failing one. The recheck does the same.
-     - ``logic`` bench cases with an oscillator model that stops below a threshold code, in the ladder walk, in the search, after the search and in the recheck. A copy of the logic with the old rule fails three of them.
+     - ``logic`` bench cases with an oscillator model that stops below a threshold code, in the ladder walk, in the search, after the search and in the recheck. The planted fault ``sequencer_backs_up_one_code`` restores the old rule, and the logic bench fails four cases with it.
    * - S2
      - The lock window is a delay of kit cells. At ff, 1.26 V and -40 °C a 2 ns chain is near 1.3 ns, which flags normal cycles inside the MASH wander, so a locked loop reports lock late or never.
      - medium
-     - Size the window from its fast-corner minimum, above the static error plus the MASH wander with margin, and measure both thresholds at every corner.
+     - The window is taken from the reference clock rather than from a delay chain: DN is sampled at the rising edge of ref and UP at its falling edge through a 175 ps kit delay. The window runs from about -0.08 to +3.5 ns of fb lag around the 1.7 ns static error, with 0.44 to 0.61 ns of margin beyond the MASH wander at tt, ss and ff, and a 1000 ppm error still leaves it within 230 to 249 cycles.
      - ``pfd_cp`` bench prints both window thresholds at each corner.
    * - S3
      - The chosen band has no budget for supply and temperature drift after lock. At ss the search may leave vtune near the top of its range, and a supply step of 120 mV plus temperature drift can push it past the pump's compliance.
@@ -96,5 +96,5 @@ Second reading
    * - S4
      - A 5% pump offset is balanced by a 0.4 ns pulse, while the MASH wanders the phase by ±1.2 ns, so the error crosses zero and the UP/DN mismatch folds MASH noise into the band.
      - medium
-     - Set the offset above 15% of Icp with corner margin and centre the lock window on the resulting static error.
+     - The pump carries an offset sink of about 20% of Icp (20.2 to 20.4% at tt, ss and ff), which gives a static error of about 1.7 ns, and the lock window is centred on it (S2).
      - ``pfd_cp`` bench prints the offset at each corner. The model's time-domain run includes the measured offset and mismatch (rows jitter and frac_spur).

@@ -1,5 +1,5 @@
-Design notes: closed loop, settling run and ten-cycle run
-=========================================================
+Closed loop, settling run and ten-cycle run
+===========================================
 
 The first settling deck started from a DC operating point in which every d_cosim output still read 0, so preset was low and the loop filter came up at 0 V instead of the preset voltage. The deck now sets the filter's three capacitor nodes to the preset voltage with .ic, and the logic raises preset at its first event.
 

@@ -1,5 +1,5 @@
-Design notes: PFD, charge pump, loop filter and lock sampler
-===========================================================
+PFD, charge pump, loop filter and lock sampler
+==============================================
 
 The PFD reset pulse came out at 386 ps at tt with the AND gate and one inverter in the reset path. The kit flip-flop's own path from RESET_B to Q is four gate stages (about 300 ps), so the extra delay was removed and a single sg13g2_nand2_1 now drives both RESET_B pins. With the pump and the sampler as loads the pulse is still about 380 ps at tt, so the 150 to 250 ps target of the plan cannot be met with sg13g2_dfrbp_1. There is no dead zone, and the longer overlap only adds both currents for the same time, which the UP/DN match keeps small.
 

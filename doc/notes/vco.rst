@@ -24,7 +24,7 @@ All figures below are from single points on the schematic (runs of 12 to 16 ns, 
 
 1. Gate coupling near 1. The DC block was raised to 4 pF (k about 0.96), and the pair width and class-C code were varied. Every design that holds class C at ss settles at 1.4 to 1.8 V differential peak, because the lowest amplitude that sustains lies well above the triode estimate. A pair just strong enough at ss runs into the voltage limit at ff. With 48/0.26 um at code 6, ss holds at 1.46 V and 5.4 mW in band 6 at vtune 0.30 V, and ff draws 9.9 mW at 2.66 V in band 5. With 32 um at code 8 and 24 um at code 10, ss decays in band 6 while ff still draws 9.3 and 9.0 mW. The lowest ff power seen in a held state was 4.4 mW in band 0 (16 um at code 4, 1.75 V) and 5.1 mW in band 5 (24 um at code 3, 1.60 V), and neither pair held class C at ss in band 7 at codes up to 4. Dropped.
 
-2. Pair in sg13_hv_nmos (L 0.45 um, 4 pF DC block). The thicker oxide lowers the gain so much that ss does not oscillate even at 96 um and code 15, while ff at 48 um and code 15 draws 6.5 mW at 1.97 V and at 96 um 10.5 mW. The peak |Vgd| falls to 2.4 to 2.9 V but the spread between ss and ff grows. Dropped.
+2. Pair in sg13_hv_nmos (L 0.45 um, 4 pF DC block). The thicker oxide lowers the gain so much that ss does not oscillate even at 96 um and code 15, while ff at 48 um and code 15 draws 6.5 mW at 1.97 V and at 96 um 10.5 mW. The peak gate-drain voltage falls to 2.4 to 2.9 V but the spread between ss and ff grows. Dropped.
 
 3. Source degeneration of each device with its own 59 or 100 ohm rppd to vss (48 um, 4 pF DC block), to make the pulse current follow the resistor rather than the mobility. At codes 8 and 11 ss still decays in band 7, and ff draws 4.4 to 6.8 mW at 1.48 to 1.93 V. Raising the ladder to codes 11 and 14 with an 8 or 16 um pair biased above threshold gave 4.2 to 8.0 mW at ff and no oscillation at ss in band 7. A small DC block (0.2 pF, k about 0.5) with 48 um at codes 10 and 14 holds at ss (5.9 and 8.2 mW in band 6) but draws 10.4 and 11.9 mW at ff, as the later triode entry predicts. Dropped.
 

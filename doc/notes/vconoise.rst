@@ -1,5 +1,5 @@
-Design notes: VCO phase noise bench
-===================================
+VCO phase noise bench
+=====================
 
 The phase noise is an estimate by the impulse sensitivity function (ISF) method, because ngspice has no periodic noise analysis and its devices are silent in a transient. The bench finds the band that holds 3.30 GHz at 0.575 V of vtune with the vco bench's class-C ladder code, kicks outp 20 times with ±20 fC in a transient and reads each kick's phase shift against a kick-free reference run about six cycles later. The pair's drain noise comes from .noise on a copy of the pair device held at 64 bias points of one cycle. The coil's noise comes from .noise on the coil model, and the remaining tank loss is found from the pair's fundamental current and given the thermal noise of a resistor. Both sides are counted alike, because outn matches outp half a cycle later within 2 mV at tt.
 

@@ -1,0 +1,15 @@
+============
+Design notes
+============
+
+These notes keep each design failure met while the blocks were brought up, with its cause and its fix, and the attempts that did not lead to a fix. Each block has its own file under ``doc/notes``. Every figure in them comes from a schematic simulation at the corner named beside it, run by hand or by the bench named, unless the note says it is from the model.
+
+.. include:: notes/vco.rst
+.. include:: notes/vconoise.rst
+.. include:: notes/vcoamp.rst
+.. include:: notes/cml.rst
+.. include:: notes/mmd.rst
+.. include:: notes/pump.rst
+.. include:: notes/logic.rst
+.. include:: notes/model.rst
+.. include:: notes/loop.rst
