@@ -163,22 +163,29 @@ def point_complete(path):
         return False
 
 
-def read_point(path):
-    """Columns of one wrdata file, keyed by COLUMNS plus 'time'."""
+def read_columns(path, columns, rising_time=False):
+    """Columns of a wrdata file with one time scale, keyed by name plus 'time'."""
     if not os.path.exists(path):
         raise MeasureError(f"missing {path}")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasureError(f"unreadable {path}: {error}") from error
-    if data.shape[1] != len(COLUMNS) + 1 or data.shape[0] < 10:
-        raise MeasureError(f"{path} has shape {data.shape}")
+    if data.shape[1] != len(columns) + 1 or data.shape[0] < 10:
+        raise MeasureError(f"{path} has shape {data.shape}, {len(columns) + 1} columns needed")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path} holds non-finite values")
-    point = {"time": data[:, 0]}
-    for index, name in enumerate(COLUMNS):
-        point[name] = data[:, index + 1]
-    return point
+    if rising_time and np.any(np.diff(data[:, 0]) <= 0):
+        raise MeasureError(f"{path} has a time column that does not rise")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        table[name] = data[:, index + 1]
+    return table
+
+
+def read_point(path):
+    """Columns of one tuning point, keyed by COLUMNS plus 'time'."""
+    return read_columns(path, COLUMNS)
 
 
 def rising_crossings(time, value, level=0.0):

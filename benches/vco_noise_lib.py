@@ -226,20 +226,7 @@ def kick_deck(header, netlist, vdd, band, vtune, gates, step, stop, start, path,
 
 def read_wave(path):
     """Columns of a kick run's wrdata file, keyed by WAVE_COLUMNS plus 'time'."""
-    if not os.path.exists(path):
-        raise MeasureError(f"missing {path}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"unreadable {path}: {error}") from error
-    if data.shape[1] != len(WAVE_COLUMNS) + 1 or data.shape[0] < 10:
-        raise MeasureError(f"{path} has shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds non-finite values")
-    wave = {"time": data[:, 0]}
-    for index, name in enumerate(WAVE_COLUMNS):
-        wave[name] = data[:, index + 1]
-    return wave
+    return vco_lib.read_columns(path, WAVE_COLUMNS)
 
 
 def wave_complete(path, stop):

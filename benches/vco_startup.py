@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import vco_lib  # noqa: E402
+from vco_lib import MeasureError  # noqa: E402
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 SPICEINIT = Path(PDK_ROOT) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
@@ -50,31 +51,11 @@ COLUMNS = ("outp", "outn", "itank", "icore", "amp_ok",
            "state3", "state2", "state1", "state0")
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
 # Waveform measurements
 
 def read_wave(path, columns=COLUMNS):
     """Columns of a wrdata file written with one time scale and vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {path}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"unreadable {path}: {error}") from error
-    if data.shape[1] != len(columns) + 1 or data.shape[0] < 10:
-        raise MeasureError(f"{path} has shape {data.shape}, {len(columns) + 1} columns needed")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path} holds non-finite values")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path} has a time column that does not rise")
-    wave = {"time": data[:, 0]}
-    for index, name in enumerate(columns):
-        wave[name] = data[:, index + 1]
-    return wave
+    return vco_lib.read_columns(path, columns, rising_time=True)
 
 
 def code_of(bits, vdd):
