@@ -87,7 +87,7 @@ Second reading
      - The lock window is a delay of kit cells. At ff, 1.26 V and -40 °C a 2 ns chain is near 1.3 ns, which flags normal cycles inside the MASH wander, so a locked loop reports lock late or never.
      - medium
      - The window is taken from the reference clock rather than from a delay chain: DN is sampled at the rising edge of ref and UP at its falling edge through a 175 ps kit delay. The window runs from about -0.08 to +3.5 ns of fb lag around the 1.7 ns static error, with 0.44 to 0.61 ns of margin beyond the MASH wander at tt, ss and ff, and a 1000 ppm error still leaves it within 230 to 249 cycles.
-     - ``pfd_cp`` bench prints both window thresholds at each corner.
+     - Rows lock_window_margin (at least 0.2 ns beyond the static error and the wander) and lock_window_exit (a 1000 ppm error leaves the window within 500 cycles) of the project's configuration, from the ``pfd_cp`` bench at tt, ss and ff.
    * - S3
      - The chosen band has no budget for supply and temperature drift after lock. At ss the search may leave vtune near the top of its range, and a supply step of 120 mV plus temperature drift can push it past the pump's compliance.
      - medium
@@ -97,4 +97,4 @@ Second reading
      - A 5% pump offset is balanced by a 0.4 ns pulse, while the MASH wanders the phase by ±1.2 ns, so the error crosses zero and the UP/DN mismatch folds MASH noise into the band.
      - medium
      - The pump carries an offset sink of about 20% of Icp (20.2 to 20.4% at tt, ss and ff), which gives a static error of about 1.7 ns, and the lock window is centred on it (S2).
-     - ``pfd_cp`` bench prints the offset at each corner. The model's time-domain run includes the measured offset and mismatch (rows jitter and frac_spur).
+     - Row pump_offset_min of the project's configuration (at least 15% over the control range, from the ``pfd_cp`` bench at tt, ss and ff). The model's time-domain run includes the measured offset and mismatch (rows jitter and frac_spur).

@@ -37,6 +37,9 @@ Every figure below comes from a schematic simulation of the first-cut transistor
 | Fractional spur, dBc (model) | ≤ -40 | -67.6 | -66.4 | -66.5 | `model` | stretch, met |
 | Settling, ppm | ≤ 50 | +35.4 | | | settling run by hand | met by hand, loop bench void |
 | Ten-cycle counts and pump sign | 0 | | | | `loop` | not reached |
+| Lock window beyond static error and MASH wander, ns (own row) | ≥ 0.2 | 0.611 | 0.436 | 0.559 | `pfd_cp` | met |
+| Cycles for a 1000 ppm error to leave the window (own row) | ≤ 500 | 230 | 240 | 249 | `pfd_cp` | met |
+| Smallest pump offset over the control range, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic` | met |
 | Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.646, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
 
