@@ -21,7 +21,7 @@ Every figure below comes from a schematic simulation of the first-cut transistor
 |---|---|---|---|---|---|---|
 | VCO range low, GHz | ≤ 3.20 | 3.021 | 2.948 | 3.071 | `vco` | met |
 | VCO range high, GHz | ≥ 3.36 | 3.595 | 3.626 | 3.590 | `vco` | met |
-| Band overlap, % | ≥ 30 | 52.95 | 56.61 | 55.73 | `vco` | met |
+| Band overlap, % | ≥ 30 | 52.95 | 56.59 | 55.73 | `vco` | met |
 | Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -107.6 | -102.5 | -110.1 | `vco_noise` | missed at ss |
 | VCO core power in class C, mW | ≤ 3 | 7.66 | 5.22 | 9.51 | `vco_noise` | missed |
 | Class-C current cut, % | ≥ 35 | 5.3 | | | run by hand, band 4 | missed, bench not run in sign-off |
@@ -35,15 +35,15 @@ Every figure below comes from a schematic simulation of the first-cut transistor
 | Loop bandwidth, MHz (model) | 0.7 to 1.4 | 1.09 to 1.15 | 1.25 to 1.39 | 1.03 to 1.13 | `model` | met |
 | Peaking, dB (model) | ≤ 2 | 1.07 | 0.99 | 1.26 | `model` | met |
 | Fractional spur, dBc (model) | ≤ -40 | -67.6 | -66.4 | -66.5 | `model` | stretch, met |
-| Settling, ppm | ≤ 50 | +35.4 | | | settling run by hand | met by hand, loop bench void |
+| Settling, ppm | ≤ 50 | +35.4 | | | `loop`, settling run | printed, but the bench run is void |
 | Ten-cycle counts and pump sign | 0 | | | | `loop` | not reached |
 | Lock window beyond static error and MASH wander, ns (own row) | ≥ 0.2 | 0.611 | 0.436 | 0.559 | `pfd_cp` | met |
 | Cycles for a 1000 ppm error to leave the window (own row) | ≤ 500 | 230 | 240 | 249 | `pfd_cp` | met |
 | Smallest pump offset over the control range, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic` | met |
-| Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.646, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
+| Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.677, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
 
-The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. Run by hand at tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run of the whole transistor loop does not yet reach its judged cycles, so the `loop` bench fails at tt and its figures are void. The bench refuses ss and ff until tt is closed.
+The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run of the whole transistor loop stops in its first pass at 8.3 ns (ngspice's time step collapses at vtune), so the `loop` bench exits with an error at tt and sign-off treats all its figures as void. The bench refuses ss and ff until tt is closed.
 
 ## Getting started
 
