@@ -24,3 +24,22 @@ The first settling run at tt lasted 3.5 µs and held +108 ppm over its last micr
 With the zero-volt probe between pump and filter taken out of the settling deck, the same run stopped at 149 ns. The probe is back.
 
 The first ten-cycle run at tt did not reach its judged cycles. Its first pass stopped at 9.2 ns when ngspice aborted the transient, and fb_clk had not risen once after the start. A 6 ns probe run of the same deck showed why fb_clk was late. The bias cell starts from uic in its zero-current state, with pb at 1.15 V, so the divide-by-2 has no tail current, its outputs rest near vdd and the MMD clock stays high. The bias current comes up through the start-up leg only after about 5.5 ns, and the MMD clock toggles from then on. The first pass now runs to 17 ns and judges from the first fb edge after 8 ns, which has not been run. The abort at 9.2 ns is not explained. An initial condition on the bias cell's pb node, and on the internal nodes of the decoupling capacitors, should shorten the start and may avoid it.
+
+Ten-cycle run start-up
+----------------------
+
+These findings come from scratch copies of the ten-cycle first pass at tt (schematic cells of the model run, band 3, ladder code 6, vtune 0.5411 V, seed 983040), run by hand one at a time. The committed bench was not changed or run.
+
+The first pass lost most of its initial conditions. With uic, every node without an .ic starts at 0 V, and that includes the inner node of each kit MIM capacitor, which sits behind the 55 milliohm series resistor of the cap_cmim subcircuit. Each capacitor therefore starts with 0 V across it and pulls its outer node with it at the first time point. In the committed deck the filter's zero node stayed below 10 mV instead of 0.541 V, vctrl rose only to 0.25 V by 9 ns, vgate started at 0.05 V instead of 0.44 V and took nanoseconds to recover, and the bias capacitor held pb at 1.15 V, which is the zero-current state that kept the divide-by-2 without tail current. The kit's MOS devices lose their initial conditions in the same way. They are OSDI models with inner nodes (and with rfmode=1 a substrate network) that an .ic line cannot name, because ngspice rejects the names, and uic starts them at 0 V. One varactor of the core (m=26, 5 um by 0.2 um, ng=2, rfmode=1) with its gate at 1.2 V and .ic 0.541 V on its source and drain started at 1.67 V. In the whole loop the same effect moved vtune from 0.541 V to 0.632 V at the first time point.
+
+The abort at 9.2 ns was reproduced with the committed deck and the cell netlists it used (188 s of CPU, "timestep too small" at 9.223 ns, trouble with node xtop.vtune). In that run the filter had lost its charge, vtune swung between 0.03 V and 0.69 V at twice the tank frequency, the tank swung 5.9 V peak to peak differentially with outp down to -0.48 V, and the VCO ran at 3.14 GHz. The time step collapsed while vtune was near 0.04 V. The log names only the node, so the device was not identified. The devices on vtune are the varactors, C3, R3 and the preset switches. The abort did not recur in any run that kept the filter at its set voltage.
+
+A first fix kept uic and added .ic values for the bias cell and for both plates and the inner node of every kit capacitor in the top, taken from a separate .op of the top without its logic (pump idle, vtune held, 1.6 s). This deck ran to 20 ns without a stop in 431 s of CPU (12,635 time points). The MMD clock toggled from 0.02 ns, and the first fb_clk edge after 8 ns came at 15.56 ns. The VCO, however, ran 2.7 % fast at 1 to 3 ns and still 0.83 % fast at 18 to 20 ns. The varactor charge is convex in the gate voltage, so vtune rose to a mean of 0.81 V as the swing grew, and that charge drains only slowly through R3 and R1 into C1 (vctrl rose from 0.541 V to 0.667 V in 10 ns). A deck with .ic values from the .op on every node of the top stopped at the first time point (trouble with node xtop.xcp.ncas), probably because the inner nodes of the MOS devices still started at 0 V.
+
+The fix that works is to drop uic. The transient's own operating point converged in 9 s (dynamic gmin stepping) once the eight .ic values of the deck were kept and the kick was reduced to 0.1 V on each side. The 20 ns run and the second pass below also held vcp and the inner nodes of the capacitors on the tank and filter nodes at the same values, which the operating point does not need. The 0.2 V across the coil's 5.43 ohm sets about 37 mA, which is close to the coil current at the steady 4.5 V swing, so the tank starts at full swing. The bias cell then starts on (pb at 0.666 V), every inner node is consistent, and the run to 20 ns took 416 s of CPU and ran through. The operating point failed (gmin and source stepping, 100 to 124 s) when .ic also held the bias cell, the self-biased buffers and the plates of the other capacitors, so those values must not be added. The operating point of the top without XSPICE parts converged with and without the kick, in 8 to 42 s. The committed kick of 0.25 V without uic was not tried.
+
+Two problems remain after this fix. The first divider period is set by the ratio register, which the operating point leaves in an arbitrary state while the modulator's outputs still read 0. It lasted 30 input periods (fb_clk at 0.83 ns and then 19.03 ns) instead of 13, also with .ic on the register outputs for 13, because those outputs moved within 0.1 ns while the register's D inputs still read 0. The first pass must therefore run to about 30 ns (8 ns plus 31 input periods of 0.6 ns, with margin) rather than 17 ns. Driving P from fixed levels during the first pass would make the first period defined, which was not tried. The second problem is the lock point. In the run without uic the VCO was 0.31 % fast at 0.2 to 3 ns, on target at 6 to 9 ns and 0.21 % slow at 18 to 20 ns, while the mean of vtune fell from 0.633 V to 0.567 V and vgate settled from 0.44 V to 0.42 V. vtune carries about 0.18 V peak to peak at twice the tank frequency. The loop on transistors therefore locks at a vtune other than the 0.5411 V taken from the VCO bench, and the judged cycles start with a frequency error of about -0.2 % that is still drifting. Its causes (the settled gate bias, the loads at the top level, the ripple on vtune) were not separated.
+
+The deck of the proposed change (the committed first pass without uic and with the 0.1 V kick) was checked for its operating point alone, which converged in 9.5 s with pb at 0.666 V. A second pass built from the 20 ns run without uic as ten_cycle_run builds it (first fb edge after 8 ns at 19.03 ns, judged reference edges from 16.32 ns, stop at 101.3 ns) ran to its end in 2187 s of CPU (67,522 time points, 21.6 s per simulated nanosecond). Measured with the bench's own functions on that scratch run, the nine divider periods in the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), no cycle had a pump charge against its phase error (judged against the settling run's static error of 1767 ps), supply power was 11.98 mW and the output duty cycle 49.6 %. The first phase error was 2601 ps, 31 ps short of the 2632 ps that the bench aims for with the model's static error of 1632 ps, and it fell by about 106 ps a cycle to 2072 ps over the first six cycles. Against the settling run's static error the step is therefore 834 ps. The comparison with the model (step_error_pct) was not computed.
+
+Not run: the bench itself through signoff, the ss and ff corners, a first pass that stops at 30 ns, P from fixed levels during the first pass, and the 0.25 V kick without uic.
