@@ -74,4 +74,4 @@ comparator       StrongARM latch with a set-reset latch, clocked by ref_clk
 Device stress
 =============
 
-``signoff`` does not check voltages across devices. The ``vco`` bench measured the pair's peak gate-drain voltage at 3.05 V (tt), 2.57 V (ss) and 3.38 V (ff), and its peak drain voltage at 2.44, 2.01 and 2.76 V. These are far above the rating of the kit's thin-oxide devices, and they follow from the class-C amplitude of 2.2 to 2.7 V differential peak that the first-cut core reaches. The clock pair of div2 sees about 1.47 V gate-source and 1.42 V gate-drain at tt. The amplitude must come down, or the pair must move to thick-oxide devices, before the core is drawn.
+``signoff`` does not check voltages across devices. The ``vco`` bench, run on the schematic by ``signoff sim`` at each corner, measured the pair's peak gate-drain voltage at 3.05 V (tt), 2.57 V (ss) and 3.38 V (ff), and its peak drain voltage at 2.44, 2.01 and 2.76 V. These are far above the rating of the kit's thin-oxide devices, and they follow from the class-C amplitude of 2.2 to 2.7 V differential peak that the first-cut core reaches. The clock pair of div2 sees about 1.47 V gate-source and 1.42 V gate-drain at tt, in a block check of the schematic (``benches/checks``). The amplitude must come down, or the pair must move to thick-oxide devices, before the core is drawn.
