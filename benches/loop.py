@@ -298,8 +298,13 @@ def finish_settling(corner, job, fit, n_exact):
 
 TEN_CYCLES = 10
 TEN_SETTLE = 8e-9
-TEN_FIRST_STOP = 17e-9
-TEN_MAX_STEP = 6e-12
+# The ratio register starts in an arbitrary state, so the first divider period
+# can last 31 input periods
+TEN_FIRST_STOP = 30e-9
+# At 6 ps the trapezoidal steps let the run stop once on a collapsed step at
+# vtune, and 3 ps also ran faster
+TEN_MAX_STEP = 3e-12
+TEN_KICK = 0.1
 TEN_PHASE_STEP = 1.0e-9
 TEN_DEADBAND = 25e-12
 MMD_LATENCY = 1
@@ -378,20 +383,23 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
         "",
         "* oscillator kick and filter at the lock point",
-        "* The run starts from these values with uic. The DC operating point of the",
-        "* whole loop with a kicked tank does not converge, and every logic node",
-        "* settles within the first nanosecond, long before the judged cycles.",
+        "* These hold the transient's own operating point, which keeps the charge of",
+        "* every kit capacitor and the inner nodes of the MOS models. A uic start",
+        "* lost that charge and stopped on a collapsed step at vtune. With further",
+        "* .ic values on the bias cell and the buffers the operating point failed.",
+        "* The 0.1 V kick drives about the coil current of the steady swing.",
         ".ic v(xtop.outp)={0:.3f} v(xtop.outn)={1:.3f} v(xtop.vctrl)={2:.4f} v(xtop.vtune)={2:.4f} "
         "v(xtop.xfilter.zero)={2:.4f} v(xtop.vgate)={3:.3f} v(xtop.xcore.gate1)={3:.3f} "
-        "v(xtop.xcore.gate2)={3:.3f}".format(vdd + 0.25, vdd - 0.25, s["v_lock"], 0.2 + 0.04 * s["classc"]),
+        "v(xtop.xcore.gate2)={3:.3f}".format(vdd + TEN_KICK, vdd - TEN_KICK, s["v_lock"],
+                                              0.2 + 0.04 * s["classc"]),
         "",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        "* trtol 3 rather than the default 7, which stops on the start from uic",
+        "* trtol 3, because the earlier uic start stopped in its first nanosecond at 5 and 7",
         "set xtrtol=3",
-        f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e} uic",
+        f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e}",
         f"echo ten: {title} done",
         "wrdata {}.txt {}".format(title, " ".join(save)),
         "rusage totiter traniter tranpoints",

@@ -54,7 +54,7 @@ First review
      - Ratios 16 and 17 use the fourth 2/3 cell and 9 to 15 the range extension, which toggles in a few percent of cycles in lock. A bench that held each ratio, and a ten-cycle run that crossed 15/16 only sometimes, would pass a late P or extension bit.
      - medium
      - The divider bench drives the MMD at 1.79 GHz from mash111 through kit buffers with the real fb_clk-to-P delay, including 15 to 16, 16 to 15, 9 to 17 and 17 to 9, and counts every period. The ten-cycle run seeds the MASH to cross 15/16.
-     - Row divider_ratios (``divider`` bench), met at tt, ss and ff. Row lock_count_tt (``loop`` bench) is not reached yet and is listed in ``signoff/pending``. No MASH 1-1-1 output at N = 13.2 steps directly between 15 and 16, so the divider bench adds a pattern through the same kit buffers for the four changes.
+     - Row divider_ratios (``divider`` bench), met at tt, ss and ff. Row lock_count_tt (``loop`` bench, ten-cycle run), met at tt with ratios 13, 16, 10 and 15 inside the judged cycles. No MASH 1-1-1 output at N = 13.2 steps directly between 15 and 16, so the divider bench adds a pattern through the same kit buffers for the four changes.
    * - R9
      - A behavioural VCO at 3.3 GHz in the settling run needs 0.66 to 2.6 million time steps, and the CPU budget left out the mismatch samples, the flow and the faults.
      - medium

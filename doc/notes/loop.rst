@@ -15,20 +15,20 @@ No MASH 1-1-1 output steps from 15 to 16 or back at N = 13.2, because consecutiv
 
 ngspice lowers trtol from 7 to 1 whenever XSPICE devices are present, and says so in the log. With ``set xtrtol=7`` the settling run took half the time points but more Newton iterations per point, so it ran no faster (about 210 s of CPU per simulated microsecond, 2.5 ms per iteration with about 230 PSP devices), and it stopped twice on a time step of 3e-22 s, once at 149 ns and once at 4.2 µs. The settling run keeps trtol at 1. The ten-cycle run stopped within the first nanosecond at trtol 5 and 7 and uses 3.
 
-The whole transistor loop has no DC operating point that ngspice finds, with or without the tank kick (gmin and source stepping both fail after about 7 minutes). The ten-cycle run therefore starts with uic from set values of the tank, the gate bias, vtune and the filter nodes, and the logic nodes settle within the first nanosecond. It takes about 600 time points and 20 s of CPU per simulated nanosecond, set by the tank's slew (the differential swing reaches about 5.6 V peak to peak at ladder code 4) rather than by the 6 ps maximum step.
+The whole transistor loop has no DC operating point that ngspice finds, with or without the tank kick (gmin and source stepping both fail after about 7 minutes). The first ten-cycle run therefore started with uic from set values of the tank, the gate bias, vtune and the filter nodes (the start is mended below). It took about 600 time points and 20 s of CPU per simulated nanosecond, set by the tank's slew (the differential swing reaches about 5.6 V peak to peak at ladder code 4) rather than by the 6 ps maximum step.
 
-The reference of the ten-cycle run must meet the divider's edges from the start, or the tri-state PFD holds DN from the first fb edge and the pump pulls vctrl down by Icp R1 (about 0.5 V). A first pass runs the first 17 ns with the reference taken from fb_clk through a kit buffer. The second pass replays those reference edges from a 50 ohm source and then continues at 125 MHz with its phase set 1 ns later than the lock point, which is the phase step.
+The reference of the ten-cycle run must meet the divider's edges from the start, or the tri-state PFD holds DN from the first fb edge and the pump pulls vctrl down by Icp R1 (about 0.5 V). A first pass runs the first 30 ns with the reference taken from fb_clk through a kit buffer. The second pass replays those reference edges from a 50 ohm source and then continues at 125 MHz with its phase set 1 ns later than the lock point, which is the phase step.
 
 The first settling run at tt lasted 3.5 µs and held +108 ppm over its last microsecond, above the 50 ppm limit. The loop had pulled in within about 1.2 µs, but the filter's R1 C1 zero (1.6 µs) leaves a slow tail, and the search-ratio episode after the loop closes made the start about 1.8% slow instead of the 0.23% of the preset alone. The 6 µs run that followed stopped at 4.2 µs (see the trtol note above), and its last microsecond before the stop held +32 ppm. The run now lasts 4.5 µs at trtol 1 and judges the last microsecond in two halves. At tt it then held +35 ppm, the logic reached LOCKED, and the run took 849 s of ngspice.
 
 With the zero-volt probe between pump and filter taken out of the settling deck, the same run stopped at 149 ns. The probe is back.
 
-The first ten-cycle run at tt did not reach its judged cycles. Its first pass stopped at 9.2 ns when ngspice aborted the transient, and fb_clk had not risen once after the start. A 6 ns probe run of the same deck showed why fb_clk was late. The bias cell starts from uic in its zero-current state, with pb at 1.15 V, so the divide-by-2 has no tail current, its outputs rest near vdd and the MMD clock stays high. The bias current comes up through the start-up leg only after about 5.5 ns, and the MMD clock toggles from then on. The first pass now runs to 17 ns and judges from the first fb edge after 8 ns, which has not been run. The abort at 9.2 ns is not explained. An initial condition on the bias cell's pb node, and on the internal nodes of the decoupling capacitors, should shorten the start and may avoid it.
+The first ten-cycle run at tt did not reach its judged cycles. Its first pass stopped at 9.2 ns when ngspice aborted the transient, and fb_clk had not risen once after the start. A 6 ns probe run of the same deck showed why fb_clk was late. The bias cell starts from uic in its zero-current state, with pb at 1.15 V, so the divide-by-2 has no tail current, its outputs rest near vdd and the MMD clock stays high. The bias current comes up through the start-up leg only after about 5.5 ns, and the MMD clock toggles from then on. The first pass was then lengthened to 17 ns to judge from the first fb edge after 8 ns, and the abort at 9.2 ns was left unexplained until the start-up work below.
 
 Ten-cycle run start-up
 ----------------------
 
-These findings come from scratch copies of the ten-cycle first pass at tt (schematic cells of the model run, band 3, ladder code 6, vtune 0.5411 V, seed 983040), run by hand one at a time. The committed bench was not changed or run.
+These findings come from scratch copies of the ten-cycle first pass at tt (schematic cells of the model run, band 3, ladder code 6, vtune 0.5411 V, seed 983040), run by hand one at a time. The committed bench was not changed or run while they were made.
 
 The first pass lost most of its initial conditions. With uic, every node without an .ic starts at 0 V, and that includes the inner node of each kit MIM capacitor, which sits behind the 55 milliohm series resistor of the cap_cmim subcircuit. Each capacitor therefore starts with 0 V across it and pulls its outer node with it at the first time point. In the committed deck the filter's zero node stayed below 10 mV instead of 0.541 V, vctrl rose only to 0.25 V by 9 ns, vgate started at 0.05 V instead of 0.44 V and took nanoseconds to recover, and the bias capacitor held pb at 1.15 V, which is the zero-current state that kept the divide-by-2 without tail current. The kit's MOS devices lose their initial conditions in the same way. They are OSDI models with inner nodes (and with rfmode=1 a substrate network) that an .ic line cannot name, because ngspice rejects the names, and uic starts them at 0 V. One varactor of the core (m=26, 5 um by 0.2 um, ng=2, rfmode=1) with its gate at 1.2 V and .ic 0.541 V on its source and drain started at 1.67 V. In the whole loop the same effect moved vtune from 0.541 V to 0.632 V at the first time point.
 
@@ -42,4 +42,10 @@ Two problems remain after this fix. The first divider period is set by the ratio
 
 The deck of the proposed change (the committed first pass without uic and with the 0.1 V kick) was checked for its operating point alone, which converged in 9.5 s with pb at 0.666 V. A second pass built from the 20 ns run without uic as ten_cycle_run builds it (first fb edge after 8 ns at 19.03 ns, judged reference edges from 16.32 ns, stop at 101.3 ns) ran to its end in 2187 s of CPU (67,522 time points, 21.6 s per simulated nanosecond). Measured with the bench's own functions on that scratch run, the nine divider periods in the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), no cycle had a pump charge against its phase error (judged against the settling run's static error of 1767 ps), supply power was 11.98 mW and the output duty cycle 49.6 %. The first phase error was 2601 ps, 31 ps short of the 2632 ps that the bench aims for with the model's static error of 1632 ps, and it fell by about 106 ps a cycle to 2072 ps over the first six cycles. Against the settling run's static error the step is therefore 834 ps. The comparison with the model (step_error_pct) was not computed.
 
-Not run: the bench itself through signoff, the ss and ff corners, a first pass that stops at 30 ns, P from fixed levels during the first pass, and the 0.25 V kick without uic.
+Not run in these scratch copies: the ss and ff corners, P from fixed levels during the first pass, and the 0.25 V kick without uic.
+
+The bench now starts both passes of the ten-cycle run from the transient's own operating point, with the eight .ic values of the deck and a kick of 0.1 V on each side of the tank, and its first pass runs to 30 ns. The first bench run at tt with these changes stopped in its first pass at 26.56 ns, again on a collapsed time step at vtune, while the tank and vtune were at ordinary values (vtune 0.49 V, no clock edge nearby). Copies of that first pass were then run to 30 ns and to 100 ns, each once, with other integration settings. Trapezoidal integration with a 6 ps maximum step reproduced the stop at the same time. With a 3 ps maximum step it ran through to 30 ns once and to 100 ns twice (kicks of 0.1 and 0.12 V), in about 10.5 s of CPU a simulated nanosecond. Gear integration at trtol 3 and trapezoidal integration at trtol 1 also ran through, at 13 to 19 s a nanosecond. The bench keeps trapezoidal integration and takes a 3 ps maximum step, about 100 steps a VCO cycle. The device behind the collapse was not identified, so a stop remains possible at other corners.
+
+With these settings ``signoff sim signoff/jiafrac.toml loop --corner tt`` ran the whole bench in 1513 s. The first pass took 307 s and the second 967 s of ngspice, and the settling run beside them 1282 s. The nine divider periods of the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), which crosses from 13 to 16, 16 to 10 and 10 to 15. Every one of the ten cycles lay outside the 25 ps deadband of the settling run's 1767 ps static error and had a pump charge of the right sign. Supply power was 11.97 mW and the duty cycle of clk_out 49.6%. The phase error fell from 2600 ps by about 106 ps a cycle through the first six cycles, and the model's phase-step response with the same ratios differed from it by 15.8% of the 833 ps step.
+
+The ten-cycle run still does not start exactly in lock. In the first-pass copies the VCO ran about 0.3% fast over the first 3 ns and 0.33 to 0.35% slow at 27 to 30 ns, while the mean of vtune fell from 0.633 V toward the 0.542 V of vctrl. The operating point holds the varactors' charge at their DC bias, and once the tank swings, the charge that the varactors rectify drains through R3 and R1 over several tens of nanoseconds. At the vtune of 0.5411 V taken from the ``vco`` bench, the VCO of the whole loop therefore settles about 0.4% below the target (extrapolated with the model's Kvco of 244 MHz/V). The judged cycles start with that frequency error still drifting, which adds about 25 ps a cycle against the correction.

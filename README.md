@@ -35,15 +35,19 @@ Every figure below comes from a schematic simulation of the first-cut transistor
 | Loop bandwidth, MHz (model) | 0.7 to 1.4 | 1.09 to 1.15 | 1.25 to 1.39 | 1.03 to 1.13 | `model` | met |
 | Peaking, dB (model) | ≤ 2 | 1.07 | 0.99 | 1.26 | `model` | met |
 | Fractional spur, dBc (model) | ≤ -40 | -67.6 | -66.4 | -66.5 | `model` | stretch, met |
-| Settling, ppm | ≤ 50 | +35.4 | | | `loop`, settling run | printed, but the bench run is void |
-| Ten-cycle counts and pump sign | 0 | | | | `loop` | not reached |
+| Settling, ppm | ≤ 50 | +35.4 | | | `loop`, settling run | met at tt, ss and ff not run |
+| Ten-cycle count errors, wrong-sign cycles | 0, 0 | 0, 0 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
+| Total power in lock, mW | ≤ 50 | 11.97 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
+| clk_out duty cycle, % | 45 to 55 | 49.6 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
+| Model against transistors, phase step, % | ≤ 20 | 15.8 | | | `loop`, ten-cycle run and model | met at tt, ss and ff not run |
+| Model against settling run, % | ≤ 20 | 1.87 | | | `loop`, settling run and model | met at tt, ss and ff not run |
 | Lock window beyond static error and MASH wander, ns (own row) | ≥ 0.2 | 0.611 | 0.436 | 0.559 | `pfd_cp` | met |
 | Cycles for a 1000 ppm error to leave the window (own row) | ≤ 500 | 230 | 240 | 249 | `pfd_cp` | met |
 | Smallest pump offset over the control range, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` | met |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic` | met |
 | Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.677, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
 
-The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run of the whole transistor loop stops in its first pass at 8.3 ns (ngspice's time step collapses at vtune), so the `loop` bench exits with an error at tt and sign-off treats all its figures as void. The bench refuses ss and ff until tt is closed.
+The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run puts every block on transistors, with the modulator co-simulated, and starts at the lock point that the `vco` bench gives, with a 1 ns phase step and a seed whose ratios cross 15/16 both ways. At tt every divider period counted its commanded ratio, every cycle corrected with the right sign, and the phase response agreed with the model within 15.8% of the step. Both agreement rows stay in `signoff/pending`, because ss and ff are not run and no test yet shows that their measures fail a model of half or twice the loop gain. The bench refuses ss and ff until their whole-loop runs are brought up.
 
 ## Getting started
 
