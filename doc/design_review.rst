@@ -59,7 +59,7 @@ First review
      - A behavioural VCO at 3.3 GHz in the settling run needs 0.66 to 2.6 million time steps, and the CPU budget left out the mismatch samples, the flow and the faults.
      - medium
      - The settling run joins the behavioural VCO and dividers in one phase-domain block that emits only fb_clk. The budget counts every bench.
-     - ``loop`` bench settling run. The CI log prints the time of each bench.
+     - ``loop`` bench settling run. The ``loop`` bench prints the time of each of its runs, and the CI log prints the time of the whole sign-off.
    * - R10
      - The MASH was given 0.3 ps of the jitter budget, but through this filter it is 0.34 to 0.69 ps, and a 3% pump mismatch folds MASH noise into the band for another 0.7 to 0.9 ps.
      - medium
