@@ -302,7 +302,7 @@ TEN_SETTLE = 8e-9
 # can last 31 input periods
 TEN_FIRST_STOP = 30e-9
 # At 6 ps the trapezoidal steps let the run stop once on a collapsed step at
-# vtune, and 3 ps also ran faster
+# vtune
 TEN_MAX_STEP = 3e-12
 TEN_KICK = 0.1
 TEN_PHASE_STEP = 1.0e-9
