@@ -44,8 +44,8 @@ The deck of the proposed change (the committed first pass without uic and with t
 
 Not run in these scratch copies: the ss and ff corners, P from fixed levels during the first pass, and the 0.25 V kick without uic.
 
-The bench now starts both passes of the ten-cycle run from the transient's own operating point, with the eight .ic values of the deck and a kick of 0.1 V on each side of the tank, and its first pass runs to 30 ns. The first bench run at tt with these changes stopped in its first pass at 26.56 ns, again on a collapsed time step at vtune, while the tank and vtune were at ordinary values (vtune 0.49 V, no clock edge nearby). Copies of that first pass were then run to 30 ns and to 100 ns, each once, with other integration settings. Trapezoidal integration with a 6 ps maximum step reproduced the stop at the same time. With a 3 ps maximum step it ran through to 30 ns once and to 100 ns twice (kicks of 0.1 and 0.12 V), in about 10.5 s of CPU a simulated nanosecond. Gear integration at trtol 3 and trapezoidal integration at trtol 1 also ran through, at 13 to 19 s a nanosecond. The bench keeps trapezoidal integration and takes a 3 ps maximum step, about 100 steps a VCO cycle. The device behind the collapse was not identified, so a stop remains possible at other corners.
+The bench now starts both passes of the ten-cycle run from the transient's own operating point, with the eight .ic values of the deck and a kick of 0.1 V on each side of the tank, and its first pass runs to 30 ns. The first bench run at tt with these changes stopped in its first pass at 26.56 ns, again on a collapsed time step at vtune, while the tank and vtune were at ordinary values (vtune 0.49 V, no clock edge nearby). Copies of that first pass were then run, each once, to 30 ns or to 100 ns with several integration settings. Trapezoidal integration with a 6 ps maximum step reproduced the stop at the same time. With a 3 ps maximum step it ran through to 30 ns once and to 100 ns twice (kicks of 0.1 and 0.12 V), in about 10.5 s of CPU a simulated nanosecond. Gear integration at trtol 3 and trapezoidal integration at trtol 1 also ran through, at 13 to 19 s a nanosecond. The bench keeps trapezoidal integration and takes a 3 ps maximum step, about 100 steps a VCO cycle. The device behind the collapse was not identified, so a stop remains possible at other corners.
 
-With these settings ``signoff sim signoff/jiafrac.toml loop --corner tt`` ran the whole bench in 1513 s. The first pass took 307 s and the second 967 s of ngspice, and the settling run beside them 1282 s. The nine divider periods of the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), which crosses from 13 to 16, 16 to 10 and 10 to 15. Every one of the ten cycles lay outside the 25 ps deadband of the settling run's 1767 ps static error and had a pump charge of the right sign. Supply power was 11.97 mW and the duty cycle of clk_out 49.6%. The phase error fell from 2600 ps by about 106 ps a cycle through the first six cycles, and the model's phase-step response with the same ratios differed from it by 15.8% of the 833 ps step.
+With these settings ``signoff sim signoff/jiafrac.toml loop --corner tt`` ran the whole bench in 1513 s. The first pass took 307 s and the second 967 s of ngspice, and the settling run beside them 1282 s. The nine divider periods of the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), which steps from 13 to 16 and from 16 to 10 across the boundary between 15 and 16. Every one of the ten cycles lay outside the 25 ps deadband of the settling run's 1767 ps static error and had a pump charge of the right sign. Supply power was 11.97 mW and the duty cycle of clk_out 49.6%. The phase error fell from 2600 ps by about 106 ps a cycle through the first six cycles, and the model's phase-step response with the same ratios differed from it by 15.8% of the 833 ps step.
 
 The ten-cycle run still does not start exactly in lock. In the first-pass copies the VCO ran about 0.3% fast over the first 3 ns and 0.33 to 0.35% slow at 27 to 30 ns, while the mean of vtune fell from 0.633 V toward the 0.542 V of vctrl. The operating point holds the varactors' charge at their DC bias, and once the tank swings, the charge that the varactors rectify drains through R3 and R1 over several tens of nanoseconds. At the vtune of 0.5411 V taken from the ``vco`` bench, the VCO of the whole loop therefore settles about 0.4% below the target (extrapolated with the model's Kvco of 244 MHz/V). The judged cycles start with that frequency error still drifting, which adds about 25 ps a cycle against the correction.
