@@ -62,7 +62,7 @@ Other targets are `make model N=13.2` (the loop model at one corner), `make logi
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores it takes about 30 minutes (1783 s in the last run), and the `loop` bench at tt, with its ten-cycle run on transistors, takes about 25 minutes of that on its own.
+The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores it takes 30 to 35 minutes (1783 s and 2086 s in the last two runs), and the `loop` bench at tt, with its ten-cycle run on transistors, takes 25 to 30 minutes of that on its own.
 
 ## Layout of the repository
 
