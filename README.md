@@ -47,7 +47,7 @@ Every figure below comes from a schematic simulation of the first-cut transistor
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic` | met |
 | Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.677, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
 
-The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run puts every block on transistors, with the modulator co-simulated, and starts at the lock point that the `vco` bench gives, with a 1 ns phase step and a seed whose ratios cross 15/16 both ways. At tt every divider period counted its commanded ratio, every cycle corrected with the right sign, and the phase response agreed with the model within 15.8% of the step. Both agreement rows stay in `signoff/pending`, because ss and ff are not run and no test yet shows that their measures fail a model of half or twice the loop gain. The bench refuses ss and ff until their whole-loop runs are brought up.
+The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run puts every block on transistors, with the modulator co-simulated, and starts at the lock point that the `vco` bench gives, with a phase step aimed at 1 ns (833 ps from the settling run's lock point at tt) and a seed whose ratios cross 15/16 both ways. At tt every divider period counted its commanded ratio, every cycle corrected with the right sign, and the phase response agreed with the model within 15.8% of the step. Both agreement rows stay in `signoff/pending`, because ss and ff are not run and no test yet shows that their measures fail a model of half or twice the loop gain. The bench refuses ss and ff until their whole-loop runs are brought up.
 
 ## Getting started
 
