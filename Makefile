@@ -61,6 +61,15 @@ flow:
 bench-%: all
 	signoff sim $(CONFIG) $* --corner $(CORNER)
 
+# Start-up walk on transistors
+# The walk co-simulates the logic and takes hours a band, so it runs here and
+# not in sign-off. Commit its result file under doc/sweeps, failures included.
+.PHONY: sweeps
+sweeps: all
+	@mkdir -p build/sweeps
+	cat $(NETLISTS) > build/sweeps/cells.spice
+	$(PYTHON) benches/startup_walk.py --corner $(CORNER) --netlist build/sweeps/cells.spice
+
 # Project tests
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -29,12 +29,13 @@ SETTLE_WINDOW_S = 1e-6
 SETTLE_MAX_STEP = 250e-12
 SETTLE_COMPARED = 125
 
-# Estimates, not fitted: the varactor gate load on vtune, and the divider's
-# delay to fb, which moves only the static phase
-VARACTOR_LOAD = 300e-15
+# Estimates, not fitted: the load of vco_core on vtune (its 1 pF local C3 and
+# about 0.3 pF of varactor), and the divider's delay to fb, which moves only
+# the static phase
+VARACTOR_LOAD = 1.3e-12
 MMD_DELAY = 250e-12
 
-CTRL_OUTPUTS = ["band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0", "preset",
+CTRL_OUTPUTS = ["vgate_bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0", "preset",
                 "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1", "state0"]
 
 
@@ -342,11 +343,13 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         f".include {ROOT / 'spice' / 'coil.spice'}",
         f".include {ROOT / 'spice' / 'mmd.spice'}",
         f".include {ROOT / 'spice' / 'jiafrac_top.spice'}",
-        ".option method=trap",
+        "* A 1 Tohm shunt on every node gives the floating filter and bias nodes a DC path.",
+        "* Without it the operating point of the second core failed in gmin and source stepping.",
+        ".option method=trap rshunt=1e12",
         "",
         f"vsup vdd 0 {vdd}",
         "xtop ref_clk clk_out fb_clk amp_ok early late band2 band1 band0 ladder3 ladder2 ladder1 ladder0 "
-        "preset p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
+        "vgate_bypass preset p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
         "",
         "* output load and logic input estimates",
         "cload clk_out 0 100f",
@@ -357,10 +360,11 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "",
         *ref_lines,
         "",
-        "* band, ladder code and preset held at their lock values from 1 kohm sources",
+        "* band, ladder code, vgate filter and preset held at their lock values from 1 kohm sources",
     ]
     levels = dict(zip(["band2", "band1", "band0"], cosim_word(s["band"], 3)))
     levels.update(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(s["classc"], 4)))
+    levels["vgate_bypass"] = 0
     levels["preset"] = 0
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
@@ -388,10 +392,9 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "* lost that charge and stopped on a collapsed step at vtune. With further",
         "* .ic values on the bias cell and the buffers the operating point failed.",
         "* The 0.1 V kick drives about the coil current of the steady swing.",
+        "* vgate and the gates are left to the operating point, which the gate bias sets",
         ".ic v(xtop.outp)={0:.3f} v(xtop.outn)={1:.3f} v(xtop.vctrl)={2:.4f} v(xtop.vtune)={2:.4f} "
-        "v(xtop.xfilter.zero)={2:.4f} v(xtop.vgate)={3:.3f} v(xtop.xcore.gate1)={3:.3f} "
-        "v(xtop.xcore.gate2)={3:.3f}".format(vdd + TEN_KICK, vdd - TEN_KICK, s["v_lock"],
-                                              0.2 + 0.04 * s["classc"]),
+        "v(xtop.xfilter.zero)={2:.4f}".format(vdd + TEN_KICK, vdd - TEN_KICK, s["v_lock"]),
         "",
         ".control",
         "set num_threads=1",
@@ -649,7 +652,7 @@ def loop_work(corner, nominal, details):
     if not bands:
         raise lib.MeasureError("no measured band can hold the target")
     band = min(bands, key=lambda b: abs(presets[b] - target))
-    classc = vco_lib.CLASS_C_CODE
+    classc = vco_lib.classc_code(corner.name)
     v_lock = curves[band].vtune_at(target)
     if v_lock is None:
         raise lib.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz")

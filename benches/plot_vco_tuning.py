@@ -22,14 +22,18 @@ def main():
 
     # draw one line a band
     figure, axes = plt.subplots(figsize=(5.0, 3.4), dpi=110)
+    # Points that do not hold class C are stored as null and left out.
     for band, freqs in sorted(table["bands"].items(), key=lambda item: int(item[0])):
-        axes.plot(table["vtunes"], [freq / 1e9 for freq in freqs], marker="o", markersize=3, label=f"band {band}")
+        held = [(vtune, freq / 1e9) for vtune, freq in zip(table["vtunes"], freqs) if freq is not None]
+        if held:
+            axes.plot(*zip(*held), marker="o", markersize=3, label=f"band {band}")
 
     # mark the range to cover
     axes.axhspan(3.20, 3.36, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("frequency (GHz)")
-    axes.set_title(f"VCO tuning, {table['corner']} corner, schematic (vco bench)", fontsize=9)
+    code = f", class-C code {table['code']}" if "code" in table else ""
+    axes.set_title(f"VCO tuning, {table['corner']} corner{code}, schematic (vco bench)", fontsize=9)
     axes.grid(True, linewidth=0.3)
     axes.legend(fontsize=6, ncol=2, loc="upper left")
     figure.tight_layout()

@@ -448,23 +448,23 @@ def measure_kvco(workdir, header, netlist, target=TARGET_HZ, echo=print):
     """Band holding the target, its Kvco and lock vtune, from the VCO tuning bench."""
     import vco_lib
 
-    def freq(band, vtunes):
-        table = vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist,
-                                     bands=(band,), vtunes=vtunes)
-        return table[0]
+    # Sweep every band around the preset in one set of parallel chains
+    vtunes = (LOCK_VTUNE - 0.15, LOCK_VTUNE, LOCK_VTUNE + 0.15)
+    table = vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist,
+                                 bands=tuple(range(8)), vtunes=vtunes)
 
     # Bracket the target with codes at the preset
     measured = {}
     band = 4
     while band is not None:
-        measured[band] = freq(band, (LOCK_VTUNE,))[0]
+        measured[band] = table[band][1]
         echo(f"pump: band {band} runs at {measured[band] / 1e9:.4f} GHz at the preset")
         band = next_band(measured, target)
     band = choose_band(measured, target)
 
     # Second point toward the target
-    other = LOCK_VTUNE + (0.15 if measured[band] < target else -0.15)
-    second = freq(band, (other,))[0]
+    column = 2 if measured[band] < target else 0
+    other, second = vtunes[column], table[band][column]
     echo(f"pump: band {band} runs at {second / 1e9:.4f} GHz at {other:.3f} V")
     kvco, vtune = lock_point((LOCK_VTUNE, other), (measured[band], second), target)
     echo(f"pump: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, lock at {vtune:.3f} V")

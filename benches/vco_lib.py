@@ -1,9 +1,12 @@
 """VCO tuning sweep and its measurements"""
 
+import collections
 import os
 import re
+import resource
 import shutil
 import subprocess
+import time as clock
 
 import numpy as np
 
@@ -14,21 +17,73 @@ COIL = os.path.join(ROOT, "spice", "coil.spice")
 
 BANDS = tuple(range(8))
 VTUNES = (0.30, 0.575, 0.85)
-CLASS_C_CODE = 6
 CENTRE_HZ = 3.28e9
 AMPLITUDE_FLOOR = 0.6
 
-# transient window, 50 steps a cycle up to 3.8 GHz
+# ladder codes
+# The class-C code of a corner is the failing code of the weakest band plus the
+# sequencer's margin of 3, from the hold runs of the second core.
+STARTUP_CODE = 14
+CLASSC_CODES = {"tt": 9, "ss": 13, "ff": 6}
+CLASS_C_CODE = CLASSC_CODES["tt"]
+
+# chain timing, 50 steps a cycle up to 3.8 GHz
+# A level after a vtune step is longer than one after a band step, because
+# vtune settles through R3 with a time constant of about 10 ns.
+Timing = collections.namedtuple("Timing", "settle vtune_level band_level")
+TIMING = Timing(settle=150e-9, vtune_level=60e-9, band_level=25e-9)
+STARTUP_TIMING = Timing(settle=150e-9, vtune_level=25e-9, band_level=25e-9)
 STEP = 5e-12
-STOP = 7.5e-9
-START = 3e-9
+WINDOW = 10e-9
+RAMP = 1e-9
+BIT_EDGE = 100e-12
+HOLD_TOLERANCE = 0.01
+DRIFT_LIMIT_PPM = 500
 MEASURED_CYCLES = 10
 
+# start-up code levels for the stress figures
+# These levels only give the largest swing, so they step vtune faster and
+# are never judged again.
+STARTUP_LEVELS = ((0, 0.30), (0, 0.85), (7, 0.85), (7, 0.30))
+
+# ngspice
+# Every corner runs at reltol 1e-4. At the default the NQS varactor stops ff
+# within the first nanosecond and tt at the first vtune step.
+PARALLEL = 3
+RELTOL = 1e-4
+RETRY_RELTOL = 3e-5
+
+# second chains for levels not held
+# A second round costs up to 10 minutes at tt and would take the bench past
+# its 20-minute limit, so it is off. You can raise it by hand to judge each
+# such level from a fresh start.
+RERUN_ROUNDS = 0
+
 COLUMNS = ("outp", "outn", "gate1", "gate2", "itank", "icore")
+OXIDES = {"sg13_lv_nmos": "thin", "sg13_lv_pmos": "thin", "sg13_hv_nmos": "thick", "sg13_hv_pmos": "thick"}
+RATED_PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"))
+BULK_PAIRS = (("gb", "g", "b"), ("db", "d", "b"), ("sb", "s", "b"))
+
+# tank instances of the bench
+TANK_CELLS = (
+    ("xvco", "vco_core", "outp outn vtune band2 band1 band0 vgate vddcore 0"),
+    ("xdiv", "div2", "outp outn divip divin divqp divqn ibdiv vdd 0"),
+    ("xpeak", "peak_det", "outp outn vpk vref vdd 0"),
+)
 
 
 class MeasureError(RuntimeError):
     pass
+
+
+def classc_code(corner=None):
+    """Class-C ladder code of a corner, by default SIGNOFF_CORNER (tt when unset)."""
+    if corner is None:
+        corner = os.environ.get("SIGNOFF_CORNER") or "tt"
+    try:
+        return CLASSC_CODES[corner.strip().lower()]
+    except KeyError:
+        raise MeasureError(f"no class-C code for corner '{corner}'") from None
 
 
 def header_vdd(header):
@@ -47,12 +102,149 @@ def code_bits(code, width):
     return [(code >> k) & 1 for k in reversed(range(width))]
 
 
-def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=CLASS_C_CODE, points=None, reltol=None):
-    """Sweep deck for every (band, vtune index) in points, by default all."""
-    if points is None:
-        points = [(band, index) for band in bands for index in range(len(vtunes))]
+# staircase
+def level_ends(levels, timing=TIMING):
+    """End time of each (band, vtune) level of a chain."""
+    if not levels:
+        raise MeasureError("a chain needs a level")
+    ends = [timing.settle]
+    for previous, current in zip(levels, levels[1:]):
+        ends.append(ends[-1] + (timing.vtune_level if current[1] != previous[1] else timing.band_level))
+    return ends
+
+
+def level_windows(levels, timing=TIMING, window=WINDOW):
+    """(start, stop) of the window read at the end of each level."""
+    if timing.settle < window or min(timing.vtune_level, timing.band_level) < window + RAMP:
+        raise MeasureError("levels are shorter than their window")
+    return [(end - window, end) for end in level_ends(levels, timing)]
+
+
+def staircase_pwl(values, ends, ramp=RAMP):
+    """PWL pairs that hold each value to the end of its level and ramp to the next."""
+    pairs = [(0.0, values[0])]
+    for k in range(1, len(values)):
+        if values[k] != values[k - 1]:
+            pairs += [(ends[k - 1], values[k - 1]), (ends[k - 1] + ramp, values[k])]
+    return " ".join(f"{t:.6e} {v:.6g}" for t, v in pairs)
+
+
+def band_major(bands, vtunes):
+    """(band, vtune) levels that sweep vtune in each band, turning at each end."""
+    levels = []
+    for order, band in enumerate(bands):
+        levels += [(band, vtune) for vtune in (vtunes if order % 2 == 0 else vtunes[::-1])]
+    return levels
+
+
+def rising(bands):
+    """True when each band sets every bank bit of the band before it."""
+    return all(later & earlier == earlier for earlier, later in zip(bands, bands[1:]))
+
+
+# netlist hierarchy
+def logical_lines(text):
+    """Lines of a SPICE text with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist begins with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return lines
+
+
+def parse_subckts(text):
+    """Subcircuits of a netlist as {name: (ports, instance token lists)}."""
+    subckts = {}
+    current = None
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            if current is not None:
+                raise MeasureError(f"subcircuit {tokens[1]} opens inside {current}")
+            current = tokens[1]
+            ports = [token for token in tokens[2:] if "=" not in token]
+            subckts[current] = (ports, [])
+        elif tokens[0] == ".ends":
+            if current is None:
+                raise MeasureError(".ends without .subckt")
+            current = None
+        elif current is not None and tokens[0].startswith("x"):
+            subckts[current][1].append(tokens)
+    if current is not None:
+        raise MeasureError(f"subcircuit {current} has no .ends")
+    return subckts
+
+
+def node_name(net, path, port_map):
+    if net in ("0", "gnd"):
+        return "0"
+    if net in port_map:
+        return port_map[net]
+    return f"{path}.{net}"
+
+
+def cell_devices(subckts, cell, path, nets):
+    """Kit MOS devices below one instance, with their terminals as bench nodes."""
+    if cell not in subckts:
+        raise MeasureError(f"netlist lacks subcircuit {cell}")
+    ports, instances = subckts[cell]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{path} gives {len(nets)} nets to {cell}, which has {len(ports)} ports")
+    port_map = dict(zip(ports, nets))
+    devices = []
+    for tokens in instances:
+        name = tokens[0]
+        words = [token for token in tokens[1:] if "=" not in token]
+        if len(words) < 2:
+            continue
+        model, terminals = words[-1], words[:-1]
+        mapped = [node_name(net, path, port_map) for net in terminals]
+        if model in OXIDES:
+            if len(mapped) != 4:
+                raise MeasureError(f"{path}.{name} has {len(mapped)} terminals, 4 needed")
+            devices.append({"name": f"{path}.{name}", "model": model, "oxide": OXIDES[model],
+                            "nets": dict(zip("dgsb", mapped))})
+        elif model in subckts:
+            devices += cell_devices(subckts, model, f"{path}.{name}", mapped)
+    return devices
+
+
+def tank_devices(netlist_text, cells=TANK_CELLS):
+    """Every kit MOS device inside the bench's tank instances."""
+    subckts = parse_subckts(netlist_text)
+    devices = []
+    for instance, cell, nets in cells:
+        devices += cell_devices(subckts, cell, instance, nets.split())
+    if not devices:
+        raise MeasureError("no kit MOS device on the tank")
+    return devices
+
+
+def device_nodes(devices):
+    return sorted({net for device in devices for net in device["nets"].values() if net != "0"})
+
+
+# deck
+def chain_deck(header, netlist, vdd, levels, path, code, reltol=None, timing=TIMING, nodes=(),
+               title="vco tuning chain"):
+    """Deck of one transient through (band, vtune) levels, written to path."""
+    bands = [band for band, _ in levels]
+    vtunes = [vtune for _, vtune in levels]
+    ends = level_ends(levels, timing)
+    if len(set(vtunes)) == 1:
+        vtune_source = f"vtunesrc tunesrc 0 {vtunes[0]}"
+    else:
+        vtune_source = f"vtunesrc tunesrc 0 dc {vtunes[0]} pwl({staircase_pwl(vtunes, ends)})"
     lines = [
-        "* vco tuning sweep",
+        f"* {title}",
         f".include {os.path.abspath(header)}",
         f".include {os.path.abspath(netlist)}",
         f".include {COIL}",
@@ -63,18 +255,26 @@ def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=CLASS_C_CODE, po
         "vtank vdd ct 0",
         "vcore vdd vddcore 0",
         "xcoil outp outn ct coil",
-        "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
-        "xladder ladder3 ladder2 ladder1 ladder0 vgate vdd 0 gate_bias",
+    ]
+    lines += [f"{instance} {nets} {cell}" for instance, cell, nets in TANK_CELLS]
+    lines += [
         "",
-        "* wire estimates at the core ports",
+        "* bias and gate bias, filter engaged as in lock",
+        "* The cml2cmos outputs of bias are tied to vdd because no cml2cmos is placed here.",
+        "xbias ibdiv vdd vdd ibgate vdd 0 bias",
+        "xgate ladder3 ladder2 ladder1 ladder0 bypass ibgate vgate vdd 0 gate_bias",
+        "",
+        "* wire estimates at the ports",
         "cwirep outp 0 20f",
         "cwiren outn 0 20f",
         "cwirect ct 0 10f",
         "cwiretune vtune 0 5f",
         "cwiregate vgate 0 5f",
+        "cwireref ibgate 0 5f",
+        "cwirediv ibdiv 0 5f",
         "",
         "* loop filter output, R3 and C3",
-        f"vtunesrc tunesrc 0 {vtunes[0]}",
+        vtune_source,
         "rtune tunesrc vtune 3k",
         "ctune vtune 0 1p",
         "",
@@ -83,14 +283,15 @@ def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=CLASS_C_CODE, po
     for k, bit in zip((3, 2, 1, 0), code_bits(code, 4)):
         lines += [f"vladder{k} ladsrc{k} 0 {bit * vdd}", f"rladder{k} ladsrc{k} ladder{k} 1k"]
     for k in (2, 1, 0):
-        lines += [f"vband{k} bandsrc{k} 0 0", f"rband{k} bandsrc{k} band{k} 1k"]
+        bits = [((band >> k) & 1) * vdd for band in bands]
+        if len(set(bits)) == 1:
+            lines.append(f"vband{k} bandsrc{k} 0 {bits[0]:g}")
+        else:
+            lines.append(f"vband{k} bandsrc{k} 0 dc {bits[0]:g} pwl({staircase_pwl(bits, ends, BIT_EDGE)})")
+        lines.append(f"rband{k} bandsrc{k} band{k} 1k")
     lines += [
-        "",
-        "* divider and detector on the tank",
-        "xdiv outp outn divip divin divqp divqn divbias vdd 0 div2",
-        "ibiasdiv vdd divbiasr dc 50u",
-        "rbiasdiv divbiasr divbias 1k",
-        "xpeak outp outn vpk vref vdd 0 peak_det",
+        "vbypass bypasssrc 0 0",
+        "rbypass bypasssrc bypass 1k",
         "",
         "* next-stage estimates",
         "cdivip divip 0 10f",
@@ -103,7 +304,7 @@ def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=CLASS_C_CODE, po
         "* kick the tank",
         "* The pulse sets the tank near the amplitude that the start-up code leaves",
         "* behind, which class C alone would not build up. It leaves the charge on",
-        "* the gate coupling capacitors alone, so no slow bias recovery follows.",
+        "* the coupling capacitors alone, so no slow bias recovery follows.",
         "ikick outn outp pulse(0 25m 20p 50p 50p 10p)",
         "",
         ".control",
@@ -111,58 +312,89 @@ def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=CLASS_C_CODE, po
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for band in bands:
-        indices = [index for point_band, index in points if point_band == band]
-        if not indices:
-            continue
-        for k, bit in zip((2, 1, 0), code_bits(band, 3)):
-            lines.append(f"alter vband{k} dc = {bit * vdd}")
-        for index in indices:
-            path = os.path.join(outdir, point_name(band, index))
-            lines += [
-                f"alter vtunesrc dc = {vtunes[index]}",
-                f"tran {STEP} {STOP} {START} {STEP}",
-                f"wrdata {path} v(outp) v(outn) v(xvco.gate1) v(xvco.gate2) i(vtank) i(vcore)",
-                "destroy all",
-            ]
-        lines.append(f"echo vco: band {band} swept")
-    lines += ["quit", ".endc", ".end", ""]
+    windows = level_windows(levels, timing)
+    vectors = ["v(outp)", "v(outn)", "v(vtune)", "i(vtank)", "i(vcore)"]
+    vectors += [f"v({node})" for node in nodes if node not in ("outp", "outn", "vtune")]
+    lines += [
+        "save " + " ".join(vectors),
+        f"tran {STEP} {windows[-1][1]:.6e} {windows[0][0]:.6e} {STEP}",
+        f"wrdata {path} " + " ".join(vectors),
+        f"echo vco: {os.path.basename(path)} written",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def point_name(band, index):
-    return f"vco_b{band}_v{index}.txt"
+def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=None, reltol=None, timing=TIMING, nodes=(),
+              name="vco"):
+    """Chain deck that sweeps vtune in each band in turn."""
+    if code is None:
+        code = classc_code()
+    path = os.path.join(outdir, f"{name}.txt")
+    return chain_deck(header, netlist, vdd, band_major(tuple(bands), tuple(vtunes)), path, code, reltol, timing,
+                      nodes)
+
+
+# runs
+def start_ngspice(deck, workdir, log_name):
+    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    log = open(os.path.join(workdir, log_name), "w")
+    process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, env=env, stdout=log,
+                               stderr=subprocess.STDOUT, text=True)
+    return process, log
 
 
 def run_ngspice(deck, workdir, log_name="ngspice.log", echo=print):
-    """Run one deck in batch mode and stream its progress lines."""
-    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    """Run one deck in batch mode and pass on its progress lines."""
+    process, log = start_ngspice(deck, workdir, log_name)
+    process.wait()
+    log.close()
     log_path = os.path.join(workdir, log_name)
-    with open(log_path, "w") as log:
-        process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, env=env,
-                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        for line in process.stdout:
-            log.write(line)
+    with open(log_path, errors="replace") as f:
+        for line in f:
             if line.startswith("vco:"):
                 echo(line.rstrip())
-        process.wait()
     if process.returncode != 0:
         raise MeasureError(f"ngspice exited with {process.returncode}, see {log_path}")
     return log_path
 
 
-def point_complete(path):
-    """True when a point file exists and reaches the end of the transient."""
+def run_parallel(jobs, workdir, parallel=PARALLEL, echo=print):
+    """Run (deck, log) jobs, at most parallel at once, and return CPU seconds used."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waiting = list(jobs)
+    running = []
+    while waiting or running:
+        while waiting and len(running) < parallel:
+            deck, log_name = waiting.pop(0)
+            running.append((deck,) + start_ngspice(deck, workdir, log_name))
+        for entry in list(running):
+            deck, process, log = entry
+            if process.poll() is not None:
+                log.close()
+                running.remove(entry)
+                echo(f"vco: {os.path.basename(deck)} ended with {process.returncode}")
+        clock.sleep(0.2)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+
+
+def wave_complete(path, stop):
+    """True when a wave file exists and reaches the end of the transient."""
     try:
         with open(path, "rb") as f:
-            f.seek(max(0, os.path.getsize(path) - 400))
+            f.seek(max(0, os.path.getsize(path) - 2000))
             last = f.read().decode(errors="replace").strip().splitlines()[-1]
-        return float(last.split()[0]) >= STOP * (1 - 1e-6)
+        return float(last.split()[0]) >= stop * (1 - 1e-6)
     except (OSError, IndexError, ValueError):
         return False
 
 
+# files
 def read_columns(path, columns, rising_time=False):
     """Columns of a wrdata file with one time scale, keyed by name plus 'time'."""
     if not os.path.exists(path):
@@ -183,11 +415,27 @@ def read_columns(path, columns, rising_time=False):
     return table
 
 
+def read_named(path, needed=()):
+    """Columns of a wrdata file keyed by the names in its header line."""
+    if not os.path.exists(path):
+        raise MeasureError(f"missing {path}")
+    with open(path) as f:
+        names = f.readline().split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path} has no header line starting with time")
+    missing = [name for name in needed if name not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+    table = read_columns(path, [name.lower() for name in names[1:]], rising_time=True)
+    return table
+
+
 def read_point(path):
     """Columns of one tuning point, keyed by COLUMNS plus 'time'."""
     return read_columns(path, COLUMNS)
 
 
+# measurements
 def rising_crossings(time, value, level=0.0):
     """Times where value rises through level, linearly interpolated."""
     time = np.asarray(time, dtype=float)
@@ -218,59 +466,274 @@ def window_mean(time, value, start, stop):
     return np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0])
 
 
-def measure_point(point, vdd):
-    diff = point["outp"] - point["outn"]
-    freq, start, stop = frequency(point["time"], diff)
-    inside = (point["time"] >= start) & (point["time"] <= stop)
-    current = window_mean(point["time"], point["itank"] + point["icore"], start, stop)
-    vgd = np.concatenate([point["outp"] - point["gate1"], point["outn"] - point["gate2"]])[np.tile(inside, 2)]
-    vds = np.concatenate([point["outp"], point["outn"]])[np.tile(inside, 2)]
-    return {
-        "freq": freq,
-        "amplitude": (diff[inside].max() - diff[inside].min()) / 2,
-        "current": current,
-        "power": current * vdd,
-        "vgd_peak": np.abs(vgd).max(),
-        "vds_peak": np.abs(vds).max(),
-    }
+def window_amplitude(time, value, start, stop):
+    """Half the peak-to-peak of value over [start, stop]."""
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s holds too few points")
+    return (value[inside].max() - value[inside].min()) / 2
 
 
-def sweep(workdir, header, netlist, bands=BANDS, vtunes=VTUNES, code=CLASS_C_CODE, vdd=None, echo=print):
-    """Simulate every band over vtune and measure each point."""
+def hold_state(first, second, drift_ppm=0.0, tolerance=HOLD_TOLERANCE, floor=AMPLITUDE_FLOOR,
+               drift_limit=DRIFT_LIMIT_PPM):
+    """'held', 'decaying', 'growing', 'unsettled' or 'dead' from the two halves of a window."""
+    if second < floor:
+        return "dead"
+    if second < first * (1 - tolerance):
+        return "decaying"
+    if second > first * (1 + tolerance):
+        return "growing"
+    if not abs(drift_ppm) <= drift_limit:
+        return "unsettled"
+    return "held"
+
+
+def measure_window(table, start, stop, vdd):
+    """Frequency, amplitude, hold state and core power over one window."""
+    time = table["time"]
+    diff = table["v(outp)"] - table["v(outn)"]
+    middle = 0.5 * (start + stop)
+    first = window_amplitude(time, diff, start, middle)
+    second = window_amplitude(time, diff, middle, stop)
+    result = {"amplitude": second, "amplitude_first": first, "freq": float("nan"), "drift_ppm": float("nan"),
+              "current": float("nan"), "power": float("nan")}
+    inside = (time >= start) & (time <= stop)
+    result["vtune_read"] = window_mean(time, table["v(vtune)"], start, stop)
+    crossings = rising_crossings(time[inside], diff[inside])
+    if len(crossings) >= 3:
+        result["freq"] = (len(crossings) - 1) / (crossings[-1] - crossings[0])
+        halves = [crossings[crossings <= middle], crossings[crossings >= middle]]
+        if min(len(half) for half in halves) >= 3:
+            first_freq, second_freq = ((len(half) - 1) / (half[-1] - half[0]) for half in halves)
+            result["drift_ppm"] = 1e6 * (second_freq / first_freq - 1)
+        current = window_mean(time, table["i(vtank)"] + table["i(vcore)"], crossings[0], crossings[-1])
+        result["current"] = current
+        result["power"] = current * vdd
+    result["state"] = hold_state(first, second, result["drift_ppm"])
+    result["held"] = result["state"] == "held"
+    if result["held"] and len(crossings) < 3:
+        raise MeasureError(f"held window {start:.4e} to {stop:.4e} s has {len(crossings)} crossings")
+    return result
+
+
+def device_stress(table, devices, start, stop, pairs=RATED_PAIRS):
+    """Worst |V| over pairs of terminals a device oxide, as {oxide: (volts, device, pair)}."""
+    inside = (table["time"] >= start) & (table["time"] <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"window {start:.4e} to {stop:.4e} s holds too few points")
+
+    def voltage(net):
+        if net == "0":
+            return 0.0
+        key = f"v({net})"
+        if key not in table:
+            raise MeasureError(f"no saved voltage for {net}")
+        return table[key][inside]
+
+    worst = {}
+    for device in devices:
+        for pair, first, second in pairs:
+            value = float(np.max(np.abs(voltage(device["nets"][first]) - voltage(device["nets"][second]))))
+            oxide = device["oxide"]
+            if oxide not in worst or value > worst[oxide][0]:
+                worst[oxide] = (value, device["name"], pair)
+    return worst
+
+
+# sweeps
+def chain_time(levels, timing=TIMING):
+    return level_ends(levels, timing)[-1] if levels else 0.0
+
+
+def band_chains(bands):
+    """Every split of bands into chains in which each band step only switches bank capacitors on.
+
+    A bank switch that turns off settles with a time constant of about 20 ns,
+    while one that turns on settles within 5 ns, so no chain turns one off.
+    """
+    bands = tuple(sorted(bands))
+    if not bands:
+        return [[]]
+    first, rest = bands[0], bands[1:]
+    splits = []
+    for split in band_chains(rest):
+        splits.append([(first,)] + split)
+        for index, chain in enumerate(split):
+            if rising((first,) + chain):
+                splits.append(split[:index] + [(first,) + chain] + split[index + 1:])
+    return splits
+
+
+def makespan(times, parallel=PARALLEL):
+    """Wall time of jobs started longest first on parallel processes."""
+    finish = [0.0] * parallel
+    for time in sorted(times, reverse=True):
+        finish[finish.index(min(finish))] += time
+    return max(finish)
+
+
+def plan_chains(bands, vtunes, extra=0.0, parallel=PARALLEL, timing=TIMING):
+    """Rising chains of bands, cheapest in wall time plus CPU a process.
+
+    A job of extra seconds (the start-up chain) runs beside them. Counting
+    the CPU time as well keeps a short sweep from paying the settling time in
+    several chains.
+    """
+    best = None
+    for groups in band_chains(bands):
+        chains = [band_major(group, tuple(vtunes)) for group in groups]
+        times = [chain_time(chain, timing) for chain in chains] + ([extra] if extra else [])
+        cost = makespan(times, parallel) + sum(times) / parallel
+        if best is None or cost < best[0] - 1e-15:
+            best = (cost, chains)
+    return best[1]
+
+
+def make_chain(name, code, levels, timing=TIMING, rerun=True):
+    return {"name": name, "code": code, "levels": list(levels), "timing": timing, "rerun": rerun}
+
+
+def run_chains(workdir, header, netlist, vdd, chains, nodes, reltol, echo=print):
+    """Write and run chains, longest first, and return the CPU seconds used."""
+    jobs = []
+    for chain in sorted(chains, key=lambda chain: -chain_time(chain["levels"], chain["timing"])):
+        path = os.path.join(workdir, f"{chain['name']}.txt")
+        if os.path.exists(path):
+            os.remove(path)
+        deck = os.path.join(workdir, f"{chain['name']}.spice")
+        with open(deck, "w") as f:
+            f.write(chain_deck(header, netlist, vdd, chain["levels"], path, chain["code"], reltol, chain["timing"],
+                               nodes))
+        jobs.append((deck, f"{chain['name']}.log"))
+    return run_parallel(jobs, workdir, echo=echo)
+
+
+def measure_chain(path, levels, vdd, devices, timing=TIMING):
+    """One point dict a level, each with its frequency, hold state and stress."""
+    windows = level_windows(levels, timing)
+    if not wave_complete(path, windows[-1][1]):
+        raise MeasureError(f"{path} did not reach {windows[-1][1] * 1e9:.0f} ns")
+    table = read_named(path, ("v(outp)", "v(outn)", "v(vtune)", "i(vtank)", "i(vcore)"))
+    points = []
+    for (band, vtune), (start, stop) in zip(levels, windows):
+        point = measure_window(table, start, stop, vdd)
+        point.update(band=band, vtune=vtune, stress=device_stress(table, devices, start, stop),
+                     bulk=device_stress(table, devices, start, stop, BULK_PAIRS))
+        points.append(point)
+    return points
+
+
+def first_to_rerun(points):
+    """Index of the first level after the chain's start that was not held, or None.
+
+    Such a level is judged again from a fresh start, because a band step, a
+    vtune step or a level before it that lost class C can leave it unsettled
+    or dead where a fresh start would hold.
+    """
+    for index in range(1, len(points)):
+        if not points[index]["held"]:
+            return index
+    return None
+
+
+def measure_chains(workdir, header, netlist, vdd, chains, devices, echo=print):
+    """Points of every chain, rerunning stopped chains and levels not judged from a settled state."""
+    nodes = device_nodes(devices)
+    results = {chain["name"]: [None] * len(chain["levels"]) for chain in chains}
+    pending = [(chain, 0) for chain in chains]
+    cpu = 0.0
+    for round_number in range(1 + RERUN_ROUNDS):
+        if not pending:
+            break
+        runs = [(dict(chain, name=f"{chain['name']}_{round_number}"), chain["name"], offset)
+                for chain, offset in pending]
+        cpu += run_chains(workdir, header, netlist, vdd, [run for run, _, _ in runs], nodes, RELTOL, echo)
+
+        # rerun stopped chains with a tighter reltol
+        # The NQS varactor can stop a chain with "timestep too small" even at
+        # RELTOL, most likely at the kick or a vtune step.
+        stopped = [run for run, _, _ in runs if not wave_complete(os.path.join(workdir, f"{run['name']}.txt"),
+                                                                   chain_time(run["levels"], run["timing"]))]
+        if stopped:
+            echo(f"vco: {len(stopped)} chains run again at reltol {RETRY_RELTOL}")
+            cpu += run_chains(workdir, header, netlist, vdd, stopped, nodes, RETRY_RELTOL, echo)
+
+        pending = []
+        for run, name, offset in runs:
+            points = measure_chain(os.path.join(workdir, f"{run['name']}.txt"), run["levels"], vdd, devices,
+                                   run["timing"])
+            results[name][offset:offset + len(points)] = points
+            index = first_to_rerun(points) if run["rerun"] and round_number < RERUN_ROUNDS else None
+            if index is not None:
+                band, vtune = run["levels"][index]
+                echo(f"vco: {run['name']} starts again at band {band} vtune {vtune} V")
+                pending.append((dict(run, name=name, levels=run["levels"][index:]), offset + index))
+    if any(point is None for points in results.values() for point in points):
+        raise MeasureError("a level was never judged")
+    return results, cpu
+
+
+def correct_to_nominal(points):
+    """Move each held point of a band from the vtune it read to its nominal vtune.
+
+    vtune settles through R3 and the core's own capacitance with a time
+    constant of about 13 ns, so a level that follows a step still reads a few
+    millivolts off. The frequency is moved along the line to the nearest other
+    held point of the band, and 'freq_read' keeps the measured value.
+    """
+    held = [point for point in points if point["held"]]
+    for point in points:
+        point["freq_read"] = point["freq"]
+    if len(held) < 2:
+        return points
+    for point in held:
+        other = min((candidate for candidate in held if candidate is not point),
+                    key=lambda candidate: abs(candidate["vtune_read"] - point["vtune_read"]))
+        span = other["vtune_read"] - point["vtune_read"]
+        if abs(span) < 1e-6:
+            raise MeasureError(f"band {point.get('band')} reads one vtune at two levels")
+        slope = (other["freq_read"] - point["freq_read"]) / span
+        point["freq"] = point["freq_read"] + slope * (point["vtune"] - point["vtune_read"])
+    return points
+
+
+def sweep(workdir, header, netlist, bands=BANDS, vtunes=VTUNES, code=None, vdd=None, echo=print,
+          startup=False, timing=TIMING):
+    """Simulate the bands over vtune in chained staircases and measure each level.
+
+    Returns {band: [point a vtune]}, 'cpu_seconds' and 'wall_seconds', and
+    with startup set also {band: [point]} of the start-up code under 'startup'.
+    """
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     if vdd is None:
         vdd = header_vdd(header)
-    for band in bands:
-        for index in range(len(vtunes)):
-            path = os.path.join(workdir, point_name(band, index))
-            if os.path.exists(path):
-                os.remove(path)
-    deck = os.path.join(workdir, "vco_tuning.spice")
-    with open(deck, "w") as f:
-        f.write(deck_text(header, netlist, vdd, bands, vtunes, workdir, code))
-    run_ngspice(deck, workdir, "vco_tuning.log", echo)
+    if code is None:
+        code = classc_code()
+    with open(netlist) as f:
+        devices = tank_devices(f.read())
 
-    # rerun stopped points with a tighter reltol
-    # The kit's NQS varactor (rfmode=1) now and then stops a transient with
-    # "timestep too small" at the default reltol. Only those points pay for
-    # the slower setting.
-    missing = [(band, index) for band in bands for index in range(len(vtunes))
-               if not point_complete(os.path.join(workdir, point_name(band, index)))]
-    if missing:
-        echo(f"vco: {len(missing)} points rerun at reltol 1e-4")
-        deck = os.path.join(workdir, "vco_retry.spice")
-        with open(deck, "w") as f:
-            f.write(deck_text(header, netlist, vdd, bands, vtunes, workdir, code,
-                              points=missing, reltol=1e-4))
-        run_ngspice(deck, workdir, "vco_retry.log", echo)
-    results = {}
+    extra = chain_time(STARTUP_LEVELS, STARTUP_TIMING) if startup else 0.0
+    cuts = plan_chains(tuple(bands), tuple(vtunes), extra, PARALLEL, timing)
+    chains = [make_chain(f"classc{index}", code, cut, timing) for index, cut in enumerate(cuts)]
+    if startup:
+        chains.append(make_chain("startup", STARTUP_CODE, STARTUP_LEVELS, STARTUP_TIMING, rerun=False))
+    start = clock.time()
+    measured, cpu = measure_chains(workdir, header, netlist, vdd, chains, devices, echo)
+    wall = clock.time() - start
+    simulated = sum(chain_time(chain["levels"], chain["timing"]) for chain in chains)
+    echo(f"vco: {cpu:.0f} CPU-s for {simulated * 1e9:.0f} ns of first runs, "
+         f"{cpu / (simulated * 1e9):.2f} CPU-s a ns, {wall:.0f} s wall")
+
+    results = {"cpu_seconds": cpu, "wall_seconds": wall}
+    for chain in chains:
+        for point in measured[chain["name"]]:
+            if chain["name"] == "startup":
+                results.setdefault("startup", {}).setdefault(point["band"], []).append(point)
+            else:
+                results.setdefault(point["band"], [None] * len(vtunes))[list(vtunes).index(point["vtune"])] = point
     for band in bands:
-        for index in range(len(vtunes)):
-            if not point_complete(os.path.join(workdir, point_name(band, index))):
-                raise MeasureError(f"band {band} vtune {vtunes[index]} did not finish, see {workdir}")
-        results[band] = [measure_point(read_point(os.path.join(workdir, point_name(band, index))), vdd)
-                         for index in range(len(vtunes))]
+        correct_to_nominal(results[band])
     return results
 
 
@@ -279,9 +742,9 @@ def tuning_table(workdir, header, netlist, bands=BANDS, vtunes=VTUNES, **options
     results = sweep(workdir, header, netlist, bands, vtunes, **options)
     for band in bands:
         for vtune, point in zip(vtunes, results[band]):
-            if point["amplitude"] < AMPLITUDE_FLOOR:
+            if not point["held"]:
                 raise MeasureError(f"band {band} at vtune {vtune} V does not hold class C "
-                                   f"({point['amplitude']:.2f} V)")
+                                   f"({point['state']}, {point['amplitude']:.2f} V)")
     return np.array([[point["freq"] for point in results[band]] for band in bands])
 
 

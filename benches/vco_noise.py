@@ -30,16 +30,21 @@ def main():
     vco_noise_lib.echo_default(f"corner {env['SIGNOFF_CORNER']}, estimate from the ISF and device noise")
 
     # Measure the ISF and the sources, then combine them
-    result = vco_noise_lib.measure(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    code = vco_noise_lib.ladder_code(env["SIGNOFF_CORNER"])
+    result = vco_noise_lib.measure(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code=code)
     parts = result["white_parts"]
     total = sum(parts.values())
     vco_noise_lib.echo_default("white noise shares: " + ", ".join(
         f"{name} {100 * value / total:.0f}%" for name, value in parts.items()))
+    vco_noise_lib.echo_default("bias noise at 1 MHz: " + ", ".join(
+        f"{name} {value:.1f} dBc/Hz" for name, value in result["pn_bias_parts_1mhz"].items()))
     vco_noise_lib.echo_default(f"outn against outp half a cycle later differs by {result['asymmetry'] * 1e3:.1f} mV")
 
     # Print the figures and the pieces behind them
     report("pn_1mhz_dbc", float(result["pn_1mhz"]), 2)
     report("core_mw", float(result["core_power"] * 1e3), 3)
+    report("ladder_code", float(result["code"]), 0)
+    report("vgate_v", float(result["vgate"]), 3)
     report("isf_rms", float(result["isf_rms"]), 4)
     report("isf_dc", float(result["isf_dc"]), 4)
     report("amplitude_diff_v", float(result["amplitude"]), 3)
@@ -49,6 +54,8 @@ def main():
     report("tank_rp_diff_ohm", float(2 / result["tank_conductance"]), 1)
     report("pn_isf_1mhz_dbc", float(result["pn_isf_1mhz"]), 2)
     report("pn_bias_1mhz_dbc", float(result["pn_bias_1mhz"]), 2)
+    for name, value in result["pn_bias_parts_1mhz"].items():
+        report(f"pn_{name}_1mhz_dbc", value, 2)
     for name, gain in result["fm_gains"].items():
         report(f"kfm_{name}_mhz_v", float(gain / 1e6), 1)
     vco_noise_lib.echo_default(f"done in {time.monotonic() - started:.0f} s")

@@ -30,6 +30,8 @@ SENSE_STEPS_PER_CYCLE = 50
 SENSE_SKIP = 5
 SENSE_CYCLES = 7
 SENSE_DELTA = 0.02
+SENSE_LOW_HZ = 2.8e9
+DECAY_LIMIT = 0.5
 BIAS_OFFSETS = np.logspace(3, 8, 11)
 
 # cycle of bias points and harmonics kept
@@ -81,8 +83,13 @@ def subckt_lines(netlist, name):
     raise MeasureError(f"no complete .subckt {name} in {netlist}")
 
 
+PAIR_MODELS = ("sg13_hv_nmos", "sg13_lv_nmos")
+RESISTOR_MODELS = ("rhigh", "rppd", "rsil")
+CORE_PORTS = ("outp", "outn", "vtune", "band2", "band1", "band0", "vgate", "vdd", "vss")
+
+
 def pair_device(netlist, drain="outp"):
-    """Cross-coupled device on one tank node: name, gate node and parameters."""
+    """Cross-coupled device on one tank node: name, model, gate node and parameters."""
     found = []
     for line in subckt_lines(netlist, "vco_core"):
         words = line.split()
@@ -90,33 +97,54 @@ def pair_device(netlist, drain="outp"):
             continue
         nodes, model = words[1:5], words[5]
         params = words[6:]
-        if model != "sg13_lv_nmos" or any(p.lower().startswith("rfmode=1") for p in params):
+        if model not in PAIR_MODELS or any(p.lower().startswith("rfmode=1") for p in params):
             continue
         if nodes[0] == drain and nodes[2] == "vss" and nodes[1] not in ("outp", "outn"):
-            found.append({"name": words[0], "gate": nodes[1], "params": " ".join(params)})
+            found.append({"name": words[0], "model": model, "gate": nodes[1], "params": " ".join(params)})
     if len(found) != 1:
         raise MeasureError(f"expected one pair device on {drain} in vco_core, found {len(found)}")
     return found[0]
 
 
 def varactor_bias(netlist):
-    """Bias node and gate nodes of the AC-coupled varactor sections, or None."""
+    """Bias nodes of the AC-coupled varactor sections, each with the gates it feeds.
+
+    A core with staggered section bias gives one entry a bias node. A gate
+    fed from two nodes has no single bias level, so it fails.
+    """
     lines = [line.split() for line in subckt_lines(netlist, "vco_core")]
     gates = sorted({words[2] for words in lines
                     if len(words) >= 6 and words[5] == "sg13_lv_nmos" and "rfmode=1" in words[6:]
                     and words[2] not in ("outp", "outn")})
-    if not gates:
-        return None
-    feeds = set()
+    feeds = {gate: set() for gate in gates}
     for words in lines:
-        if len(words) >= 5 and words[4] in ("rhigh", "rppd", "rsil") and words[0][0].lower() == "x":
+        if len(words) >= 5 and words[4] in RESISTOR_MODELS and words[0][0].lower() == "x":
             ends = words[1:3]
             for gate in gates:
                 if gate in ends:
-                    feeds.add(ends[1 - ends.index(gate)])
-    if len(feeds) != 1:
-        raise MeasureError(f"varactor sections {gates} are fed from {sorted(feeds) or 'no resistor'}")
-    return {"node": feeds.pop(), "gates": gates}
+                    feeds[gate].add(ends[1 - ends.index(gate)])
+    groups = {}
+    for gate in gates:
+        if len(feeds[gate]) != 1:
+            raise MeasureError(f"varactor gate {gate} is fed from {sorted(feeds[gate]) or 'no resistor'}")
+        groups.setdefault(feeds[gate].pop(), []).append(gate)
+
+    # leave out sections fed from a port
+    # A section fed from vgate moves with the gate step already, and vtune
+    # and the supplies are held by the bench.
+    return [{"node": node, "gates": groups[node]} for node in sorted(groups) if node not in CORE_PORTS]
+
+
+def ladder_code(corner):
+    """Class-C ladder code of a corner, from the vco bench's library."""
+    if not hasattr(vco_lib, "classc_code"):
+        return int(vco_lib.CLASS_C_CODE)
+    if not corner:
+        raise MeasureError("the class-C code depends on the corner, and none was given")
+    code = vco_lib.classc_code(corner)
+    if not (isinstance(code, int) and 0 <= code < 16):
+        raise MeasureError(f"class-C code {code!r} of corner {corner} is no 4-bit code")
+    return code
 
 
 # band at the target
@@ -192,36 +220,92 @@ def kick_pwl(times, charges, half_width=KICK_HALF_WIDTH):
     return " ".join(pairs)
 
 
-def tank_deck(header, netlist, vdd, band, vtune, control, extra=(), reltol=None, title="vco noise run"):
-    """The vco bench's tank deck with its own control section replaced.
+def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noise run"):
+    """Core, coil, gate bias and bias cell with their loads, and a control section.
 
-    Band bits and vtune are set by alter, as the vco bench's own control
-    section does, so its sources must keep their names.
+    setup holds the header, the netlist, the supply and the ladder code. The
+    gate bias runs with its filter engaged, so the transient's operating point
+    is the settled bias.
     """
-    text = vco_lib.deck_text(header, netlist, vdd, (band,), (vtune,), "", code=vco_lib.CLASS_C_CODE,
-                             reltol=reltol)
-    if "\n.control" not in text:
-        raise MeasureError("the vco bench deck has no control section")
-    body = text[:text.index("\n.control")].split("\n", 1)[1]
-    lines = [f"* {title}", body, ""] + list(extra) + [
+    vdd = setup["vdd"]
+    lines = [
+        f"* {title}",
+        f".include {os.path.abspath(setup['header'])}",
+        f".include {os.path.abspath(setup['netlist'])}",
+        f".include {vco_lib.COIL}",
+        ".option method=trap" + (f" reltol={reltol}" if reltol else ""),
+        "",
+        "* supplies, tank and core measured apart",
+        "vsup vdd 0 {vdd}",
+        "vtank vdd ct 0",
+        "vcore vdd vddcore 0",
+        "xcoil outp outn ct coil",
+        "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
+        "",
+        "* gate bias, filter engaged, and the bias cell that feeds it",
+        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        "",
+        "* wire estimates at the core ports",
+        "cwirep outp 0 20f",
+        "cwiren outn 0 20f",
+        "cwirect ct 0 10f",
+        "cwiretune vtune 0 5f",
+        "cwiregate vgate 0 5f",
+        "",
+        "* loop filter output, R3 and C3",
+        f"vtunesrc tunesrc 0 {vtune}",
+        "rtune tunesrc vtune 3k",
+        "ctune vtune 0 1p",
+        "",
+        "* control bits through a 1 kohm source",
+    ]
+    for k, bit in zip((3, 2, 1, 0), vco_lib.code_bits(setup["code"], 4)):
+        lines += [f"vladder{k} ladsrc{k} 0 {bit * vdd}", f"rladder{k} ladsrc{k} ladder{k} 1k"]
+    for k, bit in zip((2, 1, 0), vco_lib.code_bits(band, 3)):
+        lines += [f"vband{k} bandsrc{k} 0 {bit * vdd}", f"rband{k} bandsrc{k} band{k} 1k"]
+    lines += [
+        "vbypass bypsrc 0 0",
+        "rbypass bypsrc bypass 1k",
+        "",
+        "* divider, biased from the bias cell, and detector on the tank",
+        "xdiv outp outn divip divin divqp divqn ib_div2 vdd 0 div2",
+        "xpeak outp outn vpk vref vdd 0 peak_det",
+        "",
+        "* next-stage estimates",
+        "cdivip divip 0 10f",
+        "cdivin divin 0 10f",
+        "cdivqp divqp 0 10f",
+        "cdivqn divqn 0 10f",
+        "cvpk vpk 0 5f",
+        "cvref vref 0 5f",
+        "",
+        "* bias inputs of the two output buffers",
+        "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
+        "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
+        "",
+        "* start the tank",
+        "* The pulse sets the tank near the amplitude that the start-up code leaves",
+        "* behind, which class C alone would not build up.",
+        "ikick outn outp pulse(0 25m 20p 50p 50p 10p)",
+        "",
+    ]
+    lines += list(extra) + [
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
-    for k, bit in zip((2, 1, 0), vco_lib.code_bits(band, 3)):
-        lines.append(f"alter vband{k} dc = {bit * vdd}")
-    lines.append(f"alter vtunesrc dc = {vtune}")
     return "\n".join(lines + list(control) + ["quit", ".endc", ".end", ""])
 
 
-def kick_deck(header, netlist, vdd, band, vtune, gates, step, stop, start, path, kicks=None, reltol=None):
+def kick_deck(setup, band, vtune, gates, step, stop, start, path, kicks=None, reltol=None):
     extra = [] if kicks is None else ["* charge kicks into outp", f"iisf 0 outp pwl({kick_pwl(*kicks)})", ""]
     control = [
         f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}",
         f"wrdata {path} v(outp) v(outn) v(xvco.{gates[0]}) v(xvco.{gates[1]}) i(vtank) i(vcore)",
     ]
-    return tank_deck(header, netlist, vdd, band, vtune, control, extra, reltol, "vco kick run")
+    return tank_deck(setup, band, vtune, control, extra, reltol, "vco kick run")
 
 
 def read_wave(path):
@@ -239,7 +323,7 @@ def wave_complete(path, stop):
         return False
 
 
-def kick_runs(workdir, header, netlist, vdd, band, vtune, period, gates, echo=echo_default):
+def kick_runs(workdir, setup, band, vtune, period, gates, echo=echo_default):
     """A reference run, then a run kicked on the reference's own cycles."""
     step = period / STEPS_PER_CYCLE
     start = (SETTLE_CYCLES - WINDOW_CROSSINGS - 1) * period
@@ -251,8 +335,7 @@ def kick_runs(workdir, header, netlist, vdd, band, vtune, period, gates, echo=ec
             os.remove(paths[name])
         deck = os.path.join(workdir, f"{name}.spice")
         with open(deck, "w") as f:
-            f.write(kick_deck(header, netlist, vdd, band, vtune, gates, step, stop, start, paths[name],
-                              kicks, reltol))
+            f.write(kick_deck(setup, band, vtune, gates, step, stop, start, paths[name], kicks, reltol))
         vco_lib.run_ngspice(deck, workdir, f"{name}.log", echo=lambda line: None)
         return wave_complete(paths[name], stop)
 
@@ -263,6 +346,7 @@ def kick_runs(workdir, header, netlist, vdd, band, vtune, period, gates, echo=ec
             echo("reference run stopped early")
             continue
         reference = read_wave(paths["reference"])
+        held_reference(reference, period)
         crossings = vco_lib.rising_crossings(reference["time"], reference["outp"] - reference["outn"])
         times = kick_plan(crossings)
         charges = KICK_CHARGE * kick_signs()
@@ -272,6 +356,16 @@ def kick_runs(workdir, header, netlist, vdd, band, vtune, period, gates, echo=ec
             return reference, read_wave(paths["kicked"]), times, charges
         echo("kicked run stopped early")
     raise MeasureError(f"kick runs did not finish at reltol 1e-4, see {workdir}")
+
+
+def held_reference(wave, period, floor=None):
+    """Refuse a reference run whose tank ends below the class-C floor."""
+    floor = vco_lib.AMPLITUDE_FLOOR if floor is None else floor
+    diff = wave["outp"] - wave["outn"]
+    _, end = window_amplitudes(wave["time"], diff, wave["time"][0], wave["time"][-1], 4 * period)
+    if end < floor:
+        raise MeasureError(f"the reference run ends at {end:.2f} V, so the core does not hold class C "
+                           "at this ladder code")
 
 
 # ISF extraction
@@ -419,7 +513,7 @@ def device_noise(workdir, header, device, drain, gate, carrier):
         f".include {os.path.abspath(header)}",
         "vd d 0 dc 0",
         "vg g 0 dc 0 ac 1",
-        f"xm d g 0 0 sg13_lv_nmos {device['params']}",
+        f"xm d g 0 0 {device['model']} {device['params']}",
         "hsense sense 0 vd 1",
         ".control",
         "set num_threads=1",
@@ -532,17 +626,25 @@ def parse_op(text, names):
     return values
 
 
-def bias_noise(workdir, header, netlist, vdd, band, vtune, gates, varactor):
-    """Noise of the pair's gates and of the varactor sections, common mode, at the DC point."""
+def bias_nodes(varactors):
+    """Node of each bias source that the bench senses and steps, by name."""
+    nodes = {"gate": "vgate"}
+    for index, group in enumerate(varactors):
+        nodes[f"var{index}"] = f"xvco.{group['node']}"
+    return nodes
+
+
+def bias_noise(workdir, setup, band, vtune, gates, varactors):
+    """Noise of the pair's gates and of each varactor group, common mode, at the DC point."""
     extra = [f"bgate cmgate 0 v=0.5*(v(xvco.{gates[0]})+v(xvco.{gates[1]}))"]
-    control = ["set sqrnoise", "alter @vsup[acmag] = 1", "op", "print v(vgate)"]
-    outputs = ["gate"]
-    if varactor:
-        sensed = " + ".join(f"v(xvco.{gate})" for gate in varactor["gates"])
-        extra.append(f"bvar cmvar 0 v=({sensed})/{len(varactor['gates'])}")
-        control.append(f"print v(xvco.{varactor['node']})")
-        outputs.append("var")
-    for name in outputs:
+    control = ["set sqrnoise", "alter @vsup[acmag] = 1", "op"]
+    nodes = bias_nodes(varactors)
+    for name, node in nodes.items():
+        control.append(f"print v({node})")
+    for index, group in enumerate(varactors):
+        sensed = " + ".join(f"v(xvco.{gate})" for gate in group["gates"])
+        extra.append(f"bvar{index} cmvar{index} 0 v=({sensed})/{len(group['gates'])}")
+    for name in nodes:
         control += [
             f"noise v(cm{name}) vsup dec 2 {BIAS_OFFSETS[0]:.6e} {BIAS_OFFSETS[-1]:.6e}",
             f"echo noise {name}",
@@ -550,42 +652,37 @@ def bias_noise(workdir, header, netlist, vdd, band, vtune, gates, varactor):
             "print onoise_spectrum",
             "destroy all",
         ]
-    text = run_deck(tank_deck(header, netlist, vdd, band, vtune, control, extra, title="vco bias noise"),
-                    workdir, "bias_noise")
-    tables = parse_noise_tables(text, outputs)
-    op = parse_op(text, ["vgate"] + ([f"xvco.{varactor['node']}"] if varactor else []))
-    result = {"op": {"gate": op["vgate"]}, "gate": tables["gate"]}
-    if varactor:
-        result["op"]["var"] = op[f"xvco.{varactor['node']}"]
-        result["var"] = tables["var"]
+    text = run_deck(tank_deck(setup, band, vtune, control, extra, title="vco bias noise"), workdir, "bias_noise")
+    tables = parse_noise_tables(text, list(nodes))
+    op = parse_op(text, list(nodes.values()))
+    result = {"op": {name: op[node] for name, node in nodes.items()}}
+    result.update(tables)
     return result
 
 
-def sense_runs(workdir, header, netlist, vdd, band, op, varactor, cases, reltol=None, period=1 / TARGET_HZ):
-    """Frequency of short runs with vgate and the varactor bias node held by sources.
+def sense_runs(workdir, setup, band, op, varactors, cases, reltol=None):
+    """Frequency of short runs with vgate and the varactor bias nodes held by sources.
 
-    cases maps a name to its (vgate, bias node) levels. Runs that stop early
-    are left out of the result.
+    cases maps a name to the level of every bias node. Runs that stop early
+    are left out of the result. The window holds enough cycles for a band
+    as low as SENSE_LOW_HZ, which a band walk of a new core can meet.
     """
-    extra = [f"vforcegate vgate 0 dc {op['gate']:.6f}"]
-    if varactor:
-        extra.append(f"vforcevar xvco.{varactor['node']} 0 dc {op['var']:.6f}")
-    step = period / SENSE_STEPS_PER_CYCLE
-    start = SENSE_SKIP * period
-    stop = (SENSE_SKIP + SENSE_CYCLES + 1.5) * period
-    paths = {name: os.path.join(workdir, f"sense_b{band}_{name}.txt") for name in cases}
+    nodes = bias_nodes(varactors)
+    extra = [f"vforce{name} {node} 0 dc {op[name]:.6f}" for name, node in nodes.items()]
+    step = 1 / (TARGET_HZ * SENSE_STEPS_PER_CYCLE)
+    start = SENSE_SKIP / TARGET_HZ
+    stop = start + (SENSE_CYCLES + 1.5) / SENSE_LOW_HZ
+    paths = {case: os.path.join(workdir, f"sense_b{band}_{case}.txt") for case in cases}
     control = []
-    for name, (gate, var) in cases.items():
-        if os.path.exists(paths[name]):
-            os.remove(paths[name])
-        control.append(f"alter vforcegate dc = {gate:.6f}")
-        if varactor:
-            control.append(f"alter vforcevar dc = {var:.6f}")
+    for case, levels in cases.items():
+        if os.path.exists(paths[case]):
+            os.remove(paths[case])
+        control += [f"alter vforce{name} dc = {levels[name]:.6f}" for name in nodes]
         control += [f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}",
-                    f"wrdata {paths[name]} v(outp) v(outn)", "destroy all"]
-    deck = tank_deck(header, netlist, vdd, band, VTUNE_MID, control, extra, reltol, "vco bias sensitivity")
+                    f"wrdata {paths[case]} v(outp) v(outn)", "destroy all"]
+    deck = tank_deck(setup, band, VTUNE_MID, control, extra, reltol, "vco bias sensitivity")
     run_deck(deck, workdir, f"sense_b{band}")
-    return {name: read_sense(paths[name], stop) for name in cases if wave_complete(paths[name], stop)}
+    return {case: read_sense(paths[case], stop) for case in cases if wave_complete(paths[case], stop)}
 
 
 def read_sense(path, stop):
@@ -595,35 +692,51 @@ def read_sense(path, stop):
         raise MeasureError(f"sensitivity run {path} is unreadable") from error
     if data.shape[1] != 3 or not np.all(np.isfinite(data)) or data[-1, 0] < stop * (1 - 1e-6):
         raise MeasureError(f"sensitivity run {path} has shape {data.shape} or a missing value")
-    return vco_lib.frequency(data[:, 0], data[:, 1] - data[:, 2], SENSE_CYCLES)[0]
+    time, diff = data[:, 0], data[:, 1] - data[:, 2]
+    freq, _, last = vco_lib.frequency(time, diff, SENSE_CYCLES)
+
+    # refuse a tank that is dying out
+    # A code too weak for class C still rings for the few cycles of the window
+    # after the start pulse, and its frequency would pass for a held one.
+    first, end = window_amplitudes(time, diff, last - SENSE_CYCLES / freq, last, 2 / freq)
+    if end < vco_lib.AMPLITUDE_FLOOR or end < DECAY_LIMIT * first:
+        raise MeasureError(f"sensitivity run {path} falls from {first:.2f} to {end:.2f} V, "
+                           "so the core does not hold class C")
+    return freq
 
 
-def nominal_frequency(workdir, header, netlist, vdd, band, op, varactor, tight=False, echo=echo_default):
+def window_amplitudes(time, diff, start, stop, span):
+    """Peak amplitude over the first and the last span of [start, stop]."""
+    head = (time >= start) & (time <= start + span)
+    tail = (time >= stop - span) & (time <= stop)
+    if np.count_nonzero(head) < 4 or np.count_nonzero(tail) < 4:
+        raise MeasureError("too few samples to judge the amplitude")
+    return tuple((diff[part].max() - diff[part].min()) / 2 for part in (head, tail))
+
+
+def nominal_frequency(workdir, setup, band, op, varactors, tight=False, echo=echo_default):
     """Frequency of a band with its bias nodes held, and the reltol it needed."""
     # rerun at a tighter reltol if the varactor stops the run
     # The kit's NQS varactor (rfmode=1) now and then stops a transient with
     # "timestep too small" at the default reltol. Once a band has needed the
     # tighter setting, the next band starts with it.
     for reltol in ((1e-4,) if tight else (None, 1e-4)):
-        freqs = sense_runs(workdir, header, netlist, vdd, band, op, varactor,
-                           {"nominal": (op["gate"], op.get("var", 0.0))}, reltol)
+        freqs = sense_runs(workdir, setup, band, op, varactors, {"nominal": op}, reltol)
         if "nominal" in freqs:
             return freqs["nominal"], reltol
         echo(f"band {band} run stopped early" + (", rerun at reltol 1e-4" if reltol is None else ""))
     raise MeasureError(f"band {band} run did not finish at reltol 1e-4, see {workdir}")
 
 
-def bias_gains(workdir, header, netlist, vdd, band, op, varactor, nominal, echo=echo_default):
-    """Frequency gain (Hz/V) of vgate and of the varactor bias node.
+def bias_gains(workdir, setup, band, op, varactors, nominal, echo=echo_default):
+    """Frequency gain (Hz/V) of vgate and of each varactor bias node.
 
-    nominal is the band's (frequency, reltol) with both nodes held at their
+    nominal is the band's (frequency, reltol) with every node held at its
     operating point, so each step differs from it by the step alone.
     """
-    steps = {"gate": (op["gate"] + SENSE_DELTA, op.get("var", 0.0))}
-    if varactor:
-        steps["var"] = (op["gate"], op["var"] + SENSE_DELTA)
+    steps = {name: dict(op, **{name: op[name] + SENSE_DELTA}) for name in bias_nodes(varactors)}
     freq, reltol = nominal
-    freqs = sense_runs(workdir, header, netlist, vdd, band, op, varactor, steps, reltol)
+    freqs = sense_runs(workdir, setup, band, op, varactors, steps, reltol)
     gains = {name: (freqs[name] - freq) / SENSE_DELTA for name in freqs}
 
     # rerun a stopped step with its nominal at a tighter reltol
@@ -633,8 +746,8 @@ def bias_gains(workdir, header, netlist, vdd, band, op, varactor, nominal, echo=
         if reltol is not None:
             raise MeasureError(f"sensitivity runs {sorted(stopped)} did not finish at reltol 1e-4")
         echo(f"sensitivity runs {', '.join(stopped)} rerun at reltol 1e-4 with their nominal")
-        stopped["nominal"] = (op["gate"], op.get("var", 0.0))
-        freqs = sense_runs(workdir, header, netlist, vdd, band, op, varactor, stopped, 1e-4)
+        stopped["nominal"] = op
+        freqs = sense_runs(workdir, setup, band, op, varactors, stopped, 1e-4)
         if set(freqs) != set(stopped):
             raise MeasureError(f"sensitivity runs did not finish at reltol 1e-4, see {workdir}")
         gains.update({name: (freqs[name] - freqs["nominal"]) / SENSE_DELTA for name in stopped if name != "nominal"})
@@ -712,44 +825,49 @@ def fundamental(values):
     return 2 * np.mean(values * np.exp(-1j * phase))
 
 
-def measure(workdir, header, netlist, vdd=None, band=None, echo=echo_default):
-    """ISF, device noise and their combination at the corner of header."""
+def measure(workdir, header, netlist, vdd=None, band=None, code=None, echo=echo_default):
+    """ISF, device noise and their combination at the corner of header.
+
+    code is the class-C ladder code, by default the one of $SIGNOFF_CORNER.
+    """
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     if vdd is None:
         vdd = vco_lib.header_vdd(header)
+    if code is None:
+        code = ladder_code(os.environ.get("SIGNOFF_CORNER"))
+    setup = {"header": header, "netlist": netlist, "vdd": vdd, "code": code}
     temperature = header_temp(header) + 273.15
     devices = [pair_device(netlist, "outp"), pair_device(netlist, "outn")]
     gates = [device["gate"] for device in devices]
-    varactor = varactor_bias(netlist)
+    varactors = varactor_bias(netlist)
 
     # Read the bias nodes' noise and operating point
-    bias = bias_noise(workdir, header, netlist, vdd, 4 if band is None else band, VTUNE_MID, gates, varactor)
+    bias = bias_noise(workdir, setup, 4 if band is None else band, VTUNE_MID, gates, varactors)
 
     # Pick the band that holds the target
     nominal = {}
 
-    def measure_band(code):
+    def measure_band(trial):
         tight = any(reltol is not None for _, reltol in nominal.values())
-        nominal[code] = nominal_frequency(workdir, header, netlist, vdd, code, bias["op"], varactor, tight, echo)
-        return nominal[code][0]
+        nominal[trial] = nominal_frequency(workdir, setup, trial, bias["op"], varactors, tight, echo)
+        return nominal[trial][0]
 
     if band is None:
         band, _ = find_band(measure_band, echo=echo)
         if band != 4:
-            bias = bias_noise(workdir, header, netlist, vdd, band, VTUNE_MID, gates, varactor)
+            bias = bias_noise(workdir, setup, band, VTUNE_MID, gates, varactors)
     else:
         measure_band(band)
     guess = nominal[band][0]
-    echo(f"band {band} chosen at {guess / 1e9:.4f} GHz, ladder code {vco_lib.CLASS_C_CODE}")
+    echo(f"band {band} chosen at {guess / 1e9:.4f} GHz, ladder code {code}, vgate {bias['op']['gate']:.3f} V")
 
     # Step the bias nodes for their frequency gain
-    gains = bias_gains(workdir, header, netlist, vdd, band, bias["op"], varactor, nominal[band], echo)
+    gains = bias_gains(workdir, setup, band, bias["op"], varactors, nominal[band], echo)
     echo("frequency gain " + ", ".join(f"{name} {gain / 1e6:.1f} MHz/V" for name, gain in gains.items()))
 
     # Kick the tank on the reference run's cycles
-    reference, kicked, times, charges = kick_runs(workdir, header, netlist, vdd, band, VTUNE_MID, 1 / guess,
-                                                  gates, echo)
+    reference, kicked, times, charges = kick_runs(workdir, setup, band, VTUNE_MID, 1 / guess, gates, echo)
     isf = extract_isf(reference["time"], reference["outp"] - reference["outn"],
                       kicked["time"], kicked["outp"] - kicked["outn"], times, charges)
     carrier = 1 / isf["period"]
@@ -791,6 +909,7 @@ def measure(workdir, header, netlist, vdd=None, band=None, echo=echo_default):
     white_sum = 2 * (pair_white + coil_white + rest_white)
     flicker_sum = 2 * pair_flicker
     fm = float(fm_density(gains, bias, OFFSET_HZ))
+    fm_parts = {name: float(fm_density({name: gain}, bias, OFFSET_HZ)) for name, gain in gains.items()}
 
     amplitude_se = (cycle["outp"].max() - cycle["outp"].min()) / 2
     capacitance = 1 / ((2 * np.pi * carrier) ** 2 * coil["inductance"])
@@ -813,6 +932,9 @@ def measure(workdir, header, netlist, vdd=None, band=None, echo=echo_default):
         "white_parts": {"pair": 2 * pair_white, "coil": 2 * coil_white, "rest": 2 * rest_white},
         "flicker_corner": flicker_sum / white_sum,
         "fm_gains": gains,
+        "pn_bias_parts_1mhz": {name: float(10 * np.log10(max(part, 1e-300) / 2)) for name, part in fm_parts.items()},
+        "code": code,
+        "vgate": bias["op"]["gate"],
         "bias_tables": {name: bias[name] for name in gains},
         "pn_isf_1mhz": float(phase_noise_dbc(white_sum, flicker_sum, OFFSET_HZ)),
         "pn_bias_1mhz": float(10 * np.log10(fm / 2)),

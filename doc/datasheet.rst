@@ -2,12 +2,14 @@
 jiafrac datasheet
 =================
 
-jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. Its VCO runs at 3.20 to 3.36 GHz and its output clock at half that rate, 1.60 to 1.68 GHz, locked to a 125 MHz reference with N = 12.8 to 13.44 (2N from the VCO to the PFD). This first version exists as schematics of every analog block and as synthesizable logic. No block is drawn yet. The performance table, with the run behind each figure, is in the README, and the open items are in ``signoff/pending``.
+jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. Its VCO runs at 3.20 to 3.36 GHz and its output clock at half that rate, 1.60 to 1.68 GHz, locked to a 125 MHz reference with N = 12.8 to 13.44 (2N from the VCO to the PFD). This version exists as schematics of every analog block and as synthesizable logic. No block is drawn yet. The performance table, with the run behind each figure, is in the README, and the open items are in ``signoff/pending``.
 
 Operation
 =========
 
-After reset the logic holds the VCO in band 4 with the gate bias at the start-up code (ladder code 14, about 0.76 V), which is above threshold, and presets the loop filter to about 0.57 V. When the amplitude detector reports amp_ok, the ladder steps down one code every 16 reference cycles to the class-C code (code 6, about 0.44 V). The band search then counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band, and the loop is closed with the MASH 1-1-1 running. Lock is reported after 512 reference cycles in which the lock sampler flagged no phase error outside its window. If amp_ok drops at any time, the ladder returns to the start-up code and then steps down only to one code above the code that failed.
+After reset the logic holds the VCO in band 4 with the gate bias at the start-up code (ladder code 14, about 1.08 V at tt), which is above threshold, bypasses the filter on vgate and presets the loop filter to about 0.57 V. When the amplitude detector reports amp_ok, the ladder steps down one code every 16 reference cycles. The first code at which amp_ok drops is the part's failing code. The ladder then returns to the start-up code, waits for amp_ok and steps down to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The filter on vgate is then engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band, and the loop is closed with the MASH 1-1-1 running. Lock is reported after 512 reference cycles in which the lock sampler flagged no phase error outside its window.
+
+If amp_ok drops after the class-C code is set, in the search or the recheck, the ladder returns to the start-up code and comes down to one code above the code that dropped. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
 
 Top-level ports
 ===============
@@ -21,7 +23,7 @@ vdd, vss     supply    1.2 V ±5%
 psel ...     APB3      register bus on ref_clk (in the logic, ``jiafrac_ctrl``)
 ============ ========= =====================================================
 
-The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], preset and P[4:0] from it through kit buffer cells.
+The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], vgate_bypass, preset and P[4:0] from it through kit buffer cells.
 
 Registers
 =========
@@ -39,15 +41,21 @@ Offset Name     Bits    Reset   Function
 0x04   DIVIDER  19:0    209715  fraction of N in units of 2^-20
 0x08   SEED     19:0    0       first accumulator value loaded while the modulator is off
 0x0C   LADDER   3:0     14      start-up code
-0x0C   LADDER   7:4     6       class-C code
+0x0C   LADDER   7:4     6       class-C code in manual mode
+0x0C   LADDER   11:8    0       floor of the walk
+0x0C   LADDER   15:12   3       margin added to the failing code
 0x10   BAND     2:0     4       band for the ladder walk, or the band in manual mode
-0x14   PUMP     1:0     1       value on the pump_scale port (not yet used by the pump)
+0x14   PUMP     1:0     1       value on the pump_scale port
 0x18   STATUS   3:0     RO      state
 0x18   STATUS   4       RO      lock
 0x18   STATUS   5       RO      amp_ok (synchronized)
 0x18   STATUS   8:6     RO      band in use
 0x18   STATUS   12:9    RO      ladder code in use
-0x18   STATUS   16:13   RO      floor code of the ladder walk
+0x18   STATUS   16:13   RO      class-C code in use (0 until the walk has set it)
+0x18   STATUS   20:17   RO      failing code of the last walk
+0x18   STATUS   21      RO      a walk drop was seen (0 when the floor held)
+0x18   STATUS   22      RO      vgate_bypass
+0x18   STATUS   26:23   RO      lowest class-C code allowed, one above the code that last lost amp_ok in the loop (0 before any loss)
 0x1C   COUNT    11:0    RO      last fb_clk count of the band search
 ====== ======== ======= ======= ==========================================================
 
@@ -57,19 +65,38 @@ Blocks
 ================ ==================================================================================
 Cell             First cut
 ================ ==================================================================================
-vco_core         class-C, tail-less cross-coupled sg13_lv_nmos pair (48/0.26 µm) with cap_cmim DC blocks and rhigh gate feeds, two staggered sections of rfmode=1 MOS varactors, 3-bit bank of 70 fF cmim units
-coil             pi model, 2.9 nH differential, Q = 11 at 3.28 GHz, 50 fF to substrate each side, centre tap to vdd
-gate_bias        16-tap rhigh ladder, 0.20 to 0.80 V in 40 mV steps, 4.6 µA at tt
-div2, cml2cmos   CML master-slave divide-by-2 with rppd loads, and two CML-to-CMOS buffers
-bias             constant-gm beta multiplier, three 50 µA outputs
+vco_core         class-C, tail-less cross-coupled sg13_hv_nmos pair (60/0.6 µm) with 1.5 pF cap_cmim DC blocks and 10 kΩ rhigh gate feeds, three staggered sections of rfmode=1 MOS varactors each AC-coupled through cmim and biased from a tap string, 3-bit bank of 22 fF cmim units with two switches in series per side, 1 pF local cmim on vtune (C3 of the loop)
+coil             pi model, 8.0 nH differential, Q = 11 at 3.28 GHz, 80 fF to substrate each side, centre tap to vdd
+gate_bias        16-tap rhigh ladder referred to a thick-oxide replica at 2 µA from bias, about 50 mV a code (0.37 to 1.08 V at tt), unity-gain buffer, 4 MΩ and 2 pF filter on vgate that vgate_bypass bypasses during start-up and the walk, 8 to 10 µA
+div2, cml2cmos   CML master-slave divide-by-2 with rppd loads and clock inputs AC-coupled from the tank through cmim and biased at 0.65 vdd, and two CML-to-CMOS buffers
+bias             constant-gm beta multiplier, three 50 µA outputs and a 2 µA output for gate_bias
 div23, mmd       TSPC 2/3 cells with range extension, ratios 8 to 31, P registered inside the MMD
 pfd              two sg13g2_dfrbp_1 with a NAND reset
 cp, cp_ref       current-steering pump, Icp about 29 µA at tt with a 20% offset sink, V/R reference matched to R1
-loop_filter      R1 18 kΩ, C1 90 pF, C2 3 pF, R3 3 kΩ, C3 1 pF, preset switch to 0.48 vdd
+loop_filter      R1 18 kΩ, C1 90 pF, C2 3 pF, R3 3 kΩ (C3, 1 pF, is the local cmim inside vco_core), preset switch to 0.48 vdd
 lock_sampler     kit cells, window about -0.08 to +3.5 ns of fb lag around the 1.7 ns static error
-peak_det         source-follower rectifier with a replica reference, threshold about 0.8 V differential peak
+peak_det         source-follower rectifier behind a cmim divider (0.38 of the swing) with a replica reference, threshold about 0.8 V differential peak
 comparator       StrongARM latch with a set-reset latch, clocked by ref_clk
 ================ ==================================================================================
+
+Changes from the published oscillator
+=====================================
+
+The VCO follows the tail-less class-C cross-coupled NMOS oscillator of "Design of class-C cross-coupled LC oscillators by a large-signal S-parameter open-loop approach" (section IV), which runs at 5 GHz from 350 mV in a 130 nm process. These are the changes, and why they were made.
+
+================================ ==================================================================================
+Change                           Reason
+================================ ==================================================================================
+1.2 V supply on the centre tap   the IP runs from the 1.2 V core supply, so the tank swings around 1.2 V and its amplitude is no longer bounded near a few hundred millivolts
+Thick-oxide pair, 60/0.6 µm      the first core's thin-oxide pair saw 2.6 to 3.4 V gate-drain against the kit's 1.65 V, while sg13_hv_nmos holds 3.3 V at a length of 0.6 µm
+8.0 nH coil at Q = 11            the class-C amplitude of a thick-oxide pair is about 1.6 to 2.3 V differential peak, so the core power is set by the tank resistance, about 1.1 to 1.3 kΩ with this coil against 0.5 to 0.8 kΩ with the first 2.9 nH coil
+Gate bias by an rhigh ladder     the pair's gates take a ladder code through cap_cmim DC blocks and rhigh feeds, referred to a thick-oxide replica at a reference current, with a filter on vgate that is engaged once the code is set
+Calibrated class-C code          a fixed code either fails to sustain at ss or runs on to a larger swing and power at ff, so each part walks its ladder down to the first amp_ok drop and holds that code plus a margin
+sg13_lv_nmos varactors           the kit's own varactor stops a transient above 50 °C, so rfmode=1 MOS cells in three sections are AC-coupled through cmim and biased at staggered levels, which keeps them within 1.65 V and flattens Kvco
+3-bit cap_cmim bank              eight bands cover 3.20 to 3.36 GHz over the process, supply and temperature corners, with two switches in series a side so that no off switch sees more than 1.65 V
+================================ ==================================================================================
+
+The figures of the changed core, with the run behind each, are in the README's results table and in the design notes (second core).
 
 Device stress
 =============

@@ -7,8 +7,10 @@ These notes keep each design failure met while the blocks were brought up, with 
 The leaf schematics were first written as text by small scripts, kept outside the repository, that place the kit symbols and put a net label on every pin. The scripts are not part of the project: the schematics in ``xschem/`` are the sources and are edited directly from now on.
 
 .. include:: notes/vco.rst
+.. include:: notes/vcobench.rst
 .. include:: notes/vconoise.rst
 .. include:: notes/vcoamp.rst
+.. include:: notes/startup.rst
 .. include:: notes/cml.rst
 .. include:: notes/mmd.rst
 .. include:: notes/pump.rst

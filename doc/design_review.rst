@@ -98,3 +98,93 @@ Second reading
      - medium
      - The pump carries an offset sink of about 20% of Icp (20.2 to 20.4% at tt, ss and ff), which gives a static error of about 1.7 ns, and the lock window is centred on it (S2).
      - Row pump_offset_min of the project's configuration (at least 15% over the control range, from the ``pfd_cp`` bench at tt, ss and ff). The model's time-domain run includes the measured offset and mismatch (rows jitter and frac_spur).
+
+First loop as built
+-------------------
+
+The first loop was built as schematics and run at every corner. Its netlists, benches, notes and results were then read for faults in the circuits, in the logic, the model and the measurements, and the revised plan was read once more with a describing-function model of the thick-oxide pair. Each finding below was checked against the files and the recorded runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The class-C amplitude is not set by triode entry. The thin-oxide core swung until its drains bottomed near ground at any fixed code (2.2 to 2.7 V differential peak), drew 5.2 to 9.5 mW and cut its current by only 5 to 23% in class C.
+     - high
+     - A thick-oxide pair on a larger coil for a higher tank resistance, and a class-C code that each part finds for itself: the ladder walks down to the first amp_ok drop, returns to the start-up code and then holds the failing code plus a margin.
+     - Rows core_power (``vco_noise``), classc_cut and classc_amplitude (``vco_startup``, inside sign-off at every corner). The ``logic`` bench walks the ladder against a core modelled on the hold runs.
+   * - R12
+     - Thin oxide was overstressed across the tank: 2.6 to 3.4 V gate-drain on the pair, about 2.5 V on the varactors and the off bank switches, 1.8 to 2.1 V on the divider's clock pair.
+     - high
+     - Thick-oxide pair, every varactor section AC-coupled and biased, bank switches and the divider's inputs kept within 1.65 V.
+     - Own rows stress_thin and stress_thick (``vco`` bench, start-up and class-C codes, every corner).
+   * - R13
+     - The pump had no enable and ran during the band search, which pulled vtune about 85 mV below the preset and counted every band 20 to 27 MHz low.
+     - high
+     - An ``en`` input on ``cp`` from the logic's pump enable through a kit buffer.
+     - Not built yet, listed in ``signoff/pending`` (pump-controls).
+   * - R14
+     - The ``vco`` bench read each point 3 to 7.5 ns after its start, before the gate feeds and the section bias had settled, and counted a decaying point at ss as held.
+     - medium
+     - Settle the bias before reading (a settled start or at least 150 ns) and count a point as held only when its amplitude is steady over at least 10 ns.
+     - Rows range_low, range_high and band_overlap (``vco`` bench).
+   * - R15
+     - The model weighted the pump's whole noise by its on-time, which overstates its flicker part by about 6 dB.
+     - medium
+     - Split each held state's spectrum into flicker and white parts, weighted by the square of the on-time and by the on-time.
+     - Not built yet, listed in ``signoff/pending`` (pump-noise-split).
+   * - R16
+     - The agreement measures could not fail: normalised by the step or by the largest value of the run, a model with half or twice the loop gain still agreed within 3 to 17%.
+     - medium
+     - Normalise to the response's own change, so that a model of half or twice the gain misses 20%.
+     - Not built yet, listed in ``signoff/pending`` (agreement_step, agreement_settle).
+   * - R17
+     - The settling run, the model and the transistors were three different loops (vtune load, divider delay and static error each taken differently).
+     - medium
+     - Take the vtune load from the same cells as the model's fit, the divider delay from the divider bench and the static error from ``pfd_cp``, at the corner.
+     - Not built yet, listed in ``signoff/pending`` (agreement_settle).
+   * - R18
+     - The bandwidth at ss (1.39 MHz against 1.40) lay inside the method's error, because the pump currents came from one vctrl and Kvco from three points.
+     - medium
+     - Interpolate the swept pump currents at each lock point and take Kvco from at least five points in the bands that set the extremes.
+     - Not built yet, listed in ``signoff/pending`` (bandwidth-method).
+   * - R19
+     - The sequencer released preset about 12 reference cycles before the modulator's ratio reached the divider, which pulled vtune 0.28 V low at the start of acquisition.
+     - medium
+     - Release preset once the ratio is at the divider.
+     - Not built yet, listed in ``signoff/pending`` (preset-release).
+   * - R20
+     - The varactors' current at twice the tank frequency returned only through C3 inside the filter, which left 0.18 V peak to peak on vtune and moved the lock point.
+     - medium
+     - A local cmim on the varactor side of vtune inside ``vco_core``.
+     - The ``loop`` bench's ten-cycle run (lock point against the ``vco`` bench), and the range rows of the extracted core once it is drawn.
+   * - R21
+     - A thick-oxide pair sustains class C only from about 1.8 to 2.3 V differential peak, so with the first coil's tank resistance of 0.85 to 1.05 kΩ the core draws 2.5 to 3.9 mW even at an ideal efficiency.
+     - high
+     - Trade coil inductance, pair width and coarse span together for a tank resistance of about 1.5 kΩ in the bands that hold 3.20 to 3.36 GHz.
+     - Row core_power at every corner, with the attempts on this architecture recorded in the design notes.
+   * - R22
+     - A class-C margin of two codes does not survive drift. Heating, a supply step and the band move after the walk raise the failing code by up to about 7 codes, and a part calibrated cold at high supply collapses in lock and does not restart.
+     - high
+     - Refer the ladder to a thick-oxide replica at a reference current, size the margin from a drift bench, and rerun start-up on a loss of amp_ok in lock.
+     - Own rows drift_vtune and drift_amp (``vco_drift`` bench). ``logic`` bench case of amp_ok lost in lock.
+   * - R23
+     - At the ff start-up swing an off bank switch sees about 2.0 V drain-source, a varactor coupled at 0.8 about 2 V to bulk, the detector's follower 2.14 V, and a thick pair of 0.45 µm 3.26 V gate-drain.
+     - high
+     - Bank switches within their rating, varactor coupling about 0.5, the detector's inputs divided down, pair length at least 0.6 µm.
+     - Own rows stress_thin and stress_thick (``vco`` bench).
+   * - R24
+     - A 100 kHz filter on vgate lags the ladder by about 12 codes during a walk of 100 to 190 ns dwells, so the walk reaches its floor without a drop and the oscillator dies afterwards.
+     - high
+     - Bypass the filter during start-up and the walk and engage it once the code is set. While bypassed, every time constant on the vgate path stays at or below a quarter of a dwell.
+     - ``logic`` bench walk cases. Row lock_time with the walk in the model's sequence times.
+   * - R25
+     - At about 13 CPU-seconds a simulated nanosecond a transistor walk of 3 µs costs hours a band, far beyond the 20-minute limit of the start-up bench.
+     - medium
+     - On transistors hold only single codes from a settled bias, about 20 ns each, check the walk in the logic bench against a core modelled on those hold runs, and run the full transistor walk in ``make sweeps``.
+     - Rows classc_cut and classc_amplitude inside sign-off at every corner.

@@ -52,7 +52,8 @@ def vtune_load(corner):
         "* VCO varactors as the load of vtune",
         "xcoil outp outn vdd coil",
         "xvco outp outn vtune hi lo lo vgate vdd 0 vco_core",
-        "xladder lo hi lo lo vgate vdd 0 gate_bias",
+        "xladder lo hi lo lo lo ib_gate vgate vdd 0 gate_bias",
+        "xbias 0 0 0 ib_gate vdd 0 bias",
         "xhi hi vdd 0 sg13g2_tiehi",
         "xlo lo vdd 0 sg13g2_tielo",
         "cwire vtune 0 5f",
@@ -96,16 +97,15 @@ def measure_vco(corner, v_preset, f_low, f_high, f_ref):
             raise fit.FitError(f"tuning table has shape {table.shape} or a missing point")
         return table
 
-    # Walk the bands at the preset, then sweep the ones the search can return
-    preset = preset_walk(lambda band: sweep([band], [v_preset])[0, 0], f_low, f_high,
-                         lock.count_step_hz(f_ref))
+    # Sweep every band in one set of parallel chains, then walk the bands at the preset
+    # Each point costs a settled 60 to 150 ns transient, so the bands are not run one by one.
+    table = sweep(range(8), (VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]))
+    preset = preset_walk(lambda band: table[band, 1], f_low, f_high, lock.count_step_hz(f_ref))
     chosen = sorted({band for target in TARGETS_HZ
                      for band in lock.candidate_bands(preset, target, f_ref)})
-    table = sweep(chosen, VTUNE_ENDS)
     curves = {}
-    for row, band in zip(table, chosen):
-        curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]],
-                                   [row[0], preset[band], row[1]])
+    for band in chosen:
+        curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]], list(table[band]))
     return curves, preset
 
 

@@ -7,7 +7,7 @@ from .timedomain import LoopSimulator
 
 # Sequencer timing in reference cycles, from the register defaults
 STARTUP_CODE = 14
-CLASSC_CODE = 4
+FLOOR_CODE = 0
 CYCLES_PER_CODE = 16
 SEARCH_TRIALS = 4
 SEARCH_SETTLE = 16
@@ -16,6 +16,10 @@ RECHECK = 16
 
 # VCO start and the first amp_ok, not simulated by this model
 AMPLITUDE_ALLOWANCE_S = 1.5e-6
+
+# Restart at the start-up code after a drop, with the bias already settled.
+# This is an allowance, not simulated.
+RETURN_ALLOWANCE_S = 0.5e-6
 
 SEARCH_RATIO = 8
 WINDOW = 32
@@ -27,10 +31,25 @@ def sequence_times(f_ref):
     t_ref = 1.0 / f_ref
     return {
         "amplitude": AMPLITUDE_ALLOWANCE_S,
-        "classc": (STARTUP_CODE - CLASSC_CODE) * CYCLES_PER_CODE * t_ref,
+        "walk": walk_cycles() * t_ref + RETURN_ALLOWANCE_S,
         "search": SEARCH_TRIALS * (SEARCH_SETTLE + SEARCH_COUNT) * t_ref,
-        "recheck": RECHECK * t_ref,
+        "recheck": 2 * RECHECK * t_ref,
     }
+
+
+def walk_cycles(startup=STARTUP_CODE, floor=FLOOR_CODE):
+    """Reference cycles of the longest class-C walk with one return to the start-up code.
+
+    The walk holds every code from the start-up code to the floor, the
+    recheck on the chosen band drops, and the ladder comes down again to one
+    code above the floor. A drop in the walk itself comes back to the failing
+    code plus the margin, which is never lower, so it takes less time.
+    """
+    if not 0 <= floor < startup <= 15:
+        raise ValueError(f"floor {floor} and start-up code {startup} out of order")
+    walk = startup - floor + 1
+    descent = startup - (floor + 1) + 1
+    return (walk + descent) * CYCLES_PER_CODE
 
 
 def count_step_hz(f_ref):

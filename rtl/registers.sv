@@ -11,6 +11,8 @@ module registers #(
     parameter logic [19:0] SEED_RESET = 20'd0,
     parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
     parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
+    parameter logic [3:0]  FLOOR_CODE_RESET = 4'd0,
+    parameter logic [3:0]  MARGIN_RESET = 4'd3,
     parameter logic [2:0]  BAND_RESET = 3'd4,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1
 ) (
@@ -35,6 +37,8 @@ module registers #(
     output logic [19:0] seed,
     output logic [3:0]  startup_code,
     output logic [3:0]  classc_code,
+    output logic [3:0]  floor_code,
+    output logic [3:0]  margin,
     output logic [2:0]  band_setting,
     output logic [1:0]  pump_scale,
 
@@ -43,7 +47,11 @@ module registers #(
     input  logic        amp_ok,
     input  logic [2:0]  band,
     input  logic [3:0]  ladder,
-    input  logic [3:0]  floor_code,
+    input  logic        vgate_bypass,
+    input  logic [3:0]  failing_code,
+    input  logic        failing_seen,
+    input  logic [3:0]  calibrated_code,
+    input  logic [3:0]  lowest_code,
     input  logic [11:0] last_count
 );
 
@@ -76,6 +84,8 @@ module registers #(
             seed         <= SEED_RESET;
             startup_code <= STARTUP_CODE_RESET;
             classc_code  <= CLASSC_CODE_RESET;
+            floor_code   <= FLOOR_CODE_RESET;
+            margin       <= MARGIN_RESET;
             band_setting <= BAND_RESET;
             pump_scale   <= PUMP_SCALE_RESET;
         end else begin
@@ -85,7 +95,7 @@ module registers #(
                     CONTROL: {restart, dither, manual, run} <= pwdata[3:0];
                     DIVIDER: {n_int, n_frac} <= pwdata[24:0];
                     SEED:    seed <= pwdata[19:0];
-                    LADDER:  {classc_code, startup_code} <= pwdata[7:0];
+                    LADDER:  {margin, floor_code, classc_code, startup_code} <= pwdata[15:0];
                     BAND:    band_setting <= pwdata[2:0];
                     PUMP:    pump_scale <= pwdata[1:0];
                     default: ;
@@ -98,10 +108,11 @@ module registers #(
             CONTROL: prdata = {28'd0, 1'b0, dither, manual, run};
             DIVIDER: prdata = {7'd0, n_int, n_frac};
             SEED:    prdata = {12'd0, seed};
-            LADDER:  prdata = {24'd0, classc_code, startup_code};
+            LADDER:  prdata = {16'd0, margin, floor_code, classc_code, startup_code};
             BAND:    prdata = {29'd0, band_setting};
             PUMP:    prdata = {30'd0, pump_scale};
-            STATUS:  prdata = {15'd0, floor_code, ladder, band, amp_ok, lock, state};
+            STATUS:  prdata = {5'd0, lowest_code, vgate_bypass, failing_seen, failing_code,
+                               calibrated_code, ladder, band, amp_ok, lock, state};
             default: prdata = {20'd0, last_count};
         endcase
 

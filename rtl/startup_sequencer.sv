@@ -14,6 +14,8 @@ module startup_sequencer #(
     input  logic       amp_ok,
     input  logic [2:0] band_setting,
     input  logic [3:0] startup_code,
+    input  logic [3:0] floor_code,
+    input  logic [3:0] margin,
     input  logic [3:0] classc_code,
     input  logic       lock,
     output logic       search_run,
@@ -22,26 +24,34 @@ module startup_sequencer #(
     input  logic [2:0] search_band,
     output logic [2:0] band,
     output logic [3:0] ladder,
-    output logic [3:0] floor_code,
+    output logic       vgate_bypass,
+    output logic [3:0] failing_code,
+    output logic       failing_seen,
+    output logic [3:0] calibrated_code,
+    output logic [3:0] lowest_code,
     output logic       loop_closed,
     output logic [3:0] state
 );
 
     localparam logic [3:0] IDLE      = 4'd0;
     localparam logic [3:0] START     = 4'd1;
-    localparam logic [3:0] STEP      = 4'd2;
+    localparam logic [3:0] WALK      = 4'd2;
     localparam logic [3:0] SEARCH    = 4'd3;
     localparam logic [3:0] RECHECK   = 4'd4;
     localparam logic [3:0] ACQUIRE   = 4'd5;
     localparam logic [3:0] LOCKED    = 4'd6;
     localparam logic [3:0] BAND_FAIL = 4'd7;
     localparam logic [3:0] NO_START  = 4'd8;
+    localparam logic [3:0] DESCEND   = 4'd9;
 
     logic [10:0] timer;
     logic        searched;
+    logic        calibrated;
     logic        manual_last;
     logic [2:0]  chosen_band;
     logic [3:0]  ladder_code;
+    logic [4:0]  margin_code;
+    logic [3:0]  walk_code;
 
     assign loop_closed = state == ACQUIRE || state == LOCKED;
     assign search_run  = state == SEARCH;
@@ -55,66 +65,100 @@ module startup_sequencer #(
                 : searched        ? chosen_band
                 :                   band_setting;
 
+    // Add the margin without overflow
+    assign margin_code = 5'(ladder_code) + 5'(margin);
+
+    // Keep above the last lost code, below the start-up code
+    assign walk_code = margin_code > 5'(startup_code) ? startup_code
+                     : margin_code < 5'(lowest_code)  ? lowest_code
+                     :                                  margin_code[3:0];
+
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            state       <= IDLE;
-            timer       <= '0;
-            searched    <= 1'b0;
-            manual_last <= 1'b0;
-            chosen_band <= '0;
-            ladder_code <= '0;
-            floor_code  <= '0;
+            state           <= IDLE;
+            timer           <= '0;
+            searched        <= 1'b0;
+            calibrated      <= 1'b0;
+            manual_last     <= 1'b0;
+            chosen_band     <= '0;
+            ladder_code     <= '0;
+            vgate_bypass    <= 1'b1;
+            failing_code    <= '0;
+            failing_seen    <= 1'b0;
+            calibrated_code <= '0;
+            lowest_code     <= '0;
         end else begin
             manual_last <= manual;
 
             if (!run || restart || manual != manual_last) begin
-                state       <= IDLE;
-                ladder_code <= startup_code;
+                state        <= IDLE;
+                ladder_code  <= startup_code;
+                vgate_bypass <= 1'b1;
+                lowest_code  <= '0;
             end else begin
                 case (state)
-                    IDLE: begin
-                        timer    <= '0;
-                        searched <= 1'b0;
+                    IDLE:
                         if (manual) begin
-                            state       <= ACQUIRE;
-                            ladder_code <= classc_code;
+                            state           <= ACQUIRE;
+                            ladder_code     <= classc_code;
+                            calibrated_code <= classc_code;
+                            vgate_bypass    <= 1'b0;
                         end else begin
-                            state       <= START;
-                            ladder_code <= startup_code;
-                            floor_code  <= classc_code;
+                            start_over();
                         end
-                    end
 
                     // Wait for the oscillator at the start-up code
                     START:
                         if (amp_ok) begin
-                            state <= STEP;
+                            state <= calibrated ? DESCEND : WALK;
                             timer <= '0;
                         end else if (timer == 11'(AMP_TIMEOUT - 1)) begin
-                            state <= NO_START;
+                            stop();
                         end else begin
                             timer <= timer + 11'd1;
                         end
 
-                    // Step down one code a dwell toward the floor
-                    STEP:
+                    // Step down one code a dwell until amp_ok drops or the floor holds
+                    WALK:
                         if (!amp_ok) begin
-                            fall_back();
+                            mark_failure();
                         end else if (timer == 11'(DWELL_CYCLES - 1)) begin
                             timer <= '0;
-                            if (ladder_code > floor_code)
+                            if (ladder_code > floor_code) begin
                                 ladder_code <= ladder_code - 4'd1;
-                            else if (searched)
-                                state <= RECHECK;
+                            end else if (ladder_code < lowest_code) begin
+                                // Raising the gate keeps the oscillator running, so
+                                // step straight up and dwell there in DESCEND.
+                                state           <= DESCEND;
+                                calibrated      <= 1'b1;
+                                calibrated_code <= lowest_code;
+                                ladder_code     <= lowest_code;
+                            end else begin
+                                calibrated      <= 1'b1;
+                                calibrated_code <= ladder_code;
+                                code_set();
+                            end
+                        end else begin
+                            timer <= timer + 11'd1;
+                        end
+
+                    // Step down one code a dwell to the calibrated code
+                    DESCEND:
+                        if (!amp_ok) begin
+                            raise_code();
+                        end else if (timer == 11'(DWELL_CYCLES - 1)) begin
+                            timer <= '0;
+                            if (ladder_code > calibrated_code)
+                                ladder_code <= ladder_code - 4'd1;
                             else
-                                state <= SEARCH;
+                                code_set();
                         end else begin
                             timer <= timer + 11'd1;
                         end
 
                     SEARCH:
                         if (!amp_ok) begin
-                            fall_back();
+                            raise_code();
                         end else if (search_done) begin
                             if (search_fail)
                                 state <= BAND_FAIL;
@@ -129,7 +173,7 @@ module startup_sequencer #(
                     // Check the amplitude once more on the chosen band
                     RECHECK:
                         if (!amp_ok) begin
-                            fall_back();
+                            raise_code();
                         end else if (timer == 11'(DWELL_CYCLES - 1)) begin
                             state <= ACQUIRE;
                             timer <= '0;
@@ -137,15 +181,16 @@ module startup_sequencer #(
                             timer <= timer + 11'd1;
                         end
 
+                    // A loss of amplitude in the closed loop recalibrates from the start
                     ACQUIRE:
                         if (!manual && !amp_ok)
-                            fall_back();
+                            rerun();
                         else if (lock)
                             state <= LOCKED;
 
                     LOCKED:
                         if (!manual && !amp_ok)
-                            fall_back();
+                            rerun();
                         else if (!lock)
                             state <= ACQUIRE;
 
@@ -153,22 +198,80 @@ module startup_sequencer #(
                 endcase
 
                 // Follow the ladder setting by hand
-                if (manual)
-                    ladder_code <= classc_code;
+                if (manual) begin
+                    ladder_code     <= classc_code;
+                    calibrated_code <= classc_code;
+                end
             end
         end
 
-    // A class-C oscillator that has stopped needs the start-up bias to start
-    // again, so the ladder goes back to the start-up code and then steps down
-    // to one code above the code that failed.
-    task automatic fall_back();
-        timer <= '0;
+    // Start the whole sequence at the start-up code, walk included
+    task automatic start_over();
+        state           <= START;
+        timer           <= '0;
+        searched        <= 1'b0;
+        calibrated      <= 1'b0;
+        ladder_code     <= startup_code;
+        vgate_bypass    <= 1'b1;
+        failing_code    <= '0;
+        failing_seen    <= 1'b0;
+        calibrated_code <= '0;
+    endtask
+
+    // Rerun the sequence to a class-C code above the lost one. The walk alone
+    // finds the same code again when amp_ok falls only on the chosen band or
+    // slower than the recheck, and the loop would then never settle.
+    task automatic rerun();
         if (ladder_code >= startup_code) begin
-            state <= NO_START;
+            stop();
         end else begin
-            state       <= START;
-            floor_code  <= ladder_code + 4'd1;
-            ladder_code <= startup_code;
+            start_over();
+            lowest_code <= ladder_code + 4'd1;
+        end
+    endtask
+
+    // Stop with the filter bypassed
+    task automatic stop();
+        state        <= NO_START;
+        vgate_bypass <= 1'b1;
+    endtask
+
+    // Engage the vgate filter and go on to the band
+    task automatic code_set();
+        vgate_bypass <= 1'b0;
+        state        <= searched ? RECHECK : SEARCH;
+    endtask
+
+    // A class-C oscillator that has stopped needs the start-up bias to start
+    // again, so every drop returns the ladder to the start-up code before it
+    // comes down to the new code.
+    task automatic return_to_start();
+        timer        <= '0;
+        state        <= START;
+        ladder_code  <= startup_code;
+        vgate_bypass <= 1'b1;
+    endtask
+
+    // Keep the failing code and come down to the class-C code
+    task automatic mark_failure();
+        if (ladder_code >= startup_code) begin
+            stop();
+        end else begin
+            failing_code    <= ladder_code;
+            failing_seen    <= 1'b1;
+            calibrated      <= 1'b1;
+            calibrated_code <= walk_code;
+            return_to_start();
+        end
+    endtask
+
+    // Come down to one code above the code that dropped
+    task automatic raise_code();
+        if (ladder_code >= startup_code) begin
+            stop();
+        end else begin
+            calibrated_code <= ladder_code + 4'd1;
+            return_to_start();
         end
     endtask
 

@@ -1,7 +1,7 @@
 * jiafrac top level
 
 .subckt jiafrac_top ref_clk clk_out fb_clk amp_ok early late
-+ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 preset p4 p3 p2 p1 p0 vdd vss
++ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 vgate_bypass preset p4 p3 p2 p1 p0 vdd vss
 
 * logic outputs through kit buffers
 xbuf_band2 band2_b band2 vdd vss sg13g2_buf_1
@@ -11,6 +11,7 @@ xbuf_ladder3 ladder3_b ladder3 vdd vss sg13g2_buf_1
 xbuf_ladder2 ladder2_b ladder2 vdd vss sg13g2_buf_1
 xbuf_ladder1 ladder1_b ladder1 vdd vss sg13g2_buf_1
 xbuf_ladder0 ladder0_b ladder0 vdd vss sg13g2_buf_1
+xbuf_vgate_bypass vgate_bypass_b vgate_bypass vdd vss sg13g2_buf_1
 xbuf_preset preset_b preset vdd vss sg13g2_buf_1
 xbuf_p4 p4_b p4 vdd vss sg13g2_buf_1
 xbuf_p3 p3_b p3 vdd vss sg13g2_buf_1
@@ -24,7 +25,7 @@ xbuf_ref ref ref_clk vdd vss sg13g2_buf_4
 * VCO core, coil and gate bias
 xcore outp outn vtune band2_b band1_b band0_b vgate vdd vss vco_core
 xcoil outp outn vdd coil
-xladder ladder3_b ladder2_b ladder1_b ladder0_b vgate vdd vss gate_bias
+xladder ladder3_b ladder2_b ladder1_b ladder0_b vgate_bypass_b ib_gate vgate vdd vss gate_bias
 
 * wire estimates at the core ports
 cw_outp outp vss 20f
@@ -41,7 +42,7 @@ xdiv2 outp outn ip in qp qn ib_div2 vdd vss div2
 xout ip in clk_out ib_out vdd vss cml2cmos
 xfbbuf qp qn mmd_clk ib_fb vdd vss cml2cmos
 xmmd mmd_clk p4_b p3_b p2_b p1_b p0_b fb_clk vdd vss mmd
-xbias ib_div2 ib_out ib_fb vdd vss bias
+xbias ib_div2 ib_out ib_fb ib_gate vdd vss bias
 
 * phase detector, lock sampler and pump
 xpfd ref fb_clk up upb dn dnb vdd vss pfd

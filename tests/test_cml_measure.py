@@ -116,6 +116,137 @@ def test_settle_time_refuses_unsettled():
         measure.settle_time(time, 1e-6 + time, 0.02)
 
 
+# Terminal stress
+
+def device_waves(gate_peak):
+    """Follower-like device: drain at 1.2 V, gate swinging around 0.9 V, source at 0.3 V."""
+    time = np.linspace(0, 2e-9, 2001)
+    gate = 0.9 + gate_peak * np.sin(2 * math.pi * 3.3e9 * time)
+    return {"d": np.full_like(time, 1.2), "g": gate, "s": np.full_like(time, 0.3), "b": np.zeros_like(time)}
+
+
+def test_stress_of_known_device():
+    stress = measure.terminal_stress(device_waves(0.6))
+    print(f"stress: {stress}")
+    assert stress["gs"] == pytest.approx(1.2, abs=1e-3)
+    assert stress["gd"] == pytest.approx(0.9, abs=1e-3)
+    assert stress["ds"] == pytest.approx(0.9, abs=1e-9)
+    assert stress["gb"] == pytest.approx(1.5, abs=1e-3)
+    assert stress["db"] == pytest.approx(1.2, abs=1e-9)
+    assert stress["sb"] == pytest.approx(0.3, abs=1e-9)
+
+
+def test_stress_takes_magnitude_of_either_sign():
+    waves = device_waves(0.6)
+    swapped = {"d": waves["s"], "g": waves["g"], "s": waves["d"], "b": waves["b"]}
+    stress = measure.terminal_stress(swapped)
+    assert stress["gs"] == pytest.approx(0.9, abs=1e-3)
+    assert stress["gd"] == pytest.approx(1.2, abs=1e-3)
+    assert stress["ds"] == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("burst_at", [100, 1800])
+def test_stress_finds_peak_early_or_late(burst_at):
+    waves = device_waves(0.2)
+    waves["g"] = waves["g"].copy()
+    waves["g"][burst_at] = 1.75
+    assert measure.terminal_stress(waves)["gb"] == pytest.approx(1.75)
+
+
+def test_stress_ignores_samples_before_start():
+    waves = device_waves(0.2)
+    waves["g"] = waves["g"].copy()
+    waves["g"][10] = 1.75
+    assert measure.terminal_stress(waves, 50)["gb"] == pytest.approx(1.1, abs=1e-3)
+
+
+def test_stress_refuses_missing_terminal():
+    waves = device_waves(0.6)
+    del waves["b"]
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(waves)
+
+
+def test_stress_refuses_nan_and_unequal_lengths():
+    waves = device_waves(0.6)
+    waves["s"] = waves["s"].copy()
+    waves["s"][5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(waves)
+    waves = device_waves(0.6)
+    waves["d"] = waves["d"][:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.terminal_stress(waves)
+
+
+# Detector trip
+
+def test_trip_of_straight_line():
+    amplitudes = [0.6, 0.7, 0.8, 0.9, 1.0]
+    differences = [100.0 * (amplitude - 0.83) for amplitude in amplitudes]
+    print("trip: line through 0.83 V")
+    assert measure.trip_amplitude(amplitudes, differences) == pytest.approx(0.83, abs=1e-9)
+
+
+def test_trip_in_either_order():
+    amplitudes = [1.0, 0.6, 0.9, 0.7, 0.8]
+    differences = [100.0 * (amplitude - 0.74) for amplitude in amplitudes]
+    assert measure.trip_amplitude(amplitudes, differences) == pytest.approx(0.74, abs=1e-9)
+
+
+def test_trip_takes_first_rise():
+    amplitudes = [0.5, 0.6, 0.7, 0.8, 0.9]
+    differences = [-20.0, 10.0, -5.0, 20.0, 30.0]
+    assert measure.trip_amplitude(amplitudes, differences) == pytest.approx(0.5 + 0.1 * 20 / 30)
+
+
+def test_trip_refuses_falling_difference():
+    amplitudes = [0.6, 0.8, 1.0]
+    with pytest.raises(measure.MeasureError):
+        measure.trip_amplitude(amplitudes, [20.0, 0.5, -20.0])
+
+
+def test_trip_refuses_no_crossing_and_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        measure.trip_amplitude([0.6, 0.8, 1.0], [-30.0, -20.0, -10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_amplitude([0.6, 0.8, 1.0], [-30.0, float("nan"), 10.0])
+    with pytest.raises(measure.MeasureError):
+        measure.trip_amplitude([0.6, 0.8], [-30.0, 0.0, 10.0])
+
+
+# Deck header and bias instance
+
+def test_header_sets_corner():
+    text = run.header("ff_hot_low")
+    assert "cornerMOSlv.lib mos_ff" in text
+    assert "cornerMOShv.lib mos_ff" in text
+    assert "res_bcs" in text
+    assert ".temp 125" in text
+    assert ".param vdd=1.14" in text
+
+
+def test_bias_instance_follows_ports(tmp_path):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias ib_div2 ib_out ib_fb ib_gate vdd vss\n.ends\n")
+    text = run.bias_instance("vdd_bias", netlist)
+    print(f"bias instance: {text!r}")
+    assert text.splitlines()[0] == "xbias ib_div2 ib_out ib_fb ib_gate vdd_bias 0 bias"
+    assert "cgate ib_gate 0 25f" in text
+    netlist.write_text(".subckt bias ib_div2 ib_out ib_fb vdd vss\n.ends\n")
+    assert run.bias_instance("vdd_bias", netlist) == "xbias ib_div2 ib_out ib_fb vdd_bias 0 bias"
+
+
+def test_bias_instance_refuses_unknown_or_missing(tmp_path):
+    netlist = tmp_path / "bias.spice"
+    netlist.write_text(".subckt bias ib_div2 ib_spare vdd vss\n.ends\n")
+    with pytest.raises(run.CheckError):
+        run.bias_instance("vdd_bias", netlist)
+    netlist.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(run.CheckError):
+        run.bias_instance("vdd_bias", netlist)
+
+
 # Files
 
 def test_read_good_file():
@@ -143,7 +274,7 @@ def test_read_missing_file():
 
 # Worst-case summary
 
-def figures_with(duties, powers):
+def figures_with(duties, powers, gate_stresses=(1.0,)):
     figures = {"ramp1000ns.bias_mw": 0.2}
     for tag in ("ramp1000ns", "ramp10ns"):
         for port in ("div2", "out", "fb"):
@@ -157,7 +288,16 @@ def figures_with(duties, powers):
                             f"{tag}.div2_mw": powers[index % len(powers)], f"{tag}.out_mw": 1.0,
                             f"{tag}.fb_mw": 1.0, f"{tag}.bias_mw": 0.2,
                             f"{tag}.out_duty": duties[index % len(duties)], f"{tag}.fb_duty": 50.0})
+            for pair in measure.TERMINAL_PAIRS:
+                figures[f"{tag}.stress_{pair}"] = 1.0
+            figures[f"{tag}.stress_gb"] = gate_stresses[index % len(gate_stresses)]
             index += 1
+    for amplitude in run.DETECTOR_AMPLITUDES:
+        tag = f"detector_a{amplitude:g}v"
+        figures.update({f"{tag}.cin_ff": 5.0, f"{tag}.detector_uw": 50.0})
+        for pair in measure.TERMINAL_PAIRS:
+            figures[f"{tag}.stress_{pair}"] = 1.0
+    figures["detector_trip_v"] = 0.8
     return figures
 
 
@@ -167,3 +307,11 @@ def test_summary_picks_worst_in_either_order(duties, powers):
     assert summary["out_duty_min"] == 48.0
     assert summary["out_duty_max"] == 53.0
     assert summary["div2_mw_max"] == 2.1
+
+
+@pytest.mark.parametrize("gate_stresses", [(1.2, 1.3, 1.0, 1.6), (1.6, 1.0, 1.3, 1.2)])
+def test_summary_picks_largest_stress_in_either_order(gate_stresses):
+    summary = run.summarize("tt", figures_with((50.0,), (2.0,), gate_stresses))
+    worst = max(summary[f"div2_gb_v_at_{amplitude:g}v"] for amplitude in run.AMPLITUDES)
+    print(f"summary: largest gate-bulk voltage {worst} V")
+    assert worst == 1.6

@@ -1,5 +1,6 @@
 """Logic bench measurement tests"""
 
+import math
 import os
 import sys
 
@@ -9,9 +10,11 @@ import pytest
 HERE = os.path.dirname(__file__)
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
+sys.path.insert(0, os.path.join(HERE, ".."))
 import analog_model as am  # noqa: E402
 import logic  # noqa: E402
 import mash_model  # noqa: E402
+from model import lock  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -86,6 +89,100 @@ def test_amp_ok_falls_on_a_weak_band_only():
     for _ in range(5):
         amp.step(4, 6)
     assert amp.running and not amp.amp_ok
+
+
+def test_gate_follows_ladder_at_once_when_bypassed():
+    amp = am.AmplitudeModel()
+    amp.follow_gate(14, bypass=True)
+    assert amp.follow_gate(3, bypass=True) == 3.0
+
+
+def test_engaged_filter_lags_by_its_time_constant():
+    # 200 cycles of 8 ns are one 1.6 us time constant: 63 % of the step
+    amp = am.AmplitudeModel()
+    amp.follow_gate(14, bypass=True)
+    for _ in range(200):
+        gate = amp.follow_gate(4, bypass=False)
+    assert 14 - gate == pytest.approx(10 * (1 - math.exp(-1)), rel=1e-3)
+
+
+def test_walk_through_engaged_filter_misses_the_stop():
+    # Stepping to code 3 through the filter keeps the gate above hold code 4
+    engaged = am.AmplitudeModel(hold_code=(4,) * 8, amp_code=(4,) * 8, start_cycles=1)
+    bypassed = am.AmplitudeModel(hold_code=(4,) * 8, amp_code=(4,) * 8, start_cycles=1)
+    for _ in range(20):
+        engaged.step(14, 4)
+        bypassed.step(14, 4)
+    for code in range(13, 2, -1):
+        for _ in range(16):
+            engaged.step(code, 4, bypass=False)
+            bypassed.step(code, 4, bypass=True)
+    assert engaged.running and engaged.amp_ok
+    assert not bypassed.running and not bypassed.amp_ok
+
+
+def test_corner_model_holds_one_code_above_failing():
+    amp = am.corner_amplitude("ss")
+    failing = am.HOLD_RUNS["ss"]["failing_code"]
+    assert amp.hold_code == tuple(code + 1 for code in failing)
+    assert amp.amp_code == amp.hold_code
+
+
+def test_corner_model_raises_amp_code_for_small_amplitude(monkeypatch):
+    runs = {"weak": {"failing_code": (4,) * 8, "amplitude_v": (0.8, 0.7, 0.9, 0.8, 0.8, 0.8, 0.8, 0.6)}}
+    monkeypatch.setattr(am, "HOLD_RUNS", runs)
+    amp = am.corner_amplitude("weak")
+    assert amp.amp_code[:3] == (5, 7, 5)
+    assert amp.amp_code[7] == 9
+
+
+def test_corner_model_missing_or_short_fails(monkeypatch):
+    with pytest.raises(ValueError):
+        am.corner_amplitude("typical")
+    monkeypatch.setattr(am, "HOLD_RUNS", {"tt": {"failing_code": (4,) * 7, "amplitude_v": (2.0,) * 8}})
+    with pytest.raises(ValueError):
+        am.corner_amplitude("tt")
+
+
+def test_classc_amplitude_zero_at_failing_code():
+    failing = am.HOLD_RUNS["tt"]["failing_code"][4]
+    volts = am.HOLD_RUNS["tt"]["amplitude_v"][4]
+    assert am.classc_amplitude("tt", 4, failing) == 0.0
+    assert am.classc_amplitude("tt", 4, failing + 1) == pytest.approx(volts)
+    assert am.classc_amplitude("tt", 4, failing + 3) == pytest.approx(volts + 2 * am.AMPLITUDE_PER_CODE_V)
+
+
+def test_calibrated_code_adds_margin_to_walk_drop():
+    assert am.calibrated_code((5, 5, 5, 5, 4, 5, 5, 5), 4) == 7
+    assert am.calibrated_code((5, 5, 5, 5, 4, 5, 5, 5), 4, margin=2) == 6
+    assert am.calibrated_code((5,) * 4 + (12,) + (5,) * 3, 4) == 14
+
+
+def test_calibrated_code_floor_and_recheck():
+    # Band 4 holds at the floor; band 6 fails at the floor and is raised one code
+    failing = (0, 0, 0, 0, 1, 0, 2, 0)
+    assert am.calibrated_code(failing, 4, floor_code=2) == 2
+    assert am.calibrated_code(failing, 6, floor_code=2) == 3
+    assert am.calibrated_code((-1,) * 8, 4) == 0
+    # A chosen band weaker than band 4 either side of the margin
+    assert am.calibrated_code((4, 4, 4, 4, 4, 4, 4, 8), 7) == 9
+    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 7) == 7
+
+
+def test_walk_time_has_one_return():
+    # 13 codes down to floor 2, back to 14 and 12 codes down to code 3
+    assert lock.walk_cycles(14, 2) == 25 * 16
+    assert lock.walk_cycles(14, 4) == 21 * 16
+    times = lock.sequence_times(125e6)
+    assert times["walk"] == pytest.approx(464 * 8e-9 + lock.RETURN_ALLOWANCE_S)
+    assert times["recheck"] == pytest.approx(2 * 16 * 8e-9)
+
+
+def test_walk_time_rejects_floor_above_start():
+    with pytest.raises(ValueError):
+        lock.walk_cycles(4, 14)
+    with pytest.raises(ValueError):
+        lock.walk_cycles(14, 14)
 
 
 def test_filter_keeps_charge_and_raises_vtune_for_late_feedback():

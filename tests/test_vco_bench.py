@@ -12,16 +12,20 @@ from vco_lib import MeasureError  # noqa: E402
 VTUNES = (0.3, 0.6, 0.9)
 
 
-def point(freq, amplitude=1.5, power=5e-3, vgd=2.5, vds=2.0):
-    return {"freq": freq, "amplitude": amplitude, "current": power / 1.2, "power": power,
-            "vgd_peak": vgd, "vds_peak": vds}
+def point(freq, amplitude=1.5, power=5e-3, state="held", vtune=0.3, thin=1.2, thick=2.5, drift=10.0, offset=0.001):
+    return {"freq": freq, "amplitude": amplitude, "amplitude_first": amplitude, "drift_ppm": drift,
+            "vtune_read": vtune + offset,
+            "current": power / 1.2,
+            "power": power, "state": state, "held": state == "held", "vtune": vtune,
+            "stress": {"thin": (thin, "xdiv.xmmc1", "gs"), "thick": (thick, "xvco.xm1", "gd")},
+            "bulk": {"thin": (thin + 0.2, "xvco.xm3", "gb")}}
 
 
 def two_bands():
     # band 0 from 3.30 to 3.42 GHz, band 1 from 3.20 to 3.32 GHz
     return {
-        0: [point(3.30e9), point(3.36e9, power=6e-3), point(3.42e9, vgd=2.9)],
-        1: [point(3.20e9), point(3.26e9), point(3.32e9, vds=2.2)],
+        0: [point(3.30e9), point(3.36e9, power=6e-3), point(3.42e9, offset=-0.004)],
+        1: [point(3.20e9), point(3.26e9, drift=-40.0), point(3.32e9)],
     }
 
 
@@ -33,8 +37,9 @@ def test_known_figures():
     assert values["kvco_min_mhz_v"] == pytest.approx(200)
     assert values["kvco_max_mhz_v"] == pytest.approx(200)
     assert values["core_mw_max"] == pytest.approx(6.0)
-    assert values["vgd_peak_v"] == pytest.approx(2.9)
-    assert values["vds_peak_v"] == pytest.approx(2.2)
+    assert values["core_mw_min"] == pytest.approx(5.0)
+    assert values["drift_max_ppm"] == pytest.approx(40.0)
+    assert values["vtune_offset_max_mv"] == pytest.approx(4.0)
     assert values["dead_points"] == 0
 
 
@@ -47,9 +52,10 @@ def test_worst_slope_found_in_either_band():
     assert vco.figures(results, VTUNES)["kvco_max_mhz_v"] == pytest.approx(300)
 
 
-def test_dead_point_is_left_out():
+@pytest.mark.parametrize("state", ["dead", "decaying", "growing"])
+def test_point_not_held_is_left_out(state):
     results = two_bands()
-    results[1][0] = point(3.10e9, amplitude=0.1)
+    results[1][0] = point(3.10e9, amplitude=0.9, state=state)
     values = vco.figures(results, VTUNES)
     assert values["dead_points"] == 1
     assert values["range_low_ghz"] == pytest.approx(3.26)
@@ -58,15 +64,46 @@ def test_dead_point_is_left_out():
 
 def test_dead_band_fails():
     results = two_bands()
-    results[1] = [point(3.2e9, amplitude=0.0)] * 3
+    results[1] = [point(3.2e9, amplitude=0.0, state="dead")] * 3
     with pytest.raises(MeasureError):
         vco.figures(results, VTUNES)
 
 
+# stress figures
+@pytest.mark.parametrize("startup_worse", [True, False])
+def test_stress_worst_from_either_code(startup_worse):
+    classc = two_bands()
+    startup = {7: [point(3.5e9, thin=1.4 if startup_worse else 1.0, thick=3.1 if startup_worse else 2.0,
+                         vtune=0.85)]}
+    classc[1][2] = point(3.32e9, vtune=0.9, thin=1.3, thick=2.9)
+    values, lines = vco.stress_figures(classc, startup)
+    assert values["stress_thin_v"] == pytest.approx(1.4 if startup_worse else 1.3)
+    assert values["stress_thick_v"] == pytest.approx(3.1 if startup_worse else 2.9)
+    assert any("start-up code is 3.100 V, xvco.xm1 gd, band 7" in line for line in lines) == startup_worse
+    assert any("class-C code is 2.900 V, xvco.xm1 gd, band 1 at vtune 0.9" in line for line in lines)
+
+
+def test_stress_kept_apart_by_oxide():
+    classc = {0: [point(3.3e9, thin=1.1, thick=3.0), point(3.4e9, thin=1.5, thick=2.0)]}
+    values, _ = vco.stress_figures(classc, {})
+    assert values["stress_thin_v"] == pytest.approx(1.5)
+    assert values["stress_thick_v"] == pytest.approx(3.0)
+    assert values["stress_thin_bulk_v"] == pytest.approx(1.7)
+
+
+def test_no_thick_device_gives_zero_and_says_so():
+    classc = {0: [point(3.3e9)]}
+    del classc[0][0]["stress"]["thick"]
+    values, lines = vco.stress_figures(classc, {})
+    assert values["stress_thick_v"] == 0.0
+    assert "vco: no thick-oxide device on the tank" in lines
+
+
 def test_missing_cell_fails(tmp_path):
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt vco_core a b\n.ends\n.subckt gate_bias a\n.ends\n.subckt div2 a\n.ends\n")
+    netlist.write_text(".subckt vco_core a b\n.ends\n.subckt gate_bias a\n.ends\n.subckt div2 a\n.ends\n"
+                       ".subckt peak_det a\n.ends\n")
     with pytest.raises(MeasureError):
         vco.require_cells(str(netlist))
-    netlist.write_text(netlist.read_text() + ".SUBCKT peak_det a\n.ends\n")
+    netlist.write_text(netlist.read_text() + ".SUBCKT bias a\n.ends\n")
     vco.require_cells(str(netlist))

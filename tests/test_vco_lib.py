@@ -73,44 +73,302 @@ def test_window_mean_of_a_ramp():
     assert vco_lib.window_mean(time, 2 * time, 0.2, 0.6) == pytest.approx(0.8, rel=1e-3)
 
 
-def synthetic_point(freq=3.3e9, amplitude=0.5, vdd=1.2):
-    time = uneven_time(10e-9, 4000)
-    phase = 2 * np.pi * freq * time
+# hold rule
+def test_hold_state_known_answers():
+    assert vco_lib.hold_state(1.50, 1.50) == "held"
+    assert vco_lib.hold_state(1.50, 1.495) == "held"
+    assert vco_lib.hold_state(1.50, 1.40) == "decaying"
+    assert vco_lib.hold_state(1.40, 1.50) == "growing"
+    assert vco_lib.hold_state(1.50, 0.30) == "dead"
+    assert vco_lib.hold_state(1.50, 1.50, 400) == "held"
+    assert vco_lib.hold_state(1.50, 1.50, -900) == "unsettled"
+    assert vco_lib.hold_state(1.50, 1.50, 900) == "unsettled"
+    assert vco_lib.hold_state(1.50, 1.50, float("nan")) == "unsettled"
+
+
+def steady_table(freq=3.3e9, amplitude=0.5, stop=20e-9, decay=None, vdd=1.2):
+    time = uneven_time(stop, 16000)
+    envelope = amplitude if decay is None else amplitude * np.exp(-time / decay)
+    wave = envelope * np.sin(2 * np.pi * freq * time)
     return {
         "time": time,
-        "outp": vdd + amplitude * np.sin(phase),
-        "outn": vdd - amplitude * np.sin(phase),
-        "gate1": 0.36 - 0.9 * amplitude * np.sin(phase),
-        "gate2": 0.36 + 0.9 * amplitude * np.sin(phase),
-        "itank": np.full_like(time, 2e-3),
-        "icore": np.full_like(time, 0.1e-3),
+        "v(outp)": vdd + wave,
+        "v(outn)": vdd - wave,
+        "v(vtune)": np.full_like(time, 0.3),
+        "i(vtank)": np.full_like(time, 2e-3),
+        "i(vcore)": np.full_like(time, 0.1e-3),
     }
 
 
-def test_measure_point_known_answers():
-    result = vco_lib.measure_point(synthetic_point(), 1.2)
+def test_measure_window_of_a_steady_sine():
+    result = vco_lib.measure_window(steady_table(), 10e-9, 20e-9, 1.2)
+    assert result["state"] == "held" and result["held"]
     assert result["freq"] == pytest.approx(3.3e9, rel=1e-4)
-    assert result["amplitude"] == pytest.approx(1.0, rel=1e-3)
+    assert result["amplitude"] == pytest.approx(1.0, rel=2e-3)
     assert result["current"] == pytest.approx(2.1e-3, rel=1e-9)
     assert result["power"] == pytest.approx(2.52e-3, rel=1e-9)
-    assert result["vgd_peak"] == pytest.approx(1.2 + 0.5 - 0.36 + 0.45, rel=1e-3)
-    assert result["vds_peak"] == pytest.approx(1.7, rel=1e-3)
+    assert result["vtune_read"] == pytest.approx(0.3)
+    assert abs(result["drift_ppm"]) < 20
 
 
-def test_measure_point_picks_the_worse_side():
-    point = synthetic_point()
-    point["gate2"] = point["gate2"] - 0.2
-    assert vco_lib.measure_point(point, 1.2)["vgd_peak"] == pytest.approx(1.79 + 0.2, rel=1e-3)
-    point = synthetic_point()
-    point["gate1"] = point["gate1"] - 0.2
-    assert vco_lib.measure_point(point, 1.2)["vgd_peak"] == pytest.approx(1.79 + 0.2, rel=1e-3)
+def test_measure_window_finds_a_slow_decay():
+    # 100 ns time constant loses 5% between the two halves
+    result = vco_lib.measure_window(steady_table(decay=100e-9), 10e-9, 20e-9, 1.2)
+    assert result["state"] == "decaying" and not result["held"]
+    assert result["amplitude"] < result["amplitude_first"]
 
 
-# files
+def test_measure_window_finds_a_frequency_drift():
+    table = steady_table(stop=20e-9)
+    time = table["time"]
+    phase = 2 * np.pi * 3.3e9 * (time + 0.5 * 2e-3 / 20e-9 * time ** 2)
+    table["v(outp)"] = 1.2 + 0.5 * np.sin(phase)
+    table["v(outn)"] = 1.2 - 0.5 * np.sin(phase)
+    result = vco_lib.measure_window(table, 10e-9, 20e-9, 1.2)
+    assert result["drift_ppm"] == pytest.approx(500, rel=0.05)
+    table["v(outp)"], table["v(outn)"] = table["v(outn)"], table["v(outp)"]
+    assert vco_lib.measure_window(table, 10e-9, 20e-9, 1.2)["drift_ppm"] == pytest.approx(500, rel=0.05)
+
+
+def test_measure_window_of_a_dead_tank():
+    table = steady_table(amplitude=0.0)
+    result = vco_lib.measure_window(table, 10e-9, 20e-9, 1.2)
+    assert result["state"] == "dead"
+    assert np.isnan(result["freq"])
+
+
+def test_measure_window_outside_the_data_fails():
+    with pytest.raises(MeasureError):
+        vco_lib.measure_window(steady_table(), 30e-9, 40e-9, 1.2)
+
+
+# staircase
+TIMING = vco_lib.Timing(settle=150e-9, vtune_level=50e-9, band_level=25e-9)
+
+
+def test_level_windows_known_answer():
+    levels = [(0, 0.3), (1, 0.3), (1, 0.85), (0, 0.85)]
+    windows = vco_lib.level_windows(levels, TIMING, 10e-9)
+    ends = [150e-9, 175e-9, 225e-9, 250e-9]
+    assert np.array(windows) == pytest.approx(np.array([[end - 10e-9, end] for end in ends]))
+    with pytest.raises(MeasureError):
+        vco_lib.level_windows(levels, vco_lib.Timing(150e-9, 50e-9, 10e-9), 10e-9)
+    with pytest.raises(MeasureError):
+        vco_lib.level_windows(levels, vco_lib.Timing(5e-9, 50e-9, 25e-9), 10e-9)
+
+
+def test_staircase_holds_then_ramps():
+    ends = [150e-9, 200e-9, 250e-9]
+    pwl = [float(word) for word in vco_lib.staircase_pwl((0.3, 0.6, 0.85), ends).split()]
+    pairs = list(zip(pwl[::2], pwl[1::2]))
+    assert pairs[0] == pytest.approx((0.0, 0.3))
+    assert pairs[1] == pytest.approx((150e-9, 0.3))
+    assert pairs[2] == pytest.approx((150e-9 + vco_lib.RAMP, 0.6))
+    assert pairs[-1] == pytest.approx((200e-9 + vco_lib.RAMP, 0.85))
+
+
+def test_staircase_skips_repeated_values():
+    pwl = vco_lib.staircase_pwl((0, 0, 1.2), [150e-9, 175e-9, 200e-9], 100e-12)
+    assert pwl == "0.000000e+00 0 1.750000e-07 0 1.751000e-07 1.2"
+
+
+def test_band_major_turns_at_each_band():
+    assert vco_lib.band_major((2, 3), (0.3, 0.85)) == [(2, 0.3), (2, 0.85), (3, 0.85), (3, 0.3)]
+
+
+def test_rising_chains_only_switch_bank_capacitors_on():
+    assert vco_lib.rising((0, 1, 3, 7))
+    assert not vco_lib.rising((1, 2))
+    assert not vco_lib.rising((3, 1))
+    splits = vco_lib.band_chains((0, 1, 2))
+    assert sorted(sorted(split) for split in splits) == sorted(
+        [sorted(split) for split in ([(0, 1), (2,)], [(0, 2), (1,)], [(0,), (1,), (2,)])])
+    for split in vco_lib.band_chains(vco_lib.BANDS):
+        assert all(vco_lib.rising(chain) for chain in split)
+        assert sorted(band for chain in split for band in chain) == list(vco_lib.BANDS)
+
+
+def test_makespan_of_known_jobs():
+    assert vco_lib.makespan([4, 3, 3, 2], 3) == 5
+    assert vco_lib.makespan([2, 3, 4, 3], 3) == 5
+    assert vco_lib.makespan([1], 3) == 1
+
+
+def test_plan_keeps_every_level():
+    for timing in (TIMING, vco_lib.Timing(150e-9, 80e-9, 40e-9)):
+        chains = vco_lib.plan_chains(vco_lib.BANDS, vco_lib.VTUNES, 225e-9, 3, timing)
+        assert sorted(level for chain in chains for level in chain) == sorted(
+            (band, vtune) for band in vco_lib.BANDS for vtune in vco_lib.VTUNES)
+        assert len(chains) <= 3
+
+
+def test_plan_does_not_split_a_single_band():
+    assert vco_lib.plan_chains((4,), (0.3, 0.575, 0.85), 0.0, 3, TIMING) == [[(4, 0.3), (4, 0.575), (4, 0.85)]]
+
+
+def test_plan_splits_a_long_sweep():
+    chains = vco_lib.plan_chains(vco_lib.BANDS, vco_lib.VTUNES, 0.0, 3, TIMING)
+    assert len(chains) == 3
+    assert all(vco_lib.rising(list(dict.fromkeys(band for band, _ in chain))) for chain in chains)
+
+
+# class-C code
+def test_classc_code_by_corner(monkeypatch):
+    monkeypatch.setattr(vco_lib, "CLASSC_CODES", {"tt": 6, "ss": 9, "ff": 4})
+    assert vco_lib.classc_code("ss") == 9
+    assert vco_lib.classc_code("FF") == 4
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
+    assert vco_lib.classc_code() == 9
+    monkeypatch.delenv("SIGNOFF_CORNER")
+    assert vco_lib.classc_code() == 6
+    with pytest.raises(MeasureError):
+        vco_lib.classc_code("fs")
+
+
+def test_older_callers_get_the_typical_code():
+    assert vco_lib.CLASS_C_CODE == vco_lib.CLASSC_CODES["tt"]
+    assert vco_lib.STARTUP_CODE > max(vco_lib.CLASSC_CODES.values())
+
+
+# tank devices from the netlist
+def case_text(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def test_tank_devices_follow_the_hierarchy():
+    devices = {device["name"]: device for device in vco_lib.tank_devices(case_text("vco_stress_netlist.spice"))}
+    assert set(devices) == {"xvco.xm1", "xvco.xvar1.xmv", "xdiv.xmc1", "xpeak.xm1"}
+    assert devices["xvco.xm1"]["oxide"] == "thick"
+    assert devices["xvco.xm1"]["nets"] == {"d": "outp", "g": "xvco.gate1", "s": "0", "b": "0"}
+    assert devices["xvco.xvar1.xmv"]["oxide"] == "thin"
+    assert devices["xvco.xvar1.xmv"]["nets"] == {"d": "vtune", "g": "outp", "s": "vtune", "b": "0"}
+    assert devices["xdiv.xmc1"]["nets"] == {"d": "xdiv.track", "g": "outp", "s": "xdiv.tail", "b": "0"}
+    assert devices["xpeak.xm1"]["nets"]["d"] == "vdd"
+
+
+def test_thin_only_netlist_has_no_thick_device():
+    devices = vco_lib.tank_devices(case_text("vco_stress_thin_only.spice"))
+    assert {device["oxide"] for device in devices} == {"thin"}
+    assert len(devices) == 4
+
+
+@pytest.mark.parametrize("text", [
+    "open",
+    "ports",
+    "cell",
+])
+def test_bad_netlists_fail(text):
+    if text == "open":
+        netlist = case_text("vco_stress_open.spice")
+    elif text == "ports":
+        netlist = case_text("vco_stress_netlist.spice").replace("xvar1 outp vtune vss varcell",
+                                                                 "xvar1 outp vss varcell")
+    else:
+        netlist = case_text("vco_stress_netlist.spice").replace(".subckt div2 ", ".subckt div3 ")
+    with pytest.raises(MeasureError):
+        vco_lib.tank_devices(netlist)
+
+
+def test_device_nodes_leave_out_ground():
+    nodes = vco_lib.device_nodes(vco_lib.tank_devices(case_text("vco_stress_netlist.spice")))
+    assert "0" not in nodes
+    assert {"outp", "vtune", "xvco.gate1", "xdiv.track", "xdiv.tail", "vdd", "xpeak.gp", "vpk"} == set(nodes)
+
+
+# device stress
+def stress_table(first_peak, second_peak):
+    time = np.linspace(0, 10e-9, 2001)
+    wave = np.sin(2 * np.pi * 1e9 * time)
+    return {"time": time, "v(a)": first_peak * wave, "v(b)": second_peak * wave, "v(c)": np.full_like(time, 0.4)}
+
+
+def device(name, oxide, drain, gate, source):
+    return {"name": name, "oxide": oxide, "nets": {"d": drain, "g": gate, "s": source, "b": "0"}}
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_stress_worst_in_either_order(swap):
+    table = stress_table(1.0, 1.3) if not swap else stress_table(1.3, 1.0)
+    devices = [device("one", "thin", "c", "a", "0"), device("two", "thin", "c", "b", "0")]
+    worst = vco_lib.device_stress(table, devices, 0, 10e-9)
+    assert worst["thin"][0] == pytest.approx(1.3 + 0.4, rel=1e-4)
+    assert worst["thin"][1] == ("one" if swap else "two")
+    assert worst["thin"][2] == "gd"
+    assert vco_lib.device_stress(table, devices[::-1], 0, 10e-9) == worst
+
+
+def test_stress_keeps_thin_and_thick_apart():
+    table = stress_table(1.0, 3.0)
+    devices = [device("pair", "thick", "b", "0", "0"), device("switch", "thin", "a", "c", "0")]
+    worst = vco_lib.device_stress(table, devices, 0, 10e-9)
+    assert worst["thick"][0] == pytest.approx(3.0, rel=1e-4)
+    assert worst["thick"][1:] == ("pair", "gd")
+    assert worst["thin"][0] == pytest.approx(1.4, rel=1e-4)
+    assert worst["thin"][1:] == ("switch", "gd")
+
+
+def test_stress_reads_only_its_window():
+    table = stress_table(1.0, 1.0)
+    table["v(a)"][table["time"] > 8e-9] = 2.5
+    devices = [device("one", "thin", "0", "a", "0")]
+    assert vco_lib.device_stress(table, devices, 0, 7e-9)["thin"][0] == pytest.approx(1.0, rel=1e-4)
+    assert vco_lib.device_stress(table, devices, 0, 10e-9)["thin"][0] == pytest.approx(2.5)
+
+
+def test_stress_without_a_saved_node_fails():
+    with pytest.raises(MeasureError):
+        vco_lib.device_stress(stress_table(1.0, 1.0), [device("one", "thin", "c", "x", "0")], 0, 10e-9)
+
+
+# staircase files
+CASE_TIMING = vco_lib.Timing(settle=20e-9, vtune_level=12e-9, band_level=12e-9)
+
+
+def test_measure_staircase_case():
+    devices = vco_lib.tank_devices(case_text("vco_stress_netlist.spice"))
+    points = vco_lib.measure_chain(os.path.join(CASES, "vco_stress_wave.txt"), [(3, 0.3), (3, 0.85)], 1.2,
+                                   devices, CASE_TIMING)
+    held, decaying = points
+    assert held["state"] == "held" and held["vtune"] == 0.3 and held["band"] == 3
+    assert held["freq"] == pytest.approx(1e9, rel=1e-4)
+    assert held["amplitude"] == pytest.approx(2.0, rel=1e-3)
+    assert held["power"] == pytest.approx(2.52e-3, rel=1e-6)
+    assert decaying["state"] == "decaying"
+    assert decaying["freq"] == pytest.approx(1.25e9, rel=1e-3)
+    assert held["stress"]["thick"][0] == pytest.approx(2.3, rel=1e-3)
+    assert held["stress"]["thick"][1:] == ("xvco.xm1", "gd")
+    assert held["stress"]["thin"][0] == pytest.approx(1.9, rel=1e-3)
+    assert held["stress"]["thin"][1:] == ("xdiv.xmc1", "gs")
+    assert held["bulk"]["thin"][0] == pytest.approx(2.2, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["vco_stress_wave_garbled.txt", "vco_stress_wave_nocolumn.txt",
+                                  "vco_stress_wave_absent.txt"])
+def test_bad_staircase_files_fail(name):
+    devices = vco_lib.tank_devices(case_text("vco_stress_netlist.spice"))
+    with pytest.raises(MeasureError):
+        vco_lib.measure_chain(os.path.join(CASES, name), [(3, 0.3), (3, 0.85)], 1.2, devices, CASE_TIMING)
+
+
+def test_short_staircase_file_fails():
+    devices = vco_lib.tank_devices(case_text("vco_stress_netlist.spice"))
+    with pytest.raises(MeasureError):
+        vco_lib.measure_chain(os.path.join(CASES, "vco_stress_wave.txt"), [(3, 0.3), (3, 0.6), (3, 0.85)],
+                              1.2, devices, CASE_TIMING)
+
+
+def test_read_named_needs_a_header():
+    with pytest.raises(MeasureError):
+        vco_lib.read_named(os.path.join(CASES, "vco_header.spice"))
+
+
+# point files of other benches
 def test_read_point_case():
     point = vco_lib.read_point(os.path.join(CASES, "vco_point.txt"))
     assert set(point) == {"time", *vco_lib.COLUMNS}
-    assert vco_lib.measure_point(point, 1.2)["freq"] == pytest.approx(3.3e9, rel=1e-3)
+    freq, _, _ = vco_lib.frequency(point["time"], point["outp"] - point["outn"])
+    assert freq == pytest.approx(3.3e9, rel=1e-3)
 
 
 @pytest.mark.parametrize("name", ["vco_point_garbled.txt", "vco_point_short.txt", "vco_point_nan.txt",
@@ -134,24 +392,43 @@ def test_code_bits_most_significant_first():
         vco_lib.code_bits(8, 3)
 
 
-def test_deck_sets_ladder_and_band_bits(tmp_path):
-    deck = vco_lib.deck_text("h.spice", "n.spice", 1.2, [1, 6], [0.3, 0.85], str(tmp_path), code=4)
+def test_deck_sets_ladder_band_and_staircase(tmp_path):
+    deck = vco_lib.deck_text("h.spice", "n.spice", 1.2, [6], [0.3, 0.85], str(tmp_path), code=4,
+                             timing=TIMING, nodes=["outp", "xvco.gate1"])
     assert "vladder2 ladsrc2 0 1.2" in deck
     assert "vladder3 ladsrc3 0 0" in deck
-    first = deck.index("alter vband0 dc = 1.2")
-    second = deck.index("alter vband2 dc = 1.2")
-    assert first < second
-    assert deck.count("\ntran ") == 4
-    assert "xdiv outp outn" in deck and "xpeak outp outn" in deck
-
-
-def test_deck_for_chosen_points(tmp_path):
-    deck = vco_lib.deck_text("h.spice", "n.spice", 1.2, [0, 5], [0.3, 0.6, 0.85], str(tmp_path),
-                             points=[(5, 2)], reltol=1e-4)
+    assert "vband2 bandsrc2 0 1.2\n" in deck and "vband1 bandsrc1 0 1.2\n" in deck
+    assert "vband0 bandsrc0 0 0\n" in deck
+    assert "pwl(0.000000e+00 0.3 1.500000e-07 0.3 1.510000e-07 0.85)" in deck
     assert deck.count("\ntran ") == 1
-    assert "alter vtunesrc dc = 0.85" in deck
-    assert "alter vband2 dc = 1.2" in deck and "alter vband0 dc = 1.2" in deck
+    assert "tran 5e-12 2.000000e-07 1.400000e-07" in deck
+    assert "v(xvco.gate1)" in deck and deck.count("v(outp)") == 2 and deck.count("v(vtune)") == 2
+
+
+def test_chain_steps_the_band_bits(tmp_path):
+    deck = vco_lib.chain_deck("h.spice", "n.spice", 1.2, [(3, 0.3), (4, 0.3)], str(tmp_path / "w.txt"), 6,
+                              timing=TIMING)
+    assert "vband2 bandsrc2 0 dc 0 pwl(0.000000e+00 0 1.500000e-07 0 1.501000e-07 1.2)" in deck
+    assert "vband0 bandsrc0 0 dc 1.2 pwl(0.000000e+00 1.2 1.500000e-07 1.2 1.501000e-07 0)" in deck
+    assert "vtunesrc tunesrc 0 0.3\n" in deck
+    assert "tran 5e-12 1.750000e-07 1.400000e-07" in deck
+
+
+def test_deck_uses_the_real_bias_cells(tmp_path):
+    deck = vco_lib.deck_text("h.spice", "n.spice", 1.2, [0], [0.3], str(tmp_path), code=6)
+    assert "xbias ibdiv vdd vdd ibgate vdd 0 bias" in deck
+    assert "xgate ladder3 ladder2 ladder1 ladder0 bypass ibgate vgate vdd 0 gate_bias" in deck
+    assert "vbypass bypasssrc 0 0" in deck
+    assert "xdiv outp outn divip divin divqp divqn ibdiv vdd 0 div2" in deck
+    assert "xpeak outp outn" in deck
+    assert " 50u" not in deck
+    assert "vtunesrc tunesrc 0 0.3\n" in deck
+
+
+def test_deck_reltol_on_request(tmp_path):
+    deck = vco_lib.deck_text("h.spice", "n.spice", 1.2, [0], [0.3, 0.85], str(tmp_path), code=6, reltol=1e-4)
     assert "reltol=0.0001" in deck
+    assert "reltol=" not in vco_lib.deck_text("h.spice", "n.spice", 1.2, [0], [0.3], str(tmp_path), code=6)
 
 
 # band coverage
@@ -212,11 +489,98 @@ def test_kvco_of_linear_sweep():
         vco_lib.kvco(vtunes[::-1], table)
 
 
-def test_tuning_table_rejects_a_dead_point(monkeypatch):
-    live = {"freq": 3.3e9, "amplitude": 1.5}
-    dead = {"freq": 3.2e9, "amplitude": 0.05}
-    monkeypatch.setattr(vco_lib, "sweep", lambda *args, **kwargs: {0: [live, live], 1: [live, dead]})
+def test_tuning_table_rejects_a_point_not_held(monkeypatch):
+    live = {"freq": 3.3e9, "amplitude": 1.5, "held": True, "state": "held"}
+    decaying = {"freq": 3.2e9, "amplitude": 1.2, "held": False, "state": "decaying"}
+    monkeypatch.setattr(vco_lib, "sweep", lambda *args, **kwargs: {0: [live, live], 1: [live, decaying]})
     with pytest.raises(MeasureError):
         vco_lib.tuning_table("w", "h", "n", bands=(0, 1), vtunes=(0.3, 0.85))
     monkeypatch.setattr(vco_lib, "sweep", lambda *args, **kwargs: {0: [live, live], 1: [live, live]})
     assert vco_lib.tuning_table("w", "h", "n", bands=(0, 1), vtunes=(0.3, 0.85)).shape == (2, 2)
+
+
+# reruns
+def judged(*states):
+    return [{"held": state == "held", "state": state} for state in states]
+
+
+def test_first_to_rerun_after_the_chain_start():
+    assert vco_lib.first_to_rerun(judged("held", "held", "held")) is None
+    assert vco_lib.first_to_rerun(judged("held", "dead", "held")) == 1
+    assert vco_lib.first_to_rerun(judged("held", "held", "decaying", "dead")) == 2
+    assert vco_lib.first_to_rerun(judged("held", "held", "unsettled", "held")) == 2
+    assert vco_lib.first_to_rerun(judged("held", "growing")) == 1
+    assert vco_lib.first_to_rerun(judged("dead", "held")) is None
+
+
+def test_measure_chains_restarts_after_a_dead_level(monkeypatch, tmp_path):
+    runs = []
+    script = {"classc0_0": ["held", "held", "dead", "dead"], "classc0_1": ["held", "dead"],
+              "startup_0": ["held", "unsettled", "held"]}
+
+    def fake_run(workdir, header, netlist, vdd, chains, nodes, reltol, echo):
+        runs.extend(chains)
+        return 1.0
+
+    def fake_measure(path, levels, vdd, devices, timing):
+        states = script[os.path.basename(path)[:-4]]
+        return [dict(judged(state)[0], band=band, vtune=vtune) for state, (band, vtune) in zip(states, levels)]
+
+    monkeypatch.setattr(vco_lib, "run_chains", fake_run)
+    monkeypatch.setattr(vco_lib, "measure_chain", fake_measure)
+    monkeypatch.setattr(vco_lib, "RERUN_ROUNDS", 1)
+    monkeypatch.setattr(vco_lib, "wave_complete", lambda path, stop: True)
+    levels = [(0, 0.3), (0, 0.85), (1, 0.85), (1, 0.3)]
+    chains = [vco_lib.make_chain("classc0", 6, levels, TIMING),
+              vco_lib.make_chain("startup", 14, levels[:3], TIMING, rerun=False)]
+    results, cpu = vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
+    assert [run["levels"] for run in runs] == [levels, levels[:3], levels[2:]]
+    assert [point["state"] for point in results["classc0"]] == ["held", "held", "held", "dead"]
+    assert [point["band"] for point in results["classc0"]] == [0, 0, 1, 1]
+    assert [point["state"] for point in results["startup"]] == ["held", "unsettled", "held"]
+    assert cpu == 2.0
+
+
+# vtune correction
+def tuned(nominal, read, freq, held=True):
+    return {"vtune": nominal, "vtune_read": read, "freq": freq, "held": held, "band": 2}
+
+
+def test_correction_moves_points_along_the_line():
+    line = lambda volts: 3.0e9 + 200e6 * volts
+    points = [tuned(0.3, 0.31, line(0.31)), tuned(0.575, 0.575, line(0.575)), tuned(0.85, 0.84, line(0.84))]
+    vco_lib.correct_to_nominal(points)
+    assert [point["freq"] for point in points] == pytest.approx([line(0.3), line(0.575), line(0.85)], rel=1e-12)
+    assert points[0]["freq_read"] == pytest.approx(line(0.31))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_correction_takes_the_nearest_neighbour(reverse):
+    # a kink at 0.575 V, 100 MHz/V below and 300 MHz/V above
+    curve = lambda volts: 3.0e9 + (100e6 * volts if volts <= 0.575 else 100e6 * 0.575 + 300e6 * (volts - 0.575))
+    points = [tuned(0.3, 0.305, curve(0.305)), tuned(0.575, 0.575, curve(0.575)), tuned(0.85, 0.845, curve(0.845))]
+    if reverse:
+        points = points[::-1]
+    vco_lib.correct_to_nominal(points)
+    freqs = {point["vtune"]: point["freq"] for point in points}
+    assert freqs[0.3] == pytest.approx(curve(0.3), rel=1e-12)
+    assert freqs[0.85] == pytest.approx(curve(0.85), rel=1e-12)
+
+
+def test_correction_leaves_dead_points_and_lone_points():
+    points = [tuned(0.3, 0.31, 3.1e9), tuned(0.575, 0.58, float("nan"), held=False)]
+    vco_lib.correct_to_nominal(points)
+    assert points[0]["freq"] == 3.1e9
+    assert np.isnan(points[1]["freq"])
+
+
+def test_no_second_chain_by_default(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(vco_lib, "run_chains", lambda *args: runs.append(args[4]) or 1.0)
+    monkeypatch.setattr(vco_lib, "measure_chain", lambda path, levels, vdd, devices, timing:
+                        [dict(judged(state)[0], band=0, vtune=0.3) for state in ("held", "dead")])
+    monkeypatch.setattr(vco_lib, "wave_complete", lambda path, stop: True)
+    chains = [vco_lib.make_chain("classc0", 6, [(0, 0.3), (0, 0.85)], TIMING)]
+    results, _ = vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
+    assert len(runs) == 1
+    assert [point["state"] for point in results["classc0"]] == ["held", "dead"]

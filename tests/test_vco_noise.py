@@ -265,6 +265,14 @@ def test_pair_devices_found_by_their_nodes():
     assert noise.pair_device(netlist, "outn")["params"] == "w=48u l=0.26u ng=12 m=1"
 
 
+def test_thick_oxide_pair_found_with_its_model():
+    netlist = os.path.join(CASES, "vco_noise_core_thick.spice")
+    device = noise.pair_device(netlist, "outn")
+    assert (device["name"], device["gate"], device["model"]) == ("XM2", "gate2", "sg13_hv_nmos")
+    assert device["params"] == "w=60u l=0.6u ng=10 m=1"
+    assert noise.pair_device(netlist, "outp")["gate"] == "gate1"
+
+
 def test_two_devices_on_one_node_fail():
     with pytest.raises(MeasureError):
         noise.pair_device(os.path.join(CASES, "vco_noise_core_two_on_outp.spice"), "outp")
@@ -321,14 +329,124 @@ def test_flicker_corner_doubles_the_density_there():
 
 # bias-node frequency modulation
 def test_varactor_bias_node_found_through_its_resistors():
-    varactor = noise.varactor_bias(os.path.join(CASES, "vco_noise_core.spice"))
-    assert varactor == {"node": "vvar", "gates": ["varg1", "varg2"]}
-    assert noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_on_outp.spice")) is None
+    varactors = noise.varactor_bias(os.path.join(CASES, "vco_noise_core.spice"))
+    assert varactors == [{"node": "vvar", "gates": ["varg1", "varg2"]}]
+    assert noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_on_outp.spice")) == []
 
 
-def test_varactor_sections_fed_from_two_nodes_fail():
+def test_staggered_varactor_groups_found_apart():
+    varactors = noise.varactor_bias(os.path.join(CASES, "vco_noise_core_thick.spice"))
+    assert varactors == [{"node": "vb1", "gates": ["varg0n", "varg0p"]},
+                         {"node": "vb2", "gates": ["varg1n", "varg1p"]}]
+    assert noise.bias_nodes(varactors) == {"gate": "vgate", "var0": "xvco.vb1", "var1": "xvco.vb2"}
+    two = noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_feeds.spice"))
+    assert two == [{"node": "vbias2", "gates": ["varg2"]}, {"node": "vvar", "gates": ["varg1"]}]
+
+
+def test_varactor_sections_fed_from_ports_left_out():
+    varactors = noise.varactor_bias(os.path.join(CASES, "vco_noise_core_port_feeds.spice"))
+    assert varactors == [{"node": "vb2", "gates": ["varg2p"]}]
+
+
+def test_varactor_gate_fed_from_two_nodes_fails():
     with pytest.raises(MeasureError):
-        noise.varactor_bias(os.path.join(CASES, "vco_noise_core_two_feeds.spice"))
+        noise.varactor_bias(os.path.join(CASES, "vco_noise_core_gate_two_feeds.spice"))
+
+
+# sensing runs
+def sense_file(path, decay, scale=1.0):
+    time = np.linspace(0, 4e-9, 4001)
+    amplitude = 0.5 * scale * np.exp(-time / decay)
+    phase = 2 * np.pi * FREQ * time
+    rows = np.column_stack([time, 0.6 + amplitude * np.sin(phase), 0.6 - amplitude * np.sin(phase)])
+    np.savetxt(path, rows, header="time v(outp) v(outn)", comments="")
+    return time[-1]
+
+
+def test_held_sensing_run_gives_its_frequency(tmp_path):
+    stop = sense_file(tmp_path / "held.txt", np.inf)
+    assert noise.read_sense(str(tmp_path / "held.txt"), stop) == pytest.approx(FREQ, rel=1e-4)
+
+
+def test_dying_sensing_run_fails(tmp_path):
+    stop = sense_file(tmp_path / "dying.txt", 1e-9)
+    with pytest.raises(MeasureError):
+        noise.read_sense(str(tmp_path / "dying.txt"), stop)
+
+
+def test_slowly_dying_sensing_run_fails(tmp_path):
+    stop = sense_file(tmp_path / "slow.txt", 1.5e-9, scale=10.0)
+    with pytest.raises(MeasureError):
+        noise.read_sense(str(tmp_path / "slow.txt"), stop)
+    stop = sense_file(tmp_path / "settling.txt", 8e-9, scale=1.5)
+    assert noise.read_sense(str(tmp_path / "settling.txt"), stop) == pytest.approx(FREQ, rel=1e-3)
+
+
+def test_reference_run_below_the_floor_fails():
+    time = np.linspace(0, 20e-9, 20001)
+    for decay, held in ((np.inf, True), (3e-9, False)):
+        amplitude = 0.5 * np.exp(-time / decay)
+        wave = {"time": time, "outp": 0.6 + amplitude * np.sin(2 * np.pi * FREQ * time),
+                "outn": 0.6 - amplitude * np.sin(2 * np.pi * FREQ * time)}
+        if held:
+            noise.held_reference(wave, PERIOD)
+        else:
+            with pytest.raises(MeasureError):
+                noise.held_reference(wave, PERIOD)
+
+
+def test_short_or_garbled_sensing_run_fails(tmp_path):
+    stop = sense_file(tmp_path / "held.txt", np.inf)
+    with pytest.raises(MeasureError):
+        noise.read_sense(str(tmp_path / "held.txt"), 2 * stop)
+    (tmp_path / "garbled.txt").write_text("time v(outp) v(outn)\n0 0.6 x\n")
+    with pytest.raises(MeasureError):
+        noise.read_sense(str(tmp_path / "garbled.txt"), 0.0)
+
+
+# ladder code and bench deck
+def test_ladder_code_follows_the_corner(monkeypatch):
+    monkeypatch.setattr(vco_lib, "classc_code", {"tt": 5, "ss": 3}.__getitem__, raising=False)
+    assert noise.ladder_code("ss") == 3
+    assert noise.ladder_code("tt") == 5
+
+
+def test_ladder_code_without_a_corner_table_is_the_fixed_code(monkeypatch):
+    monkeypatch.delattr(vco_lib, "classc_code", raising=False)
+    monkeypatch.setattr(vco_lib, "CLASS_C_CODE", 9)
+    assert noise.ladder_code(None) == 9
+
+
+def test_ladder_code_missing_corner_or_out_of_range_fails(monkeypatch):
+    monkeypatch.setattr(vco_lib, "classc_code", {"tt": 16}.__getitem__, raising=False)
+    with pytest.raises(MeasureError):
+        noise.ladder_code(None)
+    with pytest.raises(MeasureError):
+        noise.ladder_code("tt")
+
+
+def deck_lines(code, band):
+    setup = {"header": "corner.spice", "netlist": "cells.spice", "vdd": 1.2, "code": code}
+    text = noise.tank_deck(setup, band, 0.575, ["op"])
+    return {line.split()[0]: line.split()[1:] for line in text.splitlines() if line and line[0] in "vrxi"}
+
+
+def test_deck_sets_the_ladder_code_band_and_an_engaged_filter():
+    lines = deck_lines(9, 6)
+    assert [float(lines[f"vladder{k}"][2]) for k in (3, 2, 1, 0)] == [1.2, 0.0, 0.0, 1.2]
+    assert [float(lines[f"vband{k}"][2]) for k in (2, 1, 0)] == [1.2, 1.2, 0.0]
+    assert float(lines["vbypass"][2]) == 0.0
+    assert lines["xladder"] == ["ladder3", "ladder2", "ladder1", "ladder0", "bypass", "ib_gate", "vgate",
+                                "vdd", "0", "gate_bias"]
+    swapped = deck_lines(6, 6)
+    assert [float(swapped[f"vladder{k}"][2]) for k in (3, 2, 1, 0)] == [0.0, 1.2, 1.2, 0.0]
+
+
+def test_deck_biases_the_divider_from_the_bias_cell():
+    lines = deck_lines(6, 4)
+    assert lines["xbias"] == ["ib_div2", "ib_out", "ib_fb", "ib_gate", "vdd", "0", "bias"]
+    assert lines["xdiv"][6] == "ib_div2"
+    assert not [name for name, words in lines.items() if name.startswith("i") and "ib_div2" in words]
 
 
 def test_fm_of_flat_bias_noise_matches_the_closed_form():

@@ -8,8 +8,9 @@ T {Constant-gm bias} -400 -120 0 0 0.4 0.4 {}
 C {devices/opin.sym} -400 40 0 0 {name=p1 lab=ib_div2}
 C {devices/opin.sym} -400 80 0 0 {name=p2 lab=ib_out}
 C {devices/opin.sym} -400 120 0 0 {name=p3 lab=ib_fb}
-C {devices/iopin.sym} -400 160 0 0 {name=p4 lab=vdd}
-C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vss}
+C {devices/opin.sym} -400 160 0 0 {name=p4 lab=ib_gate}
+C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=vdd}
+C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=Mp1 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=nb}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=pb}
@@ -53,6 +54,12 @@ C {devices/lab_pin.sym} 820 30 0 0 {name=l27 lab=ib_fb}
 C {devices/lab_pin.sym} 780 0 0 0 {name=l28 lab=pb}
 C {devices/lab_pin.sym} 820 -30 0 0 {name=l29 lab=vdd}
 C {devices/lab_pin.sym} 820 0 0 0 {name=l30 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 0 0 0 {name=Mo3 l=1u w=1.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 1020 30 0 0 {name=l45 lab=ib_gate}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l46 lab=pb}
+C {devices/lab_pin.sym} 1020 -30 0 0 {name=l47 lab=vdd}
+C {devices/lab_pin.sym} 1020 0 0 0 {name=l48 lab=vdd}
+T {2 uA for the gate-bias replica, a third of a core unit} 1040 -90 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l31 lab=kick}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l32 lab=vss}

@@ -49,23 +49,23 @@ C {devices/lab_pin.sym} 1020 370 0 0 {name=l21 lab=ip}
 C {devices/lab_pin.sym} 980 400 0 0 {name=l22 lab=in}
 C {devices/lab_pin.sym} 1020 430 0 0 {name=l23 lab=hold_m}
 C {devices/lab_pin.sym} 1020 400 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mmc1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=Mmc1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 370 0 0 {name=l25 lab=track_m}
-C {devices/lab_pin.sym} 1180 400 0 0 {name=l26 lab=inp}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l26 lab=clkp}
 C {devices/lab_pin.sym} 1220 430 0 0 {name=l27 lab=tail_m}
 C {devices/lab_pin.sym} 1220 400 0 0 {name=l28 lab=vss}
-T {clock pair, about 12 fF a gate on the tank} 1240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=Mmc2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, wide for a low Vgs so that the tail stays in saturation with the gates at clk_cm} 1240 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 400 0 0 {name=Mmc2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 370 0 0 {name=l29 lab=hold_m}
-C {devices/lab_pin.sym} 1380 400 0 0 {name=l30 lab=inn}
+C {devices/lab_pin.sym} 1380 400 0 0 {name=l30 lab=clkn}
 C {devices/lab_pin.sym} 1420 430 0 0 {name=l31 lab=tail_m}
 C {devices/lab_pin.sym} 1420 400 0 0 {name=l32 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mmtail l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 400 0 0 {name=Mmtail l=0.26u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 370 0 0 {name=l33 lab=tail_m}
 C {devices/lab_pin.sym} 1580 400 0 0 {name=l34 lab=ibias}
 C {devices/lab_pin.sym} 1620 430 0 0 {name=l35 lab=vss}
 C {devices/lab_pin.sym} 1620 400 0 0 {name=l36 lab=vss}
-T {12 times the diode, 0.6 mA} 1640 340 0 0 0.2 0.2 {}
+T {15 times the diode, 0.46 to 1.2 mA over the corners} 1640 340 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 1000 0 0 {name=Rs1 w=1u l=3.04u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 970 0 0 {name=l37 lab=vdd}
 C {devices/lab_pin.sym} 0 1030 0 0 {name=l38 lab=qn}
@@ -95,23 +95,23 @@ C {devices/lab_pin.sym} 1020 970 0 0 {name=l53 lab=qp}
 C {devices/lab_pin.sym} 980 1000 0 0 {name=l54 lab=qn}
 C {devices/lab_pin.sym} 1020 1030 0 0 {name=l55 lab=hold_s}
 C {devices/lab_pin.sym} 1020 1000 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Msc1 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1000 0 0 {name=Msc1 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1220 970 0 0 {name=l57 lab=track_s}
-C {devices/lab_pin.sym} 1180 1000 0 0 {name=l58 lab=inn}
+C {devices/lab_pin.sym} 1180 1000 0 0 {name=l58 lab=clkn}
 C {devices/lab_pin.sym} 1220 1030 0 0 {name=l59 lab=tail_s}
 C {devices/lab_pin.sym} 1220 1000 0 0 {name=l60 lab=vss}
-T {clock pair, about 12 fF a gate on the tank} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=Msc2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clock pair, driven like the master's} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 1000 0 0 {name=Msc2 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1420 970 0 0 {name=l61 lab=hold_s}
-C {devices/lab_pin.sym} 1380 1000 0 0 {name=l62 lab=inp}
+C {devices/lab_pin.sym} 1380 1000 0 0 {name=l62 lab=clkp}
 C {devices/lab_pin.sym} 1420 1030 0 0 {name=l63 lab=tail_s}
 C {devices/lab_pin.sym} 1420 1000 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mstail l=0.26u w=48u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1000 0 0 {name=Mstail l=0.26u w=60u ng=15 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 1620 970 0 0 {name=l65 lab=tail_s}
 C {devices/lab_pin.sym} 1580 1000 0 0 {name=l66 lab=ibias}
 C {devices/lab_pin.sym} 1620 1030 0 0 {name=l67 lab=vss}
 C {devices/lab_pin.sym} 1620 1000 0 0 {name=l68 lab=vss}
-T {12 times the diode, 0.6 mA} 1640 940 0 0 0.2 0.2 {}
+T {15 times the diode} 1640 940 0 0 0.2 0.2 {}
 C {devices/capa.sym} 0 1800 0 0 {name=Cw0 m=1 value=3f}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l69 lab=inp}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l70 lab=vss}
@@ -136,3 +136,36 @@ C {devices/capa.sym} 1000 1800 0 0 {name=Cw5 m=1 value=3f}
 C {devices/lab_pin.sym} 1000 1770 0 0 {name=l79 lab=qn}
 C {devices/lab_pin.sym} 1000 1830 0 0 {name=l80 lab=vss}
 T {wire estimate} 1020 1740 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Cc1 model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1370 0 0 {name=l81 lab=inp}
+C {devices/lab_pin.sym} 0 1430 0 0 {name=l82 lab=clkp}
+T {about 43 fF into the gates of Mmc1 and Msc2, which pass 0.56 of the tank swing and load the tank with at most 25 fF} 20 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=Cc2 model=cap_cmim w=5.3u l=5.3u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1370 0 0 {name=l83 lab=inn}
+C {devices/lab_pin.sym} 200 1430 0 0 {name=l84 lab=clkn}
+C {sg13g2_pr/rhigh.sym} 800 1400 0 0 {name=Rb1 w=0.5u l=40u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 800 1370 0 0 {name=l89 lab=clkp}
+C {devices/lab_pin.sym} 800 1430 0 0 {name=l90 lab=clk_cm}
+T {about 120 kohm, high-pass corner near 16 MHz} 820 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 1400 0 0 {name=Rb2 w=0.5u l=40u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 1370 0 0 {name=l91 lab=clkn}
+C {devices/lab_pin.sym} 1000 1430 0 0 {name=l92 lab=clk_cm}
+C {sg13g2_pr/rhigh.sym} 1200 1400 0 0 {name=Rtop w=0.5u l=35u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 1370 0 0 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1200 1430 0 0 {name=l94 lab=clk_cm}
+T {clk_cm at 0.65 of vdd. Lower and the tails leave saturation at ss and -40 C, which shrinks the output swing; higher and a clock gate nears 1.65 V to bulk at the ff start-up swing.} 1220 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1400 1400 0 0 {name=Rbot w=0.5u l=65u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 1370 0 0 {name=l95 lab=clk_cm}
+C {devices/lab_pin.sym} 1400 1430 0 0 {name=l96 lab=vss}
+T {4.4 uA through both} 1420 1340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1400 0 0 {name=Ccm model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1600 1370 0 0 {name=l97 lab=clk_cm}
+C {devices/lab_pin.sym} 1600 1430 0 0 {name=l98 lab=vss}
+C {devices/capa.sym} 1200 1800 0 0 {name=Cw6 m=1 value=2f}
+C {devices/lab_pin.sym} 1200 1770 0 0 {name=l99 lab=clkp}
+C {devices/lab_pin.sym} 1200 1830 0 0 {name=l100 lab=vss}
+T {wire estimate} 1220 1740 0 0 0.2 0.2 {}
+C {devices/capa.sym} 1400 1800 0 0 {name=Cw7 m=1 value=2f}
+C {devices/lab_pin.sym} 1400 1770 0 0 {name=l101 lab=clkn}
+C {devices/lab_pin.sym} 1400 1830 0 0 {name=l102 lab=vss}
+T {wire estimate} 1420 1740 0 0 0.2 0.2 {}

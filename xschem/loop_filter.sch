@@ -53,10 +53,6 @@ C {sg13g2_pr/rppd.sym} 400 200 0 0 {name=r3 w=1u l=11.3u model=rppd body=vss spi
 C {devices/lab_pin.sym} 400 170 0 0 {name=l21 lab=vctrl}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l22 lab=vtune}
 T {R3 3 kOhm} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 200 0 0 {name=c3 model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
-C {devices/lab_pin.sym} 600 170 0 0 {name=l23 lab=vtune}
-C {devices/lab_pin.sym} 600 230 0 0 {name=l24 lab=vss}
-T {C3 1 pF} 640 150 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 400 0 0 {name=xinv VDD=vdd VSS=vss prefix=sg13g2_}
 C {devices/lab_pin.sym} -40 400 0 0 {name=l25 lab=preset}
 C {devices/lab_pin.sym} 40 400 0 0 {name=l26 lab=presetb}
@@ -113,3 +109,5 @@ C {devices/capa.sym} 900 200 0 0 {name=cw2 m=1 value=10f footprint=1206 device="
 C {devices/lab_pin.sym} 900 170 0 0 {name=l57 lab=vctrl}
 C {devices/lab_pin.sym} 900 230 0 0 {name=l58 lab=vss}
 T {wire estimate} 940 150 0 0 0.2 0.2 {}
+
+T {C3 (1 pF) sits inside vco_core as the local return of the varactors} 640 150 0 0 0.2 0.2 {}

@@ -10,11 +10,11 @@ C {devices/opin.sym} -400 -280 0 0 {name=p3 lab=vpk}
 C {devices/opin.sym} -400 -240 0 0 {name=p4 lab=vref}
 C {devices/iopin.sym} -400 -200 0 0 {name=p5 lab=vdd}
 C {devices/iopin.sym} -400 -160 0 0 {name=p6 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc1 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cc1 model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=outp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=gp}
-T {20 fF, passes 0.86 of the swing} 40 -50 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc2 model=cap_cmim w=3.6u l=3.6u m=1 spiceprefix=X}
+T {about 7 fF, with Cp1 passes 0.38 of the swing so that the gate stays near 1.5 V at the ff start-up swing} 40 -50 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=Cc2 model=cap_cmim w=2.2u l=2.2u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l3 lab=outn}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l4 lab=gn}
 T {matches Cc1} 440 -50 0 0 0 0.2 0.2 {}
@@ -26,14 +26,14 @@ C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=Rg2 w=0.5u l=17u model=rhigh body=vss 
 C {devices/lab_pin.sym} 400 170 0 0 {name=l7 lab=gn}
 C {devices/lab_pin.sym} 400 230 0 0 {name=l8 lab=vb}
 T {matches Rg1} 440 150 0 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Rtop w=0.5u l=24u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 800 0 0 0 {name=Rtop w=0.5u l=19.4u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 -30 0 0 {name=l9 lab=vdd}
-C {devices/lab_pin.sym} 800 30 0 0 {name=l10 lab=vb}
-T {71k, vb 0.27 V below vdd sets the 0.8 V threshold} 840 -50 0 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 800 30 0 0 {name=l10 lab=vr}
+T {vr at 0.82 and vb at 0.78 of vdd} 840 -50 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 800 200 0 0 {name=Rbot w=0.5u l=84u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 170 0 0 {name=l11 lab=vb}
 C {devices/lab_pin.sym} 800 230 0 0 {name=l12 lab=vss}
-T {249k, 3.8 uA in the divider} 840 150 0 0 0 0.2 0.2 {}
+T {about 3.8 uA in the divider} 840 150 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 400 0 0 {name=M1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l14 lab=gp}
@@ -48,10 +48,10 @@ C {devices/lab_pin.sym} 420 400 0 0 {name=l20 lab=vss}
 T {matches M1} 440 350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 400 0 0 {name=M3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 0 {name=l21 lab=vdd}
-C {devices/lab_pin.sym} 780 400 0 0 {name=l22 lab=vdd}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l22 lab=vr}
 C {devices/lab_pin.sym} 820 430 0 0 {name=l23 lab=vref}
 C {devices/lab_pin.sym} 820 400 0 0 {name=l24 lab=vss}
-T {replica of M1 at vdd} 840 350 0 0 0 0.2 0.2 {}
+T {replica of M1 and M2 at vr, two devices so that both sides carry the same current density} 840 350 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 600 0 0 {name=Rd1 w=0.5u l=68u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 570 0 0 {name=l25 lab=vpk}
 C {devices/lab_pin.sym} 0 630 0 0 {name=l26 lab=vss}
@@ -80,3 +80,33 @@ C {devices/capa.sym} 1600 800 0 0 {name=Cw3 m=1 value=2f}
 C {devices/lab_pin.sym} 1600 770 0 0 {name=l37 lab=vref}
 C {devices/lab_pin.sym} 1600 830 0 0 {name=l38 lab=vss}
 T {wire estimate} 1640 750 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 -200 0 0 {name=Cp1 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 -230 0 0 {name=l39 lab=gp}
+C {devices/lab_pin.sym} 0 -170 0 0 {name=l40 lab=vss}
+T {about 9 fF} 40 -250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 -200 0 0 {name=Cp2 model=cap_cmim w=2.4u l=2.4u m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 400 -230 0 0 {name=l41 lab=gn}
+C {devices/lab_pin.sym} 400 -170 0 0 {name=l42 lab=vss}
+T {matches Cp1} 440 -250 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 0 0 0 {name=Rmid w=0.5u l=4.6u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1200 -30 0 0 {name=l43 lab=vr}
+C {devices/lab_pin.sym} 1200 30 0 0 {name=l44 lab=vb}
+T {vr - vb of 0.04 vdd sets the 0.8 V threshold} 1240 -50 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 400 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 1220 370 0 0 {name=l45 lab=vdd}
+C {devices/lab_pin.sym} 1180 400 0 0 {name=l46 lab=vr}
+C {devices/lab_pin.sym} 1220 430 0 0 {name=l47 lab=vref}
+C {devices/lab_pin.sym} 1220 400 0 0 {name=l48 lab=vss}
+T {matches M3} 1240 350 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2000 800 0 0 {name=Cw4 m=1 value=2f}
+C {devices/lab_pin.sym} 2000 770 0 0 {name=l49 lab=vr}
+C {devices/lab_pin.sym} 2000 830 0 0 {name=l50 lab=vss}
+T {wire estimate} 2040 750 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2400 800 0 0 {name=Cw5 m=1 value=1f}
+C {devices/lab_pin.sym} 2400 770 0 0 {name=l51 lab=gp}
+C {devices/lab_pin.sym} 2400 830 0 0 {name=l52 lab=vss}
+T {wire estimate} 2440 750 0 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2800 800 0 0 {name=Cw6 m=1 value=1f}
+C {devices/lab_pin.sym} 2800 770 0 0 {name=l53 lab=gn}
+C {devices/lab_pin.sym} 2800 830 0 0 {name=l54 lab=vss}
+T {wire estimate} 2840 750 0 0 0 0.2 0.2 {}

@@ -7,20 +7,22 @@ vsup vdd 0 pwl(0 0 @RAMP@ {vdd})
 vbias vdd_bias vdd 0
 vdiv vdd_div vdd 0
 
-* Hold the consumers' inputs still
-rholdp vdd inp 100
-vholdn inn 0 {vdd - 0.4}
+* Hold the buffers' inputs still
+* The divider's clock inputs are AC-coupled, so it may free-run here. Its outputs are
+* left unloaded so that the buffers do not toggle and move their bias inputs.
+vholdp holdp 0 {vdd - 0.1}
+vholdn holdn 0 {vdd - 0.4}
 
 * Sense each output current
-xbias ib_div2_src ib_out_src ib_fb_src vdd_bias 0 bias
-vsense_div2 ib_div2_src ib_div2 0
-vsense_out ib_out_src ib_out 0
-vsense_fb ib_fb_src ib_fb 0
+@BIAS@
+vsense_div2 ib_div2 ib_div2_load 0
+vsense_out ib_out ib_out_load 0
+vsense_fb ib_fb ib_fb_load 0
 
 * Place the consumers
-xdiv inp inn ip in qp qn ib_div2 vdd_div 0 div2
-xout ip in clk_out ib_out vdd 0 cml2cmos
-xfb qp qn fb_in ib_fb vdd 0 cml2cmos
+xdiv vdd vdd ip in qp qn ib_div2_load vdd_div 0 div2
+xout holdp holdn clk_out ib_out_load vdd 0 cml2cmos
+xfb holdp holdn fb_in ib_fb_load vdd 0 cml2cmos
 cout clk_out 0 100f
 
 .option method=trap

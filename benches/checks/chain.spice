@@ -9,16 +9,16 @@ vdiv vdd_div 0 {vdd}
 vout vdd_out 0 {vdd}
 vfb vdd_fb 0 {vdd}
 
-* Drive like the tank, at vdd through 100 ohm a side
-vsinp sinp 0 dc 0 sin(0 {amp} {fin})
-vsinn sinn 0 dc 0 sin(0 {-amp} {fin})
-etankp tankp vdd_div sinp 0 1
-etankn tankn vdd_div sinn 0 1
+* Swing each tank node around vdd, amp is differential peak
+* The 100 ohm a side is only a sense resistor. A tank holds its amplitude with the divider
+* as part of its capacitance, so the amplitude is set at the source.
+vtankp tankp 0 dc {vdd} sin({vdd} {amp / 2} {fin})
+vtankn tankn 0 dc {vdd} sin({vdd} {-amp / 2} {fin})
 rsrcp tankp inp 100
 rsrcn tankn inn 100
 
 * Place the blocks under test
-xbias ib_div2 ib_out ib_fb vdd_bias 0 bias
+@BIAS@
 xdiv inp inn ip in qp qn ib_div2 vdd_div 0 div2
 xout ip in clk_out ib_out vdd_out 0 cml2cmos
 xfb qp qn fb_in ib_fb vdd_fb 0 cml2cmos
@@ -33,6 +33,6 @@ cmmd fb_in 0 25f
 .control
 set num_threads=1
 tran @STEP@ @STOP@
-wrdata @OUT@ v(tankp) v(inp) v(ip) v(in) v(qp) v(qn) v(clk_out) v(fb_in) i(vdiv) i(vout) i(vfb) i(vbias)
+wrdata @OUT@ v(tankp) v(inp) v(ip) v(in) v(qp) v(qn) v(clk_out) v(fb_in) i(vdiv) i(vout) i(vfb) i(vbias) v(xdiv.clkp) v(xdiv.clkn) v(xdiv.tail_m) v(xdiv.tail_s) v(xdiv.track_m) v(xdiv.hold_m) v(xdiv.track_s) v(xdiv.hold_s)
 .endc
 .end

@@ -117,3 +117,39 @@ def settle_time(time, signal, tolerance):
     if settled > time[0] + 0.9 * (time[-1] - time[0]):
         raise MeasureError("signal has not settled at the end of the run")
     return settled
+
+
+TERMINAL_PAIRS = {"gs": ("g", "s"), "gd": ("g", "d"), "ds": ("d", "s"), "gb": ("g", "b"), "db": ("d", "b"), "sb": ("s", "b")}
+
+
+def terminal_stress(terminals, start_index=0):
+    """Largest magnitude of each terminal-pair voltage of one device, from waveforms keyed d, g, s, b."""
+    missing = [name for name in "dgsb" if name not in terminals]
+    if missing:
+        raise MeasureError(f"terminal waveforms missing: {missing}")
+    waves = {name: np.asarray(terminals[name], dtype=float)[start_index:] for name in "dgsb"}
+    lengths = {len(wave) for wave in waves.values()}
+    if len(lengths) != 1 or 0 in lengths:
+        raise MeasureError(f"terminal waveforms differ in length or are empty: {sorted(lengths)}")
+    if not all(np.all(np.isfinite(wave)) for wave in waves.values()):
+        raise MeasureError("a terminal waveform is not finite")
+    return {pair: float(np.max(np.abs(waves[first] - waves[second])))
+            for pair, (first, second) in TERMINAL_PAIRS.items()}
+
+
+def trip_amplitude(amplitudes, differences):
+    """Amplitude at which the detector difference first rises through zero, interpolated."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    differences = np.asarray(differences, dtype=float)
+    if amplitudes.shape != differences.shape or len(amplitudes) < 2:
+        raise MeasureError("need at least two amplitudes, each with one difference")
+    if not (np.all(np.isfinite(amplitudes)) and np.all(np.isfinite(differences))):
+        raise MeasureError("an amplitude or a difference is not finite")
+    order = np.argsort(amplitudes)
+    amplitudes, differences = amplitudes[order], differences[order]
+    rising = np.where((differences[:-1] < 0) & (differences[1:] >= 0))[0]
+    if len(rising) == 0:
+        raise MeasureError("the difference never rises through zero over the amplitudes run")
+    index = rising[0]
+    share = -differences[index] / (differences[index + 1] - differences[index])
+    return float(amplitudes[index] + share * (amplitudes[index + 1] - amplitudes[index]))

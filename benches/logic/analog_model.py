@@ -27,6 +27,28 @@ SAMPLER_WINDOW = 2e-9
 SEARCH_RATIO = 8
 COUNT_WINDOW = 192 * T_REF
 
+# Gate bias filter of about 100 kHz, engaged once the class-C code is set
+VGATE_TAU = 1.6e-6
+
+# Peak detector threshold, differential peak
+AMP_OK_V = 0.8
+
+# Hold runs of the vco_startup bench, one row a corner: the highest ladder
+# code that does not hold class C in each band (0 to 7), -1 where every code
+# holds, and the differential peak amplitude one code above it. Every value
+# here is a placeholder until the transistor hold runs replace it.
+HOLD_RUNS = {
+    "tt": {"failing_code": (3, 3, 3, 4, 4, 4, 5, 5),
+           "amplitude_v": (2.05, 2.05, 2.0, 2.0, 1.95, 1.95, 1.9, 1.9)},
+    "ss": {"failing_code": (5, 5, 6, 6, 6, 7, 7, 8),
+           "amplitude_v": (1.85, 1.85, 1.8, 1.8, 1.8, 1.75, 1.75, 1.7)},
+    "ff": {"failing_code": (-1, -1, -1, -1, -1, 0, 0, 1),
+           "amplitude_v": (2.35, 2.35, 2.3, 2.3, 2.3, 2.25, 2.25, 2.2)},
+}
+
+# Amplitude gained a code above the lowest code that holds (placeholder)
+AMPLITUDE_PER_CODE_V = 0.05
+
 
 def band_centre(band):
     """VCO frequency of a band at the preset voltage."""
@@ -61,9 +83,11 @@ def pfd_error(theta):
 class AmplitudeModel:
     """Class-C oscillator seen through the peak detector and comparator.
 
-    The oscillator starts at or above start_code, keeps running down to
-    hold_code and stops below it within a nanosecond. amp_ok needs the
-    oscillator running at or above amp_code of the band.
+    The gate bias follows the ladder at once while the vgate filter is
+    bypassed, and with the filter's time constant once it is engaged. The
+    oscillator starts with the gate at or above start_code, keeps running
+    down to hold_code and stops below it within a nanosecond. amp_ok needs
+    the oscillator running with the gate at or above amp_code of the band.
     """
 
     start_code: int = 10
@@ -77,14 +101,25 @@ class AmplitudeModel:
     good_timer: int = 0
     bad_timer: int = 0
     amp_ok: bool = False
+    gate_code: float = None
 
-    def step(self, ladder, band):
+    def follow_gate(self, ladder, bypass):
+        """Gate bias in ladder codes after one reference cycle."""
+        if bypass or self.gate_code is None:
+            self.gate_code = float(ladder)
+        else:
+            self.gate_code += (ladder - self.gate_code) * (1.0 - math.exp(-T_REF / VGATE_TAU))
+        return self.gate_code
+
+    def step(self, ladder, band, bypass=True):
+        gate = self.follow_gate(ladder, bypass)
+
         # Start or stop the oscillator
-        if self.running and ladder < self.hold_code[band]:
+        if self.running and gate < self.hold_code[band]:
             self.running = False
             self.start_timer = 0
         elif not self.running:
-            if ladder >= self.start_code:
+            if gate >= self.start_code:
                 self.start_timer += 1
                 if self.start_timer >= self.start_cycles:
                     self.running = True
@@ -96,7 +131,7 @@ class AmplitudeModel:
             self.amp_ok = False
             self.good_timer = 0
             self.bad_timer = 0
-        elif ladder >= self.amp_code[band]:
+        elif gate >= self.amp_code[band]:
             self.bad_timer = 0
             self.good_timer += 1
             if self.good_timer >= self.rise_cycles:
@@ -107,6 +142,46 @@ class AmplitudeModel:
             if self.bad_timer >= self.fall_cycles:
                 self.amp_ok = False
         return self.amp_ok
+
+
+def corner_amplitude(corner, **options):
+    """Amplitude model of a corner from its hold runs."""
+    try:
+        runs = HOLD_RUNS[corner]
+    except KeyError:
+        raise ValueError(f"no hold runs for corner {corner!r}") from None
+    failing = runs["failing_code"]
+    amplitude = runs["amplitude_v"]
+    if len(failing) != 8 or len(amplitude) != 8:
+        raise ValueError(f"hold runs of {corner} need 8 bands")
+    hold = tuple(code + 1 for code in failing)
+    amp = tuple(code + max(0, math.ceil((AMP_OK_V - volts) / AMPLITUDE_PER_CODE_V - 1e-9))
+                for code, volts in zip(hold, amplitude))
+    return AmplitudeModel(hold_code=hold, amp_code=amp, **options)
+
+
+def classc_amplitude(corner, band, code):
+    """Differential peak amplitude of a corner's band at a ladder code, 0 if it does not hold."""
+    runs = HOLD_RUNS[corner]
+    above = code - runs["failing_code"][band] - 1
+    if above < 0:
+        return 0.0
+    return runs["amplitude_v"][band] + above * AMPLITUDE_PER_CODE_V
+
+
+def calibrated_code(failing_code, band, startup_code=14, floor_code=0, margin=3):
+    """Ladder code the walk should settle on for a core and a chosen band.
+
+    failing_code holds the highest code that does not hold in each band. The
+    walk runs on band 4 and the recheck raises the code one step at a time.
+    """
+    if failing_code[4] >= floor_code:
+        code = min(failing_code[4] + margin, startup_code)
+    else:
+        code = floor_code
+    while failing_code[band] >= code:
+        code += 1
+    return code
 
 
 @dataclass
@@ -147,13 +222,13 @@ class LoopModel:
         self.vtune = min(max(mean + C1 / total * difference, 0.0), 1.2)
         self.vc1 = min(max(mean - C2 / total * difference, 0.0), 1.2)
 
-    def step(self, ref_cycles, fb_phase, band, ladder, preset, pump_enable):
+    def step(self, ref_cycles, fb_phase, band, ladder, preset, pump_enable, bypass=True):
         """Advance one reference cycle.
 
         ref_cycles counts reference edges and fb_phase the feedback edges
         (with the fraction of the current period) at this reference edge.
         """
-        self.amplitude.step(ladder, band)
+        self.amplitude.step(ladder, band, bypass)
 
         # Compare phases, with a slip for every whole cycle
         theta = ref_cycles - fb_phase - self.offset

@@ -13,12 +13,33 @@ CONTROL, DIVIDER, SEED, LADDER, BAND, PUMP, STATUS, COUNT = range(8)
 RUN, MANUAL, DITHER, RESTART = 1, 2, 4, 8
 
 # Sequencer states
-IDLE, START, STEP, SEARCH, RECHECK, ACQUIRE, LOCKED, BAND_FAIL, NO_START = range(9)
-STATE_NAMES = ["IDLE", "START", "STEP", "SEARCH", "RECHECK", "ACQUIRE", "LOCKED", "BAND_FAIL", "NO_START"]
+IDLE, START, WALK, SEARCH, RECHECK, ACQUIRE, LOCKED, BAND_FAIL, NO_START, DESCEND = range(10)
+STATE_NAMES = ["IDLE", "START", "WALK", "SEARCH", "RECHECK", "ACQUIRE", "LOCKED", "BAND_FAIL", "NO_START",
+               "DESCEND"]
+BYPASS_STATES = {IDLE, START, WALK, DESCEND, NO_START}
+
+# Ladder register defaults
+STARTUP_CODE = 14
+CLASSC_CODE = 6
+FLOOR_CODE = 0
+MARGIN = 3
 
 # Half a band step of the search in sixteenths of a count (SEARCH_HALF_STEP)
 HALF_STEP = 51
 T_REF_PS = 8000
+
+
+def ladder_word(startup=STARTUP_CODE, classc=CLASSC_CODE, floor=FLOOR_CODE, margin=MARGIN):
+    """LADDER register value."""
+    return margin << 12 | floor << 8 | classc << 4 | startup
+
+
+def status_fields(status):
+    """STATUS register fields by name."""
+    return {"state": status & 0xF, "lock": status >> 4 & 1, "amp_ok": status >> 5 & 1,
+            "band": status >> 6 & 7, "ladder": status >> 9 & 0xF, "classc": status >> 13 & 0xF,
+            "failing": status >> 17 & 0xF, "failing_seen": status >> 21 & 1, "bypass": status >> 22 & 1,
+            "lowest": status >> 23 & 0xF}
 
 
 def divider_word(n):
@@ -94,10 +115,11 @@ class Bench:
             ladder = int(dut.ladder.value)
             state = int(dut.state.value)
             lock = int(dut.lock.value)
+            bypass = int(dut.vgate_bypass.value)
             self.model.step(self.ref_cycles, fb_phase, band, ladder,
-                            int(dut.preset.value), int(dut.pump_enable.value))
+                            int(dut.preset.value), int(dut.pump_enable.value), bypass)
             self.trace.append((self.ref_cycles, state, lock, band, ladder,
-                               self.model.frequency, self.model.amplitude.running))
+                               self.model.frequency, self.model.amplitude.running, bypass))
             await Timer(T_REF_PS // 2, unit="ps")
             dut.ref_clk.value = 0
             dut.amp_ok.value = int(self.model.amplitude.amp_ok)
@@ -210,12 +232,12 @@ async def lock_from_cold(bench, limit_us=20.0):
 
 @cocotb.test()
 async def cold_start(dut):
-    """Normal cold start to lock on the nearest band at class-C bias."""
+    """Normal cold start to lock on the nearest band at the class-C code of the walk."""
     bench = Bench(dut, "cold_start")
     await lock_from_cold(bench)
     expected = am.nearest_band(bench.target)
     bench.check(int(dut.band.value) == expected, f"band {int(dut.band.value)} is the nearest band {expected}")
-    bench.check(int(dut.ladder.value) == 6, f"ladder at the class-C code 6 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 7, f"ladder at the failing code 4 plus the margin 3 ({int(dut.ladder.value)})")
 
     # Hold lock and settle to 50 ppm
     since = bench.ref_cycles
@@ -223,8 +245,13 @@ async def cold_start(dut):
     error = bench.mean_error_ppm(250)
     bench.check(abs(error) < 50, f"VCO within 50 ppm of target ({error:.1f} ppm)")
     bench.check(bench.states_seen(since) == {LOCKED}, "lock held for 2 us")
-    status = await bench.read(STATUS)
-    bench.check(status & 0x1F == LOCKED | 0x10, f"status reads LOCKED with lock ({status:#x})")
+    status = status_fields(await bench.read(STATUS))
+    bench.check(status["state"] == LOCKED and status["lock"] == 1,
+                f"status reads LOCKED with lock ({STATE_NAMES[status['state']]}, {status['lock']})")
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["bypass"]) == (1, 4, 7, 0),
+                f"status reads failing code 4, class-C code 7, filter engaged ({status})")
+    ladder = await bench.read(LADDER)
+    bench.check(ladder == ladder_word(), f"LADDER reads its reset values ({ladder:#06x})")
     bench.finish()
 
 
@@ -283,7 +310,7 @@ async def offset_never_locks(dut, name, ppm):
         bench.model.f_ceiling = bench.target * (1 + ppm * 1e-6)
     await bench.start()
     await bench.write(BAND, band)
-    await bench.write(LADDER, (4 << 4) | 14)
+    await bench.write(LADDER, ladder_word(classc=4))
     await bench.write(CONTROL, RUN | MANUAL)
     since = bench.ref_cycles
     errors = 0
@@ -329,38 +356,238 @@ async def loss_of_lock(dut):
     bench.finish()
 
 
+def stop_oscillator(bench):
+    """Stop the model oscillator; it starts again only after a full start time."""
+    bench.model.amplitude.running = False
+    bench.model.amplitude.start_timer = 0
+
+
+def first_cycle(bench, condition, since=0):
+    """First traced cycle after since that meets condition, or None."""
+    return next((entry[0] for entry in bench.trace if entry[0] > since + 1 and condition(entry)), None)
+
+
+def check_bypass(bench, since=0):
+    """The vgate filter is bypassed exactly in the start-up states."""
+    wrong = [(entry[0], STATE_NAMES[entry[1]]) for entry in bench.trace
+             if entry[0] > since + 1 and entry[7] != (entry[1] in BYPASS_STATES)]
+    bench.check(not wrong, f"vgate bypassed in start-up and walk only ({len(wrong)} cycles wrong, first {wrong[:1]})")
+
+
+def check_returned(bench, failing, since=0):
+    """The ladder went back to the start-up code after reaching the failing code."""
+    low = first_cycle(bench, lambda entry: entry[4] <= failing, since)
+    back = low is not None and first_cycle(bench, lambda entry: entry[4] == STARTUP_CODE, low) is not None
+    bench.check(back, f"ladder went back to the start-up code after the drop at code {failing}")
+
+
+async def lock_at(bench, limit_us, since_cycle):
+    """Run to lock; return whether it locked, and log the time from since_cycle."""
+    locked = await bench.run_until({LOCKED, BAND_FAIL, NO_START}, round(limit_us * 1e-6 / am.T_REF))
+    bench.log_state()
+    time_us = (bench.ref_cycles - since_cycle) * am.T_REF * 1e6
+    bench.check(locked and bench.state() == LOCKED, f"locked ({time_us:.2f} us)")
+    return time_us
+
+
+async def corner_walk(dut, corner):
+    """Walk, search and lock against a corner's hold runs at both ends of the range."""
+    bench = Bench(dut, f"walk_{corner}", amplitude=am.corner_amplitude(corner))
+    failing = am.HOLD_RUNS[corner]["failing_code"]
+    await bench.start()
+    for n in (12.8, 13.44):
+        since = bench.ref_cycles
+        await bench.set_n(n)
+        await bench.write(CONTROL, RUN | RESTART)
+        time_us = await lock_at(bench, 30.0, since)
+        bench.check(time_us <= 20.0, f"N = {n}: lock within 20 us ({time_us:.2f} us)")
+        band = am.nearest_band(bench.target)
+        code = am.calibrated_code(failing, band)
+        bench.check(int(dut.band.value) == band, f"N = {n}: band {int(dut.band.value)} is the nearest band {band}")
+        bench.check(int(dut.ladder.value) == code, f"N = {n}: ladder at code {code} ({int(dut.ladder.value)})")
+        volts = am.classc_amplitude(corner, band, int(dut.ladder.value))
+        bench.check(volts >= am.AMP_OK_V, f"N = {n}: model amplitude {volts:.2f} V at the code in use")
+        status = status_fields(await bench.read(STATUS))
+        if failing[4] >= FLOOR_CODE:
+            walked = (1, failing[4])
+            check_returned(bench, failing[4], since)
+        else:
+            walked = (0, 0)
+        bench.check((status["failing_seen"], status["failing"]) == walked,
+                    f"N = {n}: status reads the walk's failing code {walked} "
+                    f"({status['failing_seen']}, {status['failing']})")
+        bench.check(status["classc"] == code and status["bypass"] == 0,
+                    f"N = {n}: status reads class-C code {code} with the filter engaged ({status})")
+        check_bypass(bench, since)
+    bench.finish()
+
+
+@cocotb.test()
+async def walk_tt(dut):
+    """Class-C walk against the tt hold runs."""
+    await corner_walk(dut, "tt")
+
+
+@cocotb.test()
+async def walk_ss(dut):
+    """Class-C walk against the ss hold runs."""
+    await corner_walk(dut, "ss")
+
+
+@cocotb.test()
+async def walk_ff(dut):
+    """Class-C walk against the ff hold runs."""
+    await corner_walk(dut, "ff")
+
+
+@cocotb.test()
+async def walk_floor(dut):
+    """A part that holds at the floor takes the floor as its class-C code."""
+    amplitude = am.AmplitudeModel(hold_code=(0,) * 8, amp_code=(0,) * 8)
+    bench = Bench(dut, "walk_floor", amplitude=amplitude)
+    await lock_from_cold(bench)
+    bench.check(int(dut.ladder.value) == FLOOR_CODE, f"ladder at the floor {FLOOR_CODE} ({int(dut.ladder.value)})")
+    floor = first_cycle(bench, lambda entry: entry[4] == FLOOR_CODE)
+    bench.check(all(entry[4] == FLOOR_CODE for entry in bench.trace if floor and entry[0] > floor),
+                "ladder stays at the floor once reached")
+    bench.check(DESCEND not in bench.states_seen(), "no return to the start-up code")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing_seen"], status["classc"]) == (0, FLOOR_CODE),
+                f"status reads no failing code and class-C code {FLOOR_CODE} ({status})")
+    check_bypass(bench)
+
+    # Stop the oscillator in lock: the rerun holds at the floor but settles one code above it
+    since = bench.ref_cycles
+    stop_oscillator(bench)
+    lost = await bench.run_until(set(range(16)) - {LOCKED}, 100)
+    bench.check(lost and bench.state() == START, f"back to START ({STATE_NAMES[bench.state()]})")
+    time_us = await lock_at(bench, 30.0, since)
+    raised = FLOOR_CODE + 1
+    bench.check(time_us <= 20.0, f"relock within 20 us of the loss ({time_us:.2f} us)")
+    bench.check(int(dut.ladder.value) == raised, f"ladder at the lost code plus one ({int(dut.ladder.value)})")
+    bench.check({WALK, DESCEND} <= bench.states_seen(since), "walk reran, then a dwell at the raised code")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing_seen"], status["classc"], status["lowest"]) == (0, raised, raised),
+                f"status reads no failing code, class-C code {raised} and lowest code {raised} ({status})")
+    check_bypass(bench, since)
+    bench.finish()
+
+
+async def amplitude_lost(dut, name, state):
+    """Lose the oscillator in a closed-loop state: the whole start-up must rerun."""
+    bench = Bench(dut, name)
+    if state == LOCKED:
+        await lock_from_cold(bench)
+    else:
+        await bench.start()
+        reached = await bench.run_until({state}, round(30e-6 / am.T_REF))
+        bench.check(reached, f"reached {STATE_NAMES[state]}")
+    await bench.cycles(30)
+    bench.check(bench.state() == state, f"still in {STATE_NAMES[state]} before the loss")
+    lost_code = int(dut.ladder.value)
+
+    # Heat the part: codes up to 7 no longer hold
+    bench.model.amplitude.hold_code = (8,) * 8
+    bench.model.amplitude.amp_code = (8,) * 8
+    since = bench.ref_cycles
+    lost = await bench.run_until(set(range(16)) - {state}, 100)
+    bench.check(lost and bench.state() == START and int(dut.ladder.value) == STARTUP_CODE,
+                f"back to START at the start-up code ({STATE_NAMES[bench.state()]}, {int(dut.ladder.value)})")
+    time_us = await lock_at(bench, 30.0, since)
+    seen = bench.states_seen(since)
+    bench.check({START, WALK, DESCEND, SEARCH, RECHECK} <= seen,
+                f"start-up, walk, search and recheck rerun ({sorted(STATE_NAMES[s] for s in seen)})")
+    bench.check(time_us <= 20.0, f"relock within 20 us of the loss ({time_us:.2f} us)")
+    bench.check(int(dut.ladder.value) == 10, f"ladder at the new failing code 7 plus 3 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) > lost_code,
+                f"relock code {int(dut.ladder.value)} above the lost code {lost_code}")
+    check_returned(bench, 7, first_cycle(bench, lambda entry: entry[1] == WALK, since))
+    check_bypass(bench, since)
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["lowest"])
+                == (1, 7, 10, lost_code + 1),
+                f"status reads failing code 7, class-C code 10 and lowest code {lost_code + 1} ({status})")
+    bench.finish()
+
+
+@cocotb.test()
+async def amp_lost_in_lock(dut):
+    """The oscillator stops in lock: start-up and walk rerun and the loop locks again."""
+    await amplitude_lost(dut, "amp_lost_in_lock", LOCKED)
+
+
+@cocotb.test()
+async def amp_lost_in_acquisition(dut):
+    """The oscillator stops in acquisition: start-up and walk rerun and the loop locks."""
+    await amplitude_lost(dut, "amp_lost_in_acquisition", ACQUIRE)
+
+
+@cocotb.test()
+async def amp_lost_at_startup_code(dut):
+    """The oscillator stops in lock at the start-up code: no rerun, NO_START."""
+    amplitude = am.AmplitudeModel(hold_code=(12,) * 8, amp_code=(12,) * 8)
+    bench = Bench(dut, "amp_lost_at_startup_code", amplitude=amplitude)
+    await lock_from_cold(bench)
+    bench.check(int(dut.ladder.value) == STARTUP_CODE,
+                f"class-C code bounded at the start-up code ({int(dut.ladder.value)})")
+    since = bench.ref_cycles
+    stop_oscillator(bench)
+    ended = await bench.run_until(set(range(16)) - {LOCKED}, 100)
+    bench.log_state()
+    bench.check(ended and bench.state() == NO_START, f"ends in NO_START ({STATE_NAMES[bench.state()]})")
+    await bench.cycles(500)
+    bench.check(bench.states_seen(since + 100) == {NO_START}, "NO_START holds")
+    bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.lock.value) == 0,
+                "loop preset, pump off, no lock")
+    check_bypass(bench, since)
+    bench.finish()
+
+
 async def amplitude_case(dut, name, n, amplitude, expected_ladder):
     bench = Bench(dut, name, amplitude=amplitude)
     bench.n = n
     await bench.start()
     await bench.set_n(n)
-    locked = await bench.run_until({LOCKED, BAND_FAIL, NO_START}, round(40e-6 / am.T_REF))
-    bench.log_state()
-    time_us = (bench.ref_cycles - bench.reset_cycle) * am.T_REF * 1e6
+    time_us = await lock_at(bench, 40.0, bench.reset_cycle)
     expected_band = am.nearest_band(bench.target)
-    bench.check(locked and bench.state() == LOCKED, f"locked ({time_us:.2f} us)")
     bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
     bench.check(int(dut.ladder.value) == expected_ladder,
-                f"ladder one code above the failing code: {expected_ladder} ({int(dut.ladder.value)})")
-    first_low = next((e[0] for e in bench.trace if e[4] <= 6), None)
-    returned = first_low is not None and any(e[4] == 14 for e in bench.trace if e[0] > first_low)
-    bench.check(returned, "ladder went back to the start-up code after the drop")
+                f"ladder at code {expected_ladder} ({int(dut.ladder.value)}, {time_us:.2f} us)")
+    check_bypass(bench)
     return bench
+
+
+def drops(bench):
+    """State and ladder code before each return to the start-up code."""
+    return [(before[1], before[4]) for before, after in zip(bench.trace, bench.trace[1:])
+            if after[4] == STARTUP_CODE and before[4] < STARTUP_CODE]
 
 
 @cocotb.test()
 async def amp_drop_after_search(dut):
-    """amp_ok falls slowly on the chosen low band, after the search has ended."""
+    """amp_ok falls slowly on the chosen band, after the recheck has passed."""
     amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 7, 7, 7), fall_cycles=400)
     bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 7)
+    found = drops(bench)
+    bench.check([code for _, code in found] == [3, 6, 3] and found[0][0] == WALK == found[2][0]
+                and found[1][0] in (ACQUIRE, LOCKED),
+                f"walk drop at code 3, loss in the closed loop at code 6, one rerun ({found})")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing"], status["classc"], status["lowest"]) == (3, 7, 7),
+                f"status reads failing code 3 and class-C code 7, raised to the lowest code 7 ({status})")
     bench.finish()
 
 
 @cocotb.test()
 async def amp_drop_in_search(dut):
     """amp_ok falls at once on the lowest band, met only in the last count."""
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7))
-    bench = await amplitude_case(dut, "amp_drop_in_search", 12.18, amplitude, 7)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 8))
+    bench = await amplitude_case(dut, "amp_drop_in_search", 12.18, amplitude, 8)
+    found = drops(bench)
+    bench.check(found == [(WALK, 4), (SEARCH, 7)], f"walk drop at code 4, then a drop in SEARCH at code 7 ({found})")
+    after = first_cycle(bench, lambda entry: entry[1] == SEARCH)
+    bench.check(after is not None and first_cycle(bench, lambda entry: entry[1] == WALK, after) is None,
+                "no second walk after the drop in the search")
     bench.finish()
 
 
@@ -370,19 +597,22 @@ async def amp_drop_in_recheck(dut):
     # The check count leaves about 215 cycles on band 7 before the recheck
     amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7), fall_cycles=222)
     bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 7)
-    states = [before[1] for before, after in zip(bench.trace, bench.trace[1:])
-              if after[4] == 14 and before[4] < 14]
-    bench.check(states[:1] == [RECHECK], f"drop met in RECHECK ({[STATE_NAMES[s] for s in states]})")
+    found = drops(bench)
+    bench.check(found == [(WALK, 3), (RECHECK, 6)], f"walk drop at code 3, then a drop in RECHECK at code 6 ({found})")
+    recheck = first_cycle(bench, lambda entry: entry[1] == RECHECK)
+    bench.check(recheck is not None and first_cycle(bench, lambda entry: entry[1] == SEARCH, recheck) is None,
+                "chosen band kept, no second search")
     bench.finish()
 
 
 @cocotb.test()
 async def classc_stop(dut):
-    """The oscillator stops at the class-C code and needs the start-up bias again."""
+    """The oscillator stops in the walk and needs the start-up bias again."""
     amplitude = am.AmplitudeModel(hold_code=(7,) * 8, amp_code=(7,) * 8)
-    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 7)
+    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 9)
     counts_ok = all(e[6] for e in bench.trace if e[1] == SEARCH)
     bench.check(counts_ok, "oscillator running through every search count")
+    check_returned(bench, 6)
     bench.finish()
 
 

@@ -12,42 +12,43 @@ module reset_tb;
     logic        early = 1'b0;
     logic        late = 1'b0;
     logic [31:0] prdata;
-    logic        pready, pslverr, preset, pump_enable, lock;
+    logic        pready, pslverr, vgate_bypass, preset, pump_enable, lock;
     logic [2:0]  band;
     logic [3:0]  ladder, state;
     logic [1:0]  pump_scale;
     logic [4:0]  p;
 
-    logic [57:0] outputs;
-    logic [57:0] unknown = '0;
+    logic [58:0] outputs;
+    logic [58:0] unknown = '0;
     int          samples = 0;
 
     jiafrac_ctrl dut (
-        .ref_clk     (ref_clk),
-        .fb_clk      (fb_clk),
-        .rst_n       (rst_n),
-        .amp_ok      (amp_ok),
-        .early       (early),
-        .late        (late),
-        .psel        (1'b0),
-        .penable     (1'b0),
-        .pwrite      (1'b0),
-        .paddr       (5'd0),
-        .pwdata      (32'd0),
-        .prdata      (prdata),
-        .pready      (pready),
-        .pslverr     (pslverr),
-        .band        (band),
-        .ladder      (ladder),
-        .preset      (preset),
-        .pump_enable (pump_enable),
-        .pump_scale  (pump_scale),
-        .p           (p),
-        .lock        (lock),
-        .state       (state)
+        .ref_clk      (ref_clk),
+        .fb_clk       (fb_clk),
+        .rst_n        (rst_n),
+        .amp_ok       (amp_ok),
+        .early        (early),
+        .late         (late),
+        .psel         (1'b0),
+        .penable      (1'b0),
+        .pwrite       (1'b0),
+        .paddr        (5'd0),
+        .pwdata       (32'd0),
+        .prdata       (prdata),
+        .pready       (pready),
+        .pslverr      (pslverr),
+        .band         (band),
+        .ladder       (ladder),
+        .vgate_bypass (vgate_bypass),
+        .preset       (preset),
+        .pump_enable  (pump_enable),
+        .pump_scale   (pump_scale),
+        .p            (p),
+        .lock         (lock),
+        .state        (state)
     );
 
-    assign outputs = {prdata, pready, pslverr, band, ladder, preset, pump_enable, pump_scale, p, lock, state};
+    assign outputs = {prdata, pready, pslverr, band, ladder, vgate_bypass, preset, pump_enable, pump_scale, p, lock, state};
 
     // Run the reference clock, and the feedback clock once the VCO is up
     always #4 ref_clk = !ref_clk;

@@ -3,9 +3,11 @@ Control logic
 
 The control logic (``jiafrac_ctrl``) runs the start-up sequence, the band search, the lock detector and the register block on ref_clk. The MASH 1-1-1 modulator (``mash111``) and the frequency counter run on fb_clk. Each 20-bit accumulator of the modulator is cut into four 5-bit segments that are pipelined by their carries, so no accumulator adder is wider than 5 bits. The quasi-static modulator settings cross to fb_clk in one handshaked word, the counter gate crosses as a single synchronized bit, and the count is read back only after the fb_clk side has acknowledged that the gate is closed. amp_ok, early and late pass through two-flop synchronizers.
 
-After reset the sequencer holds band 4 and the start-up ladder code with the loop filter preset. It waits for amp_ok, then steps the ladder down one code every 16 cycles to the class-C code. The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets a 16-cycle amp_ok recheck before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
+After reset the sequencer holds band 4 and the start-up ladder code (14) with the loop filter preset, the pump off and the vgate filter bypassed (``vgate_bypass`` high). It waits for amp_ok, then walks the ladder down one code every 16 cycles while amp_ok holds. The first amp_ok drop marks the failing code. The ladder then returns to the start-up code, waits for amp_ok again and steps down to the failing code plus the margin (3), which is the class-C code of this part. If the walk reaches the floor (0) and amp_ok still holds after a dwell there, the floor is the class-C code and there is no return. Once the class-C code has held for a dwell, ``vgate_bypass`` goes low and the band search starts.
 
-If amp_ok drops at any point of the automatic sequence, the ladder goes back to the start-up code. When amp_ok returns, the ladder steps down again but stops one code above the code that failed. A drop before the band is chosen restarts the search on band 4, and a later drop keeps the chosen band and repeats the recheck. If the failing code is the start-up code itself, or amp_ok does not come back within 1024 cycles, the sequencer stops in NO_START.
+The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets a 16-cycle amp_ok recheck before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
+
+A drop after the class-C code is known (in the descent, the search or the recheck) bypasses the filter again, returns the ladder to the start-up code and brings it down to one code above the code that dropped. A drop in the search restarts the search on band 4, and a drop in the recheck keeps the chosen band and repeats the recheck. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it (raising the gate keeps the oscillator running) and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles, the sequencer stops in NO_START with the filter bypassed.
 
 The sequencer state can be read from the ``state`` port and from STATUS.
 
@@ -14,14 +16,17 @@ Code  State       Meaning
 ===== =========== =====================================================
 0     IDLE        reset, run cleared or restart written
 1     START       start-up code, waiting for amp_ok
-2     STEP        stepping the ladder toward the floor code
+2     WALK        stepping the ladder down until amp_ok drops or the floor holds
 3     SEARCH      band search, filter preset, modulator off, ratio 8
 4     RECHECK     amp_ok check on the chosen band
 5     ACQUIRE     loop closed, modulator on, waiting for lock
 6     LOCKED      lock flag set
 7     BAND_FAIL   the chosen band lies more than 0.45 W from the target
 8     NO_START    no amplitude at the start-up code
+9     DESCEND     stepping to the class-C code after a return, dwell there
 ===== =========== =====================================================
+
+``vgate_bypass`` is high in IDLE, START, WALK, DESCEND and NO_START, and low in the other states and in manual mode.
 
 The register block is an APB3 slave on ref_clk with word addresses. PREADY is always high, and a write to STATUS or COUNT returns PSLVERR.
 
@@ -29,14 +34,16 @@ The register block is an APB3 slave on ref_clk with word addresses. PREADY is al
 Offset Name     Bits    Reset   Function
 ====== ======== ======= ======= ==========================================================
 0x00   CONTROL  0       1       run (0 holds the sequencer in IDLE)
-0x00   CONTROL  1       0       manual: skip calibration, use BAND and the class-C code
+0x00   CONTROL  1       0       manual: skip calibration, use BAND and the manual class-C code
 0x00   CONTROL  2       0       LSB dither of the modulator
 0x00   CONTROL  3       0       restart (write 1, reads 0)
 0x04   DIVIDER  24:20   13      integer part of N
 0x04   DIVIDER  19:0    209715  fraction of N in units of 2^-20
 0x08   SEED     19:0    0       first-stage accumulator value loaded while the modulator is off
 0x0C   LADDER   3:0     14      start-up code
-0x0C   LADDER   7:4     6       class-C code
+0x0C   LADDER   7:4     6       class-C code in manual mode
+0x0C   LADDER   11:8    0       floor of the walk
+0x0C   LADDER   15:12   3       margin added to the failing code
 0x10   BAND     2:0     4       band for the ladder walk, or the band in manual mode
 0x14   PUMP     1:0     1       value on the pump_scale port
 0x18   STATUS   3:0     RO      state
@@ -44,7 +51,11 @@ Offset Name     Bits    Reset   Function
 0x18   STATUS   5       RO      amp_ok (synchronized)
 0x18   STATUS   8:6     RO      band in use
 0x18   STATUS   12:9    RO      ladder code in use
-0x18   STATUS   16:13   RO      floor code of the ladder walk
+0x18   STATUS   16:13   RO      class-C code in use (0 until the walk has set it)
+0x18   STATUS   20:17   RO      failing code of the last walk
+0x18   STATUS   21      RO      a walk drop was seen (0 when the floor held)
+0x18   STATUS   22      RO      vgate_bypass
+0x18   STATUS   26:23   RO      lowest class-C code allowed, one above the code that last lost amp_ok in the loop (0 before any loss)
 0x1C   COUNT    11:0    RO      last fb_clk count of the band search
 ====== ======== ======= ======= ==========================================================
 
@@ -62,7 +73,9 @@ N_INT_RESET          13      DIVIDER integer part
 N_FRAC_RESET         209715  DIVIDER fraction, round(0.2 x 2^20)
 SEED_RESET           0       SEED
 STARTUP_CODE_RESET   14      LADDER start-up code
-CLASSC_CODE_RESET    6       LADDER class-C code
+CLASSC_CODE_RESET    6       LADDER class-C code in manual mode
+FLOOR_CODE_RESET     0       LADDER floor of the walk
+MARGIN_RESET         3       LADDER margin above the failing code, to be set from the vco_drift bench
 BAND_RESET           4       BAND
 PUMP_SCALE_RESET     1       PUMP
 LOCK_CYCLES          512     clean cycles before lock (must exceed 500, the clean run of a 1000 ppm error)
@@ -92,32 +105,50 @@ Because vlnggen names the library after the first ``.v`` file, copy ``rtl/cosim/
 
 The modulator loads SEED while it is off and starts a few fb_clk cycles after the loop closes. From its first enabled edge, P follows ``sequence(n_int, n_frac, seed)`` in ``benches/logic/mash_model.py``, a bit-true model of ``mash111``. This was checked in ngspice with the build above: the state reached LOCKED within 100 ns of the deck and P followed the model for all 91 simulated cycles after the modulator started.
 
-``rtl/cosim/mash_cosim.sv`` and ``rtl/cosim/ctrl_cosim.sv`` give the bit order of their vectors in a table at the top of each file. The first node of each bracket list is the highest bit. The ngspice Verilator shim sets input bits with a 32-bit integer shift, so an input vector must stay within 31 bits. For this reason mash_cosim carries only the top 11 bits of the fraction and the seed, and it sets the fraction LSB so that all three stages stay busy (a fraction with nine zero LSBs gives a short, repetitive sequence). Outputs of d_cosim read 0 until the first input event, so give the clock an edge before you rely on them.
+``rtl/cosim/mash_cosim.sv`` and ``rtl/cosim/ctrl_cosim.sv`` give the bit order of their vectors in a table at the top of each file. The first node of each bracket list is the highest bit. The ctrl_cosim output vector has 19 bits with ``vgate_bypass`` on top (bit 18), so a deck lists 19 output nodes. ngspice does not check the count, and a deck that lists the 18 nodes of the previous wrapper reads every bit one place off. The ngspice Verilator shim sets input bits with a 32-bit integer shift, so an input vector must stay within 31 bits. For this reason mash_cosim carries only the top 11 bits of the fraction and the seed, and it sets the fraction LSB so that all three stages stay busy (a fraction with nine zero LSBs gives a short, repetitive sequence). Outputs of d_cosim read 0 until the first input event, so give the clock an edge before you rely on them.
 
-``tests/test_logic_cosim.py`` runs both wrappers in ngspice. The mash_cosim check compares 199 cycles of P with the bit-true model, and the ctrl_cosim check follows the reset values and the first ladder steps.
+``tests/test_logic_cosim.py`` runs both wrappers in ngspice. The mash_cosim check compares 199 cycles of P with the bit-true model, and the ctrl_cosim check follows the reset values, the bypass and the first ladder steps.
 
 ``benches/logic.py`` runs the cocotb cases of ``benches/logic/cases.py`` in Icarus around a behavioural loop (``benches/logic/analog_model.py``), then the reset test ``benches/logic/reset_tb.sv``. It prints ``failures`` (cases that failed, did not run or were skipped) and ``unknown_outputs`` (output bits that were x or z at any sample from reset assertion to 400 cycles after release, with fb_clk stopped during reset). You can name cases on the command line to run only those.
 
-The behavioural loop has eight bands 2% apart, 3.6% wide over 0.30 to 0.85 V around 3.0 to 3.58 GHz. The pump (30 uA) charges C2 (3 pF) and shares through R1 (18 kOhm) with C1 (90 pF) once per reference cycle. The PFD saturates and slips whole cycles, and the lock sampler flags errors beyond 2 ns. The oscillator starts at code 8 or above, stops below a hold code, and gives amp_ok at or above an amplitude code of the band.
+The behavioural loop has eight bands 2% apart, 3.6% wide over 0.30 to 0.85 V around 3.0 to 3.58 GHz. The pump (30 uA) charges C2 (3 pF) and shares through R1 (18 kOhm) with C1 (90 pF) once per reference cycle. The PFD saturates and slips whole cycles, and the lock sampler flags errors beyond 2 ns. The gate bias follows the ladder at once while ``vgate_bypass`` is high and with a 1.6 us time constant while it is low. The oscillator starts 100 cycles after the gate reaches code 10, stops at once below a hold code of the band, and gives amp_ok 8 cycles after the gate reaches an amplitude code of the band. amp_ok falls 4 cycles after the gate leaves the amplitude code, and at once when the oscillator stops.
 
-===================== ==================================================================== ========
-Case                  Checks                                                               Result
-===================== ==================================================================== ========
-cold_start            lock within 20 us (13.8 us), nearest band, class-C code, 50 ppm       passed
-band_fail_above       N = 14.5 ends in BAND_FAIL and stays preset                          passed
-band_fail_below       N = 11.8 ends in BAND_FAIL and stays preset                          passed
-band_boundaries       one count either side of each of the 7 band decisions                passed
-offset_plus_1000ppm   no lock in 40 us with the VCO held 1000 ppm fast                     passed
-offset_minus_1000ppm  no lock in 40 us with the VCO held 1000 ppm slow                     passed
-loss_of_lock          VCO pulled 0.5% after lock, lock drops within 300 cycles (54)        passed
-amp_drop_after_search amp_ok falls slowly on band 5 in ACQUIRE, relock at code 5           passed
-amp_drop_in_search    amp_ok falls on band 7 in the check count, relock at code 5          passed
-amp_drop_in_recheck   amp_ok falls on band 7 during the recheck, relock at code 5          passed
-classc_stop           oscillator stops at code 4, restarts at 14, locks at code 5          passed
-no_start              oscillator never starts, NO_START with the loop preset               passed
-===================== ==================================================================== ========
+The walk cases take their core from ``HOLD_RUNS`` in ``benches/logic/analog_model.py``, one row a corner with the failing code and the class-C amplitude of each band. The rows are meant to hold what the transistor hold runs of the ``vco_startup`` bench give. Every value in them is still a placeholder, so the walk_tt, walk_ss and walk_ff results below say that the logic follows its rule on such a core, not that a real part locks. When you replace a row, keep -1 for a band that holds at every code down to the floor.
 
-These results are from the behavioural model, not from circuit simulation. The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. With the old rule of backing up one code after a drop (tried on a copy of the RTL), amp_drop_after_search, amp_drop_in_search and classc_stop fail.
+======================== ========================================================================= ======
+Case                     Checks                                                                    Result
+======================== ========================================================================= ======
+cold_start               lock within 20 us (14.64 us), walk drop at code 4, class-C code 7, 50 ppm passed
+band_fail_above          N = 14.5 ends in BAND_FAIL and stays preset                               passed
+band_fail_below          N = 11.8 ends in BAND_FAIL and stays preset                               passed
+band_boundaries          one count either side of each of the 7 band decisions                     passed
+offset_plus_1000ppm      no lock in 40 us with the VCO held 1000 ppm fast                          passed
+offset_minus_1000ppm     no lock in 40 us with the VCO held 1000 ppm slow                          passed
+loss_of_lock             VCO pulled 0.5% after lock, lock drops within 300 cycles (56)             passed
+walk_tt                  tt row at N = 12.8 and 13.44: code 7, lock in 16.18 and 14.79 us          passed
+walk_ss                  ss row at N = 12.8 and 13.44: code 9, lock in 15.84 and 14.11 us          passed
+walk_ff                  ff row: floor holds, recheck raises band 5 to code 1, 18.86 and 13.50 us  passed
+walk_floor               every code holds: class-C code 0, no return, no failing code in STATUS;   passed
+                         then a stop in lock: the rerun holds at the floor and relocks at code 1
+                         in 14.10 us, STATUS lowest code 1
+amp_lost_in_lock         oscillator stops in LOCKED at code 7: whole sequence reruns, relock at    passed
+                         code 10 (above 7) in 14.61 us, STATUS lowest code 8
+amp_lost_in_acquisition  oscillator stops in ACQUIRE at code 7: whole sequence reruns, lock at     passed
+                         code 10 (above 7) in 14.78 us, STATUS lowest code 8
+amp_lost_at_startup_code class-C code bounded at 14, a stop in lock ends in NO_START, bypassed     passed
+amp_drop_after_search    amp_ok falls 400 cycles late on band 5 at code 6, lost in ACQUIRE: one    passed
+                         rerun, lock on band 5 at code 7 in 28.40 us (limit 40 us)
+amp_drop_in_search       drop on band 7 in the check count: search reruns, lock at code 8          passed
+amp_drop_in_recheck      drop on band 7 in the recheck: band kept, lock at code 7                  passed
+classc_stop              walk drop at code 6, restart at 14, lock at code 9                        passed
+no_start                 oscillator never starts, NO_START with the loop preset                    passed
+======================== ========================================================================= ======
+
+Each walk case also checks the STATUS readback of the failing code and the class-C code, that the ladder went back to the start-up code after a drop, and that ``vgate_bypass`` was high in exactly the start-up states on every cycle. The lock times count from reset or from the restart write, so they include the model's 100-cycle start.
+
+These results are from the behavioural model, not from circuit simulation, in the ``signoff sim signoff/jiafrac.toml logic`` run of this version. The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. With the planted fault ``tests/faults/sequencer_backs_up_one_code.patch`` applied to a copy, which backs the ladder up one code after a drop instead of returning to the start-up code, 15 of the 19 cases fail.
+
+The recheck only catches a weak band if amp_ok falls within its 16 cycles. A detector that falls later, or a band that is weak only at the chosen code, loses amp_ok once the loop is closed. The rerun then keeps its class-C code above the lost code, so each such loss costs one more sequence (amp_drop_after_search locks 28.40 us after reset, against 14.64 us for cold_start) and raises the code by at least one. A part can therefore rerun at most as many times as there are codes between the class-C code and the start-up code before it locks or stops in NO_START. A part whose failing code has drifted up still gets the walk's failing code plus the margin when that is higher, as in amp_lost_in_lock.
 
 The design failures met so far are described below, each with its cause and fix.
 
@@ -125,7 +156,7 @@ The first modulator wrapper carried the full fraction and seed in a 49-bit input
 
 A comment line in the wrapper that began with the word Verilator was read by Verilator as an unknown pragma, and the build stopped. The comment was reworded.
 
-The Makefile rule for the co-simulation libraries does not build as written. ngspice takes ``--default-language`` and ``-Wno-fatal`` as its own options unless they follow ``--``, and with every file of rtl/ on the command line Verilator finds ``jiafrac_ctrl`` as a second top module and merges its ports into the wrapper. The libraries in build/cosim were built by hand with ``ngspice -- vlnggen ... --top-module NAME`` until the rule is changed.
+The first Makefile rule for the co-simulation libraries did not build. ngspice took ``--default-language`` and ``-Wno-fatal`` as its own options because they did not follow ``--``, and with every file of rtl/ on the command line Verilator found ``jiafrac_ctrl`` as a second top module and merged its ports into the wrapper. The rule now passes the options after ``--`` and leaves the wrappers out of the file list.
 
 The first band search started only from idle on a start pulse, so a search aborted by an amp_ok drop would have left the counter in the middle of a window and could have handed a stale count or a stale done to the next search. The search now runs only while the sequencer is in SEARCH, starts from its first trial every time, and waits for the counter to be idle before each count.
 
@@ -136,3 +167,9 @@ The seed and the modulator enable arrive in the same handshaked word, so the mod
 The first ladder register reset to code 0, which would have put the lowest gate bias on the VCO during reset. The ladder output now shows the start-up code whenever the sequencer is in IDLE, which includes reset.
 
 In the first behavioural loop the proportional pump current went straight into vtune, and the MASH noise gave a cycle-to-cycle frequency ripple of about 3000 ppm. C2 and the charge sharing through R1 were added. The 50 ppm check then read about -100 ppm in lock, because it averaged the model frequency over reference cycles while each feedback period uses the frequency at its start. The check now counts VCO cycles between fb_clk edges.
+
+The first version of the walk left ``vgate_bypass`` low for one cycle after a restart write, because IDLE set it only on its way out. The walk_tt case found it on its second target. The restart now raises the bypass in the same cycle as it enters IDLE.
+
+The first version of the rerun after a loss of amp_ok in the loop walked again without any memory of the lost code. With a detector that fell 400 cycles after the chosen band was reached (amp_drop_after_search), the walk found the same failing code, the recheck passed, and the loop lost amp_ok again, for ever. The case was taken out instead of the design being fixed, which hid the fault. The rerun now keeps its class-C code at least one above the lost code, and the case is back in.
+
+The first walk cases expected the default core to drop at code 3, its hold code minus one. amp_ok in fact drops at code 4, where the oscillator still runs but below its amplitude code, so the sequencer's failing code of 4 and class-C code of 7 were right and the expectations were changed.

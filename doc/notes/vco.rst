@@ -62,3 +62,206 @@ The class-C step saves little for the same reason. The start-up code and the cla
 The reference design in "Design of class-C cross-coupled LC oscillators by a large-signal S-parameter open-loop approach" (section IV) runs from 350 mV and reaches 268 mV in class C, so its amplitude is set near its supply. A probe with the first-cut core and the centre tap held at 0.65 V by an ideal source (not a candidate, because the source stands in for a regulator) shows the same. At code 10 the amplitude was 1.01 V at ss in band 6 and 1.46 V at ff in band 5, with a tank current of 3.5 and 4.3 mA. A linear regulator would still draw that current from vdd, or 4.0 and 5.4 mW, so the probe only confirms that the amplitude follows the tank supply.
 
 No candidate met the range at ss while lowering the core power, so the product files were left unchanged. Every held state seen costs at least 4.2 mW, at an efficiency of 37 to 43% where Rp was measured. A tail-less class-C pair holds its lowest stable amplitude at 1.4 V or more, and at ss and 125 °C it needs two to three times the width, at a higher code, that holds class C at ff and -40 °C. The 3 mW row therefore needs an amplitude that is regulated rather than set by a fixed code, for example a gate bias servoed by the peak detector, or a tail current source, which the specification excludes.
+
+Second core
+-----------
+
+The second core replaces the thin-oxide pair with a thick-oxide one, raises the coil to 8.0 nH and keeps every thin-oxide device on the tank within 1.65 V. Its amplitude is set by the calibrated class-C code, and the pair draws 2.0 to 3.0 mW one code above the failing point at 1.9 to 2.2 V differential peak.
+
+.. list-table:: Sizes of the second core
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - Coil (``spice/coil.spice``)
+     - 8.0 nH differential, 15.0 ohm series, 80 fF to substrate each side
+     - Q of 11 at 3.28 GHz, the largest coil that still places the bands with a 60 um pair
+   * - Pair M1, M2
+     - sg13_hv_nmos 60/0.6 um, 10 fingers
+     - thick oxide at the length where 3.3 V holds, starts band 7 at ss from 1.05 V
+   * - DC block C1, C2
+     - 1.5 pF cap_cmim
+     - gate coupling near 0.87, lowers the failing amplitude and the ff power
+   * - Gate feeds R1, R2
+     - 10 kohm rhigh
+     - 18 ns with the gate node
+   * - Varactor sections
+     - 18, 6 and 16 cells of 5/0.2 um, coupled by 180, 60 and 70 fF
+     - biased at 0.75, 0.625 and 0.95 of vdd so that the slope stays flat over vtune
+   * - Section bias
+     - 30 kohm rhigh string, 40 uA, 2 pF on each tap
+     - low tap resistance keeps bias noise off the frequency, taps settle within 10 ns
+   * - Bank
+     - 22, 44 and 88 fF a side, two sg13_lv_nmos switches in series (16 um a unit)
+     - off nodes held at 0.375 vdd, so no switch pair exceeds 1.65 V
+   * - Local vtune return C13
+     - 1 pF cap_cmim
+     - leaves 7 to 14 mV peak to peak on vtune at the class-C code
+
+The section and bank bias string draws 40 to 48 uA from the core's vdd pin. Subtract it when you take the pair's power from the core current. The figures below give the pair alone.
+
+How the figures were made
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every figure in this section comes from scratch decks, not from a sign-off bench. The deck holds this core's schematic netlist, the coil, ``div2`` and ``peak_det`` from ``build/spice``, 20 fF at each tank node and vtune fed through 3 kohm with 1 pF to ground. Ideal sources drive ``vgate``, vtune and the band bits, because the new ``gate_bias`` was not ready. Each point starts from the transient's operating point with the 25 mA kick of the ``vco`` bench and runs 30 ns (sweeps) or 40 ns (hold runs). A point counts as held when its amplitude over the last 10 ns is within 1% of the 10 ns before. The runs took 0.20 to 0.29 CPU-seconds a simulated nanosecond at the default reltol, and no point needed reltol 1e-4.
+
+Tank resistance
+~~~~~~~~~~~~~~~
+
+Measured as in the first loop (AC run, pair off with ``vgate`` at 0 V, ``div2`` and ``peak_det`` attached), the tank resistance is 1.18 to 1.34 kohm at tt, 1.10 to 1.29 kohm at ss and 1.22 to 1.36 kohm at ff over the bands and vtune. The AC resonance lies 6 to 8% above the oscillation, because the pair and the varactors add capacitance in operation, so the resistance that the pair sees is lower again. The plan's 1.5 kohm was not reached. A larger coil needs a smaller pair or a narrower span to keep the bands in place.
+
+Tuning
+~~~~~~
+
+The band sweeps (8 bands, vtune 0.30, 0.575 and 0.85 V) ran at about one code above the failing point: ``vgate`` 0.75 V at tt, 0.925 V at ss and 0.575 V at ff.
+
+.. list-table:: Tuning at the class-C code (scratch sweeps)
+   :header-rows: 1
+
+   * - Corner
+     - Coverage (GHz)
+     - Band width
+     - Step / width
+     - Overlap, min
+     - Kvco at the lock points (MHz/V)
+   * - tt
+     - 3.079 to 3.501
+     - 3.69 to 4.29%
+     - 0.31 to 0.34
+     - 68%
+     - about 225 at 3.20 GHz, 260 at 3.36 GHz
+   * - ss
+     - 3.008 to 3.462
+     - 3.97 to 4.62%
+     - 0.32 to 0.35
+     - 67%
+     - about 245 at 3.20 GHz, 265 at 3.36 GHz
+   * - ff
+     - 3.149 to 3.540
+     - 3.49 to 3.99%
+     - 0.30 to 0.32
+     - 70%
+     - about 205 at 3.20 GHz, 240 at 3.36 GHz
+
+At tt, 3.28 GHz lies at vtune 0.35 V in band 2, 0.51 V in band 3 and 0.70 V in band 4. Bands 0, 1 and 5 to 7 do not reach it.
+
+The Kvco values are the slopes of the two sweep segments around the lock vtune in the band nearest its preset. At a fixed varactor slope Kvco follows f cubed, which alone spreads it by 16% from 3.20 to 3.36 GHz. So the loop sees about 205 to 265 MHz/V over the corners against the 220 to 260 MHz/V that the filter was sized for. Bands 6 and 7 at ff are 3.55% and 3.49% wide, just under the 3.6% rule, because the band width falls with f squared below the tt centre.
+
+Class-C code, power and start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The hold runs stepped ``vgate`` by 25 mV in the band that the search picks for 3.20 GHz and for 3.36 GHz, at the lock vtune. The failing point is the lowest ``vgate`` that holds. Below it the oscillation dies within 20 ns, except at ss where it fades over 40 ns.
+
+.. list-table:: Hold runs, pair only (scratch hold runs)
+   :header-rows: 1
+
+   * - Corner, band, vtune
+     - Failing point
+     - At failing
+     - Failing + 0.05 V
+     - Failing + 0.10 V
+     - Failing + 0.15 V
+     - Start-up, 1.05 V
+   * - tt, band 6, 0.70 V (3.20 GHz)
+     - 0.700 V
+     - 1.76 V, 2.28 mW
+     - 1.91 V, 2.65 mW
+     - 1.99 V, 2.94 mW
+     - 2.05 V, 3.21 mW
+     - 2.22 V, 4.22 mW
+   * - tt, band 2, 0.67 V (3.36 GHz)
+     - 0.675 V
+     - 1.79 V, 2.15 mW
+     - 1.93 V, 2.51 mW
+     - about 2.00 V, 2.78 mW
+     - about 2.06 V, 3.04 mW
+     - 2.25 V, 4.14 mW
+   * - ss, band 4, 0.55 V (3.20 GHz)
+     - 0.875 V
+     - 1.43 V, 1.93 mW
+     - 1.59 V, 2.28 mW
+     - about 1.68 V, 2.54 mW
+     - about 1.75 V, 2.79 mW
+     - 1.78 V, 2.90 mW
+   * - ss, band 1, 0.61 V (3.36 GHz)
+     - 0.825 V
+     - 1.30 V, 1.56 mW
+     - 1.58 V, 2.04 mW
+     - 1.69 V, 2.31 mW
+     - about 1.75 V, 2.54 mW
+     - 1.83 V, 2.87 mW
+   * - ff, band 7, 0.47 V (3.20 GHz)
+     - 0.550 V
+     - 2.01 V, 2.63 mW
+     - 2.15 V, 3.03 mW
+     - about 2.22 V, 3.36 mW
+     - 2.26 V, 3.52 mW (at + 0.125 V)
+     - 2.58 V, 5.60 mW
+   * - ff, band 3, 0.54 V (3.36 GHz)
+     - 0.525 V
+     - 2.01 V, 2.47 mW
+     - 2.15 V, 2.88 mW
+     - 2.23 V, 3.19 mW
+     - 2.30 V, 3.48 mW
+     - 2.60 V, 5.49 mW
+
+Values marked "about" lie between two runs and are interpolated. Amplitudes are differential peak.
+
+At 1.10 V, the top of the start-up range, the pair draws 4.47 mW at tt in band 6, 3.13 mW at ss in band 4 and 5.86 mW at ff in band 7. From a kick of about 30 fC, a hundredth of the bench's kick, the core builds up in every band at ss at ``vgate`` 1.05 V and vtune 0.30 V and settles at 1.73 to 1.84 V within 20 ns. The same holds at tt (1.05 V) and at ff (1.00 V).
+
+If you calibrate one code (50 mV) above the lowest holding code, use ``vgate`` near 0.75 V at tt, 0.925 V at ss and 0.60 V at ff. The pair then stays under 3 mW at tt (2.51 to 2.65 mW) and ss (2.28 to 2.31 mW). At ff it draws 3.03 and 3.04 mW at 0.60 V, and 2.85 and 2.88 mW at 0.575 V, which leaves only 25 and 50 mV above failing.
+
+The class-C cut from the start-up code at 1.05 V to failing + 0.05 V is 21% (band 4) and 29% (band 1) at ss, 37% and 39% at tt, and 46% and 48% at ff. From 1.10 V it is 27% at ss in band 4. The 35% row is not met at ss. At ss the failing point lies only 0.18 to 0.23 V below the start-up code, and the current rises steeply just above failing. A wider pair lowers the failing point but raises the ff power (72 um gave 28% at ss and 3.2 mW at ff one code up).
+
+Device stress
+~~~~~~~~~~~~~
+
+The hold runs print the largest terminal voltages over the last 10 ns. At the start-up code (1.10 V) the thick-oxide pair reaches 2.35 V at tt, 2.04 V at ss and 2.70 V at ff against 3.3 V. Among the thin-oxide devices, the varactor gates reach 1.49, 1.36 and 1.55 V and the off bank switches 1.34, 1.11 and 1.56 V, all under 1.65 V. At failing + 0.05 V the pair reaches 2.33, 1.89 and 2.75 V, and the thin-oxide devices at most 1.40 V. The largest pair voltage in any run was 2.78 V (ff, band 3, 0.625 to 0.675 V). An off bank node dips to -0.31 V at ff, which leaves its drain junction below conduction at -40 °C.
+
+Gate noise path
+~~~~~~~~~~~~~~~
+
+The frequency moves with ``vgate`` by about -610 MHz/V at tt, -500 MHz/V at ss and -710 MHz/V at ff near the class-C code, which is more than the first core's -280 MHz/V at tt. Any low-frequency noise on ``vgate`` or on the gate feeds therefore reaches the frequency directly. Keep the engaged ``gate_bias`` filter corner well below 1 MHz. The 10 kohm gate feeds and the 40 uA section string were chosen low for the same reason.
+
+Thick-oxide replica
+~~~~~~~~~~~~~~~~~~~
+
+The gate-source voltage of a diode-connected sg13_hv_nmos of 2/0.6 um (scratch operating points):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 2 uA
+     - 5 uA
+     - 10 uA
+   * - tt
+     - 0.686 V
+     - 0.750 V
+     - 0.817 V
+   * - ss
+     - 0.685 V
+     - 0.771 V
+     - 0.860 V
+   * - ff
+     - 0.654 V
+     - 0.703 V
+     - 0.755 V
+
+Against the 5 uA replica the failing points sit at -0.075 to -0.05 V at tt, +0.05 to +0.10 V at ss and -0.18 to -0.15 V at ff. The replica therefore tracks only part of the spread, and the calibrated code moves by about 5 codes from ff to ss.
+
+Attempts on the second core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+All of these are scratch runs with ideal ``vgate``, vtune and band sources.
+
+1. 7.0 nH coil, 60 um pair, 0.8 pF DC block, two varactor sections at 0.95 and 0.70 V, 32 fF bank unit. At tt the pair held at 0.76 V with 1.63 V and 2.26 mW, but band 4 sat at 3.05 to 3.21 GHz and Kvco was 250 to 340 MHz/V. The small-signal AC run had put the bands about 6% higher than the transient, because the pair's capacitance in operation and the varactors' average over the swing are larger. Bands were set from transient sweeps after this.
+2. At the ff start-up swing the varactor gates reached 1.70 V and the off bank nodes 1.73 V. The cause was a section bias of 0.95 V with coupling near 0.58 and bank nodes held at 0.5 V. The section bias was lowered to 0.90 V and the bank nodes to 0.45 V.
+3. With 7.5 nH the bands came 3% high and Kvco fell from 280 to 200 MHz/V across vtune. The coil went to 8.0 nH. The varactors were reshaped four times, because a section biased at vtune plus threshold cannot exceed about 0.95 V within 1.65 V. A third section at 0.95 vdd with weak coupling (70 fF against about 200 fF of varactor) gave the flattest slope.
+4. With a 0.8 pF DC block the ff pair drew 3.04 mW one code above failing in band 3, and the ss cut in band 4 was 24%. Raising the DC block to 1.5 pF lowered the failing point at ff by 75 mV and the ff power to 2.87 mW, and left the ss cut at 22%. A 72 um pair raised the ss cut to 29% and the ff power to 3.15 mW. An 8.8 nH coil (varactors and bank scaled by 0.91) gave 2.85 mW at ff and a 25% cut at ss, but moved the bands 3.5% low, and there was no time to place them again. The 1.5 pF block with 60 um and 8.0 nH was kept.
+
+Loop filter C3 moved into the core
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The local 1 pF cmim on vtune added to the loop filter's own C3 of 1 pF, which would have doubled C3 and pulled the filter's second pole in, the fault that the first design review found with C3 on C2. C3 was therefore taken out of ``loop_filter``. R3 of the filter now feeds the core's local cmim, which is C3, and the model fits the filter with the core attached, so it sees the same network. The settling run's behavioural VCO carries the same 1.3 pF on vtune (C3 and about 0.3 pF of varactor).

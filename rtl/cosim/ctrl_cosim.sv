@@ -7,6 +7,7 @@
 // Output bits, MSB first:
 //
 //   bit     signal
+//   18      vgate_bypass
 //   17:15   band[2:0]
 //   14:11   ladder[3:0]
 //   10      preset
@@ -25,6 +26,8 @@ module ctrl_cosim #(
     parameter logic [19:0] SEED_RESET = 20'd0,
     parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
     parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
+    parameter logic [3:0]  FLOOR_CODE_RESET = 4'd0,
+    parameter logic [3:0]  MARGIN_RESET = 4'd3,
     parameter logic [2:0]  BAND_RESET = 3'd4,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1,
     parameter int          LOCK_CYCLES = 512,
@@ -35,7 +38,7 @@ module ctrl_cosim #(
     parameter int          DWELL_CYCLES = 16
 ) (
     input  logic [5:0]  in,
-    output logic [17:0] out
+    output logic [18:0] out
 );
 
     logic [31:0] prdata;
@@ -51,6 +54,8 @@ module ctrl_cosim #(
         .SEED_RESET         (SEED_RESET),
         .STARTUP_CODE_RESET (STARTUP_CODE_RESET),
         .CLASSC_CODE_RESET  (CLASSC_CODE_RESET),
+        .FLOOR_CODE_RESET   (FLOOR_CODE_RESET),
+        .MARGIN_RESET       (MARGIN_RESET),
         .BAND_RESET         (BAND_RESET),
         .PUMP_SCALE_RESET   (PUMP_SCALE_RESET),
         .LOCK_CYCLES        (LOCK_CYCLES),
@@ -60,28 +65,29 @@ module ctrl_cosim #(
         .SEARCH_ACCEPT      (SEARCH_ACCEPT),
         .DWELL_CYCLES       (DWELL_CYCLES)
     ) control (
-        .ref_clk     (in[5]),
-        .fb_clk      (in[4]),
-        .rst_n       (in[3]),
-        .amp_ok      (in[2]),
-        .early       (in[1]),
-        .late        (in[0]),
-        .psel        (1'b0),
-        .penable     (1'b0),
-        .pwrite      (1'b0),
-        .paddr       (5'd0),
-        .pwdata      (32'd0),
-        .prdata      (prdata),
-        .pready      (pready),
-        .pslverr     (pslverr),
-        .band        (out[17:15]),
-        .ladder      (out[14:11]),
-        .preset      (out[10]),
-        .pump_enable (pump_enable),
-        .pump_scale  (pump_scale),
-        .p           (out[9:5]),
-        .lock        (out[4]),
-        .state       (out[3:0])
+        .ref_clk      (in[5]),
+        .fb_clk       (in[4]),
+        .rst_n        (in[3]),
+        .amp_ok       (in[2]),
+        .early        (in[1]),
+        .late         (in[0]),
+        .psel         (1'b0),
+        .penable      (1'b0),
+        .pwrite       (1'b0),
+        .paddr        (5'd0),
+        .pwdata       (32'd0),
+        .prdata       (prdata),
+        .pready       (pready),
+        .pslverr      (pslverr),
+        .band         (out[17:15]),
+        .ladder       (out[14:11]),
+        .vgate_bypass (out[18]),
+        .preset       (out[10]),
+        .pump_enable  (pump_enable),
+        .pump_scale   (pump_scale),
+        .p            (out[9:5]),
+        .lock         (out[4]),
+        .state        (out[3:0])
     );
 
 endmodule

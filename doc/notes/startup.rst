@@ -1,0 +1,179 @@
+Start-up, class-C hold and drift benches
+========================================
+
+The transistor start-up bench no longer runs the walk. A walk with the logic co-simulated costs about 13 CPU-seconds a simulated nanosecond, because the XSPICE devices lower ``trtol`` to 1 and the kit's varactor needs ``reltol=1e-4``, and a walk at the product dwell lasts about 3 µs a band. The ``vco_startup`` bench instead runs short hold runs of single codes, without XSPICE, at about 2 to 2.5 CPU-seconds a nanosecond. The walk itself is checked in the ``logic`` bench and the model, and on transistors with ``make sweeps``.
+
+Hold runs
+---------
+
+Every hold run starts at the start-up code from the transient's own operating point. A 1 mA pulse of 20 ps on the tank stands in for device noise. The oscillation builds and the bias settles for ``T_BUILD`` (12 ns), then the ladder bits step to the code under test, and ``gate_bias`` follows with ``bypass`` held high, as during the product's walk. After a settle of 8 ns the code is judged over ``T_JUDGE`` (10 ns). A code whose amplitude or ``vgate`` still moves, without having lost ``amp_ok``, is run again with a settle of 50 ns and then 120 ns (``SETTLES`` in ``benches/hold_lib.py``).
+
+The deck holds the real blocks between the core and the detector: the coil model, ``vco_core``, ``gate_bias`` fed from the ``bias`` cell's ``ib_gate``, ``div2`` biased from ``ib_div2``, ``peak_det``, and the ``comparator`` clocked at 125 MHz through a kit ``sg13g2_buf_4``. The logic's bits come from 1 kΩ sources, like the kit buffers that drive them in the product.
+
+A code is held when the window holds whole cycles, ``amp_ok`` stays high at every point, the differential amplitude at its end is above 0.8 V, and the amplitude over the window's last fifth is within 5% of that over its first fifth. A code that cannot sustain class C loses a few percent of its amplitude a nanosecond, so it fails the 5% test well within 10 ns. The bench stops with an error, rather than judging, when ``vgate`` still moves by more than 5 mV inside the window, because a bias that has not settled would read as a failing code. This check applies after the longest settle.
+
+Zero crossings count only after the signal has gone below -20 mV, so that solver noise around zero before the kick or after a collapse is not read as cycles.
+
+Start-up bench
+--------------
+
+You run it inside sign-off as any other bench, or by hand:
+
+.. code-block:: sh
+
+   signoff sim signoff/jiafrac.toml vco_startup --corner tt
+
+The bench first finds the bands that hold 3.20 and 3.36 GHz. It starts at the band given for each target in ``FIRST_BANDS`` and measures the band's frequency at vtune 0.30 and 0.85 V at the tuning bench's class-C code, moving one band at a time until the target lies between them. With a correct table this costs two short runs a target.
+
+In each band the failing code is found by bisection between code 13 and the floor (code 0). The walk steps down from the start-up code until ``amp_ok`` drops, so the failing code is the highest code that does not hold. The class-C code is the failing code plus ``CLASSC_MARGIN`` (3, set by the lead from the drift bench), or the floor when every code holds. A final run per band holds the start-up code for 20 ns after the build-up, then the class-C code for 20 ns. Current and amplitude are averaged over the last 12 ns of each hold.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``current_cut_pct``
+     - core current saved by the class-C code against the start-up code, the smaller of the two bands
+   * - ``amplitude_diff_v``
+     - differential peak at the class-C code, the smaller of the two bands (0 when the code is not held)
+   * - ``failing_code_bandN``, ``classc_code_bandN``
+     - failing code (-1 when every code holds) and class-C code of band N
+   * - ``cpu_seconds``, ``wall_seconds``
+     - ngspice CPU time and elapsed time of the bench
+
+Drift bench
+-----------
+
+``vco_drift`` calibrates at one end of temperature and supply and holds the result while both cross to the other end. The ends are -40 °C at 1.26 V and 125 °C at 1.14 V, with the corner's process and passives. ngspice holds the temperature fixed within an analysis, so the crossing is made in three quasi-static steps (the two ends and 42.5 °C at 1.20 V). For each step the bench writes its own header from ``$SIGNOFF_HEADER`` with the ``.temp`` and ``.param vdd`` lines replaced, and runs fresh hold runs there.
+
+At the calibration end the bench finds the bands that hold each target and the failing code in each, exactly as the start-up bench does. At each step it then runs the calibrated band and class-C code at vtune 0.30, 0.575 and 0.85 V. The step counts as lost when ``amp_ok`` drops in any of the three runs after the step has settled, or when the 0.575 V run is not held. Otherwise the lock-point vtune for the target is interpolated between the three frequencies, and extended from the end segment when the target lies outside them. At the other end the failing code in the calibrated band is searched too, which gives the margin needed.
+
+.. list-table:: Figures
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``drift_vtune_min_v``, ``drift_vtune_max_v``
+     - lowest and highest lock-point vtune over every step that held
+   * - ``drift_amp_lost``
+     - steps where ``amp_ok`` was lost
+   * - ``margin_needed_codes``
+     - least margin above the calibration end's failing code that holds at the other end, the largest over both directions and targets (at least 1)
+
+Runs are shared between the directions when their band, code, vtune and step agree.
+
+Start-up walk
+-------------
+
+``make sweeps CORNER=tt`` runs the product's walk on transistors with the logic in ``d_cosim`` at the product dwell of 16 reference cycles, in each band of ``FIRST_BANDS``. It writes ``doc/sweeps/startup_walk_tt.txt``, with a failure line for any band that failed, and that file is committed. Expect several hours a band.
+
+Runs
+----
+
+Every run below was made by hand with the ``SIGNOFF_*`` variables set as sign-off sets them, single-threaded ngspice and at most three processes at once. Unless stated, it is at tt (27 °C, 1.2 V, ``/tmp/hdr/tt.spice``).
+
+Three netlists were used. The *stub* netlist holds the first-round cells (48/0.26 µm thin-oxide pair, 2.9 nH coil) with scratch wrappers for the new ports of ``bias`` and ``gate_bias``. The *hybrid* netlist holds the first-round core with the second-round ``bias``, ``div2`` and ``peak_det`` from ``build/spice``. In both, ``gate_bias`` is a scratch stand-in in which an ideal behavioural source gives the first-round ladder's tap voltage, (5 + code)/30 of vdd, through 100 Ω. These are exploration netlists, not sign-off ones, and their figures show only that the benches work. The *tree* netlist holds the six cells as they stood in ``build/spice``.
+
+Start-up bench, stub netlist, tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (target)
+     - Failing code
+     - Class-C code
+     - Start-up mA / V
+     - Class-C mA / V
+     - Cut
+   * - 4 (3.20 GHz)
+     - 1
+     - 4
+     - 8.46 / 2.67
+     - 6.31 / 2.19
+     - 25.4%
+   * - 1 (3.36 GHz)
+     - 0
+     - 3
+     - 7.93 / 2.70
+     - 5.62 / 2.20
+     - 29.2%
+
+This gives ``current_cut_pct`` = 25.4 (against 35) and ``amplitude_diff_v`` = 2.19. The run took 1006 CPU-seconds and 596 s of wall time. Codes 1 and 0 failed only after the 50 ns settle, where their amplitude still fell by 5% in 10 ns. This run predates the 120 ns settle.
+
+Drift bench, hybrid netlist, tt (76 hold runs, about 2670 process-seconds and 15 minutes of wall time, against a budget of 10 CPU-minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Target
+     - Band
+     - Failing / class-C code
+     - Failing code at the other end
+     - Steps held (cal, middle, other)
+   * - -40 °C, 1.26 V
+     - 3.20 GHz
+     - 3
+     - -1 / 0
+     - 13 (no code holds)
+     - held (vtune 0.375 V), lost, lost
+   * - -40 °C, 1.26 V
+     - 3.36 GHz
+     - 0
+     - -1 / 0
+     - 13 (no code holds)
+     - held (vtune 0.287 V), lost, lost
+   * - 125 °C, 1.14 V
+     - 3.20 GHz
+     - 4
+     - 3 / 6
+     - 13 (no code holds)
+     - held (vtune 0.526 V), held (0.628 V), lost
+   * - 125 °C, 1.14 V
+     - 3.36 GHz
+     - 1
+     - 2 / 5
+     - 13 (no code holds)
+     - lost, lost, lost
+
+The figures were ``drift_vtune_min_v`` = 0.287, ``drift_vtune_max_v`` = 0.628, ``drift_amp_lost`` = 8 and ``margin_needed_codes`` = 15, which means that no margin holds. In every "no code holds" case the run at code 13 oscillated at 1.86 to 1.96 GHz with about 2.9 V of differential peak, far below every band. The hybrid netlist pairs the first-round core with the second-round ``div2`` and ``peak_det``, so this says nothing yet about the new core. The first drift run stopped at the first such case, and the bench now reads it as a band where no code holds. The bench was then rerun in the same folder by a scratch wrapper that reused the finished hold runs, so the figures above come from that rerun. Since then a run below 2.8 GHz counts as lost with its frequency in the reason.
+
+Start-up bench, tree netlist, tt. It holds the second-round core (60/0.6 µm thick-oxide pair, 8 nH coil), ``gate_bias``, ``bias``, ``div2`` and ``peak_det`` as they stood in ``build/spice`` at 04:37 UTC. At the class-C guess code 6 band 0 spans 3.177 to 3.296 GHz and band 2 spans 3.101 to 3.212 GHz, so no band holds 3.36 GHz at tt and the bench goes on in band 0 with ``targets_missed`` = 1. The start-up code gives 2.27 V of differential peak at 3.6 mA. After the step from code 14 to code 6 ``vgate`` falls at about 13 mV/ns and then settles with a tail of about 15 ns, still moving by 10 mV in the 10 ns window that follows a 50 ns settle, with the core current falling from 3.6 to 2.2 mA. After a step to code 3 it still moved by 47 mV in that window, so the bench stopped with an error, and the 120 ns settle was added.
+
+The bench was then rerun in the same folder with a scratch wrapper that reused the finished runs, settled for 8, 50 and 120 ns, and let ``vgate`` move by up to 15 mV in the window instead of 5 mV. Code 6 was read as held after 50 ns on that looser check.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Band (target)
+     - Failing code
+     - Class-C code
+     - Start-up mA / V
+     - Class-C mA / V
+     - Cut
+   * - 2 (3.20 GHz)
+     - 5
+     - 8
+     - 3.56 / 2.27
+     - 2.42 / 2.02
+     - 32.1%
+   * - 0 (3.36 GHz, not reached)
+     - 5
+     - 8
+     - 3.53 / 2.28
+     - 2.41 / 2.05
+     - 31.7%
+
+This gives ``current_cut_pct`` = 31.7 (against 35) and ``amplitude_diff_v`` = 2.02. Code 5 collapsed in band 2 and fell from 1.59 to 1.13 V in band 0 after 120 ns. The hold runs of all four attempts took about 1870 process-seconds, of which the last attempt took 1074 CPU-seconds and 551 s of wall time. A clean run of this netlist therefore needs about 30 CPU-minutes, over the 20-minute budget, because most codes need the 120 ns settle.
+
+Design failures
+---------------
+
+- Stub ``gate_bias`` with the first-round ladder. Cause: the unbuffered resistor ladder and its output capacitance moved ``vgate`` by 10 to 37 mV inside the judging window. Fix: the scratch stub drives ``vgate`` from an ideal source, and the bench stops with an error instead of judging while ``vgate`` moves by more than 5 mV.
+- Slow gate feeds. Cause: the first core's 18 kΩ gate feeds and 1 pF DC blocks (about 18 ns) left weak codes losing 5% of their amplitude in the 10 ns window after an 8 ns settle, although they were only settling. Fix: a code that drifts without losing ``amp_ok`` or floor is run again with a 50 ns settle before it is judged.
+- Noise read as cycles. Cause: solver noise around zero before the kick gave crossings two points apart. Fix: a rising crossing counts only after the signal has gone below -20 mV.
+- Second-round ``gate_bias`` (tree netlist with the first core, tt). Cause: after a step from code 14 to code 13 ``vgate`` fell at about 1.6 mV/ns and still moved by 15 mV in the window (hold run of band 3, code 13). Fix: the unsettled run is now rerun with the 50 ns settle, and the bench stops with an error when ``vgate`` still moves then.
+
+The same wrapper at ss (125 °C, 1.14 V, ``/tmp/hdr/ss.spice``, tree netlist) found 3.20 GHz in band 2 and 3.36 GHz in band 0. In both bands code 8 collapsed and code 9 held, so the class-C code is 11. The start-up code gave 2.42 and 2.41 mA at 1.78 and 1.81 V, and code 11 gave 1.98 and 1.99 mA at 1.62 and 1.68 V (bands 2 and 0). This gives ``current_cut_pct`` = 17.1 and ``amplitude_diff_v`` = 1.62, in 1628 CPU-seconds and 818 s of wall time.
+
+Not run: ``vco_drift`` on the tree netlist or at ss and ff, ``vco_startup`` at ff, ``signoff sim`` of either bench, and ``make sweeps``. A walk at the product dwell simulates about 4.3 µs a band, which at 13 CPU-seconds a nanosecond is about 15 hours a band.
