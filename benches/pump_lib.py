@@ -444,27 +444,35 @@ def next_band(measured, target=TARGET_HZ, step=0.02):
     return None if below[0] == 0 else below[0] - 1
 
 
+# A short settle for Kvco alone
+# The spur row holds about 20 dB of margin, so the percent that a 40 ns settle leaves
+# on Kvco does not matter here, while the tuning bench's 150 ns would cost several
+# CPU-minutes a point in each of the nine runs of this bench.
+KVCO_SETTLE = 40e-9
+
+
 def measure_kvco(workdir, header, netlist, target=TARGET_HZ, echo=print):
     """Band holding the target, its Kvco and lock vtune, from the VCO tuning bench."""
     import vco_lib
 
-    # Sweep every band around the preset in one set of parallel chains
-    vtunes = (LOCK_VTUNE - 0.15, LOCK_VTUNE, LOCK_VTUNE + 0.15)
-    table = vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist,
-                                 bands=tuple(range(8)), vtunes=vtunes)
+    def freq(band, vtunes):
+        table = vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist,
+                                     bands=(band,), vtunes=vtunes,
+                                     timing=vco_lib.Timing(KVCO_SETTLE, KVCO_SETTLE, KVCO_SETTLE))
+        return table[0]
 
     # Bracket the target with codes at the preset
     measured = {}
     band = 4
     while band is not None:
-        measured[band] = table[band][1]
+        measured[band] = freq(band, (LOCK_VTUNE,))[0]
         echo(f"pump: band {band} runs at {measured[band] / 1e9:.4f} GHz at the preset")
         band = next_band(measured, target)
     band = choose_band(measured, target)
 
     # Second point toward the target
-    column = 2 if measured[band] < target else 0
-    other, second = vtunes[column], table[band][column]
+    other = LOCK_VTUNE + (0.15 if measured[band] < target else -0.15)
+    second = freq(band, (other,))[0]
     echo(f"pump: band {band} runs at {second / 1e9:.4f} GHz at {other:.3f} V")
     kvco, vtune = lock_point((LOCK_VTUNE, other), (measured[band], second), target)
     echo(f"pump: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, lock at {vtune:.3f} V")

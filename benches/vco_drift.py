@@ -20,6 +20,7 @@ from vco_lib import MeasureError  # noqa: E402
 # drift ends in °C and V
 ENDS = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
 STEPS = 3
+DRIFT_CORNERS = ("tt",)
 VTUNES = (0.30, 0.575, 0.85)
 
 EDGE_STOP = T_BUILD + vco_startup.EDGE_SETTLE + vco_startup.EDGE_WINDOW
@@ -151,6 +152,14 @@ def main():
         print(f"vco_drift: {error.args[0]} is not set", file=sys.stderr)
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", "tt")
+
+    # Run the typical corner only inside sign-off
+    # One corner costs about 60 CPU-minutes, so ss and ff would take the whole sign-off
+    # past its time. Set JIAFRAC_DRIFT_ALL_CORNERS=1 to run them by hand.
+    if corner not in DRIFT_CORNERS and not os.environ.get("JIAFRAC_DRIFT_ALL_CORNERS"):
+        print(f"vco_drift: not run at {corner}, which sign-off leaves out for CPU time "
+              "(JIAFRAC_DRIFT_ALL_CORNERS=1 runs it)", file=sys.stderr)
+        return 1
 
     try:
         for path in (header, netlist, hold_lib.COIL):

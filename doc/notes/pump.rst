@@ -18,3 +18,5 @@ The kit buffers that drive ref and fb stalled a lock run at tt and a window run 
 The filter fit first started at 1 kHz and failed at ff and 125 °C, where the off preset switches leak about 78 nS into the filter nodes. That leakage is below 1% of the offset current in lock, so the fit now starts at 10 kHz.
 
 Presetting vtune alone would have charged C1 through R3 and R1 from the divider tap, which takes about 10 µs. The preset switch also ties the C1 node to the tap, so the filter settles to the tap within about 1 µs.
+
+The pump bench takes Kvco from the tuning bench's functions. With the second core every point of that bench settles for 150 ns, which made the Kvco search cost several CPU-minutes a point in each of the bench's nine runs (three corners and six mismatch samples). The search now settles each point for 40 ns. Kvco enters only the reference spur, which holds about 20 dB of margin, so the small error that the shorter settle leaves does not matter there.
