@@ -101,4 +101,4 @@ The figures of the changed core, with the run behind each, are in the README's r
 Device stress
 =============
 
-``signoff`` does not check voltages across devices. The ``vco`` bench, run on the schematic by ``signoff sim`` at each corner, measured the pair's peak gate-drain voltage at 3.05 V (tt), 2.57 V (ss) and 3.38 V (ff), and its peak drain voltage at 2.44, 2.01 and 2.76 V. These are far above the rating of the kit's thin-oxide devices, and they follow from the class-C amplitude of 2.2 to 2.7 V differential peak that the first-cut core reaches. The clock pair of div2 sees about 1.47 V gate-source and 1.42 V gate-drain at tt, in a block check of the schematic (``benches/checks``). The amplitude must come down, or the pair must move to thick-oxide devices, before the core is drawn.
+``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest gate-source, gate-drain and drain-source voltage of every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (at most 1.65 V) and stress_thick (at most 3.3 V). In the CI run of this version (schematic) the thin-oxide worst was 1.173 V at ss and 1.556 V at ff (a bank switch, gate to drain, at the start-up code), and the thick-oxide worst 2.026 V at ss and 2.832 V at ff (the pair, gate to drain, at the class-C code). The first core had put 2.6 to 3.4 V across its thin-oxide pair. Gate to bulk is printed but not judged. It reaches 1.69 V on a varactor cell at the ff start-up swing, which stands open in ``signoff/pending``.

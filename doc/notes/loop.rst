@@ -49,3 +49,5 @@ The bench now starts both passes of the ten-cycle run from the transient's own o
 With these settings ``signoff sim signoff/jiafrac.toml loop --corner tt`` ran the whole bench in 1513 s. The first pass took 307 s and the second 967 s of ngspice, and the settling run beside them 1282 s. The nine divider periods of the window counted exactly twice the commanded ratios (26, 26, 26, 26, 26, 32, 20, 30, 24), which steps from 13 to 16 and from 16 to 10 across the boundary between 15 and 16. Every one of the ten cycles lay outside the 25 ps deadband of the settling run's 1767 ps static error and had a pump charge of the right sign. Supply power was 11.97 mW and the duty cycle of clk_out 49.6%. The phase error fell from 2600 ps by about 106 ps a cycle through the first six cycles, and the model's phase-step response with the same ratios differed from it by 15.8% of the 833 ps step.
 
 The ten-cycle run still does not start exactly in lock. In the first-pass copies the VCO ran about 0.3% fast over the first 3 ns and 0.33 to 0.35% slow at 27 to 30 ns, while the mean of vtune fell from 0.633 V toward the 0.542 V of vctrl. The operating point holds the varactors' charge at their DC bias, and once the tank swings, the charge that the varactors rectify drains through R3 and R1 over several tens of nanoseconds. At the vtune of 0.5411 V taken from the ``vco`` bench, the VCO of the whole loop therefore settles about 0.4% below the target (extrapolated with the model's Kvco of 244 MHz/V). The judged cycles start with that frequency error still drifting, which adds about 25 ps a cycle against the correction.
+
+With the second VCO core the first pass of the ten-cycle run stopped before its first time point. The transient's operating point failed in gmin and source stepping, with and without the tank kick, and once passed only after gmin stepping had failed. A copy of the deck with ``rshunt=1e12``, which puts 1 TΩ from every node to ground, found its operating point at once in every variant that had failed, and its 30 ns first pass ran through. The bench now sets that option. The floating nodes of the filter and of the new gate bias are the likely cause, but this was not traced further. The ``.ic`` values of vgate and the pair's gates were also dropped, because the new ladder sets them at its own operating point. With these changes ``signoff sim signoff/jiafrac.toml loop --corner tt`` (class-C code 9, band 1, lock at 0.489 V) gave settle_ppm -14.8 (printed as its magnitude), count_errors 0, wrong_sign_cycles 0 (9 cycles judged), step_error_pct 1.85, settle_error_pct 2.45, power_mw 7.56 and duty_pct 49.5. The bench took 3987 s while other benches shared the machine.

@@ -15,39 +15,43 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-Every figure below comes from a schematic simulation of the first-cut transistor cells (no layout is drawn yet), run by `signoff sim signoff/jiafrac.toml BENCH --corner C` on this tree, unless the last column says otherwise. Model figures come from the z-domain loop model fitted to those schematic cells at the same corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit b60a4db in a fresh clone, on the schematic cells (no layout is drawn yet), which had not finished when this table was written. A dash marks a figure that run had not printed by then (the `vco` bench at tt, which was still rerunning a stopped chain at a tighter reltol after 70 minutes, the `model` bench, the `loop` bench and the `vco_drift` bench at tt). "stopped" marks a bench that ended without its figure: the `vco_startup` bench stopped at every corner because vgate still moved by 5.6 to 8.7 mV, against its 5 mV guard, in the judging window of a hold run. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time. Figures marked * come from `signoff sim signoff/jiafrac.toml loop --corner tt` on the same cells (the commit before b60a4db, which differs only in the pump bench's Kvco settle, the drift bench's corners and the bench time limits). Model figures come from the z-domain loop model fitted to those cells at the same corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
 
-| Row | Limit | tt | ss | ff | Run | Status |
-|---|---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.021 | 2.948 | 3.071 | `vco` | met |
-| VCO range high, GHz | ≥ 3.36 | 3.595 | 3.626 | 3.590 | `vco` | met |
-| Band overlap, % | ≥ 30 | 52.95 | 56.59 | 55.73 | `vco` | met |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -107.6 | -102.5 | -110.1 | `vco_noise` | missed at ss |
-| VCO core power in class C, mW | ≤ 3 | 7.66 | 5.22 | 9.51 | `vco_noise` | missed |
-| Class-C current cut, % | ≥ 35 | 5.3 | | | run by hand, band 4 | missed, bench not run in sign-off |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 2.60 | | | run by hand, band 4 | bench not run in sign-off |
-| MMD ratio errors, 8 to 31 and sequence | 0 | 0 | 0 | 0 | `divider` | met |
-| Reference spur, dBc | ≤ -42 | -62.2 | -62.6 | -59.0 | `pfd_cp` | met |
-| Reference spur, 6 mismatch samples, dBc | ≤ -42 | -62.37 to -62.10 | | | `pfd_cp` | met |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.67 | 2.30 | 1.38 | `model` | missed at ss |
-| Integrated jitter, stretch, ps | ≤ 1.5 | 1.67 | 2.30 | 1.38 | `model` | stretch, missed at tt and ss |
-| Cold-start lock time, µs (model) | ≤ 20 | 15.2 | 15.9 | 14.2 | `model` | met |
-| Loop bandwidth, MHz (model) | 0.7 to 1.4 | 1.09 to 1.15 | 1.25 to 1.39 | 1.03 to 1.13 | `model` | met |
-| Peaking, dB (model) | ≤ 2 | 1.07 | 0.99 | 1.26 | `model` | met |
-| Fractional spur, dBc (model) | ≤ -40 | -67.6 | -66.4 | -66.5 | `model` | stretch, met |
-| Settling, ppm | ≤ 50 | +35.4 | | | `loop`, settling run | met at tt, ss and ff not run |
-| Ten-cycle count errors, wrong-sign cycles | 0, 0 | 0, 0 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
-| Total power in lock, mW | ≤ 50 | 11.97 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
-| clk_out duty cycle, % | 45 to 55 | 49.6 | | | `loop`, ten-cycle run | met at tt, ss and ff not run |
-| Model against transistors, phase step, % | ≤ 20 | 15.8 | | | `loop`, ten-cycle run and model | met at tt, ss and ff not run |
-| Model against settling run, % | ≤ 20 | 1.87 | | | `loop`, settling run and model | met at tt, ss and ff not run |
-| Lock window beyond static error and MASH wander, ns (own row) | ≥ 0.2 | 0.611 | 0.436 | 0.559 | `pfd_cp` | met |
-| Cycles for a 1000 ppm error to leave the window (own row) | ≤ 500 | 230 | 240 | 249 | `pfd_cp` | met |
-| Smallest pump offset over the control range, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` | met |
-| Logic bench failures, unknown outputs after reset | 0 | 0, 0 | | | `logic` | met |
-| Flow: route violations, setup and hold slack, ns | 0, ≥ 0, ≥ 0 | 0, 0.677, 0.096 | | | `flow` (slow and fast Liberty, 5% derate) | met |
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VCO range low, GHz | ≤ 3.20 | — | 2.976 | 3.106 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | — | 3.412 | 3.474 | `vco` |
+| Band overlap, % | ≥ 30 | — | 66.6 | 68.1 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.65 | — | 1.173 | 1.556 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.3 | — | 2.026 | 2.832 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.8 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 3.10 | 2.63 | 3.37 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | stopped | stopped | stopped | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | stopped | stopped | stopped | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | — | refused | refused | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | — | refused | refused | `vco_drift` |
+| Drift: steps with amp_ok lost (own row) | 0 | — | refused | refused | `vco_drift` |
+| MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
+| Reference spur, dBc | ≤ -42 | -59.2 | -62.1 | -56.6 | `pfd_cp` |
+| Integrated jitter, ps (model, estimate) | ≤ 2.0 | — | — | — | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | — | — | — | `model` |
+| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | — | — | — | `model` |
+| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | — | — | — | `model` |
+| Peaking, dB (model) | ≤ 2 | — | — | — | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | — | — | — | `model` |
+| Settling, ppm | ≤ 50 | 14.8* | — | — | `loop` |
+| Ten-cycle count errors | 0 | 0* | — | — | `loop` |
+| Ten-cycle wrong-sign cycles | 0 | 0* | — | — | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 1.85* | — | — | `loop` |
+| Model against settling run, % | ≤ 20 | 2.45* | — | — | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.56* | — | — | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5* | — | — | `loop` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.608 | 0.436 | 0.552 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 230 | 240 | 250 | `pfd_cp` |
+| Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.8 to -59.1 | | | `pfd_cp` |
 
-The settling run of the `loop` bench joins a behavioural VCO and dividers, fitted to the VCO bench at tt, around the transistor PFD, pump, filter and lock sampler with the logic co-simulated. At tt it held +35.4 ppm and agreed with the model within 1.87%. The ten-cycle run puts every block on transistors, with the modulator co-simulated, and starts at the lock point that the `vco` bench gives, with a phase step aimed at 1 ns (833 ps from the settling run's lock point at tt) and a seed whose ratios cross 15/16 both ways. At tt every divider period counted its commanded ratio, every cycle corrected with the right sign, and the phase response agreed with the model within 15.8% of the step. Both agreement rows stay in `signoff/pending`, because ss and ff are not run and no test yet shows that their measures fail a model of half or twice the loop gain. The bench refuses ss and ff until their whole-loop runs are brought up.
+The logic bench passed all 19 cases with no unknown output after reset in the same run, and the flow had not reported. The model rows of the first core (bandwidth 1.03 to 1.39 MHz, peaking at most 1.26 dB, lock time 14.2 to 15.9 µs, jitter 1.38 to 2.30 ps) have not been measured on the second core at ss and ff. At tt the model bench inside the `loop` run above gave a bandwidth of 1.02 to 1.12 MHz over 21 lock points.
 
 ## Getting started
 
@@ -58,11 +62,11 @@ You need the tools of this machine kind on PATH (ngspice 45, xschem, Verilator, 
 | `make loop CORNER=tt` | the main job: netlists the schematics, builds the co-simulation libraries and runs the `loop` bench at one corner |
 | `make test` | builds the same and runs the project's tests with pytest |
 
-Other targets are `make model N=13.2` (the loop model at one corner), `make logic` (the logic bench), `make flow` (the OpenROAD flow on the logic), `make bench-NAME CORNER=tt` (any bench of `signoff/jiafrac.toml`) and `make signoff` (the whole sign-off).
+Other targets are `make model N=13.2` (the loop model at one corner), `make logic` (the logic bench), `make flow` (the OpenROAD flow on the logic), `make bench-NAME CORNER=tt` (any bench of `signoff/jiafrac.toml`), `make sweeps CORNER=tt` (the full class-C walk on transistors with the logic co-simulated, about 15 CPU-hours a band, which writes its result under `doc/sweeps/`) and `make signoff` (the whole sign-off).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. On 8 cores it takes 30 to 35 minutes (1783 s and 2086 s in the last two runs), and the `loop` bench at tt, with its ten-cycle run on transistors, takes 25 to 30 minutes of that on its own.
+The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With the second core it takes well over an hour on 8 cores: every VCO point now settles its bias for 150 ns at about 1.5 CPU-seconds a simulated nanosecond, and the `vco`, `vco_startup`, `model`, `pfd_cp` and `loop` benches all sweep the VCO. The last run, on b60a4db, had not finished after about 80 minutes when this was written.
 
 ## Layout of the repository
 
