@@ -334,7 +334,11 @@ def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FL
         raise MeasureError(f"judging window of {stop - start:.3g} s is shorter than {T_JUDGE:.3g} s")
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError("the run ends before the judging window")
-    moved = abs(np.interp(stop, time, wave["vgate"]) - np.interp(start, time, wave["vgate"]))
+    # vgate carries a ripple of about 9 mV peak to peak at the tank frequency
+    # while the filter is bypassed, so its ends are means over a fifth of the
+    # window, six cycles or more, not single samples.
+    span = (stop - start) / 5
+    moved = abs(mean_over(time, wave["vgate"], stop - span, stop) - mean_over(time, wave["vgate"], start, start + span))
     if moved > SETTLED_V:
         raise UnsettledError(f"vgate still moves by {1e3 * moved:.1f} mV in the judging window")
     try:
@@ -348,7 +352,6 @@ def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FL
     except MeasureError as error:
         return "lost", str(error)
     mids, swings = envelope(time, diff)
-    span = (stop - start) / 5
     head = swings[(mids >= start) & (mids <= start + span)]
     tail = swings[(mids >= stop - span) & (mids <= stop)]
     if head.size == 0 or tail.size == 0:

@@ -202,6 +202,28 @@ def test_held_unsettled_bias():
         hold_lib.held(wave, 20e-9, 30e-9, VDD)
 
 
+def test_held_bias_ripple_passes():
+    # 9 mV peak to peak at the tank frequency on a settled vgate, as the
+    # bypassed filter leaves it, is not a moving bias.
+    wave = hold_wave(vgate=lambda time: 0.6 + 4.5e-3 * np.sin(2 * np.pi * 3.37e9 * time + 1.0))
+    assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+
+
+@pytest.mark.parametrize("slope", [1e6, -1e6])
+def test_held_bias_ramp_under_ripple(slope):
+    # 1 mV a ns under the same ripple moves the means 8 mV, in either direction.
+    wave = hold_wave(vgate=lambda time: 0.6 + slope * (time - 20e-9)
+                     + 4.5e-3 * np.sin(2 * np.pi * 3.37e9 * time + 1.0))
+    with pytest.raises(hold_lib.UnsettledError):
+        hold_lib.held(wave, 20e-9, 30e-9, VDD)
+
+
+def test_held_bias_half_slope_passes():
+    # 0.5 mV a ns moves the means by 4 mV, inside the 5 mV guard; twice that fails above.
+    wave = hold_wave(vgate=lambda time: 0.6 + 0.5e6 * (time - 20e-9))
+    assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+
+
 def test_held_short_window():
     with pytest.raises(bench.MeasureError):
         hold_lib.held(hold_wave(), 22e-9, 30e-9, VDD)

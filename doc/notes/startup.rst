@@ -177,3 +177,4 @@ Design failures
 The same wrapper at ss (125 °C, 1.14 V, ``/tmp/hdr/ss.spice``, tree netlist) found 3.20 GHz in band 2 and 3.36 GHz in band 0. In both bands code 8 collapsed and code 9 held, so the class-C code is 11. The start-up code gave 2.42 and 2.41 mA at 1.78 and 1.81 V, and code 11 gave 1.98 and 1.99 mA at 1.62 and 1.68 V (bands 2 and 0). This gives ``current_cut_pct`` = 17.1 and ``amplitude_diff_v`` = 1.62, in 1628 CPU-seconds and 818 s of wall time.
 
 Not run: ``vco_drift`` on the tree netlist or at ss and ff, ``vco_startup`` at ff, ``signoff sim`` of either bench, and ``make sweeps``. A walk at the product dwell simulates about 4.3 µs a band, which at 13 CPU-seconds a nanosecond is about 15 hours a band.
+- Tank ripple read as a moving bias (second core, CI run on b60a4db). Cause: with the filter bypassed, ``vgate`` carries about 9 mV peak to peak at the tank frequency from the two gate feeds, and the guard compared two single samples of it, so every corner stopped with "vgate still moves by 5.6 to 8.7 mV". The mean of ``vgate`` in band 4, code 6 at tt moved by about 1 mV over the last 20 ns of the 120 ns settle. Fix: the guard compares the means over the first and last fifth of the judging window (tests: a settled ``vgate`` with 9 mV of ripple holds, a 1 mV/ns ramp in either direction under the same ripple stops, 0.5 mV/ns holds). ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` then finished in 1066 s of wall time and 2087 CPU-seconds: failing code 5, class-C code 8 in bands 0 and 4, cut 31.7 and 32.7%, class-C amplitude 2.05 and 1.99 V. The bench has not been re-run at ss or ff since this change.

@@ -15,7 +15,7 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit b60a4db in a fresh clone, on the schematic cells (no layout is drawn yet), which had not finished when this table was written. A dash marks a figure that run had not printed by then (the `vco` bench at tt, which was still rerunning a stopped chain at a tighter reltol after 70 minutes, the `model` bench, the `loop` bench and the `vco_drift` bench at tt). "stopped" marks a bench that ended without its figure: the `vco_startup` bench stopped at every corner because vgate still moved by 5.6 to 8.7 mV, against its 5 mV guard, in the judging window of a hold run. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time. Figures marked * come from `signoff sim signoff/jiafrac.toml loop --corner tt` on the same cells (the commit before b60a4db, which differs only in the pump bench's Kvco settle, the drift bench's corners and the bench time limits). Model figures come from the z-domain loop model fitted to those cells at the same corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit b60a4db in a fresh clone, on the schematic cells (no layout is drawn yet), which ended after 5442 s with SIGNOFF FAIL. A dash marks a figure that run did not print: the `vco` bench at tt timed out after 60 minutes while it reran a stopped chain at a tighter reltol, which failed the met rows range_low, range_high and band_overlap at tt, so CI is red on that commit; the `model`, `loop` and `vco_drift` figures were not read from its report. "stopped" marks a bench that ended without its figure: the `vco_startup` bench stopped at every corner because its guard read the tank ripple on vgate (5.6 to 8.7 mV) as a moving bias. With the guard on means, `signoff sim signoff/jiafrac.toml vco_startup --corner tt` gives a class-C cut of 31.7% and a class-C amplitude of 1.99 V; ss and ff have not been re-run. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time. Figures marked * come from `signoff sim signoff/jiafrac.toml loop --corner tt` on the same cells (the commit before b60a4db, which differs only in the pump bench's Kvco settle, the drift bench's corners and the bench time limits). Model figures come from the z-domain loop model fitted to those cells at the same corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
