@@ -48,15 +48,20 @@ STARTUP_LEVELS = ((0, 0.30), (0, 0.85), (7, 0.85), (7, 0.30))
 
 # ngspice
 # Every corner runs at reltol 1e-4. At the default the NQS varactor stops ff
-# within the first nanosecond and tt at the first vtune step.
-PARALLEL = 3
+# within the first nanosecond and tt at the first vtune step. Even at 1e-4 a
+# chain now and then stops; the rest of it then starts again from its first
+# unread level, once at 1e-4 and once at 3e-5, which runs about twice as slowly.
+# Five processes run the four class-C chains beside the start-up chain, so the
+# longest is 415 ns of simulated time, not 640 ns as with three.
+PARALLEL = 5
 RELTOL = 1e-4
 RETRY_RELTOL = 3e-5
+STOP_RETRIES = (RELTOL, RETRY_RELTOL)
 
 # second chains for levels not held
 # A second round costs up to 10 minutes at tt and would take the bench past
-# its 20-minute limit, so it is off. You can raise it by hand to judge each
-# such level from a fresh start.
+# its 60-minute limit in sign-off, so it is off. You can raise it by hand to
+# judge each such level from a fresh start.
 RERUN_ROUNDS = 0
 
 COLUMNS = ("outp", "outn", "gate1", "gate2", "itank", "icore")
@@ -623,6 +628,50 @@ def measure_chain(path, levels, vdd, devices, timing=TIMING):
     return points
 
 
+def levels_read(path, levels, timing=TIMING):
+    """Number of leading levels whose read windows a wave file covers, 0 when it is missing or unreadable."""
+    count = 0
+    for _, stop in level_windows(levels, timing):
+        if not wave_complete(path, stop):
+            break
+        count += 1
+    return count
+
+
+def run_to_end(workdir, header, netlist, vdd, pieces, devices, nodes, echo=print):
+    """Run (chain, name, offset) pieces and measure them, continuing each that stops.
+
+    A piece that ngspice stops keeps the levels it read, and the rest of it
+    starts again from its first unread level with a fresh settle: at RELTOL
+    once, then at RETRY_RELTOL. Returns [(chain, name, offset, points)] and
+    the CPU seconds used.
+    """
+    measured = []
+    cpu = 0.0
+    for attempt, reltol in enumerate((RELTOL,) + STOP_RETRIES):
+        if attempt:
+            echo(f"vco: {len(pieces)} stopped chains go on from their first unread level at reltol {reltol}")
+        cpu += run_chains(workdir, header, netlist, vdd, [run for run, _, _ in pieces], nodes, reltol, echo)
+        rest = []
+        for run, name, offset in pieces:
+            path = os.path.join(workdir, f"{run['name']}.txt")
+            done = levels_read(path, run["levels"], run["timing"])
+            if done:
+                measured.append((run, name, offset, measure_chain(path, run["levels"][:done], vdd, devices,
+                                                                  run["timing"])))
+            if done < len(run["levels"]):
+                band, vtune = run["levels"][done]
+                echo(f"vco: {run['name']} stopped before band {band} vtune {vtune} V was read")
+                rest.append((dict(run, name=f"{run['name']}r{attempt + 1}", levels=run["levels"][done:]), name,
+                             offset + done))
+        pieces = rest
+        if not pieces:
+            break
+    if pieces:
+        raise MeasureError("chains stopped at every reltol: " + ", ".join(run["name"] for run, _, _ in pieces))
+    return measured, cpu
+
+
 def first_to_rerun(points):
     """Index of the first level after the chain's start that was not held, or None.
 
@@ -637,7 +686,7 @@ def first_to_rerun(points):
 
 
 def measure_chains(workdir, header, netlist, vdd, chains, devices, echo=print):
-    """Points of every chain, rerunning stopped chains and levels not judged from a settled state."""
+    """Points of every chain, continuing stopped chains and rerunning levels not judged from a settled state."""
     nodes = device_nodes(devices)
     results = {chain["name"]: [None] * len(chain["levels"]) for chain in chains}
     pending = [(chain, 0) for chain in chains]
@@ -645,23 +694,12 @@ def measure_chains(workdir, header, netlist, vdd, chains, devices, echo=print):
     for round_number in range(1 + RERUN_ROUNDS):
         if not pending:
             break
-        runs = [(dict(chain, name=f"{chain['name']}_{round_number}"), chain["name"], offset)
-                for chain, offset in pending]
-        cpu += run_chains(workdir, header, netlist, vdd, [run for run, _, _ in runs], nodes, RELTOL, echo)
-
-        # rerun stopped chains with a tighter reltol
-        # The NQS varactor can stop a chain with "timestep too small" even at
-        # RELTOL, most likely at the kick or a vtune step.
-        stopped = [run for run, _, _ in runs if not wave_complete(os.path.join(workdir, f"{run['name']}.txt"),
-                                                                   chain_time(run["levels"], run["timing"]))]
-        if stopped:
-            echo(f"vco: {len(stopped)} chains run again at reltol {RETRY_RELTOL}")
-            cpu += run_chains(workdir, header, netlist, vdd, stopped, nodes, RETRY_RELTOL, echo)
-
+        pieces = [(dict(chain, name=f"{chain['name']}_{round_number}"), chain["name"], offset)
+                  for chain, offset in pending]
+        measured, used = run_to_end(workdir, header, netlist, vdd, pieces, devices, nodes, echo)
+        cpu += used
         pending = []
-        for run, name, offset in runs:
-            points = measure_chain(os.path.join(workdir, f"{run['name']}.txt"), run["levels"], vdd, devices,
-                                   run["timing"])
+        for run, name, offset, points in measured:
             results[name][offset:offset + len(points)] = points
             index = first_to_rerun(points) if run["rerun"] and round_number < RERUN_ROUNDS else None
             if index is not None:

@@ -584,3 +584,100 @@ def test_no_second_chain_by_default(monkeypatch, tmp_path):
     results, _ = vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
     assert len(runs) == 1
     assert [point["state"] for point in results["classc0"]] == ["held", "dead"]
+
+
+# chains that ngspice stops
+def wave_to(path, end, step=1e-9):
+    times = np.arange(0.0, end + step / 2, step)
+    with open(path, "w") as f:
+        f.write("time v(outp)\n")
+        for time in times:
+            f.write(f"{time:.9e} 0.0\n")
+
+
+def test_levels_read_counts_windows_the_wave_covers(tmp_path):
+    levels = [(0, 0.3), (0, 0.85), (1, 0.85), (1, 0.3)]
+    ends = vco_lib.level_ends(levels, TIMING)
+    path = str(tmp_path / "chain.txt")
+    wave_to(path, ends[1] + 5e-9)
+    assert vco_lib.levels_read(path, levels, TIMING) == 2
+    wave_to(path, ends[1] - 5e-9)
+    assert vco_lib.levels_read(path, levels, TIMING) == 1
+    wave_to(path, ends[-1])
+    assert vco_lib.levels_read(path, levels, TIMING) == 4
+
+
+def test_levels_read_is_zero_for_a_missing_or_garbled_wave(tmp_path):
+    levels = [(0, 0.3), (0, 0.85)]
+    assert vco_lib.levels_read(str(tmp_path / "none.txt"), levels, TIMING) == 0
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(outp)\n1.0e-9 0.0\nnot a number\n")
+    assert vco_lib.levels_read(str(path), levels, TIMING) == 0
+
+
+def stopping_run(ends_read, runs):
+    """run_chains stand-in whose chain named N reads ends_read[N] levels, all when unnamed."""
+
+    def fake_run(workdir, header, netlist, vdd, chains, nodes, reltol, echo):
+        for chain in chains:
+            runs.append((chain["name"], chain["levels"], reltol))
+            count = ends_read.get(chain["name"], len(chain["levels"]))
+            with open(os.path.join(workdir, chain["name"] + ".read"), "w") as f:
+                f.write(str(count))
+        return 1.0
+
+    return fake_run
+
+
+def read_count(path, levels, timing):
+    with open(path[:-4] + ".read") as f:
+        return int(f.read())
+
+
+def fake_points(path, levels, vdd, devices, timing):
+    name = os.path.basename(path)[:-4]
+    return [{"held": True, "state": "held", "band": band, "vtune": vtune, "from": name} for band, vtune in levels]
+
+
+def test_a_stopped_chain_goes_on_from_its_first_unread_level(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(vco_lib, "run_chains", stopping_run({"classc0_0": 2}, runs))
+    monkeypatch.setattr(vco_lib, "levels_read", read_count)
+    monkeypatch.setattr(vco_lib, "measure_chain", fake_points)
+    levels = [(0, 0.3), (0, 0.85), (1, 0.85), (1, 0.3)]
+    chains = [vco_lib.make_chain("classc0", 9, levels, TIMING), vco_lib.make_chain("classc1", 9, levels[:1], TIMING)]
+    results, cpu = vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
+    assert runs == [("classc0_0", levels, vco_lib.RELTOL), ("classc1_0", levels[:1], vco_lib.RELTOL),
+                    ("classc0_0r1", levels[2:], vco_lib.RELTOL)]
+    assert [point["from"] for point in results["classc0"]] == ["classc0_0", "classc0_0", "classc0_0r1", "classc0_0r1"]
+    assert [(point["band"], point["vtune"]) for point in results["classc0"]] == levels
+    assert [point["from"] for point in results["classc1"]] == ["classc1_0"]
+    assert cpu == 2.0
+
+
+def test_a_chain_that_stops_again_goes_on_at_the_tighter_reltol(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(vco_lib, "run_chains", stopping_run({"classc0_0": 1, "classc0_0r1": 0}, runs))
+    monkeypatch.setattr(vco_lib, "levels_read", read_count)
+    monkeypatch.setattr(vco_lib, "measure_chain", fake_points)
+    levels = [(0, 0.3), (0, 0.85), (1, 0.85)]
+    chains = [vco_lib.make_chain("classc0", 9, levels, TIMING)]
+    results, _ = vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
+    assert [(name, reltol) for name, _, reltol in runs] == [
+        ("classc0_0", vco_lib.RELTOL), ("classc0_0r1", vco_lib.RELTOL), ("classc0_0r1r2", vco_lib.RETRY_RELTOL)]
+    assert runs[2][1] == levels[1:]
+    assert vco_lib.RETRY_RELTOL < vco_lib.RELTOL
+    assert [point["from"] for point in results["classc0"]] == ["classc0_0", "classc0_0r1r2", "classc0_0r1r2"]
+
+
+def test_a_chain_that_stops_at_every_reltol_fails(monkeypatch, tmp_path):
+    runs = []
+    monkeypatch.setattr(vco_lib, "run_chains",
+                        stopping_run({"classc0_0": 1, "classc0_0r1": 0, "classc0_0r1r2": 1}, runs))
+    monkeypatch.setattr(vco_lib, "levels_read", read_count)
+    monkeypatch.setattr(vco_lib, "measure_chain", fake_points)
+    levels = [(0, 0.3), (0, 0.85), (1, 0.85)]
+    chains = [vco_lib.make_chain("classc0", 9, levels, TIMING)]
+    with pytest.raises(MeasureError):
+        vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
+    assert len(runs) == 3

@@ -8,13 +8,13 @@ Chains of levels
 
 Each transient is a chain of levels, one level for each pair of band and vtune. You read each level over its last 10 ns. The first level of a chain is held for 150 ns, so that the pair's gate feed, the varactor section bias and the bank switch bias have settled before the first reading. Within a chain the bench sweeps vtune in one band, steps to the next band and sweeps vtune back. A level after a vtune step lasts 60 ns, because vtune settles through R3 and the core's capacitance with a time constant of about 10 ns. A level after a band step lasts 25 ns.
 
-A band step in a chain only switches bank capacitors on. In the prototype core an off switch's bias recovered with a time constant of about 20 ns, and the frequency still drifted by 800 to 1800 ppm within the window 25 ns after the step, while a switch that turned on settled within 5 ns. The bands are therefore split into rising chains such as 0, 4, 5 and 1, 3, 7 and 2, 6. Of every such split, the bench takes the one whose wall time plus CPU time a process is smallest on three ngspice processes. For the full sweep this gives chains of 560, 560 and 415 ns and the start-up chain of 225 ns. A caller that asks for one band gets one chain.
+A band step in a chain only switches bank capacitors on. In the prototype core an off switch's bias recovered with a time constant of about 20 ns, and the frequency still drifted by 800 to 1800 ppm within the window 25 ns after the step, while a switch that turned on settled within 5 ns. The bands are therefore split into rising chains such as 0, 4, 5 and 1, 3, 7 and 2, 6. Of every such split, the bench takes the one whose wall time plus CPU time a process is smallest on five ngspice processes. For the full sweep this gives four chains of 415 ns (bands 0 and 4, 1 and 5, 2 and 6, 3 and 7) beside the start-up chain of 225 ns. With three processes it gave chains of 560, 560 and 415 ns and ran the start-up chain after the shortest, 640 ns in all; in the sign-off run on b60a4db the 560 ns chains took 26 to 32 minutes at tt while other benches shared the machine. A caller that asks for one band gets one chain.
 
 Each level records the vtune it actually reads. The frequency is then moved to the nominal vtune along the line to the nearest other held level of the band. The figure ``vtune_offset_max_mv`` gives the largest offset that this moves across, and ``drift_max_ppm`` gives the largest change of frequency between the two halves of a window.
 
-A level is held when the amplitude of its second 5 ns half lies within 1% of its first half and above 0.6 V differential peak, and its frequency moves by no more than 500 ppm from the first half to the second. Otherwise it is printed as decaying, growing, unsettled or dead and is left out of every figure. Note that a level that dies takes every later level of its chain with it, because class C cannot start again without the start-up code. ``vco_lib.RERUN_ROUNDS`` sets how many times the first level of a chain that is not held, and the levels after it, are judged again in a new chain with its own kick and 150 ns. It is 0 in sign-off, because one such round costs up to 10 minutes at tt and takes the bench past its 20-minute limit. Once the class-C codes hold every band, no level should need it.
+A level is held when the amplitude of its second 5 ns half lies within 1% of its first half and above 0.6 V differential peak, and its frequency moves by no more than 500 ppm from the first half to the second. Otherwise it is printed as decaying, growing, unsettled or dead and is left out of every figure. Note that a level that dies takes every later level of its chain with it, because class C cannot start again without the start-up code. ``vco_lib.RERUN_ROUNDS`` sets how many times the first level of a chain that is not held, and the levels after it, are judged again in a new chain with its own kick and 150 ns. It is 0 in sign-off, because one such round costs up to 10 minutes at tt and can take the bench past its 60-minute limit. Once the class-C codes hold every band, no level should need it.
 
-Every corner runs at reltol 1e-4. At the default reltol the kit's NQS varactor (rfmode=1) stops the transient with "timestep too small" at the vtune node, at ff within the first nanosecond and at tt about 2.5 ns into the first vtune step. A chain that still stops is run again at reltol 3e-5.
+Every corner runs at reltol 1e-4. At the default reltol the kit's NQS varactor (rfmode=1) stops the transient with "timestep too small" at the vtune node, at ff within the first nanosecond and at tt about 2.5 ns into the first vtune step. A chain can still stop at 1e-4, now and then, far into its run. The bench then keeps every level whose window the chain's wave file reaches (none when no wave was written), and the rest of the chain starts again from its first unread level with its own kick and 150 ns settle: first at 1e-4, and if that stops too, at 3e-5. A chain that stops at both fails the bench. Before, a stopped chain ran again whole at 3e-5, which runs about twice as slowly: in the sign-off run on b60a4db the 560 ns chain of bands 0, 4 and 5 stopped at tt after about 32 minutes, and its rerun was killed at 357 ns when the bench reached its 60 minutes.
 
 Device stress
 -------------
