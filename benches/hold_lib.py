@@ -334,13 +334,7 @@ def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FL
         raise MeasureError(f"judging window of {stop - start:.3g} s is shorter than {T_JUDGE:.3g} s")
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError("the run ends before the judging window")
-    # vgate carries a ripple of about 9 mV peak to peak at the tank frequency
-    # while the filter is bypassed, so its ends are means over a fifth of the
-    # window, six cycles or more, not single samples.
     span = (stop - start) / 5
-    moved = abs(mean_over(time, wave["vgate"], stop - span, stop) - mean_over(time, wave["vgate"], start, start + span))
-    if moved > SETTLED_V:
-        raise UnsettledError(f"vgate still moves by {1e3 * moved:.1f} mV in the judging window")
     try:
         first, last, cycles = window_cycles(time, diff, start, stop, min_cycles=2)
     except MeasureError as error:
@@ -362,6 +356,15 @@ def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FL
         return "lost", "amp_ok low"
     if last < floor:
         return "lost", f"amplitude {last:.3f} V below {floor} V"
+    # A live oscillation is judged only on a settled vgate. A lost one is lost
+    # whatever vgate does: once the tank stops, vgate climbs back slowly
+    # without the tank's rectified swing (band 1, code 1 at ff).
+    # vgate carries a ripple of about 9 mV peak to peak at the tank frequency
+    # while the filter is bypassed, so its ends are means over a fifth of the
+    # window, six cycles or more, not single samples.
+    moved = abs(mean_over(time, wave["vgate"], stop - span, stop) - mean_over(time, wave["vgate"], start, start + span))
+    if moved > SETTLED_V:
+        raise UnsettledError(f"vgate still moves by {1e3 * moved:.1f} mV in the judging window")
     if abs(last - first) > tolerance * first:
         return "drifting", f"amplitude moves from {first:.3f} to {last:.3f} V"
     return "held", f"amplitude {last:.3f} V"

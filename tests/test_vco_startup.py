@@ -429,3 +429,14 @@ def test_walk_header_matches_corner():
     assert "mos_ss" in text and "res_wcs" in text
     assert hold_lib.header_value(text, "temp") == -40
     assert hold_lib.header_value(text, "vdd") == 1.14
+
+
+@pytest.mark.parametrize("slope", [1e6, -1e6])
+def test_judge_lost_under_a_moving_bias(slope):
+    # A tank that stopped before the window is lost, although vgate still
+    # climbs back (band 1, code 1 at ff); a live tank under the same ramp raises.
+    ramp = lambda time: 0.41 + slope * (time - 20e-9)
+    dead = hold_wave(amplitude=lambda time: np.where(time < 12e-9, 2.0, 0.0), vgate=ramp)
+    assert hold_lib.judge(dead, 20e-9, 30e-9, VDD)[0] == "lost"
+    with pytest.raises(hold_lib.UnsettledError):
+        hold_lib.judge(hold_wave(vgate=ramp), 20e-9, 30e-9, VDD)
