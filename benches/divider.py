@@ -228,6 +228,7 @@ def deck_tail(fin, stop, start_power):
         "",
         ".control",
         "set num_threads=1",
+        "set numdgt=12",
         "save v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) i(vmmd)",
         f"tran {step:.6e} {stop:.6e}",
         "wrdata wave.txt v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4)",

@@ -182,6 +182,7 @@ def deck_text(header, netlist, vdd, band, schedule, stop, wave_path, vtune=PRESE
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         "save " + " ".join(SAVED),
         f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}",
         f"wrdata {wave_path} " + " ".join(SAVED),

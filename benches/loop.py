@@ -195,6 +195,7 @@ def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         "save v(ref) v(fb) v(vtune) v(vctrl) v(xfilter.zero) i(vsense) v(xvco.ratio) v(preset) v(l_lock) "
         "v(l_state3) v(l_state2) v(l_state1) v(l_state0) v(early) v(late)",
         "* ngspice lowers trtol to 1 here because of the XSPICE devices. Raising it",
@@ -400,6 +401,7 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         "* trtol 3, because the earlier uic start stopped in its first nanosecond at 5 and 7",
         "set xtrtol=3",
         f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e}",

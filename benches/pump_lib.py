@@ -97,7 +97,8 @@ def preamble(title, header, netlist):
 
 
 def control_start():
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap"]
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
+            "option method=trap"]
 
 
 # Pump currents

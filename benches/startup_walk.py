@@ -213,6 +213,7 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
         "save " + " ".join(saved),
         "* stop once the band search starts, since it moves the band",
         "stop when v(state1) gt {0:.3f} when v(state0) gt {0:.3f}".format(vdd / 2),

@@ -316,6 +316,7 @@ def chain_deck(header, netlist, vdd, levels, path, code, reltol=None, timing=TIM
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
     ]
     windows = level_windows(levels, timing)
     vectors = ["v(outp)", "v(outn)", "v(vtune)", "i(vtank)", "i(vcore)"]

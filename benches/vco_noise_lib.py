@@ -295,6 +295,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
+        "set numdgt=12",
     ]
     return "\n".join(lines + list(control) + ["quit", ".endc", ".end", ""])
 

@@ -423,6 +423,8 @@ def test_deck_uses_the_real_bias_cells(tmp_path):
     assert "xpeak outp outn" in deck
     assert " 50u" not in deck
     assert "vtunesrc tunesrc 0 0.3\n" in deck
+    # wrdata's default digits can print two close time points alike
+    assert "set numdgt=12" in deck
 
 
 def test_deck_reltol_on_request(tmp_path):

@@ -359,6 +359,8 @@ def test_deck_text(tmp_path):
     assert "vladder0 ladder0src 0 pwl(0 0 1.2e-08 0 1.205e-08 1.14)" in deck
     assert "vband2 band2src 0 1.14" in deck and "vband0 band0src 0 0" in deck
     assert "set num_threads=1" in deck
+    # Two time points 1 fs apart at 128 ns print alike at wrdata's default digits.
+    assert "set numdgt=12" in deck
     assert " m=" not in deck
 
 

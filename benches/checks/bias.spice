@@ -28,6 +28,7 @@ cout clk_out 0 100f
 .option method=trap
 .control
 set num_threads=1
+set numdgt=12
 tran 0.1n @STOP@ 0 1n uic
 wrdata @OUT@ i(vsense_div2) i(vsense_out) i(vsense_fb) i(vbias) v(vdd)
 .endc

@@ -32,6 +32,7 @@ cmmd fb_in 0 25f
 .option method=trap
 .control
 set num_threads=1
+set numdgt=12
 tran @STEP@ @STOP@
 wrdata @OUT@ v(tankp) v(inp) v(ip) v(in) v(qp) v(qn) v(clk_out) v(fb_in) i(vdiv) i(vout) i(vfb) i(vbias) v(xdiv.clkp) v(xdiv.clkn) v(xdiv.tail_m) v(xdiv.tail_s) v(xdiv.track_m) v(xdiv.hold_m) v(xdiv.track_s) v(xdiv.hold_s)
 .endc

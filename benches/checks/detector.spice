@@ -20,6 +20,7 @@ cok amp_ok 0 10f
 .option method=trap
 .control
 set num_threads=1
+set numdgt=12
 tran @STEP@ @STOP@
 wrdata @OUT@ v(tankp) v(outp) v(outn) v(xpeak.gp) v(xpeak.gn) v(vpk) v(vref) v(amp_ok) i(vdd)
 .endc

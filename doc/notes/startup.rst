@@ -166,6 +166,10 @@ The bench was then rerun in the same folder with a scratch wrapper that reused t
 
 This gives ``current_cut_pct`` = 31.7 (against 35) and ``amplitude_diff_v`` = 2.02. Code 5 collapsed in band 2 and fell from 1.59 to 1.13 V in band 0 after 120 ns. The hold runs of all four attempts took about 1870 process-seconds, of which the last attempt took 1074 CPU-seconds and 551 s of wall time. A clean run of this netlist therefore needs about 30 CPU-minutes, over the 20-minute budget, because most codes need the 120 ns settle.
 
+The same wrapper at ss (125 °C, 1.14 V, ``/tmp/hdr/ss.spice``, tree netlist) found 3.20 GHz in band 2 and 3.36 GHz in band 0. In both bands code 8 collapsed and code 9 held, so the class-C code is 11. The start-up code gave 2.42 and 2.41 mA at 1.78 and 1.81 V, and code 11 gave 1.98 and 1.99 mA at 1.62 and 1.68 V (bands 2 and 0). This gives ``current_cut_pct`` = 17.1 and ``amplitude_diff_v`` = 1.62, in 1628 CPU-seconds and 818 s of wall time.
+
+Not run with that wrapper and the tree netlist: ``vco_drift``, ``vco_startup`` at ff, ``signoff sim`` of either bench, and ``make sweeps``. A walk at the product dwell simulates about 4.3 µs a band, which at 13 CPU-seconds a nanosecond is about 15 hours a band.
+
 Design failures
 ---------------
 
@@ -173,8 +177,6 @@ Design failures
 - Slow gate feeds. Cause: the first core's 18 kΩ gate feeds and 1 pF DC blocks (about 18 ns) left weak codes losing 5% of their amplitude in the 10 ns window after an 8 ns settle, although they were only settling. Fix: a code that drifts without losing ``amp_ok`` or floor is run again with a 50 ns settle before it is judged.
 - Noise read as cycles. Cause: solver noise around zero before the kick gave crossings two points apart. Fix: a rising crossing counts only after the signal has gone below -20 mV.
 - Second-round ``gate_bias`` (tree netlist with the first core, tt). Cause: after a step from code 14 to code 13 ``vgate`` fell at about 1.6 mV/ns and still moved by 15 mV in the window (hold run of band 3, code 13). Fix: the unsettled run is now rerun with the 50 ns settle, and the bench stops with an error when ``vgate`` still moves then.
-
-The same wrapper at ss (125 °C, 1.14 V, ``/tmp/hdr/ss.spice``, tree netlist) found 3.20 GHz in band 2 and 3.36 GHz in band 0. In both bands code 8 collapsed and code 9 held, so the class-C code is 11. The start-up code gave 2.42 and 2.41 mA at 1.78 and 1.81 V, and code 11 gave 1.98 and 1.99 mA at 1.62 and 1.68 V (bands 2 and 0). This gives ``current_cut_pct`` = 17.1 and ``amplitude_diff_v`` = 1.62, in 1628 CPU-seconds and 818 s of wall time.
-
-Not run: ``vco_drift`` on the tree netlist or at ss and ff, ``vco_startup`` at ff, ``signoff sim`` of either bench, and ``make sweeps``. A walk at the product dwell simulates about 4.3 µs a band, which at 13 CPU-seconds a nanosecond is about 15 hours a band.
-- Tank ripple read as a moving bias (second core, CI run on b60a4db). Cause: with the filter bypassed, ``vgate`` carries about 9 mV peak to peak at the tank frequency from the two gate feeds, and the guard compared two single samples of it, so every corner stopped with "vgate still moves by 5.6 to 8.7 mV". The mean of ``vgate`` in band 4, code 6 at tt moved by about 1 mV over the last 20 ns of the 120 ns settle. Fix: the guard compares the means over the first and last fifth of the judging window (tests: a settled ``vgate`` with 9 mV of ripple holds, a 1 mV/ns ramp in either direction under the same ripple stops, 0.5 mV/ns holds). ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` then finished in 1066 s of wall time and 2087 CPU-seconds: failing code 5, class-C code 8 in bands 0 and 4, cut 31.7 and 32.7%, class-C amplitude 2.05 and 1.99 V. The bench has not been re-run at ss or ff since this change.
+- Tank ripple read as a moving bias (second core, CI run on b60a4db). Cause: with the filter bypassed, ``vgate`` carries about 9 mV peak to peak at the tank frequency from the two gate feeds, and the guard compared two single samples of it, so every corner stopped with "vgate still moves by 5.6 to 8.7 mV". The mean of ``vgate`` in band 4, code 6 at tt moved by about 1 mV over the last 20 ns of the 120 ns settle. Fix: the guard compares the means over the first and last fifth of the judging window (tests: a settled ``vgate`` with 9 mV of ripple holds, a 1 mV/ns ramp in either direction under the same ripple stops, 0.5 mV/ns holds). ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` then finished in 1066 s of wall time and 2087 CPU-seconds: failing code 5, class-C code 8 in bands 0 and 4, cut 31.7 and 32.7%, class-C amplitude 2.05 and 1.99 V. With the same guard, ``signoff sim signoff/jiafrac.toml vco_startup --corner ss`` (f4aae0f with the vco bench change of f6dd944, which the start-up bench does not use) finished in 1005 s of wall time and 1944 CPU-seconds: 3.20 GHz in band 4 and 3.36 GHz in band 0, failing codes 9 and 8, class-C codes 12 and 11, cut 9.9 and 17.1%, class-C amplitude 1.66 and 1.68 V.
+- A lost tank read as a moving bias (second core, ``signoff sim signoff/jiafrac.toml vco_startup --corner ff`` on f6dd944). Cause: in band 1 at code 1 the tank stopped about 95 ns after the step, and ``vgate``, no longer pulled by the tank's rectified swing, climbed back by 5.1 mV over the judging window of the 120 ns settle, so the guard stopped the bench although the code was plainly lost. Fix: the guard applies only to an oscillation that is still live; a window with too few cycles, a wrong mode, amp_ok low or an amplitude below the floor is lost whatever ``vgate`` does (test: a stopped tank under a 1 mV/ns ramp of either sign is lost, a live one under the same ramp stops the bench).
+- Time points printed alike (the same ff run, once the guard was moved). Cause: the final run of band 1 took two time points about 1 fs apart at the ladder step at 128 ns, and wrdata, which prints nine significant digits by default, wrote both as 1.28000000e-07, so the reader refused the wave as not rising. Fix: every deck that writes a wave for a reader that needs a rising time column sets ``numdgt=12`` (hold, tuning, noise, pump, loop, divider and block-check decks).
