@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 import threading
 from pathlib import Path
@@ -197,7 +196,7 @@ def deck_text(header, netlist, vdd, band, schedule, stop, wave_path, vtune=PRESE
 def run_deck(deck, workdir, log_name):
     """Run one deck in batch mode and return its log text."""
     workdir = Path(workdir)
-    shutil.copy(vco_lib.SPICEINIT, workdir / ".spiceinit")
+    vco_lib.place_spiceinit(str(workdir))
     env = dict(os.environ, PDK="ihp-sg13g2")
     log_path = workdir / log_name
     with SLOTS, open(log_path, "w") as log:

@@ -1,7 +1,6 @@
 """Loop measurements"""
 
 import os
-import shutil
 import subprocess
 
 import numpy as np
@@ -266,7 +265,8 @@ def start_ngspice(deck, workdir, log_name=None):
     """Start one deck in batch mode in workdir; finish_ngspice waits for it."""
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     init = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    shutil.copy(init, os.path.join(workdir, ".spiceinit"))
+    import vco_lib
+    vco_lib.place_spiceinit(workdir, init)
     env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
     log = os.path.join(workdir, log_name or (os.path.splitext(os.path.basename(deck))[0] + ".log"))
     handle = open(log, "w")

@@ -2,7 +2,6 @@
 
 import os
 import re
-import shutil
 import subprocess
 
 import numpy as np
@@ -43,7 +42,8 @@ def run_ngspice(text, workdir, name, echo=print):
     """Write a deck, run it in batch mode and return its log."""
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+    import vco_lib
+    vco_lib.place_spiceinit(workdir, SPICEINIT)
     deck = os.path.join(workdir, name + ".spice")
     with open(deck, "w") as handle:
         handle.write(text)

@@ -4,8 +4,8 @@ import collections
 import os
 import re
 import resource
-import shutil
 import subprocess
+import threading
 import time as clock
 
 import numpy as np
@@ -345,8 +345,32 @@ def deck_text(header, netlist, vdd, bands, vtunes, outdir, code=None, reltol=Non
 
 
 # runs
+def place_spiceinit(workdir, source=SPICEINIT):
+    """Put the kit's .spiceinit into workdir whole, and leave an identical one alone.
+
+    Several ngspice processes start in one folder. Copying the file again for
+    each of them truncated it while another was reading it, and that process
+    ran without the kit's compiled models (chain classc1 at tt and ff in the
+    CI run on 78f2293).
+    """
+    target = os.path.join(workdir, ".spiceinit")
+    with open(source, "rb") as f:
+        text = f.read()
+    try:
+        with open(target, "rb") as f:
+            if f.read() == text:
+                return target
+    except FileNotFoundError:
+        pass
+    temporary = f"{target}.{os.getpid()}.{threading.get_ident()}"
+    with open(temporary, "wb") as f:
+        f.write(text)
+    os.replace(temporary, target)
+    return target
+
+
 def start_ngspice(deck, workdir, log_name):
-    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
+    place_spiceinit(workdir)
     env = dict(os.environ, PDK="ihp-sg13g2")
     log = open(os.path.join(workdir, log_name), "w")
     process = subprocess.Popen(["ngspice", "-b", deck], cwd=workdir, env=env, stdout=log,

@@ -683,3 +683,30 @@ def test_a_chain_that_stops_at_every_reltol_fails(monkeypatch, tmp_path):
     with pytest.raises(MeasureError):
         vco_lib.measure_chains(str(tmp_path), "h", "n", 1.2, chains, [], echo=lambda line: None)
     assert len(runs) == 3
+
+
+# the kit's .spiceinit in a run folder
+def test_place_spiceinit_copies_whole_and_leaves_an_equal_file(tmp_path):
+    source = tmp_path / "kit.spiceinit"
+    source.write_text("set ngbehavior=hsa\nosdi psp103_nqs.osdi\n")
+    work = tmp_path / "run"
+    work.mkdir()
+    target = vco_lib.place_spiceinit(str(work), str(source))
+    assert open(target).read() == source.read_text()
+    inode = os.stat(target).st_ino
+    vco_lib.place_spiceinit(str(work), str(source))
+    assert os.stat(target).st_ino == inode
+    assert sorted(os.listdir(work)) == [".spiceinit"]
+
+
+def test_place_spiceinit_replaces_a_cut_file(tmp_path):
+    source = tmp_path / "kit.spiceinit"
+    source.write_text("set ngbehavior=hsa\nosdi psp103_nqs.osdi\n")
+    (tmp_path / ".spiceinit").write_text("set ngbeh")
+    vco_lib.place_spiceinit(str(tmp_path), str(source))
+    assert (tmp_path / ".spiceinit").read_text() == source.read_text()
+
+
+def test_place_spiceinit_without_the_kit_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        vco_lib.place_spiceinit(str(tmp_path), str(tmp_path / "missing"))
