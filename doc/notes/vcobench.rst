@@ -113,3 +113,7 @@ The levels read 25 ns after a band step drifted by up to 1800 ppm whenever a ban
 The levels read 40 ns after a vtune step sat 10 to 20 mV away from their nominal vtune, because vtune settles through R3 with a time constant of about 10 ns. Levels after a vtune step now last 60 ns, and each frequency is moved to its nominal vtune along the band's own slope.
 
 A second chain for each level not held took the tt run past 25 minutes, so it is off in sign-off (see above).
+
+In the sign-off run on b60a4db the bench at tt ran past its 60 minutes. The 560 ns chain of bands 0, 4 and 5 stopped at reltol 1e-4 after about 32 minutes, and its rerun, whole and at 3e-5, was killed at 357 ns. The bench now runs four 415 ns chains beside the start-up chain on five processes, and a stopped chain goes on from its first unread level (see above). ``signoff sim signoff/jiafrac.toml vco --corner tt`` on f6dd944, with nothing else on the machine, then took 627 s of wall time and 2783 CPU-seconds (1.48 CPU-seconds a simulated ns) with no chain stopped: range 3.035 to 3.435 GHz, smallest overlap 67.6%, Kvco 194 to 259 MHz/V, core 3.08 to 3.17 mW, class-C amplitude 2.01 to 2.12 V, stress 1.332 V thin (xvco.xm24, gate to drain, start-up code) and 2.411 V thick (xvco.xm1, gate to drain, class-C code), drift at most 121 ppm.
+
+In the next sign-off run, on 78f2293 (stopped after about 40 minutes to take this fix), chain classc1 at tt and at ff ended at once with "Unknown model type psp103va": it had started while a sister process copied the kit's ``.spiceinit`` into the same folder again, and read the file cut short. The bench went on with that chain from its first level, as for a stopped chain. The file is now written once through a rename and left alone when it is already equal (``vco_lib.place_spiceinit``, also used by the loop, hold and pump runs).

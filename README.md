@@ -15,43 +15,43 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit b60a4db in a fresh clone, on the schematic cells (no layout is drawn yet), which ended after 5442 s with SIGNOFF FAIL. A dash marks a figure that run did not print: the `vco` bench at tt timed out after 60 minutes while it reran a stopped chain at a tighter reltol, which failed the met rows range_low, range_high and band_overlap at tt, so CI is red on that commit; the `model`, `loop` and `vco_drift` figures were not read from its report. "stopped" marks a bench that ended without its figure: the `vco_startup` bench stopped at every corner because its guard read the tank ripple on vgate (5.6 to 8.7 mV) as a moving bias. With the guard on means, `signoff sim signoff/jiafrac.toml vco_startup --corner tt` gives a class-C cut of 31.7% and a class-C amplitude of 1.99 V; ss and ff have not been re-run. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time. Figures marked * come from `signoff sim signoff/jiafrac.toml loop --corner tt` on the same cells (the commit before b60a4db, which differs only in the pump bench's Kvco settle, the drift bench's corners and the bench time limits). Model figures come from the z-domain loop model fitted to those cells at the same corner. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit 4bff497 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 5472 s with SIGNOFF OPEN and exit 0: 26 of 38 specification items passed, and every item that failed is listed in `signoff/pending`. A dash marks a figure the run did not print: the `loop` bench runs ss and ff only once their whole-loop runs are brought up, and refuses them until then. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time, and "failed" its run at tt, which stopped with "no band holds 3.360 GHz" at the cold end (-40 °C, 1.26 V). Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | — | 2.976 | 3.106 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | — | 3.412 | 3.474 | `vco` |
-| Band overlap, % | ≥ 30 | — | 66.6 | 68.1 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.65 | — | 1.173 | 1.556 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.3 | — | 2.026 | 2.832 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.8 | `vco_noise` |
+| VCO range low, GHz | ≤ 3.20 | 3.035 | 2.976 | 3.106 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.435 | 3.412 | 3.474 | `vco` |
+| Band overlap, % | ≥ 30 | 67.6 | 67.3 | 68.3 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.65 | 1.332 | 1.173 | 1.556 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.3 | 2.411 | 2.026 | 2.832 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.1 | -112.8 | `vco_noise` |
 | VCO core power at the class-C code, mW | ≤ 3 | 3.10 | 2.63 | 3.37 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | stopped | stopped | stopped | `vco_startup` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | stopped | stopped | stopped | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | — | refused | refused | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | — | refused | refused | `vco_drift` |
-| Drift: steps with amp_ok lost (own row) | 0 | — | refused | refused | `vco_drift` |
+| Class-C current cut, % | ≥ 35 | 31.7 | 9.9 | 41.0 | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 1.99 | 1.66 | 2.25 | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | failed | refused | refused | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | failed | refused | refused | `vco_drift` |
+| Drift: steps with amp_ok lost (own row) | 0 | failed | refused | refused | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
 | Reference spur, dBc | ≤ -42 | -59.2 | -62.1 | -56.6 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | — | — | — | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | — | — | — | `model` |
-| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | — | — | — | `model` |
-| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | — | — | — | `model` |
-| Peaking, dB (model) | ≤ 2 | — | — | — | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | — | — | — | `model` |
-| Settling, ppm | ≤ 50 | 14.8* | — | — | `loop` |
-| Ten-cycle count errors | 0 | 0* | — | — | `loop` |
-| Ten-cycle wrong-sign cycles | 0 | 0* | — | — | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 1.85* | — | — | `loop` |
-| Model against settling run, % | ≤ 20 | 2.45* | — | — | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.56* | — | — | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5* | — | — | `loop` |
+| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.61 | 1.99 | 1.37 | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | 17.8 | 18.6 | 17.1 | `model` |
+| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.02 | 1.07 | 0.94 | `model` |
+| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.12 | 1.20 | 1.09 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.08 | 0.93 | 1.31 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.5 | -67.5 | -66.5 | `model` |
+| Settling, ppm | ≤ 50 | 14.9 | — | — | `loop` |
+| Ten-cycle count errors | 0 | 0 | — | — | `loop` |
+| Ten-cycle wrong-sign cycles | 0 | 0 | — | — | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 1.85 | — | — | `loop` |
+| Model against settling run, % | ≤ 20 | 2.45 | — | — | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.56 | — | — | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 | — | — | `loop` |
 | Lock window margin, ns (own row) | ≥ 0.2 | 0.608 | 0.436 | 0.552 | `pfd_cp` |
 | Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 230 | 240 | 250 | `pfd_cp` |
 | Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` |
 | Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.8 to -59.1 | | | `pfd_cp` |
 
-The logic bench passed all 19 cases with no unknown output after reset in the same run, and the flow had not reported. The model rows of the first core (bandwidth 1.03 to 1.39 MHz, peaking at most 1.26 dB, lock time 14.2 to 15.9 µs, jitter 1.38 to 2.30 ps) have not been measured on the second core at ss and ff. At tt the model bench inside the `loop` run above gave a bandwidth of 1.02 to 1.12 MHz over 21 lock points.
+In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the flow on the logic routed with no violations, 0.937 ns of setup slack and 0.095 ns of hold slack. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.99 ps, and the model's bandwidth at tt is 1.02 to 1.12 MHz over its lock points.
 
 ## Getting started
 
@@ -66,7 +66,7 @@ Other targets are `make model N=13.2` (the loop model at one corner), `make logi
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With the second core it takes well over an hour on 8 cores: every VCO point now settles its bias for 150 ns at about 1.5 CPU-seconds a simulated nanosecond, and the `vco`, `vco_startup`, `model`, `pfd_cp` and `loop` benches all sweep the VCO. The last run, on b60a4db, had not finished after about 80 minutes when this was written.
+The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With the second core it takes about 90 minutes on 8 cores (5472 s on 4bff497): every VCO point settles its bias for 150 ns at about 1.5 CPU-seconds a simulated nanosecond, and the `vco`, `vco_startup`, `vco_drift`, `model` and `loop` benches all simulate the VCO on transistors.
 
 ## Layout of the repository
 
