@@ -180,3 +180,4 @@ Design failures
 - Tank ripple read as a moving bias (second core, CI run on b60a4db). Cause: with the filter bypassed, ``vgate`` carries about 9 mV peak to peak at the tank frequency from the two gate feeds, and the guard compared two single samples of it, so every corner stopped with "vgate still moves by 5.6 to 8.7 mV". The mean of ``vgate`` in band 4, code 6 at tt moved by about 1 mV over the last 20 ns of the 120 ns settle. Fix: the guard compares the means over the first and last fifth of the judging window (tests: a settled ``vgate`` with 9 mV of ripple holds, a 1 mV/ns ramp in either direction under the same ripple stops, 0.5 mV/ns holds). ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` then finished in 1066 s of wall time and 2087 CPU-seconds: failing code 5, class-C code 8 in bands 0 and 4, cut 31.7 and 32.7%, class-C amplitude 2.05 and 1.99 V. With the same guard, ``signoff sim signoff/jiafrac.toml vco_startup --corner ss`` (f4aae0f with the vco bench change of f6dd944, which the start-up bench does not use) finished in 1005 s of wall time and 1944 CPU-seconds: 3.20 GHz in band 4 and 3.36 GHz in band 0, failing codes 9 and 8, class-C codes 12 and 11, cut 9.9 and 17.1%, class-C amplitude 1.66 and 1.68 V.
 - A lost tank read as a moving bias (second core, ``signoff sim signoff/jiafrac.toml vco_startup --corner ff`` on f6dd944). Cause: in band 1 at code 1 the tank stopped about 95 ns after the step, and ``vgate``, no longer pulled by the tank's rectified swing, climbed back by 5.1 mV over the judging window of the 120 ns settle, so the guard stopped the bench although the code was plainly lost. Fix: the guard applies only to an oscillation that is still live; a window with too few cycles, a wrong mode, amp_ok low or an amplitude below the floor is lost whatever ``vgate`` does (test: a stopped tank under a 1 mV/ns ramp of either sign is lost, a live one under the same ramp stops the bench).
 - Time points printed alike (the same ff run, once the guard was moved). Cause: the final run of band 1 took two time points about 1 fs apart at the ladder step at 128 ns, and wrdata, which prints nine significant digits by default, wrote both as 1.28000000e-07, so the reader refused the wave as not rising. Fix: every deck that writes a wave for a reader that needs a rising time column sets ``numdgt=12`` (hold, tuning, noise, pump, loop, divider and block-check decks).
+- Drift bench finds no band for 3.36 GHz at the cold end (second core, CI run on 4bff497, tt). At -40 °C and 1.26 V the bench picked band 2 for 3.20 GHz (failing code 3) and then stopped with "no band holds 3.360 GHz" after about 37 minutes, so the drift rows have no figure at tt. Cause: not traced yet. At the nominal tt point band 0 reaches 3.435 GHz at 0.85 V (vco bench, same run), so the range itself is not the first suspect; the drift bench's choice of bands to probe at that end is. Fix: none yet; the drift rows stay in ``signoff/pending``.
