@@ -47,7 +47,7 @@ def run_cases(work):
     """
     from cocotb_tools.runner import get_runner
 
-    sys.path.insert(0, str(BENCH))
+    sys.path[:0] = [str(BENCH), str(ROOT)]
     import cases
 
     names = [name for name, item in vars(cases).items()
@@ -66,7 +66,8 @@ def run_cases(work):
     results.unlink(missing_ok=True)
     runner.test(test_module="cases", hdl_toplevel=TOP, build_dir=work / "cocotb",
                 test_dir=work / "cocotb", results_xml=str(results), testcase=names,
-                extra_env={"PYTHONPATH": str(BENCH)}, log_file=work / "cocotb_test.log")
+                extra_env={"PYTHONPATH": os.pathsep.join((str(BENCH), str(ROOT)))},
+                log_file=work / "cocotb_test.log")
     if not results.exists():
         fail(f"no results from cocotb (see {work / 'cocotb_test.log'})")
 

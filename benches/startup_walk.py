@@ -42,9 +42,9 @@ COLUMNS = ("outp", "outn", "itank", "icore", "amp_ok", "vgate",
            "ladder3", "ladder2", "ladder1", "ladder0", "state3", "state2", "state1", "state0")
 
 
-def stop_time(dwell, startup_code=hold_lib.STARTUP_CODE):
+def stop_time(dwell, descent, startup_code=hold_lib.STARTUP_CODE):
     """Run length that allows the start, a walk to the floor, the return and the descent."""
-    return RESET_RELEASE + T_REF * (16 + 2 * (startup_code + 2) * dwell + 8)
+    return RESET_RELEASE + T_REF * (16 + (startup_code + 4) * dwell + startup_code * descent + 8)
 
 
 def header_text(corner):
@@ -122,11 +122,12 @@ def walk_summary(wave, vdd, dwell_time):
     }
 
 
-def build_logic(folder, band, dwell):
-    """Control logic for d_cosim with the band and dwell as reset values."""
+def build_logic(folder, band, dwell, descent):
+    """Control logic for d_cosim with the band and dwells as reset values."""
     source = WRAPPER.read_text()
-    if "DWELL_CYCLES" not in source:
-        raise MeasureError(f"{WRAPPER} has no DWELL_CYCLES parameter")
+    for parameter in ("DWELL_CYCLES", "DESCENT_CYCLES"):
+        if parameter not in source:
+            raise MeasureError(f"{WRAPPER} has no {parameter} parameter")
     name = f"ctrl_band{band}"
     folder = Path(folder) / f"cosim_{name}"
     shutil.rmtree(folder, ignore_errors=True)
@@ -136,7 +137,8 @@ def build_logic(folder, band, dwell):
 
     # ngspice reads its own options before the script name, so Verilator's follow "--"
     command = ["ngspice", "vlnggen", "--", "--default-language", "1800-2017", "-Wno-fatal", "--top-module", name,
-               f"-GBAND_RESET={band}", f"-GDWELL_CYCLES={dwell}", f"{name}.v", *sources]
+               f"-GBAND_RESET={band}", f"-GDWELL_CYCLES={dwell}", f"-GDESCENT_CYCLES={descent}",
+               f"{name}.v", *sources]
     with open(folder / "vlnggen.log", "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     library = folder / f"{name}.so"
@@ -227,16 +229,16 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
     return "\n".join(lines)
 
 
-def walk(workdir, header, netlist, vdd, band, dwell):
+def walk(workdir, header, netlist, vdd, band, dwell, descent):
     folder = Path(workdir) / f"band{band}"
     folder.mkdir(parents=True, exist_ok=True)
     print(f"startup_walk: building the logic for band {band}", flush=True)
-    library = build_logic(folder, band, dwell)
+    library = build_logic(folder, band, dwell, descent)
     wave_path = folder / "walk.txt"
     if wave_path.exists():
         wave_path.unlink()
     deck = folder / "walk.spice"
-    stop = stop_time(dwell)
+    stop = stop_time(dwell, descent)
     deck.write_text(deck_text(header, netlist, vdd, library, wave_path, stop))
     print(f"startup_walk: simulating band {band} up to {stop * 1e9:.0f} ns", flush=True)
     text = hold_lib.run_deck(deck, folder, "walk.log")
@@ -250,7 +252,8 @@ def main():
     parser = argparse.ArgumentParser(description="VCO start-up walk on transistors")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--netlist", required=True, help="cells file with every leaf cell")
-    parser.add_argument("--dwell", type=int, default=16, help="reference cycles a code")
+    parser.add_argument("--dwell", type=int, default=28, help="reference cycles a code down to the drop")
+    parser.add_argument("--descent", type=int, default=4, help="reference cycles a code after the return")
     parser.add_argument("--bands", type=int, nargs="+", default=sorted(set(vco_startup.FIRST_BANDS.values())))
     parser.add_argument("--workdir", default=str(ROOT / "build" / "sweeps"))
     args = parser.parse_args()
@@ -262,14 +265,15 @@ def main():
     RESULTS.mkdir(parents=True, exist_ok=True)
     result_path = RESULTS / f"startup_walk_{args.corner}.txt"
     started = time.time()
-    lines = [f"corner = {args.corner}", f"dwell_cycles = {args.dwell}", f"netlist = {args.netlist}"]
+    lines = [f"corner = {args.corner}", f"dwell_cycles = {args.dwell}", f"descent_cycles = {args.descent}",
+             f"netlist = {args.netlist}"]
 
     # walk each band and keep failures in the result file
     status = 0
     for band in args.bands:
         try:
             vdd = vco_lib.header_vdd(header)
-            summary = walk(workdir, header, args.netlist, vdd, band, args.dwell)
+            summary = walk(workdir, header, args.netlist, vdd, band, args.dwell, args.descent)
         except (MeasureError, OSError) as error:
             lines.append(f"band{band}_failed = {error}")
             status = 1

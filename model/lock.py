@@ -5,14 +5,16 @@ import numpy as np
 from . import mash
 from .timedomain import LoopSimulator
 
-# Sequencer timing in reference cycles, from the register defaults
+# Sequencer timing in reference cycles, from the register and parameter defaults
 STARTUP_CODE = 14
 FLOOR_CODE = 0
-CYCLES_PER_CODE = 16
+MARGIN = 3
+DWELL_CYCLES = 28
+DESCENT_CYCLES = 4
 SEARCH_TRIALS = 4
 SEARCH_SETTLE = 16
 SEARCH_COUNT = 192
-RECHECK = 16
+RECHECK = DWELL_CYCLES
 
 # VCO start and the first amp_ok, not simulated by this model
 AMPLITUDE_ALLOWANCE_S = 1.5e-6
@@ -33,23 +35,24 @@ def sequence_times(f_ref):
         "amplitude": AMPLITUDE_ALLOWANCE_S,
         "walk": walk_cycles() * t_ref + RETURN_ALLOWANCE_S,
         "search": SEARCH_TRIALS * (SEARCH_SETTLE + SEARCH_COUNT) * t_ref,
-        "recheck": 2 * RECHECK * t_ref,
+        "recheck": RECHECK * t_ref,
     }
 
 
-def walk_cycles(startup=STARTUP_CODE, floor=FLOOR_CODE):
-    """Reference cycles of the longest class-C walk with one return to the start-up code.
+def walk_cycles(startup=STARTUP_CODE, floor=FLOOR_CODE, margin=MARGIN):
+    """Reference cycles of the longest class-C walk with its return to the start-up code.
 
-    The walk holds every code from the start-up code to the floor, the
-    recheck on the chosen band drops, and the ladder comes down again to one
-    code above the floor. A drop in the walk itself comes back to the failing
-    code plus the margin, which is never lower, so it takes less time.
+    The walk dwells at every code from the start-up code down to a drop at
+    the floor, returns, steps down quickly to the floor plus the margin and
+    dwells there once more. A drop higher up, or a floor that holds, takes
+    less time. A drop in the recheck is left out, because it repeats the band
+    search and is the exception.
     """
-    if not 0 <= floor < startup <= 15:
-        raise ValueError(f"floor {floor} and start-up code {startup} out of order")
-    walk = startup - floor + 1
-    descent = startup - (floor + 1) + 1
-    return (walk + descent) * CYCLES_PER_CODE
+    if not 0 <= floor < startup <= 15 or margin < 0:
+        raise ValueError(f"floor {floor}, start-up code {startup} and margin {margin} out of order")
+    walk = (startup - floor + 1) * DWELL_CYCLES
+    descent = max(startup - floor - margin, 0) * DESCENT_CYCLES + DWELL_CYCLES
+    return walk + descent
 
 
 def count_step_hz(f_ref):

@@ -20,7 +20,8 @@ module jiafrac_ctrl #(
     parameter int          LOSS_ERRORS = 4,
     parameter int          SEARCH_HALF_STEP = 51,
     parameter int          SEARCH_ACCEPT = 82,
-    parameter int          DWELL_CYCLES = 16
+    parameter int          DWELL_CYCLES = 28,
+    parameter int          DESCENT_CYCLES = 4
 ) (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -59,8 +60,8 @@ module jiafrac_ctrl #(
     logic [4:0]  n_int;
     logic [19:0] n_frac, seed;
     logic [3:0]  startup_code, classc_code, floor_code, margin;
-    logic [3:0]  failing_code, calibrated_code, lowest_code;
-    logic        failing_seen;
+    logic [3:0]  failing_code, calibrated_code, lowest_code, raises;
+    logic        failing_seen, ceiling;
     logic [2:0]  band_setting, search_band;
     logic        loop_closed;
     logic        search_run, search_done, search_fail;
@@ -125,11 +126,14 @@ module jiafrac_ctrl #(
         .failing_seen    (failing_seen),
         .calibrated_code (calibrated_code),
         .lowest_code     (lowest_code),
+        .raises          (raises),
+        .ceiling         (ceiling),
         .last_count      (last_count)
     );
 
     startup_sequencer #(
-        .DWELL_CYCLES (DWELL_CYCLES)
+        .DWELL_CYCLES   (DWELL_CYCLES),
+        .DESCENT_CYCLES (DESCENT_CYCLES)
     ) sequencer (
         .clk             (ref_clk),
         .rst_n           (ref_rst_n),
@@ -154,6 +158,8 @@ module jiafrac_ctrl #(
         .failing_seen    (failing_seen),
         .calibrated_code (calibrated_code),
         .lowest_code     (lowest_code),
+        .raises          (raises),
+        .ceiling         (ceiling),
         .loop_closed     (loop_closed),
         .state           (state)
     );

@@ -52,6 +52,8 @@ module registers #(
     input  logic        failing_seen,
     input  logic [3:0]  calibrated_code,
     input  logic [3:0]  lowest_code,
+    input  logic [3:0]  raises,
+    input  logic        ceiling,
     input  logic [11:0] last_count
 );
 
@@ -111,7 +113,7 @@ module registers #(
             LADDER:  prdata = {16'd0, margin, floor_code, classc_code, startup_code};
             BAND:    prdata = {29'd0, band_setting};
             PUMP:    prdata = {30'd0, pump_scale};
-            STATUS:  prdata = {5'd0, lowest_code, vgate_bypass, failing_seen, failing_code,
+            STATUS:  prdata = {raises, ceiling, lowest_code, vgate_bypass, failing_seen, failing_code,
                                calibrated_code, ladder, band, amp_ok, lock, state};
             default: prdata = {20'd0, last_count};
         endcase

@@ -3,7 +3,8 @@
 `timescale 1ns/1ps
 
 module startup_sequencer #(
-    parameter int DWELL_CYCLES = 16,
+    parameter int DWELL_CYCLES = 28,
+    parameter int DESCENT_CYCLES = 4,
     parameter int AMP_TIMEOUT = 1024
 ) (
     input  logic       clk,
@@ -29,6 +30,8 @@ module startup_sequencer #(
     output logic       failing_seen,
     output logic [3:0] calibrated_code,
     output logic [3:0] lowest_code,
+    output logic [3:0] raises,
+    output logic       ceiling,
     output logic       loop_closed,
     output logic [3:0] state
 );
@@ -55,6 +58,9 @@ module startup_sequencer #(
 
     assign loop_closed = state == ACQUIRE || state == LOCKED;
     assign search_run  = state == SEARCH;
+
+    // Flag a class-C code that has reached the start-up code
+    assign ceiling = calibrated && !manual && calibrated_code >= startup_code;
 
     // Hold the start-up code while idle, which includes reset
     assign ladder = state == IDLE ? startup_code : ladder_code;
@@ -87,6 +93,7 @@ module startup_sequencer #(
             failing_seen    <= 1'b0;
             calibrated_code <= '0;
             lowest_code     <= '0;
+            raises          <= '0;
         end else begin
             manual_last <= manual;
 
@@ -118,7 +125,7 @@ module startup_sequencer #(
                             timer <= timer + 11'd1;
                         end
 
-                    // Step down one code a dwell until amp_ok drops or the floor holds
+                    // Step down a code each dwell until amp_ok drops or the floor holds
                     WALK:
                         if (!amp_ok) begin
                             mark_failure();
@@ -142,16 +149,22 @@ module startup_sequencer #(
                             timer <= timer + 11'd1;
                         end
 
-                    // Step down one code a dwell to the calibrated code
+                    // Step down quickly through codes that held in the walk. The
+                    // class-C code itself gets a whole dwell, so that the gate has
+                    // settled before the filter is engaged.
                     DESCEND:
                         if (!amp_ok) begin
                             raise_code();
+                        end else if (ladder_code > calibrated_code) begin
+                            if (timer == 11'(DESCENT_CYCLES - 1)) begin
+                                timer       <= '0;
+                                ladder_code <= ladder_code - 4'd1;
+                            end else begin
+                                timer <= timer + 11'd1;
+                            end
                         end else if (timer == 11'(DWELL_CYCLES - 1)) begin
                             timer <= '0;
-                            if (ladder_code > calibrated_code)
-                                ladder_code <= ladder_code - 4'd1;
-                            else
-                                code_set();
+                            code_set();
                         end else begin
                             timer <= timer + 11'd1;
                         end
@@ -170,7 +183,9 @@ module startup_sequencer #(
                             end
                         end
 
-                    // Check the amplitude once more on the chosen band
+                    // Check the amplitude once more on the chosen band. A drop raises
+                    // the code, which moves the frequency by about half a search step,
+                    // so the band is searched again.
                     RECHECK:
                         if (!amp_ok) begin
                             raise_code();
@@ -216,6 +231,7 @@ module startup_sequencer #(
         failing_code    <= '0;
         failing_seen    <= 1'b0;
         calibrated_code <= '0;
+        raises          <= '0;
     endtask
 
     // Rerun the sequence to a class-C code above the lost one. The walk alone
@@ -236,10 +252,10 @@ module startup_sequencer #(
         vgate_bypass <= 1'b1;
     endtask
 
-    // Engage the vgate filter and go on to the band
+    // Engage the vgate filter and search the band
     task automatic code_set();
         vgate_bypass <= 1'b0;
-        state        <= searched ? RECHECK : SEARCH;
+        state        <= SEARCH;
     endtask
 
     // A class-C oscillator that has stopped needs the start-up bias to start
@@ -250,6 +266,7 @@ module startup_sequencer #(
         state        <= START;
         ladder_code  <= startup_code;
         vgate_bypass <= 1'b1;
+        searched     <= 1'b0;
     endtask
 
     // Keep the failing code and come down to the class-C code
@@ -265,12 +282,14 @@ module startup_sequencer #(
         end
     endtask
 
-    // Come down to one code above the code that dropped
+    // Come down to one code above the code that dropped. The start-up code is
+    // the ceiling: a drop there stops in NO_START with ceiling set.
     task automatic raise_code();
         if (ladder_code >= startup_code) begin
             stop();
         end else begin
             calibrated_code <= ladder_code + 4'd1;
+            raises          <= raises + 4'd1;
             return_to_start();
         end
     endtask

@@ -170,12 +170,13 @@ def test_calibrated_code_floor_and_recheck():
 
 
 def test_walk_time_has_one_return():
-    # 13 codes down to floor 2, back to 14 and 12 codes down to code 3
-    assert lock.walk_cycles(14, 2) == 25 * 16
-    assert lock.walk_cycles(14, 4) == 21 * 16
+    # 13 long dwells down to a drop at floor 2, then 9 short steps to code 5 and a dwell there
+    assert lock.walk_cycles(14, 2) == 13 * 28 + 9 * 4 + 28
+    assert lock.walk_cycles(14, 4) == 11 * 28 + 7 * 4 + 28
+    assert lock.walk_cycles(14, 12) == 3 * 28 + 28
     times = lock.sequence_times(125e6)
-    assert times["walk"] == pytest.approx(464 * 8e-9 + lock.RETURN_ALLOWANCE_S)
-    assert times["recheck"] == pytest.approx(2 * 16 * 8e-9)
+    assert times["walk"] == pytest.approx(492 * 8e-9 + lock.RETURN_ALLOWANCE_S)
+    assert times["recheck"] == pytest.approx(28 * 8e-9)
 
 
 def test_walk_time_rejects_floor_above_start():
@@ -183,6 +184,115 @@ def test_walk_time_rejects_floor_above_start():
         lock.walk_cycles(4, 14)
     with pytest.raises(ValueError):
         lock.walk_cycles(14, 14)
+    with pytest.raises(ValueError):
+        lock.walk_cycles(14, 0, margin=-1)
+
+
+# Core model with transistor timing
+
+def held_core(**options):
+    """Core running at code 5 in band 4, failing code 4."""
+    core = am.CoreAmplitude(failing_code=(4,) * 8, amplitude_v=(2.0,) * 8, start_cycles=2, **options)
+    for _ in range(40):
+        core.step(14, 4)
+    for _ in range(40):
+        core.step(5, 4)
+    assert core.running and core.amp_ok
+    return core
+
+
+def cycles_to_drop(core, code, band=4, limit=60):
+    for cycle in range(1, limit + 1):
+        if not core.step(code, band):
+            return cycle
+    return None
+
+
+def test_core_gate_settles_one_code_to_ten_percent_in_settle_time():
+    core = am.CoreAmplitude(settle_ns=80.0)
+    core.follow_gate(5, bypass=True)
+    for _ in range(10):
+        gate = core.follow_gate(4, bypass=True)
+    assert gate - 4 == pytest.approx(0.1, rel=1e-6)
+
+
+def test_core_engaged_gate_lags_by_filter():
+    core = am.CoreAmplitude()
+    core.follow_gate(14, bypass=True)
+    for _ in range(200):
+        gate = core.follow_gate(4, bypass=False)
+    assert 14 - gate == pytest.approx(10 * (1 - math.exp(-1)), rel=1e-3)
+
+
+def test_core_failing_code_drops_after_settling_and_fade():
+    # 80 ns to settle and 95 ns to fade: the comparator sees the drop in cycle 22 of 8 ns
+    assert cycles_to_drop(held_core(settle_ns=80.0, fade_ns=95.0), 4) == 22
+    # 40 ns and 20 ns: cycle 8
+    assert cycles_to_drop(held_core(settle_ns=40.0, fade_ns=20.0), 4) == 8
+
+
+def test_core_holds_one_code_above_failing():
+    assert cycles_to_drop(held_core(), 5, limit=200) is None
+
+
+def test_core_drop_follows_the_band():
+    core = held_core()
+    assert cycles_to_drop(core, 5, band=2, limit=100) is None
+    core.failing_code = (4, 4, 5, 4, 4, 4, 4, 4)
+    assert cycles_to_drop(core, 5, band=2) is not None
+
+
+def test_core_restarts_only_at_start_code():
+    core = held_core(fade_ns=20.0)
+    for _ in range(60):
+        core.step(3, 4)
+    assert not core.running and not core.amp_ok
+    for _ in range(20):
+        core.step(8, 4)
+    assert not core.running
+    for _ in range(20):
+        core.step(14, 4)
+    assert core.running and core.amp_ok
+
+
+def test_core_recovers_when_the_gate_returns_before_the_tank_stops():
+    core = held_core()
+    assert cycles_to_drop(core, 4) is not None
+    assert core.running
+    for _ in range(20):
+        core.step(14, 4)
+    assert core.amp_ok
+
+
+def test_core_true_failing_code_counts_low_amplitude():
+    core = am.CoreAmplitude(failing_code=(4, 4, 4, 4, 4, 4, 4, -1), amplitude_v=(2.0,) * 7 + (0.62,))
+    assert core.true_failing_code(4) == 4
+    # 0.62 V one code above failing, 0.05 V a code: 0.82 V first at code 4
+    assert core.true_failing_code(7) == 3
+
+
+def test_core_short_or_bad_input_fails():
+    with pytest.raises(ValueError):
+        am.CoreAmplitude(failing_code=(4,) * 7)
+    with pytest.raises(ValueError):
+        am.CoreAmplitude(settle_ns=0.0)
+    with pytest.raises(ValueError):
+        am.corner_core("nokit")
+
+
+def test_corner_core_takes_the_hold_runs():
+    core = am.corner_core("ss", fade_ns=50.0)
+    assert core.failing_code == am.HOLD_RUNS["ss"]["failing_code"]
+    assert core.fade_ns == 50.0
+    assert [core.true_failing_code(band) for band in range(8)] == list(am.HOLD_RUNS["ss"]["failing_code"])
+
+
+def test_code_step_lowers_frequency_above_reference():
+    model = am.LoopModel(amplitude=am.CoreAmplitude(), code_step_hz=am.CODE_STEP_HZ, code_reference=7)
+    model.amplitude.gate_code = 8.0
+    assert model.vco(5) - am.vco_frequency(5, am.V_PRESET) == pytest.approx(-30e6)
+    model.amplitude.gate_code = 6.0
+    assert model.vco(5) - am.vco_frequency(5, am.V_PRESET) == pytest.approx(30e6)
 
 
 def test_filter_keeps_charge_and_raises_vtune_for_late_feedback():

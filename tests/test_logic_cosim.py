@@ -90,8 +90,9 @@ def test_ctrl_wrapper_reset_and_start(tmp_path):
               + "+100*v(apre)+1000*(4*v(ab2)+2*v(ab1)+v(ab0))+10000*v(avb)"]
     t, v = run_deck(tmp_path, lines, "ctrl.txt")
 
-    # Filter bypassed, band 4, start-up code 14 and preset during reset, then one code down every 16 cycles
+    # Filter bypassed, band 4, start-up code 14 and preset during reset, then one code down every 28 cycles
     assert level(t, v, 10e-9) == 10000 + 4000 + 100 + 14
-    assert level(t, v, 150e-9) == 10000 + 4000 + 100 + 14
-    assert level(t, v, 400e-9) == 10000 + 4000 + 100 + 12
-    assert level(t, v, 800e-9) == 10000 + 4000 + 100 + 9
+    assert level(t, v, 300e-9) == 10000 + 4000 + 100 + 14
+    assert level(t, v, 450e-9) == 10000 + 4000 + 100 + 13
+    assert level(t, v, 680e-9) == 10000 + 4000 + 100 + 12
+    assert level(t, v, 900e-9) == 10000 + 4000 + 100 + 11

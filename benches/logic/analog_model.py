@@ -49,6 +49,27 @@ HOLD_RUNS = {
 # Amplitude gained a code above the lowest code that holds (placeholder)
 AMPLITUDE_PER_CODE_V = 0.05
 
+# Transistor timing of the core model, fastest and slowest. A one-code step of
+# the gate settles within 10% in 40 to 80 ns through the core's feeds (design
+# notes, VCO phase noise bench, section Gate bias: scratch deck of gate_bias and
+# bias on the schematic, bypass high, tt, ss and ff). A failing tank stopped 95 ns
+# after its step in vco_startup at ff on f6dd944 (band 1, code 1), and within
+# 20 ns in the scratch hold runs of the pair alone (design notes, VCO core, section
+# Class-C code, power and start-up). The model adds the fade to the settling,
+# which is the slow case.
+SETTLE_NS = (40.0, 80.0)
+FADE_NS = (20.0, 95.0)
+
+# Fraction of a code step left when a failing code stops holding
+SUSTAIN_FRACTION = 0.1
+
+# Amplitude of a stopped tank, and the tank's build-up while it holds
+STOP_V = 0.05
+BUILD_NS = 5.0
+
+# Frequency moved by one ladder code (25 to 35 MHz, the design review, third round, R33)
+CODE_STEP_HZ = -30e6
+
 
 def band_centre(band):
     """VCO frequency of a band at the preset voltage."""
@@ -144,6 +165,115 @@ class AmplitudeModel:
         return self.amp_ok
 
 
+@dataclass
+class CoreAmplitude:
+    """Class-C core with the gate, the tank and the detector timed as on transistors.
+
+    failing_code holds the highest ladder code of each band that does not hold
+    class C (-1 where every code holds), and amplitude_v the differential peak
+    one code above it. While bypassed the gate follows the ladder with the time
+    constant that settles a one-code step within 10% in settle_ns, and once
+    engaged with the filter's. A running tank holds while the gate stays
+    SUSTAIN_FRACTION of a code above the failing code. Below that it fades, and
+    amp_ok falls fade_ns after the gate went below. A stopped tank starts again
+    after start_cycles with the gate at or above start_code, and amp_ok rises
+    rise_cycles after the amplitude has passed AMP_OK_V.
+    """
+
+    failing_code: tuple = (4,) * 8
+    amplitude_v: tuple = (2.0,) * 8
+    settle_ns: float = SETTLE_NS[1]
+    fade_ns: float = FADE_NS[1]
+    start_code: int = 10
+    start_cycles: int = 100
+    rise_cycles: int = 8
+    substeps: int = 8
+    running: bool = False
+    amplitude: float = 0.0
+    fade_tau: float = None
+    start_timer: int = 0
+    good_timer: int = 0
+    amp_ok: bool = False
+    gate_code: float = None
+
+    def __post_init__(self):
+        if len(self.failing_code) != 8 or len(self.amplitude_v) != 8:
+            raise ValueError("the core needs 8 bands")
+        if not (self.settle_ns > 0 and self.fade_ns > 0 and self.substeps >= 1):
+            raise ValueError("settling, fade and substeps must be positive")
+
+    def true_failing_code(self, band):
+        """Highest code at which the walk must see amp_ok drop in a band, -1 if none."""
+        return max(code for code in range(-1, 16) if self.held_amplitude(band, code) < AMP_OK_V)
+
+    def held_amplitude(self, band, gate):
+        """Amplitude a running tank settles to at a steady gate, 0 when it does not hold."""
+        sustain = self.failing_code[band] + SUSTAIN_FRACTION
+        if gate < sustain:
+            return 0.0
+        above = gate - self.failing_code[band] - 1
+        return max(self.amplitude_v[band] + above * AMPLITUDE_PER_CODE_V, STOP_V)
+
+    def follow_gate(self, ladder, bypass, dt=T_REF):
+        """Gate bias in ladder codes after dt."""
+        if self.gate_code is None:
+            self.gate_code = float(ladder)
+        tau = self.settle_ns * 1e-9 / math.log(10) if bypass else VGATE_TAU
+        self.gate_code += (ladder - self.gate_code) * (1.0 - math.exp(-dt / tau))
+        return self.gate_code
+
+    def stop(self):
+        self.running = False
+        self.amplitude = 0.0
+        self.fade_tau = None
+        self.start_timer = 0
+
+    def step(self, ladder, band, bypass=True):
+        dt = T_REF / self.substeps
+        for _ in range(self.substeps):
+            gate = self.follow_gate(ladder, bypass, dt)
+            target = self.held_amplitude(band, gate)
+
+            # Start a stopped tank
+            if not self.running:
+                self.start_timer = self.start_timer + 1 if gate >= self.start_code else 0
+                if self.start_timer >= self.start_cycles * self.substeps:
+                    self.running = True
+                    self.amplitude = STOP_V
+                continue
+
+            # Fade to amp_ok's threshold in fade_ns from where the tank stood
+            if target == 0.0:
+                if self.fade_tau is None:
+                    ratio = max(self.amplitude / AMP_OK_V, 1.0 + 1e-6)
+                    self.fade_tau = self.fade_ns * 1e-9 / math.log(ratio)
+                self.amplitude *= math.exp(-dt / self.fade_tau)
+                if self.amplitude < STOP_V:
+                    self.stop()
+            else:
+                self.fade_tau = None
+                self.amplitude += (target - self.amplitude) * (1.0 - math.exp(-dt / (BUILD_NS * 1e-9)))
+
+        # Sample the comparator once a reference cycle
+        if self.running and self.amplitude >= AMP_OK_V:
+            self.good_timer += 1
+            self.amp_ok = self.amp_ok or self.good_timer >= self.rise_cycles
+        else:
+            self.good_timer = 0
+            self.amp_ok = False
+        return self.amp_ok
+
+
+def corner_core(corner, **options):
+    """Core with transistor timing from a corner's hold runs."""
+    try:
+        runs = HOLD_RUNS[corner]
+    except KeyError:
+        raise ValueError(f"no hold runs for corner {corner!r}") from None
+    return CoreAmplitude(failing_code=tuple(runs["failing_code"]), amplitude_v=tuple(runs["amplitude_v"]),
+                         **options)
+
+
 def corner_amplitude(corner, **options):
     """Amplitude model of a corner from its hold runs."""
     try:
@@ -189,6 +319,8 @@ class LoopModel:
     """Phase-domain loop: PFD, pump, filter and VCO, one update a cycle."""
 
     amplitude: AmplitudeModel = field(default_factory=AmplitudeModel)
+    code_step_hz: float = 0.0
+    code_reference: float = 7.0
     f_floor: float = 0.0
     f_ceiling: float = math.inf
     vc1: float = V_PRESET
@@ -203,6 +335,8 @@ class LoopModel:
 
     def vco(self, band):
         f = vco_frequency(band, self.vtune_mean)
+        if self.code_step_hz and self.amplitude.gate_code is not None:
+            f += self.code_step_hz * (self.amplitude.gate_code - self.code_reference)
         return min(max(f, self.f_floor), self.f_ceiling)
 
     def filter(self, charge):

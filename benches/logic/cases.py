@@ -7,6 +7,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge, Timer
 
 import analog_model as am
+from model import lock as lock_model
 
 # Register words
 CONTROL, DIVIDER, SEED, LADDER, BAND, PUMP, STATUS, COUNT = range(8)
@@ -39,7 +40,7 @@ def status_fields(status):
     return {"state": status & 0xF, "lock": status >> 4 & 1, "amp_ok": status >> 5 & 1,
             "band": status >> 6 & 7, "ladder": status >> 9 & 0xF, "classc": status >> 13 & 0xF,
             "failing": status >> 17 & 0xF, "failing_seen": status >> 21 & 1, "bypass": status >> 22 & 1,
-            "lowest": status >> 23 & 0xF}
+            "lowest": status >> 23 & 0xF, "ceiling": status >> 27 & 1, "raises": status >> 28 & 0xF}
 
 
 def divider_word(n):
@@ -593,15 +594,19 @@ async def amp_drop_in_search(dut):
 
 @cocotb.test()
 async def amp_drop_in_recheck(dut):
-    """amp_ok falls on the lowest band during the 16-cycle recheck."""
+    """amp_ok falls on the lowest band during the recheck: one raise and a second search."""
     # The check count leaves about 215 cycles on band 7 before the recheck
     amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7), fall_cycles=222)
     bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 7)
     found = drops(bench)
     bench.check(found == [(WALK, 3), (RECHECK, 6)], f"walk drop at code 3, then a drop in RECHECK at code 6 ({found})")
     recheck = first_cycle(bench, lambda entry: entry[1] == RECHECK)
-    bench.check(recheck is not None and first_cycle(bench, lambda entry: entry[1] == SEARCH, recheck) is None,
-                "chosen band kept, no second search")
+    again = recheck and first_cycle(bench, lambda entry: entry[1] == SEARCH, recheck)
+    bench.check(again is not None and first_cycle(bench, lambda entry: entry[1] == WALK, recheck) is None,
+                "the search runs again after the raise, without a second walk")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (3, 7, 1, 0),
+                f"status reads failing code 3, class-C code 7 after one raise ({status})")
     bench.finish()
 
 
@@ -626,4 +631,188 @@ async def no_start(dut):
     bench.log_state()
     bench.check(ended and bench.state() == NO_START, "ends in NO_START")
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0, "loop preset, pump off")
+    bench.finish()
+
+
+# Cases on the core model with transistor timing
+
+def state_sequence(bench, since=0):
+    """States in the order they were entered after since, repeats merged."""
+    sequence = []
+    for entry in bench.trace:
+        if entry[0] > since + 1 and (not sequence or sequence[-1] != entry[1]):
+            sequence.append(entry[1])
+    return sequence
+
+
+def names(states):
+    return [STATE_NAMES[state] for state in states]
+
+
+async def walk_in_band(bench, band):
+    """Walk in one band from a restart; return the status once the search has started."""
+    await bench.write(BAND, band)
+    since = bench.ref_cycles
+    await bench.write(CONTROL, RUN | RESTART)
+    reached = await bench.run_until({SEARCH, BAND_FAIL, NO_START}, round(10e-6 / am.T_REF))
+    status = status_fields(await bench.read(STATUS))
+    return reached and bench.state() == SEARCH, status, since
+
+
+def drop_delay(bench, code, since):
+    """Cycles from the step to a code until the return that the drop caused, or None."""
+    step = first_cycle(bench, lambda entry: entry[1] == WALK and entry[4] == code, since)
+    back = step and first_cycle(bench, lambda entry: entry[4] == STARTUP_CODE, step)
+    return back - step if back else None
+
+
+async def slow_core_walk(dut, name, corner):
+    """Walk every band of a corner's core at the slowest settling and fade."""
+    core = am.corner_core(corner, settle_ns=am.SETTLE_NS[1], fade_ns=am.FADE_NS[1])
+    bench = Bench(dut, name, amplitude=core)
+    await bench.start()
+    for band in range(8):
+        true_code = core.true_failing_code(band)
+        searched, status, since = await walk_in_band(bench, band)
+        bench.check(searched, f"band {band}: walk ended in the band search ({STATE_NAMES[bench.state()]})")
+        if true_code >= FLOOR_CODE:
+            expected = (1, true_code, min(true_code + MARGIN, STARTUP_CODE))
+            delay = drop_delay(bench, true_code, since)
+            timing = f", drop {delay} cycles after the step to it"
+        else:
+            expected = (0, 0, FLOOR_CODE)
+            timing = ""
+        found = (status["failing_seen"], status["failing"], status["classc"])
+        bench.check(found == expected, f"band {band}: walk records failing code {true_code} and class-C code "
+                    f"{expected[2]} (seen, failing, class C: {found}{timing})")
+    bench.finish()
+
+
+@cocotb.test()
+async def slow_fade_walk_ss(dut):
+    """The walk records the true failing code of a slow core in every band (ss hold runs)."""
+    await slow_core_walk(dut, "slow_fade_walk_ss", "ss")
+
+
+@cocotb.test()
+async def slow_fade_walk_tt(dut):
+    """The walk records the true failing code of a slow core in every band (tt hold runs)."""
+    await slow_core_walk(dut, "slow_fade_walk_tt", "tt")
+
+
+def recheck_target(band):
+    """N whose count lies 1.2 counts on the band side of its decision with the next band up.
+
+    One code higher moves every band down by CODE_STEP_HZ, about 2.9 counts,
+    which puts the same N on the other side of that decision.
+    """
+    boundary = am.expected_count(am.band_centre(band - 1)) - HALF_STEP / 16
+    return (boundary - 1.2) / 24
+
+
+async def heat_band_in_recheck(bench, core, limit_cycles, codes=None):
+    """Make the chosen band fail at the ladder code each time the recheck starts.
+
+    Returns the ladder codes of the rechecks so heated. Stops after codes
+    rechecks when codes is given, or once the run leaves the start-up states.
+    """
+    heated = []
+    for _ in range(limit_cycles):
+        await FallingEdge(bench.dut.ref_clk)
+        state = bench.state()
+        if state == RECHECK and (not heated or bench.trace[-1][1] != RECHECK):
+            band, code = int(bench.dut.band.value), int(bench.dut.ladder.value)
+            failing = list(core.failing_code)
+            failing[band] = code
+            core.failing_code = tuple(failing)
+            heated.append(code)
+            if codes is not None and len(heated) >= codes:
+                return heated
+        if state in (LOCKED, BAND_FAIL, NO_START):
+            return heated
+    return heated
+
+
+@cocotb.test()
+async def recheck_raise_searches_again(dut):
+    """A drop in the recheck raises the code by one and searches the band again."""
+    core = am.CoreAmplitude(failing_code=(4,) * 8, amplitude_v=(2.0,) * 8)
+    bench = Bench(dut, "recheck_raise_searches_again", amplitude=core)
+    bench.model.code_step_hz = am.CODE_STEP_HZ
+    bench.model.code_reference = 4 + MARGIN
+    first_band = 6
+    n = recheck_target(first_band)
+    bench.n = n
+    await bench.start()
+    await bench.set_n(n)
+    heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
+    bench.check(heated == [7] and int(dut.band.value) == first_band,
+                f"first recheck at code 7 on band {first_band} ({heated}, band {int(dut.band.value)})")
+    time_us = await lock_at(bench, 30.0, bench.reset_cycle)
+    await bench.cycles(2)
+
+    # Check the order of states, the drop and the final code and band
+    sequence = state_sequence(bench, bench.reset_cycle)
+    expected = [IDLE, START, WALK, START, DESCEND, SEARCH, RECHECK, START, DESCEND, SEARCH, RECHECK, ACQUIRE,
+                LOCKED]
+    bench.check(sequence == expected, f"states {names(sequence)}")
+    found = drops(bench)
+    bench.check(found == [(WALK, 4), (RECHECK, 7)], f"walk drop at code 4, then a drop in RECHECK at code 7 ({found})")
+    raised = am.nearest_band(bench.target - am.CODE_STEP_HZ)
+    bench.check(raised == first_band - 1 and int(dut.band.value) == raised,
+                f"second search picks band {raised}, nearest at code 8 ({int(dut.band.value)})")
+    bench.check(int(dut.ladder.value) == 8, f"ladder at class-C code 7 plus one ({int(dut.ladder.value)})")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (4, 8, 1, 0),
+                f"status reads failing code 4, class-C code 8, one raise ({status})")
+    dut._log.info("recheck_raise_searches_again: locked %.2f us after reset, two searches", time_us)
+    check_bypass(bench)
+    bench.finish()
+
+
+@cocotb.test()
+async def recheck_raises_to_ceiling(dut):
+    """Rechecks that keep dropping raise the code up to the start-up code, then stop in NO_START."""
+    core = am.CoreAmplitude(failing_code=(8,) * 8, amplitude_v=(2.0,) * 8)
+    bench = Bench(dut, "recheck_raises_to_ceiling", amplitude=core)
+    await bench.start()
+    heated = await heat_band_in_recheck(bench, core, round(60e-6 / am.T_REF))
+    bench.log_state()
+    bench.check(heated == [11, 12, 13, 14], f"rechecks at codes 11 to 14 ({heated})")
+    bench.check(bench.state() == NO_START, f"ends in NO_START ({STATE_NAMES[bench.state()]})")
+    sequence = state_sequence(bench, bench.reset_cycle)
+    bench.check(sequence.count(SEARCH) == 4 and sequence.count(WALK) == 1,
+                f"four searches and one walk ({names(sequence)})")
+    since = bench.ref_cycles
+    await bench.cycles(300)
+    bench.check(bench.states_seen(since) == {NO_START}, "NO_START holds")
+    bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.vgate_bypass.value) == 1,
+                "loop preset, pump off, filter bypassed")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 14, 3, 1),
+                f"status reads failing code 8, class-C code 14, three raises and the ceiling ({status})")
+    bench.finish()
+
+
+@cocotb.test()
+async def slow_core_cold_start(dut):
+    """Cold start with the longest walk on the slow core: a drop at the floor, lock within 20 us."""
+    core = am.CoreAmplitude(failing_code=(FLOOR_CODE,) * 8, amplitude_v=(2.0,) * 8)
+    bench = Bench(dut, "slow_core_cold_start", amplitude=core)
+    time_us = await lock_from_cold(bench)
+    bench.check(int(dut.ladder.value) == FLOOR_CODE + MARGIN,
+                f"ladder at the floor plus the margin ({int(dut.ladder.value)})")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing_seen"], status["failing"], status["raises"]) == (1, FLOOR_CODE, 0),
+                f"status reads the drop at the floor and no raise ({status})")
+
+    # Time the walk, the return and the descent against the loop model
+    walk = first_cycle(bench, lambda entry: entry[1] == WALK)
+    search = walk and first_cycle(bench, lambda entry: entry[1] == SEARCH, walk)
+    allowed = lock_model.walk_cycles() + lock_model.RETURN_ALLOWANCE_S / am.T_REF
+    cycles = search - walk if search else math.inf
+    bench.check(cycles <= allowed, f"walk with its return in {cycles} cycles, model allows {allowed:.0f}")
+    check_returned(bench, FLOOR_CODE)
+    check_bypass(bench)
+    dut._log.info("slow_core_cold_start: locked in %.2f us", time_us)
     bench.finish()

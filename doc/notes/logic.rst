@@ -3,11 +3,15 @@ Control logic
 
 The control logic (``jiafrac_ctrl``) runs the start-up sequence, the band search, the lock detector and the register block on ref_clk. The MASH 1-1-1 modulator (``mash111``) and the frequency counter run on fb_clk. Each 20-bit accumulator of the modulator is cut into four 5-bit segments that are pipelined by their carries, so no accumulator adder is wider than 5 bits. The quasi-static modulator settings cross to fb_clk in one handshaked word, the counter gate crosses as a single synchronized bit, and the count is read back only after the fb_clk side has acknowledged that the gate is closed. amp_ok, early and late pass through two-flop synchronizers.
 
-After reset the sequencer holds band 4 and the start-up ladder code (14) with the loop filter preset, the pump off and the vgate filter bypassed (``vgate_bypass`` high). It waits for amp_ok, then walks the ladder down one code every 16 cycles while amp_ok holds. The first amp_ok drop marks the failing code. The ladder then returns to the start-up code, waits for amp_ok again and steps down to the failing code plus the margin (3), which is the class-C code of this part. If the walk reaches the floor (0) and amp_ok still holds after a dwell there, the floor is the class-C code and there is no return. Once the class-C code has held for a dwell, ``vgate_bypass`` goes low and the band search starts.
+After reset the sequencer holds band 4 and the start-up ladder code (14) with the loop filter preset, the pump off and the vgate filter bypassed (``vgate_bypass`` high). It waits for amp_ok, then walks the ladder down one code a dwell (``DWELL_CYCLES``, 28 reference cycles) while amp_ok holds. The first amp_ok drop marks the failing code. The ladder then returns to the start-up code, waits for amp_ok again and steps down to the failing code plus the margin (3), which is the class-C code of this part. This descent takes ``DESCENT_CYCLES`` (4) a code, because every code on the way held for a whole dwell in the walk. The class-C code itself is held for a whole dwell, so that the gate has settled before the filter is engaged. If the walk reaches the floor (0) and amp_ok still holds after a dwell there, the floor is the class-C code and there is no return. Once the class-C code has held for a dwell, ``vgate_bypass`` goes low and the band search starts.
 
-The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets a 16-cycle amp_ok recheck before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
+The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets an amp_ok recheck of one dwell before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
 
-A drop after the class-C code is known (in the descent, the search or the recheck) bypasses the filter again, returns the ladder to the start-up code and brings it down to one code above the code that dropped. A drop in the search restarts the search on band 4, and a drop in the recheck keeps the chosen band and repeats the recheck. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it (raising the gate keeps the oscillator running) and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles, the sequencer stops in NO_START with the filter bypassed.
+A dwell must cover a one-code step of the gate, the fade of a failing tank and the latency of the detector path, because a drop that arrives after the next step is charged to the code below. On transistors a one-code step settles within 10% in 40 to 80 ns through the core's gate feeds (design notes, VCO phase noise bench, section Gate bias), and a failing tank stopped up to 95 ns after its step (design notes, Start-up, class-C hold and drift benches, section Design failures: ``vco_startup`` at ff on f6dd944, band 1, code 1). The comparator samples once a reference cycle and amp_ok passes two synchronizer flops, which adds 3 cycles. Taken end to end this is 80 + 95 + 24 = 199 ns, or 25 cycles. The dwell of 28 cycles (224 ns) leaves 3 cycles of margin. The earlier dwell of 16 cycles recorded such a code one low, which took one code off the margin.
+
+The longest walk drops at the floor: 15 dwells from code 14 down to 0, the return, 11 steps of 4 cycles down to code 3 and a dwell there, 492 cycles or 3.94 µs, plus the wait for amp_ok at the start-up code. A floor that holds takes 15 dwells (3.36 µs). The loop model counts the 492 cycles, a 0.5 µs allowance for the return and one 28-cycle recheck (``walk_cycles`` and ``sequence_times`` in ``model/lock.py``). On plan values (``python3 -m model.bench --plan all``, a development run without transistors) the model's cold start went from 18.47 to 18.66 µs with this timing, the walk with its return from 4.21 to 4.44 µs and the recheck from 0.26 to 0.22 µs.
+
+A drop after the class-C code is known (in the descent, the search or the recheck) bypasses the filter again, returns the ladder to the start-up code on the walk's band and brings it down to one code above the code that dropped. The band search then runs again from its first trial, and the recheck follows it. A drop in the recheck is handled the same way, because one code moves the VCO by 25 to 35 MHz, about half a search step, so the band chosen at the lower code may no longer be the nearest. Each such raise costs one more search and a return, 7 to 8 µs in the bench, so a part that needs one can miss 20 µs (recheck_raise_searches_again locks in 22.70 µs, walk_ff at N = 12.8 in 19.71 µs). STATUS counts the raises since the last walk. The start-up code is the ceiling: a drop at the start-up code stops the sequencer in NO_START with the filter bypassed and the loop preset, and STATUS bit 27 tells this case apart from a part that never started. Since every raise lifts the class-C code by at least one, a part makes at most as many raises as there are codes between its class-C code and the start-up code. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it (raising the gate keeps the oscillator running) and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles, the sequencer stops in NO_START with the filter bypassed.
 
 The sequencer state can be read from the ``state`` port and from STATUS.
 
@@ -16,19 +20,19 @@ Code  State       Meaning
 ===== =========== =====================================================
 0     IDLE        reset, run cleared or restart written
 1     START       start-up code, waiting for amp_ok
-2     WALK        stepping the ladder down until amp_ok drops or the floor holds
+2     WALK        stepping the ladder down a dwell a code until amp_ok drops or the floor holds
 3     SEARCH      band search, filter preset, modulator off, ratio 8
 4     RECHECK     amp_ok check on the chosen band
 5     ACQUIRE     loop closed, modulator on, waiting for lock
 6     LOCKED      lock flag set
 7     BAND_FAIL   the chosen band lies more than 0.45 W from the target
 8     NO_START    no amplitude at the start-up code
-9     DESCEND     stepping to the class-C code after a return, dwell there
+9     DESCEND     stepping to the class-C code after a return, 4 cycles a code, dwell there
 ===== =========== =====================================================
 
 ``vgate_bypass`` is high in IDLE, START, WALK, DESCEND and NO_START, and low in the other states and in manual mode.
 
-The register block is an APB3 slave on ref_clk with word addresses. PREADY is always high, and a write to STATUS or COUNT returns PSLVERR.
+The register block is an APB3 slave on ref_clk with word addresses. PREADY is always high, and a write to STATUS or COUNT returns PSLVERR. STATUS bits 27 to 31 are new in this version and read 0 in the previous one. Every other field keeps its place and reset value, and the dwells are parameters, not registers.
 
 ====== ======== ======= ======= ==========================================================
 Offset Name     Bits    Reset   Function
@@ -56,6 +60,8 @@ Offset Name     Bits    Reset   Function
 0x18   STATUS   21      RO      a walk drop was seen (0 when the floor held)
 0x18   STATUS   22      RO      vgate_bypass
 0x18   STATUS   26:23   RO      lowest class-C code allowed, one above the code that last lost amp_ok in the loop (0 before any loss)
+0x18   STATUS   27      RO      class-C code at the start-up code (ceiling), 0 in manual mode
+0x18   STATUS   31:28   RO      raises of the class-C code since the last walk (drops in the descent, the search or the recheck)
 0x1C   COUNT    11:0    RO      last fb_clk count of the band search
 ====== ======== ======= ======= ==========================================================
 
@@ -83,7 +89,8 @@ LOSS_WINDOW          16      cycles in the loss-of-lock window
 LOSS_ERRORS          4       flagged cycles in the window that drop lock
 SEARCH_HALF_STEP     51      half a band step in sixteenths of a count (1% of 24 N at N = 13.2)
 SEARCH_ACCEPT        82      acceptance limit of the check count in sixteenths of a count (0.45 x 3.6% of 24 N)
-DWELL_CYCLES         16      reference cycles at each ladder code and in the recheck
+DWELL_CYCLES         28      reference cycles at each code of the walk, at the class-C code and in the recheck
+DESCENT_CYCLES       4       reference cycles a code in the descent after a return
 ==================== ======= ==========================================================
 
 A bench can start the logic in a chosen state by building its own copy of the wrapper with Verilator ``-G`` options. No test-only mode is involved, because a product part can reach the same state through the registers.
@@ -113,42 +120,66 @@ The modulator loads SEED while it is off and starts a few fb_clk cycles after th
 
 The behavioural loop has eight bands 2% apart, 3.6% wide over 0.30 to 0.85 V around 3.0 to 3.58 GHz. The pump (30 uA) charges C2 (3 pF) and shares through R1 (18 kOhm) with C1 (90 pF) once per reference cycle. The PFD saturates and slips whole cycles, and the lock sampler flags errors beyond 2 ns. The gate bias follows the ladder at once while ``vgate_bypass`` is high and with a 1.6 us time constant while it is low. The oscillator starts 100 cycles after the gate reaches code 10, stops at once below a hold code of the band, and gives amp_ok 8 cycles after the gate reaches an amplitude code of the band. amp_ok falls 4 cycles after the gate leaves the amplitude code, and at once when the oscillator stops.
 
-The walk cases take their core from ``HOLD_RUNS`` in ``benches/logic/analog_model.py``, one row a corner with the failing code and the class-C amplitude of each band. The rows are meant to hold what the transistor hold runs of the ``vco_startup`` bench give. Every value in them is still a placeholder, so the walk_tt, walk_ss and walk_ff results below say that the logic follows its rule on such a core, not that a real part locks. When you replace a row, keep -1 for a band that holds at every code down to the floor.
+The cases named slow_fade_walk_ss, slow_fade_walk_tt, recheck_raise_searches_again, recheck_raises_to_ceiling and slow_core_cold_start run on a core model with transistor timing instead (``CoreAmplitude``). While the filter is bypassed its gate follows the ladder with the time constant that settles a one-code step within 10% in 80 ns, the slow end of the 40 to 80 ns above. A running tank holds while the gate stays a tenth of a code above its band's failing code. Below that its amplitude decays, so that amp_ok falls 95 ns later. A failing code therefore drops amp_ok 175 ns after its step, the slowest settling and the slowest fade added together. The tank restarts as in the simpler model, amp_ok rises after 8 cycles above 0.8 V, and the VCO can move by ``CODE_STEP_HZ`` (-30 MHz) a code when a case sets it.
 
-======================== ========================================================================= ======
-Case                     Checks                                                                    Result
-======================== ========================================================================= ======
-cold_start               lock within 20 us (14.64 us), walk drop at code 4, class-C code 7, 50 ppm passed
-band_fail_above          N = 14.5 ends in BAND_FAIL and stays preset                               passed
-band_fail_below          N = 11.8 ends in BAND_FAIL and stays preset                               passed
-band_boundaries          one count either side of each of the 7 band decisions                     passed
-offset_plus_1000ppm      no lock in 40 us with the VCO held 1000 ppm fast                          passed
-offset_minus_1000ppm     no lock in 40 us with the VCO held 1000 ppm slow                          passed
-loss_of_lock             VCO pulled 0.5% after lock, lock drops within 300 cycles (56)             passed
-walk_tt                  tt row at N = 12.8 and 13.44: code 7, lock in 16.18 and 14.79 us          passed
-walk_ss                  ss row at N = 12.8 and 13.44: code 9, lock in 15.84 and 14.11 us          passed
-walk_ff                  ff row: floor holds, recheck raises band 5 to code 1, 18.86 and 13.50 us  passed
-walk_floor               every code holds: class-C code 0, no return, no failing code in STATUS;   passed
-                         then a stop in lock: the rerun holds at the floor and relocks at code 1
-                         in 14.10 us, STATUS lowest code 1
-amp_lost_in_lock         oscillator stops in LOCKED at code 7: whole sequence reruns, relock at    passed
-                         code 10 (above 7) in 14.61 us, STATUS lowest code 8
-amp_lost_in_acquisition  oscillator stops in ACQUIRE at code 7: whole sequence reruns, lock at     passed
-                         code 10 (above 7) in 14.78 us, STATUS lowest code 8
-amp_lost_at_startup_code class-C code bounded at 14, a stop in lock ends in NO_START, bypassed     passed
-amp_drop_after_search    amp_ok falls 400 cycles late on band 5 at code 6, lost in ACQUIRE: one    passed
-                         rerun, lock on band 5 at code 7 in 28.40 us (limit 40 us)
-amp_drop_in_search       drop on band 7 in the check count: search reruns, lock at code 8          passed
-amp_drop_in_recheck      drop on band 7 in the recheck: band kept, lock at code 7                  passed
-classc_stop              walk drop at code 6, restart at 14, lock at code 9                        passed
-no_start                 oscillator never starts, NO_START with the loop preset                    passed
-======================== ========================================================================= ======
+The walk cases take their core from ``HOLD_RUNS`` in ``benches/logic/analog_model.py``, one row a corner with the failing code and the class-C amplitude of each band. The rows are meant to hold what the transistor hold runs of the ``vco_startup`` bench give. Every value in them is still a placeholder, so the walk_tt, walk_ss, walk_ff and slow_fade_walk results below say that the logic follows its rule on such a core, not that a real part locks. When you replace a row, keep -1 for a band that holds at every code down to the floor.
+
+============================ ===================================================================== ======
+Case                         Checks                                                                Result
+============================ ===================================================================== ======
+cold_start                   lock within 20 us (15.06 us), walk drop at code 4, class-C code 7,    passed
+                             50 ppm
+band_fail_above              N = 14.5 ends in BAND_FAIL and stays preset                           passed
+band_fail_below              N = 11.8 ends in BAND_FAIL and stays preset                           passed
+band_boundaries              one count either side of each of the 7 band decisions                 passed
+offset_plus_1000ppm          no lock in 40 us with the VCO held 1000 ppm fast                      passed
+offset_minus_1000ppm         no lock in 40 us with the VCO held 1000 ppm slow                      passed
+loss_of_lock                 VCO pulled 0.5% after lock, lock drops within 300 cycles (58)         passed
+walk_tt                      tt row at N = 12.8 and 13.44: code 7, lock in 16.66 and 15.31 us      passed
+walk_ss                      ss row at N = 12.8 and 13.44: code 9, lock in 16.18 and 14.70 us      passed
+walk_ff                      ff row: floor holds. At N = 12.8 band 5 drops in the search at code   passed
+                             0, the search reruns at code 1, lock in 19.71 us. At N = 13.44
+                             code 0, 14.86 us
+walk_floor                   every code holds: class-C code 0, no return, no failing code in       passed
+                             STATUS; then a stop in lock: the rerun holds at the floor and
+                             relocks at code 1 in 15.84 us, STATUS lowest code 1
+amp_lost_in_lock             oscillator stops in LOCKED at code 7: whole sequence reruns, relock   passed
+                             at code 10 (above 7) in 14.98 us, STATUS lowest code 8
+amp_lost_in_acquisition      oscillator stops in ACQUIRE at code 7: whole sequence reruns, lock    passed
+                             at code 10 (above 7) in 15.16 us, STATUS lowest code 8
+amp_lost_at_startup_code     class-C code bounded at 14, a stop in lock ends in NO_START,          passed
+                             bypassed
+amp_drop_after_search        amp_ok falls 400 cycles late on band 5 at code 6, lost in ACQUIRE:    passed
+                             one rerun, lock on band 5 at code 7 in 28.74 us (limit 40 us)
+amp_drop_in_search           drop on band 7 in the check count: search reruns, lock at code 8 in   passed
+                             20.96 us (limit 40 us)
+amp_drop_in_recheck          drop on band 7 in the recheck at code 6: one raise, the search        passed
+                             reruns without a second walk, lock at code 7 in 23.82 us
+classc_stop                  walk drop at code 6, restart at 14, lock at code 9                    passed
+no_start                     oscillator never starts, NO_START with the loop preset                passed
+slow_fade_walk_ss            slow core from the ss row, a walk in each of the 8 bands: STATUS      passed
+                             reads the true failing code (5 to 8) and class-C code every time,
+                             the drop came 25 cycles after the step to the failing code
+slow_fade_walk_tt            the same from the tt row (failing codes 3 to 5)                       passed
+recheck_raise_searches_again drop in the recheck at code 7 on band 6: states IDLE, START, WALK,    passed
+                             START, DESCEND, SEARCH, RECHECK, START, DESCEND, SEARCH, RECHECK,
+                             ACQUIRE, LOCKED; the search at code 8 picks band 5, lock at code 8
+                             in 22.70 us, STATUS one raise
+recheck_raises_to_ceiling    every recheck drops: rechecks at codes 11, 12, 13 and 14, four        passed
+                             searches, then NO_START, preset and bypassed, STATUS three raises
+                             and ceiling set
+slow_core_cold_start         slow core failing at the floor, the longest walk: lock within 20 us   passed
+                             (16.09 us) at code 3; walk, return and descent in 500 cycles against
+                             the 554 that the loop model allows
+============================ ===================================================================== ======
 
 Each walk case also checks the STATUS readback of the failing code and the class-C code, that the ladder went back to the start-up code after a drop, and that ``vgate_bypass`` was high in exactly the start-up states on every cycle. The lock times count from reset or from the restart write, so they include the model's 100-cycle start.
 
-These results are from the behavioural model, not from circuit simulation, in the ``signoff sim signoff/jiafrac.toml logic`` run of this version. The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. With the planted fault ``tests/faults/sequencer_backs_up_one_code.patch`` applied to a copy, which backs the ladder up one code after a drop instead of returning to the start-up code, 15 of the 19 cases fail.
+These results are from the behavioural model, not from circuit simulation, in the ``signoff sim signoff/jiafrac.toml logic`` run of this version (24 cases, about 20 s). The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. In recheck_raise_searches_again the case makes the chosen band fail at the ladder code as the recheck starts, which stands in for a band that is weak at that code. The target lies 1.2 counts on one side of the decision between bands 5 and 6 at code 7, and one code higher moves it about 1.7 counts past that decision, so a search that was not rerun would lock on the wrong band. With the planted fault ``tests/faults/sequencer_backs_up_one_code.patch`` applied to a copy, which backs the ladder up one code after a drop instead of returning to the start-up code, 20 of the 24 cases fail.
 
-The recheck only catches a weak band if amp_ok falls within its 16 cycles. A detector that falls later, or a band that is weak only at the chosen code, loses amp_ok once the loop is closed. The rerun then keeps its class-C code above the lost code, so each such loss costs one more sequence (amp_drop_after_search locks 28.40 us after reset, against 14.64 us for cold_start) and raises the code by at least one. A part can therefore rerun at most as many times as there are codes between the class-C code and the start-up code before it locks or stops in NO_START. A part whose failing code has drifted up still gets the walk's failing code plus the margin when that is higher, as in amp_lost_in_lock.
+The dwell was checked against the slow core by building the bench with other values of ``DWELL_CYCLES`` (scratch runs of slow_fade_walk_ss, slow_fade_walk_tt and slow_core_cold_start). With 16 and with 24 cycles all three fail, and every band records its failing code one low. With 25 cycles they pass, so the product's 28 cycles leave 3 cycles.
+
+The recheck only catches a weak band if amp_ok falls within its dwell. A detector that falls later, or a band that is weak only at the chosen code, loses amp_ok once the loop is closed. The rerun then keeps its class-C code above the lost code, so each such loss costs one more sequence (amp_drop_after_search locks 28.74 us after reset, against 15.06 us for cold_start) and raises the code by at least one. A part can therefore rerun at most as many times as there are codes between the class-C code and the start-up code before it locks or stops in NO_START. A part whose failing code has drifted up still gets the walk's failing code plus the margin when that is higher, as in amp_lost_in_lock.
 
 The design failures met so far are described below, each with its cause and fix.
 
@@ -173,3 +204,7 @@ The first version of the walk left ``vgate_bypass`` low for one cycle after a re
 The first version of the rerun after a loss of amp_ok in the loop walked again without any memory of the lost code. With a detector that fell 400 cycles after the chosen band was reached (amp_drop_after_search), the walk found the same failing code, the recheck passed, and the loop lost amp_ok again, for ever. The case was taken out instead of the design being fixed, which hid the fault. The rerun now keeps its class-C code at least one above the lost code, and the case is back in.
 
 The first walk cases expected the default core to drop at code 3, its hold code minus one. amp_ok in fact drops at code 4, where the oscillator still runs but below its amplitude code, so the sequencer's failing code of 4 and class-C code of 7 were right and the expectations were changed.
+
+The walk recorded the failing code one low (the design review, third round, R28). Its dwell of 16 cycles (128 ns) was shorter than a one-code step's settling and a failing tank's fade, so amp_ok dropped in the next dwell. Making every dwell long enough put the worst cold start over 20 µs (R32). The walk now dwells 28 cycles only on its way down and in the recheck, and the descent after the return steps at 4 cycles a code. The slow_fade_walk cases check the recorded code on a core with the transistor timing.
+
+A drop in the recheck raised the code and repeated only the recheck (R33). One code moves the VCO by about half a search step, so the band chosen at the lower code could lock far from its preset, with little room for drift. Every return now searches the band again, and the amp_drop_in_recheck case, which had checked that the band was kept, now checks that the search reruns.

@@ -35,7 +35,8 @@ module ctrl_cosim #(
     parameter int          LOSS_ERRORS = 4,
     parameter int          SEARCH_HALF_STEP = 51,
     parameter int          SEARCH_ACCEPT = 82,
-    parameter int          DWELL_CYCLES = 16
+    parameter int          DWELL_CYCLES = 28,
+    parameter int          DESCENT_CYCLES = 4
 ) (
     input  logic [5:0]  in,
     output logic [18:0] out
@@ -63,7 +64,8 @@ module ctrl_cosim #(
         .LOSS_ERRORS        (LOSS_ERRORS),
         .SEARCH_HALF_STEP   (SEARCH_HALF_STEP),
         .SEARCH_ACCEPT      (SEARCH_ACCEPT),
-        .DWELL_CYCLES       (DWELL_CYCLES)
+        .DWELL_CYCLES       (DWELL_CYCLES),
+        .DESCENT_CYCLES     (DESCENT_CYCLES)
     ) control (
         .ref_clk      (in[5]),
         .fb_clk       (in[4]),
