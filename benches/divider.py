@@ -3,16 +3,18 @@
 import argparse
 import os
 import shutil
-import subprocess
 import sys
+import time
 
 import numpy as np
 
-ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-STDCELLS = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-MASH_LIB = os.path.join(ROOT, "build/cosim/mash_cosim.so")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import corner  # noqa: E402
+from corner import MeasureError, print_figure  # noqa: E402
+
+MMD = corner.ROOT / "spice" / "mmd.spice"
+MASH_LIB = corner.ROOT / "build" / "cosim" / "mash_cosim.so"
 
 F_IN = 1.79e9
 STEPS_PER_CYCLE = 50
@@ -35,14 +37,10 @@ MASH_SEED = 1856
 MASH_PERIODS = 8
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_wrdata(path, count):
     """Return time and `count` columns from an ngspice wrdata file."""
     if not os.path.isfile(path):
-        raise MeasureError(f"{path} is missing")
+        raise MeasureError(f"divider: {path} is missing")
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
@@ -151,19 +149,12 @@ def locate(ratios, wanted):
 
 
 def run_ngspice(workdir, name, deck):
-    path = os.path.join(workdir, name + ".spice")
-    with open(path, "w") as handle:
-        handle.write(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, env=env, capture_output=True, text=True)
-    with open(os.path.join(workdir, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice failed on {name} (exit {result.returncode})")
-    for line in (result.stdout + result.stderr).splitlines():
+    """Run one deck and return its log, refusing a reported error."""
+    output = corner.run_deck(deck, workdir, name)
+    for line in output.splitlines():
         if line.lower().startswith("error") or "simulation interrupted" in line.lower():
             raise MeasureError(f"ngspice reported on {name}: {line.strip()}")
-    return result.stdout
+    return output
 
 
 def read_measure(output, name):
@@ -188,9 +179,9 @@ def deck_head(title, header, netlist, vdd, fin):
         f".include {netlist}",
     ]
     if not any(includes_stdcells(path) for path in (header, netlist)):
-        lines.append(f".include {STDCELLS}")
+        lines.append(f".include {corner.STDCELLS}")
     lines += [
-        f".include {os.path.join(ROOT, 'spice/mmd.spice')}",
+        f".include {MMD}",
         ".options method=trap",
         "",
         "* Supplies, MMD apart from the bench",
@@ -290,7 +281,7 @@ def flop_deck(header, vdd):
         f".include {header}",
     ]
     if not includes_stdcells(header):
-        lines.append(f".include {STDCELLS}")
+        lines.append(f".include {corner.STDCELLS}")
     lines += [
         ".options method=trap",
         f"vdd vdd 0 {vdd}",
@@ -317,24 +308,28 @@ def main():
                         help="staircase of ratios, for frequency sweeps by hand")
     parser.add_argument("--skip-mash", action="store_true", help="leave out the MASH sequence")
     args = parser.parse_args()
+    started = time.monotonic()
+    try:
+        return measure(args)
+    finally:
+        corner.report_time("divider", started)
 
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        print(f"divider: environment lacks {', '.join(missing)}", file=sys.stderr)
+
+def measure(args):
+    try:
+        site = corner.Corner.from_env(bench="divider")
+        for path in (MASH_LIB, MMD):
+            if not path.is_file():
+                raise MeasureError(f"divider: {path} is missing")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
         return 2
-    workdir = os.path.abspath(os.environ["SIGNOFF_DIR"])
-    header = os.path.abspath(os.environ["SIGNOFF_HEADER"])
-    netlist = os.path.abspath(os.environ["SIGNOFF_NETLIST"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
+    workdir = str(site.workdir)
+    header = str(site.header)
+    netlist = str(site.netlist)
+    vdd = site.vdd
     fin = args.fin
-    for path in (header, netlist, SPICEINIT, MASH_LIB, os.path.join(ROOT, "spice/mmd.spice")):
-        if not os.path.isfile(path):
-            print(f"divider: {path} is missing", file=sys.stderr)
-            return 2
-    os.makedirs(workdir, exist_ok=True)
-    shutil.copy(SPICEINIT, os.path.join(workdir, ".spiceinit"))
-    print(f"divider: corner {os.environ['SIGNOFF_CORNER']} at {vdd} V, input clock {fin / 1e9:.3f} GHz", flush=True)
+    print(f"divider: corner {site.name} at {vdd} V, input clock {fin / 1e9:.3f} GHz", flush=True)
 
     try:
         # Measure the kit flip-flop that stands for the MASH output register
@@ -395,17 +390,17 @@ def main():
         print(f"divider: ratio {ratio} counted as {count} (period {index})", flush=True)
     sequence_errors = len(pattern_errors) + len(mash_errors)
     period = 1 / fin
-    print(f"held_periods = {len(staircase_counts)}")
-    print(f"held_errors = {len(held_errors)}")
-    print(f"sequence_periods = {len(pattern_counts) + len(mash_counts)}")
-    print(f"sequence_errors = {sequence_errors}")
-    print(f"mode_crossings = {crossings}")
-    print(f"ratio_errors = {len(held_errors) + sequence_errors}")
-    print(f"clk_to_out_ps = {float(np.mean(np.concatenate([stair_lag, lag]))) * 1e12:.1f}")
-    print(f"clk_to_out_spread_ps = {float(np.ptp(np.concatenate([stair_lag, lag]))) * 1e12:.2f}")
+    print_figure("held_periods", len(staircase_counts))
+    print_figure("held_errors", len(held_errors))
+    print_figure("sequence_periods", len(pattern_counts) + len(mash_counts))
+    print_figure("sequence_errors", sequence_errors)
+    print_figure("mode_crossings", crossings)
+    print_figure("ratio_errors", len(held_errors) + sequence_errors)
+    print_figure("clk_to_out_ps", float(np.mean(np.concatenate([stair_lag, lag]))) * 1e12, decimals=1)
+    print_figure("clk_to_out_spread_ps", float(np.ptp(np.concatenate([stair_lag, lag]))) * 1e12, decimals=2)
     if power is not None:
-        print(f"mmd_power_mw = {power * 1e3:.3f}")
-    print(f"input_period_ps = {period * 1e12:.1f}")
+        print_figure("mmd_power_mw", power * 1e3, decimals=3)
+    print_figure("input_period_ps", period * 1e12, decimals=1)
     return 0
 
 

@@ -14,9 +14,8 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_lib as lib  # noqa: E402
+from corner import STDCELLS, Corner, MeasureError, print_figure, report_time  # noqa: E402
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-STDCELL = f"{PDK_ROOT}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BEHAV = ROOT / "spice" / "behav_vco_div.spice"
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -46,23 +45,6 @@ def log(message):
     print(f"loop: {message}", flush=True)
 
 
-class Corner:
-    def __init__(self, env):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD")
-                   if not env.get(name)]
-        if missing:
-            raise lib.MeasureError("missing " + ", ".join(missing))
-        self.name = env.get("SIGNOFF_CORNER", "unnamed")
-        self.workdir = Path(env["SIGNOFF_DIR"]).resolve()
-        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-        self.vdd = float(env["SIGNOFF_VDD"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise lib.MeasureError(f"{path} does not exist")
-        self.workdir.mkdir(parents=True, exist_ok=True)
-
-
 # Logic for ngspice
 
 def build_cosim(corner, source, name, parameters):
@@ -84,7 +66,7 @@ def build_cosim(corner, source, name, parameters):
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, timeout=900)
     library = folder / f"{name}.so"
     if result.returncode != 0 or not library.is_file():
-        raise lib.MeasureError(f"logic build failed, see {folder / 'vlnggen.log'}")
+        raise MeasureError(f"logic build failed, see {folder / 'vlnggen.log'}")
     return library
 
 
@@ -131,12 +113,12 @@ def behav_fit(curve, v_centre):
     offset = np.asarray(curve.vtune, dtype=float) - v_centre
     degree = min(3, offset.size - 1)
     if degree < 1:
-        raise lib.MeasureError(f"band {curve.band} has fewer than two sweep points")
+        raise MeasureError(f"band {curve.band} has fewer than two sweep points")
     coefficients = np.polyfit(offset, curve.freq, degree)
     k3, k2, k1, f0 = np.concatenate((np.zeros(3 - degree), coefficients))
     error = np.max(np.abs(np.polyval(coefficients, offset) / curve.freq - 1))
     if error > 2e-3:
-        raise lib.MeasureError(f"polynomial misses the band {curve.band} sweep by {error * 100:.2f} %")
+        raise MeasureError(f"polynomial misses the band {curve.band} sweep by {error * 100:.2f} %")
     return {"f0": f0, "v0": v_centre, "k1": k1, "k2": k2, "k3": k3}
 
 
@@ -156,7 +138,7 @@ def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
     lines = [
         "* jiafrac settling run",
         f".include {corner.header}",
-        f".include {STDCELL}",
+        f".include {STDCELLS}",
         f".include {corner.netlist}",
         f".include {BEHAV}",
         ".option method=trap",
@@ -222,14 +204,14 @@ def settle_measure(table, vdd, n_exact, fit):
     # Find where the loop closes: preset falls
     released = lib.edge_times(t, table["preset"], half, rising=False)
     if released.size == 0:
-        raise lib.MeasureError("preset was never released")
+        raise MeasureError("preset was never released")
     closed = released[0]
     state = [int(table[f"state{k}"][-1] > half) for k in (3, 2, 1, 0)]
 
     # Ratio of each fb period, read mid-period from the latched word
     fb_after = fb[fb > closed]
     if fb_after.size < 200:
-        raise lib.MeasureError("too few fb edges after the loop closed")
+        raise MeasureError("too few fb edges after the loop closed")
     middle = 0.5 * (fb_after[1:] + fb_after[:-1])
     ratios = np.rint(np.interp(middle, t, table["ratio"])).astype(int)
 
@@ -252,7 +234,7 @@ def settle_measure(table, vdd, n_exact, fit):
     # Find where the modulator takes over from the search ratio
     running = np.nonzero(ratios != 8)[0]
     if running.size == 0:
-        raise lib.MeasureError("the modulator never took over")
+        raise MeasureError("the modulator never took over")
     landing = int(np.searchsorted(ref_after, fb_after[running[0]] + T_REF / 2))
     nearest = int(np.argmin(np.abs(fb_after - ref_after[landing])))
     return {
@@ -289,10 +271,10 @@ def finish_settling(corner, job, fit, n_exact):
     text = lib.finish_ngspice(job[0])
     log(f"settling run: {time.monotonic() - job[1]:.0f} s of ngspice")
     if "settle: transient done" not in text:
-        raise lib.MeasureError("settling transient did not finish")
+        raise MeasureError("settling transient did not finish")
     table = lib.read_wrdata(str(corner.workdir / "settle.txt"), SETTLE_SAVED)
     if table["time"][-1] < 0.999 * SETTLE_STOP:
-        raise lib.MeasureError(f"settling run stopped at {table['time'][-1] * 1e6:.3f} us")
+        raise MeasureError(f"settling run stopped at {table['time'][-1] * 1e6:.3f} us")
     return settle_measure(table, corner.vdd, n_exact, fit)
 
 
@@ -339,7 +321,7 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
     lines = [
         f"* jiafrac ten-cycle run, {title}",
         f".include {corner.header}",
-        f".include {STDCELL}",
+        f".include {STDCELLS}",
         f".include {corner.netlist}",
         f".include {ROOT / 'spice' / 'coil.spice'}",
         f".include {ROOT / 'spice' / 'mmd.spice'}",
@@ -457,7 +439,7 @@ def choose_seed(n_int, frac_top, cycles):
         up, down = crossings_15_16(ratios)
         if up and down:
             return seed_top, ratios
-    raise lib.MeasureError("no seed crosses 15/16 both ways")
+    raise MeasureError("no seed crosses 15/16 both ways")
 
 
 def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
@@ -476,7 +458,7 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     started = time.monotonic()
     text = lib.run_ngspice(str(deck), str(corner.workdir))
     if "ten: ten_first done" not in text:
-        raise lib.MeasureError("first pass did not finish")
+        raise MeasureError("first pass did not finish")
     log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s")
     first = lib.read_wrdata(str(corner.workdir / "ten_first.txt"), ["ref_clk", "ref", "fb"])
     half = corner.vdd / 2
@@ -485,7 +467,7 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     inner_edges = lib.edge_times(first["time"], first["ref"], half)
     later = fb_first[fb_first > TEN_SETTLE]
     if later.size == 0 or pin_edges.size == 0 or inner_edges.size != pin_edges.size:
-        raise lib.MeasureError("first pass gave no usable fb or ref edges")
+        raise MeasureError("first pass gave no usable fb or ref edges")
     start = later[0]
     buffer_delay = float(np.median(inner_edges - pin_edges))
 
@@ -502,11 +484,11 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     started = time.monotonic()
     text = lib.run_ngspice(str(deck), str(corner.workdir))
     if "ten: ten done" not in text:
-        raise lib.MeasureError("ten-cycle transient did not finish")
+        raise MeasureError("ten-cycle transient did not finish")
     log(f"ten-cycle run: {time.monotonic() - started:.0f} s of ngspice")
     table = lib.read_wrdata(str(corner.workdir / "ten.txt"), TEN_SAVED)
     if table["time"][-1] < 0.999 * stop:
-        raise lib.MeasureError(f"ten-cycle run stopped at {table['time'][-1] * 1e9:.2f} ns")
+        raise MeasureError(f"ten-cycle run stopped at {table['time'][-1] * 1e9:.2f} ns")
     return ten_measure(table, corner.vdd, first_ref + buffer_delay)
 
 
@@ -518,7 +500,7 @@ def ten_measure(table, vdd, first_ref):
     fb = lib.edge_times(t, table["fb"], half)
     judged_ref = ref[ref > first_ref - T_REF / 4][:TEN_CYCLES]
     if judged_ref.size != TEN_CYCLES:
-        raise lib.MeasureError(f"{judged_ref.size} judged ref edges, expected {TEN_CYCLES}")
+        raise MeasureError(f"{judged_ref.size} judged ref edges, expected {TEN_CYCLES}")
 
     # Count VCO cycles in each divider period of the window
     vco = lib.edge_times(t, table["outp"] - table["outn"], 0.0)
@@ -526,7 +508,7 @@ def ten_measure(table, vdd, first_ref):
     counts = lib.cycle_counts(vco, window_fb)
     before = fb[fb < window_fb[0]]
     if before.size < MMD_LATENCY:
-        raise lib.MeasureError("no divider period before the window to read the first ratio from")
+        raise MeasureError("no divider period before the window to read the first ratio from")
     edges_for_ratio = np.concatenate((before[-MMD_LATENCY:], window_fb))
     middle = 0.5 * (edges_for_ratio[1:] + edges_for_ratio[:-1])
     bits = [table[f"p{k}"] for k in (4, 3, 2, 1, 0)]
@@ -562,11 +544,11 @@ def response_error_pct(run, model, scale):
     run = np.asarray(run, dtype=float)
     model = np.asarray(model, dtype=float)
     if run.size == 0 or run.shape != model.shape:
-        raise lib.MeasureError("responses do not pair up")
+        raise MeasureError("responses do not pair up")
     if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model))):
-        raise lib.MeasureError("a response holds a missing cycle")
+        raise MeasureError("a response holds a missing cycle")
     if not scale > 0:
-        raise lib.MeasureError("comparison scale must be positive")
+        raise MeasureError("comparison scale must be positive")
     return 100 * float(np.sqrt(np.mean((run - model) ** 2))) / scale
 
 
@@ -582,7 +564,7 @@ def settle_comparison(settle, params, fit):
     start = settle["landing_index"]
     cycles = min(SETTLE_COMPARED, settle["freq_error_ppm"].size - start)
     if cycles < SETTLE_COMPARED // 2:
-        raise lib.MeasureError("too few settling cycles to compare")
+        raise MeasureError("too few settling cycles to compare")
 
     def slope(v):
         dv = v - fit["v0"]
@@ -639,10 +621,6 @@ FIGURES = ["settle_ppm", "count_errors", "wrong_sign_cycles", "step_error_pct", 
            "power_mw", "duty_pct"]
 
 
-def print_figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
-
-
 def loop_work(corner, nominal, details):
     from model import lock
     import vco_lib
@@ -652,12 +630,12 @@ def loop_work(corner, nominal, details):
     curves, presets = details["curves"], details["presets"]
     bands = [b for b in lock.candidate_bands(presets, target, F_REF) if b in curves]
     if not bands:
-        raise lib.MeasureError("no measured band can hold the target")
+        raise MeasureError("no measured band can hold the target")
     band = min(bands, key=lambda b: abs(presets[b] - target))
     classc = vco_lib.classc_code(corner.name)
     v_lock = curves[band].vtune_at(target)
     if v_lock is None:
-        raise lib.MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+        raise MeasureError(f"band {band} does not reach {target / 1e9:.4f} GHz")
     fit = behav_fit(curves[band], v_lock)
     preset_ppm = (float(behav_frequency(fit, nominal.v_preset)) / target - 1) * 1e6
     log(f"band {band}, lock at vtune {v_lock:.4f} V, preset {nominal.v_preset:.4f} V is {preset_ppm:.0f} ppm off")
@@ -670,7 +648,7 @@ def loop_work(corner, nominal, details):
         settle_job = start_settling(corner, fit, n_int, n_frac, band, classc, nominal.v_preset)
         if os.environ.get("LOOP_JOBS", "2") == "1":
             lib.finish_ngspice(settle_job[0])
-    except (lib.MeasureError, subprocess.SubprocessError) as problem:
+    except (MeasureError, subprocess.SubprocessError) as problem:
         failures.append(f"settling run: {problem}")
         settle_job = None
 
@@ -688,7 +666,7 @@ def loop_work(corner, nominal, details):
         log("ten-cycle run: phase error (ps) " + " ".join(f"{e * 1e12:.0f}" for e in ten["phase_error_s"]))
         log("ten-cycle run: charge (fC) " + " ".join(f"{q * 1e15:.1f}" for q in ten["charge_c"]))
         log(f"ten-cycle run: early {ten['early_flags']}, late {ten['late_flags']}")
-    except (lib.MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+    except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
         failures.append(f"ten-cycle run: {problem}")
 
     # Finish the settling run
@@ -704,7 +682,7 @@ def loop_work(corner, nominal, details):
             error, f_error = settle_comparison(settle, nominal, fit)
             results["settle_error_pct"] = error
             log(f"settling run: model compared from {f_error:.0f} ppm over {SETTLE_COMPARED} cycles")
-        except (lib.MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+        except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
             failures.append(f"settling run: {problem}")
 
     # Judge the pump's sign against the lock point of the settling run
@@ -718,7 +696,7 @@ def loop_work(corner, nominal, details):
             error, step = step_comparison(ten, params, static_error)
             results["step_error_pct"] = error
             log(f"ten-cycle run: step of {step * 1e12:.0f} ps compared with the model")
-        except (lib.MeasureError, ValueError, RuntimeError) as problem:
+        except (MeasureError, ValueError, RuntimeError) as problem:
             failures.append(f"ten-cycle comparison: {problem}")
     return results, failures
 
@@ -730,28 +708,34 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in ("model", "loop"):
         print("usage: loop.py model|loop, or loop.py plot FOLDER", file=sys.stderr)
         return 2
+    started = time.monotonic()
+    try:
+        return run(argv[1], started)
+    finally:
+        report_time(argv[1], started)
+
+
+def run(mode, started):
     from model import bench as model_bench
-    from model.fit import FitError
 
     # Refuse the corners whose whole-loop runs are not closed yet
     # The settling and ten-cycle runs have been brought up at tt only, so the
     # other corners fail at once instead of spending an hour of CPU on them.
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
-    if argv[1] == "loop" and corner_name not in CLOSED_CORNERS:
+    if mode == "loop" and corner_name not in CLOSED_CORNERS:
         print(f"loop: the whole-loop runs are not closed at corner {corner_name or '(unset)'} yet, "
               f"only at {', '.join(CLOSED_CORNERS)}", file=sys.stderr)
         return 1
 
-    started = time.monotonic()
     try:
-        corner = Corner(os.environ)
+        corner = Corner.from_env(bench=mode)
         details = {}
         figures, nominal = model_bench.run_model(os.environ, details=details)
-    except (lib.MeasureError, FitError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+    except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
         print(f"loop: model failed: {problem}", file=sys.stderr)
         return 1
     log(f"model done after {time.monotonic() - started:.0f} s")
-    if argv[1] == "model":
+    if mode == "model":
         for name, value in figures.items():
             print_figure(name, value)
         return 0
@@ -760,7 +744,7 @@ def main(argv):
         log(f"model {name}: {value:.4g}")
     try:
         results, failures = loop_work(corner, nominal, details)
-    except (lib.MeasureError, FitError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
+    except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
         results, failures = {}, [str(problem)]
     for name in FIGURES:
         if name in results:

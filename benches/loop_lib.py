@@ -1,13 +1,11 @@
 """Loop measurements"""
 
 import os
-import subprocess
 
 import numpy as np
 
-
-class MeasureError(RuntimeError):
-    pass
+import corner
+from corner import MeasureError
 
 
 # Waveform files
@@ -261,42 +259,23 @@ def duty_pct(t, v, level):
 
 # Simulation
 
-def start_ngspice(deck, workdir, log_name=None):
-    """Start one deck in batch mode in workdir; finish_ngspice waits for it."""
-    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
-    init = os.path.join(pdk_root, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
-    import vco_lib
-    vco_lib.place_spiceinit(workdir, init)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=pdk_root)
-    log = os.path.join(workdir, log_name or (os.path.splitext(os.path.basename(deck))[0] + ".log"))
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", os.path.basename(deck)], cwd=workdir, env=env,
-                               stdout=handle, stderr=subprocess.STDOUT)
-    return process, handle, log
+def start_ngspice(deck, workdir):
+    """Start one deck in batch mode in workdir, logging to the deck's name; finish_ngspice waits for it."""
+    return corner.start_ngspice(deck, workdir, os.path.splitext(os.path.basename(deck))[0] + ".log")
 
 
-def finish_ngspice(job, timeout=3600):
+def finish_ngspice(job):
     """Wait for a started deck. Fails on any error line or exit code."""
-    process, handle, log = job
-    try:
-        code = process.wait(timeout=timeout)
-    except subprocess.TimeoutExpired:
-        process.kill()
-        process.wait()
-        raise MeasureError(f"ngspice timed out, see {log}") from None
-    finally:
-        handle.close()
-    text = open(log).read()
-    if code != 0:
-        raise MeasureError(f"ngspice exit {code}, see {log}")
+    process, log = job
+    text = corner.finish_ngspice(process, log)
     for line in text.splitlines():
         low = line.lower()
         if (low.startswith("error") or "fatal" in low or "simulation interrupted" in low
                 or "timestep too small" in low or "aborted" in low):
-            raise MeasureError(f"ngspice: {line.strip()} (see {log})")
+            raise MeasureError(f"ngspice: {line.strip()} (see {log.name})")
     return text
 
 
-def run_ngspice(deck, workdir, log_name=None, timeout=3600):
+def run_ngspice(deck, workdir):
     """Run one deck in batch mode in workdir. Fails on any error line or exit code."""
-    return finish_ngspice(start_ngspice(deck, workdir, log_name), timeout)
+    return finish_ngspice(start_ngspice(deck, workdir))

@@ -6,31 +6,22 @@ import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import corner  # noqa: E402
 import pump_lib  # noqa: E402
-from pump_lib import MeasureError  # noqa: E402
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
 
 
 def report(name, value, digits=3):
-    print(f"{name} = {value:.{digits}f}", flush=True)
+    corner.print_figure(name, value, decimals=digits)
 
 
 def main():
-    env = environment()
-    workdir = os.path.abspath(env["SIGNOFF_DIR"])
-    header = env["SIGNOFF_HEADER"]
-    netlist = env["SIGNOFF_NETLIST"]
+    site = corner.Corner.from_env(bench="pfd_cp")
+    workdir = str(site.workdir)
+    header = str(site.header)
+    netlist = str(site.netlist)
+    vdd = site.vdd
     sample = os.environ.get("SIGNOFF_SEED", "").strip()
-    vdd = pump_lib.header_vdd(header)
-    started = time.monotonic()
-    print(f"pfd_cp: corner {env['SIGNOFF_CORNER']} at {vdd} V" + (f", mismatch sample {sample}" if sample else ""),
+    print(f"pfd_cp: corner {site.name} at {vdd} V" + (f", mismatch sample {sample}" if sample else ""),
           flush=True)
 
     # Sweep the pump over its compliance range
@@ -95,12 +86,14 @@ def main():
         report("window_late_ns", late * 1e9)
         report("window_margin_ns", window["window_margin_ns"])
         report("window_exit_cycles", window["window_exit_cycles"], 0)
-    print(f"pfd_cp: done in {time.monotonic() - started:.0f} s", flush=True)
 
 
 if __name__ == "__main__":
+    started = time.monotonic()
     try:
         main()
     except (RuntimeError, OSError, ValueError) as error:
         print(f"pfd_cp: failed: {error}", file=sys.stderr)
         sys.exit(1)
+    finally:
+        corner.report_time("pfd_cp", started)

@@ -2,12 +2,11 @@
 
 import os
 import re
-import subprocess
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+import corner
+from corner import MeasureError
 
 F_REF = 125e6
 PERIOD = 1 / F_REF
@@ -22,46 +21,16 @@ EDGE = 50e-12
 SOURCE_OHMS = 200
 
 
-class MeasureError(RuntimeError):
-    pass
-
-
-def header_vdd(header):
-    """Supply voltage from the corner header's .param vdd line."""
-    if not os.path.isfile(header):
-        raise MeasureError(f"no header {header}")
-    with open(header) as handle:
-        for line in handle:
-            match = re.match(r"\s*\.param\s+.*\bvdd\s*=\s*([0-9.eE+-]+)", line, re.I)
-            if match:
-                return float(match.group(1))
-    raise MeasureError(f"no .param vdd in {header}")
-
-
 def run_ngspice(text, workdir, name, echo=print):
-    """Write a deck, run it in batch mode and return its log."""
-    workdir = os.path.abspath(workdir)
-    os.makedirs(workdir, exist_ok=True)
-    import vco_lib
-    vco_lib.place_spiceinit(workdir, SPICEINIT)
-    deck = os.path.join(workdir, name + ".spice")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    process = subprocess.run(["ngspice", "-b", deck], cwd=workdir, env=env,
-                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = os.path.join(workdir, name + ".log")
-    with open(log, "w") as handle:
-        handle.write(process.stdout)
-    for line in process.stdout.splitlines():
+    """Write a deck, run it in batch mode, pass on its progress lines and return its log text."""
+    log = corner.run_deck(text, workdir, name)
+    for line in log.splitlines():
         if line.startswith("pump:"):
             echo(line)
-    if process.returncode != 0:
-        raise MeasureError(f"ngspice exited with {process.returncode}, see {log}")
-    fatal = [line for line in process.stdout.splitlines()
+    fatal = [line for line in log.splitlines()
              if re.match(r"\s*(error|fatal)", line, re.I) and "osdi" not in line.lower()]
     if fatal:
-        raise MeasureError(f"{name}: {fatal[0].strip()}, see {log}")
+        raise MeasureError(f"{name}: {fatal[0].strip()}, see {os.path.join(workdir, name)}.log")
     return log
 
 
@@ -97,8 +66,7 @@ def preamble(title, header, netlist):
 
 
 def control_start():
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12",
-            "option method=trap"]
+    return [".control", *corner.CONTROL_LINES, "option method=trap"]
 
 
 # Pump currents
@@ -141,7 +109,7 @@ def pump_currents(workdir, header, netlist, vctrls=None, vdd=None, echo=print):
     vctrls = np.asarray(vctrls, dtype=float)
     if len(vctrls) < 2 or np.any(np.diff(vctrls) <= 0):
         raise MeasureError("vctrl points must rise")
-    vdd = header_vdd(header) if vdd is None else vdd
+    vdd = corner.read_header(header, "vdd") if vdd is None else vdd
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     for state in ("idle", "up", "dn"):
@@ -445,22 +413,12 @@ def next_band(measured, target=TARGET_HZ, step=0.02):
     return None if below[0] == 0 else below[0] - 1
 
 
-# A short settle for Kvco alone
-# The spur row holds about 20 dB of margin, so the percent that a 40 ns settle leaves
-# on Kvco does not matter here, while the tuning bench's 150 ns would cost several
-# CPU-minutes a point in each of the nine runs of this bench.
-KVCO_SETTLE = 40e-9
-
-
 def measure_kvco(workdir, header, netlist, target=TARGET_HZ, echo=print):
-    """Band holding the target, its Kvco and lock vtune, from the VCO tuning bench."""
+    """Band holding the target, its Kvco and lock vtune, from the VCO tuning bench's points."""
     import vco_lib
 
     def freq(band, vtunes):
-        table = vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist,
-                                     bands=(band,), vtunes=vtunes,
-                                     timing=vco_lib.Timing(KVCO_SETTLE, KVCO_SETTLE, KVCO_SETTLE))
-        return table[0]
+        return vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist, bands=(band,), vtunes=vtunes)[0]
 
     # Bracket the target with codes at the preset
     measured = {}
@@ -542,7 +500,7 @@ def spur_deck(header, netlist, vdd, vtune, lag, band, cycles, outfile):
 
 
 def spur_run(workdir, header, netlist, vtune, lag, band, cycles=22, vdd=None, echo=print):
-    vdd = header_vdd(header) if vdd is None else vdd
+    vdd = corner.read_header(header, "vdd") if vdd is None else vdd
     workdir = os.path.abspath(workdir)
     outfile = os.path.join(workdir, "lock_run.txt")
     os.makedirs(workdir, exist_ok=True)
@@ -641,7 +599,7 @@ def window_flags(run, vdd, count):
 
 def window_run(workdir, header, netlist, vctrl=LOCK_VTUNE, vdd=None, echo=print):
     """Early and late thresholds of the lock sampler as fb lags (s)."""
-    vdd = header_vdd(header) if vdd is None else vdd
+    vdd = corner.read_header(header, "vdd") if vdd is None else vdd
     workdir = os.path.abspath(workdir)
     outfile = os.path.join(workdir, "window_run.txt")
     os.makedirs(workdir, exist_ok=True)

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import vco_lib  # noqa: E402
 import vco_startup  # noqa: E402
@@ -272,7 +273,7 @@ def main():
     status = 0
     for band in args.bands:
         try:
-            vdd = vco_lib.header_vdd(header)
+            vdd = corner.read_header(header, "vdd")
             summary = walk(workdir, header, args.netlist, vdd, band, args.dwell, args.descent)
         except (MeasureError, OSError) as error:
             lines.append(f"band{band}_failed = {error}")

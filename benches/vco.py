@@ -3,15 +3,19 @@
 import json
 import os
 import sys
+import time
 
 import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import corner  # noqa: E402
 import vco_lib  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
+import vco_point  # noqa: E402
+from corner import MeasureError  # noqa: E402
 
 NEEDED_CELLS = ("vco_core", "gate_bias", "div2", "peak_det", "bias")
 LOCK_RANGE = (3.20e9, 3.36e9)
+PARALLEL = 4
 
 
 def require_cells(netlist):
@@ -115,62 +119,84 @@ def report_points(runs, label):
     for band, points in sorted(runs.items()):
         for point in points:
             freq = "no oscillation" if np.isnan(point["freq"]) else f"{point['freq'] / 1e9:.4f} GHz"
-            print(f"vco: {label} band {band} vtune {point['vtune']} V (read {point['vtune_read']:.4f}): {freq}, "
+            retried = f", reltol {point['reltol']:g}" if point.get("reltol") else ""
+            print(f"vco: {label} band {band} vtune {point['vtune']} V: {freq}, "
                   f"drift {point['drift_ppm']:.0f} ppm, "
                   f"{point['amplitude_first']:.3f} then {point['amplitude']:.3f} V, "
-                  f"{point['power'] * 1e3:.2f} mW, {point['state']}")
+                  f"{point['power'] * 1e3:.2f} mW, {point['state']}, {point['cpu']:.0f} CPU-s{retried}")
+
+
+def by_band(points, results):
+    runs = {}
+    for point, result in zip(points, results):
+        runs.setdefault(point.band, []).append(result)
+    return runs
 
 
 def main():
+    started = time.monotonic()
     try:
-        workdir = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-    except KeyError as error:
-        print(f"vco: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-
-    try:
-        require_cells(netlist)
-        vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else vco_lib.header_vdd(header)
-        code = vco_lib.classc_code()
+        site = corner.Corner.from_env(bench="vco")
+        require_cells(site.netlist)
+        code = vco_lib.classc_code(site.name)
         print(f"vco: {len(vco_lib.BANDS)} bands, vtune {vco_lib.VTUNES}, class-C code {code}, "
-              f"start-up code {vco_lib.STARTUP_CODE}, vdd {vdd} V", flush=True)
-        results = vco_lib.sweep(workdir, header, netlist, code=code, vdd=vdd, startup=True)
-        classc = {band: results[band] for band in vco_lib.BANDS}
-        report_points(classc, "class C")
-        report_points(results["startup"], "start-up")
-        values, lines = stress_figures(classc, results["startup"])
+              f"start-up code {vco_lib.STARTUP_CODE}, vdd {site.vdd} V, {site.temp} C", flush=True)
+
+        # tuning points, start-up stress points and the full-deck check, all at once
+        classc = [vco_point.Point(band, vtune, code) for band in vco_lib.BANDS for vtune in vco_lib.VTUNES]
+        startup = [vco_point.Point(band, vtune, vco_lib.STARTUP_CODE, settle=vco_point.STRESS_SETTLE)
+                   for band, vtune in vco_lib.STARTUP_POINTS]
+        check = vco_point.check_point(code)
+        bench = vco_point.PointBench(site.workdir, site.header, site.netlist, site.vdd, PARALLEL)
+        results = bench.run(classc + startup + [check])
+        classc_runs = by_band(classc, results[:len(classc)])
+        startup_runs = by_band(startup, results[len(classc):-1])
+        report_points(classc_runs, "class C")
+        report_points(startup_runs, "start-up")
+        print(f"vco: {bench.cpu:.0f} CPU-s in ngspice for {bench.simulated * 1e9:.0f} ns, "
+              f"{bench.cpu / len(results):.1f} CPU-s a point", flush=True)
+
+        # ladder equivalent against the whole gate_bias
+        full = results[-1]
+        equivalent = results[classc.index(vco_point.Point(check.band, check.vtune, code))]
+        ppm, amplitude = vco_point.compare_full_deck(full, equivalent)
+        print(f"vco: full-deck check at band {check.band}, vtune {check.vtune} V: "
+              f"{full['freq'] / 1e9:.6f} GHz and {full['amplitude']:.4f} V whole, "
+              f"{equivalent['freq'] / 1e9:.6f} GHz and {equivalent['amplitude']:.4f} V on the equivalent "
+              f"({full['cpu']:.0f} against {equivalent['cpu']:.0f} CPU-s)")
+        values, lines = stress_figures(classc_runs, startup_runs)
+        values.update(full_deck_ppm=ppm, full_deck_amplitude_pct=100 * amplitude)
     except (MeasureError, OSError) as error:
         print(f"vco: failed, {error}", file=sys.stderr)
+        corner.report_time("vco", started)
         return 1
     for line in lines:
         print(line)
-    print(f"vco: {results['cpu_seconds'] / 60:.1f} CPU-minutes, {results['wall_seconds'] / 60:.1f} minutes wall")
 
     # print the stress figures even when the range cannot be read
     status = 0
     try:
-        values.update(figures(classc, vco_lib.VTUNES))
+        values.update(figures(classc_runs, vco_lib.VTUNES))
     except MeasureError as error:
         print(f"vco: failed, {error}", file=sys.stderr)
         status = 1
 
     # keep the table for the datasheet plot
     table = {
-        "corner": os.environ.get("SIGNOFF_CORNER", ""),
+        "corner": site.name,
         "code": code,
         "vtunes": list(vco_lib.VTUNES),
         "bands": {str(band): [point["freq"] if point["held"] else None for point in points]
-                  for band, points in classc.items()},
-        "amplitudes": {str(band): [point["amplitude"] for point in points] for band, points in classc.items()},
-        "states": {str(band): [point["state"] for point in points] for band, points in classc.items()},
+                  for band, points in classc_runs.items()},
+        "amplitudes": {str(band): [point["amplitude"] for point in points] for band, points in classc_runs.items()},
+        "states": {str(band): [point["state"] for point in points] for band, points in classc_runs.items()},
     }
-    with open(os.path.join(workdir, "vco_tuning.json"), "w") as f:
+    with open(os.path.join(site.workdir, "vco_tuning.json"), "w") as f:
         json.dump(table, f, indent=1)
 
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
+    corner.report_time("vco", started)
     return status
 
 

@@ -1,37 +1,30 @@
 """VCO phase noise and core power"""
 
+import math
 import os
 import sys
 import time
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import corner  # noqa: E402
 import vco_noise_lib  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise MeasureError("not set: " + ", ".join(missing))
-    return {name: os.environ[name] for name in names}
+from corner import MeasureError  # noqa: E402
 
 
 def report(name, value, digits=3):
-    if not (isinstance(value, (int, float)) and value == value and abs(value) != float("inf")):
+    if not (isinstance(value, (int, float)) and math.isfinite(value)):
         raise MeasureError(f"{name} has no value")
-    print(f"{name} = {value:.{digits}f}", flush=True)
+    corner.print_figure(name, value, decimals=digits)
 
 
 def main():
-    env = environment()
-    started = time.monotonic()
-    vco_noise_lib.echo_default(f"corner {env['SIGNOFF_CORNER']}, estimate from the ISF and device noise")
+    site = corner.Corner.from_env(bench="vco_noise")
+    vco_noise_lib.echo_default(f"corner {site.name}, estimate from the ISF and device noise")
 
     # Measure the ISF and the sources, then combine them
-    code = vco_noise_lib.ladder_code(env["SIGNOFF_CORNER"])
-    result = vco_noise_lib.measure(env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], code=code)
+    code = vco_noise_lib.ladder_code(site.name)
+    result = vco_noise_lib.measure(str(site.workdir), str(site.header), str(site.netlist), code=code)
     parts = result["white_parts"]
     total = sum(parts.values())
     vco_noise_lib.echo_default("white noise shares: " + ", ".join(
@@ -58,12 +51,14 @@ def main():
         report(f"pn_{name}_1mhz_dbc", value, 2)
     for name, gain in result["fm_gains"].items():
         report(f"kfm_{name}_mhz_v", float(gain / 1e6), 1)
-    vco_noise_lib.echo_default(f"done in {time.monotonic() - started:.0f} s")
 
 
 if __name__ == "__main__":
+    started = time.monotonic()
     try:
         main()
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_noise: FAILED: {error}", file=sys.stderr, flush=True)
         sys.exit(1)
+    finally:
+        corner.report_time("vco_noise", started)

@@ -8,8 +8,9 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import corner  # noqa: E402
 import vco_lib  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
+from corner import MeasureError  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
 
@@ -45,18 +46,6 @@ WAVE_COLUMNS = ("outp", "outn", "gate1", "gate2", "itank", "icore")
 
 def echo_default(message):
     print(f"vco_noise: {message}", flush=True)
-
-
-# corner header
-
-def header_temp(header):
-    """Temperature in degrees C from the corner header's .temp line."""
-    with open(header) as f:
-        for line in f:
-            match = re.match(r"\s*\.temp\s+([0-9.eE+-]+)", line, re.I)
-            if match:
-                return float(match.group(1))
-    raise MeasureError(f"no .temp in {header}")
 
 
 # netlist
@@ -232,7 +221,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         f"* {title}",
         f".include {os.path.abspath(setup['header'])}",
         f".include {os.path.abspath(setup['netlist'])}",
-        f".include {vco_lib.COIL}",
+        f".include {corner.COIL}",
         ".option method=trap" + (f" reltol={reltol}" if reltol else ""),
         "",
         "* supplies, tank and core measured apart",
@@ -290,13 +279,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "ikick outn outp pulse(0 25m 20p 50p 50p 10p)",
         "",
     ]
-    lines += list(extra) + [
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
-    ]
+    lines += list(extra) + [".control", *corner.CONTROL_LINES]
     return "\n".join(lines + list(control) + ["quit", ".endc", ".end", ""])
 
 
@@ -334,10 +317,8 @@ def kick_runs(workdir, setup, band, vtune, period, gates, echo=echo_default):
     def run(name, kicks, reltol):
         if os.path.exists(paths[name]):
             os.remove(paths[name])
-        deck = os.path.join(workdir, f"{name}.spice")
-        with open(deck, "w") as f:
-            f.write(kick_deck(setup, band, vtune, gates, step, stop, start, paths[name], kicks, reltol))
-        vco_lib.run_ngspice(deck, workdir, f"{name}.log", echo=lambda line: None)
+        corner.run_deck(kick_deck(setup, band, vtune, gates, step, stop, start, paths[name], kicks, reltol),
+                        workdir, name)
         return wave_complete(paths[name], stop)
 
     # rerun both at a tighter reltol if the varactor stops either
@@ -494,15 +475,6 @@ def parse_noise_log(text, points):
     return {name: np.array(values) for name, values in result.items()}
 
 
-def run_deck(deck_text, workdir, name):
-    deck = os.path.join(workdir, f"{name}.spice")
-    with open(deck, "w") as f:
-        f.write(deck_text)
-    vco_lib.run_ngspice(deck, workdir, f"{name}.log", echo=lambda line: None)
-    with open(os.path.join(workdir, f"{name}.log")) as f:
-        return f.read()
-
-
 def device_noise(workdir, header, device, drain, gate, carrier):
     """Quasi-static drain current and its noise at each bias point of the cycle.
 
@@ -536,7 +508,7 @@ def device_noise(workdir, header, device, drain, gate, carrier):
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
-    return parse_noise_log(run_deck("\n".join(lines), workdir, "device_noise"), len(drain))
+    return parse_noise_log(corner.run_deck("\n".join(lines), workdir, "device_noise"), len(drain))
 
 
 def parse_coil_log(text, harmonics):
@@ -564,7 +536,7 @@ def coil_noise(workdir, header, carrier, harmonics=HARMONICS):
     lines = [
         "* coil half seen from outp",
         f".include {os.path.abspath(header)}",
-        f".include {vco_lib.COIL}",
+        f".include {corner.COIL}",
         "vp p 0 dc 0 ac 1",
         "vn n 0 0",
         "vct ct 0 0",
@@ -592,7 +564,7 @@ def coil_noise(workdir, header, carrier, harmonics=HARMONICS):
             "destroy all",
         ]
     lines += ["quit", ".endc", ".end", ""]
-    values = parse_coil_log(run_deck("\n".join(lines), workdir, "coil_noise"), harmonics)
+    values = parse_coil_log(corner.run_deck("\n".join(lines), workdir, "coil_noise"), harmonics)
     return {
         "conductance": values["yre"],
         "inductance": values["lim"] / (2 * np.pi * low),
@@ -653,7 +625,8 @@ def bias_noise(workdir, setup, band, vtune, gates, varactors):
             "print onoise_spectrum",
             "destroy all",
         ]
-    text = run_deck(tank_deck(setup, band, vtune, control, extra, title="vco bias noise"), workdir, "bias_noise")
+    deck = tank_deck(setup, band, vtune, control, extra, title="vco bias noise")
+    text = corner.run_deck(deck, workdir, "bias_noise")
     tables = parse_noise_tables(text, list(nodes))
     op = parse_op(text, list(nodes.values()))
     result = {"op": {name: op[node] for name, node in nodes.items()}}
@@ -682,7 +655,7 @@ def sense_runs(workdir, setup, band, op, varactors, cases, reltol=None):
         control += [f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}",
                     f"wrdata {paths[case]} v(outp) v(outn)", "destroy all"]
     deck = tank_deck(setup, band, VTUNE_MID, control, extra, reltol, "vco bias sensitivity")
-    run_deck(deck, workdir, f"sense_b{band}")
+    corner.run_deck(deck, workdir, f"sense_b{band}")
     return {case: read_sense(paths[case], stop) for case in cases if wave_complete(paths[case], stop)}
 
 
@@ -834,11 +807,11 @@ def measure(workdir, header, netlist, vdd=None, band=None, code=None, echo=echo_
     workdir = os.path.abspath(workdir)
     os.makedirs(workdir, exist_ok=True)
     if vdd is None:
-        vdd = vco_lib.header_vdd(header)
+        vdd = corner.read_header(header, "vdd")
     if code is None:
         code = ladder_code(os.environ.get("SIGNOFF_CORNER"))
     setup = {"header": header, "netlist": netlist, "vdd": vdd, "code": code}
-    temperature = header_temp(header) + 273.15
+    temperature = corner.read_header(header, "temp") + 273.15
     devices = [pair_device(netlist, "outp"), pair_device(netlist, "outn")]
     gates = [device["gate"] for device in devices]
     varactors = varactor_bias(netlist)

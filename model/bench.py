@@ -84,7 +84,7 @@ def preset_walk(measure, f_low, f_high, margin, start=4):
 
 
 def measure_vco(corner, v_preset, f_low, f_high, f_ref):
-    """Tuning curves of the bands the search can choose, from the VCO bench's sweep."""
+    """Tuning curves of the bands the search can choose, from single VCO points."""
     module = fit.load_bench_module("vco_lib")
     if not hasattr(module, "tuning_table"):
         raise fit.FitError("benches/vco_lib.py has no tuning_table")
@@ -92,20 +92,23 @@ def measure_vco(corner, v_preset, f_low, f_high, f_ref):
 
     def sweep(bands, vtunes):
         table = np.asarray(module.tuning_table(workdir, str(corner.header), str(corner.netlist),
-                                               bands=tuple(bands), vtunes=tuple(vtunes)), dtype=float)
+                                               bands=tuple(bands), vtunes=tuple(vtunes), vdd=corner.vdd),
+                           dtype=float)
         if table.shape != (len(bands), len(vtunes)) or not np.all(np.isfinite(table)):
             raise fit.FitError(f"tuning table has shape {table.shape} or a missing point")
         return table
 
-    # Sweep every band in one set of parallel chains, then walk the bands at the preset
-    # Each point costs a settled 60 to 150 ns transient, so the bands are not run one by one.
-    table = sweep(range(8), (VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]))
-    preset = preset_walk(lambda band: table[band, 1], f_low, f_high, lock.count_step_hz(f_ref))
+    # Every band at the preset, run side by side, for the band search's walk
+    at_preset = sweep(range(8), (v_preset,))[:, 0]
+    preset = preset_walk(lambda band: at_preset[band], f_low, f_high, lock.count_step_hz(f_ref))
+
+    # Then the vtune ends of the bands the search can choose
     chosen = sorted({band for target in TARGETS_HZ
                      for band in lock.candidate_bands(preset, target, f_ref)})
+    ends = sweep(chosen, VTUNE_ENDS)
     curves = {}
-    for band in chosen:
-        curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]], list(table[band]))
+    for band, (low, high) in zip(chosen, ends):
+        curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]], [low, preset[band], high])
     return curves, preset
 
 

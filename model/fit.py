@@ -1,71 +1,44 @@
 """Block simulations for the loop model"""
 
 import importlib.util
-import os
 import re
-import shutil
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares
 
 ROOT = Path(__file__).resolve().parent.parent
-STDCELL = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+if str(ROOT / "benches") not in sys.path:
+    sys.path.insert(0, str(ROOT / "benches"))
+
+import corner as bench_corner  # noqa: E402
+from corner import STDCELLS, MeasureError  # noqa: E402
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
+# Names that model/bench.py still uses
+FitError = MeasureError
 
-class FitError(RuntimeError):
-    pass
 
-
-class Corner:
-    """What signoff hands a command bench for one corner."""
-
-    def __init__(self, env):
-        missing = [name for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST",
-                                     "SIGNOFF_VDD", "SIGNOFF_TEMP") if not env.get(name)]
-        if missing:
-            raise FitError("missing " + ", ".join(missing))
-        self.name = env.get("SIGNOFF_CORNER", "unnamed")
-        self.workdir = Path(env["SIGNOFF_DIR"]).resolve()
-        self.header = Path(env["SIGNOFF_HEADER"]).resolve()
-        self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-        self.vdd = float(env["SIGNOFF_VDD"])
-        self.temp = float(env["SIGNOFF_TEMP"])
-        for path in (self.header, self.netlist):
-            if not path.is_file():
-                raise FitError(f"{path} does not exist")
-        self.workdir.mkdir(parents=True, exist_ok=True)
-
-    def has_cell(self, cell):
-        text = self.netlist.read_text()
-        return re.search(rf"^\s*\.subckt\s+{cell}\s", text, re.I | re.M) is not None
+def Corner(env):
+    """Corner of the model bench, read from the signoff environment env."""
+    return bench_corner.Corner.from_env(env, bench="model")
 
 
 def run_ngspice(corner, name, deck, outputs=()):
-    """Run one deck in the corner's folder and return its output.
+    """Run one deck in the corner's folder and return its log text.
 
     outputs are files the deck writes, removed first so that a failed run
     never leaves an older file to be read.
     """
-    workdir = corner.workdir
     for output in outputs:
-        (workdir / output).unlink(missing_ok=True)
-    init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(init, workdir / ".spiceinit")
-    path = workdir / f"{name}.sp"
-    path.write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=workdir, env=env,
-                            capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise FitError(f"{name}: ngspice exited with {result.returncode}, see {workdir / name}.log")
-    for line in (result.stdout + result.stderr).splitlines():
+        (corner.workdir / output).unlink(missing_ok=True)
+    text = bench_corner.run_deck(deck, corner.workdir, name, suffix=".sp")
+    for line in text.splitlines():
         if re.search(r"\berror\b|aborted", line, re.I):
-            raise FitError(f"{name}: {line.strip()}")
-    return result.stdout
+            raise MeasureError(f"{name}: {line.strip()}")
+    return text
 
 
 def read_values(text, prefix, names):
@@ -73,11 +46,11 @@ def read_values(text, prefix, names):
     values = {}
     for match in re.finditer(rf"^{prefix}\s+(\w+)\s*=\s*({NUMBER})\s*$", text, re.M):
         if match.group(1) in values:
-            raise FitError(f"{prefix} {match.group(1)} printed twice")
+            raise MeasureError(f"{prefix} {match.group(1)} printed twice")
         values[match.group(1)] = float(match.group(2))
     missing = [name for name in names if name not in values]
     if missing:
-        raise FitError(f"{prefix}: no value for " + ", ".join(missing))
+        raise MeasureError(f"{prefix}: no value for " + ", ".join(missing))
     return values
 
 
@@ -92,12 +65,12 @@ def read_table(path, columns):
             rows.append([float(field) for field in fields])
         except ValueError:
             if rows:
-                raise FitError(f"{path}: unreadable line {line!r}")
+                raise MeasureError(f"{path}: unreadable line {line!r}")
     table = np.array(rows)
     if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != columns:
-        raise FitError(f"{path}: expected {columns} columns of data")
+        raise MeasureError(f"{path}: expected {columns} columns of data")
     if not np.all(np.isfinite(table)):
-        raise FitError(f"{path}: non-finite value")
+        raise MeasureError(f"{path}: non-finite value")
     return table
 
 
@@ -106,7 +79,7 @@ def _header(corner, title):
 
     # Include the kit cells unless the corner's header already does
     if "sg13g2_stdcell.spice" not in corner.header.read_text():
-        lines.append(f".include {STDCELL.replace('$PDK_ROOT', os.environ.get('PDK_ROOT', '/opt/pdk'))}")
+        lines.append(f".include {STDCELLS}")
     lines += [f".include {corner.netlist}", f"Vdd vdd 0 dc {corner.vdd}", ""]
     return "\n".join(lines)
 
@@ -165,7 +138,7 @@ def fit_pump(corner, vctrl, echo=print):
     """
     for cell in ("cp", "cp_ref"):
         if not corner.has_cell(cell):
-            raise FitError(f"cell {cell} is not in the corner's netlist")
+            raise MeasureError(f"cell {cell} is not in the corner's netlist")
 
     # Take the currents from the pump bench's sweep
     pump_lib = load_bench_module("pump_lib")
@@ -196,7 +169,7 @@ def check_currents(pump, swept, tolerance=0.02):
              "offset": (pump["i_offset"], -swept["ioff"])}
     for name, (held, sweep) in pairs.items():
         if abs(held - sweep) > tolerance * scale:
-            raise FitError(f"{name} current {held:.4g} A in the noise deck, {sweep:.4g} A in the sweep")
+            raise MeasureError(f"{name} current {held:.4g} A in the noise deck, {sweep:.4g} A in the sweep")
 
 
 def pump_summary(current, noise):
@@ -205,11 +178,11 @@ def pump_summary(current, noise):
     icp_up = current["up"] - offset
     icp_dn = offset - current["dn"]
     if icp_up <= 0 or icp_dn <= 0:
-        raise FitError(f"pump sign is wrong: up {icp_up:.3g} A, dn {icp_dn:.3g} A")
+        raise MeasureError(f"pump sign is wrong: up {icp_up:.3g} A, dn {icp_dn:.3g} A")
     freq = noise["off"][0]
     for state, (f, _) in noise.items():
         if f.shape != freq.shape or not np.allclose(f, freq):
-            raise FitError(f"noise of state {state} is on another frequency grid")
+            raise MeasureError(f"noise of state {state} is on another frequency grid")
     return {
         "icp_up": icp_up,
         "icp_dn": icp_dn,
@@ -271,7 +244,7 @@ def pfd_deck(corner):
 def fit_reset(corner):
     """Reset pulse (s): the shorter output's width, fb late and fb early."""
     if not corner.has_cell("pfd"):
-        raise FitError("cell pfd is not in the corner's netlist")
+        raise MeasureError("cell pfd is not in the corner's netlist")
     out = run_ngspice(corner, "model_pfd", pfd_deck(corner))
     widths = read_values(out, "pfdfit", ("dn_late", "up_late", "up_early", "dn_early"))
     return reset_summary(widths)
@@ -281,9 +254,9 @@ def reset_summary(widths):
     """Check the edge order and return the mean reset pulse (s)."""
     # fb 1 ns late: UP spans the error plus the reset, DN the reset alone
     if not widths["up_late"] > widths["dn_late"] > 0:
-        raise FitError("PFD does not raise UP first when fb is late")
+        raise MeasureError("PFD does not raise UP first when fb is late")
     if not widths["dn_early"] > widths["up_early"] > 0:
-        raise FitError("PFD does not raise DN first when fb is early")
+        raise MeasureError("PFD does not raise DN first when fb is early")
     return 0.5 * (widths["dn_late"] + widths["up_early"])
 
 
@@ -338,7 +311,7 @@ def fit_filter_response(f, z, t, guess, f_max=100e6):
     f = np.asarray(f)
     use = f <= f_max
     if np.count_nonzero(use) < 20:
-        raise FitError("too few filter points to fit")
+        raise MeasureError("too few filter points to fit")
 
     def residual(log_values):
         z_model, t_model = filter_model(np.exp(log_values), f[use])
@@ -347,7 +320,7 @@ def fit_filter_response(f, z, t, guess, f_max=100e6):
 
     result = least_squares(residual, np.log(guess), x_scale=1.0, xtol=1e-12, ftol=1e-12)
     if not result.success:
-        raise FitError("filter fit did not converge")
+        raise MeasureError("filter fit did not converge")
     values = np.exp(result.x)
     z_model, t_model = filter_model(values, f[use])
     error = max(np.max(np.abs(z_model / z[use] - 1)), np.max(np.abs(t_model / t[use] - 1)))
@@ -356,7 +329,7 @@ def fit_filter_response(f, z, t, guess, f_max=100e6):
 
 def fit_filter(corner, v_bias, vtune_load, guess):
     if not corner.has_cell("loop_filter"):
-        raise FitError("cell loop_filter is not in the corner's netlist")
+        raise MeasureError("cell loop_filter is not in the corner's netlist")
     out = run_ngspice(corner, "model_filter", filter_deck(corner, v_bias, vtune_load),
                       ["filter_ac.txt"])
     preset = read_values(out, "filterfit", ("preset",))["preset"]
@@ -373,7 +346,7 @@ def fit_filter(corner, v_bias, vtune_load, guess):
 def load_bench_module(name):
     path = ROOT / "benches" / f"{name}.py"
     if not path.is_file():
-        raise FitError(f"benches/{name}.py does not exist")
+        raise MeasureError(f"benches/{name}.py does not exist")
     spec = importlib.util.spec_from_file_location(f"jiafrac_{name}", path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

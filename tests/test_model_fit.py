@@ -39,15 +39,15 @@ def test_mismatch_sign_in_both_orders():
 
 def test_pump_with_swapped_sign_fails():
     print("a pump whose UP sinks must fail")
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.pump_summary({"off": 0.0, "up": -30e-6, "dn": 30e-6, "both": 0.0}, noise_tables())
 
 
 def test_unresolved_value_fails():
     print("a measure that printed no number must fail")
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_values((CASES / "model_pump_missing.log").read_text(), "pumpfit", fit.PUMP_STATES)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_values("pumpfit off = 1e-6\npumpfit off = 2e-6\n", "pumpfit", ["off"])
 
 
@@ -56,9 +56,9 @@ def test_noise_table():
     table = fit.read_table(CASES / "model_noise_ok.txt", 2)
     assert table.shape == (4, 2)
     assert table[3, 1] == pytest.approx(5e-12)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_table(CASES / "model_noise_garbled.txt", 2)
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.read_table(CASES / "model_noise_ok.txt", 5)
 
 
@@ -67,7 +67,7 @@ def test_reset_pulse_in_both_orders():
     widths = {"dn_late": 200e-12, "up_late": 1.2e-9, "up_early": 220e-12, "dn_early": 1.22e-9}
     assert fit.reset_summary(widths) == pytest.approx(210e-12)
     swapped = {"dn_late": 1.2e-9, "up_late": 200e-12, "up_early": 1.22e-9, "dn_early": 220e-12}
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.reset_summary(swapped)
 
 
@@ -93,12 +93,12 @@ def test_filter_fit_reports_a_bad_match():
 
 def test_corner_needs_signoff_environment(tmp_path):
     print("a bench without the corner's files must fail")
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.Corner({"SIGNOFF_DIR": str(tmp_path)})
     env = {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(tmp_path / "none.spice"),
            "SIGNOFF_NETLIST": str(tmp_path / "none.spice"), "SIGNOFF_VDD": "1.2",
            "SIGNOFF_TEMP": "27"}
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.Corner(env)
 
 
@@ -107,7 +107,7 @@ def test_target_ratio():
     assert target_n({}) == 13.2
     assert target_n({"JIAFRAC_N": "12.9"}) == 12.9
     for text in ("13,2", "14.0", "8"):
-        with pytest.raises(fit.FitError):
+        with pytest.raises(fit.MeasureError):
             target_n({"JIAFRAC_N": text})
 
 
@@ -115,9 +115,9 @@ def test_noise_deck_must_agree_with_the_sweep():
     print("noise deck currents against the pump sweep")
     held = {"icp_up": 30e-6, "icp_dn": 30.5e-6, "i_offset": -6e-6}
     fit.check_currents(held, {"iup": 30.2e-6, "idn": 30.4e-6, "ioff": 6.1e-6})
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.check_currents(held, {"iup": 30.2e-6, "idn": 30.4e-6, "ioff": -6.1e-6})
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         fit.check_currents(held, {"iup": 33e-6, "idn": 30.4e-6, "ioff": 6.1e-6})
 
 
@@ -136,5 +136,5 @@ def test_preset_walk_brackets_the_targets():
 def test_preset_walk_refuses_unordered_bands():
     print("a band that runs above a lower code must fail")
     presets = {3: 3.30e9, 4: 3.35e9, 5: 3.10e9, 2: 3.40e9}
-    with pytest.raises(fit.FitError):
+    with pytest.raises(fit.MeasureError):
         preset_walk(lambda band: presets[band], 3.20e9, 3.36e9, 10.4e6, start=4)

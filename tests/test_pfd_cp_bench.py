@@ -1,6 +1,7 @@
 """PFD and pump bench failures"""
 
 import os
+import re
 import subprocess
 import sys
 
@@ -16,7 +17,9 @@ def run_bench(tmp_path, **settings):
 
 
 def figures(output):
-    return [line for line in output.splitlines() if " = " in line]
+    """Measured figure lines, leaving out the bench's own CPU and wall time."""
+    return [line for line in output.splitlines()
+            if " = " in line and line.split()[0] not in ("cpu_seconds", "wall_seconds")]
 
 
 def test_bench_without_signoff_settings_fails(tmp_path):
@@ -24,6 +27,7 @@ def test_bench_without_signoff_settings_fails(tmp_path):
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
     assert not figures(result.stdout)
+    assert re.search(r"^pfd_cp: [0-9.]+ CPU-minutes, [0-9.]+ minutes wall$", result.stdout, re.M)
 
 
 def test_bench_with_header_lacking_vdd_fails(tmp_path):

@@ -27,21 +27,7 @@ def square(high, period=PERIOD, cycles=6, delay=1e-9, edge=20e-12, vdd=1.2):
     return fine, np.interp(fine, time, value)
 
 
-# Files and headers
-
-def test_header_vdd_reads_param():
-    assert pump_lib.header_vdd(os.path.join(CASES, "pump_header.spice")) == pytest.approx(1.14)
-
-
-def test_header_without_vdd_fails():
-    with pytest.raises(MeasureError):
-        pump_lib.header_vdd(os.path.join(CASES, "pump_header_novdd.spice"))
-
-
-def test_missing_header_fails():
-    with pytest.raises(MeasureError):
-        pump_lib.header_vdd(os.path.join(CASES, "pump_header_absent.spice"))
-
+# Files
 
 def test_read_table_columns():
     table = pump_lib.read_table(os.path.join(CASES, "pump_table.txt"), ["i"])

@@ -107,3 +107,59 @@ def test_missing_cell_fails(tmp_path):
         vco.require_cells(str(netlist))
     netlist.write_text(netlist.read_text() + ".SUBCKT bias a\n.ends\n")
     vco.require_cells(str(netlist))
+
+
+# whole bench on stand-in points
+class FakeBench:
+    full_ppm = 20.0
+
+    def __init__(self, workdir, header, netlist, vdd, parallel, echo=print):
+        self.cpu = 0.0
+        self.simulated = 0.0
+
+    def run(self, points):
+        results = []
+        for item in points:
+            freq = 3.5e9 - 60e6 * item.band + 220e6 * (item.vtune - 0.3)
+            if item.full_deck:
+                freq *= 1 + self.full_ppm * 1e-6
+            result = point(freq, vtune=item.vtune, thin=1.5 if item.code == vco.vco_lib.STARTUP_CODE else 1.2)
+            result.update(cpu=30.0, band=item.band, code=item.code)
+            results.append(result)
+            self.cpu += 30.0
+            self.simulated += 92e-9
+        return results
+
+
+def run_main(monkeypatch, tmp_path, capsys, full_ppm):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("".join(f".subckt {cell} a\n.ends\n" for cell in vco.NEEDED_CELLS))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.2\n")
+    for name, value in (("SIGNOFF_DIR", tmp_path / "run"), ("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist),
+                        ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(FakeBench, "full_ppm", full_ppm)
+    monkeypatch.setattr(vco.vco_point, "PointBench", FakeBench)
+    status = vco.main()
+    out = capsys.readouterr().out
+    return status, {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in out.splitlines() if " = " in line}
+
+
+def test_bench_prints_its_figures_and_time(monkeypatch, tmp_path, capsys):
+    status, values = run_main(monkeypatch, tmp_path, capsys, 20.0)
+    assert status == 0
+    for name in ("range_low_ghz", "range_high_ghz", "overlap_min_pct", "stress_thin_v", "stress_thick_v",
+                 "full_deck_ppm", "cpu_seconds", "wall_seconds"):
+        assert name in values
+    assert values["range_low_ghz"] == pytest.approx(3.08)
+    assert values["range_high_ghz"] == pytest.approx(3.621)
+    assert values["stress_thin_v"] == pytest.approx(1.5)
+    assert values["full_deck_ppm"] == pytest.approx(-20.0, rel=1e-3)
+    assert (tmp_path / "run" / "vco_tuning.json").is_file()
+
+
+def test_bench_fails_when_the_full_deck_disagrees(monkeypatch, tmp_path, capsys):
+    status, values = run_main(monkeypatch, tmp_path, capsys, 150.0)
+    assert status == 1
+    assert "range_low_ghz" not in values and "cpu_seconds" in values

@@ -9,7 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import vco_noise_lib as noise  # noqa: E402
 import vco_lib  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
+from corner import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
 FREQ = 3.3e9
@@ -309,15 +309,6 @@ def test_garbled_coil_log_fails():
     with open(os.path.join(CASES, "vco_noise_coil_garbled.log")) as f:
         with pytest.raises(MeasureError):
             noise.parse_coil_log(f.read(), 6)
-
-
-def test_header_without_temperature_fails(tmp_path):
-    header = tmp_path / "header.spice"
-    header.write_text(".param vdd=1.2\n")
-    with pytest.raises(MeasureError):
-        noise.header_temp(str(header))
-    header.write_text(".temp 125\n.param vdd=1.14\n")
-    assert noise.header_temp(str(header)) == 125.0
 
 
 def test_flicker_corner_doubles_the_density_there():

@@ -1,32 +1,92 @@
 VCO tuning bench
 ================
 
-The ``vco`` bench runs the core on its coil with the real ``bias``, ``gate_bias``, ``div2`` and ``peak_det`` cells, so that you read each band at the bias it will have in lock. ``bias`` feeds the reference current of ``gate_bias`` and the divider's tail, ``gate_bias`` runs with its filter engaged (``bypass`` low), and the transient starts from its own operating point, which settles ``vgate``. vtune comes from a source through 3 kohm and 1 pF, as R3 and C3 of the first loop filter. C3 now sits inside ``vco_core``, so the bench's vtune node carries 2 pF and settles a little more slowly, which moves no frequency. The ladder and band bits come from sources behind 1 kohm, like the kit buffers that drive them in the product. The ports carry the same wire estimates as before. A 25 mA pulse of about 60 ps across the tank starts the oscillation. It is a test stimulus at the tank, and no ideal source stands in for a block.
+The ``vco`` bench runs every band and vtune as its own short transient, called a point. A point holds the core on its coil with the real ``bias``, ``div2`` and ``peak_det`` cells and the output stage of ``gate_bias``, starts from its own operating point at its final ladder code, kicks the tank, settles with the vgate filter bypassed, engages the filter and is read over a 10 ns window. The bench runs the 8 bands at vtune 0.30, 0.575 and 0.85 V at the corner's class-C code, four stress points at the start-up code and one full-deck check, at most four ngspice processes at once. ``benches/vco_point.py`` holds the points, and the ``model`` and ``pfd_cp`` benches reach them through ``vco_lib.tuning_table``.
 
-Chains of levels
+Operating points
 ----------------
 
-Each transient is a chain of levels, one level for each pair of band and vtune. You read each level over its last 10 ns. The first level of a chain is held for 150 ns, so that the pair's gate feed, the varactor section bias and the bank switch bias have settled before the first reading. Within a chain the bench sweeps vtune in one band, steps to the next band and sweeps vtune back. A level after a vtune step lasts 60 ns, because vtune settles through R3 and the core's capacitance with a time constant of about 10 ns. A level after a band step lasts 25 ns.
+vtune comes from a DC source at the core's pin, so no loop filter settles within the point. The band bits come from sources behind 1 kohm, like the kit buffers that drive them in the product, and so does ``bypass``, which is asserted at the operating point and released with a 50 ps edge at the engage time. The ports carry the wire estimates of the earlier chain deck (20 fF on each tank node, 10 fF on the centre tap, 5 fF on vgate and the bias lines) and the divider and detector outputs carry their next-stage estimates. The supplies of the tank and of the core are measured apart.
 
-A band step in a chain only switches bank capacitors on. In the prototype core an off switch's bias recovered with a time constant of about 20 ns, and the frequency still drifted by 800 to 1800 ppm within the window 25 ns after the step, while a switch that turned on settled within 5 ns. The bands are therefore split into rising chains such as 0, 4, 5 and 1, 3, 7 and 2, 6. Of every such split, the bench takes the one whose wall time plus CPU time a process is smallest on five ngspice processes. For the full sweep this gives four chains of 415 ns (bands 0 and 4, 1 and 5, 2 and 6, 3 and 7) beside the start-up chain of 225 ns. With three processes it gave chains of 560, 560 and 415 ns and ran the start-up chain after the shortest, 640 ns in all; in the sign-off run on b60a4db the 560 ns chains took 26 to 32 minutes at tt while other benches shared the machine. A caller that asks for one band gets one chain.
+A 25 mA pulse of 60 ps across the tank (1.5 pC) sets a class-C point near the amplitude that the start-up code leaves behind, which class C alone would not build up. ``Point(kick=vco_point.STARTUP_KICK)`` gives the 30 fC kick of a start-up run instead. The kick is a test stimulus at the tank, and no ideal source stands in for a block.
 
-Each level records the vtune it actually reads. The frequency is then moved to the nominal vtune along the line to the nearest other held level of the band. The figure ``vtune_offset_max_mv`` gives the largest offset that this moves across, and ``drift_max_ppm`` gives the largest change of frequency between the two halves of a window.
+Every point runs in its own folder under the bench's run folder, named after its code, band, vtune and settle (``c9_b0_v850_s80``), with the kit's ``.spiceinit`` copied whole. The deck uses ``method=trap``, a 5 ps step limit, ``set num_threads=1`` and ``numdgt=12`` at ngspice's default reltol (1e-3, which the kit's ``.spiceinit`` leaves alone). The bench reaps each process itself and prints its CPU seconds.
 
-A level is held when the amplitude of its second 5 ns half lies within 1% of its first half and above 0.6 V differential peak, and its frequency moves by no more than 500 ppm from the first half to the second. Otherwise it is printed as decaying, growing, unsettled or dead and is left out of every figure. Note that a level that dies takes every later level of its chain with it, because class C cannot start again without the start-up code. ``vco_lib.RERUN_ROUNDS`` sets how many times the first level of a chain that is not held, and the levels after it, are judged again in a new chain with its own kick and 150 ns. It is 0 in sign-off, because one such round costs up to 10 minutes at tt and can take the bench past its 60-minute limit. Once the class-C codes hold every band, no level should need it.
+Ladder equivalent
+-----------------
 
-Every corner runs at reltol 1e-4. At the default reltol the kit's NQS varactor (rfmode=1) stops the transient with "timestep too small" at the vtune node, at ff within the first nanosecond and at tt about 2.5 ns into the first vtune step. A chain can still stop at 1e-4, now and then, far into its run. The bench then keeps every level whose window the chain's wave file reaches (none when no wave was written), and the rest of the chain starts again from its first unread level with its own kick and 150 ns settle: first at 1e-4, and if that stops too, at 3e-5. A chain that stops at both fails the bench. Before, a stopped chain ran again whole at 3e-5, which runs about twice as slowly: in the sign-off run on b60a4db the 560 ns chain of bands 0, 4 and 5 stopped at tt after about 32 minutes, and its rerun was killed at 357 ns when the bench reached its 60 minutes.
+The static ladder of ``gate_bias`` holds most of the cell's devices but does not move while a point runs, so each point sees it as a Thevenin equivalent taken from its own transistors at the point's code and corner, in the same bench run. The bench splits the ``gate_bias`` subcircuit of ``SIGNOFF_NETLIST`` by nets, never by device names. A device whose nets all lie in {vbuf, vgate, vfilt, vpre, bypass, bypassb, vdd, vss} belongs to the output stage (the filter resistor and capacitor, the bypass, engage and precharge switches, the bypass inverter and the wire capacitors on vbuf and vgate). Every other device belongs to the ladder, including any device that touches both vbuf and a ladder net. The two halves are written to ``gate_split.spice`` in the run folder as ``gate_bias_ladder`` and ``gate_bias_output``, each with ``vbuf`` as an extra port. A netlist without ``gate_bias``, without ``vbuf`` on both sides, or with an inner net shared by both halves fails the bench.
+
+For each code the bench runs a DC deck in ``ladder_c<code>/``: the bias cell feeds ``iref`` as in a point, the ladder half sits at the code's bits, and a test current into vbuf is swept from -1 to +1 µA in nine steps. vbuf at zero current gives Vth, the slope of a straight line through the sweep gives Rth, and the voltage of ``iref`` at zero current is kept. A point then drives vbuf from Vth behind Rth into the copied output stage, and holds the bias cell's gate-bias output at the kept ``iref`` voltage, so the bias cell sees its load. A sweep that is short, garbled, not rising through zero current, of non-positive slope, or bent by more than a quarter of the line's span fails the bench. The sweep stays within ±1 µA because the second core's buffer changed its output resistance from 0.9 to 2.6 kohm over ±2 µA at tt.
+
+Timing
+------
+
+.. list-table:: Point timing
+   :header-rows: 1
+
+   * - Phase
+     - Time
+   * - operating point at the final code, bypass asserted, vbuf held
+     - 0
+   * - kick across the tank
+     - 20 ps
+   * - vbuf hold released
+     - settle minus 20 ns
+   * - filter engaged (bypass released, 50 ps edge)
+     - settle, 80 ns for tuning points and 40 ns for start-up stress points
+   * - read window
+     - from 2 ns after the engage, 10 ns long
+   * - end of a code within two codes of the failing code
+     - 100 ns at least, read again over its last 10 ns
+
+After the kick the pair's gate nodes need charge through their rhigh feeds, and that charge comes from vgate. Through a ladder output of 20 kohm (the second core at ss, class-C code 13) an 80 ns point without the hold read 655 ppm above a run of 812 ns, and 0.35% low in amplitude. vbuf is therefore held at the ladder's own Vth through a 10 ohm switch until 20 ns before the engage, in the full deck as well (at ``xgate.vbuf``). The held level is the ladder's output at zero current, so the point ends in the state it would reach without the hold, only sooner. The last 20 ns before the engage run on the ladder's own output.
+
+A point is held only when the amplitude of the second 5 ns half of its window lies within 1% of the first half and above 0.6 V differential peak, and its frequency moves by no more than 500 ppm between the halves. Otherwise it is printed as decaying, growing, unsettled or dead and is left out of every figure. A point can ask for several windows (``Point(ends=...)``), each after the engage, and it is held only when every window is. A point given the failing code (``Point(failing=...)``) that lies within two codes of it runs to at least 100 ns and is read at the end as well, because a failing tank fades over up to 95 ns.
+
+The settle was chosen from runs ten times as long. The table compares the window of an 80 ns point with the window of the same deck run to 920 ns (settle 908 ns). Both are equivalent decks with the hold, on the second core's schematic cells.
+
+.. list-table:: Settle against a run ten times as long (schematic, second core)
+   :header-rows: 1
+
+   * - Corner, code, band, vtune
+     - 92 ns point
+     - 920 ns run
+     - Difference
+   * - tt, 9, band 0, 0.85 V
+     - 3.426101 GHz, 2.1312 V, 39.3 CPU-s
+     - 3.425851 GHz, 2.1315 V, 373.4 CPU-s
+     - +73 ppm, -0.01%
+   * - ss, 13, band 4, 0.575 V
+     - 3.153482 GHz, 1.7042 V, 30.3 CPU-s
+     - 3.153221 GHz, 1.7049 V, 310.9 CPU-s
+     - +83 ppm, -0.04%
+
+In the long tt run, read in 10 ns windows with the filter still bypassed, the frequency lay 243, 130, 61 and 16 ppm above the long run's window at 60, 70, 80 and 90 ns, and the amplitude was within 0.2% from 40 ns on. A settle of 80 ns is the shortest that keeps the frequency within 100 ppm, the tolerance of the full-deck check. The start-up stress points only need their amplitude, which at the start-up code (tt, code 14, without the hold) was within 0.25% of its settled value 40 ns after the kick, so they settle for 40 ns.
+
+Stopped points
+--------------
+
+A point whose log says "Timestep too small", or whose wave ends before its stop, runs once more alone in its own folder at reltol 1e-4 (``retry.spice``), and the bench fails when it stops again. The CPU seconds of both runs are counted. No point stopped in the runs below. Note that the default reltol reads about 400 ppm low against 1e-4: tt, code 9, band 0, vtune 0.85 V, settle 150 ns without the hold read 3.425875 GHz in 70.6 CPU-s at the default and 3.427189 GHz in 154.7 CPU-s at 1e-4.
 
 Device stress
 -------------
 
-The bench reads the subcircuits of the netlist and follows the instances ``xvco``, ``xdiv`` and ``xpeak`` down to every kit MOS device, including devices inside nested cells. It saves the node voltage of every terminal and takes, over each level's window, the largest |Vgs|, |Vgd| and |Vds| of every device. Thin-oxide devices (``sg13_lv_nmos``, ``sg13_lv_pmos``) give ``stress_thin_v`` and thick-oxide devices (``sg13_hv_nmos``, ``sg13_hv_pmos``) give ``stress_thick_v``. Every device of the three cells is counted, not only those tied to the tank, so the figure is the worst of a superset. The largest voltage to the bulk is printed apart as ``stress_thin_bulk_v`` and ``stress_thick_bulk_v``. A netlist with no thick-oxide device on the tank gives ``stress_thick_v = 0`` and says so.
+The bench reads the subcircuits of the netlist and follows the instances ``xvco``, ``xdiv`` and ``xpeak`` down to every kit MOS device, including devices inside nested cells. It saves the node voltage of every terminal and takes, over each point's read window, the largest |Vgs|, |Vgd| and |Vds| of every device. Thin-oxide devices (``sg13_lv_nmos``, ``sg13_lv_pmos``) give ``stress_thin_v`` and thick-oxide devices (``sg13_hv_nmos``, ``sg13_hv_pmos``) give ``stress_thick_v``. Every device of the three cells is counted, not only those tied to the tank, so the figure is the worst of a superset. The largest voltage to the bulk is printed apart as ``stress_thin_bulk_v`` and ``stress_thick_bulk_v``. A netlist with no thick-oxide device on the tank gives ``stress_thick_v = 0`` and says so.
 
-The class-C code is swept over every band and level. The start-up code runs in its own chain at bands 0 and 7, each at vtune 0.30 and 0.85 V, because the lowest and the highest band at the ends of vtune swing most. Its levels only give the largest swing, so they last 25 ns after every step and are never judged again. The bench prints the device, the terminal pair, the band and the vtune that set each worst, for each code.
+The class-C code is read at every tuning point. The start-up code runs at bands 0 and 7, each at vtune 0.30 and 0.85 V, because the lowest and the highest band at the ends of vtune swing most. The bench prints the device, the terminal pair, the band and the vtune that set each worst, for each code.
+
+Full-deck check
+---------------
+
+At every corner the bench runs band 0 at vtune 0.85 V and the class-C code once more with the whole ``gate_bias`` cell and its ladder bits in place of the equivalent, with the same timing and hold, and compares it with the same tuning point on the equivalent. The bench fails when the frequencies differ by more than 100 ppm or the amplitudes by more than 2%, or when either point is not held. It prints the differences as ``full_deck_ppm`` and ``full_deck_amplitude_pct``.
+
+Without the hold the two decks did not agree within a short point. The whole cell's buffer rang back past its level after the kick, while the equivalent recovered smoothly, so at tt a 60 ns point read 276 ppm apart on the two decks, and their readings with the filter still bypassed were 54 ppm apart only 120 ns after the kick. With the hold the 80 ns points read 13 ppm apart.
 
 Class-C code
 ------------
 
-``vco_lib.classc_code(corner)`` returns the class-C code of tt, ss or ff, and of ``SIGNOFF_CORNER`` when no corner is given (tt when it is not set). Every corner holds code 6 until the ``vco_startup`` bench sets the values. ``CLASS_C_CODE`` stays as the tt value for older callers, and ``STARTUP_CODE`` is 14.
+``vco_lib.classc_code(corner)`` returns the class-C code of tt, ss or ff, and of ``SIGNOFF_CORNER`` when no corner is given (tt when it is not set). The codes (tt 9, ss 13, ff 6) are the failing code of the weakest band plus the margin of 3, from the hold runs of the second core. ``CLASS_C_CODE`` stays as the tt value for older callers, and ``STARTUP_CODE`` is 14.
 
 .. list-table:: Bench figures
    :header-rows: 1
@@ -34,86 +94,85 @@ Class-C code
    * - Figure
      - Meaning
    * - range_low_ghz, range_high_ghz
-     - ends of the contiguous coverage around 3.28 GHz, held levels only
+     - ends of the contiguous coverage around 3.28 GHz, held points only
    * - overlap_min_pct
      - smallest overlap of two bands adjacent in frequency, as a share of the narrower
    * - kvco_min_mhz_v, kvco_max_mhz_v, kvco_lock_min_mhz_v, kvco_lock_max_mhz_v
-     - slope of each sweep segment, and of those that touch 3.20 to 3.36 GHz
+     - slope between adjacent vtunes of a band, and of those segments that touch 3.20 to 3.36 GHz
    * - core_mw_min, core_mw_max, core_ma_max
      - core and tank power at vdd over whole cycles of each window
    * - amplitude_min_v, amplitude_max_v
      - differential peak over the second half of each window
    * - stress_thin_v, stress_thick_v
      - largest terminal pair of any thin-oxide and thick-oxide device, both codes
+   * - full_deck_ppm, full_deck_amplitude_pct
+     - equivalent against the whole ``gate_bias`` at band 0, vtune 0.85 V
    * - dead_points
-     - levels not held
+     - tuning points not held
+   * - cpu_seconds, wall_seconds
+     - the bench's CPU and wall time, also printed as a line for the CI log
 
 Runs
 ----
 
-Every run below is a schematic run of the ``vco`` bench deck. The scratch runs used a copy of the core that was still being reworked, which held an ideal 1.08 V source on one varactor bias, so their figures only show how the bench behaves and are not results of the product.
+Every run below is a schematic run of the ``vco`` bench at the class-C code of its corner, on a machine that other benches shared (load 4 to 6 on 8 cores). The runs by hand used ``benches/vco.py`` with the second core's cells as committed on 41987ad. The ``signoff sim`` runs used the netlist of that moment, whose ``gate_bias`` was being redesigned (mirrored upper string, tt code 9 at 0.780 V against 0.840 V before), so its figures belong to an unfinished ladder.
 
-.. list-table:: Runs of the bench
+.. list-table:: Bench runs (schematic)
    :header-rows: 1
 
    * - Run
-     - Corner, code
-     - What it showed
-   * - scratch, first-cut core, one band, staircase at default reltol
-     - tt, 6
-     - stopped 2.5 ns into the vtune step ("timestep too small" at vtune)
-   * - scratch, as above, reltol 3e-4 and 1e-4
-     - tt, 6
-     - both passed the step, frequency 400 ppm above the default-reltol run and within 70 ppm of each other
-   * - scratch, as above, reltol 3e-4, and default reltol with a gentler kick
-     - ff, 6
-     - stopped at 0.83 and 2.6 ns
-   * - scratch, prototype core, full sweep in vtune-major chains
-     - tt, 9
-     - 11.9 minutes wall, 26.4 CPU-minutes, 1.32 CPU-s a ns; every level held, but levels after a bank switch turned off drifted by 800 to 1800 ppm
-   * - ``signoff sim signoff/jiafrac.toml vco --corner tt``, product schematics
-     - tt, 6
-     - 14.8 minutes wall, 38.8 CPU-minutes; figures below
+     - CPU-s, wall s
+     - CPU-s a point: class C, start-up, full deck
+     - range_low, range_high, GHz
+     - overlap_min_pct
+     - stress_thin_v, stress_thick_v
+     - full_deck_ppm
+   * - by hand, tt, second core
+     - 905, 238
+     - 31.3 (27 to 36), 20.3, 71.6
+     - 3.026, 3.426
+     - 67.37
+     - 1.331, 2.406
+     - -12.8
+   * - by hand, ss, second core
+     - 823, 215
+     - 29.1 (27 to 32), 15.5, 60.5
+     - 2.972, 3.408
+     - 66.79
+     - 1.173, 2.034
+     - +7.5
+   * - by hand, ff, second core
+     - 988, 258
+     - 33.7 (28 to 44), 23.8, 83.5
+     - 3.094, 3.460
+     - 68.32
+     - 1.545, 2.830
+     - -0.6
+   * - ``signoff sim signoff/jiafrac.toml vco --corner tt``, ladder under redesign
+     - 1021, 268
+     - 35.5 (30 to 44), 19.4, 88.7
+     - 3.054, 3.466
+     - 68.31
+     - 1.291, 2.411
+     - -39.5
+   * - ``signoff sim``, ss, ladder under redesign
+     - 951, 245
+     - 33.4 (27 to 40), 16.1, 83.8
+     - 2.983, 3.424
+     - 67.13
+     - 1.175, 2.027
+     - -13.2
+   * - ``signoff sim``, ff, ladder under redesign
+     - 1155, 297
+     - 40.1 (32 to 49), 23.2, 96.5
+     - 3.108, 3.479
+     - 68.88
+     - 1.452, 2.829
+     - -37.1
 
-The tt run of ``signoff sim`` holds class C in bands 0 to 3 at 1.80 to 1.93 V differential peak and 2.27 to 2.39 mW. Bands 4 to 7 die when the chain switches bank bit 2 on, and every later level of those chains is dead, so 12 levels are dead and range_low is missed at 3.255 GHz. Code 6 is only a placeholder for the class-C code, so this is expected until the codes are set from the ``vco_startup`` bench.
+Every point held, no point stopped, and every amplitude differed by less than 0.01% between the full deck and the equivalent. The plan gives the bench 20 CPU-minutes a corner, and these runs took 13.7 to 19.3.
 
-.. list-table:: tt figures (signoff sim, schematic, class-C code 6)
-   :header-rows: 1
+Points against the chains
+-------------------------
 
-   * - Figure
-     - Value
-   * - range_low_ghz, range_high_ghz
-     - 3.255 (missed, at most 3.20), 3.534
-   * - overlap_min_pct
-     - 69.98 (bands 0 to 3 only)
-   * - kvco_min_mhz_v, kvco_max_mhz_v
-     - 237, 282.8
-   * - core_mw_min, core_mw_max
-     - 2.271, 2.391
-   * - amplitude_min_v, amplitude_max_v
-     - 1.798, 1.929
-   * - stress_thin_v
-     - 1.332, xvco.xm24 (bank bit 2 switch) gate to drain, start-up code, band 0 at vtune 0.85 V
-   * - stress_thick_v
-     - 2.374, xvco.xm1 (pair) gate to drain, class-C code, band 0 at vtune 0.85 V
-   * - stress_thin_bulk_v, stress_thick_bulk_v
-     - 1.566 (xvco.xman gate to bulk), 2.368 (xvco.xm2 drain to bulk)
-   * - drift_max_ppm, vtune_offset_max_mv
-     - 154, 2.1
-
-The start-up chain's 25 ns levels after its two 0.55 V vtune steps read vtune at 0.782 V instead of 0.85 V in band 0 and at 0.368 V instead of 0.30 V in band 7, and drifted by 3212 and 1816 ppm. Its stress figures are therefore read near, not at, the vtune ends. A vtune level of 60 ns in ``STARTUP_TIMING`` would reach them and add about 70 ns to the longest process. That change has not been run. The ss and ff corners have not been run with the product core yet.
-
-Failures met
-------------
-
-The first chains stopped at the first vtune step with "timestep too small" at the vtune node. The cause is the NQS varactor at the default reltol. Every chain now runs at reltol 1e-4. Raising ``xmu`` to damp the trapezoidal rule also passed the step, but it lowered the amplitude by 2.3% and raised the core current by 6%, so it was dropped. A looser ``chgtol`` changed neither the time steps nor the figures.
-
-The levels read 25 ns after a band step drifted by up to 1800 ppm whenever a bank switch turned off. The off switch's bias recovers through its rhigh feed with a time constant of about 20 ns. Chains now only switch bank capacitors on.
-
-The levels read 40 ns after a vtune step sat 10 to 20 mV away from their nominal vtune, because vtune settles through R3 with a time constant of about 10 ns. Levels after a vtune step now last 60 ns, and each frequency is moved to its nominal vtune along the band's own slope.
-
-A second chain for each level not held took the tt run past 25 minutes, so it is off in sign-off (see above).
-
-In the sign-off run on b60a4db the bench at tt ran past its 60 minutes. The 560 ns chain of bands 0, 4 and 5 stopped at reltol 1e-4 after about 32 minutes, and its rerun, whole and at 3e-5, was killed at 357 ns. The bench now runs four 415 ns chains beside the start-up chain on five processes, and a stopped chain goes on from its first unread level (see above). ``signoff sim signoff/jiafrac.toml vco --corner tt`` on f6dd944, with nothing else on the machine, then took 627 s of wall time and 2783 CPU-seconds (1.48 CPU-seconds a simulated ns) with no chain stopped: range 3.035 to 3.435 GHz, smallest overlap 67.6%, Kvco 194 to 259 MHz/V, core 3.08 to 3.17 mW, class-C amplitude 2.01 to 2.12 V, stress 1.332 V thin (xvco.xm24, gate to drain, start-up code) and 2.411 V thick (xvco.xm1, gate to drain, class-C code), drift at most 121 ppm.
-
-In the next sign-off run, on 78f2293 (stopped after about 40 minutes to take this fix), chain classc1 at tt and at ff ended at once with "Unknown model type psp103va": it had started while a sister process copied the kit's ``.spiceinit`` into the same folder again, and read the file cut short. The bench went on with that chain from its first level, as for a stopped chain. The file is now written once through a rename and left alone when it is already equal (``vco_lib.place_spiceinit``, also used by the loop, hold and pump runs).
+The chain bench that came before ran each corner as long transients through staircases of band and vtune at reltol 1e-4, with the filter engaged from the start. On the same cells its sign-off run (CI on 4bff497) gave range_low 3.035, 2.976 and 3.106 GHz and range_high 3.435, 3.412 and 3.474 GHz at tt, ss and ff, so the points read 4 to 14 MHz lower. Two things make up the difference, both measured at tt, code 9, band 0, vtune 0.85 V on the equivalent deck. A chain-like deck (filter engaged from the operating point, read at 140 to 150 ns) read 3.435649 GHz at reltol 1e-4, the chain's figure, with vgate at 0.8271 V, 13.2 mV below the ladder's 0.8403 V, because the tank's pull on vgate recovers only through the engaged filter. At the default reltol the same deck read 3.434208 GHz. The point, settled with the filter bypassed, read 3.426101 GHz with vgate at 0.8398 V. Of the 9.5 MHz, 1.4 MHz is the reltol and 8.1 MHz is the sag of vgate that the chains read. The chains therefore read the top of each band high, as the third design review found for short points started with the filter engaged. The overlap and the stress moved by less than 1% (overlap 67.37, 66.79 and 68.32% against 67.6, 67.3 and 68.3%, thick-oxide stress 2.406, 2.034 and 2.830 V against 2.411, 2.026 and 2.832 V).
