@@ -17,3 +17,20 @@ The leaf schematics were first written as text by small scripts, kept outside th
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
 .. include:: notes/loop.rst
+
+Gate bias with every tap on the replica
+=======================================
+
+The third ``gate_bias`` refers every tap to the thick-oxide replica and puts the start-up code at the supply. Its design and figures are in the start-up notes, section Gate bias. These are the failures met on the way, each from the ladder check or a scratch deck of the same parts on the schematic.
+
+- Narrow mirror copies. Cause: the PMOS reference and the class-AB bias stack were fed by 0.25 µm copies of a replica built from 0.5 µm fingers, and their ratio moved with temperature. The upper step was 12 mV at ss and -40 °C against 49 mV at ff, 125 °C and 1.14 V, where the cell drew 12.5 µA. Fix: every copy is one 0.5 µm replica finger, or one finger at a multiple of the length.
+- Pull-down lifted through a capacitor. Cause: with the coupled pull-down of the second core's cell at about 1 µA, the lift decays and the pull-down falls back to its fixed current while the core's gates and ``Cf`` still charge, so a one-code step down took 65 to 115 ns at tt. Fix: a floating class-AB control drives the pull-down from the same node as the pull-up, with its bias stacks referred to vdd and vss. The steps are still slower than a quarter dwell.
+- Start-up code through the tree. Cause: code 15 first took vdd into the tree, so the tree node of codes 14 and 15 was charged to vdd every time ``ladder0`` was high and dumped onto tap 14 when it fell. Tap 14 rose by 0.17 V and took 80 ns to recover through the upper string. Fix: the tree takes tap 14 for code 15, and a switch takes the buffer input to vdd at code 15 instead, after the tree.
+- Class-AB pull-down against the rail switch. Cause: with tap 14 on the buffer input at code 15, the loop drove the pull-down against ``Mup``, and an attempt to clamp ``nbias`` low turned ``Mfn`` hard on, so the cell drew 12.8 µA at tt. Fix: the buffer input goes to vdd at code 15, so the loop agrees with ``Mup``.
+- Replica filter. An RC of 0.9 MΩ and 54 fF between the replica and the mirrors was meant to keep switch glitches from the mirrors. With it removed every step time stayed within a few ns, so it was taken out.
+- Top tap too close to vdd. Cause: with the replica at code 6, tap 14 sat at 1.055 V at ss, 0.085 V below the supply, and the steps up near the top did not finish within a dwell. Fix: the replica moved to code 7. The step up from code 13 to 14 at ss still does not finish, because the buffer input then sits at 1.0 V.
+- Settling judged against the end of the dwell. Cause: a step that had not finished within its dwell was compared with where it had got to, so a test wave with a 60 ns time constant read as settled. Fix: the check compares each step with the operating point of its target code.
+- Singular first iteration. Cause: with an earlier buffer the DC operating point at tt and at ff, 125 °C and 1.14 V met a singular matrix on its first iteration and then converged by gmin stepping, and the check stopped on the warning. Fix: the check reports such a warning and still needs every code's operating point. The final cell meets none.
+- Corner list of the block checks. Cause: ``run.py`` refused its own default list of corners on Python 3.11, because argparse checks a ``nargs="*"`` default against ``choices``. Fix: the corners are checked by the script, in ``run.py`` and in ``ladder.py``.
+
+The step time and the room above the class-C code at ss stay open. The next attempt is the upper ladder from a small thick-oxide rail of about 1.8 V, pumped from ``ref_clk`` and filtered, which the architecture names as the option that gives the start-up code room above vdd.

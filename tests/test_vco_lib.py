@@ -416,7 +416,8 @@ def test_sweep_runs_one_point_a_band_and_vtune(monkeypatch, tmp_path):
     results = vco_lib.sweep(str(tmp_path), str(header), "n", bands=(2, 5), vtunes=(0.3, 0.85),
                             echo=lambda line: None)
     assert seen["vdd"] == pytest.approx(1.14)
-    assert seen["points"] == [(2, 0.3, 13), (2, 0.85, 13), (5, 0.3, 13), (5, 0.85, 13)]
+    code = vco_lib.CLASSC_CODES["ss"]
+    assert seen["points"] == [(2, 0.3, code), (2, 0.85, code), (5, 0.3, code), (5, 0.85, code)]
     assert [point["freq"] for point in results[5]] == pytest.approx([3.5003e9, 3.50085e9])
     assert results["cpu_seconds"] == 12.0
     table = vco_lib.tuning_table(str(tmp_path), str(header), "n", bands=(5, 2), vtunes=(0.85,), code=4, vdd=1.2,

@@ -28,6 +28,8 @@ CORNERS = {
     "ff_hot_low": ("ff", "bcs", 1.14, 125),
     "ss_bcs": ("ss", "bcs", 1.14, 125),
     "ff_wcs": ("ff", "wcs", 1.26, -40),
+    "tt_cold": ("tt", "typ", 1.26, -40),
+    "tt_hot": ("tt", "typ", 1.14, 125),
 }
 
 NETLISTS = [
@@ -354,10 +356,13 @@ def summarize(corner, figures):
 
 def main():
     parser = argparse.ArgumentParser(description="Checks of div2, cml2cmos, bias and peak_det")
-    parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"], choices=sorted(CORNERS))
+    parser.add_argument("corners", nargs="*", help=f"any of {', '.join(sorted(CORNERS))}, by default tt, ss and ff")
     parser.add_argument("--out", default=str(ROOT / "build/work/cml/checks"))
     parser.add_argument("--quick", action="store_true", help="skip the range sweep")
     arguments = parser.parse_args()
+    unknown = [corner for corner in arguments.corners if corner not in CORNERS]
+    if unknown:
+        parser.error(f"unknown corners {unknown}")
 
     missing = [str(path) for path in NETLISTS if not path.exists()]
     if missing:
@@ -365,7 +370,7 @@ def main():
         return 2
 
     status = 0
-    for corner in arguments.corners:
+    for corner in arguments.corners or ["tt", "ss", "ff"]:
         try:
             figures, failures = check_corner(corner, Path(arguments.out) / corner, arguments.quick)
             summary = summarize(corner, figures)
