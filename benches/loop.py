@@ -2,6 +2,7 @@
 """Loop bench"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -14,15 +15,18 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop_lib as lib  # noqa: E402
-from corner import STDCELLS, Corner, MeasureError, print_figure, report_time  # noqa: E402
+from corner import CONTROL_LINES, STDCELLS, Corner, MeasureError, print_figure, report_time  # noqa: E402
 
 BEHAV = ROOT / "spice" / "behav_vco_div.spice"
 F_REF = 125e6
 T_REF = 1 / F_REF
 
 # Settling run
+# The run ends 6 us after reset. The R1-C1 tail that follows the pull of ratio 8
+# at the start of acquisition still read 33 to 47 ppm at 4.5 us (tt, points of
+# the replica-referred ladder), against 15 ppm in the chain-read curves before.
 SETTLE_RESET = 2e-9
-SETTLE_STOP = 4.5e-6
+SETTLE_STOP = 6e-6
 SETTLE_WINDOWS = 2
 SETTLE_WINDOW_S = 1e-6
 SETTLE_MAX_STEP = 250e-12
@@ -315,6 +319,69 @@ def mash_cosim_n(n_int, frac_top):
     return n_int + ((frac_top << 9) | 1) / 2 ** 20
 
 
+LADDER_INSTANCE = "xtop.xladder"
+LADDER_OP_FILE = "ladder_op.txt"
+
+
+def ladder_op_deck(corner, code):
+    """Operating point of gate_bias alone at code, filter engaged, fed from the bias cell."""
+    vdd = corner.vdd
+    lines = [
+        "* gate bias at its lock code",
+        f".include {corner.header}",
+        f".include {corner.netlist}",
+        "",
+        f"vsup vdd 0 {vdd}",
+        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
+        "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
+        "xlad ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+    ]
+    levels = dict(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(code, 4)))
+    levels["bypass"] = 0
+    for name, bit in levels.items():
+        lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
+    lines += [".control", *CONTROL_LINES, "op", f"print all > {LADDER_OP_FILE}", "echo ladder: op done", "quit",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad"):
+    """.nodeset lines for the nets of the gate_bias instance from a 'print all' listing of its own op."""
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"\s*{prefix}\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", line, re.I)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"ladder op gives {match.group(2)!r} for {match.group(1)}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"ladder op gives {value} for {match.group(1)}")
+        values[match.group(1).lower()] = value
+    if "vbuf" not in values:
+        raise MeasureError("ladder op lists no vbuf of the gate bias")
+    pairs = [f"v({instance}.{net})={value:.6g}" for net, value in sorted(values.items())]
+    return [(".nodeset " if index == 0 else "+ ") + " ".join(pairs[index:index + 6])
+            for index in range(0, len(pairs), 6)]
+
+
+def ladder_op(corner, code):
+    """Nodesets of the gate bias at code, from its own op in the bench's folder."""
+    folder = corner.workdir / f"ladder_op_{code}"
+    folder.mkdir(parents=True, exist_ok=True)
+    listing = folder / LADDER_OP_FILE
+    if listing.exists():
+        listing.unlink()
+    deck = folder / "ladder_op.sp"
+    deck.write_text(ladder_op_deck(corner, code))
+    text = lib.run_ngspice(str(deck), str(folder))
+    if "ladder: op done" not in text or not listing.exists():
+        raise MeasureError(f"gate bias op at code {code} failed, see {folder}")
+    return ladder_nodesets(listing.read_text())
+
+
 def ten_deck(corner, title, ref_lines, stop, settings, save):
     vdd = corner.vdd
     s = settings
@@ -378,6 +445,11 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "* vgate and the gates are left to the operating point, which the gate bias sets",
         ".ic v(xtop.outp)={0:.3f} v(xtop.outn)={1:.3f} v(xtop.vctrl)={2:.4f} v(xtop.vtune)={2:.4f} "
         "v(xtop.xfilter.zero)={2:.4f}".format(vdd + TEN_KICK, vdd - TEN_KICK, s["v_lock"]),
+        "",
+        "* gate bias nets from the cell's own operating point at the code",
+        "* The replica-referred ladder left the whole deck's operating point without a",
+        "* solution in gmin and source stepping (tt, code 9). These are starting guesses only.",
+        *s.get("nodesets", []),
         "",
         ".control",
         "set num_threads=1",
@@ -448,7 +520,7 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     log(f"ten-cycle run: seed {seed_top << 9} gives ratios {' '.join(map(str, sequence))}")
     library = build_cosim(corner, "mash_cosim", "mash_ten", {})
     settings = {"band": band, "classc": classc, "v_lock": v_lock, "n_int": n_int, "frac_top": frac_top,
-                "seed_top": seed_top, "library": library}
+                "seed_top": seed_top, "library": library, "nodesets": ladder_op(corner, classc)}
 
     # Find the divider's edges with a reference that follows it
     settings["enable_at"] = 1.0
