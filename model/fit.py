@@ -195,11 +195,36 @@ def pump_summary(current, noise):
     }
 
 
+# Band where the pump's flicker has died and its white floor is read
+WHITE_BAND_HZ = (1e6, 10e6)
+
+
+def split_flicker(freq, density, band=WHITE_BAND_HZ):
+    """White part and flicker excess of a noise density, the floor read as its median over band."""
+    freq = np.asarray(freq, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if freq.shape != density.shape or not np.all(np.isfinite(density)):
+        raise MeasureError("noise density does not match its frequency grid")
+    inside = (freq >= band[0]) & (freq <= band[1])
+    if np.count_nonzero(inside) < 3:
+        raise MeasureError(f"fewer than three noise points between {band[0]:g} and {band[1]:g} Hz")
+    white = np.minimum(density, float(np.median(density[inside])))
+    return white, density - white
+
+
 def pump_noise_in_lock(pump, p):
-    """Pump output noise averaged over a cycle, for the lock point of p."""
-    on_up = max(p.static_error, 0.0) + p.t_reset
-    on_dn = max(-p.static_error, 0.0) + p.t_reset
-    return pump["noise_off"] + (on_up * pump["noise_up"] + on_dn * pump["noise_dn"]) / p.t_ref
+    """Pump output noise in lock, for the lock point of p.
+
+    A source switched on for a fraction d of each cycle passes d of its white
+    density, while its flicker hardly moves within a cycle and so passes d
+    squared of its density.
+    """
+    total = np.array(pump["noise_off"], dtype=float)
+    for state, error in (("up", max(p.static_error, 0.0)), ("dn", max(-p.static_error, 0.0))):
+        duty = (error + p.t_reset) / p.t_ref
+        white, flicker = split_flicker(pump["noise_freq"], pump[f"noise_{state}"])
+        total = total + duty * white + duty ** 2 * flicker
+    return total
 
 
 # PFD reset pulse

@@ -138,3 +138,60 @@ def test_preset_walk_refuses_unordered_bands():
     presets = {3: 3.30e9, 4: 3.35e9, 5: 3.10e9, 2: 3.40e9}
     with pytest.raises(fit.MeasureError):
         preset_walk(lambda band: presets[band], 3.20e9, 3.36e9, 10.4e6, start=4)
+
+
+# Pump noise in lock
+
+class LockPoint:
+    static_error = 1.5e-9
+    t_reset = 0.5e-9
+    t_ref = 8e-9
+
+
+def pump_spectra(up, dn, freq):
+    return {"noise_freq": freq, "noise_off": np.full(freq.shape, 1e-25), "noise_up": up, "noise_dn": dn}
+
+
+def test_white_pump_noise_scales_with_on_time():
+    print("flat pump noise passes by the on-time")
+    freq = np.logspace(3, 9, 61)
+    flat = np.full(freq.shape, 4e-24)
+    total = fit.pump_noise_in_lock(pump_spectra(flat, flat, freq), LockPoint())
+    expected = 1e-25 + (2.0 / 8) * 4e-24 + (0.5 / 8) * 4e-24
+    assert total == pytest.approx(np.full(freq.shape, expected), rel=1e-9)
+
+
+def test_flicker_pump_noise_scales_with_the_square_of_on_time():
+    print("flicker passes by the square of the on-time, white by the on-time")
+    freq = np.logspace(3, 9, 61)
+    white = 4e-24
+    up = white * (1 + 1e3 / freq)
+    total = fit.pump_noise_in_lock(pump_spectra(up, np.zeros(freq.shape), freq), LockPoint())
+    duty_up, duty_dn = 2.0 / 8, 0.5 / 8
+    at_1khz = total[0] - 1e-25
+    assert at_1khz == pytest.approx(duty_up * white + duty_up ** 2 * white, rel=2e-3)
+    assert at_1khz < 0.7 * duty_up * 2 * white
+    assert total[-1] - 1e-25 == pytest.approx(duty_up * white, rel=2e-3)
+
+
+def test_swapped_static_error_moves_the_weight():
+    print("a negative static error weights the DN source instead")
+    freq = np.logspace(3, 9, 61)
+    up = np.full(freq.shape, 4e-24)
+    dn = np.zeros(freq.shape)
+    point = LockPoint()
+    late = fit.pump_noise_in_lock(pump_spectra(up, dn, freq), point)
+    point.static_error = -1.5e-9
+    early = fit.pump_noise_in_lock(pump_spectra(up, dn, freq), point)
+    assert late[0] == pytest.approx(1e-25 + 0.25 * 4e-24)
+    assert early[0] == pytest.approx(1e-25 + 0.0625 * 4e-24)
+
+
+def test_noise_without_a_white_band_fails():
+    print("a noise grid that stops below 1 MHz fails")
+    freq = np.logspace(3, 5.5, 20)
+    flat = np.full(freq.shape, 4e-24)
+    with pytest.raises(fit.MeasureError):
+        fit.pump_noise_in_lock(pump_spectra(flat, flat, freq), LockPoint())
+    with pytest.raises(fit.MeasureError):
+        fit.split_flicker(freq, flat[:-1])
