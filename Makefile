@@ -70,6 +70,15 @@ sweeps: all
 	cat $(NETLISTS) > build/sweeps/cells.spice
 	$(PYTHON) benches/startup_walk.py --corner $(CORNER) --netlist build/sweeps/cells.spice
 
+# Drift scan on transistors, every quasi-static step
+# Sign-off runs only the decisive cases. Commit the result file under
+# doc/sweeps, failures included.
+.PHONY: sweeps-drift
+sweeps-drift: all
+	@mkdir -p build/sweeps
+	cat $(NETLISTS) > build/sweeps/cells.spice
+	$(PYTHON) benches/vco_drift.py --scan --corner $(CORNER) --netlist build/sweeps/cells.spice
+
 # Project tests
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,44 +1,45 @@
-"""VCO hold runs"""
+"""VCO hold points"""
 
 import os
-import re
-import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+import corner
 import vco_lib
-from vco_lib import MeasureError
+import vco_point
+from corner import COIL, MeasureError
 
-ROOT = Path(__file__).resolve().parent.parent
-COIL = ROOT / "spice" / "coil.spice"
-
-STARTUP_CODE = getattr(vco_lib, "STARTUP_CODE", 14)
-LADDER_BITS = 4
-BAND_BITS = 3
+STARTUP_CODE = vco_lib.STARTUP_CODE
+LADDER_CODES = tuple(range(16))
 PRESET_VTUNE = 0.575
 TARGETS_HZ = (3.20e9, 3.36e9)
+STEP = vco_point.STEP
 
-# 50 time steps a cycle up to 3.6 GHz
-STEP = 5.5e-12
+# reference clock for the comparator
+T_REF = 8e-9
 
-# hold run timing
-# The tank is kicked once the operating point is in, and the start-up code then
-# builds the oscillation. After the step the gate feeds move the pair's bias
-# to the new code, which is what T_SETTLE waits for.
-KICK = 0.5e-9
-T_BUILD = 12e-9
-T_SETTLE = 8e-9
-T_JUDGE = 10e-9
-T_HOLD = 20e-9
+# walk points, filter bypassed throughout
+# vbuf is held at the ladder's own level until WALK_RELEASE, so that the gate
+# feeds recharge after the kick in about 20 ns instead of 100 to 200 ns through
+# the ladder's output resistance. The windows then run to the end of a
+# failing tank's fade.
+T_JUDGE = vco_point.WINDOW
+WALK_RELEASE = 20e-9
+WALK_ENDS = (40e-9, 70e-9, 100e-9)
 
-# The gate feeds of the pair can settle far slower than vgate (18 ns in the
-# first core), and vgate itself needs about 100 ns after a step of eight codes
-# with the second gate_bias. A code whose amplitude or vgate still moves, without
-# having lost amp_ok, is therefore run again with the next longer settle.
-SETTLES = (T_SETTLE, 50e-9, 120e-9)
-T_SETTLE_LONG = SETTLES[-1]
+# engaged points, as vco_point times them
+ENGAGE = vco_point.SETTLE
+ENGAGED_END = ENGAGE + vco_point.ENGAGE_EDGE + vco_point.READ_DELAY + T_JUDGE
+LONG_RUN = vco_point.LONG_RUN
+NEAR_FAILING = vco_point.NEAR_FAILING
+
+# start-up cases
+START_LIMIT = 1.5e-6
+STARTUP_KICK = vco_point.STARTUP_KICK
 
 # held judgement
 # A code that cannot sustain class C loses amplitude steadily, a few percent a
@@ -57,10 +58,11 @@ SAVED = ("v(outp)", "v(outn)", "i(vtank)", "i(vcore)", "v(amp_ok)", "v(vgate)")
 SETTLED_V = 5e-3
 HYSTERESIS = 0.02
 
-# reference clock for the comparator
-T_REF = 8e-9
+# ngspice processes at once, over every thread of a bench
+PARALLEL = 4
+RETRY_RELTOL = vco_point.RETRY_RELTOL
 
-# ngspice processes at once
+# ngspice runs of the co-simulated walk in make sweeps
 SLOTS = threading.Semaphore(3)
 
 
@@ -68,123 +70,167 @@ class UnsettledError(MeasureError):
     pass
 
 
-# Corner headers
+# Points
 
-def header_value(text, name):
-    """Value of the .temp line or of the .param line of name in a header."""
-    if name == "temp":
-        pattern = r"^\s*\.temp\s+([-+0-9.eE]+)\s*$"
-    else:
-        pattern = rf"^\s*\.param\s+{name}\s*=\s*([-+0-9.eE]+)\s*$"
-    found = re.findall(pattern, text, re.I | re.M)
-    if len(found) != 1:
-        raise MeasureError(f"header holds {len(found)} lines that set {name}, one needed")
-    return float(found[0])
+@dataclass(frozen=True)
+class Hold:
+    """One band, vtune and ladder code from its own operating point, with the comparator clocked."""
+
+    band: int
+    vtune: float
+    code: int
+    ends: tuple = WALK_ENDS
+    engage: float = None
+    release: float = WALK_RELEASE
+    kick: float = vco_point.CLASSC_KICK
+    limit: float = None
+    label: str = ""
+
+    @property
+    def name(self):
+        mode = "byp" if self.engage is None else f"e{round(self.engage * 1e9):d}"
+        run = f"start{round(self.limit * 1e9):d}" if self.limit else f"{round(self.stop * 1e9):d}ns"
+        name = f"c{self.code}_b{self.band}_v{round(self.vtune * 1000):d}_{mode}_{run}"
+        return name + (f"_{self.label}" if self.label else "")
+
+    @property
+    def stop(self):
+        return self.limit if self.limit else max(self.ends, default=0.0)
+
+    def windows(self):
+        """Judging windows, each T_JUDGE long, checked against the engage."""
+        if self.limit:
+            return []
+        if not self.ends:
+            raise MeasureError(f"{self.name} has no window")
+        windows = [(end - T_JUDGE, end) for end in sorted(self.ends)]
+        opens = self.release if self.engage is None else self.engage + vco_point.ENGAGE_EDGE
+        if windows[0][0] < opens:
+            raise MeasureError(f"{self.name}: a window opens before {opens * 1e9:g} ns")
+        return windows
 
 
-def rewrite_header(text, temp, vdd):
-    """Header text with its temperature and supply replaced."""
-    header_value(text, "temp")
-    header_value(text, "vdd")
-    text = re.sub(r"^\s*\.temp\s+\S+\s*$", f".temp {temp:g}", text, flags=re.I | re.M)
-    return re.sub(r"^\s*\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd:g}", text, flags=re.I | re.M)
+def walk_hold(band, code, vtune=PRESET_VTUNE):
+    """A walk code, bypassed as in the product's walk, read up to the end of a fade."""
+    return Hold(band, vtune, code)
+
+
+def engaged_hold(band, vtune, code, failing=None, long_run=False):
+    """A class-C or band-search point, settled bypassed and engaged before its window."""
+    ends = (ENGAGED_END,)
+    if long_run or (failing is not None and abs(code - failing) <= NEAR_FAILING):
+        ends += (LONG_RUN,)
+    return Hold(band, vtune, code, ends=ends, engage=ENGAGE, release=ENGAGE - vco_point.HOLD_LEAD)
+
+
+def startup_hold(band, vtune, limit=START_LIMIT):
+    """A start from a small kick at the start-up code, bypassed, run until amp_ok."""
+    return Hold(band, vtune, STARTUP_CODE, ends=(), release=0.0, kick=STARTUP_KICK, limit=limit)
 
 
 # Deck
 
-def bit_source(name, node, levels, times, vdd, edge=50e-12):
-    """PWL source and 1 kohm resistor for one logic bit that changes at times."""
-    points = [f"0 {levels[0] * vdd:g}"]
-    for time, before, after in zip(times, levels, levels[1:]):
-        if before != after:
-            points.append(f"{time:.6g} {before * vdd:g} {time + edge:.6g} {after * vdd:g}")
-    return [f"v{name} {name}src 0 pwl({' '.join(points)})", f"r{name} {name}src {node} 1k"]
-
-
-def load_lines(vdd):
-    """Tank loads, bias cell and the clocked amplitude detector."""
-    return [
-        "* tank loads",
-        "xdiv outp outn divip divin divqp divqn ib_div2 vdd 0 div2",
+def hold_deck(setup, hold, wave, reltol=None):
+    """Transient deck of one hold point on the ladder's Thevenin equivalent."""
+    vdd = setup["vdd"]
+    nets = setup["nets"]
+    equivalent = setup["equivalents"][hold.code]
+    windows = hold.windows()
+    lines = [
+        f"* vco hold point {hold.name}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {COIL}",
+        f".include {setup['split_path']}",
+        ".option method=trap" + (f" reltol={reltol:g}" if reltol else ""),
+        "",
+        "* supplies, tank and core measured apart",
+        f"vsup vdd 0 {vdd:g}",
+        "vtank vdd ct 0",
+        "vcore vdd vddcore 0",
+        "xcoil outp outn ct coil",
+    ]
+    lines += [f"{name} {cellnets} {cell}" for name, cell, cellnets in vco_lib.TANK_CELLS]
+    lines += [
+        "",
+        "* bias cell, its unused outputs tied to vdd",
+        "xbias ibdiv vdd vdd ibgate vdd 0 bias",
+        "",
+        f"* ladder as its Thevenin equivalent at code {hold.code}",
+        f"viref ibgate 0 {equivalent['viref']:.9g}",
+        f"vthev thev 0 {equivalent['vth']:.9g}",
+        f"rthev thev {vco_point.LINK_NET} {equivalent['rth']:.9g}",
+        vco_point.instance("xgate", setup["split"]["output_ports"], nets, vco_point.OUTPUT_CELL),
+    ]
+    if hold.release > 0:
+        release = hold.release
+        lines += [
+            "",
+            "* vbuf held at its own level while the tank settles",
+            f"vhold hold 0 {equivalent['vth']:.9g}",
+            f"shold hold {vco_point.LINK_NET} holdctl 0 swhold",
+            f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + vco_point.ENGAGE_EDGE:.6e} 0)",
+            ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        ]
+    if hold.engage is None:
+        bypass = f"vbypass bypasssrc 0 {vdd:g}"
+    else:
+        edge = hold.engage + vco_point.ENGAGE_EDGE
+        bypass = f"vbypass bypasssrc 0 pwl(0 {vdd:g} {hold.engage:.6e} {vdd:g} {edge:.6e} 0)"
+    lines += [
+        "",
+        "* wire estimates at the ports",
+        "cwirep outp 0 20f",
+        "cwiren outn 0 20f",
+        "cwirect ct 0 10f",
+        "cwiregate vgate 0 5f",
+        "cwireref ibgate 0 5f",
+        "cwirediv ibdiv 0 5f",
+        "cwirepk vpk 0 5f",
+        "cwirevref vref 0 5f",
+        "cwireok amp_ok 0 5f",
+        "",
+        "* vtune at the core pin",
+        f"vtunesrc vtune 0 {hold.vtune:g}",
+        "",
+        "* band bits and filter bypass",
+        *vco_point.bit_lines("band", vco_lib.code_bits(hold.band, 3), vdd),
+        bypass,
+        "rbypass bypasssrc bypass 1k",
+        "",
+        "* next-stage estimates",
         "cdivip divip 0 10f",
         "cdivin divin 0 10f",
         "cdivqp divqp 0 10f",
         "cdivqn divqn 0 10f",
-        "xpeak outp outn vpk vref vdd 0 peak_det",
-        "",
-        "* bias, with diode loads standing in for the buffers' ibias inputs",
-        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
-        "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
-        "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
         "",
         "* reference clock from a 50 ohm source, squared by a kit buffer",
         f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
         "rrefsrc refsrc refin 50",
         "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
         "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
-    ]
-
-
-def deck_text(header, netlist, vdd, band, schedule, stop, wave_path, vtune=PRESET_VTUNE, reltol=None):
-    """Hold deck for one band with the ladder codes of schedule, a list of (time, code)."""
-    times = [time for time, _ in schedule]
-    if not schedule or times[0] != 0 or any(b <= a for a, b in zip(times, times[1:])) or times[-1] >= stop:
-        raise MeasureError("schedule must start at 0 and rise within the run")
-    codes = [vco_lib.code_bits(code, LADDER_BITS) for _, code in schedule]
-    lines = [
-        "* vco hold run",
-        f".include {Path(header).resolve()}",
-        f".include {Path(netlist).resolve()}",
-        f".include {COIL}",
-        ".option method=trap" + (f" reltol={reltol:g}" if reltol else ""),
         "",
-        "* supply, tank and core measured apart",
-        f"vsup vdd 0 {vdd:g}",
-        "vtank vdd ct 0",
-        "vcore vdd vddcore 0",
-        "xcoil outp outn ct coil",
-        "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
-        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+        "* comparator latch reset in the operating point",
+        "* The SR latch has no defined state there (0.8 V at amp_ok at tt), and at ff it",
+        "* kept amp_ok high until the first clock edge.",
+        f".ic v(xcomp.q)=0 v(xcomp.qb)={vdd:g}",
         "",
-        "* wire estimates at the core ports and between blocks",
-        "cwirep outp 0 20f",
-        "cwiren outn 0 20f",
-        "cwirect ct 0 10f",
-        "cwiretune vtune 0 5f",
-        "cwiregate vgate 0 5f",
-        "cwirepk vpk 0 5f",
-        "cwireref vref 0 5f",
-        "cwireok amp_ok 0 5f",
-        "",
-        "* vtune held through R3 and C3",
-        f"vtunesrc tunesrc 0 {vtune:g}",
-        "rtune tunesrc vtune 3k",
-        "ctune vtune 0 1p",
-        "",
-        "* logic bits through 1 kohm",
-    ]
-    for k in range(LADDER_BITS):
-        position = LADDER_BITS - 1 - k
-        lines += bit_source(f"ladder{k}", f"ladder{k}", [bits[position] for bits in codes], times[1:], vdd)
-    for k, bit in zip((2, 1, 0), vco_lib.code_bits(band, BAND_BITS)):
-        lines += [f"vband{k} band{k}src 0 {bit * vdd:g}", f"rband{k} band{k}src band{k} 1k"]
-    lines += [
-        f"vbypass bypasssrc 0 {vdd:g}",
-        "rbypass bypasssrc bypass 1k",
-        "",
-        *load_lines(vdd),
-        "",
-        "* small kick standing in for device noise",
-        f"ikick outn outp pulse(0 1m {KICK:.4e} 20p 20p 20p)",
+        "* kick the tank",
+        vco_point.kick_line(hold.kick),
         "",
         ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=12",
+        *corner.CONTROL_LINES,
         "save " + " ".join(SAVED),
-        f"tran {STEP:.4e} {stop:.4e} 0 {STEP:.4e}",
-        f"wrdata {wave_path} " + " ".join(SAVED),
+    ]
+    if hold.limit:
+        lines.append(f"stop when v(amp_ok) > {vdd / 2:g}")
+        start = 0.0
+    else:
+        start = max(0.0, windows[0][0] - 1e-9)
+    lines += [
+        f"tran {STEP:g} {hold.stop:.6e} {start:.6e} {STEP:g}",
+        f"wrdata {wave} " + " ".join(SAVED),
+        f"echo hold: {hold.name} written",
         "quit",
         ".endc",
         ".end",
@@ -193,41 +239,103 @@ def deck_text(header, netlist, vdd, band, schedule, stop, wave_path, vtune=PRESE
     return "\n".join(lines)
 
 
-def run_deck(deck, workdir, log_name):
-    """Run one deck in batch mode and return its log text."""
-    workdir = Path(workdir)
-    vco_lib.place_spiceinit(str(workdir))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    log_path = workdir / log_name
-    with SLOTS, open(log_path, "w") as log:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, env=env,
-                                stdout=log, stderr=subprocess.STDOUT)
-    text = log_path.read_text(errors="replace")
-    if result.returncode != 0:
-        raise MeasureError(f"ngspice exited with {result.returncode}, see {log_path}")
-    return text
+# Runs
+
+def stop_reason(job, hold):
+    """Why a hold run stopped short, or None; a start-up case may end early at amp_ok."""
+    try:
+        log = job.log.read_text(errors="replace")
+    except OSError:
+        return "no log"
+    if vco_point.STOP_MESSAGE in log.lower():
+        return "timestep too small"
+    if hold.limit and "condition met" in log:
+        return None
+    if not vco_lib.wave_complete(str(job.wave), job.stop):
+        return "wave short of its stop"
+    return None
 
 
-def hold_run(folder, header, netlist, vdd, band, schedule, stop, vtune=PRESET_VTUNE):
-    """Simulate one hold deck and return its wave, retrying at reltol 1e-4."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    wave_path = folder / "hold.txt"
-    for reltol in (None, 1e-4):
-        # retry a stopped run
-        # The kit's NQS varactor now and then stops a transient with "timestep
-        # too small" at the default reltol. Only those runs pay for 1e-4.
-        if wave_path.exists():
-            wave_path.unlink()
-        deck = folder / "hold.spice"
-        deck.write_text(deck_text(header, netlist, vdd, band, schedule, stop, wave_path, vtune, reltol))
-        text = run_deck(deck, folder, "hold.log")
-        if "Timestep too small" not in text and wave_path.exists():
-            break
-    wave = read_wave(wave_path)
-    if wave["time"][-1] < stop * (1 - 1e-6):
-        raise MeasureError(f"{folder} stopped at {wave['time'][-1]:.4g} s")
-    return wave
+class HoldBench:
+    """Hold points at one temperature and supply, each simulated once however often asked for.
+
+    Threads of a bench may ask at once. Every ngspice run takes one of the
+    shared slots, so the bench as a whole keeps to PARALLEL processes.
+    """
+
+    def __init__(self, workdir, header, netlist, vdd, slots=None, echo=print):
+        self.workdir = Path(workdir).resolve()
+        self.points = vco_point.PointBench(self.workdir, header, netlist, vdd, PARALLEL, echo)
+        self.setup = self.points.setup
+        self.vdd = float(vdd)
+        self.slots = slots if slots is not None else threading.Semaphore(PARALLEL)
+        self.echo = echo
+        self.lock = threading.Lock()
+        self.entries = {}
+        self.cpu = 0.0
+        self.simulated = 0.0
+
+    def prepare(self, codes=LADDER_CODES):
+        """Thevenin equivalents of the ladder at codes, before any point runs."""
+        with self.lock:
+            self.points.equivalents(codes)
+            self.cpu = self.points.cpu
+
+    def run(self, holds):
+        """Results of holds, run in parallel within the slots."""
+        holds = list(holds)
+        if len(holds) == 1:
+            return [self.one(holds[0])]
+        with ThreadPoolExecutor(max_workers=len(holds)) as pool:
+            return list(pool.map(self.one, holds))
+
+    def one(self, hold):
+        with self.lock:
+            if hold.code not in self.setup["equivalents"]:
+                raise MeasureError(f"no ladder equivalent at code {hold.code}, prepare it first")
+            entry = self.entries.setdefault(hold.name, {"lock": threading.Lock()})
+        with entry["lock"]:
+            if "result" not in entry:
+                entry["result"] = self.simulate(hold)
+        return entry["result"]
+
+    def simulate(self, hold):
+        folder = self.workdir / hold.name
+        cpu = 0.0
+        for reltol in (None, RETRY_RELTOL):
+            stem = "retry" if reltol else "point"
+            job = vco_point.write_job(folder, hold.name, hold_deck(self.setup, hold, "@WAVE@", reltol), hold.stop,
+                                      stem)
+            with self.slots:
+                process, log = corner.start_ngspice(job.deck, job.folder, job.log.name)
+                # Reap the process here, so that its own CPU time is known
+                _, status, usage = os.wait4(process.pid, 0)
+                process.returncode = os.waitstatus_to_exitcode(status)
+                log.close()
+            cpu += usage.ru_utime + usage.ru_stime
+            reason = stop_reason(job, hold)
+            if process.returncode == 0 and not reason:
+                break
+            reason = reason or f"ngspice exited with {process.returncode}"
+            if reltol:
+                raise MeasureError(f"{hold.name} stopped at both reltols ({reason}, see {job.log})")
+            self.echo(f"hold: {hold.name} stopped ({reason}), runs again at reltol {RETRY_RELTOL:g}")
+        result = measure(hold, read_wave(job.wave), self.vdd)
+        result.update(cpu=cpu, reltol=reltol)
+        with self.lock:
+            self.cpu += cpu
+            self.simulated += result["end"]
+        self.echo(f"hold: {hold.name} {describe(result)}, {cpu:.0f} CPU-s"
+                  + (f", reltol {reltol:g}" if reltol else ""))
+        return result
+
+
+def describe(result):
+    if "amp_ok_time" in result:
+        time = result["amp_ok_time"]
+        return "never gave amp_ok" if time is None else f"amp_ok after {time * 1e9:.1f} ns"
+    text = "holds" if result["held"] else f"fails ({result['reason']})"
+    return f"{text}, {result['freq'] / 1e9:.4f} GHz, {result['amplitude']:.3f} V, {result['current'] * 1e3:.3f} mA"
 
 
 def read_wave(path):
@@ -235,7 +343,39 @@ def read_wave(path):
     return vco_lib.read_columns(str(path), COLUMNS, rising_time=True)
 
 
-# Waveform measurements
+# Measurements
+
+def amp_ok_time(wave, vdd):
+    """First time at which amp_ok rises through half the supply, or None."""
+    time = wave["time"]
+    level = np.asarray(wave["amp_ok"], dtype=float) - vdd / 2
+    if level[0] > 0:
+        raise MeasureError("amp_ok is high in the operating point, where the deck resets its latch")
+    rises = np.nonzero((level[:-1] <= 0) & (level[1:] > 0))[0]
+    if not rises.size:
+        return None
+    k = rises[0]
+    return float(time[k] - level[k] * (time[k + 1] - time[k]) / (level[k + 1] - level[k]))
+
+
+def measure(hold, wave, vdd):
+    """Verdict and figures of one hold point from its wave."""
+    end = float(wave["time"][-1])
+    if hold.limit:
+        return {"name": hold.name, "amp_ok_time": amp_ok_time(wave, vdd), "end": end}
+    verdicts = [judge(wave, start, stop, vdd) for start, stop in hold.windows()]
+    failed = [reason for verdict, reason in verdicts if verdict != "held"]
+    start, stop = hold.windows()[-1]
+    try:
+        figures = window_figures(wave, start, stop)
+    except MeasureError:
+        diff = wave["outp"] - wave["outn"]
+        inside = (wave["time"] >= start) & (wave["time"] <= stop)
+        figures = {"current": mean_over(wave["time"], wave["itank"] + wave["icore"], start, stop),
+                   "amplitude": float(np.ptp(diff[inside]) / 2), "freq": float("nan"), "cycles": 0}
+    return dict(figures, name=hold.name, held=not failed, reason=failed[0] if failed else verdicts[-1][1],
+                verdicts=[verdict for verdict, _ in verdicts], end=end)
+
 
 def rising_crossings(time, value, hysteresis=HYSTERESIS):
     """Times where value rises through zero after going below -hysteresis.
@@ -370,46 +510,6 @@ def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FL
     return "held", f"amplitude {last:.3f} V"
 
 
-def judge_code(run, vdd, code):
-    """Held verdict of one code from hold runs, run again with a longer settle while it drifts.
-
-    run(code, settle) returns the wave of a run that steps to code at T_BUILD
-    and ends T_JUDGE after the settle, one of SETTLES.
-    """
-    for settle in SETTLES:
-        stop = T_BUILD + settle + T_JUDGE
-        try:
-            verdict, reason = judge(run(code, settle), stop - T_JUDGE, stop, vdd)
-        except UnsettledError:
-            if settle == SETTLES[-1]:
-                raise
-            verdict = "drifting"
-        if verdict != "drifting":
-            break
-    return verdict == "held", reason
-
-
-def failing_code(judge, top=STARTUP_CODE - 1, bottom=0):
-    """Highest code below the start-up code that does not hold, by bisection.
-
-    judge(code) is True when code holds. Returns bottom - 1 when every code
-    down to bottom holds, and raises when top itself fails, since the start-up
-    code must lead into a code that holds.
-    """
-    if top < bottom:
-        raise MeasureError("empty code range")
-    if not judge(top):
-        raise MeasureError(f"code {top} next to the start-up code does not hold")
-    low, high = bottom - 1, top
-    while high - low > 1:
-        middle = (low + high + 1) // 2
-        if judge(middle):
-            high = middle
-        else:
-            low = middle
-    return low
-
-
 def interpolate_vtune(vtunes, freqs, target):
     """vtune that gives target by linear interpolation, extended from the end segments."""
     vtunes = np.asarray(vtunes, dtype=float)
@@ -429,3 +529,34 @@ def interpolate_vtune(vtunes, freqs, target):
     f0, f1 = freqs[segment], freqs[segment + 1]
     v0, v1 = vtunes[segment], vtunes[segment + 1]
     return float(v0 + (target - f0) * (v1 - v0) / (f1 - f0))
+
+
+# Co-simulated walk of make sweeps
+
+def load_lines(vdd):
+    """Tank loads, bias cell and the clocked amplitude detector."""
+    return [
+        "* tank loads",
+        "xdiv outp outn divip divin divqp divqn ib_div2 vdd 0 div2",
+        "cdivip divip 0 10f",
+        "cdivin divin 0 10f",
+        "cdivqp divqp 0 10f",
+        "cdivqn divqn 0 10f",
+        "xpeak outp outn vpk vref vdd 0 peak_det",
+        "",
+        "* bias, with diode loads standing in for the buffers' ibias inputs",
+        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
+        "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
+        "",
+        "* reference clock from a 50 ohm source, squared by a kit buffer",
+        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "rrefsrc refsrc refin 50",
+        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
+        "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
+    ]
+
+
+def run_deck(deck, workdir, log_name):
+    """Run one deck in batch mode, at most three at once, and return its log text."""
+    return corner.run_ngspice(deck, workdir, log_name, SLOTS)

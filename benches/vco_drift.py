@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """VCO drift across temperature and supply"""
 
-import os
-import resource
+import argparse
 import sys
 import threading
 import time
@@ -12,21 +11,32 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner  # noqa: E402
 import hold_lib  # noqa: E402
+import startup_walk  # noqa: E402
 import vco_startup  # noqa: E402
-from hold_lib import STARTUP_CODE, T_BUILD, T_JUDGE  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
+from corner import MeasureError, print_figure  # noqa: E402
+from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+RESULTS = ROOT / "doc" / "sweeps"
 
 # drift ends in °C and V
 ENDS = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
-STEPS = 3
-DRIFT_CORNERS = ("tt",)
-VTUNES = (0.30, 0.575, 0.85)
+SCAN_STEPS = 3
+LOCK_VTUNES = (0.30, PRESET_VTUNE, 0.85)
 
-EDGE_STOP = T_BUILD + vco_startup.EDGE_SETTLE + vco_startup.EDGE_WINDOW
+# first probes of the walk at each end
+# The corner's own failing code is moved with the supply, by 50 codes a volt:
+# at tt it was 3 at the cold end, 6 at the corner and 9 at the hot end.
+GUESS_CODES_PER_V = 50
 
 
-def step_points(start, stop, steps=STEPS):
+def other_end(end):
+    return "hot" if end == "cold" else "cold"
+
+
+def step_points(start, stop, steps=SCAN_STEPS):
     """(temperature, vdd) of each step from start to stop, ends included."""
     if steps < 2:
         raise MeasureError("two steps or more are needed")
@@ -34,201 +44,262 @@ def step_points(start, stop, steps=STEPS):
             for k in range(steps)]
 
 
-def margin_needed(failing_calibrated, failing_other):
-    """Least margin above the calibration end's failing code that holds at the other end."""
-    return max(1, failing_other - failing_calibrated + 1)
+def margin_needed(failing, lowest_held):
+    """Margin above the calibration end's failing code that reaches the lowest code held at the other end."""
+    if lowest_held <= failing:
+        raise MeasureError(f"code {lowest_held} held at the other end is not above the failing code {failing}")
+    return lowest_held - failing
+
+
+def lowest_held(judge, known, known_held, bottom, top=STARTUP_CODE, guess=None):
+    """Lowest code from bottom up that holds, from one known verdict and a guess.
+
+    judge(codes) returns one held flag a code. The start-up code at top is
+    taken as held, so top comes back when nothing below it holds.
+    """
+    if not bottom <= known <= top:
+        raise MeasureError(f"code {known} lies outside {bottom} to {top}")
+    low, high = (bottom - 1, known) if known_held else (known, top)
+    if guess is not None:
+        guess = min(max(guess, low + 1), high)
+    return vco_startup.boundary(judge, low, high, guess)
+
+
+def lock_vtune(point_at, target, vtunes=LOCK_VTUNES):
+    """Lock-point vtune for target, the points read, and how many of them lost the code.
+
+    The preset point comes first, then the end of vtune on the target's side,
+    since the frequency rises with vtune. A target beyond that end is reached
+    by extending the segment.
+    """
+    low, preset, high = vtunes
+    read = {preset: point_at(preset)}
+    if read[preset]["held"]:
+        side = low if read[preset]["freq"] > target else high
+        read[side] = point_at(side)
+    lost = sum(not result["held"] for result in read.values())
+    if lost or len(read) < 2:
+        return float("nan"), read, lost
+    volts = sorted(read)
+    return hold_lib.interpolate_vtune(volts, [read[volt]["freq"] for volt in volts], target), read, 0
 
 
 def vtune_span(values):
-    """Lowest and highest lock-point vtune over the steps."""
+    """Lowest and highest lock-point vtune over the judged points."""
     values = [float(value) for value in values]
     if not values or not np.all(np.isfinite(values)):
         raise MeasureError("no finite lock-point vtune")
     return min(values), max(values)
 
 
+class Place:
+    """One temperature and supply of the corner, with its own header and hold points."""
+
+    def __init__(self, workdir, name, header_text, netlist, point, slots, echo=print):
+        folder = Path(workdir) / name
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(corner.rewrite_header(header_text, *point))
+        self.name = name
+        self.point = point
+        self.bench = hold_lib.HoldBench(folder, header, netlist, point[1], slots,
+                                        echo=lambda line: echo(f"{name}: {line}"))
+        self.failing = None
+
+    def __str__(self):
+        return f"{self.point[0]:g} C, {self.point[1]:g} V"
+
+    def read(self, band, code, vtune=PRESET_VTUNE, long_run=False):
+        return self.bench.run([hold_lib.engaged_hold(band, vtune, code, self.failing, long_run)])[0]
+
+    def holds(self, band, codes):
+        """Held flag of each code at the preset, run at once."""
+        holds = [hold_lib.engaged_hold(band, PRESET_VTUNE, code, self.failing) for code in codes]
+        return [result["held"] for result in self.bench.run(holds)]
+
+
 class Drift:
-    """Memoized hold runs at any temperature and supply of one corner."""
+    """Calibrations at each end and their crossings, in the logic's order."""
 
-    def __init__(self, workdir, header_text, netlist):
-        self.workdir = Path(workdir)
-        self.header_text = header_text
-        self.netlist = Path(netlist)
-        self.lock = threading.Lock()
-        self.pending = {}
+    def __init__(self, workdir, header_text, netlist, steps=2, echo=print):
+        self.echo = echo
+        self.slots = threading.Semaphore(hold_lib.PARALLEL)
+        self.places = {}
+        for end in ENDS:
+            self.places[end] = Place(workdir, end, header_text, netlist, ENDS[end], self.slots, echo)
+        # steps between the ends, shared by both directions
+        self.middle = {}
+        shared = {}
+        for end in ENDS:
+            for k, point in enumerate(step_points(ENDS[end], ENDS[other_end(end)], steps)[1:-1], 1):
+                key = (round(point[0], 6), round(point[1], 6))
+                if key not in shared:
+                    name = f"step_t{key[0]:g}_v{key[1]:g}"
+                    shared[key] = Place(workdir, name, header_text, netlist, key, self.slots, echo)
+                self.middle[(end, k)] = shared[key]
+        self.steps = steps
+        self.all_places = list(self.places.values()) + list(shared.values())
 
-    def header(self, point):
-        path = self.workdir / f"header_t{point[0]:g}_v{point[1]:g}.spice"
-        with self.lock:
-            if not path.exists():
-                path.write_text(hold_lib.rewrite_header(self.header_text, *point))
-        return path
+    def prepare(self):
+        with ThreadPoolExecutor(max_workers=len(self.all_places)) as pool:
+            list(pool.map(lambda place: place.bench.prepare(), self.all_places))
 
-    def run(self, point, band, code, vtune, stop):
-        """Wave of one hold run from the start-up code to code, run once per key."""
-        key = (point, band, code, vtune, stop)
-        with self.lock:
-            if key not in self.pending:
-                self.pending[key] = (threading.Lock(), [])
-            entry_lock, result = self.pending[key]
-        with entry_lock:
-            if not result:
-                name = f"t{point[0]:g}_v{point[1]:g}_b{band}_c{code}_vt{vtune:g}_{stop * 1e9:.0f}ns"
-                result.append(hold_lib.hold_run(self.workdir / name, self.header(point), self.netlist, point[1],
-                                                band, [(0.0, STARTUP_CODE), (T_BUILD, code)], stop, vtune))
-        return result[0]
+    def calibrate(self, end, guess):
+        """Walk at the reset band, then the search and recheck for each target, at one end."""
+        place = self.places[end]
+        place.failing = vco_startup.walk(place.bench, guess(place.point[1]) if guess else None,
+                                         lambda line: self.echo(f"{end}: {line}"))
+        with ThreadPoolExecutor(max_workers=len(TARGETS_HZ)) as pool:
+            ends = pool.map(lambda target: vco_startup.calibrate(place.bench, target, place.failing,
+                                                                 lambda line: self.echo(f"{end}: {line}")),
+                            TARGETS_HZ)
+            return dict(zip(TARGETS_HZ, ends))
 
-    def edges(self, point, band, code):
-        freqs = []
-        for vtune in vco_startup.EDGE_VTUNES:
-            wave = self.run(point, band, code, vtune, EDGE_STOP)
-            freqs.append(hold_lib.window_figures(wave, EDGE_STOP - vco_startup.EDGE_WINDOW, EDGE_STOP,
-                                                 vco_startup.EDGE_CYCLES)["freq"])
-        return min(freqs), max(freqs)
+    def cross(self, end, target, calibration):
+        """Lock points from the calibration end to the other, and the margin the other end needs."""
+        band, code = calibration["band"], calibration["code"]
+        places = [self.places[end]] + [self.middle[(end, k)] for k in range(1, self.steps - 1)]
+        places.append(self.places[other_end(end)])
+        steps = []
+        for place in places:
+            long_run = place.failing is None
+            vtune, read, lost = lock_vtune(lambda volt: place.read(band, code, volt, long_run), target)
+            steps.append({"place": str(place), "vtune": vtune, "lost": lost, "read": read})
+            self.echo(f"{end} {target / 1e9:.2f} GHz, band {band} code {code} at {place}: "
+                      + (f"{lost} points lost" if lost else f"locks at {vtune:.3f} V"))
 
-    def failing(self, point, band):
-        def run(code, settle):
-            return self.run(point, band, code, hold_lib.PRESET_VTUNE, T_BUILD + settle + T_JUDGE)
+        # margin at the other end, from the crossing's own preset point
+        other = places[-1]
+        failing = self.places[end].failing
+        known = steps[-1]["read"][PRESET_VTUNE]["held"]
+        lowest = lowest_held(lambda probes: other.holds(band, probes), code, known, max(failing + 1, 0),
+                             guess=other.failing + 1)
+        margin = margin_needed(failing, lowest)
+        self.echo(f"{end} {target / 1e9:.2f} GHz: lowest code held at {other} in band {band} is {lowest}, "
+                  f"margin needed {margin}")
+        return {"steps": steps, "margin": margin, "lowest": lowest}
 
-        def judge(code):
-            verdict, reason = hold_lib.judge_code(run, point[1], code)
-            print(f"vco_drift: {point[0]:g} °C {point[1]:g} V band {band} code {code} "
-                  f"{'holds' if verdict else 'fails'}, {reason}", flush=True)
-            return verdict
+    def run(self, guess):
+        self.prepare()
+        with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
+            calibrations = dict(zip(ENDS, pool.map(lambda end: self.calibrate(end, guess), ENDS)))
+        cases = [(end, target) for end in ENDS for target in TARGETS_HZ]
+        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+            crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case, calibrations[case[0]][case[1]]),
+                                                 cases)))
+        return calibrations, crossings
 
-        try:
-            return hold_lib.failing_code(judge, STARTUP_CODE - 1, vco_startup.FLOOR_CODE)
-        except hold_lib.UnsettledError:
-            raise
-        except MeasureError as error:
-            # Read a band in which no code below the start-up code holds as failing
-            # at code 13, so that the margin it needs shows in the figures.
-            print(f"vco_drift: {point[0]:g} °C {point[1]:g} V band {band}: {error}", flush=True)
-            return STARTUP_CODE - 1
-
-    def step(self, point, band, code, target):
-        """Held verdict and lock-point vtune of one step."""
-        freqs = []
-        lost = False
-        for vtune in VTUNES:
-            if vtune == hold_lib.PRESET_VTUNE:
-                # judge the code, settling longer while it drifts
-                for settle in hold_lib.SETTLES:
-                    stop = T_BUILD + settle + T_JUDGE
-                    wave = self.run(point, band, code, vtune, stop)
-                    try:
-                        verdict, _ = hold_lib.judge(wave, stop - T_JUDGE, stop, point[1])
-                    except hold_lib.UnsettledError:
-                        if settle == hold_lib.SETTLES[-1]:
-                            raise
-                        verdict = "drifting"
-                    if verdict != "drifting":
-                        break
-                lost = lost or verdict != "held"
-                start = stop - T_JUDGE
-            else:
-                stop = EDGE_STOP
-                wave = self.run(point, band, code, vtune, stop)
-                start = stop - vco_startup.EDGE_WINDOW
-            inside = wave["time"] >= start
-            if np.any(wave["amp_ok"][inside] < point[1] / 2):
-                lost = True
-            try:
-                freqs.append(hold_lib.window_figures(wave, start, stop, vco_startup.EDGE_CYCLES)["freq"])
-            except MeasureError:
-                freqs.append(np.nan)
-                lost = True
-        vtune = np.nan if lost else hold_lib.interpolate_vtune(VTUNES, freqs, target)
-        return {"lost": lost, "vtune": vtune, "freqs": freqs}
+    @property
+    def cpu(self):
+        return sum(place.bench.cpu for place in self.all_places)
 
 
-def main():
-    started = time.time()
+def walk_guess(failing, vdd):
+    """First walk probe at a supply, from the failing code the corner's class-C code implies at its own."""
+    if failing is None:
+        return None
+    return lambda supply: int(np.clip(failing + round(GUESS_CODES_PER_V * (vdd - supply)), 0, STARTUP_CODE - 1))
+
+
+def summary(drift, calibrations, crossings):
+    """Figure lines of a drift run, and the lock vtunes of every judged point."""
+    lines = []
+    vtunes = []
+    lost = 0
+    for end in ENDS:
+        lines.append((f"failing_code_{end}", drift.places[end].failing))
+        for target, calibration in calibrations[end].items():
+            tag = f"{end}_{vco_startup.label(target)}"
+            crossing = crossings[(end, target)]
+            lines += [(f"band_{tag}", calibration["band"]), (f"classc_code_{tag}", calibration["code"]),
+                      (f"raises_{tag}", calibration["raises"]), (f"margin_needed_{tag}", crossing["margin"])]
+            if calibration["state"] != "acquire":
+                lines.append((f"state_{tag}", calibration["state"]))
+            for k, step in enumerate(crossing["steps"]):
+                lost += step["lost"]
+                if step["lost"]:
+                    lines.append((f"lost_{tag}_step{k}", step["lost"]))
+                else:
+                    vtunes.append(step["vtune"])
+                    lines.append((f"vtune_{tag}_step{k}", round(step["vtune"], 4)))
+    if vtunes:
+        low, high = vtune_span(vtunes)
+        lines += [("drift_vtune_min_v", round(low, 4)), ("drift_vtune_max_v", round(high, 4))]
+    lines += [("drift_amp_lost", lost),
+              ("margin_needed_codes", max(crossing["margin"] for crossing in crossings.values()))]
+    return lines
+
+
+def measure():
     try:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"vco_drift: {error.args[0]} is not set", file=sys.stderr)
+        site = corner.Corner.from_env(bench="vco_drift")
+        if not hold_lib.COIL.is_file():
+            raise MeasureError(f"vco_drift: {hold_lib.COIL} does not exist")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-
-    # Run the typical corner only inside sign-off
-    # One corner costs about 60 CPU-minutes, so ss and ff would take the whole sign-off
-    # past its time. Set JIAFRAC_DRIFT_ALL_CORNERS=1 to run them by hand.
-    if corner not in DRIFT_CORNERS and not os.environ.get("JIAFRAC_DRIFT_ALL_CORNERS"):
-        print(f"vco_drift: not run at {corner}, which sign-off leaves out for CPU time "
-              "(JIAFRAC_DRIFT_ALL_CORNERS=1 runs it)", file=sys.stderr)
-        return 1
 
     try:
-        for path in (header, netlist, hold_lib.COIL):
-            if not path.is_file():
-                raise MeasureError(f"{path} does not exist")
-        workdir.mkdir(parents=True, exist_ok=True)
-        drift = Drift(workdir, header.read_text(), netlist)
-        guess = vco_startup.guess_code(corner)
-        print(f"vco_drift: corner {corner}, ends {ENDS}, {STEPS} steps, margin {vco_startup.CLASSC_MARGIN}",
-              flush=True)
-
-        with ThreadPoolExecutor(max_workers=4) as pool:
-            # calibrate at each end
-            def calibrate(end, target):
-                point = ENDS[end]
-                band = vco_startup.find_band(target, lambda b: drift.edges(point, b, guess),
-                                             vco_startup.FIRST_BANDS[target])
-                failing = drift.failing(point, band)
-                return band, failing
-
-            keys = [(end, target) for end in ENDS for target in hold_lib.TARGETS_HZ]
-            calibrated = dict(zip(keys, pool.map(lambda key: calibrate(*key), keys)))
-
-            # cross to the other end
-            crossings = []
-            for (end, target), (band, failing) in calibrated.items():
-                other = "hot" if end == "cold" else "cold"
-                code = vco_startup.classc_of(failing)
-                for point in step_points(ENDS[end], ENDS[other]):
-                    crossings.append((end, other, target, band, failing, code, point))
-            steps = list(pool.map(lambda item: drift.step(item[6], item[3], item[5], item[2]), crossings))
-
-            # search the other end
-            others = list(pool.map(lambda item: drift.failing(ENDS[item[1]], item[3]),
-                                   [item for item in crossings if item[6] == ENDS[item[1]]]))
+        print(f"vco_drift: corner {site.name}, ends {ENDS}, margin {vco_startup.CLASSC_MARGIN}, "
+              f"start-up code {STARTUP_CODE}", flush=True)
+        drift = Drift(site.workdir, site.header.read_text(), site.netlist, echo=lambda line: print(line, flush=True))
+        calibrations, crossings = drift.run(walk_guess(vco_startup.guess_failing(site.name), site.vdd))
+        lines = summary(drift, calibrations, crossings)
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_drift: failed, {error}", file=sys.stderr)
         return 1
-
-    # print each step
-    for (end, other, target, band, failing, code, point), result in zip(crossings, steps):
-        freqs = " ".join(f"{freq / 1e9:.4f}" for freq in result["freqs"])
-        print(f"vco_drift: from {end} at {target / 1e9:.2f} GHz, band {band} code {code}, "
-              f"{point[0]:g} °C {point[1]:g} V: {'lost' if result['lost'] else 'held'}, "
-              f"vtune {result['vtune']:.3f} V, GHz {freqs}", flush=True)
-
-    # print figures
-    ends = [item for item in crossings if item[6] == ENDS[item[1]]]
-    margins = [margin_needed(item[4], failing_other) for item, failing_other in zip(ends, others)]
-    for (end, target), (band, failing) in calibrated.items():
-        label = f"{end}_{target / 1e9:.2f}".replace(".", "p")
-        print(f"band_{label} = {band}")
-        print(f"failing_code_{label} = {failing}")
-        print(f"classc_code_{label} = {vco_startup.classc_of(failing)}")
-    for item, failing_other in zip(ends, others):
-        label = f"{item[0]}_{item[2] / 1e9:.2f}".replace(".", "p")
-        print(f"failing_code_other_end_{label} = {failing_other}")
-    vtunes = [result["vtune"] for result in steps if not result["lost"]]
-    lost = sum(result["lost"] for result in steps)
-    if vtunes:
-        low, high = vtune_span(vtunes)
-        print(f"drift_vtune_min_v = {low:.4f}")
-        print(f"drift_vtune_max_v = {high:.4f}")
-    print(f"drift_amp_lost = {lost}")
-    print(f"margin_needed_codes = {max(margins)}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_seconds = {time.time() - started:.0f}")
+    print(f"vco_drift: {drift.cpu:.0f} CPU-s in ngspice", flush=True)
+    for name, value in lines:
+        print_figure(name, value)
     return 0
+
+
+def scan(corner_name, netlist, workdir):
+    """Full scan at one corner with every quasi-static step, written to doc/sweeps with failures."""
+    started = time.monotonic()
+    workdir = Path(workdir) / f"drift_{corner_name}"
+    RESULTS.mkdir(parents=True, exist_ok=True)
+    result_path = RESULTS / f"drift_{corner_name}.txt"
+    lines = [f"corner = {corner_name}", f"steps = {SCAN_STEPS}", f"margin = {vco_startup.CLASSC_MARGIN}",
+             f"startup_code = {STARTUP_CODE}", f"netlist = {netlist}"]
+    status = 0
+    try:
+        drift = Drift(workdir, startup_walk.header_text(corner_name), netlist, SCAN_STEPS,
+                      echo=lambda line: print(line, flush=True))
+        vdd = startup_walk.CORNERS[corner_name][3]
+        calibrations, crossings = drift.run(walk_guess(vco_startup.guess_failing(corner_name), vdd))
+        lines += [f"{name} = {value}" for name, value in summary(drift, calibrations, crossings)]
+        for (end, target), crossing in crossings.items():
+            for k, step in enumerate(crossing["steps"]):
+                for volt, result in sorted(step["read"].items()):
+                    lines.append(f"point_{end}_{vco_startup.label(target)}_step{k}_v{round(volt * 1000)} = "
+                                 f"{step['place']}, {hold_lib.describe(result)}")
+    except (MeasureError, OSError, ValueError) as error:
+        lines.append(f"failed = {error}")
+        status = 1
+    lines += [f"cpu_seconds = {corner.cpu_seconds():.0f}", f"wall_seconds = {time.monotonic() - started:.0f}"]
+    result_path.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    print(f"vco_drift: written to {result_path}", flush=True)
+    return status
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="VCO drift across temperature and supply")
+    parser.add_argument("--scan", action="store_true", help="full scan with every step, outside sign-off")
+    parser.add_argument("--corner", default="tt", choices=sorted(startup_walk.CORNERS))
+    parser.add_argument("--netlist", help="cells file with every leaf cell, for the scan")
+    parser.add_argument("--workdir", default=str(ROOT / "build" / "sweeps"))
+    args = parser.parse_args(argv)
+    if args.scan:
+        if not args.netlist:
+            parser.error("the scan needs --netlist")
+        return scan(args.corner, args.netlist, args.workdir)
+    started = time.monotonic()
+    try:
+        return measure()
+    finally:
+        corner.report_time("vco_drift", started)
 
 
 if __name__ == "__main__":

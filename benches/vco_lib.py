@@ -19,7 +19,7 @@ AMPLITUDE_FLOOR = 0.6
 # The class-C code of a corner is the failing code of the weakest band plus the
 # sequencer's margin of 3, from the hold runs of the second core.
 STARTUP_CODE = 15
-CLASSC_CODES = {"tt": 11, "ss": 14, "ff": 7}
+CLASSC_CODES = {"tt": 9, "ss": 13, "ff": 5}
 CLASS_C_CODE = CLASSC_CODES["tt"]
 
 # read windows

@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
-"""VCO start-up and class-C hold"""
+"""VCO start-up, class-C walk and band search"""
 
-import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -11,57 +9,153 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import vco_lib  # noqa: E402
-from hold_lib import STARTUP_CODE, T_BUILD, T_HOLD, T_JUDGE, T_SETTLE  # noqa: E402
-from vco_lib import MeasureError  # noqa: E402
+from corner import MeasureError, print_figure  # noqa: E402
+from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
 
-# Margin above the failing code, sized from the vco_drift bench
+# Margin above the failing code, the reset value of the margin register
 CLASSC_MARGIN = 3
 FLOOR_CODE = 0
+WALK_BAND = 4
 
-# first band tried for each target
+# start-up cases: the band of lowest tank resistance at the bottom of vtune, band 0 at the top
+STARTUP_CASES = ((7, 0.30), (0, 0.85))
+
+# bands of the co-simulated walk in make sweeps
 FIRST_BANDS = {3.20e9: 4, 3.36e9: 1}
-EDGE_VTUNES = (0.30, 0.85)
-EDGE_WINDOW = 4e-9
-EDGE_SETTLE = 50e-9
-EDGE_CYCLES = 10
 
-STEP_TIME = T_BUILD + T_HOLD
-FINAL_STOP = STEP_TIME + hold_lib.T_SETTLE_LONG + T_HOLD
-
-
-class Setup:
-    """Corner files and supply of one bench run."""
-
-    def __init__(self, workdir, header, netlist, vdd, corner):
-        self.workdir = Path(workdir)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
-        self.vdd = vdd
-        self.corner = corner
-
-    def run(self, name, band, schedule, stop, vtune=hold_lib.PRESET_VTUNE):
-        return hold_lib.hold_run(self.workdir / name, self.header, self.netlist, self.vdd, band,
-                                 schedule, stop, vtune)
+# band search as the logic counts
+# fb_clk is the VCO over 16 (div2, then the MMD at ratio 8), counted over 192
+# reference cycles, and the logic compares in sixteenths of a count.
+F_REF = 125e6
+SIXTEENTH_HZ = F_REF / 192
+HALF_STEP = 51
+ACCEPT = 82
+SEARCH_STEPS = 3
+BANDS = 8
 
 
-def guess_code(corner):
-    """Class-C code of the tuning bench, used only to find the bands."""
-    try:
-        return vco_lib.classc_code(corner)
-    except (AttributeError, MeasureError):
-        return vco_lib.CLASS_C_CODE
+class Dropped(Exception):
+    """amp_ok fell while the sequencer was on band."""
+
+    def __init__(self, band):
+        super().__init__(f"amp_ok drops on band {band}")
+        self.band = band
 
 
-def classc_of(failing):
-    """Class-C code from the failing code, or the floor when none failed."""
-    if failing < FLOOR_CODE:
-        return FLOOR_CODE
-    code = failing + CLASSC_MARGIN
-    if code >= STARTUP_CODE:
-        raise MeasureError(f"failing code {failing} plus margin {CLASSC_MARGIN} reaches the start-up code")
-    return code
+# Sequencer rules
+
+def classc_of(failing, margin=CLASSC_MARGIN, startup=STARTUP_CODE, floor=FLOOR_CODE):
+    """Class-C code after the walk: the floor when nothing dropped, else failing plus margin up to start-up."""
+    if failing < floor:
+        return floor
+    return min(failing + margin, startup)
+
+
+def boundary(judge, low, high, guess=None):
+    """Lowest code that holds above low, taken as failing, up to high, taken as held.
+
+    judge(codes) returns one held flag a code and may run them at once. The
+    first round tries guess and the code below it. While every code so far has
+    held, or every one has failed, the next probe steps away by 1, 2, 4 codes,
+    and bisection ends the search.
+    """
+    first_low, first_high = low, high
+    probes = [] if guess is None else [code for code in (guess - 1, guess) if low < code < high]
+    step = 1
+    while high - low > 1:
+        if not probes:
+            if guess is not None and low == first_low:
+                probes = [max(low + 1, high - step)]
+            elif guess is not None and high == first_high:
+                probes = [min(high - 1, low + step)]
+            else:
+                probes = [(low + high) // 2]
+            step *= 2
+        for code, flag in zip(probes, judge(probes)):
+            if flag:
+                high = min(high, code)
+            else:
+                low = max(low, code)
+        if low >= high:
+            raise MeasureError(f"code {high} holds while code {low} above it does not")
+        probes = []
+    return high
+
+
+def walk_failing(judge, guess=None, top=STARTUP_CODE - 1, bottom=FLOOR_CODE):
+    """Highest code from top down to bottom that does not hold, or bottom - 1 when all hold.
+
+    The search starts at guess and the code above it. The start-up code above
+    top is taken as held, since the start-up cases show it.
+    """
+    if top < bottom:
+        raise MeasureError("empty code range")
+    return boundary(judge, bottom - 1, top + 1, None if guess is None else guess + 1) - 1
+
+
+def search_error(freq, target):
+    """Count error of freq against target in sixteenths of a count, as the logic forms it."""
+    if not (np.isfinite(freq) and np.isfinite(target)):
+        raise MeasureError("search frequency not finite")
+    return (freq - target) / SIXTEENTH_HZ
+
+
+def search_band(target, freq_of):
+    """Band the logic's search picks for target, and whether it ends in BAND_FAIL.
+
+    Three counts decide the band bit by bit: a band whose count lies more than
+    half a step above the target sends the search to higher band codes, which
+    run lower. A fourth count on the chosen band fails beyond ACCEPT.
+    """
+    result = 0
+    for step in range(SEARCH_STEPS):
+        bit = SEARCH_STEPS - 1 - step
+        band = result | ((1 << bit) - 1)
+        if search_error(freq_of(band), target) > HALF_STEP:
+            result |= 1 << bit
+    error = search_error(freq_of(result), target)
+    return result, abs(error) > ACCEPT
+
+
+def sequencer_end(code, attempt, startup=STARTUP_CODE):
+    """Code and band the sequencer ends at, from the class-C code of the walk.
+
+    attempt(code) runs the search and the recheck and returns (band, dropped,
+    band_fail). A drop returns to the start-up code and comes down one code
+    higher to search again; a drop at the start-up code stops in NO_START.
+    """
+    raises = 0
+    while True:
+        band, dropped, band_fail = attempt(code)
+        if not dropped:
+            state = "band_fail" if band_fail else "acquire"
+            return {"code": code, "band": band, "raises": raises, "state": state}
+        if code >= startup:
+            return {"code": code, "band": band, "raises": raises, "state": "no_start"}
+        code += 1
+        raises += 1
+
+
+def startup_failures(times):
+    """Start-up cases that never reached amp_ok."""
+    times = list(times)
+    if not times:
+        raise MeasureError("no start-up case ran")
+    for value in times:
+        if value is not None and not (np.isfinite(value) and value > 0):
+            raise MeasureError(f"start-up time {value} is not a positive time")
+    return sum(value is None for value in times)
+
+
+def code_error(table_code, ends):
+    """Largest distance between the table's class-C code and the codes the sequencer ends at."""
+    ends = list(ends)
+    if not ends:
+        raise MeasureError("no sequencer code")
+    return max(abs(int(table_code) - int(code)) for code in ends)
 
 
 def worst(values):
@@ -81,166 +175,142 @@ def current_cut_pct(startup_current, classc_current):
     return 100.0 * (startup_current - classc_current) / startup_current
 
 
-def find_band(target, edges_of, start=4, bands=range(8)):
-    """First band from start that holds target, moving one band at a time.
-
-    A higher band code switches in more capacitance, so it runs lower.
-    """
-    band = start
-    seen = set()
-    while band in bands and band not in seen:
-        seen.add(band)
-        low, high = edges_of(band)
-        if not low < high:
-            raise MeasureError(f"band {band} has no tuning range")
-        if low <= target <= high:
-            return band
-        band = band + 1 if low > target else band - 1
-    raise MeasureError(f"no band holds {target / 1e9:.3f} GHz")
-
-
-def nearest_band(target, edges):
-    """Band whose tuning range lies nearest target, from the edges measured so far."""
-    if not edges:
-        raise MeasureError("no band measured")
-    return min(edges, key=lambda band: max(edges[band][0] - target, target - edges[band][1], 0.0))
+def label(target):
+    return f"{target / 1e9:.2f}".replace(".", "p")
 
 
 # Runs
 
-def band_edges(setup, band, code):
-    """Lowest and highest class-C frequency of a band over the vtune range."""
-    # Read the edges once the gates have settled at the class-C code. Read 8 ns after
-    # the step, the pair still carried the start-up bias and every band ran 3 to 4% low.
-    stop = T_BUILD + EDGE_SETTLE + EDGE_WINDOW
-    schedule = [(0.0, STARTUP_CODE), (T_BUILD, code)]
-
-    def one(vtune):
-        wave = setup.run(f"edge_band{band}_v{vtune:g}", band, schedule, stop, vtune)
-        return hold_lib.window_figures(wave, stop - EDGE_WINDOW, stop, EDGE_CYCLES)["freq"]
-
-    with ThreadPoolExecutor(max_workers=len(EDGE_VTUNES)) as pool:
-        freqs = list(pool.map(one, EDGE_VTUNES))
-    print(f"vco_startup: band {band} spans {min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz "
-          f"at code {code}", flush=True)
-    return min(freqs), max(freqs)
-
-
-def search_band(setup, band):
-    """Failing code of one band from hold runs of single codes."""
-    verdicts = {}
-
-    def run(code, settle):
-        return setup.run(f"hold_band{band}_code{code}_settle{settle * 1e9:.0f}", band,
-                         [(0.0, STARTUP_CODE), (T_BUILD, code)], T_BUILD + settle + T_JUDGE)
-
-    def judge(code):
-        verdict, reason = hold_lib.judge_code(run, setup.vdd, code)
-        verdicts[code] = verdict
-        print(f"vco_startup: band {band} code {code} {'holds' if verdict else 'fails'}, {reason}", flush=True)
-        return verdict
-
-    failing = hold_lib.failing_code(judge, STARTUP_CODE - 1, FLOOR_CODE)
-    return failing, verdicts
-
-
-def final_band(setup, band, classc):
-    """Start-up code and class-C code, each held T_HOLD, on one band."""
-    wave = setup.run(f"final_band{band}", band, [(0.0, STARTUP_CODE), (STEP_TIME, classc)], FINAL_STOP)
-    startup_held, startup_reason = hold_lib.held(wave, STEP_TIME - T_JUDGE, STEP_TIME, setup.vdd)
-    if not startup_held:
-        raise MeasureError(f"band {band} does not hold the start-up code, {startup_reason}")
-    classc_held, classc_reason = hold_lib.held(wave, FINAL_STOP - T_JUDGE, FINAL_STOP, setup.vdd)
-    print(f"vco_startup: band {band} class-C code {classc} {'holds' if classc_held else 'fails'}, "
-          f"{classc_reason}", flush=True)
-    startup = hold_lib.window_figures(wave, STEP_TIME - T_HOLD + T_SETTLE, STEP_TIME)
-    if classc_held:
-        classc = hold_lib.window_figures(wave, FINAL_STOP - T_HOLD + T_SETTLE, FINAL_STOP)
-    else:
-        classc = {"current": hold_lib.mean_over(wave["time"], wave["itank"] + wave["icore"],
-                                                FINAL_STOP - T_JUDGE, FINAL_STOP),
-                  "amplitude": 0.0, "freq": float("nan")}
-    return {"startup": startup, "classc": classc, "held": classc_held}
-
-
-def main():
-    started = time.time()
+def guess_failing(name):
+    """Failing code that the corner's class-C code implies, where the walk starts looking."""
     try:
-        workdir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-    except KeyError as error:
-        print(f"vco_startup: {error.args[0]} is not set", file=sys.stderr)
+        return vco_lib.classc_code(name) - CLASSC_MARGIN
+    except MeasureError:
+        return None
+
+
+def walk(bench, guess, echo=print):
+    """Failing code of the walk band, from walk points bypassed as in the product's walk."""
+    def judge(codes):
+        return [result["held"] for result in bench.run([hold_lib.walk_hold(WALK_BAND, code) for code in codes])]
+
+    failing = walk_failing(judge, guess)
+    echo(f"walk: band {WALK_BAND} fails at code {failing}, class-C code {classc_of(failing)}")
+    return failing
+
+
+def calibrate(bench, target, failing, echo=print):
+    """The sequencer from the class-C code of the walk: search, recheck and raises, for one target."""
+    points = {}
+
+    def attempt(code):
+        def freq_of(band):
+            result = bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)])[0]
+            points[(band, code)] = result
+            echo(f"search: {target / 1e9:.2f} GHz, band {band} at code {code}: "
+                 f"{result['freq'] / 1e9:.4f} GHz, {'held' if result['held'] else 'drops'}")
+            if not result["held"]:
+                raise Dropped(band)
+            return result["freq"]
+
+        try:
+            band, band_fail = search_band(target, freq_of)
+        except Dropped as drop:
+            return drop.band, True, False
+        return band, False, band_fail
+
+    end = sequencer_end(classc_of(failing), attempt)
+    end["point"] = points[(end["band"], end["code"])]
+    echo(f"sequencer: {target / 1e9:.2f} GHz ends at code {end['code']} on band {end['band']} "
+         f"after {end['raises']} raises, {end['state']}")
+    return end
+
+
+def measure():
+    try:
+        site = corner.Corner.from_env(bench="vco_startup")
+        if not hold_lib.COIL.is_file():
+            raise MeasureError(f"vco_startup: {hold_lib.COIL} does not exist")
+    except MeasureError as error:
+        print(error, file=sys.stderr)
         return 2
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
 
     try:
-        for path in (header, netlist, hold_lib.COIL):
-            if not path.is_file():
-                raise MeasureError(f"{path} does not exist")
-        vdd = float(os.environ["SIGNOFF_VDD"]) if "SIGNOFF_VDD" in os.environ else vco_lib.header_vdd(header)
-        workdir.mkdir(parents=True, exist_ok=True)
-        setup = Setup(workdir, header, netlist, vdd, corner)
-        print(f"vco_startup: corner {corner}, vdd {vdd} V, start-up code {STARTUP_CODE}, "
-              f"margin {CLASSC_MARGIN}", flush=True)
+        table_code = vco_lib.classc_code(site.name)
+        print(f"vco_startup: corner {site.name}, vdd {site.vdd} V, {site.temp} C, start-up code {STARTUP_CODE}, "
+              f"margin {CLASSC_MARGIN}, table class-C code {table_code}", flush=True)
+        bench = hold_lib.HoldBench(site.workdir, site.header, site.netlist, site.vdd)
+        bench.prepare()
 
-        with ThreadPoolExecutor(max_workers=2) as pool:
-            # find the bands that hold the targets
-            edges = {}
-            guess = guess_code(corner)
+        with ThreadPoolExecutor(max_workers=1 + len(TARGETS_HZ)) as pool:
+            # start from a small kick while the walk runs
+            starts = pool.submit(bench.run, [hold_lib.startup_hold(band, vtune) for band, vtune in STARTUP_CASES])
+            failing = walk(bench, guess_failing(site.name))
 
-            def edges_of(band):
-                if band not in edges:
-                    edges[band] = band_edges(setup, band, guess)
-                return edges[band]
-
-            def choose(target):
-                try:
-                    return find_band(target, edges_of, FIRST_BANDS[target])
-                except MeasureError as error:
-                    # Go on in the nearest band, so that the class-C figures still
-                    # come out. The range itself is the vco bench's row.
-                    band = nearest_band(target, edges)
-                    print(f"vco_startup: {error}, going on in band {band}", flush=True)
-                    missed.append(target)
-                    return band
-
-            missed = []
-            bands = dict(zip(hold_lib.TARGETS_HZ, pool.map(choose, hold_lib.TARGETS_HZ)))
-            for target, band in bands.items():
-                print(f"vco_startup: {target / 1e9:.2f} GHz in band {band}", flush=True)
-
-            # search and hold each band
-            def band_task(band):
-                failing, _ = search_band(setup, band)
-                classc = classc_of(failing)
-                return failing, classc, final_band(setup, band, classc)
-
-            results = dict(zip(sorted(set(bands.values())),
-                               pool.map(band_task, sorted(set(bands.values())))))
+            # search and recheck for each target, then the start-up code on the chosen band
+            ends = dict(zip(TARGETS_HZ, pool.map(lambda target: calibrate(bench, target, failing), TARGETS_HZ)))
+            bands = sorted({end["band"] for end in ends.values()})
+            startups = dict(zip(bands, bench.run([hold_lib.Hold(band, PRESET_VTUNE, STARTUP_CODE,
+                                                                 ends=hold_lib.WALK_ENDS[:1]) for band in bands])))
+            starts = starts.result()
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_startup: failed, {error}", file=sys.stderr)
         return 1
+    print(f"vco_startup: {bench.cpu:.0f} CPU-s in ngspice for {bench.simulated * 1e9:.0f} ns", flush=True)
 
-    # print figures
+    # start-up cases
+    status = 0
+    times = [result["amp_ok_time"] for result in starts]
+    for (band, vtune), value in zip(STARTUP_CASES, times):
+        reached = "no amp_ok" if value is None else f"amp_ok after {value * 1e9:.1f} ns"
+        print(f"vco_startup: start from {hold_lib.STARTUP_KICK * 1e15:.0f} fC in band {band} at vtune {vtune} V, "
+              f"{reached}", flush=True)
+        if value is not None:
+            print_figure(f"startup_ns_band{band}", value * 1e9, decimals=1)
+    print_figure("startup_failures", startup_failures(times))
+
+    # walk and sequencer codes
+    print_figure("failing_code", failing)
+    print_figure("walk_classc_code", classc_of(failing))
+    for target, end in ends.items():
+        print_figure(f"band_{label(target)}", end["band"])
+        print_figure(f"classc_code_{label(target)}", end["code"])
+        print_figure(f"raises_{label(target)}", end["raises"])
+        if end["state"] != "acquire":
+            print(f"vco_startup: {target / 1e9:.2f} GHz ends in {end['state'].upper()}", file=sys.stderr)
+    print_figure("sequencer_stops", sum(end["state"] != "acquire" for end in ends.values()))
+    print_figure("classc_code_error", code_error(table_code, [end["code"] for end in ends.values()]))
+
+    # cut and amplitude at each chosen band
     cuts = []
-    for band, (failing, classc, result) in results.items():
-        cut = current_cut_pct(result["startup"]["current"], result["classc"]["current"])
+    amplitudes = []
+    for target, end in ends.items():
+        band = end["band"]
+        startup = startups[band]
+        classc = end["point"]
+        if not startup["held"]:
+            print(f"vco_startup: band {band} does not hold the start-up code, {startup['reason']}", file=sys.stderr)
+            status = 1
+        amplitude = classc["amplitude"] if classc["held"] else 0.0
+        cut = current_cut_pct(startup["current"], classc["current"])
         cuts.append(cut)
-        print(f"failing_code_band{band} = {failing}")
-        print(f"classc_code_band{band} = {classc}")
-        print(f"startup_ma_band{band} = {1e3 * result['startup']['current']:.4f}")
-        print(f"classc_ma_band{band} = {1e3 * result['classc']['current']:.4f}")
-        print(f"startup_amplitude_v_band{band} = {result['startup']['amplitude']:.4f}")
-        print(f"classc_amplitude_v_band{band} = {result['classc']['amplitude']:.4f}")
-        print(f"current_cut_pct_band{band} = {cut:.3f}")
-    print(f"targets_missed = {len(missed)}")
-    print(f"current_cut_pct = {worst(cuts):.3f}")
-    print(f"amplitude_diff_v = {worst(result['classc']['amplitude'] for _, _, result in results.values()):.4f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_seconds = {usage.ru_utime + usage.ru_stime:.0f}")
-    print(f"wall_seconds = {time.time() - started:.0f}")
-    return 0
+        amplitudes.append(amplitude)
+        print_figure(f"startup_ma_band{band}", 1e3 * startup["current"], decimals=4)
+        print_figure(f"startup_amplitude_v_band{band}", startup["amplitude"], decimals=4)
+        print_figure(f"classc_ma_band{band}", 1e3 * classc["current"], decimals=4)
+        print_figure(f"classc_amplitude_v_band{band}", amplitude, decimals=4)
+        print_figure(f"current_cut_pct_band{band}", cut, decimals=3)
+    print_figure("current_cut_pct", worst(cuts), decimals=3)
+    print_figure("amplitude_diff_v", worst(amplitudes), decimals=4)
+    return status
+
+
+def main():
+    started = time.monotonic()
+    try:
+        return measure()
+    finally:
+        corner.report_time("vco_startup", started)
 
 
 if __name__ == "__main__":

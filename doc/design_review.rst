@@ -188,3 +188,68 @@ The first loop was built as schematics and run at every corner. Its netlists, be
      - medium
      - On transistors hold only single codes from a settled bias, about 20 ns each, check the walk in the logic bench against a core modelled on those hold runs, and run the full transistor walk in ``make sweeps``.
      - Rows classc_cut and classc_amplitude inside sign-off at every corner.
+
+Second core as built
+--------------------
+
+The second core was run through sign-off at every corner, and its benches, runs and the logic's walk were read for faults. The plan was then revised, and the revision was read once more against the supply, the lock-time budget and the measured cost of a full-deck VCO point (R31 to R35).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - The drift bench read the band edges at the corner's table code (9 at tt) before it found the failing code at the cold end (3 at -40 °C and 1.26 V), six codes above the code a part would use there. The frequency falls by 25 to 35 MHz a code, so band 0 read below 3.36 GHz and the bench stopped with "no band holds 3.360 GHz".
+     - high
+     - The drift bench follows the logic's order (walk at the reset band, band search at the failing code plus the margin, recheck), every point from its own operating point, at every corner.
+     - Own rows drift_vtune_low, drift_vtune_high and drift_amp at tt, ss and ff (``vco_drift`` bench). Moving the bands so that the coverage reaches past 3.20 and 3.36 GHz at both drift ends is left to the re-centring from the extracted core, and the rows stay in ``signoff/pending`` until then where they are missed.
+   * - R27
+     - Codes 7 to 15 of the ladder came from a string between vdd and a second replica, so half of the ladder followed the supply. At ss the start-up code sat two codes above the class-C code, drew 2.43 mA against 2.19 mA in class C (cut 9.9%), and a start from a small kick in the weakest band was never shown.
+     - high
+     - Every tap is referred to the thick-oxide replica, the upper string through a mirrored current, and the start-up code ties vgate to the supply.
+     - Own row startup_kick (``vco_startup`` bench, a 30 fC kick at the start-up code in band 7 at vtune 0.30 V and band 0 at 0.85 V, every corner). Row classc_cut. The ladder check in ``benches/checks/ladder.py`` prints every code at every corner and crossing.
+   * - R28
+     - A walk dwell of 128 ns recorded the failing code one low, because a one-code step settles in 40 to 80 ns with the gate feeds and a failing tank fades over up to 95 ns.
+     - medium
+     - Dwells of 28 reference cycles while walking down to the failing code and in the recheck. The margin's reset value comes from the drift bench at its worst corner.
+     - ``logic`` bench cases ``slow_fade_walk_tt`` and ``slow_fade_walk_ss``, around a core modelled on the transistor hold runs with their settling and fade. Row lock_time. Drift rows.
+   * - R29
+     - The benches took the class-C code from a table (tt 9, ss 13, ff 6) while the walk in the same run found 8 at tt and 11 to 12 at ss, so core power and the range were read at codes no part would use.
+     - medium
+     - One class-C code per corner, used by every bench, and checked against the code the sequencer would end at.
+     - Own row classc_code (``vco_startup`` bench, every corner). Row core_power.
+   * - R30
+     - Sign-off took 5472 of CI's 7200 s with the loop and the drift bench at tt only, because every bench simulated the VCO in long chains at reltol 1e-4 with 150 ns settles.
+     - high
+     - Independent short points from their own operating point at the default reltol (1e-4 only for a point that stops), vtune driven at the core's pin, only the points each bench uses, one bench module, the loop's rows first in the limits file.
+     - The CPU and wall time of every bench in the CI log, against the budget of each bench.
+   * - R31
+     - The start-up code cannot sit five codes above the class-C code at ss. With the class-C code near 0.99 V, five codes of 50 to 61 mV put the start-up code above the 1.14 V supply.
+     - high
+     - The start-up code is as high as the supply allows (vgate at the supply). An upper ladder fed from a pumped thick-oxide rail of about 1.8 V is the next attempt for the cut at ss and is not built.
+     - Own row startup_kick at every corner. Row classc_cut at ss, listed in ``signoff/pending`` with its attempts.
+   * - R32
+     - A dwell long enough for settling and fade on every step made the worst walk about 29 long dwells and the cold start at ss 20.1 to 20.6 µs.
+     - high
+     - Long dwells only down to the failing code and in the recheck. After the return to the start-up code the descent steps at 4 reference cycles a code, because those codes have held.
+     - Row lock_time. ``logic`` bench case ``slow_core_cold_start``.
+   * - R33
+     - A code moves the frequency by about half a band-search step, but a drop in the recheck raised the code without counting again, so a target could lock at 0.84 V at ss with no room for drift.
+     - medium
+     - A drop in the recheck raises the code by one and runs the band search again.
+     - ``logic`` bench cases ``recheck_raise_searches_again`` and ``recheck_raises_to_ceiling``. Drift rows.
+   * - R34
+     - A short point that starts with the filter engaged is read while vgate still recovers from the tank's pull, 10 to 14 MHz off, and a code near failing can fade over up to 95 ns and pass a 10 ns window as held.
+     - medium
+     - Each point settles with the filter bypassed and engages it before its window, a code within two of the failing code runs at least 100 ns, and stress is read inside the judged window.
+     - A point of the ``vco`` bench compared with a run ten times as long at tt and ss (``doc/notes/vcobench.rst``). Rows range_low, range_high and classc_amplitude.
+   * - R35
+     - The CPU budget of the plan's third version took the rate of decks with ideal sources, while a full-deck point costs 72 CPU-seconds for 80 ns.
+     - high
+     - Budgets at the full deck's rate (vco 20, vco_startup 20, vco_drift 25, loop 40 CPU-minutes a corner), only the drift bench's decisive cases in sign-off, the static ladder as its own Thevenin equivalent in every point, checked against the full deck at every corner.
+     - The full-deck check of the ``vco`` bench (100 ppm, 2%) at every corner. The CI log's CPU and wall time of each bench.

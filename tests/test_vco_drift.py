@@ -1,50 +1,23 @@
 """VCO drift measurement tests"""
 
 import os
+import re
 import sys
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import vco_drift as bench  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-STEP = 1 / (3.3e9 * 50)
 
 
 def read_case(name):
     with open(os.path.join(CASES, name)) as f:
         return f.read()
-
-
-# Header rewrite
-
-def test_rewrite_header():
-    text = bench.hold_lib.rewrite_header(read_case("drift_header.spice"), 125, 1.26)
-    assert hold_lib.header_value(text, "temp") == 125
-    assert hold_lib.header_value(text, "vdd") == 1.26
-    assert ".lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_ss" in text
-    assert "res_wcs" in text and ".option seed=1" in text
-    assert "-40" not in text and "1.14" not in text
-
-
-def test_rewrite_header_both_ways():
-    text = read_case("drift_header.spice")
-    there = hold_lib.rewrite_header(text, 125, 1.26)
-    back = hold_lib.rewrite_header(there, -40, 1.14)
-    assert back == text
-
-
-def test_rewrite_header_no_temp():
-    with pytest.raises(bench.MeasureError):
-        hold_lib.rewrite_header(read_case("drift_header_notemp.spice"), 125, 1.14)
-
-
-def test_rewrite_header_two_supplies():
-    with pytest.raises(bench.MeasureError):
-        hold_lib.rewrite_header(read_case("drift_header_twovdd.spice"), 125, 1.14)
 
 
 # vtune interpolation
@@ -81,23 +54,121 @@ def test_interpolate_vtune_bad_input():
         hold_lib.interpolate_vtune((0.85, 0.30), (3.1e9, 3.2e9), 3.15e9)
 
 
-# Steps and figures
+# Lock points
+
+def points(freqs, lost=()):
+    """point_at stand-in over a table of frequency by vtune, with the vtunes listed in lost not held."""
+    read = []
+
+    def point_at(vtune):
+        read.append(vtune)
+        return {"held": vtune not in lost, "freq": freqs[vtune] if vtune not in lost else float("nan")}
+
+    return point_at, read
+
+
+FREQS = {0.30: 3.10e9, 0.575: 3.20e9, 0.85: 3.24e9}
+
+
+def test_lock_vtune_below_the_preset():
+    point_at, read = points(FREQS)
+    vtune, _, lost = bench.lock_vtune(point_at, 3.15e9)
+    assert vtune == pytest.approx(0.4375) and lost == 0
+    assert read == [0.575, 0.30]
+
+
+def test_lock_vtune_above_the_preset():
+    point_at, read = points(FREQS)
+    vtune, _, lost = bench.lock_vtune(point_at, 3.22e9)
+    assert vtune == pytest.approx(0.7125) and lost == 0
+    assert read == [0.575, 0.85]
+
+
+def test_lock_vtune_swapped_sign_is_caught():
+    # 3.15 GHz lies a quarter of the way down from 3.20 GHz in the lower segment; a
+    # slope of the wrong sign would put it at 0.7125 V and read the wrong side.
+    point_at, read = points(FREQS)
+    vtune, _, _ = bench.lock_vtune(point_at, 3.175e9)
+    assert vtune == pytest.approx(0.50625)
+    assert vtune < 0.575 and 0.85 not in read
+
+
+def test_lock_vtune_beyond_the_range():
+    point_at, _ = points(FREQS)
+    assert bench.lock_vtune(point_at, 3.32e9)[0] == pytest.approx(0.575 + 0.12 / 0.04 * 0.275)
+    point_at, _ = points(FREQS)
+    assert bench.lock_vtune(point_at, 3.05e9)[0] == pytest.approx(0.1625)
+
+
+def test_lock_vtune_lost_points():
+    point_at, read = points(FREQS, lost={0.575})
+    vtune, _, lost = bench.lock_vtune(point_at, 3.15e9)
+    assert np.isnan(vtune) and lost == 1 and read == [0.575]
+    point_at, _ = points(FREQS, lost={0.30})
+    vtune, _, lost = bench.lock_vtune(point_at, 3.15e9)
+    assert np.isnan(vtune) and lost == 1
+
+
+# Steps and margin
 
 def test_step_points():
-    points = bench.step_points((-40.0, 1.26), (125.0, 1.14), 3)
-    assert points[0] == (-40.0, 1.26)
-    assert points[1] == pytest.approx((42.5, 1.20))
-    assert points[2] == (125.0, 1.14)
+    points_ = bench.step_points((-40.0, 1.26), (125.0, 1.14), 3)
+    assert points_[0] == (-40.0, 1.26)
+    assert points_[1] == pytest.approx((42.5, 1.20))
+    assert points_[2] == (125.0, 1.14)
     assert bench.step_points((125.0, 1.14), (-40.0, 1.26), 3)[0] == (125.0, 1.14)
     with pytest.raises(bench.MeasureError):
         bench.step_points((-40.0, 1.26), (125.0, 1.14), 1)
 
 
 def test_margin_needed():
-    assert bench.margin_needed(5, 7) == 3
-    assert bench.margin_needed(7, 5) == 1
-    assert bench.margin_needed(5, 5) == 1
-    assert bench.margin_needed(-1, 2) == 4
+    assert bench.margin_needed(3, 10) == 7
+    assert bench.margin_needed(9, 10) == 1
+    assert bench.margin_needed(-1, 0) == 1
+    with pytest.raises(bench.MeasureError):
+        bench.margin_needed(7, 7)
+
+
+def judged_above(lowest):
+    probed = []
+
+    def judge(codes):
+        probed.extend(codes)
+        return [code >= lowest for code in codes]
+
+    return judge, probed
+
+
+@pytest.mark.parametrize("lowest", [4, 5, 8, 9])
+def test_lowest_held_below_a_held_code(lowest):
+    judge, probed = judged_above(lowest)
+    assert bench.lowest_held(judge, 9, True, 4, top=15) == lowest
+    assert all(4 <= code < 9 for code in probed) and len(probed) <= 3
+
+
+@pytest.mark.parametrize("lowest", [10, 11, 13, 15])
+def test_lowest_held_above_a_failing_code(lowest):
+    judge, probed = judged_above(lowest)
+    assert bench.lowest_held(judge, 9, False, 4, top=15) == lowest
+    assert all(9 < code < 15 for code in probed)
+
+
+@pytest.mark.parametrize("lowest, probes", [(11, 2), (10, 3), (12, 3)])
+def test_lowest_held_from_the_other_end_guess(lowest, probes):
+    judge, probed = judged_above(lowest)
+    assert bench.lowest_held(judge, 6, False, 4, top=15, guess=11) == lowest
+    assert len(probed) == probes
+
+
+def test_lowest_held_guess_outside_the_range_is_clipped():
+    judge, probed = judged_above(5)
+    assert bench.lowest_held(judge, 9, True, 4, top=15, guess=12) == 5
+    assert max(probed) <= 9
+
+
+def test_lowest_held_bad_known_code():
+    with pytest.raises(bench.MeasureError):
+        bench.lowest_held(lambda codes: [True] * len(codes), 3, True, 4)
 
 
 def test_vtune_span_both_orders():
@@ -112,85 +183,138 @@ def test_vtune_span_bad_input():
         bench.vtune_span([0.5, float("nan")])
 
 
-# Memoized runs
+# Figures
 
-def fake_wave(freq, amplitude=2.0, amp_ok=1.2, stop=40e-9):
-    time = np.arange(0.0, stop, STEP)
-    swing = amplitude / 2 * np.sin(2 * np.pi * freq * time)
-    return {"time": time, "outp": 1.2 + swing, "outn": 1.2 - swing, "itank": np.full(time.size, 3e-3),
-            "icore": np.zeros(time.size), "amp_ok": np.full(time.size, amp_ok), "vgate": np.full(time.size, 0.6)}
+class Place:
+    def __init__(self, failing):
+        self.failing = failing
 
 
-def test_drift_runs_once_per_key(tmp_path, monkeypatch):
-    calls = []
-
-    def hold_run(folder, header, netlist, vdd, band, schedule, stop, vtune):
-        calls.append((header, vdd, band, schedule[-1][1], vtune))
-        return fake_wave(3.2e9)
-
-    monkeypatch.setattr(hold_lib, "hold_run", hold_run)
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    drift.run((125.0, 1.14), 4, 7, 0.575, 30e-9)
-    drift.run((125.0, 1.14), 4, 7, 0.575, 30e-9)
-    drift.run((125.0, 1.14), 4, 8, 0.575, 30e-9)
-    assert len(calls) == 2
-    assert calls[0][1] == 1.14 and calls[0][3] == 7
-    header = calls[0][0].read_text()
-    assert hold_lib.header_value(header, "temp") == 125 and hold_lib.header_value(header, "vdd") == 1.14
+class Drift:
+    places = {"cold": Place(3), "hot": Place(9)}
 
 
-def test_drift_step(tmp_path, monkeypatch):
-    freqs = {0.30: 3.10e9, 0.575: 3.20e9, 0.85: 3.24e9}
-
-    def run(point, band, code, vtune, stop):
-        return fake_wave(freqs[vtune], stop=stop)
-
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    monkeypatch.setattr(drift, "run", run)
-    result = drift.step((42.5, 1.2), 4, 7, 3.15e9)
-    assert not result["lost"]
-    assert result["vtune"] == pytest.approx(0.4375, abs=2e-3)
-    assert result["freqs"][0] == pytest.approx(3.10e9, rel=1e-3)
+def crossing(margin, *steps):
+    return {"margin": margin, "steps": [{"vtune": vtune, "lost": lost} for vtune, lost in steps]}
 
 
-def test_drift_step_amp_ok_lost(tmp_path, monkeypatch):
-    def run(point, band, code, vtune, stop):
-        return fake_wave(3.2e9, amp_ok=0.0 if vtune == 0.85 else 1.2, stop=stop)
-
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    monkeypatch.setattr(drift, "run", run)
-    result = drift.step((42.5, 1.2), 4, 7, 3.15e9)
-    assert result["lost"]
-    assert np.isnan(result["vtune"])
+def figures(order):
+    calibrations = {end: {target: {"band": 4, "code": 6, "raises": 0, "state": "acquire"}
+                          for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    crossings = dict(zip([(end, target) for end in bench.ENDS for target in hold_lib.TARGETS_HZ], order))
+    return dict(bench.summary(Drift(), calibrations, crossings))
 
 
-def test_drift_step_collapse(tmp_path, monkeypatch):
-    def run(point, band, code, vtune, stop):
-        return fake_wave(3.2e9, amplitude=0.0 if vtune == 0.30 else 2.0, stop=stop)
+def test_summary_both_orders():
+    cases = [crossing(7, (0.52, 0), (0.81, 0)), crossing(2, (0.33, 0), (float("nan"), 2)),
+             crossing(1, (0.60, 0), (0.44, 0)), crossing(1, (0.70, 0), (0.36, 0))]
+    for order in (cases, cases[::-1]):
+        values = figures(order)
+        assert values["drift_vtune_min_v"] == 0.33
+        assert values["drift_vtune_max_v"] == 0.81
+        assert values["drift_amp_lost"] == 2
+        assert values["margin_needed_codes"] == 7
+    assert figures(cases)["failing_code_hot"] == 9
 
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    monkeypatch.setattr(drift, "run", run)
-    assert drift.step((42.5, 1.2), 4, 7, 3.15e9)["lost"]
+
+def test_summary_without_lock_point_leaves_the_vtune_rows_out():
+    values = figures([crossing(1, (float("nan"), 1))] * 4)
+    assert "drift_vtune_min_v" not in values and values["drift_amp_lost"] == 4
 
 
-def test_main_without_environment(monkeypatch):
+def test_place_writes_its_own_header(tmp_path, monkeypatch):
+    made = []
+    monkeypatch.setattr(hold_lib, "HoldBench", lambda *args, **kwargs: made.append(args) or object())
+    place = bench.Place(tmp_path, "hot", read_case("drift_header.spice"), tmp_path / "cells.spice",
+                        (125.0, 1.14), None)
+    header = made[0][1].read_text()
+    assert corner.header_value(header, "temp") == 125 and corner.header_value(header, "vdd") == 1.14
+    assert "mos_ss" in header and "res_wcs" in header
+    assert made[0][3] == 1.14 and str(place) == "125 C, 1.14 V"
+
+
+def test_place_refuses_a_garbled_header(tmp_path):
+    with pytest.raises(bench.MeasureError):
+        bench.Place(tmp_path, "hot", read_case("drift_header_twovdd.spice"), tmp_path / "cells.spice",
+                    (125.0, 1.14), None)
+    with pytest.raises(bench.MeasureError):
+        bench.Place(tmp_path, "hot", read_case("drift_header_notemp.spice"), tmp_path / "cells.spice",
+                    (125.0, 1.14), None)
+
+
+def test_main_without_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main() == 2
+    assert bench.main([]) == 2
+    assert re.search(r"^vco_drift: [0-9.]+ CPU-minutes, [0-9.]+ minutes wall$", capsys.readouterr().out, re.M)
 
 
-def test_drift_failing_top_code_fails(tmp_path, monkeypatch):
-    def run(point, band, code, vtune, stop):
-        return fake_wave(3.2e9, amplitude=0.3, stop=stop + 1e-9)
+def test_scan_writes_its_failure(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench, "RESULTS", tmp_path / "sweeps")
+    assert bench.main(["--scan", "--corner", "tt", "--netlist", str(tmp_path / "none.spice"),
+                       "--workdir", str(tmp_path / "work")]) == 1
+    text = (tmp_path / "sweeps" / "drift_tt.txt").read_text()
+    assert "corner = tt" in text and re.search(r"^failed = .*none\.spice", text, re.M)
 
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    monkeypatch.setattr(drift, "run", run)
-    assert drift.failing((125.0, 1.14), 4) == bench.STARTUP_CODE - 1
+
+# Crossing with a core model
+
+class CoreBench:
+    """HoldBench stand-in: a code holds at or above its band's lowest code, and the frequency
+    falls 30 MHz a code and 40 MHz a band and rises 200 MHz a volt of vtune."""
+
+    def __init__(self, lowest):
+        self.lowest = lowest
+        self.asked = []
+
+    def run(self, holds):
+        results = []
+        for hold in holds:
+            self.asked.append((hold.band, hold.vtune, hold.code))
+            freq = 3.50e9 - 40e6 * hold.band - 30e6 * hold.code + 200e6 * (hold.vtune - 0.575)
+            results.append({"held": hold.code >= self.lowest, "freq": freq, "name": hold.name})
+        return results
 
 
-def test_drift_failing_found(tmp_path, monkeypatch):
-    def run(point, band, code, vtune, stop):
-        return fake_wave(3.2e9, amplitude=2.0 if code > 4 else 0.3, stop=stop + 1e-9)
+def core_place(name, point, lowest):
+    place = object.__new__(bench.Place)
+    place.name, place.point, place.failing = name, point, None
+    place.bench = CoreBench(lowest)
+    return place
 
-    drift = bench.Drift(tmp_path, read_case("drift_header.spice"), tmp_path / "cells.spice")
-    monkeypatch.setattr(drift, "run", run)
-    assert drift.failing((125.0, 1.14), 4) == 4
+
+def core_drift(cold_lowest=4, hot_lowest=10):
+    drift = object.__new__(bench.Drift)
+    drift.echo = lambda line: None
+    drift.places = {"cold": core_place("cold", bench.ENDS["cold"], cold_lowest),
+                    "hot": core_place("hot", bench.ENDS["hot"], hot_lowest)}
+    drift.middle = {}
+    drift.steps = 2
+    drift.all_places = list(drift.places.values())
+    return drift
+
+
+def test_calibrate_and_cross_on_a_core_model():
+    drift = core_drift()
+    guess = bench.walk_guess(6, 1.2)
+    cold = drift.calibrate("cold", guess)
+    hot = drift.calibrate("hot", guess)
+    assert drift.places["cold"].failing == 3 and drift.places["hot"].failing == 9
+    assert cold[3.20e9]["code"] == 3 + bench.vco_startup.CLASSC_MARGIN
+
+    # cold calibration loses the code at the hot end and needs the hot end's lowest code 10
+    crossing = drift.cross("cold", 3.20e9, cold[3.20e9])
+    assert crossing["steps"][0]["lost"] == 0 and crossing["steps"][1]["lost"] == 1
+    assert crossing["lowest"] == 10 and crossing["margin"] == 7
+
+    # hot calibration holds at the cold end, where its band's lock point lies higher in vtune
+    crossing = drift.cross("hot", 3.20e9, hot[3.20e9])
+    cold_step, hot_step = crossing["steps"][1], crossing["steps"][0]
+    assert cold_step["lost"] == 0 and crossing["margin"] == 1
+    assert cold_step["vtune"] == pytest.approx(hot_step["vtune"])
+
+
+def test_walk_guess_follows_the_supply():
+    guess = bench.walk_guess(6, 1.2)
+    assert guess(1.26) == 3 and guess(1.14) == 9 and guess(1.2) == 6
+    assert bench.walk_guess(None, 1.2) is None
+    assert bench.walk_guess(13, 1.14)(1.08) == bench.STARTUP_CODE - 1

@@ -1,12 +1,17 @@
 """VCO start-up measurement tests"""
 
 import os
+import re
+import subprocess
 import sys
+import threading
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import startup_walk  # noqa: E402
 import vco_startup as bench  # noqa: E402
@@ -107,63 +112,6 @@ def test_judge_drifting_and_lost():
     assert hold_lib.judge(hold_wave(), 20e-9, 30e-9, VDD)[0] == "held"
 
 
-def test_judge_code_reruns_drifting():
-    settles = []
-
-    def run(code, settle):
-        settles.append(settle)
-        stop = hold_lib.T_BUILD + settle + hold_lib.T_JUDGE + 1e-9
-        if settle == hold_lib.T_SETTLE:
-            return hold_wave(amplitude=lambda time: 2.0 * np.exp(-time / 100e-9), stop=stop)
-        return hold_wave(stop=stop)
-
-    assert hold_lib.judge_code(run, VDD, 5)[0]
-    assert settles == list(hold_lib.SETTLES[:2])
-
-
-def test_judge_code_still_drifting_fails():
-    def run(code, settle):
-        stop = hold_lib.T_BUILD + settle + hold_lib.T_JUDGE + 1e-9
-        return hold_wave(amplitude=lambda time: 1.6 + 0.3 * np.sin(2 * np.pi * time / 40e-9), stop=stop)
-
-    verdict, reason = hold_lib.judge_code(run, VDD, 5)
-    assert not verdict
-    assert "moves" in reason
-
-
-def test_judge_code_reruns_unsettled_bias():
-    settles = []
-
-    def run(code, settle):
-        settles.append(settle)
-        stop = hold_lib.T_BUILD + settle + hold_lib.T_JUDGE + 1e-9
-        return hold_wave(stop=stop, vgate=lambda time: 0.6 - 2e6 * time * (settle == hold_lib.T_SETTLE))
-
-    assert hold_lib.judge_code(run, VDD, 5)[0]
-    assert settles == list(hold_lib.SETTLES[:2])
-
-
-def test_judge_code_never_settles():
-    def run(code, settle):
-        stop = hold_lib.T_BUILD + settle + hold_lib.T_JUDGE + 1e-9
-        return hold_wave(stop=stop, vgate=lambda time: 0.6 - 2e6 * time)
-
-    with pytest.raises(hold_lib.UnsettledError):
-        hold_lib.judge_code(run, VDD, 5)
-
-
-def test_judge_code_lost_not_rerun():
-    settles = []
-
-    def run(code, settle):
-        settles.append(settle)
-        stop = hold_lib.T_BUILD + settle + hold_lib.T_JUDGE + 1e-9
-        return hold_wave(amplitude=lambda time: np.full(time.size, 0.3), stop=stop)
-
-    assert not hold_lib.judge_code(run, VDD, 5)[0]
-    assert settles == [hold_lib.T_SETTLE]
-
-
 def test_held_slow_drift_passes():
     wave = hold_wave(amplitude=lambda time: 2.0 * (1 - 2e6 * time))
     assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
@@ -234,48 +182,401 @@ def test_held_past_the_run():
         hold_lib.held(hold_wave(stop=25e-9), 20e-9, 30e-9, VDD)
 
 
-# Failing-code search
+# Hold points
 
-def search(threshold, top=13):
+def test_walk_hold_reads_to_the_end_of_a_fade():
+    hold = hold_lib.walk_hold(4, 7)
+    assert hold.engage is None and hold.release == pytest.approx(20e-9)
+    assert hold.windows() == [pytest.approx((30e-9, 40e-9)), pytest.approx((60e-9, 70e-9)),
+                              pytest.approx((90e-9, 100e-9))]
+    assert hold.stop == pytest.approx(100e-9)
+    assert hold.name == "c7_b4_v575_byp_100ns"
+
+
+def test_engaged_hold_runs_long_only_near_the_failing_code():
+    far = hold_lib.engaged_hold(3, 0.575, 9, failing=6)
+    near = hold_lib.engaged_hold(3, 0.575, 8, failing=6)
+    below = hold_lib.engaged_hold(3, 0.575, 4, failing=6)
+    assert far.windows() == [pytest.approx((82.05e-9, 92.05e-9))]
+    assert near.stop == pytest.approx(100e-9) and below.stop == pytest.approx(100e-9)
+    assert far.name != hold_lib.engaged_hold(3, 0.575, 9, failing=7).name
+    assert hold_lib.engaged_hold(3, 0.3, 9, long_run=True).stop == pytest.approx(100e-9)
+
+
+def test_hold_window_before_the_engage_fails():
+    with pytest.raises(bench.MeasureError):
+        hold_lib.Hold(4, 0.575, 9, ends=(85e-9,), engage=80e-9, release=60e-9).windows()
+    with pytest.raises(bench.MeasureError):
+        hold_lib.Hold(4, 0.575, 9, ends=(25e-9,)).windows()
+    with pytest.raises(bench.MeasureError):
+        hold_lib.Hold(4, 0.575, 9, ends=()).windows()
+
+
+def setup_of(tmp_path):
+    return {"header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice", "vdd": 1.14,
+            "split_path": tmp_path / "split.spice", "nets": {"bypass": "bypass", "vgate": "vgate", "vdd": "vdd",
+                                                             "vss": "0", "vbuf": "vbuf"},
+            "split": {"output_ports": ["bypass", "vgate", "vdd", "vss", "vbuf"]},
+            "equivalents": {code: {"vth": 0.4 + 0.04 * code, "rth": 2.5e3, "viref": 0.7} for code in range(16)}}
+
+
+def test_walk_deck_keeps_the_filter_bypassed(tmp_path):
+    deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.walk_hold(7, 5, 0.3), "wave.txt")
+    assert "vbypass bypasssrc 0 1.14\n" in deck
+    assert "vthev thev 0 0.6\n" in deck and "rthev thev vbuf 2500" in deck
+    assert "vholdctl holdctl 0 pwl(0 1 2.000000e-08 1 2.005000e-08 0)" in deck
+    assert "vband2 bandsrc2 0 1.14" in deck and "vband0 bandsrc0 0 1.14" in deck
+    assert "vtunesrc vtune 0 0.3" in deck
+    assert "xcomp vpk vref ref_clk amp_ok vdd 0 comparator" in deck
+    assert ".ic v(xcomp.q)=0 v(xcomp.qb)=1.14\n" in deck
+    assert "vrefsrc refsrc 0 pulse(0 1.14 4.0000e-09 50p 50p 3.9500e-09 8.0000e-09)" in deck
+    assert "tran 5e-12 1.000000e-07 2.900000e-08 5e-12" in deck
+    assert "stop when" not in deck and "reltol" not in deck
+    assert "set num_threads=1" in deck and " m=" not in deck
+
+
+def test_engaged_deck_releases_the_bypass_before_its_window(tmp_path):
+    deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.engaged_hold(0, 0.85, 9), "wave.txt", 1e-4)
+    assert "vbypass bypasssrc 0 pwl(0 1.14 8.000000e-08 1.14 8.005000e-08 0)" in deck
+    assert "pwl(0 1 6.000000e-08 1 6.005000e-08 0)" in deck
+    assert ".option method=trap reltol=0.0001" in deck
+
+
+def test_startup_deck_stops_at_amp_ok(tmp_path):
+    hold = hold_lib.startup_hold(7, 0.3)
+    deck = hold_lib.hold_deck(setup_of(tmp_path), hold, "wave.txt")
+    assert "stop when v(amp_ok) > 0.57\n" in deck
+    assert "tran 5e-12 1.500000e-06 0.000000e+00 5e-12" in deck
+    assert "vhold" not in deck
+    assert hold.code == hold_lib.STARTUP_CODE
+    # 30 fC over the kick's 60 ps of equivalent width
+    assert "ikick outn outp pulse(0 0.0005 " in deck
+
+
+# amp_ok
+
+def amp_ok_wave(rise=None, start_high=False, stop=40e-9):
+    wave = hold_wave(stop=stop)
+    time = wave["time"]
+    level = np.zeros(time.size) if rise is None else np.clip((time - rise) / 100e-12 + 0.5, 0, 1) * VDD
+    if start_high:
+        level = np.where(time < 2e-9, VDD, level)
+    wave["amp_ok"] = level
+    return wave
+
+
+def test_amp_ok_time_known_rise():
+    assert hold_lib.amp_ok_time(amp_ok_wave(4.4e-9), VDD) == pytest.approx(4.4e-9, abs=2 * STEP)
+    assert hold_lib.amp_ok_time(amp_ok_wave(23.1e-9), VDD) == pytest.approx(23.1e-9, abs=2 * STEP)
+
+
+def test_amp_ok_time_never():
+    assert hold_lib.amp_ok_time(amp_ok_wave(None), VDD) is None
+
+
+def test_amp_ok_high_in_the_operating_point_fails():
+    with pytest.raises(bench.MeasureError):
+        hold_lib.amp_ok_time(amp_ok_wave(None, start_high=True), VDD)
+    with pytest.raises(bench.MeasureError):
+        hold_lib.amp_ok_time(amp_ok_wave(10e-9, start_high=True), VDD)
+
+
+# Point measurement
+
+def test_measure_held_point():
+    hold = hold_lib.Hold(4, 0.575, 9, ends=(30e-9, 40e-9), release=10e-9)
+    result = hold_lib.measure(hold, hold_wave(current=2.4e-3, stop=41e-9), VDD)
+    assert result["held"] and result["verdicts"] == ["held", "held"]
+    assert result["current"] == pytest.approx(2.4e-3, rel=1e-3)
+    assert result["freq"] == pytest.approx(F_VCO, rel=1e-3)
+
+
+def test_measure_point_that_dies_late():
+    hold = hold_lib.Hold(4, 0.575, 6, ends=(30e-9, 40e-9), release=10e-9)
+    wave = hold_wave(amplitude=lambda time: np.where(time < 32e-9, 2.0, 0.0), stop=41e-9)
+    result = hold_lib.measure(hold, wave, VDD)
+    assert not result["held"]
+    assert result["verdicts"][0] == "held" and result["verdicts"][1] == "lost"
+    assert np.isnan(result["freq"])
+
+
+def test_measure_startup_case():
+    result = hold_lib.measure(hold_lib.startup_hold(0, 0.85), amp_ok_wave(12.2e-9), VDD)
+    assert result["amp_ok_time"] == pytest.approx(12.2e-9, abs=2 * STEP)
+
+
+# Runs
+
+class Job:
+    def __init__(self, tmp_path, log_text, wave_end, stop=100e-9):
+        self.log = tmp_path / "point.log"
+        self.wave = tmp_path / "point.txt"
+        self.stop = stop
+        self.log.write_text(log_text)
+        self.wave.write_text(f"time v(outp)\n0 0\n{wave_end:.9e} 0\n")
+
+
+def test_stop_reason(tmp_path):
+    walk = hold_lib.walk_hold(4, 7)
+    start = hold_lib.startup_hold(7, 0.3)
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 100e-9), walk) is None
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 60e-9), walk) == "wave short of its stop"
+    assert hold_lib.stop_reason(Job(tmp_path, "doAnalyses: TRAN:  Timestep too small\n", 100e-9), walk) \
+        == "timestep too small"
+    met = "7 : condition met: stop  when time > 4e-09 when v(amp_ok) > 0.6\n"
+    assert hold_lib.stop_reason(Job(tmp_path, met, 9e-9, 1.5e-6), start) is None
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 9e-9, 1.5e-6), start) == "wave short of its stop"
+
+
+def bare_bench(tmp_path):
+    """A HoldBench with its ladder equivalents known, which needs no netlist."""
+    bench_ = object.__new__(hold_lib.HoldBench)
+    bench_.workdir = tmp_path
+    bench_.setup = {"equivalents": {code: {} for code in range(16)}}
+    bench_.vdd = VDD
+    bench_.slots = threading.Semaphore(2)
+    bench_.echo = lambda line: None
+    bench_.lock = threading.Lock()
+    bench_.entries = {}
+    bench_.cpu = 0.0
+    bench_.simulated = 0.0
+    return bench_
+
+
+def test_each_point_runs_once(tmp_path, monkeypatch):
+    runs = []
+    holder = bare_bench(tmp_path)
+    monkeypatch.setattr(holder, "simulate", lambda hold: runs.append(hold.name) or {"held": True, "name": hold.name})
+    holds = [hold_lib.walk_hold(4, 7), hold_lib.walk_hold(4, 7), hold_lib.walk_hold(4, 8)]
+    assert [result["name"] for result in holder.run(holds)] == [hold.name for hold in holds]
+    holder.run(holds[:1])
+    assert sorted(runs) == sorted({hold.name for hold in holds})
+
+
+def test_point_without_equivalent_fails(tmp_path):
+    holder = bare_bench(tmp_path)
+    del holder.setup["equivalents"][7]
+    with pytest.raises(bench.MeasureError):
+        holder.run([hold_lib.walk_hold(4, 7)])
+
+
+def fake_start(script, runs):
+    """start_ngspice stand-in that writes a held wave, cut short on the attempts script names."""
+
+    def start(deck, workdir, log_name):
+        text = Path(deck).read_text()
+        attempt = "reltol" in text
+        runs.append(attempt)
+        how = script[len(runs) - 1]
+        wave = hold_wave(stop=101e-9)
+        if how == "short":
+            wave = {key: value[:len(value) // 2] for key, value in wave.items()}
+        path = re.search(r"wrdata (\S+)", text).group(1)
+        table = np.column_stack([wave[key] for key in ("time",) + hold_lib.COLUMNS])
+        np.savetxt(path, table, header="time " + " ".join(hold_lib.SAVED), comments="")
+        log = open(Path(workdir) / log_name, "w")
+        log.write("doAnalyses: TRAN:  Timestep too small\n" if how == "message" else "ok\n")
+        return subprocess.Popen(["true"]), log
+
+    return start
+
+
+def fake_deck(setup, hold, wave, reltol=None):
+    return f"wrdata {wave}\n" + (f"reltol={reltol}\n" if reltol else "")
+
+
+@pytest.mark.parametrize("how", ["short", "message"])
+def test_a_stopped_point_runs_again_at_the_tighter_reltol(tmp_path, monkeypatch, how):
+    runs = []
+    monkeypatch.setattr(hold_lib, "hold_deck", fake_deck)
+    monkeypatch.setattr(hold_lib.corner, "start_ngspice", fake_start([how, "ran"], runs))
+    result = bare_bench(tmp_path).run([hold_lib.walk_hold(4, 9)])[0]
+    assert runs == [False, True]
+    assert result["held"] and result["reltol"] == hold_lib.RETRY_RELTOL
+
+
+def test_a_point_that_stops_twice_fails(tmp_path, monkeypatch):
+    runs = []
+    monkeypatch.setattr(hold_lib, "hold_deck", fake_deck)
+    monkeypatch.setattr(hold_lib.corner, "start_ngspice", fake_start(["message", "short"], runs))
+    with pytest.raises(bench.MeasureError):
+        bare_bench(tmp_path).run([hold_lib.walk_hold(4, 9)])
+    assert runs == [False, True]
+
+
+# Walk
+
+def held_above(failing, probed):
+    def judge(codes):
+        probed.append(list(codes))
+        return [code > failing for code in codes]
+
+    return judge
+
+
+TOP = bench.STARTUP_CODE - 1
+
+
+@pytest.mark.parametrize("failing", [-1, 0, 3, 6, 7, 11, TOP])
+@pytest.mark.parametrize("guess", [None, 6, 2, 12])
+def test_walk_failing_found(failing, guess):
     probed = []
-
-    def judge(code):
-        probed.append(code)
-        return code > threshold
-
-    return hold_lib.failing_code(judge, top, 0), probed
-
-
-@pytest.mark.parametrize("threshold", [-1, 0, 3, 7, 11, 12])
-def test_failing_code_found(threshold):
-    failing, probed = search(threshold)
-    assert failing == threshold
-    assert len(probed) <= 5
-    assert len(set(probed)) == len(probed)
+    assert bench.walk_failing(held_above(failing, probed), guess) == failing
+    codes = [code for round_ in probed for code in round_]
+    assert len(codes) == len(set(codes)) and len(codes) <= 9
+    assert all(0 <= code <= TOP for code in codes)
+    if guess is None:
+        assert len(codes) <= 4
 
 
-def test_failing_code_top_fails():
+def test_walk_failing_right_guess_takes_one_round():
+    probed = []
+    assert bench.walk_failing(held_above(6, probed), 6) == 6
+    assert probed == [[6, 7]]
+
+
+@pytest.mark.parametrize("failing", [5, 7])
+def test_walk_failing_guess_one_off_takes_one_more_probe(failing):
+    probed = []
+    assert bench.walk_failing(held_above(failing, probed), 6) == failing
+    assert len(probed) == 2 and len(probed[1]) == 1
+
+
+def test_boundary_steps_away_from_the_guess():
+    probed = []
+    assert bench.boundary(held_above(2, probed), -1, 15, 10) == 3
+    assert probed == [[9, 10], [8], [6], [2], [4], [3]]
+
+
+def test_walk_failing_refuses_a_hold_below_a_failure():
     with pytest.raises(bench.MeasureError):
-        search(13)
-
-
-def test_failing_code_empty_range():
-    with pytest.raises(bench.MeasureError):
-        hold_lib.failing_code(lambda code: True, -1, 0)
-
-
-def test_guess_code_unknown_corner():
-    assert bench.guess_code("no_such_corner") == bench.vco_lib.CLASS_C_CODE
+        bench.walk_failing(lambda codes: [code == 6 or code > 9 for code in codes], 6)
 
 
 def test_classc_of():
-    assert bench.classc_of(5) == 5 + bench.CLASSC_MARGIN
-    assert bench.classc_of(-1) == bench.FLOOR_CODE
+    assert bench.classc_of(5, 3) == 8
+    assert bench.classc_of(-1, 3) == bench.FLOOR_CODE
+    assert bench.classc_of(12, 3) == bench.STARTUP_CODE
+    assert bench.classc_of(0, 2) == 2
+
+
+# Band search
+
+# band k of a table 65 MHz a band apart, band 0 highest
+TABLE = {band: 3.50e9 - 65e6 * band for band in range(8)}
+
+
+def searched(target, table=TABLE):
+    probed = []
+
+    def freq_of(band):
+        probed.append(band)
+        return table[band]
+
+    band, fail = bench.search_band(target, freq_of)
+    return band, fail, probed
+
+
+def test_search_error_sign_and_scale():
+    assert bench.search_error(3.2e9 + 10 * bench.SIXTEENTH_HZ, 3.2e9) == pytest.approx(10)
+    assert bench.search_error(3.2e9 - 16 * bench.SIXTEENTH_HZ, 3.2e9) == pytest.approx(-16)
+    # one count is 10.42 MHz at the VCO
+    assert 16 * bench.SIXTEENTH_HZ == pytest.approx(10.4167e6, rel=1e-4)
     with pytest.raises(bench.MeasureError):
-        bench.classc_of(bench.STARTUP_CODE - bench.CLASSC_MARGIN)
+        bench.search_error(float("nan"), 3.2e9)
+
+
+def test_search_band_picks_the_nearest_band():
+    assert searched(3.20e9)[:2] == (5, False)
+    assert searched(3.36e9)[:2] == (2, False)
+    assert searched(3.20e9)[2] == [3, 5, 4, 5]
+    assert searched(3.36e9)[2] == [3, 1, 2, 2]
+
+
+def test_search_band_half_step_boundary():
+    # 33.2 MHz above the target is half a step: 1 MHz less stays on band 3, 1 MHz more goes up a code
+    half = bench.HALF_STEP * bench.SIXTEENTH_HZ
+    assert searched(TABLE[3] - half + 1e6)[0] == 3
+    assert searched(TABLE[3] - half - 1e6)[0] == 4
+
+
+def test_search_band_fails_outside_every_band():
+    assert searched(3.70e9)[:2] == (0, True)
+    assert searched(2.90e9)[:2] == (7, True)
+    accept = bench.ACCEPT * bench.SIXTEENTH_HZ
+    assert searched(TABLE[7] - accept + 1e6)[:2] == (7, False)
+
+
+def test_search_band_reversed_table_goes_wrong_way():
+    # a table that rises with the band code misleads the search, which the fourth count then refuses
+    rising = {band: 3.045e9 + 65e6 * band for band in range(8)}
+    assert searched(3.20e9, rising)[1]
+
+
+# Sequencer
+
+def script(drops):
+    """attempt stand-in: band 5 at every code, dropped at the codes listed."""
+    calls = []
+
+    def attempt(code):
+        calls.append(code)
+        return 5, code in drops, False
+
+    return attempt, calls
+
+
+def test_sequencer_ends_at_the_walk_code():
+    attempt, calls = script(set())
+    assert bench.sequencer_end(9, attempt) == {"code": 9, "band": 5, "raises": 0, "state": "acquire"}
+    assert calls == [9]
+
+
+def test_sequencer_raises_after_a_recheck_drop_and_searches_again():
+    attempt, calls = script({9})
+    end = bench.sequencer_end(9, attempt)
+    assert (end["code"], end["raises"], end["state"]) == (10, 1, "acquire")
+    assert calls == [9, 10]
+
+
+def test_sequencer_stops_at_the_start_up_code():
+    attempt, calls = script(set(range(16)))
+    end = bench.sequencer_end(12, attempt, startup=14)
+    assert (end["code"], end["raises"], end["state"]) == (14, 2, "no_start")
+    assert calls == [12, 13, 14]
+
+
+def test_sequencer_band_fail():
+    assert bench.sequencer_end(9, lambda code: (0, False, True))["state"] == "band_fail"
 
 
 # Figures
+
+def test_startup_failures():
+    assert bench.startup_failures([8.6e-9, 12e-9]) == 0
+    assert bench.startup_failures([8.6e-9, None]) == 1
+    assert bench.startup_failures([None, None]) == 2
+
+
+def test_startup_failures_bad_input():
+    for times in ([], [float("nan")], [-1e-9, 2e-9]):
+        with pytest.raises(bench.MeasureError):
+            bench.startup_failures(times)
+
+
+def test_code_error_both_orders():
+    assert bench.code_error(9, [9, 11]) == 2
+    assert bench.code_error(9, [11, 9]) == 2
+    assert bench.code_error(9, [7, 10]) == 2
+    assert bench.code_error(9, [9, 9]) == 0
+    with pytest.raises(bench.MeasureError):
+        bench.code_error(9, [])
+
+
+def test_guess_failing():
+    assert bench.guess_failing("tt") == bench.vco_lib.CLASSC_CODES["tt"] - bench.CLASSC_MARGIN
+    assert bench.guess_failing("nokit") is None
+
 
 def test_current_cut():
     assert bench.current_cut_pct(3.3e-3, 2.1e-3) == pytest.approx(36.364, abs=1e-3)
@@ -309,82 +610,26 @@ def test_worst_bad_input():
         bench.worst([36.0, float("nan")])
 
 
-# Band search
-
-def test_find_band():
-    edges = [(3.45e9, 3.60e9), (3.34e9, 3.48e9), (3.25e9, 3.38e9), (3.16e9, 3.28e9), (3.08e9, 3.19e9)]
-    probed = []
-
-    def edges_of(band):
-        probed.append(band)
-        return edges[band]
-
-    assert bench.find_band(3.36e9, edges_of, start=4, bands=range(5)) == 2
-    assert probed == [4, 3, 2]
-    assert bench.find_band(3.20e9, edges_of, start=0, bands=range(5)) == 3
-
-
-def test_find_band_outside():
-    edges = [(3.25e9, 3.38e9), (3.16e9, 3.28e9)]
-    with pytest.raises(bench.MeasureError):
-        bench.find_band(3.10e9, lambda band: edges[band], start=0, bands=range(2))
-    with pytest.raises(bench.MeasureError):
-        bench.find_band(3.50e9, lambda band: edges[band], start=1, bands=range(2))
-
-
-def test_nearest_band_both_sides():
-    edges = {0: (3.18e9, 3.30e9), 2: (3.10e9, 3.21e9), 3: (3.07e9, 3.17e9)}
-    assert bench.nearest_band(3.36e9, edges) == 0
-    assert bench.nearest_band(3.00e9, edges) == 3
-    assert bench.nearest_band(3.20e9, edges) in (0, 2)
-    with pytest.raises(bench.MeasureError):
-        bench.nearest_band(3.2e9, {})
-
-
-def test_find_band_inverted_edges():
-    with pytest.raises(bench.MeasureError):
-        bench.find_band(3.30e9, lambda band: (3.40e9, 3.20e9), start=0, bands=range(2))
-
-
-# Deck
-
-def test_deck_text(tmp_path):
-    schedule = [(0.0, 14), (12e-9, 5)]
-    deck = hold_lib.deck_text(tmp_path / "header.spice", tmp_path / "cells.spice", 1.14, 6, schedule, 30e-9,
-                              tmp_path / "wave.txt")
-    assert "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias" in deck
-    assert "vbypass bypasssrc 0 1.14" in deck
-    assert "vladder3 ladder3src 0 pwl(0 1.14 1.2e-08 1.14 1.205e-08 0)" in deck
-    assert "vladder2 ladder2src 0 pwl(0 1.14)" in deck
-    assert "vladder0 ladder0src 0 pwl(0 0 1.2e-08 0 1.205e-08 1.14)" in deck
-    assert "vband2 band2src 0 1.14" in deck and "vband0 band0src 0 0" in deck
-    assert "set num_threads=1" in deck
-    # Two time points 1 fs apart at 128 ns print alike at wrdata's default digits.
-    assert "set numdgt=12" in deck
-    assert " m=" not in deck
-
-
-def test_deck_text_bad_schedule(tmp_path):
-    for schedule in ([], [(1e-9, 14)], [(0.0, 14), (12e-9, 5), (10e-9, 6)], [(0.0, 14), (40e-9, 5)]):
-        with pytest.raises(bench.MeasureError):
-            hold_lib.deck_text("h", "n", 1.2, 4, schedule, 30e-9, tmp_path / "wave.txt")
-
-
-def test_main_without_environment(monkeypatch):
+def test_main_without_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main() == 2
+    assert re.search(r"^vco_startup: [0-9.]+ CPU-minutes, [0-9.]+ minutes wall$", capsys.readouterr().out, re.M)
 
 
 def test_main_missing_header(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "none.spice"))
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "none.spice"))
-    assert bench.main() == 1
+    assert bench.main() == 2
 
 
 # Start-up walk summary
 
-def walk_wave(codes=(14, 13, 12, 11, 12, 13), drop_at=3, search=True, dwell=20e-9):
+START = hold_lib.STARTUP_CODE
+
+
+def walk_wave(codes=(START, START - 1, START - 2, START - 3, START - 2, START - 1), drop_at=3, search=True,
+              dwell=20e-9):
     """Walk traces that step the ladder once a dwell, drop amp_ok at one step and end in the search."""
     time_end = dwell * (len(codes) + 1)
     wave = hold_wave(stop=time_end)
@@ -404,9 +649,9 @@ def walk_wave(codes=(14, 13, 12, 11, 12, 13), drop_at=3, search=True, dwell=20e-
 
 def test_walk_summary():
     summary = startup_walk.walk_summary(walk_wave(), VDD, 20e-9)
-    assert summary["codes"] == [14, 13, 12, 11, 12, 13]
-    assert summary["failing"] == 11
-    assert summary["classc"] == 13
+    assert summary["codes"] == [START, START - 1, START - 2, START - 3, START - 2, START - 1]
+    assert summary["failing"] == START - 3
+    assert summary["classc"] == START - 1
     assert summary["search_start"] == pytest.approx(120e-9, abs=2 * STEP)
     assert summary["startup"]["amplitude"] == pytest.approx(2.0, rel=5e-3)
 
@@ -429,8 +674,8 @@ def test_walk_code_msb_first():
 def test_walk_header_matches_corner():
     text = startup_walk.header_text("ss_cold")
     assert "mos_ss" in text and "res_wcs" in text
-    assert hold_lib.header_value(text, "temp") == -40
-    assert hold_lib.header_value(text, "vdd") == 1.14
+    assert corner.header_value(text, "temp") == -40
+    assert corner.header_value(text, "vdd") == 1.14
 
 
 @pytest.mark.parametrize("slope", [1e6, -1e6])

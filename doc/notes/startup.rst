@@ -181,3 +181,288 @@ Design failures
 - A lost tank read as a moving bias (second core, ``signoff sim signoff/jiafrac.toml vco_startup --corner ff`` on f6dd944). Cause: in band 1 at code 1 the tank stopped about 95 ns after the step, and ``vgate``, no longer pulled by the tank's rectified swing, climbed back by 5.1 mV over the judging window of the 120 ns settle, so the guard stopped the bench although the code was plainly lost. Fix: the guard applies only to an oscillation that is still live; a window with too few cycles, a wrong mode, amp_ok low or an amplitude below the floor is lost whatever ``vgate`` does (test: a stopped tank under a 1 mV/ns ramp of either sign is lost, a live one under the same ramp stops the bench).
 - Time points printed alike (the same ff run, once the guard was moved). Cause: the final run of band 1 took two time points about 1 fs apart at the ladder step at 128 ns, and wrdata, which prints nine significant digits by default, wrote both as 1.28000000e-07, so the reader refused the wave as not rising. Fix: every deck that writes a wave for a reader that needs a rising time column sets ``numdgt=12`` (hold, tuning, noise, pump, loop, divider and block-check decks).
 - Drift bench finds no band for 3.36 GHz at the cold end (second core, CI run on 4bff497, tt). At -40 °C and 1.26 V the bench picked band 2 for 3.20 GHz (failing code 3) and then stopped with "no band holds 3.360 GHz" after about 37 minutes, so the drift rows have no figure at tt. Cause: not traced yet. At the nominal tt point band 0 reaches 3.435 GHz at 0.85 V (vco bench, same run), so the range itself is not the first suspect; the drift bench's choice of bands to probe at that end is. Fix: none yet; the drift rows stay in ``signoff/pending``.
+
+Gate bias
+---------
+
+``gate_bias`` turns the 4-bit ladder code into vgate. Every tap is referred to a thick-oxide replica of the pair (``Mrep``, sg13_hv_nmos at L 0.6 µm in four 0.5 µm fingers), which carries all of ``iref`` from the ``bias`` cell. The replica's V_GS is code 7. One replica finger (``Msink``) draws a quarter of ``iref`` down a lower string of seven 70 kΩ rhigh units, which gives codes 6 to 0. A second finger (``Mcopy``) sets the same current in a PMOS mirror, and its copy (``Mps``) drives that current from tap 14 down an upper string of seven equal units into the replica, which gives codes 8 to 14. A code therefore sits a whole number of I·R steps from the replica at every corner, and no tap takes its voltage from vdd. Code 15 is the start-up code. It takes the buffer input to vdd and ties ``vbuf`` to vdd through ``Mup``, so it sits at the supply at every corner, which is as high as a supply-fed ladder can go.
+
+The unity-gain buffer has an NMOS input pair on half of ``iref`` and a PMOS output whose pull-down is driven by a floating class-AB control (``Mfp``, ``Mfn`` and their two bias stacks), so a step down is not limited by a fixed pull-down current. The output stage is unchanged: ``Rf``, ``Cf`` on ``vfilt``, the bypass, engage and precharge switches and the bypass inverter keep their sizes and net names.
+
+You check the cell with the ladder check. It runs ``gate_bias`` fed from the ``bias`` cell, with the core's gate network as its load (``vco_core`` with its tank nodes held at the supply, so it cannot oscillate), and the ladder bits and ``bypass`` driven through 1 kΩ:
+
+.. code-block:: sh
+
+   python3 benches/checks/ladder.py            # every corner
+   python3 benches/checks/ladder.py tt ss ff   # some of them
+
+For each corner it prints the operating-point vgate of every code, the replica's V_GS, the step per code, the largest current that the cell draws from vdd (its own supply pin and ``iref``), the number of codes above the second core's class-C voltage (0.840 V at tt, 0.990 V at ss and 0.663 V at ff, the bench codes 9, 13 and 6 on the second core's ladder), and the slowest step of a walk with the filter bypassed. The walk holds every code for one 128 ns dwell, from code 15 down to code 0 and back up, so every one-code step is seen in both directions. A step has settled once vgate stays within a tenth of the step of the target code's operating point. The check fails a corner that draws more than 10 µA, has a step that does not rise with the code, or has a step slower than a quarter of the dwell (32 ns).
+
+The figures below come from that check on the schematic of this cell (``python3 benches/checks/ladder.py``, all seven corners, 172 CPU-seconds in two processes). Corners without a temperature or supply are at their sign-off values (tt 27 °C and 1.2 V, ss 125 °C and 1.14 V, ff -40 °C and 1.26 V).
+
+.. list-table:: vgate in volts by ladder code
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss
+     - ff
+     - ss, -40 °C
+     - ff, 125 °C, 1.14 V
+     - tt, -40 °C, 1.26 V
+     - tt, 125 °C, 1.14 V
+   * - 0
+     - 0.451
+     - 0.426
+     - 0.452
+     - 0.553
+     - 0.369
+     - 0.488
+     - 0.391
+   * - 1
+     - 0.486
+     - 0.466
+     - 0.483
+     - 0.584
+     - 0.404
+     - 0.521
+     - 0.429
+   * - 2
+     - 0.522
+     - 0.505
+     - 0.513
+     - 0.614
+     - 0.439
+     - 0.554
+     - 0.467
+   * - 3
+     - 0.557
+     - 0.545
+     - 0.544
+     - 0.645
+     - 0.474
+     - 0.587
+     - 0.505
+   * - 4
+     - 0.593
+     - 0.585
+     - 0.575
+     - 0.676
+     - 0.509
+     - 0.620
+     - 0.544
+   * - 5
+     - 0.628
+     - 0.625
+     - 0.606
+     - 0.707
+     - 0.544
+     - 0.653
+     - 0.582
+   * - 6
+     - 0.664
+     - 0.665
+     - 0.637
+     - 0.738
+     - 0.578
+     - 0.686
+     - 0.620
+   * - 7
+     - 0.699
+     - 0.705
+     - 0.668
+     - 0.769
+     - 0.613
+     - 0.719
+     - 0.659
+   * - 8
+     - 0.740
+     - 0.747
+     - 0.706
+     - 0.801
+     - 0.654
+     - 0.758
+     - 0.701
+   * - 9
+     - 0.780
+     - 0.790
+     - 0.743
+     - 0.833
+     - 0.694
+     - 0.797
+     - 0.744
+   * - 10
+     - 0.820
+     - 0.833
+     - 0.781
+     - 0.865
+     - 0.735
+     - 0.836
+     - 0.787
+   * - 11
+     - 0.860
+     - 0.876
+     - 0.819
+     - 0.897
+     - 0.775
+     - 0.875
+     - 0.830
+   * - 12
+     - 0.901
+     - 0.919
+     - 0.857
+     - 0.930
+     - 0.816
+     - 0.914
+     - 0.873
+   * - 13
+     - 0.941
+     - 0.961
+     - 0.894
+     - 0.962
+     - 0.856
+     - 0.952
+     - 0.915
+   * - 14
+     - 0.981
+     - 1.005
+     - 0.932
+     - 0.994
+     - 0.896
+     - 0.991
+     - 0.958
+   * - 15
+     - 1.200
+     - 1.140
+     - 1.260
+     - 1.140
+     - 1.139
+     - 1.260
+     - 1.139
+
+.. list-table:: Replica, steps, current and settling
+   :header-rows: 1
+
+   * - Corner
+     - Replica V_GS, V
+     - Step, codes 0 to 7, mV
+     - Step, codes 7 to 14, mV
+     - Supply, µA
+     - Codes above the class-C voltage
+     - Slowest step down, ns
+     - Slowest step up, ns
+   * - tt
+     - 0.700
+     - 35.4 to 35.5
+     - 40.2 to 40.2
+     - 5.18
+     - 5
+     - 73
+     - 75
+   * - ss
+     - 0.704
+     - 39.6 to 39.9
+     - 42.8 to 43.1
+     - 5.77
+     - 2
+     - 79
+     - over 128
+   * - ff
+     - 0.671
+     - 30.8 to 30.9
+     - 37.7 to 37.8
+     - 5.41
+     - 9
+     - 62
+     - 55
+   * - ss, -40 °C
+     - 0.764
+     - 30.7 to 30.8
+     - 32.2 to 32.2
+     - 2.98
+     - —
+     - over 128
+     - over 128
+   * - ff, 125 °C, 1.14 V
+     - 0.621
+     - 34.7 to 34.9
+     - 40.4 to 40.5
+     - 8.84
+     - —
+     - 64
+     - 73
+   * - tt, -40 °C, 1.26 V
+     - 0.719
+     - 33.0 to 33.1
+     - 38.8 to 38.8
+     - 4.23
+     - —
+     - 66
+     - 76
+   * - tt, 125 °C, 1.14 V
+     - 0.662
+     - 38.1 to 38.3
+     - 42.8 to 42.8
+     - 7.06
+     - —
+     - 71
+     - 86
+
+The cell stays within 10 µA at every corner and crossing, with 8.84 µA at ff, 125 °C and 1.14 V, where the second core's cell drew 14.1 µA. Every internal current is a mirror of ``iref``, so the cell follows the bias cell's 1.6-fold rise from tt to that crossing. The replica and the strings move together, so a code keeps its place relative to the replica to within the mirror ratios (the upper steps are 5 to 22% larger than the lower ones, because ``Mcopy`` carries more than ``Msink``, 0.574 against 0.499 µA at tt, with its drain near 0.85 V instead of 0.45 V).
+
+At ss the top referred code (14) sits at 1.005 V and code 15 at 1.140 V, so two codes lie above the class-C voltage of 0.99 V. ``Mps`` then has 0.135 V across it, and the steps up near the top are already the slowest at ss, so this form of the ladder cannot reach higher. The next attempt is the one in the architecture: an upper ladder fed from a small thick-oxide rail of about 1.8 V, pumped from ``ref_clk`` and filtered, which gives the start-up code room above vdd.
+
+No corner meets the 32 ns. The median step down, the direction of the walk, takes 44 ns at tt and 52 ns at ss, and the median step up 45 and 69 ns. Where every step completes, the slowest step of a corner takes 62 to 86 ns, and at ss the step up from code 12 to 13 takes 119 ns. Two cases do not settle within the dwell at all: the step up from code 13 to 14 at ss, where the buffer input sits at 1.0 V on a 1.14 V supply, so the tail sits at 0.69 V and ``stage1`` cannot fall far enough to drive ``Mout`` hard, and every step among codes 0 to 3 at ss and -40 °C (0.55 to 0.65 V), where the buffer's output devices idle at 0.10 µA against 0.28 µA at tt. The second case is not traced further. The output stage sets a floor of its own. With an ideal step on ``vbuf`` the bypass switch (1 to 3 kΩ) against the core's gate feeds and ``Cf``'s precharge leaves vgate 13 ns (ff), 20 ns (tt) and 26 ns (ss) from a tenth of a 34 mV step (scratch deck of the unchanged output stage and ``vco_core`` with its tank held, schematic). The second core's cell in the same check took a median of 43 ns at tt and 49 ns at ss for a step down, and it too had steps that did not settle within the dwell.
+
+Start-up from a small kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A scratch deck held the ladder at code 15 from the transient's operating point, with the filter bypassed, and kicked the tank with about 30 fC (1 mA for 20 ps with 10 ps edges, at 0.5 ns). It is the hold deck of ``benches/hold_lib.py`` (``vco_core``, ``spice/coil.spice``, ``div2``, ``peak_det``, ``bias``, this ``gate_bias`` and the clocked comparator), schematic, run for 100 ns at the default reltol. Times count from the start of the run.
+
+.. list-table:: Start-up at code 15 from a 30 fC kick
+   :header-rows: 1
+
+   * - Corner, band, vtune
+     - vgate, V
+     - Differential peak above 0.8 V by
+     - Amplitude after 100 ns, V diff peak
+     - Tank current, mA
+     - Frequency, GHz
+   * - tt, band 7, 0.30 V
+     - 1.199
+     - 2 ns
+     - 2.33
+     - 4.34
+     - 2.873
+   * - tt, band 0, 0.85 V
+     - 1.199
+     - 2 ns
+     - 2.38
+     - 3.99
+     - 3.213
+   * - ss, band 7, 0.30 V
+     - 1.139
+     - 3 ns
+     - 1.82
+     - 2.91
+     - 2.919
+   * - ss, band 0, 0.85 V
+     - 1.140
+     - 2 ns
+     - 1.95
+     - 2.80
+     - 3.330
+   * - ff, band 7, 0.30 V
+     - 1.258
+     - 2 ns
+     - 2.75
+     - 5.64
+     - 2.828
+   * - ff, band 0, 0.85 V
+     - 1.259
+     - 2 ns
+     - 2.75
+     - 4.94
+     - 3.100
+
+The tank starts within 3 ns of the kick in every case, and ``amp_ok`` is high at every comparator decision after it. Note that ``amp_ok`` also starts high from the operating point, so these runs do not show when the comparator first decides. At ss the start-up code draws 2.91 mA in band 7 and 2.80 mA in band 0. The single points of the architecture, third version, Budgets row "Class-C step" (band 4, vtune 0.55 V) drew 2.40 mA at the second core's code 14 and 2.91 mA with vgate forced to vdd. At ff the start-up code is 0.12 V higher than the second core's code 14, and the off bank switches of band 0 at vtune 0.85 V see up to 1.61 V from gate to drain (largest over the last 20 ns of the run) against the 1.65 V rating, so the ``vco`` bench's stress rows at the start-up code have about 40 mV of margin at ff.
