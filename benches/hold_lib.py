@@ -456,16 +456,6 @@ def window_figures(wave, start, stop, min_cycles=MIN_CYCLES):
     }
 
 
-def held(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FLOOR):
-    """Judge a code held over [start, stop] and say why not.
-
-    Held means whole cycles throughout, an amplitude at the window's end within
-    tolerance of its start and above floor, and amp_ok high at every point.
-    """
-    verdict, reason = judge(wave, start, stop, vdd, tolerance, floor)
-    return verdict == "held", reason
-
-
 def judge(wave, start, stop, vdd, tolerance=STEADY_TOLERANCE, floor=AMPLITUDE_FLOOR):
     """Verdict "held", "drifting" (moving but above floor with amp_ok high) or "lost", and why."""
     time = wave["time"]

@@ -16,8 +16,9 @@ CENTRE_HZ = 3.28e9
 AMPLITUDE_FLOOR = 0.6
 
 # ladder codes
-# The class-C code of a corner is the failing code of the weakest band plus the
-# sequencer's margin of 3, from the hold runs of the second core.
+# The class-C code of a corner is the code the sequencer ends at, the failing
+# code at the walk's band plus the margin of 3, from the vco_startup bench on the
+# replica-referred ladder. Row classc_code holds the table to it.
 STARTUP_CODE = 15
 CLASSC_CODES = {"tt": 9, "ss": 13, "ff": 5}
 CLASS_C_CODE = CLASSC_CODES["tt"]

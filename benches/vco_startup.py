@@ -34,7 +34,6 @@ SIXTEENTH_HZ = F_REF / 192
 HALF_STEP = 51
 ACCEPT = 82
 SEARCH_STEPS = 3
-BANDS = 8
 
 
 class Dropped(Exception):

@@ -7,9 +7,9 @@ jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% a
 Operation
 =========
 
-After reset the logic holds the VCO in band 4 with the gate bias at the start-up code (ladder code 14, about 1.08 V at tt), which is above threshold, bypasses the filter on vgate and presets the loop filter to about 0.57 V. When the amplitude detector reports amp_ok, the ladder steps down one code every 16 reference cycles. The first code at which amp_ok drops is the part's failing code. The ladder then returns to the start-up code, waits for amp_ok and steps down to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The filter on vgate is then engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band, and the loop is closed with the MASH 1-1-1 running. Lock is reported after 512 reference cycles in which the lock sampler flagged no phase error outside its window.
+After reset the logic holds the VCO in band 4 with the gate bias at the start-up code, which is above threshold, bypasses the filter on vgate and presets the loop filter to about 0.57 V. The ladder register resets to code 14 (0.98 V at tt). Code 15 ties vgate to the supply, and the benches start the core there. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The ladder then returns to the start-up code, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The filter on vgate is then engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. Lock is reported after 512 reference cycles in which the lock sampler flagged no phase error outside its window.
 
-If amp_ok drops after the class-C code is set, in the search or the recheck, the ladder returns to the start-up code and comes down to one code above the code that dropped. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
+If amp_ok drops after the class-C code is set, in the search or the recheck, the ladder returns to the start-up code, comes down to one code above the code that dropped, and the band search runs again, because one code moves the frequency by about half a search step. A drop at the start-up code itself ends in NO_START with the ceiling flag set. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
 
 Top-level ports
 ===============
@@ -56,6 +56,8 @@ Offset Name     Bits    Reset   Function
 0x18   STATUS   21      RO      a walk drop was seen (0 when the floor held)
 0x18   STATUS   22      RO      vgate_bypass
 0x18   STATUS   26:23   RO      lowest class-C code allowed, one above the code that last lost amp_ok in the loop (0 before any loss)
+0x18   STATUS   27      RO      ceiling: the class-C code reached the start-up code
+0x18   STATUS   31:28   RO      raises of the class-C code since the last walk
 0x1C   COUNT    11:0    RO      last fb_clk count of the band search
 ====== ======== ======= ======= ==========================================================
 
@@ -67,7 +69,7 @@ Cell             First cut
 ================ ==================================================================================
 vco_core         class-C, tail-less cross-coupled sg13_hv_nmos pair (60/0.6 µm) with 1.5 pF cap_cmim DC blocks and 10 kΩ rhigh gate feeds, three staggered sections of rfmode=1 MOS varactors each AC-coupled through cmim and biased from a tap string, 3-bit bank of 22 fF cmim units with two switches in series per side, 1 pF local cmim on vtune (C3 of the loop)
 coil             pi model, 8.0 nH differential, Q = 11 at 3.28 GHz, 80 fF to substrate each side, centre tap to vdd
-gate_bias        16-tap rhigh ladder referred to a thick-oxide replica at 2 µA from bias, about 50 mV a code (0.37 to 1.08 V at tt), unity-gain buffer, 4 MΩ and 2 pF filter on vgate that vgate_bypass bypasses during start-up and the walk, 8 to 10 µA
+gate_bias        16-code rhigh ladder, every tap referred to a thick-oxide replica at the reference current from bias (codes 0 to 14, 0.45 to 0.98 V at tt, 31 to 43 mV a code over the corners), code 15 at the supply, unity-gain buffer, 4 MΩ and 2 pF filter on vgate that vgate_bypass bypasses during start-up and the walk, 3 to 9 µA
 div2, cml2cmos   CML master-slave divide-by-2 with rppd loads and clock inputs AC-coupled from the tank through cmim and biased at 0.65 vdd, and two CML-to-CMOS buffers
 bias             constant-gm beta multiplier, three 50 µA outputs and a 2 µA output for gate_bias
 div23, mmd       TSPC 2/3 cells with range extension, ratios 8 to 31, P registered inside the MMD

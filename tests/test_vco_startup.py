@@ -39,6 +39,12 @@ def hold_wave(amplitude=lambda time: np.full(time.size, 2.0), current=3.0e-3, st
     }
 
 
+def held(wave, start, stop, vdd):
+    """Held flag and reason of one window."""
+    verdict, reason = hold_lib.judge(wave, start, stop, vdd)
+    return verdict == "held", reason
+
+
 # Waveform files
 
 def test_read_wave_good():
@@ -92,14 +98,14 @@ def test_window_figures_no_oscillation():
 # Held judgement
 
 def test_held_steady():
-    verdict, reason = hold_lib.held(hold_wave(), 20e-9, 30e-9, VDD)
+    verdict, reason = held(hold_wave(), 20e-9, 30e-9, VDD)
     assert verdict
     assert float(reason.split()[1]) == pytest.approx(2.0, rel=5e-3)
 
 
 def test_held_decaying():
     wave = hold_wave(amplitude=lambda time: 2.0 * np.exp(-time / 100e-9))
-    verdict, reason = hold_lib.held(wave, 20e-9, 30e-9, VDD)
+    verdict, reason = held(wave, 20e-9, 30e-9, VDD)
     assert not verdict
     assert "moves" in reason
 
@@ -114,24 +120,24 @@ def test_judge_drifting_and_lost():
 
 def test_held_slow_drift_passes():
     wave = hold_wave(amplitude=lambda time: 2.0 * (1 - 2e6 * time))
-    assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+    assert held(wave, 20e-9, 30e-9, VDD)[0]
 
 
 def test_held_below_floor():
     wave = hold_wave(amplitude=lambda time: np.full(time.size, 0.4))
-    verdict, reason = hold_lib.held(wave, 20e-9, 30e-9, VDD)
+    verdict, reason = held(wave, 20e-9, 30e-9, VDD)
     assert not verdict
     assert "below" in reason
 
 
 def test_held_amp_ok_drop():
     wave = hold_wave(amp_ok=lambda time: np.where((time > 25e-9) & (time < 26e-9), 0.0, VDD))
-    assert hold_lib.held(wave, 20e-9, 30e-9, VDD) == (False, "amp_ok low")
+    assert held(wave, 20e-9, 30e-9, VDD) == (False, "amp_ok low")
 
 
 def test_held_collapsed():
     wave = hold_wave(amplitude=lambda time: np.where(time < 15e-9, 2.0, 0.0))
-    assert not hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+    assert not held(wave, 20e-9, 30e-9, VDD)[0]
 
 
 def test_judge_wrong_mode():
@@ -147,14 +153,14 @@ def test_judge_wrong_mode():
 def test_held_unsettled_bias():
     wave = hold_wave(vgate=lambda time: 0.6 - 2e6 * time)
     with pytest.raises(bench.MeasureError):
-        hold_lib.held(wave, 20e-9, 30e-9, VDD)
+        held(wave, 20e-9, 30e-9, VDD)
 
 
 def test_held_bias_ripple_passes():
     # 9 mV peak to peak at the tank frequency on a settled vgate, as the
     # bypassed filter leaves it, is not a moving bias.
     wave = hold_wave(vgate=lambda time: 0.6 + 4.5e-3 * np.sin(2 * np.pi * 3.37e9 * time + 1.0))
-    assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+    assert held(wave, 20e-9, 30e-9, VDD)[0]
 
 
 @pytest.mark.parametrize("slope", [1e6, -1e6])
@@ -163,23 +169,23 @@ def test_held_bias_ramp_under_ripple(slope):
     wave = hold_wave(vgate=lambda time: 0.6 + slope * (time - 20e-9)
                      + 4.5e-3 * np.sin(2 * np.pi * 3.37e9 * time + 1.0))
     with pytest.raises(hold_lib.UnsettledError):
-        hold_lib.held(wave, 20e-9, 30e-9, VDD)
+        held(wave, 20e-9, 30e-9, VDD)
 
 
 def test_held_bias_half_slope_passes():
     # 0.5 mV a ns moves the means by 4 mV, inside the 5 mV guard; twice that fails above.
     wave = hold_wave(vgate=lambda time: 0.6 + 0.5e6 * (time - 20e-9))
-    assert hold_lib.held(wave, 20e-9, 30e-9, VDD)[0]
+    assert held(wave, 20e-9, 30e-9, VDD)[0]
 
 
 def test_held_short_window():
     with pytest.raises(bench.MeasureError):
-        hold_lib.held(hold_wave(), 22e-9, 30e-9, VDD)
+        held(hold_wave(), 22e-9, 30e-9, VDD)
 
 
 def test_held_past_the_run():
     with pytest.raises(bench.MeasureError):
-        hold_lib.held(hold_wave(stop=25e-9), 20e-9, 30e-9, VDD)
+        held(hold_wave(stop=25e-9), 20e-9, 30e-9, VDD)
 
 
 # Hold points

@@ -51,3 +51,12 @@ With these settings ``signoff sim signoff/jiafrac.toml loop --corner tt`` ran th
 The ten-cycle run still does not start exactly in lock. In the first-pass copies the VCO ran about 0.3% fast over the first 3 ns and 0.33 to 0.35% slow at 27 to 30 ns, while the mean of vtune fell from 0.633 V toward the 0.542 V of vctrl. The operating point holds the varactors' charge at their DC bias, and once the tank swings, the charge that the varactors rectify drains through R3 and R1 over several tens of nanoseconds. At the vtune of 0.5411 V taken from the ``vco`` bench, the VCO of the whole loop therefore settles about 0.4% below the target (extrapolated with the model's Kvco of 244 MHz/V). The judged cycles start with that frequency error still drifting, which adds about 25 ps a cycle against the correction.
 
 With the second VCO core the first pass of the ten-cycle run stopped before its first time point. The transient's operating point failed in gmin and source stepping, with and without the tank kick, and once passed only after gmin stepping had failed. A copy of the deck with ``rshunt=1e12``, which puts 1 TΩ from every node to ground, found its operating point at once in every variant that had failed, and its 30 ns first pass ran through. The bench now sets that option. The floating nodes of the filter and of the new gate bias are the likely cause, but this was not traced further. The ``.ic`` values of vgate and the pair's gates were also dropped, because the new ladder sets them at its own operating point. With these changes ``signoff sim signoff/jiafrac.toml loop --corner tt`` (class-C code 9, band 1, lock at 0.489 V) gave settle_ppm -14.8 (printed as its magnitude), count_errors 0, wrong_sign_cycles 0 (9 cycles judged), step_error_pct 1.85, settle_error_pct 2.45, power_mw 7.56 and duty_pct 49.5. The bench took 3987 s while other benches shared the machine.
+
+Replica-referred ladder in the loop bench
+-----------------------------------------
+
+With the replica-referred ``gate_bias`` (108 MOS devices, a floating class-AB control in its buffer) the first pass of the ten-cycle run failed again at its operating point: gmin and source stepping both gave up and every buffer node read nan (``signoff sim`` at tt, ladder code 9). The same deck with the cell of the second core swapped in ran through, and so did the new cell alone with the bias cell, whose operating point converged at once. The bench now runs that small deck first, in its own folder at the lock code and with the filter engaged, and gives every net of the cell (``xtop.xladder.*``) its value there as a ``.nodeset``. The whole deck's operating point then converged in dynamic gmin stepping. The nodesets are starting guesses only and hold nothing once the operating point is found.
+
+The settling run at tt with the tuning curve of the short VCO points held 47.97 ppm over its last microsecond at 4.5 µs, against 14.9 ppm with the chain-read curve. Read in 0.25 µs windows, the error fell from 420 ppm at 1 µs to 33 ppm at 4.25 µs with a time constant of about 1.3 µs, which is the R1 C1 tail after the pull of ratio 8 at the start of acquisition (see above). The run now lasts 6 µs. At ladder code 11 it then held 23.8 ppm and took 47.3 CPU-minutes for the whole bench, 28.2 minutes of wall time (``signoff sim``, tt).
+
+In the same run the ten-cycle comparison with the model gave 13.3% against 1.85% in the CI run on 4bff497, within the 20% of the row. The step and its normalisation are reworked with the agreement measures in the next part of the corner work.

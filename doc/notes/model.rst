@@ -22,3 +22,8 @@ With the first VCO that covered the range, the fitted tt run gave a largest band
 With the first VCO, band 7 stayed above 3.20 GHz at 0.30 V at ff, so the bench stopped with no figures, as it must when a band that the search can return has no lock point. The reworked VCO covers the range there.
 
 The VCO sweep reruns points at a tighter tolerance at some corners, and the VCO noise estimate takes about 6 minutes, so the bench took 9.7 minutes at tt, 7.7 at ss and 12.5 at ff, which is over its budget of 10 CPU-minutes at ff. The VCO points are already cut to about 13 a corner.
+
+Pump noise in lock
+------------------
+
+The model weighted the pump's whole noise density by its on-time. A source switched on for a fraction d of each cycle passes d of its white density, but its flicker hardly moves within a cycle, so it passes d in amplitude and d squared in density. The model now splits each of the UP and DN excess densities at the median of its 1 to 10 MHz band: the part below it is white and weighted by d, the excess above it is flicker and weighted by d squared. With the tuning curve of the short VCO points, the model at ss gave 2.13 ps of jitter with the old weighting (pump 1.85 ps) and 1.86 ps with the split (pump 1.53 ps), against the 2.0 ps of the specification (``signoff sim`` of the ``model`` bench, schematic, estimate from device noise).

@@ -1,18 +1,47 @@
 Start-up, class-C hold and drift benches
 ========================================
 
-The transistor start-up bench no longer runs the walk. A walk with the logic co-simulated costs about 13 CPU-seconds a simulated nanosecond, because the XSPICE devices lower ``trtol`` to 1 and the kit's varactor needs ``reltol=1e-4``, and a walk at the product dwell lasts about 3 µs a band. The ``vco_startup`` bench instead runs short hold runs of single codes, without XSPICE, at about 2 to 2.5 CPU-seconds a nanosecond. The walk itself is checked in the ``logic`` bench and the model, and on transistors with ``make sweeps``.
+The ``vco_startup`` and ``vco_drift`` benches check on transistors that the core starts from a small kick, where the sequencer's walk puts the class-C code, and whether the chosen code and band hold while temperature and supply drift. Neither bench runs the walk itself. With the logic co-simulated a walk costs about 13 CPU-seconds a simulated nanosecond and lasts about 3.3 µs a band, so both benches follow the sequencer's rules over short points instead, one transient a point. The walk itself is checked in the ``logic`` bench and the model, and on transistors with ``make sweeps``.
 
-Hold runs
----------
+Hold points
+-----------
 
-Every hold run starts at the start-up code from the transient's own operating point. A 1 mA pulse of 20 ps on the tank stands in for device noise. The oscillation builds and the bias settles for ``T_BUILD`` (12 ns), then the ladder bits step to the code under test, and ``gate_bias`` follows with ``bypass`` held high, as during the product's walk. After a settle of 8 ns the code is judged over ``T_JUDGE`` (10 ns). A code whose amplitude or ``vgate`` still moves, without having lost ``amp_ok``, is run again with a settle of 50 ns and then 120 ns (``SETTLES`` in ``benches/hold_lib.py``).
+Every point is one transient from its own operating point at its final ladder code, at the bench's temperature and supply. The deck holds the coil model, ``vco_core``, ``div2`` and ``peak_det`` on the tank, the ``bias`` cell, the output stage of ``gate_bias``, and the ``comparator`` clocked at 125 MHz through a kit ``sg13g2_buf_4``, so every point sees ``amp_ok``. The static ladder enters as its Thevenin equivalent at the point's code, taken from its own DC sweep in the same bench run, and vtune is driven at the core's pin, as in the VCO tuning bench (VCO tuning bench notes, sections Ladder equivalent and Timing). A 1.5 pC pulse across the tank starts it near the amplitude that the start-up code leaves behind. ``vbuf`` is held at the ladder's own level through a 10 Ω switch for the first part of the run, so that the pair's gate feeds recharge quickly after the kick. The comparator's SR latch has no defined state in the operating point, so the deck resets it there with an ``.ic`` on its two nodes. ``benches/hold_lib.py`` builds, runs and judges the points, at most four ngspice processes at once.
 
-The deck holds the real blocks between the core and the detector: the coil model, ``vco_core``, ``gate_bias`` fed from the ``bias`` cell's ``ib_gate``, ``div2`` biased from ``ib_div2``, ``peak_det``, and the ``comparator`` clocked at 125 MHz through a kit ``sg13g2_buf_4``. The logic's bits come from 1 kΩ sources, like the kit buffers that drive them in the product.
+.. list-table:: Kinds of point
+   :header-rows: 1
 
-A code is held when the window holds whole cycles, ``amp_ok`` stays high at every point, the differential amplitude at its end is above 0.8 V, and the amplitude over the window's last fifth is within 5% of that over its first fifth. A code that cannot sustain class C loses a few percent of its amplitude a nanosecond, so it fails the 5% test well within 10 ns. The bench stops with an error, rather than judging, when ``vgate`` still moves by more than 5 mV inside the window, because a bias that has not settled would read as a failing code. This check applies after the longest settle.
+   * - Kind
+     - vgate filter
+     - vbuf held until
+     - Windows end at
+     - Used for
+   * - Walk
+     - bypassed throughout
+     - 20 ns
+     - 40, 70 and 100 ns
+     - walk codes on the reset band
+   * - Engaged
+     - bypassed, engaged at 80 ns
+     - 60 ns
+     - 92 ns, and 100 ns within two codes of the failing code
+     - band search, recheck, class-C figures, drift lock points and margin
+   * - Start-up code
+     - bypassed throughout
+     - 20 ns
+     - 40 ns
+     - start-up current of the cut
+   * - Start-up case
+     - bypassed throughout
+     - not held
+     - none, the run stops at ``amp_ok`` or at 1.5 µs
+     - start from a 30 fC kick
 
-Zero crossings count only after the signal has gone below -20 mV, so that solver noise around zero before the kick or after a collapse is not read as cycles.
+Walk points stay bypassed, as during the product's walk. Engaged points settle bypassed and engage the filter before their window, as in the product after the walk, because a running tank pulls vgate by about 20 mV, which the engaged filter takes about 8 µs to follow. A failing tank can fade over up to 95 ns, so every walk point, and every engaged point within two codes of the failing code, is read until 100 ns.
+
+A point holds when each of its 10 ns windows holds whole cycles above 2.8 GHz, ``amp_ok`` stays high at every sample, and the differential amplitude over the window's last fifth is above 0.8 V and within 5% of that over its first fifth. Zero crossings count only after the signal has gone below -20 mV, so that solver noise around zero is not read as cycles. While the tank still oscillates, the bench stops with an error when the mean of ``vgate`` over the window's last fifth lies more than 5 mV from that over its first fifth, because a bias that has not settled would be read as a failing code. A point that stops with "timestep too small", or whose wave ends short, runs once more at reltol 1e-4, and a second stop fails the bench.
+
+A start-up case ends at the first rise of ``amp_ok`` through an ngspice ``stop when``, which in batch mode keeps the data up to the stop. Its figure is the time from the operating point to that rise. A case that reaches 1.5 µs without ``amp_ok`` is a start-up failure.
 
 Start-up bench
 --------------
@@ -23,30 +52,46 @@ You run it inside sign-off as any other bench, or by hand:
 
    signoff sim signoff/jiafrac.toml vco_startup --corner tt
 
-The bench first finds the bands that hold 3.20 and 3.36 GHz. It starts at the band given for each target in ``FIRST_BANDS`` and measures the band's frequency at vtune 0.30 and 0.85 V at the tuning bench's class-C code, moving one band at a time until the target lies between them. With a correct table this costs two short runs a target.
+The bench follows the sequencer from reset:
 
-In each band the failing code is found by bisection between code 13 and the floor (code 0). The walk steps down from the start-up code until ``amp_ok`` drops, so the failing code is the highest code that does not hold. The class-C code is the failing code plus ``CLASSC_MARGIN`` (3, set by the lead from the drift bench), or the floor when every code holds. A final run per band holds the start-up code for 20 ns after the build-up, then the class-C code for 20 ns. Current and amplitude are averaged over the last 12 ns of each hold.
+#. Start from a kick. The start-up code is kicked with 30 fC in band 7 (most bank capacitance, lowest tank resistance) at vtune 0.30 V and in band 0 at 0.85 V.
+#. Walk. On the reset band 4 at the preset vtune of 0.575 V, the failing code is the highest code below the start-up code that does not hold. The bench first tries the failing code that the corner's entry in ``vco_lib.CLASSC_CODES`` implies and the code above it, then steps away from them by 1, 2 and 4 codes while every code has held or every one has failed, and bisects. This relies on the walk's own order, in which every code above the failing code has held, and a code that holds below one that fails stops the bench. The class-C code is the failing code plus ``CLASSC_MARGIN`` (3, the reset value of the margin register), at most the start-up code, or the floor (code 0) when no code fails.
+#. Band search, for 3.20 and 3.36 GHz. At the class-C code each trial band is an engaged point at the preset vtune, and the bench decides the band bit by bit as ``band_search`` does. Band 3 comes first, and a band whose frequency lies more than half a step (51 sixteenths of a count, 33.2 MHz) above the target sends the search to higher band codes, which run lower. A fourth count on the chosen band ends in BAND_FAIL beyond 82 sixteenths (53.4 MHz). One count is 10.42 MHz at the VCO. The bench compares frequencies, so the counter's quantisation of one count is left out.
+#. Recheck. The chosen band's point at the class-C code stands for the recheck. A trial band or a chosen band that does not hold is a drop, since ``amp_ok`` would fall in the search or in the recheck. The sequencer then returns to the start-up code, comes down one code higher and searches again, and a drop at the start-up code ends in NO_START. The bench prints the code that the sequencer ends at for each target.
+#. Cut and amplitude. On each chosen band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worse band gives the rows.
 
 .. list-table:: Figures
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - ``current_cut_pct``
-     - core current saved by the class-C code against the start-up code, the smaller of the two bands
-   * - ``amplitude_diff_v``
-     - differential peak at the class-C code, the smaller of the two bands (0 when the code is not held)
-   * - ``failing_code_bandN``, ``classc_code_bandN``
-     - failing code (-1 when every code holds) and class-C code of band N
+   * - ``startup_failures``
+     - start-up cases without ``amp_ok`` within 1.5 µs (row ``startup_kick``)
+   * - ``startup_ns_bandN``
+     - time to ``amp_ok`` of the case in band N
+   * - ``failing_code``, ``walk_classc_code``
+     - failing code of band 4 (-1 when every code holds) and the class-C code of the walk
+   * - ``band_3pNN``, ``classc_code_3pNN``, ``raises_3pNN``
+     - band, code the sequencer ends at, and raises after a drop, for 3.20 and 3.36 GHz
+   * - ``sequencer_stops``
+     - targets that end in BAND_FAIL or NO_START
+   * - ``classc_code_error``
+     - largest difference between the corner's entry in ``vco_lib.CLASSC_CODES`` and the codes the sequencer ends at (row ``classc_code``)
+   * - ``current_cut_pct``, ``amplitude_diff_v``
+     - core current saved by the class-C code against the start-up code, and the class-C amplitude (0 when not held), the worse chosen band (rows ``classc_cut`` and ``classc_amplitude``)
+   * - ``startup_ma_bandN``, ``classc_ma_bandN``, ``startup_amplitude_v_bandN``, ``classc_amplitude_v_bandN``, ``current_cut_pct_bandN``
+     - the same for each chosen band
    * - ``cpu_seconds``, ``wall_seconds``
      - ngspice CPU time and elapsed time of the bench
+
+Every other bench takes its class-C code from ``vco_lib.CLASSC_CODES``, so the ``classc_code`` row keeps that table on the codes the sequencer ends at.
 
 Drift bench
 -----------
 
-``vco_drift`` calibrates at one end of temperature and supply and holds the result while both cross to the other end. The ends are -40 °C at 1.26 V and 125 °C at 1.14 V, with the corner's process and passives. ngspice holds the temperature fixed within an analysis, so the crossing is made in three quasi-static steps (the two ends and 42.5 °C at 1.20 V). For each step the bench writes its own header from ``$SIGNOFF_HEADER`` with the ``.temp`` and ``.param vdd`` lines replaced, and runs fresh hold runs there.
+``vco_drift`` calibrates a part at one end of temperature and supply in the logic's order and holds the result while both cross to the other end. The ends are -40 °C at 1.26 V (cold) and 125 °C at 1.14 V (hot), with the corner's process and passives. For each end the bench writes its own header from ``$SIGNOFF_HEADER`` with the ``.temp`` and ``.param vdd`` lines replaced and takes the ladder's Thevenin equivalents there, so every point runs from its own operating point at that end.
 
-At the calibration end the bench finds the bands that hold each target and the failing code in each, exactly as the start-up bench does. At each step it then runs the calibrated band and class-C code at vtune 0.30, 0.575 and 0.85 V. The step counts as lost when ``amp_ok`` drops in any of the three runs after the step has settled, or when the 0.575 V run is not held. Otherwise the lock-point vtune for the target is interpolated between the three frequencies, and extended from the end segment when the target lies outside them. At the other end the failing code in the calibrated band is searched too, which gives the margin needed.
+At each end the bench runs the start-up bench's walk on band 4, and then the band search and recheck at the failing code plus the margin for each target. The first walk probes move the failing code that the corner's table implies with the supply, by 50 codes a volt, which at tt put them on the failing code at both ends. Each calibration (end and target) is then crossed once to the other end with band and code held. At both ends the bench reads engaged points at the preset vtune and at the end of vtune on the target's side, since the frequency rises with vtune, and interpolates the lock-point vtune for the target between them, extending the segment when the target lies beyond. A point that does not hold, or loses ``amp_ok``, is counted as lost, and that end gives no lock point. At the other end the bench also finds the lowest code that holds in the calibrated band, from the crossing's own preset point and with the other end's walk as the first guess. The margin needed is that code less the calibration end's failing code.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -54,121 +99,151 @@ At the calibration end the bench finds the bands that hold each target and the f
    * - Figure
      - Meaning
    * - ``drift_vtune_min_v``, ``drift_vtune_max_v``
-     - lowest and highest lock-point vtune over every step that held
+     - lowest and highest lock-point vtune over both ends of every calibration that held (rows ``drift_vtune_low`` and ``drift_vtune_high``)
    * - ``drift_amp_lost``
-     - steps where ``amp_ok`` was lost
+     - points that lost ``amp_ok`` or did not hold the code (row ``drift_amp``)
    * - ``margin_needed_codes``
-     - least margin above the calibration end's failing code that holds at the other end, the largest over both directions and targets (at least 1)
+     - the largest margin needed over both ends and targets
+   * - ``failing_code_END``
+     - failing code of band 4 at each end
+   * - ``band_END_3pNN``, ``classc_code_END_3pNN``, ``raises_END_3pNN``, ``margin_needed_END_3pNN``
+     - calibration found at each end for each target, and the margin it needs at the other end
+   * - ``vtune_END_3pNN_stepK``, ``lost_END_3pNN_stepK``
+     - lock-point vtune, or points lost, at the calibration end (step 0) and the other end
 
-Runs are shared between the directions when their band, code, vtune and step agree.
+The full scan runs outside sign-off. It adds a step at 42.5 °C and 1.20 V between the ends, shared by both directions, and writes ``doc/sweeps/drift_CORNER.txt`` with every point and any failure:
+
+.. code-block:: sh
+
+   make sweeps-drift CORNER=tt
 
 Start-up walk
 -------------
 
-``make sweeps CORNER=tt`` runs the product's walk on transistors with the logic in ``d_cosim`` at the product dwell of 16 reference cycles, in each band of ``FIRST_BANDS``. It writes ``doc/sweeps/startup_walk_tt.txt``, with a failure line for any band that failed, and that file is committed. Expect several hours a band.
+``make sweeps CORNER=tt`` runs the product's walk on transistors with the logic in ``d_cosim``, in each band of ``FIRST_BANDS`` in ``benches/vco_startup.py``. It writes ``doc/sweeps/startup_walk_tt.txt``, with a failure line for any band that failed, and that file is committed. Expect several hours a band.
 
 Runs
 ----
 
-Every run below was made by hand with the ``SIGNOFF_*`` variables set as sign-off sets them, single-threaded ngspice and at most three processes at once. Unless stated, it is at tt (27 °C, 1.2 V, ``/tmp/hdr/tt.spice``).
+Every run below is ``signoff sim signoff/jiafrac.toml BENCH --corner C`` on the schematic cells in ``build/spice``, with the ``gate_bias`` of commit 07589f4 (every tap on the replica, code 15 at the supply), start-up code 15, margin 3 and ``vco_lib.CLASSC_CODES`` of 9, 13 and 5 at tt, ss and ff. The machine was shared with other benches throughout, so a point took 35 to 65 CPU-seconds.
 
-Three netlists were used. The *stub* netlist holds the first-round cells (48/0.26 µm thin-oxide pair, 2.9 nH coil) with scratch wrappers for the new ports of ``bias`` and ``gate_bias``. The *hybrid* netlist holds the first-round core with the second-round ``bias``, ``div2`` and ``peak_det`` from ``build/spice``. In both, ``gate_bias`` is a scratch stand-in in which an ideal behavioural source gives the first-round ladder's tap voltage, (5 + code)/30 of vdd, through 100 Ω. These are exploration netlists, not sign-off ones, and their figures show only that the benches work. The *tree* netlist holds the six cells as they stood in ``build/spice``.
-
-Start-up bench, stub netlist, tt:
-
-.. list-table::
+.. list-table:: ``vco_startup``, schematic
    :header-rows: 1
 
-   * - Band (target)
-     - Failing code
-     - Class-C code
-     - Start-up mA / V
-     - Class-C mA / V
-     - Cut
-   * - 4 (3.20 GHz)
-     - 1
-     - 4
-     - 8.46 / 2.67
-     - 6.31 / 2.19
-     - 25.4%
-   * - 1 (3.36 GHz)
-     - 0
-     - 3
-     - 7.93 / 2.70
-     - 5.62 / 2.20
-     - 29.2%
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Time to ``amp_ok``, band 7 at 0.30 V, ns
+     - 4.5
+     - 12.8
+     - 4.4
+   * - Time to ``amp_ok``, band 0 at 0.85 V, ns
+     - 4.5
+     - 4.9
+     - 4.4
+   * - Failing code, band 4
+     - 6
+     - 10
+     - 2
+   * - Sequencer's code and band, 3.20 GHz
+     - 9, band 4
+     - 13, band 3
+     - 5, band 6
+   * - Sequencer's code and band, 3.36 GHz
+     - 9, band 1
+     - 13, band 0
+     - 5, band 1
+   * - Start-up code, mA and V diff peak
+     - 4.14 and 2.32, 4.07 and 2.34
+     - 2.92 and 1.87, 2.89 and 1.91
+     - 5.26 and 2.72, 5.15 and 2.73
+   * - Class-C code, mA and V diff peak
+     - 2.39 and 1.97, 2.38 and 2.03
+     - 2.22 and 1.69, 2.22 and 1.75
+     - 2.49 and 2.16, 2.49 and 2.23
+   * - ``current_cut_pct`` (at least 35)
+     - 41.6
+     - 23.2
+     - 51.6
+   * - ``amplitude_diff_v`` (at least 0.6)
+     - 1.97
+     - 1.69
+     - 2.16
+   * - ``startup_failures``, ``classc_code_error``
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - CPU-minutes and minutes of wall time
+     - 6.5 and 3.7
+     - 5.3 and 3.4
+     - 6.3 and 3.6
 
-This gives ``current_cut_pct`` = 25.4 (against 35) and ``amplitude_diff_v`` = 2.19. The run took 1006 CPU-seconds and 596 s of wall time. Codes 1 and 0 failed only after the 50 ns settle, where their amplitude still fell by 5% in 10 ns. This run predates the 120 ns settle.
+The currents and amplitudes are given for the 3.20 GHz band first. No drop came in a search or a recheck, so the sequencer ended at the walk's code at every corner. The cut misses 35% at ss, where the start-up code at the 1.14 V supply draws only 2.9 mA against 2.2 mA at code 13. In a scratch run of the band 7 case at ff the tank swung 2.3 V diff peak 1 ns after the 30 fC kick, so ``amp_ok`` came at the comparator's first rising clock edge, 4.4 to 4.5 ns into the run, in every case but band 7 at ss, where it came one edge later.
 
-Drift bench, hybrid netlist, tt (76 hold runs, about 2670 process-seconds and 15 minutes of wall time, against a budget of 10 CPU-minutes):
-
-.. list-table::
+.. list-table:: ``vco_drift``, schematic
    :header-rows: 1
 
-   * - Calibrated at
-     - Target
-     - Band
-     - Failing / class-C code
-     - Failing code at the other end
-     - Steps held (cal, middle, other)
-   * - -40 °C, 1.26 V
-     - 3.20 GHz
-     - 3
-     - -1 / 0
-     - 13 (no code holds)
-     - held (vtune 0.375 V), lost, lost
-   * - -40 °C, 1.26 V
-     - 3.36 GHz
-     - 0
-     - -1 / 0
-     - 13 (no code holds)
-     - held (vtune 0.287 V), lost, lost
-   * - 125 °C, 1.14 V
-     - 3.20 GHz
-     - 4
-     - 3 / 6
-     - 13 (no code holds)
-     - held (vtune 0.526 V), held (0.628 V), lost
-   * - 125 °C, 1.14 V
-     - 3.36 GHz
-     - 1
-     - 2 / 5
-     - 13 (no code holds)
-     - lost, lost, lost
-
-The figures were ``drift_vtune_min_v`` = 0.287, ``drift_vtune_max_v`` = 0.628, ``drift_amp_lost`` = 8 and ``margin_needed_codes`` = 15, which means that no margin holds. In every "no code holds" case the run at code 13 oscillated at 1.86 to 1.96 GHz with about 2.9 V of differential peak, far below every band. The hybrid netlist pairs the first-round core with the second-round ``div2`` and ``peak_det``, so this says nothing yet about the new core. The first drift run stopped at the first such case, and the bench now reads it as a band where no code holds. The bench was then rerun in the same folder by a scratch wrapper that reused the finished hold runs, so the figures above come from that rerun. Since then a run below 2.8 GHz counts as lost with its frequency in the reason.
-
-Start-up bench, tree netlist, tt. It holds the second-round core (60/0.6 µm thick-oxide pair, 8 nH coil), ``gate_bias``, ``bias``, ``div2`` and ``peak_det`` as they stood in ``build/spice`` at 04:37 UTC. At the class-C guess code 6 band 0 spans 3.177 to 3.296 GHz and band 2 spans 3.101 to 3.212 GHz, so no band holds 3.36 GHz at tt and the bench goes on in band 0 with ``targets_missed`` = 1. The start-up code gives 2.27 V of differential peak at 3.6 mA. After the step from code 14 to code 6 ``vgate`` falls at about 13 mV/ns and then settles with a tail of about 15 ns, still moving by 10 mV in the 10 ns window that follows a 50 ns settle, with the core current falling from 3.6 to 2.2 mA. After a step to code 3 it still moved by 47 mV in that window, so the bench stopped with an error, and the 120 ns settle was added.
-
-The bench was then rerun in the same folder with a scratch wrapper that reused the finished runs, settled for 8, 50 and 120 ns, and let ``vgate`` move by up to 15 mV in the window instead of 5 mV. Code 6 was read as held after 50 ns on that looser check.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Band (target)
-     - Failing code
-     - Class-C code
-     - Start-up mA / V
-     - Class-C mA / V
-     - Cut
-   * - 2 (3.20 GHz)
-     - 5
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Failing code, band 4, cold and hot end
+     - 3, 9
+     - 3, 10
+     - 2, 9
+   * - Cold calibration, 3.20 GHz and 3.36 GHz: band at code
+     - 5 and 1 at 6
+     - 4 and 1 at 6
+     - 6 and 1 at 5
+   * - Lock vtune at the cold end, V
+     - 0.597, 0.575
+     - 0.510, 0.596
+     - 0.533, 0.428
+   * - At the hot end
+     - lost, lost
+     - lost, lost
+     - lost, lost
+   * - Hot calibration, 3.20 GHz and 3.36 GHz: band at code
+     - 4 and 0 at 12
+     - 3 and 0 at 13
+     - 4 and 0 at 12
+   * - Lock vtune at the hot end, V
+     - 0.566, 0.532
+     - 0.529, 0.602
+     - 0.446, 0.493
+   * - Lock vtune at the cold end, V
+     - 1.077, 1.030
+     - 1.001, 1.086
+     - 0.979, 1.029
+   * - ``drift_vtune_min_v`` (at least 0.30), ``drift_vtune_max_v`` (at most 0.85)
+     - 0.532, 1.077
+     - 0.510, 1.086
+     - 0.428, 1.029
+   * - ``drift_amp_lost`` (0)
+     - 2
+     - 2
+     - 2
+   * - Lowest code held at the hot end after a cold calibration, 3.20 and 3.36 GHz
+     - 11, 10
+     - 11, 10
+     - 11, 10
+   * - ``margin_needed_codes``
      - 8
-     - 3.56 / 2.27
-     - 2.42 / 2.02
-     - 32.1%
-   * - 0 (3.36 GHz, not reached)
-     - 5
      - 8
-     - 3.53 / 2.28
-     - 2.41 / 2.05
-     - 31.7%
+     - 9
+   * - CPU-minutes and minutes of wall time
+     - 23.8 and 7.0
+     - 25.7 and 8.6
+     - 22.7 and 7.1
 
-This gives ``current_cut_pct`` = 31.7 (against 35) and ``amplitude_diff_v`` = 2.02. Code 5 collapsed in band 2 and fell from 1.59 to 1.13 V in band 0 after 120 ns. The hold runs of all four attempts took about 1870 process-seconds, of which the last attempt took 1074 CPU-seconds and 551 s of wall time. A clean run of this netlist therefore needs about 30 CPU-minutes, over the 20-minute budget, because most codes need the 120 ns settle.
+A part calibrated cold loses its code at the hot end in both bands, because the failing code of band 4 rises by 6 to 7 codes from -40 °C and 1.26 V to 125 °C and 1.14 V. A part calibrated hot keeps its code at the cold end, where a code two lower still holds, but the frequency falls with the code (band 4 at the cold end, tt, 0.575 V: 3.234 GHz at code 6 and 3.099 GHz at code 12), so its lock point lies near 1.0 V. No margin meets both rows: the cold calibration needs 8 codes at tt and ss and 9 at ff, and any margin raises the hot calibration's code further. The ladder's taps follow the replica's threshold, but the code that a hot part needs still moves by about six codes, so the drift rows wait for the ladder's tracking and the re-centring of the bands.
 
-The same wrapper at ss (125 °C, 1.14 V, ``/tmp/hdr/ss.spice``, tree netlist) found 3.20 GHz in band 2 and 3.36 GHz in band 0. In both bands code 8 collapsed and code 9 held, so the class-C code is 11. The start-up code gave 2.42 and 2.41 mA at 1.78 and 1.81 V, and code 11 gave 1.98 and 1.99 mA at 1.62 and 1.68 V (bands 2 and 0). This gives ``current_cut_pct`` = 17.1 and ``amplitude_diff_v`` = 1.62, in 1628 CPU-seconds and 818 s of wall time.
+The margin stays 3. With 9 in ``benches/logic/cases.py`` and in the margin register's reset value in ``rtl/registers.sv``, ``signoff sim signoff/jiafrac.toml logic`` failed 5 of its 24 cases (cold_start, slow_fade_walk_ss, slow_fade_walk_tt, recheck_raise_searches_again and slow_core_cold_start). Note that ``rtl/jiafrac_ctrl.sv`` sets the register's reset value from its own parameter, which is still 3. A margin of 9 would also put the class-C code at the start-up code at tt and ss (failing codes 6 and 10).
 
-Not run with that wrapper and the tree netlist: ``vco_drift``, ``vco_startup`` at ff, ``signoff sim`` of either bench, and ``make sweeps``. A walk at the product dwell simulates about 4.3 µs a band, which at 13 CPU-seconds a nanosecond is about 15 hours a band.
+For each bench one point was run once more, ten times as long, at tt on the same cells (a scratch run of the bench's own deck, two processes at once). The start-up bench's class-C point in band 4 at code 9, engaged at 80 ns and read from 82 to 92 ns, gave 3.222570 GHz, 1.9749 V and 2.3881 mA in 50 CPU-seconds. Run to 920 ns and read from 910 to 920 ns, the same deck gave 3.221334 GHz, 1.9777 V and 2.3970 mA in 438 CPU-seconds, so the short point reads 384 ppm high, 0.14% low in amplitude and 0.37% low in current, and both held. vgate was still rising there, by 1.9 mV from 92 to 920 ns, as the engaged filter follows the tank's pull.
+
+The drift bench's walk point one code above the failing code at the hot end (tt at 125 °C and 1.14 V, band 4, code 10, bypassed) held at 40, 70 and 100 ns and read 3.255320 GHz, 1.139 V and 1.366 mA at 100 ns in 40 CPU-seconds. Run to 1000 ns it held in every window and settled from about 300 ns on at 3.253805 GHz, 1.220 V and 1.456 mA, in 333 CPU-seconds, with vgate steady at 0.787 V throughout. Its amplitude was 1.099 V at 40 and 70 ns. A code this near the edge therefore builds its amplitude for about 250 ns after the kick, and a 100 ns point reads it 6.6% low and 465 ppm high, while its verdict agrees with the long run.
 
 Design failures
 ---------------
@@ -180,7 +255,9 @@ Design failures
 - Tank ripple read as a moving bias (second core, CI run on b60a4db). Cause: with the filter bypassed, ``vgate`` carries about 9 mV peak to peak at the tank frequency from the two gate feeds, and the guard compared two single samples of it, so every corner stopped with "vgate still moves by 5.6 to 8.7 mV". The mean of ``vgate`` in band 4, code 6 at tt moved by about 1 mV over the last 20 ns of the 120 ns settle. Fix: the guard compares the means over the first and last fifth of the judging window (tests: a settled ``vgate`` with 9 mV of ripple holds, a 1 mV/ns ramp in either direction under the same ripple stops, 0.5 mV/ns holds). ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` then finished in 1066 s of wall time and 2087 CPU-seconds: failing code 5, class-C code 8 in bands 0 and 4, cut 31.7 and 32.7%, class-C amplitude 2.05 and 1.99 V. With the same guard, ``signoff sim signoff/jiafrac.toml vco_startup --corner ss`` (f4aae0f with the vco bench change of f6dd944, which the start-up bench does not use) finished in 1005 s of wall time and 1944 CPU-seconds: 3.20 GHz in band 4 and 3.36 GHz in band 0, failing codes 9 and 8, class-C codes 12 and 11, cut 9.9 and 17.1%, class-C amplitude 1.66 and 1.68 V.
 - A lost tank read as a moving bias (second core, ``signoff sim signoff/jiafrac.toml vco_startup --corner ff`` on f6dd944). Cause: in band 1 at code 1 the tank stopped about 95 ns after the step, and ``vgate``, no longer pulled by the tank's rectified swing, climbed back by 5.1 mV over the judging window of the 120 ns settle, so the guard stopped the bench although the code was plainly lost. Fix: the guard applies only to an oscillation that is still live; a window with too few cycles, a wrong mode, amp_ok low or an amplitude below the floor is lost whatever ``vgate`` does (test: a stopped tank under a 1 mV/ns ramp of either sign is lost, a live one under the same ramp stops the bench).
 - Time points printed alike (the same ff run, once the guard was moved). Cause: the final run of band 1 took two time points about 1 fs apart at the ladder step at 128 ns, and wrdata, which prints nine significant digits by default, wrote both as 1.28000000e-07, so the reader refused the wave as not rising. Fix: every deck that writes a wave for a reader that needs a rising time column sets ``numdgt=12`` (hold, tuning, noise, pump, loop, divider and block-check decks).
-- Drift bench finds no band for 3.36 GHz at the cold end (second core, CI run on 4bff497, tt). At -40 °C and 1.26 V the bench picked band 2 for 3.20 GHz (failing code 3) and then stopped with "no band holds 3.360 GHz" after about 37 minutes, so the drift rows have no figure at tt. Cause: not traced yet. At the nominal tt point band 0 reaches 3.435 GHz at 0.85 V (vco bench, same run), so the range itself is not the first suspect; the drift bench's choice of bands to probe at that end is. Fix: none yet; the drift rows stay in ``signoff/pending``.
+- Drift bench finds no band for 3.36 GHz at the cold end (second core, CI run on 4bff497, tt). At -40 °C and 1.26 V the bench picked band 2 for 3.20 GHz (failing code 3) and then stopped with "no band holds 3.360 GHz" after about 37 minutes, so the drift rows had no figure at tt. Cause: the bench read the band edges at the corner's table code (9 at tt) before it found the failing code at that end, six codes above the code a part would use there, and the frequency falls by 25 to 35 MHz a code (the design review, third round, R26). Fix: the bench follows the logic's order, walk first and band search at the failing code plus the margin. In the runs above the tt calibration at that end found 3.36 GHz in band 1 at code 6 (3.360 GHz at 0.575 V).
+- Staircase hold runs (second core). Cause: every hold run started at the start-up code and stepped to the code under test at 12 ns, so most codes needed the 50 and 120 ns settles, and the start-up bench needed about 30 CPU-minutes a corner (the design review, third round, R30). Fix: every point runs from its own operating point at its final code on the ladder's Thevenin equivalent, read at several windows of one transient, and the retries with longer settles are gone.
+- Comparator latch out of the operating point (``vco_startup`` at ff, first run of the new bench). Cause: the SR latch has no defined state in the operating point. At tt ``amp_ok`` came out at 0.8 V with the clock low, or at 1.2 V with it high, and settled within about 2 ns. At ff it was high 4 ns into the run, before the comparator's first rising clock edge, while the tank was already at full swing, so a start could not be told from the latch's own state. Fix: the deck resets the latch in the operating point with an ``.ic`` on its ``q`` and ``qb`` nodes, and a start-up case whose ``amp_ok`` is high at the first sample fails the bench (tests: a rise at 4.4 ns is read at 4.4 ns, a high first sample fails).
 
 Gate bias
 ---------
