@@ -130,31 +130,25 @@ def startup_hold(band, vtune, limit=START_LIMIT):
 
 # Deck
 
+def detector_clock_lines(vdd):
+    """Reference clock and the clocked comparator behind the peak detector."""
+    return [
+        "* reference clock from a 50 ohm source, squared by a kit buffer",
+        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "rrefsrc refsrc refin 50",
+        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
+        "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
+    ]
+
+
 def hold_deck(setup, hold, wave, reltol=None):
     """Transient deck of one hold point on the ladder's Thevenin equivalent."""
     vdd = setup["vdd"]
     nets = setup["nets"]
     equivalent = setup["equivalents"][hold.code]
     windows = hold.windows()
-    lines = [
-        f"* vco hold point {hold.name}",
-        f".include {setup['header']}",
-        f".include {setup['netlist']}",
-        f".include {COIL}",
-        f".include {setup['split_path']}",
-        ".option method=trap" + (f" reltol={reltol:g}" if reltol else ""),
-        "",
-        "* supplies, tank and core measured apart",
-        f"vsup vdd 0 {vdd:g}",
-        "vtank vdd ct 0",
-        "vcore vdd vddcore 0",
-        "xcoil outp outn ct coil",
-    ]
-    lines += [f"{name} {cellnets} {cell}" for name, cell, cellnets in vco_lib.TANK_CELLS]
+    lines = vco_point.deck_head(setup, f"vco hold point {hold.name}", reltol)
     lines += [
-        "",
-        "* bias cell, its unused outputs tied to vdd",
-        "xbias ibdiv vdd vdd ibgate vdd 0 bias",
         "",
         f"* ladder as its Thevenin equivalent at code {hold.code}",
         f"viref ibgate 0 {equivalent['viref']:.9g}",
@@ -204,11 +198,7 @@ def hold_deck(setup, hold, wave, reltol=None):
         "cdivqp divqp 0 10f",
         "cdivqn divqn 0 10f",
         "",
-        "* reference clock from a 50 ohm source, squared by a kit buffer",
-        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
-        "rrefsrc refsrc refin 50",
-        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
-        "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
+        *detector_clock_lines(vdd),
         "",
         "* comparator latch reset in the operating point",
         "* The SR latch has no defined state there (0.8 V at amp_ok at tt), and at ff it",
@@ -539,11 +529,7 @@ def load_lines(vdd):
         "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
         "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
         "",
-        "* reference clock from a 50 ohm source, squared by a kit buffer",
-        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
-        "rrefsrc refsrc refin 50",
-        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
-        "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
+        *detector_clock_lines(vdd),
     ]
 
 

@@ -45,6 +45,17 @@ TANK_CELLS = (
     ("xpeak", "peak_det", "outp outn vpk vref vdd 0"),
 )
 
+# next-stage estimates on the divider and detector outputs
+NEXT_STAGE_LINES = (
+    "* next-stage estimates",
+    "cdivip divip 0 10f",
+    "cdivin divin 0 10f",
+    "cdivqp divqp 0 10f",
+    "cdivqn divqn 0 10f",
+    "cvpk vpk 0 5f",
+    "cvref vref 0 5f",
+)
+
 
 def classc_code(corner=None):
     """Class-C ladder code of a corner, by default SIGNOFF_CORNER (tt when unset)."""

@@ -291,14 +291,10 @@ def kick_line(charge):
     return f"ikick outn outp pulse(0 {peak:.6g} {delay:g} {rise:g} {fall:g} {width:g})"
 
 
-def point_deck(setup, point, wave, reltol=None):
-    """Transient deck of one point, from its operating point at its final code."""
-    vdd = setup["vdd"]
-    nets = setup["nets"]
-    windows, stop = point.windows()
-    engage = point.settle
+def deck_head(setup, title, reltol=None):
+    """Title, includes, supplies, tank cells and bias cell of a point deck."""
     lines = [
-        f"* vco point {point.name}",
+        f"* {title}",
         f".include {setup['header']}",
         f".include {setup['netlist']}",
         f".include {vco_lib.COIL}",
@@ -306,17 +302,26 @@ def point_deck(setup, point, wave, reltol=None):
         ".option method=trap" + (f" reltol={reltol:g}" if reltol else ""),
         "",
         "* supplies, tank and core measured apart",
-        f"vsup vdd 0 {vdd:g}",
+        f"vsup vdd 0 {setup['vdd']:g}",
         "vtank vdd ct 0",
         "vcore vdd vddcore 0",
         "xcoil outp outn ct coil",
     ]
     lines += [f"{name} {cellnets} {cell}" for name, cell, cellnets in vco_lib.TANK_CELLS]
-    lines += [
+    return lines + [
         "",
         "* bias cell, its unused outputs tied to vdd",
         "xbias ibdiv vdd vdd ibgate vdd 0 bias",
     ]
+
+
+def point_deck(setup, point, wave, reltol=None):
+    """Transient deck of one point, from its operating point at its final code."""
+    vdd = setup["vdd"]
+    nets = setup["nets"]
+    windows, stop = point.windows()
+    engage = point.settle
+    lines = deck_head(setup, f"vco point {point.name}", reltol)
     if point.full_deck:
         lines += [
             "",
@@ -368,13 +373,7 @@ def point_deck(setup, point, wave, reltol=None):
         f"vbypass bypasssrc 0 pwl(0 {vdd:g} {engage:.6e} {vdd:g} {engage + ENGAGE_EDGE:.6e} 0)",
         "rbypass bypasssrc bypass 1k",
         "",
-        "* next-stage estimates",
-        "cdivip divip 0 10f",
-        "cdivin divin 0 10f",
-        "cdivqp divqp 0 10f",
-        "cdivqn divqn 0 10f",
-        "cvpk vpk 0 5f",
-        "cvref vref 0 5f",
+        *vco_lib.NEXT_STAGE_LINES,
         "",
         "* kick the tank",
         kick_line(point.kick),
