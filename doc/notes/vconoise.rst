@@ -54,6 +54,8 @@ The vgate part no longer sets the total. A one-off .noise run on the ss deck of 
 Gate bias
 ---------
 
+This section describes the second core's ``gate_bias``, on which the runs of this file were made. The cell was then redrawn with every tap referred to the replica and code 15 at the supply, and its code map, current and settling are in the gate bias section of the start-up notes.
+
 ``gate_bias`` turns the 4-bit ladder code into vgate, the DC level of the pair's gates. Its taps are referred to a thick-oxide replica of the pair (sg13_hv_nmos, L 0.6 µm), so every code follows the pair's threshold and mobility over temperature and supply. The bias cell sources about 2 µA into ``iref``. Half of it runs the replica Mrep, whose gate-source voltage is tap 6, and the other half flows down six 45 kΩ rhigh units into a copy of the replica (Msink), which puts taps 0 to 5 about 50 mV apart below the replica's V_GS. Taps 7 to 15 lie on ten equal units from vdd down to a second replica (Mrep2), because a current source cannot feed a tap within 0.1 V of vdd at 1.14 V. A tree of transmission gates picks the tap, and a unity-gain buffer drives vgate. The buffer has an NMOS input pair on a 3 µA tail, a PMOS output device and a pull-down mirrored from the replica (2.7 µA at rest), whose gate is lifted through 0.2 pF when the first stage swings, so a step down is not slew limited.
 
 The buffer reaches vgate through a 4 MΩ rhigh resistor (Rf) into a 2 pF cap_cmim (Cf). Cf alone puts the corner near 20 kHz, and the core's gate capacitance through its feeds lowers it further. While ``bypass`` is high, a transmission gate shorts Rf, and Cf is taken off vgate and charged from the buffer through 15 kΩ (a 30 ns time constant), so a code step sees only the core's load. When ``bypass`` falls, Cf joins vgate at the voltage that it already holds, and the noise of the ladder, the buffer and the bias cell is filtered from then on. ``bypass`` is inverted inside the cell.

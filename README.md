@@ -15,43 +15,48 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil, calibrated class-C code). The figures below come from the `signoff run` of `.ci/run` on commit 4bff497 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 5472 s with SIGNOFF OPEN and exit 0: 26 of 38 specification items passed, and every item that failed is listed in `signoff/pending`. A dash marks a figure the run did not print: the `loop` bench runs ss and ff only once their whole-loop runs are brought up, and refuses them until then. "refused" marks the drift bench at ss and ff, which sign-off leaves out for CPU time, and "failed" its run at tt, which stopped with "no band holds 3.360 GHz" at the cold end (-40 °C, 1.26 V). Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met or not measured are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 8ac1f15 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 2379 s with SIGNOFF OPEN and exit 0 (29 of 40 specification items passed), and every item that failed is listed in `signoff/pending`. A dash marks a figure the run did not print: the `loop` bench runs ss and ff only once their whole-loop runs are brought up, and refuses them until then. Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.035 | 2.976 | 3.106 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.435 | 3.412 | 3.474 | `vco` |
-| Band overlap, % | ≥ 30 | 67.6 | 67.3 | 68.3 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.65 | 1.332 | 1.173 | 1.556 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.3 | 2.411 | 2.026 | 2.832 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.1 | -112.8 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 3.10 | 2.63 | 3.37 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 31.7 | 9.9 | 41.0 | `vco_startup` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 1.99 | 1.66 | 2.25 | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | failed | refused | refused | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | failed | refused | refused | `vco_drift` |
-| Drift: steps with amp_ok lost (own row) | 0 | failed | refused | refused | `vco_drift` |
+| VCO range low, GHz | ≤ 3.20 | 3.054 | 2.983 | 3.125 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.466 | 3.424 | 3.503 | `vco` |
+| Band overlap, % | ≥ 30 | 68.3 | 67.1 | 69.5 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.65 | 1.379 | 1.175 | 1.600 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.3 | 2.437 | 2.093 | 2.825 | `vco` |
+| Ladder equivalent against the whole cell, ppm | within 100 | -33 | -11 | -18 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.6 | -110.6 | -112.6 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.80 | 2.51 | 3.04 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 41.6 | 23.2 | 51.6 | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 1.97 | 1.69 | 2.16 | `vco_startup` |
+| Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Class-C code against the sequencer's (own row) | 0 | 0 (code 9) | 0 (code 13) | 0 (code 5) | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.532 | 0.510 | 0.428 | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 1.077 | 1.086 | 1.029 | `vco_drift` |
+| Drift: cases with amp_ok lost (own row) | 0 | 2 | 2 | 2 | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
-| Reference spur, dBc | ≤ -42 | -59.2 | -62.1 | -56.6 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.61 | 1.99 | 1.37 | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | 17.8 | 18.6 | 17.1 | `model` |
-| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.02 | 1.07 | 0.94 | `model` |
-| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.12 | 1.20 | 1.09 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.08 | 0.93 | 1.31 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.5 | -67.5 | -66.5 | `model` |
-| Settling, ppm | ≤ 50 | 14.9 | — | — | `loop` |
+| Reference spur, dBc | ≤ -42 | -59.3 | -61.2 | -58.1 | `pfd_cp` |
+| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.50 | 1.86 | 1.29 | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | 18.0 | 18.9 | 17.2 | `model` |
+| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.03 | 1.06 | 0.98 | `model` |
+| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.13 | 1.23 | 1.09 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.08 | 0.93 | 1.28 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.4 | -67.3 | -66.2 | `model` |
+| Settling, ppm | ≤ 50 | 15.0 | — | — | `loop` |
 | Ten-cycle count errors | 0 | 0 | — | — | `loop` |
 | Ten-cycle wrong-sign cycles | 0 | 0 | — | — | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 1.85 | — | — | `loop` |
-| Model against settling run, % | ≤ 20 | 2.45 | — | — | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.56 | — | — | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 11.2 | — | — | `loop` |
+| Model against settling run, % | ≤ 20 | 1.51 | — | — | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.26 | — | — | `loop` |
 | clk_out duty cycle, % | 45 to 55 | 49.5 | — | — | `loop` |
-| Lock window margin, ns (own row) | ≥ 0.2 | 0.608 | 0.436 | 0.552 | `pfd_cp` |
-| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 230 | 240 | 250 | `pfd_cp` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.602 | 0.498 | 0.547 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 232 | 250 | `pfd_cp` |
 | Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` |
-| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.8 to -59.1 | | | `pfd_cp` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.4 to -59.2 | | | `pfd_cp` |
 
-In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the flow on the logic routed with no violations, 0.937 ns of setup slack and 0.095 ns of hold slack. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.99 ps, and the model's bandwidth at tt is 1.02 to 1.12 MHz over its lock points.
+In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the flow on the logic routed with no violations. The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.50 ps and at ss with 1.86 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
+
+The whole `.ci/run` took 2379 s on 8 cores, of which `signoff run` took 39.3 minutes and 265.6 CPU-minutes. Per corner the benches took: `vco` 15.3 to 17.2, `vco_noise` 3.2 to 3.3, `vco_startup` 5.1 to 6.4, `vco_drift` 21.9 to 23.3, `divider` 5.9 to 6.6, `pfd_cp` 2.2 to 2.9 (each mismatch sample 2.5 to 2.6), `model` 11.5 to 14.6 CPU-minutes, and `loop` at tt 39.7 CPU-minutes and 39.1 minutes of wall time. The `divider` and `model` benches are over their budgets and are listed in `signoff/pending`.
 
 ## Getting started
 
@@ -62,11 +67,11 @@ You need the tools of this machine kind on PATH (ngspice 45, xschem, Verilator, 
 | `make loop CORNER=tt` | the main job: netlists the schematics, builds the co-simulation libraries and runs the `loop` bench at one corner |
 | `make test` | builds the same and runs the project's tests with pytest |
 
-Other targets are `make model N=13.2` (the loop model at one corner), `make logic` (the logic bench), `make flow` (the OpenROAD flow on the logic), `make bench-NAME CORNER=tt` (any bench of `signoff/jiafrac.toml`), `make sweeps CORNER=tt` (the full class-C walk on transistors with the logic co-simulated, about 15 CPU-hours a band, which writes its result under `doc/sweeps/`) and `make signoff` (the whole sign-off).
+Other targets are `make model N=13.2` (the loop model at one corner), `make logic` (the logic bench), `make flow` (the OpenROAD flow on the logic), `make bench-NAME CORNER=tt` (any bench of `signoff/jiafrac.toml`), `make sweeps CORNER=tt` (the full class-C walk on transistors with the logic co-simulated, about 15 CPU-hours a band, which writes its result under `doc/sweeps/`), `make sweeps-drift CORNER=tt` (the drift bench's full scan in three quasi-static steps, also written under `doc/sweeps/`) and `make signoff` (the whole sign-off).
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. With the second core it takes about 90 minutes on 8 cores (5472 s on 4bff497): every VCO point settles its bias for 150 ns at about 1.5 CPU-seconds a simulated nanosecond, and the `vco`, `vco_startup`, `vco_drift`, `model` and `loop` benches all simulate the VCO on transistors.
+The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. After each `signoff run` the CI log prints one line for every bench run with its CPU and wall time, taken from the line that the bench prints at its end, and the total. Each bench starts at most four ngspice processes, and the plan gives it a CPU budget a corner (vco 20, vco_noise 5, vco_startup 20, vco_drift 25, divider 3, pfd_cp 4, model 8 and loop 40 CPU-minutes).
 
 ## Layout of the repository
 
