@@ -103,4 +103,4 @@ The figures of the changed core, with the run behind each, are in the README's r
 Device stress
 =============
 
-``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest gate-source, gate-drain and drain-source voltage of every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (at most 1.65 V) and stress_thick (at most 3.3 V). In the CI run on 4bff497 (schematic) the thin-oxide worst was 1.332 V at tt, 1.173 V at ss and 1.556 V at ff (a bank switch, gate to drain, at the start-up code), and the thick-oxide worst 2.411 V at tt, 2.026 V at ss and 2.832 V at ff (the pair, gate to drain, at the class-C code). The first core had put 2.6 to 3.4 V across its thin-oxide pair. Gate to bulk is printed but not judged. It reaches 1.69 V on a varactor cell at the ff start-up swing, which stands open in ``signoff/pending``.
+``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest gate-source, gate-drain and drain-source voltage of every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (at most 1.65 V) and stress_thick (at most 3.3 V). In the CI run on 8ac1f15 (schematic, start-up code 15 with vgate at the supply) the thin-oxide worst was 1.379 V at tt, 1.175 V at ss and 1.600 V at ff, and the thick-oxide worst 2.437 V at tt, 2.093 V at ss and 2.825 V at ff. The first core had put 2.6 to 3.4 V across its thin-oxide pair. Gate to bulk is printed but not judged. It reaches 1.69 V on a varactor cell at the ff start-up swing, which stands open in ``signoff/pending``.

@@ -216,7 +216,7 @@ The second core was run through sign-off at every corner, and its benches, runs 
    * - R28
      - A walk dwell of 128 ns recorded the failing code one low, because a one-code step settles in 40 to 80 ns with the gate feeds and a failing tank fades over up to 95 ns.
      - medium
-     - Dwells of 28 reference cycles while walking down to the failing code and in the recheck. The margin's reset value comes from the drift bench at its worst corner.
+     - Dwells of 28 reference cycles while walking down to the failing code and in the recheck. The drift bench now measures the margin a part needs, 8 codes at tt and ss and 9 at ff, while the reset value stays at 3, because a margin of 9 leaves no class-C cut at tt; the item stands in ``signoff/pending`` (margin-reset).
      - ``logic`` bench cases ``slow_fade_walk_tt`` and ``slow_fade_walk_ss``, around a core modelled on the transistor hold runs with their settling and fade. Row lock_time. Drift rows.
    * - R29
      - The benches took the class-C code from a table (tt 9, ss 13, ff 6) while the walk in the same run found 8 at tt and 11 to 12 at ss, so core power and the range were read at codes no part would use.
