@@ -260,6 +260,7 @@ All of these are scratch runs with ideal ``vgate``, vtune and band sources.
 2. At the ff start-up swing the varactor gates reached 1.70 V and the off bank nodes 1.73 V. The cause was a section bias of 0.95 V with coupling near 0.58 and bank nodes held at 0.5 V. The section bias was lowered to 0.90 V and the bank nodes to 0.45 V.
 3. With 7.5 nH the bands came 3% high and Kvco fell from 280 to 200 MHz/V across vtune. The coil went to 8.0 nH. The varactors were reshaped four times, because a section biased at vtune plus threshold cannot exceed about 0.95 V within 1.65 V. A third section at 0.95 vdd with weak coupling (70 fF against about 200 fF of varactor) gave the flattest slope.
 4. With a 0.8 pF DC block the ff pair drew 3.04 mW one code above failing in band 3, and the ss cut in band 4 was 24%. Raising the DC block to 1.5 pF lowered the failing point at ff by 75 mV and the ff power to 2.87 mW, and left the ss cut at 22%. A 72 um pair raised the ss cut to 29% and the ff power to 3.15 mW. An 8.8 nH coil (varactors and bank scaled by 0.91) gave 2.85 mW at ff and a 25% cut at ss, but moved the bands 3.5% low, and there was no time to place them again. The 1.5 pF block with 60 um and 8.0 nH was kept.
+5. The ladder was redrawn with every tap referred to the replica and the start-up code at the supply, and every bench now reads the core at the code the sequencer ends at (failing code at band 4 plus the margin of 3: tt 9, ss 13, ff 5). In the CI run on 8ac1f15 (schematic) the core drew 2.80 mW at tt, 2.51 mW at ss and 3.04 mW at ff, so core_power is met at tt and ss and missed at ff by 0.04 mW. The class-C cut was 41.6% at tt, 23.2% at ss and 51.6% at ff. At ss the start-up code cannot rise above the 1.14 V supply while the class-C code sits at 0.96 V, so the cut there waits for an upper ladder fed from a pumped thick-oxide rail of about 1.8 V, which is not built.
 
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
