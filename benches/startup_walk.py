@@ -149,7 +149,7 @@ def build_logic(folder, band, dwell, descent):
 
 
 def deck_text(header, netlist, vdd, library, wave_path, stop):
-    digital = ["d_bypass", "d_band2", "d_band1", "d_band0", "d_ladder3", "d_ladder2", "d_ladder1", "d_ladder0",
+    digital = ["d_pump_enable", "d_bypass", "d_band2", "d_band1", "d_band0", "d_ladder3", "d_ladder2", "d_ladder1", "d_ladder0",
                "d_preset", "d_p4", "d_p3", "d_p2", "d_p1", "d_p0", "d_lock",
                "d_state3", "d_state2", "d_state1", "d_state0"]
     driven = ["bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0"]
@@ -199,7 +199,7 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         "rise_delay=10p fall_delay=10p)",
         f"actrl [d_ref d_fb d_rst d_amp d_early d_late] [{' '.join(digital)}] control",
         f".model control d_cosim(simulation=\"{library}\")",
-        f"aout [{' '.join(digital[:8])} {' '.join(digital[-4:])}] "
+        f"aout [{' '.join(digital[1:9])} {' '.join(digital[-4:])}] "
         f"[{' '.join('l_' + name for name in driven)} {' '.join(states)}] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)",
         "",

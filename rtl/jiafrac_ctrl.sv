@@ -70,6 +70,7 @@ module jiafrac_ctrl #(
     logic [13:0] target;
     logic [46:0] mash_word, fb_word;
     logic        fb_enable, fb_enable_last;
+    logic        word_delivered, enable_sync, landed;
 
     // Synchronize resets and inputs
     reset_sync ref_reset (.clk(ref_clk), .rst_n(rst_n), .rst_n_sync(ref_rst_n));
@@ -164,9 +165,6 @@ module jiafrac_ctrl #(
         .state           (state)
     );
 
-    assign preset      = !loop_closed;
-    assign pump_enable = loop_closed;
-
     // Target count 24 N in sixteenths: 384 int + 384 frac / 2^20
     assign target = 14'(n_int) * 14'd384 + 14'((22'(n_frac) * 22'd3) >> 13);
 
@@ -212,7 +210,7 @@ module jiafrac_ctrl #(
     ) detector (
         .clk    (ref_clk),
         .rst_n  (ref_rst_n),
-        .enable (loop_closed),
+        .enable (pump_enable),
         .error  (early_sync || late_sync),
         .lock   (lock)
     );
@@ -224,12 +222,13 @@ module jiafrac_ctrl #(
         .WIDTH      (47),
         .RESET_WORD ({2'b00, SEARCH_RATIO, 40'd0})
     ) mash_crossing (
-        .src_clk   (ref_clk),
-        .src_rst_n (ref_rst_n),
-        .src_word  (mash_word),
-        .dst_clk   (fb_clk),
-        .dst_rst_n (fb_rst_n),
-        .dst_word  (fb_word)
+        .src_clk       (ref_clk),
+        .src_rst_n     (ref_rst_n),
+        .src_word      (mash_word),
+        .src_delivered (word_delivered),
+        .dst_clk       (fb_clk),
+        .dst_rst_n     (fb_rst_n),
+        .dst_word      (fb_word)
     );
 
     // Enable a cycle after the word lands so that the new seed is loaded first
@@ -240,6 +239,24 @@ module jiafrac_ctrl #(
             fb_enable_last <= fb_word[46];
 
     assign fb_enable = fb_word[46] && fb_enable_last;
+
+    // Return the enable to the reference clock
+    // The flop is synchronized rather than fb_enable, which is a gate output.
+    // It rises on the same edge as fb_enable and falls one fb_clk cycle later.
+    bit_sync enable_stage (.clk(ref_clk), .rst_n(ref_rst_n), .d(fb_enable_last), .q(enable_sync));
+
+    // Release the loop once the closed word runs the modulator
+    // Preset and the pump wait for the ratio N at the divider, because the pump
+    // pulls vtune low against the search ratio. Opening the loop drops both at
+    // once, and the flag waits for the next closed word to be delivered.
+    always_ff @(posedge ref_clk or negedge ref_rst_n)
+        if (!ref_rst_n)
+            landed <= 1'b0;
+        else
+            landed <= loop_closed && (landed || (word_delivered && enable_sync));
+
+    assign pump_enable = loop_closed && landed;
+    assign preset      = !pump_enable;
 
     mash111 modulator (
         .clk    (fb_clk),

@@ -9,6 +9,7 @@ module word_handshake #(
     input  logic             src_clk,
     input  logic             src_rst_n,
     input  logic [WIDTH-1:0] src_word,
+    output logic             src_delivered,
     input  logic             dst_clk,
     input  logic             dst_rst_n,
     output logic [WIDTH-1:0] dst_word
@@ -17,18 +18,25 @@ module word_handshake #(
     logic [WIDTH-1:0] hold;
     logic             request, request_sync;
     logic             acknowledge, acknowledge_sync;
+    logic             acknowledged;
 
     // Latch a changed word and request
     always_ff @(posedge src_clk or negedge src_rst_n)
         if (!src_rst_n) begin
-            hold    <= RESET_WORD;
-            request <= 1'b0;
+            hold         <= RESET_WORD;
+            request      <= 1'b0;
+            acknowledged <= 1'b1;
         end else if (!request && !acknowledge_sync && src_word != hold) begin
-            hold    <= src_word;
-            request <= 1'b1;
+            hold         <= src_word;
+            request      <= 1'b1;
+            acknowledged <= 1'b0;
         end else if (request && acknowledge_sync) begin
-            request <= 1'b0;
+            request      <= 1'b0;
+            acknowledged <= 1'b1;
         end
+
+    // Flag a source word that the destination already holds
+    assign src_delivered = acknowledged && src_word == hold;
 
     bit_sync request_sync_stage (
         .clk   (dst_clk),

@@ -12,6 +12,7 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 sys.path.insert(0, os.path.join(HERE, "..", "benches", "logic"))
 sys.path.insert(0, os.path.join(HERE, ".."))
 import analog_model as am  # noqa: E402
+import cases  # noqa: E402
 import logic  # noqa: E402
 import mash_model  # noqa: E402
 from model import lock  # noqa: E402
@@ -397,3 +398,77 @@ def test_reset_cut_short_fails():
     with open(os.path.join(CASES, "logic_reset_cut.log")) as handle:
         with pytest.raises(ValueError):
             logic.parse_reset(handle.read())
+
+
+# Release of the preset in the bench
+
+class ReleaseBench:
+    """Trace and divider edges of a run, with the bench's check."""
+
+    def __init__(self, trace, edges):
+        self.trace = trace
+        self.edges = edges
+        self.misses = []
+
+    def check(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+
+
+def release_run(release=16, opened_at=None, search_until=13.5, preset_low_at=None):
+    """Search until cycle 10, closed from 11; the ratio 8 until search_until cycles, then 13."""
+    trace = []
+    for cycle in range(1, 41):
+        closed = 11 <= cycle and (opened_at is None or cycle < opened_at)
+        pump = int(closed and cycle >= release)
+        preset = 1 - pump if preset_low_at is None or cycle < preset_low_at else 0
+        vtune = am.V_PRESET if preset else 0.5
+        trace.append((cycle, cases.ACQUIRE if closed else cases.SEARCH, 0, 3, 7, 3.3e9, True, 0,
+                      preset, pump, vtune, cycle * 8000))
+    edges = [(t * 4000 + 100, 8 if t * 4000 < search_until * 8000 else 13) for t in range(82)]
+    return ReleaseBench(trace, edges)
+
+
+def test_release_after_the_ratio_passes_with_its_latency():
+    bench = release_run()
+    assert cases.check_release(bench, 13) == [5]
+    assert bench.misses == []
+
+
+def test_release_against_the_search_ratio_fails():
+    bench = release_run(release=12)
+    assert cases.check_release(bench, 13) == [1]
+    assert any("search ratio" in text for text in bench.misses)
+    assert any("preset falls 1 cycles later with ratio 8" in text for text in bench.misses)
+    assert any("vtune held while the closed loop waits" in text for text in bench.misses)
+
+
+def test_pump_left_on_after_opening_fails():
+    bench = release_run(opened_at=30)
+    trace = [entry[:9] + (1,) + entry[10:] if entry[0] in (30, 31) else entry for entry in bench.trace]
+    bench.trace = [entry[:8] + (0,) + entry[9:] if entry[0] in (30, 31) else entry for entry in trace]
+    cases.check_release(bench, 13)
+    assert any("whenever the loop is open" in text for text in bench.misses)
+
+
+def test_release_missing_or_late_fails():
+    bench = release_run(release=99)
+    assert cases.check_release(bench, 13) == []
+    assert any("every close released (0 of 1)" in text for text in bench.misses)
+    bench = release_run(release=35)
+    assert cases.check_release(bench, 13) == []
+    assert any("released within" in text for text in bench.misses)
+
+
+def test_preset_low_with_the_pump_off_fails():
+    bench = release_run(preset_low_at=5)
+    cases.check_release(bench, 13)
+    assert any("complement" in text for text in bench.misses)
+
+
+def test_divider_ratio_takes_the_last_edge_before():
+    bench = ReleaseBench([], [(1000, 8), (2000, 13), (3000, 14)])
+    assert cases.divider_ratio(bench, 999) is None
+    assert cases.divider_ratio(bench, 2000) == 8
+    assert cases.divider_ratio(bench, 2001) == 13
+    assert cases.divider_ratio(bench, 10**9) == 14

@@ -72,7 +72,7 @@ def test_ctrl_wrapper_reset_and_start(tmp_path):
     if shutil.which("ngspice") is None or not os.path.exists(CTRL_LIB):
         pytest.fail("ngspice or build/cosim/ctrl_cosim.so missing")
     names = ["ref", "fb", "rst", "amp", "early", "late"]
-    outputs = ["vb", "b2", "b1", "b0", "l3", "l2", "l1", "l0", "pre",
+    outputs = ["pe", "vb", "b2", "b1", "b0", "l3", "l2", "l1", "l0", "pre",
                "p4", "p3", "p2", "p1", "p0", "lk", "s3", "s2", "s1", "s0"]
     weights = {"l3": 8, "l2": 4, "l1": 2, "l0": 1}
     lines = ["* ctrl_cosim start",
@@ -87,10 +87,11 @@ def test_ctrl_wrapper_reset_and_start(tmp_path):
               f"adac [{' '.join(outputs)}] [{' '.join('a' + n for n in outputs)}] dac",
               ".model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
               "by y 0 v = " + "+".join(f"{w}*v(a{n})" for n, w in weights.items())
-              + "+100*v(apre)+1000*(4*v(ab2)+2*v(ab1)+v(ab0))+10000*v(avb)"]
+              + "+100*v(apre)+1000*(4*v(ab2)+2*v(ab1)+v(ab0))+10000*v(avb)+100000*v(ape)"]
     t, v = run_deck(tmp_path, lines, "ctrl.txt")
 
-    # Filter bypassed, band 4, start-up code 14 and preset during reset, then one code down every 28 cycles
+    # Filter bypassed, band 4, start-up code 14, preset and the pump off during reset, then one code down
+    # every 28 cycles
     assert level(t, v, 10e-9) == 10000 + 4000 + 100 + 14
     assert level(t, v, 300e-9) == 10000 + 4000 + 100 + 14
     assert level(t, v, 450e-9) == 10000 + 4000 + 100 + 13

@@ -1,5 +1,6 @@
 """Self-checking cases for jiafrac_ctrl around the behavioural loop."""
 
+import bisect
 import math
 
 import cocotb
@@ -18,6 +19,7 @@ IDLE, START, WALK, SEARCH, RECHECK, ACQUIRE, LOCKED, BAND_FAIL, NO_START, DESCEN
 STATE_NAMES = ["IDLE", "START", "WALK", "SEARCH", "RECHECK", "ACQUIRE", "LOCKED", "BAND_FAIL", "NO_START",
                "DESCEND"]
 BYPASS_STATES = {IDLE, START, WALK, DESCEND, NO_START}
+CLOSED_STATES = {ACQUIRE, LOCKED}
 
 # Ladder register defaults
 STARTUP_CODE = 14
@@ -117,10 +119,12 @@ class Bench:
             state = int(dut.state.value)
             lock = int(dut.lock.value)
             bypass = int(dut.vgate_bypass.value)
-            self.model.step(self.ref_cycles, fb_phase, band, ladder,
-                            int(dut.preset.value), int(dut.pump_enable.value), bypass)
+            preset = int(dut.preset.value)
+            pump = int(dut.pump_enable.value)
+            self.model.step(self.ref_cycles, fb_phase, band, ladder, preset, pump, bypass)
             self.trace.append((self.ref_cycles, state, lock, band, ladder,
-                               self.model.frequency, self.model.amplitude.running, bypass))
+                               self.model.frequency, self.model.amplitude.running, bypass,
+                               preset, pump, self.model.vtune, now))
             await Timer(T_REF_PS // 2, unit="ps")
             dut.ref_clk.value = 0
             dut.amp_ok.value = int(self.model.amplitude.amp_ok)
@@ -508,6 +512,7 @@ async def amplitude_lost(dut, name, state):
     bench.check((status["failing_seen"], status["failing"], status["classc"], status["lowest"])
                 == (1, 7, 10, lost_code + 1),
                 f"status reads failing code 7, class-C code 10 and lowest code {lost_code + 1} ({status})")
+    check_release(bench, math.floor(bench.n))
     bench.finish()
 
 
@@ -631,6 +636,103 @@ async def no_start(dut):
     bench.log_state()
     bench.check(ended and bench.state() == NO_START, "ends in NO_START")
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0, "loop preset, pump off")
+    bench.finish()
+
+
+# Release of the preset once the modulator runs
+
+# Longest wait from a close to the release, in reference cycles
+RELEASE_LATENCY = 20
+
+
+def divider_ratio(bench, time_ps, times=None):
+    """Ratio that the divider loaded at its last edge before time_ps, or None.
+
+    times may hold the edge times of bench.edges, to save collecting them again.
+    """
+    times = times if times is not None else [edge[0] for edge in bench.edges]
+    index = bisect.bisect_left(times, time_ps) - 1
+    return bench.edges[index][1] if index >= 0 else None
+
+
+def loop_changes(bench, since=0):
+    """Cycles at which the sequencer closed the loop and at which preset fell."""
+    pairs = [(before, after) for before, after in zip(bench.trace, bench.trace[1:]) if after[0] > since + 1]
+    closes = [after[0] for before, after in pairs if after[1] in CLOSED_STATES and before[1] not in CLOSED_STATES]
+    releases = [after[0] for before, after in pairs if before[8] and not after[8]]
+    return closes, releases
+
+
+def check_release(bench, n_int, since=0):
+    """Preset falls and the pump starts only with the closed word at the divider.
+
+    Return the release latencies in reference cycles.
+    """
+    entries = [entry for entry in bench.trace if entry[0] > since + 1]
+    by_cycle = {entry[0]: entry for entry in entries}
+    times = [edge[0] for edge in bench.edges]
+
+    # Check every cycle
+    paired = [entry[0] for entry in entries if entry[8] == entry[9]]
+    bench.check(not paired, f"preset is the complement of pump_enable ({len(paired)} cycles wrong)")
+    opened = [(entry[0], STATE_NAMES[entry[1]]) for entry in entries if entry[9] and entry[1] not in CLOSED_STATES]
+    bench.check(not opened, f"pump off and preset on whenever the loop is open ({len(opened)} cycles wrong, "
+                f"first {opened[:1]})")
+    searching = [entry[0] for entry in entries if entry[9] and divider_ratio(bench, entry[11], times) == am.SEARCH_RATIO]
+    bench.check(not searching, f"pump never runs against the search ratio {am.SEARCH_RATIO} ({len(searching)} cycles, "
+                f"first {searching[:1]})")
+    moved = [entry[0] for entry in entries if entry[8] and entry[10] != am.V_PRESET]
+    bench.check(not moved, f"vtune at the preset voltage whenever preset is asserted ({len(moved)} cycles wrong)")
+    pulled = [abs(entry[10] - am.V_PRESET) for entry in entries
+              if entry[1] in CLOSED_STATES and divider_ratio(bench, entry[11], times) == am.SEARCH_RATIO]
+    bench.check(not any(pulled), f"vtune held while the closed loop waits for its ratio ({len(pulled)} cycles, "
+                f"largest move {max(pulled, default=0) * 1e3:.1f} mV)")
+
+    # Pair each close with its release
+    closes, releases = loop_changes(bench, since)
+    latencies = []
+    for close in closes:
+        release = next((cycle for cycle in releases if cycle >= close), None)
+        if release is None or release - close > RELEASE_LATENCY:
+            bench.check(False, f"close at cycle {close} released within {RELEASE_LATENCY} cycles ({release})")
+            continue
+        latencies.append(release - close)
+        ratio = divider_ratio(bench, by_cycle[release][11], times)
+        bench.check(ratio is not None and ratio != am.SEARCH_RATIO and n_int - 3 <= ratio <= n_int + 4,
+                    f"close at cycle {close}: preset falls {release - close} cycles later with ratio {ratio} "
+                    f"at the divider, N = {n_int}")
+    bench.check(bool(closes) and len(latencies) == len(closes),
+                f"every close released ({len(latencies)} of {len(closes)})")
+    return latencies
+
+
+@cocotb.test()
+async def preset_waits_for_ratio(dut):
+    """Preset falls only with the modulator's ratio at the divider, after each way of closing the loop."""
+    bench = Bench(dut, "preset_waits_for_ratio")
+    n_int = math.floor(bench.n)
+    await lock_from_cold(bench)
+    closes, _ = loop_changes(bench)
+    bench.check(len(closes) == 1, f"one close from cold ({len(closes)})")
+
+    # Restart from lock and lock again
+    await bench.write(CONTROL, RUN | RESTART)
+    relocked = await bench.run_until({LOCKED, BAND_FAIL, NO_START}, round(30e-6 / am.T_REF))
+    bench.check(relocked and bench.state() == LOCKED, f"relocked after a restart ({STATE_NAMES[bench.state()]})")
+
+    # Reopen for a single cycle in manual mode, twice
+    await bench.write(LADDER, ladder_word(classc=int(dut.ladder.value)))
+    await bench.write(BAND, int(dut.band.value))
+    await bench.write(CONTROL, RUN | MANUAL)
+    await bench.cycles(300)
+    await bench.write(CONTROL, RUN | MANUAL | RESTART)
+    await bench.cycles(300)
+    bench.check(bench.state() in CLOSED_STATES, f"closed after the manual restart ({STATE_NAMES[bench.state()]})")
+
+    closes, _ = loop_changes(bench)
+    bench.check(len(closes) == 4, f"four closes: cold, restart, manual and manual restart ({len(closes)})")
+    latencies = check_release(bench, n_int)
+    dut._log.info("preset_waits_for_ratio: release %s cycles after each close", latencies)
     bench.finish()
 
 

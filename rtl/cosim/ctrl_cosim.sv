@@ -7,6 +7,7 @@
 // Output bits, MSB first:
 //
 //   bit     signal
+//   19      pump_enable
 //   18      vgate_bypass
 //   17:15   band[2:0]
 //   14:11   ladder[3:0]
@@ -39,11 +40,11 @@ module ctrl_cosim #(
     parameter int          DESCENT_CYCLES = 4
 ) (
     input  logic [5:0]  in,
-    output logic [18:0] out
+    output logic [19:0] out
 );
 
     logic [31:0] prdata;
-    logic        pready, pslverr, pump_enable;
+    logic        pready, pslverr;
     logic [1:0]  pump_scale;
 
     jiafrac_ctrl #(
@@ -85,7 +86,7 @@ module ctrl_cosim #(
         .ladder       (out[14:11]),
         .vgate_bypass (out[18]),
         .preset       (out[10]),
-        .pump_enable  (pump_enable),
+        .pump_enable  (out[19]),
         .pump_scale   (pump_scale),
         .p            (out[9:5]),
         .lock         (out[4]),
