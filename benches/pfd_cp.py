@@ -1,4 +1,4 @@
-"""PFD, charge pump and loop filter in lock"""
+"""PFD, charge pump and loop filter in lock and in the band search"""
 
 import os
 import sys
@@ -76,9 +76,9 @@ def main():
     report("c3_pf", elements["c3"] * 1e12)
     report("icp_r1_over_vdd", iup * elements["r1"] / vdd, 4)
 
-    # Sweep the lock window at the corners only
+    # Sweep the lock window and try the band search at the corners only
     if sample:
-        print("pfd_cp: mismatch sample, lock window not swept", flush=True)
+        print("pfd_cp: mismatch sample, lock window and band search not run", flush=True)
     else:
         early, late = pump_lib.window_run(workdir, header, netlist, vctrl=vco["vtune"], vdd=vdd)
         window = pump_lib.window_figures(early, late, static)
@@ -86,6 +86,16 @@ def main():
         report("window_late_ns", late * 1e9)
         report("window_margin_ns", window["window_margin_ns"])
         report("window_exit_cycles", window["window_exit_cycles"], 0)
+
+        # Hold the preset with fb at the search ratio, pump disabled and enabled
+        search = pump_lib.search_run(workdir, header, netlist, vdd=vdd)
+        disabled = pump_lib.search_offset(search["time"], search["off"], search["preset"])
+        enabled = pump_lib.search_offset(search["time"], search["on"], search["preset"])
+        share = pump_lib.dn_share(search["time"], search["dn"], vdd)
+        print(f"pfd_cp: band search at ratio {pump_lib.SEARCH_RATIO}, DN high {100 * share:.0f}% of the time, "
+              f"vtune {1e3 * disabled:+.3f} mV from the preset with the pump disabled and "
+              f"{1e3 * enabled:+.1f} mV with it enabled", flush=True)
+        report("search_offset_mv", abs(disabled) * 1e3)
 
 
 if __name__ == "__main__":

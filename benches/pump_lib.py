@@ -76,7 +76,7 @@ def pump_deck(header, netlist, vdd, vctrls, outdir):
     lines = preamble("pump currents", header, netlist) + [
         "vsup vdd 0 {vdd}",
         "xref iref vdd 0 cp_ref",
-        "xcp up upb dn dnb iref vctrl vdd 0 cp",
+        "xcp up upb dn dnb vdd iref vctrl vdd 0 cp",
         "",
         "* control levels through 1 kohm",
     ]
@@ -475,7 +475,7 @@ def spur_deck(header, netlist, vdd, vtune, lag, band, cycles, outfile):
         "xpfd ref fb up upb dn dnb vddpfd 0 pfd",
         "xls ref up dn early late vddsampler 0 lock_sampler",
         "xref iref vddpump 0 cp_ref",
-        "xcp up upb dn dnb iref vctrl vddpump 0 cp",
+        "xcp up upb dn dnb vddpump iref vctrl vddpump 0 cp",
         "xlf vctrl vtune preset vdd 0 loop_filter",
         "vpresetsrc presetsrc 0 0",
         "rpreset presetsrc preset 1k",
@@ -567,7 +567,7 @@ def window_deck(header, netlist, vdd, vctrl, lags, outfile):
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xls ref up dn early late vdd 0 lock_sampler",
         "xref iref vdd 0 cp_ref",
-        "xcp up upb dn dnb iref vctrl vdd 0 cp",
+        "xcp up upb dn dnb vdd iref vctrl vdd 0 cp",
         f"vctrlsrc vctrl 0 {vctrl:.4f}",
         "",
     ] + control_start() + [
@@ -612,3 +612,106 @@ def window_run(workdir, header, netlist, vctrl=LOCK_VTUNE, vdd=None, echo=print)
     measured, early, late = window_flags(table, vdd, len(lags))
     keep = slice(2, None)
     return window_thresholds(measured[keep], early[keep], late[keep])
+
+
+# Band search
+
+SEARCH_RATIO = 8
+SEARCH_FB_HZ = TARGET_HZ / 2 / SEARCH_RATIO
+
+# Unlike the lock and window runs, this trial holds no lag, so it runs at twice STEP to stay
+# cheap. It ran through at tt, ss and ff.
+SEARCH_STEP = 2 * STEP
+
+# The preset tap's 2.6 kohm on C1's 90 pF gives about 0.25 us, so 100 cycles cover three time
+# constants. fb and ref beat every 20 reference cycles, so the mean takes one whole beat.
+SEARCH_CYCLES = 100
+SEARCH_ANALYSED = 20
+
+
+# One PFD drives two pumps, one disabled as in the band search and one enabled, so that
+# one transient shows what the enable removes.
+def search_deck(header, netlist, vdd, cycles, outfile):
+    """PFD, pumps and filters with the preset asserted while fb runs at the search ratio.
+
+    A third filter with no pump attached holds the preset voltage that vtune is read against.
+    """
+    fb_period = 1 / SEARCH_FB_HZ
+    fb_source = (f"vfbsrc fbsrc 0 pulse(0 {vdd} 1n {EDGE} {EDGE} "
+                 f"{fb_period / 2 - EDGE:.6g} {fb_period:.6g})")
+    lines = preamble("pfd, pump and filter in the band search", header, netlist) + [
+        "vsup vdd 0 {vdd}",
+    ] + clock_lines(vdd, fb_source) + [
+        "xpfd ref fb up upb dn dnb vdd 0 pfd",
+        "",
+        "* pump held off by the logic",
+        "xrefoff irefoff vdd 0 cp_ref",
+        "xcpoff up upb dn dnb enoff irefoff vctrloff vdd 0 cp",
+        "xlfoff vctrloff vtuneoff preset vdd 0 loop_filter",
+        "",
+        "* pump left on",
+        "xrefon irefon vdd 0 cp_ref",
+        "xcpon up upb dn dnb enon irefon vctrlon vdd 0 cp",
+        "xlfon vctrlon vtuneon preset vdd 0 loop_filter",
+        "",
+        "* filter alone",
+        "xlfpreset vctrlpreset vtunepreset preset vdd 0 loop_filter",
+        "",
+        "* 1 pF in place of the VCO core, which holds C3",
+        "c3off vtuneoff 0 1p",
+        "c3on vtuneon 0 1p",
+        "c3preset vtunepreset 0 1p",
+        "",
+        "* control levels through 1 kohm",
+        "venoffsrc enoffsrc 0 0",
+        "renoff enoffsrc enoff 1k",
+        f"venonsrc enonsrc 0 {vdd}",
+        "renon enonsrc enon 1k",
+        f"vpresetsrc presetsrc 0 {vdd}",
+        "rpreset presetsrc preset 1k",
+        "",
+    ] + control_start() + [
+        f"tran {STEP:.6g} {1e-9 + cycles * PERIOD:.6g} 0 {SEARCH_STEP:.6g}",
+        f"wrdata {outfile} v(ref) v(fb) v(dn) v(vtuneoff) v(vtuneon) v(vtunepreset)",
+        "echo pump: search run done",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def search_run(workdir, header, netlist, cycles=SEARCH_CYCLES, vdd=None, echo=print):
+    """Waveforms of the band-search trial."""
+    vdd = corner.read_header(header, "vdd") if vdd is None else vdd
+    workdir = os.path.abspath(workdir)
+    outfile = os.path.join(workdir, "search_run.txt")
+    os.makedirs(workdir, exist_ok=True)
+    if os.path.exists(outfile):
+        os.remove(outfile)
+    run_ngspice(search_deck(header, netlist, vdd, cycles, outfile), workdir, "search_run", echo)
+    table = read_table(outfile, ["ref", "fb", "dn", "off", "on", "preset"])
+    table["time"] = table.pop("x")
+    return table
+
+
+def search_offset(time, vtune, preset, analysed=SEARCH_ANALYSED, period=PERIOD):
+    """Mean of vtune less the preset voltage (V) over the last analysed reference cycles."""
+    time, vtune, preset = (np.asarray(value, dtype=float) for value in (time, vtune, preset))
+    if time.ndim != 1 or not time.shape == vtune.shape == preset.shape or len(time) < 2:
+        raise MeasureError("time, vtune and preset differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(vtune)) and np.all(np.isfinite(preset))):
+        raise MeasureError("search run holds non-finite values")
+    if analysed < 1:
+        raise MeasureError("at least one cycle must be analysed")
+    return average(time, vtune - preset, time[-1] - analysed * period, time[-1])
+
+
+def dn_share(time, dn, vdd, analysed=SEARCH_ANALYSED, period=PERIOD):
+    """Share of the last analysed reference cycles with DN high."""
+    time, dn = (np.asarray(value, dtype=float) for value in (time, dn))
+    if time.ndim != 1 or time.shape != dn.shape or len(time) < 2:
+        raise MeasureError("time and DN differ in shape")
+    if not np.all(np.isfinite(dn)):
+        raise MeasureError("DN holds non-finite values")
+    return average(time, (dn > vdd / 2).astype(float), time[-1] - analysed * period, time[-1])

@@ -1,7 +1,7 @@
 * jiafrac top level
 
 .subckt jiafrac_top ref_clk clk_out fb_clk amp_ok early late
-+ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 vgate_bypass preset p4 p3 p2 p1 p0 vdd vss
++ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 vgate_bypass preset pump_en p4 p3 p2 p1 p0 vdd vss
 
 * logic outputs through kit buffers
 xbuf_band2 band2_b band2 vdd vss sg13g2_buf_1
@@ -13,6 +13,7 @@ xbuf_ladder1 ladder1_b ladder1 vdd vss sg13g2_buf_1
 xbuf_ladder0 ladder0_b ladder0 vdd vss sg13g2_buf_1
 xbuf_vgate_bypass vgate_bypass_b vgate_bypass vdd vss sg13g2_buf_1
 xbuf_preset preset_b preset vdd vss sg13g2_buf_1
+xbuf_pump_en pump_en_b pump_en vdd vss sg13g2_buf_1
 xbuf_p4 p4_b p4 vdd vss sg13g2_buf_1
 xbuf_p3 p3_b p3 vdd vss sg13g2_buf_1
 xbuf_p2 p2_b p2 vdd vss sg13g2_buf_1
@@ -48,7 +49,7 @@ xbias ib_div2 ib_out ib_fb ib_gate vdd vss bias
 xpfd ref fb_clk up upb dn dnb vdd vss pfd
 xsampler ref up dn early late vdd vss lock_sampler
 xcpref iref vdd vss cp_ref
-xcp up upb dn dnb iref vcp vdd vss cp
+xcp up upb dn dnb pump_en_b iref vcp vdd vss cp
 
 * Zero-volt probe of the pump current, which the benches read as i(xtop.vprobe).
 vprobe vcp vctrl 0

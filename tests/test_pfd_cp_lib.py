@@ -385,3 +385,81 @@ def test_lock_figures_known_run():
 def test_lock_figures_too_short_fails():
     with pytest.raises(MeasureError):
         pump_lib.lock_figures(synthetic_lock(cycles=5), 1.2, ELEMENTS)
+
+
+# Band search
+
+def synthetic_search(offset, cycles=100, preset=0.576, settle=50e-9):
+    """vtune settling onto preset plus offset, with ripple at ref and at fb that a whole beat cancels."""
+    time = np.linspace(0, 1e-9 + cycles * PERIOD, 20001)
+    ripple = 2e-3 * np.sin(2 * np.pi * pump_lib.F_REF * time) + 1e-3 * np.cos(2 * np.pi * pump_lib.SEARCH_FB_HZ * time)
+    vtune = preset + offset * (1 - np.exp(-time / settle)) + ripple
+    return time, vtune, np.full_like(time, preset) + 1e-4 * np.sin(2 * np.pi * pump_lib.F_REF * time)
+
+
+@pytest.mark.parametrize("offset", [-0.085, 0.004, -0.004])
+def test_search_offset_known(offset):
+    time, vtune, preset = synthetic_search(offset)
+    assert pump_lib.search_offset(time, vtune, preset) == pytest.approx(offset, abs=5e-5)
+
+
+def test_search_offset_reads_only_the_last_cycles():
+    time, vtune, preset = synthetic_search(-0.085)
+    vtune = np.where(time < time[-1] - pump_lib.SEARCH_ANALYSED * PERIOD - 1e-9, vtune + 0.3, vtune)
+    assert pump_lib.search_offset(time, vtune, preset) == pytest.approx(-0.085, abs=5e-5)
+
+
+def test_search_offset_against_a_moving_preset():
+    time, vtune, preset = synthetic_search(0.0)
+    assert pump_lib.search_offset(time, vtune, preset - 0.01) == pytest.approx(0.01, abs=5e-5)
+
+
+def test_search_offset_rejects_garbled_runs():
+    time, vtune, preset = synthetic_search(-0.085)
+    with pytest.raises(MeasureError):
+        pump_lib.search_offset(time, vtune[:-1], preset)
+    with pytest.raises(MeasureError):
+        pump_lib.search_offset(time, np.where(time > 5e-7, np.nan, vtune), preset)
+    with pytest.raises(MeasureError):
+        pump_lib.search_offset(time[:2], vtune[:2], preset[:2])
+    with pytest.raises(MeasureError):
+        pump_lib.search_offset([], [], [])
+
+
+def test_search_offset_rejects_a_short_run():
+    time, vtune, preset = synthetic_search(-0.085, cycles=pump_lib.SEARCH_ANALYSED - 1)
+    with pytest.raises(MeasureError):
+        pump_lib.search_offset(time, vtune, preset)
+
+
+def test_search_table_with_missing_columns_fails():
+    with pytest.raises(MeasureError):
+        pump_lib.read_table(os.path.join(CASES, "pump_table.txt"), ["ref", "fb", "dn", "off", "on", "preset"])
+
+
+@pytest.mark.parametrize("high", [0.7 * PERIOD, 0.3 * PERIOD])
+def test_dn_share_known(high):
+    time, dn = square(high, cycles=30)
+    assert pump_lib.dn_share(time, dn, 1.2) == pytest.approx(high / PERIOD, abs=0.01)
+
+
+def test_dn_share_rejects_garbled_runs():
+    time, dn = square(0.7 * PERIOD, cycles=30)
+    with pytest.raises(MeasureError):
+        pump_lib.dn_share(time, dn[:-3], 1.2)
+    with pytest.raises(MeasureError):
+        pump_lib.dn_share(time, np.where(time > 1e-7, np.inf, dn), 1.2)
+
+
+def test_search_deck_holds_one_pump_off():
+    deck = pump_lib.search_deck("header.spice", "cells.spice", 1.2, 100, "out.txt").splitlines()
+    assert "xcpoff up upb dn dnb enoff irefoff vctrloff vdd 0 cp" in deck
+    assert "xcpon up upb dn dnb enon irefon vctrlon vdd 0 cp" in deck
+    assert "venoffsrc enoffsrc 0 0" in deck
+    assert "venonsrc enonsrc 0 1.2" in deck
+    assert "vpresetsrc presetsrc 0 1.2" in deck
+    assert not any(line.startswith("xcp") and "vctrlpreset" in line for line in deck)
+    fb = next(line for line in deck if line.startswith("vfbsrc"))
+    assert fb.split()[-1].rstrip(")") == f"{1 / 206.25e6:.6g}"
+    stop = next(line for line in deck if line.startswith("tran")).split()[2]
+    assert float(stop) == pytest.approx(1e-9 + 100 * PERIOD)

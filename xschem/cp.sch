@@ -8,10 +8,11 @@ C {devices/ipin.sym} -400 40 0 0 {name=p1 lab=up}
 C {devices/ipin.sym} -400 80 0 0 {name=p2 lab=upb}
 C {devices/ipin.sym} -400 120 0 0 {name=p3 lab=dn}
 C {devices/ipin.sym} -400 160 0 0 {name=p4 lab=dnb}
-C {devices/iopin.sym} -400 200 0 0 {name=p5 lab=iref}
-C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=vctrl}
-C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vdd}
-C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=vss}
+C {devices/ipin.sym} -400 200 0 0 {name=p5 lab=en}
+C {devices/iopin.sym} -400 240 0 0 {name=p6 lab=iref}
+C {devices/iopin.sym} -400 280 0 0 {name=p7 lab=vctrl}
+C {devices/iopin.sym} -400 320 0 0 {name=p8 lab=vdd}
+C {devices/iopin.sym} -400 360 0 0 {name=p9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=mpd l=3u w=24u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l1 lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=iref}
@@ -41,11 +42,11 @@ C {devices/lab_pin.sym} 420 -30 0 0 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l18 lab=vdd}
 T {UP source, three units for 30 uA, low Vdsat for 0.85 V at 1.14 V} 440 -50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 150 0 0 {name=msu l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 180 0 0 {name=l19 lab=vctrl}
+C {devices/lab_pin.sym} 420 180 0 0 {name=l19 lab=out}
 C {devices/lab_pin.sym} 380 150 0 0 {name=l20 lab=upb}
 C {devices/lab_pin.sym} 420 120 0 0 {name=l21 lab=su}
 C {devices/lab_pin.sym} 420 150 0 0 {name=l22 lab=vdd}
-T {UP switch to vctrl, 40 mV drop at 30 uA} 440 100 0 0 0.2 0.2 {}
+T {UP switch to out, 40 mV drop at 30 uA} 440 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 150 0 0 {name=msud l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 180 0 0 {name=l23 lab=dump}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l24 lab=up}
@@ -65,11 +66,11 @@ C {devices/lab_pin.sym} 420 480 0 0 {name=l33 lab=sdc}
 C {devices/lab_pin.sym} 420 450 0 0 {name=l34 lab=vss}
 T {DN cascode, wide for a low Vgs, so 0.30 V at vctrl still works} 440 400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=msd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 420 270 0 0 {name=l35 lab=vctrl}
+C {devices/lab_pin.sym} 420 270 0 0 {name=l35 lab=out}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l36 lab=dn}
 C {devices/lab_pin.sym} 420 330 0 0 {name=l37 lab=sd}
 C {devices/lab_pin.sym} 420 300 0 0 {name=l38 lab=vss}
-T {DN switch to vctrl, 30 mV drop at 30 uA} 440 250 0 0 0.2 0.2 {}
+T {DN switch to out, 30 mV drop at 30 uA} 440 250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=msdd l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 620 270 0 0 {name=l39 lab=dump}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l40 lab=dnb}
@@ -83,7 +84,7 @@ C {devices/lab_pin.sym} 820 630 0 0 {name=l45 lab=vss}
 C {devices/lab_pin.sym} 820 600 0 0 {name=l46 lab=vss}
 T {offset sink, 20% of Icp sets the static error near 1.7 ns} 840 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 450 0 0 {name=moffc l=1u w=9.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 820 420 0 0 {name=l47 lab=vctrl}
+C {devices/lab_pin.sym} 820 420 0 0 {name=l47 lab=out}
 C {devices/lab_pin.sym} 780 450 0 0 {name=l48 lab=ncas}
 C {devices/lab_pin.sym} 820 480 0 0 {name=l49 lab=offc}
 C {devices/lab_pin.sym} 820 450 0 0 {name=l50 lab=vss}
@@ -160,3 +161,31 @@ C {devices/capa.sym} 1900 0 0 0 {name=cw2 m=1 value=5f footprint=1206 device="ce
 C {devices/lab_pin.sym} 1900 -30 0 0 {name=l95 lab=iref}
 C {devices/lab_pin.sym} 1900 30 0 0 {name=l96 lab=vss}
 T {wire estimate} 1940 -50 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 850 0 0 {name=xinv VDD=vdd VSS=vss prefix=sg13g2_}
+C {devices/lab_pin.sym} -40 850 0 0 {name=l97 lab=en}
+C {devices/lab_pin.sym} 40 850 0 0 {name=l98 lab=enb}
+T {smallest kit inverter, it only drives four gates} 40 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 850 0 0 {name=mon l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 820 0 0 {name=l99 lab=vctrl}
+C {devices/lab_pin.sym} 180 850 0 0 {name=l100 lab=en}
+C {devices/lab_pin.sym} 220 880 0 0 {name=l101 lab=out}
+C {devices/lab_pin.sym} 220 850 0 0 {name=l102 lab=vss}
+T {out to vctrl while en is high, about 0.9 kOhm mid-range} 240 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 1000 0 0 {name=mop l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 220 1030 0 0 {name=l103 lab=vctrl}
+C {devices/lab_pin.sym} 180 1000 0 0 {name=l104 lab=enb}
+C {devices/lab_pin.sym} 220 970 0 0 {name=l105 lab=out}
+C {devices/lab_pin.sym} 220 1000 0 0 {name=l106 lab=vdd}
+T {PMOS half, twice the NMOS for the upper range} 240 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 850 0 0 {name=mdn l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 820 0 0 {name=l107 lab=dump}
+C {devices/lab_pin.sym} 480 850 0 0 {name=l108 lab=enb}
+C {devices/lab_pin.sym} 520 880 0 0 {name=l109 lab=out}
+C {devices/lab_pin.sym} 520 850 0 0 {name=l110 lab=vss}
+T {out to dump while en is low, so the sources keep running} 540 800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 1000 0 0 {name=mdp l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 520 1030 0 0 {name=l111 lab=dump}
+C {devices/lab_pin.sym} 480 1000 0 0 {name=l112 lab=en}
+C {devices/lab_pin.sym} 520 970 0 0 {name=l113 lab=out}
+C {devices/lab_pin.sym} 520 1000 0 0 {name=l114 lab=vdd}
+T {matches mop} 540 950 0 0 0.2 0.2 {}
