@@ -4,6 +4,7 @@ import argparse
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -16,6 +17,17 @@ TARGETS_HZ = np.linspace(3.20e9, 3.36e9, 17)
 LOCK_TARGETS_HZ = np.linspace(3.20e9, 3.36e9, 9)
 VTUNES = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
 VTUNE_ENDS = (0.30, 0.85)
+
+# ngspice processes at once, one thread each
+PARALLEL = 3
+
+# VCO points around the lock points that set the bandwidth extremes
+LOCAL_POINTS = 5
+LOCAL_GAP_V = 0.13
+LOCAL_OFFSETS_V = (-0.05, 0.05, -0.10, 0.10, -0.15, 0.15)
+LOCAL_SPACING_V = 0.02
+LOCAL_MARGIN_V = 0.02
+REFINE_ROUNDS = 3
 
 # VCO phase noise for plan runs, at the specification's limit
 VCO_L_1MHZ_DBC = -106.0
@@ -83,33 +95,194 @@ def preset_walk(measure, f_low, f_high, margin, start=4):
     return preset
 
 
-def measure_vco(corner, v_preset, f_low, f_high, f_ref):
+def walk_needs(known, f_low, f_high, margin, start=4):
+    """Bands that preset_walk would measure next, given the presets known so far."""
+    needed = []
+    for step, done in ((-1, lambda f: f >= f_high + margin), (1, lambda f: f <= f_low - margin)):
+        band = start
+        while band in known and not done(known[band]) and 0 <= band + step <= 7:
+            band += step
+        if band not in known:
+            needed.append(band)
+    return needed
+
+
+def batched_walk(measure_bands, f_low, f_high, margin, start=4, width=PARALLEL):
+    """preset_walk with the bands measured side by side, the start and its neighbours first.
+
+    Each later batch takes the bands the walk needs next and fills its
+    width with the bands beyond them in the same direction.
+    """
+    known = {}
+    wanted = [band for band in (start - 1, start, start + 1) if 0 <= band <= 7]
+    while wanted:
+        known.update(zip(wanted, measure_bands(wanted)))
+        needed = walk_needs(known, f_low, f_high, margin, start)
+        wanted = []
+        for distance in range(8):
+            for band in needed:
+                step = -1 if band < start else 1
+                beyond = band + distance * step
+                if len(wanted) < width and 0 <= beyond <= 7 and beyond not in known and beyond not in wanted:
+                    wanted.append(beyond)
+    return preset_walk(lambda band: known[band], f_low, f_high, margin, start)
+
+
+class VcoPoints:
+    """Single VCO points at the corner's class-C code, side by side, each required to hold."""
+
+    def __init__(self, corner, parallel=PARALLEL):
+        try:
+            import vco_lib
+            import vco_point
+        except ImportError as error:
+            raise fit.FitError(f"the VCO point bench cannot be loaded: {error}") from None
+        self.point = vco_point.Point
+        self.code = vco_lib.classc_code(corner.name)
+        self.bench = vco_point.PointBench(str(corner.workdir / "vco"), str(corner.header), str(corner.netlist),
+                                          corner.vdd, parallel, echo=log)
+        self.count = 0
+
+    def frequencies(self, pairs, parallel=None):
+        """Frequency (Hz) of each (band, vtune) pair, vtune rounded to 1 mV."""
+        pairs = [(band, round(float(vtune), 3)) for band, vtune in pairs]
+        if parallel is not None:
+            self.bench.parallel = parallel
+        results = self.bench.run([self.point(band, vtune, self.code) for band, vtune in pairs])
+        self.bench.parallel = PARALLEL
+        freqs = []
+        for (band, vtune), point in zip(pairs, results):
+            if not point["held"] or not np.isfinite(point["freq"]):
+                raise fit.FitError(f"band {band} at vtune {vtune} V does not hold class C "
+                                   f"({point['state']}, {point['amplitude']:.2f} V)")
+            freqs.append(float(point["freq"]))
+        self.count += len(pairs)
+        return freqs
+
+
+def measure_vco(points, v_preset, f_low, f_high, f_ref):
     """Tuning curves of the bands the search can choose, from single VCO points."""
-    module = fit.load_bench_module("vco_lib")
-    if not hasattr(module, "tuning_table"):
-        raise fit.FitError("benches/vco_lib.py has no tuning_table")
-    workdir = str(corner.workdir / "vco")
-
-    def sweep(bands, vtunes):
-        table = np.asarray(module.tuning_table(workdir, str(corner.header), str(corner.netlist),
-                                               bands=tuple(bands), vtunes=tuple(vtunes), vdd=corner.vdd),
-                           dtype=float)
-        if table.shape != (len(bands), len(vtunes)) or not np.all(np.isfinite(table)):
-            raise fit.FitError(f"tuning table has shape {table.shape} or a missing point")
-        return table
-
-    # Every band at the preset, run side by side, for the band search's walk
-    at_preset = sweep(range(8), (v_preset,))[:, 0]
-    preset = preset_walk(lambda band: at_preset[band], f_low, f_high, lock.count_step_hz(f_ref))
+    # Presets of the bands that the band search's walk needs
+    v_preset = round(v_preset, 3)
+    preset = batched_walk(lambda bands: points.frequencies([(band, v_preset) for band in bands]),
+                          f_low, f_high, lock.count_step_hz(f_ref))
 
     # Then the vtune ends of the bands the search can choose
     chosen = sorted({band for target in TARGETS_HZ
                      for band in lock.candidate_bands(preset, target, f_ref)})
-    ends = sweep(chosen, VTUNE_ENDS)
+    ends = points.frequencies([(band, vtune) for band in chosen for vtune in VTUNE_ENDS])
     curves = {}
-    for band, (low, high) in zip(chosen, ends):
+    for index, band in enumerate(chosen):
+        low, high = ends[2 * index:2 * index + 2]
         curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]], [low, preset[band], high])
     return curves, preset
+
+
+def local_points_needed(curve, v_lock):
+    """New vtunes that give a band LOCAL_POINTS points with v_lock inside a gap of LOCAL_GAP_V."""
+    have = list(curve.vtune)
+
+    def covered():
+        below = [v for v in have if v <= v_lock + 1e-9]
+        above = [v for v in have if v >= v_lock - 1e-9]
+        return (len(have) >= LOCAL_POINTS and below and above
+                and min(above) - max(below) <= LOCAL_GAP_V + 1e-9)
+
+    added = []
+    for offset in LOCAL_OFFSETS_V:
+        if covered():
+            break
+        v = round(v_lock + offset, 3)
+        if VTUNE_ENDS[0] <= v <= VTUNE_ENDS[1] and all(abs(v - old) >= LOCAL_SPACING_V for old in have):
+            have.append(v)
+            added.append(v)
+    if not covered():
+        raise fit.FitError(f"band {curve.band} cannot get {LOCAL_POINTS} points around {v_lock:.3f} V")
+    return added
+
+
+def band_points_needed(curve, v_locks):
+    """New vtunes that bracket every lock point of a band within LOCAL_GAP_V, LOCAL_POINTS in all.
+
+    The first two lie just outside the lowest and the highest lock point, and
+    a gap that still holds a lock point is split at its middle.
+    """
+    have = sorted(curve.vtune)
+    added = []
+
+    def add(v):
+        v = round(min(max(v, VTUNE_ENDS[0]), VTUNE_ENDS[1]), 3)
+        if all(abs(v - old) >= LOCAL_SPACING_V for old in have):
+            have.append(v)
+            have.sort()
+            added.append(v)
+            return True
+        return False
+
+    def covered(v):
+        below = [old for old in have if old <= v + 1e-9]
+        above = [old for old in have if old >= v - 1e-9]
+        return below and above and min(above) - max(below) <= LOCAL_GAP_V + 1e-9
+
+    if len(have) >= LOCAL_POINTS and all(covered(v) for v in v_locks):
+        return []
+    if not covered(min(v_locks)):
+        add(min(v_locks) - LOCAL_MARGIN_V)
+    if not covered(max(v_locks)):
+        add(max(v_locks) + LOCAL_MARGIN_V)
+    for _ in range(8):
+        gaps = [(low, high) for low, high in zip(have, have[1:])
+                if high - low > LOCAL_GAP_V + 1e-9 and any(low <= v <= high for v in v_locks)]
+        if len(have) < LOCAL_POINTS:
+            gaps = gaps or [max(zip(have, have[1:]), key=lambda gap: gap[1] - gap[0])]
+        if not gaps or not any(add(0.5 * (low + high)) for low, high in gaps):
+            break
+    return added
+
+
+def extreme_points(rows):
+    """(target, band, summary) of the lowest and the highest bandwidth."""
+    judged = [row for row in rows if row[2] is not None]
+    return [min(judged, key=lambda row: row[2]["bw_mhz"]), max(judged, key=lambda row: row[2]["bw_mhz"])]
+
+
+def refine_extremes(p, curves, presets, pump, measure):
+    """Judge the bandwidth with more VCO points, and add points where the extremes lack them.
+
+    measure takes [(band, vtune)] and returns their frequencies. A quadratic
+    through three points across a band puts Kvco 10 to 15% low in the middle
+    of an S-shaped curve, which is enough to move the extremes from band to
+    band, so every band first gets two points that bracket its lock points.
+    Every band that then holds an extreme needs LOCAL_POINTS points with its
+    lock point inside a gap of LOCAL_GAP_V, for at most REFINE_ROUNDS rounds.
+    """
+    rows = sweep_bandwidth(p, curves, presets, pump)
+    locks = {}
+    for target, band, summary in rows:
+        if summary is not None:
+            locks.setdefault(band, []).append(summary["v_lock"])
+    wanted = {band: band_points_needed(curves[band], v_locks) for band, v_locks in sorted(locks.items())}
+    rounds = 0
+    for round_index in range(REFINE_ROUNDS + 1):
+        wanted = {band: vtunes for band, vtunes in wanted.items() if vtunes}
+        if wanted:
+            if round_index == REFINE_ROUNDS:
+                break
+            rounds += 1
+            pairs = [(band, v) for band, vtunes in sorted(wanted.items()) for v in vtunes]
+            log(f"round {round_index + 1}: more VCO points at "
+                + ", ".join(f"band {b} {v:.3f} V" for b, v in pairs))
+            for (band, v), freq in zip(pairs, measure(pairs)):
+                curve = curves[band]
+                curves[band] = TuningCurve(band, list(curve.vtune) + [v], list(curve.freq) + [freq])
+            rows = sweep_bandwidth(p, curves, presets, pump)
+        wanted = {}
+        for target, band, summary in extreme_points(rows):
+            added = local_points_needed(curves[band], summary["v_lock"])
+            wanted[band] = sorted(set(wanted.get(band, [])) | set(added))
+        if not any(wanted.values()):
+            return rows, rounds
+    raise fit.FitError(f"the bandwidth extremes still lack {LOCAL_POINTS} points after {REFINE_ROUNDS} rounds")
 
 
 def plan_vco():
@@ -133,75 +306,106 @@ def plan_pump():
     }
 
 
-def measure_blocks(corner, target, use_plan):
+def plan_sweep():
+    """Flat pump currents over vctrl, for development only."""
+    grid = np.array(VTUNE_ENDS)
+    return {"vctrl": grid, "iup": np.full(2, PLAN["icp_up"]), "idn": np.full(2, PLAN["icp_dn"]),
+            "ioff": np.full(2, -PLAN["i_offset"])}
+
+
+def measure_blocks(corner, use_plan):
     """Fit every block at the corner, or take the plan values when asked.
 
     use_plan is False, "all" or "vco" (plan tuning curves, other blocks fitted).
+    The pump's noise waits for the lock point, see pump_noise_at.
     """
     if use_plan == "all":
         log("plan values stand in for every block (development run)")
         curves = plan_vco()
         presets = {band: curve.frequency(PLAN["v_preset"]) for band, curve in curves.items()}
-        return {"reset": PLAN["t_reset"], "vco": curves, "presets": presets, "pump": plan_pump(),
+        return {"reset": PLAN["t_reset"], "vco": curves, "presets": presets, "pump_sweep": plan_sweep(),
+                "points": None,
                 "filter": {"values": np.array([PLAN[k] for k in ("r1", "c1", "c2", "r3", "c3")]),
                            "fit_error": 0.0, "v_preset": PLAN["v_preset"]}}
 
+    # Run the PFD, the filter and the pump sweep side by side
     started = time.monotonic()
-    reset = fit.fit_reset(corner)
-    log(f"pfd reset pulse {reset * 1e12:.0f} ps")
-
     guess = [PLAN[k] for k in ("r1", "c1", "c2", "r3", "c3")]
-    filt = fit.fit_filter(corner, PLAN["v_preset"], vtune_load(corner), guess)
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        reset_job = pool.submit(fit.fit_reset, corner)
+        filter_job = pool.submit(fit.fit_filter, corner, PLAN["v_preset"], vtune_load(corner), guess)
+        sweep_job = pool.submit(fit.sweep_pump, corner, log)
+        reset, filt, swept = reset_job.result(), filter_job.result(), sweep_job.result()
+    log(f"pfd reset pulse {reset * 1e12:.0f} ps")
     log(f"loop filter fitted within {filt['fit_error'] * 100:.2f} %, preset {filt['v_preset']:.3f} V")
+    log(f"pump swept over vctrl {swept['vctrl'][0]:.2f} to {swept['vctrl'][-1]:.2f} V")
 
+    points = None
     if use_plan == "vco":
         log("plan tuning curves stand in for the VCO (development run)")
         curves = plan_vco()
         preset = {band: curve.frequency(filt["v_preset"]) for band, curve in curves.items()}
     else:
-        curves, preset = measure_vco(corner, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF)
+        points = VcoPoints(corner)
+        curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF)
         log(f"vco presets measured in bands {sorted(preset)}, curves in bands {sorted(curves)}")
-
-    # Bias the pump at the lock point of the target
-    band = min(curves, key=lambda b: abs(curves[b].frequency(filt["v_preset"]) - target))
-    v_lock = curves[band].vtune_at(target)
-    if v_lock is None:
-        raise fit.FitError(f"band {band} does not reach {target / 1e9:.3f} GHz")
-    pump = fit.fit_pump(corner, v_lock)
-    log(f"pump fitted at vctrl {v_lock:.3f} V")
     log(f"block simulations took {time.monotonic() - started:.0f} s")
-    return {"reset": reset, "vco": curves, "presets": preset, "pump": pump, "filter": filt}
+    return {"reset": reset, "vco": curves, "presets": preset, "pump_sweep": swept, "filter": filt,
+            "points": points}
+
+
+def pump_noise_at(corner, vctrl, swept, use_plan):
+    if use_plan == "all":
+        return dict(plan_pump(), sweep=swept, noise_vctrl=vctrl)
+    return fit.pump_noise(corner, vctrl, swept)
 
 
 def base_params(blocks, temperature):
     r1, c1, c2, r3, c3 = blocks["filter"]["values"]
-    pump = blocks["pump"]
-    p = LoopParams(icp_up=pump["icp_up"], icp_dn=pump["icp_dn"], i_offset=pump["i_offset"],
-                   t_reset=blocks["reset"], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
-                   v_preset=blocks["filter"]["v_preset"], temperature=temperature)
-    return p
+    v_preset = blocks["filter"]["v_preset"]
+    pump = fit.pump_at(blocks["pump_sweep"], v_preset)
+    return LoopParams(icp_up=pump["icp_up"], icp_dn=pump["icp_dn"], i_offset=pump["i_offset"],
+                      t_reset=blocks["reset"], r1=r1, c1=c1, c2=c2, r3=r3, c3=c3,
+                      v_preset=v_preset, v_lock=v_preset, temperature=temperature)
 
 
-def at_target(p, curves, band, target):
-    """Parameters at the lock point of a band for a VCO target."""
+def lock_kvco(curve, v_lock):
+    """Kvco at a lock point from the quadratic through the three nearest points.
+
+    In a band with LOCAL_POINTS points, two of them lie within 0.05 V either
+    side of the lock point. A least-squares quadratic through all five is
+    pulled by the band's ends 0.25 V away and misses the slope of a cubic band
+    by about 13%, while the three nearest points miss it by under 1%.
+    """
+    return curve.local_kvco(v_lock, 3)
+
+
+def at_target(p, curves, band, target, swept=None):
+    """Parameters at the lock point of a band for a VCO target.
+
+    With the pump's DC sweep, the currents are taken at the lock point's vtune.
+    """
     v_lock = curves[band].vtune_at(target)
     if v_lock is None:
         return None
-    return p.with_values(n=target / (2 * p.f_ref), v_lock=v_lock,
-                         kvco=float(curves[band].kvco(v_lock)))
+    values = dict(n=target / (2 * p.f_ref), v_lock=v_lock, kvco=lock_kvco(curves[band], v_lock))
+    if swept is not None:
+        pump = fit.pump_at(swept, v_lock)
+        values.update(icp_up=pump["icp_up"], icp_dn=pump["icp_dn"], i_offset=pump["i_offset"])
+    return p.with_values(**values)
 
 
-def sweep_bandwidth(p, curves, presets):
+def sweep_bandwidth(p, curves, presets, swept=None):
     """Bandwidth, peaking and margin at every band the search can choose."""
     rows = []
     for target in TARGETS_HZ:
         for band in lock.candidate_bands(presets, target, p.f_ref):
-            q = at_target(p, curves, band, target)
+            q = at_target(p, curves, band, target, swept)
             if q is None:
                 rows.append((target, band, None))
                 continue
             summary = loop.summary(q)
-            summary.update(v_lock=q.v_lock, kvco=q.kvco)
+            summary.update(v_lock=q.v_lock, kvco=q.kvco, icp=q.icp)
             rows.append((target, band, summary))
     return rows
 
@@ -272,13 +476,13 @@ def write_densities(path, densities, phase, p):
     log(f"phase noise by source written to {path}")
 
 
-def cold_start(p, curves, presets):
+def cold_start(p, curves, presets, swept=None):
     """Worst cold start over the targets, band search included."""
     steps = lock.sequence_times(p.f_ref)
     worst = None
     for target in LOCK_TARGETS_HZ:
         for band in lock.candidate_bands(presets, target, p.f_ref):
-            q = at_target(p, curves, band, target)
+            q = at_target(p, curves, band, target, swept)
             if q is None:
                 raise fit.FitError(f"band {band} has no lock point for {target / 1e9:.3f} GHz")
             for phase_start in (0.0, 0.5 * p.t_ref):
@@ -298,64 +502,140 @@ def run(env, use_plan=False):
     return run_model(env, use_plan)[0]
 
 
-def run_model(env, use_plan=False, details=None):
+def run_model(env, use_plan=False, details=None, loop_only=False):
     """Model bench for one corner.
 
     Returns the figures in print order and the LoopParams at the lock point
     of N, which phase_step_response and settling_response take. A dict given
     as details receives "curves", the measured TuningCurve of each band the
-    search can return by band code (three points each, at 0.30 V, the preset
-    voltage and 0.85 V), and "presets", the frequency of every measured band
-    at the preset voltage.
+    search can return by band code (0.30 V, the preset voltage and 0.85 V,
+    and more points in the bands that set the bandwidth extremes), "presets",
+    the frequency of every measured band at the preset voltage, and
+    "pump_sweep", the pump's currents over vctrl.
+
+    loop_only skips the VCO noise estimate, the MASH run and the cold start,
+    and so the jitter, spur and lock time figures. The blocks, the bandwidth
+    and the LoopParams are the same as in a whole run.
     """
     corner = fit.Corner(env)
     n = target_n(env)
-    log(f"corner {corner.name}, N = {n}")
-    blocks = measure_blocks(corner, 2 * n * F_REF, use_plan)
+    log(f"corner {corner.name}, N = {n}" + (", loop figures only" if loop_only else ""))
+    blocks = measure_blocks(corner, use_plan)
     curves = blocks["vco"]
+    presets = blocks["presets"]
+    swept = blocks["pump_sweep"]
     p = base_params(blocks, corner.temp + 273.15)
+    target = 2 * n * p.f_ref
 
-    figures = {}
+    # Hold the pump for its noise at the lock point of N while more VCO points run
+    band = min(curves, key=lambda b: abs(curves[b].frequency(p.v_preset) - target))
+    v_noise = curves[band].vtune_at(target)
+    if v_noise is None:
+        raise fit.FitError(f"band {band} does not reach {target / 1e9:.3f} GHz")
+    points = blocks["points"]
+
+    def measure(pairs):
+        if points is None:
+            raise fit.FitError("plan tuning curves cannot take more points")
+        return points.frequencies(pairs, parallel=PARALLEL - 1)
+
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pump_job = pool.submit(pump_noise_at, corner, v_noise, swept, use_plan)
+        rows, rounds = refine_extremes(p, curves, presets, swept, measure)
+        pump = pump_job.result()
+    log(f"pump noise held at vctrl {v_noise:.3f} V")
+    if points is not None:
+        log(f"{points.count} VCO points took {points.bench.cpu:.0f} CPU-s")
 
     # Judge every band the search can choose
-    presets = blocks["presets"]
-    rows = sweep_bandwidth(p, curves, presets)
+    figures = {}
     missing = [(t, b) for t, b, s in rows if s is None]
-    for target, band in missing:
-        log(f"band {band} cannot lock at {target / 1e9:.3f} GHz within vtune {VTUNE_ENDS[0]} to {VTUNE_ENDS[1]} V")
+    for miss_target, miss_band in missing:
+        log(f"band {miss_band} cannot lock at {miss_target / 1e9:.3f} GHz within vtune "
+            f"{VTUNE_ENDS[0]} to {VTUNE_ENDS[1]} V")
     if missing:
         raise fit.FitError("a band that the search can choose has no lock point")
     figures.update(bandwidth_figures([s for _, _, s in rows]))
-    log(f"bandwidth checked at {len(rows)} lock points")
-    for pick in (min, max):
-        target, band, worst = pick(rows, key=lambda row: row[2]["bw_mhz"])
-        log(f"{worst['bw_mhz']:.3f} MHz at {target / 1e9:.3f} GHz in band {band}, "
-            f"vtune {worst['v_lock']:.3f} V, Kvco {worst['kvco'] / 1e6:.0f} MHz/V")
+    log(f"bandwidth checked at {len(rows)} lock points, extremes refined in {rounds} rounds")
+    for extreme_target, extreme_band, worst in extreme_points(rows):
+        curve = curves[extreme_band]
+        log(f"{worst['bw_mhz']:.3f} MHz at {extreme_target / 1e9:.3f} GHz in band {extreme_band}, "
+            f"vtune {worst['v_lock']:.3f} V, Icp {worst['icp'] * 1e6:.2f} uA, Kvco {worst['kvco'] / 1e6:.1f} MHz/V "
+            f"from the nearest three of {curve.vtune.size} points (a fit through all of them gives "
+            f"{float(curve.kvco(worst['v_lock'])) / 1e6:.1f})")
 
     # Take the lock point of N, worst margin if two bands can hold it
-    target = 2 * n * p.f_ref
     bands = lock.candidate_bands(presets, target, p.f_ref)
-    points = {band: at_target(p, curves, band, target) for band in bands}
-    if any(q is None for q in points.values()):
+    lock_points = {b: at_target(p, curves, b, target, swept) for b in bands}
+    if any(q is None for q in lock_points.values()):
         raise fit.FitError(f"a candidate band has no lock point at {target / 1e9:.3f} GHz")
-    band = min(points, key=lambda b: loop.summary(points[b])["phase_margin_deg"])
-    nominal = points[band]
+    band = min(lock_points, key=lambda b: loop.summary(lock_points[b])["phase_margin_deg"])
+    nominal = lock_points[band]
     summary = loop.summary(nominal)
     figures["crossover_mhz"] = summary["crossover_mhz"]
     figures["phase_margin_deg"] = summary["phase_margin_deg"]
     figures["bw_nominal_mhz"] = summary["bw_mhz"]
 
+    if not loop_only:
+        figures.update(noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept))
+
+    # Report the fitted parameters
+    r1, c1, c2, r3, c3 = blocks["filter"]["values"]
+    figures.update({
+        "fit_icp_up_ua": nominal.icp_up * 1e6,
+        "fit_icp_dn_ua": nominal.icp_dn * 1e6,
+        "fit_offset_pct": nominal.i_offset / (0.5 * (nominal.icp_up + nominal.icp_dn)) * 100,
+        "fit_mismatch_pct": (nominal.icp_up - nominal.icp_dn) / (0.5 * (nominal.icp_up + nominal.icp_dn)) * 100,
+        "fit_reset_ps": blocks["reset"] * 1e12,
+        "fit_static_error_ps": nominal.static_error * 1e12,
+        "fit_r1_kohm": r1 / 1e3,
+        "fit_c1_pf": c1 * 1e12,
+        "fit_c2_pf": c2 * 1e12,
+        "fit_r3_kohm": r3 / 1e3,
+        "fit_c3_pf": c3 * 1e12,
+        "fit_filter_error_pct": blocks["filter"]["fit_error"] * 100,
+        "fit_vpreset_v": p.v_preset,
+        "fit_vlock_v": nominal.v_lock,
+        "fit_kvco_mhz_v": nominal.kvco / 1e6,
+        "fit_vco_points": float(points.count if points is not None else 0),
+        "fit_extreme_rounds": float(rounds),
+    })
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise fit.FitError(f"{name} is not finite")
+    if details is not None:
+        details.update(curves=curves, presets=presets, pump_sweep=swept)
+    return figures, nominal
+
+
+def noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept):
+    """Jitter, fractional spur and cold start figures.
+
+    The VCO noise estimate runs in ngspice beside the MASH run and the cold
+    start, which are Python.
+    """
+    figures = {}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        if use_plan:
+            vco_job = pool.submit(plan_vco_noise)
+        else:
+            log(f"vco noise estimate in band {band}")
+            vco_job = pool.submit(measure_vco_noise, corner, band)
+
+        log("mash run in lock with the measured offset and mismatch")
+        phase, _ = mash_run(nominal, SPUR_CYCLES)
+        mash_jitter = noise.jitter_from_phase(phase, nominal.f_ref, nominal.f_vco)
+        lines = noise.spurs(phase, nominal.f_ref)
+
+        log("cold start over the targets")
+        total, steps, worst = cold_start(p, curves, presets, swept)
+        vco_open, vco_1mhz = vco_job.result()
+
     # Add up the noise through the loop
-    if use_plan:
-        vco_open, vco_1mhz = plan_vco_noise()
-    else:
-        log(f"vco noise estimate in band {band}")
-        vco_open, vco_1mhz = measure_vco_noise(corner, band)
     figures["vco_pn_1mhz_dbc"] = vco_1mhz
-    linear, densities = jitter_budget(nominal, blocks["pump"], vco_open)
-    log("mash run in lock with the measured offset and mismatch")
-    phase, _ = mash_run(nominal, SPUR_CYCLES)
-    mash_jitter = noise.jitter_from_phase(phase, nominal.f_ref, nominal.f_vco)
+    linear, densities = jitter_budget(nominal, pump, vco_open)
+    log(f"allowance DIVIDER_ALLOWANCE_PS = {DIVIDER_ALLOWANCE_PS} ps for the dividers, PFD and buffers, "
+        f"not simulated")
     terms = {
         "vco": linear["vco"],
         "pump": linear["pump"],
@@ -371,7 +651,6 @@ def run_model(env, use_plan=False, details=None):
     write_densities(corner.workdir / "phase_noise.csv", densities, phase, nominal)
 
     # Find the largest line in the same run
-    lines = noise.spurs(phase, nominal.f_ref)
     if not lines:
         raise fit.FitError("no spectral peak found in the mash run")
     frequency, level, floor = lines[0]
@@ -380,39 +659,13 @@ def run_model(env, use_plan=False, details=None):
     figures["frac_spur_above_floor_db"] = level - floor
 
     # Time the cold start
-    log("cold start over the targets")
-    total, steps, worst = cold_start(p, curves, presets)
+    for line in lock.describe_times(p.f_ref):
+        log(line)
     figures["lock_time_us"] = total * 1e6
     for name, value in steps.items():
         figures[f"lock_{name}_us"] = value * 1e6
     figures["lock_worst_ghz"] = worst[1] / 1e9
-
-    # Report the fitted parameters
-    pump = blocks["pump"]
-    r1, c1, c2, r3, c3 = blocks["filter"]["values"]
-    figures.update({
-        "fit_icp_up_ua": pump["icp_up"] * 1e6,
-        "fit_icp_dn_ua": pump["icp_dn"] * 1e6,
-        "fit_offset_pct": pump["i_offset"] / (0.5 * (pump["icp_up"] + pump["icp_dn"])) * 100,
-        "fit_mismatch_pct": pump["mismatch"] * 100,
-        "fit_reset_ps": blocks["reset"] * 1e12,
-        "fit_static_error_ps": nominal.static_error * 1e12,
-        "fit_r1_kohm": r1 / 1e3,
-        "fit_c1_pf": c1 * 1e12,
-        "fit_c2_pf": c2 * 1e12,
-        "fit_r3_kohm": r3 / 1e3,
-        "fit_c3_pf": c3 * 1e12,
-        "fit_filter_error_pct": blocks["filter"]["fit_error"] * 100,
-        "fit_vpreset_v": p.v_preset,
-        "fit_vlock_v": nominal.v_lock,
-        "fit_kvco_mhz_v": nominal.kvco / 1e6,
-    })
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise fit.FitError(f"{name} is not finite")
-    if details is not None:
-        details.update(curves=curves, presets=presets)
-    return figures, nominal
+    return figures
 
 
 def main(argv=None):

@@ -87,6 +87,7 @@ def _header(corner, title):
 # Pump currents and noise
 
 PUMP_STATES = {"off": (0, 0), "up": (1, 0), "dn": (0, 1)}
+PUMP_GRID = np.linspace(0.30, 0.85, 12)
 
 
 def pump_deck(corner, vctrl):
@@ -95,7 +96,7 @@ def pump_deck(corner, vctrl):
     lines += [
         "* reference and pump, logic inputs through kit buffers",
         "xref iref vdd 0 cp_ref",
-        "xcp up upb dn dnb iref vctrl vdd 0 cp",
+        "xcp up upb dn dnb vdd iref vctrl vdd 0 cp",
         "xbup up up_in vdd 0 sg13g2_buf_1",
         "xbupb upb upb_in vdd 0 sg13g2_buf_1",
         "xbdn dn dn_in vdd 0 sg13g2_buf_1",
@@ -136,16 +137,41 @@ def fit_pump(corner, vctrl, echo=print):
 
     The noise deck prints its own currents, which must agree with the sweep.
     """
+    swept = sweep_pump(corner, echo)
+    return pump_noise(corner, vctrl, swept)
+
+
+def sweep_pump(corner, echo=print):
+    """UP, DN and offset currents (A) over PUMP_GRID from the pump bench's DC sweep."""
     for cell in ("cp", "cp_ref"):
         if not corner.has_cell(cell):
             raise MeasureError(f"cell {cell} is not in the corner's netlist")
-
-    # Take the currents from the pump bench's sweep
     pump_lib = load_bench_module("pump_lib")
-    grid = np.linspace(0.30, 0.85, 12)
     swept = pump_lib.pump_currents(str(corner.workdir / "pump"), str(corner.header),
-                                   str(corner.netlist), vctrls=grid, vdd=corner.vdd, echo=echo)
-    at = {name: float(np.interp(vctrl, swept["vctrl"], swept[name])) for name in ("iup", "idn", "ioff")}
+                                   str(corner.netlist), vctrls=PUMP_GRID, vdd=corner.vdd, echo=echo)
+    return {name: np.array(swept[name], dtype=float) for name in ("vctrl", "iup", "idn", "ioff")}
+
+
+def pump_at(swept, vctrl):
+    """Pump currents (A) and mismatch at vctrl, interpolated linearly in the DC sweep."""
+    grid = np.asarray(swept.get("vctrl", ()), dtype=float)
+    columns = [np.asarray(swept.get(name, ()), dtype=float) for name in ("iup", "idn", "ioff")]
+    if grid.ndim != 1 or grid.size < 2 or any(column.shape != grid.shape for column in columns):
+        raise MeasureError("pump sweep has no matching vctrl, UP, DN and offset columns")
+    if not all(np.all(np.isfinite(column)) for column in [grid] + columns) or np.any(np.diff(grid) <= 0):
+        raise MeasureError("pump sweep has a missing point or a vctrl that does not rise")
+    if not grid[0] - 1e-9 <= vctrl <= grid[-1] + 1e-9:
+        raise MeasureError(f"vctrl {vctrl:.3f} V lies outside the pump sweep, {grid[0]:.2f} to {grid[-1]:.2f} V")
+    iup, idn, ioff = (float(np.interp(vctrl, grid, column)) for column in columns)
+    if iup <= 0 or idn <= 0:
+        raise MeasureError(f"pump sign is wrong at {vctrl:.3f} V: up {iup:.3g} A, dn {idn:.3g} A")
+    return {"icp_up": iup, "icp_dn": idn, "i_offset": -ioff, "mismatch": (iup - idn) / (0.5 * (iup + idn))}
+
+
+def pump_noise(corner, vctrl, swept):
+    """Pump noise (A^2/Hz) of each held state at vctrl, checked against the sweep's currents there."""
+    at = pump_at(swept, vctrl)
+    at = {"iup": at["icp_up"], "idn": at["icp_dn"], "ioff": -at["i_offset"]}
 
     # Hold each pump state for .noise
     out = run_ngspice(corner, "model_pump", pump_deck(corner, vctrl),
@@ -157,8 +183,7 @@ def fit_pump(corner, vctrl, echo=print):
         noise[state] = (table[:, 0], table[:, 1] ** 2)
     pump = pump_summary(current, noise)
     check_currents(pump, at)
-    pump.update(icp_up=at["iup"], icp_dn=at["idn"], i_offset=-at["ioff"],
-                mismatch=(at["iup"] - at["idn"]) / (0.5 * (at["iup"] + at["idn"])))
+    pump.update(pump_at(swept, vctrl), sweep=swept, noise_vctrl=vctrl)
     return pump
 
 

@@ -3,6 +3,7 @@
 import numpy as np
 
 from . import mash
+from .params import F_REF
 from .timedomain import LoopSimulator
 
 # Sequencer timing in reference cycles, from the register and parameter defaults
@@ -16,12 +17,28 @@ SEARCH_SETTLE = 16
 SEARCH_COUNT = 192
 RECHECK = DWELL_CYCLES
 
-# VCO start and the first amp_ok, not simulated by this model
+# Cycles of the sequencer outside its dwells: the reset synchronizer, one in
+# IDLE and one in START that sees amp_ok, and the two flops that synchronize it
+RESET_SYNC_CYCLES = 2
+START_CYCLES = 1
+AMP_OK_SYNC_CYCLES = 2
+
+# The VCO's start from device noise at power-up, up to the first amp_ok, is
+# not simulated: the vco_startup bench starts the tank from a 30 fC kick. This
+# stays an allowance.
 AMPLITUDE_ALLOWANCE_S = 1.5e-6
 
-# Restart at the start-up code after a drop, with the bias already settled.
-# This is an allowance, not simulated.
-RETURN_ALLOWANCE_S = 0.5e-6
+# Return to the start-up code after the drop at the floor, from the blocks.
+# The gate steps with the filter bypassed and the fading tank grows again
+# once the gate is a code above the failing one. The slowest one-code step of
+# the replica-referred gate_bias took 119 ns (ss, 12 to 13, benches/checks/ladder.py
+# on the schematic), and the slowest 30 fC kick reached amp_ok in 12.8 ns
+# (vco_startup bench, CI run on 8ac1f15). The logic bench's walk case reads the
+# same name.
+GATE_STEP_SETTLE_S = 119e-9
+KICK_TO_AMP_OK_S = 12.8e-9
+RETURN_ALLOWANCE_S = (GATE_STEP_SETTLE_S + KICK_TO_AMP_OK_S
+                      + (AMP_OK_SYNC_CYCLES + START_CYCLES) / F_REF)
 
 SEARCH_RATIO = 8
 WINDOW = 32
@@ -32,11 +49,24 @@ def sequence_times(f_ref):
     """Time (s) of each step before acquisition."""
     t_ref = 1.0 / f_ref
     return {
-        "amplitude": AMPLITUDE_ALLOWANCE_S,
+        "amplitude": AMPLITUDE_ALLOWANCE_S + (RESET_SYNC_CYCLES + 1 + START_CYCLES + AMP_OK_SYNC_CYCLES) * t_ref,
         "walk": walk_cycles() * t_ref + RETURN_ALLOWANCE_S,
         "search": SEARCH_TRIALS * (SEARCH_SETTLE + SEARCH_COUNT) * t_ref,
         "recheck": RECHECK * t_ref,
     }
+
+
+def describe_times(f_ref):
+    """Lines that say which parts of the cold start are allowances and which are estimates."""
+    t_ref = 1.0 / f_ref
+    return [
+        f"allowance AMPLITUDE_ALLOWANCE_S = {AMPLITUDE_ALLOWANCE_S * 1e6:g} us for the VCO's start from "
+        f"device noise to the first amp_ok, not simulated",
+        f"walk of {walk_cycles()} cycles ({walk_cycles() * t_ref * 1e6:.3f} us) from the sequencer's dwells",
+        f"estimate RETURN_ALLOWANCE_S = {RETURN_ALLOWANCE_S * 1e9:.0f} ns for the return to the start-up code "
+        f"(gate step {GATE_STEP_SETTLE_S * 1e9:.0f} ns, kick to amp_ok {KICK_TO_AMP_OK_S * 1e9:.1f} ns, "
+        f"{AMP_OK_SYNC_CYCLES + START_CYCLES} cycles), from recorded block runs",
+    ]
 
 
 def walk_cycles(startup=STARTUP_CODE, floor=FLOOR_CODE, margin=MARGIN):

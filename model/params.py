@@ -64,6 +64,14 @@ class TuningCurve:
     def kvco(self, v):
         return self._slope(v)
 
+    def local_kvco(self, v, count=3):
+        """Slope at v of a quadratic through the count sweep points nearest to v, least squares beyond three."""
+        if self.vtune.size < 3:
+            raise ValueError(f"band {self.band}: a quadratic needs three points")
+        nearest = np.sort(np.argsort(np.abs(self.vtune - v), kind="stable")[:count])
+        local = np.polynomial.Polynomial.fit(self.vtune[nearest], self.freq[nearest], 2)
+        return float(local.deriv()(v))
+
     def vtune_at(self, f):
         """vtune at which the band runs at f, or None outside the swept range."""
         if not self.f_min <= f <= self.f_max:
@@ -93,6 +101,12 @@ class LoopParams:
     v_preset: float = PLAN["v_preset"]
     v_lock: float = PLAN["v_preset"]
     temperature: float = 300.15
+    static_error_override: float | None = None
+
+    def __post_init__(self):
+        override = self.static_error_override
+        if override is not None and not (np.isfinite(override) and abs(override) < self.t_ref):
+            raise ValueError(f"static error {override} s is not within one reference period")
 
     @property
     def t_ref(self):
@@ -109,6 +123,13 @@ class LoopParams:
 
     @property
     def static_error(self):
+        """fb edge minus ref edge (s) in lock, measured when given, else from the pump's balance."""
+        if self.static_error_override is not None:
+            return float(self.static_error_override)
+        return self.static_error_formula
+
+    @property
+    def static_error_formula(self):
         """fb edge minus ref edge (s) at which a cycle's pump charge is zero."""
         # Try the UP side first: UP runs for error + reset, DN for the reset only
         error = (self.icp_dn * self.t_reset - self.icp_up * self.t_reset

@@ -195,3 +195,57 @@ def test_noise_without_a_white_band_fails():
         fit.pump_noise_in_lock(pump_spectra(flat, flat, freq), LockPoint())
     with pytest.raises(fit.MeasureError):
         fit.split_flicker(freq, flat[:-1])
+
+
+# Pump currents at each lock point
+
+def linear_sweep(slope_up=0.02, slope_dn=-0.03):
+    """UP and DN that change by slope_up and slope_dn of 30 uA a volt, offset 6 uA."""
+    vctrl = np.linspace(0.30, 0.85, 12)
+    return {"vctrl": vctrl, "iup": 30e-6 * (1 + slope_up * (vctrl - 0.30)),
+            "idn": 30e-6 * (1 + slope_dn * (vctrl - 0.30)), "ioff": np.full(12, 6e-6)}
+
+
+def test_pump_currents_interpolated_at_the_lock_point():
+    print("UP and DN read at 0.6 V from a sweep that changes over vctrl")
+    at = fit.pump_at(linear_sweep(), 0.6)
+    assert at["icp_up"] == pytest.approx(30e-6 * (1 + 0.02 * 0.3), rel=1e-9)
+    assert at["icp_dn"] == pytest.approx(30e-6 * (1 - 0.03 * 0.3), rel=1e-9)
+    assert at["i_offset"] == pytest.approx(-6e-6)
+    assert at["mismatch"] == pytest.approx((0.006 + 0.009) / (1 + 0.5 * (0.006 - 0.009)), rel=1e-6)
+    low, high = fit.pump_at(linear_sweep(), 0.30), fit.pump_at(linear_sweep(), 0.85)
+    assert high["icp_up"] / low["icp_up"] == pytest.approx(1.011, rel=1e-9)
+    assert high["icp_dn"] / low["icp_dn"] == pytest.approx(1 - 0.0165, rel=1e-9)
+
+
+def test_pump_mismatch_sign_in_both_orders_of_the_sweep():
+    print("mismatch follows the stronger side at the lock point")
+    assert fit.pump_at(linear_sweep(0.05, -0.05), 0.8)["mismatch"] > 0
+    assert fit.pump_at(linear_sweep(-0.05, 0.05), 0.8)["mismatch"] < 0
+
+
+def test_pump_sweep_outside_or_garbled_fails():
+    print("a lock point outside the sweep, or a broken sweep, must fail")
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at(linear_sweep(), 0.29)
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at(linear_sweep(), 0.86)
+    broken = linear_sweep()
+    broken["iup"] = broken["iup"][:-1]
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at(broken, 0.6)
+    broken = linear_sweep()
+    broken["idn"][5] = np.nan
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at(broken, 0.6)
+    swapped = linear_sweep()
+    swapped["idn"] = -swapped["idn"]
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at(swapped, 0.6)
+    with pytest.raises(fit.MeasureError):
+        fit.pump_at({}, 0.6)
+
+
+def test_pump_grid_spans_the_lock_range():
+    print("the pump sweep covers vtune 0.30 to 0.85 V")
+    assert fit.PUMP_GRID[0] <= 0.30 and fit.PUMP_GRID[-1] >= 0.85

@@ -1,0 +1,1 @@
+* no cells: plan runs of the loop model simulate nothing
