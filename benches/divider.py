@@ -301,6 +301,134 @@ def flop_deck(header, vdd):
     return "\n".join(lines)
 
 
+# Delay from the MMD clock pair to fb
+
+FB_DELAY_VCO_HZ = 3.3e9
+FB_DELAY_AMPLITUDE = 1.8
+FB_DELAY_RATIO = 13
+FB_DELAY_PERIODS = 4
+FB_DELAY_CELLS = ("div2", "cml2cmos", "bias")
+FB_DELAY_VECTORS = ["qp", "qn", "mmd_clk", "fb"]
+
+
+def defines_cell(path, cell):
+    with open(path) as handle:
+        return any(line.split()[:2] == [".subckt", cell] for line in handle if line.strip())
+
+
+def fb_delay_includes(netlist):
+    """Check that the bench's netlist holds every cell of the delay deck; nothing more to include."""
+    missing = [cell for cell in FB_DELAY_CELLS if not defines_cell(netlist, cell)]
+    if missing:
+        raise MeasureError(f"divider: cells {', '.join(missing)} are not in {netlist}")
+    return []
+
+
+def fb_delay_deck(header, netlist, vdd, includes=(), ratio=FB_DELAY_RATIO, fvco=FB_DELAY_VCO_HZ,
+                  amplitude=FB_DELAY_AMPLITUDE):
+    clock = 2 / fvco
+    stop = (START_CYCLES + (FB_DELAY_PERIODS + 2) * ratio) * clock
+    lines = [
+        "* divider bench, delay from the MMD clock pair to fb",
+        f".include {os.path.abspath(header)}",
+        f".include {os.path.abspath(netlist)}",
+    ]
+    if not any(includes_stdcells(path) for path in (header, netlist)):
+        lines.append(f".include {corner.STDCELLS}")
+    lines += [f".include {path}" for path in includes]
+    lines += [
+        f".include {MMD}",
+        "* The shunt gives the MMD's dynamic nodes a DC path for the operating point.",
+        ".options method=trap rshunt=1e12",
+        "",
+        f"vsup vdd 0 {vdd}",
+        "",
+        "* Tank nodes swing around vdd from 100 ohm, starting at a peak so that div2 is clocked",
+        f"vtankp tankp 0 dc {vdd} sin({vdd} {amplitude / 2} {fvco:.6e} 0 0 90)",
+        f"vtankn tankn 0 dc {vdd} sin({vdd} {-amplitude / 2} {fvco:.6e} 0 0 90)",
+        "rsrcp tankp inp 100",
+        "rsrcn tankn inn 100",
+        "",
+        "* Dividers, buffers and bias as in the top level",
+        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        "cgate ib_gate 0 25f",
+        "xdiv2 inp inn ip in qp qn ib_div2 vdd 0 div2",
+        "xout ip in clk_out ib_out vdd 0 cml2cmos",
+        "cload clk_out 0 100f",
+        "xfbbuf qp qn mmd_clk ib_fb vdd 0 cml2cmos",
+        "xmmd mmd_clk p4 p3 p2 p1 p0 fb vdd 0 mmd",
+        "cfb fb 0 10f",
+        "",
+        "* Ratio held through kit buffers",
+    ]
+    for bit in range(5):
+        level = vdd if (ratio >> bit) & 1 else 0
+        lines += [f"vp{bit} psrc{bit} 0 {level}", f"rp{bit} psrc{bit} pin{bit} 1k",
+                  f"xbufp{bit} p{bit} pin{bit} vdd 0 sg13g2_buf_1"]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=12",
+        f"tran {clock / 2 / STEPS_PER_CYCLE:.6e} {stop:.6e}",
+        "wrdata fb_delay.txt " + " ".join(f"v({name})" for name in FB_DELAY_VECTORS),
+        "echo divider: fb delay run done",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def fb_delay_from_wave(path, vdd, periods=FB_DELAY_PERIODS):
+    """Delay of the last fb rising edges from the qp - qn crossing that clocked them.
+
+    Each fb edge is traced back to the last mmd_clk rising edge, and that edge
+    to the last rising crossing of qp - qn. A step that took a whole clock
+    period or more would be read one period short, which the retiming flop
+    and the buffer stay well clear of (together about 470 ps against the
+    606 ps clock period at tt).
+    """
+    time, (qp, qn, clock, fb) = read_wrdata(path, len(FB_DELAY_VECTORS))
+    crossings = rising_edges(time, qp - qn, 0.0)
+    clock_edges = rising_edges(time, clock, vdd / 2)
+    fb_edges = rising_edges(time, fb, vdd / 2)
+    if fb_edges.size < periods + 1 or clock_edges.size < 3 or crossings.size < 3:
+        raise MeasureError(f"{path}: {fb_edges.size} fb edges and {clock_edges.size} clock edges, "
+                           f"{periods + 1} and 3 needed")
+    period = float(np.median(np.diff(clock_edges[-periods * 4:])))
+    buffers, dividers = [], []
+    for edge in fb_edges[-periods:]:
+        before = clock_edges[clock_edges < edge]
+        if before.size == 0:
+            raise MeasureError("an fb edge has no clock edge before it")
+        cause = crossings[crossings < before[-1]]
+        if cause.size == 0:
+            raise MeasureError("a clock edge has no qp - qn crossing before it")
+        dividers.append(edge - before[-1])
+        buffers.append(before[-1] - cause[-1])
+    buffers, dividers = np.array(buffers), np.array(dividers)
+    total = buffers + dividers
+    if np.ptp(total) > 0.05 * period:
+        raise MeasureError(f"fb delay spreads by {np.ptp(total) * 1e12:.1f} ps over the last periods")
+    return {"buffer_s": float(np.mean(buffers)), "mmd_s": float(np.mean(dividers)),
+            "total_s": float(np.mean(total)), "spread_s": float(np.ptp(total)), "period_s": period}
+
+
+def fb_delay(workdir, header, netlist, vdd, echo=print):
+    """Delay from the MMD clock pair to fb on transistors, run in its own folder under workdir."""
+    folder = os.path.join(workdir, "fb_delay")
+    os.makedirs(folder, exist_ok=True)
+    wave = os.path.join(folder, "fb_delay.txt")
+    if os.path.exists(wave):
+        os.remove(wave)
+    fb_delay_includes(netlist)
+    output = run_ngspice(folder, "fb_delay", fb_delay_deck(header, netlist, vdd))
+    if "divider: fb delay run done" not in output:
+        raise MeasureError("fb delay transient did not finish")
+    return fb_delay_from_wave(wave, vdd)
+
+
 def main():
     parser = argparse.ArgumentParser(description="MMD divider bench")
     parser.add_argument("--fin", type=float, default=F_IN, help="input clock frequency in Hz")
@@ -378,6 +506,11 @@ def measure(args):
             if not (upward and downward):
                 raise MeasureError("the MASH sequence never crossed ratio 16 in both directions")
 
+        # Time fb from the MMD clock pair at the lock ratio
+        delay_parts = fb_delay(workdir, header, netlist, vdd)
+        print(f"divider: fb {delay_parts['total_s'] * 1e12:.1f} ps after the qp - qn crossing at ratio "
+              f"{FB_DELAY_RATIO}, of which cml2cmos {delay_parts['buffer_s'] * 1e12:.1f} ps", flush=True)
+
         found = set(changes_found(staircase_ratios + pattern_ratios, REQUIRED_CHANGES))
         found |= set(changes_found(mash_ratios, REQUIRED_CHANGES))
         if len(found) != len(REQUIRED_CHANGES):
@@ -401,6 +534,7 @@ def measure(args):
     if power is not None:
         print_figure("mmd_power_mw", power * 1e3, decimals=3)
     print_figure("input_period_ps", period * 1e12, decimals=1)
+    print_figure("fb_delay_ps", delay_parts["total_s"] * 1e12, decimals=1)
     return 0
 
 

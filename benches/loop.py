@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import agreement  # noqa: E402
 import loop_lib as lib  # noqa: E402
 from corner import CONTROL_LINES, STDCELLS, Corner, MeasureError, print_figure, report_time  # noqa: E402
 
@@ -32,17 +33,9 @@ SETTLE_WINDOW_S = 1e-6
 SETTLE_MAX_STEP = 250e-12
 SETTLE_COMPARED = 125
 
-# Estimates, not fitted: the load of vco_core on vtune (its 1 pF local C3 and
-# about 0.3 pF of varactor), and the divider's delay to fb, which moves only
-# the static phase
-VARACTOR_LOAD = 1.3e-12
-MMD_DELAY = 250e-12
+CTRL_OUTPUTS = ["pump_enable", "vgate_bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1",
+                "ladder0", "preset", "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1", "state0"]
 
-CTRL_OUTPUTS = ["vgate_bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0", "preset",
-                "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1", "state0"]
-
-
-CLOSED_CORNERS = ("tt",)
 
 
 def log(message):
@@ -131,13 +124,23 @@ def behav_frequency(fit, v):
     return fit["f0"] + fit["k1"] * dv + fit["k2"] * dv ** 2 + fit["k3"] * dv ** 3
 
 
+# fb drives the logic's clock-tree root as routed by the flow (tt Liberty and its
+# extraction): 28 fF of wire to a buf_16, which drives 94 fF of the next level
+FB_TREE_LINES = [
+    "* clock-tree root of the logic on fb",
+    "xfbroot fb_tree fb vdd 0 sg13g2_buf_16",
+    "cfbwire fb 0 28f",
+    "cfbtree fb_tree 0 94f",
+]
+
+
 # Settling run
 
 SETTLE_SAVED = ["ref", "fb", "vtune", "vctrl", "zero", "icp", "ratio", "preset", "lock", "state3", "state2",
                 "state1", "state0", "early", "late"]
 
 
-def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
+def settle_deck(corner, library, fit, n_int, phase_deg, v_preset, cvar, delay):
     vdd = corner.vdd
     lines = [
         "* jiafrac settling run",
@@ -154,7 +157,7 @@ def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
         "* pump, filter and lock sampler on transistors",
         "xpfd ref fb up upb dn dnb vdd 0 pfd",
         "xcpref iref vdd 0 cp_ref",
-        "xcp up upb dn dnb iref vcp vdd 0 cp",
+        "xcp up upb dn dnb pump_enable iref vcp vdd 0 cp",
         "* A zero-volt probe joins pump and filter. Without it the run stopped once",
         "* on a too-small time step at tt.",
         "vsense vcp vctrl 0",
@@ -165,14 +168,16 @@ def settle_deck(corner, library, fit, n_int, phase_deg, v_preset):
         "* The behavioural divider reads the ratio word as logic levels, so no buffer sits on P.",
         ("xvco vtune d_p4 d_p3 d_p2 d_p1 d_p0 fb vdd 0 behav_vco_div f0={f0:.6e} v0={v0:.4f} k1={k1:.6e} k2={k2:.6e} "
          "k3={k3:.6e} pinit={pinit} delay={delay:.3e} phase={phase:.2f} cvar={cvar:.3e}").format(
-            pinit=n_int, delay=MMD_DELAY, phase=phase_deg, cvar=VARACTOR_LOAD, **fit),
+            pinit=n_int, delay=delay, phase=phase_deg, cvar=cvar, **fit),
+        *FB_TREE_LINES,
         "",
         "* reset, and amp_ok held high because this run has no detector",
         f"vrst rstsrc 0 pwl(0 0 {SETTLE_RESET:.4e} 0 {SETTLE_RESET + 100e-12:.4e} {vdd})",
         "rrst rstsrc rst_a 1k",
         f"vamp amp_a 0 {vdd}",
         "",
-        *ctrl_lines(library, vdd, ["preset", "lock", "state3", "state2", "state1", "state0"], ["preset"]),
+        *ctrl_lines(library, vdd, ["preset", "pump_enable", "lock", "state3", "state2", "state1", "state0"],
+                    ["preset", "pump_enable"]),
         "",
         "* filter at the preset voltage",
         f".ic v(vctrl)={v_preset:.4f} v(vtune)={v_preset:.4f} v(xfilter.zero)={v_preset:.4f}",
@@ -226,14 +231,17 @@ def settle_measure(table, vdd, n_exact, fit):
 
     # Phase error and VCO frequency per ref cycle from the close on
     ref_after = ref[(ref > closed + T_REF) & (ref < t[-1] - T_REF)]
-    errors = lib.phase_errors(ref_after, fb, T_REF)
+    errors = lib.slipping_phase_errors(ref_after, fb, T_REF)
     f_vco = behav_frequency(fit, table["vtune"])
     freq_ppm = []
     for a, b in zip(ref_after[:-1], ref_after[1:]):
         grid = np.linspace(a, b, 65)
         freq_ppm.append((np.mean(np.interp(grid, t, f_vco)) / target - 1) * 1e6)
     window = t >= t[-1] - SETTLE_WINDOW_S
-    static = float(np.mean(errors[ref_after >= t[-1] - SETTLE_WINDOW_S]))
+    held = errors[ref_after >= t[-1] - SETTLE_WINDOW_S]
+    if held.size == 0 or not np.all(np.isfinite(held)):
+        raise MeasureError("the loop still slips cycles in the last window")
+    static = float(np.mean(held))
 
     # Find where the modulator takes over from the search ratio
     running = np.nonzero(ratios != 8)[0]
@@ -241,6 +249,8 @@ def settle_measure(table, vdd, n_exact, fit):
         raise MeasureError("the modulator never took over")
     landing = int(np.searchsorted(ref_after, fb_after[running[0]] + T_REF / 2))
     nearest = int(np.argmin(np.abs(fb_after - ref_after[landing])))
+    if not np.isfinite(errors[landing]):
+        raise MeasureError("the loop slips a cycle where the modulator takes over")
     return {
         "settle_ppm": abs(error_ppm),
         "signed_ppm": error_ppm,
@@ -260,14 +270,14 @@ def settle_measure(table, vdd, n_exact, fit):
     }
 
 
-def start_settling(corner, fit, n_int, n_frac, band, classc, v_preset):
+def start_settling(corner, fit, n_int, n_frac, band, classc, v_preset, cvar, delay):
     log(f"settling run: band {band}, ladder code {classc}, N = {n_int} + {n_frac}/2^20")
     library = build_cosim(corner, "ctrl_cosim", "ctrl_settle", {
         "MANUAL_RESET": 1, "BAND_RESET": band, "CLASSC_CODE_RESET": classc,
         "N_INT_RESET": n_int, "N_FRAC_RESET": n_frac})
     log("settling run: logic built, transient started")
     deck = corner.workdir / "settle.sp"
-    deck.write_text(settle_deck(corner, library, fit, n_int, 90.0, v_preset))
+    deck.write_text(settle_deck(corner, library, fit, n_int, 90.0, v_preset, cvar, delay))
     return lib.start_ngspice(str(deck), str(corner.workdir)), time.monotonic()
 
 
@@ -292,6 +302,10 @@ TEN_FIRST_STOP = 30e-9
 # At 6 ps the trapezoidal steps let the run stop once on a collapsed step at
 # vtune
 TEN_MAX_STEP = 3e-12
+# trtol 7 took 16% fewer steps than 3 in the judged pass at ss and moved its
+# phase errors by at most 6 ps. The earlier uic start stopped at 5 and 7, so a
+# stopped pass is repeated at 3.
+TEN_TRTOLS = (7, 3)
 TEN_KICK = 0.1
 TEN_PHASE_STEP = 1.0e-9
 TEN_DEADBAND = 25e-12
@@ -399,23 +413,24 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "",
         f"vsup vdd 0 {vdd}",
         "xtop ref_clk clk_out fb_clk amp_ok early late band2 band1 band0 ladder3 ladder2 ladder1 ladder0 "
-        "vgate_bypass preset p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
+        "vgate_bypass preset pump_en p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
         "",
         "* output load and logic input estimates",
         "cload clk_out 0 100f",
-        "cfb fb_clk 0 2f",
+        *[line.replace(" fb ", " fb_clk ") for line in FB_TREE_LINES],
         "camp amp_ok 0 2f",
         "cearly early 0 2f",
         "clate late 0 2f",
         "",
         *ref_lines,
         "",
-        "* band, ladder code, vgate filter and preset held at their lock values from 1 kohm sources",
+        "* band, ladder code, vgate filter, preset and pump enable held at their lock values from 1 kohm sources",
     ]
     levels = dict(zip(["band2", "band1", "band0"], cosim_word(s["band"], 3)))
     levels.update(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(s["classc"], 4)))
     levels["vgate_bypass"] = 0
     levels["preset"] = 0
+    levels["pump_en"] = 1
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
     lines += [
@@ -456,9 +471,10 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "set wr_singlescale",
         "set wr_vecnames",
         "set numdgt=12",
-        "* trtol 3, because the earlier uic start stopped in its first nanosecond at 5 and 7",
-        "set xtrtol=3",
+        f"set xtrtol={s['trtol']}",
+        *(first_pass_stops(vdd) if s.get("first_pass") else []),
         f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e}",
+        *(first_pass_resumes(vdd) if s.get("first_pass") else []),
         f"echo ten: {title} done",
         "wrdata {}.txt {}".format(title, " ".join(save)),
         "rusage totiter traniter tranpoints",
@@ -472,6 +488,24 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
 TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.xtop.vprobe)", "i(vsup)",
                "v(clk_out)", "v(xtop.vtune)", "v(xtop.p4_b)", "v(xtop.p3_b)", "v(xtop.p2_b)", "v(xtop.p1_b)",
                "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)"]
+
+
+def first_pass_stops(vdd):
+    """Breakpoint at the first low fb_clk after the settling time."""
+    return [f"stop when v(fb_clk) < {0.3 * vdd:.3f} when time > {TEN_SETTLE:.3e}"]
+
+
+def first_pass_resumes(vdd):
+    """Run on to the next rising fb_clk and a nanosecond beyond it, then end the pass."""
+    return [
+        "delete all",
+        f"stop when v(fb_clk) > {0.7 * vdd:.3f}",
+        "resume",
+        "let beyond = time[length(time) - 1] + 1e-9",
+        "delete all",
+        "stop when time > $&beyond",
+        "resume",
+    ]
 
 
 def first_pass_ref(vdd):
@@ -522,8 +556,23 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     settings = {"band": band, "classc": classc, "v_lock": v_lock, "n_int": n_int, "frac_top": frac_top,
                 "seed_top": seed_top, "library": library, "nodesets": ladder_op(corner, classc)}
 
+    # Try the looser truncation error first, and fall back if a pass stops
+    problems = []
+    for trtol in TEN_TRTOLS:
+        settings["trtol"] = trtol
+        try:
+            return ten_passes(corner, settings, static_error)
+        except MeasureError as problem:
+            problems.append(f"trtol {trtol}: {problem}")
+            log(f"ten-cycle run: failed at trtol {trtol}: {problem}")
+    raise MeasureError("; ".join(problems))
+
+
+def ten_passes(corner, settings, static_error):
+    """First pass to find the divider's edges, then the judged run, at one trtol."""
     # Find the divider's edges with a reference that follows it
     settings["enable_at"] = 1.0
+    settings["first_pass"] = True
     deck = corner.workdir / "ten_first.sp"
     deck.write_text(ten_deck(corner, "ten_first", first_pass_ref(corner.vdd), TEN_FIRST_STOP, settings,
                              ["v(ref_clk)", "v(xtop.ref)", "v(fb_clk)"]))
@@ -531,7 +580,7 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     text = lib.run_ngspice(str(deck), str(corner.workdir))
     if "ten: ten_first done" not in text:
         raise MeasureError("first pass did not finish")
-    log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s")
+    log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s at trtol {settings['trtol']}")
     first = lib.read_wrdata(str(corner.workdir / "ten_first.txt"), ["ref_clk", "ref", "fb"])
     half = corner.vdd / 2
     fb_first = lib.edge_times(first["time"], first["fb"], half)
@@ -549,6 +598,7 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     periodic = first_ref + T_REF * np.arange(TEN_CYCLES + 1)
     stop = periodic[-1] + T_REF / 2 + 1e-9
     settings["enable_at"] = start - 1.5e-9
+    settings["first_pass"] = False
     deck = corner.workdir / "ten.sp"
     deck.write_text(ten_deck(corner, "ten", replay_ref(corner.vdd, np.concatenate((replay, periodic)), stop),
                              stop, settings, TEN_VECTORS))
@@ -561,18 +611,20 @@ def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
     table = lib.read_wrdata(str(corner.workdir / "ten.txt"), TEN_SAVED)
     if table["time"][-1] < 0.999 * stop:
         raise MeasureError(f"ten-cycle run stopped at {table['time'][-1] * 1e9:.2f} ns")
-    return ten_measure(table, corner.vdd, first_ref + buffer_delay)
+    target = 2 * mash_cosim_n(settings["n_int"], settings["frac_top"]) * F_REF
+    return ten_measure(table, corner.vdd, first_ref + buffer_delay, target)
 
 
-def ten_measure(table, vdd, first_ref):
+def ten_measure(table, vdd, first_ref, target):
     """Figures of the ten-cycle run."""
     t = table["time"]
     half = vdd / 2
     ref = lib.edge_times(t, table["ref"], half)
     fb = lib.edge_times(t, table["fb"], half)
-    judged_ref = ref[ref > first_ref - T_REF / 4][:TEN_CYCLES]
-    if judged_ref.size != TEN_CYCLES:
-        raise MeasureError(f"{judged_ref.size} judged ref edges, expected {TEN_CYCLES}")
+    bounding_ref = ref[ref > first_ref - T_REF / 4][:TEN_CYCLES + 1]
+    if bounding_ref.size != TEN_CYCLES + 1:
+        raise MeasureError(f"{bounding_ref.size} judged ref edges, expected {TEN_CYCLES + 1}")
+    judged_ref = bounding_ref[:TEN_CYCLES]
 
     # Count VCO cycles in each divider period of the window
     vco = lib.edge_times(t, table["outp"] - table["outn"], 0.0)
@@ -599,6 +651,7 @@ def ten_measure(table, vdd, first_ref):
     return {
         "count_errors": errors,
         "counts": counts,
+        "freq_ppm": agreement.cycle_frequency_ppm(vco, bounding_ref, target),
         "commanded": commanded,
         "phase_error_s": phase,
         "charge_c": charge,
@@ -610,19 +663,6 @@ def ten_measure(table, vdd, first_ref):
 
 
 # Comparison with the model
-
-def response_error_pct(run, model, scale):
-    """rms difference of two per-cycle responses as % of a scale."""
-    run = np.asarray(run, dtype=float)
-    model = np.asarray(model, dtype=float)
-    if run.size == 0 or run.shape != model.shape:
-        raise MeasureError("responses do not pair up")
-    if not (np.all(np.isfinite(run)) and np.all(np.isfinite(model))):
-        raise MeasureError("a response holds a missing cycle")
-    if not scale > 0:
-        raise MeasureError("comparison scale must be positive")
-    return 100 * float(np.sqrt(np.mean((run - model) ** 2))) / scale
-
 
 def settle_comparison(settle, params, fit):
     """Model run from the filter state where the modulator took over, against the run.
@@ -646,18 +686,15 @@ def settle_comparison(settle, params, fit):
     model = simulator.run(cycles, settle["state_at_landing"], settle["phase_error_s"][start],
                           moduli=settle["moduli_from_landing"])
     run = settle["freq_error_ppm"][start:start + cycles]
-    scale = float(np.max(np.abs(run)))
-    return response_error_pct(run, model["freq_error_ppm"][:cycles], scale), run[0]
+    return agreement.settle_agreement(run, model["freq_error_ppm"][:cycles]), run[0]
 
 
 def step_comparison(ten, params, static_error):
-    """Model phase-step response with the run's ratios, against the ten-cycle run."""
-    from model.timedomain import phase_step_response
-
-    run = ten["phase_error_s"]
-    step = run[0] - static_error
-    model = phase_step_response(params, run[0] - params.static_error, TEN_CYCLES, moduli=ten["commanded"])
-    return response_error_pct(run, model["phase_error_s"][:run.size], abs(step)), step
+    """Model frequency after the phase step with the run's ratios, against the ten-cycle run."""
+    run = ten["freq_ppm"]
+    model = agreement.step_model(params, ten["phase_error_s"][0], run.size, ten["commanded"],
+                                 static_error=static_error)
+    return agreement.step_agreement(run, model[:run.size]), ten["phase_error_s"][0] - static_error
 
 
 # Plot of the settling run
@@ -714,10 +751,18 @@ def loop_work(corner, nominal, details):
     results = {}
     failures = []
 
+    # Take the vtune load, the divider delay and the pump's static error from the blocks
+    cvar = agreement.vtune_load_capacitance(corner, v_lock)
+    delay = agreement.divider_delay(corner)
+    static_blocks = agreement.static_error(corner, v_lock, band)
+    log(f"vtune load {cvar * 1e12:.3f} pF, divider delay {delay * 1e12:.0f} ps, "
+        f"pump static error {static_blocks * 1e12:.0f} ps")
+    model_params = agreement.with_static_error(nominal, static_blocks)
+
     # Start the settling run, which runs beside the ten-cycle run unless LOOP_JOBS is 1
     settle_job = None
     try:
-        settle_job = start_settling(corner, fit, n_int, n_frac, band, classc, nominal.v_preset)
+        settle_job = start_settling(corner, fit, n_int, n_frac, band, classc, nominal.v_preset, cvar, delay)
         if os.environ.get("LOOP_JOBS", "2") == "1":
             lib.finish_ngspice(settle_job[0])
     except (MeasureError, subprocess.SubprocessError) as problem:
@@ -730,7 +775,7 @@ def loop_work(corner, nominal, details):
         frac_top = n_frac >> 9
         n_ten = mash_cosim_n(n_int, frac_top)
         v_ten = curves[band].vtune_at(2 * n_ten * F_REF)
-        ten = ten_cycle_run(corner, band, classc, v_ten, n_int, frac_top, nominal.static_error)
+        ten = ten_cycle_run(corner, band, classc, v_ten, n_int, frac_top, static_blocks)
         for name in ("count_errors", "power_mw", "duty_pct"):
             results[name] = ten[name]
         log("ten-cycle run: counts " + " ".join(map(str, ten["counts"])) + ", commanded "
@@ -751,7 +796,7 @@ def loop_work(corner, nominal, details):
             log(f"settling run: {settle['signed_ppm']:.2f} ppm over the last {SETTLE_WINDOW_S * 1e6:.1f} us, "
                 f"state {settle['state_end']}, lock {int(settle['lock_end'])}, "
                 f"static error {static_error * 1e12:.0f} ps, vtune {settle['vtune_end']:.4f} V")
-            error, f_error = settle_comparison(settle, nominal, fit)
+            error, f_error = settle_comparison(settle, model_params, fit)
             results["settle_error_pct"] = error
             log(f"settling run: model compared from {f_error:.0f} ppm over {SETTLE_COMPARED} cycles")
         except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
@@ -764,9 +809,16 @@ def loop_work(corner, nominal, details):
                                                   TEN_DEADBAND)
             results["wrong_sign_cycles"] = wrong
             log(f"ten-cycle run: {judged} cycles judged for sign")
+        except (MeasureError, ValueError, RuntimeError) as problem:
+            failures.append(f"ten-cycle sign: {problem}")
+
+    # Compare the step with the model at the blocks' static error
+    if ten is not None:
+        try:
             params = nominal.with_values(n=n_ten, v_lock=v_ten, kvco=float(curves[band].kvco(v_ten)))
-            error, step = step_comparison(ten, params, static_error)
+            error, step = step_comparison(ten, params, static_blocks)
             results["step_error_pct"] = error
+            log("ten-cycle run: frequency (ppm) " + " ".join(f"{f:.0f}" for f in ten["freq_ppm"]))
             log(f"ten-cycle run: step of {step * 1e12:.0f} ps compared with the model")
         except (MeasureError, ValueError, RuntimeError) as problem:
             failures.append(f"ten-cycle comparison: {problem}")
@@ -790,19 +842,16 @@ def main(argv):
 def run(mode, started):
     from model import bench as model_bench
 
-    # Refuse the corners whose whole-loop runs are not closed yet
-    # The settling and ten-cycle runs have been brought up at tt only, so the
-    # other corners fail at once instead of spending an hour of CPU on them.
+    # Refuse a run without a corner
     corner_name = os.environ.get("SIGNOFF_CORNER", "")
-    if mode == "loop" and corner_name not in CLOSED_CORNERS:
-        print(f"loop: the whole-loop runs are not closed at corner {corner_name or '(unset)'} yet, "
-              f"only at {', '.join(CLOSED_CORNERS)}", file=sys.stderr)
+    if not corner_name:
+        print("loop: no corner given (unset)", file=sys.stderr)
         return 1
 
     try:
         corner = Corner.from_env(bench=mode)
         details = {}
-        figures, nominal = model_bench.run_model(os.environ, details=details)
+        figures, nominal = model_bench.run_model(os.environ, details=details, loop_only=(mode == "loop"))
     except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
         print(f"loop: model failed: {problem}", file=sys.stderr)
         return 1

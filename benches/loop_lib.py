@@ -144,6 +144,22 @@ def phase_errors(ref_edges, fb_edges, period):
     return np.array(errors)
 
 
+def slipping_phase_errors(ref_edges, fb_edges, period):
+    """fb edge minus the ref edge, or NaN for a ref edge with no fb edge within half a period.
+
+    Acquisition from a far preset can slip cycles, and those cycles carry no
+    phase error.
+    """
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size == 0 or fb_edges.size == 0:
+        raise MeasureError("no ref or fb edges")
+    nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - ref_edges[:, None]), axis=1)]
+    errors = nearest - ref_edges
+    errors[np.abs(errors) >= period / 2] = np.nan
+    return errors
+
+
 def paired_phase_errors(ref_edges, fb_edges, period):
     """fb edge minus ref edge, pairing edges in order from the fb edge nearest the first ref edge.
 

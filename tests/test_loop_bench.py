@@ -60,23 +60,6 @@ def test_mash_cosim_n():
     assert loop.mash_cosim_n(13, 409) == pytest.approx(13 + (409 * 512 + 1) / 2 ** 20)
 
 
-def test_response_error_known():
-    run = np.array([100.0, 50.0, 20.0, 0.0])
-    model = run + np.array([10.0, -10.0, 10.0, -10.0])
-    assert loop.response_error_pct(run, model, 100.0) == pytest.approx(10.0)
-    assert loop.response_error_pct(model, run, 100.0) == pytest.approx(10.0)
-    assert loop.response_error_pct(run, 2 * run, 100.0) > 50
-
-
-def test_response_error_bad_input():
-    with pytest.raises(lib.MeasureError):
-        loop.response_error_pct([1.0, 2.0], [1.0], 1.0)
-    with pytest.raises(lib.MeasureError):
-        loop.response_error_pct([1.0, np.nan], [1.0, 2.0], 1.0)
-    with pytest.raises(lib.MeasureError):
-        loop.response_error_pct([1.0], [1.0], 0.0)
-
-
 def test_replay_reference_edges():
     lines = loop.replay_ref(1.2, [1e-9, 9e-9], 20e-9)
     text = lines[1]
@@ -100,12 +83,6 @@ def test_behav_fit_three_points_is_quadratic():
     assert fit["k2"] == pytest.approx(60e6, rel=1e-5)
     with pytest.raises(lib.MeasureError):
         loop.behav_fit(Curve([0.5], [3.3e9]), 0.5)
-
-
-def test_loop_refuses_corner_not_closed(monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss")
-    assert loop.main(["loop.py", "loop"]) == 1
-    assert "not closed at corner ss" in capsys.readouterr().err
 
 
 def test_loop_refuses_missing_corner(monkeypatch, capsys):

@@ -118,6 +118,19 @@ def test_phase_errors_missing_fb():
         lib.phase_errors([1e-9, 9e-9], [1.2e-9], period)
 
 
+def test_slipping_phase_errors():
+    period = 8e-9
+    ref = period * np.arange(4)
+    fb = np.array([0.7e-9, period - 0.4e-9, 3 * period + 1.1e-9])
+    errors = lib.slipping_phase_errors(ref, fb, period)
+    assert errors[0] == pytest.approx(0.7e-9)
+    assert errors[1] == pytest.approx(-0.4e-9)
+    assert np.isnan(errors[2])
+    assert errors[3] == pytest.approx(1.1e-9)
+    with pytest.raises(lib.MeasureError):
+        lib.slipping_phase_errors(ref, [], period)
+
+
 def test_cycle_charge_pulse_and_offset():
     period = 1 / F_REF
     t = np.linspace(0, 3 * period, 30001)

@@ -60,3 +60,48 @@ With the replica-referred ``gate_bias`` (108 MOS devices, a floating class-AB co
 The settling run at tt with the tuning curve of the short VCO points held 47.97 ppm over its last microsecond at 4.5 µs, against 14.9 ppm with the chain-read curve. Read in 0.25 µs windows, the error fell from 420 ppm at 1 µs to 33 ppm at 4.25 µs with a time constant of about 1.3 µs, which is the R1 C1 tail after the pull of ratio 8 at the start of acquisition (see above). The run now lasts 6 µs. At ladder code 11 it then held 23.8 ppm and took 47.3 CPU-minutes for the whole bench, 28.2 minutes of wall time (``signoff sim``, tt).
 
 In the same run the ten-cycle comparison with the model gave 13.3% against 1.85% in the CI run on 4bff497, within the 20% of the row. The step and its normalisation are reworked with the agreement measures in the next part of the corner work.
+
+Loop at ss and ff, and the cost of the ten-cycle run
+----------------------------------------------------
+
+The loop bench was first run at ss and ff with the code of the CI run on 5ebc447, before the pump enable and the later preset release (``signoff sim signoff/jiafrac.toml loop --corner ss`` and ``--corner ff``, side by side with nothing else on the machine). At ss every row was met: settle_ppm 36.0 (band 1, class-C code 13), count_errors 0, wrong_sign_cycles 0, step_error_pct 6.8, settle_error_pct 1.7, power_mw 6.68 and duty_pct 49.9. The bench took 31.2 CPU-minutes and 18.0 minutes of wall time, of which the model took 5 minutes, the settling run 766 s and the ten-cycle run 175 s and 582 s. At ff the ten-cycle run counted exactly and the settling run ran through, but its measurement failed with "no fb edge within half a period of ref at 0.612 µs". The preset there lies 4854 ppm below the lock point, and the loop slipped seven cycles while it pulled in. The settling measure now leaves a slipped cycle without a phase error and fails only when a slip falls at the landing of the modulator or in the judged window. Read again in this way, the same ff run held 23.5 ppm.
+
+Copies of the judged pass of the ss ten-cycle run (the ``ten.sp`` deck of that bench run) were run once each with one setting changed, one thread each, while other work shared the machine. The count of time points is the measure, because CPU time varied with the load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Time points
+     - CPU time (s)
+     - Largest change of the ten phase errors (ps)
+   * - committed: trap, 3 ps maximum step, trtol 3
+     - 40,781
+     - 582 (in the bench)
+     - 0
+   * - 5 ps maximum step
+     - 37,778
+     - 535
+     - 8.4
+   * - 10 ps maximum step
+     - 38,273
+     - 546
+     - 10.0
+   * - Gear, 5 ps maximum step
+     - 51,884
+     - 683
+     - 42
+   * - trtol 7
+     - 34,149
+     - 490
+     - 6.0
+   * - reltol 2e-3
+     - 43,146
+     - 571
+     - 6.7
+   * - trtol 7 and reltol 2e-3
+     - 34,086
+     - 457
+     - 9.5
+
+The maximum step is not what limits the run, because ngspice's truncation error already holds the step near 2.7 ps, and neither the step nor reltol saved time. trtol 7 took 16% fewer points, and the bench now runs both passes at trtol 7 and repeats them at trtol 3 if a pass stops. The counts, power and duty did not change in any copy. The first pass now ends a nanosecond after the first rising fb_clk after 8 ns (ngspice breakpoints on fb_clk) instead of at 30 ns, which took about half of its time at ss and ff, where that edge came at 15.5 to 16.4 ns. The co-simulated modulator clocks only on fb_clk, so its events were not a cost worth cutting.
