@@ -490,6 +490,9 @@ TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.
                "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)"]
 
 
+FIRST_PASS_BREAKPOINTS = 3
+
+
 def first_pass_stops(vdd):
     """Breakpoint at the first low fb_clk after the settling time."""
     return [f"stop when v(fb_clk) < {0.3 * vdd:.3f} when time > {TEN_SETTLE:.3e}"]
@@ -577,7 +580,7 @@ def ten_passes(corner, settings, static_error):
     deck.write_text(ten_deck(corner, "ten_first", first_pass_ref(corner.vdd), TEN_FIRST_STOP, settings,
                              ["v(ref_clk)", "v(xtop.ref)", "v(fb_clk)"]))
     started = time.monotonic()
-    text = lib.run_ngspice(str(deck), str(corner.workdir))
+    text = lib.run_ngspice(str(deck), str(corner.workdir), breakpoints=FIRST_PASS_BREAKPOINTS)
     if "ten: ten_first done" not in text:
         raise MeasureError("first pass did not finish")
     log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s at trtol {settings['trtol']}")

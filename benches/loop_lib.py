@@ -280,18 +280,38 @@ def start_ngspice(deck, workdir):
     return corner.start_ngspice(deck, workdir, os.path.splitext(os.path.basename(deck))[0] + ".log")
 
 
-def finish_ngspice(job):
-    """Wait for a started deck. Fails on any error line or exit code."""
-    process, log = job
-    text = corner.finish_ngspice(process, log)
+def check_log(text, name, breakpoints=0):
+    """Refuse an ngspice log with an error line.
+
+    A deck that sets breakpoints with stop when says how many it sets, and
+    exactly that many may interrupt the transient, each announced by its own
+    "condition met" line.
+    """
+    met = 0
+    interrupted = 0
     for line in text.splitlines():
         low = line.lower()
+        if "condition met: stop" in low:
+            met += 1
+            continue
+        if "simulation interrupted" in low:
+            interrupted += 1
+            if interrupted <= met <= breakpoints:
+                continue
         if (low.startswith("error") or "fatal" in low or "simulation interrupted" in low
                 or "timestep too small" in low or "aborted" in low):
-            raise MeasureError(f"ngspice: {line.strip()} (see {log.name})")
+            raise MeasureError(f"ngspice: {line.strip()} (see {name})")
+    if met != breakpoints:
+        raise MeasureError(f"ngspice met {met} of the deck's {breakpoints} breakpoints (see {name})")
     return text
 
 
-def run_ngspice(deck, workdir):
+def finish_ngspice(job, breakpoints=0):
+    """Wait for a started deck. Fails on any error line or exit code."""
+    process, log = job
+    return check_log(corner.finish_ngspice(process, log), log.name, breakpoints)
+
+
+def run_ngspice(deck, workdir, breakpoints=0):
     """Run one deck in batch mode in workdir. Fails on any error line or exit code."""
-    return finish_ngspice(start_ngspice(deck, workdir))
+    return finish_ngspice(start_ngspice(deck, workdir), breakpoints)

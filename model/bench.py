@@ -285,6 +285,22 @@ def refine_extremes(p, curves, presets, pump, measure):
     raise fit.FitError(f"the bandwidth extremes still lack {LOCAL_POINTS} points after {REFINE_ROUNDS} rounds")
 
 
+def refine_lock_point(p, curves, presets, pump, measure, target):
+    """Give every band that can hold target LOCAL_POINTS points around its lock point, then judge the bandwidth."""
+    pairs = []
+    for band in lock.candidate_bands(presets, target, p.f_ref):
+        v_lock = curves[band].vtune_at(target)
+        if v_lock is None:
+            raise fit.FitError(f"band {band} does not reach {target / 1e9:.4f} GHz")
+        pairs += [(band, v) for v in local_points_needed(curves[band], v_lock)]
+    if pairs:
+        log("more VCO points at the lock point of N: " + ", ".join(f"band {b} {v:.3f} V" for b, v in pairs))
+        for (band, v), freq in zip(pairs, measure(pairs)):
+            curve = curves[band]
+            curves[band] = TuningCurve(band, list(curve.vtune) + [v], list(curve.freq) + [freq])
+    return sweep_bandwidth(p, curves, presets, pump)
+
+
 def plan_vco():
     """Eight bands 2% apart below 3.58 GHz, Kvco 220 MHz/V, centred at 0.575 V."""
     curves = {}
@@ -513,9 +529,11 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     the frequency of every measured band at the preset voltage, and
     "pump_sweep", the pump's currents over vctrl.
 
-    loop_only skips the VCO noise estimate, the MASH run and the cold start,
-    and so the jitter, spur and lock time figures. The blocks, the bandwidth
-    and the LoopParams are the same as in a whole run.
+    loop_only skips the pump and VCO noise estimates, the MASH run and the
+    cold start, and so the jitter, spur and lock time figures. It adds VCO
+    points only around the lock point of N, so its bandwidth extremes rest on
+    three-point curves elsewhere, and its Kvco at N can differ slightly from
+    a whole run's, which may add points there for an extreme.
     """
     corner = fit.Corner(env)
     n = target_n(env)
@@ -539,11 +557,15 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
             raise fit.FitError("plan tuning curves cannot take more points")
         return points.frequencies(pairs, parallel=PARALLEL - 1)
 
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        pump_job = pool.submit(pump_noise_at, corner, v_noise, swept, use_plan)
-        rows, rounds = refine_extremes(p, curves, presets, swept, measure)
-        pump = pump_job.result()
-    log(f"pump noise held at vctrl {v_noise:.3f} V")
+    if loop_only:
+        pump = None
+        rows, rounds = refine_lock_point(p, curves, presets, swept, measure, target), 0
+    else:
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            pump_job = pool.submit(pump_noise_at, corner, v_noise, swept, use_plan)
+            rows, rounds = refine_extremes(p, curves, presets, swept, measure)
+            pump = pump_job.result()
+        log(f"pump noise held at vctrl {v_noise:.3f} V")
     if points is not None:
         log(f"{points.count} VCO points took {points.bench.cpu:.0f} CPU-s")
 

@@ -252,3 +252,19 @@ def test_paired_errors_slip_and_missing():
         lib.paired_phase_errors(ref, np.array([0.1e-9, 2.5 * period, 3.6 * period]), period)
     with pytest.raises(lib.MeasureError):
         lib.paired_phase_errors(ref, np.array([4.5e-9, 12.5e-9, 20.5e-9]), period)
+
+
+def test_check_log_breakpoints():
+    clean = "ngspice run\nten: done\n"
+    assert lib.check_log(clean, "x.log") == clean
+    stopped = ("1 : condition met: stop when v(a) < 0.3\ntran simulation interrupted\n"
+               "2 : condition met: stop when v(a) > 0.8\nsimulation interrupted\n")
+    assert lib.check_log(stopped, "x.log", breakpoints=2) == stopped
+    with pytest.raises(lib.MeasureError):
+        lib.check_log(stopped, "x.log")
+    with pytest.raises(lib.MeasureError):
+        lib.check_log(stopped, "x.log", breakpoints=3)
+    with pytest.raises(lib.MeasureError):
+        lib.check_log("tran simulation interrupted\n", "x.log", breakpoints=1)
+    with pytest.raises(lib.MeasureError):
+        lib.check_log(stopped + "doAnalyses: TRAN:  Timestep too small\n", "x.log", breakpoints=2)

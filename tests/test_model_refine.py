@@ -193,3 +193,25 @@ def test_loop_only_skips_noise_and_lock(tmp_path):
     assert nominal.n == pytest.approx(13.2)
     assert nominal.f_vco == pytest.approx(3.3e9)
     assert figures["fit_vlock_v"] == pytest.approx(nominal.v_lock)
+
+
+def test_loop_only_points_sit_at_the_lock_point_of_n():
+    print("only the bands that can hold N get points, and only around its lock point")
+    curves, presets, truth = bands_with_slopes({band: 220e6 for band in range(2, 7)})
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return [truth[band](v) for band, v in pairs]
+
+    target = 2 * 13.2 * 125e6
+    rows = bench.refine_lock_point(LoopParams(), curves, presets, None, measure, target)
+    chosen = set(bench.lock.candidate_bands(presets, target, 125e6))
+    assert chosen and {band for band, _ in asked} == chosen
+    for band in chosen:
+        v_lock = curves[band].vtune_at(target)
+        assert curves[band].vtune.size >= 5
+        assert bench.local_points_needed(curves[band], v_lock) == []
+    assert rows
+    with pytest.raises(fit.FitError):
+        bench.refine_lock_point(LoopParams(), curves, presets, None, measure, 5e9)
