@@ -7,7 +7,7 @@ jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% a
 Operation
 =========
 
-After reset the logic holds the VCO in band 4 with the gate bias at the start-up code, which is above threshold, bypasses the filter on vgate and presets the loop filter to about 0.57 V. The ladder register resets to code 14 (0.98 V at tt). Code 15 ties vgate to the supply, and the benches start the core there. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The ladder then returns to the start-up code, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The filter on vgate is then engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. Lock is reported after 512 reference cycles in which the lock sampler flagged no phase error outside its window.
+After reset the logic holds the VCO in band 4 with the gate bias at the start-up code, which is above threshold, bypasses the filter on vgate and presets the loop filter to about 0.57 V. The ladder register resets to code 14 (0.98 V at tt). Code 15 ties vgate to the supply, and the benches start the core there. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The ladder then returns to the start-up code, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The filter on vgate is then engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. The pump stays disabled and the filter on its preset until the modulator's ratio N has reached the divider, which is 6 reference cycles after the loop closes in the logic bench. The pump is then enabled and preset released in the same cycle, and opening the loop reverses both at once. Lock is reported after 512 reference cycles, counted from that release, in which the lock sampler flagged no phase error outside its window.
 
 If amp_ok drops after the class-C code is set, in the search or the recheck, the ladder returns to the start-up code, comes down to one code above the code that dropped, and the band search runs again, because one code moves the frequency by about half a search step. A drop at the start-up code itself ends in NO_START with the ceiling flag set. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
 
@@ -23,7 +23,7 @@ vdd, vss     supply    1.2 V ±5%
 psel ...     APB3      register bus on ref_clk (in the logic, ``jiafrac_ctrl``)
 ============ ========= =====================================================
 
-The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], vgate_bypass, preset and P[4:0] from it through kit buffer cells.
+The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], vgate_bypass, preset, pump_en and P[4:0] from it through kit buffer cells.
 
 Registers
 =========
@@ -74,7 +74,7 @@ div2, cml2cmos   CML master-slave divide-by-2 with rppd loads and clock inputs A
 bias             constant-gm beta multiplier, three 50 µA outputs and a 2 µA output for gate_bias
 div23, mmd       TSPC 2/3 cells with range extension, ratios 8 to 31, P registered inside the MMD
 pfd              two sg13g2_dfrbp_1 with a NAND reset
-cp, cp_ref       current-steering pump, Icp about 29 µA at tt with a 20% offset sink, V/R reference matched to R1
+cp, cp_ref       current-steering pump, Icp about 29 µA at tt with a 20% offset sink, V/R reference matched to R1; en low steers every source to the dump node
 loop_filter      R1 18 kΩ, C1 90 pF, C2 3 pF, R3 3 kΩ (C3, 1 pF, is the local cmim inside vco_core), preset switch to 0.48 vdd
 lock_sampler     kit cells, window about -0.08 to +3.5 ns of fb lag around the 1.7 ns static error
 peak_det         source-follower rectifier behind a cmim divider (0.38 of the swing) with a replica reference, threshold about 0.8 V differential peak

@@ -34,3 +34,13 @@ The third ``gate_bias`` refers every tap to the thick-oxide replica and puts the
 - Corner list of the block checks. Cause: ``run.py`` refused its own default list of corners on Python 3.11, because argparse checks a ``nargs="*"`` default against ``choices``. Fix: the corners are checked by the script, in ``run.py`` and in ``ladder.py``.
 
 The step time and the room above the class-C code at ss stay open. The next attempt is the upper ladder from a small thick-oxide rail of about 1.8 V, pumped from ``ref_clk`` and filtered, which the architecture names as the option that gives the start-up code room above vdd.
+
+Loop at every corner
+====================
+
+The ``loop`` bench was brought up at ss and ff with the pump enable, the later preset release and the agreement measures of this part. The loop notes, section Loop at ss and ff, have the runs behind each item.
+
+- Slipped cycles in the settling measure. Cause: at ff the preset lies about 4900 ppm below the lock point, the loop slips a few cycles while it pulls in, and the settling measure failed on the first reference edge without an fb edge within half a period. Fix: a slipped cycle carries no phase error, and the measure fails only when a slip falls at the modulator's landing or in the judged window.
+- Pass gates on the switch gates. Cause: the first pump enable gated the four switch drives, which loaded the PFD outputs and moved the static error by 10 ps, the reset pulse by 17 ps and the window edges by one step at tt. Fix: the switches drive a common node that two pass gates steer to vctrl or to the dump node, and the PFD sees its old load.
+- Agreement by phase error. Cause: the ten-cycle run's ratios move fb by about 121 ps a cycle whatever the loop gain, so the phase-error comparison moved by only 4 to 8% for half or twice the gain. Fix: the step is compared on the VCO frequency of each reference cycle, as its change from the first judged cycle, and the settling run on its frequency error, each against the run's own rms.
+- Kvco from a quadratic through five points. Cause: a least-squares quadratic through a band's five points is pulled by its ends 0.25 V away and missed a known cubic curve by 13%. Fix: Kvco at a lock point comes from the three nearest points.

@@ -127,7 +127,7 @@ The first loop was built as schematics and run at every corner. Its netlists, be
      - The pump had no enable and ran during the band search, which pulled vtune about 85 mV below the preset and counted every band 20 to 27 MHz low.
      - high
      - An ``en`` input on ``cp`` from the logic's pump enable through a kit buffer.
-     - Not built yet, listed in ``signoff/pending`` (pump-controls).
+     - Own row search_offset (``pfd_cp`` bench, every corner): a band-search trial with the transistor pump disabled, the filter on its preset and fb at the search ratio, read against the same filter without a pump. The trial logs the offset with the pump enabled as well.
    * - R14
      - The ``vco`` bench read each point 3 to 7.5 ns after its start, before the gate feeds and the section bias had settled, and counted a decaying point at ss as held.
      - medium
@@ -137,27 +137,27 @@ The first loop was built as schematics and run at every corner. Its netlists, be
      - The model weighted the pump's whole noise by its on-time, which overstates its flicker part by about 6 dB.
      - medium
      - Split each held state's spectrum into flicker and white parts, weighted by the square of the on-time and by the on-time.
-     - Not built yet, listed in ``signoff/pending`` (pump-noise-split).
+     - ``tests/test_model_noise.py`` and ``tests/test_model_fit.py``: flat and 1/f pump spectra with a set on-time, each term of the output noise against its closed form, and N in place of 2N, which must fail. Row jitter (``model`` bench).
    * - R16
      - The agreement measures could not fail: normalised by the step or by the largest value of the run, a model with half or twice the loop gain still agreed within 3 to 17%.
      - medium
      - Normalise to the response's own change, so that a model of half or twice the gain misses 20%.
-     - Not built yet, listed in ``signoff/pending`` (agreement_step, agreement_settle).
+     - ``tests/test_agreement.py``: a model with half and with twice the pump current or Kvco misses both measures by more than 20% (30 to 93%), and the same model passes. Rows agreement_step and agreement_settle (``loop`` bench, every corner).
    * - R17
      - The settling run, the model and the transistors were three different loops (vtune load, divider delay and static error each taken differently).
      - medium
      - Take the vtune load from the same cells as the model's fit, the divider delay from the divider bench and the static error from ``pfd_cp``, at the corner.
-     - Not built yet, listed in ``signoff/pending`` (agreement_settle).
+     - The ``loop`` bench takes the load from an AC run of the model's filter-fit cells, the delay from the ``divider`` bench's fb delay deck and the static error from the ``pfd_cp`` bench's lock runs, all at the corner, and logs each. Rows agreement_step and agreement_settle.
    * - R18
      - The bandwidth at ss (1.39 MHz against 1.40) lay inside the method's error, because the pump currents came from one vctrl and Kvco from three points.
      - medium
-     - Interpolate the swept pump currents at each lock point and take Kvco from at least five points in the bands that set the extremes.
-     - Not built yet, listed in ``signoff/pending`` (bandwidth-method).
+     - Interpolate the swept pump currents at each lock point. Every band the search can choose gets two more VCO points beside its lock points, a band that sets an extreme has at least five, and Kvco at a lock point comes from a quadratic through the three nearest points (a least-squares quadratic through all five missed a known cubic curve by 13%).
+     - ``tests/test_model_refine.py`` (the Kvco fit and the current interpolation against known curves). Rows bandwidth_min, bandwidth_max and peaking (``model`` bench, every corner).
    * - R19
      - The sequencer released preset about 12 reference cycles before the modulator's ratio reached the divider, which pulled vtune 0.28 V low at the start of acquisition.
      - medium
      - Release preset once the ratio is at the divider.
-     - Not built yet, listed in ``signoff/pending`` (preset-release).
+     - Logic bench case preset_waits_for_ratio and the release check in every case that closes the loop. The settling run of the ``loop`` bench starts from the logic's own release; row lock_time.
    * - R20
      - The varactors' current at twice the tank frequency returned only through C3 inside the filter, which left 0.18 V peak to peak on vtune and moved the lock point.
      - medium
