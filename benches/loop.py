@@ -511,15 +511,28 @@ def first_pass_resumes(vdd):
     ]
 
 
-def first_pass_ref(vdd):
-    """Reference that follows fb_clk through a kit buffer, so the pump stays quiet."""
-    return [
-        "* reference following fb_clk",
-        "xfollow ref_clk fb_clk vdd 0 sg13g2_buf_4",
+def muxed_ref(vdd, edges=(), switch_at=None, stop=None):
+    """Reference that follows fb_clk through a kit buffer, then switches to a 50 ohm source.
+
+    Both passes carry the same cells and sources, so their operating points
+    and their first divider periods agree. The MMD's state at the operating
+    point is arbitrary, and with a follower in the first pass only, the two
+    passes' first fb edges came 4 ns apart at tt.
+    """
+    lines = [
+        "* reference following fb_clk, then from a 50 ohm source",
+        "xfollow follow fb_clk vdd 0 sg13g2_buf_4",
     ]
+    if switch_at is None:
+        lines += ["vrefsrc refsrc 0 0", "rrefsrc refsrc periodic 50", "vsel selsrc 0 0"]
+    else:
+        lines += replay_ref(vdd, edges, stop, node="periodic")[1:]
+        lines.append(f"vsel selsrc 0 pwl(0 0 {switch_at:.5e} 0 {switch_at + 50e-12:.5e} {vdd})")
+    lines += ["rsel selsrc sel 1k", "xrefmux ref_clk follow periodic sel vdd 0 sg13g2_mux2_1"]
+    return lines
 
 
-def replay_ref(vdd, edges, stop):
+def replay_ref(vdd, edges, stop, node="ref_clk"):
     """Reference from a 50 ohm source with 50 ps edges at the given rising times."""
     points = [(0.0, 0.0)]
     for rise in edges:
@@ -528,7 +541,7 @@ def replay_ref(vdd, edges, stop):
     if points[-1][0] < stop:
         points.append((stop, 0.0))
     text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-    return ["* reference from a 50 ohm source", f"vrefsrc refsrc 0 pwl({text})", "rrefsrc refsrc ref_clk 50"]
+    return ["* reference from a 50 ohm source", f"vrefsrc refsrc 0 pwl({text})", f"rrefsrc refsrc {node} 50"]
 
 
 def crossings_15_16(ratios):
@@ -577,7 +590,7 @@ def ten_passes(corner, settings, static_error):
     settings["enable_at"] = 1.0
     settings["first_pass"] = True
     deck = corner.workdir / "ten_first.sp"
-    deck.write_text(ten_deck(corner, "ten_first", first_pass_ref(corner.vdd), TEN_FIRST_STOP, settings,
+    deck.write_text(ten_deck(corner, "ten_first", muxed_ref(corner.vdd), TEN_FIRST_STOP, settings,
                              ["v(ref_clk)", "v(xtop.ref)", "v(fb_clk)"]))
     started = time.monotonic()
     text = lib.run_ngspice(str(deck), str(corner.workdir), breakpoints=FIRST_PASS_BREAKPOINTS)
@@ -595,15 +608,14 @@ def ten_passes(corner, settings, static_error):
     start = later[0]
     buffer_delay = float(np.median(inner_edges - pin_edges))
 
-    # Replay the early reference, then step its phase
-    replay = pin_edges[pin_edges < start - T_REF / 2]
+    # Switch to the periodic reference half a period before, with its phase stepped
     first_ref = start - static_error - TEN_PHASE_STEP - buffer_delay
     periodic = first_ref + T_REF * np.arange(TEN_CYCLES + 1)
     stop = periodic[-1] + T_REF / 2 + 1e-9
     settings["enable_at"] = start - 1.5e-9
     settings["first_pass"] = False
     deck = corner.workdir / "ten.sp"
-    deck.write_text(ten_deck(corner, "ten", replay_ref(corner.vdd, np.concatenate((replay, periodic)), stop),
+    deck.write_text(ten_deck(corner, "ten", muxed_ref(corner.vdd, periodic, start - T_REF / 2, stop),
                              stop, settings, TEN_VECTORS))
     log(f"ten-cycle run: judged cycles from {first_ref * 1e9:.3f} ns, ref buffer {buffer_delay * 1e12:.0f} ps")
     started = time.monotonic()

@@ -73,6 +73,17 @@ def test_replay_reference_edges():
     assert rises == pytest.approx([1.025e-9, 9.025e-9], abs=5e-12)
 
 
+def test_muxed_reference_passes_agree():
+    first = loop.muxed_ref(1.2)
+    second = loop.muxed_ref(1.2, [10e-9, 18e-9], 6e-9, 30e-9)
+    names = [line.split()[0] for line in first if not line.startswith("*")]
+    assert names == [line.split()[0] for line in second if not line.startswith("*")]
+    assert "xrefmux ref_clk follow periodic sel vdd 0 sg13g2_mux2_1" in first
+    switch = next(line for line in second if line.startswith("vsel"))
+    assert "6.00000e-09 0 6.05000e-09 1.2" in switch
+    assert "rrefsrc refsrc periodic 50" in second
+
+
 def test_behav_fit_three_points_is_quadratic():
     v = np.array([0.30, 0.575, 0.85])
     dv = v - 0.5
