@@ -267,7 +267,22 @@ def settle_measure(table, vdd, n_exact, fit):
         "state_at_landing": [float(np.interp(ref_after[landing], t, table[name]))
                              for name in ("zero", "vctrl", "vtune")],
         "moduli_from_landing": ratios[nearest:],
+        "landing_charge_c": float(np.sum(lib.cycle_charge(t, table["icp"], ref_after[landing:landing + 3],
+                                                          T_REF))),
     }
+
+
+def pfd_phase(error, pulse_charge, period):
+    """Phase error as the PFD pairs it, from the nearest-edge error and the sign of its pump pulses.
+
+    The phase at the release is arbitrary, and near half a period the nearest
+    fb edge can be the one the PFD does not pair with the ref edge.
+    """
+    if pulse_charge < 0 < error:
+        return error - period
+    if error < 0 < pulse_charge:
+        return error + period
+    return error
 
 
 def start_settling(corner, fit, n_int, n_frac, band, classc, v_preset, cvar, delay):
@@ -697,9 +712,15 @@ def settle_comparison(settle, params, fit):
         dv = v - fit["v0"]
         return fit["k1"] + 2 * fit["k2"] * dv + 3 * fit["k3"] * dv ** 2
 
+    # Pair the first phase error as the PFD did, from the pulses of the first three cycles
+    pulses = settle["landing_charge_c"] - 3 * params.i_offset * T_REF
+    first_error = pfd_phase(settle["phase_error_s"][start], pulses, T_REF)
+    if first_error != settle["phase_error_s"][start]:
+        log(f"settling run: the PFD paired the landing at {first_error * 1e9:.2f} ns, "
+            f"the nearest fb edge lies at {settle['phase_error_s'][start] * 1e9:.2f} ns")
+
     simulator = LoopSimulator(params, frequency=lambda v: float(behav_frequency(fit, v)), slope=slope)
-    model = simulator.run(cycles, settle["state_at_landing"], settle["phase_error_s"][start],
-                          moduli=settle["moduli_from_landing"])
+    model = simulator.run(cycles, settle["state_at_landing"], first_error, moduli=settle["moduli_from_landing"])
     run = settle["freq_error_ppm"][start:start + cycles]
     return agreement.settle_agreement(run, model["freq_error_ppm"][:cycles]), run[0]
 

@@ -100,3 +100,11 @@ def test_loop_refuses_missing_corner(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
     assert loop.main(["loop.py", "loop"]) == 1
     assert "(unset)" in capsys.readouterr().err
+
+
+def test_pfd_phase_pairs_by_pulse_sign():
+    period = 8e-9
+    assert loop.pfd_phase(3.75e-9, -150e-15, period) == pytest.approx(-4.25e-9)
+    assert loop.pfd_phase(-3.9e-9, 120e-15, period) == pytest.approx(4.1e-9)
+    assert loop.pfd_phase(-3.5e-9, -150e-15, period) == pytest.approx(-3.5e-9)
+    assert loop.pfd_phase(1.0e-9, 30e-15, period) == pytest.approx(1.0e-9)
