@@ -15,7 +15,7 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 8ac1f15 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 2379 s with SIGNOFF OPEN and exit 0 (29 of 40 specification items passed), and every item that failed is listed in `signoff/pending`. A dash marks a figure the run did not print: the `loop` bench runs ss and ff only once their whole-loop runs are brought up, and refuses them until then. Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 677e1db in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 2840 s with SIGNOFF FAIL and exit 1 (35 of 41 specification items passed): every failing item is listed in `signoff/pending` except search_offset, whose figure of 0.003 mV signoff took for a value printed without its unit prefix. The bench now declares that figure as printed, which no CI run has checked yet. Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -26,7 +26,7 @@ The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias lad
 | Thick-oxide stress, V (own row) | ≤ 3.3 | 2.437 | 2.093 | 2.825 | `vco` |
 | Ladder equivalent against the whole cell, ppm | within 100 | -33 | -11 | -18 | `vco` |
 | Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.6 | -110.6 | -112.6 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 2.80 | 2.51 | 3.04 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.79 | 2.50 | 3.04 | `vco_noise` |
 | Class-C current cut, % | ≥ 35 | 41.6 | 23.2 | 51.6 | `vco_startup` |
 | Class-C amplitude, V diff peak | ≥ 0.6 | 1.97 | 1.69 | 2.16 | `vco_startup` |
 | Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
@@ -35,28 +35,29 @@ The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias lad
 | Drift: highest lock vtune, V (own row) | ≤ 0.85 | 1.077 | 1.086 | 1.029 | `vco_drift` |
 | Drift: cases with amp_ok lost (own row) | 0 | 2 | 2 | 2 | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
-| Reference spur, dBc | ≤ -42 | -59.3 | -61.2 | -58.1 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.50 | 1.86 | 1.29 | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | 18.0 | 18.9 | 17.2 | `model` |
-| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.03 | 1.06 | 0.98 | `model` |
-| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.13 | 1.23 | 1.09 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.08 | 0.93 | 1.28 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.4 | -67.3 | -66.2 | `model` |
-| Settling, ppm | ≤ 50 | 15.0 | — | — | `loop` |
-| Ten-cycle count errors | 0 | 0 | — | — | `loop` |
-| Ten-cycle wrong-sign cycles | 0 | 0 | — | — | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 11.2 | — | — | `loop` |
-| Model against settling run, % | ≤ 20 | 1.51 | — | — | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.26 | — | — | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5 | — | — | `loop` |
-| Lock window margin, ns (own row) | ≥ 0.2 | 0.602 | 0.498 | 0.547 | `pfd_cp` |
-| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 232 | 250 | `pfd_cp` |
-| Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.02 | 20.22 | `pfd_cp` |
+| Reference spur, dBc | ≤ -42 | -59.4 | -61.5 | -58.2 | `pfd_cp` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.54 | 1.90 | 1.33 | `model` |
+| Cold-start lock time, µs (model, with a 1.5 µs allowance for the VCO's start from noise, not simulated) | ≤ 20 | 17.6 | 18.5 | 16.9 | `model` |
+| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.12 | 1.17 | 1.00 | `model` |
+| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.27 | 1.34 | 1.19 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.03 | 0.92 | 1.26 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.6 | -66.6 | -65.3 | `model` |
+| Settling, ppm | ≤ 50 | 12.7 | 23.6 | 21.6 | `loop` |
+| Ten-cycle count errors | 0 | 0 | 0 | 0 | `loop` |
+| Ten-cycle wrong-sign cycles | 0 | 0 | 0 | 0 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 29.6 | 17.3 | 25.7 | `loop` |
+| Model against settling run, % | ≤ 20 | 11.5 | 11.1 | 13.5 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.31 | 6.73 | 8.07 | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.4 | `loop` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.452 | 0.548 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 250 | `pfd_cp` |
+| Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
+| vtune offset from the preset in the band search, mV (own row) | ≤ 10 | — | — | — | `pfd_cp` |
 | Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.4 to -59.2 | | | `pfd_cp` |
 
 In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the flow on the logic routed with no violations. The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.50 ps and at ss with 1.86 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
 
-The whole `.ci/run` took 2379 s on 8 cores, of which `signoff run` took 39.3 minutes and 265.6 CPU-minutes. Per corner the benches took: `vco` 15.3 to 17.2, `vco_noise` 3.2 to 3.3, `vco_startup` 5.1 to 6.4, `vco_drift` 21.9 to 23.3, `divider` 5.9 to 6.6, `pfd_cp` 2.2 to 2.9 (each mismatch sample 2.5 to 2.6), `model` 11.5 to 14.6 CPU-minutes, and `loop` at tt 39.7 CPU-minutes and 39.1 minutes of wall time. The `divider` and `model` benches are over their budgets and are listed in `signoff/pending`.
+The whole `.ci/run` took 2840 s (47 minutes) on 8 cores in that run, within the 60 minutes that this part aims for. Per corner the benches took: `vco` 15.0 to 16.7, `vco_startup` 4.8 to 5.9, `vco_drift` 20.1 to 21.5, `divider` 6.9 to 7.6, `pfd_cp` 2.8 to 3.3, `model` 13.7 to 18.8 CPU-minutes, and `loop` 31.7 to 37.7 CPU-minutes and 29.0 to 34.4 minutes of wall time. The `divider` and `model` benches are over their budgets and are listed in `signoff/pending`.
 
 ## Getting started
 
