@@ -169,24 +169,11 @@ def read_load(path):
     -j w C. The load must be a capacitance, the same within 5 % at every
     frequency and with a conductance below a tenth of its susceptance.
     """
+    from model.fit import read_table
+
     if not os.path.isfile(path):
         raise MeasureError(f"no AC file {path}")
-    rows = []
-    with open(path) as handle:
-        for line in handle:
-            fields = line.split()
-            if not fields:
-                continue
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                if rows:
-                    raise MeasureError(f"{path}: unreadable line {line.strip()!r}") from None
-    table = np.array(rows)
-    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 3:
-        raise MeasureError(f"{path}: expected frequency, real and imaginary current on at least 2 lines")
-    if not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: non-finite value")
+    table = read_table(path, 3)
     frequency, real, imaginary = table.T
     if np.any(frequency <= 0):
         raise MeasureError(f"{path}: frequency not positive")
