@@ -15,7 +15,7 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 677e1db in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 2840 s with SIGNOFF FAIL and exit 1 (35 of 41 specification items passed): every failing item is listed in `signoff/pending` except search_offset, whose figure of 0.003 mV signoff took for a value printed without its unit prefix. The bench now declares that figure as printed, which no CI run has checked yet. Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 8d2f564 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 6051 s with SIGNOFF FAIL and exit 1 (33 of 41 specification items passed): every failing item is listed in `signoff/pending` except the three rows of the `flow` bench, which passed its 30-minute time-out in detailed routing. That bench started 62 minutes into the signoff run, when the `model` and `vco_drift` benches filled the machine, and its one OpenROAD thread got about 40% of a core; earlier CI runs routed the logic with no violation. The same commit's first CI run on the same machine ended after 8512 s with SIGNOFF FAIL, because six bench runs passed their time-outs (`loop` at tt and ff, `vco_noise` at tt and ss, `divider` at ff, `flow`); the benches that finished there gave the same figures. Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias lad
 | vtune offset from the preset in the band search, mV (own row) | ≤ 10 | — | — | — | `pfd_cp` |
 | Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.4 to -59.2 | | | `pfd_cp` |
 
-In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the flow on the logic routed with no violations. The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.50 ps and at ss with 1.86 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
+In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), and the planted logic fault was caught; the flow on the logic did not finish (see above). The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.54 ps and at ss with 1.90 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
 
-The whole `.ci/run` took 2840 s (47 minutes) on 8 cores in that run, within the 60 minutes that this part aims for. Per corner the benches took: `vco` 15.0 to 16.7, `vco_startup` 4.8 to 5.9, `vco_drift` 20.1 to 21.5, `divider` 6.9 to 7.6, `pfd_cp` 2.8 to 3.3, `model` 13.7 to 18.8 CPU-minutes, and `loop` 31.7 to 37.7 CPU-minutes and 29.0 to 34.4 minutes of wall time. The `divider` and `model` benches are over their budgets and are listed in `signoff/pending`.
+The whole `.ci/run` took 6051 s (101 minutes) on 8 cores in that run, above the 60 minutes that this part aims for; the signoff run took 99.8 minutes, and the 30 bench runs that printed a time took 746.6 CPU-minutes. On 677e1db the same benches took 2840 s and 332.9 CPU-minutes on another machine. One VCO point of the `vco` bench (tt, code 9, band 0, 0.85 V), which took 39.3 CPU-seconds in the scratch run that the notes on the vco bench record, took 75 CPU-seconds alone on this machine, 67 to 86 with 8 and with 24 copies at once, and 147.8 during the first run. Per corner the benches took: `vco` 31.6 to 35.3, `vco_noise` 5.9 to 7.1, `vco_startup` 10.1 to 11.8, `vco_drift` 45.8 to 48.9, `divider` 17.0 to 19.2, `pfd_cp` 6.7 to 8.1 (4.7 to 5.5 a mismatch sample), `model` 30.7 to 41.8 CPU-minutes, and `loop` 72.0 to 84.8 CPU-minutes and 63.0 to 79.2 minutes of wall time. The CI time is listed in `signoff/pending`, with the `divider` and `model` benches, which are over their budgets.
 
 ## Getting started
 
