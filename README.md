@@ -52,7 +52,7 @@ The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias lad
 | Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.452 | 0.548 | `pfd_cp` |
 | Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 250 | `pfd_cp` |
 | Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
-| vtune offset from the preset in the band search, mV (own row) | ≤ 10 | — | — | — | `pfd_cp` |
+| vtune offset from the preset in the band search, mV (own row) | ≤ 10 | 0.000 | 0.003 | 0.000 | `pfd_cp` |
 | Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.4 to -59.2 | | | `pfd_cp` |
 
 In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), and the planted logic fault was caught; the flow on the logic did not finish (see above). The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.54 ps and at ss with 1.90 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
