@@ -2,9 +2,9 @@
 
 import argparse
 import os
-import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -35,6 +35,10 @@ MASH_INT = 13
 MASH_FRAC = 638
 MASH_SEED = 1856
 MASH_PERIODS = 8
+
+# Waves of the two sequence runs, which share the bench's folder
+PATTERN_WAVE = "pattern.wave"
+MASH_WAVE = "mash.wave"
 
 
 def read_wrdata(path, count):
@@ -213,7 +217,7 @@ def deck_head(title, header, netlist, vdd, fin):
     return lines
 
 
-def deck_tail(fin, stop, start_power):
+def deck_tail(fin, stop, start_power, wave):
     step = 1 / fin / STEPS_PER_CYCLE
     return [
         "",
@@ -222,7 +226,7 @@ def deck_tail(fin, stop, start_power):
         "set numdgt=12",
         "save v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) i(vmmd)",
         f"tran {step:.6e} {stop:.6e}",
-        "wrdata wave.txt v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4)",
+        f"wrdata {wave} v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4)",
         f"meas tran immd avg i(vmmd) from={start_power:.6e} to={stop:.6e}",
         ".endc",
         ".end",
@@ -249,7 +253,7 @@ def pattern_deck(header, netlist, vdd, fin, delay, ratios, path):
         f".model pattern d_state(clk_delay={delay:.4e} reset_delay=1e-12 state_file=\"{path}\" reset_state=0)",
     ]
     stop = (sum(ratios) + START_CYCLES) / fin
-    return "\n".join(lines + deck_tail(fin, stop, START_PERIODS * ratios[0] / fin))
+    return "\n".join(lines + deck_tail(fin, stop, START_PERIODS * ratios[0] / fin, PATTERN_WAVE))
 
 
 def mash_deck(header, netlist, vdd, fin, delay, enable_at, stop):
@@ -272,7 +276,7 @@ def mash_deck(header, netlist, vdd, fin, delay, enable_at, stop):
     for bit in range(5):
         lines.append(f"adelay{bit} md{bit} pd{bit} flop")
     lines.append(f".model flop d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})")
-    return "\n".join(lines + deck_tail(fin, stop, enable_at))
+    return "\n".join(lines + deck_tail(fin, stop, enable_at, MASH_WAVE))
 
 
 def flop_deck(header, vdd):
@@ -467,16 +471,34 @@ def measure(args):
             raise MeasureError(f"flip-flop delay {delay:.3e} s is implausible")
         print(f"divider: MASH flip-flop clock to P taken as {delay * 1e12:.0f} ps", flush=True)
 
-        # Run the staircase of every ratio, then the pattern of changes
+        # Start the staircase and pattern, the MASH sequence and the fb delay side by side
         ratios = [args.ratios[0]] * START_PERIODS + args.ratios + PATTERN
         states = os.path.join(workdir, "pattern.txt")
         with open(states, "w") as handle:
             handle.write(state_file(ratios))
+        for wave in (PATTERN_WAVE, MASH_WAVE):
+            if os.path.exists(os.path.join(workdir, wave)):
+                os.remove(os.path.join(workdir, wave))
         print(f"divider: staircase {args.ratios[0]} to {args.ratios[-1]} and pattern {PATTERN}, "
               f"{sum(ratios)} input periods", flush=True)
-        output = run_ngspice(workdir, "pattern", pattern_deck(header, netlist, vdd, fin, delay, ratios, states))
-        shutil.move(os.path.join(workdir, "wave.txt"), os.path.join(workdir, "pattern.wave"))
-        counts, commanded, stair_lag = analyse(os.path.join(workdir, "pattern.wave"), vdd, 1)
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            pattern_job = pool.submit(run_ngspice, workdir, "pattern",
+                                      pattern_deck(header, netlist, vdd, fin, delay, ratios, states))
+            mash_job = None
+            if not args.skip_mash:
+                enable_at = (START_CYCLES + START_PERIODS * MASH_INT + 0.5) / fin
+                stop = enable_at + (MASH_PERIODS + 2) * (MASH_INT + 1) / fin
+                print(f"divider: MASH sequence, int {MASH_INT}, fraction {MASH_FRAC}/2048, seed {MASH_SEED}",
+                      flush=True)
+                mash_job = pool.submit(run_ngspice, workdir, "mash",
+                                       mash_deck(header, netlist, vdd, fin, delay, enable_at, stop))
+            delay_job = pool.submit(fb_delay, workdir, header, netlist, vdd)
+            pattern_job.result()
+            mash_output = mash_job.result() if mash_job is not None else None
+            delay_parts = delay_job.result()
+
+        # Count the staircase and the pattern
+        counts, commanded, stair_lag = analyse(os.path.join(workdir, PATTERN_WAVE), vdd, 1)
         start = locate(commanded, args.ratios + PATTERN)
         middle = start + len(args.ratios)
         staircase_counts, staircase_ratios = counts[start:middle], commanded[start:middle]
@@ -488,15 +510,10 @@ def measure(args):
         print(f"divider: pattern ratios {pattern_ratios}, counts {pattern_counts}", flush=True)
         mash_counts, mash_ratios, mash_errors, crossings, power, lag = [], [], [], 0, None, stair_lag
 
-        # Run the MASH sequence
-        if not args.skip_mash:
-            enable_at = (START_CYCLES + START_PERIODS * MASH_INT + 0.5) / fin
-            stop = enable_at + (MASH_PERIODS + 2) * (MASH_INT + 1) / fin
-            print(f"divider: MASH sequence, int {MASH_INT}, fraction {MASH_FRAC}/2048, seed {MASH_SEED}", flush=True)
-            output = run_ngspice(workdir, "mash", mash_deck(header, netlist, vdd, fin, delay, enable_at, stop))
-            power = -read_measure(output, "immd") * vdd
-            shutil.move(os.path.join(workdir, "wave.txt"), os.path.join(workdir, "mash.wave"))
-            counts, commanded, lag = analyse(os.path.join(workdir, "mash.wave"), vdd, START_PERIODS)
+        # Count the MASH sequence
+        if mash_output is not None:
+            power = -read_measure(mash_output, "immd") * vdd
+            counts, commanded, lag = analyse(os.path.join(workdir, MASH_WAVE), vdd, START_PERIODS)
             mash_counts, mash_ratios = counts, commanded
             mash_errors = compare(mash_counts, mash_ratios)
             print(f"divider: MASH ratios {mash_ratios}, counts {mash_counts}", flush=True)
@@ -506,8 +523,7 @@ def measure(args):
             if not (upward and downward):
                 raise MeasureError("the MASH sequence never crossed ratio 16 in both directions")
 
-        # Time fb from the MMD clock pair at the lock ratio
-        delay_parts = fb_delay(workdir, header, netlist, vdd)
+        # Report the fb delay at the lock ratio
         print(f"divider: fb {delay_parts['total_s'] * 1e12:.1f} ps after the qp - qn crossing at ratio "
               f"{FB_DELAY_RATIO}, of which cml2cmos {delay_parts['buffer_s'] * 1e12:.1f} ps", flush=True)
 

@@ -160,15 +160,15 @@ class VcoPoints:
         return freqs
 
 
-def measure_vco(points, v_preset, f_low, f_high, f_ref):
-    """Tuning curves of the bands the search can choose, from single VCO points."""
+def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ):
+    """Tuning curves of the bands the search can choose for targets, from single VCO points."""
     # Presets of the bands that the band search's walk needs
     v_preset = round(v_preset, 3)
     preset = batched_walk(lambda bands: points.frequencies([(band, v_preset) for band in bands]),
                           f_low, f_high, lock.count_step_hz(f_ref))
 
     # Then the vtune ends of the bands the search can choose
-    chosen = sorted({band for target in TARGETS_HZ
+    chosen = sorted({band for target in targets
                      for band in lock.candidate_bands(preset, target, f_ref)})
     ends = points.frequencies([(band, vtune) for band in chosen for vtune in VTUNE_ENDS])
     curves = {}
@@ -286,7 +286,7 @@ def refine_extremes(p, curves, presets, pump, measure):
 
 
 def refine_lock_point(p, curves, presets, pump, measure, target):
-    """Give every band that can hold target LOCAL_POINTS points around its lock point, then judge the bandwidth."""
+    """Give every band that can hold target LOCAL_POINTS points around its lock point, and judge the bandwidth there."""
     pairs = []
     for band in lock.candidate_bands(presets, target, p.f_ref):
         v_lock = curves[band].vtune_at(target)
@@ -298,7 +298,7 @@ def refine_lock_point(p, curves, presets, pump, measure, target):
         for (band, v), freq in zip(pairs, measure(pairs)):
             curve = curves[band]
             curves[band] = TuningCurve(band, list(curve.vtune) + [v], list(curve.freq) + [freq])
-    return sweep_bandwidth(p, curves, presets, pump)
+    return sweep_bandwidth(p, curves, presets, pump, targets=(target,))
 
 
 def plan_vco():
@@ -329,11 +329,12 @@ def plan_sweep():
             "ioff": np.full(2, -PLAN["i_offset"])}
 
 
-def measure_blocks(corner, use_plan):
+def measure_blocks(corner, use_plan, targets=TARGETS_HZ):
     """Fit every block at the corner, or take the plan values when asked.
 
     use_plan is False, "all" or "vco" (plan tuning curves, other blocks fitted).
-    The pump's noise waits for the lock point, see pump_noise_at.
+    The VCO's tuning curves cover the bands that the search can choose for
+    targets. The pump's noise waits for the lock point, see pump_noise_at.
     """
     if use_plan == "all":
         log("plan values stand in for every block (development run)")
@@ -363,7 +364,7 @@ def measure_blocks(corner, use_plan):
         preset = {band: curve.frequency(filt["v_preset"]) for band, curve in curves.items()}
     else:
         points = VcoPoints(corner)
-        curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF)
+        curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF, targets)
         log(f"vco presets measured in bands {sorted(preset)}, curves in bands {sorted(curves)}")
     log(f"block simulations took {time.monotonic() - started:.0f} s")
     return {"reset": reset, "vco": curves, "presets": preset, "pump_sweep": swept, "filter": filt,
@@ -411,10 +412,10 @@ def at_target(p, curves, band, target, swept=None):
     return p.with_values(**values)
 
 
-def sweep_bandwidth(p, curves, presets, swept=None):
-    """Bandwidth, peaking and margin at every band the search can choose."""
+def sweep_bandwidth(p, curves, presets, swept=None, targets=TARGETS_HZ):
+    """Bandwidth, peaking and margin at every band the search can choose for targets."""
     rows = []
-    for target in TARGETS_HZ:
+    for target in targets:
         for band in lock.candidate_bands(presets, target, p.f_ref):
             q = at_target(p, curves, band, target, swept)
             if q is None:
@@ -530,20 +531,21 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     "pump_sweep", the pump's currents over vctrl.
 
     loop_only skips the pump and VCO noise estimates, the MASH run and the
-    cold start, and so the jitter, spur and lock time figures. It adds VCO
-    points only around the lock point of N, so its bandwidth extremes rest on
-    three-point curves elsewhere, and its Kvco at N can differ slightly from
-    a whole run's, which may add points there for an extreme.
+    cold start, and so the jitter, spur and lock time figures. It measures
+    the presets of the band search's walk, but tuning curves only for the
+    bands that can hold N, with points around its lock point, and judges the
+    bandwidth at N alone. Its Kvco at N can differ slightly from a whole
+    run's, which may add points there for an extreme.
     """
     corner = fit.Corner(env)
     n = target_n(env)
+    target = 2 * n * F_REF
     log(f"corner {corner.name}, N = {n}" + (", loop figures only" if loop_only else ""))
-    blocks = measure_blocks(corner, use_plan)
+    blocks = measure_blocks(corner, use_plan, targets=(target,) if loop_only else TARGETS_HZ)
     curves = blocks["vco"]
     presets = blocks["presets"]
     swept = blocks["pump_sweep"]
     p = base_params(blocks, corner.temp + 273.15)
-    target = 2 * n * p.f_ref
 
     # Hold the pump for its noise at the lock point of N while more VCO points run
     band = min(curves, key=lambda b: abs(curves[b].frequency(p.v_preset) - target))

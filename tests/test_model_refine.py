@@ -148,6 +148,31 @@ def test_batched_walk_measures_what_the_walk_needs():
         assert sum(len(batch) for batch in batches) <= 8
 
 
+
+class FakePoints:
+    """Frequencies of bands 2% apart, with every asked pair kept."""
+
+    def __init__(self):
+        self.asked = []
+
+    def frequencies(self, pairs):
+        self.asked.extend(pairs)
+        return [3.58e9 / 1.02 ** band + 220e6 * (v - 0.575) for band, v in pairs]
+
+
+def test_curves_only_for_the_bands_of_the_targets():
+    print("tuning curves cover the bands the search can choose for the targets given, and no others")
+    whole, narrow = FakePoints(), FakePoints()
+    curves, presets = bench.measure_vco(whole, 0.575, 3.20e9, 3.36e9, 125e6)
+    target = 2 * 13.2 * 125e6
+    few, few_presets = bench.measure_vco(narrow, 0.575, 3.20e9, 3.36e9, 125e6, targets=(target,))
+    assert few_presets == presets
+    assert set(few) == set(bench.lock.candidate_bands(presets, target, 125e6))
+    assert set(few) < set(curves)
+    assert len(narrow.asked) < len(whole.asked)
+    for band in few:
+        assert list(few[band].freq) == list(curves[band].freq)
+
 # Static error
 
 def test_static_error_override():
