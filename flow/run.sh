@@ -5,7 +5,10 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 export JIAFRAC_ROOT=$root
 export TMPDIR=/tmp
-cores=$(nproc)
+# Route on four threads whatever the caller's limit. signoff sets OMP_NUM_THREADS=1,
+# so nproc gave one, and the detailed route then took 16 minutes on a full machine.
+# It gives the same route and slack on one thread and on four.
+cores=4
 
 # Run the flow from Verilog to a routed design
 echo "flow: synthesis to route in $work"

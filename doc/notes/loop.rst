@@ -107,3 +107,5 @@ Copies of the judged pass of the ss ten-cycle run (the ``ten.sp`` deck of that b
 The maximum step is not what limits the run, because ngspice's truncation error already holds the step near 2.7 ps, and neither the step nor reltol saved time. trtol 7 took 16% fewer points, and the bench now runs both passes at trtol 7 and repeats them at trtol 3 if a pass stops. The counts, power and duty did not change in any copy. The first pass now ends a nanosecond after the first rising fb_clk after 8 ns (three ngspice breakpoints, which the bench expects in the log and counts) instead of at 30 ns. At ss it then took 111 s against 175 s before, with the machine loaded in both runs. The co-simulated modulator clocks only on fb_clk, so its events were not a cost worth cutting.
 
 With the logic's clock-tree load on fb_clk, the first bench run at tt failed in its judged pass: the first pass had fb_clk edges at 5.1 and 12.95 ns, and the judged pass at 0.87 and 19.0 ns, so the stepped reference met no fb edge. The MMD's state at the operating point is arbitrary, and the two passes differed in their reference (a follower buffer in the first, a replayed source in the second) and so in their operating points. Both passes now carry the same follower, the same 50 ohm source and a kit mux between them, and the judged pass switches the mux to the stepped source half a reference period before the judged edges. The settling run at ss with the preset released after the ratio reached the divider still held 150 to 200 ppm from 1.4 to 4 µs. The phase error at the release is arbitrary, its acquisition pulls the filter's zero node down by about 25 mV, and the R1 C1 tail then decays until about 4.3 µs, so the run keeps its 6 µs.
+
+The loop bench fits the model only for the lock point of N. It measures the presets that the band search's walk needs, as the model bench does, but tuning curves only in the bands that can hold N, with the points around its lock point. At tt (``signoff sim``) this took 10 VCO points in 322 CPU-seconds and 142 s of wall time before the agreement runs, against 18 points and 276 s in a run a few minutes earlier, partly beside another bench, when the curves covered every band the search can choose, and gave the same lock point (band 2, 0.5568 V), Kvco (272.8 MHz/V) and pump fit. The bandwidth that the loop bench logs is then judged at N alone. In the CI run on 9c5a105 the bench took 33.7 to 39.4 CPU-minutes a corner.
