@@ -45,5 +45,5 @@ The ``loop`` bench was brought up at ss and ff with the pump enable, the later p
 - Agreement by phase error. Cause: the ten-cycle run's ratios move fb by about 121 ps a cycle whatever the loop gain, so the phase-error comparison moved by only 4 to 8% for half or twice the gain. Fix: the step is compared on the VCO frequency of each reference cycle, as its change from the first judged cycle, and the settling run on its frequency error, each against the run's own rms.
 - Kvco from a quadratic through five points. Cause: a least-squares quadratic through a band's five points is pulled by its ends 0.25 V away and missed a known cubic curve by 13%. Fix: Kvco at a lock point comes from the three nearest points.
 - Band-search offset taken for a unit slip. Cause: vtune sits within microvolts of the preset with the pump disabled, so the bench printed search_offset_mv = 0.003 at ss, and the CI run on 677e1db failed the row because signoff read so small a figure as one printed without its unit prefix. Fix: the ``pfd_cp`` bench declares the figure as printed in ``signoff/jiafrac.toml``; the two CI runs on 8d2f564 passed the row with 0.000, 0.003 and 0.000 mV.
-- Time-outs on a slower machine. Cause: on the machine of the CI runs on 8d2f564 the benches took about 2.2 times the CPU of the run on 677e1db (746.6 against 332.9 CPU-minutes), and twice that again during the first hour of the first run, so ``loop``, ``vco_noise``, ``divider`` and ``flow`` passed their time-outs in the first run and ``flow``, started 62 minutes in with the machine full, in the second. Partly fixed: the ``loop`` bench measures tuning curves only in the bands that can hold N, which took 10 VCO points instead of 18 at tt with the same lock point and Kvco, and the ``divider`` bench runs its three transistor decks side by side. The CI run on 9c5a105, on a machine about twice as fast, took 3142 s and 374.3 CPU-minutes, and its flow ended last, 22 minutes after it started against its 30-minute time-out. A machine as slow as the first would still pass time-outs, so the row ci-duration of ``signoff/pending`` stays. No time-out was raised.
-- Flow routed on one thread. Cause: signoff sets OMP_NUM_THREADS=1 for its benches, so ``nproc`` gave the flow script one thread, and in the CI run on 9c5a105 its detailed route took 16.5 minutes (10.5 CPU-minutes) on the busy machine, which made the flow the last bench to end. Fix: the script routes on four threads. Alone on the machine the whole flow then took 5.4 minutes, 3.3 of them in detailed routing, with the same count of violations at every iteration, none at the end, and the same setup and hold slack.
+- Time-outs on a slower machine. Cause: on the machine of the CI runs on 8d2f564 the benches took about 2.2 times the CPU of the run on 677e1db (746.6 against 332.9 CPU-minutes), and twice that again during the first hour of the first run, so ``loop``, ``vco_noise``, ``divider`` and ``flow`` passed their time-outs in the first run and ``flow``, started 62 minutes in with the machine full, in the second. Partly fixed: the ``loop`` bench measures tuning curves only in the bands that can hold N, which took 10 VCO points instead of 18 at tt with the same lock point and Kvco, and the ``divider`` bench runs its three transistor decks side by side. The CI run on 9c5a105, on a machine about twice as fast, took 3142 s and 374.3 CPU-minutes, and its flow ended last, 22 minutes after it started against its 30-minute time-out. The CI run on e744af6, with the flow on four threads, took 3247 s and 402.4 CPU-minutes on the same machine. A machine as slow as the first would still pass time-outs, so the row ci-duration of ``signoff/pending`` stays. No time-out was raised.
+- Flow routed on one thread. Cause: signoff sets OMP_NUM_THREADS=1 for its benches, so ``nproc`` gave the flow script one thread, and in the CI run on 9c5a105 its detailed route took 16.5 minutes (10.5 CPU-minutes) on the busy machine, which made the flow the last bench to end. Fix: the script routes on four threads. Alone on the machine the whole flow then took 5.4 minutes, 3.3 of them in detailed routing, with the same count of violations at every iteration, none at the end, and the same setup and hold slack. In the CI run on e744af6 the flow took 14.5 minutes on the busy machine, 9 of them in detailed routing.

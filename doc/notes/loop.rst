@@ -108,4 +108,4 @@ The maximum step is not what limits the run, because ngspice's truncation error 
 
 With the logic's clock-tree load on fb_clk, the first bench run at tt failed in its judged pass: the first pass had fb_clk edges at 5.1 and 12.95 ns, and the judged pass at 0.87 and 19.0 ns, so the stepped reference met no fb edge. The MMD's state at the operating point is arbitrary, and the two passes differed in their reference (a follower buffer in the first, a replayed source in the second) and so in their operating points. Both passes now carry the same follower, the same 50 ohm source and a kit mux between them, and the judged pass switches the mux to the stepped source half a reference period before the judged edges. The settling run at ss with the preset released after the ratio reached the divider still held 150 to 200 ppm from 1.4 to 4 µs. The phase error at the release is arbitrary, its acquisition pulls the filter's zero node down by about 25 mV, and the R1 C1 tail then decays until about 4.3 µs, so the run keeps its 6 µs.
 
-The loop bench fits the model only for the lock point of N. It measures the presets that the band search's walk needs, as the model bench does, but tuning curves only in the bands that can hold N, with the points around its lock point. At tt (``signoff sim``) this took 10 VCO points in 322 CPU-seconds and 142 s of wall time before the agreement runs, against 18 points and 276 s in a run a few minutes earlier, partly beside another bench, when the curves covered every band the search can choose, and gave the same lock point (band 2, 0.5568 V), Kvco (272.8 MHz/V) and pump fit. The bandwidth that the loop bench logs is then judged at N alone. In the CI run on 9c5a105 the bench took 33.7 to 39.4 CPU-minutes a corner.
+The loop bench fits the model only for the lock point of N. It measures the presets that the band search's walk needs, as the model bench does, but tuning curves only in the bands that can hold N, with the points around its lock point. At tt (``signoff sim``) this took 10 VCO points in 322 CPU-seconds and 142 s of wall time before the agreement runs, against 18 points and 276 s in a run a few minutes earlier, partly beside another bench, when the curves covered every band the search can choose, and gave the same lock point (band 2, 0.5568 V), Kvco (272.8 MHz/V) and pump fit. The bandwidth that the loop bench logs is then judged at N alone. In the CI runs on 9c5a105 and e744af6 the bench took 33.7 to 39.4 and 37.4 to 43.9 CPU-minutes a corner.

@@ -15,7 +15,7 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit 9c5a105 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 3142 s with SIGNOFF OPEN and exit 0 (36 of 41 specification items passed, every failing item listed in `signoff/pending`). The two CI runs on 8d2f564 on a slower machine gave the same figures where their benches finished, and ended with SIGNOFF FAIL because bench runs passed their time-outs (see the design notes). Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
+The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit e744af6 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 3247 s with SIGNOFF OPEN and exit 0 (36 of 41 specification items passed, every failing item listed in `signoff/pending`). The CI run on 9c5a105 gave the same figures in 3142 s. The two CI runs on 8d2f564 on a slower machine gave the same figures where their benches finished, and ended with SIGNOFF FAIL because bench runs passed their time-outs (see the design notes). Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -57,7 +57,7 @@ The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias lad
 
 In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), and the planted logic fault was caught; the OpenROAD flow routed the logic with no violation, with 0.710 ns of setup slack and 0.096 ns of hold slack over the slow and fast corners with the derate. The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.54 ps and at ss with 1.90 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
 
-The whole `.ci/run` took 3142 s (52 minutes) on 8 cores in that run, within the 60 minutes that the corners work sets but above the 30 minutes that the specification aims at. The signoff run took 52.0 minutes, and the 30 bench runs that printed a time took 374.3 CPU-minutes. Per corner the benches took: `vco` 15.8 to 18.2, `vco_noise` 3.2 to 3.5, `vco_startup` 5.5 to 6.9, `vco_drift` 24.0 to 25.7, `divider` 8.2 to 9.1, `pfd_cp` 3.3 to 3.8 (2.6 to 2.9 a mismatch sample), `model` 16.8 to 22.4 CPU-minutes, and `loop` 33.7 to 39.4 CPU-minutes and 34.7 to 41.1 minutes of wall time. The flow started about 29 minutes into the signoff run, ended last and took 22 minutes, 18 of them in detailed routing, where one violation stayed from the 4th to the 18th iteration and cleared in the 19th, against its 30-minute time-out. The same benches took 746.6 CPU-minutes in the CI run on 8d2f564 on a machine that ran one VCO point (tt, code 9, band 0, 0.85 V) in about twice the CPU-seconds. The CI time is listed in `signoff/pending`, with the `divider` and `model` benches, which are over their budgets.
+The whole `.ci/run` took 3247 s (54 minutes) on 8 cores in that run, within the 60 minutes that the corners work sets but above the 30 minutes that the specification aims at. The signoff run took 53.7 minutes, and the 30 bench runs that printed a time took 402.4 CPU-minutes. Per corner the benches took: `vco` 16.5 to 18.8, `vco_noise` 3.5, `vco_startup` 6.2 to 7.5, `vco_drift` 23.8 to 26.0, `divider` 9.2 to 10.3, `pfd_cp` 3.9 to 4.1 (2.9 to 3.2 a mismatch sample), `model` 17.4 to 23.5 CPU-minutes, and `loop` 37.4 to 43.9 CPU-minutes and 37.9 to 46.7 minutes of wall time. The flow, which now routes on four threads, started about 34 minutes into the signoff run and took 14.5 minutes, 9 of them in detailed routing; in the CI run on 9c5a105, on one thread, it took 22 minutes and ended last. The `vco_drift` and `model` benches, which start last, ended the run. The same benches took 746.6 CPU-minutes in the CI run on 8d2f564 on a machine that ran one VCO point (tt, code 9, band 0, 0.85 V) in about twice the CPU-seconds. The CI time is listed in `signoff/pending`, with the `divider` and `model` benches, which are over their budgets.
 
 ## Getting started
 
