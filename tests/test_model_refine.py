@@ -148,7 +148,6 @@ def test_batched_walk_measures_what_the_walk_needs():
         assert sum(len(batch) for batch in batches) <= 8
 
 
-
 class FakePoints:
     """Frequencies of bands 2% apart, with every asked pair kept."""
 
@@ -172,6 +171,7 @@ def test_curves_only_for_the_bands_of_the_targets():
     assert len(narrow.asked) < len(whole.asked)
     for band in few:
         assert list(few[band].freq) == list(curves[band].freq)
+
 
 # Static error
 
