@@ -19,7 +19,7 @@ set_timing_derate -late 1.05
 set ref_inputs [get_ports {psel penable pwrite paddr* pwdata*}]
 set_input_delay [expr {0.3 * $ref_period}] -clock ref_clk $ref_inputs
 set_output_delay [expr {0.3 * $ref_period}] -clock ref_clk \
-    [get_ports {prdata* pready pslverr band* ladder* preset pump_enable pump_scale* lock state*}]
+    [get_ports {prdata* pready pslverr band* ladder* boost_en preset pump_enable pump_scale* lock state*}]
 
 # Budget the modulus against fb_clk
 set_output_delay [expr {0.3 * $fb_period}] -clock fb_clk [get_ports {p[*]}]

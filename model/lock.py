@@ -7,11 +7,12 @@ from .params import F_REF
 from .timedomain import LoopSimulator
 
 # Sequencer timing in reference cycles, from the register and parameter defaults
-STARTUP_CODE = 14
+STARTUP_CODE = 15
 FLOOR_CODE = 0
 MARGIN = 3
 DWELL_CYCLES = 28
 DESCENT_CYCLES = 4
+BOOST_CYCLES = 32
 SEARCH_TRIALS = 4
 SEARCH_SETTLE = 16
 SEARCH_COUNT = 192
@@ -49,6 +50,7 @@ def sequence_times(f_ref):
     """Time (s) of each step before acquisition."""
     t_ref = 1.0 / f_ref
     return {
+        "rail": BOOST_CYCLES * t_ref,
         "amplitude": AMPLITUDE_ALLOWANCE_S + (RESET_SYNC_CYCLES + 1 + START_CYCLES + AMP_OK_SYNC_CYCLES) * t_ref,
         "walk": walk_cycles() * t_ref + RETURN_ALLOWANCE_S,
         "search": SEARCH_TRIALS * (SEARCH_SETTLE + SEARCH_COUNT) * t_ref,
@@ -62,7 +64,10 @@ def describe_times(f_ref):
     return [
         f"allowance AMPLITUDE_ALLOWANCE_S = {AMPLITUDE_ALLOWANCE_S * 1e6:g} us for the VCO's start from "
         f"device noise to the first amp_ok, not simulated",
-        f"walk of {walk_cycles()} cycles ({walk_cycles() * t_ref * 1e6:.3f} us) from the sequencer's dwells",
+        f"rail wait of {BOOST_CYCLES} cycles ({BOOST_CYCLES * t_ref * 1e6:.3f} us) after reset, and again at the "
+        f"walk's return",
+        f"walk of {walk_cycles()} cycles ({walk_cycles() * t_ref * 1e6:.3f} us) from the sequencer's dwells "
+        f"and the rail wait",
         f"estimate RETURN_ALLOWANCE_S = {RETURN_ALLOWANCE_S * 1e9:.0f} ns for the return to the start-up code "
         f"(gate step {GATE_STEP_SETTLE_S * 1e9:.0f} ns, kick to amp_ok {KICK_TO_AMP_OK_S * 1e9:.1f} ns, "
         f"{AMP_OK_SYNC_CYCLES + START_CYCLES} cycles), from recorded block runs",
@@ -73,16 +78,16 @@ def walk_cycles(startup=STARTUP_CODE, floor=FLOOR_CODE, margin=MARGIN):
     """Reference cycles of the longest class-C walk with its return to the start-up code.
 
     The walk dwells at every code from the start-up code down to a drop at
-    the floor, returns, steps down quickly to the floor plus the margin and
-    dwells there once more. A drop higher up, or a floor that holds, takes
-    less time. A drop in the recheck is left out, because it repeats the band
-    search and is the exception.
+    the floor, waits for the pumped rail, returns, steps down quickly to the
+    floor plus the margin and dwells there once more. A drop higher up, or a
+    floor that holds, takes less time. A drop in the recheck is left out,
+    because it repeats the band search and is the exception.
     """
     if not 0 <= floor < startup <= 15 or margin < 0:
         raise ValueError(f"floor {floor}, start-up code {startup} and margin {margin} out of order")
     walk = (startup - floor + 1) * DWELL_CYCLES
     descent = max(startup - floor - margin, 0) * DESCENT_CYCLES + DWELL_CYCLES
-    return walk + descent
+    return walk + BOOST_CYCLES + descent
 
 
 def count_step_hz(f_ref):

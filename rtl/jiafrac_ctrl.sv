@@ -9,11 +9,11 @@ module jiafrac_ctrl #(
     parameter logic [4:0]  N_INT_RESET = 5'd13,
     parameter logic [19:0] N_FRAC_RESET = 20'd209715,
     parameter logic [19:0] SEED_RESET = 20'd0,
-    parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
+    parameter logic [3:0]  STARTUP_CODE_RESET = 4'd15,
     parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
     parameter logic [3:0]  FLOOR_CODE_RESET = 4'd0,
     parameter logic [3:0]  MARGIN_RESET = 4'd3,
-    parameter logic [2:0]  BAND_RESET = 3'd4,
+    parameter logic [2:0]  BAND_RESET = 3'd7,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1,
     parameter int          LOCK_CYCLES = 512,
     parameter int          LOSS_WINDOW = 16,
@@ -21,7 +21,8 @@ module jiafrac_ctrl #(
     parameter int          SEARCH_HALF_STEP = 51,
     parameter int          SEARCH_ACCEPT = 82,
     parameter int          DWELL_CYCLES = 28,
-    parameter int          DESCENT_CYCLES = 4
+    parameter int          DESCENT_CYCLES = 4,
+    parameter int          BOOST_CYCLES = 32
 ) (
     input  logic        ref_clk,
     input  logic        fb_clk,
@@ -43,6 +44,7 @@ module jiafrac_ctrl #(
     output logic [2:0]  band,
     output logic [3:0]  ladder,
     output logic        vgate_bypass,
+    output logic        boost_en,
     output logic        preset,
     output logic        pump_enable,
     output logic [1:0]  pump_scale,
@@ -134,7 +136,8 @@ module jiafrac_ctrl #(
 
     startup_sequencer #(
         .DWELL_CYCLES   (DWELL_CYCLES),
-        .DESCENT_CYCLES (DESCENT_CYCLES)
+        .DESCENT_CYCLES (DESCENT_CYCLES),
+        .BOOST_CYCLES   (BOOST_CYCLES)
     ) sequencer (
         .clk             (ref_clk),
         .rst_n           (ref_rst_n),
@@ -155,6 +158,7 @@ module jiafrac_ctrl #(
         .band            (band),
         .ladder          (ladder),
         .vgate_bypass    (vgate_bypass),
+        .boost_en        (boost_en),
         .failing_code    (failing_code),
         .failing_seen    (failing_seen),
         .calibrated_code (calibrated_code),

@@ -5,6 +5,7 @@
 module startup_sequencer #(
     parameter int DWELL_CYCLES = 28,
     parameter int DESCENT_CYCLES = 4,
+    parameter int BOOST_CYCLES = 32,
     parameter int AMP_TIMEOUT = 1024
 ) (
     input  logic       clk,
@@ -26,6 +27,7 @@ module startup_sequencer #(
     output logic [2:0] band,
     output logic [3:0] ladder,
     output logic       vgate_bypass,
+    output logic       boost_en,
     output logic [3:0] failing_code,
     output logic       failing_seen,
     output logic [3:0] calibrated_code,
@@ -51,6 +53,7 @@ module startup_sequencer #(
     logic        searched;
     logic        calibrated;
     logic        manual_last;
+    logic        rail_ready;
     logic [2:0]  chosen_band;
     logic [3:0]  ladder_code;
     logic [4:0]  margin_code;
@@ -89,6 +92,8 @@ module startup_sequencer #(
             chosen_band     <= '0;
             ladder_code     <= '0;
             vgate_bypass    <= 1'b1;
+            boost_en        <= 1'b1;
+            rail_ready      <= 1'b0;
             failing_code    <= '0;
             failing_seen    <= 1'b0;
             calibrated_code <= '0;
@@ -101,6 +106,7 @@ module startup_sequencer #(
                 state        <= IDLE;
                 ladder_code  <= startup_code;
                 vgate_bypass <= 1'b1;
+                boost_en     <= !manual;
                 lowest_code  <= '0;
             end else begin
                 case (state)
@@ -110,13 +116,22 @@ module startup_sequencer #(
                             ladder_code     <= classc_code;
                             calibrated_code <= classc_code;
                             vgate_bypass    <= 1'b0;
+                            boost_en        <= 1'b0;
                         end else begin
                             start_over();
                         end
 
-                    // Wait for the oscillator at the start-up code
+                    // Wait for the rail, then for the oscillator at the start-up code
                     START:
-                        if (amp_ok) begin
+                        if (!rail_ready) begin
+                            if (timer == 11'(BOOST_CYCLES - 1)) begin
+                                rail_ready  <= 1'b1;
+                                timer       <= '0;
+                                ladder_code <= startup_code;
+                            end else begin
+                                timer <= timer + 11'd1;
+                            end
+                        end else if (amp_ok) begin
                             state <= calibrated ? DESCEND : WALK;
                             timer <= '0;
                         end else if (timer == 11'(AMP_TIMEOUT - 1)) begin
@@ -216,6 +231,7 @@ module startup_sequencer #(
                 if (manual) begin
                     ladder_code     <= classc_code;
                     calibrated_code <= classc_code;
+                    boost_en        <= 1'b0;
                 end
             end
         end
@@ -228,6 +244,8 @@ module startup_sequencer #(
         calibrated      <= 1'b0;
         ladder_code     <= startup_code;
         vgate_bypass    <= 1'b1;
+        boost_en        <= 1'b1;
+        rail_ready      <= 1'b0;
         failing_code    <= '0;
         failing_seen    <= 1'b0;
         calibrated_code <= '0;
@@ -242,6 +260,8 @@ module startup_sequencer #(
             stop();
         end else begin
             start_over();
+            // Hold the lost code until the rail is up
+            ladder_code <= ladder_code;
             lowest_code <= ladder_code + 4'd1;
         end
     endtask
@@ -252,20 +272,23 @@ module startup_sequencer #(
         vgate_bypass <= 1'b1;
     endtask
 
-    // Engage the vgate filter and search the band
+    // Engage the vgate filter, turn the rail off and search the band
     task automatic code_set();
         vgate_bypass <= 1'b0;
+        boost_en     <= 1'b0;
         state        <= SEARCH;
     endtask
 
     // A class-C oscillator that has stopped needs the start-up bias to start
     // again, so every drop returns the ladder to the start-up code before it
-    // comes down to the new code.
+    // comes down to the new code. The start-up code is fed from the pumped
+    // rail, so the ladder holds its code in START until the rail is up.
     task automatic return_to_start();
         timer        <= '0;
         state        <= START;
-        ladder_code  <= startup_code;
         vgate_bypass <= 1'b1;
+        boost_en     <= 1'b1;
+        rail_ready   <= 1'b0;
         searched     <= 1'b0;
     endtask
 

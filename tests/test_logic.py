@@ -154,29 +154,36 @@ def test_classc_amplitude_zero_at_failing_code():
 
 
 def test_calibrated_code_adds_margin_to_walk_drop():
-    assert am.calibrated_code((5, 5, 5, 5, 4, 5, 5, 5), 4) == 7
-    assert am.calibrated_code((5, 5, 5, 5, 4, 5, 5, 5), 4, margin=2) == 6
-    assert am.calibrated_code((5,) * 4 + (12,) + (5,) * 3, 4) == 14
+    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4) == 7
+    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4, margin=2) == 6
+    assert am.calibrated_code((5,) * 7 + (11,), 4) == 14
+    assert am.calibrated_code((5,) * 7 + (12,), 4) == 15
+
+
+def test_calibrated_code_takes_the_walk_on_band_7():
+    # Band 4 fails lower than band 7, so a walk on band 4 would give code 5
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0) == 9
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, walk_band=4) == 5
 
 
 def test_calibrated_code_floor_and_recheck():
-    # Band 4 holds at the floor; band 6 fails at the floor and is raised one code
-    failing = (0, 0, 0, 0, 1, 0, 2, 0)
+    # Band 7 holds at the floor; band 6 fails at the floor and is raised one code
+    failing = (0, 0, 0, 0, 0, 0, 2, 1)
     assert am.calibrated_code(failing, 4, floor_code=2) == 2
     assert am.calibrated_code(failing, 6, floor_code=2) == 3
     assert am.calibrated_code((-1,) * 8, 4) == 0
-    # A chosen band weaker than band 4 either side of the margin
-    assert am.calibrated_code((4, 4, 4, 4, 4, 4, 4, 8), 7) == 9
-    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 7) == 7
+    # A chosen band weaker than band 7 either side of the margin
+    assert am.calibrated_code((4, 4, 4, 4, 4, 4, 8, 4), 6) == 9
+    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 6) == 7
 
 
 def test_walk_time_has_one_return():
-    # 13 long dwells down to a drop at floor 2, then 9 short steps to code 5 and a dwell there
-    assert lock.walk_cycles(14, 2) == 13 * 28 + 9 * 4 + 28
-    assert lock.walk_cycles(14, 4) == 11 * 28 + 7 * 4 + 28
-    assert lock.walk_cycles(14, 12) == 3 * 28 + 28
+    # 14 long dwells down to a drop at floor 2, the rail wait, then 10 short steps to code 5 and a dwell there
+    assert lock.walk_cycles(15, 2) == 14 * 28 + 32 + 10 * 4 + 28
+    assert lock.walk_cycles(15, 4) == 12 * 28 + 32 + 8 * 4 + 28
+    assert lock.walk_cycles(15, 12) == 4 * 28 + 32 + 28
     times = lock.sequence_times(125e6)
-    assert times["walk"] == pytest.approx(492 * 8e-9 + lock.RETURN_ALLOWANCE_S)
+    assert times["walk"] == pytest.approx(556 * 8e-9 + lock.RETURN_ALLOWANCE_S)
     assert times["recheck"] == pytest.approx(28 * 8e-9)
 
 
@@ -184,9 +191,9 @@ def test_walk_time_rejects_floor_above_start():
     with pytest.raises(ValueError):
         lock.walk_cycles(4, 14)
     with pytest.raises(ValueError):
-        lock.walk_cycles(14, 14)
+        lock.walk_cycles(15, 15)
     with pytest.raises(ValueError):
-        lock.walk_cycles(14, 0, margin=-1)
+        lock.walk_cycles(15, 0, margin=-1)
 
 
 # Core model with transistor timing
@@ -472,3 +479,74 @@ def test_divider_ratio_takes_the_last_edge_before():
     assert cases.divider_ratio(bench, 2000) == 8
     assert cases.divider_ratio(bench, 2001) == 13
     assert cases.divider_ratio(bench, 10**9) == 14
+
+
+# Rail wait checks of the bench
+
+def rail_run(wait=32, at_startup=10, boost_start=1, boost_lock=0, boost_descend=1, code=7, start_from=None):
+    """LOCKED at a code, START holding it for wait cycles, then DESCEND and SEARCH."""
+    states = [(cases.LOCKED if start_from is None else start_from, code, boost_lock)] * 5
+    states += [(cases.START, code, boost_start)] * wait + [(cases.START, cases.STARTUP_CODE, boost_start)] * at_startup
+    states += [(cases.DESCEND, cases.STARTUP_CODE - k, boost_descend) for k in range(5)]
+    states += [(cases.SEARCH, 10, 0)] * 5
+    trace = [(cycle, state, 0, 7, ladder, 3.0e9, True, 1, 1, 0, am.V_PRESET, cycle * 8000, boost)
+             for cycle, (state, ladder, boost) in enumerate(states, start=1)]
+    return ReleaseBench(trace, [])
+
+
+def test_rail_wait_of_32_cycles_passes():
+    bench = rail_run()
+    waits = cases.check_rail_waits(bench)
+    cases.check_boost(bench)
+    assert bench.misses == []
+    assert [(wait["from"], wait["code"], wait["to_startup"], wait["length"]) for wait in waits] == \
+        [(cases.LOCKED, 7, 32, 42)]
+    assert waits[0]["boost_before"] == 0 and waits[0]["boost"]
+
+
+def test_rail_wait_half_or_double_fails():
+    for wait in (16, 64):
+        bench = rail_run(wait=wait)
+        cases.check_rail_waits(bench)
+        assert any("start-up code reached 32 cycles in" in text for text in bench.misses), wait
+
+
+def test_rail_wait_cut_short_before_amp_ok_fails():
+    bench = rail_run(at_startup=0)
+    cases.check_rail_waits(bench)
+    assert any("amp_ok taken only after the 32-cycle wait (32 cycles)" in text for text in bench.misses)
+
+
+def test_start_after_reset_needs_no_hold():
+    bench = rail_run(wait=0, at_startup=40, start_from=cases.IDLE, code=cases.STARTUP_CODE, boost_lock=1)
+    waits = cases.check_rail_waits(bench)
+    assert bench.misses == [] and waits[0]["to_startup"] == 0
+    bench = rail_run(wait=0, at_startup=40, start_from=cases.IDLE, code=cases.STARTUP_CODE, boost_lock=1)
+    bench.trace = [entry[:4] + (9,) + entry[5:] if entry[1] == cases.START and entry[0] < 10 else entry
+                   for entry in bench.trace]
+    cases.check_rail_waits(bench)
+    assert any("start-up code reached 0 cycles in" in text for text in bench.misses)
+
+
+def test_boost_low_in_start_or_descend_fails():
+    bench = rail_run(boost_start=0)
+    cases.check_rail_waits(bench)
+    cases.check_boost(bench)
+    assert any("boost_en high throughout" in text for text in bench.misses)
+    assert any("(42 cycles wrong" in text for text in bench.misses)
+    bench = rail_run(boost_descend=0)
+    cases.check_boost(bench)
+    assert any("(5 cycles wrong, first [(48, 'DESCEND')])" in text for text in bench.misses)
+
+
+def test_boost_high_in_lock_fails():
+    bench = rail_run(boost_lock=1)
+    cases.check_boost(bench)
+    assert any("(4 cycles wrong, first [(2, 'LOCKED')])" in text for text in bench.misses)
+
+
+def test_rail_wait_without_boost_column_fails():
+    bench = rail_run()
+    bench.trace = [entry[:12] for entry in bench.trace]
+    with pytest.raises(ValueError):
+        cases.rail_waits(bench)

@@ -72,7 +72,7 @@ def test_ctrl_wrapper_reset_and_start(tmp_path):
     if shutil.which("ngspice") is None or not os.path.exists(CTRL_LIB):
         pytest.fail("ngspice or build/cosim/ctrl_cosim.so missing")
     names = ["ref", "fb", "rst", "amp", "early", "late"]
-    outputs = ["pe", "vb", "b2", "b1", "b0", "l3", "l2", "l1", "l0", "pre",
+    outputs = ["be", "pe", "vb", "b2", "b1", "b0", "l3", "l2", "l1", "l0", "pre",
                "p4", "p3", "p2", "p1", "p0", "lk", "s3", "s2", "s1", "s0"]
     weights = {"l3": 8, "l2": 4, "l1": 2, "l0": 1}
     lines = ["* ctrl_cosim start",
@@ -87,13 +87,17 @@ def test_ctrl_wrapper_reset_and_start(tmp_path):
               f"adac [{' '.join(outputs)}] [{' '.join('a' + n for n in outputs)}] dac",
               ".model dac dac_bridge(out_low=0 out_high=1 t_rise=10p t_fall=10p)",
               "by y 0 v = " + "+".join(f"{w}*v(a{n})" for n, w in weights.items())
-              + "+100*v(apre)+1000*(4*v(ab2)+2*v(ab1)+v(ab0))+10000*v(avb)+100000*v(ape)"]
+              + "+100*v(apre)+1000*(4*v(ab2)+2*v(ab1)+v(ab0))+10000*v(avb)+100000*v(ape)+1000000*v(abe)"]
     t, v = run_deck(tmp_path, lines, "ctrl.txt")
 
-    # Filter bypassed, band 4, start-up code 14, preset and the pump off during reset, then one code down
-    # every 28 cycles
-    assert level(t, v, 10e-9) == 10000 + 4000 + 100 + 14
-    assert level(t, v, 300e-9) == 10000 + 4000 + 100 + 14
-    assert level(t, v, 450e-9) == 10000 + 4000 + 100 + 13
-    assert level(t, v, 680e-9) == 10000 + 4000 + 100 + 12
-    assert level(t, v, 900e-9) == 10000 + 4000 + 100 + 11
+    # Rail on, filter bypassed, band 7, start-up code 15, preset and the pump off during reset
+    held = 1000000 + 10000 + 7000 + 100
+    assert level(t, v, 10e-9) == held + 15
+
+    # The 32-cycle rail wait holds code 15 until 530 ns (274 ns without it), then one code down every 28 cycles
+    assert level(t, v, 300e-9) == held + 15
+    assert level(t, v, 520e-9) == held + 15
+    assert level(t, v, 545e-9) == held + 14
+    assert level(t, v, 745e-9) == held + 14
+    assert level(t, v, 770e-9) == held + 13
+    assert level(t, v, 1000e-9) == held + 12

@@ -299,14 +299,14 @@ def classc_amplitude(corner, band, code):
     return runs["amplitude_v"][band] + above * AMPLITUDE_PER_CODE_V
 
 
-def calibrated_code(failing_code, band, startup_code=14, floor_code=0, margin=3):
+def calibrated_code(failing_code, band, startup_code=15, floor_code=0, margin=3, walk_band=7):
     """Ladder code the walk should settle on for a core and a chosen band.
 
     failing_code holds the highest code that does not hold in each band. The
-    walk runs on band 4 and the recheck raises the code one step at a time.
+    walk runs on walk_band and the recheck raises the code one step at a time.
     """
-    if failing_code[4] >= floor_code:
-        code = min(failing_code[4] + margin, startup_code)
+    if failing_code[walk_band] >= floor_code:
+        code = min(failing_code[walk_band] + margin, startup_code)
     else:
         code = floor_code
     while failing_code[band] >= code:

@@ -19,13 +19,18 @@ IDLE, START, WALK, SEARCH, RECHECK, ACQUIRE, LOCKED, BAND_FAIL, NO_START, DESCEN
 STATE_NAMES = ["IDLE", "START", "WALK", "SEARCH", "RECHECK", "ACQUIRE", "LOCKED", "BAND_FAIL", "NO_START",
                "DESCEND"]
 BYPASS_STATES = {IDLE, START, WALK, DESCEND, NO_START}
+BOOST_STATES = {IDLE, START, WALK, DESCEND}
 CLOSED_STATES = {ACQUIRE, LOCKED}
 
-# Ladder register defaults
-STARTUP_CODE = 14
+# Ladder and band register defaults
+STARTUP_CODE = 15
 CLASSC_CODE = 6
 FLOOR_CODE = 0
 MARGIN = 3
+WALK_BAND = 7
+
+# Reference cycles of the rail wait (BOOST_CYCLES)
+BOOST_CYCLES = 32
 
 # Half a band step of the search in sixteenths of a count (SEARCH_HALF_STEP)
 HALF_STEP = 51
@@ -121,10 +126,11 @@ class Bench:
             bypass = int(dut.vgate_bypass.value)
             preset = int(dut.preset.value)
             pump = int(dut.pump_enable.value)
+            boost = int(dut.boost_en.value)
             self.model.step(self.ref_cycles, fb_phase, band, ladder, preset, pump, bypass)
             self.trace.append((self.ref_cycles, state, lock, band, ladder,
                                self.model.frequency, self.model.amplitude.running, bypass,
-                               preset, pump, self.model.vtune, now))
+                               preset, pump, self.model.vtune, now, boost))
             await Timer(T_REF_PS // 2, unit="ps")
             dut.ref_clk.value = 0
             dut.amp_ok.value = int(self.model.amplitude.amp_ok)
@@ -379,6 +385,59 @@ def check_bypass(bench, since=0):
     bench.check(not wrong, f"vgate bypassed in start-up and walk only ({len(wrong)} cycles wrong, first {wrong[:1]})")
 
 
+def check_boost(bench, since=0):
+    """The rail is on in the start-up states and off in the search, acquisition and lock."""
+    wrong = [(entry[0], STATE_NAMES[entry[1]]) for entry in bench.trace
+             if entry[0] > since + 1 and entry[1] != NO_START and entry[12] != (entry[1] in BOOST_STATES)]
+    bench.check(not wrong, f"boost_en high from reset to the class-C code and before each return, low in the "
+                f"search and the loop ({len(wrong)} cycles wrong, first {wrong[:1]})")
+
+
+def rail_waits(bench, since=0):
+    """Every entry into START after since, with the ladder and boost_en through it."""
+    entries = [entry for entry in bench.trace if entry[0] > since]
+    if any(len(entry) < 13 for entry in entries):
+        raise ValueError("trace entries carry no boost_en")
+    waits = []
+    for index in range(1, len(entries)):
+        before, entry = entries[index - 1], entries[index]
+        if entry[1] != START or before[1] == START or entry[0] <= since + 1:
+            continue
+        run = [entry]
+        for later in entries[index + 1:]:
+            if later[1] != START:
+                break
+            run.append(later)
+        to_startup = next((k for k, item in enumerate(run) if item[4] == STARTUP_CODE), None)
+        waits.append({"cycle": entry[0], "from": before[1], "code": before[4], "boost_before": before[12],
+                      "length": len(run), "complete": run[-1] is not entries[-1],
+                      "boost": all(item[12] for item in run), "to_startup": to_startup,
+                      "held": all(item[4] == before[4] for item in run[:to_startup or len(run)]),
+                      "running": all(item[6] for item in run)})
+    return waits
+
+
+def check_rail_waits(bench, since=0):
+    """boost_en is high through START, and the rail gets its wait before amp_ok is taken.
+
+    After a drop the ladder holds its code for the wait and reaches the
+    start-up code BOOST_CYCLES cycles after the entry into START. After reset
+    or a restart the ladder is already there.
+    """
+    waits = rail_waits(bench, since)
+    for wait in waits:
+        where = f"START at cycle {wait['cycle']} from {STATE_NAMES[wait['from']]} at code {wait['code']}"
+        expected = 0 if wait["from"] == IDLE else BOOST_CYCLES
+        bench.check(wait["boost"], f"{where}: boost_en high throughout")
+        bench.check(wait["to_startup"] == expected and wait["held"],
+                    f"{where}: start-up code reached {expected} cycles in, the code held till then "
+                    f"({wait['to_startup']}, held {wait['held']})")
+        if wait["complete"]:
+            bench.check(wait["length"] >= BOOST_CYCLES + 1,
+                        f"{where}: amp_ok taken only after the {BOOST_CYCLES}-cycle wait ({wait['length']} cycles)")
+    return waits
+
+
 def check_returned(bench, failing, since=0):
     """The ladder went back to the start-up code after reaching the failing code."""
     low = first_cycle(bench, lambda entry: entry[4] <= failing, since)
@@ -413,9 +472,9 @@ async def corner_walk(dut, corner):
         volts = am.classc_amplitude(corner, band, int(dut.ladder.value))
         bench.check(volts >= am.AMP_OK_V, f"N = {n}: model amplitude {volts:.2f} V at the code in use")
         status = status_fields(await bench.read(STATUS))
-        if failing[4] >= FLOOR_CODE:
-            walked = (1, failing[4])
-            check_returned(bench, failing[4], since)
+        if failing[WALK_BAND] >= FLOOR_CODE:
+            walked = (1, failing[WALK_BAND])
+            check_returned(bench, failing[WALK_BAND], since)
         else:
             walked = (0, 0)
         bench.check((status["failing_seen"], status["failing"]) == walked,
@@ -424,6 +483,7 @@ async def corner_walk(dut, corner):
         bench.check(status["classc"] == code and status["bypass"] == 0,
                     f"N = {n}: status reads class-C code {code} with the filter engaged ({status})")
         check_bypass(bench, since)
+        check_boost(bench, since)
     bench.finish()
 
 
@@ -460,6 +520,7 @@ async def walk_floor(dut):
     bench.check((status["failing_seen"], status["classc"]) == (0, FLOOR_CODE),
                 f"status reads no failing code and class-C code {FLOOR_CODE} ({status})")
     check_bypass(bench)
+    check_boost(bench)
 
     # Stop the oscillator in lock: the rerun holds at the floor but settles one code above it
     since = bench.ref_cycles
@@ -475,6 +536,7 @@ async def walk_floor(dut):
     bench.check((status["failing_seen"], status["classc"], status["lowest"]) == (0, raised, raised),
                 f"status reads no failing code, class-C code {raised} and lowest code {raised} ({status})")
     check_bypass(bench, since)
+    check_boost(bench, since)
     bench.finish()
 
 
@@ -496,8 +558,9 @@ async def amplitude_lost(dut, name, state):
     bench.model.amplitude.amp_code = (8,) * 8
     since = bench.ref_cycles
     lost = await bench.run_until(set(range(16)) - {state}, 100)
-    bench.check(lost and bench.state() == START and int(dut.ladder.value) == STARTUP_CODE,
-                f"back to START at the start-up code ({STATE_NAMES[bench.state()]}, {int(dut.ladder.value)})")
+    bench.check(lost and bench.state() == START and int(dut.ladder.value) == lost_code and int(dut.boost_en.value),
+                f"back to START with the rail on, the lost code held for the rail wait "
+                f"({STATE_NAMES[bench.state()]}, {int(dut.ladder.value)}, boost_en {int(dut.boost_en.value)})")
     time_us = await lock_at(bench, 30.0, since)
     seen = bench.states_seen(since)
     bench.check({START, WALK, DESCEND, SEARCH, RECHECK} <= seen,
@@ -508,6 +571,7 @@ async def amplitude_lost(dut, name, state):
                 f"relock code {int(dut.ladder.value)} above the lost code {lost_code}")
     check_returned(bench, 7, first_cycle(bench, lambda entry: entry[1] == WALK, since))
     check_bypass(bench, since)
+    check_boost(bench, since)
     status = status_fields(await bench.read(STATUS))
     bench.check((status["failing_seen"], status["failing"], status["classc"], status["lowest"])
                 == (1, 7, 10, lost_code + 1),
@@ -531,7 +595,7 @@ async def amp_lost_in_acquisition(dut):
 @cocotb.test()
 async def amp_lost_at_startup_code(dut):
     """The oscillator stops in lock at the start-up code: no rerun, NO_START."""
-    amplitude = am.AmplitudeModel(hold_code=(12,) * 8, amp_code=(12,) * 8)
+    amplitude = am.AmplitudeModel(hold_code=(13,) * 8, amp_code=(13,) * 8)
     bench = Bench(dut, "amp_lost_at_startup_code", amplitude=amplitude)
     await lock_from_cold(bench)
     bench.check(int(dut.ladder.value) == STARTUP_CODE,
@@ -546,6 +610,7 @@ async def amp_lost_at_startup_code(dut):
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.lock.value) == 0,
                 "loop preset, pump off, no lock")
     check_bypass(bench, since)
+    check_boost(bench, since)
     bench.finish()
 
 
@@ -560,13 +625,14 @@ async def amplitude_case(dut, name, n, amplitude, expected_ladder):
     bench.check(int(dut.ladder.value) == expected_ladder,
                 f"ladder at code {expected_ladder} ({int(dut.ladder.value)}, {time_us:.2f} us)")
     check_bypass(bench)
+    check_boost(bench)
     return bench
 
 
-def drops(bench):
+def drops(bench, since=0):
     """State and ladder code before each return to the start-up code."""
     return [(before[1], before[4]) for before, after in zip(bench.trace, bench.trace[1:])
-            if after[4] == STARTUP_CODE and before[4] < STARTUP_CODE]
+            if after[0] > since + 1 and after[1] == START and before[1] not in (IDLE, START)]
 
 
 @cocotb.test()
@@ -586,9 +652,22 @@ async def amp_drop_after_search(dut):
 
 @cocotb.test()
 async def amp_drop_in_search(dut):
-    """amp_ok falls at once on the lowest band, met only in the last count."""
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 8))
-    bench = await amplitude_case(dut, "amp_drop_in_search", 12.18, amplitude, 8)
+    """The lowest band weakens after the walk: amp_ok falls at once there, met only in the last count."""
+    bench = Bench(dut, "amp_drop_in_search")
+    bench.n = 12.18
+    await bench.start()
+    await bench.set_n(bench.n)
+
+    # Weaken band 7 once the walk on it is over
+    searched = await bench.run_until({SEARCH}, round(10e-6 / am.T_REF))
+    bench.check(searched, "walk ended in the band search")
+    bench.model.amplitude.amp_code = (5,) * 7 + (8,)
+    time_us = await lock_at(bench, 40.0, bench.reset_cycle)
+    expected_band = am.nearest_band(bench.target)
+    bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
+    bench.check(int(dut.ladder.value) == 8, f"ladder at code 8 ({int(dut.ladder.value)}, {time_us:.2f} us)")
+    check_bypass(bench)
+    check_boost(bench)
     found = drops(bench)
     bench.check(found == [(WALK, 4), (SEARCH, 7)], f"walk drop at code 4, then a drop in SEARCH at code 7 ({found})")
     after = first_cycle(bench, lambda entry: entry[1] == SEARCH)
@@ -764,7 +843,7 @@ async def walk_in_band(bench, band):
 def drop_delay(bench, code, since):
     """Cycles from the step to a code until the return that the drop caused, or None."""
     step = first_cycle(bench, lambda entry: entry[1] == WALK and entry[4] == code, since)
-    back = step and first_cycle(bench, lambda entry: entry[4] == STARTUP_CODE, step)
+    back = step and first_cycle(bench, lambda entry: entry[1] == START, step)
     return back - step if back else None
 
 
@@ -869,6 +948,7 @@ async def recheck_raise_searches_again(dut):
                 f"status reads failing code 4, class-C code 8, one raise ({status})")
     dut._log.info("recheck_raise_searches_again: locked %.2f us after reset, two searches", time_us)
     check_bypass(bench)
+    check_boost(bench)
     bench.finish()
 
 
@@ -880,19 +960,19 @@ async def recheck_raises_to_ceiling(dut):
     await bench.start()
     heated = await heat_band_in_recheck(bench, core, round(60e-6 / am.T_REF))
     bench.log_state()
-    bench.check(heated == [11, 12, 13, 14], f"rechecks at codes 11 to 14 ({heated})")
+    bench.check(heated == [11, 12, 13, 14, 15], f"rechecks at codes 11 to 15 ({heated})")
     bench.check(bench.state() == NO_START, f"ends in NO_START ({STATE_NAMES[bench.state()]})")
     sequence = state_sequence(bench, bench.reset_cycle)
-    bench.check(sequence.count(SEARCH) == 4 and sequence.count(WALK) == 1,
-                f"four searches and one walk ({names(sequence)})")
+    bench.check(sequence.count(SEARCH) == 5 and sequence.count(WALK) == 1,
+                f"five searches and one walk ({names(sequence)})")
     since = bench.ref_cycles
     await bench.cycles(300)
     bench.check(bench.states_seen(since) == {NO_START}, "NO_START holds")
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.vgate_bypass.value) == 1,
                 "loop preset, pump off, filter bypassed")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 14, 3, 1),
-                f"status reads failing code 8, class-C code 14, three raises and the ceiling ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 15, 4, 1),
+                f"status reads failing code 8, class-C code 15, four raises and the ceiling ({status})")
     bench.finish()
 
 
@@ -916,5 +996,144 @@ async def slow_core_cold_start(dut):
     bench.check(cycles <= allowed, f"walk with its return in {cycles} cycles, model allows {allowed:.0f}")
     check_returned(bench, FLOOR_CODE)
     check_bypass(bench)
+    check_boost(bench)
     dut._log.info("slow_core_cold_start: locked in %.2f us", time_us)
+    bench.finish()
+
+
+# Pumped rail for the start-up code
+
+@cocotb.test()
+async def boost_off_in_loop(dut):
+    """The rail is on from reset to the class-C code and off in the search, acquisition, lock and manual mode."""
+    bench = Bench(dut, "boost_off_in_loop")
+    await lock_from_cold(bench)
+    await bench.cycles(250)
+    check_boost(bench)
+    closed = [entry for entry in bench.trace if entry[1] in CLOSED_STATES]
+    bench.check(bool(closed) and not any(entry[12] for entry in closed),
+                f"boost_en low in every cycle of acquisition and lock ({len(closed)} cycles)")
+    searching = [entry for entry in bench.trace if entry[1] in (SEARCH, RECHECK)]
+    bench.check(bool(searching) and not any(entry[12] for entry in searching),
+                f"boost_en low in the search and the recheck ({len(searching)} cycles)")
+    fall = first_cycle(bench, lambda entry: not entry[12])
+    before = next((entry for entry in bench.trace if entry[0] == (fall or 0) - 1), None)
+    bench.check(before is not None and before[1] == DESCEND and before[4] == 7,
+                f"boost_en falls as the class-C code 7 is set (cycle {fall}, from {before and STATE_NAMES[before[1]]})")
+
+    # Keep the rail off through a change to manual mode
+    since = bench.ref_cycles
+    await bench.write(LADDER, ladder_word(classc=int(dut.ladder.value)))
+    await bench.write(BAND, int(dut.band.value))
+    await bench.write(CONTROL, RUN | MANUAL)
+    await bench.cycles(300)
+    manual = [entry for entry in bench.trace if entry[0] > since + 1]
+    bench.check(not any(entry[12] for entry in manual) and bench.state() in CLOSED_STATES,
+                f"boost_en stays low into manual mode ({STATE_NAMES[bench.state()]})")
+    bench.finish()
+
+
+@cocotb.test()
+async def boost_wait_after_walk_drop(dut):
+    """The rail wait at reset and again before the walk's return to the start-up code."""
+    bench = Bench(dut, "boost_wait_after_walk_drop")
+    time_us = await lock_from_cold(bench)
+    waits = check_rail_waits(bench)
+    found = [(wait["from"], wait["code"]) for wait in waits]
+    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4)],
+                f"one wait after reset and one after the walk drop at code 4 ({found})")
+    bench.check(len(waits) == 2 and waits[1]["boost_before"] == 1, "rail still on from reset at the walk drop")
+    check_boost(bench)
+    check_bypass(bench)
+    dut._log.info("boost_wait_after_walk_drop: START for %s cycles, locked in %.2f us",
+                  [wait["length"] for wait in waits], time_us)
+    bench.finish()
+
+
+@cocotb.test()
+async def boost_wait_after_recheck_drop(dut):
+    """A drop in the recheck turns the rail on and waits before the return to the start-up code."""
+    core = am.CoreAmplitude(failing_code=(4,) * 8, amplitude_v=(2.0,) * 8)
+    bench = Bench(dut, "boost_wait_after_recheck_drop", amplitude=core)
+    await bench.start()
+    heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
+    bench.check(heated == [7], f"first recheck at code 7 ({heated})")
+    time_us = await lock_at(bench, 30.0, bench.reset_cycle)
+    waits = check_rail_waits(bench)
+    found = [(wait["from"], wait["code"]) for wait in waits]
+    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4), (RECHECK, 7)],
+                f"waits after reset, the walk drop at code 4 and the recheck drop at code 7 ({found})")
+    bench.check(len(waits) == 3 and waits[2]["boost_before"] == 0, "rail off in the recheck, on again at its drop")
+    bench.check(int(dut.ladder.value) == 8, f"ladder at class-C code 7 plus one ({int(dut.ladder.value)})")
+    check_boost(bench)
+    check_bypass(bench)
+    dut._log.info("boost_wait_after_recheck_drop: locked in %.2f us", time_us)
+    bench.finish()
+
+
+@cocotb.test()
+async def boost_wait_after_loss_in_lock(dut):
+    """A loss of amp_ok in lock turns the rail on and waits before the return to the start-up code."""
+    bench = Bench(dut, "boost_wait_after_loss_in_lock")
+    await lock_from_cold(bench)
+    await bench.cycles(30)
+    lost_code = int(dut.ladder.value)
+
+    # Heat the part: codes up to 7 no longer hold
+    since = bench.ref_cycles
+    bench.model.amplitude.hold_code = (8,) * 8
+    bench.model.amplitude.amp_code = (8,) * 8
+    lost = await bench.run_until(set(range(16)) - {LOCKED}, 100)
+    bench.check(lost and bench.state() == START, f"back to START ({STATE_NAMES[bench.state()]})")
+    time_us = await lock_at(bench, 30.0, since)
+    waits = check_rail_waits(bench, since)
+    found = [(wait["from"], wait["code"]) for wait in waits]
+    bench.check(found == [(LOCKED, lost_code), (WALK, 7)],
+                f"waits after the loss in lock at code {lost_code} and the walk drop at code 7 ({found})")
+    bench.check(bool(waits) and waits[0]["boost_before"] == 0, "rail off in lock, on again at the loss")
+    bench.check(int(dut.ladder.value) == 10, f"ladder at the new failing code 7 plus 3 ({int(dut.ladder.value)})")
+    check_boost(bench, since)
+    check_bypass(bench, since)
+    dut._log.info("boost_wait_after_loss_in_lock: relocked %.2f us after the loss", time_us)
+    bench.finish()
+
+
+@cocotb.test()
+async def reset_in_walk(dut):
+    """A reset in the middle of the walk: the rail on, code 15, the rail wait, then a normal walk."""
+    bench = Bench(dut, "reset_in_walk")
+    await bench.start()
+    for _ in range(round(10e-6 / am.T_REF)):
+        await FallingEdge(dut.ref_clk)
+        if bench.state() == WALK and int(dut.ladder.value) == 10:
+            break
+    bench.check(bench.state() == WALK and int(dut.ladder.value) == 10 and bench.model.amplitude.running,
+                f"walk at code 10 with the oscillator running ({STATE_NAMES[bench.state()]}, {int(dut.ladder.value)})")
+
+    # Reset for 10 cycles with the oscillator running
+    asserted = bench.ref_cycles
+    dut.rst_n.value = 0
+    await bench.cycles(10)
+    dut.rst_n.value = 1
+    released = bench.ref_cycles
+    held = [entry for entry in bench.trace if asserted < entry[0] <= released]
+    bench.check(bool(held) and all(entry[12] and entry[4] == STARTUP_CODE and entry[1] == IDLE for entry in held),
+                f"boost_en high and the start-up code in reset ({len(held)} cycles)")
+    time_us = await lock_at(bench, 30.0, released)
+
+    # Check the wait with amp_ok available, then a walk from code 15
+    waits = check_rail_waits(bench, released)
+    bench.check(bool(waits) and waits[0]["from"] == IDLE and waits[0]["running"],
+                f"rail wait after the reset with the oscillator running ({waits[:1]})")
+    codes = [entry[4] for entry in bench.trace if entry[0] > released + 1 and entry[1] == WALK]
+    dwells = [(code, codes.count(code)) for code in range(STARTUP_CODE, 4, -1)]
+    bench.check(codes[:1] == [STARTUP_CODE] and all(count == 28 for _, count in dwells),
+                f"walk from code 15 with a 28-cycle dwell at each code down to 5 ({dwells})")
+    bench.check(drops(bench, released) == [(WALK, 4)], f"one walk drop at code 4 ({drops(bench, released)})")
+    status = status_fields(await bench.read(STATUS))
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"]) == (1, 4, 7, 0),
+                f"status reads failing code 4 and class-C code 7 ({status})")
+    check_boost(bench, released)
+    check_bypass(bench, released)
+    dut._log.info("reset_in_walk: locked %.2f us after the reset was released", time_us)
     bench.finish()

@@ -12,14 +12,14 @@ module reset_tb;
     logic        early = 1'b0;
     logic        late = 1'b0;
     logic [31:0] prdata;
-    logic        pready, pslverr, vgate_bypass, preset, pump_enable, lock;
+    logic        pready, pslverr, vgate_bypass, boost_en, preset, pump_enable, lock;
     logic [2:0]  band;
     logic [3:0]  ladder, state;
     logic [1:0]  pump_scale;
     logic [4:0]  p;
 
-    logic [58:0] outputs;
-    logic [58:0] unknown = '0;
+    logic [59:0] outputs;
+    logic [59:0] unknown = '0;
     int          samples = 0;
 
     jiafrac_ctrl dut (
@@ -40,6 +40,7 @@ module reset_tb;
         .band         (band),
         .ladder       (ladder),
         .vgate_bypass (vgate_bypass),
+        .boost_en     (boost_en),
         .preset       (preset),
         .pump_enable  (pump_enable),
         .pump_scale   (pump_scale),
@@ -48,7 +49,7 @@ module reset_tb;
         .state        (state)
     );
 
-    assign outputs = {prdata, pready, pslverr, band, ladder, vgate_bypass, preset, pump_enable, pump_scale, p, lock, state};
+    assign outputs = {prdata, pready, pslverr, band, ladder, vgate_bypass, boost_en, preset, pump_enable, pump_scale, p, lock, state};
 
     // Run the reference clock, and the feedback clock once the VCO is up
     always #4 ref_clk = !ref_clk;

@@ -7,6 +7,7 @@
 // Output bits, MSB first:
 //
 //   bit     signal
+//   20      boost_en
 //   19      pump_enable
 //   18      vgate_bypass
 //   17:15   band[2:0]
@@ -25,11 +26,11 @@ module ctrl_cosim #(
     parameter logic [4:0]  N_INT_RESET = 5'd13,
     parameter logic [19:0] N_FRAC_RESET = 20'd209715,
     parameter logic [19:0] SEED_RESET = 20'd0,
-    parameter logic [3:0]  STARTUP_CODE_RESET = 4'd14,
+    parameter logic [3:0]  STARTUP_CODE_RESET = 4'd15,
     parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
     parameter logic [3:0]  FLOOR_CODE_RESET = 4'd0,
     parameter logic [3:0]  MARGIN_RESET = 4'd3,
-    parameter logic [2:0]  BAND_RESET = 3'd4,
+    parameter logic [2:0]  BAND_RESET = 3'd7,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1,
     parameter int          LOCK_CYCLES = 512,
     parameter int          LOSS_WINDOW = 16,
@@ -37,10 +38,11 @@ module ctrl_cosim #(
     parameter int          SEARCH_HALF_STEP = 51,
     parameter int          SEARCH_ACCEPT = 82,
     parameter int          DWELL_CYCLES = 28,
-    parameter int          DESCENT_CYCLES = 4
+    parameter int          DESCENT_CYCLES = 4,
+    parameter int          BOOST_CYCLES = 32
 ) (
     input  logic [5:0]  in,
-    output logic [19:0] out
+    output logic [20:0] out
 );
 
     logic [31:0] prdata;
@@ -66,7 +68,8 @@ module ctrl_cosim #(
         .SEARCH_HALF_STEP   (SEARCH_HALF_STEP),
         .SEARCH_ACCEPT      (SEARCH_ACCEPT),
         .DWELL_CYCLES       (DWELL_CYCLES),
-        .DESCENT_CYCLES     (DESCENT_CYCLES)
+        .DESCENT_CYCLES     (DESCENT_CYCLES),
+        .BOOST_CYCLES       (BOOST_CYCLES)
     ) control (
         .ref_clk      (in[5]),
         .fb_clk       (in[4]),
@@ -85,6 +88,7 @@ module ctrl_cosim #(
         .band         (out[17:15]),
         .ladder       (out[14:11]),
         .vgate_bypass (out[18]),
+        .boost_en     (out[20]),
         .preset       (out[10]),
         .pump_enable  (out[19]),
         .pump_scale   (pump_scale),
