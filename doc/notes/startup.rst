@@ -543,3 +543,232 @@ A scratch deck held the ladder at code 15 from the transient's operating point, 
      - 3.100
 
 The tank starts within 3 ns of the kick in every case, and ``amp_ok`` is high at every comparator decision after it. Note that ``amp_ok`` also starts high from the operating point, so these runs do not show when the comparator first decides. At ss the start-up code draws 2.91 mA in band 7 and 2.80 mA in band 0. The single points of the architecture, third version, Budgets row "Class-C step" (band 4, vtune 0.55 V) drew 2.40 mA at the second core's code 14 and 2.91 mA with vgate forced to vdd. At ff the start-up code is 0.12 V higher than the second core's code 14, and the off bank switches of band 0 at vtune 0.85 V see up to 1.61 V from gate to drain (largest over the last 20 ns of the run) against the 1.65 V rating, so the ``vco`` bench's stress rows at the start-up code have about 40 mV of margin at ff.
+
+Temperature offset
+------------------
+
+The sustain gate voltage of the class-C core rises with temperature, while a replica-referred tap at a fixed code falls (about -0.4 mV/K at tt). Without correction the walk's failing code moves by five to six codes from -40 to 125 °C. Every tap therefore rides on an offset that is close to zero at 27 °C and rises by about 1.2 to 1.3 mV/K. The offset is placed between the replica and the centre of the ladder, so ``iref`` is still the replica's own V_GS and every mirror gated from it (``Msink``, ``Mcopy``, the start-level copy) is unaffected.
+
+Code 7 is its own node, ``tap7``, joined to ``iref`` by ``Rof``. A ΔV_GS cell (``Mna``, ``Mnb``, ``Rset``, with the mirror ``Mpa`` and ``Mpb``) makes a PTAT current, which ``Mpo`` copies twelve times into ``tap7``. ``Rdn`` takes from ``tap7`` a current set by the replica voltage. At 27 °C the two currents are equal and no current flows in ``Rof``. When it is hotter, the PTAT current is larger and ``tap7`` rises above ``iref``. When it is colder, ``tap7`` falls below ``iref``. Every resistor is rhigh of the same 0.5 µm width, so the offset follows the PTAT drop on ``Rset`` rather than the sheet resistance. ``Rdn`` compares against the replica voltage instead of a copy of ``iref``. Because the replica falls by 0.32 mV/K, this adds to the slope. A copy of ``iref`` would instead add a second current from vdd, and its temperature coefficient (about +0.37%/K at tt, from the cell's supply current) is close to that of the PTAT current, so the difference would be small.
+
+.. list-table:: Offset devices
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Nets
+     - Purpose
+   * - ``Rof``
+     - rhigh 0.5/2420 µm, 7.7 MΩ
+     - ``iref``, ``tap7``
+     - carries the offset, 3.4 times ``Rdn``
+   * - ``Rdn``
+     - rhigh 0.5/704 µm, 2.2 MΩ
+     - ``tap7``, vss
+     - zero offset at 27 °C
+   * - ``Rset``
+     - rhigh 0.5/880 µm, 2.8 MΩ
+     - ``ptats``, vss
+     - sets about 20 nA of PTAT current at 27 °C
+   * - ``Cof``
+     - cap_cmim 26 × 26 µm, 1 pF
+     - ``tap7``, vss
+     - holds ``tap7`` while the selector switches and filters the noise of ``Rof``
+   * - ``Mpa``, ``Mpb``
+     - lv PMOS 1/4 µm
+     - ``ptatp``, ``ptatn``
+     - mirror of the PTAT cell
+   * - ``Mpo``
+     - lv PMOS 12/4 µm, 12 fingers
+     - ``tap7``
+     - 0.25 µA into ``tap7`` at 27 °C
+   * - ``Mna``, ``Mnb``
+     - hv NMOS 1/2 µm, and 8/2 µm in 8 fingers
+     - ``ptatn``, ``ptatp``, ``ptats``
+     - weak inversion, 58 mV across ``Rset`` at 27 °C
+   * - ``Mst``
+     - hv NMOS 0.5/1 µm
+     - ``ptatp``, gate ``iref``, ``ptatn``
+     - start-up. It conducts only while ``ptatn`` is low, so it is off once the loop runs.
+
+The PTAT drop on ``Rset`` at tt and 1.2 V is 44.4, 57.7 and 78.4 mV at -40, 27 and 125 °C.
+
+Failing code before the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The split was measured on the ``gate_bias`` of 522cf9d, using a scratch script (``split.py``) that runs walk points of ``benches/hold_lib.py`` (filter bypassed, vtune 0.575 V, ladder as its Thevenin equivalent) and searches with ``vco_startup.walk_failing``. The corner headers come from ``startup_walk.header_text``, with the temperature and supply replaced by ``corner.rewrite_header``. These are schematic hold points. The failing code is the highest code that does not hold.
+
+.. list-table:: Failing code on band 7, schematic, hold points
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C, 1.2 V
+     - 125 °C, 1.2 V
+     - 27 °C, 1.14 V
+     - 27 °C, 1.26 V
+   * - tt
+     - 4
+     - 9
+     - 7
+     - 6
+   * - ss
+     - 4
+     - 10
+     - 8
+     - 7
+   * - ff
+     - 3
+     - 9
+     - 7
+     - 5
+
+At one supply, temperature moves the failing code by five codes at tt and six at ss and ff. At 27 °C, supply moves it by one code at tt and ss and two at ff. At tt and 27 °C, 1.2 V, band 7 fails at code 7.
+
+.. list-table:: Failing code by band at tt, 1.2 V, schematic, hold points
+   :header-rows: 1
+
+   * - Band
+     - -40 °C
+     - 27 °C
+     - 125 °C
+   * - 7
+     - 4
+     - 7
+     - 9
+   * - 4
+     - 3
+     - 6
+     - 9
+   * - 0
+     - 2
+     - 5
+     - 8
+
+Band 7 fails one code above band 4 and two codes above band 0 at -40 and 27 °C. At 125 °C it fails at the same code as band 4 and one code above band 0. A walk on band 7 therefore covers the bands of higher tank resistance without a per-band extra code.
+
+Offset and taps
+~~~~~~~~~~~~~~~
+
+The figures below come from a DC deck of ``bias`` and the ``gate_bias`` schematic at each code. The offset is ``tap7`` less ``iref``.
+
+.. list-table:: Offset, mV
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C, 1.2 V
+     - 27 °C, 1.2 V
+     - 125 °C, 1.2 V
+     - Slope, mV/K
+     - 27 °C, 1.14 V and 1.26 V
+   * - tt
+     - -79.8
+     - 2.3
+     - 122.3
+     - 1.23
+     - -17.2, 22.1
+   * - ss
+     - -133.9
+     - -47.1
+     - 73.4
+     - 1.26
+     - -67.0, -26.7
+   * - ff
+     - -30.8
+     - 48.7
+     - 177.4
+     - 1.26
+     - 30.5, 67.2
+
+The offset at 27 °C moves with the process by -47 to +49 mV, because the replica moves while the PTAT drop does not. The calibration absorbs this shift, and only the slope matters for drift. Note that the offset also rises with the supply by about 0.33 mV per mV. The cause is the current that the upper string's ``Mps`` feeds into ``tap7`` in excess of what ``Msink`` draws from the lower string. This difference grows with vdd because ``Mps`` has only 0.1 to 0.2 V across it, and it now flows into the roughly 1.7 MΩ at ``tap7`` instead of into the replica. Without the offset, the replica node moved by 4 to 5 mV over the same 0.12 V.
+
+``python3 benches/checks/ladder.py --no-walk`` passed at every corner with this offset. It ran on the schematic as it stood at that time, including the output-stage changes in progress (start level from ``vboost``). Codes 0 to 14 below are from that run.
+
+.. list-table:: vgate in volts at codes 0, 7 and 14, smallest step, and supply current
+   :header-rows: 1
+
+   * - Corner
+     - Code 0
+     - Code 7
+     - Code 14
+     - Smallest step, mV
+     - Supply, µA (before)
+   * - tt
+     - 0.458
+     - 0.700
+     - 0.974
+     - 34.5
+     - 5.31 (5.18)
+   * - ss
+     - 0.471
+     - 0.750
+     - 1.036
+     - 39.7
+     - 6.09 (5.77)
+   * - ff
+     - 0.451
+     - 0.656
+     - 0.909
+     - 29.3
+     - 5.31 (5.41)
+   * - ss, -40 °C
+     - 0.417
+     - 0.612
+     - 0.839
+     - 27.7
+     - 3.05 (2.98)
+   * - ff, 125 °C, 1.14 V
+     - 0.508
+     - 0.759
+     - 1.018
+     - 35.8
+     - 9.23 (8.84)
+   * - tt, -40 °C, 1.26 V
+     - 0.445
+     - 0.661
+     - 0.925
+     - 30.8
+     - 4.19 (4.23)
+   * - tt, 125 °C, 1.14 V
+     - 0.480
+     - 0.751
+     - 1.029
+     - 38.6
+     - 7.39 (7.06)
+
+The supply figures include the output stage that was being changed at the same time, so part of each change from the earlier figures is not the offset's. With the bias cell alone, the offset draws 0.20 µA at tt and 0.48 µA at ff, 125 °C, 1.14 V. With ``vboost`` held at vdd, the check read 9.33 µA at ff, 125 °C, 1.14 V. Every tap still rises with the code. In the DC deck the buffer follows the taps to within 10 mV at both ends. The lowest tap is 0.41 V (ss, -40 °C), and the highest is 1.04 V on a 1.14 V supply (ss and tt at 125 °C). The walk's step settling was not run with the offset.
+
+Failing code with the offset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table:: Failing code on band 7 at 1.2 V, schematic, hold points
+   :header-rows: 1
+
+   * - Corner
+     - Before, -40 °C
+     - Before, 125 °C
+     - With offset, -40 °C
+     - With offset, 125 °C
+   * - tt
+     - 4
+     - 9
+     - 6
+     - 7
+   * - ss
+     - 4
+     - 10
+     - 8
+     - 8
+   * - ff
+     - 3
+     - 9
+     - 4
+     - 5
+
+From -40 to 125 °C the failing code now moves by at most one code at every corner. At the tt drift ends it is 5 at -40 °C, 1.26 V and 8 at 125 °C, 1.14 V. A part calibrated at the cold end needs code 9 at the hot end, so the margin must be at least 4 at tt. At 27 °C, ff's supply part is one code larger than tt's, so ff probably needs 5. The ss and ff drift ends were not run. A margin of 5 is proposed for ``vco_drift`` to confirm. The offset's own supply term adds about one code to the supply part, so that term is the next item to reduce.
+
+Design notes
+~~~~~~~~~~~~
+
+- Start-up current read as PTAT current. In the first version the ΔV_GS pair was thin-oxide, and an hv start-up device gated from ``iref`` had about 0.5 V of V_GS at 125 °C. It leaked into the loop, which bent the offset's slope from 1.03 mV/K below 27 °C to 1.86 mV/K above it. Fix: make the pair thick-oxide. ``ptatn`` then sits 0.42 to 0.63 V above vss, so ``Mst`` has at most about 0.22 V of V_GS while the loop runs. With the final sizes the slope at tt is 1.22 mV/K on both sides of 27 °C.
+- Start-up device gated from a tap. A thin-oxide start-up device with its gate at ``tap0`` fed the loop more as the offset raised ``tap0``, and the loop ran away (offset 456 mV at tt, taps crowded against vdd). Fix: gate the start-up device from ``iref``, which does not move with the offset.
+- Cell current over 10 µA. With ``Mpo`` at 16 fingers (``Rof`` 5.25 MΩ, ``Rdn`` 1.75 MΩ, slope 1.31 to 1.35 mV/K) the failing code at 1.2 V was 7 and 7 at tt, 9 and 8 at ss, and 4 and 5 at ff (-40 and 125 °C). However, the ladder check read 10.08 µA at ff, 125 °C, 1.14 V with ``vboost`` at vdd, together with the output-stage changes in progress. Fix: use 12 fingers with the resistors resized, which lowers the slope to 1.23 to 1.26 mV/K.

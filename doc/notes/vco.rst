@@ -266,3 +266,146 @@ Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The local 1 pF cmim on vtune added to the loop filter's own C3 of 1 pF, which would have doubled C3 and pulled the filter's second pole in, the fault that the first design review found with C3 on C2. C3 was therefore taken out of ``loop_filter``. R3 of the filter now feeds the core's local cmim, which is C3, and the model fits the filter with the core attached, so it sees the same network. The settling run's behavioural VCO carries the same 1.3 pF on vtune (C3 and about 0.3 pF of varactor).
+
+Start level
+~~~~~~~~~~~
+
+Code 15 takes ``vgate`` to a start level made in the ``vboost`` domain, so the pair can start above the supply. A copy of a quarter of ``iref`` (Mk1, one replica finger) is mirrored by the thick-oxide PMOS pair Mk3 and Mk4 into a string of 17 rhigh units of 70 kohm (Rk1 to Rk17) that ends on a quarter-replica diode (Mk5). The top of the string (``start_top``) therefore sits 17 lower-string steps above a copy of the replica, and its overdrive falls from ss to ff with the step itself. It does not take the temperature offset of the taps. A unity-gain five-transistor OTA of thick-oxide devices (Mb1 to Mb6) buffers the string, and the thick-oxide start switch Mb7 puts its output on ``vgate``. Its tail carries eight times ``iref``, and its feedback device and output mirror are three times the input side, so the output pulls up with three times the tail at no systematic offset.
+
+The output stage decodes code 15 from the ladder pins with its own NAND (Md1 to Md10) and forms "bypass and not code 15" (Md11 to Md16). Two level shifters (Mh1 to Mh8) take these to the ``vboost`` domain. ``shift_onb`` is 0 at code 15 and ``vboost`` otherwise and drives Mb7. ``shift_byp`` is ``vboost`` while the bypass is on and drives the thick-oxide bypass switch Mbyp1. The thin bypass PMOS Mbyp2 (gate ``start_bypn``) and the engage switch Meng2 have their wells on ``vgate``, so the start level never forward biases them. Below code 15 the string, the mirror and the tail are switched off (Mk2, Mk6, Mb2), Mk7 holds the idle string at vdd and Mb8 holds the OTA output at vss, so no current flows from ``vboost``. The old code-15 path on the ladder side (Ma1 to Ma8, Mi11, Mi12, Mup, Ms1 to Ms3) is removed, and the buffer reads the selection tree directly, so ``vbuf`` holds the tree's code-15 tap (tap 14) during start-up.
+
+.. list-table:: Start level devices
+   :header-rows: 1
+
+   * - Device
+     - Size (W/L)
+     - Role
+   * - Mk1, Mk5
+     - hv NMOS 0.5/0.6 um
+     - quarter of ``iref`` and the quarter-replica diode
+   * - Mk2
+     - hv NMOS 2/0.6 um
+     - enable in the drain of Mk1
+   * - Mk3, Mk4
+     - hv PMOS 1/1 um
+     - mirror into the string
+   * - Rk1 to Rk17
+     - rhigh 0.5/22 um
+     - 17 steps of the lower string
+   * - Mk6
+     - lv NMOS 2/0.13 um
+     - opens the idle string below Mk5
+   * - Mk7
+     - hv PMOS 1/0.45 um
+     - precharges the idle string to vdd
+   * - Mb1, Mb2
+     - hv NMOS 16/0.6 um (32 fingers), lv NMOS 4/0.13 um
+     - OTA tail and its enable
+   * - Mb3, Mb4
+     - hv NMOS 4/0.6 um (2 fingers), 12/0.6 um (6 fingers)
+     - OTA input and feedback devices
+   * - Mb5, Mb6
+     - hv PMOS 8/2 um (2 fingers), 24/2 um (6 fingers)
+     - OTA mirror and output
+   * - Mb7
+     - hv PMOS 8/0.45 um
+     - start switch, well at ``vboost``
+   * - Mb8
+     - hv NMOS 0.5/0.45 um
+     - holds the idle OTA output at vss
+   * - Mh1 to Mh8
+     - hv NMOS 2/0.45 um, hv PMOS 0.3/1 um
+     - two level shifters
+   * - Md1 to Md16
+     - lv, minimum inverters and 1 um stacks
+     - decode of code 15 and of the bypass
+   * - Mbyp1
+     - hv NMOS 2/0.45 um
+     - bypass, gate at ``vboost`` during the walk
+   * - Mbyp2, Meng2
+     - lv PMOS 4/0.13 um, 8/0.13 um
+     - bypass and engage, wells on ``vgate``
+
+The figures below come from ``benches/checks/ladder.py``, schematic, with ``vboost`` from 2.0 V behind 5 kohm (the rail sags to 1.87 to 1.96 V at code 15). The overdrive is the start level less the replica (``iref``). The steps are from code 14 into code 15 and back, with the rail already up, and settle once within a tenth of the step of the target. The check holds the level to at least 1.30 V at ss and at most 1.26 V at ff, the step into code 15 to 250 ns, the engage switch to 5 kohm and any forward bias of a thin-oxide PMOS junction to 0.1 V.
+
+.. list-table:: Start level by corner
+   :header-rows: 1
+
+   * - Corner
+     - Start level
+     - Overdrive
+     - Into 15
+     - Out of 15
+     - vboost current
+     - vdd current, worst code
+   * - tt
+     - 1.280 V
+     - 0.582 V
+     - 110 ns
+     - 35.5 ns
+     - 16.0 uA
+     - 5.32 uA
+   * - ss
+     - 1.357 V
+     - 0.654 V
+     - 139 ns
+     - 33.8 ns
+     - 18.8 uA
+     - 6.12 uA
+   * - ff
+     - 1.185 V
+     - 0.517 V
+     - 75 ns
+     - 32.3 ns
+     - 15.3 uA
+     - 5.31 uA
+   * - ss_cold
+     - 1.218 V
+     - 0.454 V
+     - 228 ns
+     - 24.6 ns
+     - 8.8 uA
+     - 3.05 uA
+   * - ff_hot_low
+     - 1.217 V
+     - 0.599 V
+     - 89 ns
+     - 19.0 ns
+     - 27.0 uA
+     - 9.33 uA
+   * - tt_cold
+     - 1.251 V
+     - 0.534 V
+     - 104 ns
+     - 42.7 ns
+     - 12.3 uA
+     - 4.19 uA
+   * - tt_hot
+     - 1.301 V
+     - 0.641 V
+     - 111 ns
+     - 37.7 ns
+     - 22.6 uA
+     - 7.43 uA
+
+The vdd current is the largest over all 16 codes with the rail up and with it held at vdd, and includes ``iref``. Below code 15 the cell draws at most 0.07 uA from ``vboost``. With the rail at 2.5 V the start level rises by 14 to 16 mV. With the rail held at vdd, code 15 reaches only 0.80 to 1.05 V, which no sequence uses.
+
+At codes 14 and 15 with the rail at 2.0 and 2.5 V, every thin-oxide terminal pair stays within the supply (1.14 to 1.26 V), every thick-oxide pair within 2.5 V, and no thin-oxide PMOS junction is forward biased at any corner. The thick-oxide devices of the level shifters see 2.5 V drain to bulk, above the models' 1.6 V junction figure, which the project notes and does not hold. The engage switch (Meng2 alone) measures 0.54 to 1.61 kohm between 0.65 and 1.05 V of ``vgate`` in lock. ``stress.txt`` in each corner's folder lists every device.
+
+Design notes:
+
+1. A source follower from ``vboost`` with a matching diode in the string did not fit. Its body effect raised its Vgs to 0.99 V at ss (0.79 V at 16 times the width), so the string top would need 2.14 to 2.34 V against a 1.9 to 2.0 V rail. The follower was replaced by the OTA, whose string top sits at the start level itself.
+2. The ladder's upper string runs at 42.8 mV a step at ss, but a copy of Msink's current gives the lower string's 40.1 mV, and 30.9 mV at ff. With 15 units the level was 1.292 V at ss. 17 units give 1.357 V at ss and 1.185 V at ff.
+3. With a tail of two ``iref`` and the idle string held at vss, the level took 693 ns at ss. ``vgate`` carries about 8 pF through the core's gate feeds, and the string started from 0 V at a quarter of ``iref``. The idle string is now held at vdd with its bottom open. A symmetric OTA with a tail of twelve ``iref`` still took 264 ns at ss_cold, where ``iref`` is lowest. The 1:3 OTA with eight ``iref`` brought ss_cold to 228 ns and ss to 139 ns with less current.
+4. A short OTA mirror (0.6 um) left 40 mV of offset from its unequal drain voltages, so the mirror is 2 um long.
+5. A thin enable between the string and Mk5 dropped 160 mV at ss, because its source sat at the replica voltage. It now sits below Mk5.
+6. The idle string carries no current, and its rhigh units left the operating point singular until source stepping. The check's decks shunt every node with 1 Tohm (``.option rshunt=1e12``), which moves the start level by 0.05 mV.
+7. The thin engage NMOS (Meng1) saw the start level (1.37 V) on its drain, above vdd. It was removed. Meng2 alone rises to 5 to 93 kohm below 0.5 V of ``vgate``, which no class-C code reaches.
+8. While Mup held ``vbuf`` at vdd at code 15, the step into code 15 forward biased the drain of Mbyp2 by 0.36 V at ff until the OTA caught up. Removing the old path took this to 0.03 V.
+
+Not met or not checked:
+
+- The step out of code 15 settles in 19 to 43 ns, over a quarter of a dwell (32 ns) at tt, ss, ff, tt_cold and tt_hot. The thin buffer sinks the whole ``vgate`` charge from the start level. The walk itself misses its quarter dwell at every corner in these runs, and at ss and ff on the committed schematic too (ss, step 13 to 14, never within a tenth of the step), so this is one more walk step that the buffer does not settle in time.
+- With the rail held at vdd at code 15, which happens only while the pump rises after reset, ``vbuf`` (tap 14) sits up to 0.21 V above ``vgate`` (ff_hot_low), which forward biases the drain of Mbyp2.
+- At ss the step out of code 15 lifts ``vbuf`` 0.12 V above vdd for a few nanoseconds, which forward biases the drain of the buffer's output PMOS. The check reads junctions at the operating points only.
+- The OTA draws 8.8 to 27 uA from the rail at code 15, against a pump that was specified with no load beyond the string. The rail's ripple on the start level and mismatch are not simulated.
