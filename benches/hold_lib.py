@@ -132,13 +132,7 @@ def startup_hold(band, vtune, limit=START_LIMIT):
 
 def detector_clock_lines(vdd):
     """Reference clock and the clocked comparator behind the peak detector."""
-    return [
-        "* reference clock from a 50 ohm source, squared by a kit buffer",
-        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
-        "rrefsrc refsrc refin 50",
-        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
-        "xcomp vpk vref ref_clk amp_ok vdd 0 comparator",
-    ]
+    return [*vco_point.reference_lines(vdd), "xcomp vpk vref ref_clk amp_ok vdd 0 comparator"]
 
 
 def hold_deck(setup, hold, wave, reltol=None):
@@ -199,6 +193,8 @@ def hold_deck(setup, hold, wave, reltol=None):
         "cdivqn divqn 0 10f",
         "",
         *detector_clock_lines(vdd),
+        "",
+        *vco_point.boost_lines(setup, hold.code, hold.release if hold.release > 0 else None),
         "",
         "* comparator latch reset in the operating point",
         "* The SR latch has no defined state there (0.8 V at amp_ok at tt), and at ff it",
@@ -283,6 +279,10 @@ class HoldBench:
         with self.lock:
             if hold.code not in self.setup["equivalents"]:
                 raise MeasureError(f"no ladder equivalent at code {hold.code}, prepare it first")
+            if hold.code == STARTUP_CODE and hold.release > 0:
+                before = self.points.cpu
+                self.points.boost_level()
+                self.cpu += self.points.cpu - before
             entry = self.entries.setdefault(hold.name, {"lock": threading.Lock()})
         with entry["lock"]:
             if "result" not in entry:

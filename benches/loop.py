@@ -33,8 +33,9 @@ SETTLE_WINDOW_S = 1e-6
 SETTLE_MAX_STEP = 250e-12
 SETTLE_COMPARED = 125
 
-CTRL_OUTPUTS = ["pump_enable", "vgate_bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1",
-                "ladder0", "preset", "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1", "state0"]
+CTRL_OUTPUTS = ["boost_en", "pump_enable", "vgate_bypass", "band2", "band1", "band0", "ladder3", "ladder2",
+                "ladder1", "ladder0", "preset", "p4", "p3", "p2", "p1", "p0", "lock", "state3", "state2", "state1",
+                "state0"]
 
 
 
@@ -328,7 +329,7 @@ MMD_LATENCY = 1
 SEED_TOP_BITS = 11
 
 TEN_SAVED = ["ref", "fb", "outp", "outn", "icp", "isup", "clk_out", "vtune", "p4", "p3", "p2", "p1", "p0",
-             "early", "late", "amp_ok"]
+             "early", "late", "amp_ok", "vboost"]
 
 
 def cosim_word(value, width):
@@ -364,7 +365,8 @@ def ladder_op_deck(corner, code):
         "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
         "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
         "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
-        "xlad ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+        "xlad ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
+        "xboost 0 0 vboost vdd 0 gate_boost",
     ]
     levels = dict(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(code, 4)))
     levels["bypass"] = 0
@@ -428,7 +430,7 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "",
         f"vsup vdd 0 {vdd}",
         "xtop ref_clk clk_out fb_clk amp_ok early late band2 band1 band0 ladder3 ladder2 ladder1 ladder0 "
-        "vgate_bypass preset pump_en p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
+        "vgate_bypass preset pump_en boost_en p4 p3 p2 p1 p0 vdd 0 jiafrac_top",
         "",
         "* output load and logic input estimates",
         "cload clk_out 0 100f",
@@ -439,13 +441,14 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "",
         *ref_lines,
         "",
-        "* band, ladder code, vgate filter, preset and pump enable held at their lock values from 1 kohm sources",
+        "* band, ladder code, vgate filter, preset, pump and rail enables held at their lock values from 1 kohm sources",
     ]
     levels = dict(zip(["band2", "band1", "band0"], cosim_word(s["band"], 3)))
     levels.update(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(s["classc"], 4)))
     levels["vgate_bypass"] = 0
     levels["preset"] = 0
     levels["pump_en"] = 1
+    levels["boost_en"] = 0
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
     lines += [
@@ -502,7 +505,7 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
 
 TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.xtop.vprobe)", "i(vsup)",
                "v(clk_out)", "v(xtop.vtune)", "v(xtop.p4_b)", "v(xtop.p3_b)", "v(xtop.p2_b)", "v(xtop.p1_b)",
-               "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)"]
+               "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)", "v(xtop.vboost)"]
 
 
 FIRST_PASS_BREAKPOINTS = 3
@@ -645,6 +648,14 @@ def ten_passes(corner, settings, static_error):
     return ten_measure(table, corner.vdd, first_ref + buffer_delay, target)
 
 
+def rail_offset_mv(vboost, vdd):
+    """Largest distance of the pumped rail from vdd, in mV, which is small while the rail is off."""
+    vboost = np.asarray(vboost, dtype=float)
+    if vboost.size == 0 or not np.all(np.isfinite(vboost)):
+        raise MeasureError("no finite vboost samples")
+    return 1e3 * float(np.max(np.abs(vboost - vdd)))
+
+
 def ten_measure(table, vdd, first_ref, target):
     """Figures of the ten-cycle run."""
     t = table["time"]
@@ -687,6 +698,7 @@ def ten_measure(table, vdd, first_ref, target):
         "charge_c": charge,
         "power_mw": power * 1e3,
         "duty_pct": duty,
+        "vboost_offset_mv": rail_offset_mv(table["vboost"][inside], vdd),
         "early_flags": int(np.count_nonzero(np.interp(judged_ref + T_REF / 2, t, table["early"]) > half)),
         "late_flags": int(np.count_nonzero(np.interp(judged_ref + T_REF / 2, t, table["late"]) > half)),
     }
@@ -812,13 +824,14 @@ def loop_work(corner, nominal, details):
         n_ten = mash_cosim_n(n_int, frac_top)
         v_ten = curves[band].vtune_at(2 * n_ten * F_REF)
         ten = ten_cycle_run(corner, band, classc, v_ten, n_int, frac_top, static_blocks)
-        for name in ("count_errors", "power_mw", "duty_pct"):
+        for name in ("count_errors", "power_mw", "duty_pct", "vboost_offset_mv"):
             results[name] = ten[name]
         log("ten-cycle run: counts " + " ".join(map(str, ten["counts"])) + ", commanded "
             + " ".join(str(2 * r) for r in ten["commanded"]))
         log("ten-cycle run: phase error (ps) " + " ".join(f"{e * 1e12:.0f}" for e in ten["phase_error_s"]))
         log("ten-cycle run: charge (fC) " + " ".join(f"{q * 1e15:.1f}" for q in ten["charge_c"]))
         log(f"ten-cycle run: early {ten['early_flags']}, late {ten['late_flags']}")
+        log(f"ten-cycle run: vboost within {ten['vboost_offset_mv']:.2f} mV of vdd, rail off in lock")
     except (MeasureError, ValueError, RuntimeError, subprocess.SubprocessError) as problem:
         failures.append(f"ten-cycle run: {problem}")
 
@@ -906,6 +919,8 @@ def run(mode, started):
     for name in FIGURES:
         if name in results:
             print_figure(name, results[name])
+    if "vboost_offset_mv" in results:
+        print_figure("vboost_offset_mv", results["vboost_offset_mv"])
     missing = [name for name in FIGURES if name not in results]
     for failure in failures:
         print(f"loop: failed: {failure}", file=sys.stderr)

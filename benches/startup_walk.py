@@ -149,10 +149,10 @@ def build_logic(folder, band, dwell, descent):
 
 
 def deck_text(header, netlist, vdd, library, wave_path, stop):
-    digital = ["d_pump_enable", "d_bypass", "d_band2", "d_band1", "d_band0", "d_ladder3", "d_ladder2", "d_ladder1", "d_ladder0",
+    digital = ["d_boost_en", "d_pump_enable", "d_bypass", "d_band2", "d_band1", "d_band0", "d_ladder3", "d_ladder2", "d_ladder1", "d_ladder0",
                "d_preset", "d_p4", "d_p3", "d_p2", "d_p1", "d_p0", "d_lock",
                "d_state3", "d_state2", "d_state1", "d_state0"]
-    driven = ["bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0"]
+    driven = ["boost_en", "bypass", "band2", "band1", "band0", "ladder3", "ladder2", "ladder1", "ladder0"]
     states = ["state3", "state2", "state1", "state0"]
     saved = ["v(outp)", "v(outn)", "i(vtank)", "i(vcore)", "v(amp_ok)", "v(vgate)"]
     saved += [f"v({name})" for name in ("ladder3", "ladder2", "ladder1", "ladder0", *states)]
@@ -171,7 +171,8 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         "vcore vdd vddcore 0",
         "xcoil outp outn ct coil",
         "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
-        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
+        "xboost ref_clk boost_en vboost vdd 0 gate_boost",
         "",
         "* wire estimates at the core ports and between blocks",
         "cwirep outp 0 20f",
@@ -179,6 +180,7 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         "cwirect ct 0 10f",
         "cwiretune vtune 0 5f",
         "cwiregate vgate 0 5f",
+        "cwireboost vboost 0 5f",
         "cwirepk vpk 0 5f",
         "cwireref vref 0 5f",
         "cwireok amp_ok 0 5f",
@@ -199,7 +201,7 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         "rise_delay=10p fall_delay=10p)",
         f"actrl [d_ref d_fb d_rst d_amp d_early d_late] [{' '.join(digital)}] control",
         f".model control d_cosim(simulation=\"{library}\")",
-        f"aout [{' '.join(digital[1:9])} {' '.join(digital[-4:])}] "
+        f"aout [{digital[0]} {' '.join(digital[2:10])} {' '.join(digital[-4:])}] "
         f"[{' '.join('l_' + name for name in driven)} {' '.join(states)}] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd:g} out_undef={vdd / 2:g} t_rise=50p t_fall=50p)",
         "",

@@ -41,8 +41,8 @@ def stress_figures(classc, startup):
     """Stress figures over the class-C sweep and the start-up runs, with a line on each worst."""
     values = {}
     lines = []
-    for key, suffix in (("stress", ""), ("bulk", "_bulk")):
-        for oxide in ("thin", "thick"):
+    for key, suffix, oxides in (("stress", "", ("thin", "thick")), ("bulk", "_bulk", tuple(vco_lib.JUNCTION_PAIRS))):
+        for oxide in oxides:
             worst = None
             for label, runs in (("class-C code", classc), ("start-up code", startup)):
                 entry = worst_stress(runs, key).get(oxide)

@@ -23,6 +23,10 @@ RESULTS = ROOT / "doc" / "sweeps"
 
 # drift ends in °C and V
 ENDS = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
+
+# walks at both ends of temperature at one supply, which split the failing
+# code's move into its temperature and supply parts
+SPLIT = {"cold_1v2": (-40.0, 1.2), "hot_1v2": (125.0, 1.2)}
 SCAN_STEPS = 3
 LOCK_VTUNES = (0.30, PRESET_VTUNE, 0.85)
 
@@ -138,7 +142,9 @@ class Drift:
                     shared[key] = Place(workdir, name, header_text, netlist, key, self.slots, echo)
                 self.middle[(end, k)] = shared[key]
         self.steps = steps
-        self.all_places = list(self.places.values()) + list(shared.values())
+        self.split = {name: Place(workdir, name, header_text, netlist, point, self.slots, echo)
+                      for name, point in SPLIT.items()}
+        self.all_places = list(self.places.values()) + list(shared.values()) + list(self.split.values())
 
     def prepare(self):
         with ThreadPoolExecutor(max_workers=len(self.all_places)) as pool:
@@ -179,10 +185,19 @@ class Drift:
                   f"margin needed {margin}")
         return {"steps": steps, "margin": margin, "lowest": lowest}
 
+    def walk_split(self, name, guess):
+        place = self.split[name]
+        place.failing = vco_startup.walk(place.bench, guess(place.point[1]) if guess else None,
+                                         lambda line: self.echo(f"{name}: {line}"))
+        return place.failing
+
     def run(self, guess):
         self.prepare()
-        with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
+        with ThreadPoolExecutor(max_workers=len(ENDS) + len(SPLIT)) as pool:
+            splits = [pool.submit(self.walk_split, name, guess) for name in SPLIT]
             calibrations = dict(zip(ENDS, pool.map(lambda end: self.calibrate(end, guess), ENDS)))
+            for future in splits:
+                future.result()
         cases = [(end, target) for end in ENDS for target in TARGETS_HZ]
         with ThreadPoolExecutor(max_workers=len(cases)) as pool:
             crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case, calibrations[case[0]][case[1]]),
@@ -206,6 +221,10 @@ def summary(drift, calibrations, crossings):
     lines = []
     vtunes = []
     lost = 0
+    split = {name: place.failing for name, place in drift.split.items()}
+    if all(value is not None for value in split.values()):
+        lines += [(f"failing_code_{name}", value) for name, value in split.items()]
+        lines.append(("failing_code_temperature_move", split["hot_1v2"] - split["cold_1v2"]))
     for end in ENDS:
         lines.append((f"failing_code_{end}", drift.places[end].failing))
         for target, calibration in calibrations[end].items():

@@ -38,6 +38,14 @@ OXIDES = {"sg13_lv_nmos": "thin", "sg13_lv_pmos": "thin", "sg13_hv_nmos": "thick
 RATED_PAIRS = (("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s"))
 BULK_PAIRS = (("gb", "g", "b"), ("db", "d", "b"), ("sb", "s", "b"))
 
+# pairs held to the model cards' limits, and the junctions only printed
+# Every pair of a thin-oxide device is held, a varactor's gate-bulk included.
+# The thick-oxide cards also give 1.6 V drain-bulk and source-bulk, which their
+# own 3.0 V drain-source cannot meet with the bulk at ground, so those are kept
+# apart as junction figures.
+HELD_PAIRS = {"thin": RATED_PAIRS + BULK_PAIRS, "thick": RATED_PAIRS + BULK_PAIRS[:1]}
+JUNCTION_PAIRS = {"thick": BULK_PAIRS[1:]}
+
 # tank instances of the bench
 TANK_CELLS = (
     ("xvco", "vco_core", "outp outn vtune band2 band1 band0 vgate vddcore 0"),
@@ -297,7 +305,11 @@ def measure_window(table, start, stop, vdd):
 
 
 def device_stress(table, devices, start, stop, pairs=RATED_PAIRS):
-    """Worst |V| over pairs of terminals a device oxide, as {oxide: (volts, device, pair)}."""
+    """Worst |V| over pairs of terminals a device oxide, as {oxide: (volts, device, pair)}.
+
+    pairs is one tuple for every oxide, or a dict of tuples by oxide, where an
+    oxide left out is not read.
+    """
     inside = (table["time"] >= start) & (table["time"] <= stop)
     if np.count_nonzero(inside) < 10:
         raise MeasureError(f"window {start:.4e} to {stop:.4e} s holds too few points")
@@ -312,9 +324,9 @@ def device_stress(table, devices, start, stop, pairs=RATED_PAIRS):
 
     worst = {}
     for device in devices:
-        for pair, first, second in pairs:
+        oxide = device["oxide"]
+        for pair, first, second in (pairs.get(oxide, ()) if isinstance(pairs, dict) else pairs):
             value = float(np.max(np.abs(voltage(device["nets"][first]) - voltage(device["nets"][second]))))
-            oxide = device["oxide"]
             if oxide not in worst or value > worst[oxide][0]:
                 worst[oxide] = (value, device["name"], pair)
     return worst
@@ -328,8 +340,8 @@ def measure_windows(path, windows, vdd, devices):
     reads = []
     for start, stop in windows:
         read = measure_window(table, start, stop, vdd)
-        read.update(start=start, stop=stop, stress=device_stress(table, devices, start, stop),
-                    bulk=device_stress(table, devices, start, stop, BULK_PAIRS))
+        read.update(start=start, stop=stop, stress=device_stress(table, devices, start, stop, HELD_PAIRS),
+                    bulk=device_stress(table, devices, start, stop, JUNCTION_PAIRS))
         reads.append(read)
     return reads
 

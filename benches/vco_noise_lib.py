@@ -10,6 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import corner  # noqa: E402
 import vco_lib  # noqa: E402
+import vco_point  # noqa: E402
 from corner import MeasureError  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
@@ -232,7 +233,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
         "",
         "* gate bias, filter engaged, and the bias cell that feeds it",
-        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vdd 0 gate_bias",
+        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
         "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
         "",
         "* wire estimates at the core ports",
@@ -266,6 +267,9 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "* bias inputs of the two output buffers",
         "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
         "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u ng=1 m=1",
+        "",
+        *vco_point.reference_lines(vdd),
+        *vco_point.boost_lines({"vdd": vdd}, setup["code"]),
         "",
         "* start the tank",
         "* The pulse sets the tank near the amplitude that the start-up code leaves",

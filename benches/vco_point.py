@@ -14,14 +14,18 @@ from corner import MeasureError
 # gate_bias split
 GATE_CELL = "gate_bias"
 LINK_NET = "vbuf"
-OUTPUT_NETS = frozenset({"vbuf", "vgate", "vfilt", "vpre", "bypass", "bypassb", "vdd", "vss"})
+OUTPUT_NETS = frozenset({"vbuf", "vgate", "vfilt", "vpre", "bypass", "bypassb", "vboost", "vdd", "vss"})
+OUTPUT_PREFIXES = ("start", "shift")
+READ_PORTS = frozenset({"iref", "ladder3", "ladder2", "ladder1", "ladder0"})
+SUPPLY_NETS = frozenset({"vdd", "vss"})
 GROUND_NETS = frozenset({"0", "gnd"})
 LADDER_CELL = "gate_bias_ladder"
 OUTPUT_CELL = "gate_bias_output"
 SPLIT_FILE = "gate_split.spice"
 
-# bench nets of the gate_bias ports, in port order
-GATE_NETS = ("ladder3", "ladder2", "ladder1", "ladder0", "bypass", "ibgate", "vgate", "vdd", "0")
+# bench net of each gate_bias port
+GATE_NETS = {"ladder3": "ladder3", "ladder2": "ladder2", "ladder1": "ladder1", "ladder0": "ladder0",
+             "bypass": "bypass", "iref": "ibgate", "vgate": "vgate", "vboost": "vboost", "vdd": "vdd", "vss": "0"}
 
 # Thevenin sweep at vbuf, current into the node
 # The buffer's output resistance changes with the current pushed into it, by
@@ -29,6 +33,8 @@ GATE_NETS = ("ladder3", "ladder2", "ladder1", "ladder0", "bypass", "ibgate", "vg
 # within +-1 uA and only a sweep bent by a clipped buffer is refused.
 TEST_CURRENTS = tuple(np.round(np.linspace(-1e-6, 1e-6, 9), 12))
 BEND_LIMIT = 0.25
+
+STARTUP_CODE = vco_lib.STARTUP_CODE
 
 # point timing, 50 steps a cycle up to 3.8 GHz
 STEP = 5e-12
@@ -48,6 +54,17 @@ NEAR_FAILING = 2
 KICK_SHAPE = (20e-12, 50e-12, 50e-12, 10e-12)
 CLASSC_KICK = 1.5e-12
 STARTUP_KICK = 30e-15
+
+# pumped rail of the start-up code
+# The rail runs only at the start-up code. A short point there holds vboost at
+# the rail's own settled level, from a run of the rail alone at the corner,
+# until its hold ends, and leaves it to the running pump after that. A start
+# from a kick lets the rail settle from its operating point instead.
+BOOST_CELL = "gate_boost"
+T_REF = 8e-9
+BOOST_RUN = 600e-9
+BOOST_READ = 100e-9
+BOOST_STEP = 20e-12
 
 # ngspice
 PARALLEL = 4
@@ -102,11 +119,24 @@ def cell_lines(text, cell):
     raise MeasureError(f"subcircuit {cell} has no .ends")
 
 
+def output_net(net, output_nets=OUTPUT_NETS):
+    return net in output_nets or net.startswith(OUTPUT_PREFIXES)
+
+
+def on_output_side(used, output_nets=OUTPUT_NETS):
+    """A device of the output stage touches an output net other than a supply, and otherwise only read ports."""
+    if not all(output_net(net, output_nets) or net in READ_PORTS for net in used):
+        return False
+    return any(output_net(net, output_nets) and net not in SUPPLY_NETS for net in used)
+
+
 def split_cell(text, cell=GATE_CELL, link=LINK_NET, output_nets=OUTPUT_NETS):
     """Ladder and output stage of gate_bias, split at the buffer output by nets.
 
-    A device whose nets all lie in output_nets belongs to the output stage,
-    every other device to the ladder. Both halves get link as an extra port.
+    A device on output nets (output_nets or a name with an output prefix),
+    reading at most the ladder bits and iref besides, belongs to the output
+    stage, every other device to the ladder. Both halves get link as an extra
+    port.
     """
     ports, lines = cell_lines(text, cell)
     if link in ports:
@@ -120,7 +150,7 @@ def split_cell(text, cell=GATE_CELL, link=LINK_NET, output_nets=OUTPUT_NETS):
             shared.append(line)
             continue
         used = set(device_nets(tokens)) - GROUND_NETS
-        side = "output" if used <= output_nets else "ladder"
+        side = "output" if on_output_side(used, output_nets) else "ladder"
         sides[side].append(line)
         nets[side] |= used
     for side in sides:
@@ -146,9 +176,10 @@ def split_text(split):
 
 def bench_nets(split):
     """Bench net of each gate_bias port, and of the link."""
-    if len(split["ports"]) != len(GATE_NETS):
-        raise MeasureError(f"{GATE_CELL} has {len(split['ports'])} ports, the bench drives {len(GATE_NETS)}")
-    nets = dict(zip(split["ports"], GATE_NETS))
+    unknown = [port for port in split["ports"] if port not in GATE_NETS]
+    if unknown:
+        raise MeasureError(f"{GATE_CELL} has ports {', '.join(unknown)} that the bench does not drive")
+    nets = {port: GATE_NETS[port] for port in split["ports"]}
     nets[LINK_NET] = LINK_NET
     return nets
 
@@ -285,6 +316,83 @@ class Point:
         return [(end - WINDOW, end) for end in ends], ends[-1]
 
 
+def reference_lines(vdd):
+    """Reference clock from a 50 ohm source, squared by a kit buffer onto ref_clk."""
+    return [
+        "* reference clock from a 50 ohm source, squared by a kit buffer",
+        f"vrefsrc refsrc 0 pulse(0 {vdd:g} {T_REF / 2:.4e} 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e})",
+        "rrefsrc refsrc refin 50",
+        "xrefbuf ref_clk refin vdd 0 sg13g2_buf_4",
+    ]
+
+
+def boost_lines(setup, code, hold_until=None):
+    """The pumped rail, enabled at the start-up code, optionally held at its settled level until hold_until."""
+    vdd = setup["vdd"]
+    enabled = code == STARTUP_CODE
+    lines = [
+        f"* pumped rail, {'enabled' if enabled else 'off'} at code {code}",
+        f"vboosten boostensrc 0 {vdd if enabled else 0:g}",
+        "rboosten boostensrc boost_en 1k",
+        f"xboost ref_clk boost_en vboost vdd 0 {BOOST_CELL}",
+        "cwireboost vboost 0 5f",
+    ]
+    if enabled and hold_until:
+        if setup.get("boost_level") is None:
+            raise MeasureError("the rail's settled level is not known, run PointBench.boost_level first")
+        lines += [
+            "* rail held at its own settled level while the point settles",
+            f"vboosthold boosthold 0 {setup['boost_level']:.6g}",
+            "sboost boosthold vboost boostctl 0 swboost",
+            f"vboostctl boostctl 0 pwl(0 1 {hold_until:.6e} 1 {hold_until + ENGAGE_EDGE:.6e} 0)",
+            ".model swboost sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        ]
+    return lines
+
+
+def boost_deck(setup, wave):
+    """The rail alone with the whole gate bias at the start-up code, from its operating point."""
+    nets = setup["nets"]
+    lines = [
+        "* pumped rail settling at the start-up code",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        ".option method=trap",
+        "",
+        f"vsup vdd 0 {setup['vdd']:g}",
+        "xbias ibdiv vdd vdd ibgate vdd 0 bias",
+        "xdiv vdd vdd divip divin divqp divqn ibdiv vdd 0 div2",
+        instance("xgate", setup["split"]["ports"], nets, GATE_CELL),
+        *bit_lines("ladder", vco_lib.code_bits(STARTUP_CODE, 4), setup["vdd"]),
+        f"vbypass bypass 0 {setup['vdd']:g}",
+        "cwiregate vgate 0 5f",
+        "",
+        *reference_lines(setup["vdd"]),
+        *boost_lines(setup, STARTUP_CODE),
+        "",
+    ]
+    analysis = f"tran {BOOST_STEP:g} {BOOST_RUN:.6e} 0 {BOOST_STEP:g}"
+    return "\n".join(lines + control_lines(["v(vboost)", "v(vgate)"], analysis, wave, "rail"))
+
+
+def read_boost(path, stop=BOOST_RUN, span=BOOST_READ):
+    """Mean vboost and vgate over the last span of the rail run."""
+    table = vco_lib.read_named(str(path), ("v(vboost)", "v(vgate)"))
+    time = table["time"]
+    if time[-1] < stop * (1 - 1e-6):
+        raise MeasureError(f"{path} ends at {time[-1]:.4e} s, before {stop:.4e} s")
+    inside = time >= stop - span
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{path} holds too few points in its last {span * 1e9:g} ns")
+    levels = {}
+    for name in ("vboost", "vgate"):
+        wave = table[f"v({name})"][inside]
+        if not np.all(np.isfinite(wave)):
+            raise MeasureError(f"{path}: {name} is not finite")
+        levels[name] = float(np.trapezoid(wave, time[inside]) / (time[inside][-1] - time[inside][0]))
+    return levels
+
+
 def kick_line(charge):
     delay, rise, fall, width = KICK_SHAPE
     peak = charge / (0.5 * rise + width + 0.5 * fall)
@@ -354,6 +462,9 @@ def point_deck(setup, point, wave, reltol=None):
         f"shold hold {hold} holdctl 0 swhold",
         f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + ENGAGE_EDGE:.6e} 0)",
         ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        "",
+        *reference_lines(vdd),
+        *boost_lines(setup, point.code, release),
     ]
     lines += [
         "",
@@ -457,7 +568,7 @@ class PointBench:
         devices = vco_lib.tank_devices(text)
         self.setup = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": float(vdd),
                       "split": split, "split_path": split_path, "nets": bench_nets(split), "devices": devices,
-                      "nodes": vco_lib.device_nodes(devices), "equivalents": {}}
+                      "nodes": vco_lib.device_nodes(devices), "equivalents": {}, "boost_level": None}
         self.parallel = parallel
         self.echo = echo
         self.cpu = 0.0
@@ -478,10 +589,23 @@ class PointBench:
                       f"{known[code]['rth'] / 1e3:.2f} kohm, iref at {known[code]['viref']:.4f} V")
         return {code: known[code] for code in codes}
 
+    def boost_level(self):
+        """Settled vboost at the start-up code, from a run of the rail and the whole gate bias."""
+        if self.setup["boost_level"] is None:
+            job = write_job(self.workdir / "rail", "rail", boost_deck(self.setup, "@WAVE@"), BOOST_RUN, "rail")
+            simulate([job], 1, self.echo)
+            self.cpu += job.cpu
+            levels = read_boost(job.wave)
+            self.setup["boost_level"] = levels["vboost"]
+            self.echo(f"vco: rail settles at {levels['vboost']:.4f} V, start level {levels['vgate']:.4f} V")
+        return self.setup["boost_level"]
+
     def run(self, points):
         """Simulate and measure points, each in its own folder, and return one result a point."""
         points = list(points)
         self.equivalents([point.code for point in points])
+        if any(point.code == STARTUP_CODE for point in points):
+            self.boost_level()
         by_name = {point.name: point for point in points}
         if len(by_name) != len(points):
             raise MeasureError("two points share a name")

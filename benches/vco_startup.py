@@ -18,7 +18,7 @@ from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
 # Margin above the failing code, the reset value of the margin register
 CLASSC_MARGIN = 3
 FLOOR_CODE = 0
-WALK_BAND = 4
+WALK_BAND = 7
 
 # start-up cases: the band of lowest tank resistance at the bottom of vtune, band 0 at the top
 STARTUP_CASES = ((7, 0.30), (0, 0.85))
@@ -174,6 +174,21 @@ def current_cut_pct(startup_current, classc_current):
     return 100.0 * (startup_current - classc_current) / startup_current
 
 
+def searchable_bands(ends):
+    """Every band between the bands chosen for the ends of the lock range, which the search can choose."""
+    bands = [int(end["band"]) for end in ends]
+    if not bands:
+        raise MeasureError("no band was chosen")
+    return list(range(min(bands), max(bands) + 1))
+
+
+def band_drops(held):
+    """Bands, of {band: held}, that lose the class-C code."""
+    if not held:
+        raise MeasureError("no band was held at the class-C code")
+    return sum(not flag for flag in held.values())
+
+
 def label(target):
     return f"{target / 1e9:.2f}".replace(".", "p")
 
@@ -251,6 +266,12 @@ def measure():
             bands = sorted({end["band"] for end in ends.values()})
             startups = dict(zip(bands, bench.run([hold_lib.Hold(band, PRESET_VTUNE, STARTUP_CODE,
                                                                  ends=hold_lib.WALK_ENDS[:1]) for band in bands])))
+
+            # the walk's code on every band the search can choose
+            every = searchable_bands(ends.values())
+            code = classc_of(failing)
+            holds = dict(zip(every, bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)
+                                               for band in every])))
             starts = starts.result()
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_startup: failed, {error}", file=sys.stderr)
@@ -278,6 +299,10 @@ def measure():
         if end["state"] != "acquire":
             print(f"vco_startup: {target / 1e9:.2f} GHz ends in {end['state'].upper()}", file=sys.stderr)
     print_figure("sequencer_stops", sum(end["state"] != "acquire" for end in ends.values()))
+    for band, result in holds.items():
+        state = "holds" if result["held"] else f"drops ({result['reason']})"
+        print(f"vco_startup: band {band} at the walk's class-C code {classc_of(failing)}: {state}", flush=True)
+    print_figure("band_drops", band_drops({band: result["held"] for band, result in holds.items()}))
     print_figure("classc_code_error", code_error(table_code, [end["code"] for end in ends.values()]))
 
     # cut and amplitude at each chosen band

@@ -1,7 +1,7 @@
 * jiafrac top level
 
 .subckt jiafrac_top ref_clk clk_out fb_clk amp_ok early late
-+ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 vgate_bypass preset pump_en p4 p3 p2 p1 p0 vdd vss
++ band2 band1 band0 ladder3 ladder2 ladder1 ladder0 vgate_bypass preset pump_en boost_en p4 p3 p2 p1 p0 vdd vss
 
 * logic outputs through kit buffers
 xbuf_band2 band2_b band2 vdd vss sg13g2_buf_1
@@ -14,6 +14,7 @@ xbuf_ladder0 ladder0_b ladder0 vdd vss sg13g2_buf_1
 xbuf_vgate_bypass vgate_bypass_b vgate_bypass vdd vss sg13g2_buf_1
 xbuf_preset preset_b preset vdd vss sg13g2_buf_1
 xbuf_pump_en pump_en_b pump_en vdd vss sg13g2_buf_1
+xbuf_boost_en boost_en_b boost_en vdd vss sg13g2_buf_1
 xbuf_p4 p4_b p4 vdd vss sg13g2_buf_1
 xbuf_p3 p3_b p3 vdd vss sg13g2_buf_1
 xbuf_p2 p2_b p2 vdd vss sg13g2_buf_1
@@ -23,16 +24,18 @@ xbuf_p0 p0_b p0 vdd vss sg13g2_buf_1
 * reference input
 xbuf_ref ref ref_clk vdd vss sg13g2_buf_4
 
-* VCO core, coil and gate bias
+* VCO core, coil, gate bias and its pumped rail
 xcore outp outn vtune band2_b band1_b band0_b vgate vdd vss vco_core
 xcoil outp outn vdd coil
-xladder ladder3_b ladder2_b ladder1_b ladder0_b vgate_bypass_b ib_gate vgate vdd vss gate_bias
+xladder ladder3_b ladder2_b ladder1_b ladder0_b vgate_bypass_b ib_gate vgate vboost vdd vss gate_bias
+xboost ref boost_en_b vboost vdd vss gate_boost
 
 * wire estimates at the core ports
 cw_outp outp vss 20f
 cw_outn outn vss 20f
 cw_vtune vtune vss 5f
 cw_vgate vgate vss 5f
+cw_vboost vboost vss 5f
 
 * amplitude detector, clocked by the reference
 xpeak outp outn vpk vref vdd vss peak_det

@@ -108,3 +108,13 @@ def test_pfd_phase_pairs_by_pulse_sign():
     assert loop.pfd_phase(-3.9e-9, 120e-15, period) == pytest.approx(4.1e-9)
     assert loop.pfd_phase(-3.5e-9, -150e-15, period) == pytest.approx(-3.5e-9)
     assert loop.pfd_phase(1.0e-9, 30e-15, period) == pytest.approx(1.0e-9)
+
+
+def test_rail_offset_reads_the_largest_distance_from_vdd():
+    assert loop.rail_offset_mv([1.2, 1.201, 1.197], 1.2) == pytest.approx(3.0)
+    assert loop.rail_offset_mv([1.197, 1.201, 1.2], 1.2) == pytest.approx(3.0)
+    assert loop.rail_offset_mv([2.0, 2.1], 1.2) == pytest.approx(900.0)
+    with pytest.raises(loop.MeasureError):
+        loop.rail_offset_mv([], 1.2)
+    with pytest.raises(loop.MeasureError):
+        loop.rail_offset_mv([1.2, float("nan")], 1.2)

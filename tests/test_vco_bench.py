@@ -18,7 +18,7 @@ def point(freq, amplitude=1.5, power=5e-3, state="held", vtune=0.3, thin=1.2, th
             "current": power / 1.2,
             "power": power, "state": state, "held": state == "held", "vtune": vtune,
             "stress": {"thin": (thin, "xdiv.xmmc1", "gs"), "thick": (thick, "xvco.xm1", "gd")},
-            "bulk": {"thin": (thin + 0.2, "xvco.xm3", "gb")}}
+            "bulk": {"thick": (thick - 0.4, "xvco.xm1", "db")}}
 
 
 def two_bands():
@@ -88,7 +88,8 @@ def test_stress_kept_apart_by_oxide():
     values, _ = vco.stress_figures(classc, {})
     assert values["stress_thin_v"] == pytest.approx(1.5)
     assert values["stress_thick_v"] == pytest.approx(3.0)
-    assert values["stress_thin_bulk_v"] == pytest.approx(1.7)
+    assert values["stress_thick_bulk_v"] == pytest.approx(2.6)
+    assert "stress_thin_bulk_v" not in values
 
 
 def test_no_thick_device_gives_zero_and_says_so():

@@ -192,6 +192,7 @@ class Place:
 
 class Drift:
     places = {"cold": Place(3), "hot": Place(9)}
+    split = {"cold_1v2": Place(5), "hot_1v2": Place(6)}
 
 
 def crossing(margin, *steps):
@@ -215,6 +216,12 @@ def test_summary_both_orders():
         assert values["drift_amp_lost"] == 2
         assert values["margin_needed_codes"] == 7
     assert figures(cases)["failing_code_hot"] == 9
+
+
+def test_summary_gives_the_temperature_move_at_one_supply():
+    values = figures([crossing(1, (0.60, 0), (0.44, 0))] * 4)
+    assert values["failing_code_cold_1v2"] == 5 and values["failing_code_hot_1v2"] == 6
+    assert values["failing_code_temperature_move"] == 1
 
 
 def test_summary_without_lock_point_leaves_the_vtune_rows_out():

@@ -267,9 +267,21 @@ def test_measure_windows_case():
     assert decaying["freq"] == pytest.approx(1.25e9, rel=1e-3)
     assert held["stress"]["thick"][0] == pytest.approx(2.3, rel=1e-3)
     assert held["stress"]["thick"][1:] == ("xvco.xm1", "gd")
-    assert held["stress"]["thin"][0] == pytest.approx(1.9, rel=1e-3)
-    assert held["stress"]["thin"][1:] == ("xdiv.xmc1", "gs")
-    assert held["bulk"]["thin"][0] == pytest.approx(2.2, rel=1e-3)
+    assert held["stress"]["thin"][0] == pytest.approx(2.2, rel=1e-3)
+    assert held["stress"]["thin"][1:] == ("xvco.xvar1.xmv", "gb")
+    assert held["bulk"]["thick"][0] == pytest.approx(2.2, rel=1e-3)
+    assert held["bulk"]["thick"][1:] == ("xvco.xm1", "db")
+    assert "thin" not in held["bulk"]
+
+
+def test_held_pairs_count_the_varactor_gate_bulk_but_not_thick_junctions():
+    devices = vco_lib.tank_devices(case_text("vco_stress_netlist.spice"))
+    table = vco_lib.read_named(os.path.join(CASES, "vco_stress_wave.txt"), ("v(outp)",))
+    rated = vco_lib.device_stress(table, devices, 10e-9, 20e-9, vco_lib.RATED_PAIRS)
+    held = vco_lib.device_stress(table, devices, 10e-9, 20e-9, vco_lib.HELD_PAIRS)
+    assert rated["thin"][0] == pytest.approx(1.9, rel=1e-3)
+    assert held["thin"][0] == pytest.approx(2.2, rel=1e-3)
+    assert held["thick"] == rated["thick"]
 
 
 @pytest.mark.parametrize("name", ["vco_stress_wave_garbled.txt", "vco_stress_wave_nocolumn.txt",

@@ -428,7 +428,9 @@ def test_deck_sets_the_ladder_code_band_and_an_engaged_filter():
     assert [float(lines[f"vband{k}"][2]) for k in (2, 1, 0)] == [1.2, 1.2, 0.0]
     assert float(lines["vbypass"][2]) == 0.0
     assert lines["xladder"] == ["ladder3", "ladder2", "ladder1", "ladder0", "bypass", "ib_gate", "vgate",
-                                "vdd", "0", "gate_bias"]
+                                "vboost", "vdd", "0", "gate_bias"]
+    assert lines["xboost"] == ["ref_clk", "boost_en", "vboost", "vdd", "0", "gate_boost"]
+    assert float(lines["vboosten"][2]) == 0.0
     swapped = deck_lines(6, 6)
     assert [float(swapped[f"vladder{k}"][2]) for k in (3, 2, 1, 0)] == [0.0, 1.2, 1.2, 0.0]
 

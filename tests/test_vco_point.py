@@ -341,3 +341,53 @@ def test_full_deck_check_needs_both_points_held(swap):
     pair = (FULL, shifted(state="decaying"))
     with pytest.raises(MeasureError):
         vco_point.compare_full_deck(*(pair[::-1] if swap else pair))
+
+
+# pumped rail
+def test_rail_runs_only_at_the_start_up_code():
+    setup = {"vdd": 1.2, "boost_level": 2.05}
+    off = vco_point.boost_lines(setup, 9, hold_until=20e-9)
+    on = vco_point.boost_lines(setup, vco_point.STARTUP_CODE, hold_until=20e-9)
+    assert "vboosten boostensrc 0 0" in off and not any(line.startswith("sboost") for line in off)
+    assert "vboosten boostensrc 0 1.2" in on
+    assert "vboosthold boosthold 0 2.05" in on and any(line.startswith("sboost") for line in on)
+    settling = vco_point.boost_lines(setup, vco_point.STARTUP_CODE)
+    assert not any(line.startswith("sboost") for line in settling)
+
+
+def test_held_rail_needs_its_level():
+    with pytest.raises(MeasureError):
+        vco_point.boost_lines({"vdd": 1.2, "boost_level": None}, vco_point.STARTUP_CODE, hold_until=20e-9)
+
+
+def rail_wave(path, stop, level, ripple):
+    time = np.linspace(0, stop, 6001)
+    rise = 1.2 + (level - 1.2) * (1 - np.exp(-time / 60e-9))
+    boost = rise + ripple * np.sin(2 * np.pi * 125e6 * time)
+    gate = 0.5 * boost
+    with open(path, "w") as f:
+        f.write("time v(vboost) v(vgate)\n")
+        for row in zip(time, boost, gate):
+            f.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def test_rail_level_is_the_mean_of_its_last_span(tmp_path):
+    path = tmp_path / "rail.txt"
+    rail_wave(path, vco_point.BOOST_RUN, 2.1, 0.02)
+    levels = vco_point.read_boost(path)
+    assert levels["vboost"] == pytest.approx(2.1, abs=2e-3)
+    assert levels["vgate"] == pytest.approx(1.05, abs=1e-3)
+    rail_wave(path, vco_point.BOOST_RUN, 1.9, 0.0)
+    assert vco_point.read_boost(path)["vboost"] == pytest.approx(1.9, abs=2e-3)
+
+
+def test_short_or_garbled_rail_run_fails(tmp_path):
+    path = tmp_path / "rail.txt"
+    rail_wave(path, vco_point.BOOST_RUN / 2, 2.1, 0.0)
+    with pytest.raises(MeasureError):
+        vco_point.read_boost(path)
+    path.write_text("time v(vboost) v(vgate)\n0 1.2 0.6\nnot a number\n")
+    with pytest.raises(MeasureError):
+        vco_point.read_boost(path)
+    with pytest.raises(MeasureError):
+        vco_point.read_boost(tmp_path / "absent.txt")

@@ -693,3 +693,20 @@ def test_judge_lost_under_a_moving_bias(slope):
     assert hold_lib.judge(dead, 20e-9, 30e-9, VDD)[0] == "lost"
     with pytest.raises(hold_lib.UnsettledError):
         hold_lib.judge(hold_wave(vgate=ramp), 20e-9, 30e-9, VDD)
+
+
+# every band the search can choose
+def test_searchable_bands_span_the_chosen_bands_in_either_order():
+    assert bench.searchable_bands([{"band": 4}, {"band": 1}]) == [1, 2, 3, 4]
+    assert bench.searchable_bands([{"band": 1}, {"band": 4}]) == [1, 2, 3, 4]
+    assert bench.searchable_bands([{"band": 3}, {"band": 3}]) == [3]
+    with pytest.raises(bench.MeasureError):
+        bench.searchable_bands([])
+
+
+def test_band_drops_counts_lost_bands():
+    assert bench.band_drops({1: True, 2: True, 3: True}) == 0
+    assert bench.band_drops({1: True, 2: False, 3: False}) == 2
+    assert bench.band_drops({1: False, 2: True}) == 1
+    with pytest.raises(bench.MeasureError):
+        bench.band_drops({})
