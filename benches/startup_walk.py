@@ -163,7 +163,7 @@ def deck_text(header, netlist, vdd, library, wave_path, stop):
         f".include {hold_lib.COIL}",
         "* The kit's NQS varactor model stops this long transient at the default",
         "* reltol, so it is tightened here.",
-        ".option method=trap reltol=1e-4",
+        ".option method=trap reltol=1e-4 rshunt=1e12",
         "",
         "* supply ramp, tank and core measured apart",
         f"vsup vdd 0 pwl(0 0 10n {vdd:g})",

@@ -17,10 +17,10 @@ AMPLITUDE_FLOOR = 0.6
 
 # ladder codes
 # The class-C code of a corner is the code the sequencer ends at, the failing
-# code at the walk's band plus the margin of 3, from the vco_startup bench on the
-# replica-referred ladder. Row classc_code holds the table to it.
+# code of the walk on band 7 plus the margin of 4, from the vco_startup bench on
+# the ladder with its temperature offset. Row classc_code holds the table to it.
 STARTUP_CODE = 15
-CLASSC_CODES = {"tt": 9, "ss": 13, "ff": 5}
+CLASSC_CODES = {"tt": 11, "ss": 13, "ff": 7}
 CLASS_C_CODE = CLASSC_CODES["tt"]
 
 # read windows

@@ -223,7 +223,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         f".include {os.path.abspath(setup['header'])}",
         f".include {os.path.abspath(setup['netlist'])}",
         f".include {corner.COIL}",
-        ".option method=trap" + (f" reltol={reltol}" if reltol else ""),
+        ".option method=trap rshunt=1e12" + (f" reltol={reltol}" if reltol else ""),
         "",
         "* supplies, tank and core measured apart",
         "vsup vdd 0 {vdd}",

@@ -16,7 +16,7 @@ from corner import MeasureError, print_figure  # noqa: E402
 from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
 
 # Margin above the failing code, the reset value of the margin register
-CLASSC_MARGIN = 3
+CLASSC_MARGIN = 4
 FLOOR_CODE = 0
 WALK_BAND = 7
 

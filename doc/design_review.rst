@@ -253,3 +253,43 @@ The second core was run through sign-off at every corner, and its benches, runs 
      - high
      - Budgets at the full deck's rate (vco 20, vco_startup 20, vco_drift 25, loop 40 CPU-minutes a corner), only the drift bench's decisive cases in sign-off, the static ladder as its own Thevenin equivalent in every point, checked against the full deck at every corner.
      - The full-deck check of the ``vco`` bench (100 ppm, 2%) at every corner. The CI log's CPU and wall time of each bench.
+
+Third core as built
+-------------------
+
+The third version was run through sign-off at every corner (36 of 41 items passed), and one reviewer read it against that run's figures, the ladder, the sequencer and the loop bench, working each fix by hand (R36 to R40). R38 and R39 concern the ten-cycle run, which is not changed in this build.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R36
+     - A ladder step that grows with temperature cannot hold the failing code, because the steps scale about the replica at code 7 while the cold failing codes lie below it and the hot ones above. The failing code moved by about seven codes between the drift ends against a margin of three.
+     - high
+     - The move was split first: at 1.2 V the failing code of band 7 moved by five to six codes from -40 to 125 °C and by one to two codes from 1.26 to 1.14 V (hold points, schematic, startup notes, section Temperature offset). Every tap now gets an offset from a PTAT current against the replica's own voltage, about 1.2 mV/K, and the failing code moves by at most one code over temperature at 1.2 V. The margin's reset value is 4, from the drift bench's worst corner.
+     - Own rows drift_amp, drift_vtune_low and drift_vtune_high at every corner. The ``vco_drift`` bench prints the failing code at -40 and 125 °C at 1.2 V (failing_code_cold_1v2, failing_code_hot_1v2) and the margin needed.
+   * - R37
+     - A start level at a fixed overdrive above the replica, sized for the cut at ss, lands above the 1.26 V of the third version at ff, where the bank switches and varactors already had no margin.
+     - high
+     - Code 15 takes vgate from a string of the ladder's own unit and reference current fed from the pumped rail (``gate_boost``), buffered by a thick-oxide amplifier and switched onto vgate by thick-oxide devices behind level shifters. Its step follows the reference current, so the level is 1.36 V at ss and 1.19 V at ff (ladder check, schematic). The varactor's gate-bulk voltage counts in the thin-oxide row, now held at 1.6 V, and the thick-oxide row at 3.0 V.
+     - Own rows stress_thin and stress_thick at the start-up and class-C codes, every corner. Row classc_cut at every corner. ``benches/checks/ladder.py`` prints the start level, its overdrive and the largest voltage across every device of ``gate_bias`` at codes 14 and 15 with the rail at 2.0 and 2.5 V.
+   * - R38
+     - Presetting vtune alone cannot start the ten-cycle run in lock, because the tank's pull on vgate moves the VCO by about 3600 ppm.
+     - high
+     - Not built in this part. The ten-cycle run that starts in lock is the next part of the work.
+     - Row agreement_step, listed in ``signoff/pending``.
+   * - R39
+     - A start within 50 ppm of the target over one reference cycle in lock lies below the modulator's own wander.
+     - medium
+     - Not built in this part, as R38.
+     - None yet.
+   * - R40
+     - A drop in the recheck repeats the rail wait and the band search, about 7.3 µs, while the walk ran on band 4 and the bands of lower tank resistance fail at higher codes.
+     - medium
+     - The walk runs on band 7, the band of lowest frequency and tank resistance. At tt and 1.2 V band 7 failed one code above band 4 and two above band 0 (hold points, schematic). A per-band extra code applied by the search is not built; the startup notes give the core power of both choices.
+     - Own row classc_every_band (``vco_startup`` bench): the walk's class-C code held on every band between those chosen for 3.20 and 3.36 GHz, every corner. Row lock_time, with the rail waits in the model.

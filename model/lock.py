@@ -9,7 +9,7 @@ from .timedomain import LoopSimulator
 # Sequencer timing in reference cycles, from the register and parameter defaults
 STARTUP_CODE = 15
 FLOOR_CODE = 0
-MARGIN = 3
+MARGIN = 4
 DWELL_CYCLES = 28
 DESCENT_CYCLES = 4
 BOOST_CYCLES = 32

@@ -154,16 +154,16 @@ def test_classc_amplitude_zero_at_failing_code():
 
 
 def test_calibrated_code_adds_margin_to_walk_drop():
-    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4) == 7
+    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4) == 8
     assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4, margin=2) == 6
-    assert am.calibrated_code((5,) * 7 + (11,), 4) == 14
+    assert am.calibrated_code((5,) * 7 + (10,), 4) == 14
     assert am.calibrated_code((5,) * 7 + (12,), 4) == 15
 
 
 def test_calibrated_code_takes_the_walk_on_band_7():
-    # Band 4 fails lower than band 7, so a walk on band 4 would give code 5
-    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0) == 9
-    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, walk_band=4) == 5
+    # Band 4 fails lower than band 7, so a walk on band 4 would give code 6
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0) == 10
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, walk_band=4) == 6
 
 
 def test_calibrated_code_floor_and_recheck():
@@ -174,16 +174,16 @@ def test_calibrated_code_floor_and_recheck():
     assert am.calibrated_code((-1,) * 8, 4) == 0
     # A chosen band weaker than band 7 either side of the margin
     assert am.calibrated_code((4, 4, 4, 4, 4, 4, 8, 4), 6) == 9
-    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 6) == 7
+    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 6) == 8
 
 
 def test_walk_time_has_one_return():
-    # 14 long dwells down to a drop at floor 2, the rail wait, then 10 short steps to code 5 and a dwell there
-    assert lock.walk_cycles(15, 2) == 14 * 28 + 32 + 10 * 4 + 28
-    assert lock.walk_cycles(15, 4) == 12 * 28 + 32 + 8 * 4 + 28
+    # 14 long dwells down to a drop at floor 2, the rail wait, then 9 short steps to code 6 and a dwell there
+    assert lock.walk_cycles(15, 2) == 14 * 28 + 32 + 9 * 4 + 28
+    assert lock.walk_cycles(15, 4) == 12 * 28 + 32 + 7 * 4 + 28
     assert lock.walk_cycles(15, 12) == 4 * 28 + 32 + 28
     times = lock.sequence_times(125e6)
-    assert times["walk"] == pytest.approx(556 * 8e-9 + lock.RETURN_ALLOWANCE_S)
+    assert times["walk"] == pytest.approx(552 * 8e-9 + lock.RETURN_ALLOWANCE_S)
     assert times["recheck"] == pytest.approx(28 * 8e-9)
 
 

@@ -52,8 +52,8 @@ def sequencer_walk(startup, floor, margin, failing, dwell=28, descent=4, amp_ok_
     return cycles, calibrated
 
 
-@pytest.mark.parametrize("startup, floor, margin", [(15, 0, 3), (14, 0, 3), (15, 2, 3), (15, 4, 9), (15, 12, 3),
-                                                    (9, 0, 0)])
+@pytest.mark.parametrize("startup, floor, margin", [(15, 0, 3), (15, 0, 4), (14, 0, 4), (15, 2, 4), (15, 4, 9),
+                                                    (15, 12, 4), (9, 0, 0)])
 def test_walk_cycles_match_the_sequencer(startup, floor, margin):
     print(f"drop at the floor: start-up {startup}, floor {floor}, margin {margin}")
     cycles, code = sequencer_walk(startup, floor, margin, failing=floor)
@@ -63,29 +63,29 @@ def test_walk_cycles_match_the_sequencer(startup, floor, margin):
 
 def test_drop_at_the_floor_is_the_longest_walk():
     print("a drop higher up or a floor that holds takes fewer cycles")
-    longest, _ = sequencer_walk(15, 0, 3, failing=0)
+    longest, _ = sequencer_walk(15, 0, 4, failing=0)
     for failing in (None, 1, 5, 14):
-        assert sequencer_walk(15, 0, 3, failing=failing)[0] < longest
+        assert sequencer_walk(15, 0, 4, failing=failing)[0] < longest
 
 
 def test_walk_cycles_catch_a_short_dwell():
     print("dwells of 27 cycles would give another count")
-    assert sequencer_walk(15, 0, 3, failing=0, dwell=27)[0] != lock.walk_cycles() + lock.START_CYCLES
-    assert sequencer_walk(15, 0, 3, failing=0, descent=5)[0] != lock.walk_cycles() + lock.START_CYCLES
+    assert sequencer_walk(15, 0, 4, failing=0, dwell=27)[0] != lock.walk_cycles() + lock.START_CYCLES
+    assert sequencer_walk(15, 0, 4, failing=0, descent=5)[0] != lock.walk_cycles() + lock.START_CYCLES
 
 
 def test_walk_cycles_count_the_rail_wait_once():
     print("a return without the rail wait, or with two, gives another count")
-    assert sequencer_walk(15, 0, 3, failing=0, boost=0)[0] + 32 == lock.walk_cycles() + lock.START_CYCLES
-    assert sequencer_walk(15, 0, 3, failing=0, boost=64)[0] - 32 == lock.walk_cycles() + lock.START_CYCLES
+    assert sequencer_walk(15, 0, 4, failing=0, boost=0)[0] + 32 == lock.walk_cycles() + lock.START_CYCLES
+    assert sequencer_walk(15, 0, 4, failing=0, boost=64)[0] - 32 == lock.walk_cycles() + lock.START_CYCLES
     assert lock.walk_cycles(15, 0, 3) - lock.walk_cycles(14, 0, 3) == 28 + 4
 
 
 def test_sequence_times():
     print("steps of the cold start at 125 MHz")
     times = lock.sequence_times(125e6)
-    assert lock.walk_cycles() == 16 * 28 + 32 + 12 * 4 + 28
-    assert times["walk"] == pytest.approx(556 * 8e-9 + lock.RETURN_ALLOWANCE_S)
+    assert lock.walk_cycles() == 16 * 28 + 32 + 11 * 4 + 28
+    assert times["walk"] == pytest.approx(552 * 8e-9 + lock.RETURN_ALLOWANCE_S)
     assert times["rail"] == pytest.approx(32 * 8e-9)
     assert lock.RETURN_ALLOWANCE_S == pytest.approx(119e-9 + 12.8e-9 + 3 * 8e-9)
     assert times["amplitude"] == pytest.approx(lock.AMPLITUDE_ALLOWANCE_S + 6 * 8e-9)

@@ -208,7 +208,7 @@ def test_equivalent_deck_drives_the_output_stage(tmp_path):
     assert "vbypass bypasssrc 0 pwl(0 1.2 8.000000e-08 1.2 8.005000e-08 0)" in deck
     assert "vhold hold 0 0.84\n" in deck and "shold hold vbuf holdctl 0 swhold\n" in deck
     assert "vholdctl holdctl 0 pwl(0 1 6.000000e-08 1 6.005000e-08 0)" in deck
-    assert ".option method=trap\n" in deck
+    assert ".option method=trap rshunt=1e12\n" in deck
     assert "set num_threads=1" in deck and "set numdgt=12" in deck
     assert "tran 5e-12 9.205000e-08 8.105000e-08 5e-12" in deck
     assert "v(xvco.gate1)" in deck and " uic" not in deck
@@ -222,7 +222,7 @@ def test_full_deck_places_the_whole_gate_bias(tmp_path):
     assert "vladder2 laddersrc2 0 0\n" in deck
     assert "vthev" not in deck
     assert "shold hold xgate.vbuf holdctl 0 swhold\n" in deck
-    assert ".option method=trap reltol=0.0001\n" in deck
+    assert ".option method=trap rshunt=1e12 reltol=0.0001\n" in deck
 
 
 def test_sweep_deck_loads_the_ladder_alone(tmp_path):

@@ -245,7 +245,7 @@ def test_engaged_deck_releases_the_bypass_before_its_window(tmp_path):
     deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.engaged_hold(0, 0.85, 9), "wave.txt", 1e-4)
     assert "vbypass bypasssrc 0 pwl(0 1.14 8.000000e-08 1.14 8.005000e-08 0)" in deck
     assert "pwl(0 1 6.000000e-08 1 6.005000e-08 0)" in deck
-    assert ".option method=trap reltol=0.0001" in deck
+    assert ".option method=trap rshunt=1e12 reltol=0.0001" in deck
 
 
 def test_startup_deck_stops_at_amp_ok(tmp_path):

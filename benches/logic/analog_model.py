@@ -299,7 +299,7 @@ def classc_amplitude(corner, band, code):
     return runs["amplitude_v"][band] + above * AMPLITUDE_PER_CODE_V
 
 
-def calibrated_code(failing_code, band, startup_code=15, floor_code=0, margin=3, walk_band=7):
+def calibrated_code(failing_code, band, startup_code=15, floor_code=0, margin=4, walk_band=7):
     """Ladder code the walk should settle on for a core and a chosen band.
 
     failing_code holds the highest code that does not hold in each band. The

@@ -26,7 +26,7 @@ CLOSED_STATES = {ACQUIRE, LOCKED}
 STARTUP_CODE = 15
 CLASSC_CODE = 6
 FLOOR_CODE = 0
-MARGIN = 3
+MARGIN = 4
 WALK_BAND = 7
 
 # Reference cycles of the rail wait (BOOST_CYCLES)
@@ -248,7 +248,7 @@ async def cold_start(dut):
     await lock_from_cold(bench)
     expected = am.nearest_band(bench.target)
     bench.check(int(dut.band.value) == expected, f"band {int(dut.band.value)} is the nearest band {expected}")
-    bench.check(int(dut.ladder.value) == 7, f"ladder at the failing code 4 plus the margin 3 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 8, f"ladder at the failing code 4 plus the margin 4 ({int(dut.ladder.value)})")
 
     # Hold lock and settle to 50 ppm
     since = bench.ref_cycles
@@ -259,8 +259,8 @@ async def cold_start(dut):
     status = status_fields(await bench.read(STATUS))
     bench.check(status["state"] == LOCKED and status["lock"] == 1,
                 f"status reads LOCKED with lock ({STATE_NAMES[status['state']]}, {status['lock']})")
-    bench.check((status["failing_seen"], status["failing"], status["classc"], status["bypass"]) == (1, 4, 7, 0),
-                f"status reads failing code 4, class-C code 7, filter engaged ({status})")
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["bypass"]) == (1, 4, 8, 0),
+                f"status reads failing code 4, class-C code 8, filter engaged ({status})")
     ladder = await bench.read(LADDER)
     bench.check(ladder == ladder_word(), f"LADDER reads its reset values ({ladder:#06x})")
     bench.finish()
@@ -553,9 +553,9 @@ async def amplitude_lost(dut, name, state):
     bench.check(bench.state() == state, f"still in {STATE_NAMES[state]} before the loss")
     lost_code = int(dut.ladder.value)
 
-    # Heat the part: codes up to 7 no longer hold
-    bench.model.amplitude.hold_code = (8,) * 8
-    bench.model.amplitude.amp_code = (8,) * 8
+    # Heat the part: codes up to 8 no longer hold
+    bench.model.amplitude.hold_code = (9,) * 8
+    bench.model.amplitude.amp_code = (9,) * 8
     since = bench.ref_cycles
     lost = await bench.run_until(set(range(16)) - {state}, 100)
     bench.check(lost and bench.state() == START and int(dut.ladder.value) == lost_code and int(dut.boost_en.value),
@@ -566,16 +566,16 @@ async def amplitude_lost(dut, name, state):
     bench.check({START, WALK, DESCEND, SEARCH, RECHECK} <= seen,
                 f"start-up, walk, search and recheck rerun ({sorted(STATE_NAMES[s] for s in seen)})")
     bench.check(time_us <= 20.0, f"relock within 20 us of the loss ({time_us:.2f} us)")
-    bench.check(int(dut.ladder.value) == 10, f"ladder at the new failing code 7 plus 3 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 12, f"ladder at the new failing code 8 plus 4 ({int(dut.ladder.value)})")
     bench.check(int(dut.ladder.value) > lost_code,
                 f"relock code {int(dut.ladder.value)} above the lost code {lost_code}")
-    check_returned(bench, 7, first_cycle(bench, lambda entry: entry[1] == WALK, since))
+    check_returned(bench, 8, first_cycle(bench, lambda entry: entry[1] == WALK, since))
     check_bypass(bench, since)
     check_boost(bench, since)
     status = status_fields(await bench.read(STATUS))
     bench.check((status["failing_seen"], status["failing"], status["classc"], status["lowest"])
-                == (1, 7, 10, lost_code + 1),
-                f"status reads failing code 7, class-C code 10 and lowest code {lost_code + 1} ({status})")
+                == (1, 8, 12, lost_code + 1),
+                f"status reads failing code 8, class-C code 12 and lowest code {lost_code + 1} ({status})")
     check_release(bench, math.floor(bench.n))
     bench.finish()
 
@@ -638,15 +638,15 @@ def drops(bench, since=0):
 @cocotb.test()
 async def amp_drop_after_search(dut):
     """amp_ok falls slowly on the chosen band, after the recheck has passed."""
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 7, 7, 7), fall_cycles=400)
-    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 7)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 8, 8, 8), fall_cycles=400)
+    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 8)
     found = drops(bench)
-    bench.check([code for _, code in found] == [3, 6, 3] and found[0][0] == WALK == found[2][0]
+    bench.check([code for _, code in found] == [3, 7, 3] and found[0][0] == WALK == found[2][0]
                 and found[1][0] in (ACQUIRE, LOCKED),
-                f"walk drop at code 3, loss in the closed loop at code 6, one rerun ({found})")
+                f"walk drop at code 3, loss in the closed loop at code 7, one rerun ({found})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["lowest"]) == (3, 7, 7),
-                f"status reads failing code 3 and class-C code 7, raised to the lowest code 7 ({status})")
+    bench.check((status["failing"], status["classc"], status["lowest"]) == (3, 8, 8),
+                f"status reads failing code 3 and class-C code 8, raised to the lowest code 8 ({status})")
     bench.finish()
 
 
@@ -661,15 +661,15 @@ async def amp_drop_in_search(dut):
     # Weaken band 7 once the walk on it is over
     searched = await bench.run_until({SEARCH}, round(10e-6 / am.T_REF))
     bench.check(searched, "walk ended in the band search")
-    bench.model.amplitude.amp_code = (5,) * 7 + (8,)
+    bench.model.amplitude.amp_code = (5,) * 7 + (9,)
     time_us = await lock_at(bench, 40.0, bench.reset_cycle)
     expected_band = am.nearest_band(bench.target)
     bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
-    bench.check(int(dut.ladder.value) == 8, f"ladder at code 8 ({int(dut.ladder.value)}, {time_us:.2f} us)")
+    bench.check(int(dut.ladder.value) == 9, f"ladder at code 9 ({int(dut.ladder.value)}, {time_us:.2f} us)")
     check_bypass(bench)
     check_boost(bench)
     found = drops(bench)
-    bench.check(found == [(WALK, 4), (SEARCH, 7)], f"walk drop at code 4, then a drop in SEARCH at code 7 ({found})")
+    bench.check(found == [(WALK, 4), (SEARCH, 8)], f"walk drop at code 4, then a drop in SEARCH at code 8 ({found})")
     after = first_cycle(bench, lambda entry: entry[1] == SEARCH)
     bench.check(after is not None and first_cycle(bench, lambda entry: entry[1] == WALK, after) is None,
                 "no second walk after the drop in the search")
@@ -680,17 +680,17 @@ async def amp_drop_in_search(dut):
 async def amp_drop_in_recheck(dut):
     """amp_ok falls on the lowest band during the recheck: one raise and a second search."""
     # The check count leaves about 215 cycles on band 7 before the recheck
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 7), fall_cycles=222)
-    bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 7)
+    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 8), fall_cycles=222)
+    bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 8)
     found = drops(bench)
-    bench.check(found == [(WALK, 3), (RECHECK, 6)], f"walk drop at code 3, then a drop in RECHECK at code 6 ({found})")
+    bench.check(found == [(WALK, 3), (RECHECK, 7)], f"walk drop at code 3, then a drop in RECHECK at code 7 ({found})")
     recheck = first_cycle(bench, lambda entry: entry[1] == RECHECK)
     again = recheck and first_cycle(bench, lambda entry: entry[1] == SEARCH, recheck)
     bench.check(again is not None and first_cycle(bench, lambda entry: entry[1] == WALK, recheck) is None,
                 "the search runs again after the raise, without a second walk")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (3, 7, 1, 0),
-                f"status reads failing code 3, class-C code 7 after one raise ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (3, 8, 1, 0),
+                f"status reads failing code 3, class-C code 8 after one raise ({status})")
     bench.finish()
 
 
@@ -698,7 +698,7 @@ async def amp_drop_in_recheck(dut):
 async def classc_stop(dut):
     """The oscillator stops in the walk and needs the start-up bias again."""
     amplitude = am.AmplitudeModel(hold_code=(7,) * 8, amp_code=(7,) * 8)
-    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 9)
+    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 10)
     counts_ok = all(e[6] for e in bench.trace if e[1] == SEARCH)
     bench.check(counts_ok, "oscillator running through every search count")
     check_returned(bench, 6)
@@ -927,8 +927,8 @@ async def recheck_raise_searches_again(dut):
     await bench.start()
     await bench.set_n(n)
     heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
-    bench.check(heated == [7] and int(dut.band.value) == first_band,
-                f"first recheck at code 7 on band {first_band} ({heated}, band {int(dut.band.value)})")
+    bench.check(heated == [8] and int(dut.band.value) == first_band,
+                f"first recheck at code 8 on band {first_band} ({heated}, band {int(dut.band.value)})")
     time_us = await lock_at(bench, 30.0, bench.reset_cycle)
     await bench.cycles(2)
 
@@ -938,14 +938,14 @@ async def recheck_raise_searches_again(dut):
                 LOCKED]
     bench.check(sequence == expected, f"states {names(sequence)}")
     found = drops(bench)
-    bench.check(found == [(WALK, 4), (RECHECK, 7)], f"walk drop at code 4, then a drop in RECHECK at code 7 ({found})")
+    bench.check(found == [(WALK, 4), (RECHECK, 8)], f"walk drop at code 4, then a drop in RECHECK at code 8 ({found})")
     raised = am.nearest_band(bench.target - am.CODE_STEP_HZ)
     bench.check(raised == first_band - 1 and int(dut.band.value) == raised,
-                f"second search picks band {raised}, nearest at code 8 ({int(dut.band.value)})")
-    bench.check(int(dut.ladder.value) == 8, f"ladder at class-C code 7 plus one ({int(dut.ladder.value)})")
+                f"second search picks band {raised}, nearest at code 9 ({int(dut.band.value)})")
+    bench.check(int(dut.ladder.value) == 9, f"ladder at class-C code 8 plus one ({int(dut.ladder.value)})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (4, 8, 1, 0),
-                f"status reads failing code 4, class-C code 8, one raise ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (4, 9, 1, 0),
+                f"status reads failing code 4, class-C code 9, one raise ({status})")
     dut._log.info("recheck_raise_searches_again: locked %.2f us after reset, two searches", time_us)
     check_bypass(bench)
     check_boost(bench)
@@ -960,19 +960,19 @@ async def recheck_raises_to_ceiling(dut):
     await bench.start()
     heated = await heat_band_in_recheck(bench, core, round(60e-6 / am.T_REF))
     bench.log_state()
-    bench.check(heated == [11, 12, 13, 14, 15], f"rechecks at codes 11 to 15 ({heated})")
+    bench.check(heated == [12, 13, 14, 15], f"rechecks at codes 12 to 15 ({heated})")
     bench.check(bench.state() == NO_START, f"ends in NO_START ({STATE_NAMES[bench.state()]})")
     sequence = state_sequence(bench, bench.reset_cycle)
-    bench.check(sequence.count(SEARCH) == 5 and sequence.count(WALK) == 1,
-                f"five searches and one walk ({names(sequence)})")
+    bench.check(sequence.count(SEARCH) == 4 and sequence.count(WALK) == 1,
+                f"four searches and one walk ({names(sequence)})")
     since = bench.ref_cycles
     await bench.cycles(300)
     bench.check(bench.states_seen(since) == {NO_START}, "NO_START holds")
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.vgate_bypass.value) == 1,
                 "loop preset, pump off, filter bypassed")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 15, 4, 1),
-                f"status reads failing code 8, class-C code 15, four raises and the ceiling ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 15, 3, 1),
+                f"status reads failing code 8, class-C code 15, three raises and the ceiling ({status})")
     bench.finish()
 
 
@@ -1018,8 +1018,8 @@ async def boost_off_in_loop(dut):
                 f"boost_en low in the search and the recheck ({len(searching)} cycles)")
     fall = first_cycle(bench, lambda entry: not entry[12])
     before = next((entry for entry in bench.trace if entry[0] == (fall or 0) - 1), None)
-    bench.check(before is not None and before[1] == DESCEND and before[4] == 7,
-                f"boost_en falls as the class-C code 7 is set (cycle {fall}, from {before and STATE_NAMES[before[1]]})")
+    bench.check(before is not None and before[1] == DESCEND and before[4] == 8,
+                f"boost_en falls as the class-C code 8 is set (cycle {fall}, from {before and STATE_NAMES[before[1]]})")
 
     # Keep the rail off through a change to manual mode
     since = bench.ref_cycles
@@ -1057,14 +1057,14 @@ async def boost_wait_after_recheck_drop(dut):
     bench = Bench(dut, "boost_wait_after_recheck_drop", amplitude=core)
     await bench.start()
     heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
-    bench.check(heated == [7], f"first recheck at code 7 ({heated})")
+    bench.check(heated == [8], f"first recheck at code 8 ({heated})")
     time_us = await lock_at(bench, 30.0, bench.reset_cycle)
     waits = check_rail_waits(bench)
     found = [(wait["from"], wait["code"]) for wait in waits]
-    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4), (RECHECK, 7)],
-                f"waits after reset, the walk drop at code 4 and the recheck drop at code 7 ({found})")
+    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4), (RECHECK, 8)],
+                f"waits after reset, the walk drop at code 4 and the recheck drop at code 8 ({found})")
     bench.check(len(waits) == 3 and waits[2]["boost_before"] == 0, "rail off in the recheck, on again at its drop")
-    bench.check(int(dut.ladder.value) == 8, f"ladder at class-C code 7 plus one ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 9, f"ladder at class-C code 8 plus one ({int(dut.ladder.value)})")
     check_boost(bench)
     check_bypass(bench)
     dut._log.info("boost_wait_after_recheck_drop: locked in %.2f us", time_us)
@@ -1079,19 +1079,19 @@ async def boost_wait_after_loss_in_lock(dut):
     await bench.cycles(30)
     lost_code = int(dut.ladder.value)
 
-    # Heat the part: codes up to 7 no longer hold
+    # Heat the part: codes up to 8 no longer hold
     since = bench.ref_cycles
-    bench.model.amplitude.hold_code = (8,) * 8
-    bench.model.amplitude.amp_code = (8,) * 8
+    bench.model.amplitude.hold_code = (9,) * 8
+    bench.model.amplitude.amp_code = (9,) * 8
     lost = await bench.run_until(set(range(16)) - {LOCKED}, 100)
     bench.check(lost and bench.state() == START, f"back to START ({STATE_NAMES[bench.state()]})")
     time_us = await lock_at(bench, 30.0, since)
     waits = check_rail_waits(bench, since)
     found = [(wait["from"], wait["code"]) for wait in waits]
-    bench.check(found == [(LOCKED, lost_code), (WALK, 7)],
-                f"waits after the loss in lock at code {lost_code} and the walk drop at code 7 ({found})")
+    bench.check(found == [(LOCKED, lost_code), (WALK, 8)],
+                f"waits after the loss in lock at code {lost_code} and the walk drop at code 8 ({found})")
     bench.check(bool(waits) and waits[0]["boost_before"] == 0, "rail off in lock, on again at the loss")
-    bench.check(int(dut.ladder.value) == 10, f"ladder at the new failing code 7 plus 3 ({int(dut.ladder.value)})")
+    bench.check(int(dut.ladder.value) == 12, f"ladder at the new failing code 8 plus 4 ({int(dut.ladder.value)})")
     check_boost(bench, since)
     check_bypass(bench, since)
     dut._log.info("boost_wait_after_loss_in_lock: relocked %.2f us after the loss", time_us)
@@ -1131,8 +1131,8 @@ async def reset_in_walk(dut):
                 f"walk from code 15 with a 28-cycle dwell at each code down to 5 ({dwells})")
     bench.check(drops(bench, released) == [(WALK, 4)], f"one walk drop at code 4 ({drops(bench, released)})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"]) == (1, 4, 7, 0),
-                f"status reads failing code 4 and class-C code 7 ({status})")
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"]) == (1, 4, 8, 0),
+                f"status reads failing code 4 and class-C code 8 ({status})")
     check_boost(bench, released)
     check_bypass(bench, released)
     dut._log.info("reset_in_walk: locked %.2f us after the reset was released", time_us)

@@ -3,19 +3,21 @@ Control logic
 
 The control logic (``jiafrac_ctrl``) runs the start-up sequence, the band search, the lock detector and the register block on ref_clk. The MASH 1-1-1 modulator (``mash111``) and the frequency counter run on fb_clk. Each 20-bit accumulator of the modulator is cut into four 5-bit segments that are pipelined by their carries, so no accumulator adder is wider than 5 bits. The quasi-static modulator settings cross to fb_clk in one handshaked word, the counter gate crosses as a single synchronized bit, and the count is read back only after the fb_clk side has acknowledged that the gate is closed. amp_ok, early and late pass through two-flop synchronizers.
 
-After reset the sequencer holds band 7 and the start-up ladder code (15) with the loop filter preset, the pump off and the vgate filter bypassed (``vgate_bypass`` high). Code 15 is fed from the pumped rail of ``gate_boost``, so ``boost_en`` is high from reset and the sequencer gives the rail ``BOOST_CYCLES`` (32 reference cycles, 256 ns) in START before it takes amp_ok. It then waits for amp_ok and walks the ladder down one code a dwell (``DWELL_CYCLES``, 28 reference cycles) while amp_ok holds. The first amp_ok drop marks the failing code. The ladder holds that code for another rail wait, then returns to the start-up code, waits for amp_ok again and steps down to the failing code plus the margin (3), which is the class-C code of this part. This descent takes ``DESCENT_CYCLES`` (4) a code, because every code on the way held for a whole dwell in the walk. The class-C code itself is held for a whole dwell, so that the gate has settled before the filter is engaged. If the walk reaches the floor (0) and amp_ok still holds after a dwell there, the floor is the class-C code and there is no return. Once the class-C code has held for a dwell, ``vgate_bypass`` and ``boost_en`` go low and the band search starts.
+After reset the sequencer holds band 7 and the start-up ladder code (15) with the loop filter preset, the pump off and the vgate filter bypassed (``vgate_bypass`` high). Code 15 is fed from the pumped rail of ``gate_boost``, so ``boost_en`` is high from reset and the sequencer gives the rail ``BOOST_CYCLES`` (32 reference cycles, 256 ns) in START before it takes amp_ok. It then waits for amp_ok and walks the ladder down one code a dwell (``DWELL_CYCLES``, 28 reference cycles) while amp_ok holds. The first amp_ok drop marks the failing code. The ladder holds that code for another rail wait, then returns to the start-up code, waits for amp_ok again and steps down to the failing code plus the margin (4), which is the class-C code of this part. This descent takes ``DESCENT_CYCLES`` (4) a code, because every code on the way held for a whole dwell in the walk. The class-C code itself is held for a whole dwell, so that the gate has settled before the filter is engaged. If the walk reaches the floor (0) and amp_ok still holds after a dwell there, the floor is the class-C code and there is no return. Once the class-C code has held for a dwell, ``vgate_bypass`` and ``boost_en`` go low and the band search starts.
 
 The walk runs on band 7, the band of lowest frequency and lowest tank resistance, so a class-C code that holds there holds on every band the search can choose. In the previous version the walk ran at band 4, where a band of lower resistance can fail two to five codes higher than the margin covers (the design review, R40). The BAND register still selects the walk's band, and the band search and everything after it are unchanged.
+
+The margin resets to 4. On the drift bench (``vco_drift``, transistors with the temperature offset on the ladder), a part calibrated at -40 °C and 1.26 V needs 4 codes above its failing code to hold at 125 °C and 1.14 V at tt and ff, and 3 at ss. The reset value is taken from the worst corner.
 
 The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets an amp_ok recheck of one dwell before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
 
 A dwell must cover a one-code step of the gate, the fade of a failing tank and the latency of the detector path, because a drop that arrives after the next step is charged to the code below. On transistors a one-code step settles within 10% in 40 to 80 ns through the core's gate feeds (design notes, VCO phase noise bench, section Gate bias), and a failing tank stopped up to 95 ns after its step (design notes, Start-up, class-C hold and drift benches, section Design failures: ``vco_startup`` at ff on f6dd944, band 1, code 1). The comparator samples once a reference cycle and amp_ok passes two synchronizer flops, which adds 3 cycles. Taken end to end this is 80 + 95 + 24 = 199 ns, or 25 cycles. The dwell of 28 cycles (224 ns) leaves 3 cycles of margin. The earlier dwell of 16 cycles recorded such a code one low, which took one code off the margin.
 
-The longest walk drops at the floor: 16 dwells from code 15 down to 0, the rail wait, the return, 12 steps of 4 cycles down to code 3 and a dwell there, 556 cycles or 4.45 µs, plus the wait for amp_ok at the start-up code. A floor that holds takes 16 dwells (3.58 µs). The loop model counts the 556 cycles, the 32-cycle rail wait after reset, the 156 ns allowance for the return and one 28-cycle recheck (``walk_cycles`` and ``sequence_times`` in ``model/lock.py``). When the dwells last changed, a run on plan values (``python3 -m model.bench --plan all``, a development run without transistors) took the model's cold start from 18.47 to 18.66 µs, the walk with its return from 4.21 to 4.44 µs and the recheck from 0.26 to 0.22 µs.
+The longest walk drops at the floor: 16 dwells from code 15 down to 0, the rail wait, the return, 11 steps of 4 cycles down to code 4 and a dwell there, 552 cycles or 4.42 µs, plus the wait for amp_ok at the start-up code. A floor that holds takes 16 dwells (3.58 µs). The loop model counts the 552 cycles, the 32-cycle rail wait after reset, the 156 ns allowance for the return and one 28-cycle recheck (``walk_cycles`` and ``sequence_times`` in ``model/lock.py``). When the dwells last changed, a run on plan values (``python3 -m model.bench --plan all``, a development run without transistors) took the model's cold start from 18.47 to 18.66 µs, the walk with its return from 4.21 to 4.44 µs and the recheck from 0.26 to 0.22 µs.
 
-Code 15 and the rail wait add 96 cycles (0.77 µs) to the model's cold start: one more dwell and one more descent step (32 cycles) and two rail waits (64 cycles). The steps before acquisition now sum to 13.29 µs (rail 0.256, amplitude 1.548, walk 4.604, search 6.656 and recheck 0.224 µs). The model times the longest walk, which does not depend on the corner, so the same 0.77 µs is added at every corner. Added to the model figures in the README (17.6, 18.5 and 16.9 µs at tt, ss and ff), this gives about 18.4, 19.3 and 17.7 µs against the 20 µs limit. These three are sums, not a new run of the model bench, which also simulates the blocks.
+Code 15 and the rail wait add 96 cycles (0.77 µs) to the model's cold start: one more dwell and one more descent step (32 cycles) and two rail waits (64 cycles). The margin of 4 then takes one descent step (4 cycles, 32 ns) off the longest walk. The steps before acquisition now sum to 13.26 µs (rail 0.256, amplitude 1.548, walk 4.572, search 6.656 and recheck 0.224 µs). The model times the longest walk, which does not depend on the corner, so the same 0.74 µs is added at every corner. Added to the model figures in the README (17.6, 18.5 and 16.9 µs at tt, ss and ff), this gives about 18.3, 19.2 and 17.6 µs against the 20 µs limit. These three are sums, not a new run of the model bench, which also simulates the blocks.
 
-A drop after the class-C code is known (in the descent, the search or the recheck) bypasses the filter again and raises ``boost_en``. The ladder holds the dropped code for the rail wait, returns to the start-up code on the walk's band and comes down to one code above the code that dropped. The band search then runs again from its first trial, and the recheck follows it. A drop in the recheck is handled the same way, because one code moves the VCO by 25 to 35 MHz, about half a search step, so the band chosen at the lower code may no longer be the nearest. Each such raise costs one more search, a rail wait and a return, 7 to 8 µs in the bench, so a part that needs one can miss 20 µs (recheck_raise_searches_again locks in 23.24 µs). STATUS counts the raises since the last walk. The start-up code is the ceiling: a drop at the start-up code stops the sequencer in NO_START with the filter bypassed and the loop preset, and STATUS bit 27 tells this case apart from a part that never started. Since every raise lifts the class-C code by at least one, a part makes at most as many raises as there are codes between its class-C code and the start-up code. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. It raises ``boost_en`` and holds the lost code for the rail wait in the same way. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it (raising the gate keeps the oscillator running) and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles after the rail wait, the sequencer stops in NO_START with the filter bypassed. NO_START leaves ``boost_en`` as it was.
+A drop after the class-C code is known (in the descent, the search or the recheck) bypasses the filter again and raises ``boost_en``. The ladder holds the dropped code for the rail wait, returns to the start-up code on the walk's band and comes down to one code above the code that dropped. The band search then runs again from its first trial, and the recheck follows it. A drop in the recheck is handled the same way, because one code moves the VCO by 25 to 35 MHz, about half a search step, so the band chosen at the lower code may no longer be the nearest. Each such raise costs one more search, a rail wait and a return, 7 to 8 µs in the bench, so a part that needs one can miss 20 µs (recheck_raise_searches_again locks in 23.46 µs). STATUS counts the raises since the last walk. The start-up code is the ceiling: a drop at the start-up code stops the sequencer in NO_START with the filter bypassed and the loop preset, and STATUS bit 27 tells this case apart from a part that never started. Since every raise lifts the class-C code by at least one, a part makes at most as many raises as there are codes between its class-C code and the start-up code. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. It raises ``boost_en`` and holds the lost code for the rail wait in the same way. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it (raising the gate keeps the oscillator running) and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles after the rail wait, the sequencer stops in NO_START with the filter bypassed. NO_START leaves ``boost_en`` as it was.
 
 Note that a class-C code at the ceiling (15) runs the search, the recheck and the loop with ``boost_en`` low, so code 15 then takes its start level from a rail held at vdd. Such a part is flagged by STATUS bit 27.
 
@@ -53,7 +55,7 @@ Offset Name     Bits    Reset   Function
 0x0C   LADDER   3:0     15      start-up code
 0x0C   LADDER   7:4     6       class-C code in manual mode
 0x0C   LADDER   11:8    0       floor of the walk
-0x0C   LADDER   15:12   3       margin added to the failing code
+0x0C   LADDER   15:12   4       margin added to the failing code
 0x10   BAND     2:0     7       band for the ladder walk, or the band in manual mode
 0x14   PUMP     1:0     1       value on the pump_scale port
 0x18   STATUS   3:0     RO      state
@@ -87,7 +89,7 @@ SEED_RESET           0       SEED
 STARTUP_CODE_RESET   15      LADDER start-up code
 CLASSC_CODE_RESET    6       LADDER class-C code in manual mode
 FLOOR_CODE_RESET     0       LADDER floor of the walk
-MARGIN_RESET         3       LADDER margin above the failing code, to be set from the vco_drift bench
+MARGIN_RESET         4       LADDER margin above the failing code, from the vco_drift bench's worst corner
 BAND_RESET           7       BAND (the walk's band)
 PUMP_SCALE_RESET     1       PUMP
 LOCK_CYCLES          512     clean cycles before lock (must exceed 500, the clean run of a 1000 ppm error)
