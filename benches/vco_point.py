@@ -64,7 +64,7 @@ BOOST_CELL = "gate_boost"
 T_REF = 8e-9
 BOOST_RUN = 600e-9
 BOOST_READ = 100e-9
-BOOST_STEP = 20e-12
+BOOST_STEP = 10e-12
 
 # ngspice
 PARALLEL = 4
@@ -377,7 +377,12 @@ def boost_deck(setup, wave):
 
 def read_boost(path, stop=BOOST_RUN, span=BOOST_READ):
     """Mean vboost and vgate over the last span of the rail run."""
-    table = vco_lib.read_named(str(path), ("v(vboost)", "v(vgate)"))
+    # Drop the repeated time points that wrdata prints at the clock's breakpoints
+    table = vco_lib.read_columns(str(path), ["v(vboost)", "v(vgate)"])
+    keep = np.concatenate(([True], np.diff(table["time"]) > 0))
+    if np.any(np.diff(table["time"]) < 0):
+        raise MeasureError(f"{path} has a time column that falls")
+    table = {name: values[keep] for name, values in table.items()}
     time = table["time"]
     if time[-1] < stop * (1 - 1e-6):
         raise MeasureError(f"{path} ends at {time[-1]:.4e} s, before {stop:.4e} s")

@@ -391,3 +391,16 @@ def test_short_or_garbled_rail_run_fails(tmp_path):
         vco_point.read_boost(path)
     with pytest.raises(MeasureError):
         vco_point.read_boost(tmp_path / "absent.txt")
+
+
+def test_rail_run_with_repeated_times_is_read_and_a_falling_one_fails(tmp_path):
+    path = tmp_path / "rail.txt"
+    rail_wave(path, vco_point.BOOST_RUN, 2.1, 0.0)
+    lines = path.read_text().splitlines()
+    repeated = lines[:3000] + [lines[2999]] * 3 + lines[3000:]
+    path.write_text("\n".join(repeated) + "\n")
+    assert vco_point.read_boost(path)["vboost"] == pytest.approx(2.1, abs=2e-3)
+    falling = lines[:3000] + [lines[100]] + lines[3000:]
+    path.write_text("\n".join(falling) + "\n")
+    with pytest.raises(MeasureError):
+        vco_point.read_boost(path)

@@ -54,11 +54,12 @@ You run it inside sign-off as any other bench, or by hand:
 
 The bench follows the sequencer from reset:
 
-#. Start from a kick. The start-up code is kicked with 30 fC in band 7 (most bank capacitance, lowest tank resistance) at vtune 0.30 V and in band 0 at 0.85 V.
-#. Walk. On the reset band 4 at the preset vtune of 0.575 V, the failing code is the highest code below the start-up code that does not hold. The bench first tries the failing code that the corner's entry in ``vco_lib.CLASSC_CODES`` implies and the code above it, then steps away from them by 1, 2 and 4 codes while every code has held or every one has failed, and bisects. This relies on the walk's own order, in which every code above the failing code has held, and a code that holds below one that fails stops the bench. The class-C code is the failing code plus ``CLASSC_MARGIN`` (3, the reset value of the margin register), at most the start-up code, or the floor (code 0) when no code fails.
+#. Start from a kick. The start-up code is kicked with 30 fC in band 7 (most bank capacitance, lowest tank resistance) at vtune 0.30 V and in band 0 at 0.85 V. The pumped rail is enabled at the start of the run and settles from its operating point while the tank starts.
+#. Walk. On the reset band 7 at the preset vtune of 0.575 V, the failing code is the highest code below the start-up code that does not hold. The bench first tries the failing code that the corner's entry in ``vco_lib.CLASSC_CODES`` implies and the code above it, then steps away from them by 1, 2 and 4 codes while every code has held or every one has failed, and bisects. This relies on the walk's own order, in which every code above the failing code has held, and a code that holds below one that fails stops the bench. The class-C code is the failing code plus ``CLASSC_MARGIN`` (4, the reset value of the margin register), at most the start-up code, or the floor (code 0) when no code fails.
 #. Band search, for 3.20 and 3.36 GHz. At the class-C code each trial band is an engaged point at the preset vtune, and the bench decides the band bit by bit as ``band_search`` does. Band 3 comes first, and a band whose frequency lies more than half a step (51 sixteenths of a count, 33.2 MHz) above the target sends the search to higher band codes, which run lower. A fourth count on the chosen band ends in BAND_FAIL beyond 82 sixteenths (53.4 MHz). One count is 10.42 MHz at the VCO. The bench compares frequencies, so the counter's quantisation of one count is left out.
 #. Recheck. The chosen band's point at the class-C code stands for the recheck. A trial band or a chosen band that does not hold is a drop, since ``amp_ok`` would fall in the search or in the recheck. The sequencer then returns to the start-up code, comes down one code higher and searches again, and a drop at the start-up code ends in NO_START. The bench prints the code that the sequencer ends at for each target.
-#. Cut and amplitude. On each chosen band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worse band gives the rows.
+#. Cut and amplitude. On each chosen band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worse band gives the rows. The pumped rail runs at the start-up code: it is held at its own settled level, taken from a run of the rail and the whole gate bias at the corner, until the point's hold ends, and is then left to the running pump.
+#. Every band. The walk's class-C code is held, engaged at the preset vtune, on every band between the bands chosen for 3.20 and 3.36 GHz, and ``band_drops`` counts the bands that lose it (own row classc_every_band).
 
 .. list-table:: Figures
    :header-rows: 1
@@ -70,7 +71,9 @@ The bench follows the sequencer from reset:
    * - ``startup_ns_bandN``
      - time to ``amp_ok`` of the case in band N
    * - ``failing_code``, ``walk_classc_code``
-     - failing code of band 4 (-1 when every code holds) and the class-C code of the walk
+     - failing code of band 7 (-1 when every code holds) and the class-C code of the walk
+   * - ``band_drops``
+     - bands between those chosen for 3.20 and 3.36 GHz that lose the walk's class-C code (row ``classc_every_band``)
    * - ``band_3pNN``, ``classc_code_3pNN``, ``raises_3pNN``
      - band, code the sequencer ends at, and raises after a drop, for 3.20 and 3.36 GHz
    * - ``sequencer_stops``
@@ -91,7 +94,7 @@ Drift bench
 
 ``vco_drift`` calibrates a part at one end of temperature and supply in the logic's order and holds the result while both cross to the other end. The ends are -40 °C at 1.26 V (cold) and 125 °C at 1.14 V (hot), with the corner's process and passives. For each end the bench writes its own header from ``$SIGNOFF_HEADER`` with the ``.temp`` and ``.param vdd`` lines replaced and takes the ladder's Thevenin equivalents there, so every point runs from its own operating point at that end.
 
-At each end the bench runs the start-up bench's walk on band 4, and then the band search and recheck at the failing code plus the margin for each target. The first walk probes move the failing code that the corner's table implies with the supply, by 50 codes a volt, which at tt put them on the failing code at both ends. Each calibration (end and target) is then crossed once to the other end with band and code held. At both ends the bench reads engaged points at the preset vtune and at the end of vtune on the target's side, since the frequency rises with vtune, and interpolates the lock-point vtune for the target between them, extending the segment when the target lies beyond. A point that does not hold, or loses ``amp_ok``, is counted as lost, and that end gives no lock point. At the other end the bench also finds the lowest code that holds in the calibrated band, from the crossing's own preset point and with the other end's walk as the first guess. The margin needed is that code less the calibration end's failing code.
+At each end the bench runs the start-up bench's walk on band 7, and then the band search and recheck at the failing code plus the margin for each target. The first walk probes move the failing code that the corner's table implies with the supply, by 50 codes a volt, which at tt put them on the failing code at both ends. Each calibration (end and target) is then crossed once to the other end with band and code held. At both ends the bench reads engaged points at the preset vtune and at the end of vtune on the target's side, since the frequency rises with vtune, and interpolates the lock-point vtune for the target between them, extending the segment when the target lies beyond. A point that does not hold, or loses ``amp_ok``, is counted as lost, and that end gives no lock point. At the other end the bench also finds the lowest code that holds in the calibrated band, from the crossing's own preset point and with the other end's walk as the first guess. The margin needed is that code less the calibration end's failing code.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -105,7 +108,9 @@ At each end the bench runs the start-up bench's walk on band 4, and then the ban
    * - ``margin_needed_codes``
      - the largest margin needed over both ends and targets
    * - ``failing_code_END``
-     - failing code of band 4 at each end
+     - failing code of band 7 at each end
+   * - ``failing_code_cold_1v2``, ``failing_code_hot_1v2``, ``failing_code_temperature_move``
+     - failing code of band 7 at -40 and 125 °C at 1.2 V, and its move between them, which is the temperature part of the drift
    * - ``band_END_3pNN``, ``classc_code_END_3pNN``, ``raises_END_3pNN``, ``margin_needed_END_3pNN``
      - calibration found at each end for each target, and the margin it needs at the other end
    * - ``vtune_END_3pNN_stepK``, ``lost_END_3pNN_stepK``
@@ -262,7 +267,7 @@ Design failures
 Gate bias
 ---------
 
-``gate_bias`` turns the 4-bit ladder code into vgate. Every tap is referred to a thick-oxide replica of the pair (``Mrep``, sg13_hv_nmos at L 0.6 µm in four 0.5 µm fingers), which carries all of ``iref`` from the ``bias`` cell. The replica's V_GS is code 7. One replica finger (``Msink``) draws a quarter of ``iref`` down a lower string of seven 70 kΩ rhigh units, which gives codes 6 to 0. A second finger (``Mcopy``) sets the same current in a PMOS mirror, and its copy (``Mps``) drives that current from tap 14 down an upper string of seven equal units into the replica, which gives codes 8 to 14. A code therefore sits a whole number of I·R steps from the replica at every corner, and no tap takes its voltage from vdd. Code 15 is the start-up code. It takes the buffer input to vdd and ties ``vbuf`` to vdd through ``Mup``, so it sits at the supply at every corner, which is as high as a supply-fed ladder can go.
+``gate_bias`` turns the 4-bit ladder code into vgate. Every tap is referred to a thick-oxide replica of the pair (``Mrep``, sg13_hv_nmos at L 0.6 µm in four 0.5 µm fingers), which carries all of ``iref`` from the ``bias`` cell. The replica's V_GS is code 7. One replica finger (``Msink``) draws a quarter of ``iref`` down a lower string of seven 70 kΩ rhigh units, which gives codes 6 to 0. A second finger (``Mcopy``) sets the same current in a PMOS mirror, and its copy (``Mps``) drives that current from tap 14 down an upper string of seven equal units into the replica, which gives codes 8 to 14. A code therefore sits a whole number of I·R steps from the replica at every corner, and no tap takes its voltage from vdd. Code 15 is the start-up code. It takes vgate to the start level from the pumped rail (the VCO notes, section Start level), and the ladder's own code-15 path through ``Mup`` is removed. The replica no longer sits at code 7 itself: code 7 is the node ``tap7``, which carries the temperature offset (section Temperature offset).
 
 The unity-gain buffer has an NMOS input pair on half of ``iref`` and a PMOS output whose pull-down is driven by a floating class-AB control (``Mfp``, ``Mfn`` and their two bias stacks), so a step down is not limited by a fixed pull-down current. The output stage is unchanged: ``Rf``, ``Cf`` on ``vfilt``, the bypass, engage and precharge switches and the bypass inverter keep their sizes and net names.
 
