@@ -23,7 +23,7 @@ vdd, vss     supply    1.2 V ±5%
 psel ...     APB3      register bus on ref_clk (in the logic, ``jiafrac_ctrl``)
 ============ ========= =====================================================
 
-The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], vgate_bypass, preset, pump_en and P[4:0] from it through kit buffer cells.
+The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_ok, early and late to the logic, and takes band[2:0], ladder[3:0], vgate_bypass, preset, pump_en, boost_en and P[4:0] from it through kit buffer cells. ``gate_boost`` is clocked by the buffered reference and feeds ``vboost`` to ``gate_bias``.
 
 Registers
 =========
@@ -92,7 +92,8 @@ Change                           Reason
 1.2 V supply on the centre tap   the IP runs from the 1.2 V core supply, so the tank swings around 1.2 V and its amplitude is no longer bounded near a few hundred millivolts
 Thick-oxide pair, 60/0.6 µm      the first core's thin-oxide pair saw 2.6 to 3.4 V gate-drain against the kit's 1.65 V, while sg13_hv_nmos holds 3.3 V at a length of 0.6 µm
 8.0 nH coil at Q = 11            the class-C amplitude of a thick-oxide pair is about 1.6 to 2.3 V differential peak, so the core power is set by the tank resistance, about 1.1 to 1.3 kΩ with this coil against 0.5 to 0.8 kΩ with the first 2.9 nH coil
-Gate bias by an rhigh ladder     the pair's gates take a ladder code through cap_cmim DC blocks and rhigh feeds, referred to a thick-oxide replica at a reference current, with a filter on vgate that is engaged once the code is set
+Gate bias by an rhigh ladder     the pair's gates take a ladder code through cap_cmim DC blocks and rhigh feeds, referred to a thick-oxide replica at a reference current with an offset that rises about 1.2 mV/K, with a filter on vgate that is engaged once the code is set
+Pumped start level               the seed design starts its pair from a gate bias above its supply, so code 15 takes vgate to 1.2 to 1.36 V from a rail pumped to about 2 V (``gate_boost``) through thick-oxide switches, and the rail stops once the class-C code is set
 Calibrated class-C code          a fixed code either fails to sustain at ss or runs on to a larger swing and power at ff, so each part walks its ladder down to the first amp_ok drop and holds that code plus a margin
 sg13_lv_nmos varactors           the kit's own varactor stops a transient above 50 °C, so rfmode=1 MOS cells in three sections are AC-coupled through cmim and biased at staggered levels, which keeps them within 1.65 V and flattens Kvco
 3-bit cap_cmim bank              eight bands cover 3.20 to 3.36 GHz over the process, supply and temperature corners, with two switches in series a side so that no off switch sees more than 1.65 V
@@ -103,4 +104,4 @@ The figures of the changed core, with the run behind each, are in the README's r
 Device stress
 =============
 
-``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest gate-source, gate-drain and drain-source voltage of every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (at most 1.65 V) and stress_thick (at most 3.3 V). In the CI run on 8ac1f15 (schematic, start-up code 15 with vgate at the supply) the thin-oxide worst was 1.379 V at tt, 1.175 V at ss and 1.600 V at ff, and the thick-oxide worst 2.437 V at tt, 2.093 V at ss and 2.825 V at ff. The first core had put 2.6 to 3.4 V across its thin-oxide pair. Gate to bulk is printed but not judged. It reaches 1.69 V on a varactor cell at the ff start-up swing, which stands open in ``signoff/pending``.
+``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest voltage across every terminal pair that the kit's model cards limit, for every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (every pair of a thin-oxide device, a varactor's gate-bulk included, at most 1.6 V) and stress_thick (gate-source, gate-drain, drain-source and gate-bulk of a thick-oxide device, at most 3.0 V). The thick-oxide drain-bulk and source-bulk voltages are printed beside them and not held, because the cards' 1.6 V for them cannot be met by their own 3.0 V drain-source with the bulk at ground. At ff, where the start-up swing is largest, ``signoff sim`` on the schematic before the CI run read 1.587 V thin and 2.83 V thick with the start level at 1.20 V; the README gives the CI run's figures at every corner. Inside ``gate_bias`` no thin-oxide device sees more than vdd across any pair at codes 14 and 15 with the rail at 2.0 and 2.5 V (``benches/checks/ladder.py``).

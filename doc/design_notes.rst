@@ -11,6 +11,7 @@ The leaf schematics were first written as text by small scripts, kept outside th
 .. include:: notes/vconoise.rst
 .. include:: notes/vcoamp.rst
 .. include:: notes/startup.rst
+.. include:: notes/boost.rst
 .. include:: notes/cml.rst
 .. include:: notes/mmd.rst
 .. include:: notes/pump.rst
@@ -34,6 +35,16 @@ The third ``gate_bias`` refers every tap to the thick-oxide replica and puts the
 - Corner list of the block checks. Cause: ``run.py`` refused its own default list of corners on Python 3.11, because argparse checks a ``nargs="*"`` default against ``choices``. Fix: the corners are checked by the script, in ``run.py`` and in ``ladder.py``.
 
 The step time and the room above the class-C code at ss stay open. The next attempt is the upper ladder from a small thick-oxide rail of about 1.8 V, pumped from ``ref_clk`` and filtered, which the architecture names as the option that gives the start-up code room above vdd.
+
+Pumped start level, temperature offset and walk on band 7
+=========================================================
+
+The third version's open rows were taken up with a pumped rail for the start-up code, a temperature offset on every tap, a walk on band 7 and a margin of 4. The rail is in the boost notes, the start level in the VCO notes (section Start level) and the offset in the startup notes (section Temperature offset), each with its own failures. These are the failures met while the parts were joined, each from ``signoff sim`` on the schematic.
+
+- Operating point of the idle start string. Cause: while code 15 is not selected, the start string of ``gate_bias`` carries no current, and the operating point of a hold point at ff, code 2, failed gmin and source stepping and then stopped with "timestep too small" at both reltols. Fix: every point deck of the VCO benches carries ``.option rshunt=1e12``, as the ten-cycle run already did. The ladder check moved the start level by 0.05 mV with it.
+- Repeated time points of the rail run. Cause: the run of the rail alone, at a 20 ps step limit, wrote the same time several times at some clock breakpoints at tt and ss, and the reader refused a time column that does not rise. Fix: the step limit is 10 ps, and the reader drops repeated times and still refuses a falling one.
+- Margin 3 after the offset. Cause: with the offset the failing code of band 7 moved by at most one code from -40 to 125 °C at 1.2 V (tt 6 to 7, ss 8 to 8, ff 4 to 5), but by two to three codes between the drift ends, and a part calibrated at -40 °C and 1.26 V at ff lost amplitude at 125 °C and 1.14 V in band 5 with margin 3. The offset itself rises with the supply (about 0.33 mV per mV). Fix: the margin resets to 4, the worst corner's need. The cost is about one code of core current at every corner, which core_power shows.
+- Core power and cut after the walk moved to band 7. Band 7 fails about one code above the bands that hold the lock range, and with the margin of 4 the class-C codes are tt 11, ss 13 and ff 7, about two codes above the third version's. At ff the core drew 3.42 to 3.50 mW over the vco sweep and the cut fell to 28.2%, with the start level held to 1.20 V at ff for the thin-oxide row. Not fixed: a per-band extra code applied by the search is the next attempt.
 
 Loop at every corner
 ====================

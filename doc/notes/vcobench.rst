@@ -72,7 +72,7 @@ A point whose log says "Timestep too small", or whose wave ends before its stop,
 Device stress
 -------------
 
-The bench reads the subcircuits of the netlist and follows the instances ``xvco``, ``xdiv`` and ``xpeak`` down to every kit MOS device, including devices inside nested cells. It saves the node voltage of every terminal and takes, over each point's read window, the largest |Vgs|, |Vgd| and |Vds| of every device. Thin-oxide devices (``sg13_lv_nmos``, ``sg13_lv_pmos``) give ``stress_thin_v`` and thick-oxide devices (``sg13_hv_nmos``, ``sg13_hv_pmos``) give ``stress_thick_v``. Every device of the three cells is counted, not only those tied to the tank, so the figure is the worst of a superset. The largest voltage to the bulk is printed apart as ``stress_thin_bulk_v`` and ``stress_thick_bulk_v``. A netlist with no thick-oxide device on the tank gives ``stress_thick_v = 0`` and says so.
+The bench reads the subcircuits of the netlist and follows the instances ``xvco``, ``xdiv`` and ``xpeak`` down to every kit MOS device, including devices inside nested cells. It saves the node voltage of every terminal and takes, over each point's read window, the largest voltage across the terminal pairs that the kit's model cards limit. Thin-oxide devices (``sg13_lv_nmos``, ``sg13_lv_pmos``) give ``stress_thin_v`` over all six pairs, a varactor's gate-bulk included, held at 1.6 V. Thick-oxide devices (``sg13_hv_nmos``, ``sg13_hv_pmos``) give ``stress_thick_v`` over gate-source, gate-drain, drain-source and gate-bulk, held at 3.0 V. Every device of the three cells is counted, not only those tied to the tank, so the figure is the worst of a superset. The thick-oxide drain-bulk and source-bulk voltages are printed apart as ``stress_thick_bulk_v``, because the cards' 1.6 V for them cannot be met by their own 3.0 V drain-source with the bulk at ground. A netlist with no thick-oxide device on the tank gives ``stress_thick_v = 0`` and says so.
 
 The class-C code is read at every tuning point. The start-up code runs at bands 0 and 7, each at vtune 0.30 and 0.85 V, because the lowest and the highest band at the ends of vtune swing most. The bench prints the device, the terminal pair, the band and the vtune that set each worst, for each code.
 
