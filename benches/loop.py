@@ -365,6 +365,7 @@ def ladder_op_deck(corner, code):
         "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
         "xloadout ib_out ib_out 0 0 sg13_lv_nmos w=2u l=0.26u",
         "xloadfb ib_fb ib_fb 0 0 sg13_lv_nmos w=2u l=0.26u",
+        ".option rshunt=1e12",
         "xlad ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
         "xboost 0 0 vboost vdd 0 gate_boost",
     ]

@@ -64,6 +64,8 @@ def vtune_load(corner):
         "* VCO varactors as the load of vtune",
         "xcoil outp outn vdd coil",
         "xvco outp outn vtune hi lo lo vgate vdd 0 vco_core",
+        "* A 1 Tohm shunt on every node gives the idle start string of gate_bias a DC path.",
+        ".option rshunt=1e12",
         "xladder lo hi lo lo lo ib_gate vgate vboost vdd 0 gate_bias",
         "xboost lo lo vboost vdd 0 gate_boost",
         "xbias 0 0 0 ib_gate vdd 0 bias",
