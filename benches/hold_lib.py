@@ -149,6 +149,8 @@ def hold_deck(setup, hold, wave, reltol=None):
         f"vthev thev 0 {equivalent['vth']:.9g}",
         f"rthev thev {vco_point.LINK_NET} {equivalent['rth']:.9g}",
         vco_point.instance("xgate", setup["split"]["output_ports"], nets, vco_point.OUTPUT_CELL),
+        "* the output stage decodes the start-up code from the ladder bits itself",
+        *vco_point.bit_lines("ladder", vco_lib.code_bits(hold.code, 4), vdd),
     ]
     if hold.release > 0:
         release = hold.release

@@ -453,6 +453,8 @@ def point_deck(setup, point, wave, reltol=None):
             f"vthev thev 0 {equivalent['vth']:.9g}",
             f"rthev thev {LINK_NET} {equivalent['rth']:.9g}",
             instance("xgate", setup["split"]["output_ports"], nets, OUTPUT_CELL),
+            "* the output stage decodes the start-up code from the ladder bits itself",
+            *bit_lines("ladder", vco_lib.code_bits(point.code, 4), vdd),
         ]
     # Hold vbuf at the ladder's own level until HOLD_LEAD before the engage
     # After the kick the pair's gate feeds recharge through the ladder's output

@@ -202,7 +202,9 @@ def test_equivalent_deck_drives_the_output_stage(tmp_path):
     assert "vthev thev 0 0.84\n" in deck and "rthev thev vbuf 1300\n" in deck
     assert "viref ibgate 0 0.6968\n" in deck
     assert "xgate bypass vgate vdd 0 vbuf gate_bias_output\n" in deck
-    assert " gate_bias\n" not in deck and "vladder" not in deck
+    assert " gate_bias\n" not in deck
+    assert "vladder3 laddersrc3 0 1.2\n" in deck and "vladder0 laddersrc0 0 1.2\n" in deck
+    assert "vladder2 laddersrc2 0 0\n" in deck and "vladder1 laddersrc1 0 0\n" in deck
     assert "vband2 bandsrc2 0 1.2\n" in deck and "vband1 bandsrc1 0 1.2\n" in deck and "vband0 bandsrc0 0 0\n" in deck
     assert "vtunesrc vtune 0 0.3\n" in deck and "rtune" not in deck
     assert "vbypass bypasssrc 0 pwl(0 1.2 8.000000e-08 1.2 8.005000e-08 0)" in deck
