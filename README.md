@@ -5,7 +5,8 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 ```
  ref_clk ─► PFD ─up/dn─► CP ─► loop filter ─vtune─► vco_core ◄─► coil (pi model, Q 11)
  125 MHz     ▲  └► lock_sampler  ▲ iref     ▲ preset  ▲ band[2:0] ▲ vgate ◄─ gate_bias ◄─ ladder[3:0]
-             │ fb               cp_ref                │ 3.20 to 3.36 GHz
+             │ fb               cp_ref                │ 3.20 to 3.36 GHz      ▲ vboost
+             │                                        │             gate_boost ◄─ ref_clk, boost_en
              │                                        ▼
             MMD ◄─ cml2cmos ◄─ div2 ─► cml2cmos ─► clk_out 1.60 to 1.68 GHz
       (4 × div23, extension)   peak_det ─► comparator ─► amp_ok
@@ -14,6 +15,23 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 ```
 
 ## Results
+
+This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap, the walk on band 7 with a margin of 4, and stress rows at the kit models' 1.6 V and 3.0 V. No CI run has checked the final commit. A `.ci/run` on b8cd47a in a fresh clone was stopped by the end of the session, and it read code 15 wrongly in its short points: the output stage decodes code 15 from the ladder bits, which the equivalent decks did not drive, so vgate sat at tap 14. The figures of that run that do not depend on code 15, all on the schematic, were:
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VCO range low, GHz | ≤ 3.20 | 3.019 | 2.971 | 3.098 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.416 | 3.406 | 3.465 | `vco` |
+| Band overlap, % | ≥ 30 | 67.2 | 66.8 | 68.5 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.4 | -111.0 | -112.4 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 3.17 | 2.64 | 3.34 | `vco_noise` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 2.09 | 1.74 | 2.25 | `vco_startup` |
+| Failing code of band 7 and class-C code (own row classc_code) | | 7, 11 | 9, 13 | 3, 7 | `vco_startup` |
+| Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+
+Before that run, `signoff sim` at each corner on the schematic gave, for the drift bench with margin 3: the failing code of band 7 at 1.2 V moved from 6 to 7 (tt), 8 to 8 (ss) and 4 to 5 (ff) between -40 and 125 °C, the lock points stayed within 0.40 to 0.74 V, and ff lost one case, which set the margin to 4. The loop at tt gave 14.5 ppm of settling, no count or sign errors, 7.69 mW and 49.5% duty, with the rail within 0.02 mV of vdd in lock, and agreement_step 38.3%. By hand, with the ladder bits driven, the ss start-up point drew 3.76 mA at 1.36 V (a cut of about 38% against the class-C 2.36 mA), and the ff start-up points put 1.654 V gate to bulk on a varactor cell. The open items are in `signoff/pending`.
+
+The table below is of the third version (CI run on e744af6) and is kept for comparison.
 
 The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit e744af6 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 3247 s with SIGNOFF OPEN and exit 0 (36 of 41 specification items passed, every failing item listed in `signoff/pending`). The CI run on 9c5a105 gave the same figures in 3142 s. The two CI runs on 8d2f564 on a slower machine gave the same figures where their benches finished, and ended with SIGNOFF FAIL because bench runs passed their time-outs (see the design notes). Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
 
