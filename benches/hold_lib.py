@@ -20,7 +20,7 @@ TARGETS_HZ = (3.20e9, 3.36e9)
 STEP = vco_point.STEP
 
 # reference clock for the comparator
-T_REF = 8e-9
+T_REF = vco_point.T_REF
 
 # walk points, filter bypassed throughout
 # vbuf is held at the ladder's own level until WALK_RELEASE, so that the gate
@@ -138,20 +138,10 @@ def detector_clock_lines(vdd):
 def hold_deck(setup, hold, wave, reltol=None):
     """Transient deck of one hold point on the ladder's Thevenin equivalent."""
     vdd = setup["vdd"]
-    nets = setup["nets"]
     equivalent = setup["equivalents"][hold.code]
     windows = hold.windows()
     lines = vco_point.deck_head(setup, f"vco hold point {hold.name}", reltol)
-    lines += [
-        "",
-        f"* ladder as its Thevenin equivalent at code {hold.code}",
-        f"viref ibgate 0 {equivalent['viref']:.9g}",
-        f"vthev thev 0 {equivalent['vth']:.9g}",
-        f"rthev thev {vco_point.LINK_NET} {equivalent['rth']:.9g}",
-        vco_point.instance("xgate", setup["split"]["output_ports"], nets, vco_point.OUTPUT_CELL),
-        "* the output stage decodes the start-up code from the ladder bits itself",
-        *vco_point.bit_lines("ladder", vco_lib.code_bits(hold.code, 4), vdd),
-    ]
+    lines += ["", *vco_point.equivalent_lines(setup, hold.code)]
     if hold.release > 0:
         release = hold.release
         lines += [

@@ -398,6 +398,20 @@ def read_boost(path, stop=BOOST_RUN, span=BOOST_READ):
     return levels
 
 
+def equivalent_lines(setup, code):
+    """The ladder as its Thevenin equivalent at code, driving the output stage, with the ladder bits."""
+    equivalent = setup["equivalents"][code]
+    return [
+        f"* ladder as its Thevenin equivalent at code {code}",
+        f"viref ibgate 0 {equivalent['viref']:.9g}",
+        f"vthev thev 0 {equivalent['vth']:.9g}",
+        f"rthev thev {LINK_NET} {equivalent['rth']:.9g}",
+        instance("xgate", setup["split"]["output_ports"], setup["nets"], OUTPUT_CELL),
+        "* the output stage decodes the start-up code from the ladder bits itself",
+        *bit_lines("ladder", vco_lib.code_bits(code, 4), setup["vdd"]),
+    ]
+
+
 def kick_line(charge):
     delay, rise, fall, width = KICK_SHAPE
     peak = charge / (0.5 * rise + width + 0.5 * fall)
@@ -445,17 +459,7 @@ def point_deck(setup, point, wave, reltol=None):
             *bit_lines("ladder", vco_lib.code_bits(point.code, 4), vdd),
         ]
     else:
-        equivalent = setup["equivalents"][point.code]
-        lines += [
-            "",
-            f"* ladder as its Thevenin equivalent at code {point.code}",
-            f"viref ibgate 0 {equivalent['viref']:.9g}",
-            f"vthev thev 0 {equivalent['vth']:.9g}",
-            f"rthev thev {LINK_NET} {equivalent['rth']:.9g}",
-            instance("xgate", setup["split"]["output_ports"], nets, OUTPUT_CELL),
-            "* the output stage decodes the start-up code from the ladder bits itself",
-            *bit_lines("ladder", vco_lib.code_bits(point.code, 4), vdd),
-        ]
+        lines += ["", *equivalent_lines(setup, point.code)]
     # Hold vbuf at the ladder's own level until HOLD_LEAD before the engage
     # After the kick the pair's gate feeds recharge through the ladder's output
     # resistance, which took 100 to 200 ns where that was 20 kohm. Through the
