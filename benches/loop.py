@@ -27,7 +27,7 @@ T_REF = 1 / F_REF
 # at the start of acquisition still read 33 to 47 ppm at 4.5 us (tt, points of
 # the replica-referred ladder), against 15 ppm in the chain-read curves before.
 SETTLE_RESET = 2e-9
-SETTLE_STOP = 6e-6
+SETTLE_STOP = 8e-6
 SETTLE_WINDOWS = 2
 SETTLE_WINDOW_S = 1e-6
 SETTLE_MAX_STEP = 250e-12
