@@ -20,7 +20,7 @@ AMPLITUDE_FLOOR = 0.6
 # code of the walk on band 7 plus the margin of 4, from the vco_startup bench on
 # the ladder with its temperature offset. Row classc_code holds the table to it.
 STARTUP_CODE = 15
-CLASSC_CODES = {"tt": 11, "ss": 13, "ff": 7}
+CLASSC_CODES = {"tt": 11, "ss": 13, "ff": 8}
 CLASS_C_CODE = CLASSC_CODES["tt"]
 
 # read windows

@@ -554,7 +554,7 @@ Temperature offset
 
 The sustain gate voltage of the class-C core rises with temperature, while a replica-referred tap at a fixed code falls (about -0.4 mV/K at tt). Without correction the walk's failing code moves by five to six codes from -40 to 125 °C. Every tap therefore rides on an offset that is close to zero at 27 °C and rises by about 1.2 to 1.3 mV/K. The offset is placed between the replica and the centre of the ladder, so ``iref`` is still the replica's own V_GS and every mirror gated from it (``Msink``, ``Mcopy``, the start-level copy) is unaffected.
 
-Code 7 is its own node, ``tap7``, joined to ``iref`` by ``Rof``. A ΔV_GS cell (``Mna``, ``Mnb``, ``Rset``, with the mirror ``Mpa`` and ``Mpb``) makes a PTAT current, which ``Mpo`` copies twelve times into ``tap7``. ``Rdn`` takes from ``tap7`` a current set by the replica voltage. At 27 °C the two currents are equal and no current flows in ``Rof``. When it is hotter, the PTAT current is larger and ``tap7`` rises above ``iref``. When it is colder, ``tap7`` falls below ``iref``. Every resistor is rhigh of the same 0.5 µm width, so the offset follows the PTAT drop on ``Rset`` rather than the sheet resistance. ``Rdn`` compares against the replica voltage instead of a copy of ``iref``. Because the replica falls by 0.32 mV/K, this adds to the slope. A copy of ``iref`` would instead add a second current from vdd, and its temperature coefficient (about +0.37%/K at tt, from the cell's supply current) is close to that of the PTAT current, so the difference would be small.
+Code 7 is its own node, ``tap7``, driven by a unity-gain buffer (``Mot``, ``Mo1`` to ``Mo4``) from the offset node ``tofs``, and ``tofs`` is joined to ``iref`` by ``Rof``. A ΔV_GS cell (``Mna``, ``Mnb``, ``Rset``, with the mirror ``Mpa`` and ``Mpb``) makes a PTAT current, which ``Mpo`` copies twelve times into ``tofs``. ``Rdn`` takes from ``tofs`` a current set by the replica voltage. Near 27 °C the two currents are equal and no current flows in ``Rof``. When it is hotter, the PTAT current is larger and ``tofs`` rises above ``iref``. When it is colder, ``tofs`` falls below ``iref``. Every resistor is rhigh of the same 0.5 µm width, so the offset follows the PTAT drop on ``Rset`` rather than the sheet resistance. ``Rdn`` compares against the replica voltage instead of a copy of ``iref``. Because the replica falls by 0.32 mV/K, this adds to the slope. The buffer takes the difference between the upper string's current (``Mps``) and the lower string's (``Msink``), which flowed into ``tap7`` and from there through its megohms in the first build of the offset (section Offset buffer).
 
 .. list-table:: Offset devices
    :header-rows: 1
@@ -565,38 +565,54 @@ Code 7 is its own node, ``tap7``, joined to ``iref`` by ``Rof``. A ΔV_GS cell (
      - Purpose
    * - ``Rof``
      - rhigh 0.5/2420 µm, 7.7 MΩ
-     - ``iref``, ``tap7``
-     - carries the offset, 3.4 times ``Rdn``
+     - ``iref``, ``tofs``
+     - carries the offset, a small current next to the replica's
    * - ``Rdn``
-     - rhigh 0.5/704 µm, 2.2 MΩ
-     - ``tap7``, vss
-     - zero offset at 27 °C
+     - rhigh 0.5/3055 µm, 9.5 MΩ
+     - ``tofs``, vss
+     - offset near zero at 27 °C
    * - ``Rset``
-     - rhigh 0.5/880 µm, 2.8 MΩ
+     - rhigh 0.5/3034 µm, 9.5 MΩ
      - ``ptats``, vss
-     - sets about 20 nA of PTAT current at 27 °C
+     - sets the PTAT current, tuned with ``Rdn`` for the slope at tt
    * - ``Cof``
      - cap_cmim 26 × 26 µm, 1 pF
-     - ``tap7``, vss
-     - holds ``tap7`` while the selector switches and filters the noise of ``Rof``
+     - ``tofs``, vss
+     - filters the offset node
    * - ``Mpa``, ``Mpb``
-     - lv PMOS 1/4 µm
+     - lv PMOS 4/8 µm, 4 fingers
      - ``ptatp``, ``ptatn``
-     - mirror of the PTAT cell
+     - mirror of the PTAT cell, 32 µm² for matching
    * - ``Mpo``
-     - lv PMOS 12/4 µm, 12 fingers
-     - ``tap7``
-     - 0.25 µA into ``tap7`` at 27 °C
+     - lv PMOS 48/8 µm, 48 fingers
+     - ``tofs``
+     - twelve copies of ``Mpa``
    * - ``Mna``, ``Mnb``
-     - hv NMOS 1/2 µm, and 8/2 µm in 8 fingers
+     - hv NMOS 4/4 µm in 4 fingers, and 32/4 µm in 32 fingers
      - ``ptatn``, ``ptatp``, ``ptats``
-     - weak inversion, 58 mV across ``Rset`` at 27 °C
+     - weak inversion
    * - ``Mst``
      - hv NMOS 0.5/1 µm
      - ``ptatp``, gate ``iref``, ``ptatn``
      - start-up. It conducts only while ``ptatn`` is low, so it is off once the loop runs.
+   * - ``Mot``
+     - hv NMOS 1/0.6 µm, 2 fingers
+     - tail, gate ``iref``
+     - two replica fingers, half of ``iref``
+   * - ``Mo1``, ``Mo2``
+     - lv NMOS 4/2 µm, 2 fingers
+     - ``tofs``, ``tap7``
+     - input pair, ``Mo2`` diode-connected as the output
+   * - ``Mo3``, ``Mo4``
+     - lv PMOS 2/4 µm
+     - ``bo1``, ``tap7``
+     - mirror load
+   * - ``Cbuf``
+     - cap_cmim 26 × 26 µm, 1 pF
+     - ``tap7``, vss
+     - holds ``tap7`` while the selector switches, and is the buffer's output pole
 
-The PTAT drop on ``Rset`` at tt and 1.2 V is 44.4, 57.7 and 78.4 mV at -40, 27 and 125 °C.
+The PTAT drop on ``Rset`` at tt and 1.2 V is 42.5, 54.8 and 75.4 mV at -40, 27 and 125 °C (DC deck of ``bias`` and ``gate_bias``, the cell with its offset buffer).
 
 Failing code before the offset
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -777,3 +793,51 @@ Design notes
 - Start-up current read as PTAT current. In the first version the ΔV_GS pair was thin-oxide, and an hv start-up device gated from ``iref`` had about 0.5 V of V_GS at 125 °C. It leaked into the loop, which bent the offset's slope from 1.03 mV/K below 27 °C to 1.86 mV/K above it. Fix: make the pair thick-oxide. ``ptatn`` then sits 0.42 to 0.63 V above vss, so ``Mst`` has at most about 0.22 V of V_GS while the loop runs. With the final sizes the slope at tt is 1.22 mV/K on both sides of 27 °C.
 - Start-up device gated from a tap. A thin-oxide start-up device with its gate at ``tap0`` fed the loop more as the offset raised ``tap0``, and the loop ran away (offset 456 mV at tt, taps crowded against vdd). Fix: gate the start-up device from ``iref``, which does not move with the offset.
 - Cell current over 10 µA. With ``Mpo`` at 16 fingers (``Rof`` 5.25 MΩ, ``Rdn`` 1.75 MΩ, slope 1.31 to 1.35 mV/K) the failing code at 1.2 V was 7 and 7 at tt, 9 and 8 at ss, and 4 and 5 at ff (-40 and 125 °C). However, the ladder check read 10.08 µA at ff, 125 °C, 1.14 V with ``vboost`` at vdd, together with the output-stage changes in progress. Fix: use 12 fingers with the resistors resized, which lowers the slope to 1.23 to 1.26 mV/K.
+
+Offset buffer
+~~~~~~~~~~~~~
+
+The first build of the offset joined ``tap7`` to ``iref`` through ``Rof`` (7.7 MΩ) with ``Rdn`` (2.2 MΩ) to vss, so ``tap7`` sat behind about 1.5 MΩ. Two faults followed from that, both found in the CI run on ba0a935 and neither seen in a ``signoff sim`` before it:
+
+- Mismatch. In the ``pfd_cp`` bench's mismatch sample 3 at tt, the ladder's equivalent at code 11 was 0.648 V against 0.857 V without mismatch, and the VCO point at code 11 did not start (ref_spur_mismatch gave no value). The difference between the upper string's current (``Mps``, mirrored through ``Mcopy``) and the lower string's (``Msink``), each a single 0.5/0.6 µm thick-oxide finger, flowed into ``tap7``, and so did the error of the PTAT current. A scratch DC deck of ``bias`` and ``gate_bias`` at tt, 27 °C, code 11, with the kit's mismatch models and seeds 1 to 20, read ``tap7`` less ``iref`` with a standard deviation of 117 mV. Before the offset, ``tap7`` was the replica itself, whose 1/g_m took this difference.
+- Noise. The PTAT cell's flicker noise reached ``tap7`` with a gain of about seven, the ratio of the offset's slope to the ΔV_GS slope, and through the 1.5 MΩ. In the ``model`` bench at ff (``signoff sim`` on ba0a935), vgate's noise was 3.7 µV/√Hz at 10 kHz, the VCO part of the jitter was 2.71 ps of 2.97 ps, and 10 kHz to 300 kHz gave most of it. The same DC deck's noise analysis at code 7 read 5.4 µV/√Hz at 10 kHz against 0.43 µV/√Hz for the cell of 522cf9d, which had no offset.
+
+Three changes followed, each measured with the same scratch decks (tt, 1.2 V, 27 °C unless stated):
+
+- ``tap7`` is the output of a unity-gain five-transistor buffer (``Mot``, ``Mo1`` to ``Mo4``, 1.05 µA of tail at tt) whose input is the offset node ``tofs``. The buffer takes the strings' difference at about 70 kΩ. ``Rof`` is back at 7.7 MΩ, so the offset current stays small next to the replica's.
+- The PTAT cell is four times wider and twice as long (``Mpa``, ``Mpb``, ``Mpo`` at L 8 µm, ``Mna``, ``Mnb`` at L 4 µm), and ``Rset`` and ``Rdn`` were tuned together so that the offset at tt matches the first build's at -40 and 125 °C. The standard deviation over seeds 1 to 20 is 13 mV at code 11 (28 mV with the first build's PTAT sizes behind the buffer, 22 mV with a tail of a quarter of ``iref``).
+- ``Rf`` of the vgate filter is nine times longer (about 40 MΩ), which puts the filter's corner near 1.5 kHz. The noise at vgate is then 0.55 µV/√Hz at 10 kHz and 0.013 µV/√Hz at 100 kHz at code 7, and 0.59 and 0.015 µV/√Hz at code 11, against 0.43 and 0.051, and 1.50 and 0.109 µV/√Hz for the cell of 522cf9d. The filter carries no DC current, but leakage at the filter's switches gives vgate up to 4.4 mV against ``vbuf`` at 125 °C (0.5 mV before), about a tenth of a code.
+
+The offset also no longer rises with the supply as much: at 27 °C it moves by 5.6 mV from 1.14 to 1.26 V at tt (39 mV in the first build), because the strings' difference no longer flows into it.
+
+.. list-table:: Offset of the buffered cell, mV, scratch DC deck, MOS corner with typical resistors
+   :header-rows: 1
+
+   * - Corner
+     - -40 °C, 1.2 V
+     - 27 °C, 1.2 V
+     - 125 °C, 1.2 V
+     - Slope, mV/K
+     - 27 °C, 1.14 V and 1.26 V
+   * - tt
+     - -80.0
+     - -8.5
+     - 122.5
+     - 1.23
+     - -11.4, -5.8
+   * - ss
+     - -107.9
+     - -37.0
+     - 81.1
+     - 1.15
+     - -39.8, -34.3
+   * - ff
+     - -51.3
+     - 21.1
+     - 183.4
+     - 1.42
+     - 18.0, 24.0
+
+With the same deck the first build read slopes of 1.35 and 1.07 mV/K at ss and ff, so the buffered cell corrects a little less at ss and a little more at ff. The ``vco_startup`` and ``vco_drift`` benches judge the result (see the failing codes and margins in the README).
+
+A first attempt scaled the first build's resistors down ten times with ten times wider PTAT devices, without a buffer. It read 37 mV of standard deviation and 1.98 µV/√Hz at 10 kHz, and the ladder check gave 11.4 µA at ff, 125 °C, 1.14 V against the 10 µA budget, and a start level at ss, -40 °C 33 mV lower and 78 ns slower, because the offset's current through the smaller ``Rof`` took 13% of the replica's current at the temperature ends. It was not kept.

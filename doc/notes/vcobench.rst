@@ -86,7 +86,7 @@ Without the hold the two decks did not agree within a short point. The whole cel
 Class-C code
 ------------
 
-``vco_lib.classc_code(corner)`` returns the class-C code of tt, ss or ff, and of ``SIGNOFF_CORNER`` when no corner is given (tt when it is not set). The codes (tt 11, ss 13, ff 7) are the failing code of the walk on band 7 plus the margin of 4, from the ``vco_startup`` and ``vco_drift`` benches on the ladder with its temperature offset. ``CLASS_C_CODE`` stays as the tt value for older callers, and ``STARTUP_CODE`` is 15.
+``vco_lib.classc_code(corner)`` returns the class-C code of tt, ss or ff, and of ``SIGNOFF_CORNER`` when no corner is given (tt when it is not set). The codes (tt 11, ss 13, ff 8) are the failing code of the walk on band 7 plus the margin of 4, from the ``vco_startup`` and ``vco_drift`` benches on the ladder with its temperature offset. ``CLASS_C_CODE`` stays as the tt value for older callers, and ``STARTUP_CODE`` is 15.
 
 .. list-table:: Bench figures
    :header-rows: 1
