@@ -69,7 +69,7 @@ Cell             First cut
 ================ ==================================================================================
 vco_core         class-C, tail-less cross-coupled sg13_hv_nmos pair (60/0.6 µm) with 1.5 pF cap_cmim DC blocks and 10 kΩ rhigh gate feeds, three staggered sections of rfmode=1 MOS varactors each AC-coupled through cmim and biased from a tap string, 3-bit bank of 22 fF cmim units with two switches in series per side, 1 pF local cmim on vtune (C3 of the loop)
 coil             pi model, 8.0 nH differential, Q = 11 at 3.28 GHz, 80 fF to substrate each side, centre tap to vdd
-gate_bias        16-code rhigh ladder, every tap referred to a thick-oxide replica at the reference current from bias (codes 0 to 14, 0.45 to 0.98 V at tt, 31 to 43 mV a code over the corners), code 15 at the supply, unity-gain buffer, 4 MΩ and 2 pF filter on vgate that vgate_bypass bypasses during start-up and the walk, 3 to 9 µA
+gate_bias        16-code rhigh ladder, every tap referred to a thick-oxide replica at the reference current from bias (codes 0 to 14, 0.45 to 0.98 V at tt, 31 to 43 mV a code over the corners), a temperature offset of about 1.2 mV/K on every tap through a buffered centre tap, code 15 at a start level from the pumped rail, unity-gain buffer, about 40 MΩ and 2 pF filter on vgate that vgate_bypass bypasses during start-up and the walk, 3.4 to 10.5 µA (ladder check, schematic)
 div2, cml2cmos   CML master-slave divide-by-2 with rppd loads and clock inputs AC-coupled from the tank through cmim and biased at 0.65 vdd, and two CML-to-CMOS buffers
 bias             constant-gm beta multiplier, three 50 µA outputs and a 2 µA output for gate_bias
 div23, mmd       TSPC 2/3 cells with range extension, ratios 8 to 31, P registered inside the MMD
