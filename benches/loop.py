@@ -23,9 +23,10 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 
 # Settling run
-# The run ends 6 us after reset. The R1-C1 tail that follows the pull of ratio 8
+# The run ends 8 us after reset. The R1-C1 tail that follows the pull of ratio 8
 # at the start of acquisition still read 33 to 47 ppm at 4.5 us (tt, points of
-# the replica-referred ladder), against 15 ppm in the chain-read curves before.
+# the replica-referred ladder), and 65.6 ppm at 6 us at ss, where the preset lay
+# 6514 ppm from the lock point (class-C code 13 on band 1).
 SETTLE_RESET = 2e-9
 SETTLE_STOP = 8e-6
 SETTLE_WINDOWS = 2
@@ -378,8 +379,18 @@ def ladder_op_deck(corner, code):
     return "\n".join(lines)
 
 
-def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad"):
-    """.nodeset lines for the nets of the gate_bias instance from a 'print all' listing of its own op."""
+# Nets of the offset buffer that the whole deck's operating point finds itself
+# With nodesets on them the ten-cycle deck at tt failed gmin and source stepping
+# and stopped on "Transient op failed" at both trtols (.ci/run on 2d71896); ss and
+# ff passed. Left free, the deck's operating point converged at tt, ss and ff.
+FREE_LADDER_NETS = frozenset({"tofs", "tbt", "bo1"})
+
+
+def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad", free=FREE_LADDER_NETS):
+    """.nodeset lines for the nets of the gate_bias instance from a 'print all' listing of its own op.
+
+    Nets in free get no nodeset.
+    """
     values = {}
     for line in text.splitlines():
         match = re.match(rf"\s*{prefix}\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", line, re.I)
@@ -394,7 +405,7 @@ def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad"):
         values[match.group(1).lower()] = value
     if "vbuf" not in values:
         raise MeasureError("ladder op lists no vbuf of the gate bias")
-    pairs = [f"v({instance}.{net})={value:.6g}" for net, value in sorted(values.items())]
+    pairs = [f"v({instance}.{net})={value:.6g}" for net, value in sorted(values.items()) if net not in free]
     return [(".nodeset " if index == 0 else "+ ") + " ".join(pairs[index:index + 6])
             for index in range(0, len(pairs), 6)]
 

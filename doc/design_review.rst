@@ -271,8 +271,8 @@ The third version was run through sign-off at every corner (36 of 41 items passe
    * - R36
      - A ladder step that grows with temperature cannot hold the failing code, because the steps scale about the replica at code 7 while the cold failing codes lie below it and the hot ones above. The failing code moved by about seven codes between the drift ends against a margin of three.
      - high
-     - The move was split first: at 1.2 V the failing code of band 7 moved by five to six codes from -40 to 125 °C and by one to two codes from 1.26 to 1.14 V (hold points, schematic, startup notes, section Temperature offset). Every tap now gets an offset from a PTAT current against the replica's own voltage, about 1.2 mV/K, and the failing code moves by at most one code over temperature at 1.2 V. The margin's reset value is 4, from the drift bench's worst corner.
-     - Own rows drift_amp, drift_vtune_low and drift_vtune_high at every corner. The ``vco_drift`` bench prints the failing code at -40 and 125 °C at 1.2 V (failing_code_cold_1v2, failing_code_hot_1v2) and the margin needed.
+     - The move was split first: at 1.2 V the failing code of band 7 moved by five to six codes from -40 to 125 °C and by one to two codes from 1.26 to 1.14 V (hold points, schematic, startup notes, section Temperature offset). Every tap now gets an offset from a PTAT current against the replica's own voltage, about 1.2 mV/K, and the failing code moves by at most one code over temperature at 1.2 V. The margin's reset value is 4, from the drift bench's worst corner with the first build of the offset. That build put the offset node behind about 1.5 MΩ at the centre tap, which took the strings' mismatch current and the PTAT cell's flicker noise to every tap, and the CI run on ba0a935 lost a mismatch sample of ``pfd_cp`` and missed the jitter row. A unity-gain buffer now drives the centre tap from the offset node, with a larger PTAT cell and a vgate filter corner near 1.5 kHz (startup notes, section Offset buffer). With it the drift bench needs a margin of at most 2, and the failing code of band 7 moves by 0 to 1 code over temperature at 1.2 V (``signoff sim`` at tt, ss and ff, schematic).
+     - Own rows drift_amp, drift_vtune_low and drift_vtune_high at every corner. The ``vco_drift`` bench prints the failing code at -40 and 125 °C at 1.2 V (failing_code_cold_1v2, failing_code_hot_1v2) and the margin needed. Row ref_spur_mismatch (six mismatch samples at tt) and row jitter cover the offset's spread and noise.
    * - R37
      - A start level at a fixed overdrive above the replica, sized for the cut at ss, lands above the 1.26 V of the third version at ff, where the bank switches and varactors already had no margin.
      - high

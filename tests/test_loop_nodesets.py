@@ -30,6 +30,15 @@ def test_nodesets_name_the_instance_nets():
     assert "xmrep" not in text and "xbias" not in text and "v(xtop.xladder.vgate)" not in text
 
 
+def test_offset_buffer_nets_stay_free():
+    listing = LISTING + "xlad.tofs = 6.831460e-01\nxlad.tbt = 4.188167e-01\nxlad.bo1 = 7.281849e-01\n"
+    text = " ".join(loop.ladder_nodesets(listing))
+    assert "tofs" not in text and "tbt" not in text and "bo1" not in text
+    assert "v(xtop.xladder.tap3)=0.557" in text
+    assert "tap3" in " ".join(loop.ladder_nodesets(listing, free=frozenset()))
+    assert "tofs" in " ".join(loop.ladder_nodesets(listing, free=frozenset()))
+
+
 def test_nodesets_continue_past_six_nets():
     listing = "".join(f"xlad.net{index} = {0.1 * index:.6e}\n" for index in range(13)) + "xlad.vbuf = 0.5\n"
     lines = loop.ladder_nodesets(listing)

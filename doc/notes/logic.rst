@@ -7,7 +7,7 @@ After reset the sequencer holds band 7 and the start-up ladder code (15) with th
 
 The walk runs on band 7, the band of lowest frequency and lowest tank resistance, so a class-C code that holds there holds on every band the search can choose. In the previous version the walk ran at band 4, where a band of lower resistance can fail two to five codes higher than the margin covers (the design review, R40). The BAND register still selects the walk's band, and the band search and everything after it are unchanged.
 
-The margin resets to 4. On the drift bench (``vco_drift``, transistors with the temperature offset on the ladder), a part calibrated at -40 °C and 1.26 V needs 4 codes above its failing code to hold at 125 °C and 1.14 V at tt and ff, and 3 at ss. The reset value is taken from the worst corner.
+The margin resets to 4. On the drift bench (``vco_drift``, transistors with the first build of the temperature offset on the ladder), a part calibrated at -40 °C and 1.26 V needed 4 codes above its failing code to hold at 125 °C and 1.14 V at tt and ff, and 3 at ss. The reset value was taken from the worst corner. With the offset buffer the same bench needs at most 2 codes at every corner (``signoff sim`` at tt, ss and ff on the schematic), so the reset value now has two codes to spare; a reset of 3 is listed in ``signoff/pending`` as the next attempt on the core power.
 
 The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles for each of three binary decisions and a fourth check count. The chosen band gets an amp_ok recheck of one dwell before the loop is closed. Lock is declared after 512 cycles without an early or late flag and dropped when 4 of the last 16 cycles are flagged.
 

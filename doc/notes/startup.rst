@@ -840,4 +840,6 @@ The offset also no longer rises with the supply as much: at 27 °C it moves by 5
 
 With the same deck the first build read slopes of 1.35 and 1.07 mV/K at ss and ff, so the buffered cell corrects a little less at ss and a little more at ff. The ``vco_startup`` and ``vco_drift`` benches judge the result (see the failing codes and margins in the README).
 
+With the buffered cell, ``signoff sim`` on the schematic at each corner gave these failing codes of band 7 at 1.2 V and -40 / 125 °C: tt 6 / 7, ss 8 / 8, ff 5 / 5 (``vco_drift``). A part calibrated at either drift end needs a margin of at most 2 at the other end at every corner, against 3 to 4 with the first build, because the offset no longer follows the supply. The walk's failing code at the bench corners is 7 (tt), 9 (ss) and 4 (ff), so the class-C codes are 11, 13 and 8 (``vco_startup``); ff moved up by one code from 7.
+
 A first attempt scaled the first build's resistors down ten times with ten times wider PTAT devices, without a buffer. It read 37 mV of standard deviation and 1.98 µV/√Hz at 10 kHz, and the ladder check gave 11.4 µA at ff, 125 °C, 1.14 V against the 10 µA budget, and a start level at ss, -40 °C 33 mV lower and 78 ns slower, because the offset's current through the smaller ``Rof`` took 13% of the replica's current at the temperature ends. It was not kept.
