@@ -16,20 +16,43 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap, the walk on band 7 with a margin of 4, and stress rows at the kit models' 1.6 V and 3.0 V. No CI run has checked the final commit. A `.ci/run` on b8cd47a in a fresh clone was stopped by the end of the session, and it read code 15 wrongly in its short points: the output stage decodes code 15 from the ladder bits, which the equivalent decks did not drive, so vgate sat at tap 14. The figures of that run that do not depend on code 15, all on the schematic, were:
+This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, and stress rows at the kit models' 1.6 V and 3.0 V. The figures below come from `.ci/run` on 2d71896 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). In that run the ten-cycle run at tt stopped on its operating point, so lock_count, lock_sign, agreement_step, total_power and output_duty have no value at tt there. Commit 'Leave the offset buffer's nets free of nodesets' fixes that; the loop rows marked (1) come from `signoff sim` of the `loop` bench at tt after that fix, and the same runs at ss and ff gave the CI run's loop figures there again. No whole CI run has checked the final commit. Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.019 | 2.971 | 3.098 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.416 | 3.406 | 3.465 | `vco` |
-| Band overlap, % | ≥ 30 | 67.2 | 66.8 | 68.5 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.4 | -111.0 | -112.4 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 3.17 | 2.64 | 3.34 | `vco_noise` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 2.09 | 1.74 | 2.25 | `vco_startup` |
-| Failing code of band 7 and class-C code (own row classc_code) | | 7, 11 | 9, 13 | 3, 7 | `vco_startup` |
+| VCO range low, GHz | ≤ 3.20 | 3.024 | 2.963 | 3.101 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.423 | 3.394 | 3.470 | `vco` |
+| Band overlap, % | ≥ 30 | 67.3 | 66.6 | 68.6 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.588 | 1.480 | 1.655 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.474 | 2.285 | 2.830 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.7 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 3.12 | 2.74 | 3.30 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 39.8 | 35.4 | 44.9 | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 2.07 | 1.78 | 2.24 | `vco_startup` |
+| Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
 | Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.408 | 0.460 | 0.494 | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.680 | 0.796 | 0.628 | `vco_drift` |
+| Drift: cases with amp_ok lost (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
+| MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
+| Reference spur, dBc | ≤ -42 | -59.7 | -62.3 | -56.6 | `pfd_cp` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.9 to -59.2 | | | `pfd_cp` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.79 | 1.26 | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | 17.9 | 19.8 | 17.7 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.09, 1.25 | 1.12, 1.29 | 0.94, 1.14 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.04 | 0.91 | 1.31 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.6 | -65.8 | `model` |
+| Settling, ppm | ≤ 50 | 9.8 | 2.0 | 5.2 | `loop` |
+| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 (1) | 0, 0 | 0, 0 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 45.0 (1) | 42.0 | 39.1 | `loop` |
+| Model against settling run, % | ≤ 20 | 9.6 | 11.6 | 9.6 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.63 (1) | 6.96 | 8.34 | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 (1) | 49.9 | 49.4 | `loop` |
 
-Before that run, `signoff sim` at each corner on the schematic gave, for the drift bench with margin 3: the failing code of band 7 at 1.2 V moved from 6 to 7 (tt), 8 to 8 (ss) and 4 to 5 (ff) between -40 and 125 °C, the lock points stayed within 0.40 to 0.74 V, and ff lost one case, which set the margin to 4. The loop at tt gave 14.5 ppm of settling, no count or sign errors, 7.69 mW and 49.5% duty, with the rail within 0.02 mV of vdd in lock, and agreement_step 38.3%. By hand, with the ladder bits driven, the ss start-up point drew 3.76 mA at 1.36 V (a cut of about 38% against the class-C 2.36 mA), and the ff start-up points put 1.654 V gate to bulk on a varactor cell. The open items are in `signoff/pending`.
+The settling run now lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of at most 2 at every corner. The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
+
+That `.ci/run` ended with SIGNOFF FAIL and exit 1 after 6842 s, 30 of 42 specification items passed: the ten rows of the `loop` bench at tt gave no value, and core_power and stress_thin, which `signoff/pending` lists, missed at ff. Its signoff run took 113.6 minutes and its 30 timed bench runs 762.0 CPU-minutes, above the 440 CPU-minutes that this part aimed at; three `signoff sim` runs of the `loop` bench shared the machine during its last 50 minutes, so the CPU-minutes of the benches that ran then (`vco_drift` 65.4 to 73.5, `model` 36.2 to 50.9 a corner) are larger than alone. The 402-CPU-minute run of the third version is in the table below.
 
 The table below is of the third version (CI run on e744af6) and is kept for comparison.
 
