@@ -34,6 +34,10 @@ C {devices/lab_pin.sym} 1800 -230 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l12 lab=gate2}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=C2 model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
 T {matches C1} 1840 -220 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 -230 0 0 {name=l200 lab=outp}
+C {devices/lab_pin.sym} 3600 -170 0 0 {name=l201 lab=outn}
+C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=C3 model=cap_cmim w=1.25e-6 l=1.25e-6 m=1 spiceprefix=X}
+T {tank trim, 2.5 fF across the tank: returns the bands to their centres after the lower section bias} 3640 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l13 lab=vgate}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l14 lab=gate1}
 C {sg13g2_pr/rhigh.sym} 2400 -200 0 0 {name=R1 w=0.5e-6 l=3.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -170,24 +174,24 @@ T {wire estimate} 3040 1380 0 0 0.2 0.2 {}
 T {section and bank bias} 0 1640 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 1770 0 0 {name=l85 lab=vdd}
 C {devices/lab_pin.sym} 0 1830 0 0 {name=l86 lab=vbiasc}
-C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=R10 w=1e-6 l=0.91e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {1.5 kohm, 40 uA string keeps the taps quiet} 40 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1800 0 0 {name=R10 w=1e-6 l=1.383e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {2.2 kohm, 40 uA string keeps the taps quiet; vbiasc at 0.925 vdd} 40 1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 600 1770 0 0 {name=l87 lab=vbiasc}
 C {devices/lab_pin.sym} 600 1830 0 0 {name=l88 lab=vbiasa}
-C {sg13g2_pr/rhigh.sym} 600 1800 0 0 {name=R11 w=1e-6 l=3.95e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {6 kohm} 640 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 600 1800 0 0 {name=R11 w=1e-6 l=5.335e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8.1 kohm; vbiasa at 0.66 vdd keeps the section-A gate-bulk at the start-up swing below 1.6 V} 640 1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 1770 0 0 {name=l89 lab=vbiasa}
 C {devices/lab_pin.sym} 1200 1830 0 0 {name=l90 lab=vbiasb}
-C {sg13g2_pr/rhigh.sym} 1200 1800 0 0 {name=R12 w=1e-6 l=2.43e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {3.75 kohm} 1240 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1200 1800 0 0 {name=R12 w=1e-6 l=1.186e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {1.9 kohm; vbiasb at 0.59 vdd, below section A} 1240 1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1800 1770 0 0 {name=l91 lab=vbiasb}
 C {devices/lab_pin.sym} 1800 1830 0 0 {name=l92 lab=vbank}
-C {sg13g2_pr/rhigh.sym} 1800 1800 0 0 {name=R13 w=1e-6 l=4.97e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {7.5 kohm} 1840 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1800 1800 0 0 {name=R13 w=1e-6 l=5.335e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {8.1 kohm} 1840 1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 1770 0 0 {name=l93 lab=vbank}
 C {devices/lab_pin.sym} 2400 1830 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/rhigh.sym} 2400 1800 0 0 {name=R14 w=1e-6 l=7.50e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {11.25 kohm, vbank at 0.375 vdd} 2440 1780 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 1800 0 0 {name=R14 w=1e-6 l=6.52e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {9.8 kohm, vbank at 0.33 vdd keeps the off bank nodes below 1.6 V at the start-up swing} 2440 1780 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 1770 0 0 {name=l95 lab=vbiasc}
 C {devices/lab_pin.sym} 3000 1830 0 0 {name=l96 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3000 1800 0 0 {name=C10 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
@@ -241,7 +245,7 @@ T {matches} 1840 2880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 2870 0 0 {name=l121 lab=bankp0}
 C {devices/lab_pin.sym} 2400 2930 0 0 {name=l122 lab=bandb0}
 C {sg13g2_pr/rhigh.sym} 2400 2900 0 0 {name=R20 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm, off nodes at vbank so no pair exceeds 1.65 V} 2440 2880 0 0 0.2 0.2 {}
+T {50 kohm, off nodes at vbank so no pair exceeds 1.6 V} 2440 2880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 2870 0 0 {name=l123 lab=mid0}
 C {devices/lab_pin.sym} 3000 2930 0 0 {name=l124 lab=bandb0}
 C {sg13g2_pr/rhigh.sym} 3000 2900 0 0 {name=R21 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -285,11 +289,19 @@ T {matches} 1840 3580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 3570 0 0 {name=l147 lab=bankp1}
 C {devices/lab_pin.sym} 2400 3630 0 0 {name=l148 lab=bandb1}
 C {sg13g2_pr/rhigh.sym} 2400 3600 0 0 {name=R23 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm, off nodes at vbank so no pair exceeds 1.65 V} 2440 3580 0 0 0.2 0.2 {}
+T {50 kohm, off nodes at vbank so no pair exceeds 1.6 V} 2440 3580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 3570 0 0 {name=l149 lab=mid1}
 C {devices/lab_pin.sym} 3000 3630 0 0 {name=l150 lab=bandb1}
 C {sg13g2_pr/rhigh.sym} 3000 3600 0 0 {name=R24 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {50 kohm} 3040 3580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 3570 0 0 {name=l206 lab=bankp1}
+C {devices/lab_pin.sym} 3600 3630 0 0 {name=l207 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3600 3600 0 0 {name=C28 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {2.1 fF to vss, the kit's smallest cmim: same reason as bank 2} 3640 3580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4200 3570 0 0 {name=l208 lab=bankn1}
+C {devices/lab_pin.sym} 4200 3630 0 0 {name=l209 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4200 3600 0 0 {name=C29 model=cap_cmim w=1.14e-6 l=1.14e-6 m=1 spiceprefix=X}
+T {matches} 4240 3580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 3870 0 0 {name=l151 lab=bankn1}
 C {devices/lab_pin.sym} 0 3930 0 0 {name=l152 lab=bandb1}
 C {sg13g2_pr/rhigh.sym} 0 3900 0 0 {name=R25 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
@@ -329,11 +341,19 @@ T {matches} 1840 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 4270 0 0 {name=l173 lab=bankp2}
 C {devices/lab_pin.sym} 2400 4330 0 0 {name=l174 lab=bandb2}
 C {sg13g2_pr/rhigh.sym} 2400 4300 0 0 {name=R26 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm, off nodes at vbank so no pair exceeds 1.65 V} 2440 4280 0 0 0.2 0.2 {}
+T {50 kohm, off nodes at vbank so no pair exceeds 1.6 V} 2440 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 4270 0 0 {name=l175 lab=mid2}
 C {devices/lab_pin.sym} 3000 4330 0 0 {name=l176 lab=bandb2}
 C {sg13g2_pr/rhigh.sym} 3000 4300 0 0 {name=R27 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {50 kohm} 3040 4280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 3600 4270 0 0 {name=l202 lab=bankp2}
+C {devices/lab_pin.sym} 3600 4330 0 0 {name=l203 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 3600 4300 0 0 {name=C26 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+T {3.6 fF to vss: 3% less of the swing on the off node, below 1.6 V drain-bulk at the ff start-up swing} 3640 4280 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 4200 4270 0 0 {name=l204 lab=bankn2}
+C {devices/lab_pin.sym} 4200 4330 0 0 {name=l205 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 4200 4300 0 0 {name=C27 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
+T {matches} 4240 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 4570 0 0 {name=l177 lab=bankn2}
 C {devices/lab_pin.sym} 0 4630 0 0 {name=l178 lab=bandb2}
 C {sg13g2_pr/rhigh.sym} 0 4600 0 0 {name=R28 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

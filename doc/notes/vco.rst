@@ -66,7 +66,7 @@ No candidate met the range at ss while lowering the core power, so the product f
 Second core
 -----------
 
-The second core replaces the thin-oxide pair with a thick-oxide one, raises the coil to 8.0 nH and keeps every thin-oxide device on the tank within 1.65 V. Its amplitude is set by the calibrated class-C code, and the pair draws 2.0 to 3.0 mW one code above the failing point at 1.9 to 2.2 V differential peak.
+The second core replaces the thin-oxide pair with a thick-oxide one, raises the coil to 8.0 nH and keeps every thin-oxide device on the tank within 1.6 V (1.65 V in its first build, before the varactor gate-bulk counted and the row was set at the kit models' 1.6 V). Its amplitude is set by the calibrated class-C code, and the pair draws 2.0 to 3.0 mW one code above the failing point at 1.9 to 2.2 V differential peak.
 
 .. list-table:: Sizes of the second core
    :header-rows: 1
@@ -88,13 +88,16 @@ The second core replaces the thin-oxide pair with a thick-oxide one, raises the 
      - 18 ns with the gate node
    * - Varactor sections
      - 18, 6 and 16 cells of 5/0.2 um, coupled by 180, 60 and 70 fF
-     - biased at 0.75, 0.625 and 0.95 of vdd so that the slope stays flat over vtune
+     - biased at 0.66, 0.59 and 0.925 of vdd (0.75, 0.625 and 0.95 before the section bias at the start-up swing, below), so that the slope stays flat over vtune and no varactor gate-bulk passes 1.6 V
    * - Section bias
      - 30 kohm rhigh string, 40 uA, 2 pF on each tap
      - low tap resistance keeps bias noise off the frequency, taps settle within 10 ns
    * - Bank
      - 22, 44 and 88 fF a side, two sg13_lv_nmos switches in series (16 um a unit)
-     - off nodes held at 0.375 vdd, so no switch pair exceeds 1.65 V
+     - off nodes held at 0.33 vdd (0.375 before), with 3.6 and 2.1 fF to vss on the bank-2 and bank-1 nodes, so no switch pair exceeds 1.6 V
+   * - Tank trim C3
+     - 1.25 um cap_cmim across the tank, about 2.5 fF
+     - returns the bands to their centres after the section bias was lowered
    * - Local vtune return C13
      - 1 pF cap_cmim
      - leaves 7 to 14 mV peak to peak on vtune at the class-C code
@@ -261,6 +264,20 @@ All of these are scratch runs with ideal ``vgate``, vtune and band sources.
 3. With 7.5 nH the bands came 3% high and Kvco fell from 280 to 200 MHz/V across vtune. The coil went to 8.0 nH. The varactors were reshaped four times, because a section biased at vtune plus threshold cannot exceed about 0.95 V within 1.65 V. A third section at 0.95 vdd with weak coupling (70 fF against about 200 fF of varactor) gave the flattest slope.
 4. With a 0.8 pF DC block the ff pair drew 3.04 mW one code above failing in band 3, and the ss cut in band 4 was 24%. Raising the DC block to 1.5 pF lowered the failing point at ff by 75 mV and the ff power to 2.87 mW, and left the ss cut at 22%. A 72 um pair raised the ss cut to 29% and the ff power to 3.15 mW. An 8.8 nH coil (varactors and bank scaled by 0.91) gave 2.85 mW at ff and a 25% cut at ss, but moved the bands 3.5% low, and there was no time to place them again. The 1.5 pF block with 60 um and 8.0 nH was kept.
 5. The ladder was redrawn with every tap referred to the replica and the start-up code at the supply, and every bench now reads the core at the code the sequencer ends at (failing code at band 4 plus the margin of 3: tt 9, ss 13, ff 5). In the CI run on 8ac1f15 (schematic) the core drew 2.80 mW at tt, 2.51 mW at ss and 3.04 mW at ff, so core_power is met at tt and ss and missed at ff by 0.04 mW. The class-C cut was 41.6% at tt, 23.2% at ss and 51.6% at ff. At ss the start-up code cannot rise above the 1.14 V supply while the class-C code sits at 0.96 V, so the cut there waits for an upper ladder fed from a pumped thick-oxide rail of about 1.8 V, which is not built.
+
+Section bias at the start-up swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the start-up code the tail-less pair is voltage-limited: at ff (1.26 V, -40 °C) in band 0 at vtune 0.85 V the drains swing from -0.04 to 2.76 V whatever the start level, and section A's gate node (``vara``), biased at 0.754 of vdd and coupled to about 0.53 of the drain swing at that vtune, reached 1.655 V gate-bulk against the 1.6 V of the thin-oxide row (``vco`` bench, .ci/run on 2d71896). A run of the same point for 200 ns read 1.662 V, so the bench's window is not the cause. These are scratch runs of that commit's ff point decks with one change each, outside CI, on the schematic:
+
+- Start level. With ``vgate`` held at 0.85, 0.95, 1.05 and 1.19 V the section-A gate reached 1.571, 1.600, 1.627 and 1.663 V and the core drew 3.56 to 4.82 mA. Meeting the row this way needs about 0.9 V at ff, which leaves the class-C cut near 27% against 35%, so the start level was not moved.
+- Section bias, first tries. Section A at -78 mV and section C at -39 mV gave 1.598 V; all three sections at -58 mV gave 1.612 V. The gate peak falls by about two thirds of the bias change, because the coupled swing rectifies against the bias feed.
+- Section bias kept. Section C at 0.925, section A at 0.66 and section B at 0.59 of vdd (1.166, 0.829 and 0.747 V at ff), with the bank bias unchanged at 0.38 of vdd and the string's total length unchanged, gave 1.574 V on section A and 1.567 V on section C. Section A's curve moves to lower vtune, so every band rose by 11 to 17 MHz at the class-C code.
+- Tank trim. A 1.25 um cmim across the tank (C3, about 2.5 fF) brings the bands back: at ff band 0 reads 3.3460 and 3.4693 GHz at vtune 0.30 and 0.85 V against 3.3427 and 3.4698 GHz, and band 7 3.1038 and 3.2040 GHz against 3.1010 and 3.2041 GHz. The bands are 2 to 5% narrower (band 7 at tt 102 against 108 MHz).
+
+- Bank nodes. With section A lowered, the off bank-2 switch's drain-bulk was next, at 1.632 V at ff (``signoff sim`` of ``vco`` at ff, band 0 at vtune 0.85 V, start-up code). The off node swings about 1.94 V peak to peak around the bank bias, and its negative peak (-0.31 V) lets the node's mean ride about 0.05 V above the bias. In scratch runs the bank bias alone at 0.33 and 0.30 of vdd gave 1.614 and 1.600 V, cmims to vss alone (1.5 um on the bank-2 nodes, 1.14 um on the bank-1 nodes) gave 1.589 V, and both together 1.562 V, with the bands 0.1 to 0.2% lower. Both were kept: the bank bias is 0.33 of vdd and the bank nodes carry 3.6 and 2.1 fF to vss.
+
+``signoff sim`` of ``vco`` on the final core (schematic) read stress_thin 1.578 V at ff (section A's gate-bulk at the start-up code, band 0, vtune 0.85 V; 1.488 V at the class-C code) and 1.530 V at tt, a range of 3.104 to 3.461 GHz at ff and 3.027 to 3.410 GHz at tt, and band overlaps of 68.6 and 67.3%. Kvco over the bands is 174 to 235 MHz/V at ff against 172 to 251 before. ``vco_startup`` kept the class-C codes at tt (11), ss (13) and ff (8) with cuts of 39.6, 35.2 and 44.6%, and the model at ss gave a lock time of 19.85 us and a smallest bandwidth of 0.95 MHz (``signoff sim``; ss with the section bias but not yet the bank change). The .ci/run figures are in the README.
 
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
