@@ -34,10 +34,6 @@ C {devices/lab_pin.sym} 1800 -230 0 0 {name=l11 lab=outp}
 C {devices/lab_pin.sym} 1800 -170 0 0 {name=l12 lab=gate2}
 C {sg13g2_pr/cap_cmim.sym} 1800 -200 0 0 {name=C2 model=cap_cmim w=31.62e-6 l=31.62e-6 m=1 spiceprefix=X}
 T {matches C1} 1840 -220 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3600 -230 0 0 {name=l200 lab=outp}
-C {devices/lab_pin.sym} 3600 -170 0 0 {name=l201 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 3600 -200 0 0 {name=C3 model=cap_cmim w=1.25e-6 l=1.25e-6 m=1 spiceprefix=X}
-T {tank trim, 2.5 fF across the tank: returns the bands to their centres after the lower section bias} 3640 -220 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l13 lab=vgate}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l14 lab=gate1}
 C {sg13g2_pr/rhigh.sym} 2400 -200 0 0 {name=R1 w=0.5e-6 l=3.0e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
