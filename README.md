@@ -16,43 +16,43 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, and stress rows at the kit models' 1.6 V and 3.0 V. The figures below come from `.ci/run` on 2d71896 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). In that run the ten-cycle run at tt stopped on its operating point, so lock_count, lock_sign, agreement_step, total_power and output_duty have no value at tt there. Commit 'Leave the offset buffer's nets free of nodesets' fixes that; the loop rows marked (1) come from `signoff sim` of the `loop` bench at tt after that fix, and the same runs at ss and ff gave the CI run's loop figures there again. No whole CI run has checked the final commit. Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, stress rows at the kit models' 1.6 V and 3.0 V, and a lower varactor section and bank bias in the core, with small cmims on the bank nodes, so that no thin-oxide pair passes 1.6 V at the ff start-up swing. The figures below come from `.ci/run` on 1253154 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.024 | 2.963 | 3.101 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.423 | 3.394 | 3.470 | `vco` |
-| Band overlap, % | ≥ 30 | 67.3 | 66.6 | 68.6 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.588 | 1.480 | 1.655 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.474 | 2.285 | 2.830 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.7 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 3.12 | 2.74 | 3.30 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 39.8 | 35.4 | 44.9 | `vco_startup` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 2.07 | 1.78 | 2.24 | `vco_startup` |
+| VCO range low, GHz | ≤ 3.20 | 3.038 | 2.978 | 3.114 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.426 | 3.392 | 3.476 | `vco` |
+| Band overlap, % | ≥ 30 | 67.3 | 65.2 | 68.6 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.835 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.3 | -112.8 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 3.13 | 2.74 | 3.32 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 39.6 | 35.2 | 44.6 | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 2.06 | 1.77 | 2.25 | `vco_startup` |
 | Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
 | Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
 | Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.408 | 0.460 | 0.494 | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.680 | 0.796 | 0.628 | `vco_drift` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.435 | 0.443 | 0.428 | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.649 | 0.775 | 0.591 | `vco_drift` |
 | Drift: cases with amp_ok lost (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
-| Reference spur, dBc | ≤ -42 | -59.7 | -62.3 | -56.6 | `pfd_cp` |
-| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.9 to -59.2 | | | `pfd_cp` |
-| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.79 | 1.26 | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | 17.9 | 19.8 | 17.7 | `model` |
-| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.09, 1.25 | 1.12, 1.29 | 0.94, 1.14 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.04 | 0.91 | 1.31 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.6 | -65.8 | `model` |
-| Settling, ppm | ≤ 50 | 9.8 | 2.0 | 5.2 | `loop` |
-| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 (1) | 0, 0 | 0, 0 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 45.0 (1) | 42.0 | 39.1 | `loop` |
-| Model against settling run, % | ≤ 20 | 9.6 | 11.6 | 9.6 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.63 (1) | 6.96 | 8.34 | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5 (1) | 49.9 | 49.4 | `loop` |
+| Reference spur, dBc | ≤ -42 | -59.6 | -63.1 | -56.9 | `pfd_cp` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -60.0 to -59.6 | | | `pfd_cp` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.75 | 1.24 | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | 18.4 | 19.7 | 17.6 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.00, 1.19 | 1.03, 1.25 | 0.99, 1.10 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.10 | 0.94 | 1.27 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.9 | -66.3 | `model` |
+| Settling, ppm | ≤ 50 | 5.0 | 8.8 | 7.2 | `loop` |
+| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 35.8 | 28.9 | 32.7 | `loop` |
+| Model against settling run, % | ≤ 20 | 11.8 | 13.9 | 9.6 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.64 | 6.97 | 8.35 | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
 
-The settling run now lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of at most 2 at every corner. The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
+The settling run lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of 3 at tt and 2 at ss and ff. The section and bank bias answer the CI run on 2d71896, where a varactor's gate-bulk reached 1.655 V at ff (design notes; VCO notes, section Section bias at the start-up swing). The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
 
-That `.ci/run` ended with SIGNOFF FAIL and exit 1 after 6842 s, 30 of 42 specification items passed: the ten rows of the `loop` bench at tt gave no value, and core_power and stress_thin, which `signoff/pending` lists, missed at ff. Its signoff run took 113.6 minutes and its 30 timed bench runs 762.0 CPU-minutes, above the 440 CPU-minutes that this part aimed at; three `signoff sim` runs of the `loop` bench shared the machine during its last 50 minutes, so the CPU-minutes of the benches that ran then (`vco_drift` 65.4 to 73.5, `model` 36.2 to 50.9 a corner) are larger than alone. The 402-CPU-minute run of the third version is in the table below.
+That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 5723 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 94.9 minutes and its 30 timed bench runs 726.8 CPU-minutes, above the 440 CPU-minutes that this part aimed at. A corner took: `vco` 34.6 to 38.0, `vco_noise` 4.5 to 5.1, `vco_startup` 14.0 to 17.1, `vco_drift` 61.5 to 69.0, `divider` 7.8 to 9.0, `pfd_cp` 6.2 to 7.4 (5.6 to 7.3 a mismatch sample), `model` 34.4 to 47.5 and `loop` 50.2 to 52.6 CPU-minutes. The logic and the flow printed no time. Nothing else ran on the machine. The 402-CPU-minute run of the third version is in the table below.
 
 The table below is of the third version (CI run on e744af6) and is kept for comparison.
 
