@@ -18,6 +18,7 @@ The leaf schematics were first written as text by small scripts, kept outside th
 .. include:: notes/logic.rst
 .. include:: notes/model.rst
 .. include:: notes/loop.rst
+.. include:: notes/cost.rst
 
 Gate bias with every tap on the replica
 =======================================
