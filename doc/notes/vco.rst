@@ -271,10 +271,9 @@ At the start-up code the tail-less pair is voltage-limited: at ff (1.26 V, -40 Â
 - Section bias, first tries. Section A at -78 mV and section C at -39 mV gave 1.598 V; all three sections at -58 mV gave 1.612 V. The gate peak falls by about two thirds of the bias change, because the coupled swing rectifies against the bias feed.
 - Section bias kept. Section C at 0.925, section A at 0.66 and section B at 0.59 of vdd (1.166, 0.829 and 0.747 V at ff), with the bank bias unchanged at 0.38 of vdd and the string's total length unchanged, gave 1.574 V on section A and 1.567 V on section C. Section A's curve moves to lower vtune, so every band rose by 11 to 17 MHz at the class-C code.
 - Tank trim, tried and taken out. A 1.25 um cmim across the tank (about 2.5 fF) brought the bands back: at ff band 0 read 3.3460 and 3.4693 GHz at vtune 0.30 and 0.85 V against 3.3427 and 3.4698 GHz, and band 7 3.1038 and 3.2040 GHz against 3.1010 and 3.2041 GHz, with the bands 2 to 5% narrower (band 7 at tt 102 against 108 MHz). With the bank change below it left the top of band 0 about 9 MHz low (``signoff sim`` of ``vco`` at ff: 3.3385 to 3.4609 GHz), and the drift bench's highest lock vtune at ss rose to 0.847 V against 0.85 V (``signoff sim`` of ``vco_drift`` at ss, 3.36 GHz in band 0 at 125 Â°C and 1.14 V). Without it the same bench read 0.775 V, so the trim is not in the core.
+- Bank nodes. With section A lowered, the off bank-2 switch's drain-bulk was next, at 1.632 V at ff (``signoff sim`` of ``vco`` at ff, band 0 at vtune 0.85 V, start-up code). The off node swings about 1.94 V peak to peak around the bank bias, and its negative peak (-0.31 V) lets the node's mean ride about 0.05 V above the bias. In scratch runs of the ff point decks of that ``signoff sim`` run (section bias and trim in), the bank bias alone at 0.33 and 0.30 of vdd gave 1.614 and 1.600 V, cmims to vss alone (1.5 um on the bank-2 nodes, 1.14 um on the bank-1 nodes) gave 1.589 V, and both together 1.562 V, with the bands 0.1 to 0.2% lower. Both were kept: the bank bias is 0.33 of vdd and the bank nodes carry 3.6 and 2.1 fF to vss.
 
-- Bank nodes. With section A lowered, the off bank-2 switch's drain-bulk was next, at 1.632 V at ff (``signoff sim`` of ``vco`` at ff, band 0 at vtune 0.85 V, start-up code). The off node swings about 1.94 V peak to peak around the bank bias, and its negative peak (-0.31 V) lets the node's mean ride about 0.05 V above the bias. In scratch runs the bank bias alone at 0.33 and 0.30 of vdd gave 1.614 and 1.600 V, cmims to vss alone (1.5 um on the bank-2 nodes, 1.14 um on the bank-1 nodes) gave 1.589 V, and both together 1.562 V, with the bands 0.1 to 0.2% lower. Both were kept: the bank bias is 0.33 of vdd and the bank nodes carry 3.6 and 2.1 fF to vss.
-
-With the tank trim still in, ``signoff sim`` of ``vco`` read stress_thin 1.578 V at ff (section A's gate-bulk at the start-up code, band 0, vtune 0.85 V; 1.488 V at the class-C code) and 1.530 V at tt, and Kvco over the bands at ff was 174 to 235 MHz/V against 172 to 251 before; ``vco_startup`` kept the class-C codes at tt (11) and ff (8) with cuts of 39.6 and 44.6%. On the final core, without the trim, ``signoff sim`` of ``vco`` at ss read stress_thin 1.458 V, a range of 2.978 to 3.392 GHz and a band overlap of 65.2%, and ``vco_drift`` read lock vtunes of 0.443 to 0.775 V at ss and 0.435 to 0.649 V at tt with no amplitude lost. ``vco_startup`` at ss (13, cut 35.2%) and the model at ss (lock time 19.85 us, smallest bandwidth 0.95 MHz) ran with the section bias alone, before the bank change and the trim. All of these are on the schematic; the .ci/run figures are in the README.
+With the tank trim still in, ``signoff sim`` of ``vco`` read stress_thin 1.578 V at ff (section A's gate-bulk at the start-up code, band 0, vtune 0.85 V; 1.488 V at the class-C code) and 1.530 V at tt, and Kvco over the bands at ff was 174 to 235 MHz/V against 172 to 251 before; ``vco_startup`` kept the class-C codes at tt (11) and ff (8) with cuts of 39.6 and 44.6%. On the final core, without the trim, ``signoff sim`` of ``vco`` at ss read stress_thin 1.458 V, a range of 2.978 to 3.392 GHz and a band overlap of 65.2%, and ``vco_drift`` read lock vtunes of 0.443 to 0.775 V at ss and 0.435 to 0.649 V at tt with no amplitude lost. ``vco_startup`` at ss (13, cut 35.2%) and the model at ss (lock time 19.85 us, smallest bandwidth 0.95 MHz) ran with the section bias and the trim, before the bank change. All of these are on the schematic; the .ci/run figures are in the README.
 
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

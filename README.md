@@ -113,7 +113,7 @@ Other targets are `make model N=13.2` (the loop model at one corner), `make logi
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. After each `signoff run` the CI log prints one line for every bench run with its CPU and wall time, taken from the line that the bench prints at its end, and the total. Each bench starts at most four ngspice processes, and the plan gives it a CPU budget a corner (vco 20, vco_noise 5, vco_startup 20, vco_drift 25, divider 3, pfd_cp 4, model 8 and loop 40 CPU-minutes).
+The project needs `signoff`, the sign-off command installed on this machine kind (read `signoff help`). It runs every bench of `signoff/jiafrac.toml` at the typical, slow and fast corners and holds each figure to the limits of the specification in `signoff/jiafrac.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending` with its reason. CI (`.ci/run`) installs the packages, builds everything from source, runs `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. After each `signoff run` the CI log prints one line for every bench run with its CPU and wall time, taken from the line that the bench prints at its end, and the total. Each bench starts at most four ngspice processes, and the plan's fourth version gives it a CPU budget a corner (vco 6, vco_noise 3, vco_startup 5, vco_drift 8, divider 2, pfd_cp 2, model 4 and loop 22 CPU-minutes, 1 a mismatch sample), 180 CPU-minutes for the whole sign-off.
 
 ## Layout of the repository
 
