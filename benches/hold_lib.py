@@ -120,7 +120,7 @@ def engaged_hold(band, vtune, code, failing=None, long_run=False):
     ends = (ENGAGED_END,)
     if long_run or (failing is not None and abs(code - failing) <= NEAR_FAILING):
         ends += (LONG_RUN,)
-    return Hold(band, vtune, code, ends=ends, engage=ENGAGE, release=ENGAGE - vco_point.HOLD_LEAD)
+    return Hold(band, vtune, code, ends=ends, engage=ENGAGE, release=vco_point.hold_release(code, ENGAGE))
 
 
 def startup_hold(band, vtune, limit=START_LIMIT):
@@ -188,6 +188,8 @@ def hold_deck(setup, hold, wave, reltol=None):
         "",
         *vco_point.boost_lines(setup, hold.code, hold.release if hold.release > 0 else None),
         "",
+        *([*vco_point.aid_lines(setup["core_nets"]), ""] if hold.engage is not None and hold.code != STARTUP_CODE
+          else []),
         "* comparator latch reset in the operating point",
         "* The SR latch has no defined state there (0.8 V at amp_ok at tt), and at ff it",
         "* kept amp_ok high until the first clock edge.",

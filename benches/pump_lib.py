@@ -389,19 +389,32 @@ def lock_point(vtunes, freqs, target=TARGET_HZ):
     return kvco, vtune
 
 
-def next_band(measured, target=TARGET_HZ, step=0.02):
+# band search from the middle of the range
+# The bands lie 1.2 to 1.3% apart at the preset at tt, ss and ff (.ci/run on
+# 1253154), and the target falls in band 1, 2 or 3, so the search starts in
+# band 2 and guesses its next band at 1.25% a code.
+FIRST_BAND = 2
+BAND_STEP = 0.0125
+
+
+def next_band(measured, target=TARGET_HZ, step=BAND_STEP):
     """Next band code to try at the preset, or None once the target is bracketed.
 
-    Code 0 is the highest band. A first guess assumes about 2% of frequency a code.
+    Code 0 is the highest band. A first guess assumes step of frequency a code.
     """
     above = sorted(band for band, freq in measured.items() if freq >= target)
     below = sorted(band for band, freq in measured.items() if freq < target)
     if above and below:
         if above[-1] >= below[0]:
             raise MeasureError("band frequencies do not fall with the code")
-        if below[0] - above[-1] == 1:
+        high, low = above[-1], below[0]
+        if low - high == 1:
             return None
-        return (above[-1] + below[0]) // 2
+
+        # interpolate in log frequency between the bracketing bands
+        per_code = np.log(measured[high] / measured[low]) / (low - high)
+        guess = high + int(round(np.log(measured[high] / target) / per_code))
+        return min(max(guess, high + 1), low - 1)
     if len(measured) == 1:
         band, freq = next(iter(measured.items()))
         guess = band + int(round(np.log(freq / target) / step))
@@ -422,7 +435,7 @@ def measure_kvco(workdir, header, netlist, target=TARGET_HZ, echo=print):
 
     # Bracket the target with codes at the preset
     measured = {}
-    band = 4
+    band = FIRST_BAND
     while band is not None:
         measured[band] = freq(band, (LOCK_VTUNE,))[0]
         echo(f"pump: band {band} runs at {measured[band] / 1e9:.4f} GHz at the preset")

@@ -1,6 +1,7 @@
 """VCO operating points"""
 
 import os
+import re
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -27,6 +28,15 @@ SPLIT_FILE = "gate_split.spice"
 GATE_NETS = {"ladder3": "ladder3", "ladder2": "ladder2", "ladder1": "ladder1", "ladder0": "ladder0",
              "bypass": "bypass", "iref": "ibgate", "vgate": "vgate", "vboost": "vboost", "vdd": "vdd", "vss": "0"}
 
+# output stage away from the start-up code
+# The start level, its decode and its level shifters keep one level at every
+# other code, whatever bypass does. A point's deck drops each output-stage
+# device whose nets all keep their level, and holds the nets that it shares
+# with the remaining devices at their operating-point levels.
+QUIET_CELL = "gate_bias_output_c{code}"
+STILL_PORTS = frozenset({"iref", "ladder3", "ladder2", "ladder1", "ladder0", "vboost", "vdd", "vss"})
+STILL_TOLERANCE = 1e-3
+
 # Thevenin sweep at vbuf, current into the node
 # The buffer's output resistance changes with the current pushed into it, by
 # a factor of three over +-2 uA in the second core's ladder, so the sweep stays
@@ -38,7 +48,7 @@ STARTUP_CODE = vco_lib.STARTUP_CODE
 
 # point timing, 50 steps a cycle up to 3.8 GHz
 STEP = 5e-12
-SETTLE = 80e-9
+SETTLE = 30e-9
 STRESS_SETTLE = 40e-9
 READ_DELAY = 2e-9
 WINDOW = vco_lib.WINDOW
@@ -46,6 +56,23 @@ ENGAGE_EDGE = 50e-12
 HOLD_LEAD = 20e-9
 LONG_RUN = 100e-9
 NEAR_FAILING = 2
+
+# settle aids at a class-C code
+# The tank itself settles within a few nanoseconds of the kick, but the mean
+# levels of the pair's gates and of the varactor bias string take the swing's
+# rectified charge and give it back through their own feeds, about 27 ns at
+# the gates. Until AID_END the gates are servoed to vgate through a low-pass
+# that does not see the swing, and the string is held at its operating point
+# by capacitors behind switches, so the point reaches the state that a long
+# run settles to before it is engaged.
+CORE_CELL = "vco_core"
+AID_END = 20e-9
+AID_EDGE = 2e-9
+AID_GATES = ("gate1", "gate2")
+AID_STRING = ("vbiasc", "vbiasa", "vbiasb", "vbank")
+AID_SERVO = 5e-4
+AID_SENSE = (1e3, 1e-12)
+AID_STORE = 1e-9
 
 # kick across the tank
 # The class-C kick sets the tank near the amplitude that the start-up code
@@ -171,6 +198,98 @@ def split_text(split):
     lines = ["* gate_bias split at the buffer output"]
     for side, name in (("ladder", LADDER_CELL), ("output", OUTPUT_CELL)):
         lines += [f".subckt {name} {' '.join(split[f'{side}_ports'])}", *split[side], f".ends {name}", ""]
+    return "\n".join(lines)
+
+
+def read_levels(path, instance="xgate"):
+    """Net voltages of one instance from a 'print all' listing of an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    levels = {}
+    pattern = re.compile(rf"\s*{instance}\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
+    for line in path.read_text(errors="replace").splitlines():
+        match = pattern.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise MeasureError(f"{path}: {match.group(1)} reads {match.group(2)!r}") from None
+        if not np.isfinite(value):
+            raise MeasureError(f"{path}: {match.group(1)} is {value}")
+        levels[match.group(1).lower()] = value
+    if not levels:
+        raise MeasureError(f"{path} lists no net of {instance}")
+    return levels
+
+
+def quiet_cell(split, code, levels, tolerance=STILL_TOLERANCE):
+    """Output stage at code without the devices that keep still, as subcircuit text.
+
+    levels holds the inner nets' operating points with bypass high and with
+    bypass low. A start-path net (one with an output prefix) that moves by no
+    more than tolerance between them keeps still. The filter's own nets never
+    do, since their charge moves in a transient whatever their operating
+    point. A device whose nets all keep still, or are ports that stay put at a
+    class-C code, is dropped. A still net that a remaining device touches is
+    held at its level with bypass high.
+    """
+    if code == STARTUP_CODE:
+        raise MeasureError("the start path runs at the start-up code, so its devices stay")
+    high, low = levels
+    ports = split["output_ports"]
+    inner = set()
+    devices = []
+    shared = []
+    for line in split["output"]:
+        tokens = line.lower().split()
+        if tokens[0].startswith("."):
+            shared.append(line)
+            continue
+        used = set(device_nets(tokens)) - GROUND_NETS
+        inner |= {net for net in used - set(ports) if net.startswith(OUTPUT_PREFIXES)}
+        devices.append((line, used))
+    missing = sorted(net for net in inner if net not in high or net not in low)
+    if missing:
+        raise MeasureError(f"no operating point for {', '.join(missing)}")
+    still = {net for net in inner if abs(high[net] - low[net]) <= tolerance}
+    kept = [(line, used) for line, used in devices if not used <= still | STILL_PORTS]
+    held = sorted(set().union(*(used for _, used in kept)) & still) if kept else []
+    lines = [f".subckt {QUIET_CELL.format(code=code)} {' '.join(ports)}", *shared, *(line for line, _ in kept)]
+    lines += [f"vstill_{net} {net} vss {high[net]:.6g}" for net in held]
+    lines += [f".ends {QUIET_CELL.format(code=code)}", ""]
+    return "\n".join(lines), len(devices) - len(kept), held
+
+
+def quiet_op_deck(setup, code, bypass, listing):
+    """Operating point of the output stage alone at code, behind the ladder's equivalent."""
+    vdd = setup["vdd"]
+    lines = [
+        f"* gate_bias output stage at code {code}, bypass {'high' if bypass else 'low'}",
+        f".include {setup['header']}",
+        f".include {setup['netlist']}",
+        f".include {setup['split_path']}",
+        ".option rshunt=1e12",
+        "",
+        f"vsup vdd 0 {vdd:g}",
+        *equivalent_lines(setup, code, quiet=False),
+        f"vbypass bypasssrc 0 {vdd if bypass else 0:g}",
+        "rbypass bypasssrc bypass 1k",
+        "* the rail is off away from the start-up code",
+        f"vboostsrc vboost 0 {vdd:g}",
+        "cwiregate vgate 0 5f",
+        "",
+        ".control",
+        *corner.CONTROL_LINES,
+        "op",
+        f"print all > {listing}",
+        f"echo vco: code {code} operating point written",
+        "quit",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
@@ -307,6 +426,8 @@ class Point:
         """Read windows and stop time. A code within NEAR_FAILING of the failing code runs to LONG_RUN."""
         if self.settle <= HOLD_LEAD:
             raise MeasureError(f"{self.name}: the settle must outlast the {HOLD_LEAD * 1e9:g} ns after the hold")
+        if self.code != STARTUP_CODE and self.settle < AID_END + AID_EDGE:
+            raise MeasureError(f"{self.name}: the settle must outlast the aids, {(AID_END + AID_EDGE) * 1e9:g} ns")
         opens = self.settle + ENGAGE_EDGE + READ_DELAY
         ends = sorted(self.ends) if self.ends else [opens + WINDOW]
         if self.failing is not None and abs(self.code - self.failing) <= NEAR_FAILING and ends[-1] < LONG_RUN:
@@ -398,18 +519,65 @@ def read_boost(path, stop=BOOST_RUN, span=BOOST_READ):
     return levels
 
 
-def equivalent_lines(setup, code):
-    """The ladder as its Thevenin equivalent at code, driving the output stage, with the ladder bits."""
+def equivalent_lines(setup, code, quiet=True):
+    """The ladder as its Thevenin equivalent at code, driving the output stage, with the ladder bits.
+
+    Away from the start-up code the output stage is the one without its still
+    devices, once the bench has found them.
+    """
     equivalent = setup["equivalents"][code]
+    quiet_path = setup.get("quiet", {}).get(code) if quiet else None
+    cell = QUIET_CELL.format(code=code) if quiet_path else OUTPUT_CELL
     return [
         f"* ladder as its Thevenin equivalent at code {code}",
+        *([f".include {quiet_path}"] if quiet_path else []),
         f"viref ibgate 0 {equivalent['viref']:.9g}",
         f"vthev thev 0 {equivalent['vth']:.9g}",
         f"rthev thev {LINK_NET} {equivalent['rth']:.9g}",
-        instance("xgate", setup["split"]["output_ports"], setup["nets"], OUTPUT_CELL),
+        instance("xgate", setup["split"]["output_ports"], setup["nets"], cell),
         "* the output stage decodes the start-up code from the ladder bits itself",
         *bit_lines("ladder", vco_lib.code_bits(code, 4), setup["vdd"]),
     ]
+
+
+def core_nets(text, cell=CORE_CELL):
+    """Every net of the core's own devices, ports included."""
+    ports, lines = cell_lines(text, cell)
+    nets = set(ports)
+    for line in lines:
+        tokens = line.lower().split()
+        if not tokens[0].startswith("."):
+            nets |= set(device_nets(tokens))
+    return nets
+
+
+def hold_release(code, engage):
+    """End of the vbuf hold, once the settle aids are off at a class-C code."""
+    if code == STARTUP_CODE:
+        return engage - HOLD_LEAD
+    return AID_END + AID_EDGE
+
+
+def aid_lines(nets, instance="xvco"):
+    """Gate servo and string hold of the core instance, both released at AID_END."""
+    missing = [net for net in AID_GATES + AID_STRING if net not in nets]
+    if missing:
+        raise MeasureError(f"{CORE_CELL} has no net {', '.join(missing)} for the settle aids")
+    resistance, capacitance = AID_SENSE
+    lines = [
+        "* settle aids, released before the engage",
+        f"vaidctl aidctl 0 pwl(0 1 {AID_END:.6e} 1 {AID_END + AID_EDGE:.6e} 0)",
+        ".model swaid sw vt=0.5 vh=0.1 ron=1k roff=1e12",
+    ]
+    for net in AID_STRING:
+        lines += [f"said{net} aidstore{net} {instance}.{net} aidctl 0 swaid",
+                  f"caid{net} aidstore{net} 0 {AID_STORE:g}"]
+    for net in AID_GATES:
+        lines += [f"eaid{net} aidsense{net} 0 {instance}.{net} 0 1",
+                  f"raid{net} aidsense{net} aidlow{net} {resistance:g}",
+                  f"caid{net} aidlow{net} 0 {capacitance:g}",
+                  f"baid{net} {instance}.{net} 0 i = v(aidctl) * {AID_SERVO:g} * (v(aidlow{net}) - v(vgate))"]
+    return lines
 
 
 def kick_line(charge):
@@ -460,14 +628,17 @@ def point_deck(setup, point, wave, reltol=None):
         ]
     else:
         lines += ["", *equivalent_lines(setup, point.code)]
-    # Hold vbuf at the ladder's own level until HOLD_LEAD before the engage
+    # Hold vbuf at the ladder's own level until HOLD_LEAD before the engage,
+    # or until the settle aids are off at a class-C code. Released while the
+    # aids still ran, the whole cell's buffer carried the gate feeds' current
+    # unlike its equivalent, and the full-deck check read 99 ppm apart at ff.
     # After the kick the pair's gate feeds recharge through the ladder's output
     # resistance, which took 100 to 200 ns where that was 20 kohm. Through the
     # switch they settle with the time constant of the feeds alone, and the point
     # ends in the same state because the held level is the ladder's output at
     # zero current.
     hold = f"{'xgate.' if point.full_deck else ''}{LINK_NET}"
-    release = engage - HOLD_LEAD
+    release = hold_release(point.code, engage)
     lines += [
         "",
         "* vbuf held while the point settles",
@@ -479,6 +650,8 @@ def point_deck(setup, point, wave, reltol=None):
         *reference_lines(vdd),
         *boost_lines(setup, point.code, release),
     ]
+    if point.code != STARTUP_CODE:
+        lines += ["", *aid_lines(setup["core_nets"])]
     lines += [
         "",
         "* wire estimates at the ports",
@@ -579,9 +752,11 @@ class PointBench:
         split_path = self.workdir / SPLIT_FILE
         split_path.write_text(split_text(split))
         devices = vco_lib.tank_devices(text)
+        nets = core_nets(text)
         self.setup = {"header": Path(header).resolve(), "netlist": Path(netlist).resolve(), "vdd": float(vdd),
                       "split": split, "split_path": split_path, "nets": bench_nets(split), "devices": devices,
-                      "nodes": vco_lib.device_nodes(devices), "equivalents": {}, "boost_level": None}
+                      "nodes": vco_lib.device_nodes(devices), "equivalents": {}, "quiet": {}, "core_nets": nets,
+                      "boost_level": None}
         self.parallel = parallel
         self.echo = echo
         self.cpu = 0.0
@@ -600,7 +775,30 @@ class PointBench:
             known[code] = read_equivalent(job.wave)
             self.echo(f"vco: ladder at code {code}: {known[code]['vth']:.4f} V behind "
                       f"{known[code]['rth'] / 1e3:.2f} kohm, iref at {known[code]['viref']:.4f} V")
+        self.quiet_cells(codes)
         return {code: known[code] for code in codes}
+
+    def quiet_cells(self, codes):
+        """Output stage without its still devices at each class-C code, from two operating points."""
+        known = self.setup["quiet"]
+        new = sorted(set(codes) - set(known) - {STARTUP_CODE})
+        jobs = []
+        for code in new:
+            for bypass in (1, 0):
+                folder = self.workdir / f"output_c{code}"
+                jobs.append(write_job(folder, f"output code {code} bypass {bypass}",
+                                      quiet_op_deck(self.setup, code, bypass, "@WAVE@"), stem=f"op_bypass{bypass}"))
+        simulate(jobs, self.parallel, self.echo)
+        for index, code in enumerate(new):
+            high, low = jobs[2 * index], jobs[2 * index + 1]
+            self.cpu += high.cpu + low.cpu
+            text, dropped, held = quiet_cell(self.setup["split"], code,
+                                             (read_levels(high.wave), read_levels(low.wave)))
+            path = self.workdir / f"output_c{code}" / "quiet.spice"
+            path.write_text(f"* gate_bias output stage at code {code} without its still devices\n" + text)
+            known[code] = path
+            self.echo(f"vco: output stage at code {code}: {dropped} still devices dropped, "
+                      f"{', '.join(held) if held else 'no net'} held")
 
     def boost_level(self):
         """Settled vboost at the start-up code, from a run of the rail and the whole gate bias."""

@@ -317,21 +317,33 @@ def test_lock_point_out_of_range_fails():
         pump_lib.lock_point((0.575, 0.725), (3.40e9, 3.41e9), 3.30e9)
 
 
-def fake_vco(band):
-    return 3.60e9 * 0.98 ** band
+def fake_vco(band, step=0.02):
+    return 3.60e9 * (1 - step) ** band
 
 
+@pytest.mark.parametrize("step", [0.02, 0.0125])
 @pytest.mark.parametrize("target", [3.30e9, 3.52e9, 3.45e9, 4.0e9, 3.0e9])
-def test_band_search_brackets_the_target(target):
+def test_band_search_brackets_the_target(target, step):
     measured = {}
-    band = 4
+    band = pump_lib.FIRST_BAND
     while band is not None:
         assert band not in measured
-        measured[band] = fake_vco(band)
+        measured[band] = fake_vco(band, step)
         band = pump_lib.next_band(measured, target)
     assert len(measured) <= 4
-    nearest = min(range(8), key=lambda code: abs(fake_vco(code) - target))
+    nearest = min(range(8), key=lambda code: abs(fake_vco(code, step) - target))
     assert pump_lib.choose_band(measured, target) == nearest
+
+
+def test_band_search_at_the_bands_of_tt_takes_two_points():
+    # preset frequencies of the bands read at tt in the .ci/run on 1253154
+    freqs = {1: 3.3183e9, 2: 3.2777e9, 4: 3.1984e9}
+    measured = {}
+    band = pump_lib.FIRST_BAND
+    while band is not None:
+        measured[band] = freqs[band]
+        band = pump_lib.next_band(measured, 3.30e9)
+    assert sorted(measured) == [1, 2] and pump_lib.choose_band(measured, 3.30e9) == 1
 
 
 def test_band_search_rejects_rising_codes():

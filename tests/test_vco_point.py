@@ -193,6 +193,8 @@ def point_bench(tmp_path, parallel=2):
     bench = vco_point.PointBench(tmp_path / "run", tmp_path / "header.spice", bench_netlist(tmp_path), 1.2,
                                  parallel, echo=lambda line: None)
     bench.setup["equivalents"][9] = {"vth": 0.84, "rth": 1300.0, "viref": 0.6968}
+    # whole output stage, as if its still devices had been looked for and none found
+    bench.setup["quiet"][9] = None
     return bench
 
 
@@ -207,12 +209,12 @@ def test_equivalent_deck_drives_the_output_stage(tmp_path):
     assert "vladder2 laddersrc2 0 0\n" in deck and "vladder1 laddersrc1 0 0\n" in deck
     assert "vband2 bandsrc2 0 1.2\n" in deck and "vband1 bandsrc1 0 1.2\n" in deck and "vband0 bandsrc0 0 0\n" in deck
     assert "vtunesrc vtune 0 0.3\n" in deck and "rtune" not in deck
-    assert "vbypass bypasssrc 0 pwl(0 1.2 8.000000e-08 1.2 8.005000e-08 0)" in deck
+    assert "vbypass bypasssrc 0 pwl(0 1.2 3.000000e-08 1.2 3.005000e-08 0)" in deck
     assert "vhold hold 0 0.84\n" in deck and "shold hold vbuf holdctl 0 swhold\n" in deck
-    assert "vholdctl holdctl 0 pwl(0 1 6.000000e-08 1 6.005000e-08 0)" in deck
+    assert "vholdctl holdctl 0 pwl(0 1 2.200000e-08 1 2.205000e-08 0)" in deck
     assert ".option method=trap rshunt=1e12\n" in deck
     assert "set num_threads=1" in deck and "set numdgt=12" in deck
-    assert "tran 5e-12 9.205000e-08 8.105000e-08 5e-12" in deck
+    assert "tran 5e-12 4.205000e-08 3.105000e-08 5e-12" in deck
     assert "v(xvco.gate1)" in deck and " uic" not in deck
 
 
@@ -406,3 +408,148 @@ def test_rail_run_with_repeated_times_is_read_and_a_falling_one_fails(tmp_path):
     path.write_text("\n".join(falling) + "\n")
     with pytest.raises(MeasureError):
         vco_point.read_boost(path)
+
+
+# output stage without its still devices
+QUIET_SPLIT = {
+    "output_ports": ["bypass", "iref", "vgate", "vboost", "vdd", "vss", "vbuf"],
+    "output": [
+        ".param wf=1u",
+        "XMbyp1 vbuf shift_byp vgate vss sg13_hv_nmos w=2u l=0.45u",
+        "XMh6 shift_byp start_bypn vss vss sg13_hv_nmos w=2u l=0.45u",
+        "XMd11 start_bypn bypass vdd vdd sg13_lv_pmos w=0.5u l=0.13u",
+        "XMd12 start_bypn start15b vdd vdd sg13_lv_pmos w=0.5u l=0.13u",
+        "XMd9 start15 start15b vdd vdd sg13_lv_pmos w=1u l=0.13u",
+        "XMk1 start_sink iref vss vss sg13_hv_nmos w=0.5u l=0.6u",
+        "XRk1 start_top start_sink vss rhigh w=0.5e-6 l=22e-6",
+        "XMb7 vgate shift_onb start_top vboost sg13_hv_pmos w=8u l=0.45u",
+    ],
+}
+QUIET_HIGH = {"shift_byp": 1.2, "start_bypn": 0.0, "start15b": 1.2, "start15": 0.0, "start_sink": 0.0,
+              "start_top": 1.1, "shift_onb": 1.2}
+QUIET_LOW = dict(QUIET_HIGH, shift_byp=0.0, start_bypn=1.2, start_top=1.1004)
+
+
+def test_quiet_cell_drops_the_devices_that_keep_still():
+    text, dropped, held = vco_point.quiet_cell(QUIET_SPLIT, 9, (QUIET_HIGH, QUIET_LOW))
+    assert text.startswith(".subckt gate_bias_output_c9 bypass iref vgate vboost vdd vss vbuf\n")
+    assert ".param wf=1u\n" in text and text.rstrip().endswith(".ends gate_bias_output_c9")
+    kept = {line.split()[0].lower() for line in text.splitlines() if line[:1] in "XC"}
+    assert kept == {"xmbyp1", "xmh6", "xmd11", "xmd12", "xmb7"}
+    assert dropped == 3
+    assert held == ["shift_onb", "start15b", "start_top"]
+    assert "vstill_start15b start15b vss 1.2\n" in text
+    assert "vstill_start_top start_top vss 1.1\n" in text
+    assert "start_sink" not in text and "start15 " not in text
+
+
+def test_net_that_moves_beyond_the_tolerance_keeps_its_devices():
+    low = dict(QUIET_LOW, start_top=1.102)
+    text, dropped, held = vco_point.quiet_cell(QUIET_SPLIT, 9, (QUIET_HIGH, low))
+    assert "XRk1 start_top start_sink" in text and dropped == 2
+    assert "start_top" not in held and "start_sink" in held
+    # the same move the other way round
+    text, dropped, _ = vco_point.quiet_cell(QUIET_SPLIT, 9, (low, QUIET_HIGH))
+    assert "XRk1 start_top start_sink" in text and dropped == 2
+
+
+@pytest.mark.parametrize("fault", ["start-up code", "net missing high", "net missing low"])
+def test_quiet_cell_refuses_what_it_cannot_judge(fault):
+    high, low, code = dict(QUIET_HIGH), dict(QUIET_LOW), 9
+    if fault == "start-up code":
+        code = vco_point.STARTUP_CODE
+    elif fault == "net missing high":
+        del high["start15"]
+    else:
+        del low["shift_byp"]
+    with pytest.raises(MeasureError):
+        vco_point.quiet_cell(QUIET_SPLIT, code, (high, low))
+
+
+def test_read_levels_takes_the_instance_nets_only():
+    levels = vco_point.read_levels(os.path.join(CASES, "output_op_listing.txt"))
+    assert levels == {"start15b": 1.2, "start_n1": 0.065321, "shift_byp": 1.2}
+
+
+@pytest.mark.parametrize("name", ["output_op_listing_garbled.txt", "no_such_listing.txt", "vco_header.spice"])
+def test_bad_operating_point_listings_fail(name):
+    with pytest.raises(MeasureError):
+        vco_point.read_levels(os.path.join(CASES, name))
+
+
+def test_point_deck_takes_the_quiet_cell_away_from_the_start_up_code(tmp_path):
+    bench = point_bench(tmp_path)
+    bench.setup["quiet"][9] = tmp_path / "quiet.spice"
+    deck = vco_point.point_deck(bench.setup, vco_point.Point(6, 0.3, 9), "wave.txt")
+    assert f".include {tmp_path / 'quiet.spice'}\n" in deck
+    assert "xgate bypass vgate vdd 0 vbuf gate_bias_output_c9\n" in deck
+    plain = "\n".join(vco_point.equivalent_lines(bench.setup, 9, quiet=False))
+    assert "quiet.spice" not in plain and "bypass vgate vdd 0 vbuf gate_bias_output\n" in plain
+
+
+def test_filter_nets_stay_whatever_their_operating_point():
+    split = vco_point.split_cell(case_text("gate_split.spice"))
+    still = {"bypassb": 0.0, "vfilt": 0.84, "vpre": 0.84}
+    text, dropped, held = vco_point.quiet_cell(split, 9, (still, dict(still, bypassb=1.2)))
+    assert dropped == 0 and held == []
+    assert "XCf vfilt vss" in text and "XRp vpre vfilt" in text
+
+
+def test_quiet_cells_run_two_operating_points_a_class_c_code(monkeypatch, tmp_path):
+    bench = point_bench(tmp_path)
+    runs = []
+
+    def simulate(jobs, parallel=2, echo=print):
+        for job in jobs:
+            runs.append(job.deck.name)
+            job.wave.write_text("xgate.vfilt = 8.4e-01\nxgate.bypassb = 0\n")
+            job.cpu = 0.5
+        return jobs
+
+    monkeypatch.setattr(vco_point, "simulate", simulate)
+    del bench.setup["quiet"][9]
+    bench.quiet_cells([9, vco_point.STARTUP_CODE])
+    assert sorted(runs) == ["op_bypass0.spice", "op_bypass1.spice"]
+    assert bench.setup["quiet"][9].read_text().startswith("* gate_bias output stage at code 9")
+    assert vco_point.STARTUP_CODE not in bench.setup["quiet"]
+    assert bench.cpu == 1.0
+
+
+# settle aids
+def test_aids_cover_both_gates_and_the_bias_string():
+    nets = vco_point.core_nets(case_text("vco_stress_netlist.spice"))
+    lines = vco_point.aid_lines(nets)
+    assert "vaidctl aidctl 0 pwl(0 1 2.000000e-08 1 2.200000e-08 0)" in lines
+    for net in ("vbiasc", "vbiasa", "vbiasb", "vbank"):
+        assert f"said{net} aidstore{net} xvco.{net} aidctl 0 swaid" in lines
+        assert f"caid{net} aidstore{net} 0 1e-09" in lines
+    for net in ("gate1", "gate2"):
+        assert f"eaid{net} aidsense{net} 0 xvco.{net} 0 1" in lines
+        assert f"baid{net} xvco.{net} 0 i = v(aidctl) * 0.0005 * (v(aidlow{net}) - v(vgate))" in lines
+
+
+def test_aids_refuse_a_core_without_their_nets():
+    text = case_text("vco_stress_netlist.spice").replace("vbiasb", "vbiasx")
+    with pytest.raises(MeasureError):
+        vco_point.aid_lines(vco_point.core_nets(text))
+
+
+def test_aids_run_at_a_class_c_code_only(tmp_path):
+    bench = point_bench(tmp_path)
+    bench.setup["equivalents"][vco_point.STARTUP_CODE] = {"vth": 0.96, "rth": 3600.0, "viref": 0.6968}
+    bench.setup["boost_level"] = 1.9
+    classc = vco_point.point_deck(bench.setup, vco_point.Point(6, 0.3, 9), "wave.txt")
+    startup = vco_point.point_deck(bench.setup, vco_point.Point(6, 0.3, vco_point.STARTUP_CODE,
+                                                                settle=vco_point.STRESS_SETTLE), "wave.txt")
+    assert "baidgate1" in classc and "aidctl" not in startup
+
+
+def test_class_c_point_must_outlast_the_aids():
+    with pytest.raises(MeasureError):
+        vco_point.Point(6, 0.3, 9, settle=21e-9).windows()
+    assert vco_point.Point(6, 0.3, vco_point.STARTUP_CODE, settle=21e-9).windows()[1] > 21e-9
+
+
+def test_vbuf_hold_outlasts_the_aids_at_a_class_c_code():
+    assert vco_point.hold_release(9, vco_point.SETTLE) == pytest.approx(22e-9)
+    assert vco_point.hold_release(vco_point.STARTUP_CODE, 40e-9) == pytest.approx(20e-9)

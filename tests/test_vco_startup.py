@@ -203,7 +203,7 @@ def test_engaged_hold_runs_long_only_near_the_failing_code():
     far = hold_lib.engaged_hold(3, 0.575, 9, failing=6)
     near = hold_lib.engaged_hold(3, 0.575, 8, failing=6)
     below = hold_lib.engaged_hold(3, 0.575, 4, failing=6)
-    assert far.windows() == [pytest.approx((82.05e-9, 92.05e-9))]
+    assert far.windows() == [pytest.approx((32.05e-9, 42.05e-9))]
     assert near.stop == pytest.approx(100e-9) and below.stop == pytest.approx(100e-9)
     assert far.name != hold_lib.engaged_hold(3, 0.575, 9, failing=7).name
     assert hold_lib.engaged_hold(3, 0.3, 9, long_run=True).stop == pytest.approx(100e-9)
@@ -223,7 +223,8 @@ def setup_of(tmp_path):
             "split_path": tmp_path / "split.spice", "nets": {"bypass": "bypass", "vgate": "vgate", "vdd": "vdd",
                                                              "vss": "0", "vbuf": "vbuf"},
             "split": {"output_ports": ["bypass", "vgate", "vdd", "vss", "vbuf"]},
-            "equivalents": {code: {"vth": 0.4 + 0.04 * code, "rth": 2.5e3, "viref": 0.7} for code in range(16)}}
+            "equivalents": {code: {"vth": 0.4 + 0.04 * code, "rth": 2.5e3, "viref": 0.7} for code in range(16)},
+            "core_nets": {"outp", "outn", "vgate", "gate1", "gate2", "vbiasc", "vbiasa", "vbiasb", "vbank"}}
 
 
 def test_walk_deck_keeps_the_filter_bypassed(tmp_path):
@@ -243,9 +244,17 @@ def test_walk_deck_keeps_the_filter_bypassed(tmp_path):
 
 def test_engaged_deck_releases_the_bypass_before_its_window(tmp_path):
     deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.engaged_hold(0, 0.85, 9), "wave.txt", 1e-4)
-    assert "vbypass bypasssrc 0 pwl(0 1.14 8.000000e-08 1.14 8.005000e-08 0)" in deck
-    assert "pwl(0 1 6.000000e-08 1 6.005000e-08 0)" in deck
+    assert "vbypass bypasssrc 0 pwl(0 1.14 3.000000e-08 1.14 3.005000e-08 0)" in deck
+    assert "pwl(0 1 2.200000e-08 1 2.205000e-08 0)" in deck
     assert ".option method=trap rshunt=1e12 reltol=0.0001" in deck
+    assert "vaidctl aidctl 0 pwl(0 1 2.000000e-08 1 2.200000e-08 0)" in deck
+    assert "baidgate2 xvco.gate2 0 i = v(aidctl) * 0.0005 * (v(aidlowgate2) - v(vgate))" in deck
+    assert "saidvbank aidstorevbank xvco.vbank aidctl 0 swaid" in deck
+
+
+def test_walk_deck_has_no_settle_aids(tmp_path):
+    deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.walk_hold(7, 5, 0.3), "wave.txt")
+    assert "aidctl" not in deck
 
 
 def test_startup_deck_stops_at_amp_ok(tmp_path):

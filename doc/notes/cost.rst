@@ -53,3 +53,63 @@ Where the time goes. These are the counts from the bench logs of the same run. T
 - ``divider`` and ``vco_noise`` print no breakdown of their own ngspice runs.
 
 So the VCO points run again in three benches, and every point and hold run is 92 to 100 ns at a 5 ps step. Those are where the cuts would start.
+
+Where a point's time goes
+-------------------------
+
+A class-C hold point of the drift bench (tt, cold end, band 1, code 9, 92 ns) took 83 CPU-seconds alone on the machine, and 102 in the CI run beside the other bench runs. It ran about 26,000 time steps of about 3.5 ps at three to four Newton iterations each. The matrix solves took under 3% of the time, and nearly all the rest went into evaluating the kit's MOS models. Scratch runs of the same deck at 40 ns (31.2 CPU-seconds), each with one block taken out, show where it goes:
+
+.. list-table:: A 40 ns hold point with one block left out (scratch runs, tt)
+   :header-rows: 1
+
+   * - Left out
+     - CPU-seconds
+   * - nothing
+     - 31.2
+   * - the ``gate_bias`` output stage (vgate from a source)
+     - 21.0
+   * - ``peak_det`` and ``comparator``
+     - 24.5
+   * - the ``div2`` load (caps instead)
+     - 26.9
+   * - ``gate_boost`` (vboost from vdd)
+     - 27.6
+
+So most of a point is its periphery, and most of that is needed where it is. The numerical settings gave little. A 6 ps step limit took 5% off and moved the frequency by -69 ppm, because the steps are mostly shorter than the limit already. A 10 ps limit stopped on a collapsed step at the kick. trtol 14 took 14% off and moved the frequency by -207 ppm, and reltol 2e-3 took 18% off and moved it by -244 ppm. None of them was taken.
+
+First cuts
+----------
+
+Two changes take most of the time out of every class-C point without leaving out a check:
+
+- The output stage without its still devices (VCO tuning bench notes, section Ladder equivalent). At a class-C code 46 of the output stage's 66 devices keep one level, and a point runs without them. A 92 ns hold point took 57 instead of 71 CPU-seconds (two runs side by side) and read 9 ppm apart.
+- Settle aids and a 30 ns settle (VCO tuning bench notes, section Settle aids). A class-C point is 42 ns instead of 92 ns, and a point within two codes of the failing code still runs to 100 ns.
+
+The pump bench's band search also starts in the middle of the bands (pump notes).
+
+.. list-table:: CPU-minutes at tt before and after the first cuts
+   :header-rows: 1
+
+   * - Bench
+     - .ci/run on 1253154
+     - ``signoff sim`` with the cuts
+   * - ``vco``
+     - 37.2
+     - 17.0
+   * - ``vco_startup``
+     - 17.1
+     - 11.1
+   * - ``vco_drift``
+     - 61.5
+     - 30.3
+   * - ``pfd_cp``
+     - 6.2 (5.6 to 7.3 a sample)
+     - 2.8 (1.6 to 1.7 a sample)
+   * - ``model``
+     - 40.3
+     - 15.3
+   * - ``loop``
+     - 52.6
+     - 38.9
+
+The ``signoff sim`` runs shared the machine with two to five other bench runs, fewer than CI's eight, so part of the difference is load. The loop bench's settling run, which the cuts do not touch, took 1051 s of ngspice there against 1720 s in the CI run. Every row of these benches kept its verdict at tt. The figures moved by the gate tail that the aids remove: the search at the drift bench's cold end now takes band 0 instead of band 1 for 3.36 GHz, and the range at tt reads 3.037 to 3.425 GHz instead of 3.038 to 3.426. The ``vco_noise``, ``divider`` and ``loop`` runs other than its VCO points are not cut yet.

@@ -19,4 +19,4 @@ The filter fit first started at 1 kHz and failed at ff and 125 °C, where the of
 
 Presetting vtune alone would have charged C1 through R3 and R1 from the divider tap, which takes about 10 µs. The preset switch also ties the C1 node to the tap, so the filter settles to the tap within about 1 µs.
 
-The pump bench takes Kvco from the tuning bench's functions. With the second core every point of that bench settles for 150 ns, which made the Kvco search cost several CPU-minutes a point in each of the bench's nine runs (three corners and six mismatch samples). The search now settles each point for 40 ns. Kvco enters only the reference spur, which holds about 20 dB of margin, so the small error that the shorter settle leaves does not matter there.
+The pump bench takes Kvco from the tuning bench's class-C points, which are 42 ns long with the settle aids (VCO tuning bench notes, section Settle aids). Kvco enters only the reference spur, which holds about 17 dB of margin. The band search starts in band 2 and guesses its next band at 1.25% a code, the spacing of the bands at the preset at every corner, and between two bracketing bands it interpolates in log frequency. In the ``signoff sim`` run at tt and its six mismatch samples it took two or three preset points and one point for the slope, where the .ci/run on 1253154 started in band 4 and took three or four presets. The pump bench then took 2.8 CPU-minutes at tt and 1.6 to 1.7 a sample, against 6.2 and 5.6 to 7.3 in that CI run, and chose the same bands.

@@ -22,9 +22,9 @@ Every point is one transient from its own operating point at its final ladder co
      - 40, 70 and 100 ns
      - walk codes on the reset band
    * - Engaged
-     - bypassed, engaged at 80 ns
-     - 60 ns
-     - 92 ns, and 100 ns within two codes of the failing code
+     - bypassed with the settle aids until 20 ns, engaged at 30 ns
+     - 10 ns
+     - 42 ns, and 100 ns within two codes of the failing code
      - band search, recheck, class-C figures, drift lock points and margin
    * - Start-up code
      - bypassed throughout
@@ -246,7 +246,7 @@ A part calibrated cold loses its code at the hot end in both bands, because the 
 
 The margin stays 3. With 9 in ``benches/logic/cases.py`` and in the margin register's reset value in ``rtl/registers.sv``, ``signoff sim signoff/jiafrac.toml logic`` failed 5 of its 24 cases (cold_start, slow_fade_walk_ss, slow_fade_walk_tt, recheck_raise_searches_again and slow_core_cold_start). Note that ``rtl/jiafrac_ctrl.sv`` sets the register's reset value from its own parameter, which is still 3. A margin of 9 would also put the class-C code at the start-up code at tt and ss (failing codes 6 and 10).
 
-For each bench one point was run once more, ten times as long, at tt on the same cells (a scratch run of the bench's own deck, two processes at once). The start-up bench's class-C point in band 4 at code 9, engaged at 80 ns and read from 82 to 92 ns, gave 3.222570 GHz, 1.9749 V and 2.3881 mA in 50 CPU-seconds. Run to 920 ns and read from 910 to 920 ns, the same deck gave 3.221334 GHz, 1.9777 V and 2.3970 mA in 438 CPU-seconds, so the short point reads 384 ppm high, 0.14% low in amplitude and 0.37% low in current, and both held. vgate was still rising there, by 1.9 mV from 92 to 920 ns, as the engaged filter follows the tank's pull.
+For each bench one point was run once more, ten times as long, at tt on the same cells (a scratch run of the bench's own deck, two processes at once). The start-up bench's class-C point in band 4 at code 9, engaged at 80 ns and read from 82 to 92 ns, gave 3.222570 GHz, 1.9749 V and 2.3881 mA in 50 CPU-seconds. Run to 920 ns and read from 910 to 920 ns, the same deck gave 3.221334 GHz, 1.9777 V and 2.3970 mA in 438 CPU-seconds, so the short point reads 384 ppm high, 0.14% low in amplitude and 0.37% low in current, and both held. vgate was still rising there, by 1.9 mV from 92 to 920 ns, as the engaged filter follows the tank's pull. Those points had no settle aids. The gate tail that the aids now remove is the larger part of that difference (VCO tuning bench notes, section Settle aids).
 
 The drift bench's walk point one code above the failing code at the hot end (tt at 125 °C and 1.14 V, band 4, code 10, bypassed) held at 40, 70 and 100 ns and read 3.255320 GHz, 1.139 V and 1.366 mA at 100 ns in 40 CPU-seconds. Run to 1000 ns it held in every window and settled from about 300 ns on at 3.253805 GHz, 1.220 V and 1.456 mA, in 333 CPU-seconds, with vgate steady at 0.787 V throughout. Its amplitude was 1.099 V at 40 and 70 ns. A code this near the edge therefore builds its amplitude for about 250 ns after the kick, and a 100 ns point reads it 6.6% low and 465 ppm high, while its verdict agrees with the long run.
 

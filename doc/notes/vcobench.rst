@@ -10,7 +10,7 @@ vtune comes from a DC source at the core's pin, so no loop filter settles within
 
 A 25 mA pulse of 60 ps across the tank (1.5 pC) sets a class-C point near the amplitude that the start-up code leaves behind, which class C alone would not build up. ``Point(kick=vco_point.STARTUP_KICK)`` gives the 30 fC kick of a start-up run instead. The kick is a test stimulus at the tank, and no ideal source stands in for a block.
 
-Every point runs in its own folder under the bench's run folder, named after its code, band, vtune and settle (``c9_b0_v850_s80``), with the kit's ``.spiceinit`` copied whole. The deck uses ``method=trap``, a 5 ps step limit, ``set num_threads=1`` and ``numdgt=12`` at ngspice's default reltol (1e-3, which the kit's ``.spiceinit`` leaves alone). The bench reaps each process itself and prints its CPU seconds.
+Every point runs in its own folder under the bench's run folder, named after its code, band, vtune and settle (``c9_b0_v850_s30``), with the kit's ``.spiceinit`` copied whole. The deck uses ``method=trap``, a 5 ps step limit, ``set num_threads=1`` and ``numdgt=12`` at ngspice's default reltol (1e-3, which the kit's ``.spiceinit`` leaves alone). The bench reaps each process itself and prints its CPU seconds.
 
 Ladder equivalent
 -----------------
@@ -18,6 +18,8 @@ Ladder equivalent
 The static ladder of ``gate_bias`` holds most of the cell's devices but does not move while a point runs, so each point sees it as a Thevenin equivalent taken from its own transistors at the point's code and corner, in the same bench run. The bench splits the ``gate_bias`` subcircuit of ``SIGNOFF_NETLIST`` by nets, never by device names. A device whose nets all lie in {vbuf, vgate, vfilt, vpre, bypass, bypassb, vdd, vss} belongs to the output stage (the filter resistor and capacitor, the bypass, engage and precharge switches, the bypass inverter and the wire capacitors on vbuf and vgate). Every other device belongs to the ladder, including any device that touches both vbuf and a ladder net. The two halves are written to ``gate_split.spice`` in the run folder as ``gate_bias_ladder`` and ``gate_bias_output``, each with ``vbuf`` as an extra port. A netlist without ``gate_bias``, without ``vbuf`` on both sides, or with an inner net shared by both halves fails the bench.
 
 For each code the bench runs a DC deck in ``ladder_c<code>/``: the bias cell feeds ``iref`` as in a point, the ladder half sits at the code's bits, and a test current into vbuf is swept from -1 to +1 µA in nine steps. vbuf at zero current gives Vth, the slope of a straight line through the sweep gives Rth, and the voltage of ``iref`` at zero current is kept. A point then drives vbuf from Vth behind Rth into the copied output stage, and holds the bias cell's gate-bias output at the kept ``iref`` voltage, so the bias cell sees its load. A sweep that is short, garbled, not rising through zero current, of non-positive slope, or bent by more than a quarter of the line's span fails the bench. The sweep stays within ±1 µA because the second core's buffer changed its output resistance from 0.9 to 2.6 kohm over ±2 µA at tt.
+
+Away from the start-up code the start level, its decode and its level shifters in the ``vboost`` domain do not move either. For each class-C code the bench runs two operating points of the output stage alone, behind the ladder's equivalent and with ``vboost`` at vdd, one with ``bypass`` high and one with it low (``output_c<code>/``). A start-path net (``start*`` or ``shift*``) that moves by no more than 1 mV between them is still. Every device whose nets are all still, or are the ladder bits, ``iref``, ``vboost`` or a supply, is left out of the point's output stage (``gate_bias_output_c<code>`` in ``output_c<code>/quiet.spice``), and a still net that a remaining device touches is held at its level by a source. The filter's own nets are never taken as still. On the current cells this leaves out 46 of the 66 devices and holds ``start15b``, ``shift_onb``, ``start_n4`` and ``start_out``, which takes about a fifth off a point's CPU time and moved a hold point at tt by 9 ppm. The start-up code keeps the whole output stage.
 
 Timing
 ------
@@ -31,10 +33,12 @@ Timing
      - 0
    * - kick across the tank
      - 20 ps
+   * - settle aids released at a class-C code (switches open at 21 ns, gate servo off by 22 ns)
+     - 20 ns
    * - vbuf hold released
-     - settle minus 20 ns
+     - 22 ns at a class-C code, settle minus 20 ns at the start-up code
    * - filter engaged (bypass released, 50 ps edge)
-     - settle, 80 ns for tuning points and 40 ns for start-up stress points
+     - settle, 30 ns for class-C points and 40 ns for start-up stress points
    * - read window
      - from 2 ns after the engage, 10 ns long
    * - end of a code within two codes of the failing code
@@ -44,25 +48,40 @@ After the kick the pair's gate nodes need charge through their rhigh feeds, and 
 
 A point is held only when the amplitude of the second 5 ns half of its window lies within 1% of the first half and above 0.6 V differential peak, and its frequency moves by no more than 500 ppm between the halves. Otherwise it is printed as decaying, growing, unsettled or dead and is left out of every figure. A point can ask for several windows (``Point(ends=...)``), each after the engage, and it is held only when every window is. A point given the failing code (``Point(failing=...)``) that lies within two codes of it runs to at least 100 ns and is read at the end as well, because a failing tank fades over up to 95 ns.
 
-The settle was chosen from runs ten times as long. The table compares the window of an 80 ns point with the window of the same deck run to 920 ns (settle 908 ns). Both are equivalent decks with the hold, on the second core's schematic cells.
+Settle aids
+-----------
 
-.. list-table:: Settle against a run ten times as long (schematic, second core)
+The tank settles within a few nanoseconds of the kick, but the mean levels of the nodes behind it do not. When the swing builds up, the charge on the pair's gates and on the varactor gates stays where it was, and because their capacitance is not linear, their mean voltages move away from their feeds. The gates then return to vgate through their rhigh feeds with a time constant of about 27 ns, and the varactor bias string (``vbiasc``, ``vbiasa``, ``vbiasb``, ``vbank``) takes the varactors' charge and returns to its operating point through its own resistors. Both pull the frequency. In scratch runs with the gates preset 12 and 18 mV above vgate the gates pulled it by roughly 140 ppm a millivolt. A scratch run of the cold hold point of the drift bench at tt (band 1, code 9, vtune 0.575 V, -40 °C, 1.26 V, read in 10 ns windows with the filter still bypassed) lay 1147, 697, 396, 177 and 53 ppm above its window at 200 ns at 40, 50, 60, 70 and 80 ns, falling towards about 275 ppm below it. The 80 ns settle of earlier versions was therefore still in that tail when it engaged.
+
+At every class-C point the bench therefore steers both towards the state they settle to, and lets go before the engage:
+
+- Each gate of the pair (``xvco.gate1``, ``xvco.gate2``) gets a current of 0.5 mS times the difference between its own mean and vgate. The mean comes from a unit-gain copy of the gate through a 1 kohm, 1 pF low-pass, which passes 0.8% of the swing. The current ramps to zero from 20 to 22 ns.
+- Each node of the bias string sits behind a 1 kohm switch on a 1 nF capacitor, which charges to the node's operating point and holds it there until the switch opens at 21 ns.
+
+The gates' final mean is vgate exactly, because their feeds carry no DC current, and the string's is its operating point, so the aids change where a point starts its last stretch, not where it ends. The bench fails when the core lacks any of the six nets. Start-up stress points and bypassed walk points run without the aids. The vbuf hold lasts until the aids are off. Released at 10 ns, while the servo still ran, the whole cell's buffer carried the gate feeds' current differently from its Thevenin equivalent, and the full-deck check at ff read 99.3 ppm apart against its 100 ppm. Held to 22 ns, the same pair read 19.3 ppm apart (scratch runs of the bench's ff decks).
+
+With the aids the filter engages at 30 ns and the window is read from 32 to 42 ns. The table compares that window with later windows of the same aided deck run to 200 ns, and with the 92 ns point of the .ci/run on 1253154 (settle 80 ns, no aids). These were scratch runs of the benches' own decks on the current schematic cells, with the vbuf hold released at 10 ns. Holding it to 22 ns, as the bench now does, moved the ff point by 4 ppm.
+
+.. list-table:: Aided 42 ns point against later windows of the same run, and the 92 ns point
    :header-rows: 1
 
-   * - Corner, code, band, vtune
-     - 92 ns point
-     - 920 ns run
-     - Difference
-   * - tt, 9, band 0, 0.85 V
-     - 3.426101 GHz, 2.1312 V, 39.3 CPU-s
-     - 3.425851 GHz, 2.1315 V, 373.4 CPU-s
-     - +73 ppm, -0.01%
-   * - ss, 13, band 4, 0.575 V
-     - 3.153482 GHz, 1.7042 V, 30.3 CPU-s
-     - 3.153221 GHz, 1.7049 V, 310.9 CPU-s
-     - +83 ppm, -0.04%
+   * - Point
+     - 42 ns point against the 92 ns point
+     - Later windows (52 to 200 ns) against the 42 ns point
+   * - vco ff, code 8, band 0, 0.85 V
+     - -67 ppm
+     - -126 to +75 ppm
+   * - vco tt, code 11, band 7, 0.30 V
+     - -116 ppm
+     - +28 to +67 ppm
+   * - drift hot (125 °C, 1.14 V), code 7, band 1, 0.575 V
+     - -41 ppm
+     - -60 to +81 ppm
+   * - drift cold (-40 °C, 1.26 V), code 9, band 1, 0.575 V
+     - -227 ppm
+     - -32 to +76 ppm
 
-In the long tt run, read in 10 ns windows with the filter still bypassed, the frequency lay 243, 130, 61 and 16 ppm above the long run's window at 60, 70, 80 and 90 ns, and the amplitude was within 0.2% from 40 ns on. A settle of 80 ns is the shortest that keeps the frequency within 100 ppm, the tolerance of the full-deck check. The start-up stress points only need their amplitude, which at the start-up code (tt, code 14, without the hold) was within 0.25% of its settled value 40 ns after the kick, so they settle for 40 ns.
+After the engage every run moves by up to about 130 ppm over the next 170 ns, because the engage itself steps vgate by about 2 mV, which the filter then holds. The 92 ns points read 41 to 227 ppm above the aided ones, which is the gate tail they had not finished. Amplitudes agree within 0.2%.
 
 Stopped points
 --------------
@@ -79,9 +98,9 @@ The class-C code is read at every tuning point. The start-up code runs at bands 
 Full-deck check
 ---------------
 
-At every corner the bench runs band 0 at vtune 0.85 V and the class-C code once more with the whole ``gate_bias`` cell and its ladder bits in place of the equivalent, with the same timing and hold, and compares it with the same tuning point on the equivalent. The bench fails when the frequencies differ by more than 100 ppm or the amplitudes by more than 2%, or when either point is not held. It prints the differences as ``full_deck_ppm`` and ``full_deck_amplitude_pct``.
+At every corner the bench runs band 0 at vtune 0.85 V and the class-C code once more with the whole ``gate_bias`` cell and its ladder bits in place of the equivalent and the reduced output stage, with the same timing, hold and aids, and compares it with the same tuning point on the equivalent. The bench fails when the frequencies differ by more than 100 ppm or the amplitudes by more than 2%, or when either point is not held. It prints the differences as ``full_deck_ppm`` and ``full_deck_amplitude_pct``.
 
-Without the hold the two decks did not agree within a short point. The whole cell's buffer rang back past its level after the kick, while the equivalent recovered smoothly, so at tt a 60 ns point read 276 ppm apart on the two decks, and their readings with the filter still bypassed were 54 ppm apart only 120 ns after the kick. With the hold the 80 ns points read 13 ppm apart.
+Without the hold the two decks did not agree within a short point. The whole cell's buffer rang back past its level after the kick, while the equivalent recovered smoothly, so at tt a 60 ns point read 276 ppm apart on the two decks, and their readings with the filter still bypassed were 54 ppm apart only 120 ns after the kick. With the hold the 80 ns points read 13 ppm apart. With the reduced output stage, the aids and the 42 ns points the ``signoff sim`` runs of the vco bench read 15.8, -1.4 and 19.3 ppm apart at tt, ss and ff (the .ci/run on 1253154 read 14.0, -5.2 and 39.9 with 92 ns points).
 
 Class-C code
 ------------
