@@ -112,4 +112,39 @@ The pump bench's band search also starts in the middle of the bands (pump notes)
      - 52.6
      - 38.9
 
-The ``signoff sim`` runs shared the machine with two to five other bench runs, fewer than CI's eight, so part of the difference is load. The loop bench's settling run, which the cuts do not touch, took 1051 s of ngspice there against 1720 s in the CI run. Every row of these benches kept its verdict at tt. The figures moved by the gate tail that the aids remove: the search at the drift bench's cold end now takes band 0 instead of band 1 for 3.36 GHz, and the range at tt reads 3.037 to 3.425 GHz instead of 3.038 to 3.426. The ``vco_noise``, ``divider`` and ``loop`` runs other than its VCO points are not cut yet.
+The .ci/run on 8ddc352, with these cuts and nothing else on the machine, took 3609 s. Its signoff run took 59.7 minutes, and its 30 timed bench runs took 433.2 CPU-minutes.
+
+.. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on 8ddc352
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+     - Wall minutes
+   * - ``vco``
+     - 18.5, 17.2, 18.8
+     - 14.4, 13.5, 14.5
+   * - ``vco_noise``
+     - 5.3, 5.2, 5.1
+     - 8.2, 8.2, 11.4
+   * - ``vco_startup``
+     - 12.2, 11.5, 11.4
+     - 15.3, 11.6, 13.1
+   * - ``vco_drift``
+     - 31.7, 36.5, 37.2
+     - 18.8, 16.8, 15.5
+   * - ``divider``
+     - 10.2, 8.9, 9.7
+     - 9.9, 8.2, 8.6
+   * - ``pfd_cp``
+     - 2.8, 3.0, 2.6 (1.5 to 1.6 a mismatch sample)
+     - 4.5, 4.4, 3.8
+   * - ``model``
+     - 16.0, 13.6, 17.6
+     - 19.3, 17.2, 19.7
+   * - ``loop``
+     - 43.6, 42.4, 43.1
+     - 44.1, 42.4, 42.4
+
+The loop bench is now the largest. Its ten-cycle run took 1343 to 1454 s and its settling run 2045 to 2084 s of wall time in that CI run, against 748 and 1051 s in the ``signoff sim`` run at tt, so both lose about half their speed to the load of eight bench runs at once. Its VCO points took 310 to 402 CPU-seconds.
+
+The ``signoff sim`` runs shared the machine with two to five other bench runs, fewer than CI's eight, so part of the difference in the table before is load. The loop bench's settling run, which the cuts do not touch, took 1051 s of ngspice there against 1720 s in the CI run. Every row of these benches kept its verdict at tt. The figures moved by the gate tail that the aids remove: the search at the drift bench's cold end now takes band 0 instead of band 1 for 3.36 GHz, and the range at tt reads 3.037 to 3.425 GHz instead of 3.038 to 3.426. The ``vco_noise``, ``divider`` and ``loop`` runs other than its VCO points are not cut yet.

@@ -16,43 +16,43 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, stress rows at the kit models' 1.6 V and 3.0 V, and a lower varactor section and bank bias in the core, with small cmims on the bank nodes, so that no thin-oxide pair passes 1.6 V at the ff start-up swing. The figures below come from `.ci/run` on 1253154 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, stress rows at the kit models' 1.6 V and 3.0 V, and a lower varactor section and bank bias in the core, with small cmims on the bank nodes, so that no thin-oxide pair passes 1.6 V at the ff start-up swing. Each class-C VCO point is now 42 ns long: settle aids bring the pair's gates and the varactor bias string to their final levels in 20 ns, and the point runs the output stage of `gate_bias` without the start-path devices that keep still at a class-C code (design notes, VCO tuning bench, sections Ladder equivalent and Settle aids). The figures below come from `.ci/run` on 8ddc352 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.038 | 2.978 | 3.114 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.426 | 3.392 | 3.476 | `vco` |
+| VCO range low, GHz | ≤ 3.20 | 3.037 | 2.978 | 3.114 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.425 | 3.392 | 3.475 | `vco` |
 | Band overlap, % | ≥ 30 | 67.3 | 65.2 | 68.6 | `vco` |
 | Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
 | Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.835 | `vco` |
 | Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.3 | -112.8 | `vco_noise` |
 | VCO core power at the class-C code, mW | ≤ 3 | 3.13 | 2.74 | 3.32 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 39.6 | 35.2 | 44.6 | `vco_startup` |
+| Class-C current cut, % | ≥ 35 | 39.5 | 35.2 | 44.6 | `vco_startup` |
 | Class-C amplitude, V diff peak | ≥ 0.6 | 2.06 | 1.77 | 2.25 | `vco_startup` |
 | Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
 | Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
 | Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.435 | 0.443 | 0.428 | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.649 | 0.775 | 0.591 | `vco_drift` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.432 | 0.443 | 0.429 | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.652 | 0.780 | 0.590 | `vco_drift` |
 | Drift: cases with amp_ok lost (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
 | Reference spur, dBc | ≤ -42 | -59.6 | -63.1 | -56.9 | `pfd_cp` |
-| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -60.0 to -59.6 | | | `pfd_cp` |
-| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.75 | 1.24 | `model` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.9 to -59.6 | | | `pfd_cp` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.76 | 1.24 | `model` |
 | Cold-start lock time, µs (model) | ≤ 20 | 18.4 | 19.7 | 17.6 | `model` |
-| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.00, 1.19 | 1.03, 1.25 | 0.99, 1.10 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.10 | 0.94 | 1.27 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.9 | -66.3 | `model` |
-| Settling, ppm | ≤ 50 | 5.0 | 8.8 | 7.2 | `loop` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.02, 1.19 | 1.03, 1.25 | 0.99, 1.11 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.08 | 0.94 | 1.27 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.8 | -66.2 | `model` |
+| Settling, ppm | ≤ 50 | 6.9 | 6.4 | 6.4 | `loop` |
 | Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 35.8 | 28.9 | 32.7 | `loop` |
-| Model against settling run, % | ≤ 20 | 11.8 | 13.9 | 9.6 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 35.8 | 28.9 | 33.9 | `loop` |
+| Model against settling run, % | ≤ 20 | 11.7 | 14.0 | 10.2 | `loop` |
 | Total power in lock, mW | ≤ 50 | 7.64 | 6.97 | 8.35 | `loop` |
 | clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
 
 The settling run lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of 3 at tt and 2 at ss and ff. The section and bank bias answer the CI run on 2d71896, where a varactor's gate-bulk reached 1.655 V at ff (design notes; VCO notes, section Section bias at the start-up swing). The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
 
-That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 5723 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 94.9 minutes and its 30 timed bench runs 726.8 CPU-minutes, above the 440 CPU-minutes that this part aimed at. A corner took: `vco` 34.6 to 38.0, `vco_noise` 4.5 to 5.1, `vco_startup` 14.0 to 17.1, `vco_drift` 61.5 to 69.0, `divider` 7.8 to 9.0, `pfd_cp` 6.2 to 7.4 (5.6 to 7.3 a mismatch sample), `model` 34.4 to 47.5 and `loop` 50.2 to 52.6 CPU-minutes. The logic and the flow printed no time. Nothing else ran on the machine. The 402-CPU-minute run of the third version is in the table below.
+That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3609 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 59.7 minutes and its 30 timed bench runs 433.2 CPU-minutes, within the 440 CPU-minutes that this part aimed at and above the plan's 180. A corner took: `vco` 17.2 to 18.8, `vco_noise` 5.1 to 5.3, `vco_startup` 11.4 to 12.2, `vco_drift` 31.7 to 37.2, `divider` 8.9 to 10.2, `pfd_cp` 2.6 to 3.0 (1.5 to 1.6 a mismatch sample), `model` 13.6 to 17.6 and `loop` 42.4 to 43.6 CPU-minutes. The longest single runs were the three `loop` runs, 42.4 to 44.1 minutes of wall time. The logic and the flow printed no time. Nothing else ran on the machine. The .ci/run on 1253154, before the VCO points were cut, took 5723 s and 726.8 CPU-minutes (design notes, section Sign-off cost before cutting). The 402-CPU-minute run of the third version is in the table below.
 
 The table below is of the third version (CI run on e744af6) and is kept for comparison.
 
