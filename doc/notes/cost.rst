@@ -77,6 +77,8 @@ A class-C hold point of the drift bench (tt, cold end, band 1, code 9, 92 ns) to
 
 So most of a point is its periphery, and most of that is needed where it is. The numerical settings gave little. A 6 ps step limit took 5% off and moved the frequency by -69 ppm, because the steps are mostly shorter than the limit already. A 10 ps limit stopped on a collapsed step at the kick. trtol 14 took 14% off and moved the frequency by -207 ppm, and reltol 2e-3 took 18% off and moved it by -244 ppm. None of them was taken.
 
+Two simpler ways to shorten the settle also fell short, in scratch runs of the cold hold point of the drift bench at tt against its window at 200 ns. With both gates preset 12 or 18 mV above vgate in the operating point, a window ending at 40 ns still read 609 or 329 ppm high. A switch from vgate to each gate until 20 ns stopped the oscillation at 1 kohm, and at 3 kohm it cut the amplitude by 6% and left 394 ppm at 40 ns. The settle aids below replace both.
+
 First cuts
 ----------
 
