@@ -2,7 +2,6 @@
 """Loop bench"""
 
 import os
-import re
 import subprocess
 import sys
 import time
@@ -16,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import agreement  # noqa: E402
 import loop_lib as lib  # noqa: E402
+import vco_point  # noqa: E402
 from corner import CONTROL_LINES, STDCELLS, Corner, MeasureError, print_figure, report_time  # noqa: E402
 
 BEHAV = ROOT / "spice" / "behav_vco_div.spice"
@@ -391,18 +391,7 @@ def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad", free=FREE_LAD
 
     Nets in free get no nodeset.
     """
-    values = {}
-    for line in text.splitlines():
-        match = re.match(rf"\s*{prefix}\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", line, re.I)
-        if not match:
-            continue
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise MeasureError(f"ladder op gives {match.group(2)!r} for {match.group(1)}") from None
-        if not np.isfinite(value):
-            raise MeasureError(f"ladder op gives {value} for {match.group(1)}")
-        values[match.group(1).lower()] = value
+    values = vco_point.parse_levels(text, prefix, "ladder op")
     if "vbuf" not in values:
         raise MeasureError("ladder op lists no vbuf of the gate bias")
     pairs = [f"v({instance}.{net})={value:.6g}" for net, value in sorted(values.items()) if net not in free]

@@ -201,24 +201,30 @@ def split_text(split):
     return "\n".join(lines)
 
 
-def read_levels(path, instance="xgate"):
-    """Net voltages of one instance from a 'print all' listing of an operating point."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"missing {path}")
+def parse_levels(text, instance, source):
+    """Net voltages of one instance from the text of a 'print all' listing of an operating point."""
     levels = {}
     pattern = re.compile(rf"\s*{instance}\.([a-z0-9_]+)\s*=\s*(\S+)\s*$", re.I)
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = pattern.match(line)
         if not match:
             continue
         try:
             value = float(match.group(2))
         except ValueError:
-            raise MeasureError(f"{path}: {match.group(1)} reads {match.group(2)!r}") from None
+            raise MeasureError(f"{source}: {match.group(1)} reads {match.group(2)!r}") from None
         if not np.isfinite(value):
-            raise MeasureError(f"{path}: {match.group(1)} is {value}")
+            raise MeasureError(f"{source}: {match.group(1)} is {value}")
         levels[match.group(1).lower()] = value
+    return levels
+
+
+def read_levels(path, instance="xgate"):
+    """Net voltages of one instance from a 'print all' listing file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"missing {path}")
+    levels = parse_levels(path.read_text(errors="replace"), instance, path)
     if not levels:
         raise MeasureError(f"{path} lists no net of {instance}")
     return levels
@@ -255,7 +261,7 @@ def quiet_cell(split, code, levels, tolerance=STILL_TOLERANCE):
         raise MeasureError(f"no operating point for {', '.join(missing)}")
     still = {net for net in inner if abs(high[net] - low[net]) <= tolerance}
     kept = [(line, used) for line, used in devices if not used <= still | STILL_PORTS]
-    held = sorted(set().union(*(used for _, used in kept)) & still) if kept else []
+    held = sorted(set().union(*(used for _, used in kept)) & still)
     lines = [f".subckt {QUIET_CELL.format(code=code)} {' '.join(ports)}", *shared, *(line for line, _ in kept)]
     lines += [f"vstill_{net} {net} vss {high[net]:.6g}" for net in held]
     lines += [f".ends {QUIET_CELL.format(code=code)}", ""]
