@@ -49,7 +49,7 @@ The third version's open rows were taken up with a pumped rail for the start-up 
 - Offset node behind megohms. Cause: the first build of the temperature offset joined ``tap7`` to the replica through 7.7 MΩ with 2.2 MΩ to vss, so the strings' current difference, the PTAT current's error and the PTAT cell's flicker noise all reached every tap through about 1.5 MΩ. In the CI run on ba0a935 the ``pfd_cp`` bench's mismatch sample 3 gave no value and the jitter read 2.08 to 2.97 ps against 2 ps. ``signoff sim`` on the same commit showed why: in sample 3 the code-11 tap was 0.21 V low and its VCO point did not start, and at ff 2.71 ps of the 2.97 ps was the VCO's, from vgate noise of 3.7 µV/√Hz at 10 kHz. Fix: a five-transistor buffer drives ``tap7`` from the offset node, the PTAT cell is larger, and the vgate filter's resistor is nine times longer (startup notes, section Offset buffer). The ``pfd_cp`` mismatch samples then held, with the code-11 tap within 0.825 to 0.867 V (``signoff sim`` at tt, six samples).
 - Thin-oxide stress at the ff start-up swing. Cause: at the start-up code the pair is voltage-limited, so the drains swing from about 0 to 2.76 V at ff whatever the start level. Section A's varactor gate, biased at 0.754 of vdd, reached 1.655 V gate-bulk against 1.6 V in the .ci/run on 2d71896. Once that bias was lowered, the off bank-2 switch's drain-bulk was next at 1.632 V (``signoff sim`` of ``vco`` at ff). Meeting the row through the start level would have needed about 0.9 V at ff and left the class-C cut near 27%. Fix: the section bias string puts sections C, A and B at 0.925, 0.66 and 0.59 of vdd and the bank bias at 0.33 of vdd. cmims of 3.6 and 2.1 fF to vss on the bank-2 and bank-1 nodes take about 3% of the swing off them (VCO notes, section Section bias at the start-up swing). A 2.5 fF trim across the tank, tried to put the bands back, left the top of band 0 low and the drift bench's highest lock vtune at ss at 0.847 V against 0.85 V, and was taken out. ``signoff sim`` of ``vco`` at ff with the trim still in read 1.578 V (section A's gate-bulk), and on the final core at ss 1.458 V with a range of 2.978 to 3.392 GHz; ``vco_drift`` on the final core read lock vtunes of 0.443 to 0.775 V at ss and 0.435 to 0.649 V at tt (schematic). The .ci/run figures are in the README.
 - Settling run too short at ss. Cause: in the CI run on ba0a935 the settling run at ss held 65.6 ppm over the last microsecond of its 6 µs, against 50 ppm. ``signoff sim`` at ss on the same commit gave the same figure: the run started 6514 ppm from the lock point (band 1, class-C code 13, lock at 0.616 V against the 0.543 V preset), vtune was within 1 mV of its end from about 3 µs, and the R1 C1 tail was still falling at 6 µs. Fix: the run lasts 8 µs, as the specification's settling run runs until its error has settled.
-- Sign-off over its CPU bound. Cause: the .ci/run on 1253154 took 726.8 CPU-minutes against 440, because every class-C VCO point settled for 80 ns and carried the whole output stage of ``gate_bias``, and the pair's gates were still relaxing with about 27 ns when the point engaged, so the points also read 41 to 227 ppm high. Fix: settle aids on the gates and the varactor bias string until 20 ns, a 30 ns settle, and the output stage without its still devices at class-C codes (VCO tuning bench notes, sections Ladder equivalent and Settle aids). The .ci/run on 8ddc352 took 433.2 CPU-minutes.
+- Sign-off over its CPU bound. Cause: the .ci/run on 1253154 took 726.8 CPU-minutes against 440, because every class-C VCO point settled for 80 ns and carried the whole output stage of ``gate_bias``, and the pair's gates were still relaxing with about 27 ns when the point engaged, so the points also read 41 to 227 ppm high. Fix: settle aids on the gates and the varactor bias string until 20 ns, a 30 ns settle, and the output stage without its still devices at class-C codes (VCO tuning bench notes, sections Ladder equivalent and Settle aids). The .ci/run on 8ddc352 took 433.2 CPU-minutes, and a second run of the same benches on 47f1f1a 453.8, so the bound is still not met with margin.
 - Full-deck check at its limit with the aids. Cause: with the vbuf hold released at 10 ns, while the gate servo still ran, the whole cell's buffer carried the gate feeds' current unlike its Thevenin equivalent, and the check at ff read 99.3 ppm against 100 ppm (``signoff sim`` of the vco bench). Fix: the hold lasts until the aids are off at 22 ns, and the check read 15.8, -1.4 and 19.3 ppm at tt, ss and ff in the .ci/run on 8ddc352.
 
 Loop at every corner

@@ -114,7 +114,7 @@ The pump bench's band search also starts in the middle of the bands (pump notes)
      - 52.6
      - 38.9
 
-The .ci/run on 8ddc352, with these cuts and nothing else on the machine, took 3609 s. Its signoff run took 59.7 minutes, and its 30 timed bench runs took 433.2 CPU-minutes.
+The .ci/run on 8ddc352, with these cuts and nothing else on the machine, took 3609 s. Its signoff run took 59.7 minutes, and its 30 timed bench runs took 433.2 CPU-minutes. A second .ci/run, on 47f1f1a, ran the same benches and gave the same figures, but took 3725 s and 453.8 CPU-minutes (loop 45.1 to 47.2, vco_drift 32.5 to 36.7, model 14.9 to 18.6, divider 9.9 to 11.9, pfd_cp 3.4 to 3.8 a corner), so the same work varies by about 5% between runs on this machine, and the 440 CPU-minutes of the class-C part are not met with margin.
 
 .. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on 8ddc352
    :header-rows: 1

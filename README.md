@@ -52,7 +52,7 @@ This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`),
 
 The settling run lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of 3 at tt and 2 at ss and ff. The section and bank bias answer the CI run on 2d71896, where a varactor's gate-bulk reached 1.655 V at ff (design notes; VCO notes, section Section bias at the start-up swing). The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
 
-That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3609 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 59.7 minutes and its 30 timed bench runs 433.2 CPU-minutes, within the 440 CPU-minutes that this part aimed at and above the plan's 180. On a machine of 2 cores that would take about 217 minutes of wall time (an estimate from the CPU-minutes, not a run), beyond CI's 120 minutes. A corner took: `vco` 17.2 to 18.8, `vco_noise` 5.1 to 5.3, `vco_startup` 11.4 to 12.2, `vco_drift` 31.7 to 37.2, `divider` 8.9 to 10.2, `pfd_cp` 2.6 to 3.0 (1.5 to 1.6 a mismatch sample), `model` 13.6 to 17.6 and `loop` 42.4 to 43.6 CPU-minutes. The longest single runs were the three `loop` runs, 42.4 to 44.1 minutes of wall time. The logic and the flow printed no time. Nothing else ran on the machine. The .ci/run on 1253154, before the VCO points were cut, took 5723 s and 726.8 CPU-minutes (design notes, section Sign-off cost before cutting). The 402-CPU-minute run of the third version is in the table below.
+That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3609 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 59.7 minutes and its 30 timed bench runs 433.2 CPU-minutes, within the 440 CPU-minutes that this part aimed at and above the plan's 180. A second `.ci/run`, on 47f1f1a in a fresh clone on the same machine, ran the same benches (it changed only how the loop bench parses an operating-point listing, and the docs), gave the same figures to the last digit, and took 3725 s and 453.8 CPU-minutes, so the 440 is not met with any margin and the figure moves by about 5% from run to run. On a machine of 2 cores either would take about 220 minutes of wall time (an estimate from the CPU-minutes, not a run), beyond CI's 120 minutes. A corner took: `vco` 17.2 to 18.8, `vco_noise` 5.1 to 5.3, `vco_startup` 11.4 to 12.2, `vco_drift` 31.7 to 37.2, `divider` 8.9 to 10.2, `pfd_cp` 2.6 to 3.0 (1.5 to 1.6 a mismatch sample), `model` 13.6 to 17.6 and `loop` 42.4 to 43.6 CPU-minutes. The longest single runs were the three `loop` runs, 42.4 to 44.1 minutes of wall time. The logic and the flow printed no time. Nothing else ran on the machine. The .ci/run on 1253154, before the VCO points were cut, took 5723 s and 726.8 CPU-minutes (design notes, section Sign-off cost before cutting). The 402-CPU-minute run of the third version is in the table below.
 
 The table below is of the third version (CI run on e744af6) and is kept for comparison.
 
