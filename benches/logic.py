@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
 RTL = sorted(p for p in (ROOT / "rtl").glob("*.sv"))
 TOP = "jiafrac_ctrl"
+CYCLES_CASE = "cold_start_cycles"
 
 
 def fail(text):
@@ -38,6 +39,19 @@ def parse_reset(text):
     if not match:
         raise ValueError("the reset test printed no result")
     return int(match.group(1))
+
+
+def parse_steps(text):
+    """Measured and expected cycles of each sequencer step that a case logged."""
+    steps = []
+    for line in text.splitlines():
+        if " STEP " not in line:
+            continue
+        match = re.search(r" STEP (\S+) (.+) measured (\d+) control (\d+)$", line)
+        if not match:
+            raise ValueError(f"garbled step line: {line.strip()}")
+        steps.append((match.group(1), match.group(2), int(match.group(3)), int(match.group(4))))
+    return steps
 
 
 def run_cases(work):
@@ -77,6 +91,18 @@ def run_cases(work):
         fail(str(error))
     for name in names:
         print(f"logic: case {name}: {'FAILED' if name in failed else 'passed'}")
+
+    # Print the sequencer's cycles beside the logic's count in model.control
+    log = work / "cocotb_test.log"
+    try:
+        steps = parse_steps(log.read_text())
+    except (OSError, ValueError) as error:
+        fail(f"cannot read the step cycles: {error}")
+    for case, step, measured, expected in steps:
+        print(f"logic: {case}: {step}: {measured} cycles, model.control gives {expected}")
+    if CYCLES_CASE in names and CYCLES_CASE not in failed and not any(case == CYCLES_CASE for case, *_ in steps):
+        print(f"logic: case {CYCLES_CASE}: FAILED, no step cycles in the log")
+        failed.append(CYCLES_CASE)
     return failed
 
 

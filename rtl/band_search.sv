@@ -4,8 +4,8 @@
 
 module band_search #(
     parameter int SETTLE_CYCLES = 16,
-    parameter int HALF_STEP = 51,
-    parameter int ACCEPT = 82
+    parameter int HALF_STEP = 24,
+    parameter int ACCEPT = 71
 ) (
     input  logic        clk,
     input  logic        rst_n,

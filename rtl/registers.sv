@@ -12,7 +12,7 @@ module registers #(
     parameter logic [3:0]  STARTUP_CODE_RESET = 4'd15,
     parameter logic [3:0]  CLASSC_CODE_RESET = 4'd6,
     parameter logic [3:0]  FLOOR_CODE_RESET = 4'd0,
-    parameter logic [3:0]  MARGIN_RESET = 4'd4,
+    parameter logic [3:0]  MARGIN_RESET = 4'd3,
     parameter logic [2:0]  BAND_RESET = 3'd7,
     parameter logic [1:0]  PUMP_SCALE_RESET = 2'd1
 ) (

@@ -58,6 +58,7 @@ module startup_sequencer #(
     logic [3:0]  ladder_code;
     logic [4:0]  margin_code;
     logic [3:0]  walk_code;
+    logic [3:0]  floor_hold_code;
 
     assign loop_closed = state == ACQUIRE || state == LOCKED;
     assign search_run  = state == SEARCH;
@@ -78,9 +79,17 @@ module startup_sequencer #(
     assign margin_code = 5'(ladder_code) + 5'(margin);
 
     // Keep above the last lost code, below the start-up code
-    assign walk_code = margin_code > 5'(startup_code) ? startup_code
-                     : margin_code < 5'(lowest_code)  ? lowest_code
-                     :                                  margin_code[3:0];
+    function automatic logic [3:0] bounded(input logic [4:0] code, input logic [3:0] high, input logic [3:0] low);
+        return code > 5'(high) ? high
+             : code < 5'(low)  ? low
+             :                   code[3:0];
+    endfunction
+
+    assign walk_code = bounded(margin_code, startup_code, lowest_code);
+
+    // A floor that holds counts as a failing code one below it, so that a
+    // stronger part keeps its margin
+    assign floor_hold_code = bounded(margin_code == '0 ? '0 : margin_code - 5'd1, startup_code, lowest_code);
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -148,17 +157,17 @@ module startup_sequencer #(
                             timer <= '0;
                             if (ladder_code > floor_code) begin
                                 ladder_code <= ladder_code - 4'd1;
-                            end else if (ladder_code < lowest_code) begin
-                                // Raising the gate keeps the oscillator running, so
-                                // step straight up and dwell there in DESCEND.
-                                state           <= DESCEND;
-                                calibrated      <= 1'b1;
-                                calibrated_code <= lowest_code;
-                                ladder_code     <= lowest_code;
                             end else begin
                                 calibrated      <= 1'b1;
-                                calibrated_code <= ladder_code;
-                                code_set();
+                                calibrated_code <= floor_hold_code;
+                                if (floor_hold_code == ladder_code) begin
+                                    code_set();
+                                end else begin
+                                    // Raising the gate keeps the oscillator running,
+                                    // so step straight there and dwell in DESCEND.
+                                    state       <= DESCEND;
+                                    ladder_code <= floor_hold_code;
+                                end
                             end
                         end else begin
                             timer <= timer + 11'd1;
@@ -282,14 +291,19 @@ module startup_sequencer #(
     // A class-C oscillator that has stopped needs the start-up bias to start
     // again, so every drop returns the ladder to the start-up code before it
     // comes down to the new code. The start-up code is fed from the pumped
-    // rail, so the ladder holds its code in START until the rail is up.
+    // rail. While boost_en is still high the rail is up and the ladder goes
+    // there at once. Otherwise it holds its code in START until the rail is up.
     task automatic return_to_start();
         timer        <= '0;
         state        <= START;
         vgate_bypass <= 1'b1;
-        boost_en     <= 1'b1;
-        rail_ready   <= 1'b0;
         searched     <= 1'b0;
+        if (boost_en) begin
+            ladder_code <= startup_code;
+        end else begin
+            boost_en   <= 1'b1;
+            rail_ready <= 1'b0;
+        end
     endtask
 
     // Keep the failing code and come down to the class-C code

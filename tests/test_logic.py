@@ -15,7 +15,7 @@ import analog_model as am  # noqa: E402
 import cases  # noqa: E402
 import logic  # noqa: E402
 import mash_model  # noqa: E402
-from model import lock  # noqa: E402
+from model import control  # noqa: E402
 
 CASES = os.path.join(HERE, "cases")
 
@@ -154,46 +154,87 @@ def test_classc_amplitude_zero_at_failing_code():
 
 
 def test_calibrated_code_adds_margin_to_walk_drop():
-    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4) == 8
+    print(f"margin {control.MARGIN} from the RTL")
+    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4) == 4 + control.MARGIN
+    assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4, margin=3) == 7
     assert am.calibrated_code((5, 5, 5, 5, 5, 5, 5, 4), 4, margin=2) == 6
-    assert am.calibrated_code((5,) * 7 + (10,), 4) == 14
-    assert am.calibrated_code((5,) * 7 + (12,), 4) == 15
+    assert am.calibrated_code((5,) * 7 + (10,), 4, margin=3) == 13
+    assert am.calibrated_code((5,) * 7 + (12,), 4, margin=4) == 15
 
 
 def test_calibrated_code_takes_the_walk_on_band_7():
-    # Band 4 fails lower than band 7, so a walk on band 4 would give code 6
-    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0) == 10
-    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, walk_band=4) == 6
+    # Band 4 fails lower than band 7, so a walk on band 4 would give code 5
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, margin=3) == 9
+    assert am.calibrated_code((2, 2, 2, 2, 2, 2, 2, 6), 0, margin=3, walk_band=4) == 5
 
 
 def test_calibrated_code_floor_and_recheck():
-    # Band 7 holds at the floor; band 6 fails at the floor and is raised one code
-    failing = (0, 0, 0, 0, 0, 0, 2, 1)
-    assert am.calibrated_code(failing, 4, floor_code=2) == 2
-    assert am.calibrated_code(failing, 6, floor_code=2) == 3
-    assert am.calibrated_code((-1,) * 8, 4) == 0
+    print("a floor that holds counts as a failing code one below it")
+    # Band 7 holds at floor 2 and gets 1 + 3; band 6 fails at 4 and is raised one code
+    failing = (0, 0, 0, 0, 0, 0, 4, 1)
+    assert am.calibrated_code(failing, 4, floor_code=2, margin=3) == 4
+    assert am.calibrated_code(failing, 6, floor_code=2, margin=3) == 5
+    assert am.calibrated_code((-1,) * 8, 4, floor_code=0, margin=3) == 2
+    assert am.calibrated_code((-1,) * 8, 4, floor_code=0, margin=0) == 0
+    # A floor raised to 3: failing at 2 keeps the margin over it, failing at 3 drops there
+    assert am.calibrated_code((2,) * 8, 4, floor_code=3, margin=3) == 5
+    assert am.calibrated_code((3,) * 8, 4, floor_code=3, margin=3) == 6
     # A chosen band weaker than band 7 either side of the margin
-    assert am.calibrated_code((4, 4, 4, 4, 4, 4, 8, 4), 6) == 9
-    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 6) == 8
+    assert am.calibrated_code((4, 4, 4, 4, 4, 4, 8, 4), 6, margin=4) == 9
+    assert am.calibrated_code((8, 4, 4, 4, 4, 4, 4, 4), 6, margin=4) == 8
 
 
-def test_walk_time_has_one_return():
-    # 14 long dwells down to a drop at floor 2, the rail wait, then 9 short steps to code 6 and a dwell there
-    assert lock.walk_cycles(15, 2) == 14 * 28 + 32 + 9 * 4 + 28
-    assert lock.walk_cycles(15, 4) == 12 * 28 + 32 + 7 * 4 + 28
-    assert lock.walk_cycles(15, 12) == 4 * 28 + 32 + 28
-    times = lock.sequence_times(125e6)
-    assert times["walk"] == pytest.approx(552 * 8e-9 + lock.RETURN_ALLOWANCE_S)
-    assert times["recheck"] == pytest.approx(28 * 8e-9)
+# Step-timed amplitude and measured presets
+
+def test_step_amplitude_drops_after_its_cycles_and_restarts_with_the_rail():
+    rail = [False]
+    amp = am.StepAmplitude(failing_code=(4,) * 8, drop_cycles=26, rail=lambda: rail[0])
+    assert not amp.answer(15, 7)
+    rail[0] = True
+    assert amp.answer(15, 7)
+    assert all(amp.answer(5, 7) for _ in range(40))
+    assert all(amp.answer(4, 7) for _ in range(25))
+    assert not amp.answer(4, 7) and not amp.running
+    assert not amp.answer(14, 7)
+    assert amp.answer(15, 7)
 
 
-def test_walk_time_rejects_floor_above_start():
-    with pytest.raises(ValueError):
-        lock.walk_cycles(4, 14)
-    with pytest.raises(ValueError):
-        lock.walk_cycles(15, 15)
-    with pytest.raises(ValueError):
-        lock.walk_cycles(15, 0, margin=-1)
+def test_step_amplitude_follows_the_band():
+    amp = am.StepAmplitude(failing_code=(2,) * 7 + (4,), drop_cycles=3, rail=lambda: True)
+    amp.answer(15, 7)
+    assert all(amp.answer(4, 6) for _ in range(10))
+    assert [amp.answer(4, 7) for _ in range(3)] == [True, True, False]
+
+
+def test_step_amplitude_drop_defaults_to_the_last_dwell_cycle():
+    print("the sequencer sees the pin two flops later, in the last cycle of its dwell")
+    assert am.StepAmplitude().drop_cycles == control.DWELL_CYCLES - 2
+
+
+def write_presets(tmp_path, lines):
+    path = tmp_path / "presets.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_presets_read_in_band_order(tmp_path):
+    lines = ["# band frequency_hz"] + [f"{band} {3.5e9 - band * 40e6:.6e}" for band in (3, 0, 1, 2, 7, 4, 5, 6)]
+    presets = am.read_presets(write_presets(tmp_path, lines))
+    assert presets[0] == pytest.approx(3.5e9) and presets[7] == pytest.approx(3.22e9)
+    assert am.band_centre(3, presets) == pytest.approx(3.38e9)
+    assert am.nearest_band(3.31e9, presets) == 5
+    assert am.nearest_band(3.31e9) == 3
+    assert am.vco_frequency(2, am.V_HIGH, presets) == pytest.approx(3.42e9 * (1 + am.BAND_WIDTH / 2))
+
+
+def test_presets_missing_repeated_or_garbled_fail(tmp_path):
+    good = [f"{band} {3.5e9 - band * 40e6}" for band in range(8)]
+    for lines in (good[:7], good + ["3 3.3e9"], good[:7] + ["7 fast"], good[:7] + ["8 3.2e9"],
+                  good[:7] + ["7 -3.2e9"], good[:7] + ["7 nan"], good[:7] + ["7 3.2e9 0.575"]):
+        with pytest.raises(ValueError):
+            am.read_presets(write_presets(tmp_path, lines))
+    with pytest.raises(OSError):
+        am.read_presets(tmp_path / "absent.txt")
 
 
 # Core model with transistor timing
@@ -407,6 +448,22 @@ def test_reset_cut_short_fails():
             logic.parse_reset(handle.read())
 
 
+def test_step_cycles_read_from_the_case_log():
+    text = ("  10664.00ns INFO     cocotb.jiafrac_ctrl                STEP cold_start_cycles startup measured 38 "
+            "control 38\n"
+            "  10664.00ns INFO     cocotb.jiafrac_ctrl                cold_start_cycles: pass: startup\n"
+            "  10664.00ns INFO     cocotb.jiafrac_ctrl                STEP cold_start_cycles walk failing -1 "
+            "measured 475 control 476\n")
+    assert logic.parse_steps(text) == [("cold_start_cycles", "startup", 38, 38),
+                                       ("cold_start_cycles", "walk failing -1", 475, 476)]
+    assert logic.parse_steps("no steps\n") == []
+
+
+def test_step_cycles_garbled_fail():
+    with pytest.raises(ValueError):
+        logic.parse_steps("  1.00ns INFO     cocotb.jiafrac_ctrl  STEP cold_start_cycles startup measured x control 38\n")
+
+
 # Release of the preset in the bench
 
 class ReleaseBench:
@@ -483,14 +540,22 @@ def test_divider_ratio_takes_the_last_edge_before():
 
 # Rail wait checks of the bench
 
-def rail_run(wait=32, at_startup=10, boost_start=1, boost_lock=0, boost_descend=1, code=7, start_from=None):
-    """LOCKED at a code, START holding it for wait cycles, then DESCEND and SEARCH."""
-    states = [(cases.LOCKED if start_from is None else start_from, code, boost_lock)] * 5
-    states += [(cases.START, code, boost_start)] * wait + [(cases.START, cases.STARTUP_CODE, boost_start)] * at_startup
-    states += [(cases.DESCEND, cases.STARTUP_CODE - k, boost_descend) for k in range(5)]
-    states += [(cases.SEARCH, 10, 0)] * 5
-    trace = [(cycle, state, 0, 7, ladder, 3.0e9, True, 1, 1, 0, am.V_PRESET, cycle * 8000, boost)
-             for cycle, (state, ladder, boost) in enumerate(states, start=1)]
+def rail_run(wait=32, at_startup=10, boost_start=1, boost_lock=0, boost_descend=1, code=7, start_from=None,
+             amp_ok_at=None):
+    """LOCKED at a code, START holding it for wait cycles, then DESCEND and SEARCH.
+
+    amp_ok is high from cycle amp_ok_at of START on, or from its last three
+    cycles when amp_ok_at is None.
+    """
+    length = wait + at_startup
+    amp_ok_at = length - 3 if amp_ok_at is None else amp_ok_at
+    states = [(cases.LOCKED if start_from is None else start_from, code, boost_lock, 1)] * 5
+    states += [(cases.START, code if k < wait else cases.STARTUP_CODE, boost_start, int(k >= amp_ok_at))
+               for k in range(length)]
+    states += [(cases.DESCEND, cases.STARTUP_CODE - k, boost_descend, 1) for k in range(5)]
+    states += [(cases.SEARCH, 10, 0, 1)] * 5
+    trace = [(cycle, state, 0, 7, ladder, 3.0e9, True, 1, 1, 0, am.V_PRESET, cycle * 8000, boost, amp_ok)
+             for cycle, (state, ladder, boost, amp_ok) in enumerate(states, start=1)]
     return ReleaseBench(trace, [])
 
 
@@ -545,8 +610,42 @@ def test_boost_high_in_lock_fails():
     assert any("(4 cycles wrong, first [(2, 'LOCKED')])" in text for text in bench.misses)
 
 
-def test_rail_wait_without_boost_column_fails():
-    bench = rail_run()
-    bench.trace = [entry[:12] for entry in bench.trace]
-    with pytest.raises(ValueError):
-        cases.rail_waits(bench)
+def test_rail_wait_without_boost_or_amp_ok_column_fails():
+    for columns in (12, 13):
+        bench = rail_run()
+        bench.trace = [entry[:columns] for entry in bench.trace]
+        with pytest.raises(ValueError):
+            cases.rail_waits(bench)
+
+
+def walk_drop_run(wait=0, amp_ok_at=8):
+    """A walk drop with the rail still on: START from WALK with boost_en high before it."""
+    bench = rail_run(wait=wait, at_startup=amp_ok_at + 3 - wait, start_from=cases.WALK, boost_lock=1,
+                     amp_ok_at=amp_ok_at)
+    return bench
+
+
+def test_walk_drop_without_rail_wait_passes():
+    bench = walk_drop_run()
+    waits = cases.check_rail_waits(bench)
+    cases.check_boost(bench)
+    assert bench.misses == []
+    assert [(wait["from"], wait["to_startup"], wait["amp_ok"], wait["length"]) for wait in waits] == \
+        [(cases.WALK, 0, 8, 11)]
+
+
+def test_walk_drop_with_rail_wait_or_late_code_fails():
+    bench = walk_drop_run(wait=32, amp_ok_at=40)
+    cases.check_rail_waits(bench)
+    assert any("start-up code at once" in text for text in bench.misses)
+    bench = walk_drop_run(wait=1)
+    cases.check_rail_waits(bench)
+    assert any("start-up code at once, the rail still up (1)" in text for text in bench.misses)
+
+
+def test_walk_drop_that_ignores_amp_ok_fails():
+    # START ends one cycle late, or one early, against amp_ok
+    for extra in (1, -1):
+        bench = rail_run(wait=0, at_startup=11 + extra, start_from=cases.WALK, boost_lock=1, amp_ok_at=8)
+        cases.check_rail_waits(bench)
+        assert any("no rail wait, START ends 3 cycles after amp_ok" in text for text in bench.misses), extra

@@ -2,8 +2,11 @@
 
 import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
-F_REF = 125e6
+from model import control
+
+F_REF = control.F_REF
 T_REF = 1.0 / F_REF
 
 # VCO bands at the preset voltage: code 0 is the highest, steps of 2 %
@@ -23,9 +26,9 @@ C2 = 3e-12
 # Lock sampler window
 SAMPLER_WINDOW = 2e-9
 
-# Counting with the divider at ratio 8 over 192 reference cycles
-SEARCH_RATIO = 8
-COUNT_WINDOW = 192 * T_REF
+# Counting with the divider at the search ratio over the counter's window
+SEARCH_RATIO = control.SEARCH_RATIO
+COUNT_WINDOW = control.COUNT_WINDOW * T_REF
 
 # Gate bias filter of about 100 kHz, engaged once the class-C code is set
 VGATE_TAU = 1.6e-6
@@ -71,17 +74,41 @@ BUILD_NS = 5.0
 CODE_STEP_HZ = -30e6
 
 
-def band_centre(band):
-    """VCO frequency of a band at the preset voltage."""
+def band_centre(band, presets=None):
+    """VCO frequency of a band at the preset voltage, from presets when given."""
     if not 0 <= band <= 7:
         raise ValueError(f"band {band} outside 0 to 7")
+    if presets is not None:
+        return presets[band]
     return BAND_TOP_HZ * (1.0 - BAND_STEP) ** band
 
 
-def vco_frequency(band, vtune):
+def vco_frequency(band, vtune, presets=None):
     """VCO frequency for a band and control voltage, flat outside the usable range."""
     v = min(max(vtune, V_LOW), V_HIGH)
-    return band_centre(band) * (1.0 + BAND_WIDTH * (v - V_PRESET) / (V_HIGH - V_LOW))
+    return band_centre(band, presets) * (1.0 + BAND_WIDTH * (v - V_PRESET) / (V_HIGH - V_LOW))
+
+
+def read_presets(path):
+    """Band presets from lines of band and frequency in Hz; every band 0 to 7 exactly once."""
+    presets = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        try:
+            band, frequency = int(fields[0]), float(fields[1])
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: expected a band and a frequency, got {line!r}") from None
+        if len(fields) != 2 or not 0 <= band <= 7 or band in presets:
+            raise ValueError(f"{path}:{number}: bad or repeated band in {line!r}")
+        if not (math.isfinite(frequency) and frequency > 0):
+            raise ValueError(f"{path}:{number}: frequency {frequency} is not a positive number")
+        presets[band] = frequency
+    if sorted(presets) != list(range(8)):
+        raise ValueError(f"{path}: bands {sorted(presets)}, 0 to 7 expected")
+    return tuple(presets[band] for band in range(8))
 
 
 def expected_count(frequency):
@@ -89,9 +116,9 @@ def expected_count(frequency):
     return frequency / (2 * SEARCH_RATIO) * COUNT_WINDOW
 
 
-def nearest_band(frequency):
+def nearest_band(frequency, presets=None):
     """Band whose preset frequency lies nearest a target."""
-    return min(range(8), key=lambda b: abs(band_centre(b) - frequency))
+    return min(range(8), key=lambda b: abs(band_centre(b, presets) - frequency))
 
 
 def pfd_error(theta):
@@ -264,6 +291,44 @@ class CoreAmplitude:
         return self.amp_ok
 
 
+@dataclass
+class StepAmplitude:
+    """amp_ok without analog delay, to time the sequencer cycle by cycle.
+
+    The bench calls answer() at each falling edge with the logic's outputs of
+    that cycle. amp_ok falls once the ladder and band have stayed drop_cycles
+    cycles at a code at or below the band's failing code, so that the sequencer sees the drop in
+    the last cycle of the dwell. A stopped tank runs again, with amp_ok, in
+    the first cycle that shows the start-up code with the rail up (rail()
+    gives the sequencer's rail flag).
+    """
+
+    failing_code: tuple = (4,) * 8
+    drop_cycles: int = control.DWELL_CYCLES - control.AMP_OK_SYNC_CYCLES
+    startup_code: int = control.STARTUP_CODE
+    rail: object = None
+    running: bool = False
+    amp_ok: bool = False
+    setting: tuple = None
+    cycles: int = 0
+    start_timer: int = 0
+    gate_code: float = None
+
+    def step(self, ladder, band, bypass=True):
+        return self.amp_ok
+
+    def answer(self, ladder, band):
+        if (ladder, band) != self.setting:
+            self.setting, self.cycles = (ladder, band), 0
+        self.cycles += 1
+        if self.running and ladder <= self.failing_code[band] and self.cycles >= self.drop_cycles:
+            self.running = False
+        elif not self.running and ladder >= self.startup_code and self.rail():
+            self.running = True
+        self.amp_ok = self.running
+        return self.amp_ok
+
+
 def corner_core(corner, **options):
     """Core with transistor timing from a corner's hold runs."""
     try:
@@ -299,16 +364,15 @@ def classc_amplitude(corner, band, code):
     return runs["amplitude_v"][band] + above * AMPLITUDE_PER_CODE_V
 
 
-def calibrated_code(failing_code, band, startup_code=15, floor_code=0, margin=4, walk_band=7):
+def calibrated_code(failing_code, band, startup_code=control.STARTUP_CODE, floor_code=control.FLOOR_CODE,
+                    margin=control.MARGIN, walk_band=control.WALK_BAND):
     """Ladder code the walk should settle on for a core and a chosen band.
 
     failing_code holds the highest code that does not hold in each band. The
-    walk runs on walk_band and the recheck raises the code one step at a time.
+    walk runs on walk_band, where a floor that holds counts as a failing code
+    one below the floor, and the recheck raises the code one step at a time.
     """
-    if failing_code[walk_band] >= floor_code:
-        code = min(failing_code[walk_band] + margin, startup_code)
-    else:
-        code = floor_code
+    code = control.classc_code(failing_code[walk_band], margin, startup_code, floor_code)
     while failing_code[band] >= code:
         code += 1
     return code
@@ -319,6 +383,7 @@ class LoopModel:
     """Phase-domain loop: PFD, pump, filter and VCO, one update a cycle."""
 
     amplitude: AmplitudeModel = field(default_factory=AmplitudeModel)
+    presets: tuple = None
     code_step_hz: float = 0.0
     code_reference: float = 7.0
     f_floor: float = 0.0
@@ -334,7 +399,7 @@ class LoopModel:
     late: bool = False
 
     def vco(self, band):
-        f = vco_frequency(band, self.vtune_mean)
+        f = vco_frequency(band, self.vtune_mean, self.presets)
         if self.code_step_hz and self.amplitude.gate_code is not None:
             f += self.code_step_hz * (self.amplitude.gate_code - self.code_reference)
         return min(max(f, self.f_floor), self.f_ceiling)

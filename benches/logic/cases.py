@@ -2,13 +2,14 @@
 
 import bisect
 import math
+from pathlib import Path
 
 import cocotb
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import FallingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 import analog_model as am
-from model import lock as lock_model
+from model import control
 
 # Register words
 CONTROL, DIVIDER, SEED, LADDER, BAND, PUMP, STATUS, COUNT = range(8)
@@ -22,19 +23,24 @@ BYPASS_STATES = {IDLE, START, WALK, DESCEND, NO_START}
 BOOST_STATES = {IDLE, START, WALK, DESCEND}
 CLOSED_STATES = {ACQUIRE, LOCKED}
 
-# Ladder and band register defaults
-STARTUP_CODE = 15
-CLASSC_CODE = 6
-FLOOR_CODE = 0
-MARGIN = 4
-WALK_BAND = 7
+# Ladder and band register defaults, sequencer timing and search step
+STARTUP_CODE = control.STARTUP_CODE
+CLASSC_CODE = control.parameter("CLASSC_CODE_RESET")
+FLOOR_CODE = control.FLOOR_CODE
+MARGIN = control.MARGIN
+WALK_BAND = control.WALK_BAND
+DWELL_CYCLES = control.DWELL_CYCLES
+BOOST_CYCLES = control.BOOST_CYCLES
+HALF_STEP = control.HALF_STEP
+T_REF_PS = round(1e12 / control.F_REF)
 
-# Reference cycles of the rail wait (BOOST_CYCLES)
-BOOST_CYCLES = 32
+# Cycles from amp_ok at the pin to the sequencer's next state
+AMP_OK_LATENCY = control.AMP_OK_SYNC_CYCLES + 1
 
-# Half a band step of the search in sixteenths of a count (SEARCH_HALF_STEP)
-HALF_STEP = 51
-T_REF_PS = 8000
+# Band presets of the vco bench at tt. The search's half step and acceptance
+# come from their spacing, so every case runs on these bands. A plan of wider
+# steps leaves targets between bands that the search rightly fails.
+PRESETS_TT = Path(__file__).resolve().parents[2] / "tests" / "cases" / "vco_presets_tt.txt"
 
 
 def ladder_word(startup=STARTUP_CODE, classc=CLASSC_CODE, floor=FLOOR_CODE, margin=MARGIN):
@@ -62,10 +68,13 @@ def divider_word(n):
 class Bench:
     """Clocks, analog model and checks around the DUT."""
 
-    def __init__(self, dut, name, amplitude=None, running=False):
+    def __init__(self, dut, name, amplitude=None, running=False, presets=None, fb_delay_ps=T_REF_PS // 2 + 1000):
         self.dut = dut
         self.name = name
-        self.model = am.LoopModel(amplitude=amplitude or am.AmplitudeModel())
+        presets = am.read_presets(PRESETS_TT) if presets is None else presets
+        self.model = am.LoopModel(amplitude=amplitude or am.AmplitudeModel(), presets=presets,
+                                  frequency=am.band_centre(WALK_BAND, presets))
+        self.fb_delay_ps = fb_delay_ps
         self.model.amplitude.running = running
         self.n = 13 + 209715 / 2**20
         self.ref_cycles = 0
@@ -127,18 +136,27 @@ class Bench:
             preset = int(dut.preset.value)
             pump = int(dut.pump_enable.value)
             boost = int(dut.boost_en.value)
+            amp_ok = int(dut.amp_ok.value)
             self.model.step(self.ref_cycles, fb_phase, band, ladder, preset, pump, bypass)
             self.trace.append((self.ref_cycles, state, lock, band, ladder,
                                self.model.frequency, self.model.amplitude.running, bypass,
-                               preset, pump, self.model.vtune, now, boost))
+                               preset, pump, self.model.vtune, now, boost, amp_ok))
             await Timer(T_REF_PS // 2, unit="ps")
             dut.ref_clk.value = 0
+
+            # Let a model without analog delay answer within the cycle
+            if hasattr(self.model.amplitude, "answer"):
+                self.model.amplitude.answer(int(dut.ladder.value), int(dut.band.value))
             dut.amp_ok.value = int(self.model.amplitude.amp_ok)
             dut.early.value = int(self.model.early)
             dut.late.value = int(self.model.late)
 
     async def feedback(self):
-        """Divider output: 2 P VCO periods a cycle, none while the VCO is stopped."""
+        """Divider output: 2 P VCO periods a cycle, none while the VCO is stopped.
+
+        The first edge comes fb_delay_ps after the reference edge at which the
+        tank started, so that a case can set the counter's phase.
+        """
         dut = self.dut
         t_next = None
         while True:
@@ -146,11 +164,11 @@ class Bench:
                 dut.fb_clk.value = 0
                 self.fb_period = None
                 t_next = None
-                await Timer(T_REF_PS, unit="ps")
+                await RisingEdge(dut.ref_clk)
                 continue
             now = get_sim_time(unit="ps")
             if t_next is None:
-                t_next = now + 1000.0
+                t_next = now + self.fb_delay_ps
             await Timer(max(1, round(t_next) - now), unit="ps")
             dut.fb_clk.value = 1
             self.fb_edges += 1
@@ -230,6 +248,25 @@ class Bench:
                            int(self.dut.lock.value), self.model.frequency / 1e9)
 
 
+def search_bands(bench, shift_hz=0.0):
+    """Bands the logic's search can return for the bench's target, the count rounded both ways.
+
+    shift_hz moves every band, as a change of the ladder code does.
+    """
+    n = bench.target / (2 * am.F_REF)
+    outcomes = control.search_outcomes(lambda band: am.band_centre(band, bench.model.presets) + shift_hz,
+                                       control.target_sixteenths(n))
+    return sorted(band for band, fail in outcomes if not fail)
+
+
+def check_band(bench, where=""):
+    """Check the band in use against the search's outcomes; return it."""
+    band = int(bench.dut.band.value)
+    bands = search_bands(bench)
+    bench.check(band in bands, f"{where}band {band} is one that the logic's search returns {bands}")
+    return band
+
+
 async def lock_from_cold(bench, limit_us=20.0):
     """Start from reset and run to lock; return the lock time in microseconds."""
     await bench.start()
@@ -241,14 +278,19 @@ async def lock_from_cold(bench, limit_us=20.0):
     return time_us
 
 
+# Failing code of the default amplitude model, one below its amplitude code 5
+DEFAULT_FAILING = 4
+DEFAULT_CLASSC = control.classc_code(DEFAULT_FAILING)
+
+
 @cocotb.test()
 async def cold_start(dut):
-    """Normal cold start to lock on the nearest band at the class-C code of the walk."""
+    """Normal cold start to lock on the searched band at the class-C code of the walk."""
     bench = Bench(dut, "cold_start")
     await lock_from_cold(bench)
-    expected = am.nearest_band(bench.target)
-    bench.check(int(dut.band.value) == expected, f"band {int(dut.band.value)} is the nearest band {expected}")
-    bench.check(int(dut.ladder.value) == 8, f"ladder at the failing code 4 plus the margin 4 ({int(dut.ladder.value)})")
+    check_band(bench)
+    bench.check(int(dut.ladder.value) == DEFAULT_CLASSC,
+                f"ladder at the failing code {DEFAULT_FAILING} plus the margin {MARGIN} ({int(dut.ladder.value)})")
 
     # Hold lock and settle to 50 ppm
     since = bench.ref_cycles
@@ -259,10 +301,76 @@ async def cold_start(dut):
     status = status_fields(await bench.read(STATUS))
     bench.check(status["state"] == LOCKED and status["lock"] == 1,
                 f"status reads LOCKED with lock ({STATE_NAMES[status['state']]}, {status['lock']})")
-    bench.check((status["failing_seen"], status["failing"], status["classc"], status["bypass"]) == (1, 4, 8, 0),
-                f"status reads failing code 4, class-C code 8, filter engaged ({status})")
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["bypass"])
+                == (1, DEFAULT_FAILING, DEFAULT_CLASSC, 0),
+                f"status reads failing code {DEFAULT_FAILING}, class-C code {DEFAULT_CLASSC}, filter engaged "
+                f"({status})")
     ladder = await bench.read(LADDER)
     bench.check(ladder == ladder_word(), f"LADDER reads its reset values ({ladder:#06x})")
+    bench.finish()
+
+
+def first_entries(bench, since=0):
+    """First traced cycle of each state after since."""
+    first = {}
+    for entry in bench.trace:
+        if entry[0] > since + 1:
+            first.setdefault(entry[1], entry[0])
+    return first
+
+
+def report_cycles(bench, step, measured, expected):
+    """Log a step's measured cycles beside the logic's count and check that they agree."""
+    bench.dut._log.info("STEP %s %s measured %s control %s", bench.name, step, measured, expected)
+    bench.check(measured == expected, f"{step}: {measured} cycles, control gives {expected}")
+
+
+@cocotb.test()
+async def cold_start_cycles(dut):
+    """Cycles of each step of a cold start against the counts of model.control.
+
+    amp_ok answers within the cycle, so that every cycle measured is the logic's own.
+    """
+    amplitude = am.StepAmplitude(failing_code=(DEFAULT_FAILING,) * 8)
+    amplitude.rail = lambda: int(dut.sequencer.rail_ready.value)
+    bench = Bench(dut, "cold_start_cycles", amplitude=amplitude)
+    await bench.start()
+    reached = await bench.run_until({ACQUIRE, BAND_FAIL, NO_START}, round(20e-6 / am.T_REF))
+    bench.check(reached and bench.state() == ACQUIRE, f"cold start reached ACQUIRE ({STATE_NAMES[bench.state()]})")
+    await bench.cycles(2)
+
+    # The trace gives each cycle's state, so a state entered at edge k first shows at k + 1
+    first = first_entries(bench, bench.reset_cycle)
+    missing = {WALK, SEARCH, RECHECK, ACQUIRE} - set(first)
+    bench.check(not missing, f"every step of the cold start traced (missing {names(sorted(missing))})")
+    if not missing:
+        walk, returns = control.walk_cycles(DEFAULT_FAILING)
+        report_cycles(bench, "startup", first[WALK] - 1 - bench.reset_cycle, control.startup_cycles())
+        report_cycles(bench, f"walk failing {DEFAULT_FAILING}", first[SEARCH] - first[WALK], walk)
+        report_cycles(bench, "search", first[RECHECK] - first[SEARCH], control.search_cycles())
+        report_cycles(bench, "recheck", first[ACQUIRE] - first[RECHECK], control.recheck_cycles())
+        starts = [entry for entry in rail_waits(bench, first[WALK]) if entry["from"] == WALK]
+        bench.check(len(starts) == returns, f"{len(starts)} returns to the start-up code, control gives {returns}")
+
+    # Walk again from a restart at other failing codes
+    for failing in (FLOOR_CODE - 1, FLOOR_CODE, STARTUP_CODE - MARGIN + 1):
+        amplitude.failing_code = (failing,) * 8
+        since = bench.ref_cycles
+        await bench.write(CONTROL, RUN | RESTART)
+        reached = await bench.run_until({RECHECK, BAND_FAIL, NO_START}, round(20e-6 / am.T_REF))
+        await bench.cycles(2)
+        first = first_entries(bench, since)
+        if not (reached and bench.state() == RECHECK and {WALK, SEARCH} <= set(first)):
+            bench.check(False, f"failing code {failing}: walk ended in the search ({STATE_NAMES[bench.state()]})")
+            continue
+        walk, returns = control.walk_cycles(failing)
+        report_cycles(bench, f"walk failing {failing}", first[SEARCH] - first[WALK], walk)
+        starts = [entry for entry in rail_waits(bench, first[WALK]) if entry["from"] == WALK]
+        bench.check(len(starts) == returns,
+                    f"failing code {failing}: {len(starts)} returns to the start-up code, control gives {returns}")
+        status = status_fields(await bench.read(STATUS))
+        code = control.classc_code(failing)
+        bench.check(status["classc"] == code, f"failing code {failing}: class-C code {code} ({status['classc']})")
     bench.finish()
 
 
@@ -291,6 +399,76 @@ async def band_fail_below(dut):
     await expect_band_fail(dut, "band_fail_below", 11.8)
 
 
+R43_BAND = 3
+SEARCH_PHASES = 12
+
+
+async def search_from_reset(bench, n, delay_ps):
+    """Reset with the tank stopped and run to the end of the search; return the state, band and cycles.
+
+    The feedback clock's first edge comes delay_ps after the tank starts, and
+    everything else repeats from one reset to the next, so the delay sets the
+    counter's phase. The band is the search's own in its last cycle, because
+    BAND_FAIL shows the BAND register instead.
+    """
+    dut = bench.dut
+    dut.rst_n.value = 0
+    stop_oscillator(bench)
+    bench.fb_delay_ps = delay_ps
+    await bench.cycles(10)
+    dut.rst_n.value = 1
+    since = bench.ref_cycles
+    await bench.set_n(n)
+    await bench.run_until({RECHECK, BAND_FAIL, NO_START}, round(20e-6 / am.T_REF))
+    searched = [entry for entry in bench.trace if entry[0] > since + 1 and entry[1] == SEARCH]
+    band = searched[-1][3] if searched else None
+    return bench.state(), band, bench.ref_cycles - since
+
+
+@cocotb.test()
+async def band_search_tt_presets(dut):
+    """The search on the vco bench's tt presets, over the counter's phase, against control.search_outcomes."""
+    bench = Bench(dut, "band_search_tt_presets")
+    presets = bench.model.presets
+    await bench.start()
+    spacing = min(abs(presets[band] - presets[band + 1]) for band in range(7))
+    count_hz = 16 * control.SIXTEENTH_HZ
+    reach = spacing / 2 + count_hz
+    dut._log.info("band_search_tt_presets: narrowest spacing %.1f MHz, a band must lie within %.1f MHz, "
+                  "half step %d and acceptance %d sixteenths", spacing / 1e6, reach / 1e6,
+                  control.HALF_STEP, control.ACCEPT)
+
+    # Targets at both ends of the range, and beyond either end band
+    targets = [(12.8, SEARCH_PHASES), (13.44, SEARCH_PHASES), (presets[7] * 0.97 / (2 * am.F_REF), 3),
+               (presets[0] * 1.03 / (2 * am.F_REF), 3)]
+    for n, phases in targets:
+        target = 2 * n * am.F_REF
+        outcomes = control.search_outcomes(lambda band: presets[band], control.target_sixteenths(n))
+        must_fail = all(fail for _, fail in outcomes)
+        fb_period_ps = 2 * control.SEARCH_RATIO / target * 1e12
+        found = []
+        for phase in range(phases):
+            state, band, cycles = await search_from_reset(bench, n, T_REF_PS + phase * fb_period_ps / phases)
+            outcome = (band, state == BAND_FAIL)
+            found.append(outcome)
+            where = f"N = {n:.4f} ({target / 1e9:.4f} GHz), phase {phase} of {phases}"
+            bench.check(state in (RECHECK, BAND_FAIL) and outcome in outcomes,
+                        f"{where}: {STATE_NAMES[state]} on band {band} is one of control's outcomes {outcomes}")
+            if must_fail:
+                bench.check(state == BAND_FAIL, f"{where}: ends in BAND_FAIL ({STATE_NAMES[state]})")
+                continue
+            miss = presets[band] - target
+            bench.check(state == RECHECK and abs(miss) <= reach,
+                        f"{where}: band {band} preset {miss / 1e6:+.1f} MHz from the target, within "
+                        f"{reach / 1e6:.1f} MHz ({STATE_NAMES[state]}, {cycles} cycles)")
+            if n == 12.8:
+                bench.check(band != R43_BAND, f"{where}: not band {R43_BAND}, the band of R43 ({band})")
+        dut._log.info("band_search_tt_presets: N = %.4f, outcomes %s, found %s", n, outcomes,
+                      sorted(set(found)))
+        bench.check(len(found) == phases, f"N = {n:.4f}: {len(found)} of {phases} phases searched")
+    bench.finish()
+
+
 @cocotb.test()
 async def band_boundaries(dut):
     """Targets one count either side of each band decision."""
@@ -298,7 +476,7 @@ async def band_boundaries(dut):
     await bench.start()
     for band in range(7):
         # The decision between band and band + 1 lies half a step below its count
-        boundary = am.expected_count(am.band_centre(band)) - HALF_STEP / 16
+        boundary = am.expected_count(am.band_centre(band, bench.model.presets)) - HALF_STEP / 16
         for side, expected in ((+1, band), (-1, band + 1)):
             n = (boundary + side) / 24
             await bench.set_n(n)
@@ -314,7 +492,7 @@ async def band_boundaries(dut):
 async def offset_never_locks(dut, name, ppm):
     """Hold the VCO a fixed offset from the target with the loop closed."""
     bench = Bench(dut, name, running=True)
-    band = am.nearest_band(bench.target)
+    band = am.nearest_band(bench.target, bench.model.presets)
     if ppm > 0:
         bench.model.f_floor = bench.target * (1 + ppm * 1e-6)
     else:
@@ -394,10 +572,10 @@ def check_boost(bench, since=0):
 
 
 def rail_waits(bench, since=0):
-    """Every entry into START after since, with the ladder and boost_en through it."""
+    """Every entry into START after since, with the ladder, boost_en and amp_ok through it."""
     entries = [entry for entry in bench.trace if entry[0] > since]
-    if any(len(entry) < 13 for entry in entries):
-        raise ValueError("trace entries carry no boost_en")
+    if any(len(entry) < 14 for entry in entries):
+        raise ValueError("trace entries carry no boost_en or amp_ok")
     waits = []
     for index in range(1, len(entries)):
         before, entry = entries[index - 1], entries[index]
@@ -409,26 +587,38 @@ def rail_waits(bench, since=0):
                 break
             run.append(later)
         to_startup = next((k for k, item in enumerate(run) if item[4] == STARTUP_CODE), None)
+        amp_ok = next((k for k, item in enumerate(run) if item[13]), None)
         waits.append({"cycle": entry[0], "from": before[1], "code": before[4], "boost_before": before[12],
                       "length": len(run), "complete": run[-1] is not entries[-1],
                       "boost": all(item[12] for item in run), "to_startup": to_startup,
                       "held": all(item[4] == before[4] for item in run[:to_startup or len(run)]),
-                      "running": all(item[6] for item in run)})
+                      "running": all(item[6] for item in run), "amp_ok": amp_ok})
     return waits
 
 
 def check_rail_waits(bench, since=0):
     """boost_en is high through START, and the rail gets its wait before amp_ok is taken.
 
-    After a drop the ladder holds its code for the wait and reaches the
-    start-up code BOOST_CYCLES cycles after the entry into START. After reset
-    or a restart the ladder is already there.
+    A drop with boost_en low holds its code for the wait and reaches the
+    start-up code BOOST_CYCLES cycles after the entry into START. A drop with
+    boost_en still high goes to the start-up code at once and leaves START
+    AMP_OK_LATENCY cycles after amp_ok is back. After reset or a restart the
+    ladder is already there.
     """
     waits = rail_waits(bench, since)
     for wait in waits:
         where = f"START at cycle {wait['cycle']} from {STATE_NAMES[wait['from']]} at code {wait['code']}"
-        expected = 0 if wait["from"] == IDLE else BOOST_CYCLES
         bench.check(wait["boost"], f"{where}: boost_en high throughout")
+        if wait["from"] != IDLE and wait["boost_before"]:
+            bench.check(wait["to_startup"] == 0, f"{where}: start-up code at once, the rail still up "
+                        f"({wait['to_startup']})")
+            if wait["complete"]:
+                expected = None if wait["amp_ok"] is None else wait["amp_ok"] + AMP_OK_LATENCY
+                bench.check(wait["length"] == expected,
+                            f"{where}: no rail wait, START ends {AMP_OK_LATENCY} cycles after amp_ok "
+                            f"({wait['length']} cycles, amp_ok in cycle {wait['amp_ok']})")
+            continue
+        expected = 0 if wait["from"] == IDLE else BOOST_CYCLES
         bench.check(wait["to_startup"] == expected and wait["held"],
                     f"{where}: start-up code reached {expected} cycles in, the code held till then "
                     f"({wait['to_startup']}, held {wait['held']})")
@@ -465,9 +655,8 @@ async def corner_walk(dut, corner):
         await bench.write(CONTROL, RUN | RESTART)
         time_us = await lock_at(bench, 30.0, since)
         bench.check(time_us <= 20.0, f"N = {n}: lock within 20 us ({time_us:.2f} us)")
-        band = am.nearest_band(bench.target)
+        band = check_band(bench, f"N = {n}: ")
         code = am.calibrated_code(failing, band)
-        bench.check(int(dut.band.value) == band, f"N = {n}: band {int(dut.band.value)} is the nearest band {band}")
         bench.check(int(dut.ladder.value) == code, f"N = {n}: ladder at code {code} ({int(dut.ladder.value)})")
         volts = am.classc_amplitude(corner, band, int(dut.ladder.value))
         bench.check(volts >= am.AMP_OK_V, f"N = {n}: model amplitude {volts:.2f} V at the code in use")
@@ -505,30 +694,43 @@ async def walk_ff(dut):
     await corner_walk(dut, "ff")
 
 
+def floor_steps(bench, since=0, floor=FLOOR_CODE):
+    """Ladder codes after the walk reached the floor, in order, repeats merged."""
+    reached = first_cycle(bench, lambda entry: entry[1] == WALK and entry[4] == floor, since)
+    codes = []
+    for entry in bench.trace:
+        if reached and entry[0] >= reached and (not codes or codes[-1] != entry[4]):
+            codes.append(entry[4])
+    return codes
+
+
 @cocotb.test()
 async def walk_floor(dut):
-    """A part that holds at the floor takes the floor as its class-C code."""
+    """A part that holds at the floor counts as failing one code below it and keeps its margin."""
     amplitude = am.AmplitudeModel(hold_code=(0,) * 8, amp_code=(0,) * 8)
     bench = Bench(dut, "walk_floor", amplitude=amplitude)
     await lock_from_cold(bench)
-    bench.check(int(dut.ladder.value) == FLOOR_CODE, f"ladder at the floor {FLOOR_CODE} ({int(dut.ladder.value)})")
-    floor = first_cycle(bench, lambda entry: entry[4] == FLOOR_CODE)
-    bench.check(all(entry[4] == FLOOR_CODE for entry in bench.trace if floor and entry[0] > floor),
-                "ladder stays at the floor once reached")
-    bench.check(DESCEND not in bench.states_seen(), "no return to the start-up code")
+    held = control.classc_code(FLOOR_CODE - 1)
+    bench.check(int(dut.ladder.value) == held,
+                f"ladder at the floor {FLOOR_CODE} minus one plus the margin {MARGIN} ({int(dut.ladder.value)})")
+    steps = floor_steps(bench)
+    bench.check(steps == [FLOOR_CODE, held], f"straight from the floor to code {held}, held there ({steps})")
+    walk = first_cycle(bench, lambda entry: entry[1] == WALK)
+    bench.check(walk is not None and first_cycle(bench, lambda entry: entry[1] == START, walk) is None,
+                "no return to the start-up code")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing_seen"], status["classc"]) == (0, FLOOR_CODE),
-                f"status reads no failing code and class-C code {FLOOR_CODE} ({status})")
+    bench.check((status["failing_seen"], status["classc"]) == (0, held),
+                f"status reads no failing code and class-C code {held} ({status})")
     check_bypass(bench)
     check_boost(bench)
 
-    # Stop the oscillator in lock: the rerun holds at the floor but settles one code above it
+    # Stop the oscillator in lock: the rerun holds at the floor but settles one code above the lost one
     since = bench.ref_cycles
     stop_oscillator(bench)
     lost = await bench.run_until(set(range(16)) - {LOCKED}, 100)
     bench.check(lost and bench.state() == START, f"back to START ({STATE_NAMES[bench.state()]})")
     time_us = await lock_at(bench, 30.0, since)
-    raised = FLOOR_CODE + 1
+    raised = held + 1
     bench.check(time_us <= 20.0, f"relock within 20 us of the loss ({time_us:.2f} us)")
     bench.check(int(dut.ladder.value) == raised, f"ladder at the lost code plus one ({int(dut.ladder.value)})")
     bench.check({WALK, DESCEND} <= bench.states_seen(since), "walk reran, then a dwell at the raised code")
@@ -537,6 +739,40 @@ async def walk_floor(dut):
                 f"status reads no failing code, class-C code {raised} and lowest code {raised} ({status})")
     check_bypass(bench, since)
     check_boost(bench, since)
+    bench.finish()
+
+
+@cocotb.test()
+async def walk_raised_floor(dut):
+    """With a raised floor, a part failing below it keeps its margin over the floor minus one."""
+    floor = 3
+    bench = Bench(dut, "walk_raised_floor")
+    await bench.start()
+    await bench.write(LADDER, ladder_word(floor=floor))
+    for failing in (floor - 1, floor, floor - 2):
+        # The tank stops one code below its hold code, and amp_ok with it
+        bench.model.amplitude.hold_code = (failing + 1,) * 8
+        bench.model.amplitude.amp_code = (failing + 1,) * 8
+        since = bench.ref_cycles
+        await bench.write(CONTROL, RUN | RESTART)
+        time_us = await lock_at(bench, 30.0, since)
+        expected = control.classc_code(failing, floor=floor)
+        where = f"floor {floor}, failing code {failing}"
+        bench.check(int(dut.ladder.value) == expected, f"{where}: ladder at code {expected} ({int(dut.ladder.value)}, "
+                    f"{time_us:.2f} us)")
+        status = status_fields(await bench.read(STATUS))
+        dropped = failing >= floor
+        walked = (int(dropped), failing if dropped else 0, expected, 0)
+        bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"]) == walked,
+                    f"{where}: status reads seen, failing, class-C code and raises {walked} ({status})")
+        lowest = min(entry[4] for entry in bench.trace if entry[0] > since + 1 and entry[1] == WALK)
+        bench.check(lowest == max(failing, floor), f"{where}: walk down to code {max(failing, floor)} ({lowest})")
+        if not dropped:
+            steps = floor_steps(bench, since, floor)
+            bench.check(steps == [floor, expected], f"{where}: straight from the floor to code {expected} ({steps})")
+        check_bypass(bench, since)
+        check_boost(bench, since)
+        check_rail_waits(bench, since)
     bench.finish()
 
 
@@ -566,7 +802,9 @@ async def amplitude_lost(dut, name, state):
     bench.check({START, WALK, DESCEND, SEARCH, RECHECK} <= seen,
                 f"start-up, walk, search and recheck rerun ({sorted(STATE_NAMES[s] for s in seen)})")
     bench.check(time_us <= 20.0, f"relock within 20 us of the loss ({time_us:.2f} us)")
-    bench.check(int(dut.ladder.value) == 12, f"ladder at the new failing code 8 plus 4 ({int(dut.ladder.value)})")
+    relock = control.classc_code(8)
+    bench.check(int(dut.ladder.value) == relock,
+                f"ladder at the new failing code 8 plus {MARGIN} ({int(dut.ladder.value)})")
     bench.check(int(dut.ladder.value) > lost_code,
                 f"relock code {int(dut.ladder.value)} above the lost code {lost_code}")
     check_returned(bench, 8, first_cycle(bench, lambda entry: entry[1] == WALK, since))
@@ -574,8 +812,8 @@ async def amplitude_lost(dut, name, state):
     check_boost(bench, since)
     status = status_fields(await bench.read(STATUS))
     bench.check((status["failing_seen"], status["failing"], status["classc"], status["lowest"])
-                == (1, 8, 12, lost_code + 1),
-                f"status reads failing code 8, class-C code 12 and lowest code {lost_code + 1} ({status})")
+                == (1, 8, relock, lost_code + 1),
+                f"status reads failing code 8, class-C code {relock} and lowest code {lost_code + 1} ({status})")
     check_release(bench, math.floor(bench.n))
     bench.finish()
 
@@ -614,14 +852,20 @@ async def amp_lost_at_startup_code(dut):
     bench.finish()
 
 
+def band_7_n(bench):
+    """N whose target lies on band 7's preset, which the search meets only in its check count."""
+    return am.band_centre(7, bench.model.presets) / (2 * am.F_REF)
+
+
 async def amplitude_case(dut, name, n, amplitude, expected_ladder):
+    """Cold start to lock at N (on band 7's preset when None)."""
     bench = Bench(dut, name, amplitude=amplitude)
+    n = band_7_n(bench) if n is None else n
     bench.n = n
     await bench.start()
     await bench.set_n(n)
     time_us = await lock_at(bench, 40.0, bench.reset_cycle)
-    expected_band = am.nearest_band(bench.target)
-    bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
+    check_band(bench)
     bench.check(int(dut.ladder.value) == expected_ladder,
                 f"ladder at code {expected_ladder} ({int(dut.ladder.value)}, {time_us:.2f} us)")
     check_bypass(bench)
@@ -638,15 +882,18 @@ def drops(bench, since=0):
 @cocotb.test()
 async def amp_drop_after_search(dut):
     """amp_ok falls slowly on the chosen band, after the recheck has passed."""
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 8, 8, 8), fall_cycles=400)
-    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, 8)
+    # The walk stops the tank at code 3, and bands 5 to 7 need one code above its class-C code
+    walked = control.classc_code(3)
+    amplitude = am.AmplitudeModel(amp_code=(5,) * 5 + (walked + 1,) * 3, fall_cycles=400)
+    bench = await amplitude_case(dut, "amp_drop_after_search", 12.8, amplitude, walked + 1)
     found = drops(bench)
-    bench.check([code for _, code in found] == [3, 7, 3] and found[0][0] == WALK == found[2][0]
+    bench.check([code for _, code in found] == [3, walked, 3] and found[0][0] == WALK == found[2][0]
                 and found[1][0] in (ACQUIRE, LOCKED),
-                f"walk drop at code 3, loss in the closed loop at code 7, one rerun ({found})")
+                f"walk drop at code 3, loss in the closed loop at code {walked}, one rerun ({found})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["lowest"]) == (3, 8, 8),
-                f"status reads failing code 3 and class-C code 8, raised to the lowest code 8 ({status})")
+    bench.check((status["failing"], status["classc"], status["lowest"]) == (3, walked + 1, walked + 1),
+                f"status reads failing code 3 and class-C code {walked + 1}, raised to the lowest code "
+                f"{walked + 1} ({status})")
     bench.finish()
 
 
@@ -654,22 +901,23 @@ async def amp_drop_after_search(dut):
 async def amp_drop_in_search(dut):
     """The lowest band weakens after the walk: amp_ok falls at once there, met only in the last count."""
     bench = Bench(dut, "amp_drop_in_search")
-    bench.n = 12.18
+    bench.n = band_7_n(bench)
     await bench.start()
     await bench.set_n(bench.n)
 
-    # Weaken band 7 once the walk on it is over
+    # Weaken band 7 once the walk on it is over, to one code above the class-C code
     searched = await bench.run_until({SEARCH}, round(10e-6 / am.T_REF))
     bench.check(searched, "walk ended in the band search")
-    bench.model.amplitude.amp_code = (5,) * 7 + (9,)
+    bench.model.amplitude.amp_code = (5,) * 7 + (DEFAULT_CLASSC + 1,)
     time_us = await lock_at(bench, 40.0, bench.reset_cycle)
-    expected_band = am.nearest_band(bench.target)
-    bench.check(int(dut.band.value) == expected_band, f"band {int(dut.band.value)} is the nearest band {expected_band}")
-    bench.check(int(dut.ladder.value) == 9, f"ladder at code 9 ({int(dut.ladder.value)}, {time_us:.2f} us)")
+    check_band(bench)
+    bench.check(int(dut.ladder.value) == DEFAULT_CLASSC + 1,
+                f"ladder at code {DEFAULT_CLASSC + 1} ({int(dut.ladder.value)}, {time_us:.2f} us)")
     check_bypass(bench)
     check_boost(bench)
     found = drops(bench)
-    bench.check(found == [(WALK, 4), (SEARCH, 8)], f"walk drop at code 4, then a drop in SEARCH at code 8 ({found})")
+    bench.check(found == [(WALK, DEFAULT_FAILING), (SEARCH, DEFAULT_CLASSC)],
+                f"walk drop at code {DEFAULT_FAILING}, then a drop in SEARCH at code {DEFAULT_CLASSC} ({found})")
     after = first_cycle(bench, lambda entry: entry[1] == SEARCH)
     bench.check(after is not None and first_cycle(bench, lambda entry: entry[1] == WALK, after) is None,
                 "no second walk after the drop in the search")
@@ -679,18 +927,21 @@ async def amp_drop_in_search(dut):
 @cocotb.test()
 async def amp_drop_in_recheck(dut):
     """amp_ok falls on the lowest band during the recheck: one raise and a second search."""
-    # The check count leaves about 215 cycles on band 7 before the recheck
-    amplitude = am.AmplitudeModel(amp_code=(5, 5, 5, 5, 5, 5, 5, 8), fall_cycles=222)
-    bench = await amplitude_case(dut, "amp_drop_in_recheck", 12.18, amplitude, 8)
+    # The check count leaves about 215 cycles on band 7 before the recheck. The
+    # walk stops the tank at code 3, and band 7 needs one code above its class-C code.
+    walked = control.classc_code(3)
+    amplitude = am.AmplitudeModel(amp_code=(5,) * 7 + (walked + 1,), fall_cycles=222)
+    bench = await amplitude_case(dut, "amp_drop_in_recheck", None, amplitude, walked + 1)
     found = drops(bench)
-    bench.check(found == [(WALK, 3), (RECHECK, 7)], f"walk drop at code 3, then a drop in RECHECK at code 7 ({found})")
+    bench.check(found == [(WALK, 3), (RECHECK, walked)],
+                f"walk drop at code 3, then a drop in RECHECK at code {walked} ({found})")
     recheck = first_cycle(bench, lambda entry: entry[1] == RECHECK)
     again = recheck and first_cycle(bench, lambda entry: entry[1] == SEARCH, recheck)
     bench.check(again is not None and first_cycle(bench, lambda entry: entry[1] == WALK, recheck) is None,
                 "the search runs again after the raise, without a second walk")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (3, 8, 1, 0),
-                f"status reads failing code 3, class-C code 8 after one raise ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (3, walked + 1, 1, 0),
+                f"status reads failing code 3, class-C code {walked + 1} after one raise ({status})")
     bench.finish()
 
 
@@ -698,7 +949,7 @@ async def amp_drop_in_recheck(dut):
 async def classc_stop(dut):
     """The oscillator stops in the walk and needs the start-up bias again."""
     amplitude = am.AmplitudeModel(hold_code=(7,) * 8, amp_code=(7,) * 8)
-    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, 10)
+    bench = await amplitude_case(dut, "classc_stop", 13 + 209715 / 2**20, amplitude, control.classc_code(6))
     counts_ok = all(e[6] for e in bench.trace if e[1] == SEARCH)
     bench.check(counts_ok, "oscillator running through every search count")
     check_returned(bench, 6)
@@ -857,11 +1108,11 @@ async def slow_core_walk(dut, name, corner):
         searched, status, since = await walk_in_band(bench, band)
         bench.check(searched, f"band {band}: walk ended in the band search ({STATE_NAMES[bench.state()]})")
         if true_code >= FLOOR_CODE:
-            expected = (1, true_code, min(true_code + MARGIN, STARTUP_CODE))
+            expected = (1, true_code, control.classc_code(true_code))
             delay = drop_delay(bench, true_code, since)
             timing = f", drop {delay} cycles after the step to it"
         else:
-            expected = (0, 0, FLOOR_CODE)
+            expected = (0, 0, control.classc_code(true_code))
             timing = ""
         found = (status["failing_seen"], status["failing"], status["classc"])
         bench.check(found == expected, f"band {band}: walk records failing code {true_code} and class-C code "
@@ -881,13 +1132,13 @@ async def slow_fade_walk_tt(dut):
     await slow_core_walk(dut, "slow_fade_walk_tt", "tt")
 
 
-def recheck_target(band):
+def recheck_target(band, presets):
     """N whose count lies 1.2 counts on the band side of its decision with the next band up.
 
     One code higher moves every band down by CODE_STEP_HZ, about 2.9 counts,
     which puts the same N on the other side of that decision.
     """
-    boundary = am.expected_count(am.band_centre(band - 1)) - HALF_STEP / 16
+    boundary = am.expected_count(am.band_centre(band - 1, presets)) - HALF_STEP / 16
     return (boundary - 1.2) / 24
 
 
@@ -922,13 +1173,14 @@ async def recheck_raise_searches_again(dut):
     bench.model.code_step_hz = am.CODE_STEP_HZ
     bench.model.code_reference = 4 + MARGIN
     first_band = 6
-    n = recheck_target(first_band)
+    n = recheck_target(first_band, bench.model.presets)
     bench.n = n
     await bench.start()
     await bench.set_n(n)
     heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
-    bench.check(heated == [8] and int(dut.band.value) == first_band,
-                f"first recheck at code 8 on band {first_band} ({heated}, band {int(dut.band.value)})")
+    walked = control.classc_code(4)
+    bench.check(heated == [walked] and int(dut.band.value) == first_band,
+                f"first recheck at code {walked} on band {first_band} ({heated}, band {int(dut.band.value)})")
     time_us = await lock_at(bench, 30.0, bench.reset_cycle)
     await bench.cycles(2)
 
@@ -938,14 +1190,17 @@ async def recheck_raise_searches_again(dut):
                 LOCKED]
     bench.check(sequence == expected, f"states {names(sequence)}")
     found = drops(bench)
-    bench.check(found == [(WALK, 4), (RECHECK, 8)], f"walk drop at code 4, then a drop in RECHECK at code 8 ({found})")
-    raised = am.nearest_band(bench.target - am.CODE_STEP_HZ)
-    bench.check(raised == first_band - 1 and int(dut.band.value) == raised,
-                f"second search picks band {raised}, nearest at code 9 ({int(dut.band.value)})")
-    bench.check(int(dut.ladder.value) == 9, f"ladder at class-C code 8 plus one ({int(dut.ladder.value)})")
+    bench.check(found == [(WALK, 4), (RECHECK, walked)],
+                f"walk drop at code 4, then a drop in RECHECK at code {walked} ({found})")
+    raised = search_bands(bench, am.CODE_STEP_HZ)
+    bench.check(raised == [first_band - 1] and int(dut.band.value) == first_band - 1,
+                f"second search picks band {first_band - 1}, the search's only band at code {walked + 1} "
+                f"({int(dut.band.value)}, {raised})")
+    bench.check(int(dut.ladder.value) == walked + 1,
+                f"ladder at class-C code {walked} plus one ({int(dut.ladder.value)})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (4, 9, 1, 0),
-                f"status reads failing code 4, class-C code 9, one raise ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (4, walked + 1, 1, 0),
+                f"status reads failing code 4, class-C code {walked + 1}, one raise ({status})")
     dut._log.info("recheck_raise_searches_again: locked %.2f us after reset, two searches", time_us)
     check_bypass(bench)
     check_boost(bench)
@@ -960,19 +1215,22 @@ async def recheck_raises_to_ceiling(dut):
     await bench.start()
     heated = await heat_band_in_recheck(bench, core, round(60e-6 / am.T_REF))
     bench.log_state()
-    bench.check(heated == [12, 13, 14, 15], f"rechecks at codes 12 to 15 ({heated})")
+    codes = list(range(control.classc_code(8), STARTUP_CODE + 1))
+    bench.check(heated == codes, f"rechecks at codes {codes[0]} to {codes[-1]} ({heated})")
     bench.check(bench.state() == NO_START, f"ends in NO_START ({STATE_NAMES[bench.state()]})")
     sequence = state_sequence(bench, bench.reset_cycle)
-    bench.check(sequence.count(SEARCH) == 4 and sequence.count(WALK) == 1,
-                f"four searches and one walk ({names(sequence)})")
+    bench.check(sequence.count(SEARCH) == len(codes) and sequence.count(WALK) == 1,
+                f"{len(codes)} searches and one walk ({names(sequence)})")
     since = bench.ref_cycles
     await bench.cycles(300)
     bench.check(bench.states_seen(since) == {NO_START}, "NO_START holds")
     bench.check(int(dut.preset.value) == 1 and int(dut.pump_enable.value) == 0 and int(dut.vgate_bypass.value) == 1,
                 "loop preset, pump off, filter bypassed")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"]) == (8, 15, 3, 1),
-                f"status reads failing code 8, class-C code 15, three raises and the ceiling ({status})")
+    bench.check((status["failing"], status["classc"], status["raises"], status["ceiling"])
+                == (8, STARTUP_CODE, len(codes) - 1, 1),
+                f"status reads failing code 8, class-C code {STARTUP_CODE}, {len(codes) - 1} raises and the ceiling "
+                f"({status})")
     bench.finish()
 
 
@@ -988,12 +1246,14 @@ async def slow_core_cold_start(dut):
     bench.check((status["failing_seen"], status["failing"], status["raises"]) == (1, FLOOR_CODE, 0),
                 f"status reads the drop at the floor and no raise ({status})")
 
-    # Time the walk, the return and the descent against the loop model
+    # Time the walk, the return and the descent against the logic's count and the core's restart
     walk = first_cycle(bench, lambda entry: entry[1] == WALK)
     search = walk and first_cycle(bench, lambda entry: entry[1] == SEARCH, walk)
-    allowed = lock_model.walk_cycles() + lock_model.RETURN_ALLOWANCE_S / am.T_REF
+    logic_cycles, returns = control.walk_cycles(FLOOR_CODE)
+    allowed = logic_cycles + returns * (core.start_cycles + core.rise_cycles)
     cycles = search - walk if search else math.inf
-    bench.check(cycles <= allowed, f"walk with its return in {cycles} cycles, model allows {allowed:.0f}")
+    bench.check(cycles <= allowed, f"walk with its return in {cycles} cycles, the logic's {logic_cycles} and "
+                f"{returns} restart of the core allow {allowed}")
     check_returned(bench, FLOOR_CODE)
     check_bypass(bench)
     check_boost(bench)
@@ -1018,8 +1278,9 @@ async def boost_off_in_loop(dut):
                 f"boost_en low in the search and the recheck ({len(searching)} cycles)")
     fall = first_cycle(bench, lambda entry: not entry[12])
     before = next((entry for entry in bench.trace if entry[0] == (fall or 0) - 1), None)
-    bench.check(before is not None and before[1] == DESCEND and before[4] == 8,
-                f"boost_en falls as the class-C code 8 is set (cycle {fall}, from {before and STATE_NAMES[before[1]]})")
+    bench.check(before is not None and before[1] == DESCEND and before[4] == DEFAULT_CLASSC,
+                f"boost_en falls as the class-C code {DEFAULT_CLASSC} is set (cycle {fall}, "
+                f"from {before and STATE_NAMES[before[1]]})")
 
     # Keep the rail off through a change to manual mode
     since = bench.ref_cycles
@@ -1034,18 +1295,27 @@ async def boost_off_in_loop(dut):
 
 
 @cocotb.test()
-async def boost_wait_after_walk_drop(dut):
-    """The rail wait at reset and again before the walk's return to the start-up code."""
-    bench = Bench(dut, "boost_wait_after_walk_drop")
+async def no_rail_wait_after_walk_drop(dut):
+    """The rail wait at reset only: the walk's drop goes back to the start-up code at once."""
+    bench = Bench(dut, "no_rail_wait_after_walk_drop")
     time_us = await lock_from_cold(bench)
     waits = check_rail_waits(bench)
     found = [(wait["from"], wait["code"]) for wait in waits]
-    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4)],
-                f"one wait after reset and one after the walk drop at code 4 ({found})")
-    bench.check(len(waits) == 2 and waits[1]["boost_before"] == 1, "rail still on from reset at the walk drop")
+    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, DEFAULT_FAILING)],
+                f"START after reset and after the walk drop at code {DEFAULT_FAILING} ({found})")
+    if len(waits) == 2:
+        drop = waits[1]
+        bench.check(drop["boost_before"] == 1, "rail still on from reset at the walk drop")
+
+        # The tank keeps running at the failing code, so amp_ok is back before a rail wait would end
+        bench.check(drop["amp_ok"] is not None and drop["amp_ok"] < BOOST_CYCLES,
+                    f"amp_ok back {drop['amp_ok']} cycles after the return, inside a rail wait's "
+                    f"{BOOST_CYCLES} cycles")
+        bench.check(drop["length"] < BOOST_CYCLES,
+                    f"START after the walk drop lasts {drop['length']} cycles, shorter than the rail wait")
     check_boost(bench)
     check_bypass(bench)
-    dut._log.info("boost_wait_after_walk_drop: START for %s cycles, locked in %.2f us",
+    dut._log.info("no_rail_wait_after_walk_drop: START for %s cycles, locked in %.2f us",
                   [wait["length"] for wait in waits], time_us)
     bench.finish()
 
@@ -1056,15 +1326,20 @@ async def boost_wait_after_recheck_drop(dut):
     core = am.CoreAmplitude(failing_code=(4,) * 8, amplitude_v=(2.0,) * 8)
     bench = Bench(dut, "boost_wait_after_recheck_drop", amplitude=core)
     await bench.start()
+    walked = control.classc_code(4)
     heated = await heat_band_in_recheck(bench, core, round(20e-6 / am.T_REF), codes=1)
-    bench.check(heated == [8], f"first recheck at code 8 ({heated})")
+    bench.check(heated == [walked], f"first recheck at code {walked} ({heated})")
     time_us = await lock_at(bench, 30.0, bench.reset_cycle)
     waits = check_rail_waits(bench)
     found = [(wait["from"], wait["code"]) for wait in waits]
-    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4), (RECHECK, 8)],
-                f"waits after reset, the walk drop at code 4 and the recheck drop at code 8 ({found})")
-    bench.check(len(waits) == 3 and waits[2]["boost_before"] == 0, "rail off in the recheck, on again at its drop")
-    bench.check(int(dut.ladder.value) == 9, f"ladder at class-C code 8 plus one ({int(dut.ladder.value)})")
+    bench.check(found == [(IDLE, STARTUP_CODE), (WALK, 4), (RECHECK, walked)],
+                f"START after reset, the walk drop at code 4 and the recheck drop at code {walked} ({found})")
+    bench.check(len(waits) == 3 and waits[1]["boost_before"] == 1 and waits[1]["to_startup"] == 0,
+                "no rail wait at the walk drop")
+    bench.check(len(waits) == 3 and waits[2]["boost_before"] == 0 and waits[2]["to_startup"] == BOOST_CYCLES,
+                f"rail off in the recheck, on again at its drop, code {walked} held {BOOST_CYCLES} cycles")
+    bench.check(int(dut.ladder.value) == walked + 1,
+                f"ladder at class-C code {walked} plus one ({int(dut.ladder.value)})")
     check_boost(bench)
     check_bypass(bench)
     dut._log.info("boost_wait_after_recheck_drop: locked in %.2f us", time_us)
@@ -1089,9 +1364,14 @@ async def boost_wait_after_loss_in_lock(dut):
     waits = check_rail_waits(bench, since)
     found = [(wait["from"], wait["code"]) for wait in waits]
     bench.check(found == [(LOCKED, lost_code), (WALK, 8)],
-                f"waits after the loss in lock at code {lost_code} and the walk drop at code 8 ({found})")
-    bench.check(bool(waits) and waits[0]["boost_before"] == 0, "rail off in lock, on again at the loss")
-    bench.check(int(dut.ladder.value) == 12, f"ladder at the new failing code 8 plus 4 ({int(dut.ladder.value)})")
+                f"START after the loss in lock at code {lost_code} and after the walk drop at code 8 ({found})")
+    bench.check(bool(waits) and waits[0]["boost_before"] == 0 and waits[0]["to_startup"] == BOOST_CYCLES,
+                f"rail off in lock, on again at the loss, code {lost_code} held {BOOST_CYCLES} cycles")
+    bench.check(len(waits) == 2 and waits[1]["boost_before"] == 1 and waits[1]["to_startup"] == 0,
+                "no rail wait at the rerun's walk drop")
+    relock = control.classc_code(8)
+    bench.check(int(dut.ladder.value) == relock,
+                f"ladder at the new failing code 8 plus {MARGIN} ({int(dut.ladder.value)})")
     check_boost(bench, since)
     check_bypass(bench, since)
     dut._log.info("boost_wait_after_loss_in_lock: relocked %.2f us after the loss", time_us)
@@ -1126,13 +1406,16 @@ async def reset_in_walk(dut):
     bench.check(bool(waits) and waits[0]["from"] == IDLE and waits[0]["running"],
                 f"rail wait after the reset with the oscillator running ({waits[:1]})")
     codes = [entry[4] for entry in bench.trace if entry[0] > released + 1 and entry[1] == WALK]
-    dwells = [(code, codes.count(code)) for code in range(STARTUP_CODE, 4, -1)]
-    bench.check(codes[:1] == [STARTUP_CODE] and all(count == 28 for _, count in dwells),
-                f"walk from code 15 with a 28-cycle dwell at each code down to 5 ({dwells})")
-    bench.check(drops(bench, released) == [(WALK, 4)], f"one walk drop at code 4 ({drops(bench, released)})")
+    dwells = [(code, codes.count(code)) for code in range(STARTUP_CODE, DEFAULT_FAILING, -1)]
+    bench.check(codes[:1] == [STARTUP_CODE] and all(count == DWELL_CYCLES for _, count in dwells),
+                f"walk from code {STARTUP_CODE} with a {DWELL_CYCLES}-cycle dwell at each code down to "
+                f"{DEFAULT_FAILING + 1} ({dwells})")
+    found = drops(bench, released)
+    bench.check(found == [(WALK, DEFAULT_FAILING)], f"one walk drop at code {DEFAULT_FAILING} ({found})")
     status = status_fields(await bench.read(STATUS))
-    bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"]) == (1, 4, 8, 0),
-                f"status reads failing code 4 and class-C code 8 ({status})")
+    bench.check((status["failing_seen"], status["failing"], status["classc"], status["raises"])
+                == (1, DEFAULT_FAILING, DEFAULT_CLASSC, 0),
+                f"status reads failing code {DEFAULT_FAILING} and class-C code {DEFAULT_CLASSC} ({status})")
     check_boost(bench, released)
     check_bypass(bench, released)
     dut._log.info("reset_in_walk: locked %.2f us after the reset was released", time_us)
