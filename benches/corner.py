@@ -5,6 +5,7 @@ import os
 import re
 import resource
 import subprocess
+import sys
 import threading
 import time
 from dataclasses import dataclass
@@ -15,6 +16,10 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 SPICEINIT = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
 STDCELLS = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COIL = ROOT / "spice" / "coil.spice"
+
+# Reach the model package, which holds the logic's constants
+if str(ROOT) not in sys.path:
+    sys.path.append(str(ROOT))
 
 # Lines that open every bench's control block
 CONTROL_LINES = ("set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=12")

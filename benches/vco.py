@@ -12,6 +12,8 @@ import corner  # noqa: E402
 import vco_lib  # noqa: E402
 import vco_point  # noqa: E402
 from corner import MeasureError  # noqa: E402
+from hold_lib import PRESET_VTUNE  # noqa: E402
+from model import control  # noqa: E402
 
 NEEDED_CELLS = ("vco_core", "gate_bias", "div2", "peak_det", "bias")
 LOCK_RANGE = (3.20e9, 3.36e9)
@@ -115,6 +117,31 @@ def figures(results, vtunes):
     return values
 
 
+def search_figures(results, vtunes):
+    """Band spacing at the preset and the search steps it sets, against the logic's."""
+    preset = vtunes.index(PRESET_VTUNE)
+    walk = results[control.WALK_BAND]
+    for band, points in results.items():
+        if not points[preset]["held"]:
+            raise MeasureError(f"band {band} does not hold class C at the preset")
+    if not (walk[0]["held"] and walk[-1]["held"]):
+        raise MeasureError(f"band {control.WALK_BAND} does not hold class C at both ends of vtune")
+    presets = {band: points[preset]["freq"] for band, points in results.items()}
+    spacing, span = vco_lib.search_spacing(presets, (walk[0]["freq"], walk[-1]["freq"]))
+    half_step, accept = control.search_steps(spacing / 2, span)
+    for band in sorted(presets):
+        print(f"vco: band {band} preset {presets[band] / 1e9:.4f} GHz")
+    print(f"vco: narrowest band step {spacing / 1e6:.1f} MHz, band {control.WALK_BAND} spans {span / 1e6:.1f} MHz, "
+          f"so the search's half step is at most {half_step} and its acceptance {accept} sixteenths "
+          f"(the logic has {control.HALF_STEP} and {control.ACCEPT})")
+    return {
+        "band_step_min_mhz": spacing / 1e6,
+        "walk_band_span_mhz": span / 1e6,
+        "search_half_step_room": half_step - control.HALF_STEP,
+        "search_accept_room": accept - control.ACCEPT,
+    }
+
+
 def report_points(runs, label):
     for band, points in sorted(runs.items()):
         for point in points:
@@ -177,6 +204,11 @@ def main():
     status = 0
     try:
         values.update(figures(classc_runs, vco_lib.VTUNES))
+    except MeasureError as error:
+        print(f"vco: failed, {error}", file=sys.stderr)
+        status = 1
+    try:
+        values.update(search_figures(classc_runs, vco_lib.VTUNES))
     except MeasureError as error:
         print(f"vco: failed, {error}", file=sys.stderr)
         status = 1

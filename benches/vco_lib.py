@@ -7,6 +7,7 @@ import numpy as np
 
 import corner
 from corner import MeasureError  # noqa: F401
+from model import control
 
 COIL = str(corner.COIL)
 
@@ -16,11 +17,13 @@ CENTRE_HZ = 3.28e9
 AMPLITUDE_FLOOR = 0.6
 
 # ladder codes
-# The class-C code of a corner is the code the sequencer ends at, the failing
-# code of the walk on band 7 plus the margin of 4, from the vco_startup bench on
-# the ladder with its temperature offset. Row classc_code holds the table to it.
-STARTUP_CODE = 15
-CLASSC_CODES = {"tt": 11, "ss": 13, "ff": 8}
+# The class-C code of a corner is the code the sequencer ends at: the failing
+# code of the walk on band 7 (vco_startup bench, on the ladder with its
+# temperature offset) plus the margin register's reset value. Row classc_code
+# holds the table to the walk.
+STARTUP_CODE = control.STARTUP_CODE
+FAILING_CODES = {"tt": 7, "ss": 9, "ff": 4}
+CLASSC_CODES = {name: control.classc_code(code) for name, code in FAILING_CODES.items()}
 CLASS_C_CODE = CLASSC_CODES["tt"]
 
 # read windows
@@ -400,6 +403,28 @@ def overlaps_pct(edges):
             raise MeasureError("a band has no width")
         result.append(100.0 * (lower[1] - upper[0]) / narrower)
     return result
+
+
+def search_spacing(presets, span):
+    """Narrowest step between bands adjacent in code at the preset, and the span of a band.
+
+    presets maps each band to its frequency at the preset vtune, and span is
+    (low, high) of the walk's band. The search's half step is half the
+    narrowest step, and its acceptance a fraction of the span.
+    """
+    bands = sorted(presets)
+    if bands != list(BANDS):
+        raise MeasureError(f"presets of bands {bands}, every band needed")
+    values = np.array([presets[band] for band in bands], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a band preset is not finite")
+    steps = -np.diff(values)
+    if np.any(steps <= 0):
+        raise MeasureError("band presets do not fall with the band code")
+    low, high = span
+    if not (np.isfinite(low) and np.isfinite(high) and high > low):
+        raise MeasureError("the band has no span")
+    return float(steps.min()), float(high - low)
 
 
 def coverage(edges, centre=CENTRE_HZ):

@@ -164,3 +164,49 @@ def test_bench_fails_when_the_full_deck_disagrees(monkeypatch, tmp_path, capsys)
     status, values = run_main(monkeypatch, tmp_path, capsys, 150.0)
     assert status == 1
     assert "range_low_ghz" not in values and "cpu_seconds" in values
+
+
+# band spacing for the search
+def presets_with(steps, top=3.5e9):
+    values = [top]
+    for step in steps:
+        values.append(values[-1] - step)
+    return dict(enumerate(values))
+
+
+@pytest.mark.parametrize("narrow", [0, 6])
+def test_spacing_finds_the_narrowest_step_in_either_place(narrow):
+    steps = [40e6] * 7
+    steps[narrow] = 33e6
+    print(f"a 33 MHz step between bands {narrow} and {narrow + 1}, the rest 40 MHz")
+    spacing, span = vco.vco_lib.search_spacing(presets_with(steps), (3.10e9, 3.2035e9))
+    assert spacing == pytest.approx(33e6)
+    assert span == pytest.approx(103.5e6)
+
+
+@pytest.mark.parametrize("case", ["rising", "missing", "nan", "span"])
+def test_spacing_refuses_bad_presets(case):
+    print(f"bad presets: {case}")
+    presets = presets_with([40e6] * 7)
+    span = (3.10e9, 3.20e9)
+    if case == "rising":
+        presets[3], presets[4] = presets[4], presets[3]
+    elif case == "missing":
+        del presets[5]
+    elif case == "nan":
+        presets[2] = float("nan")
+    else:
+        span = (3.20e9, 3.10e9)
+    with pytest.raises(MeasureError):
+        vco.vco_lib.search_spacing(presets, span)
+
+
+def test_bench_prints_the_search_room(monkeypatch, tmp_path, capsys):
+    status, values = run_main(monkeypatch, tmp_path, capsys, 20.0)
+    control = vco.control
+    print(f"stand-in bands 60 MHz apart and 121 MHz wide, logic {control.HALF_STEP} and {control.ACCEPT}")
+    assert status == 0
+    assert values["band_step_min_mhz"] == pytest.approx(60.0)
+    assert values["walk_band_span_mhz"] == pytest.approx(121.0)
+    assert values["search_half_step_room"] == int(30e6 // control.SIXTEENTH_HZ) - control.HALF_STEP
+    assert values["search_accept_room"] == int(0.45 * 121e6 // control.SIXTEENTH_HZ) - control.ACCEPT
