@@ -58,6 +58,11 @@ SAVED = ("v(outp)", "v(outn)", "i(vtank)", "i(vcore)", "v(amp_ok)", "v(vgate)")
 SETTLED_V = 5e-3
 HYSTERESIS = 0.02
 
+# envelope growth after the start-up kick, below the limiting swing
+GROWTH_LOW = 0.05
+GROWTH_HIGH = 0.4
+GROWTH_CYCLES = 4
+
 # ngspice processes at once, over every thread of a bench
 PARALLEL = 4
 RETRY_RELTOL = vco_point.RETRY_RELTOL
@@ -317,7 +322,9 @@ class HoldBench:
 def describe(result):
     if "amp_ok_time" in result:
         time = result["amp_ok_time"]
-        return "never gave amp_ok" if time is None else f"amp_ok after {time * 1e9:.1f} ns"
+        if time is None:
+            return "never gave amp_ok"
+        return f"amp_ok after {time * 1e9:.1f} ns, growth {result['growth_rate'] / 1e9:.3f} e-folds a ns"
     text = "holds" if result["held"] else f"fails ({result['reason']})"
     return f"{text}, {result['freq'] / 1e9:.4f} GHz, {result['amplitude']:.3f} V, {result['current'] * 1e3:.3f} mA"
 
@@ -346,7 +353,10 @@ def measure(hold, wave, vdd):
     """Verdict and figures of one hold point from its wave."""
     end = float(wave["time"][-1])
     if hold.limit:
-        return {"name": hold.name, "amp_ok_time": amp_ok_time(wave, vdd), "end": end}
+        # A case without amp_ok has no growth to read, and counts as a start-up failure
+        time = amp_ok_time(wave, vdd)
+        growth = None if time is None else growth_rate(wave["time"], wave["outp"] - wave["outn"])
+        return {"name": hold.name, "amp_ok_time": time, "growth_rate": growth, "end": end}
     verdicts = [judge(wave, start, stop, vdd) for start, stop in hold.windows()]
     failed = [reason for verdict, reason in verdicts if verdict != "held"]
     start, stop = hold.windows()[-1]
@@ -401,6 +411,35 @@ def envelope(time, diff):
         mids.append(0.5 * (start + stop))
         swings.append(0.5 * (cycle.max() - cycle.min()))
     return np.array(mids), np.array(swings)
+
+
+def growth_rate(time, diff, low=GROWTH_LOW, high=GROWTH_HIGH, min_cycles=GROWTH_CYCLES):
+    """Growth of the envelope after a kick, in e-folds a second.
+
+    The fit takes ln(swing) against time over the cycles from the last rise
+    through low up to the first swing above high, where the tank still grows
+    freely.
+    """
+    mids, swings = envelope(time, diff)
+    if not np.all(np.isfinite(swings)):
+        raise MeasureError("envelope is not finite")
+    above_high = np.nonzero(swings >= high)[0]
+    last = above_high[0] if above_high.size else swings.size
+
+    # open the window after the kick's own decay
+    # The kick leaves the tank above low at the start-up code, and that swing
+    # decays while the pumped rail comes up, so the fit starts at the last
+    # rise through low, and no earlier than the smallest swing before high.
+    below_low = np.nonzero(swings[:last] < low)[0]
+    first = below_low[-1] + 1 if below_low.size else 0
+    if last:
+        first = max(first, int(np.argmin(swings[:last])))
+    if last - first < min_cycles:
+        raise MeasureError(f"{last - first} cycles grow from {low} to {high} V, {min_cycles} needed")
+    rate = np.polyfit(mids[first:last], np.log(swings[first:last]), 1)[0]
+    if not rate > 0:
+        raise MeasureError(f"the envelope does not grow ({rate:.3g} e-folds a second)")
+    return float(rate)
 
 
 def window_cycles(time, diff, start, stop, min_cycles=MIN_CYCLES):

@@ -14,6 +14,29 @@ def report(name, value, digits=3):
     corner.print_figure(name, value, decimals=digits)
 
 
+def hold_lock(vco, currents, elements, workdir, header, netlist, vdd):
+    """Pump figures, lock run and spur of one band at its lock point."""
+    # Place fb at the static error of the lock point
+    pump = pump_lib.pump_figures(currents, at=vco["vtune"])
+    iup = pump["icp_up_ua"] * 1e-6
+    idn = pump["icp_dn_ua"] * 1e-6
+    ioff = pump["offset_pct"] / 100 * iup
+    lag = pump_lib.static_error(iup, idn, ioff, reset=0.4e-9)
+    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=8, vdd=vdd)
+    first = pump_lib.lock_figures(run, vdd, elements, analysed=4)
+
+    # Hold again at the lag that leaves no charge over a cycle
+    static = pump_lib.balanced_lag(first["lag_ns"] * 1e-9, first["charge_fc_per_cycle"] * 1e-15, iup)
+    lag += static - first["lag_ns"] * 1e-9
+    print(f"pfd_cp: band {vco['band']}, fb moved from {first['lag_ns']:.3f} to {static * 1e9:.3f} ns after ref",
+          flush=True)
+    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=12, vdd=vdd)
+    lock = pump_lib.lock_figures(run, vdd, elements, analysed=6)
+    static = pump_lib.balanced_lag(lock["lag_ns"] * 1e-9, lock["charge_fc_per_cycle"] * 1e-15, iup)
+    spur = pump_lib.spur_dbc(vco["kvco"], lock["ripple"][0])
+    return {"vco": vco, "pump": pump, "lock": lock, "static": static, "spur": spur}
+
+
 def main():
     site = corner.Corner.from_env(bench="pfd_cp")
     workdir = str(site.workdir)
@@ -33,26 +56,19 @@ def main():
     elements = pump_lib.fit_filter(impedance["freq"], impedance["z_in"], impedance["z_tune"])
     print("pfd_cp: filter fitted", flush=True)
 
-    # Find the band and vtune that give 3.30 GHz
-    vco = pump_lib.measure_kvco(workdir, header, netlist)
+    # Find each band the logic's search returns for 3.30 GHz, with its Kvco and lock point
+    vcos = pump_lib.measure_kvco(workdir, header, netlist, vdd=vdd)
 
-    # Place fb at the static error of the lock point
-    pump = pump_lib.pump_figures(currents, at=vco["vtune"])
+    # Hold each band in lock, and report the one with the larger spur
+    held = []
+    for vco in vcos:
+        folder = workdir if len(vcos) == 1 else os.path.join(workdir, f"band{vco['band']}")
+        held.append(hold_lock(vco, currents, elements, folder, header, netlist, vdd))
+    for item in held:
+        print(f"pfd_cp: band {item['vco']['band']}, spur {item['spur']:.2f} dBc", flush=True)
+    worst = max(held, key=lambda item: item["spur"])
+    vco, pump, lock, static, spur = (worst[name] for name in ("vco", "pump", "lock", "static", "spur"))
     iup = pump["icp_up_ua"] * 1e-6
-    idn = pump["icp_dn_ua"] * 1e-6
-    ioff = pump["offset_pct"] / 100 * iup
-    lag = pump_lib.static_error(iup, idn, ioff, reset=0.4e-9)
-    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=8, vdd=vdd)
-    first = pump_lib.lock_figures(run, vdd, elements, analysed=4)
-
-    # Hold again at the lag that leaves no charge over a cycle
-    static = pump_lib.balanced_lag(first["lag_ns"] * 1e-9, first["charge_fc_per_cycle"] * 1e-15, iup)
-    lag += static - first["lag_ns"] * 1e-9
-    print(f"pfd_cp: fb moved from {first['lag_ns']:.3f} to {static * 1e9:.3f} ns after ref", flush=True)
-    run = pump_lib.spur_run(workdir, header, netlist, vco["vtune"], lag, vco["band"], cycles=12, vdd=vdd)
-    lock = pump_lib.lock_figures(run, vdd, elements, analysed=6)
-    static = pump_lib.balanced_lag(lock["lag_ns"] * 1e-9, lock["charge_fc_per_cycle"] * 1e-15, iup)
-    spur = pump_lib.spur_dbc(vco["kvco"], lock["ripple"][0])
     print("pfd_cp: lock run measured", flush=True)
 
     report("ref_spur_dbc", spur, 2)
@@ -60,6 +76,10 @@ def main():
     report("kvco_mhz_per_v", vco["kvco"] / 1e6, 1)
     report("vtune_lock_v", vco["vtune"])
     report("band", vco["band"], 0)
+    for other in held:
+        if other is not worst:
+            report("band_other", other["vco"]["band"], 0)
+            report("ref_spur_dbc_other", other["spur"], 2)
     for name in ("icp_up_ua", "icp_dn_ua", "offset_pct", "updn_mismatch_pct", "updn_mismatch_worst_pct",
                  "offset_min_pct", "icp_spread_pct"):
         report(name, pump[name])

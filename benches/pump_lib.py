@@ -7,8 +7,9 @@ import numpy as np
 
 import corner
 from corner import MeasureError
+from model import control
 
-F_REF = 125e6
+F_REF = control.F_REF
 PERIOD = 1 / F_REF
 LOCK_VTUNE = 0.575
 COMPLIANCE = (0.30, 0.85)
@@ -365,16 +366,6 @@ def window_figures(t_early, t_late, centre, wander=MASH_WANDER, drift_ppm=1000, 
 
 # Kvco
 
-def choose_band(freqs, target=TARGET_HZ):
-    """Band whose frequency at the preset is nearest the target."""
-    if not freqs:
-        raise MeasureError("no band measured")
-    for band, freq in freqs.items():
-        if not np.isfinite(freq) or freq <= 0:
-            raise MeasureError(f"band {band} has no frequency")
-    return min(freqs, key=lambda band: abs(freqs[band] - target))
-
-
 def lock_point(vtunes, freqs, target=TARGET_HZ):
     """Kvco (Hz/V) from two points of one band and the vtune that gives the target."""
     (v1, v2), (f1, f2) = vtunes, freqs
@@ -389,66 +380,68 @@ def lock_point(vtunes, freqs, target=TARGET_HZ):
     return kvco, vtune
 
 
-# band search from the middle of the range
-# The bands lie 1.2 to 1.3% apart at the preset at tt, ss and ff (.ci/run on
-# 1253154), and the target falls in band 1, 2 or 3, so the search starts in
-# band 2 and guesses its next band at 1.25% a code.
-FIRST_BAND = 2
-BAND_STEP = 0.0125
+def search_bands(freq_of, target=TARGET_HZ):
+    """Bands the logic's search can end at for target, from each band's frequency at the preset.
 
-
-def next_band(measured, target=TARGET_HZ, step=BAND_STEP):
-    """Next band code to try at the preset, or None once the target is bracketed.
-
-    Code 0 is the highest band. A first guess assumes step of frequency a code.
+    The search runs as control.search_outcomes does, each count read in both
+    roundings of its window. A search that ends in BAND_FAIL fails the bench,
+    since the target lies inside the lock range.
     """
-    above = sorted(band for band, freq in measured.items() if freq >= target)
-    below = sorted(band for band, freq in measured.items() if freq < target)
-    if above and below:
-        if above[-1] >= below[0]:
-            raise MeasureError("band frequencies do not fall with the code")
-        high, low = above[-1], below[0]
-        if low - high == 1:
-            return None
+    if not (np.isfinite(target) and target > 0):
+        raise MeasureError(f"target {target} is not a positive frequency")
 
-        # interpolate in log frequency between the bracketing bands
-        per_code = np.log(measured[high] / measured[low]) / (low - high)
-        guess = high + int(round(np.log(measured[high] / target) / per_code))
-        return min(max(guess, high + 1), low - 1)
-    if len(measured) == 1:
-        band, freq = next(iter(measured.items()))
-        guess = band + int(round(np.log(freq / target) / step))
-        guess = min(max(guess, 0), 7)
-        if guess != band:
-            return guess
-    if not below:
-        return None if above[-1] == 7 else above[-1] + 1
-    return None if below[0] == 0 else below[0] - 1
+    def checked(band):
+        freq = freq_of(band)
+        if not (np.isfinite(freq) and freq > 0):
+            raise MeasureError(f"band {band} has no frequency")
+        return freq
+
+    outcomes = control.search_outcomes(checked, control.target_sixteenths(target / (2 * F_REF)))
+    failed = sorted(band for band, fail in outcomes if fail)
+    if failed:
+        raise MeasureError(f"the band search ends in BAND_FAIL for {target / 1e9:.3f} GHz at band "
+                           f"{' or '.join(str(band) for band in failed)}")
+    return sorted({band for band, _ in outcomes})
 
 
-def measure_kvco(workdir, header, netlist, target=TARGET_HZ, echo=print):
-    """Band holding the target, its Kvco and lock vtune, from the VCO tuning bench's points."""
+def measure_kvco(workdir, header, netlist, target=TARGET_HZ, vdd=None, echo=print):
+    """Each band the logic's search returns for the target, with its Kvco and lock vtune.
+
+    Every point is a class-C point of the VCO tuning bench, and each is
+    simulated once however often the search reads it.
+    """
     import vco_lib
+    import vco_point
 
-    def freq(band, vtunes):
-        return vco_lib.tuning_table(os.path.join(workdir, "kvco"), header, netlist, bands=(band,), vtunes=vtunes)[0]
+    vdd = corner.read_header(header, "vdd") if vdd is None else vdd
+    bench = vco_point.PointBench(os.path.join(workdir, "kvco"), header, netlist, vdd, echo=echo)
+    code = vco_lib.classc_code()
+    read = {}
 
-    # Bracket the target with codes at the preset
-    measured = {}
-    band = FIRST_BAND
-    while band is not None:
-        measured[band] = freq(band, (LOCK_VTUNE,))[0]
-        echo(f"pump: band {band} runs at {measured[band] / 1e9:.4f} GHz at the preset")
-        band = next_band(measured, target)
-    band = choose_band(measured, target)
+    def freq(band, vtune):
+        if (band, vtune) not in read:
+            result = bench.run([vco_point.Point(band, vtune, code)])[0]
+            if not result["held"]:
+                raise MeasureError(f"band {band} at vtune {vtune} V does not hold class C "
+                                   f"({result['state']}, {result['amplitude']:.2f} V)")
+            read[(band, vtune)] = result["freq"]
+            echo(f"pump: band {band} runs at {result['freq'] / 1e9:.4f} GHz at {vtune:.3f} V")
+        return read[(band, vtune)]
+
+    # Search at the preset as the logic does
+    bands = search_bands(lambda band: freq(band, LOCK_VTUNE), target)
+    echo(f"pump: the search returns band {' or '.join(str(band) for band in bands)} for {target / 1e9:.2f} GHz, "
+         f"{len(read)} preset points")
 
     # Second point toward the target
-    other = LOCK_VTUNE + (0.15 if measured[band] < target else -0.15)
-    second = freq(band, (other,))[0]
-    echo(f"pump: band {band} runs at {second / 1e9:.4f} GHz at {other:.3f} V")
-    kvco, vtune = lock_point((LOCK_VTUNE, other), (measured[band], second), target)
-    echo(f"pump: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, lock at {vtune:.3f} V")
-    return {"band": band, "kvco": kvco, "vtune": vtune}
+    results = []
+    for band in bands:
+        other = LOCK_VTUNE + (0.15 if freq(band, LOCK_VTUNE) < target else -0.15)
+        kvco, vtune = lock_point((LOCK_VTUNE, other), (freq(band, LOCK_VTUNE), freq(band, other)), target)
+        echo(f"pump: band {band}, Kvco {kvco / 1e6:.1f} MHz/V, lock at {vtune:.3f} V")
+        results.append({"band": band, "kvco": kvco, "vtune": vtune})
+    echo(f"pump: {bench.cpu:.0f} CPU-s in ngspice for {len(read)} VCO points")
+    return results
 
 
 # Transients
@@ -629,7 +622,7 @@ def window_run(workdir, header, netlist, vctrl=LOCK_VTUNE, vdd=None, echo=print)
 
 # Band search
 
-SEARCH_RATIO = 8
+SEARCH_RATIO = control.SEARCH_RATIO
 SEARCH_FB_HZ = TARGET_HZ / 2 / SEARCH_RATIO
 
 # Unlike the lock and window runs, this trial holds no lag, so it runs at twice STEP to stay

@@ -17,6 +17,7 @@ import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import vco_lib  # noqa: E402
 import vco_startup  # noqa: E402
+from model import control  # noqa: E402
 from vco_lib import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -35,17 +36,18 @@ CORNERS = {
 
 T_REF = hold_lib.T_REF
 RESET_RELEASE = 20e-9
-STATE_WALK = 2
-STATE_SEARCH = 3
+STATE_WALK = control.parameter("WALK", "startup_sequencer")
+STATE_SEARCH = control.parameter("SEARCH", "startup_sequencer")
 MIN_DWELL = 1e-9
 
 COLUMNS = ("outp", "outn", "itank", "icore", "amp_ok", "vgate",
            "ladder3", "ladder2", "ladder1", "ladder0", "state3", "state2", "state1", "state0")
 
 
-def stop_time(dwell, descent, startup_code=hold_lib.STARTUP_CODE):
-    """Run length that allows the start, a walk to the floor, the return and the descent."""
-    return RESET_RELEASE + T_REF * (16 + (startup_code + 4) * dwell + startup_code * descent + 8)
+def stop_time(dwell, descent, startup_code=control.STARTUP_CODE, floor=control.FLOOR_CODE):
+    """Run length that allows the rail's wait, a walk to the floor, the return and the descent."""
+    codes = startup_code - floor
+    return RESET_RELEASE + T_REF * (control.BOOST_CYCLES + (codes + 4) * dwell + codes * descent + 8)
 
 
 def header_text(corner):
@@ -106,7 +108,7 @@ def walk_summary(wave, vdd, dwell_time):
     # find first amp_ok drop
     walking = state == STATE_WALK
     drops = np.nonzero(walking[1:] & (wave["amp_ok"][:-1] >= vdd / 2) & (wave["amp_ok"][1:] < vdd / 2))[0]
-    failing = int(ladder[drops[0]]) if drops.size else -1
+    failing = int(ladder[drops[0]]) if drops.size else control.FLOOR_CODE - 1
 
     window = min(dwell_time / 2, hold_lib.T_JUDGE)
     startup = [(a, b) for a, b, value in dwells if value == hold_lib.STARTUP_CODE and b - a >= window]
@@ -255,9 +257,11 @@ def main():
     parser = argparse.ArgumentParser(description="VCO start-up walk on transistors")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--netlist", required=True, help="cells file with every leaf cell")
-    parser.add_argument("--dwell", type=int, default=28, help="reference cycles a code down to the drop")
-    parser.add_argument("--descent", type=int, default=4, help="reference cycles a code after the return")
-    parser.add_argument("--bands", type=int, nargs="+", default=sorted(set(vco_startup.FIRST_BANDS.values())))
+    parser.add_argument("--dwell", type=int, default=control.DWELL_CYCLES,
+                        help="reference cycles a code down to the drop")
+    parser.add_argument("--descent", type=int, default=control.DESCENT_CYCLES,
+                        help="reference cycles a code after the return")
+    parser.add_argument("--bands", type=int, nargs="+", default=[control.WALK_BAND])
     parser.add_argument("--workdir", default=str(ROOT / "build" / "sweeps"))
     args = parser.parse_args()
 

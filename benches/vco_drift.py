@@ -17,6 +17,7 @@ import startup_walk  # noqa: E402
 import vco_startup  # noqa: E402
 from corner import MeasureError, print_figure  # noqa: E402
 from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
+from model import control  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RESULTS = ROOT / "doc" / "sweeps"
@@ -29,6 +30,10 @@ ENDS = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
 SPLIT = {"cold_1v2": (-40.0, 1.2), "hot_1v2": (125.0, 1.2)}
 SCAN_STEPS = 3
 LOCK_VTUNES = (0.30, PRESET_VTUNE, 0.85)
+
+# end whose walk runs again with the floor one code above its failing code,
+# the part that the floor rule must keep from losing amp_ok at the other end
+FLOOR_END = "cold"
 
 # first probes of the walk at each end
 # The corner's own failing code is moved with the supply, by 50 codes a volt:
@@ -155,15 +160,34 @@ class Drift:
         place = self.places[end]
         place.failing = vco_startup.walk(place.bench, guess(place.point[1]) if guess else None,
                                          lambda line: self.echo(f"{end}: {line}"))
+        return self.search(end, place.failing)
+
+    def search(self, end, failing, floor=control.FLOOR_CODE):
+        place = self.places[end]
         with ThreadPoolExecutor(max_workers=len(TARGETS_HZ)) as pool:
-            ends = pool.map(lambda target: vco_startup.calibrate(place.bench, target, place.failing,
-                                                                 lambda line: self.echo(f"{end}: {line}")),
+            ends = pool.map(lambda target: vco_startup.calibrate(place.bench, target, failing,
+                                                                 lambda line: self.echo(f"{end}: {line}"), floor),
                             TARGETS_HZ)
             return dict(zip(TARGETS_HZ, ends))
 
-    def cross(self, end, target, calibration):
+    def floor_case(self, end=FLOOR_END):
+        """The walk again with the floor one code above the end's failing code, and its calibration.
+
+        The walk's first probe is the floor itself, which held in the end's
+        own walk, so the case adds no point unless its code differs.
+        """
+        place = self.places[end]
+        floor = place.failing + 1
+
+        def echo(line):
+            self.echo(f"{end}, floor {floor}: {line}")
+
+        failing = vco_startup.walk(place.bench, place.failing, echo, floor=floor)
+        return {"end": end, "floor": floor, "failing": failing, "code": control.classc_code(failing, floor=floor),
+                "calibrations": self.search(end, failing, floor)}
+
+    def cross(self, end, target, band, code):
         """Lock points from the calibration end to the other, and the margin the other end needs."""
-        band, code = calibration["band"], calibration["code"]
         places = [self.places[end]] + [self.middle[(end, k)] for k in range(1, self.steps - 1)]
         places.append(self.places[other_end(end)])
         steps = []
@@ -198,29 +222,46 @@ class Drift:
             calibrations = dict(zip(ENDS, pool.map(lambda end: self.calibrate(end, guess), ENDS)))
             for future in splits:
                 future.result()
-        cases = [(end, target) for end in ENDS for target in TARGETS_HZ]
+        floor = self.floor_case()
+
+        # every band each search returned, each crossed once
+        cases = crossing_cases(calibrations, floor)
         with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-            crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case, calibrations[case[0]][case[1]]),
-                                                 cases)))
-        return calibrations, crossings
+            crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case), cases)))
+        return calibrations, crossings, floor
 
     @property
     def cpu(self):
         return sum(place.bench.cpu for place in self.all_places)
 
 
+def crossing_cases(calibrations, floor=None):
+    """(end, target, band, code) of every band a calibration returned, each once."""
+    found = [(end, target, calibration) for end, by_target in calibrations.items()
+             for target, calibration in by_target.items()]
+    if floor is not None:
+        found += [(floor["end"], target, calibration) for target, calibration in floor["calibrations"].items()]
+    cases = []
+    for end, target, calibration in found:
+        if not calibration["bands"]:
+            raise MeasureError(f"no band for {target / 1e9:.2f} GHz at the {end} end")
+        for band in calibration["bands"]:
+            case = (end, target, band, calibration["code"])
+            if case not in cases:
+                cases.append(case)
+    return cases
+
+
 def walk_guess(failing, vdd):
-    """First walk probe at a supply, from the failing code the corner's class-C code implies at its own."""
+    """First walk probe at a supply, from the corner's failing code at its own supply."""
     if failing is None:
         return None
     return lambda supply: int(np.clip(failing + round(GUESS_CODES_PER_V * (vdd - supply)), 0, STARTUP_CODE - 1))
 
 
-def summary(drift, calibrations, crossings):
+def summary(drift, calibrations, crossings, floor=None):
     """Figure lines of a drift run, and the lock vtunes of every judged point."""
     lines = []
-    vtunes = []
-    lost = 0
     split = {name: place.failing for name, place in drift.split.items()}
     if all(value is not None for value in split.values()):
         lines += [(f"failing_code_{name}", value) for name, value in split.items()]
@@ -229,24 +270,54 @@ def summary(drift, calibrations, crossings):
         lines.append((f"failing_code_{end}", drift.places[end].failing))
         for target, calibration in calibrations[end].items():
             tag = f"{end}_{vco_startup.label(target)}"
-            crossing = crossings[(end, target)]
-            lines += [(f"band_{tag}", calibration["band"]), (f"classc_code_{tag}", calibration["code"]),
-                      (f"raises_{tag}", calibration["raises"]), (f"margin_needed_{tag}", crossing["margin"])]
+            bands = calibration["bands"]
+            lines += [(f"band_{tag}", bands[0])] + [(f"band_{tag}_other", band) for band in bands[1:]]
+            margins = []
+            for band in bands:
+                crossing = crossings[(end, target, band, calibration["code"])]
+                margins.append(crossing["margin"])
+                name = tag if len(bands) == 1 else f"{tag}_band{band}"
+                for k, step in enumerate(crossing["steps"]):
+                    if step["lost"]:
+                        lines.append((f"lost_{name}_step{k}", step["lost"]))
+                    else:
+                        lines.append((f"vtune_{name}_step{k}", round(step["vtune"], 4)))
+            lines += [(f"classc_code_{tag}", calibration["code"]), (f"raises_{tag}", calibration["raises"]),
+                      (f"margin_needed_{tag}", max(margins))]
             if calibration["state"] != "acquire":
                 lines.append((f"state_{tag}", calibration["state"]))
-            for k, step in enumerate(crossing["steps"]):
-                lost += step["lost"]
-                if step["lost"]:
-                    lines.append((f"lost_{tag}_step{k}", step["lost"]))
-                else:
-                    vtunes.append(step["vtune"])
-                    lines.append((f"vtune_{tag}_step{k}", round(step["vtune"], 4)))
+
+    # the walk from a floor one code above the failing code, and what its part lost
+    if floor is not None:
+        lost = sum(step["lost"] for target, calibration in floor["calibrations"].items()
+                   for band in calibration["bands"]
+                   for step in crossings[(floor["end"], target, band, calibration["code"])]["steps"])
+        lines += [("floor_case_floor", floor["floor"]), ("floor_case_failing_code", floor["failing"]),
+                  ("floor_case_classc_code", floor["code"]), ("floor_case_lost", lost)]
+
+    # rows over every crossing once
+    vtunes = [step["vtune"] for crossing in crossings.values() for step in crossing["steps"] if not step["lost"]]
+    lost = sum(step["lost"] for crossing in crossings.values() for step in crossing["steps"])
     if vtunes:
         low, high = vtune_span(vtunes)
         lines += [("drift_vtune_min_v", round(low, 4)), ("drift_vtune_max_v", round(high, 4))]
     lines += [("drift_amp_lost", lost),
               ("margin_needed_codes", max(crossing["margin"] for crossing in crossings.values()))]
     return lines
+
+
+def stops(calibrations, floor=None):
+    """Calibrations that ended in BAND_FAIL or NO_START, as (end, target, state)."""
+    found = [(end, target, calibration) for end, by_target in calibrations.items()
+             for target, calibration in by_target.items()]
+    if floor is not None:
+        found += [(floor["end"], target, calibration) for target, calibration in floor["calibrations"].items()]
+    stopped = []
+    for end, target, calibration in found:
+        entry = (end, target, calibration["state"])
+        if calibration["state"] != "acquire" and entry not in stopped:
+            stopped.append(entry)
+    return stopped
 
 
 def measure():
@@ -259,18 +330,24 @@ def measure():
         return 2
 
     try:
-        print(f"vco_drift: corner {site.name}, ends {ENDS}, margin {vco_startup.CLASSC_MARGIN}, "
+        print(f"vco_drift: corner {site.name}, ends {ENDS}, margin {control.MARGIN}, floor {control.FLOOR_CODE}, "
               f"start-up code {STARTUP_CODE}", flush=True)
         drift = Drift(site.workdir, site.header.read_text(), site.netlist, echo=lambda line: print(line, flush=True))
-        calibrations, crossings = drift.run(walk_guess(vco_startup.guess_failing(site.name), site.vdd))
-        lines = summary(drift, calibrations, crossings)
+        calibrations, crossings, floor = drift.run(walk_guess(vco_startup.guess_failing(site.name), site.vdd))
+        lines = summary(drift, calibrations, crossings, floor)
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_drift: failed, {error}", file=sys.stderr)
         return 1
     print(f"vco_drift: {drift.cpu:.0f} CPU-s in ngspice", flush=True)
     for name, value in lines:
         print_figure(name, value)
-    return 0
+
+    # a search that ends short of acquisition at a target inside the range fails the bench
+    status = 0
+    for end, target, state in stops(calibrations, floor):
+        print(f"vco_drift: {target / 1e9:.2f} GHz at the {end} end ends in {state.upper()}", file=sys.stderr)
+        status = 1
+    return status
 
 
 def scan(corner_name, netlist, workdir):
@@ -279,20 +356,22 @@ def scan(corner_name, netlist, workdir):
     workdir = Path(workdir) / f"drift_{corner_name}"
     RESULTS.mkdir(parents=True, exist_ok=True)
     result_path = RESULTS / f"drift_{corner_name}.txt"
-    lines = [f"corner = {corner_name}", f"steps = {SCAN_STEPS}", f"margin = {vco_startup.CLASSC_MARGIN}",
+    lines = [f"corner = {corner_name}", f"steps = {SCAN_STEPS}", f"margin = {control.MARGIN}",
              f"startup_code = {STARTUP_CODE}", f"netlist = {netlist}"]
     status = 0
     try:
         drift = Drift(workdir, startup_walk.header_text(corner_name), netlist, SCAN_STEPS,
                       echo=lambda line: print(line, flush=True))
         vdd = startup_walk.CORNERS[corner_name][3]
-        calibrations, crossings = drift.run(walk_guess(vco_startup.guess_failing(corner_name), vdd))
-        lines += [f"{name} = {value}" for name, value in summary(drift, calibrations, crossings)]
-        for (end, target), crossing in crossings.items():
+        calibrations, crossings, floor = drift.run(walk_guess(vco_startup.guess_failing(corner_name), vdd))
+        lines += [f"{name} = {value}" for name, value in summary(drift, calibrations, crossings, floor)]
+        if stops(calibrations, floor):
+            status = 1
+        for (end, target, band, code), crossing in crossings.items():
             for k, step in enumerate(crossing["steps"]):
                 for volt, result in sorted(step["read"].items()):
-                    lines.append(f"point_{end}_{vco_startup.label(target)}_step{k}_v{round(volt * 1000)} = "
-                                 f"{step['place']}, {hold_lib.describe(result)}")
+                    lines.append(f"point_{end}_{vco_startup.label(target)}_band{band}_code{code}_step{k}"
+                                 f"_v{round(volt * 1000)} = {step['place']}, {hold_lib.describe(result)}")
     except (MeasureError, OSError, ValueError) as error:
         lines.append(f"failed = {error}")
         status = 1

@@ -14,26 +14,10 @@ import hold_lib  # noqa: E402
 import vco_lib  # noqa: E402
 from corner import MeasureError, print_figure  # noqa: E402
 from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
-
-# Margin above the failing code, the reset value of the margin register
-CLASSC_MARGIN = 4
-FLOOR_CODE = 0
-WALK_BAND = 7
+from model import control  # noqa: E402
 
 # start-up cases: the band of lowest tank resistance at the bottom of vtune, band 0 at the top
 STARTUP_CASES = ((7, 0.30), (0, 0.85))
-
-# bands of the co-simulated walk in make sweeps
-FIRST_BANDS = {3.20e9: 4, 3.36e9: 1}
-
-# band search as the logic counts
-# fb_clk is the VCO over 16 (div2, then the MMD at ratio 8), counted over 192
-# reference cycles, and the logic compares in sixteenths of a count.
-F_REF = 125e6
-SIXTEENTH_HZ = F_REF / 192
-HALF_STEP = 51
-ACCEPT = 82
-SEARCH_STEPS = 3
 
 
 class Dropped(Exception):
@@ -45,13 +29,6 @@ class Dropped(Exception):
 
 
 # Sequencer rules
-
-def classc_of(failing, margin=CLASSC_MARGIN, startup=STARTUP_CODE, floor=FLOOR_CODE):
-    """Class-C code after the walk: the floor when nothing dropped, else failing plus margin up to start-up."""
-    if failing < floor:
-        return floor
-    return min(failing + margin, startup)
-
 
 def boundary(judge, low, high, guess=None):
     """Lowest code that holds above low, taken as failing, up to high, taken as held.
@@ -84,7 +61,7 @@ def boundary(judge, low, high, guess=None):
     return high
 
 
-def walk_failing(judge, guess=None, top=STARTUP_CODE - 1, bottom=FLOOR_CODE):
+def walk_failing(judge, guess=None, top=STARTUP_CODE - 1, bottom=control.FLOOR_CODE):
     """Highest code from top down to bottom that does not hold, or bottom - 1 when all hold.
 
     The search starts at guess and the code above it. The start-up code above
@@ -95,45 +72,41 @@ def walk_failing(judge, guess=None, top=STARTUP_CODE - 1, bottom=FLOOR_CODE):
     return boundary(judge, bottom - 1, top + 1, None if guess is None else guess + 1) - 1
 
 
-def search_error(freq, target):
-    """Count error of freq against target in sixteenths of a count, as the logic forms it."""
-    if not (np.isfinite(freq) and np.isfinite(target)):
-        raise MeasureError("search frequency not finite")
-    return (freq - target) / SIXTEENTH_HZ
+def search_target(target):
+    """Target of the logic's search in sixteenths of a count, for a VCO frequency in Hz."""
+    if not (np.isfinite(target) and target > 0):
+        raise MeasureError(f"target {target} is not a positive frequency")
+    return control.target_sixteenths(target / (2 * control.F_REF))
 
 
-def search_band(target, freq_of):
-    """Band the logic's search picks for target, and whether it ends in BAND_FAIL.
+def search_bands(target, freq_of):
+    """Bands the logic's search can end at for target, and whether any of them ends in BAND_FAIL.
 
-    Three counts decide the band bit by bit: a band whose count lies more than
-    half a step above the target sends the search to higher band codes, which
-    run lower. A fourth count on the chosen band fails beyond ACCEPT.
+    The search runs as control.search_outcomes does, with each count read in
+    both roundings of its window, so two bands come back where the counter's
+    phase decides between them.
     """
-    result = 0
-    for step in range(SEARCH_STEPS):
-        bit = SEARCH_STEPS - 1 - step
-        band = result | ((1 << bit) - 1)
-        if search_error(freq_of(band), target) > HALF_STEP:
-            result |= 1 << bit
-    error = search_error(freq_of(result), target)
-    return result, abs(error) > ACCEPT
+    outcomes = control.search_outcomes(freq_of, search_target(target))
+    if not outcomes:
+        raise MeasureError(f"the search gave no band for {target / 1e9:.3f} GHz")
+    return sorted({band for band, _ in outcomes}), any(fail for _, fail in outcomes)
 
 
 def sequencer_end(code, attempt, startup=STARTUP_CODE):
-    """Code and band the sequencer ends at, from the class-C code of the walk.
+    """Code and bands the sequencer ends at, from the class-C code of the walk.
 
-    attempt(code) runs the search and the recheck and returns (band, dropped,
+    attempt(code) runs the search and the recheck and returns (bands, dropped,
     band_fail). A drop returns to the start-up code and comes down one code
     higher to search again; a drop at the start-up code stops in NO_START.
     """
     raises = 0
     while True:
-        band, dropped, band_fail = attempt(code)
+        bands, dropped, band_fail = attempt(code)
         if not dropped:
             state = "band_fail" if band_fail else "acquire"
-            return {"code": code, "band": band, "raises": raises, "state": state}
+            return {"code": code, "bands": bands, "raises": raises, "state": state}
         if code >= startup:
-            return {"code": code, "band": band, "raises": raises, "state": "no_start"}
+            return {"code": code, "bands": bands, "raises": raises, "state": "no_start"}
         code += 1
         raises += 1
 
@@ -176,7 +149,7 @@ def current_cut_pct(startup_current, classc_current):
 
 def searchable_bands(ends):
     """Every band between the bands chosen for the ends of the lock range, which the search can choose."""
-    bands = [int(end["band"]) for end in ends]
+    bands = [int(band) for end in ends for band in end["bands"]]
     if not bands:
         raise MeasureError("no band was chosen")
     return list(range(min(bands), max(bands) + 1))
@@ -196,47 +169,52 @@ def label(target):
 # Runs
 
 def guess_failing(name):
-    """Failing code that the corner's class-C code implies, where the walk starts looking."""
-    try:
-        return vco_lib.classc_code(name) - CLASSC_MARGIN
-    except MeasureError:
-        return None
+    """Failing code of the corner's table, where the walk starts looking."""
+    return vco_lib.FAILING_CODES.get(name)
 
 
-def walk(bench, guess, echo=print):
-    """Failing code of the walk band, from walk points bypassed as in the product's walk."""
+def walk(bench, guess, echo=print, floor=control.FLOOR_CODE):
+    """Failing code of the walk band, from walk points bypassed as in the product's walk.
+
+    A walk that holds down to floor gives floor - 1, as the logic counts it.
+    """
     def judge(codes):
-        return [result["held"] for result in bench.run([hold_lib.walk_hold(WALK_BAND, code) for code in codes])]
+        return [result["held"] for result in
+                bench.run([hold_lib.walk_hold(control.WALK_BAND, code) for code in codes])]
 
-    failing = walk_failing(judge, guess)
-    echo(f"walk: band {WALK_BAND} fails at code {failing}, class-C code {classc_of(failing)}")
+    failing = walk_failing(judge, guess, bottom=floor)
+    echo(f"walk: band {control.WALK_BAND} fails at code {failing} above floor {floor}, "
+         f"class-C code {control.classc_code(failing, floor=floor)}")
     return failing
 
 
-def calibrate(bench, target, failing, echo=print):
+def calibrate(bench, target, failing, echo=print, floor=control.FLOOR_CODE):
     """The sequencer from the class-C code of the walk: search, recheck and raises, for one target."""
     points = {}
 
     def attempt(code):
         def freq_of(band):
-            result = bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)])[0]
-            points[(band, code)] = result
-            echo(f"search: {target / 1e9:.2f} GHz, band {band} at code {code}: "
-                 f"{result['freq'] / 1e9:.4f} GHz, {'held' if result['held'] else 'drops'}")
+            if (band, code) not in points:
+                result = bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)])[0]
+                points[(band, code)] = result
+                echo(f"search: {target / 1e9:.2f} GHz, band {band} at code {code}: "
+                     f"{result['freq'] / 1e9:.4f} GHz, {'held' if result['held'] else 'drops'}")
+            result = points[(band, code)]
             if not result["held"]:
                 raise Dropped(band)
             return result["freq"]
 
+        # A drop on either rounding's path is a drop in some counter phase
         try:
-            band, band_fail = search_band(target, freq_of)
+            bands, band_fail = search_bands(target, freq_of)
         except Dropped as drop:
-            return drop.band, True, False
-        return band, False, band_fail
+            return [drop.band], True, False
+        return bands, False, band_fail
 
-    end = sequencer_end(classc_of(failing), attempt)
-    end["point"] = points[(end["band"], end["code"])]
-    echo(f"sequencer: {target / 1e9:.2f} GHz ends at code {end['code']} on band {end['band']} "
-         f"after {end['raises']} raises, {end['state']}")
+    end = sequencer_end(control.classc_code(failing, floor=floor), attempt)
+    end["points"] = {band: points[(band, end["code"])] for band in end["bands"]}
+    echo(f"sequencer: {target / 1e9:.2f} GHz ends at code {end['code']} on band "
+         f"{' or '.join(str(band) for band in end['bands'])} after {end['raises']} raises, {end['state']}")
     return end
 
 
@@ -252,7 +230,8 @@ def measure():
     try:
         table_code = vco_lib.classc_code(site.name)
         print(f"vco_startup: corner {site.name}, vdd {site.vdd} V, {site.temp} C, start-up code {STARTUP_CODE}, "
-              f"margin {CLASSC_MARGIN}, table class-C code {table_code}", flush=True)
+              f"margin {control.MARGIN}, floor {control.FLOOR_CODE}, half step {control.HALF_STEP}, "
+              f"acceptance {control.ACCEPT}, table class-C code {table_code}", flush=True)
         bench = hold_lib.HoldBench(site.workdir, site.header, site.netlist, site.vdd)
         bench.prepare()
 
@@ -260,16 +239,16 @@ def measure():
             # start from a small kick while the walk runs
             starts = pool.submit(bench.run, [hold_lib.startup_hold(band, vtune) for band, vtune in STARTUP_CASES])
             failing = walk(bench, guess_failing(site.name))
+            code = control.classc_code(failing)
 
-            # search and recheck for each target, then the start-up code on the chosen band
+            # search and recheck for each target, then the start-up code on every band returned
             ends = dict(zip(TARGETS_HZ, pool.map(lambda target: calibrate(bench, target, failing), TARGETS_HZ)))
-            bands = sorted({end["band"] for end in ends.values()})
+            bands = sorted({band for end in ends.values() for band in end["bands"]})
             startups = dict(zip(bands, bench.run([hold_lib.Hold(band, PRESET_VTUNE, STARTUP_CODE,
                                                                  ends=hold_lib.WALK_ENDS[:1]) for band in bands])))
 
             # the walk's code on every band the search can choose
             every = searchable_bands(ends.values())
-            code = classc_of(failing)
             holds = dict(zip(every, bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)
                                                for band in every])))
             starts = starts.result()
@@ -281,49 +260,63 @@ def measure():
     # start-up cases
     status = 0
     times = [result["amp_ok_time"] for result in starts]
-    for (band, vtune), value in zip(STARTUP_CASES, times):
+    growths = {}
+    for (band, vtune), result in zip(STARTUP_CASES, starts):
+        value = result["amp_ok_time"]
         reached = "no amp_ok" if value is None else f"amp_ok after {value * 1e9:.1f} ns"
         print(f"vco_startup: start from {hold_lib.STARTUP_KICK * 1e15:.0f} fC in band {band} at vtune {vtune} V, "
               f"{reached}", flush=True)
         if value is not None:
             print_figure(f"startup_ns_band{band}", value * 1e9, decimals=1)
+            growths[band] = result["growth_rate"] * 1e-9
+            print_figure(f"growth_per_ns_band{band}", growths[band], decimals=4)
     print_figure("startup_failures", startup_failures(times))
+    if len(growths) == len(STARTUP_CASES):
+        print_figure("growth_per_ns", worst(growths.values()), decimals=4)
 
     # walk and sequencer codes
     print_figure("failing_code", failing)
-    print_figure("walk_classc_code", classc_of(failing))
+    print_figure("walk_classc_code", code)
     for target, end in ends.items():
-        print_figure(f"band_{label(target)}", end["band"])
+        first, *others = end["bands"]
+        print_figure(f"band_{label(target)}", first)
+        for other in others:
+            print_figure(f"band_{label(target)}_other", other)
         print_figure(f"classc_code_{label(target)}", end["code"])
         print_figure(f"raises_{label(target)}", end["raises"])
         if end["state"] != "acquire":
             print(f"vco_startup: {target / 1e9:.2f} GHz ends in {end['state'].upper()}", file=sys.stderr)
+            status = 1
     print_figure("sequencer_stops", sum(end["state"] != "acquire" for end in ends.values()))
     for band, result in holds.items():
         state = "holds" if result["held"] else f"drops ({result['reason']})"
-        print(f"vco_startup: band {band} at the walk's class-C code {classc_of(failing)}: {state}", flush=True)
+        print(f"vco_startup: band {band} at the walk's class-C code {code}: {state}", flush=True)
     print_figure("band_drops", band_drops({band: result["held"] for band, result in holds.items()}))
     print_figure("classc_code_error", code_error(table_code, [end["code"] for end in ends.values()]))
 
-    # cut and amplitude at each chosen band
+    # cut and amplitude at every band returned, the worse where a target has two
+    figures = {}
     cuts = []
     amplitudes = []
-    for target, end in ends.items():
-        band = end["band"]
-        startup = startups[band]
-        classc = end["point"]
-        if not startup["held"]:
-            print(f"vco_startup: band {band} does not hold the start-up code, {startup['reason']}", file=sys.stderr)
-            status = 1
-        amplitude = classc["amplitude"] if classc["held"] else 0.0
-        cut = current_cut_pct(startup["current"], classc["current"])
-        cuts.append(cut)
-        amplitudes.append(amplitude)
-        print_figure(f"startup_ma_band{band}", 1e3 * startup["current"], decimals=4)
-        print_figure(f"startup_amplitude_v_band{band}", startup["amplitude"], decimals=4)
-        print_figure(f"classc_ma_band{band}", 1e3 * classc["current"], decimals=4)
-        print_figure(f"classc_amplitude_v_band{band}", amplitude, decimals=4)
-        print_figure(f"current_cut_pct_band{band}", cut, decimals=3)
+    for end in ends.values():
+        for band, classc in end["points"].items():
+            startup = startups[band]
+            if not startup["held"]:
+                print(f"vco_startup: band {band} does not hold the start-up code, {startup['reason']}",
+                      file=sys.stderr)
+                status = 1
+            amplitude = classc["amplitude"] if classc["held"] else 0.0
+            cut = current_cut_pct(startup["current"], classc["current"])
+            cuts.append(cut)
+            amplitudes.append(amplitude)
+            if band not in figures or cut < figures[band]["cut"]:
+                figures[band] = {"startup": startup, "classc": classc, "amplitude": amplitude, "cut": cut}
+    for band, figure in sorted(figures.items()):
+        print_figure(f"startup_ma_band{band}", 1e3 * figure["startup"]["current"], decimals=4)
+        print_figure(f"startup_amplitude_v_band{band}", figure["startup"]["amplitude"], decimals=4)
+        print_figure(f"classc_ma_band{band}", 1e3 * figure["classc"]["current"], decimals=4)
+        print_figure(f"classc_amplitude_v_band{band}", figure["amplitude"], decimals=4)
+        print_figure(f"current_cut_pct_band{band}", figure["cut"], decimals=3)
     print_figure("current_cut_pct", worst(cuts), decimals=3)
     print_figure("amplitude_diff_v", worst(amplitudes), decimals=4)
     return status

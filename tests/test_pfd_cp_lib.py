@@ -284,22 +284,6 @@ def test_window_figures_outside_fail():
 
 # Kvco
 
-@pytest.mark.parametrize("flip", [False, True])
-def test_choose_band_nearest_in_both_orders(flip):
-    freqs = {3: 3.35e9, 4: 3.28e9, 5: 3.21e9}
-    if flip:
-        freqs = dict(reversed(list(freqs.items())))
-    assert pump_lib.choose_band(freqs, 3.30e9) == 4
-    assert pump_lib.choose_band(freqs, 3.34e9) == 3
-
-
-def test_choose_band_rejects_missing_frequency():
-    with pytest.raises(MeasureError):
-        pump_lib.choose_band({3: 3.3e9, 4: float("nan")})
-    with pytest.raises(MeasureError):
-        pump_lib.choose_band({})
-
-
 def test_lock_point_known():
     kvco, vtune = pump_lib.lock_point((0.575, 0.725), (3.28e9, 3.31e9), 3.30e9)
     assert kvco == pytest.approx(200e6)
@@ -321,34 +305,74 @@ def fake_vco(band, step=0.02):
     return 3.60e9 * (1 - step) ** band
 
 
-@pytest.mark.parametrize("step", [0.02, 0.0125])
-@pytest.mark.parametrize("target", [3.30e9, 3.52e9, 3.45e9, 4.0e9, 3.0e9])
-def test_band_search_brackets_the_target(target, step):
-    measured = {}
-    band = pump_lib.FIRST_BAND
-    while band is not None:
-        assert band not in measured
-        measured[band] = fake_vco(band, step)
-        band = pump_lib.next_band(measured, target)
-    assert len(measured) <= 4
-    nearest = min(range(8), key=lambda code: abs(fake_vco(code, step) - target))
-    assert pump_lib.choose_band(measured, target) == nearest
+def searched(target, freqs):
+    probed = []
+
+    def freq_of(band):
+        probed.append(band)
+        return freqs[band]
+
+    return pump_lib.search_bands(freq_of, target), probed
 
 
-def test_band_search_at_the_bands_of_tt_takes_two_points():
-    # preset frequencies of the bands read at tt in the .ci/run on 1253154
-    freqs = {1: 3.3183e9, 2: 3.2777e9, 4: 3.1984e9}
-    measured = {}
-    band = pump_lib.FIRST_BAND
-    while band is not None:
-        measured[band] = freqs[band]
-        band = pump_lib.next_band(measured, 3.30e9)
-    assert sorted(measured) == [1, 2] and pump_lib.choose_band(measured, 3.30e9) == 1
+def spaced(top=3.45e9, halves=4):
+    """Band presets a whole number of half steps apart, band 0 highest."""
+    step = halves * pump_lib.control.HALF_STEP * pump_lib.control.SIXTEENTH_HZ
+    return {band: top - step * band for band in range(8)}
 
 
-def test_band_search_rejects_rising_codes():
+@pytest.mark.parametrize("band", [0, 2, 3, 5, 7])
+def test_band_search_returns_the_band_on_the_target(band):
+    print(f"bands four half steps apart, target on band {band}'s preset")
+    freqs = spaced()
+    bands, probed = searched(freqs[band], freqs)
+    assert bands == [band]
+    assert probed[0] == 3 and len(set(probed)) <= 4
+
+
+@pytest.mark.parametrize("side", [-1, 1])
+def test_band_search_takes_the_nearer_neighbour_on_either_side(side):
+    print("target a tenth of the spacing from band 4, toward band 3 or 5")
+    freqs = spaced()
+    spacing = freqs[3] - freqs[4]
+    bands, _ = searched(freqs[4] - side * 0.1 * spacing, freqs)
+    assert bands == [4]
+    bands, _ = searched(freqs[4] - side * 0.9 * spacing, freqs)
+    assert bands == [4 + side]
+
+
+@pytest.mark.parametrize("target", [4.0e9, 3.0e9])
+def test_band_search_outside_every_band_fails(target):
+    print(f"target {target / 1e9} GHz outside bands 3.60 to 3.12 GHz")
     with pytest.raises(MeasureError):
-        pump_lib.next_band({2: 3.2e9, 5: 3.4e9}, 3.3e9)
+        searched(target, {band: fake_vco(band) for band in range(8)})
+
+
+# preset frequencies read at tt in the .ci/run on 1253154, bands 0, 3 and 5 to 7 filled in 40 MHz apart
+TT_PRESETS = {0: 3.3589e9, 1: 3.3183e9, 2: 3.2777e9, 3: 3.2380e9, 4: 3.1984e9, 5: 3.1600e9, 6: 3.1220e9,
+              7: 3.0850e9}
+
+
+def test_band_search_branches_where_a_count_straddles():
+    print("band 1 reads across the half step in its two roundings")
+    target = pump_lib.control.target_sixteenths(13.2)
+    half = pump_lib.control.HALF_STEP
+    freqs = dict(TT_PRESETS)
+    freqs[1] = ((target + half) // 16 + 0.5) * 16 * pump_lib.control.SIXTEENTH_HZ
+    freqs[0] = freqs[1] + 40e6
+    assert [16 * count - target > half for count in pump_lib.control.counts(freqs[1])] == [False, True]
+    bands, _ = searched(3.30e9, freqs)
+    assert bands == [1, 2]
+
+
+def test_band_search_rejects_a_missing_frequency():
+    print("band 3 without a frequency, then a target of NaN")
+    freqs = {band: fake_vco(band) for band in range(8)}
+    freqs[3] = float("nan")
+    with pytest.raises(MeasureError):
+        searched(3.30e9, freqs)
+    with pytest.raises(MeasureError):
+        searched(float("nan"), {band: fake_vco(band) for band in range(8)})
 
 
 def test_lock_point_rejects_falling_curve():
@@ -475,3 +499,37 @@ def test_search_deck_holds_one_pump_off():
     assert fb.split()[-1].rstrip(")") == f"{1 / 206.25e6:.6g}"
     stop = next(line for line in deck if line.startswith("tran")).split()[2]
     assert float(stop) == pytest.approx(1e-9 + 100 * PERIOD)
+
+
+class FakePoints:
+    """PointBench stand-in on given presets, 200 MHz a volt, counting the points it runs."""
+
+    runs = []
+    presets = {}
+
+    def __init__(self, workdir, header, netlist, vdd, parallel=None, echo=print):
+        self.cpu = 0.0
+
+    def run(self, points):
+        results = []
+        for point in points:
+            FakePoints.runs.append((point.band, point.vtune))
+            freq = FakePoints.presets[point.band] + 200e6 * (point.vtune - pump_lib.LOCK_VTUNE)
+            results.append({"held": True, "freq": freq})
+        return results
+
+
+def test_measure_kvco_runs_each_point_once(tmp_path, monkeypatch):
+    print("3.30 GHz 5 MHz below band 2's preset: three or four bands at the preset, then band 2 toward the target")
+    import vco_point
+
+    FakePoints.runs = []
+    FakePoints.presets = spaced(3.305e9 + 2 * (spaced()[0] - spaced()[1]))
+    monkeypatch.setattr(vco_point, "PointBench", FakePoints)
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    vcos = pump_lib.measure_kvco(str(tmp_path), os.path.join(CASES, "pump_header.spice"), "cells.spice",
+                                 vdd=1.2, echo=lambda line: None)
+    assert [vco["band"] for vco in vcos] == [2]
+    assert vcos[0]["kvco"] == pytest.approx(200e6) and vcos[0]["vtune"] == pytest.approx(0.55, abs=1e-3)
+    assert len(FakePoints.runs) == len(set(FakePoints.runs)) <= 5
+    assert (2, pump_lib.LOCK_VTUNE - 0.15) in FakePoints.runs

@@ -199,11 +199,14 @@ def crossing(margin, *steps):
     return {"margin": margin, "steps": [{"vtune": vtune, "lost": lost} for vtune, lost in steps]}
 
 
-def figures(order):
-    calibrations = {end: {target: {"band": 4, "code": 6, "raises": 0, "state": "acquire"}
-                          for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
-    crossings = dict(zip([(end, target) for end in bench.ENDS for target in hold_lib.TARGETS_HZ], order))
-    return dict(bench.summary(Drift(), calibrations, crossings))
+def calibration(*bands, code=6, state="acquire"):
+    return {"bands": list(bands), "code": code, "raises": 0, "state": state}
+
+
+def figures(order, floor=None):
+    calibrations = {end: {target: calibration(4) for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    crossings = dict(zip(bench.crossing_cases(calibrations), order))
+    return dict(bench.summary(Drift(), calibrations, crossings, floor))
 
 
 def test_summary_both_orders():
@@ -222,6 +225,50 @@ def test_summary_gives_the_temperature_move_at_one_supply():
     values = figures([crossing(1, (0.60, 0), (0.44, 0))] * 4)
     assert values["failing_code_cold_1v2"] == 5 and values["failing_code_hot_1v2"] == 6
     assert values["failing_code_temperature_move"] == 1
+
+
+def test_summary_judges_both_bands_of_a_straddled_search():
+    print("3.20 GHz at the cold end may end in band 4 or 5; band 5 loses a point at the hot end")
+    calibrations = {end: {target: calibration(4) for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    calibrations["cold"][3.20e9] = calibration(4, 5)
+    cases = bench.crossing_cases(calibrations)
+    assert cases[:2] == [("cold", 3.20e9, 4, 6), ("cold", 3.20e9, 5, 6)] and len(cases) == 5
+    order = [crossing(2, (0.50, 0), (0.60, 0)), crossing(5, (0.31, 0), (float("nan"), 1))]
+    order += [crossing(1, (0.55, 0), (0.56, 0))] * 3
+    values = dict(bench.summary(Drift(), calibrations, dict(zip(cases, order))))
+    assert values["band_cold_3p20"] == 4 and values["band_cold_3p20_other"] == 5
+    assert values["margin_needed_cold_3p20"] == 5 and values["lost_cold_3p20_band5_step1"] == 1
+    assert values["drift_amp_lost"] == 1 and values["drift_vtune_min_v"] == 0.31
+
+
+def test_crossing_cases_cross_a_shared_calibration_once():
+    print("the floor case ends where the cold calibration does")
+    calibrations = {end: {target: calibration(4) for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    floor = {"end": "cold", "floor": 4, "failing": 3, "code": 6, "calibrations": calibrations["cold"]}
+    assert bench.crossing_cases(calibrations, floor) == bench.crossing_cases(calibrations)
+    floor["calibrations"] = {3.20e9: calibration(3, code=7)}
+    assert bench.crossing_cases(calibrations, floor)[-1] == ("cold", 3.20e9, 3, 7)
+    with pytest.raises(bench.MeasureError):
+        bench.crossing_cases({"cold": {3.20e9: calibration()}})
+
+
+def test_summary_counts_what_the_floor_case_lost():
+    print("floor case sharing the cold calibration, which loses two points at the hot end")
+    calibrations = {end: {target: calibration(4) for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    floor = {"end": "cold", "floor": 4, "failing": 3, "code": 6, "calibrations": calibrations["cold"]}
+    order = [crossing(7, (0.52, 0), (float("nan"), 2)), crossing(2, (0.40, 0), (0.45, 0)),
+             crossing(1, (0.60, 0), (0.44, 0)), crossing(1, (0.70, 0), (0.36, 0))]
+    values = figures(order, floor)
+    assert values["floor_case_lost"] == 2 and values["drift_amp_lost"] == 2
+    assert values["floor_case_failing_code"] == 3 and values["floor_case_classc_code"] == 6
+
+
+def test_stops_lists_every_calibration_short_of_acquisition():
+    print("BAND_FAIL at the hot end for 3.36 GHz")
+    calibrations = {end: {target: calibration(4) for target in hold_lib.TARGETS_HZ} for end in bench.ENDS}
+    assert bench.stops(calibrations) == []
+    calibrations["hot"][3.36e9] = calibration(0, state="band_fail")
+    assert bench.stops(calibrations) == [("hot", 3.36e9, "band_fail")]
 
 
 def test_summary_without_lock_point_leaves_the_vtune_rows_out():
@@ -306,18 +353,32 @@ def test_calibrate_and_cross_on_a_core_model():
     cold = drift.calibrate("cold", guess)
     hot = drift.calibrate("hot", guess)
     assert drift.places["cold"].failing == 3 and drift.places["hot"].failing == 9
-    assert cold[3.20e9]["code"] == 3 + bench.vco_startup.CLASSC_MARGIN
+    assert cold[3.20e9]["code"] == 3 + bench.control.MARGIN
 
     # cold calibration loses the code at the hot end and needs the hot end's lowest code 10
-    crossing = drift.cross("cold", 3.20e9, cold[3.20e9])
+    crossing = drift.cross("cold", 3.20e9, cold[3.20e9]["bands"][0], cold[3.20e9]["code"])
     assert crossing["steps"][0]["lost"] == 0 and crossing["steps"][1]["lost"] == 1
     assert crossing["lowest"] == 10 and crossing["margin"] == 7
 
     # hot calibration holds at the cold end, where its band's lock point lies higher in vtune
-    crossing = drift.cross("hot", 3.20e9, hot[3.20e9])
+    crossing = drift.cross("hot", 3.20e9, hot[3.20e9]["bands"][0], hot[3.20e9]["code"])
     cold_step, hot_step = crossing["steps"][1], crossing["steps"][0]
     assert cold_step["lost"] == 0 and crossing["margin"] == 1
     assert cold_step["vtune"] == pytest.approx(hot_step["vtune"])
+
+
+def test_floor_case_adds_no_point_and_keeps_the_margin():
+    print("cold end failing at 3, floor 4: the walk and search from the floor read no new point")
+    drift = core_drift()
+    guess = bench.walk_guess(6, 1.2)
+    cold = drift.calibrate("cold", guess)
+    asked = set(drift.places["cold"].bench.asked)
+    floor = drift.floor_case()
+    assert (floor["floor"], floor["failing"]) == (4, 3)
+    assert floor["code"] == 3 + bench.control.MARGIN == cold[3.20e9]["code"]
+    assert floor["calibrations"][3.20e9]["bands"] == cold[3.20e9]["bands"]
+    # the hold bench simulates a point once, so asking again costs nothing
+    assert set(drift.places["cold"].bench.asked) == asked
 
 
 def test_walk_guess_follows_the_supply():

@@ -315,9 +315,37 @@ def test_measure_point_that_dies_late():
     assert np.isnan(result["freq"])
 
 
-def test_measure_startup_case():
-    result = hold_lib.measure(hold_lib.startup_hold(0, 0.85), amp_ok_wave(12.2e-9), VDD)
-    assert result["amp_ok_time"] == pytest.approx(12.2e-9, abs=2 * STEP)
+def kick_wave(rate, rise, kick=0.08, grows_from=30e-9, stop=None):
+    """A start-up case: the kick's swing decays, the tank grows at rate from grows_from and limits at 2.2 V."""
+    def amplitude(time):
+        decay = kick * np.exp(-time / 1e-9)
+        growth = 2 * 0.01 * np.exp(rate * np.clip(time - grows_from, 0, None))
+        return np.minimum(np.maximum(decay, growth), 2 * 2.2)
+
+    wave = hold_wave(amplitude=amplitude, stop=stop or rise + 1e-9)
+    wave["amp_ok"] = np.clip((wave["time"] - rise) / 100e-12 + 0.5, 0, 1) * VDD
+    return wave
+
+
+@pytest.mark.parametrize("rate", [0.8e9, 1.6e9])
+def test_measure_startup_case(rate):
+    print(f"kick, decay, then growth at {rate / 1e9} e-folds a ns")
+    rise = 30e-9 + np.log(220) / rate
+    result = hold_lib.measure(hold_lib.startup_hold(0, 0.85), kick_wave(rate, rise), VDD)
+    assert result["amp_ok_time"] == pytest.approx(rise, abs=2 * STEP)
+    assert result["growth_rate"] == pytest.approx(rate, rel=0.02)
+
+
+def test_measure_startup_case_without_amp_ok_has_no_growth():
+    print("no amp_ok within the run")
+    result = hold_lib.measure(hold_lib.startup_hold(7, 0.30), amp_ok_wave(None), VDD)
+    assert result["amp_ok_time"] is None and result["growth_rate"] is None
+
+
+def test_measure_startup_case_without_growth_fails():
+    print("amp_ok rises on a tank that never grew")
+    with pytest.raises(bench.MeasureError):
+        hold_lib.measure(hold_lib.startup_hold(0, 0.85), amp_ok_wave(12.2e-9), VDD)
 
 
 # Runs
@@ -468,11 +496,19 @@ def test_walk_failing_refuses_a_hold_below_a_failure():
         bench.walk_failing(lambda codes: [code == 6 or code > 9 for code in codes], 6)
 
 
-def test_classc_of():
-    assert bench.classc_of(5, 3) == 8
-    assert bench.classc_of(-1, 3) == bench.FLOOR_CODE
-    assert bench.classc_of(12, 3) == bench.STARTUP_CODE
-    assert bench.classc_of(0, 2) == 2
+@pytest.mark.parametrize("floor", [0, 3])
+def test_walk_to_a_held_floor_keeps_the_margin(floor):
+    print(f"every code holds down to floor {floor}")
+    failing = bench.walk_failing(held_above(-1, []), None, bottom=floor)
+    assert failing == floor - 1
+    assert bench.control.classc_code(failing, margin=3, floor=floor) == floor + 2
+
+
+def test_walk_from_a_floor_above_the_failing_code_reuses_its_points():
+    print("floor one above the failing code 4, guess 4: one probe, at the floor")
+    probed = []
+    assert bench.walk_failing(held_above(4, probed), 4, bottom=5) == 4
+    assert probed == [[5]]
 
 
 # Band search
@@ -488,42 +524,53 @@ def searched(target, table=TABLE):
         probed.append(band)
         return table[band]
 
-    band, fail = bench.search_band(target, freq_of)
-    return band, fail, probed
+    bands, fail = bench.search_bands(target, freq_of)
+    return bands, fail, probed
 
 
-def test_search_error_sign_and_scale():
-    assert bench.search_error(3.2e9 + 10 * bench.SIXTEENTH_HZ, 3.2e9) == pytest.approx(10)
-    assert bench.search_error(3.2e9 - 16 * bench.SIXTEENTH_HZ, 3.2e9) == pytest.approx(-16)
-    # one count is 10.42 MHz at the VCO
-    assert 16 * bench.SIXTEENTH_HZ == pytest.approx(10.4167e6, rel=1e-4)
-    with pytest.raises(bench.MeasureError):
-        bench.search_error(float("nan"), 3.2e9)
+def test_search_target_truncates_as_the_logic():
+    print("3.20 and 3.36 GHz are N = 12.8 and 13.44")
+    assert bench.search_target(3.20e9) == 4915
+    assert bench.search_target(3.36e9) == 5160
+    for bad in (float("nan"), 0.0, -3.2e9):
+        with pytest.raises(bench.MeasureError):
+            bench.search_target(bad)
 
 
-def test_search_band_picks_the_nearest_band():
-    assert searched(3.20e9)[:2] == (5, False)
-    assert searched(3.36e9)[:2] == (2, False)
-    assert searched(3.20e9)[2] == [3, 5, 4, 5]
-    assert searched(3.36e9)[2] == [3, 1, 2, 2]
+def test_search_bands_picks_the_nearest_band():
+    print("targets 10 MHz above band 5 and band 2")
+    assert searched(TABLE[5] + 10e6)[:2] == ([5], False)
+    assert searched(TABLE[2] + 10e6)[:2] == ([2], False)
+    assert set(searched(TABLE[5] + 10e6)[2]) == {3, 5, 4}
+    assert set(searched(TABLE[2] + 10e6)[2]) == {3, 1, 2}
 
 
-def test_search_band_half_step_boundary():
-    # 33.2 MHz above the target is half a step: 1 MHz less stays on band 3, 1 MHz more goes up a code
-    half = bench.HALF_STEP * bench.SIXTEENTH_HZ
-    assert searched(TABLE[3] - half + 1e6)[0] == 3
-    assert searched(TABLE[3] - half - 1e6)[0] == 4
+def test_search_bands_returns_both_bands_where_the_count_straddles():
+    print("band 3 reads across the half step in its two roundings")
+    target = bench.search_target(3.20e9)
+    half = bench.control.HALF_STEP
+    table = dict(TABLE)
+    # half a count above the last count within the half step, so only the ceiling exceeds it
+    edges = (target + half) // 16 + 0.5
+    table[3] = edges * 16 * bench.control.SIXTEENTH_HZ
+    counts = bench.control.counts(table[3])
+    readings = [16 * count - target > half for count in counts]
+    assert readings == [False, True]
+    bands, _, _ = searched(3.20e9, table)
+    assert len(bands) == 2 and 3 in bands
 
 
-def test_search_band_fails_outside_every_band():
-    assert searched(3.70e9)[:2] == (0, True)
-    assert searched(2.90e9)[:2] == (7, True)
-    accept = bench.ACCEPT * bench.SIXTEENTH_HZ
-    assert searched(TABLE[7] - accept + 1e6)[:2] == (7, False)
+def test_search_bands_fail_outside_every_band():
+    print("targets 200 MHz outside both ends")
+    assert searched(TABLE[0] + 200e6)[:2] == ([0], True)
+    assert searched(TABLE[7] - 200e6)[:2] == ([7], True)
+    accept = bench.control.ACCEPT * bench.control.SIXTEENTH_HZ
+    # a count more inside the acceptance, since a count of the chosen band may round up
+    assert searched(TABLE[7] - accept + 12e6)[:2] == ([7], False)
 
 
-def test_search_band_reversed_table_goes_wrong_way():
-    # a table that rises with the band code misleads the search, which the fourth count then refuses
+def test_search_bands_reversed_table_is_refused():
+    print("a table that rises with the band code misleads the search, which the check count then refuses")
     rising = {band: 3.045e9 + 65e6 * band for band in range(8)}
     assert searched(3.20e9, rising)[1]
 
@@ -536,14 +583,14 @@ def script(drops):
 
     def attempt(code):
         calls.append(code)
-        return 5, code in drops, False
+        return [5], code in drops, False
 
     return attempt, calls
 
 
 def test_sequencer_ends_at_the_walk_code():
     attempt, calls = script(set())
-    assert bench.sequencer_end(9, attempt) == {"code": 9, "band": 5, "raises": 0, "state": "acquire"}
+    assert bench.sequencer_end(9, attempt) == {"code": 9, "bands": [5], "raises": 0, "state": "acquire"}
     assert calls == [9]
 
 
@@ -562,7 +609,7 @@ def test_sequencer_stops_at_the_start_up_code():
 
 
 def test_sequencer_band_fail():
-    assert bench.sequencer_end(9, lambda code: (0, False, True))["state"] == "band_fail"
+    assert bench.sequencer_end(9, lambda code: ([0], False, True))["state"] == "band_fail"
 
 
 # Figures
@@ -589,7 +636,8 @@ def test_code_error_both_orders():
 
 
 def test_guess_failing():
-    assert bench.guess_failing("tt") == bench.vco_lib.CLASSC_CODES["tt"] - bench.CLASSC_MARGIN
+    assert bench.guess_failing("tt") == bench.vco_lib.FAILING_CODES["tt"]
+    assert bench.control.classc_code(bench.guess_failing("tt")) == bench.vco_lib.CLASSC_CODES["tt"]
     assert bench.guess_failing("nokit") is None
 
 
@@ -672,7 +720,18 @@ def test_walk_summary():
 
 
 def test_walk_summary_no_drop():
-    assert startup_walk.walk_summary(walk_wave(drop_at=99), VDD, 20e-9)["failing"] == -1
+    print("a walk without a drop counts as failing one code below the floor")
+    failing = startup_walk.walk_summary(walk_wave(drop_at=99), VDD, 20e-9)["failing"]
+    assert failing == startup_walk.control.FLOOR_CODE - 1
+
+
+def test_walk_states_and_run_length_follow_the_logic():
+    print("WALK and SEARCH states of the sequencer, and a walk to the floor at 28 and 4 cycles")
+    assert (startup_walk.STATE_WALK, startup_walk.STATE_SEARCH) == (2, 3)
+    control = startup_walk.control
+    cycles = control.BOOST_CYCLES + 19 * 28 + 15 * 4 + 8
+    assert startup_walk.stop_time(28, 4, 15, 0) == pytest.approx(startup_walk.RESET_RELEASE + cycles * 8e-9)
+    assert startup_walk.stop_time(28, 4, 15, 3) < startup_walk.stop_time(28, 4, 15, 0)
 
 
 def test_walk_summary_no_search():
@@ -706,11 +765,14 @@ def test_judge_lost_under_a_moving_bias(slope):
 
 # every band the search can choose
 def test_searchable_bands_span_the_chosen_bands_in_either_order():
-    assert bench.searchable_bands([{"band": 4}, {"band": 1}]) == [1, 2, 3, 4]
-    assert bench.searchable_bands([{"band": 1}, {"band": 4}]) == [1, 2, 3, 4]
-    assert bench.searchable_bands([{"band": 3}, {"band": 3}]) == [3]
+    assert bench.searchable_bands([{"bands": [4]}, {"bands": [1]}]) == [1, 2, 3, 4]
+    assert bench.searchable_bands([{"bands": [1]}, {"bands": [4]}]) == [1, 2, 3, 4]
+    assert bench.searchable_bands([{"bands": [3]}, {"bands": [3]}]) == [3]
+    assert bench.searchable_bands([{"bands": [4, 5]}, {"bands": [1, 2]}]) == [1, 2, 3, 4, 5]
     with pytest.raises(bench.MeasureError):
         bench.searchable_bands([])
+    with pytest.raises(bench.MeasureError):
+        bench.searchable_bands([{"bands": []}])
 
 
 def test_band_drops_counts_lost_bands():
@@ -719,3 +781,42 @@ def test_band_drops_counts_lost_bands():
     assert bench.band_drops({1: False, 2: True}) == 1
     with pytest.raises(bench.MeasureError):
         bench.band_drops({})
+
+
+# Envelope growth after the kick
+
+def growing_tank(rate, first=0.01, freq=3.2e9, stop=40e-9, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    return time, first * np.exp(rate * time) * np.sin(2 * np.pi * freq * time)
+
+
+@pytest.mark.parametrize("rate", [0.3e9, 0.6e9])
+def test_growth_rate_reads_a_known_exponential(rate):
+    print(f"growth of {rate / 1e9} e-folds a ns")
+    time, diff = growing_tank(rate)
+    assert hold_lib.growth_rate(time, diff) == pytest.approx(rate, rel=0.02)
+
+
+def test_growth_rate_refuses_a_decaying_tank():
+    print("decaying tank")
+    time, diff = growing_tank(-0.3e9, first=1.0)
+    with pytest.raises(hold_lib.MeasureError):
+        hold_lib.growth_rate(time, diff, low=0.05, high=2.0)
+
+
+def test_growth_rate_starts_after_the_kick_decays():
+    print("kick of 0.08 V decaying, then growth at 1.2 e-folds a ns from 30 ns")
+    time = np.arange(0.0, 40e-9, 5e-12)
+    swing = np.maximum(0.08 * np.exp(-time / 1e-9), 0.01 * np.exp(1.2e9 * np.clip(time - 30e-9, 0, None)))
+    diff = np.minimum(swing, 2.2) * np.sin(2 * np.pi * 3.2e9 * time)
+    assert hold_lib.growth_rate(time, diff) == pytest.approx(1.2e9, rel=0.02)
+
+
+def test_growth_rate_refuses_a_garbled_wave():
+    print("time running backwards, then a gap of NaN")
+    time, diff = growing_tank(0.5e9)
+    with pytest.raises(hold_lib.MeasureError):
+        hold_lib.growth_rate(time[::-1], diff)
+    diff[3000:3200] = np.nan
+    with pytest.raises(hold_lib.MeasureError):
+        hold_lib.growth_rate(time, diff)

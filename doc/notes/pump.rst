@@ -19,4 +19,8 @@ The filter fit first started at 1 kHz and failed at ff and 125 °C, where the of
 
 Presetting vtune alone would have charged C1 through R3 and R1 from the divider tap, which takes about 10 µs. The preset switch also ties the C1 node to the tap, so the filter settles to the tap within about 1 µs.
 
-The pump bench takes Kvco from the tuning bench's class-C points, which are 42 ns long with the settle aids (VCO tuning bench notes, section Settle aids). Kvco enters only the reference spur, which holds about 17 dB of margin. The band search starts in band 2 and guesses its next band at 1.25% a code, the spacing of the bands at the preset at every corner, and between two bracketing bands it interpolates in log frequency. In the ``signoff sim`` run at tt and its six mismatch samples it took two or three preset points and one point for the slope, where the .ci/run on 1253154 started in band 4 and took three or four presets. The pump bench then took 2.8 CPU-minutes at tt and 1.6 to 1.7 a sample, against 6.2 and 5.6 to 7.3 in that CI run, and chose the same bands.
+The pump bench takes Kvco from the tuning bench's class-C points, which are 42 ns long with the settle aids (VCO tuning bench notes, section Settle aids). Kvco enters only the reference spur, which holds about 17 dB of margin.
+
+The band for 3.30 GHz (N = 13.2) comes from the logic's own band search, run by ``control.search_outcomes`` on the bands' frequencies at the preset vtune of 0.575 V, with the half step, acceptance and target truncation that ``model/control.py`` reads from the RTL. Band 3 is read first and the search decides one band bit a count, as ``band_search`` does. Each count can read either rounding of its 192-cycle window, so the search is followed down both readings wherever they decide differently, and it can return two bands. Every band is simulated once however often the search reads it. A search that ends in BAND_FAIL fails the bench, because 3.30 GHz lies inside the lock range. Each returned band then gets its second point, 0.15 V toward the target, for Kvco and the lock vtune, and is held in lock. Where the search returns two bands, the band with the larger reference spur gives every figure of the bench, and ``band_other`` and ``ref_spur_dbc_other`` give the other.
+
+The earlier bench started in band 2 and interpolated between bracketing bands, which took two or three preset points at tt. The logic's search always reads band 3 first and reads three or four bands at the preset. In ``signoff sim signoff/jiafrac.toml pfd_cp --corner tt`` (schematic, half step 24 and acceptance 71) it read bands 3, 1 and 2 and returned band 2 at 3.3005 GHz, and with the slope point the bench ran four VCO points (26.7, 29.0, 28.3 and 25.2 CPU-seconds) and took 3.6 CPU-minutes in all, against 3.4 to 3.8 at tt in the .ci/run on 47f1f1a. Each mismatch sample also runs one VCO point more than before and took 2.3 to 2.4 CPU-minutes. In sample 4 band 2's count read on both sides of the half step, so the search returned band 2 or 3, and the sample ran five VCO points, held both bands in lock and took 3.2 CPU-minutes. Band 2 gave the larger spur there. The points now share one set of ladder equivalents, which saves 1.4 CPU-seconds for every point after the first.

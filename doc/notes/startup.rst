@@ -35,13 +35,15 @@ Every point is one transient from its own operating point at its final ladder co
      - bypassed throughout
      - not held
      - none, the run stops at ``amp_ok`` or at 1.5 µs
-     - start from a 30 fC kick
+     - start from a 30 fC kick, and the envelope's growth rate
 
 Walk points stay bypassed, as during the product's walk. Engaged points settle bypassed and engage the filter before their window, as in the product after the walk, because a running tank pulls vgate by about 20 mV, which the engaged filter takes about 8 µs to follow. A failing tank can fade over up to 95 ns, so every walk point, and every engaged point within two codes of the failing code, is read until 100 ns.
 
 A point holds when each of its 10 ns windows holds whole cycles above 2.8 GHz, ``amp_ok`` stays high at every sample, and the differential amplitude over the window's last fifth is above 0.8 V and within 5% of that over its first fifth. Zero crossings count only after the signal has gone below -20 mV, so that solver noise around zero is not read as cycles. While the tank still oscillates, the bench stops with an error when the mean of ``vgate`` over the window's last fifth lies more than 5 mV from that over its first fifth, because a bias that has not settled would be read as a failing code. A point that stops with "timestep too small", or whose wave ends short, runs once more at reltol 1e-4, and a second stop fails the bench.
 
 A start-up case ends at the first rise of ``amp_ok`` through an ngspice ``stop when``, which in batch mode keeps the data up to the stop. Its figure is the time from the operating point to that rise. A case that reaches 1.5 µs without ``amp_ok`` is a start-up failure.
+
+The same case gives the growth rate of the tank's envelope at the start-up code, the figure from which a start from noise is estimated (the design review, R42). ``hold_lib.growth_rate`` takes half the peak-to-peak differential swing of each whole cycle and fits a straight line to its logarithm against time, over the cycles from 0.05 V up to the first cycle above 0.4 V, well below the limiting swing of about 2.2 V. At least four cycles must lie in that window. The kick itself leaves the tank at 0.056 to 0.081 V in its first cycle, above the window's lower end, and that swing decays over the first 2 ns while the pumped rail lifts vgate, so the tank grows only later (the fit window opens at 57 ns in band 0 and 64 ns in band 7 at tt, section Runs at margin 3). The window therefore opens at the last cycle that rises through 0.05 V, and never before the smallest swing ahead of 0.4 V, so the kick's decay is left out of the fit. A case that reaches ``amp_ok`` without a window to fit, or with a fit that does not grow, fails the bench. A case without ``amp_ok`` has no growth rate and counts as a start-up failure.
 
 Start-up bench
 --------------
@@ -55,11 +57,11 @@ You run it inside sign-off as any other bench, or by hand:
 The bench follows the sequencer from reset:
 
 #. Start from a kick. The start-up code is kicked with 30 fC in band 7 (most bank capacitance, lowest tank resistance) at vtune 0.30 V and in band 0 at 0.85 V. The pumped rail is enabled at the start of the run and settles from its operating point while the tank starts.
-#. Walk. On the reset band 7 at the preset vtune of 0.575 V, the failing code is the highest code below the start-up code that does not hold. The bench first tries the failing code that the corner's entry in ``vco_lib.CLASSC_CODES`` implies and the code above it, then steps away from them by 1, 2 and 4 codes while every code has held or every one has failed, and bisects. This relies on the walk's own order, in which every code above the failing code has held, and a code that holds below one that fails stops the bench. The class-C code is the failing code plus ``CLASSC_MARGIN`` (4, the reset value of the margin register), at most the start-up code, or the floor (code 0) when no code fails.
-#. Band search, for 3.20 and 3.36 GHz. At the class-C code each trial band is an engaged point at the preset vtune, and the bench decides the band bit by bit as ``band_search`` does. Band 3 comes first, and a band whose frequency lies more than half a step (51 sixteenths of a count, 33.2 MHz) above the target sends the search to higher band codes, which run lower. A fourth count on the chosen band ends in BAND_FAIL beyond 82 sixteenths (53.4 MHz). One count is 10.42 MHz at the VCO. The bench compares frequencies, so the counter's quantisation of one count is left out.
-#. Recheck. The chosen band's point at the class-C code stands for the recheck. A trial band or a chosen band that does not hold is a drop, since ``amp_ok`` would fall in the search or in the recheck. The sequencer then returns to the start-up code, comes down one code higher and searches again, and a drop at the start-up code ends in NO_START. The bench prints the code that the sequencer ends at for each target.
-#. Cut and amplitude. On each chosen band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worse band gives the rows. The pumped rail runs at the start-up code: it is held at its own settled level, taken from a run of the rail and the whole gate bias at the corner, until the point's hold ends, and is then left to the running pump.
-#. Every band. The walk's class-C code is held, engaged at the preset vtune, on every band between the bands chosen for 3.20 and 3.36 GHz, and ``band_drops`` counts the bands that lose it (own row classc_every_band).
+#. Walk. On the reset band 7 at the preset vtune of 0.575 V, the failing code is the highest code below the start-up code that does not hold. The bench first tries the corner's entry in ``vco_lib.FAILING_CODES`` and the code above it, then steps away from them by 1, 2 and 4 codes while every code has held or every one has failed, and bisects. This relies on the walk's own order, in which every code above the failing code has held, and a code that holds below one that fails stops the bench. A walk that holds down to the floor (code 0) counts as failing at the floor minus one, as the logic counts it, so a strong part keeps its margin. The class-C code is ``control.classc_code`` of the failing code: the failing code plus the margin register's reset value (3), at most the start-up code.
+#. Band search, for 3.20 and 3.36 GHz (N = 12.8 and 13.44). At the class-C code each trial band is an engaged point at the preset vtune, and the bench runs ``control.search_outcomes`` on those frequencies, which is the logic's ``band_search`` with its own half step, acceptance and target. The target is N in sixteenths of a count with the logic's truncation, and one count is 10.42 MHz at the VCO. A count can read either rounding of its 192-cycle window, depending on the counter's phase, so the search is followed down both readings wherever they decide differently, and it can return two bands for one target. Each band is simulated once at a code however often the search reads it. A target that ends in BAND_FAIL or NO_START fails the bench, because both targets lie inside the lock range.
+#. Recheck. The point of each returned band at the class-C code stands for the recheck. A trial band or a returned band that does not hold, on either reading's path, is a drop, since ``amp_ok`` would fall in the search or in the recheck at some counter phase. The sequencer then returns to the start-up code, comes down one code higher and searches again, and a drop at the start-up code ends in NO_START. The bench prints the code that the sequencer ends at and the bands it returns for each target.
+#. Cut and amplitude. On each returned band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worst band gives the rows. The pumped rail runs at the start-up code: it is held at its own settled level, taken from a run of the rail and the whole gate bias at the corner, until the point's hold ends, and is then left to the running pump.
+#. Every band. The walk's class-C code is held, engaged at the preset vtune, on every band from the lowest to the highest band returned for 3.20 and 3.36 GHz, and ``band_drops`` counts the bands that lose it (own row classc_every_band).
 
 .. list-table:: Figures
    :header-rows: 1
@@ -70,31 +72,35 @@ The bench follows the sequencer from reset:
      - start-up cases without ``amp_ok`` within 1.5 µs (row ``startup_kick``)
    * - ``startup_ns_bandN``
      - time to ``amp_ok`` of the case in band N
+   * - ``growth_per_ns_bandN``, ``growth_per_ns``
+     - growth rate of the envelope after the kick in band N, in e-folds a nanosecond, and the smaller of the two
    * - ``failing_code``, ``walk_classc_code``
-     - failing code of band 7 (-1 when every code holds) and the class-C code of the walk
+     - failing code of band 7 (the floor minus one when every code holds) and the class-C code of the walk
    * - ``band_drops``
-     - bands between those chosen for 3.20 and 3.36 GHz that lose the walk's class-C code (row ``classc_every_band``)
-   * - ``band_3pNN``, ``classc_code_3pNN``, ``raises_3pNN``
-     - band, code the sequencer ends at, and raises after a drop, for 3.20 and 3.36 GHz
+     - bands from the lowest to the highest returned for 3.20 and 3.36 GHz that lose the walk's class-C code (row ``classc_every_band``)
+   * - ``band_3pNN``, ``band_3pNN_other``, ``classc_code_3pNN``, ``raises_3pNN``
+     - band the search returns (the second only where the two readings of a count part), code the sequencer ends at, and raises after a drop, for 3.20 and 3.36 GHz
    * - ``sequencer_stops``
-     - targets that end in BAND_FAIL or NO_START
+     - targets that end in BAND_FAIL or NO_START, each of which also fails the bench
    * - ``classc_code_error``
      - largest difference between the corner's entry in ``vco_lib.CLASSC_CODES`` and the codes the sequencer ends at (row ``classc_code``)
    * - ``current_cut_pct``, ``amplitude_diff_v``
-     - core current saved by the class-C code against the start-up code, and the class-C amplitude (0 when not held), the worse chosen band (rows ``classc_cut`` and ``classc_amplitude``)
+     - core current saved by the class-C code against the start-up code, and the class-C amplitude (0 when not held), the worst returned band (rows ``classc_cut`` and ``classc_amplitude``)
    * - ``startup_ma_bandN``, ``classc_ma_bandN``, ``startup_amplitude_v_bandN``, ``classc_amplitude_v_bandN``, ``current_cut_pct_bandN``
-     - the same for each chosen band
+     - the same for each returned band
    * - ``cpu_seconds``, ``wall_seconds``
      - ngspice CPU time and elapsed time of the bench
 
-Every other bench takes its class-C code from ``vco_lib.CLASSC_CODES``, so the ``classc_code`` row keeps that table on the codes the sequencer ends at.
+Every other bench takes its class-C code from ``vco_lib.CLASSC_CODES``, which is ``control.classc_code`` of each corner's entry in ``vco_lib.FAILING_CODES``, so the ``classc_code`` row keeps that table on the codes the sequencer ends at. The margin, floor, start-up code, half step and acceptance are read from the RTL's parameter defaults through ``model/control.py``, and no bench holds a copy of them.
 
 Drift bench
 -----------
 
 ``vco_drift`` calibrates a part at one end of temperature and supply in the logic's order and holds the result while both cross to the other end. The ends are -40 °C at 1.26 V (cold) and 125 °C at 1.14 V (hot), with the corner's process and passives. For each end the bench writes its own header from ``$SIGNOFF_HEADER`` with the ``.temp`` and ``.param vdd`` lines replaced and takes the ladder's Thevenin equivalents there, so every point runs from its own operating point at that end.
 
-At each end the bench runs the start-up bench's walk on band 7, and then the band search and recheck at the failing code plus the margin for each target. The first walk probes move the failing code that the corner's table implies with the supply, by 50 codes a volt, which at tt put them on the failing code at both ends. Each calibration (end and target) is then crossed once to the other end with band and code held. At both ends the bench reads engaged points at the preset vtune and at the end of vtune on the target's side, since the frequency rises with vtune, and interpolates the lock-point vtune for the target between them, extending the segment when the target lies beyond. A point that does not hold, or loses ``amp_ok``, is counted as lost, and that end gives no lock point. At the other end the bench also finds the lowest code that holds in the calibrated band, from the crossing's own preset point and with the other end's walk as the first guess. The margin needed is that code less the calibration end's failing code.
+At each end the bench runs the start-up bench's walk on band 7, and then the logic's band search, with both readings of each count, and the recheck at the class-C code of that walk for each target. The first walk probes move the corner's entry in ``vco_lib.FAILING_CODES`` with the supply, by 50 codes a volt. Each band that a calibration (end and target) returns is then crossed once to the other end with band and code held, so a target whose count parts the search is judged in both bands. A calibration that ends in BAND_FAIL or NO_START fails the bench. At both ends the bench reads engaged points at the preset vtune and at the end of vtune on the target's side, since the frequency rises with vtune, and interpolates the lock-point vtune for the target between them, extending the segment when the target lies beyond. A point that does not hold, or loses ``amp_ok``, is counted as lost, and that end gives no lock point. At the other end the bench also finds the lowest code that holds in the calibrated band, from the crossing's own preset point and with the other end's walk as the first guess. The margin needed is that code less the calibration end's failing code.
+
+The bench also runs the walk at the cold end once more with the floor one code above that end's failing code, as a part with a raised floor register would. Such a walk holds down to the floor, so it counts as failing at the floor minus one, which is the cold end's own failing code, and the class-C code keeps the full margin. The floor itself held in the cold walk, so the walk reads no new point, and its search and crossing are those of the cold calibration unless its code differs. Its part must hold at the hot end, and the points it loses there count in ``drift_amp_lost``.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -111,10 +117,12 @@ At each end the bench runs the start-up bench's walk on band 7, and then the ban
      - failing code of band 7 at each end
    * - ``failing_code_cold_1v2``, ``failing_code_hot_1v2``, ``failing_code_temperature_move``
      - failing code of band 7 at -40 and 125 °C at 1.2 V, and its move between them, which is the temperature part of the drift
-   * - ``band_END_3pNN``, ``classc_code_END_3pNN``, ``raises_END_3pNN``, ``margin_needed_END_3pNN``
-     - calibration found at each end for each target, and the margin it needs at the other end
+   * - ``band_END_3pNN``, ``band_END_3pNN_other``, ``classc_code_END_3pNN``, ``raises_END_3pNN``, ``margin_needed_END_3pNN``
+     - calibration found at each end for each target (the second band only where the search returns two), and the largest margin it needs at the other end
    * - ``vtune_END_3pNN_stepK``, ``lost_END_3pNN_stepK``
-     - lock-point vtune, or points lost, at the calibration end (step 0) and the other end
+     - lock-point vtune, or points lost, at the calibration end (step 0) and the other end, with ``_bandB`` before ``_stepK`` where the search returns two bands
+   * - ``floor_case_floor``, ``floor_case_failing_code``, ``floor_case_classc_code``, ``floor_case_lost``
+     - floor of the second cold walk, the failing code it counts, its class-C code, and the points its part loses in the crossing
 
 The full scan runs outside sign-off. It adds a step at 42.5 °C and 1.20 V between the ends, shared by both directions, and writes ``doc/sweeps/drift_CORNER.txt`` with every point and any failure:
 
@@ -125,10 +133,107 @@ The full scan runs outside sign-off. It adds a step at 42.5 °C and 1.20 V betwe
 Start-up walk
 -------------
 
-``make sweeps CORNER=tt`` runs the product's walk on transistors with the logic in ``d_cosim``, in each band of ``FIRST_BANDS`` in ``benches/vco_startup.py``. It writes ``doc/sweeps/startup_walk_tt.txt``, with a failure line for any band that failed, and that file is committed. Expect several hours a band.
+``make sweeps CORNER=tt`` runs the product's walk on transistors with the logic in ``d_cosim``, on the reset band 7 with the RTL's dwell and descent unless ``--bands``, ``--dwell`` or ``--descent`` say otherwise. It writes ``doc/sweeps/startup_walk_tt.txt``, with a failure line for any band that failed, and that file is committed. Expect several hours a band.
 
-Runs
-----
+Runs at margin 3
+----------------
+
+The runs below are ``signoff sim signoff/jiafrac.toml BENCH --corner C`` on the schematic cells in ``build/spice``, with the margin register at 3, ``vco_lib.FAILING_CODES`` of 7, 9 and 4 at tt, ss and ff, and the search's half step and acceptance at 24 and 71 sixteenths of a count. Other benches ran on the machine at the same time.
+
+.. list-table:: ``vco_startup``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Failing code of band 7, class-C code
+     - 7, 10
+     - 9, 12
+     - 4, 7
+   * - Bands returned, 3.20 GHz
+     - 5
+     - 3 or 4
+     - 6 or 7
+   * - Bands returned, 3.36 GHz
+     - 1
+     - 0
+     - 2
+   * - ``band_drops``, ``classc_code_error``, ``startup_failures``
+     - 0, 0, 0
+     - 0, 0, 0
+     - 0, 0, 0
+   * - ``current_cut_pct`` (at least 35)
+     - 43.21
+     - 39.13
+     - 48.14
+   * - ``amplitude_diff_v`` (at least 0.6)
+     - 2.009
+     - 1.696
+     - 2.172
+   * - Time to ``amp_ok``, band 7 at 0.30 V and band 0 at 0.85 V, ns
+     - 76.5, 68.5
+     - 116.8, 100.8
+     - 44.5, 44.4
+   * - Growth after the kick, band 7 and band 0, e-folds a ns
+     - 1.045, 1.155
+     - 0.714, 0.806
+     - 1.252, 1.561
+   * - CPU-minutes and minutes of wall time
+     - 11.7 and 7.4
+     - 11.9 and 7.7
+     - 12.3 and 8.0
+
+Every search and recheck held at the walk's class-C code, so the sequencer ended there at every corner. Where a target's count reads on both sides of the half step the bench ran the start-up code on both bands, and the worst band gives the cut and amplitude (band 1 at tt, band 0 at ss and band 2 at ff). The growth fits took 5 to 9 cycles from about 0.05 to 0.4 V, and no point of them lay more than 1.3% off the fitted exponential. The kick's own swing read 0.056 to 0.081 V in its first cycle, above the window's lower end, and decayed before the tank grew. A tt run with the earlier half step of 51 and acceptance of 82 returned band 4 for 3.20 GHz and band 0 or 1 for 3.36 GHz, with the same walk, a cut of 43.14% and an amplitude of 2.019 V, in 10.7 CPU-minutes.
+
+.. list-table:: ``vco_drift``, schematic
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Failing code of band 7, cold and hot end
+     - 5, 7
+     - 7, 9
+     - 4, 6
+   * - Failing code of band 7 at 1.2 V, -40 and 125 °C
+     - 6, 7
+     - 7, 8
+     - 5, 5
+   * - Cold calibration at the class-C code, bands for 3.20 and 3.36 GHz
+     - 5 or 6, and 1, at code 8
+     - 4, and 0 or 1, at code 10
+     - 6 or 7, and 2, at code 7
+   * - Hot calibration at the class-C code, bands for 3.20 and 3.36 GHz
+     - 4 or 5, and 0, at code 10
+     - 3 or 4, and 0, at code 12
+     - 5, and 0 or 1, at code 9
+   * - ``drift_vtune_min_v`` (at least 0.30), ``drift_vtune_max_v`` (at most 0.85)
+     - 0.512, 0.742
+     - 0.457, 0.782
+     - 0.457, 0.726
+   * - ``drift_amp_lost`` (0)
+     - 0
+     - 0
+     - 0
+   * - ``margin_needed_codes``
+     - 3
+     - 2
+     - 3
+   * - Floor case: floor, failing code counted, class-C code, points lost at the hot end
+     - 6, 5, 8, 0
+     - 8, 7, 10, 0
+     - 5, 4, 7, 0
+   * - Hold points, CPU-minutes and minutes of wall time
+     - 46, 41.0 and 13.7
+     - 52, 45.9 and 15.6
+     - 53, 44.7 and 14.4
+
+Every calibration held at both ends, and every search ended in acquisition. A part calibrated cold needs the full margin of 3 at the hot end at tt and ff, for 3.20 GHz in both returned bands, and 2 at ss. The floor case read no point of its own at any corner, because its code is the cold calibration's. The search returned two bands for one target at each end at every corner, and each such band's crossing added three or four hold points at tt, so the bench took 41.0 to 45.9 CPU-minutes against 31.7 to 37.2 a corner in the .ci/run on 47f1f1a, which returned one band a target. The machine carried other bench runs throughout, and a hold point took 25 to 94 CPU-seconds.
+
+Earlier runs
+------------
 
 Every run below is ``signoff sim signoff/jiafrac.toml BENCH --corner C`` on the schematic cells in ``build/spice``, with the ``gate_bias`` of commit 07589f4 (every tap on the replica, code 15 at the supply), start-up code 15, margin 3 and ``vco_lib.CLASSC_CODES`` of 9, 13 and 5 at tt, ss and ff. The machine was shared with other benches throughout, so a point took 35 to 65 CPU-seconds.
 
