@@ -786,9 +786,9 @@ def loop_work(corner, nominal, details):
     n_int, n_frac = int(np.floor(nominal.n)), int(round((nominal.n - np.floor(nominal.n)) * 2 ** 20))
     target = 2 * (n_int + n_frac / 2 ** 20) * F_REF
     curves, presets = details["curves"], details["presets"]
-    bands = [b for b in lock.candidate_bands(presets, target, F_REF) if b in curves]
-    if not bands:
-        raise MeasureError("no measured band can hold the target")
+    bands = lock.search_bands(presets, target, F_REF)
+    if any(b not in curves for b in bands):
+        raise MeasureError(f"the band search can return bands {bands}, and not all of them are measured")
     band = min(bands, key=lambda b: abs(presets[b] - target))
     classc = vco_lib.classc_code(corner.name)
     v_lock = curves[band].vtune_at(target)

@@ -1,14 +1,16 @@
 """Loop model bench"""
 
 import argparse
+import math
 import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import fit, lock, loop, mash, noise
+from . import control, fit, lock, loop, mash, noise
 from .params import F_REF, PLAN, LoopParams, TuningCurve
 from .timedomain import LoopSimulator
 
@@ -17,6 +19,7 @@ TARGETS_HZ = np.linspace(3.20e9, 3.36e9, 17)
 LOCK_TARGETS_HZ = np.linspace(3.20e9, 3.36e9, 9)
 VTUNES = (0.30, 0.41, 0.52, 0.63, 0.74, 0.85)
 VTUNE_ENDS = (0.30, 0.85)
+PLAN_TOP_BAND_HZ = 3.40e9
 
 # ngspice processes at once, one thread each
 PARALLEL = 3
@@ -36,9 +39,15 @@ VCO_FLICKER_CORNER_HZ = 300e3
 # Dividers, PFD and buffers carry no device noise in this model
 DIVIDER_ALLOWANCE_PS = 0.3
 
+# Start from noise in plan runs, the top of the plan's estimate of 0.1 to 0.3 us
+PLAN_NOISE_START_S = 0.3e-6
+KICK_FREQUENCY_CYCLES = 4
+
 SPUR_CYCLES = 1 << 15
 SETTLE_CYCLES = 1500
 LOCK_CYCLES = 2500
+# The study's runs stop at 8 us, past every acquisition of the normal loop
+STUDY_CYCLES = 1000
 NOISE_GRID = np.geomspace(1e3, 62e6, 400)
 
 
@@ -91,11 +100,16 @@ def preset_walk(measure, f_low, f_high, margin, start=4):
     while preset[band] > f_low - margin and band < 7:
         band += 1
         preset[band] = measure(band)
+    check_order(preset)
+    return preset
+
+
+def check_order(preset):
+    """Refuse presets whose frequency does not fall with the band code."""
     codes = sorted(preset)
     for low, high in zip(codes, codes[1:]):
         if preset[low] <= preset[high]:
             raise fit.FitError(f"band {high} does not run below band {low}")
-    return preset
 
 
 def walk_needs(known, f_low, f_high, margin, start=4):
@@ -163,16 +177,32 @@ class VcoPoints:
         return freqs
 
 
-def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ):
-    """Tuning curves of the bands the search can choose for targets, from single VCO points."""
+def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boundaries=False):
+    """Tuning curves of the bands the search can choose for targets, from single VCO points.
+
+    With boundaries, the targets midway between the presets of adjacent
+    bands within f_low to f_high count as well.
+    """
     # Presets of the bands that the band search's walk needs
     v_preset = round(v_preset, 3)
     preset = batched_walk(lambda bands: points.frequencies([(band, v_preset) for band in bands]),
                           f_low, f_high, lock.count_step_hz(f_ref))
 
+    # Add any band the logic's search tries beyond them
+    while True:
+        wanted = list(targets) + (lock.boundary_targets(preset, f_low, f_high) if boundaries else [])
+        missing = lock.missing_bands(preset, wanted, f_ref)
+        if not missing:
+            break
+        log(f"presets of bands {missing}, which the band search tries")
+        preset.update(zip(missing, points.frequencies([(band, v_preset) for band in missing])))
+        check_order(preset)
+
     # Then the vtune ends of the bands the search can choose
-    chosen = sorted({band for target in targets
-                     for band in lock.candidate_bands(preset, target, f_ref)})
+    chosen = sorted({band for target in wanted for band in lock.search_bands(preset, target, f_ref)})
+    extra = sorted(set(chosen) - {band for target in targets for band in lock.search_bands(preset, target, f_ref)})
+    if extra:
+        log(f"bands {extra} only for the targets between adjacent bands, {2 * len(extra)} VCO points")
     ends = points.frequencies([(band, vtune) for band in chosen for vtune in VTUNE_ENDS])
     curves = {}
     for index, band in enumerate(chosen):
@@ -291,7 +321,7 @@ def refine_extremes(p, curves, presets, pump, measure):
 def refine_lock_point(p, curves, presets, pump, measure, target):
     """Give every band that can hold target LOCAL_POINTS points around its lock point, and judge the bandwidth there."""
     pairs = []
-    for band in lock.candidate_bands(presets, target, p.f_ref):
+    for band in lock.search_bands(presets, target, p.f_ref):
         v_lock = curves[band].vtune_at(target)
         if v_lock is None:
             raise fit.FitError(f"band {band} does not reach {target / 1e9:.4f} GHz")
@@ -305,10 +335,15 @@ def refine_lock_point(p, curves, presets, pump, measure, target):
 
 
 def plan_vco():
-    """Eight bands 2% apart below 3.58 GHz, Kvco 220 MHz/V, centred at 0.575 V."""
+    """Eight bands from 3.40 GHz down, Kvco 220 MHz/V, centred at 0.575 V.
+
+    The bands lie two of the search's half steps apart, the spacing that the
+    logic's search is set for.
+    """
+    spacing = 2 * control.HALF_STEP * control.SIXTEENTH_HZ
     curves = {}
     for band in range(8):
-        centre = 3.58e9 / 1.02 ** band
+        centre = PLAN_TOP_BAND_HZ - band * spacing
         freq = centre + PLAN["kvco"] * (np.array(VTUNES) - PLAN["v_preset"])
         curves[band] = TuningCurve(band, VTUNES, freq)
     return curves
@@ -332,12 +367,13 @@ def plan_sweep():
             "ioff": np.full(2, -PLAN["i_offset"])}
 
 
-def measure_blocks(corner, use_plan, targets=TARGETS_HZ):
+def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False):
     """Fit every block at the corner, or take the plan values when asked.
 
     use_plan is False, "all" or "vco" (plan tuning curves, other blocks fitted).
     The VCO's tuning curves cover the bands that the search can choose for
-    targets. The pump's noise waits for the lock point, see pump_noise_at.
+    targets, and with boundaries for the targets between adjacent bands too.
+    The pump's noise waits for the lock point, see pump_noise_at.
     """
     if use_plan == "all":
         log("plan values stand in for every block (development run)")
@@ -367,7 +403,8 @@ def measure_blocks(corner, use_plan, targets=TARGETS_HZ):
         preset = {band: curve.frequency(filt["v_preset"]) for band, curve in curves.items()}
     else:
         points = VcoPoints(corner)
-        curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF, targets)
+        curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF, targets,
+                                     boundaries)
         log(f"vco presets measured in bands {sorted(preset)}, curves in bands {sorted(curves)}")
     log(f"block simulations took {time.monotonic() - started:.0f} s")
     return {"reset": reset, "vco": curves, "presets": preset, "pump_sweep": swept, "filter": filt,
@@ -419,7 +456,7 @@ def sweep_bandwidth(p, curves, presets, swept=None, targets=TARGETS_HZ):
     """Bandwidth, peaking and margin at every band the search can choose for targets."""
     rows = []
     for target in targets:
-        for band in lock.candidate_bands(presets, target, p.f_ref):
+        for band in lock.search_bands(presets, target, p.f_ref):
             q = at_target(p, curves, band, target, swept)
             if q is None:
                 rows.append((target, band, None))
@@ -496,25 +533,166 @@ def write_densities(path, densities, phase, p):
     log(f"phase noise by source written to {path}")
 
 
-def cold_start(p, curves, presets, swept=None):
-    """Worst cold start over the targets, band search included."""
-    steps = lock.sequence_times(p.f_ref)
-    worst = None
-    for target in LOCK_TARGETS_HZ:
-        for band in lock.candidate_bands(presets, target, p.f_ref):
+def cold_start_targets(presets):
+    """Targets of the cold start: LOCK_TARGETS_HZ and the midpoints between adjacent bands' presets."""
+    boundaries = lock.boundary_targets(presets, TARGETS_HZ[0], TARGETS_HZ[-1])
+    return sorted(set(float(t) for t in LOCK_TARGETS_HZ) | set(boundaries)), boundaries
+
+
+def acquisitions(p, curves, presets, targets, swept=None):
+    """Acquisition of every band the search can return for each target, the worse of two start phases."""
+    cases = []
+    for target in targets:
+        for band in lock.search_bands(presets, target, p.f_ref):
             q = at_target(p, curves, band, target, swept)
             if q is None:
-                raise fit.FitError(f"band {band} has no lock point for {target / 1e9:.3f} GHz")
+                raise fit.FitError(f"band {band} has no lock point for {target / 1e9:.4f} GHz")
+            worst = None
             for phase_start in (0.0, 0.5 * p.t_ref):
                 index, _ = lock.acquisition(q, curves[band], p.v_preset, phase_start, LOCK_CYCLES)
                 if index is None:
                     raise fit.FitError(f"no lock within {LOCK_CYCLES} cycles at "
-                                       f"{target / 1e9:.3f} GHz in band {band}")
-                acquisition = index * p.t_ref
-                if worst is None or acquisition > worst[0]:
-                    worst = (acquisition, target, band)
-    steps["acquisition"] = worst[0]
-    return sum(steps.values()), steps, worst
+                                       f"{target / 1e9:.4f} GHz in band {band}")
+                if worst is None or index * p.t_ref > worst[0]:
+                    worst = (index * p.t_ref, phase_start)
+            cases.append({"target": target, "band": band, "params": q, "time": worst[0], "phase": worst[1]})
+    return cases
+
+
+def failing_code(name):
+    """The corner's band-7 failing code, which the classc_code row holds to the vco_startup bench's walk."""
+    import vco_lib
+
+    if name not in vco_lib.FAILING_CODES:
+        raise fit.FitError(f"no failing code for corner {name} in vco_lib.FAILING_CODES")
+    return vco_lib.FAILING_CODES[name]
+
+
+def tank_frequency(time, diff, cycles=KICK_FREQUENCY_CYCLES):
+    """Frequency (Hz) over the last whole cycles of a kick run, which end at amp_ok.
+
+    Only the cycles after the last gap count, so at least cycles of them
+    must lie within 20% of the last period.
+    """
+    import hold_lib
+
+    crossings = hold_lib.rising_crossings(time, diff)
+    periods = np.diff(crossings)
+    if periods.size == 0:
+        raise fit.FitError("the kick run has no whole cycle")
+    steady = np.abs(periods / periods[-1] - 1) < 0.2
+    count = periods.size if steady.all() else periods.size - 1 - int(np.nonzero(~steady)[0][-1])
+    if count < cycles:
+        raise fit.FitError(f"the kick run ends with {count} even cycles, {cycles} needed")
+    count = min(count, 4 * cycles)
+    return count / float(crossings[-1] - crossings[-1 - count])
+
+
+def kick_start(result, wave, temperature, inductance=None, kick=None):
+    """Start from device noise to the first amp_ok, from a kick run at the start-up code.
+
+    result is the hold bench's result and wave its columns. The growth rate
+    is the result's when it has one, else read from the wave.
+    """
+    import hold_lib
+
+    kick = hold_lib.STARTUP_KICK if kick is None else kick
+    inductance = lock.coil_inductance(hold_lib.COIL) if inductance is None else inductance
+    amp_ok = result.get("amp_ok_time")
+    if amp_ok is None:
+        raise fit.FitError("the kick run at the start-up code gave no amp_ok")
+    time = np.asarray(wave["time"], dtype=float)
+    diff = np.asarray(wave["outp"], dtype=float) - np.asarray(wave["outn"], dtype=float)
+    rate = result.get("growth_rate")
+    if rate is None:
+        rate = hold_lib.growth_rate(time, diff)
+    frequency = tank_frequency(time, diff)
+    capacitance = lock.tank_capacitance(inductance, frequency)
+    noise_v = lock.thermal_amplitude(capacitance, temperature)
+    swing = kick / capacitance
+    return {"time": lock.noise_start_time(rate, noise_v, swing, amp_ok), "rate": rate, "amp_ok": amp_ok,
+            "frequency": frequency, "capacitance": capacitance, "noise_v": noise_v, "swing": swing}
+
+
+def measure_noise_start(corner):
+    """Kick run of band 7 at the start-up code on this corner's transistors, and the start it gives."""
+    import hold_lib
+
+    bench = hold_lib.HoldBench(str(corner.workdir / "startup"), str(corner.header), str(corner.netlist),
+                               corner.vdd, slots=threading.Semaphore(1), echo=log)
+    hold = hold_lib.startup_hold(control.WALK_BAND, hold_lib.PRESET_VTUNE)
+    bench.prepare(codes=(hold.code,))
+    result = bench.run([hold])[0]
+    stem = "retry" if result.get("reltol") else "point"
+    wave = hold_lib.read_wave(bench.workdir / hold.name / f"{stem}.txt")
+    start = kick_start(result, wave, corner.temp + 273.15)
+    start.update(cpu=bench.cpu, name=hold.name)
+    return start
+
+
+def plan_noise_start():
+    log(f"plan value PLAN_NOISE_START_S = {PLAN_NOISE_START_S * 1e6:g} us stands in for the start from noise "
+        f"(development run)")
+    return {"time": PLAN_NOISE_START_S, "cpu": 0.0}
+
+
+def tail_study(p, curves, presets, cases):
+    """Acquisition with a wider loop, a trimmed preset or both, over the same cases.
+
+    Each case runs from its worse start phase. A trimmed preset runs from
+    both readings of the check count.
+    """
+    options = {}
+
+    # Log a run that does not lock and carry it as infinite, since the study has no row to fail
+    def record(option, index, case):
+        if index is None:
+            log(f"study: {option}: no lock within {STUDY_CYCLES} cycles at {case['target'] / 1e9:.4f} GHz "
+                f"in band {case['band']}")
+        time_s = math.inf if index is None else index * p.t_ref
+        if option not in options or time_s > options[option][0]:
+            options[option] = (time_s, case["target"], case["band"])
+
+    trims = []
+    for case in cases:
+        q, curve, phase = case["params"], curves[case["band"]], case["phase"]
+        wide = lock.wide_loop(q)
+        for cycles in lock.WIDE_SWITCH_CYCLES:
+            index, _ = lock.acquisition(wide, curve, p.v_preset, phase, STUDY_CYCLES, switch=(cycles, q))
+            record(f"wider loop back after {cycles} cycles", index, case)
+        index, _ = lock.acquisition(q, curve, q.v_lock, phase, STUDY_CYCLES)
+        record("preset at the lock point", index, case)
+        target = lock.search_target(case["target"], p.f_ref)
+        for count in control.counts(presets[case["band"]], p.f_ref):
+            trim = lock.preset_trim(count, target)
+            trims.append((trim, q.v_lock - p.v_preset))
+            index, _ = lock.acquisition(q, curve, p.v_preset + trim, phase, STUDY_CYCLES)
+            record("trimmed preset", index, case)
+            cycles = lock.WIDE_SWITCH_CYCLES[0]
+            index, _ = lock.acquisition(wide, curve, p.v_preset + trim, phase, STUDY_CYCLES, switch=(cycles, q))
+            record(f"trimmed preset and wider loop back after {cycles} cycles", index, case)
+    return options, trims
+
+
+def report_study(p, options, trims, total, base):
+    """Log the study's figures, which are model results and no rows."""
+    wide = lock.wide_loop(p)
+    log(f"study (model only, no circuit changed): wider loop with the pump at {lock.WIDE_SCALE} times "
+        f"({wide.icp_up * 1e6:.1f} uA up, {wide.icp_dn * 1e6:.1f} uA down) and R1 at "
+        f"{wide.r1 / 1e3:.2f} kohm for {p.r1 / 1e3:.2f} kohm, back to the normal loop after a fixed count")
+    log(f"study: trim from the check count at {lock.TRIM_GAIN_HZ_V / 1e6:.0f} MHz/V, a {lock.TRIM_BITS}-bit "
+        f"signed DAC of {lock.TRIM_LSB_V * 1e3:.0f} mV steps "
+        f"({-(1 << (lock.TRIM_BITS - 1)) * lock.TRIM_LSB_V:+.3f} to "
+        f"{((1 << (lock.TRIM_BITS - 1)) - 1) * lock.TRIM_LSB_V:+.3f} V)")
+    needed = max(abs(ideal) for _, ideal in trims)
+    missed = max(abs(trim - ideal) for trim, ideal in trims)
+    log(f"study: lock points lie up to {needed * 1e3:.0f} mV from the preset, the trimmed preset up to "
+        f"{missed * 1e3:.0f} mV from them")
+    log(f"study: acquisition today {base[0] * 1e6:.3f} us ({base[1] / 1e9:.4f} GHz, band {base[2]}), "
+        f"cold start {total * 1e6:.3f} us")
+    for option, (time_s, target, band) in options.items():
+        log(f"study: {option}: acquisition {time_s * 1e6:.3f} us ({target / 1e9:.4f} GHz, band {band}), "
+            f"saves {(base[0] - time_s) * 1e6:.3f} us, cold start {(total - base[0] + time_s) * 1e6:.3f} us")
 
 
 def run(env, use_plan=False):
@@ -544,14 +722,15 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     n = target_n(env)
     target = 2 * n * F_REF
     log(f"corner {corner.name}, N = {n}" + (", loop figures only" if loop_only else ""))
-    blocks = measure_blocks(corner, use_plan, targets=(target,) if loop_only else TARGETS_HZ)
+    blocks = measure_blocks(corner, use_plan, targets=(target,) if loop_only else TARGETS_HZ,
+                            boundaries=not loop_only)
     curves = blocks["vco"]
     presets = blocks["presets"]
     swept = blocks["pump_sweep"]
     p = base_params(blocks, corner.temp + 273.15)
 
     # Hold the pump for its noise at the lock point of N while more VCO points run
-    band = min(curves, key=lambda b: abs(curves[b].frequency(p.v_preset) - target))
+    band = min(lock.search_bands(presets, target, p.f_ref), key=lambda b: abs(presets[b] - target))
     v_noise = curves[band].vtune_at(target)
     if v_noise is None:
         raise fit.FitError(f"band {band} does not reach {target / 1e9:.3f} GHz")
@@ -592,10 +771,10 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
             f"{float(curve.kvco(worst['v_lock'])) / 1e6:.1f})")
 
     # Take the lock point of N, worst margin if two bands can hold it
-    bands = lock.candidate_bands(presets, target, p.f_ref)
+    bands = lock.search_bands(presets, target, p.f_ref)
     lock_points = {b: at_target(p, curves, b, target, swept) for b in bands}
     if any(q is None for q in lock_points.values()):
-        raise fit.FitError(f"a candidate band has no lock point at {target / 1e9:.3f} GHz")
+        raise fit.FitError(f"a band the search can return has no lock point at {target / 1e9:.3f} GHz")
     band = min(lock_points, key=lambda b: loop.summary(lock_points[b])["phase_margin_deg"])
     nominal = lock_points[band]
     summary = loop.summary(nominal)
@@ -642,21 +821,38 @@ def noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, sw
     start, which are Python.
     """
     figures = {}
-    with ThreadPoolExecutor(max_workers=1) as pool:
+    with ThreadPoolExecutor(max_workers=2) as pool:
         if use_plan:
             vco_job = pool.submit(plan_vco_noise)
         else:
             log(f"vco noise estimate in band {band}")
             vco_job = pool.submit(measure_vco_noise, corner, band)
+        if use_plan == "all":
+            start_job = pool.submit(plan_noise_start)
+        else:
+            log(f"kick run of band {control.WALK_BAND} at the start-up code for the start from noise")
+            start_job = pool.submit(measure_noise_start, corner)
 
         log("mash run in lock with the measured offset and mismatch")
         phase, _ = mash_run(nominal, SPUR_CYCLES)
         mash_jitter = noise.jitter_from_phase(phase, nominal.f_ref, nominal.f_vco)
         lines = noise.spurs(phase, nominal.f_ref)
 
-        log("cold start over the targets")
-        total, steps, worst = cold_start(p, curves, presets, swept)
+        # Acquire at every band the search can return, and size the cuts of the tail
+        targets, boundaries = cold_start_targets(presets)
+        log(f"cold start at {len(targets)} targets, {len(boundaries)} of them midway between adjacent bands ("
+            + ", ".join(f"{t / 1e9:.4f}" for t in boundaries) + " GHz)")
+        started = time.thread_time()
+        cases = acquisitions(p, curves, presets, targets, swept)
+        acquisition_cpu = time.thread_time() - started
+        for target in targets:
+            log(f"band search at {target / 1e9:.4f} GHz returns band "
+                + " or ".join(str(case["band"]) for case in cases if case["target"] == target))
+        started = time.thread_time()
+        options, trims = tail_study(p, curves, presets, cases)
+        study_cpu = time.thread_time() - started
         vco_open, vco_1mhz = vco_job.result()
+        start = start_job.result()
 
     # Add up the noise through the loop
     figures["vco_pn_1mhz_dbc"] = vco_1mhz
@@ -686,12 +882,28 @@ def noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, sw
     figures["frac_spur_above_floor_db"] = level - floor
 
     # Time the cold start
-    for line in lock.describe_times(p.f_ref):
-        log(line)
+    if "rate" in start:
+        log(f"start from noise, an estimate: kick run {start['name']} reached amp_ok after "
+            f"{start['amp_ok'] * 1e9:.1f} ns, growth {start['rate'] / 1e9:.3f} e-folds a ns, tank at "
+            f"{start['frequency'] / 1e9:.4f} GHz, so {start['capacitance'] * 1e12:.3f} pF with the coil's "
+            f"{lock.coil_inductance(fit.ROOT / 'spice' / 'coil.spice') * 1e9:.2f} nH, noise "
+            f"{start['noise_v'] * 1e6:.1f} uV at {corner.temp:g} C, kick swing {start['swing'] * 1e3:.1f} mV: "
+            f"{start['time'] * 1e9:.1f} ns, {start['cpu']:.0f} CPU-s of ngspice")
+    failing = failing_code(corner.name)
+    steps = lock.sequence_times(failing, start["time"], p.f_ref)
+    worst = max(cases, key=lambda case: case["time"])
+    steps["acquisition"] = (worst["time"], f"model, worst of {len(cases)} bands and targets at "
+                                           f"{worst['target'] / 1e9:.4f} GHz in band {worst['band']}, "
+                                           f"{acquisition_cpu:.0f} CPU-s")
+    total = sum(value for value, _ in steps.values())
+    for name, (value, source) in steps.items():
+        log(f"lock_{name}_us {value * 1e6:.3f}: {source}")
     figures["lock_time_us"] = total * 1e6
-    for name, value in steps.items():
+    for name, (value, _) in steps.items():
         figures[f"lock_{name}_us"] = value * 1e6
-    figures["lock_worst_ghz"] = worst[1] / 1e9
+    figures["lock_worst_ghz"] = worst["target"] / 1e9
+    report_study(p, options, trims, total, (worst["time"], worst["target"], worst["band"]))
+    log(f"study took {study_cpu:.0f} CPU-s")
     return figures
 
 

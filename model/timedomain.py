@@ -32,20 +32,27 @@ class LoopSimulator:
 
     def __init__(self, p, frequency=None, slope=None):
         self.p = p
-        a, b = loop.filter_state_space(p)
-        lam, vec = np.linalg.eig(a)
-        if np.max(np.abs(lam.imag)) > 1e-6 * np.max(np.abs(lam.real)):
-            raise ValueError("filter has complex modes")
-        self.lam = lam.real
-        self.vec = vec.real
-        self.vec_inv = np.linalg.inv(self.vec)
-        self.b_modal = self.vec_inv @ b[:, 0]
-        self.v3_row = self.vec[2]
+        self.modes = self._modes(p)
         if frequency is None:
             frequency = lambda v: p.f_vco + p.kvco * (v - p.v_lock)
             slope = lambda v: p.kvco
         self.frequency = frequency
         self.slope = slope
+
+    @staticmethod
+    def _modes(p):
+        """Modal rates, vectors, input and vtune row of a filter."""
+        a, b = loop.filter_state_space(p)
+        lam, vec = np.linalg.eig(a)
+        if np.max(np.abs(lam.imag)) > 1e-6 * np.max(np.abs(lam.real)):
+            raise ValueError("filter has complex modes")
+        vec = vec.real
+        vec_inv = np.linalg.inv(vec)
+        return {"lam": lam.real, "vec": vec, "vec_inv": vec_inv, "b_modal": vec_inv @ b[:, 0], "v3_row": vec[2]}
+
+    def _use(self, modes):
+        self.lam, self.vec, self.vec_inv = modes["lam"], modes["vec"], modes["vec_inv"]
+        self.b_modal, self.v3_row = modes["b_modal"], modes["v3_row"]
 
     def _segment(self, w, current, h):
         """Modal state after h and the integral of v3 over it."""
@@ -56,14 +63,20 @@ class LoopSimulator:
         area = self.v3_row @ (phi1 * w + phi2 * self.b_modal * current)
         return w_end, area
 
-    def run(self, cycles, v_start, error_start, moduli=None, ref_shift=None):
+    def run(self, cycles, v_start, error_start, moduli=None, ref_shift=None, switch=None):
         """Run for a number of reference cycles.
 
         v_start holds the three capacitor voltages, error_start the first fb
         edge minus the first ref edge (s). moduli gives the MMD ratio of each fb
         cycle (None divides by N exactly). ref_shift moves each ref edge (s).
+        switch is (cycle, params): pump and filter change to those of params at
+        that reference edge, with the capacitor voltages kept.
         """
         p = self.p
+        self._use(self.modes)
+        switch_at, switched = (None, None) if switch is None else (int(switch[0]), switch[1])
+        if switched is not None and (switched.f_ref != p.f_ref or switched.n != p.n):
+            raise ValueError("a switched loop keeps the reference frequency and N")
         ref_times = np.arange(cycles + 1) * p.t_ref
         if ref_shift is not None:
             ref_shift = np.asarray(ref_shift, dtype=float)
@@ -142,6 +155,10 @@ class LoopSimulator:
             elif event == "ref":
                 ref_phase[ref_index] = base + phase
                 ref_v[ref_index] = self.vec @ w
+                if ref_index == switch_at:
+                    p = switched
+                    self._use(self._modes(p))
+                    w = self.vec_inv @ ref_v[ref_index]
                 ref_index += 1
                 up = up or not edge_lost
             else:

@@ -79,10 +79,11 @@ def test_points_added_around_a_lock_point():
 
 
 def bands_with_slopes(slopes):
-    """Three-point bands 2% apart, each with its own Kvco."""
+    """Three-point bands at the plan's presets, each with its own Kvco."""
     curves, truth = {}, {}
+    plan = bench.plan_vco()
     for band, slope in slopes.items():
-        centre = 3.58e9 / 1.02 ** band
+        centre = float(plan[band].frequency(0.575))
         truth[band] = (lambda centre, slope: lambda v: centre + slope * (v - 0.575) + 50e6 * (v - 0.575) ** 2)(
             centre, slope)
         curves[band] = TuningCurve(band, [0.30, 0.575, 0.85], [truth[band](v) for v in (0.30, 0.575, 0.85)])
@@ -93,7 +94,7 @@ def bands_with_slopes(slopes):
 @pytest.mark.parametrize("order", [(150e6, 300e6), (300e6, 150e6)])
 def test_every_band_gets_points_around_its_lock_points(order):
     print("each band gets two points around its lock points, and the extremes lie in the right bands")
-    slopes = {band: 220e6 for band in range(2, 7)}
+    slopes = {band: 220e6 for band in range(8)}
     slopes[3], slopes[5] = order
     curves, presets, truth = bands_with_slopes(slopes)
     asked = []
@@ -125,7 +126,7 @@ def test_band_points_bracket_every_lock_point():
 
 def test_extremes_that_keep_moving_fail(monkeypatch):
     print("extremes still short of points after the last round must fail")
-    curves, presets, truth = bands_with_slopes({band: 200e6 + 10e6 * band for band in range(2, 7)})
+    curves, presets, truth = bands_with_slopes({band: 200e6 + 10e6 * band for band in range(8)})
     monkeypatch.setattr(bench, "REFINE_ROUNDS", 0)
     with pytest.raises(fit.FitError):
         bench.refine_extremes(LoopParams(), curves, presets, None, lambda pairs: [truth[b](v) for b, v in pairs])
@@ -149,14 +150,15 @@ def test_batched_walk_measures_what_the_walk_needs():
 
 
 class FakePoints:
-    """Frequencies of bands 2% apart, with every asked pair kept."""
+    """Frequencies of the plan's bands, with every asked pair kept."""
 
     def __init__(self):
         self.asked = []
+        self.plan = bench.plan_vco()
 
     def frequencies(self, pairs):
         self.asked.extend(pairs)
-        return [3.58e9 / 1.02 ** band + 220e6 * (v - 0.575) for band, v in pairs]
+        return [float(self.plan[band].frequency(v)) for band, v in pairs]
 
 
 def test_curves_only_for_the_bands_of_the_targets():
@@ -165,8 +167,8 @@ def test_curves_only_for_the_bands_of_the_targets():
     curves, presets = bench.measure_vco(whole, 0.575, 3.20e9, 3.36e9, 125e6)
     target = 2 * 13.2 * 125e6
     few, few_presets = bench.measure_vco(narrow, 0.575, 3.20e9, 3.36e9, 125e6, targets=(target,))
-    assert few_presets == presets
-    assert set(few) == set(bench.lock.candidate_bands(presets, target, 125e6))
+    assert all(presets[band] == value for band, value in few_presets.items())
+    assert set(few) == set(bench.lock.search_bands(presets, target, 125e6))
     assert set(few) < set(curves)
     assert len(narrow.asked) < len(whole.asked)
     for band in few:
@@ -222,7 +224,7 @@ def test_loop_only_skips_noise_and_lock(tmp_path):
 
 def test_loop_only_points_sit_at_the_lock_point_of_n():
     print("only the bands that can hold N get points, and only around its lock point")
-    curves, presets, truth = bands_with_slopes({band: 220e6 for band in range(2, 7)})
+    curves, presets, truth = bands_with_slopes({band: 220e6 for band in range(8)})
     asked = []
 
     def measure(pairs):
@@ -231,12 +233,12 @@ def test_loop_only_points_sit_at_the_lock_point_of_n():
 
     target = 2 * 13.2 * 125e6
     rows = bench.refine_lock_point(LoopParams(), curves, presets, None, measure, target)
-    chosen = set(bench.lock.candidate_bands(presets, target, 125e6))
+    chosen = set(bench.lock.search_bands(presets, target, 125e6))
     assert chosen and {band for band, _ in asked} == chosen
     for band in chosen:
         v_lock = curves[band].vtune_at(target)
         assert curves[band].vtune.size >= 5
         assert bench.local_points_needed(curves[band], v_lock) == []
     assert rows
-    with pytest.raises(fit.FitError):
+    with pytest.raises(bench.lock.SearchFailure):
         bench.refine_lock_point(LoopParams(), curves, presets, None, measure, 5e9)

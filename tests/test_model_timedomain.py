@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from model import lock, loop, mash
+from model import control, lock, loop, mash
 from model.params import LoopParams, TuningCurve
 from model.timedomain import LoopSimulator, phase_step_response, settling_response
 
@@ -101,11 +101,37 @@ def test_settled_index():
         lock.settled_index(np.array([0.0, np.nan] * 20), window=10)
 
 
-def test_candidate_bands_in_both_orders():
-    print("the nearest band and any within one count are candidates")
-    presets = {2: 3.30e9, 3: 3.2405e9, 4: 3.17e9}
+def test_search_bands_in_both_orders():
+    spacing = 2 * control.HALF_STEP * control.SIXTEENTH_HZ
+    print(f"bands {spacing / 1e6:.1f} MHz apart: the search's band on a preset, both neighbours at their midpoint")
+    presets = {band: 3.40e9 - band * spacing for band in range(8)}
     reverse = dict(reversed(list(presets.items())))
+    middle = 0.5 * (presets[3] + presets[4])
     for group in (presets, reverse):
-        assert lock.candidate_bands(group, 3.30e9, 125e6) == [2]
-        assert lock.candidate_bands(group, 3.27e9, 125e6) == [2, 3]
-        assert lock.candidate_bands(group, 3.21e9, 125e6) == [3, 4]
+        assert lock.search_bands(group, presets[4], 125e6) == [4]
+        assert lock.search_bands(group, presets[3], 125e6) == [3]
+        assert lock.search_bands(group, middle, 125e6) == [3, 4]
+
+
+def test_switch_to_the_same_loop_changes_nothing():
+    print("a switch to identical parameters at cycle 40 leaves the run as it was")
+    p = LoopParams(**IDEAL)
+    plain = LoopSimulator(p).run(120, np.full(3, 0.56), 1e-9)
+    switched = LoopSimulator(p).run(120, np.full(3, 0.56), 1e-9, switch=(40, p.with_values()))
+    assert np.allclose(plain["vtune_v"], switched["vtune_v"], rtol=0, atol=1e-9)
+    assert np.allclose(plain["phase_error_s"], switched["phase_error_s"], rtol=0, atol=1e-15)
+
+
+def test_switch_keeps_the_capacitor_voltages():
+    print("pump four times and R1 halved until cycle 40: vtune carries on across the switch")
+    p = LoopParams(**IDEAL)
+    wide = p.with_values(icp_up=4 * p.icp_up, icp_dn=4 * p.icp_dn, r1=p.r1 / 2)
+    result = LoopSimulator(wide).run(120, np.full(3, 0.56), 1e-9, switch=(40, p))
+    alone = LoopSimulator(wide).run(41, np.full(3, 0.56), 1e-9)
+    assert result["vtune_v"][40] == pytest.approx(alone["vtune_v"][40], abs=1e-9)
+    steps = np.abs(np.diff(result["vtune_v"][30:41]))
+    assert abs(result["vtune_v"][41] - result["vtune_v"][40]) < 2 * steps.max()
+    after = LoopSimulator(p).run(120, np.full(3, 0.56), 1e-9)
+    assert not np.allclose(result["vtune_v"][:40], after["vtune_v"][:40], rtol=0, atol=1e-6)
+    with pytest.raises(ValueError):
+        LoopSimulator(p).run(50, np.full(3, 0.56), 1e-9, switch=(10, p.with_values(n=13.3)))
