@@ -7,9 +7,9 @@ jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% a
 Operation
 =========
 
-After reset the logic holds the VCO in band 7, the band of lowest frequency and lowest tank resistance, with the gate bias at the start-up code 15, which is above threshold. It bypasses the filter on vgate and presets the loop filter to about 0.57 V. Code 15 takes its start level from the pumped rail of ``gate_boost``, which the logic's ``boost_en`` output turns on from reset, and the logic waits 32 reference cycles (256 ns) for the rail before it takes amp_ok. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The ladder then holds that code for another 32-cycle rail wait, returns to the start-up code, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 4 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register uses the floor. The walk runs on band 7 so that this code holds on every band the search can choose. ``boost_en`` then falls, the filter on vgate is engaged, the band search counts fb_clk with the divider at ratio 8 and picks the nearest of the eight bands, the amplitude is checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. The pump stays disabled and the filter on its preset until the modulator's ratio N has reached the divider, which is 6 reference cycles after the loop closes in the logic bench. The pump is then enabled and preset released in the same cycle, and opening the loop reverses both at once. Lock is reported after 512 reference cycles, counted from that release, in which the lock sampler flagged no phase error outside its window.
+After reset the logic holds the VCO in band 7, the band of lowest frequency and lowest tank resistance, with the gate bias at the start-up code 15, which is above threshold. It bypasses the filter on vgate and presets the loop filter to about 0.57 V. Code 15 takes its start level from the pumped rail of ``gate_boost``, which the logic's ``boost_en`` output turns on from reset, and the logic waits 32 reference cycles (256 ns) for the rail before it takes amp_ok. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The rail is still on, so the ladder returns to the start-up code at once, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register counts as failing one code below the floor, so its class-C code is the floor minus one plus the margin. The walk runs on band 7 so that this code holds on every band the search can choose. ``boost_en`` then falls and the filter on vgate is engaged. The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles and picks the band nearest the target in three comparisons. A fourth count of that band fails the search if it lies more than 71 sixteenths of a count from the target. The amplitude is then checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. The pump stays disabled and the filter on its preset until the modulator's ratio N has reached the divider, which is 6 reference cycles after the loop closes in the logic bench. The pump is then enabled and preset released in the same cycle, and opening the loop reverses both at once. Lock is reported after 512 reference cycles, counted from that release, in which the lock sampler flagged no phase error outside its window.
 
-``boost_en`` stays low in the band search, the recheck, acquisition and lock. If amp_ok drops after the class-C code is set, in the search or the recheck, ``boost_en`` rises again, the ladder holds the dropped code for the 32-cycle rail wait, returns to the start-up code, comes down to one code above the code that dropped, and the band search runs again, because one code moves the frequency by about half a search step. A drop at the start-up code itself ends in NO_START with the ceiling flag set. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, with the same rail wait before the return, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
+``boost_en`` stays low in the band search, the recheck, acquisition and lock. If amp_ok drops after the class-C code is set, in the search or the recheck, ``boost_en`` rises again, the ladder holds the dropped code for the 32-cycle rail wait, returns to the start-up code, comes down to one code above the code that dropped, and the band search runs again, because one code moves the frequency by 25 to 35 MHz, about one band step. A drop at the start-up code itself ends in NO_START with the ceiling flag set. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, with the same rail wait before the return, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
 
 Top-level ports
 ===============
@@ -28,7 +28,7 @@ The analog top level (``spice/jiafrac_top.spice``) also brings out fb_clk, amp_o
 Registers
 =========
 
-The register block is an APB3 slave on ref_clk with word addresses. Every reset value is also a parameter of ``jiafrac_ctrl``. ``boost_en`` is a port of ``jiafrac_ctrl``, not a register bit, and its 32-cycle rail wait is the parameter ``BOOST_CYCLES``. The margin resets to 4 codes, the worst corner of the drift bench: a part calibrated at -40 °C and 1.26 V needs 4 codes above its failing code to hold at 125 °C and 1.14 V at tt and ff, and 3 at ss.
+The register block is an APB3 slave on ref_clk with word addresses. Every reset value is also a parameter of ``jiafrac_ctrl``. ``boost_en`` is a port of ``jiafrac_ctrl``, not a register bit, and its 32-cycle rail wait is the parameter ``BOOST_CYCLES``. The margin resets to 3 codes, the worst corner of the drift bench: a part calibrated at one end of temperature and supply needs 3 codes above its failing code to hold at the other end at tt and ff, and 2 at ss (``signoff sim`` of ``vco_drift``, schematic). The band search compares each count, in sixteenths of a count, with the target plus the parameter ``SEARCH_HALF_STEP`` (24, half the narrowest band step at the preset, 32.5 MHz at ff) and accepts the chosen band within ``SEARCH_ACCEPT`` (71, 0.45 of band 7's span of 103.9 MHz at ff). One count is 10.4 MHz at the VCO. If you change the core, take both from the ``vco`` bench's figures band_step_min_mhz and walk_band_span_mhz, which the own rows search_half_step and search_accept hold to them.
 
 ====== ======== ======= ======= ==========================================================
 Offset Name     Bits    Reset   Function
@@ -43,7 +43,7 @@ Offset Name     Bits    Reset   Function
 0x0C   LADDER   3:0     15      start-up code (fed from the pumped rail)
 0x0C   LADDER   7:4     6       class-C code in manual mode
 0x0C   LADDER   11:8    0       floor of the walk
-0x0C   LADDER   15:12   4       margin added to the failing code
+0x0C   LADDER   15:12   3       margin added to the failing code
 0x10   BAND     2:0     7       band for the ladder walk, or the band in manual mode
 0x14   PUMP     1:0     1       value on the pump_scale port
 0x18   STATUS   3:0     RO      state

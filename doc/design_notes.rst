@@ -64,3 +64,15 @@ The ``loop`` bench was brought up at ss and ff with the pump enable, the later p
 - Band-search offset taken for a unit slip. Cause: vtune sits within microvolts of the preset with the pump disabled, so the bench printed search_offset_mv = 0.003 at ss, and the CI run on 677e1db failed the row because signoff read so small a figure as one printed without its unit prefix. Fix: the ``pfd_cp`` bench declares the figure as printed in ``signoff/jiafrac.toml``; the two CI runs on 8d2f564 passed the row with 0.000, 0.003 and 0.000 mV.
 - Time-outs on a slower machine. Cause: on the machine of the CI runs on 8d2f564 the benches took about 2.2 times the CPU of the run on 677e1db (746.6 against 332.9 CPU-minutes), and twice that again during the first hour of the first run, so ``loop``, ``vco_noise``, ``divider`` and ``flow`` passed their time-outs in the first run and ``flow``, started 62 minutes in with the machine full, in the second. Partly fixed: the ``loop`` bench measures tuning curves only in the bands that can hold N, which took 10 VCO points instead of 18 at tt with the same lock point and Kvco, and the ``divider`` bench runs its three transistor decks side by side. The CI run on 9c5a105, on a machine about twice as fast, took 3142 s and 374.3 CPU-minutes, and its flow ended last, 22 minutes after it started against its 30-minute time-out. The CI run on e744af6, with the flow on four threads, took 3247 s and 402.4 CPU-minutes on the same machine. A machine as slow as the first would still pass time-outs, so the row ci-duration of ``signoff/pending`` stays. No time-out was raised.
 - Flow routed on one thread. Cause: signoff sets OMP_NUM_THREADS=1 for its benches, so ``nproc`` gave the flow script one thread, and in the CI run on 9c5a105 its detailed route took 16.5 minutes (10.5 CPU-minutes) on the busy machine, which made the flow the last bench to end. Fix: the script routes on four threads. Alone on the machine the whole flow then took 5.4 minutes, 3.3 of them in detailed routing, with the same count of violations at every iteration, none at the end, and the same setup and hold slack. In the CI run on e744af6 the flow took 14.5 minutes on the busy machine, 9 of them in detailed routing.
+
+Margin, band search and cold start
+==================================
+
+This part resets the margin to 3, sets the search's half step and acceptance from the measured band spacing, counts a held floor as failing one code below it, returns from a walk's drop without a rail wait, and builds the cold start from the RTL's cycles and a start from noise (design review R41 to R45). ``model/control.py`` reads the logic's constants from the RTL and mirrors its search, so the benches and the model follow the register defaults. These are the failures met on the way, each from ``signoff sim`` on the schematic or from the logic bench.
+
+- Logic bench bands 2% apart. Cause: the logic bench's loop model spaced its bands 2% apart, the first plan's step, and with the half step of 24 N = 13.44 fell between two bands, so walk_ss and walk_ff ended in BAND_FAIL at some counter phases. Fix: the loop model takes the band presets of a ``vco`` bench run at tt (``tests/cases/vco_presets_tt.txt``), and each case's band is checked against ``control.search_outcomes``. The model bench's plan-value VCO, used only in development runs, failed the same way and now spaces its bands two half steps apart.
+- R43's case on the new presets. With the margin of 3 the bands moved by about one code, and on the presets of the new tt run the old half step of 51 would return band 4, 20.2 MHz above 3.20 GHz, so band_search_tt_presets alone does not show R43. Presets built from the figures of R43 did: with 51 and 82 the logic returned band 3 at 4 of 12 counter phases, and with 27 and 76 band 4 at all 12 (scratch runs of ``benches/logic.py``, not kept). On the new tt presets the search returns band 5, 17.7 MHz below 3.20 GHz, at every phase.
+- Growth read across the kick's decay. Cause: the 30 fC kick leaves 0.056 to 0.081 V of swing, above the fit's lower end of 0.05 V, and that swing decays for 45 to 115 ns while the pumped rail comes up before the tank grows. The first fit spanned the gap and read 0.014 e-folds a ns at tt. Fix: the fit opens at the last rise through 0.05 V and never before the smallest swing below 0.4 V. The fits then used 5 to 9 cycles and lay within 1.3% of an exponential.
+- Start from noise counted after the rail wait. The first cold start added the start from noise after the 32-cycle rail wait and read 15.18 µs at tt and 16.05 µs at ss. Reset holds the start-up code and raises ``boost_en``, so the tank starts with the rail, as in the kick run, and only a start that outlasts the rail wait adds time. With that the parts read 15.10, 15.93 and 15.11 µs at tt, ss and ff. No start outlasts the wait at any corner (75, 118.5 and 49.7 ns against 280 ns).
+- Two bands for one target. With the count read both ways, 3.20 GHz returns two bands at ss and ff, and one target returns two bands at every end of the drift bench. The benches judge both, so ``vco_drift`` took 41.0 to 45.9 CPU-minutes a corner against 31.7 to 37.2 in the .ci/run on 47f1f1a, and a ``pfd_cp`` mismatch sample 2.3 to 3.2 against 1.5 to 1.6.
+- Acquisition's tail not cut. The model sized two cuts at tt, ss and ff: a wider loop during acquisition (four times the pump current with half of R1, back after 256 cycles) saves 1.67, 1.80 and 1.32 µs, and a preset trimmed from the check count by a 4-bit DAC of 20 mV saves 0.80, 1.83 and 0.42 µs (model notes, section Cold start). Neither is built. The wider loop needs a pump-scale input on ``cp`` and a switched half of R1, and the trim a DAC on the preset.

@@ -293,3 +293,43 @@ The third version was run through sign-off at every corner (36 of 41 items passe
      - medium
      - The walk runs on band 7, the band of lowest frequency and tank resistance. At tt and 1.2 V band 7 failed one code above band 4 and two above band 0 (hold points, schematic). A per-band extra code applied by the search is not built; the startup notes give the core power of both choices.
      - Own row classc_every_band (``vco_startup`` bench): the walk's class-C code held on every band between those chosen for 3.20 and 3.36 GHz, every corner. Row lock_time, with the rail waits in the model.
+
+Fourth version as built
+-----------------------
+
+The fourth version passed 40 of 42 items at every corner. One reading of that build, with runs at a slower and a faster crossing, found two faults between the parts (R41 and R42), and one reviewer of the revised rows found three more in the band search, the walk's floor and the walk's return (R43 to R45). R46, the range at the crossings of passives against transistors, is taken up with the drawn core and stays in ``signoff/pending`` under ``sweeps``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R41
+     - The margin register reset to 4 while the ``vco_drift`` bench needed 3 at tt and 2 at ss and ff, so every class-C code sat one code high. Core power read 3.13 and 3.32 mW at tt and ff against 3 mW, and the cut at ss 35.2% against 35%.
+     - medium
+     - The margin resets to 3. The benches' class-C codes are the walk's failing codes plus the margin, read from the RTL through ``model/control.py``, so they follow the register. The codes are 10, 12 and 7 at tt, ss and ff. Core power is 2.94, 2.58 and 3.11 mW and the cut 43.2, 39.1 and 48.1% (``signoff sim`` of ``vco_noise`` and ``vco_startup``, schematic). ff still misses core_power, which ``signoff/pending`` lists with its attempts.
+     - Rows core_power and classc_cut. Own rows classc_code, drift_amp, drift_vtune_low and drift_vtune_high at every corner, and the margin that the ``vco_drift`` bench prints (margin_needed_codes, 3 at tt and ff, 2 at ss). ``tests/test_control.py``.
+   * - R42
+     - The cold start was a sum of worst cases and allowances: the walk to the floor at every corner, a 1.5 µs start from noise that no run supported, four 208-cycle counts and the acquisition. It read 19.67 µs at ss against 20 µs, and 20.26 µs at a slower crossing.
+     - high
+     - Every step before the acquisition is the RTL's own cycle count (``model/control.py``, section sequencer cycles), the walk is counted at the corner's own failing code, and the start from noise is estimated from the model bench's own kick run: the envelope's growth rate and the tank's thermal noise, sqrt(kT/C). The allowances are gone. The acquisition's tail was sized in the model (a wider loop during acquisition and a preset trimmed from the check count) and is not built (model notes, section Cold start).
+     - Row lock_time at every corner, with each part printed as a figure and the run behind it in the log. The ``logic`` bench case cold_start_cycles measures each step's cycles on the RTL and fails where they differ from the model's. ``tests/test_model_coldstart.py`` and ``tests/test_model_lock.py``.
+   * - R43
+     - The search's half step was 51 sixteenths of a count (33.2 MHz), half of a 2% band step, while the built bands lay 33 to 46 MHz apart. At tt and N = 12.8 the search could return band 3, 35.7 MHz from the target. The model and the benches searched without the count's rounding and never saw it.
+     - high
+     - The half step is 24 sixteenths, half the narrowest band step at the preset that the ``vco`` bench measures (32.5 MHz, bands 5 and 6 at ff), and the acceptance is 71 sixteenths, 0.45 of band 7's narrowest span (103.9 MHz at ff). Every bench that runs a search, and the model, runs the logic's search through ``control.search_outcomes``, which reads each count with both roundings and judges every band that either returns.
+     - Own rows search_half_step and search_accept (``vco`` bench) at every corner. The ``logic`` bench case band_search_tt_presets sweeps the counter's phase over 12 steps at N = 12.8 and 13.44 on the presets of a ``vco`` bench run and compares each band with ``control.search_outcomes``. Row lock_time at the midpoints between bands. The drift rows with the logic's search.
+   * - R44
+     - A floor that holds became the class-C code with no margin, so a part failing one code below a raised floor got a margin of 1 and could lose amp_ok hot.
+     - high
+     - A floor reached without a drop counts as a failing code one below the floor in the RTL, ``control.classc_code``, the benches and the model, so the class-C code is the floor minus one plus the margin.
+     - The ``logic`` bench case walk_raised_floor. The ``vco_drift`` bench's floor case at every corner, with the floor one code above the cold end's failing code (floor_case_lost).
+   * - R45
+     - A drop in the walk cleared the rail's ready flag while the rail was still on, so the ladder held the failing code for a 32-cycle rail wait before it returned, and the model charged the return as a 30 fC kick.
+     - medium
+     - While ``boost_en`` is high the return goes to the start-up code at once and waits only for amp_ok. A drop after the class-C code is set, or a loss of amp_ok in acquisition or lock, keeps the 32-cycle wait. The model charges each return with the start from noise and the gate's step.
+     - The ``logic`` bench cases no_rail_wait_after_walk_drop, amp_drop_in_recheck and amp_lost_in_lock, which check the wait or its absence. Row lock_time.
