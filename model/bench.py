@@ -177,16 +177,19 @@ class VcoPoints:
         return freqs
 
 
-def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boundaries=False):
+def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boundaries=False, walk=True):
     """Tuning curves of the bands the search can choose for targets, from single VCO points.
 
     With boundaries, the targets midway between the presets of adjacent
-    bands within f_low to f_high count as well.
+    bands within f_low to f_high count as well. Without walk, only the bands
+    that the search tries for targets are measured at the preset.
     """
     # Presets of the bands that the band search's walk needs
     v_preset = round(v_preset, 3)
-    preset = batched_walk(lambda bands: points.frequencies([(band, v_preset) for band in bands]),
-                          f_low, f_high, lock.count_step_hz(f_ref))
+    preset = {}
+    if walk:
+        preset = batched_walk(lambda bands: points.frequencies([(band, v_preset) for band in bands]),
+                              f_low, f_high, lock.count_step_hz(f_ref))
 
     # Add any band the logic's search tries beyond them
     while True:
@@ -367,7 +370,7 @@ def plan_sweep():
             "ioff": np.full(2, -PLAN["i_offset"])}
 
 
-def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False):
+def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False, walk=True):
     """Fit every block at the corner, or take the plan values when asked.
 
     use_plan is False, "all" or "vco" (plan tuning curves, other blocks fitted).
@@ -404,7 +407,7 @@ def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False):
     else:
         points = VcoPoints(corner)
         curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF, targets,
-                                     boundaries)
+                                     boundaries, walk)
         log(f"vco presets measured in bands {sorted(preset)}, curves in bands {sorted(curves)}")
     log(f"block simulations took {time.monotonic() - started:.0f} s")
     return {"reset": reset, "vco": curves, "presets": preset, "pump_sweep": swept, "filter": filt,
@@ -713,8 +716,8 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
 
     loop_only skips the pump and VCO noise estimates, the MASH run and the
     cold start, and so the jitter, spur and lock time figures. It measures
-    the presets of the band search's walk, but tuning curves only for the
-    bands that can hold N, with points around its lock point, and judges the
+    the presets of the bands that the search tries for N alone, and tuning
+    curves only for the bands that can hold N, with points around its lock point, and judges the
     bandwidth at N alone. Its Kvco at N can differ slightly from a whole
     run's, which may add points there for an extreme.
     """
@@ -723,7 +726,7 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     target = 2 * n * F_REF
     log(f"corner {corner.name}, N = {n}" + (", loop figures only" if loop_only else ""))
     blocks = measure_blocks(corner, use_plan, targets=(target,) if loop_only else TARGETS_HZ,
-                            boundaries=not loop_only)
+                            boundaries=not loop_only, walk=not loop_only)
     curves = blocks["vco"]
     presets = blocks["presets"]
     swept = blocks["pump_sweep"]

@@ -175,6 +175,18 @@ def test_curves_only_for_the_bands_of_the_targets():
         assert list(few[band].freq) == list(curves[band].freq)
 
 
+def test_presets_only_where_the_search_goes_without_the_walk():
+    print("without the walk, N = 13.2 measures only the bands its search tries")
+    walked, searched = FakePoints(), FakePoints()
+    target = 2 * 13.2 * 125e6
+    curves, presets = bench.measure_vco(walked, 0.575, 3.20e9, 3.36e9, 125e6, targets=(target,))
+    few, few_presets = bench.measure_vco(searched, 0.575, 3.20e9, 3.36e9, 125e6, targets=(target,), walk=False)
+    assert set(few_presets) < set(presets)
+    assert bench.lock.search_bands(few_presets, target, 125e6) == bench.lock.search_bands(presets, target, 125e6)
+    assert set(few) == set(curves)
+    assert len(searched.asked) < len(walked.asked)
+
+
 # Static error
 
 def test_static_error_override():
