@@ -15,7 +15,7 @@ The band search counts fb_clk with the divider at ratio 8 over 192 reference cyc
 
 A dwell must cover a one-code step of the gate, the fade of a failing tank and the latency of the detector path, because a drop that arrives after the next step is charged to the code below. On transistors a one-code step settles within 10% in 40 to 80 ns through the core's gate feeds (design notes, VCO phase noise bench, section Gate bias), and a failing tank stopped up to 95 ns after its step (design notes, Start-up, class-C hold and drift benches, section Design failures: ``vco_startup`` at ff on f6dd944, band 1, code 1). The comparator samples once a reference cycle and amp_ok passes two synchronizer flops, which adds 3 cycles. Taken end to end this is 80 + 95 + 24 = 199 ns, or 25 cycles. The dwell of 28 cycles (224 ns) leaves 3 cycles of margin. The earlier dwell of 16 cycles recorded such a code one low, which took one code off the margin.
 
-Each step of the sequence takes a fixed number of reference cycles, which ``model/control.py`` counts in its section "sequencer cycles" from the RTL's parameters. From reset release to the first WALK cycle ``startup_cycles`` gives 38: 2 for the reset synchronizer, 1 in IDLE, the 32-cycle rail wait, 2 for the amp_ok synchronizer and the START cycle that takes it. ``walk_cycles(failing)`` gives the walk from its first cycle to the first SEARCH cycle with its returns to the start-up code: a dwell for every code from 15 down to the failing code, 3 START cycles for amp_ok, 4 cycles a code down to the class-C code and a dwell there. A drop at code 4 takes 399 cycles and one return, a drop at the floor 527 cycles, and a floor that holds 476 cycles and no return. ``search_cycles`` gives 857: each of the four counts settles 16 cycles, starts the counter in 1, counts 192 and takes 4 for the counter's hand-over and 1 for its done, and the sequencer takes the result a cycle later. The hand-over is 4 cycles at every counter phase for a VCO between 3.2 and 3.36 GHz. ``recheck_cycles`` gives 28. These counts assume that amp_ok rises in the first cycle the logic can take it, so the model's cold start (``model/lock.py``) adds the tank's start from noise at power-up and at each return.
+Each step of the sequence takes a fixed number of reference cycles, which ``model/control.py`` counts in its section "sequencer cycles" from the RTL's parameters. From reset release to the first WALK cycle ``startup_cycles`` gives 38: 2 for the reset synchronizer, 1 in IDLE, the 32-cycle rail wait, 2 for the amp_ok synchronizer and the START cycle that takes it. ``walk_cycles(failing)`` gives the walk from its first cycle to the first SEARCH cycle with its returns to the start-up code: a dwell for every code from 15 down to the failing code, 3 START cycles for amp_ok, 4 cycles a code down to the class-C code and a dwell there. A drop at code 4 takes 399 cycles and one return, a drop at the floor 527 cycles, and a floor that holds 476 cycles and no return. ``search_cycles`` gives 857: each of the four counts settles 16 cycles, starts the counter in 1, counts 192 and takes 4 for the counter's hand-over and 1 for its done, and the sequencer takes the result a cycle later. The hand-over is 4 cycles at every counter phase for a VCO between 3.2 and 3.36 GHz. ``recheck_cycles`` gives 28. These counts assume that amp_ok rises in the first cycle the logic can take it. The model's cold start (``model/lock.py``) adds the tank's start from noise at each return, and at power-up only where it outlasts the rail wait, because the tank starts with the rail at reset.
 
 A drop after the class-C code is set (in the search or the recheck) bypasses the filter again and raises ``boost_en``. The ladder holds the dropped code for the rail wait, returns to the start-up code on the walk's band and comes down to one code above the code that dropped. A drop in the descent, before the code is set, raises the code in the same way, but ``boost_en`` is still high, so the ladder returns at once as after the walk's drop. The band search then runs again from its first trial, and the recheck follows it. A drop in the recheck is handled the same way, because one code moves the VCO by 25 to 35 MHz, close to a whole band spacing (35 to 44 MHz at tt), so the band chosen at the lower code may no longer be the nearest. Each such raise costs one more search, a rail wait and a return, 7 to 8 µs in the bench, so a part that needs one can miss 20 µs (recheck_raise_searches_again locks in 23.10 µs). STATUS counts the raises since the last walk. The start-up code is the ceiling: a drop at the start-up code stops the sequencer in NO_START with the filter bypassed and the loop preset, and STATUS bit 27 tells this case apart from a part that never started. Since every raise lifts the class-C code by at least one, a part makes at most as many raises as there are codes between its class-C code and the start-up code. A loss of amp_ok in acquisition or lock reruns the whole sequence from the start-up code, walk and search included, because the failing code may have moved with temperature or supply. It raises ``boost_en`` and holds the lost code for the rail wait in the same way. The rerun never settles at or below the code that lost amp_ok. Its class-C code is the walk's failing code plus the margin as before, but at least one code above the lost code and at most the start-up code. If the walk holds at the floor below that code, the ladder steps straight up to it and dwells there in DESCEND before the filter is engaged. The lowest allowed code is cleared by reset, a restart write, a run bit cleared or a change of the manual bit. If amp_ok drops or is lost at the start-up code itself, or does not come back within 1024 cycles once the rail is up, the sequencer stops in NO_START with the filter bypassed. NO_START leaves ``boost_en`` as it was.
 
