@@ -104,4 +104,4 @@ The figures of the changed core, with the run behind each, are in the README's r
 Device stress
 =============
 
-``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest voltage across every terminal pair that the kit's model cards limit, for every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (every pair of a thin-oxide device, a varactor's gate-bulk included, at most 1.6 V) and stress_thick (gate-source, gate-drain, drain-source and gate-bulk of a thick-oxide device, at most 3.0 V). The thick-oxide drain-bulk and source-bulk voltages are printed beside them and not held, because the cards' 1.6 V for them cannot be met by their own 3.0 V drain-source with the bulk at ground. At ff, where the start-up swing is largest, the .ci/runs on 1253154 and 8ddc352 read 1.578 V thin (a varactor's gate-bulk at the start-up code, with the section bias at 0.925, 0.66 and 0.59 of vdd and the bank bias at 0.33 of vdd) and 2.835 V thick on the schematic; the README gives the figures at every corner. Inside ``gate_bias`` no thin-oxide device sees more than vdd across any pair at codes 14 and 15 with the rail at 2.0 and 2.5 V (``benches/checks/ladder.py``).
+``signoff`` does not check voltages across devices, so the ``vco`` bench prints the largest voltage across every terminal pair that the kit's model cards limit, for every MOS device in the core, the divider and the detector, at the start-up code and at the class-C code, over the sweep. These are the project's own rows stress_thin (every pair of a thin-oxide device, a varactor's gate-bulk included, at most 1.6 V) and stress_thick (gate-source, gate-drain, drain-source and gate-bulk of a thick-oxide device, at most 3.0 V). The thick-oxide drain-bulk and source-bulk voltages are printed beside them and not held, because the cards' 1.6 V for them cannot be met by their own 3.0 V drain-source with the bulk at ground. At ff, where the start-up swing is largest, the .ci/run on f64eefb read 1.578 V thin (a varactor's gate-bulk at the start-up code, with the section bias at 0.925, 0.66 and 0.59 of vdd and the bank bias at 0.33 of vdd) and 2.833 V thick on the schematic (2.835 V on 8ddc352, at the fourth version's codes); the README gives the figures at every corner. Inside ``gate_bias`` no thin-oxide device sees more than vdd across any pair at codes 14 and 15 with the rail at 2.0 and 2.5 V (``benches/checks/ladder.py``).

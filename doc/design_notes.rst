@@ -74,5 +74,5 @@ This part resets the margin to 3, sets the search's half step and acceptance fro
 - R43's case on the new presets. With the margin of 3 the bands moved by about one code, and on the presets of the new tt run the old half step of 51 would return band 4, 20.2 MHz above 3.20 GHz, so band_search_tt_presets alone does not show R43. Presets built from the figures of R43 did: with 51 and 82 the logic returned band 3 at 4 of 12 counter phases, and with 27 and 76 band 4 at all 12 (scratch runs of ``benches/logic.py``, not kept). On the new tt presets the search returns band 5, 17.7 MHz below 3.20 GHz, at every phase.
 - Growth read across the kick's decay. Cause: the 30 fC kick leaves 0.056 to 0.081 V of swing, above the fit's lower end of 0.05 V, and that swing decays for 45 to 115 ns while the pumped rail comes up before the tank grows. The first fit spanned the gap and read 0.014 e-folds a ns at tt. Fix: the fit opens at the last rise through 0.05 V and never before the smallest swing below 0.4 V. The fits then used 5 to 9 cycles and lay within 1.3% of an exponential.
 - Start from noise counted after the rail wait. The first cold start added the start from noise after the 32-cycle rail wait and read 15.18 µs at tt and 16.05 µs at ss. Reset holds the start-up code and raises ``boost_en``, so the tank starts with the rail, as in the kick run, and only a start that outlasts the rail wait adds time. With that the parts read 15.10, 15.93 and 15.11 µs at tt, ss and ff. No start outlasts the wait at any corner (75, 118.5 and 49.7 ns against 280 ns).
-- Two bands for one target. With the count read both ways, 3.20 GHz returns two bands at ss and ff, and one target returns two bands at every end of the drift bench. The benches judge both, so ``vco_drift`` took 41.0 to 45.9 CPU-minutes a corner against 31.7 to 37.2 in the .ci/run on 47f1f1a, and a ``pfd_cp`` mismatch sample 2.3 to 3.2 against 1.5 to 1.6.
+- Two bands for one target. With the count read both ways, 3.20 GHz returns two bands at ss and ff, and one target returns two bands at every end of the drift bench. The benches judge both, so ``vco_drift`` took 41.0 to 45.9 CPU-minutes a corner in ``signoff sim`` runs beside other benches, and a ``pfd_cp`` mismatch sample 2.3 to 3.2. In the .ci/run on f64eefb, alone on the machine, they took 32.0 to 37.3 and 1.7 to 2.6, against 32.5 to 36.7 and 1.5 to 1.6 in the .ci/run on 47f1f1a (cost notes).
 - Acquisition's tail not cut. The model sized two cuts at tt, ss and ff: a wider loop during acquisition (four times the pump current with half of R1, back after 256 cycles) saves 1.67, 1.80 and 1.32 µs, and a preset trimmed from the check count by a 4-bit DAC of 20 mV saves 0.80, 1.83 and 0.42 µs (model notes, section Cold start). Neither is built. The wider loop needs a pump-scale input on ``cp`` and a switched half of R1, and the trim a DAC on the preset.

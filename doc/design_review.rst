@@ -311,12 +311,12 @@ The fourth version passed 40 of 42 items at every corner. One reading of that bu
    * - R41
      - The margin register reset to 4 while the ``vco_drift`` bench needed 3 at tt and 2 at ss and ff, so every class-C code sat one code high. Core power read 3.13 and 3.32 mW at tt and ff against 3 mW, and the cut at ss 35.2% against 35%.
      - medium
-     - The margin resets to 3. The benches' class-C codes are the walk's failing codes plus the margin, read from the RTL through ``model/control.py``, so they follow the register. The codes are 10, 12 and 7 at tt, ss and ff. Core power is 2.94, 2.58 and 3.11 mW and the cut 43.2, 39.1 and 48.1% (``signoff sim`` of ``vco_noise`` and ``vco_startup``, schematic). ff still misses core_power, which ``signoff/pending`` lists with its attempts.
+     - The margin resets to 3. The benches' class-C codes are the walk's failing codes plus the margin, read from the RTL through ``model/control.py``, so they follow the register. The codes are 10, 12 and 7 at tt, ss and ff. Core power is 2.94, 2.58 and 3.11 mW and the cut 43.2, 39.1 and 48.1% (``vco_noise`` and ``vco_startup`` in the .ci/run on f64eefb, schematic, as in ``signoff sim``). ff still misses core_power, which ``signoff/pending`` lists with its attempts.
      - Rows core_power and classc_cut. Own rows classc_code, drift_amp, drift_vtune_low and drift_vtune_high at every corner, and the margin that the ``vco_drift`` bench prints (margin_needed_codes, 3 at tt and ff, 2 at ss). ``tests/test_control.py``.
    * - R42
      - The cold start was a sum of worst cases and allowances: the walk to the floor at every corner, a 1.5 µs start from noise that no run supported, four 208-cycle counts and the acquisition. It read 19.67 µs at ss against 20 µs, and 20.26 µs at a slower crossing.
      - high
-     - Every step before the acquisition is the RTL's own cycle count (``model/control.py``, section sequencer cycles), the walk is counted at the corner's own failing code, and the start from noise is estimated from the model bench's own kick run: the envelope's growth rate and the tank's thermal noise, sqrt(kT/C). The allowances are gone. The acquisition's tail was sized in the model (a wider loop during acquisition and a preset trimmed from the check count) and is not built (model notes, section Cold start).
+     - Every step before the acquisition is the RTL's own cycle count (``model/control.py``, section sequencer cycles), the walk is counted at the corner's own failing code, and the start from noise is estimated from the model bench's own kick run: the envelope's growth rate and the tank's thermal noise, sqrt(kT/C). The allowances are gone. The .ci/run on f64eefb read 15.10, 15.93 and 15.11 µs at tt, ss and ff. The acquisition's tail was sized in the model (a wider loop during acquisition and a preset trimmed from the check count) and is not built (model notes, section Cold start).
      - Row lock_time at every corner, with each part printed as a figure and the run behind it in the log. The ``logic`` bench case cold_start_cycles measures each step's cycles on the RTL and fails where they differ from the model's. ``tests/test_model_coldstart.py`` and ``tests/test_model_lock.py``.
    * - R43
      - The search's half step was 51 sixteenths of a count (33.2 MHz), half of a 2% band step, while the built bands lay 33 to 46 MHz apart. At tt and N = 12.8 the search could return band 3, 35.7 MHz from the target. The model and the benches searched without the count's rounding and never saw it.

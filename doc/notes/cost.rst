@@ -150,3 +150,41 @@ The .ci/run on 8ddc352, with these cuts and nothing else on the machine, took 36
 The loop bench is now the largest. Its ten-cycle run took 1343 to 1454 s and its settling run 2045 to 2084 s of wall time in that CI run, against 748 and 1051 s in the ``signoff sim`` run at tt, so both lose about half their speed to the load of eight bench runs at once. Its VCO points took 310 to 402 CPU-seconds.
 
 The ``signoff sim`` runs shared the machine with two to five other bench runs, fewer than CI's eight, so part of the difference in the table before is load. The loop bench's settling run, which the cuts do not touch, took 1051 s of ngspice there against 1720 s in the CI run. Every row of these benches kept its verdict at tt. The figures moved by the gate tail that the aids remove: the search at the drift bench's cold end now takes band 0 instead of band 1 for 3.36 GHz, and the range at tt reads 3.037 to 3.425 GHz instead of 3.038 to 3.426. The ``vco_noise``, ``divider`` and ``loop`` runs other than its VCO points are not cut yet.
+
+Margin, band search and cold start
+----------------------------------
+
+The part with the margin of 3, the logic's search in every bench and the cold start from the RTL's cycles cut nothing. Its benches judge every band that the search can return with the count read both ways, so ``vco_drift`` and ``pfd_cp`` run more points, and the ``model`` bench adds a kick run for the start from noise. In ``signoff sim`` runs with other benches beside them ``vco_drift`` took 41.0 to 45.9 CPU-minutes a corner. The .ci/run on f64eefb, in a fresh clone with nothing else on the machine, took 3431 s. Its signoff run took 56.6 minutes and its 30 timed bench runs 408.5 CPU-minutes, within the fourth version's 395.4 to 453.8 and above the plan's 180. On 2 cores that is about 205 minutes of wall time, an estimate from the CPU-minutes and not a run.
+
+.. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on f64eefb
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+     - Wall minutes
+   * - ``vco``
+     - 14.7, 13.6, 15.1
+     - 10.3, 10.0, 10.8
+   * - ``vco_noise``
+     - 4.3, 4.3, 4.4
+     - 6.6, 6.6, 9.0
+   * - ``vco_startup``
+     - 10.5, 11.1, 10.7
+     - 12.9, 11.9, 12.2
+   * - ``vco_drift``
+     - 32.0, 37.3, 36.2
+     - 20.3, 19.4, 18.5
+   * - ``divider``
+     - 8.7, 9.1, 9.7
+     - 9.2, 8.9, 8.7
+   * - ``pfd_cp``
+     - 2.8, 2.7, 4.0 (1.7 to 2.6 a mismatch sample)
+     - 4.6, 4.2, 5.5
+   * - ``model``
+     - 17.4, 15.0, 18.1
+     - 21.5, 20.4, 21.2
+   * - ``loop``
+     - 38.0, 37.0, 40.0
+     - 37.4, 36.9, 40.2
+
+The ``vco`` and ``vco_noise`` benches ran the same points as on 8ddc352 in about 20% fewer CPU-minutes, so this run's machine was faster or less loaded than that of the fourth version's runs; ``vco_drift``, with more points, took about as long as there. The same work has moved by 5% or more between runs on this machine, so these figures compare runs, not benches, to within that. The logic and the flow print no time.

@@ -16,7 +16,57 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`), a temperature offset on every ladder tap behind a unity-gain buffer, the walk on band 7 with a margin of 4, a vgate filter with its corner near 1.5 kHz, stress rows at the kit models' 1.6 V and 3.0 V, and a lower varactor section and bank bias in the core, with small cmims on the bank nodes, so that no thin-oxide pair passes 1.6 V at the ff start-up swing. Each class-C VCO point is now 42 ns long: settle aids bring the pair's gates and the varactor bias string to their final levels in 20 ns, and the point runs the output stage of `gate_bias` without the start-path devices that keep still at a class-C code (design notes, VCO tuning bench, sections Ladder equivalent and Settle aids). The figures below come from `.ci/run` on 8ddc352 in a fresh clone with an empty HOME on this machine (8 cores), on the schematic cells (no layout is drawn yet). Phase noise and jitter are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+This part resets the margin register to 3, the margin that the `vco_drift` bench needs at its worst corner, so every class-C code sits one code lower than in the fourth version. The band search's half step (24 sixteenths of a count) and its acceptance limit (71) follow the band spacing that the `vco` bench measures. A floor held without a drop counts as failing one code below the floor. A return from the walk's drop waits for no rail. The cold start is counted from the RTL's cycles, each corner's own walk and an estimate of the VCO's start from device noise, with no allowance left in it (design review R41 to R45; design notes, section Margin, band search and cold start). Every bench that runs a band search, and the model, run the logic's search through `model/control.py`, which reads the logic's constants from the RTL.
+
+The figures below come from `.ci/run` on f64eefb in a fresh clone with an empty HOME on this machine (8 cores, nothing else running), on the schematic cells (no layout is drawn yet). Phase noise, jitter and the start from noise are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VCO range low, GHz | ≤ 3.20 | 3.056 | 2.993 | 3.135 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.450 | 3.413 | 3.503 | `vco` |
+| Band overlap, % | ≥ 30 | 67.5 | 65.4 | 69.0 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.833 | `vco` |
+| Narrowest band step, MHz, and band 7's span, MHz | | 35.4, 105.5 | 38.0, 106.4 | 32.5, 103.9 | `vco` |
+| Room left to the search's half step and acceptance, sixteenths (own rows) | ≥ 0 | 3, 1 | 5, 2 | 0, 0 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.4 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.94 | 2.58 | 3.11 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 43.2 | 39.1 | 48.1 | `vco_startup` |
+| Class-C amplitude, V diff peak | ≥ 0.6 | 2.01 | 1.70 | 2.17 | `vco_startup` |
+| Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 10 | 9, 12 | 4, 7 | `vco_startup` |
+| Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Growth after the kick at the start-up code, e-folds a ns | | 1.045 | 0.714 | 1.252 | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.512 | 0.457 | 0.457 | `vco_drift` |
+| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.742 | 0.782 | 0.726 | `vco_drift` |
+| Drift: cases with amp_ok lost, floor case included (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
+| Drift: margin needed, codes | ≤ 3 | 3 | 2 | 3 | `vco_drift` |
+| MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
+| Reference spur, dBc | ≤ -42 | -59.6 | -61.9 | -56.9 | `pfd_cp` |
+| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -60.0 to -59.5 | | | `pfd_cp` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.453 | 0.554 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 249 | `pfd_cp` |
+| Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
+| vtune offset from the preset in the band search, mV (own row) | ≤ 10 | 0.000 | 0.003 | 0.000 | `pfd_cp` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.45 | 1.72 | 1.26 | `model` |
+| Cold-start lock time, µs (model, from the RTL's cycles, with the start from noise an estimate) | ≤ 20 | 15.10 | 15.93 | 15.11 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.30 | 1.00, 1.10 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.12 | 0.99 | 1.26 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.0 | -67.1 | -66.0 | `model` |
+| Settling, ppm | ≤ 50 | 6.1 | 20.2 | 4.4 | `loop` |
+| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 23.7 | 11.2 | 23.6 | `loop` |
+| Model against settling run, % | ≤ 20 | 11.2 | 11.0 | 12.8 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.45 | 6.80 | 8.14 | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
+
+The cold start in that run is the sum of these parts, in µs at tt, ss and ff: start-up 0.304 (38 cycles of the RTL, through the rail wait), start from noise 0 (the estimate of 75, 119 and 50 ns ends within the 280 ns by which the rail wait expects amp_ok), walk 2.424, 1.912 and 3.192 at the corner's own failing code (7, 9 and 4, from the `vco_startup` bench), returns to the start-up code 0.200, 0.240 and 0.176, band search 6.856 (857 cycles), recheck 0.224 (28 cycles) and acquisition 5.088, 6.392 and 4.360 (the model's time-domain loop). The logic bench prints the cycles that it measures for each step, and they equal the model's. The acquisition's tail is not cut: the model sized a wider loop during acquisition and a trimmed preset (model notes, section Cold start), and neither is built.
+
+In the same run the logic bench passed its 33 cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3431 s. 42 of the 44 specification items passed. core_power missed at ff (3.11 mW) and agreement_step at tt and ff (23.7 and 23.6%); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.72 ps.
+
+Its signoff run took 56.6 minutes, and its 30 timed bench runs took 408.5 CPU-minutes, within the 395 to 454 of the fourth version's runs and above the plan's 180. A corner took, in CPU-minutes: `vco` 13.6 to 15.1, `vco_noise` 4.3 to 4.4, `vco_startup` 10.5 to 11.1, `vco_drift` 32.0 to 37.3, `divider` 8.7 to 9.7, `pfd_cp` 2.7 to 4.0 (1.7 to 2.6 a mismatch sample), `model` 15.0 to 18.1 and `loop` 37.0 to 40.0. The longest single runs were the three `loop` runs, 36.9 to 40.2 minutes of wall time. The logic and the flow printed no time. On a machine of 2 cores the sign-off would take about 205 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
+
+The table below is of the fourth version (`.ci/run` on 8ddc352, margin 4, the search's half step a whole band spacing) and is kept for comparison. Its runs took 3609 and 3725 s and 433.2 and 453.8 CPU-minutes (the second on 47f1f1a, with the same figures).
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -29,76 +79,17 @@ This part adds the pumped start level (`gate_boost` and code 15 of `gate_bias`),
 | VCO core power at the class-C code, mW | ≤ 3 | 3.13 | 2.74 | 3.32 | `vco_noise` |
 | Class-C current cut, % | ≥ 35 | 39.5 | 35.2 | 44.6 | `vco_startup` |
 | Class-C amplitude, V diff peak | ≥ 0.6 | 2.06 | 1.77 | 2.25 | `vco_startup` |
-| Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
-| Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.432 | 0.443 | 0.429 | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.652 | 0.780 | 0.590 | `vco_drift` |
-| Drift: cases with amp_ok lost (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
-| MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
+| Failing code of band 7 and class-C code | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
+| Drift: lowest and highest lock vtune, V | 0.30 to 0.85 | 0.432, 0.652 | 0.443, 0.780 | 0.429, 0.590 | `vco_drift` |
 | Reference spur, dBc | ≤ -42 | -59.6 | -63.1 | -56.9 | `pfd_cp` |
-| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.9 to -59.6 | | | `pfd_cp` |
-| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.47 | 1.76 | 1.24 | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | 18.4 | 19.7 | 17.6 | `model` |
-| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 1.02, 1.19 | 1.03, 1.25 | 0.99, 1.11 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.08 | 0.94 | 1.27 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.8 | -66.8 | -66.2 | `model` |
+| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.47 | 1.76 | 1.24 | `model` |
+| Cold-start lock time, µs (model, with allowances) | ≤ 20 | 18.4 | 19.7 | 17.6 | `model` |
 | Settling, ppm | ≤ 50 | 6.9 | 6.4 | 6.4 | `loop` |
-| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
 | Model against ten-cycle run, % | ≤ 20 | 35.8 | 28.9 | 33.9 | `loop` |
 | Model against settling run, % | ≤ 20 | 11.7 | 14.0 | 10.2 | `loop` |
 | Total power in lock, mW | ≤ 50 | 7.64 | 6.97 | 8.35 | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
 
-The settling run lasts 8 µs: at 6 µs it held 65.6 ppm at ss in the CI run on ba0a935, where the preset lay 6514 ppm from the lock point. The offset buffer, the larger PTAT cell and the longer vgate filter resistor answer the CI run on ba0a935, where a mismatch sample of `pfd_cp` gave no value and the jitter read 2.08 to 2.97 ps (design notes). With them the drift bench needs a margin of 3 at tt and 2 at ss and ff. The section and bank bias answer the CI run on 2d71896, where a varactor's gate-bulk reached 1.655 V at ff (design notes; VCO notes, section Section bias at the start-up swing). The `gate_bias` check outside CI (`benches/checks/ladder.py`) reads 10.45 µA at ff, 125 °C, 1.14 V against the plan's 10 µA, which `signoff/pending` lists.
-
-That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3609 s. 40 of the 42 specification items passed; core_power and agreement_step, which `signoff/pending` lists, missed, and the logic fault was caught. Its signoff run took 59.7 minutes and its 30 timed bench runs 433.2 CPU-minutes, within the 440 CPU-minutes that this part aimed at and above the plan's 180. A second `.ci/run`, on 47f1f1a in a fresh clone on the same machine, ran the same benches (it changed only how the loop bench parses an operating-point listing, and the docs), gave the same figures to the last digit, and took 3725 s and 453.8 CPU-minutes, so the 440 is not met with any margin and the figure moves by about 5% from run to run. On a machine of 2 cores either would take about 220 minutes of wall time (an estimate from the CPU-minutes, not a run), beyond CI's 120 minutes. A corner took: `vco` 17.2 to 18.8, `vco_noise` 5.1 to 5.3, `vco_startup` 11.4 to 12.2, `vco_drift` 31.7 to 37.2, `divider` 8.9 to 10.2, `pfd_cp` 2.6 to 3.0 (1.5 to 1.6 a mismatch sample), `model` 13.6 to 17.6 and `loop` 42.4 to 43.6 CPU-minutes. The longest single runs were the three `loop` runs, 42.4 to 44.1 minutes of wall time. The logic and the flow printed no time. Nothing else ran on the machine. The .ci/run on 1253154, before the VCO points were cut, took 5723 s and 726.8 CPU-minutes (design notes, section Sign-off cost before cutting). The 402-CPU-minute run of the third version is in the table below.
-
-The table below is of the third version (CI run on e744af6) and is kept for comparison.
-
-The VCO has its second core (thick-oxide pair, 8.0 nH coil) with a gate-bias ladder whose every tap is referred to a thick-oxide replica, and each corner's class-C code is the code that the sequencer ends at. The figures below come from the `signoff run` of `.ci/run` on commit e744af6 in a fresh clone with an empty HOME, on the schematic cells (no layout is drawn yet). It ended after 3247 s with SIGNOFF OPEN and exit 0 (36 of 41 specification items passed, every failing item listed in `signoff/pending`). The CI run on 9c5a105 gave the same figures in 3142 s. The two CI runs on 8d2f564 on a slower machine gave the same figures where their benches finished, and ended with SIGNOFF FAIL because bench runs passed their time-outs (see the design notes). Every VCO point is a short transient from its own operating point with the static ladder as its Thevenin equivalent, which the `vco` bench checks against the whole cell at every corner. Model figures come from the z-domain loop model fitted to the transistor cells at the same corner in the same run. Phase noise and jitter are estimates from simulated sensitivities and device noise, because ngspice has no periodic noise analysis. Rows that are not met are listed with their reasons in `signoff/pending`.
-
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.054 | 2.983 | 3.125 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.466 | 3.424 | 3.503 | `vco` |
-| Band overlap, % | ≥ 30 | 68.3 | 67.1 | 69.5 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.65 | 1.379 | 1.175 | 1.600 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.3 | 2.437 | 2.093 | 2.825 | `vco` |
-| Ladder equivalent against the whole cell, ppm | within 100 | -33 | -11 | -18 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.6 | -110.6 | -112.6 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 2.79 | 2.50 | 3.04 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 41.6 | 23.2 | 51.6 | `vco_startup` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 1.97 | 1.69 | 2.16 | `vco_startup` |
-| Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Class-C code against the sequencer's (own row) | 0 | 0 (code 9) | 0 (code 13) | 0 (code 5) | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.532 | 0.510 | 0.428 | `vco_drift` |
-| Drift: highest lock vtune, V (own row) | ≤ 0.85 | 1.077 | 1.086 | 1.029 | `vco_drift` |
-| Drift: cases with amp_ok lost (own row) | 0 | 2 | 2 | 2 | `vco_drift` |
-| MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
-| Reference spur, dBc | ≤ -42 | -59.4 | -61.5 | -58.2 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.54 | 1.90 | 1.33 | `model` |
-| Cold-start lock time, µs (model, with a 1.5 µs allowance for the VCO's start from noise, not simulated) | ≤ 20 | 17.6 | 18.5 | 16.9 | `model` |
-| Loop bandwidth, lowest, MHz (model) | ≥ 0.7 | 1.12 | 1.17 | 1.00 | `model` |
-| Loop bandwidth, highest, MHz (model) | ≤ 1.4 | 1.27 | 1.34 | 1.19 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.03 | 0.92 | 1.26 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -66.6 | -66.6 | -65.3 | `model` |
-| Settling, ppm | ≤ 50 | 12.7 | 23.6 | 21.6 | `loop` |
-| Ten-cycle count errors | 0 | 0 | 0 | 0 | `loop` |
-| Ten-cycle wrong-sign cycles | 0 | 0 | 0 | 0 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 29.6 | 17.3 | 25.7 | `loop` |
-| Model against settling run, % | ≤ 20 | 11.5 | 11.1 | 13.5 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.31 | 6.73 | 8.07 | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.4 | `loop` |
-| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.452 | 0.548 | `pfd_cp` |
-| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 250 | `pfd_cp` |
-| Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
-| vtune offset from the preset in the band search, mV (own row) | ≤ 10 | 0.000 | 0.003 | 0.000 | `pfd_cp` |
-| Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -59.4 to -59.2 | | | `pfd_cp` |
-
-In the same run the logic bench passed all its cases with no unknown output after reset (failures 0, unknown outputs 0), and the planted logic fault was caught; the OpenROAD flow routed the logic with no violation, with 0.710 ns of setup slack and 0.096 ns of hold slack over the slow and fast corners with the derate. The stretch row on jitter (at most 1.5 ps) is missed at tt with 1.54 ps and at ss with 1.90 ps. The start-up kick reached amp_ok within 4.4 to 12.8 ns at every corner. The drift bench needs a margin of 8 codes at tt and ss and 9 at ff for a part calibrated cold to hold hot, while the sequencer's margin is 3 (see `signoff/pending`).
-
-The whole `.ci/run` took 3247 s (54 minutes) on 8 cores in that run, within the 60 minutes that the corners work sets but above the 30 minutes that the specification aims at. The signoff run took 53.7 minutes, and the 30 bench runs that printed a time took 402.4 CPU-minutes. Per corner the benches took: `vco` 16.5 to 18.8, `vco_noise` 3.5, `vco_startup` 6.2 to 7.5, `vco_drift` 23.8 to 26.0, `divider` 9.2 to 10.3, `pfd_cp` 3.9 to 4.1 (2.9 to 3.2 a mismatch sample), `model` 17.4 to 23.5 CPU-minutes, and `loop` 37.4 to 43.9 CPU-minutes and 37.9 to 46.7 minutes of wall time. The flow, which now routes on four threads, started about 34 minutes into the signoff run and took 14.5 minutes, 9 of them in detailed routing; in the CI run on 9c5a105, on one thread, it took 22 minutes and ended last. The `vco_drift` and `model` benches, which start last, ended the run. The same benches took 746.6 CPU-minutes in the CI run on 8d2f564 on a machine that ran one VCO point (tt, code 9, band 0, 0.85 V) in about twice the CPU-seconds. The CI time is listed in `signoff/pending`, with the `divider` and `model` benches, which are over their budgets.
+The third version's CI run on e744af6 (3247 s, 402.4 CPU-minutes) and the runs before it are described in the design notes and the cost notes; their tables are in this README's history.
 
 ## Getting started
 
