@@ -5,8 +5,11 @@ import os
 import re
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from corner import report_time
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "logic"
@@ -130,12 +133,14 @@ def run_reset_test(work):
 
 
 def main():
+    started = time.monotonic()
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "work" / "logic" / "run")).resolve()
     work.mkdir(parents=True, exist_ok=True)
     failed = run_cases(work)
     unknown = run_reset_test(work)
     print(f"failures = {len(failed)}")
     print(f"unknown_outputs = {unknown}")
+    report_time("logic", started)
 
 
 if __name__ == "__main__":

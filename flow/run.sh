@@ -5,10 +5,12 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 work=$root/build/flow
 export JIAFRAC_ROOT=$root
 export TMPDIR=/tmp
-# Route on four threads whatever the caller's limit. signoff sets OMP_NUM_THREADS=1,
-# so nproc gave one, and the detailed route then took 16 minutes on a full machine.
-# It gives the same route and slack on one thread and on four.
-cores=4
+started=$(date +%s)
+# Route on up to four threads whatever the caller's limit, never more than the machine has.
+# signoff sets OMP_NUM_THREADS=1, so plain nproc gave one, and the detailed route then took
+# 16 minutes on a full machine. It gives the same route and slack on one thread and on four.
+cores=$(nproc --all)
+[ "$cores" -le 4 ] || cores=4
 
 # Run the flow from Verilog to a routed design
 echo "flow: synthesis to route in $work"
@@ -33,3 +35,7 @@ for corner in slow fast; do
         openroad -exit -no_init "$root/flow/slack.tcl" >> slack.log 2>&1 || { tail -20 slack.log; exit 1; }
 done
 python3 "$root/flow/report.py" "$drc" slack.log
+
+# Print the flow's CPU and wall time
+times > times.log
+python3 "$root/flow/report.py" time times.log "$(( $(date +%s) - started ))"

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from flow.report import route_violations, worst_slack
+from flow.report import child_cpu_seconds, route_violations, worst_slack
 
 CASES = Path(__file__).parent / "cases"
 
@@ -46,3 +46,22 @@ def test_missing_corner_fails():
 def test_garbled_value_fails():
     with pytest.raises(ValueError):
         worst_slack(slack_log("inf-ish", 1.0, 0.1, 0.1))
+
+
+def test_child_cpu_adds_user_and_system_of_the_children():
+    text = "0m0.012s 0m0.004s\n2m30.500s 0m9.250s\n"
+    assert child_cpu_seconds(text) == pytest.approx(159.75)
+
+
+def test_child_cpu_ignores_the_shell_itself():
+    assert child_cpu_seconds("5m0.000s 1m0.000s\n0m1.000s 0m2.000s\n") == pytest.approx(3.0)
+
+
+def test_child_cpu_with_one_line_fails():
+    with pytest.raises(ValueError):
+        child_cpu_seconds("0m0.012s 0m0.004s\n")
+
+
+def test_child_cpu_garbled_field_fails():
+    with pytest.raises(ValueError):
+        child_cpu_seconds("0m0.012s 0m0.004s\n2m30.5 0m9.250s\n")
