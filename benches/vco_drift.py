@@ -27,6 +27,8 @@ ENDS = {"cold": (-40.0, 1.26), "hot": (125.0, 1.14)}
 
 # walks at both ends of temperature at one supply, which split the failing
 # code's move into its temperature and supply parts
+# Each starts from the failing code of the end at its own temperature, so it
+# runs once that end's walk is done.
 SPLIT = {"cold_1v2": (-40.0, 1.2), "hot_1v2": (125.0, 1.2)}
 SCAN_STEPS = 3
 LOCK_VTUNES = (0.30, PRESET_VTUNE, 0.85)
@@ -35,14 +37,24 @@ LOCK_VTUNES = (0.30, PRESET_VTUNE, 0.85)
 # the part that the floor rule must keep from losing amp_ok at the other end
 FLOOR_END = "cold"
 
-# first probes of the walk at each end
-# The corner's own failing code is moved with the supply, by 50 codes a volt:
-# at tt it was 3 at the cold end, 6 at the corner and 9 at the hot end.
-GUESS_CODES_PER_V = 50
+# first probes of the walks
+# A known failing code is moved with the supply only. In the CI run on f64eefb
+# (tt, ss, ff) the failing code moved by 0 or 1 code between each end and
+# 1.2 V, and by 2 codes from the cold end to the hot end. At 15 codes a volt
+# every first probe of that run would have been within one code of the answer.
+GUESS_CODES_PER_V = 15
 
 
 def other_end(end):
     return "hot" if end == "cold" else "cold"
+
+
+def guiding_end(point):
+    """End at the temperature of a split point, whose failing code starts the split's walk."""
+    found = [end for end, (temp, _) in ENDS.items() if temp == point[0]]
+    if len(found) != 1:
+        raise MeasureError(f"no end at {point[0]:g} C to start the walk at {point[0]:g} C, {point[1]:g} V")
+    return found[0]
 
 
 def step_points(start, stop, steps=SCAN_STEPS):
@@ -101,6 +113,22 @@ def vtune_span(values):
     return min(values), max(values)
 
 
+class OnDemandBench(hold_lib.HoldBench):
+    """Hold bench that solves the ladder at a code when a point first needs it."""
+
+    def run(self, holds):
+        holds = list(holds)
+
+        # solve the ladder at new codes only
+        # A walk touches two or three codes and a crossing a few more, so most of
+        # the sixteen are never needed. Each code's sweep stands alone.
+        with self.lock:
+            before = self.points.cpu
+            self.points.equivalents(sorted({hold.code for hold in holds}))
+            self.cpu += self.points.cpu - before
+        return super().run(holds)
+
+
 class Place:
     """One temperature and supply of the corner, with its own header and hold points."""
 
@@ -111,8 +139,8 @@ class Place:
         header.write_text(corner.rewrite_header(header_text, *point))
         self.name = name
         self.point = point
-        self.bench = hold_lib.HoldBench(folder, header, netlist, point[1], slots,
-                                        echo=lambda line: echo(f"{name}: {line}"))
+        self.bench = OnDemandBench(folder, header, netlist, point[1], slots,
+                                   echo=lambda line: echo(f"{name}: {line}"))
         self.failing = None
 
     def __str__(self):
@@ -151,15 +179,16 @@ class Drift:
                       for name, point in SPLIT.items()}
         self.all_places = list(self.places.values()) + list(shared.values()) + list(self.split.values())
 
-    def prepare(self):
-        with ThreadPoolExecutor(max_workers=len(self.all_places)) as pool:
-            list(pool.map(lambda place: place.bench.prepare(), self.all_places))
+    def calibrate(self, end, guess, then=None):
+        """Walk at the reset band, then the search and recheck for each target, at one end.
 
-    def calibrate(self, end, guess):
-        """Walk at the reset band, then the search and recheck for each target, at one end."""
+        then(end) is called between the walk and the search.
+        """
         place = self.places[end]
         place.failing = vco_startup.walk(place.bench, guess(place.point[1]) if guess else None,
                                          lambda line: self.echo(f"{end}: {line}"))
+        if then is not None:
+            then(end)
         return self.search(end, place.failing)
 
     def search(self, end, failing, floor=control.FLOOR_CODE):
@@ -215,19 +244,34 @@ class Drift:
                                          lambda line: self.echo(f"{name}: {line}"))
         return place.failing
 
+    def split_guess(self, name):
+        """First probe of a split walk, from the failing code of the end at its temperature."""
+        place = self.places[guiding_end(self.split[name].point)]
+        if place.failing is None:
+            raise MeasureError(f"the {place.name} end has no failing code to start the {name} walk")
+        return walk_guess(place.failing, place.point[1])
+
     def run(self, guess):
-        self.prepare()
-        with ThreadPoolExecutor(max_workers=len(ENDS) + len(SPLIT)) as pool:
-            splits = [pool.submit(self.walk_split, name, guess) for name in SPLIT]
-            calibrations = dict(zip(ENDS, pool.map(lambda end: self.calibrate(end, guess), ENDS)))
+        with ThreadPoolExecutor(max_workers=len(SPLIT)) as walks:
+            splits = []
+
+            # start each split walk once its end has walked
+            def start_splits(end):
+                for name in SPLIT:
+                    if guiding_end(self.split[name].point) == end:
+                        splits.append(walks.submit(self.walk_split, name, self.split_guess(name)))
+
+            with ThreadPoolExecutor(max_workers=len(ENDS)) as pool:
+                calibrations = dict(zip(ENDS, pool.map(lambda end: self.calibrate(end, guess, start_splits), ENDS)))
+            floor = self.floor_case()
+
+            # every band each search returned, each crossed once
+            cases = crossing_cases(calibrations, floor)
+            with ThreadPoolExecutor(max_workers=len(cases)) as pool:
+                crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case), cases)))
+
             for future in splits:
                 future.result()
-        floor = self.floor_case()
-
-        # every band each search returned, each crossed once
-        cases = crossing_cases(calibrations, floor)
-        with ThreadPoolExecutor(max_workers=len(cases)) as pool:
-            crossings = dict(zip(cases, pool.map(lambda case: self.cross(*case), cases)))
         return calibrations, crossings, floor
 
     @property

@@ -3,6 +3,7 @@
 import os
 import re
 import sys
+import threading
 
 import numpy as np
 import pytest
@@ -278,7 +279,7 @@ def test_summary_without_lock_point_leaves_the_vtune_rows_out():
 
 def test_place_writes_its_own_header(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(hold_lib, "HoldBench", lambda *args, **kwargs: made.append(args) or object())
+    monkeypatch.setattr(bench, "OnDemandBench", lambda *args, **kwargs: made.append(args) or object())
     place = bench.Place(tmp_path, "hot", read_case("drift_header.spice"), tmp_path / "cells.spice",
                         (125.0, 1.14), None)
     header = made[0][1].read_text()
@@ -312,6 +313,19 @@ def test_scan_writes_its_failure(tmp_path, monkeypatch):
 
 # Crossing with a core model
 
+class Ladder:
+    """PointBench stand-in that counts the codes it solves, each at 2 CPU-s."""
+
+    def __init__(self):
+        self.solved = []
+        self.cpu = 0.0
+
+    def equivalents(self, codes):
+        new = [code for code in codes if code not in self.solved]
+        self.solved += new
+        self.cpu += 2.0 * len(new)
+
+
 class CoreBench:
     """HoldBench stand-in: a code holds at or above its band's lowest code, and the frequency
     falls 30 MHz a code and 40 MHz a band and rises 200 MHz a volt of vtune."""
@@ -319,6 +333,9 @@ class CoreBench:
     def __init__(self, lowest):
         self.lowest = lowest
         self.asked = []
+        self.lock = threading.Lock()
+        self.points = Ladder()
+        self.cpu = 0.0
 
     def run(self, holds):
         results = []
@@ -383,6 +400,109 @@ def test_floor_case_adds_no_point_and_keeps_the_margin():
 
 def test_walk_guess_follows_the_supply():
     guess = bench.walk_guess(6, 1.2)
-    assert guess(1.26) == 3 and guess(1.14) == 9 and guess(1.2) == 6
+    assert guess(1.26) == 5 and guess(1.14) == 7 and guess(1.2) == 6
+    assert bench.walk_guess(9, 1.14)(1.26) == 7 and bench.walk_guess(4, 1.26)(1.14) == 6
     assert bench.walk_guess(None, 1.2) is None
-    assert bench.walk_guess(13, 1.14)(1.08) == bench.STARTUP_CODE - 1
+    assert bench.walk_guess(14, 1.14)(1.0) == bench.STARTUP_CODE - 1
+    assert bench.walk_guess(0, 1.26)(1.4) == 0
+
+
+def test_guiding_end_is_the_end_at_the_same_temperature():
+    assert bench.guiding_end(bench.SPLIT["cold_1v2"]) == "cold"
+    assert bench.guiding_end(bench.SPLIT["hot_1v2"]) == "hot"
+    assert bench.guiding_end((125.0, 1.26)) == "hot"
+    with pytest.raises(bench.MeasureError):
+        bench.guiding_end((27.0, 1.2))
+
+
+# Split walks
+
+def split_drift(lowest):
+    """Drift on the core model with both split places, each with its own lowest held code."""
+    drift = core_drift(lowest["cold"], lowest["hot"])
+    drift.split = {name: core_place(name, bench.SPLIT[name], lowest[name]) for name in bench.SPLIT}
+    drift.all_places += list(drift.split.values())
+    return drift
+
+
+def walked(place):
+    return [code for band, _, code in place.bench.asked if band == bench.control.WALK_BAND]
+
+
+def test_split_walks_start_from_their_own_end():
+    print("cold fails at 3 and hot at 9; the 1.2 V walks fail at 4 and 8, one code from their ends")
+    drift = split_drift({"cold": 4, "hot": 10, "cold_1v2": 5, "hot_1v2": 9})
+    calibrations, crossings, floor = drift.run(bench.walk_guess(6, 1.2))
+    assert {name: place.failing for name, place in drift.split.items()} == {"cold_1v2": 4, "hot_1v2": 8}
+    assert sorted(walked(drift.split["cold_1v2"])) == [4, 5]
+    assert sorted(walked(drift.split["hot_1v2"])) == [8, 9]
+    assert set(calibrations) == set(bench.ENDS) and floor["failing"] == 3 and crossings
+    values = dict(bench.summary(drift, calibrations, crossings, floor))
+    assert values["failing_code_temperature_move"] == 4 and values["failing_code_cold"] == 3
+
+
+def test_split_walks_reach_the_same_code_from_a_wrong_guess():
+    print("the 1.2 V walks fail three codes away from their ends, in both directions")
+    drift = split_drift({"cold": 8, "hot": 6, "cold_1v2": 5, "hot_1v2": 9})
+    drift.run(bench.walk_guess(6, 1.2))
+    assert drift.places["cold"].failing == 7 and drift.places["hot"].failing == 5
+    assert drift.split["cold_1v2"].failing == 4 and drift.split["hot_1v2"].failing == 8
+    assert len(walked(drift.split["cold_1v2"])) > 2 and len(walked(drift.split["hot_1v2"])) > 2
+
+
+def test_split_guess_needs_its_end():
+    drift = split_drift({"cold": 4, "hot": 10, "cold_1v2": 5, "hot_1v2": 9})
+    with pytest.raises(bench.MeasureError):
+        drift.split_guess("cold_1v2")
+    drift.places["cold"].failing = 3
+    assert drift.split_guess("cold_1v2")(1.2) == 4
+
+
+def test_a_split_walk_that_fails_fails_the_run():
+    print("a split place where a code holds below one that does not")
+    drift = split_drift({"cold": 4, "hot": 10, "cold_1v2": 5, "hot_1v2": 9})
+
+    def garbled(holds):
+        return [{"held": hold.code != 5, "freq": 3.2e9, "name": hold.name} for hold in holds]
+
+    drift.split["cold_1v2"].bench.run = garbled
+    with pytest.raises(bench.MeasureError):
+        drift.run(bench.walk_guess(6, 1.2))
+
+
+# Ladder on demand
+
+def on_demand(monkeypatch):
+    def run(self, holds):
+        for hold in holds:
+            assert hold.code in self.points.solved, f"code {hold.code} ran before its ladder"
+            self.cpu += 10.0
+        return [{"held": True} for _ in holds]
+
+    monkeypatch.setattr(hold_lib.HoldBench, "run", run)
+    hold_bench = object.__new__(bench.OnDemandBench)
+    hold_bench.lock = threading.Lock()
+    hold_bench.points = Ladder()
+    hold_bench.cpu = 0.0
+    return hold_bench
+
+
+def test_on_demand_bench_solves_each_code_once(monkeypatch):
+    hold_bench = on_demand(monkeypatch)
+    hold_bench.run([hold_lib.walk_hold(7, 6), hold_lib.walk_hold(7, 5)])
+    assert sorted(hold_bench.points.solved) == [5, 6]
+    hold_bench.run([hold_lib.engaged_hold(3, 0.575, 9), hold_lib.walk_hold(7, 6)])
+    assert sorted(hold_bench.points.solved) == [5, 6, 9]
+    print("ladder CPU is added to the points' CPU, not written over it")
+    assert hold_bench.cpu == pytest.approx(3 * 2.0 + 4 * 10.0)
+
+
+def test_on_demand_bench_passes_a_ladder_failure_on(monkeypatch):
+    hold_bench = on_demand(monkeypatch)
+
+    def broken(codes):
+        raise bench.MeasureError("ladder sweep failed")
+
+    hold_bench.points.equivalents = broken
+    with pytest.raises(bench.MeasureError):
+        hold_bench.run([hold_lib.walk_hold(7, 6)])
