@@ -89,7 +89,9 @@ STARTUP_KICK = 30e-15
 # from a kick lets the rail settle from its operating point instead.
 BOOST_CELL = "gate_boost"
 T_REF = 8e-9
-BOOST_RUN = 600e-9
+# The rail settles within about 300 ns at ss. The run stops 25 clock periods
+# short of its first 600 ns, so the read window keeps its phase in the ripple.
+BOOST_RUN = 400e-9
 BOOST_READ = 100e-9
 BOOST_STEP = 10e-12
 

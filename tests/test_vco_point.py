@@ -366,7 +366,7 @@ def test_held_rail_needs_its_level():
 
 def rail_wave(path, stop, level, ripple):
     time = np.linspace(0, stop, 6001)
-    rise = 1.2 + (level - 1.2) * (1 - np.exp(-time / 60e-9))
+    rise = 1.2 + (level - 1.2) * (1 - np.exp(-time / 40e-9))
     boost = rise + ripple * np.sin(2 * np.pi * 125e6 * time)
     gate = 0.5 * boost
     with open(path, "w") as f:

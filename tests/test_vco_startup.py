@@ -403,6 +403,59 @@ def test_point_without_equivalent_fails(tmp_path):
         holder.run([hold_lib.walk_hold(4, 7)])
 
 
+class LadderSweeps:
+    """PointBench stand-in that finds an equivalent for each new code at 0.5 CPU-s, and none for broken codes."""
+
+    def __init__(self, setup, broken=()):
+        self.setup = setup
+        self.broken = set(broken)
+        self.asked = []
+        self.cpu = 0.0
+
+    def equivalents(self, codes):
+        new = sorted(set(codes) - set(self.setup["equivalents"]))
+        self.asked.append(new)
+        for code in new:
+            if code in self.broken:
+                raise bench.MeasureError(f"no sweep at code {code}")
+            self.cpu += 0.5
+            self.setup["equivalents"][code] = {}
+
+
+def lazy_bench(tmp_path, monkeypatch, broken=()):
+    holder = bare_bench(tmp_path)
+    holder.setup["equivalents"] = {}
+    holder.points = LadderSweeps(holder.setup, broken)
+    holder.simulated_names = []
+    monkeypatch.setattr(holder, "simulate",
+                        lambda hold: holder.simulated_names.append(hold.name) or {"held": True, "name": hold.name})
+    return holder
+
+
+def test_run_holds_sweeps_each_code_once_when_first_asked(tmp_path, monkeypatch):
+    print("walk codes 8 and 7, then codes 10 and 7: three sweeps in all")
+    holder = lazy_bench(tmp_path, monkeypatch)
+    holder.cpu = 5.0
+    walk = [hold_lib.walk_hold(7, 8), hold_lib.walk_hold(7, 7)]
+    assert [result["name"] for result in bench.run_holds(holder, walk)] == [hold.name for hold in walk]
+    engaged = [hold_lib.engaged_hold(3, 0.575, 10, 7), hold_lib.walk_hold(7, 7)]
+    assert [result["name"] for result in bench.run_holds(holder, engaged)] == [hold.name for hold in engaged]
+    assert holder.points.asked == [[7, 8], [10]]
+    assert sorted(holder.setup["equivalents"]) == [7, 8, 10]
+    assert sorted(holder.simulated_names) == sorted({hold.name for hold in walk + engaged})
+
+    # the sweeps add to the CPU count of the holds already run
+    assert holder.cpu == pytest.approx(5.0 + 3 * 0.5)
+
+
+def test_run_holds_fails_without_an_equivalent(tmp_path, monkeypatch):
+    print("code 10 has no sweep: no hold runs")
+    holder = lazy_bench(tmp_path, monkeypatch, broken={10})
+    with pytest.raises(bench.MeasureError):
+        bench.run_holds(holder, [hold_lib.walk_hold(7, 8), hold_lib.engaged_hold(3, 0.575, 10, 7)])
+    assert holder.simulated_names == []
+
+
 def fake_start(script, runs):
     """start_ngspice stand-in that writes a held wave, cut short on the attempts script names."""
 

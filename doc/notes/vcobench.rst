@@ -195,3 +195,30 @@ Points against the chains
 -------------------------
 
 The chain bench that came before ran each corner as long transients through staircases of band and vtune at reltol 1e-4, with the filter engaged from the start. On the same cells its sign-off run (CI on 4bff497) gave range_low 3.035, 2.976 and 3.106 GHz and range_high 3.435, 3.412 and 3.474 GHz at tt, ss and ff, so the points read 4 to 14 MHz lower. Two things make up the difference, both measured at tt, code 9, band 0, vtune 0.85 V on the equivalent deck. A chain-like deck (filter engaged from the operating point, read at 140 to 150 ns) read 3.435649 GHz at reltol 1e-4, the chain's figure, with vgate at 0.8271 V, 13.2 mV below the ladder's 0.8403 V, because the tank's pull on vgate recovers only through the engaged filter. At the default reltol the same deck read 3.434208 GHz. The point, settled with the filter bypassed, read 3.426101 GHz with vgate at 0.8398 V. Of the 9.5 MHz, 1.4 MHz is the reltol and 8.1 MHz is the sag of vgate that the chains read. The chains therefore read the top of each band high, as the third design review found for short points started with the filter engaged. The overlap and the stress moved by less than 1% (overlap 67.37, 66.79 and 68.32% against 67.6, 67.3 and 68.3%, thick-oxide stress 2.406, 2.034 and 2.830 V against 2.411, 2.026 and 2.832 V).
+
+VCO bench cuts
+--------------
+
+The three VCO benches spend their time as the table shows, in CPU-seconds of ngspice at tt in the CI run on f64eefb (schematic). The noise bench prints no CPU time a run, so its share is estimated from the file times of its runs.
+
+.. list-table:: Where the time goes at tt
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - CPU-s
+   * - ``vco``
+     - 24 class-C points, 4 start-up points, full-deck check, rail
+     - 499, 157, 67, 154
+   * - ``vco_startup``
+     - 2 start-up cases, 2 walk points, 6 engaged points, 2 start-up code points, rail, ladder sweeps
+     - 87, 108, 153, 72, 190, 18
+   * - ``vco_noise``
+     - reference and kicked runs, everything else (estimate)
+     - about 225, about 30
+
+Every point of the tuning bench is read by a row, so that bench is unchanged. The start-up bench now finds the ladder's equivalent and the quiet output stage of a code the first time a hold point asks for it, instead of for all 16 codes before the first point. In ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` it swept codes 15, 7, 8 and 10 in 4 CPU-s instead of 18, and printed every figure of the CI run unchanged. The codes swept follow the walk, so ss and ff sweep their own codes. No figure changes at any corner, because an equivalent is the same DC sweep and pair of operating points whenever it runs.
+
+The rail run that both benches start for the start-up code was 600 ns long, set in ``benches/vco_point.py``, and its level settles well before that, so it now stops at 400 ns. A run of the same rail deck by hand at tt (ngspice, one thread, 10 ps step) stopped at 400 ns and read vboost at 2.221506 V over its last 100 ns, the level of the 600 ns run to within 1 µV, in 103 CPU-s. The CI waves of the 600 ns runs give the 400 ns level within 0.01 mV at ss and ff as well. The 200 ns taken off is 25 reference periods, so the read window keeps its phase against the pump's clock. A 96 ns window read 0.04 to 0.10 mV lower through the pump's ripple. With the 400 ns run, ``signoff sim signoff/jiafrac.toml vco_startup --corner tt`` printed every figure of the CI run unchanged, the rail at 2.2215 V, and the rail took 90 CPU-s against 190 there (beside other bench runs in both). A 25 ps step limit took the 400 ns run to 54 CPU-s but moved the level by -0.12 mV, and a 50 ps limit to 32 CPU-s and -0.33 mV.
+
+The noise bench spends most of its time in the reference and kicked runs, which carry the whole ``gate_bias``. The noise measurement was run by hand at tt (``vco_noise_lib.measure`` on the CI cells, one thread) with those two runs on the ladder's Thevenin equivalent and the quiet output stage of code 10, as the tuning points use them. It took 107 CPU-s against 192 CPU-s for the unchanged measurement on the same machine. pn_1mhz_dbc read -111.870 dBc/Hz in both, core_mw 2.9341 against 2.9353 mW, isf_rms 0.41277 against 0.41261, and the carrier moved by 42 ppm. The bench keeps the whole cell, because these runs are set in ``benches/vco_noise_lib.py``.
