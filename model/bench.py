@@ -24,6 +24,9 @@ PLAN_TOP_BAND_HZ = 3.40e9
 # ngspice processes at once, one thread each
 PARALLEL = 3
 
+# Settle of a whole run's VCO points beyond the end of their settle aids
+POINT_SETTLE_LEAD = 2e-9
+
 # VCO points around the lock points that set the bandwidth extremes
 LOCAL_POINTS = 5
 LOCAL_GAP_V = 0.13
@@ -31,6 +34,11 @@ LOCAL_OFFSETS_V = (-0.05, 0.05, -0.10, 0.10, -0.15, 0.15)
 LOCAL_SPACING_V = 0.02
 LOCAL_MARGIN_V = 0.02
 REFINE_ROUNDS = 3
+
+# Points that bracket the lock points, placed first from the preset and the plan's Kvco
+BRACKET_POINTS = 3
+KVCO_GUESS_HZ_V = PLAN["kvco"]
+COVER_ROUNDS = 3
 
 # VCO phase noise for plan runs, at the specification's limit
 VCO_L_1MHZ_DBC = -106.0
@@ -148,7 +156,7 @@ def batched_walk(measure_bands, f_low, f_high, margin, start=4, width=PARALLEL):
 class VcoPoints:
     """Single VCO points at the corner's class-C code, side by side, each required to hold."""
 
-    def __init__(self, corner, parallel=PARALLEL):
+    def __init__(self, corner, parallel=PARALLEL, short=False):
         try:
             import vco_lib
             import vco_point
@@ -156,17 +164,21 @@ class VcoPoints:
             raise fit.FitError(f"the VCO point bench cannot be loaded: {error}") from None
         self.point = vco_point.Point
         self.code = vco_lib.classc_code(corner.name)
+
+        # Engage the filter soon after the aids end, which leave the point settled
+        self.settle = vco_point.SETTLE
+        if short:
+            self.settle = min(vco_point.SETTLE, vco_point.AID_END + vco_point.AID_EDGE + POINT_SETTLE_LEAD)
         self.bench = vco_point.PointBench(str(corner.workdir / "vco"), str(corner.header), str(corner.netlist),
                                           corner.vdd, parallel, echo=log)
         self.count = 0
+        self.width = parallel
 
     def frequencies(self, pairs, parallel=None):
         """Frequency (Hz) of each (band, vtune) pair, vtune rounded to 1 mV."""
         pairs = [(band, round(float(vtune), 3)) for band, vtune in pairs]
-        if parallel is not None:
-            self.bench.parallel = parallel
-        results = self.bench.run([self.point(band, vtune, self.code) for band, vtune in pairs])
-        self.bench.parallel = PARALLEL
+        self.bench.parallel = min(parallel or self.width, self.width)
+        results = self.bench.run([self.point(band, vtune, self.code, settle=self.settle) for band, vtune in pairs])
         freqs = []
         for (band, vtune), point in zip(pairs, results):
             if not point["held"] or not np.isfinite(point["freq"]):
@@ -177,12 +189,16 @@ class VcoPoints:
         return freqs
 
 
-def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boundaries=False, walk=True):
+def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boundaries=False, walk=True,
+                ends=True, on_presets=None):
     """Tuning curves of the bands the search can choose for targets, from single VCO points.
 
     With boundaries, the targets midway between the presets of adjacent
     bands within f_low to f_high count as well. Without walk, only the bands
-    that the search tries for targets are measured at the preset.
+    that the search tries for targets are measured at the preset. With ends,
+    every chosen band is measured at both ends of vtune; without them, only
+    at points that bracket its lock points (see cover_lock_points).
+    on_presets, when given, is called with the presets once they are known.
     """
     # Presets of the bands that the band search's walk needs
     v_preset = round(v_preset, 3)
@@ -200,18 +216,99 @@ def measure_vco(points, v_preset, f_low, f_high, f_ref, targets=TARGETS_HZ, boun
         log(f"presets of bands {missing}, which the band search tries")
         preset.update(zip(missing, points.frequencies([(band, v_preset) for band in missing])))
         check_order(preset)
+    if on_presets is not None:
+        on_presets(preset)
 
-    # Then the vtune ends of the bands the search can choose
+    # Then the bands the search can choose, at their vtune ends or about their lock points
     chosen = sorted({band for target in wanted for band in lock.search_bands(preset, target, f_ref)})
     extra = sorted(set(chosen) - {band for target in targets for band in lock.search_bands(preset, target, f_ref)})
+    if not ends:
+        if extra:
+            log(f"bands {extra} only for the targets between adjacent bands")
+        return cover_lock_points(points, preset, v_preset, wanted, f_ref), preset
     if extra:
         log(f"bands {extra} only for the targets between adjacent bands, {2 * len(extra)} VCO points")
-    ends = points.frequencies([(band, vtune) for band in chosen for vtune in VTUNE_ENDS])
+    edges = points.frequencies([(band, vtune) for band in chosen for vtune in VTUNE_ENDS])
     curves = {}
     for index, band in enumerate(chosen):
-        low, high = ends[2 * index:2 * index + 2]
+        low, high = edges[2 * index:2 * index + 2]
         curves[band] = TuningCurve(band, [VTUNE_ENDS[0], v_preset, VTUNE_ENDS[1]], [low, preset[band], high])
     return curves, preset
+
+
+def lock_vtunes(known, targets, kvco=KVCO_GUESS_HZ_V):
+    """Estimated vtune of each target in a band, from its points known as {vtune: frequency}.
+
+    Inside the points the band's curve gives it. Beyond them the line
+    through the two outer points goes on, and a single point takes kvco.
+    """
+    vtune = np.array(sorted(known), dtype=float)
+    freq = np.array([known[v] for v in vtune], dtype=float)
+    if vtune.size == 0 or not np.all(np.isfinite(freq)) or np.any(np.diff(freq) <= 0):
+        raise fit.FitError("a band's points are missing or do not rise with vtune")
+    curve = TuningCurve(-1, vtune, freq) if vtune.size >= 3 else None
+    estimates = []
+    for target in targets:
+        v = curve.vtune_at(target) if curve is not None else None
+        if v is None:
+            if vtune.size == 1:
+                slope_low = slope_high = kvco
+            else:
+                slope_low = (freq[1] - freq[0]) / (vtune[1] - vtune[0])
+                slope_high = (freq[-1] - freq[-2]) / (vtune[-1] - vtune[-2])
+            if target <= freq[0]:
+                v = vtune[0] + (target - freq[0]) / slope_low
+            elif target >= freq[-1]:
+                v = vtune[-1] + (target - freq[-1]) / slope_high
+            else:
+                v = np.interp(target, freq, vtune)
+        estimates.append(float(v))
+    return estimates
+
+
+def bracket_needed(have, v_locks):
+    """New vtunes that bracket every lock point within LOCAL_GAP_V, with BRACKET_POINTS points at least."""
+    added = band_points_needed(have, v_locks, BRACKET_POINTS)
+    points = sorted(list(have) + added)
+    centre = 0.5 * (min(v_locks) + max(v_locks))
+    for offset in LOCAL_OFFSETS_V:
+        if len(points) >= BRACKET_POINTS:
+            break
+        v = round(min(max(centre + offset, VTUNE_ENDS[0]), VTUNE_ENDS[1]), 3)
+        if all(abs(v - old) >= LOCAL_SPACING_V for old in points):
+            points.append(v)
+            added.append(v)
+    return added
+
+
+def cover_lock_points(points, preset, v_preset, targets, f_ref):
+    """Curves of the bands the search can choose for targets, from the preset and points about the lock points.
+
+    The first round places two points just outside each band's lock points,
+    as the preset and the plan's Kvco put them. Each later round places them
+    from the band's own points, until every lock point lies within
+    LOCAL_GAP_V of a point on either side.
+    """
+    wanted = {}
+    for target in targets:
+        for band in lock.search_bands(preset, target, f_ref):
+            wanted.setdefault(band, []).append(target)
+    known = {band: {v_preset: preset[band]} for band in wanted}
+    for round_index in range(COVER_ROUNDS + 1):
+        pairs = []
+        for band, band_targets in sorted(wanted.items()):
+            v_locks = lock_vtunes(known[band], band_targets)
+            pairs += [(band, v) for v in bracket_needed(sorted(known[band]), v_locks)]
+        if not pairs:
+            break
+        if round_index == COVER_ROUNDS:
+            raise fit.FitError(f"lock points still lack a bracket after {COVER_ROUNDS} rounds")
+        log(f"points about the lock points, round {round_index + 1}: "
+            + ", ".join(f"band {b} {v:.3f} V" for b, v in pairs))
+        for (band, v), freq in zip(pairs, points.frequencies(pairs)):
+            known[band][v] = freq
+    return {band: TuningCurve(band, sorted(known[band]), [known[band][v] for v in sorted(known[band])])
+            for band in sorted(wanted)}
 
 
 def local_points_needed(curve, v_lock):
@@ -237,13 +334,14 @@ def local_points_needed(curve, v_lock):
     return added
 
 
-def band_points_needed(curve, v_locks):
-    """New vtunes that bracket every lock point of a band within LOCAL_GAP_V, LOCAL_POINTS in all.
+def band_points_needed(curve, v_locks, count=LOCAL_POINTS):
+    """New vtunes that bracket every lock point of a band within LOCAL_GAP_V, count in all.
 
-    The first two lie just outside the lowest and the highest lock point, and
-    a gap that still holds a lock point is split at its middle.
+    curve is the band's TuningCurve or its vtunes. The first two lie just
+    outside the lowest and the highest lock point, and a gap that still holds
+    a lock point is split at its middle.
     """
-    have = sorted(curve.vtune)
+    have = sorted(float(v) for v in getattr(curve, "vtune", curve))
     added = []
 
     def add(v):
@@ -260,7 +358,7 @@ def band_points_needed(curve, v_locks):
         above = [old for old in have if old >= v - 1e-9]
         return below and above and min(above) - max(below) <= LOCAL_GAP_V + 1e-9
 
-    if len(have) >= LOCAL_POINTS and all(covered(v) for v in v_locks):
+    if len(have) >= count and all(covered(v) for v in v_locks):
         return []
     if not covered(min(v_locks)):
         add(min(v_locks) - LOCAL_MARGIN_V)
@@ -269,7 +367,7 @@ def band_points_needed(curve, v_locks):
     for _ in range(8):
         gaps = [(low, high) for low, high in zip(have, have[1:])
                 if high - low > LOCAL_GAP_V + 1e-9 and any(low <= v <= high for v in v_locks)]
-        if len(have) < LOCAL_POINTS:
+        if len(have) < count and len(have) > 1:
             gaps = gaps or [max(zip(have, have[1:]), key=lambda gap: gap[1] - gap[0])]
         if not gaps or not any(add(0.5 * (low + high)) for low, high in gaps):
             break
@@ -282,22 +380,23 @@ def extreme_points(rows):
     return [min(judged, key=lambda row: row[2]["bw_mhz"]), max(judged, key=lambda row: row[2]["bw_mhz"])]
 
 
-def refine_extremes(p, curves, presets, pump, measure):
+def refine_extremes(p, curves, presets, pump, measure, count=LOCAL_POINTS):
     """Judge the bandwidth with more VCO points, and add points where the extremes lack them.
 
     measure takes [(band, vtune)] and returns their frequencies. A quadratic
     through three points across a band puts Kvco 10 to 15% low in the middle
     of an S-shaped curve, which is enough to move the extremes from band to
-    band, so every band first gets two points that bracket its lock points.
-    Every band that then holds an extreme needs LOCAL_POINTS points with its
-    lock point inside a gap of LOCAL_GAP_V, for at most REFINE_ROUNDS rounds.
+    band, so every band first gets two points that bracket its lock points,
+    count points in all. Every band that then holds an extreme needs
+    LOCAL_POINTS points with its lock point inside a gap of LOCAL_GAP_V, for
+    at most REFINE_ROUNDS rounds.
     """
     rows = sweep_bandwidth(p, curves, presets, pump)
     locks = {}
     for target, band, summary in rows:
         if summary is not None:
             locks.setdefault(band, []).append(summary["v_lock"])
-    wanted = {band: band_points_needed(curves[band], v_locks) for band, v_locks in sorted(locks.items())}
+    wanted = {band: band_points_needed(curves[band], v_locks, count) for band, v_locks in sorted(locks.items())}
     rounds = 0
     for round_index in range(REFINE_ROUNDS + 1):
         wanted = {band: vtunes for band, vtunes in wanted.items() if vtunes}
@@ -306,7 +405,7 @@ def refine_extremes(p, curves, presets, pump, measure):
                 break
             rounds += 1
             pairs = [(band, v) for band, vtunes in sorted(wanted.items()) for v in vtunes]
-            log(f"round {round_index + 1}: more VCO points at "
+            log(f"round {rounds}: more VCO points at "
                 + ", ".join(f"band {b} {v:.3f} V" for b, v in pairs))
             for (band, v), freq in zip(pairs, measure(pairs)):
                 curve = curves[band]
@@ -370,13 +469,16 @@ def plan_sweep():
             "ioff": np.full(2, -PLAN["i_offset"])}
 
 
-def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False, walk=True):
+def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False, walk=True, ends=True,
+                   on_presets=None, parallel=PARALLEL):
     """Fit every block at the corner, or take the plan values when asked.
 
     use_plan is False, "all" or "vco" (plan tuning curves, other blocks fitted).
     The VCO's tuning curves cover the bands that the search can choose for
     targets, and with boundaries for the targets between adjacent bands too.
-    The pump's noise waits for the lock point, see pump_noise_at.
+    ends and on_presets go to measure_vco, and parallel is the number of VCO
+    points that run at once. The pump's noise waits for the lock point, see
+    pump_noise_at.
     """
     if use_plan == "all":
         log("plan values stand in for every block (development run)")
@@ -404,10 +506,12 @@ def measure_blocks(corner, use_plan, targets=TARGETS_HZ, boundaries=False, walk=
         log("plan tuning curves stand in for the VCO (development run)")
         curves = plan_vco()
         preset = {band: curve.frequency(filt["v_preset"]) for band, curve in curves.items()}
+        if on_presets is not None:
+            on_presets(preset)
     else:
-        points = VcoPoints(corner)
+        points = VcoPoints(corner, parallel, short=not ends)
         curves, preset = measure_vco(points, filt["v_preset"], TARGETS_HZ[0], TARGETS_HZ[-1], F_REF, targets,
-                                     boundaries, walk)
+                                     boundaries, walk, ends, on_presets)
         log(f"vco presets measured in bands {sorted(preset)}, curves in bands {sorted(curves)}")
     log(f"block simulations took {time.monotonic() - started:.0f} s")
     return {"reset": reset, "vco": curves, "presets": preset, "pump_sweep": swept, "filter": filt,
@@ -709,8 +813,8 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     Returns the figures in print order and the LoopParams at the lock point
     of N, which phase_step_response and settling_response take. A dict given
     as details receives "curves", the measured TuningCurve of each band the
-    search can return by band code (0.30 V, the preset voltage and 0.85 V,
-    and more points in the bands that set the bandwidth extremes), "presets",
+    search can return by band code (the preset voltage and points about its
+    lock points, and 0.30 and 0.85 V in a loop_only run), "presets",
     the frequency of every measured band at the preset voltage, and
     "pump_sweep", the pump's currents over vctrl.
 
@@ -720,13 +824,46 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     curves only for the bands that can hold N, with points around its lock point, and judges the
     bandwidth at N alone. Its Kvco at N can differ slightly from a whole
     run's, which may add points there for an extreme.
+
+    A whole run measures each band about its lock points alone, without the
+    ends of vtune, engages each VCO point's filter POINT_SETTLE_LEAD after its
+    settle aids end, and runs the kick run and the VCO noise estimate beside
+    its VCO points, one process beside two.
     """
     corner = fit.Corner(env)
     n = target_n(env)
-    target = 2 * n * F_REF
     log(f"corner {corner.name}, N = {n}" + (", loop figures only" if loop_only else ""))
+    if loop_only:
+        return model_figures(corner, n, use_plan, details, True, None)
+    with ThreadPoolExecutor(max_workers=1) as background:
+        try:
+            return model_figures(corner, n, use_plan, details, False, background)
+        finally:
+            background.shutdown(cancel_futures=True)
+
+
+def model_figures(corner, n, use_plan, details, loop_only, background):
+    """run_model's work, with the runs that need no lock point started early on background."""
+    target = 2 * n * F_REF
+    started = {}
+    if background is not None:
+        log(f"kick run of band {control.WALK_BAND} at the start-up code for the start from noise")
+        if use_plan == "all":
+            started["start"] = background.submit(plan_noise_start)
+        else:
+            started["start"] = background.submit(measure_noise_start, corner)
+
+    # Start the VCO noise estimate once the presets name the one band of N
+    def presets_known(presets):
+        bands = lock.search_bands(presets, target, F_REF)
+        if len(bands) == 1 and not use_plan:
+            log(f"vco noise estimate in band {bands[0]}")
+            started["vco"] = (bands[0], background.submit(measure_vco_noise, corner, bands[0]))
+
     blocks = measure_blocks(corner, use_plan, targets=(target,) if loop_only else TARGETS_HZ,
-                            boundaries=not loop_only, walk=not loop_only)
+                            boundaries=not loop_only, walk=not loop_only, ends=loop_only,
+                            on_presets=None if loop_only else presets_known,
+                            parallel=PARALLEL if loop_only else PARALLEL - 1)
     curves = blocks["vco"]
     presets = blocks["presets"]
     swept = blocks["pump_sweep"]
@@ -750,7 +887,7 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     else:
         with ThreadPoolExecutor(max_workers=1) as pool:
             pump_job = pool.submit(pump_noise_at, corner, v_noise, swept, use_plan)
-            rows, rounds = refine_extremes(p, curves, presets, swept, measure)
+            rows, rounds = refine_extremes(p, curves, presets, swept, measure, BRACKET_POINTS)
             pump = pump_job.result()
         log(f"pump noise held at vctrl {v_noise:.3f} V")
     if points is not None:
@@ -786,7 +923,7 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     figures["bw_nominal_mhz"] = summary["bw_mhz"]
 
     if not loop_only:
-        figures.update(noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept))
+        figures.update(noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept, started))
 
     # Report the fitted parameters
     r1, c1, c2, r3, c3 = blocks["filter"]["values"]
@@ -817,20 +954,34 @@ def run_model(env, use_plan=False, details=None, loop_only=False):
     return figures, nominal
 
 
-def noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept):
+def early_estimate(started, band):
+    """The VCO noise estimate begun before the lock point of N was known, when it ran in band."""
+    early_band, job = started.get("vco", (None, None))
+    return job if job is not None and early_band == band else None
+
+
+def noise_and_lock(corner, use_plan, band, nominal, pump, p, curves, presets, swept, started=None):
     """Jitter, fractional spur and cold start figures.
 
     The VCO noise estimate runs in ngspice beside the MASH run and the cold
-    start, which are Python.
+    start, which are Python. started holds the kick run's future and the
+    band and future of a VCO noise estimate begun earlier, which is taken
+    when its band is the band of N.
     """
     figures = {}
+    started = started or {}
     with ThreadPoolExecutor(max_workers=2) as pool:
+        early_job = early_estimate(started, band)
         if use_plan:
             vco_job = pool.submit(plan_vco_noise)
+        elif early_job is not None:
+            vco_job = early_job
         else:
             log(f"vco noise estimate in band {band}")
             vco_job = pool.submit(measure_vco_noise, corner, band)
-        if use_plan == "all":
+        if "start" in started:
+            start_job = started["start"]
+        elif use_plan == "all":
             start_job = pool.submit(plan_noise_start)
         else:
             log(f"kick run of band {control.WALK_BAND} at the start-up code for the start from noise")

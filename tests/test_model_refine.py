@@ -254,3 +254,167 @@ def test_loop_only_points_sit_at_the_lock_point_of_n():
     assert rows
     with pytest.raises(bench.lock.SearchFailure):
         bench.refine_lock_point(LoopParams(), curves, presets, None, measure, 5e9)
+
+
+# Points about the lock points, without the ends of vtune
+
+def test_lock_vtunes_from_one_two_and_three_points():
+    print("lock vtunes from the preset and the guessed Kvco, then along the band's own points")
+    assert bench.lock_vtunes({0.575: 3.30e9}, [3.311e9, 3.289e9], kvco=220e6) == pytest.approx([0.625, 0.525])
+    two = {0.50: 3.28e9, 0.60: 3.31e9}
+    assert bench.lock_vtunes(two, [3.295e9, 3.34e9, 3.25e9]) == pytest.approx([0.55, 0.70, 0.40])
+    three = {v: cubic(v) for v in (0.40, 0.50, 0.65)}
+    curve = TuningCurve(0, list(three), list(three.values()))
+    inside = bench.lock_vtunes(three, [cubic(0.55)])[0]
+    assert inside == pytest.approx(curve.vtune_at(cubic(0.55)), abs=1e-9)
+    beyond = bench.lock_vtunes(three, [cubic(0.30)])[0]
+    assert 0.25 < beyond < 0.35
+
+
+@pytest.mark.parametrize("known", [{}, {0.5: 3.30e9, 0.6: 3.29e9}, {0.5: float("nan"), 0.6: 3.3e9}])
+def test_lock_vtunes_refuse_a_missing_or_falling_band(known):
+    print(f"points {known} must be refused")
+    with pytest.raises(fit.FitError):
+        bench.lock_vtunes(known, [3.3e9])
+
+
+def test_brackets_just_outside_the_lock_points():
+    print("two points just outside the lock points, or three points where the preset cannot serve")
+    assert bench.bracket_needed([0.572], [0.47, 0.52, 0.62, 0.68]) == [0.45, 0.70]
+    assert bench.bracket_needed([0.572], [0.66, 0.70, 0.715]) == [0.64, 0.735]
+    assert bench.bracket_needed([0.45, 0.572, 0.70], [0.47, 0.68]) == []
+    close = bench.bracket_needed([0.572], [0.575, 0.58])
+    assert len(close) == 2 and all(abs(v - old) >= bench.LOCAL_SPACING_V for v in close for old in [0.572])
+    wide = bench.bracket_needed([0.572], [0.35, 0.80])
+    points = sorted([0.572] + wide)
+    assert points[0] <= 0.35 and points[-1] >= 0.80
+    assert max(high - low for low, high in zip(points, points[1:])) <= bench.LOCAL_GAP_V + 1e-9
+
+
+class SteepPoints:
+    """Bands of the plan's presets with a Kvco that the guess misses, and every asked pair kept."""
+
+    def __init__(self, slope, bend=0.0):
+        self.asked = []
+        self.plan = bench.plan_vco()
+        self.slope, self.bend = slope, bend
+
+    def truth(self, band, v):
+        x = v - 0.575
+        return float(self.plan[band].frequency(0.575)) + self.slope * x + self.bend * x ** 2
+
+    def frequencies(self, pairs):
+        self.asked.extend(pairs)
+        return [self.truth(band, v) for band, v in pairs]
+
+
+@pytest.mark.parametrize("slope", [150e6, 300e6])
+def test_cover_brackets_every_lock_point(slope):
+    print(f"bands at {slope / 1e6:.0f} MHz/V against the guess of 220: every lock point bracketed, no end of vtune")
+    ends, brackets = SteepPoints(slope, 200e6), SteepPoints(slope, 200e6)
+    seen = []
+    curves, presets = bench.measure_vco(ends, 0.575, 3.20e9, 3.36e9, 125e6, boundaries=True)
+    few, few_presets = bench.measure_vco(brackets, 0.575, 3.20e9, 3.36e9, 125e6, boundaries=True, ends=False,
+                                         on_presets=seen.append)
+    assert seen == [few_presets] and few_presets == presets
+    assert set(few) == set(curves)
+    print(f"{len(brackets.asked)} points about the lock points, {len(ends.asked)} with the ends")
+    if slope > bench.KVCO_GUESS_HZ_V:
+        assert len(brackets.asked) <= len(ends.asked)
+    assert not any(v in bench.VTUNE_ENDS for _, v in brackets.asked)
+    targets, _ = bench.cold_start_targets(presets)
+    for target in sorted(set(targets) | set(bench.TARGETS_HZ)):
+        for band in bench.lock.search_bands(presets, target, 125e6):
+            v = few[band].vtune_at(target)
+            assert v is not None
+            have = few[band].vtune
+            assert have.min() <= v <= have.max()
+            below, above = have[have <= v].max(), have[have >= v].min()
+            assert above - below <= bench.LOCAL_GAP_V + 1e-9
+            assert few[band].frequency(v) == pytest.approx(brackets.truth(band, v), rel=2e-4)
+
+
+def test_cover_fails_after_its_rounds(monkeypatch):
+    print("lock points still without a bracket after the last round must fail")
+    monkeypatch.setattr(bench, "COVER_ROUNDS", 0)
+    with pytest.raises(fit.FitError):
+        bench.measure_vco(SteepPoints(220e6), 0.575, 3.20e9, 3.36e9, 125e6, ends=False)
+
+
+def test_a_band_beyond_the_ends_cannot_lock():
+    print("a band too weak to reach its targets within 0.30 to 0.85 V is left without a lock point")
+    points = SteepPoints(40e6)
+    curves, presets = bench.measure_vco(points, 0.575, 3.20e9, 3.36e9, 125e6, boundaries=True, ends=False)
+    rows = bench.sweep_bandwidth(LoopParams(), curves, presets)
+    assert any(summary is None for _, _, summary in rows)
+    assert all(bench.VTUNE_ENDS[0] <= v <= bench.VTUNE_ENDS[1] for _, v in points.asked)
+
+
+@pytest.mark.parametrize("order", [(180e6, 280e6), (280e6, 180e6)])
+def test_bracketed_bands_are_not_padded(order):
+    print("with three points asked, bracketed bands get nothing more, and only the extremes reach five")
+    points = SteepPoints(220e6, 100e6)
+    slopes = {3: order[0], 5: order[1]}
+    points.truth = lambda band, v: (float(points.plan[band].frequency(0.575)) + slopes.get(band, 220e6) * (v - 0.575)
+                                    + 100e6 * (v - 0.575) ** 2)
+    curves, presets = bench.measure_vco(points, 0.575, 3.20e9, 3.36e9, 125e6, boundaries=True, ends=False)
+    sizes = {band: curve.vtune.size for band, curve in curves.items()}
+    asked = []
+
+    def measure(pairs):
+        asked.extend(pairs)
+        return points.frequencies(pairs)
+
+    rows, rounds = bench.refine_extremes(LoopParams(), curves, presets, None, measure, bench.BRACKET_POINTS)
+    low, high = bench.extreme_points(rows)
+    print(f"extremes in bands {low[1]} and {high[1]}, {len(asked)} points more")
+    assert (low[1], high[1]) == ((3, 5) if order[0] < order[1] else (5, 3))
+    assert {band for band, _ in asked} == {3, 5}
+    for band, curve in curves.items():
+        assert curve.vtune.size == (max(sizes[band], bench.LOCAL_POINTS) if band in (3, 5) else sizes[band])
+
+
+def test_early_noise_estimate_only_in_its_band():
+    print("the noise estimate begun at the presets serves only the band of N it ran in")
+    job = object()
+    assert bench.early_estimate({"vco": (2, job)}, 2) is job
+    assert bench.early_estimate({"vco": (2, job)}, 3) is None
+    assert bench.early_estimate({}, 2) is None
+
+
+class RecordingBench:
+    """Stands in for the VCO point bench, with every point asked kept."""
+
+    def __init__(self, workdir, header, netlist, vdd, parallel, echo=None):
+        self.parallel = parallel
+        self.points = []
+        self.cpu = 0.0
+        self.held = True
+
+    def run(self, points):
+        self.points.extend(points)
+        return [{"held": self.held, "freq": 3.2e9 + 2e8 * point.vtune, "state": "held", "amplitude": 1.0}
+                for point in points]
+
+
+@pytest.mark.parametrize("short", [False, True])
+def test_whole_run_points_engage_soon_after_the_aids(tmp_path, monkeypatch, short):
+    import vco_point
+
+    print("a whole run's points engage the filter 2 ns after the settle aids, the loop's keep the bench's settle")
+    monkeypatch.setattr(vco_point, "PointBench", RecordingBench)
+    corner = fit.bench_corner.Corner("tt", tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 27.0)
+    points = bench.VcoPoints(corner, 2, short=short)
+    assert points.frequencies([(2, 0.5724), (3, 0.30)]) == pytest.approx([3.2e9 + 2e8 * 0.572, 3.2e9 + 2e8 * 0.30])
+    asked = points.bench.points
+    assert [(point.band, point.vtune) for point in asked] == [(2, 0.572), (3, 0.30)]
+    settle = vco_point.AID_END + vco_point.AID_EDGE + bench.POINT_SETTLE_LEAD if short else vco_point.SETTLE
+    for point in asked:
+        assert point.settle == pytest.approx(settle)
+        windows, stop = point.windows()
+        assert stop - windows[-1][0] == pytest.approx(vco_point.WINDOW)
+        assert stop == pytest.approx(settle + vco_point.ENGAGE_EDGE + vco_point.READ_DELAY + vco_point.WINDOW)
+    assert points.bench.parallel == 2
+    points.bench.held = False
+    with pytest.raises(fit.FitError):
+        points.frequencies([(2, 0.5)])

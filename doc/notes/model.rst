@@ -249,3 +249,45 @@ Pump noise in lock
 ------------------
 
 The model weighted the pump's whole noise density by its on-time. A source switched on for a fraction d of each cycle passes d of its white density, but its flicker hardly moves within a cycle, so it passes d in amplitude and d squared in density. The model now splits each of the UP and DN excess densities at the median of its 1 to 10 MHz band: the part below it is white and weighted by d, the excess above it is flicker and weighted by d squared. With the tuning curve of the short VCO points, the model at ss gave 2.13 ps of jitter with the old weighting (pump 1.85 ps) and 1.86 ps with the split (pump 1.53 ps), against the 2.0 ps of the specification (``signoff sim`` of the ``model`` bench, schematic, estimate from device noise).
+
+Model bench cut
+---------------
+
+A whole run of the ``model`` bench no longer simulates the ends of vtune. After the presets, each band that the search can return gets two points just outside its lock points, at the targets and the midpoints between bands. The first round places them from the band's preset and the plan's 220 MHz/V, and a later round places them from the band's own points, until every lock point lies within 0.13 V of a point on each side. Only a band that then sets a bandwidth extreme gets five points, as before. A lock point beyond 0.30 or 0.85 V still stops the run, because no point is placed beyond them. A ``loop_only`` run (the ``loop`` bench's model work) still measures 0.30 and 0.85 V and is unchanged.
+
+Each point of a whole run engages its filter 2 ns after the settle aids end, at 24 ns instead of 30 ns, so it stops at 36 ns instead of 42 ns. At tt the 20 points that both runs below simulated at the same band and vtune read within ±11 ppm of the 30 ns points (mean +0.5 ppm, with no common sign), and their amplitudes within 0.2 mV. The kick run for the start from noise starts at once, and the VCO noise estimate starts as soon as the presets name the single band that the search returns for N. Both run one after the other in one process beside the VCO points, which then run two at a time instead of three.
+
+.. list-table:: Model rows at tt before and after the cut (model fitted to the schematic)
+   :header-rows: 1
+
+   * - Figure
+     - CI run on f64eefb
+     - ``signoff sim`` after the cut
+   * - jitter_ps
+     - 1.447
+     - 1.446
+   * - lock_time_us
+     - 15.096
+     - 15.096
+   * - bw_min_mhz
+     - 0.9635
+     - 0.9577
+   * - bw_max_mhz
+     - 1.1989
+     - 1.1969
+   * - peaking_db
+     - 1.1204
+     - 1.1244
+   * - frac_spur_dbc
+     - -67.04
+     - -67.05
+   * - VCO points
+     - 30
+     - 22
+   * - CPU-minutes (wall minutes)
+     - 17.4 (21.5)
+     - 9.1 (4.2)
+
+Every part of lock_time_us is unchanged. The bandwidth figures move by up to 0.6% because the three points nearest to an extreme's lock point now lie elsewhere: at 3.21 GHz in band 5, Kvco reads 204.6 MHz/V against 205.8 MHz/V. A replay of the ss and ff runs of the same CI run, with a spline through their recorded points standing in for the VCO, gave 20 points instead of 24 at ss and 25 instead of 32 at ff. The bandwidths moved by at most 1.4% (bw_max_mhz 1.296 to 1.278 at ss), and the acquisition by -0.08 µs at ss and +0.03 µs at ff. That replay is an estimate, not a run.
+
+Of the 9.1 CPU-minutes at tt, the 22 VCO points take about 325 CPU-seconds. The VCO noise estimate takes about 135 CPU-seconds (by difference), mostly in its reference and kicked runs at 200 steps a cycle, and it repeats the ``vco_noise`` bench's estimate in the same band exactly (-111.87 dBc/Hz in both). The kick run takes about 30 CPU-seconds. The Python takes about 55 CPU-seconds, half of it in the acquisition study. A profile of the Python alone puts most of it in the time-domain loop's per-segment exponentials. The device noise at 64 bias points of the cycle takes under a second, so fewer bias points would save nothing.
