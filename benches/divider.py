@@ -22,6 +22,9 @@ CLOCK_EDGE = 40e-12
 CLOCK_SOURCE_OHM = 150
 START_PERIODS = 3
 
+# Count with a third fewer steps, which moved clk_to_out by 0.9 ps at tt on the schematic
+COUNT_STEPS_PER_CYCLE = 33
+
 # Allow for power-up, which took 30 input periods before the first whole period at ss
 START_CYCLES = 48
 
@@ -152,13 +155,21 @@ def locate(ratios, wanted):
     raise MeasureError(f"commanded sequence {wanted} not found in {ratios}")
 
 
-def run_ngspice(workdir, name, deck):
-    """Run one deck and return its log, refusing a reported error."""
-    output = corner.run_deck(deck, workdir, name)
+def check_log(output, name):
+    """Refuse a reported error, and an interrupted run unless its stop condition was met."""
+    stopped = any("condition met: stop" in line.lower() for line in output.splitlines())
     for line in output.splitlines():
-        if line.lower().startswith("error") or "simulation interrupted" in line.lower():
+        text = line.strip().lower()
+        if text.startswith("error"):
+            raise MeasureError(f"ngspice reported on {name}: {line.strip()}")
+        if "simulation interrupted" in text and not (stopped and text == "tran simulation interrupted"):
             raise MeasureError(f"ngspice reported on {name}: {line.strip()}")
     return output
+
+
+def run_ngspice(workdir, name, deck):
+    """Run one deck and return its log, refusing a reported error."""
+    return check_log(corner.run_deck(deck, workdir, name), name)
 
 
 def read_measure(output, name):
@@ -217,17 +228,26 @@ def deck_head(title, header, netlist, vdd, fin):
     return lines
 
 
-def deck_tail(fin, stop, start_power, wave):
-    step = 1 / fin / STEPS_PER_CYCLE
-    return [
+def deck_tail(fin, stop, start_power, wave, vdd=None):
+    """Transient, wave and supply current. Given vdd, the run stops once done rises."""
+    step = 1 / fin / COUNT_STEPS_PER_CYCLE
+
+    # Restore the default trtol, which the XSPICE bridges lower to 1, adding steps on every edge
+    lines = [
         "",
         ".control",
         "set num_threads=1",
         "set numdgt=12",
-        "save v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) i(vmmd)",
+        "set xtrtol=7",
+        "save v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4) i(vmmd)" + (" v(done)" if vdd else ""),
+    ]
+    if vdd:
+        lines.append(f"stop when v(done) > {vdd / 2:.4f}")
+    return lines + [
         f"tran {step:.6e} {stop:.6e}",
         f"wrdata {wave} v(clk) v(out) v(pb0) v(pb1) v(pb2) v(pb3) v(pb4)",
-        f"meas tran immd avg i(vmmd) from={start_power:.6e} to={stop:.6e}",
+        f"meas tran immd avg i(vmmd) from={start_power:.6e}",
+        f"echo divider: {wave} written",
         ".endc",
         ".end",
         "",
@@ -235,12 +255,18 @@ def deck_tail(fin, stop, start_power, wave):
 
 
 def state_file(ratios):
+    """P for each state stepped by out, then two states that hold the last ratio, the second with done set.
+
+    The state entered at one out edge commands the period that begins at the
+    next, so the edge that ends the last period enters the second of them.
+    """
     lines = []
-    for state, ratio in enumerate(ratios):
+    states = [(ratio, 0) for ratio in ratios] + [(ratios[-1], 0), (ratios[-1], 1)]
+    for state, (ratio, done) in enumerate(states):
         levels = " ".join("1s" if (ratio >> bit) & 1 else "0s" for bit in range(4, -1, -1))
-        following = min(state + 1, len(ratios) - 1)
+        following = min(state + 1, len(states) - 1)
         for dummy in "01":
-            lines.append(f"{state} {levels} {dummy} -> {following}")
+            lines.append(f"{state} {levels} {done}s {dummy} -> {following}")
     return "\n".join(lines) + "\n"
 
 
@@ -249,11 +275,12 @@ def pattern_deck(header, netlist, vdd, fin, delay, ratios, path):
     lines += [
         "",
         "* P pattern stepped by out, with the MASH flip-flop delay",
-        "astate [lod] fbd lod [pd4 pd3 pd2 pd1 pd0] pattern",
+        "astate [lod] fbd lod [pd4 pd3 pd2 pd1 pd0 pdone] pattern",
+        "adone [pdone] [done] dacp",
         f".model pattern d_state(clk_delay={delay:.4e} reset_delay=1e-12 state_file=\"{path}\" reset_state=0)",
     ]
     stop = (sum(ratios) + START_CYCLES) / fin
-    return "\n".join(lines + deck_tail(fin, stop, START_PERIODS * ratios[0] / fin, PATTERN_WAVE))
+    return "\n".join(lines + deck_tail(fin, stop, START_PERIODS * ratios[0] / fin, PATTERN_WAVE, vdd))
 
 
 def mash_deck(header, netlist, vdd, fin, delay, enable_at, stop):
@@ -277,6 +304,17 @@ def mash_deck(header, netlist, vdd, fin, delay, enable_at, stop):
         lines.append(f"adelay{bit} md{bit} pd{bit} flop")
     lines.append(f".model flop d_buffer(rise_delay={delay:.4e} fall_delay={delay:.4e})")
     return "\n".join(lines + deck_tail(fin, stop, enable_at, MASH_WAVE))
+
+
+def mash_timing(fin):
+    """Enable and stop times of the MASH run.
+
+    The MASH is enabled half an input period past START_CYCLES, once the first
+    whole output period has begun and has loaded the seed. Every period before
+    the enable runs at n_int.
+    """
+    enable_at = (START_CYCLES + 0.5) / fin
+    return enable_at, enable_at + (MASH_PERIODS + 2) * (MASH_INT + 1) / fin
 
 
 def flop_deck(header, vdd):
@@ -331,7 +369,9 @@ def fb_delay_includes(netlist):
 def fb_delay_deck(header, netlist, vdd, includes=(), ratio=FB_DELAY_RATIO, fvco=FB_DELAY_VCO_HZ,
                   amplitude=FB_DELAY_AMPLITUDE):
     clock = 2 / fvco
-    stop = (START_CYCLES + (FB_DELAY_PERIODS + 2) * ratio) * clock
+
+    # End half a period after the last fb edge read, since the first whole period ends within START_CYCLES
+    stop = (START_CYCLES + (FB_DELAY_PERIODS + 0.5) * ratio) * clock
     lines = [
         "* divider bench, delay from the MMD clock pair to fb",
         f".include {os.path.abspath(header)}",
@@ -486,16 +526,18 @@ def measure(args):
                                       pattern_deck(header, netlist, vdd, fin, delay, ratios, states))
             mash_job = None
             if not args.skip_mash:
-                enable_at = (START_CYCLES + START_PERIODS * MASH_INT + 0.5) / fin
-                stop = enable_at + (MASH_PERIODS + 2) * (MASH_INT + 1) / fin
+                enable_at, stop = mash_timing(fin)
                 print(f"divider: MASH sequence, int {MASH_INT}, fraction {MASH_FRAC}/2048, seed {MASH_SEED}",
                       flush=True)
                 mash_job = pool.submit(run_ngspice, workdir, "mash",
                                        mash_deck(header, netlist, vdd, fin, delay, enable_at, stop))
             delay_job = pool.submit(fb_delay, workdir, header, netlist, vdd)
-            pattern_job.result()
+            pattern_output = pattern_job.result()
             mash_output = mash_job.result() if mash_job is not None else None
             delay_parts = delay_job.result()
+        for output, wave in ((pattern_output, PATTERN_WAVE), (mash_output, MASH_WAVE)):
+            if output is not None and f"divider: {wave} written" not in output:
+                raise MeasureError(f"the run that writes {wave} did not finish")
 
         # Count the staircase and the pattern
         counts, commanded, stair_lag = analyse(os.path.join(workdir, PATTERN_WAVE), vdd, 1)

@@ -135,7 +135,69 @@ def test_analyse_refuses_missing_file(tmp_path):
         divider.analyse(str(tmp_path / "none.txt"), 1.2, 0)
 
 
-def test_state_file_writes_msb_first_and_stops_on_the_last_state():
+def test_state_file_writes_msb_first_and_raises_done_two_states_past_the_list():
     lines = divider.state_file([8, 31]).splitlines()
-    assert lines[0] == "0 0s 1s 0s 0s 0s 0 -> 1"
-    assert lines[3] == "1 1s 1s 1s 1s 1s 1 -> 1"
+    assert len(lines) == 8
+    assert lines[0] == "0 0s 1s 0s 0s 0s 0s 0 -> 1"
+    assert lines[3] == "1 1s 1s 1s 1s 1s 0s 1 -> 2"
+    assert lines[4] == "2 1s 1s 1s 1s 1s 0s 0 -> 3"
+    assert lines[7] == "3 1s 1s 1s 1s 1s 1s 1 -> 3"
+
+
+def test_state_file_done_follows_the_last_ratio_in_either_order():
+    rising = divider.state_file([9, 17]).splitlines()
+    falling = divider.state_file([17, 9]).splitlines()
+    assert rising[-1] == "3 1s 0s 0s 0s 1s 1s 1 -> 3"
+    assert falling[-1] == "3 0s 1s 0s 0s 1s 1s 1 -> 3"
+
+
+# Logs
+def test_check_log_passes_a_clean_run_and_a_met_stop():
+    assert divider.check_log("Note: done\n", "pattern") == "Note: done\n"
+    stopped = "1 : condition met: stop  when v(done) > 0.6000\ntran simulation interrupted\n"
+    assert divider.check_log(stopped, "pattern") == stopped
+
+
+def test_check_log_refuses_an_error_or_an_interruption_without_its_stop():
+    with pytest.raises(divider.MeasureError):
+        divider.check_log("Error: no such vector\n", "pattern")
+    with pytest.raises(divider.MeasureError):
+        divider.check_log("tran simulation interrupted\n", "pattern")
+    with pytest.raises(divider.MeasureError):
+        divider.check_log("1 : condition met: stop\nSimulation interrupted due to error!\n", "pattern")
+
+
+def test_pattern_deck_stops_on_done_and_restores_trtol(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".include sg13g2_stdcell.spice\n")
+    netlist.write_text("")
+    deck = divider.pattern_deck(str(header), str(netlist), 1.2, 1.79e9, 185e-12, [8, 9],
+                                str(tmp_path / "pattern.txt")).splitlines()
+    assert "stop when v(done) > 0.6000" in deck
+    assert "set xtrtol=7" in deck
+    assert deck.index("stop when v(done) > 0.6000") < next(i for i, line in enumerate(deck) if line.startswith("tran "))
+    step = float(next(line for line in deck if line.startswith("tran ")).split()[1])
+    assert step == pytest.approx(1 / 1.79e9 / 33, rel=1e-5)
+    mash = divider.mash_deck(str(header), str(netlist), 1.2, 1.79e9, 185e-12, 50e-9, 100e-9)
+    assert "stop when" not in mash
+
+
+def test_fb_delay_deck_ends_half_a_period_past_the_edges_read(tmp_path):
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text(".include sg13g2_stdcell.spice\n")
+    netlist.write_text("")
+    for ratio in (13, 31):
+        deck = divider.fb_delay_deck(str(header), str(netlist), 1.2, ratio=ratio).splitlines()
+        stop = float(next(line for line in deck if line.startswith("tran ")).split()[2])
+        clock = 2 / divider.FB_DELAY_VCO_HZ
+        assert stop == pytest.approx((divider.START_CYCLES + (divider.FB_DELAY_PERIODS + 0.5) * ratio) * clock)
+        assert stop > (divider.START_CYCLES + divider.FB_DELAY_PERIODS * ratio) * clock
+
+
+def test_mash_timing_enables_past_the_start_and_holds_the_sequence():
+    enable_at, stop = divider.mash_timing(1e9)
+    assert enable_at == pytest.approx((divider.START_CYCLES + 0.5) * PERIOD)
+    assert stop - enable_at == pytest.approx((divider.MASH_PERIODS + 2) * (divider.MASH_INT + 1) * PERIOD)
+    slow_enable, slow_stop = divider.mash_timing(0.5e9)
+    assert slow_enable == pytest.approx(2 * enable_at)
+    assert slow_stop == pytest.approx(2 * stop)
