@@ -188,3 +188,15 @@ The part with the margin of 3, the logic's search in every bench and the cold st
      - 37.4, 36.9, 40.2
 
 The ``vco`` and ``vco_noise`` benches ran the same points as on 8ddc352 in about 20% fewer CPU-minutes, so this run's machine was faster or less loaded than that of the fourth version's runs; ``vco_drift``, with more points, took about as long as there. The same work has moved by 5% or more between runs on this machine, so these figures compare runs, not benches, to within that. The logic and the flow print no time.
+
+Second cuts
+-----------
+
+These cuts simulate less and judge the same points. Each was run with ``signoff sim signoff/jiafrac.toml BENCH --corner tt`` on the schematic, beside other bench runs, so their CPU-minutes carry 20% or more of load.
+
+- ``vco_drift``. The walks at both ends start from the corner's failing code moved by 15 codes a volt instead of 50, and each walk at 1.2 V starts from the failing code of the end at its own temperature once that end has walked. Each place solves the ladder only at the codes its points use. At tt it ran 44 hold points instead of 46 and 44 ladder and output-stage runs instead of 184, and took 25.3 and 21.1 CPU-minutes in two runs against 32.0 in the .ci/run on f64eefb, with every figure the same. A walk returns the same failing code from any first probe as long as holding falls with the code, which the search checks.
+- ``vco_startup`` and ``vco``. The start-up bench solves the ladder only at the codes its holds use (codes 15, 7, 8 and 10 at tt, 4 CPU-seconds instead of 18). The rail run of both benches stops at 400 ns instead of 600 ns, 25 reference periods sooner, so its 100 ns read window keeps its phase in the pump's ripple. Both benches printed every figure of the CI run unchanged at tt, the rail at 2.2215 V, and took 6.7 and 11.1 CPU-minutes against 10.5 and 14.7.
+- ``model``. A whole run fits the VCO from points about each lock point instead of the ends of vtune, engages each point's filter 2 ns after its settle aids end (24 ns instead of 30), and runs the kick run and the noise estimate beside the points. At tt it took 9.1 CPU-minutes against 17.4 with 22 VCO points instead of 30. lock_time and its parts were unchanged, and the bandwidth figures moved by up to 0.6% (model notes, section Model bench cut).
+- ``divider``. The XSPICE bridges lower trtol to 1, so the truncation error and not the step limit set the steps on every edge. The staircase and MASH decks restore ngspice's default with ``set xtrtol=7`` and take 33 steps an input cycle. The staircase stops at the output edge that closes its last period, the MASH is enabled three periods sooner, and the fb delay run, which the loop bench also uses, ends half a period after the last edge it reads. At tt the bench took 4.1 CPU-minutes against 8.7. Its three transients took 256 CPU-seconds of ngspice against 412 for the old decks under the same load. clk_to_out_ps rose by 0.9 ps to 263.2 ps, and sequence_periods fell by the three periods before the enable. Every other figure kept its value.
+
+Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), ``vco_noise`` (its reference and kicked runs carry the whole ``gate_bias``, and a run by hand on the ladder's equivalent took 107 CPU-seconds against 192 with pn_1mhz_dbc unchanged and core_mw 0.04% lower), and the class-C tuning points of ``vco``, which every row reads. Two shared changes were measured and not made: a hold point that stops when amp_ok falls inside its first window would take a failing point from about 38 to 10 CPU-seconds, and a 25 ps step on the rail run halves it again but moves its level by 0.12 mV.
