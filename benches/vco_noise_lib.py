@@ -210,12 +210,47 @@ def kick_pwl(times, charges, half_width=KICK_HALF_WIDTH):
     return " ".join(pairs)
 
 
-def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noise run"):
+def gate_lines(setup, equivalent=False):
+    """Gate bias at the ladder code and the bias cell that feeds it.
+
+    The whole cell takes its ladder bits from tank_deck. The equivalent takes
+    the ladder's Thevenin equivalent and the quiet output stage from
+    setup['ladder'], the setup of a vco_point.PointBench that has found both
+    at the code.
+    """
+    vdd = setup["vdd"]
+    code = setup["code"]
+    if not equivalent:
+        return [
+            "* gate bias, filter engaged, and the bias cell that feeds it",
+            "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
+            "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        ]
+
+    # refuse a missing equivalent rather than fall back to the whole cell
+    ladder = setup.get("ladder") or {}
+    if code not in ladder.get("equivalents", {}) or not ladder.get("quiet", {}).get(code):
+        raise MeasureError(f"no ladder equivalent and quiet output stage at code {code}")
+    if abs(float(ladder["vdd"]) - float(vdd)) > 1e-9:
+        raise MeasureError(f"ladder equivalent found at {ladder['vdd']} V, deck at {vdd} V")
+    # The bias cell's ib_gate joins the held iref net, as in the tuning points.
+    # equivalent_lines drives the ladder bits itself.
+    return [
+        "* gate bias output stage, filter engaged, behind the ladder's equivalent",
+        *vco_point.equivalent_lines(ladder, code),
+        "",
+        "* bias cell, ib_gate on the held iref",
+        f"xbias ib_div2 ib_out ib_fb {ladder['nets']['iref']} vdd 0 bias",
+    ]
+
+
+def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noise run", equivalent=False):
     """Core, coil, gate bias and bias cell with their loads, and a control section.
 
     setup holds the header, the netlist, the supply and the ladder code. The
     gate bias runs with its filter engaged, so the transient's operating point
-    is the settled bias.
+    is the settled bias. With equivalent the gate bias is the ladder's
+    equivalent and the quiet output stage (gate_lines).
     """
     vdd = setup["vdd"]
     lines = [
@@ -232,9 +267,7 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "xcoil outp outn ct coil",
         "xvco outp outn vtune band2 band1 band0 vgate vddcore 0 vco_core",
         "",
-        "* gate bias, filter engaged, and the bias cell that feeds it",
-        "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias",
-        "xbias ib_div2 ib_out ib_fb ib_gate vdd 0 bias",
+        *gate_lines(setup, equivalent),
         "",
         "* wire estimates at the core ports",
         "cwirep outp 0 20f",
@@ -250,8 +283,9 @@ def tank_deck(setup, band, vtune, control, extra=(), reltol=None, title="vco noi
         "",
         "* control bits through a 1 kohm source",
     ]
-    for k, bit in zip((3, 2, 1, 0), vco_lib.code_bits(setup["code"], 4)):
-        lines += [f"vladder{k} ladsrc{k} 0 {bit * vdd}", f"rladder{k} ladsrc{k} ladder{k} 1k"]
+    if not equivalent:
+        for k, bit in zip((3, 2, 1, 0), vco_lib.code_bits(setup["code"], 4)):
+            lines += [f"vladder{k} ladsrc{k} 0 {bit * vdd}", f"rladder{k} ladsrc{k} ladder{k} 1k"]
     for k, bit in zip((2, 1, 0), vco_lib.code_bits(band, 3)):
         lines += [f"vband{k} bandsrc{k} 0 {bit * vdd}", f"rband{k} bandsrc{k} band{k} 1k"]
     lines += [
@@ -287,7 +321,7 @@ def kick_deck(setup, band, vtune, gates, step, stop, start, path, kicks=None, re
         f"tran {step:.6e} {stop:.6e} {start:.6e} {step:.6e}",
         f"wrdata {path} v(outp) v(outn) v(xvco.{gates[0]}) v(xvco.{gates[1]}) i(vtank) i(vcore)",
     ]
-    return tank_deck(setup, band, vtune, control, extra, reltol, "vco kick run")
+    return tank_deck(setup, band, vtune, control, extra, reltol, "vco kick run", equivalent=True)
 
 
 def read_wave(path):
@@ -303,6 +337,14 @@ def wave_complete(path, stop):
         return float(last.split()[0]) >= stop * (1 - 1e-6)
     except (OSError, IndexError, ValueError):
         return False
+
+
+def ladder_equivalent(workdir, header, netlist, vdd, code, echo=echo_default):
+    """Setup of a vco_point.PointBench that holds the ladder's equivalent and quiet output stage at code."""
+    bench = vco_point.PointBench(os.path.join(workdir, "ladder"), header, netlist, vdd, parallel=2,
+                                 echo=lambda line: echo(line.removeprefix("vco: ")))
+    bench.equivalents([code])
+    return bench.setup
 
 
 def kick_runs(workdir, setup, band, vtune, period, gates, echo=echo_default):
@@ -838,7 +880,8 @@ def measure(workdir, header, netlist, vdd=None, band=None, code=None, echo=echo_
     gains = bias_gains(workdir, setup, band, bias["op"], varactors, nominal[band], echo)
     echo("frequency gain " + ", ".join(f"{name} {gain / 1e6:.1f} MHz/V" for name, gain in gains.items()))
 
-    # Kick the tank on the reference run's cycles
+    # Kick the tank on the reference run's cycles, the ladder as its equivalent
+    setup["ladder"] = ladder_equivalent(workdir, header, netlist, vdd, code, echo)
     reference, kicked, times, charges = kick_runs(workdir, setup, band, VTUNE_MID, 1 / guess, gates, echo)
     isf = extract_isf(reference["time"], reference["outp"] - reference["outn"],
                       kicked["time"], kicked["outp"] - kicked["outn"], times, charges)

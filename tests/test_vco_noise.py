@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "benches"))
 import vco_noise_lib as noise  # noqa: E402
 import vco_lib  # noqa: E402
+import vco_point  # noqa: E402
 from corner import MeasureError  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(os.path.abspath(__file__)), "cases")
@@ -440,6 +441,101 @@ def test_deck_biases_the_divider_from_the_bias_cell():
     assert lines["xbias"] == ["ib_div2", "ib_out", "ib_fb", "ib_gate", "vdd", "0", "bias"]
     assert lines["xdiv"][6] == "ib_div2"
     assert not [name for name, words in lines.items() if name.startswith("i") and "ib_div2" in words]
+
+
+def case_text(name):
+    with open(os.path.join(CASES, name)) as f:
+        return f.read()
+
+
+def ladder_setup(tmp_path, code=10, vdd=1.2):
+    """Noise deck setup with a PointBench's equivalent and quiet output stage filled in by hand."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(case_text("vco_stress_netlist.spice") + case_text("gate_split.spice"))
+    bench = vco_point.PointBench(tmp_path / "ladder", tmp_path / "corner.spice", netlist, vdd,
+                                 echo=lambda line: None)
+    quiet = tmp_path / "quiet.spice"
+    quiet.write_text(f".subckt gate_bias_output_c{code} bypass vgate vdd vss vbuf\n.ends\n")
+    bench.setup["equivalents"][code] = {"vth": 0.8064, "rth": 3110.0, "viref": 0.6986}
+    bench.setup["quiet"][code] = quiet
+    return {"header": "corner.spice", "netlist": str(netlist), "vdd": vdd, "code": code, "ladder": bench.setup}
+
+
+def kick_text(setup, kicks=None):
+    return noise.kick_deck(setup, 2, 0.575, ["gate1", "gate2"], 1.5e-12, 40e-9, 1.5e-9, "kick.txt", kicks)
+
+
+def element_lines(text):
+    return [line.split() for line in text.splitlines() if line and line[0] in "vrxicbe"]
+
+
+def test_kick_deck_takes_the_ladder_equivalent_and_the_quiet_stage(tmp_path):
+    setup = ladder_setup(tmp_path)
+    text = kick_text(setup, (np.array([2e-9, 3e-9]), np.array([20e-15, -20e-15])))
+    lines = element_lines(text)
+    names = [words[0] for words in lines]
+    found = {words[0]: words[1:] for words in lines}
+    assert not [words for words in lines if words[0].startswith("x") and words[-1] == "gate_bias"]
+    assert "xladder" not in found and len(names) == len(set(names))
+    assert f".include {tmp_path / 'quiet.spice'}" in text.splitlines()
+    assert found["xgate"] == ["bypass", "vgate", "vdd", "0", "vbuf", "gate_bias_output_c10"]
+    assert found["vthev"] == ["thev", "0", "0.8064"] and found["rthev"] == ["thev", "vbuf", "3110"]
+    assert found["viref"] == ["ibgate", "0", "0.6986"]
+    assert found["xbias"] == ["ib_div2", "ib_out", "ib_fb", "ibgate", "vdd", "0", "bias"]
+    assert [float(found[f"vladder{k}"][2]) for k in (3, 2, 1, 0)] == [1.2, 0.0, 1.2, 0.0]
+    assert [found[f"rladder{k}"][1] for k in (3, 2, 1, 0)] == ["ladder3", "ladder2", "ladder1", "ladder0"]
+    assert float(found["vbypass"][2]) == 0.0 and "iisf" in found
+    assert "wrdata kick.txt v(outp) v(outn) v(xvco.gate1) v(xvco.gate2) i(vtank) i(vcore)" in text
+
+
+def test_kick_deck_follows_the_code_of_its_setup(tmp_path):
+    found = {words[0]: words[1:] for words in element_lines(kick_text(ladder_setup(tmp_path, code=7)))}
+    assert found["xgate"][-1] == "gate_bias_output_c7"
+    assert [float(found[f"vladder{k}"][2]) for k in (3, 2, 1, 0)] == [0.0, 1.2, 1.2, 1.2]
+
+
+def test_sensing_decks_keep_the_whole_gate_bias(tmp_path):
+    setup = ladder_setup(tmp_path)
+    text = noise.tank_deck(setup, 2, 0.575, ["op"])
+    assert "xladder ladder3 ladder2 ladder1 ladder0 bypass ib_gate vgate vboost vdd 0 gate_bias" in text
+    assert "vthev" not in text and "gate_bias_output" not in text
+
+
+@pytest.mark.parametrize("fault", ["no ladder", "other code", "no quiet stage", "other supply"])
+def test_kick_deck_without_its_equivalent_fails(tmp_path, fault):
+    setup = ladder_setup(tmp_path)
+    if fault == "no ladder":
+        del setup["ladder"]
+    elif fault == "other code":
+        setup["code"] = 9
+    elif fault == "no quiet stage":
+        del setup["ladder"]["quiet"][10]
+    else:
+        setup["vdd"] = 1.26
+    with pytest.raises(MeasureError):
+        kick_text(setup)
+
+
+def test_kick_runs_without_an_equivalent_fail_before_any_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(noise.corner, "run_deck", lambda *args: pytest.fail("a deck ran"))
+    setup = {"header": "corner.spice", "netlist": "cells.spice", "vdd": 1.2, "code": 10}
+    with pytest.raises(MeasureError):
+        noise.kick_runs(str(tmp_path), setup, 2, 0.575, 1 / FREQ, ["gate1", "gate2"], echo=lambda line: None)
+
+
+def test_ladder_equivalent_asks_the_point_bench_for_its_code(tmp_path, monkeypatch):
+    asked = []
+
+    def equivalents(self, codes):
+        asked.append(list(codes))
+        self.setup["equivalents"][codes[0]] = {"vth": 0.8, "rth": 3e3, "viref": 0.7}
+
+    monkeypatch.setattr(vco_point.PointBench, "equivalents", equivalents)
+    setup = ladder_setup(tmp_path)
+    ladder = noise.ladder_equivalent(str(tmp_path / "run"), str(tmp_path / "corner.spice"), setup["netlist"],
+                                     1.2, 10, echo=lambda line: None)
+    assert asked == [[10]] and ladder["equivalents"][10]["vth"] == 0.8
+    assert (tmp_path / "run" / "ladder" / vco_point.SPLIT_FILE).is_file()
 
 
 def test_fm_of_flat_bias_noise_matches_the_closed_form():

@@ -240,3 +240,40 @@ Design notes
 - A ladder fed from the top by the reference current would need tap 15 at vdd at ss, which starves the whole ladder. The start-up taps now hang from vdd.
 - A first run of the bench with the new gate bias on the first core (thin-oxide pair, code 1, ss) split the gate common-mode noise at 1 MHz into 38% from the core's gate feeds R1 and R2, 19% from Rf at 800 kΩ, 11% from Msink and the rest from the bias cell and the switches. Rf was raised to 4 MΩ.
 - A first run of the bench on the thick-oxide core at ss and code 8 read its frequency gains from a tank that was dying out after the start pulse, and then stopped with "the runs drifted apart by more than a quarter cycle" on a reference run with no oscillation left. The sensing runs and the reference run now check the amplitude and say that the code does not hold class C.
+
+Kick runs on the ladder's equivalent
+------------------------------------
+
+The reference and kicked runs carry the ladder of ``gate_bias`` as its Thevenin equivalent at the corner's class-C code and the output stage without its still devices, the same reduction that the tuning points of the ``vco`` bench use. The bench asks ``vco_point.PointBench`` for both (one DC sweep and two operating points, about 1 CPU-second) just before the kicks, and the bias cell's ``ib_gate`` drives the held ``iref`` net as in the tuning points. A kick run without an equivalent and a quiet output stage at its code fails instead of falling back to the whole cell. The bias-noise run and the sensing runs keep the whole cell, because they need the gate bias's own noise and operating point. The equivalent is checked against the whole cell at every corner by the ``vco`` bench (``full_deck_ppm``).
+
+The kick runs set most of the bench's cost. At tt the bench took 107 and 122 CPU-seconds in two runs with the equivalent (``signoff sim`` on the schematic, beside other runs), against 257 in the CI run on commit f64eefb with the whole cell, where eight benches shared the cores. Every figure moved by less than its last printed digit or two.
+
+.. list-table:: vco_noise at tt on the schematic, whole cell (CI run on f64eefb) and equivalent (signoff sim)
+   :header-rows: 1
+
+   * - Figure
+     - Whole cell
+     - Equivalent
+   * - pn_1mhz_dbc
+     - -111.87
+     - -111.87
+   * - core_mw
+     - 2.935
+     - 2.934
+   * - isf_rms
+     - 0.4126
+     - 0.4128
+   * - isf_dc
+     - -0.0104
+     - -0.0105
+   * - freq_ghz
+     - 3.3121
+     - 3.3122
+   * - flicker_corner_khz
+     - 197.2
+     - 197.0
+   * - tank_rp_diff_ohm
+     - 1240.6
+     - 1240.8
+
+The ``model`` bench repeats the estimate in its band and printed ``vco_pn_1mhz_dbc`` -111.87 at tt with the change. The ss and ff corners were not run with the equivalent. There the ``vco`` bench's full-deck check read 7.3 and 21.3 ppm in the CI run on f64eefb, and the kick plan follows the reference run's own crossings, so a shift of that size does not move the kick phases.
