@@ -63,6 +63,17 @@ GROWTH_LOW = 0.05
 GROWTH_HIGH = 0.4
 GROWTH_CYCLES = 4
 
+# first-window stop
+# A hold without a limit ends once amp_ok is low inside its first window,
+# which judge already counts as lost. The deck's bounds lie 1 fs inside the
+# window and its threshold 1 mV below half the supply, so that the stopping
+# sample reads inside and low in the wave file however it is rounded there.
+# At the bare bounds ngspice stopped on a sample at 30 ns, which judge leaves
+# out of a window that opens at 40 ns less 10 ns in floating point.
+STOP_EDGE = 1e-15
+STOP_MARGIN = 1e-3
+NOT_RUN = "not run, the run stopped when amp_ok fell in the first window"
+
 # ngspice processes at once, over every thread of a bench
 PARALLEL = 4
 RETRY_RELTOL = vco_point.RETRY_RELTOL
@@ -101,6 +112,15 @@ class Hold:
     @property
     def stop(self):
         return self.limit if self.limit else max(self.ends, default=0.0)
+
+    @property
+    def stops_early(self):
+        """True when the run ends once amp_ok falls in the first window.
+
+        A hold at the start-up code always runs to its end, because the
+        start-up bench reads its current and amplitude even when it is lost.
+        """
+        return not self.limit and self.code != STARTUP_CODE
 
     def windows(self):
         """Judging windows, each T_JUDGE long, checked against the engage."""
@@ -207,11 +227,8 @@ def hold_deck(setup, hold, wave, reltol=None):
         *corner.CONTROL_LINES,
         "save " + " ".join(SAVED),
     ]
-    if hold.limit:
-        lines.append(f"stop when v(amp_ok) > {vdd / 2:g}")
-        start = 0.0
-    else:
-        start = max(0.0, windows[0][0] - 1e-9)
+    lines += stop_lines(hold, vdd)
+    start = 0.0 if hold.limit else max(0.0, windows[0][0] - 1e-9)
     lines += [
         f"tran {STEP:g} {hold.stop:.6e} {start:.6e} {STEP:g}",
         f"wrdata {wave} " + " ".join(SAVED),
@@ -224,17 +241,46 @@ def hold_deck(setup, hold, wave, reltol=None):
     return "\n".join(lines)
 
 
+def stop_lines(hold, vdd):
+    """Stop conditions of a hold's transient.
+
+    ngspice stops where every when clause of one stop command holds. amp_ok
+    must come first, because ngspice puts a time step break at the value of a
+    first clause on time, and that break moved the steps of every held point.
+    """
+    if hold.limit:
+        return [f"stop when v(amp_ok) > {vdd / 2:g}"]
+    if not hold.stops_early:
+        return []
+    start, stop = hold.windows()[0]
+    return [f"stop when v(amp_ok) lt {vdd / 2 - STOP_MARGIN:.6g} "
+            f"when time ge {start + STOP_EDGE:.12g} when time le {stop - STOP_EDGE:.12g}"]
+
+
 # Runs
 
-def stop_reason(job, hold):
-    """Why a hold run stopped short, or None; a start-up case may end early at amp_ok."""
+def stop_reason(job, hold, vdd):
+    """Why a hold run stopped short, or None when it ran to its end or stopped as its deck allows.
+
+    A start-up case may end at amp_ok, and any other hold once amp_ok is low
+    in its first window. A condition stop anywhere else raises, since a rerun
+    would not help.
+    """
     try:
         log = job.log.read_text(errors="replace")
     except OSError:
         return "no log"
     if vco_point.STOP_MESSAGE in log.lower():
         return "timestep too small"
-    if hold.limit and "condition met" in log:
+    if "condition met" in log:
+        if hold.limit:
+            return None
+        if not hold.stops_early:
+            raise MeasureError(f"{hold.name} stopped at a condition its deck does not set, see {job.log}")
+        if "tran simulation interrupted" not in log:
+            raise MeasureError(f"{hold.name} met its stop condition but ran on, see {job.log}")
+        if first_window_stop(hold, read_wave(job.wave), vdd) is None:
+            raise MeasureError(f"{hold.name} met its stop condition but its wave runs to the end, see {job.log}")
         return None
     if not vco_lib.wave_complete(str(job.wave), job.stop):
         return "wave short of its stop"
@@ -244,8 +290,9 @@ def stop_reason(job, hold):
 class HoldBench:
     """Hold points at one temperature and supply, each simulated once however often asked for.
 
-    Threads of a bench may ask at once. Every ngspice run takes one of the
-    shared slots, so the bench as a whole keeps to PARALLEL processes.
+    Threads of a bench may ask at once. Every ngspice run of a hold takes one
+    of the shared slots, so the bench as a whole keeps to PARALLEL processes.
+    The ladder is solved at a code the first time a hold asks for it.
     """
 
     def __init__(self, workdir, header, netlist, vdd, slots=None, echo=print):
@@ -256,32 +303,56 @@ class HoldBench:
         self.slots = slots if slots is not None else threading.Semaphore(PARALLEL)
         self.echo = echo
         self.lock = threading.Lock()
+        self.solving = threading.Lock()
         self.entries = {}
         self.cpu = 0.0
         self.simulated = 0.0
 
     def prepare(self, codes=LADDER_CODES):
-        """Thevenin equivalents of the ladder at codes, before any point runs."""
-        with self.lock:
-            self.points.equivalents(codes)
-            self.cpu = self.points.cpu
+        """Thevenin equivalents of the ladder and quiet output stages at codes not solved yet."""
+        with self.solving:
+            new = sorted(code for code in set(codes) if not self.solved(code))
+            if not new:
+                return
+            before = self.points.cpu
+            try:
+                self.points.equivalents(new)
+            finally:
+                spent = self.points.cpu - before
+                with self.lock:
+                    self.cpu += spent
+
+    def solved(self, code):
+        quiet = code == STARTUP_CODE or code in self.setup.get("quiet", {})
+        return code in self.setup["equivalents"] and quiet
+
+    def boost(self):
+        """Settled rail at the start-up code, from its own run the first time it is needed."""
+        with self.solving:
+            before = self.points.cpu
+            try:
+                self.points.boost_level()
+            finally:
+                spent = self.points.cpu - before
+                with self.lock:
+                    self.cpu += spent
 
     def run(self, holds):
         """Results of holds, run in parallel within the slots."""
         holds = list(holds)
+
+        # solve the new codes of the batch together
+        self.prepare({hold.code for hold in holds})
         if len(holds) == 1:
             return [self.one(holds[0])]
         with ThreadPoolExecutor(max_workers=len(holds)) as pool:
             return list(pool.map(self.one, holds))
 
     def one(self, hold):
+        self.prepare((hold.code,))
+        if hold.code == STARTUP_CODE and hold.release > 0:
+            self.boost()
         with self.lock:
-            if hold.code not in self.setup["equivalents"]:
-                raise MeasureError(f"no ladder equivalent at code {hold.code}, prepare it first")
-            if hold.code == STARTUP_CODE and hold.release > 0:
-                before = self.points.cpu
-                self.points.boost_level()
-                self.cpu += self.points.cpu - before
             entry = self.entries.setdefault(hold.name, {"lock": threading.Lock()})
         with entry["lock"]:
             if "result" not in entry:
@@ -302,7 +373,7 @@ class HoldBench:
                 process.returncode = os.waitstatus_to_exitcode(status)
                 log.close()
             cpu += usage.ru_utime + usage.ru_stime
-            reason = stop_reason(job, hold)
+            reason = stop_reason(job, hold, self.vdd)
             if process.returncode == 0 and not reason:
                 break
             reason = reason or f"ngspice exited with {process.returncode}"
@@ -326,6 +397,8 @@ def describe(result):
             return "never gave amp_ok"
         return f"amp_ok after {time * 1e9:.1f} ns, growth {result['growth_rate'] / 1e9:.3f} e-folds a ns"
     text = "holds" if result["held"] else f"fails ({result['reason']})"
+    if result.get("stopped") is not None:
+        text += f", stopped at {result['stopped'] * 1e9:.1f} ns"
     return f"{text}, {result['freq'] / 1e9:.4f} GHz, {result['amplitude']:.3f} V, {result['current'] * 1e3:.3f} mA"
 
 
@@ -357,6 +430,9 @@ def measure(hold, wave, vdd):
         time = amp_ok_time(wave, vdd)
         growth = None if time is None else growth_rate(wave["time"], wave["outp"] - wave["outn"])
         return {"name": hold.name, "amp_ok_time": time, "growth_rate": growth, "end": end}
+    stopped = first_window_stop(hold, wave, vdd)
+    if stopped is not None:
+        return stopped_early(hold, wave, stopped)
     verdicts = [judge(wave, start, stop, vdd) for start, stop in hold.windows()]
     failed = [reason for verdict, reason in verdicts if verdict != "held"]
     start, stop = hold.windows()[-1]
@@ -368,7 +444,43 @@ def measure(hold, wave, vdd):
         figures = {"current": mean_over(wave["time"], wave["itank"] + wave["icore"], start, stop),
                    "amplitude": float(np.ptp(diff[inside]) / 2), "freq": float("nan"), "cycles": 0}
     return dict(figures, name=hold.name, held=not failed, reason=failed[0] if failed else verdicts[-1][1],
-                verdicts=[verdict for verdict, _ in verdicts], end=end)
+                verdicts=[verdict for verdict, _ in verdicts], reasons=[reason for _, reason in verdicts], end=end,
+                stopped=None)
+
+
+def first_window_stop(hold, wave, vdd):
+    """Time at which a hold's run stopped with amp_ok low in its first window, or None if it ran to its end.
+
+    A wave that ends anywhere else, or with amp_ok high, raises.
+    """
+    time = wave["time"]
+    end = float(time[-1])
+    if hold.limit or end >= hold.stop * (1 - 1e-6):
+        return None
+    start, stop = hold.windows()[0]
+    if not hold.stops_early:
+        raise MeasureError(f"{hold.name} ends at {end * 1e9:.3f} ns, short of {hold.stop * 1e9:g} ns")
+    if not start <= end <= stop:
+        raise MeasureError(f"{hold.name} ends at {end * 1e9:.3f} ns, outside its first window "
+                           f"from {start * 1e9:g} to {stop * 1e9:g} ns")
+    if not wave["amp_ok"][-1] < vdd / 2:
+        raise MeasureError(f"{hold.name} ends at {end * 1e9:.3f} ns in its first window with amp_ok high")
+    return end
+
+
+def stopped_early(hold, wave, end):
+    """A hold lost in its first window, with the figures of the part of that window that ran."""
+    start = hold.windows()[0][0]
+    time = wave["time"]
+    inside = (time >= start) & (time <= end)
+    current = amplitude = float("nan")
+    if np.count_nonzero(inside) >= 2:
+        current = mean_over(time, wave["itank"] + wave["icore"], start, end)
+        amplitude = float(np.ptp((wave["outp"] - wave["outn"])[inside]) / 2)
+    later = len(hold.windows()) - 1
+    return {"current": current, "amplitude": amplitude, "freq": float("nan"), "cycles": 0, "name": hold.name,
+            "held": False, "reason": "amp_ok low", "verdicts": ["lost"] * (later + 1),
+            "reasons": ["amp_ok low"] + [NOT_RUN] * later, "end": end, "stopped": end}
 
 
 def rising_crossings(time, value, hysteresis=HYSTERESIS):

@@ -113,22 +113,6 @@ def vtune_span(values):
     return min(values), max(values)
 
 
-class OnDemandBench(hold_lib.HoldBench):
-    """Hold bench that solves the ladder at a code when a point first needs it."""
-
-    def run(self, holds):
-        holds = list(holds)
-
-        # solve the ladder at new codes only
-        # A walk touches two or three codes and a crossing a few more, so most of
-        # the sixteen are never needed. Each code's sweep stands alone.
-        with self.lock:
-            before = self.points.cpu
-            self.points.equivalents(sorted({hold.code for hold in holds}))
-            self.cpu += self.points.cpu - before
-        return super().run(holds)
-
-
 class Place:
     """One temperature and supply of the corner, with its own header and hold points."""
 
@@ -139,8 +123,8 @@ class Place:
         header.write_text(corner.rewrite_header(header_text, *point))
         self.name = name
         self.point = point
-        self.bench = OnDemandBench(folder, header, netlist, point[1], slots,
-                                   echo=lambda line: echo(f"{name}: {line}"))
+        self.bench = hold_lib.HoldBench(folder, header, netlist, point[1], slots,
+                                        echo=lambda line: echo(f"{name}: {line}"))
         self.failing = None
 
     def __str__(self):

@@ -168,20 +168,6 @@ def label(target):
 
 # Runs
 
-def run_holds(bench, holds):
-    """Results of holds, once the ladder equivalents of their codes are known.
-
-    Each code's equivalent is found the first time a hold asks for it, so the
-    bench sweeps only the codes that its walk, search and start-up reach.
-    """
-    holds = list(holds)
-    with bench.lock:
-        before = bench.points.cpu
-        bench.points.equivalents(sorted({hold.code for hold in holds}))
-        bench.cpu += bench.points.cpu - before
-    return bench.run(holds)
-
-
 def guess_failing(name):
     """Failing code of the corner's table, where the walk starts looking."""
     return vco_lib.FAILING_CODES.get(name)
@@ -194,7 +180,7 @@ def walk(bench, guess, echo=print, floor=control.FLOOR_CODE):
     """
     def judge(codes):
         return [result["held"] for result in
-                run_holds(bench, [hold_lib.walk_hold(control.WALK_BAND, code) for code in codes])]
+                bench.run([hold_lib.walk_hold(control.WALK_BAND, code) for code in codes])]
 
     failing = walk_failing(judge, guess, bottom=floor)
     echo(f"walk: band {control.WALK_BAND} fails at code {failing} above floor {floor}, "
@@ -209,7 +195,7 @@ def calibrate(bench, target, failing, echo=print, floor=control.FLOOR_CODE):
     def attempt(code):
         def freq_of(band):
             if (band, code) not in points:
-                result = run_holds(bench, [hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)])[0]
+                result = bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)])[0]
                 points[(band, code)] = result
                 echo(f"search: {target / 1e9:.2f} GHz, band {band} at code {code}: "
                      f"{result['freq'] / 1e9:.4f} GHz, {'held' if result['held'] else 'drops'}")
@@ -250,22 +236,21 @@ def measure():
 
         with ThreadPoolExecutor(max_workers=1 + len(TARGETS_HZ)) as pool:
             # start from a small kick while the walk runs
-            starts = pool.submit(run_holds, bench,
-                                 [hold_lib.startup_hold(band, vtune) for band, vtune in STARTUP_CASES])
+            starts = pool.submit(bench.run, [hold_lib.startup_hold(band, vtune) for band, vtune in STARTUP_CASES])
             failing = walk(bench, guess_failing(site.name))
             code = control.classc_code(failing)
 
             # search and recheck for each target, then the start-up code on every band returned
             ends = dict(zip(TARGETS_HZ, pool.map(lambda target: calibrate(bench, target, failing), TARGETS_HZ)))
             bands = sorted({band for end in ends.values() for band in end["bands"]})
-            startups = dict(zip(bands, run_holds(bench, [hold_lib.Hold(band, PRESET_VTUNE, STARTUP_CODE,
-                                                                       ends=hold_lib.WALK_ENDS[:1])
-                                                        for band in bands])))
+            startups = dict(zip(bands, bench.run([hold_lib.Hold(band, PRESET_VTUNE, STARTUP_CODE,
+                                                                ends=hold_lib.WALK_ENDS[:1])
+                                                  for band in bands])))
 
             # the walk's code on every band the search can choose
             every = searchable_bands(ends.values())
-            holds = dict(zip(every, run_holds(bench, [hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)
-                                                      for band in every])))
+            holds = dict(zip(every, bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)
+                                               for band in every])))
             starts = starts.result()
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_startup: failed, {error}", file=sys.stderr)

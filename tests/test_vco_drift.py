@@ -3,7 +3,6 @@
 import os
 import re
 import sys
-import threading
 
 import numpy as np
 import pytest
@@ -279,7 +278,7 @@ def test_summary_without_lock_point_leaves_the_vtune_rows_out():
 
 def test_place_writes_its_own_header(tmp_path, monkeypatch):
     made = []
-    monkeypatch.setattr(bench, "OnDemandBench", lambda *args, **kwargs: made.append(args) or object())
+    monkeypatch.setattr(hold_lib, "HoldBench", lambda *args, **kwargs: made.append(args) or object())
     place = bench.Place(tmp_path, "hot", read_case("drift_header.spice"), tmp_path / "cells.spice",
                         (125.0, 1.14), None)
     header = made[0][1].read_text()
@@ -313,19 +312,6 @@ def test_scan_writes_its_failure(tmp_path, monkeypatch):
 
 # Crossing with a core model
 
-class Ladder:
-    """PointBench stand-in that counts the codes it solves, each at 2 CPU-s."""
-
-    def __init__(self):
-        self.solved = []
-        self.cpu = 0.0
-
-    def equivalents(self, codes):
-        new = [code for code in codes if code not in self.solved]
-        self.solved += new
-        self.cpu += 2.0 * len(new)
-
-
 class CoreBench:
     """HoldBench stand-in: a code holds at or above its band's lowest code, and the frequency
     falls 30 MHz a code and 40 MHz a band and rises 200 MHz a volt of vtune."""
@@ -333,8 +319,6 @@ class CoreBench:
     def __init__(self, lowest):
         self.lowest = lowest
         self.asked = []
-        self.lock = threading.Lock()
-        self.points = Ladder()
         self.cpu = 0.0
 
     def run(self, holds):
@@ -468,41 +452,3 @@ def test_a_split_walk_that_fails_fails_the_run():
     drift.split["cold_1v2"].bench.run = garbled
     with pytest.raises(bench.MeasureError):
         drift.run(bench.walk_guess(6, 1.2))
-
-
-# Ladder on demand
-
-def on_demand(monkeypatch):
-    def run(self, holds):
-        for hold in holds:
-            assert hold.code in self.points.solved, f"code {hold.code} ran before its ladder"
-            self.cpu += 10.0
-        return [{"held": True} for _ in holds]
-
-    monkeypatch.setattr(hold_lib.HoldBench, "run", run)
-    hold_bench = object.__new__(bench.OnDemandBench)
-    hold_bench.lock = threading.Lock()
-    hold_bench.points = Ladder()
-    hold_bench.cpu = 0.0
-    return hold_bench
-
-
-def test_on_demand_bench_solves_each_code_once(monkeypatch):
-    hold_bench = on_demand(monkeypatch)
-    hold_bench.run([hold_lib.walk_hold(7, 6), hold_lib.walk_hold(7, 5)])
-    assert sorted(hold_bench.points.solved) == [5, 6]
-    hold_bench.run([hold_lib.engaged_hold(3, 0.575, 9), hold_lib.walk_hold(7, 6)])
-    assert sorted(hold_bench.points.solved) == [5, 6, 9]
-    print("ladder CPU is added to the points' CPU, not written over it")
-    assert hold_bench.cpu == pytest.approx(3 * 2.0 + 4 * 10.0)
-
-
-def test_on_demand_bench_passes_a_ladder_failure_on(monkeypatch):
-    hold_bench = on_demand(monkeypatch)
-
-    def broken(codes):
-        raise bench.MeasureError("ladder sweep failed")
-
-    hold_bench.points.equivalents = broken
-    with pytest.raises(bench.MeasureError):
-        hold_bench.run([hold_lib.walk_hold(7, 6)])

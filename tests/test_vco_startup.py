@@ -238,8 +238,12 @@ def test_walk_deck_keeps_the_filter_bypassed(tmp_path):
     assert ".ic v(xcomp.q)=0 v(xcomp.qb)=1.14\n" in deck
     assert "vrefsrc refsrc 0 pulse(0 1.14 4.0000e-09 50p 50p 3.9500e-09 8.0000e-09)" in deck
     assert "tran 5e-12 1.000000e-07 2.900000e-08 5e-12" in deck
-    assert "stop when" not in deck and "reltol" not in deck
+    assert "reltol" not in deck
     assert "set num_threads=1" in deck and " m=" not in deck
+
+    # stop once amp_ok is low in the first window only
+    stops = [line for line in deck.splitlines() if line.startswith("stop ")]
+    assert stops == ["stop when v(amp_ok) lt 0.569 when time ge 3.0000001e-08 when time le 3.9999999e-08"]
 
 
 def test_engaged_deck_releases_the_bypass_before_its_window(tmp_path):
@@ -252,6 +256,24 @@ def test_engaged_deck_releases_the_bypass_before_its_window(tmp_path):
     assert "saidvbank aidstorevbank xvco.vbank aidctl 0 swaid" in deck
 
 
+@pytest.mark.parametrize("failing", [None, 8])
+def test_engaged_deck_stops_only_in_its_first_window(tmp_path, failing):
+    hold = hold_lib.engaged_hold(3, 0.575, 9, failing)
+    print(f"engaged hold with windows ending at {[round(end * 1e9) for end in hold.ends]} ns")
+    deck = hold_lib.hold_deck(setup_of(tmp_path), hold, "wave.txt")
+    stops = [line for line in deck.splitlines() if line.startswith("stop ")]
+    assert stops == ["stop when v(amp_ok) lt 0.569 when time ge 3.2050001e-08 when time le 4.2049999e-08"]
+    assert f"tran 5e-12 {hold.stop:.6e} 3.105000e-08 5e-12" in deck
+
+
+def test_start_up_code_hold_runs_to_its_end(tmp_path):
+    print("the start-up code's 40 ns hold, whose figures the bench reads even when lost, has no stop")
+    hold = hold_lib.Hold(5, 0.575, hold_lib.STARTUP_CODE, ends=hold_lib.WALK_ENDS[:1])
+    setup = dict(setup_of(tmp_path), boost_level=2.2)
+    deck = hold_lib.hold_deck(setup, hold, "wave.txt")
+    assert not hold.stops_early and "stop when" not in deck
+
+
 def test_walk_deck_has_no_settle_aids(tmp_path):
     deck = hold_lib.hold_deck(setup_of(tmp_path), hold_lib.walk_hold(7, 5, 0.3), "wave.txt")
     assert "aidctl" not in deck
@@ -260,7 +282,8 @@ def test_walk_deck_has_no_settle_aids(tmp_path):
 def test_startup_deck_stops_at_amp_ok(tmp_path):
     hold = hold_lib.startup_hold(7, 0.3)
     deck = hold_lib.hold_deck(setup_of(tmp_path), hold, "wave.txt")
-    assert "stop when v(amp_ok) > 0.57\n" in deck
+    assert [line for line in deck.splitlines() if line.startswith("stop ")] == ["stop when v(amp_ok) > 0.57"]
+    assert not hold.stops_early
     assert "tran 5e-12 1.500000e-06 0.000000e+00 5e-12" in deck
     assert "vhold" not in deck
     assert hold.code == hold_lib.STARTUP_CODE
@@ -362,24 +385,25 @@ class Job:
 def test_stop_reason(tmp_path):
     walk = hold_lib.walk_hold(4, 7)
     start = hold_lib.startup_hold(7, 0.3)
-    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 100e-9), walk) is None
-    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 60e-9), walk) == "wave short of its stop"
-    assert hold_lib.stop_reason(Job(tmp_path, "doAnalyses: TRAN:  Timestep too small\n", 100e-9), walk) \
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 100e-9), walk, VDD) is None
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 60e-9), walk, VDD) == "wave short of its stop"
+    assert hold_lib.stop_reason(Job(tmp_path, "doAnalyses: TRAN:  Timestep too small\n", 100e-9), walk, VDD) \
         == "timestep too small"
     met = "7 : condition met: stop  when time > 4e-09 when v(amp_ok) > 0.6\n"
-    assert hold_lib.stop_reason(Job(tmp_path, met, 9e-9, 1.5e-6), start) is None
-    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 9e-9, 1.5e-6), start) == "wave short of its stop"
+    assert hold_lib.stop_reason(Job(tmp_path, met, 9e-9, 1.5e-6), start, VDD) is None
+    assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 9e-9, 1.5e-6), start, VDD) == "wave short of its stop"
 
 
 def bare_bench(tmp_path):
     """A HoldBench with its ladder equivalents known, which needs no netlist."""
     bench_ = object.__new__(hold_lib.HoldBench)
     bench_.workdir = tmp_path
-    bench_.setup = {"equivalents": {code: {} for code in range(16)}}
+    bench_.setup = {"equivalents": {code: {} for code in range(16)}, "quiet": {code: "" for code in range(16)}}
     bench_.vdd = VDD
     bench_.slots = threading.Semaphore(2)
     bench_.echo = lambda line: None
     bench_.lock = threading.Lock()
+    bench_.solving = threading.Lock()
     bench_.entries = {}
     bench_.cpu = 0.0
     bench_.simulated = 0.0
@@ -396,15 +420,8 @@ def test_each_point_runs_once(tmp_path, monkeypatch):
     assert sorted(runs) == sorted({hold.name for hold in holds})
 
 
-def test_point_without_equivalent_fails(tmp_path):
-    holder = bare_bench(tmp_path)
-    del holder.setup["equivalents"][7]
-    with pytest.raises(bench.MeasureError):
-        holder.run([hold_lib.walk_hold(4, 7)])
-
-
 class LadderSweeps:
-    """PointBench stand-in that finds an equivalent for each new code at 0.5 CPU-s, and none for broken codes."""
+    """PointBench stand-in that solves each new code at 0.5 CPU-s, and no code in broken."""
 
     def __init__(self, setup, broken=()):
         self.setup = setup
@@ -420,11 +437,14 @@ class LadderSweeps:
                 raise bench.MeasureError(f"no sweep at code {code}")
             self.cpu += 0.5
             self.setup["equivalents"][code] = {}
+            if code != hold_lib.STARTUP_CODE:
+                self.setup["quiet"][code] = ""
 
 
 def lazy_bench(tmp_path, monkeypatch, broken=()):
     holder = bare_bench(tmp_path)
     holder.setup["equivalents"] = {}
+    holder.setup["quiet"] = {}
     holder.points = LadderSweeps(holder.setup, broken)
     holder.simulated_names = []
     monkeypatch.setattr(holder, "simulate",
@@ -432,14 +452,14 @@ def lazy_bench(tmp_path, monkeypatch, broken=()):
     return holder
 
 
-def test_run_holds_sweeps_each_code_once_when_first_asked(tmp_path, monkeypatch):
+def test_hold_bench_solves_each_code_once_when_first_asked(tmp_path, monkeypatch):
     print("walk codes 8 and 7, then codes 10 and 7: three sweeps in all")
     holder = lazy_bench(tmp_path, monkeypatch)
     holder.cpu = 5.0
     walk = [hold_lib.walk_hold(7, 8), hold_lib.walk_hold(7, 7)]
-    assert [result["name"] for result in bench.run_holds(holder, walk)] == [hold.name for hold in walk]
+    assert [result["name"] for result in holder.run(walk)] == [hold.name for hold in walk]
     engaged = [hold_lib.engaged_hold(3, 0.575, 10, 7), hold_lib.walk_hold(7, 7)]
-    assert [result["name"] for result in bench.run_holds(holder, engaged)] == [hold.name for hold in engaged]
+    assert [result["name"] for result in holder.run(engaged)] == [hold.name for hold in engaged]
     assert holder.points.asked == [[7, 8], [10]]
     assert sorted(holder.setup["equivalents"]) == [7, 8, 10]
     assert sorted(holder.simulated_names) == sorted({hold.name for hold in walk + engaged})
@@ -448,11 +468,11 @@ def test_run_holds_sweeps_each_code_once_when_first_asked(tmp_path, monkeypatch)
     assert holder.cpu == pytest.approx(5.0 + 3 * 0.5)
 
 
-def test_run_holds_fails_without_an_equivalent(tmp_path, monkeypatch):
+def test_hold_bench_fails_without_an_equivalent(tmp_path, monkeypatch):
     print("code 10 has no sweep: no hold runs")
     holder = lazy_bench(tmp_path, monkeypatch, broken={10})
     with pytest.raises(bench.MeasureError):
-        bench.run_holds(holder, [hold_lib.walk_hold(7, 8), hold_lib.engaged_hold(3, 0.575, 10, 7)])
+        holder.run([hold_lib.walk_hold(7, 8), hold_lib.engaged_hold(3, 0.575, 10, 7)])
     assert holder.simulated_names == []
 
 
