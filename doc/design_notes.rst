@@ -76,3 +76,14 @@ This part resets the margin to 3, sets the search's half step and acceptance fro
 - Start from noise counted after the rail wait. The first cold start added the start from noise after the 32-cycle rail wait and read 15.18 µs at tt and 16.05 µs at ss. Reset holds the start-up code and raises ``boost_en``, so the tank starts with the rail, as in the kick run, and only a start that outlasts the rail wait adds time. With that the parts read 15.10, 15.93 and 15.11 µs at tt, ss and ff. No start outlasts the wait at any corner (75, 118.5 and 49.7 ns against 280 ns).
 - Two bands for one target. With the count read both ways, 3.20 GHz returns two bands at ss and ff, and one target returns two bands at every end of the drift bench. The benches judge both, so ``vco_drift`` took 41.0 to 45.9 CPU-minutes a corner in ``signoff sim`` runs beside other benches, and a ``pfd_cp`` mismatch sample 2.3 to 3.2. In the .ci/run on f64eefb, alone on the machine, they took 32.0 to 37.3 and 1.7 to 2.6, against 32.5 to 36.7 and 1.5 to 1.6 in the .ci/run on 47f1f1a (cost notes).
 - Acquisition's tail not cut. The model sized two cuts at tt, ss and ff: a wider loop during acquisition (four times the pump current with half of R1, back after 256 cycles) saves 1.67, 1.80 and 1.32 µs, and a preset trimmed from the check count by a 4-bit DAC of 20 mV saves 0.80, 1.83 and 0.42 µs (model notes, section Cold start). Neither is built. The wider loop needs a pump-scale input on ``cp`` and a switched half of R1, and the trim a DAC on the preset.
+
+Second cuts of the sign-off's cost
+==================================
+
+This part cuts the benches' runs without changing what they judge (cost notes, section Second cuts). These are the failures met on the way, each from ``signoff sim`` at tt on the schematic or from a run by hand.
+
+- Truncation error set the divider's steps. Cause: the XSPICE bridges lower trtol to 1, so a coarser step limit barely changed the staircase's cost (74 against 79 CPU-seconds over its first 80 ns). Fix: the divider's decks restore ngspice's default with ``set xtrtol=7``, after which the step limit sets the steps.
+- A stopped run read as an error. Cause: ngspice prints "tran simulation interrupted" after a ``stop when``, which the divider's log check refused. Fix: the check accepts that line only after a "condition met: stop" line, and still fails on an error after it.
+- A stop condition that moved every held point. Cause: ngspice adds a time-step break at the value of the first ``when`` clause of a stop when that clause is on time, so with the time clauses first every held point took other steps and a frequency moved in its fifth digit. Fix: the amp_ok clause comes first, and a test compares the time steps of a run with and without the stop.
+- A window bound one rounding off. Cause: a window that opens at 40 ns less 10 ns is 3.0000000000000004e-08 s, so with the bound printed at 30 ns ngspice stopped on a sample that the judging leaves out, and the new check failed the bench. Fix: the deck's time bounds lie 1 fs inside the window and its amp_ok threshold 1 mV below vdd/2.
+- Two sources of one name. Cause: the ladder's equivalent writes its own ladder-bit sources, named as the noise deck's own. Fix: the noise deck on the equivalent leaves its own out, and a test checks that no element name appears twice.

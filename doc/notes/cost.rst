@@ -199,4 +199,7 @@ These cuts simulate less and judge the same points. Each was run with ``signoff 
 - ``model``. A whole run fits the VCO from points about each lock point instead of the ends of vtune, engages each point's filter 2 ns after its settle aids end (24 ns instead of 30), and runs the kick run and the noise estimate beside the points. At tt it took 9.1 CPU-minutes against 17.4 with 22 VCO points instead of 30. lock_time and its parts were unchanged, and the bandwidth figures moved by up to 0.6% (model notes, section Model bench cut).
 - ``divider``. The XSPICE bridges lower trtol to 1, so the truncation error and not the step limit set the steps on every edge. The staircase and MASH decks restore ngspice's default with ``set xtrtol=7`` and take 33 steps an input cycle. The staircase stops at the output edge that closes its last period, the MASH is enabled three periods sooner, and the fb delay run, which the loop bench also uses, ends half a period after the last edge it reads. At tt the bench took 4.1 CPU-minutes against 8.7. Its three transients took 256 CPU-seconds of ngspice against 412 for the old decks under the same load. clk_to_out_ps rose by 0.9 ps to 263.2 ps, and sequence_periods fell by the three periods before the enable. Every other figure kept its value.
 
-Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), ``vco_noise`` (its reference and kicked runs carry the whole ``gate_bias``, and a run by hand on the ladder's equivalent took 107 CPU-seconds against 192 with pn_1mhz_dbc unchanged and core_mw 0.04% lower), and the class-C tuning points of ``vco``, which every row reads. Two shared changes were measured and not made: a hold point that stops when amp_ok falls inside its first window would take a failing point from about 38 to 10 CPU-seconds, and a 25 ps step on the rail run halves it again but moves its level by 0.12 mV.
+- Hold points. A hold point away from the start-up code ends through an ngspice ``stop when`` once amp_ok is low at a sample inside its first window. Such a sample already loses that window, so the point's verdict is the one the whole run gives, and its later windows count as not run. At tt the eight failing drift points took 96 CPU-seconds instead of 238, and the start-up bench's failing walk point 10 instead of 32. ``vco_drift`` and ``vco_startup`` printed every figure of the runs before unchanged, and every held point's wave was the same file. Each hold bench also solves the ladder at a code the first time a hold needs it, which replaces the two benches' own workarounds.
+- ``vco_noise``. Its reference and kicked runs take the ladder's equivalent and the quiet output stage of the class-C code, as the tuning points do, while its bias-noise and sense runs keep the whole ``gate_bias``. At tt it took 107 and 122 CPU-seconds in two runs against 257 in the .ci/run on f64eefb. pn_1mhz_dbc stayed at -111.87 dBc/Hz, and core_mw read 2.934 mW against 2.935 (VCO noise notes).
+
+Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), and the class-C tuning points of ``vco``, which every row reads. A 25 ps step on the rail run would halve it again but moves its level by 0.12 mV, so it is not taken.
