@@ -2,6 +2,7 @@
 """Loop bench"""
 
 import os
+import re
 import subprocess
 import sys
 import time
@@ -312,25 +313,36 @@ def finish_settling(corner, job, fit, n_exact):
 # Ten-cycle run
 
 TEN_CYCLES = 10
-TEN_SETTLE = 8e-9
-# The ratio register starts in an arbitrary state, so the first divider period
-# can last 31 input periods
-TEN_FIRST_STOP = 30e-9
-# At 6 ps the trapezoidal steps let the run stop once on a collapsed step at
-# vtune
-TEN_MAX_STEP = 3e-12
+# The core settles as a VCO point does: settle aids and the vbuf hold until
+# 22 ns, the gate filter bypassed until 30 ns, and the loop filter held at the
+# lock point of the point's tuning curve
+TEN_ENGAGE = vco_point.SETTLE
+TEN_READ_DELAY = vco_point.READ_DELAY
+# The whole loop ran about 380 ppm faster than the VCO point at the same vtune
+# (tt), so the control script counts 12 VCO cycles after the engage and moves
+# the held level by the error over Kvco. The filter is released 2 ns later, and
+# the start is judged no earlier than 1 ns after that.
+TEN_TRIM_CYCLES = 12
+TEN_TRIM_AT = TEN_ENGAGE + 6.5e-9
+TEN_TRIM_LIMIT = 0.02
+TEN_RELEASE = TEN_TRIM_AT + 2e-9
+TEN_START_WINDOW = 2e-9
+TEN_START_DELAY = 1e-9
+TEN_LIMIT = 150e-9
 # trtol 7 took 16% fewer steps than 3 in the judged pass at ss and moved its
-# phase errors by at most 6 ps. The earlier uic start stopped at 5 and 7, so a
-# stopped pass is repeated at 3.
-TEN_TRTOLS = (7, 3)
+# phase errors by at most 6 ps. The first pass of the old start stopped once on
+# a collapsed step at vtune with a 6 ps maximum step, so a stopped run is
+# repeated at trtol 3 and 3 ps.
+TEN_TRIES = ((7, 6e-12), (3, 3e-12))
 TEN_KICK = 0.1
 TEN_PHASE_STEP = 1.0e-9
 TEN_DEADBAND = 25e-12
+TEN_BREAKPOINTS = 4
 MMD_LATENCY = 1
 SEED_TOP_BITS = 11
 
 TEN_SAVED = ["ref", "fb", "outp", "outn", "icp", "isup", "clk_out", "vtune", "p4", "p3", "p2", "p1", "p0",
-             "early", "late", "amp_ok", "vboost"]
+             "early", "late", "amp_ok", "vboost", "vgate", "pump_en"]
 
 
 def cosim_word(value, width):
@@ -354,8 +366,8 @@ LADDER_INSTANCE = "xtop.xladder"
 LADDER_OP_FILE = "ladder_op.txt"
 
 
-def ladder_op_deck(corner, code):
-    """Operating point of gate_bias alone at code, filter engaged, fed from the bias cell."""
+def ladder_op_deck(corner, code, bypass=1):
+    """Operating point of gate_bias alone at code, fed from the bias cell, with the filter bypassed or engaged."""
     vdd = corner.vdd
     lines = [
         "* gate bias at its lock code",
@@ -371,7 +383,7 @@ def ladder_op_deck(corner, code):
         "xboost 0 0 vboost vdd 0 gate_boost",
     ]
     levels = dict(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(code, 4)))
-    levels["bypass"] = 0
+    levels["bypass"] = bypass
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
     lines += [".control", *CONTROL_LINES, "op", f"print all > {LADDER_OP_FILE}", "echo ladder: op done", "quit",
@@ -400,7 +412,7 @@ def ladder_nodesets(text, instance=LADDER_INSTANCE, prefix="xlad", free=FREE_LAD
 
 
 def ladder_op(corner, code):
-    """Nodesets of the gate bias at code, from its own op in the bench's folder."""
+    """Nodesets of the gate bias at code and its vbuf level, from its own op in the bench's folder."""
     folder = corner.workdir / f"ladder_op_{code}"
     folder.mkdir(parents=True, exist_ok=True)
     listing = folder / LADDER_OP_FILE
@@ -411,14 +423,23 @@ def ladder_op(corner, code):
     text = lib.run_ngspice(str(deck), str(folder))
     if "ladder: op done" not in text or not listing.exists():
         raise MeasureError(f"gate bias op at code {code} failed, see {folder}")
-    return ladder_nodesets(listing.read_text())
+    text = listing.read_text()
+    return ladder_nodesets(text), vco_point.parse_levels(text, "xlad", "ladder op")["vbuf"]
 
 
-def ten_deck(corner, title, ref_lines, stop, settings, save):
+def ten_deck(corner, settings):
+    """One transient: the core settles with the pump off, then the judged cycles after the phase step.
+
+    The control script trims the held filter level after the engage, stops at
+    the first rising fb_clk that leaves room for the start window after the
+    release, and places the modulator's enable, the pump enable, the switch to
+    the periodic reference and its stepped edges from that edge, so the judged
+    cycles need no earlier pass to find the divider.
+    """
     vdd = corner.vdd
     s = settings
     lines = [
-        f"* jiafrac ten-cycle run, {title}",
+        "* jiafrac ten-cycle run",
         f".include {corner.header}",
         f".include {STDCELLS}",
         f".include {corner.netlist}",
@@ -440,26 +461,30 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "cearly early 0 2f",
         "clate late 0 2f",
         "",
-        *ref_lines,
+        *reference_follower(vdd),
         "",
-        "* band, ladder code, vgate filter, preset, pump and rail enables held at their lock values from 1 kohm sources",
+        "* band, ladder code, preset and rail enable held from 1 kohm sources",
     ]
     levels = dict(zip(["band2", "band1", "band0"], cosim_word(s["band"], 3)))
     levels.update(zip(["ladder3", "ladder2", "ladder1", "ladder0"], cosim_word(s["classc"], 4)))
-    levels["vgate_bypass"] = 0
     levels["preset"] = 0
-    levels["pump_en"] = 1
     levels["boost_en"] = 0
     for name, bit in levels.items():
         lines += [f"v{name} {name}_src 0 {bit * vdd}", f"r{name} {name}_src {name} 1k"]
     lines += [
         "",
-        "* modulator, clocked once by a start pulse before the divider runs",
+        "* gate filter bypassed until the engage, pump enabled by the control script",
+        f"vvgate_bypass vgate_bypass_src 0 pwl(0 {vdd} {TEN_ENGAGE:.6e} {vdd} "
+        f"{TEN_ENGAGE + vco_point.ENGAGE_EDGE:.6e} 0)",
+        "rvgate_bypass vgate_bypass_src vgate_bypass 1k",
+        f"vpump_en pump_en_src 0 pulse(0 {vdd} 1 100p 100p 1 2)",
+        "rpump_en pump_en_src pump_en 1k",
+        "",
+        "* modulator, clocked once by a start pulse, enabled by the control script",
         f"vstart start_src 0 pwl(0 0 0.2n 0 0.25n {vdd} 0.7n {vdd} 0.75n 0)",
         "rstart start_src start 1k",
         "xmclk mclk fb_clk start vdd 0 sg13g2_or2_1",
-        (f"venable enable_src 0 pwl(0 0 {s['enable_at']:.6e} 0 {s['enable_at'] + 100e-12:.6e} {vdd})"
-         if s["enable_at"] < stop else "venable enable_src 0 0"),
+        f"venable enable_src 0 pulse(0 {vdd} 1 100p 100p 1 2)",
         "renable enable_src enable 1k",
         "amashin [mclk enable vdd 0] [d_mclk d_enable d_high d_low] logic_in",
         ".model logic_in adc_bridge(in_low={0:.3f} in_high={1:.3f} rise_delay=10p fall_delay=10p)".format(
@@ -469,6 +494,8 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         f".model modulator d_cosim(simulation=\"{s['library']}\")",
         "apout [d_p4 d_p3 d_p2 d_p1 d_p0] [p4 p3 p2 p1 p0] logic_out",
         f".model logic_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p)",
+        "",
+        *settle_lines(s),
         "",
         "* oscillator kick and filter at the lock point",
         "* These hold the transient's own operating point, which keeps the charge of",
@@ -491,11 +518,9 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
         "set wr_vecnames",
         "set numdgt=12",
         f"set xtrtol={s['trtol']}",
-        *(first_pass_stops(vdd) if s.get("first_pass") else []),
-        f"tran 1p {stop:.4e} 0 {TEN_MAX_STEP:.4e}",
-        *(first_pass_resumes(vdd) if s.get("first_pass") else []),
-        f"echo ten: {title} done",
-        "wrdata {}.txt {}".format(title, " ".join(save)),
+        *judged_cycle_script(vdd, s),
+        "echo ten: ten done",
+        "wrdata ten.txt {}".format(" ".join(TEN_VECTORS)),
         "rusage totiter traniter tranpoints",
         ".endc",
         ".end",
@@ -504,63 +529,137 @@ def ten_deck(corner, title, ref_lines, stop, settings, save):
     return "\n".join(lines)
 
 
-TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.xtop.vprobe)", "i(vsup)",
-               "v(clk_out)", "v(xtop.vtune)", "v(xtop.p4_b)", "v(xtop.p3_b)", "v(xtop.p2_b)", "v(xtop.p1_b)",
-               "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)", "v(xtop.vboost)"]
-
-
-FIRST_PASS_BREAKPOINTS = 3
-
-
-def first_pass_stops(vdd):
-    """Breakpoint at the first low fb_clk after the settling time."""
-    return [f"stop when v(fb_clk) < {0.3 * vdd:.3f} when time > {TEN_SETTLE:.3e}"]
-
-
-def first_pass_resumes(vdd):
-    """Run on to the next rising fb_clk and a nanosecond beyond it, then end the pass."""
+def settle_lines(s):
+    """Holds that settle the core as a VCO point settles, and the loop filter's hold until TEN_RELEASE."""
+    hold_end = vco_point.hold_release(s["classc"], TEN_ENGAGE)
+    edge = vco_point.ENGAGE_EDGE
+    aids = [line.replace("v(vgate)", "v(xtop.vgate)") for line in vco_point.aid_lines(s["core_nets"], "xtop.xcore")]
     return [
+        "* vbuf held at the ladder's own level while the core settles",
+        f"vhold hold 0 {s['vbuf']:.9g}",
+        f"shold hold {LADDER_INSTANCE}.{vco_point.LINK_NET} holdctl 0 swhold",
+        f"vholdctl holdctl 0 pwl(0 1 {hold_end:.6e} 1 {hold_end + edge:.6e} 0)",
+        ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        "",
+        *aids,
+        "",
+        "* loop filter held at the lock point until the trim has settled",
+        "* The varactors draw charge from vtune as the swing grows, and the source",
+        "* supplies it. vtune is held through 100 ohm, which leaves it the ripple that",
+        "* its own capacitance sets.",
+        f"vfilterhold filterhold 0 {s['v_lock']:.6f}",
+        "sholdctrl filterhold xtop.vctrl filterctl 0 swhold",
+        "sholdzero filterhold xtop.xfilter.zero filterctl 0 swhold",
+        "sholdtune filterhold xtop.vtune filterctl 0 swtune",
+        ".model swtune sw vt=0.5 vh=0.1 ron=100 roff=1e12",
+        f"vfilterctl filterctl 0 pwl(0 1 {TEN_RELEASE:.6e} 1 {TEN_RELEASE + edge:.6e} 0)",
+    ]
+
+
+def reference_follower(vdd):
+    """Reference that follows fb_clk through a kit buffer until the mux selects the periodic source.
+
+    The periodic source, the mux select and the enables start a second past
+    the run, and the control script moves them once it knows the divider's
+    phase. Until then the PFD sees ref and fb together and holds no pump state.
+    """
+    period = T_REF
+    return [
+        "* reference following fb_clk, then from a 50 ohm source",
+        "xfollow follow fb_clk vdd 0 sg13g2_buf_4",
+        f"vrefsrc refsrc 0 pulse(0 {vdd} 1 50p 50p {period / 2 - 50e-12:.4e} {period:.4e})",
+        "rrefsrc refsrc periodic 50",
+        f"vsel selsrc 0 pulse(0 {vdd} 1 50p 50p 1 2)",
+        "rsel selsrc sel 1k",
+        "xrefmux ref_clk follow periodic sel vdd 0 sg13g2_mux2_1",
+    ]
+
+
+def judged_cycle_script(vdd, s):
+    """Control lines that run to the first rising fb_clk late enough to place the judged cycles from it.
+
+    First the held filter level is trimmed by the frequency error over
+    TEN_TRIM_CYCLES VCO cycles after the engage. The next fb edge after the
+    chosen one comes 2 N_int VCO cycles later, because the modulator is
+    still disabled. The pump is enabled and the mux switched half a reference
+    period before that edge, the modulator is enabled 1.5 ns before it, and the
+    first periodic ref edge leads it by the pump's static error plus the step.
+    """
+    span = 2 * s["n_int"] / s["f_target"]
+    lead = s["static_error"] + TEN_PHASE_STEP
+    judged = TEN_CYCLES * T_REF + T_REF / 2 + 1e-9
+    arm = TEN_RELEASE + vco_point.ENGAGE_EDGE + TEN_START_DELAY + TEN_START_WINDOW + T_REF / 2 - span
+    trim_from = TEN_ENGAGE + vco_point.ENGAGE_EDGE + TEN_READ_DELAY
+    crossing = "v(xtop.outp)=v(xtop.outn)"
+    return [
+        f"stop when time > {TEN_TRIM_AT:.4e}",
+        f"tran 1p {TEN_LIMIT:.4e} 0 {s['max_step']:.4e}",
+        "delete all",
+        f"meas tran trim_first when {crossing} rise=1 td={trim_from:.4e}",
+        f"meas tran trim_last when {crossing} rise={TEN_TRIM_CYCLES + 1} td={trim_from:.4e}",
+        f"let trim_ppm = ({TEN_TRIM_CYCLES} / (trim_last - trim_first) / {s['f_target']:.9e} - 1) * 1e6",
+        f"let trim_v = {s['v_lock']:.6f} - trim_ppm * {1e-6 * s['f_target'] / s['kvco']:.6e}",
+        "echo ten: trimmed ppm $&trim_ppm vtune $&trim_v",
+        "alter @vfilterhold[dc] = $&trim_v",
+        f"stop when v(fb_clk) < {0.3 * vdd:.3f} when time > {arm:.4e}",
+        "resume",
         "delete all",
         f"stop when v(fb_clk) > {0.7 * vdd:.3f}",
         "resume",
-        "let beyond = time[length(time) - 1] + 1e-9",
         "delete all",
-        "stop when time > $&beyond",
+        "let fb_edge = time[length(time) - 1]",
+        f"let judged_fb = fb_edge + {span:.6e}",
+        f"let switch_at = judged_fb - {T_REF / 2:.6e}",
+        f"let first_ref = judged_fb - {lead:.6e}",
+        "let enable_at = judged_fb - 1.5e-9",
+        f"let finish = first_ref + {judged:.6e}",
+        f"alter @vrefsrc[pulse] = [ 0 {vdd} $&first_ref 50p 50p {T_REF / 2 - 50e-12:.4e} {T_REF:.4e} ]",
+        f"alter @vsel[pulse] = [ 0 {vdd} $&switch_at 50p 50p 1 2 ]",
+        f"alter @vpump_en[pulse] = [ 0 {vdd} $&switch_at 100p 100p 1 2 ]",
+        f"alter @venable[pulse] = [ 0 {vdd} $&enable_at 100p 100p 1 2 ]",
+        "echo ten: placed fb_edge $&fb_edge switch_at $&switch_at first_ref $&first_ref finish $&finish",
+        "stop when time > $&finish",
         "resume",
     ]
 
 
-def muxed_ref(vdd, edges=(), switch_at=None, stop=None):
-    """Reference that follows fb_clk through a kit buffer, then switches to a 50 ohm source.
-
-    Both passes carry the same cells and sources, so their operating points
-    and their first divider periods agree. The MMD's state at the operating
-    point is arbitrary, and with a follower in the first pass only, the two
-    passes' first fb edges came 4 ns apart at tt.
-    """
-    lines = [
-        "* reference following fb_clk, then from a 50 ohm source",
-        "xfollow follow fb_clk vdd 0 sg13g2_buf_4",
-    ]
-    if switch_at is None:
-        lines += ["vrefsrc refsrc 0 0", "rrefsrc refsrc periodic 50", "vsel selsrc 0 0"]
-    else:
-        lines += replay_ref(vdd, edges, stop, node="periodic")[1:]
-        lines.append(f"vsel selsrc 0 pwl(0 0 {switch_at:.5e} 0 {switch_at + 50e-12:.5e} {vdd})")
-    lines += ["rsel selsrc sel 1k", "xrefmux ref_clk follow periodic sel vdd 0 sg13g2_mux2_1"]
-    return lines
+TEN_VECTORS = ["v(xtop.ref)", "v(fb_clk)", "v(xtop.outp)", "v(xtop.outn)", "i(v.xtop.vprobe)", "i(vsup)",
+               "v(clk_out)", "v(xtop.vtune)", "v(xtop.p4_b)", "v(xtop.p3_b)", "v(xtop.p2_b)", "v(xtop.p1_b)",
+               "v(xtop.p0_b)", "v(early)", "v(late)", "v(amp_ok)", "v(xtop.vboost)", "v(xtop.vgate)",
+               "v(xtop.pump_en_b)"]
 
 
-def replay_ref(vdd, edges, stop, node="ref_clk"):
-    """Reference from a 50 ohm source with 50 ps edges at the given rising times."""
-    points = [(0.0, 0.0)]
-    for rise in edges:
-        fall = rise + T_REF / 2
-        points += [(rise, 0.0), (rise + 50e-12, vdd), (fall, vdd), (fall + 50e-12, 0.0)]
-    if points[-1][0] < stop:
-        points.append((stop, 0.0))
-    text = " ".join(f"{t:.5e} {v:.4g}" for t, v in points)
-    return ["* reference from a 50 ohm source", f"vrefsrc refsrc 0 pwl({text})", f"rrefsrc refsrc {node} 50"]
+def placed_times(text):
+    """Times that the control script placed, from its echo line in the log."""
+    found = re.findall(r"^ten: placed (.*)$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} placement lines, expected 1")
+    fields = found[0].split()
+    if len(fields) != 8 or fields[0::2] != ["fb_edge", "switch_at", "first_ref", "finish"]:
+        raise MeasureError(f"garbled placement line: {found[0]}")
+    try:
+        values = [float(x) for x in fields[1::2]]
+    except ValueError:
+        raise MeasureError(f"garbled placement line: {found[0]}") from None
+    times = dict(zip(fields[0::2], values))
+    if not all(np.isfinite(v) and v > 0 for v in values) or not (
+            times["fb_edge"] < times["switch_at"] < times["first_ref"] < times["finish"]):
+        raise MeasureError(f"placement times out of order: {found[0]}")
+    return times
+
+
+def trimmed_level(text):
+    """Frequency error before the trim (ppm) and the trimmed filter level (V), from the log."""
+    found = re.findall(r"^ten: trimmed ppm (\S+) vtune (\S+)\s*$", text, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} trim lines, expected 1")
+    try:
+        ppm, vtune = (float(x) for x in found[0])
+    except ValueError:
+        raise MeasureError(f"garbled trim line: {' '.join(found[0])}") from None
+    if not (np.isfinite(ppm) and np.isfinite(vtune) and 0 < vtune < 2):
+        raise MeasureError(f"trim values out of range: {' '.join(found[0])}")
+    return {"ppm": ppm, "vtune": vtune}
 
 
 def crossings_15_16(ratios):
@@ -583,70 +682,70 @@ def choose_seed(n_int, frac_top, cycles):
     raise MeasureError("no seed crosses 15/16 both ways")
 
 
-def ten_cycle_run(corner, band, classc, v_lock, n_int, frac_top, static_error):
-    log(f"ten-cycle run: band {band}, ladder code {classc}, vtune {v_lock:.4f} V")
+def ten_cycle_run(corner, band, classc, v_lock, kvco, n_int, frac_top, static_error):
+    log(f"ten-cycle run: band {band}, ladder code {classc}, vtune {v_lock:.4f} V, Kvco {kvco / 1e6:.1f} MHz/V")
     seed_top, sequence = choose_seed(n_int, frac_top, 8)
     log(f"ten-cycle run: seed {seed_top << 9} gives ratios {' '.join(map(str, sequence))}")
     library = build_cosim(corner, "mash_cosim", "mash_ten", {})
+    nodesets, vbuf = ladder_op(corner, classc)
     settings = {"band": band, "classc": classc, "v_lock": v_lock, "n_int": n_int, "frac_top": frac_top,
-                "seed_top": seed_top, "library": library, "nodesets": ladder_op(corner, classc)}
+                "seed_top": seed_top, "library": library, "nodesets": nodesets, "vbuf": vbuf,
+                "core_nets": vco_point.core_nets(Path(corner.netlist).read_text()),
+                "f_target": 2 * mash_cosim_n(n_int, frac_top) * F_REF, "static_error": static_error,
+                "kvco": kvco}
 
-    # Try the looser truncation error first, and fall back if a pass stops
+    # Try the looser truncation error first, and fall back if the run stops
     problems = []
-    for trtol in TEN_TRTOLS:
-        settings["trtol"] = trtol
+    for trtol, max_step in TEN_TRIES:
+        settings["trtol"], settings["max_step"] = trtol, max_step
         try:
-            return ten_passes(corner, settings, static_error)
+            return ten_pass(corner, settings)
         except MeasureError as problem:
-            problems.append(f"trtol {trtol}: {problem}")
-            log(f"ten-cycle run: failed at trtol {trtol}: {problem}")
+            problems.append(f"trtol {trtol}, {max_step * 1e12:.0f} ps: {problem}")
+            log(f"ten-cycle run: failed at trtol {trtol} and {max_step * 1e12:.0f} ps: {problem}")
     raise MeasureError("; ".join(problems))
 
 
-def ten_passes(corner, settings, static_error):
-    """First pass to find the divider's edges, then the judged run, at one trtol."""
-    # Find the divider's edges with a reference that follows it
-    settings["enable_at"] = 1.0
-    settings["first_pass"] = True
-    deck = corner.workdir / "ten_first.sp"
-    deck.write_text(ten_deck(corner, "ten_first", muxed_ref(corner.vdd), TEN_FIRST_STOP, settings,
-                             ["v(ref_clk)", "v(xtop.ref)", "v(fb_clk)"]))
-    started = time.monotonic()
-    text = lib.run_ngspice(str(deck), str(corner.workdir), breakpoints=FIRST_PASS_BREAKPOINTS)
-    if "ten: ten_first done" not in text:
-        raise MeasureError("first pass did not finish")
-    log(f"ten-cycle run: first pass took {time.monotonic() - started:.0f} s at trtol {settings['trtol']}")
-    first = lib.read_wrdata(str(corner.workdir / "ten_first.txt"), ["ref_clk", "ref", "fb"])
-    half = corner.vdd / 2
-    fb_first = lib.edge_times(first["time"], first["fb"], half)
-    pin_edges = lib.edge_times(first["time"], first["ref_clk"], half)
-    inner_edges = lib.edge_times(first["time"], first["ref"], half)
-    later = fb_first[fb_first > TEN_SETTLE]
-    if later.size == 0 or pin_edges.size == 0 or inner_edges.size != pin_edges.size:
-        raise MeasureError("first pass gave no usable fb or ref edges")
-    start = later[0]
-    buffer_delay = float(np.median(inner_edges - pin_edges))
-
-    # Switch to the periodic reference half a period before, with its phase stepped
-    first_ref = start - static_error - TEN_PHASE_STEP - buffer_delay
-    periodic = first_ref + T_REF * np.arange(TEN_CYCLES + 1)
-    stop = periodic[-1] + T_REF / 2 + 1e-9
-    settings["enable_at"] = start - 1.5e-9
-    settings["first_pass"] = False
+def ten_pass(corner, settings):
+    """Run the ten-cycle deck once and measure it."""
     deck = corner.workdir / "ten.sp"
-    deck.write_text(ten_deck(corner, "ten", muxed_ref(corner.vdd, periodic, start - T_REF / 2, stop),
-                             stop, settings, TEN_VECTORS))
-    log(f"ten-cycle run: judged cycles from {first_ref * 1e9:.3f} ns, ref buffer {buffer_delay * 1e12:.0f} ps")
+    deck.write_text(ten_deck(corner, settings))
+    (corner.workdir / "ten.txt").unlink(missing_ok=True)
     started = time.monotonic()
-    text = lib.run_ngspice(str(deck), str(corner.workdir))
+    text = lib.run_ngspice(str(deck), str(corner.workdir), breakpoints=TEN_BREAKPOINTS)
     if "ten: ten done" not in text:
         raise MeasureError("ten-cycle transient did not finish")
-    log(f"ten-cycle run: {time.monotonic() - started:.0f} s of ngspice")
+    log(f"ten-cycle run: {time.monotonic() - started:.0f} s of ngspice at trtol {settings['trtol']}")
+    trim = trimmed_level(text)
+    log(f"ten-cycle run: {trim['ppm']:.0f} ppm from the target after the engage, filter held at "
+        f"{trim['vtune']:.5f} V instead of {settings['v_lock']:.5f} V")
+    if abs(trim["vtune"] - settings["v_lock"]) > TEN_TRIM_LIMIT:
+        raise MeasureError(f"the trim moved the filter by more than {TEN_TRIM_LIMIT * 1e3:.0f} mV")
+    placed = placed_times(text)
+    log("ten-cycle run: fb edge at {fb_edge:.4e} s, pump enabled at {switch_at:.4e} s, first ref at "
+        "{first_ref:.4e} s".format(**placed))
     table = lib.read_wrdata(str(corner.workdir / "ten.txt"), TEN_SAVED)
-    if table["time"][-1] < 0.999 * stop:
+    if table["time"][-1] < placed["finish"] - 1e-12:
         raise MeasureError(f"ten-cycle run stopped at {table['time'][-1] * 1e9:.2f} ns")
-    target = 2 * mash_cosim_n(settings["n_int"], settings["frac_top"]) * F_REF
-    return ten_measure(table, corner.vdd, first_ref + buffer_delay, target)
+    enabled = lib.edge_times(table["time"], table["pump_en"], corner.vdd / 2)
+    if enabled.size != 1:
+        raise MeasureError(f"pump enable rose {enabled.size} times, expected once")
+    result = ten_measure(table, corner.vdd, placed["first_ref"], settings["f_target"])
+    result["start_ppm"] = start_ppm(table, enabled[0], settings["f_target"])
+    result["enabled_s"] = float(enabled[0])
+    return result
+
+
+def start_ppm(table, enabled, target):
+    """VCO frequency over the TEN_START_WINDOW before the pump is enabled, in ppm of target (signed)."""
+    t = table["time"]
+    window = (enabled - TEN_START_WINDOW, enabled)
+    opens = TEN_RELEASE + vco_point.ENGAGE_EDGE + TEN_START_DELAY
+    if window[0] < opens - 1e-12:
+        raise MeasureError(f"the start window opens at {window[0] * 1e9:.2f} ns, before the loop filter "
+                           f"has been free for {TEN_START_DELAY * 1e9:.0f} ns ({opens * 1e9:.2f} ns)")
+    vco = lib.edge_times(t, table["outp"] - table["outn"], 0.0)
+    return lib.window_frequency_ppm(vco, *window, target)
 
 
 def rail_offset_mv(vboost, vdd):
@@ -776,7 +875,7 @@ def plot_settling(folder, output):
 # Bench
 
 FIGURES = ["settle_ppm", "count_errors", "wrong_sign_cycles", "step_error_pct", "settle_error_pct",
-           "power_mw", "duty_pct"]
+           "power_mw", "duty_pct", "ten_start_ppm"]
 
 
 def loop_work(corner, nominal, details):
@@ -824,9 +923,13 @@ def loop_work(corner, nominal, details):
         frac_top = n_frac >> 9
         n_ten = mash_cosim_n(n_int, frac_top)
         v_ten = curves[band].vtune_at(2 * n_ten * F_REF)
-        ten = ten_cycle_run(corner, band, classc, v_ten, n_int, frac_top, static_blocks)
+        ten = ten_cycle_run(corner, band, classc, v_ten, float(curves[band].kvco(v_ten)), n_int, frac_top,
+                            static_blocks)
         for name in ("count_errors", "power_mw", "duty_pct", "vboost_offset_mv"):
             results[name] = ten[name]
+        results["ten_start_ppm"] = abs(ten["start_ppm"])
+        log(f"ten-cycle run: {ten['start_ppm']:.1f} ppm from the target over the "
+            f"{TEN_START_WINDOW * 1e9:.0f} ns before the pump was enabled at {ten['enabled_s'] * 1e9:.2f} ns")
         log("ten-cycle run: counts " + " ".join(map(str, ten["counts"])) + ", commanded "
             + " ".join(str(2 * r) for r in ten["commanded"]))
         log("ten-cycle run: phase error (ps) " + " ".join(f"{e * 1e12:.0f}" for e in ten["phase_error_s"]))

@@ -245,6 +245,29 @@ def settle_ppm(fb_edges, ratios, target_hz, windows):
     return worst
 
 
+def window_frequency_ppm(vco_edges, start, stop, target_hz):
+    """Mean frequency over [start, stop] in ppm of target, signed.
+
+    The cycle count at each end is interpolated between the rising edges
+    that bracket it, and at least two whole cycles must lie inside.
+    """
+    vco_edges = np.asarray(vco_edges, dtype=float)
+    if vco_edges.ndim != 1 or vco_edges.size < 2 or not np.all(np.isfinite(vco_edges)):
+        raise MeasureError("too few or non-finite VCO edges")
+    if np.any(np.diff(vco_edges) <= 0):
+        raise MeasureError("VCO edges do not rise")
+    if not (np.isfinite(start) and np.isfinite(stop) and stop > start):
+        raise MeasureError("the window is empty")
+    if start < vco_edges[0] or stop > vco_edges[-1]:
+        raise MeasureError("the window runs past the VCO edges")
+    if np.count_nonzero((vco_edges >= start) & (vco_edges <= stop)) < 3:
+        raise MeasureError("fewer than two whole VCO cycles in the window")
+    if not target_hz > 0:
+        raise MeasureError("target frequency must be positive")
+    cycles = np.interp([start, stop], vco_edges, np.arange(vco_edges.size))
+    return ((cycles[1] - cycles[0]) / (stop - start) / target_hz - 1) * 1e6
+
+
 # Supply power and duty
 
 def mean_power(t, current, vdd, start, stop):

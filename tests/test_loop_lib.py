@@ -268,3 +268,44 @@ def test_check_log_breakpoints():
         lib.check_log("tran simulation interrupted\n", "x.log", breakpoints=1)
     with pytest.raises(lib.MeasureError):
         lib.check_log(stopped + "doAnalyses: TRAN:  Timestep too small\n", "x.log", breakpoints=2)
+
+
+# Start frequency over a window
+
+def test_window_frequency_known_offset():
+    target = 3.3e9
+    for offset_ppm in (40.0, -40.0, 3000.0):
+        f = target * (1 + offset_ppm * 1e-6)
+        edges = (np.arange(200) + 0.37) / f
+        assert lib.window_frequency_ppm(edges, 20e-9, 22e-9, target) == pytest.approx(offset_ppm, abs=0.01)
+
+
+def test_window_frequency_catches_factor_two_and_sign():
+    target = 3.3e9
+    edges = np.arange(200) / (2 * target)
+    assert lib.window_frequency_ppm(edges, 20e-9, 22e-9, target) == pytest.approx(1e6, rel=1e-6)
+    slow = np.arange(200) / (target * (1 - 100e-6))
+    assert lib.window_frequency_ppm(slow, 20e-9, 22e-9, target) == pytest.approx(-100, abs=0.01)
+
+
+def test_window_frequency_reads_only_its_window():
+    target = 3.3e9
+    early = np.arange(80) / (target * 1.01)
+    late = early[-1] + np.arange(1, 120) / target
+    edges = np.concatenate((early, late))
+    assert lib.window_frequency_ppm(edges, late[10], late[10] + 2e-9, target) == pytest.approx(0, abs=0.01)
+    assert lib.window_frequency_ppm(edges, early[10], early[10] + 2e-9, target) == pytest.approx(1e4, rel=1e-6)
+
+
+@pytest.mark.parametrize("edges, start, stop, target", [
+    ([], 1e-9, 3e-9, 3.3e9),
+    (np.arange(50) / 3.3e9, 1e-9, 30e-9, 3.3e9),
+    (np.arange(50) / 3.3e9, 3e-9, 1e-9, 3.3e9),
+    (np.arange(50) / 3.3e9, 1e-9, 1.5e-9, 3.3e9),
+    (np.arange(50) / 3.3e9, 1e-9, 3e-9, 0.0),
+    (np.r_[np.arange(50) / 3.3e9, np.nan], 1e-9, 3e-9, 3.3e9),
+    (np.arange(50)[::-1] / 3.3e9, 1e-9, 3e-9, 3.3e9),
+])
+def test_window_frequency_bad_input_fails(edges, start, stop, target):
+    with pytest.raises(lib.MeasureError):
+        lib.window_frequency_ppm(edges, start, stop, target)

@@ -66,5 +66,6 @@ def test_op_deck_sets_the_code_bits():
 
     deck = loop.ladder_op_deck(Setup(), 9)
     assert "vladder3 ladder3_src 0 1.2" in deck and "vladder2 ladder2_src 0 0.0" in deck
-    assert "vladder0 ladder0_src 0 1.2" in deck and "vbypass bypass_src 0 0.0" in deck
+    assert "vladder0 ladder0_src 0 1.2" in deck and "vbypass bypass_src 0 1.2" in deck
+    assert "vbypass bypass_src 0 0.0" in loop.ladder_op_deck(Setup(), 9, bypass=0)
     assert "set num_threads=1" in deck

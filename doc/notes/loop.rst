@@ -109,3 +109,20 @@ The maximum step is not what limits the run, because ngspice's truncation error 
 With the logic's clock-tree load on fb_clk, the first bench run at tt failed in its judged pass: the first pass had fb_clk edges at 5.1 and 12.95 ns, and the judged pass at 0.87 and 19.0 ns, so the stepped reference met no fb edge. The MMD's state at the operating point is arbitrary, and the two passes differed in their reference (a follower buffer in the first, a replayed source in the second) and so in their operating points. Both passes now carry the same follower, the same 50 ohm source and a kit mux between them, and the judged pass switches the mux to the stepped source half a reference period before the judged edges. The settling run at ss with the preset released after the ratio reached the divider still held 150 to 200 ppm from 1.4 to 4 µs. The phase error at the release is arbitrary, its acquisition pulls the filter's zero node down by about 25 mV, and the R1 C1 tail then decays until about 4.3 µs, so the run keeps its 6 µs.
 
 The loop bench fits the model only for the lock point of N. It measures the presets that the band search's walk needs, as the model bench does, but tuning curves only in the bands that can hold N, with the points around its lock point. At tt (``signoff sim``) this took 10 VCO points in 322 CPU-seconds and 142 s of wall time before the agreement runs, against 18 points and 276 s in a run a few minutes earlier, partly beside another bench, when the curves covered every band the search can choose, and gave the same lock point (band 2, 0.5568 V), Kvco (272.8 MHz/V) and pump fit. The bandwidth that the loop bench logs is then judged at N alone. In the CI runs on 9c5a105 and e744af6 the bench took 33.7 to 39.4 and 37.4 to 43.9 CPU-minutes a corner.
+
+Ten-cycle run in one pass, started in lock
+------------------------------------------
+
+Design review R38 found the ten-cycle run's start 3000 to 4500 ppm from the target and drifting. The CI run on f64eefb read 3015 ppm in the first judged cycle and 4517 ppm in the tenth at tt, so step_error_pct (23.7%) missed its 20%. The run now settles the core in the same transient as the judged cycles, with the pump off, and judges the start before the pump is enabled. The first pass, which only found the divider's edges, is gone.
+
+The core settles as a VCO point of the ``vco`` bench does, because the lock point comes from those points. Until 22 ns the gate servo and the string hold of the points act on the core (``xtop.xcore``), and ``vbuf`` is held at the gate bias's own operating-point level, which the bench now takes from the cell's operating point with the filter bypassed. The gate filter stays bypassed until 30 ns. The loop filter is held from an ideal source at the lock point of the tuning curve, ``vctrl`` and the zero node through 10 ohm and vtune through 100 ohm. The source supplies the charge that the varactors draw as the swing grows, which moved vtune by 25 mV in the old start. At 6.6 GHz the vtune node's own capacitance (about 5 ohm) still sets its ripple.
+
+The transistor loop does not run at the VCO point's frequency at the same vtune. In a scratch copy of the deck at tt (band 2, class-C code 10, vtune held at 0.5727 V) it ran 250 to 400 ppm fast after the engage, and vgate crept up by about 0.1 mV every 2 ns as the tank's rectified current charged the engaged filter. The control script therefore trims the start from the run itself. It stops at 36.5 ns, counts 12 VCO cycles from the read delay after the engage with ``meas``, moves the held level by the error over the tuning curve's Kvco, and logs both. The hold is released 2 ns later. The script then stops at the first rising fb_clk that leaves the start window at least 1 ns after the release. From that edge it places the pump enable and the switch to the periodic reference half a reference period before the next fb edge, the modulator's enable 1.5 ns before it, and the first stepped reference edge the static error plus 1 ns ahead of it, with ``alter`` on pulse sources while the transient is paused. Until the switch the reference follows fb_clk through a kit buffer, as before. The bench refuses a trim of more than 20 mV, a missing or garbled trim or placement line in the log, and a start window that opens too early. The run takes a 6 ps maximum step at trtol 7, about 50 steps a VCO cycle. If it stops, it is repeated at trtol 3 and 3 ps, because the old first pass once stopped on a collapsed step at vtune with 6 ps.
+
+ten_start_ppm is the VCO's mean frequency over the 2 ns before the pump is enabled, from the cycle count interpolated between the tank's rising zero crossings, against 2 N f_ref of the modulator's word. Both the lock point and the trim come from the corner's own runs, so an offset between the VCO points and the whole loop at ss or ff is trimmed the same way. What remains is the creep of vgate between the trim and the start window (their centres lie 7 to 15 ns apart, depending on the divider's phase) and the wander of a 2 ns count, about 30 ppm either way at tt. ss and ff were not run.
+
+A variant that trimmed from the 4 ns before the chosen fb edge and held the filter until the pump was enabled (vtune through 30 ohm) was tried once in a scratch copy at tt. It measured 506 ppm before the trim and still 144 ppm in the start window, 2 ns after the trim, because the frequency took several nanoseconds to follow the new level. It was dropped.
+
+With these changes ``signoff sim signoff/jiafrac.toml loop --corner tt`` (schematic, band 2, class-C code 10) trimmed 378 ppm (4.9 mV) and read ten_start_ppm 12.9 and step_error_pct 4.71. count_errors stayed 0, wrong_sign_cycles 0 (10 cycles judged), power_mw 7.516 against 7.455 and duty_pct 49.53. The phase error fell from 2476 ps by about 125 ps a cycle, and the frequency rose from 102 to 1625 ppm over the ten cycles. The ten-cycle run took 753 s of ngspice in one pass (38,259 time points at 6 ps), against 389 s and 1446 s for the two passes in the CI run on f64eefb (41,159 time points at 3 ps). The settling run, whose deck did not change, took the same 221,016 time points in 761 s against 1903 s in CI. These are the bench's wall times of each ngspice process, and the CI machine was loaded. The whole bench took 29.2 CPU-minutes and 16.2 minutes of wall time, against 38.0 and 37.4 in CI, and an earlier run of the same deck gave the same figures in 27.4 CPU-minutes. Counted in time points, which do not depend on the load, the one-pass ten-cycle run is only 7% shorter than the two passes, because the core's settling and the trim take the 48 ns before the pump is enabled, so part of the saving in CPU-minutes may be the lighter load.
+
+The settling run was not changed. Copies of its first microsecond at tt took 27,779 time points and 124 CPU-seconds at the 250 ps maximum step, and 26,764 points and 124 s at 2 ns. A tstep of 1 ns in place of 100 ps, or 100 ps edges in place of 1 ps on the behavioural divider's ratio bridge, gave 27,814 and 27,829 points. In the last 0.5 µs of the 250 ps copy a reference cycle took about 170 points, of which only 15 were steps at the maximum. The rest sit at the reference, fb and pump edges, where ngspice restarts its step after every breakpoint and XSPICE event, so a longer maximum step saves nothing.
