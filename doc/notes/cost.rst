@@ -202,4 +202,6 @@ These cuts simulate less and judge the same points. Each was run with ``signoff 
 - Hold points. A hold point away from the start-up code ends through an ngspice ``stop when`` once amp_ok is low at a sample inside its first window. Such a sample already loses that window, so the point's verdict is the one the whole run gives, and its later windows count as not run. At tt the eight failing drift points took 96 CPU-seconds instead of 238, and the start-up bench's failing walk point 10 instead of 32. ``vco_drift`` and ``vco_startup`` printed every figure of the runs before unchanged, and every held point's wave was the same file. Each hold bench also solves the ladder at a code the first time a hold needs it, which replaces the two benches' own workarounds.
 - ``vco_noise``. Its reference and kicked runs take the ladder's equivalent and the quiet output stage of the class-C code, as the tuning points do, while its bias-noise and sense runs keep the whole ``gate_bias``. At tt it took 107 and 122 CPU-seconds in two runs against 257 in the .ci/run on f64eefb. pn_1mhz_dbc stayed at -111.87 dBc/Hz, and core_mw read 2.934 mW against 2.935 (VCO noise notes).
 
+- ``loop``. The ten-cycle run starts in lock in one pass at a 6 ps step limit instead of two passes at 3 ps (loop notes, section Ten-cycle run in one pass). It took 38,259 time points against 41,159 for the two passes, and 753 s of ngspice at tt against 1835 s in the .ci/run on f64eefb, so most of that fall is load. The 48 ns of settling and trim before the pump is enabled take back most of what the first pass cost. The settling run was not changed: a reference cycle takes about 170 time points, only 15 of them at the maximum step, and the rest sit at the reference, fb and pump edges, so neither a 2 ns maximum step, a 1 ns tstep nor slower edges on the divider's ratio bridge saved time in copies of its first microsecond. At tt the bench took 27.4 and 29.2 CPU-minutes in two runs against 38.0.
+
 Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), and the class-C tuning points of ``vco``, which every row reads. A 25 ps step on the rail run would halve it again but moves its level by 0.12 mV, so it is not taken.
