@@ -87,3 +87,5 @@ This part cuts the benches' runs without changing what they judge (cost notes, s
 - A stop condition that moved every held point. Cause: ngspice adds a time-step break at the value of the first ``when`` clause of a stop when that clause is on time, so with the time clauses first every held point took other steps and a frequency moved in its fifth digit. Fix: the amp_ok clause comes first, and a test compares the time steps of a run with and without the stop.
 - A window bound one rounding off. Cause: a window that opens at 40 ns less 10 ns is 3.0000000000000004e-08 s, so with the bound printed at 30 ns ngspice stopped on a sample that the judging leaves out, and the new check failed the bench. Fix: the deck's time bounds lie 1 fs inside the window and its amp_ok threshold 1 mV below vdd/2.
 - Two sources of one name. Cause: the ladder's equivalent writes its own ladder-bit sources, named as the noise deck's own. Fix: the noise deck on the equivalent leaves its own out, and a test checks that no element name appears twice.
+- A lock point from the VCO points alone. Cause: at tt the whole loop ran about 380 ppm faster than the VCO point at the same vtune and gate settling, so a ten-cycle run started at the points' lock point could not start within 50 ppm. Fix: the run counts its own VCO cycles after the engage and trims the held filter level by the error over Kvco, refusing a trim above 20 mV.
+- A trim too close to the start window. Cause: a trim taken from the 4 ns before the chosen fb edge, with the filter held until the pump was enabled, still read 144 ppm 2 ns later, because the frequency takes several nanoseconds to follow the new level. Fix: the trim is taken about 10 ns ahead and the filter released 2 ns after it, which read 13 to 28 ppm at tt.
