@@ -536,9 +536,12 @@ def settle_lines(s):
     aids = [line.replace("v(vgate)", "v(xtop.vgate)") for line in vco_point.aid_lines(s["core_nets"], "xtop.xcore")]
     return [
         "* vbuf held at the ladder's own level while the core settles",
+        "* The hold closes one edge after the operating point. Held there, the",
+        "* unity-gain buffer loses its feedback, and at ff the operating point then",
+        "* failed in gmin and source stepping. Its free level is the held one.",
         f"vhold hold 0 {s['vbuf']:.9g}",
         f"shold hold {LADDER_INSTANCE}.{vco_point.LINK_NET} holdctl 0 swhold",
-        f"vholdctl holdctl 0 pwl(0 1 {hold_end:.6e} 1 {hold_end + edge:.6e} 0)",
+        f"vholdctl holdctl 0 pwl(0 0 {edge:.6e} 1 {hold_end:.6e} 1 {hold_end + edge:.6e} 0)",
         ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
         "",
         *aids,

@@ -200,12 +200,22 @@ def test_holds_end_before_the_engage():
     lines = loop.settle_lines(settings)
     assert any(line.startswith("shold hold xtop.xladder.vbuf") for line in lines)
     assert "sholdtune filterhold xtop.vtune filterctl 0 swtune" in lines
-    ends = {line.split()[0]: float(line.split("pwl(")[1].split()[-2]) for line in lines if " pwl(0 1 " in line}
+    ends = {line.split()[0]: float(line.split("pwl(")[1].split()[-2]) for line in lines if " pwl(0 " in line}
     assert max(ends["vholdctl"], ends["vaidctl"]) <= loop.TEN_ENGAGE
+    assert ends["vholdctl"] > loop.vco_point.ENGAGE_EDGE
     assert ends["vfilterctl"] == pytest.approx(loop.TEN_RELEASE + loop.vco_point.ENGAGE_EDGE)
     assert loop.TEN_ENGAGE < loop.TEN_TRIM_AT < loop.TEN_RELEASE
     assert all("v(vgate)" not in line for line in lines)
     assert any("v(xtop.vgate)" in line for line in lines)
+
+
+def test_vbuf_hold_is_open_at_the_operating_point():
+    settings = {"classc": 9, "vbuf": 0.8, "v_lock": 0.55,
+                "core_nets": set(loop.vco_point.AID_GATES + loop.vco_point.AID_STRING)}
+    control = next(line for line in loop.settle_lines(settings) if line.startswith("vholdctl "))
+    levels = control.split("pwl(")[1].rstrip(")").split()
+    assert float(levels[0]) == 0 and float(levels[1]) == 0
+    assert float(levels[3]) == 1
 
 
 def test_stopped_run_is_repeated_at_tighter_settings(monkeypatch, tmp_path):
