@@ -89,3 +89,5 @@ This part cuts the benches' runs without changing what they judge (cost notes, s
 - Two sources of one name. Cause: the ladder's equivalent writes its own ladder-bit sources, named as the noise deck's own. Fix: the noise deck on the equivalent leaves its own out, and a test checks that no element name appears twice.
 - A lock point from the VCO points alone. Cause: at tt the whole loop ran about 380 ppm faster than the VCO point at the same vtune and gate settling, so a ten-cycle run started at the points' lock point could not start within 50 ppm. Fix: the run counts its own VCO cycles after the engage and trims the held filter level by the error over Kvco, refusing a trim above 20 mV.
 - A trim too close to the start window. Cause: a trim taken from the 4 ns before the chosen fb edge, with the filter held until the pump was enabled, still read 144 ppm 2 ns later, because the frequency takes several nanoseconds to follow the new level. Fix: the trim is taken about 10 ns ahead and the filter released 2 ns after it, which read 13 to 28 ppm at tt.
+- Operating point of the ten-cycle run at ff. Cause: the first build held ``vbuf`` at the ladder's own level from time zero through a 10 ohm switch, which opens the unity-gain buffer's feedback, and at ff the operating point then failed in gmin and source stepping in the .ci/run on 464d45f (tt and ss ran). Fix: the hold closes one edge after the operating point, where the buffer's free level is the held one to about 1 µV (a run of the ff deck by hand converged). The start read 31.7 ppm at tt after the change against 12.9 before.
+- Ten-cycle start at its limit at ff. Cause: after one trim of 549 ppm the start window read 50.02 ppm against 50 (.ci/run on 11d02b4), from vgate's creep after the trim and the count's wander. Not fixed: ten_start_ppm stays in ``signoff/pending`` with this first attempt.

@@ -205,3 +205,51 @@ These cuts simulate less and judge the same points. Each was run with ``signoff 
 - ``loop``. The ten-cycle run starts in lock in one pass at a 6 ps step limit instead of two passes at 3 ps (loop notes, section Ten-cycle run in one pass). It took 38,259 time points against 41,159 for the two passes, and 753 s of ngspice at tt against 1835 s in the .ci/run on f64eefb, so most of that fall is load. The 48 ns of settling and trim before the pump is enabled take back most of what the first pass cost. The settling run was not changed: a reference cycle takes about 170 time points, only 15 of them at the maximum step, and the rest sit at the reference, fb and pump edges, so neither a 2 ns maximum step, a 1 ns tstep nor slower edges on the divider's ratio bridge saved time in copies of its first microsecond. At tt the bench took 27.4 and 29.2 CPU-minutes in two runs against 38.0.
 
 Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), and the class-C tuning points of ``vco``, which every row reads. A 25 ps step on the rail run would halve it again but moves its level by 0.12 mV, so it is not taken.
+
+The .ci/run on 11d02b4, with these cuts and nothing else on the machine, took 2524 s. Its signoff run took 41.6 minutes and its 33 timed runs 301.0 CPU-minutes, now with the logic, the flow and the fault's rerun, which printed no time before. On 2 cores that is about 155 minutes of wall time, an estimate from the CPU-minutes and not a run. The loop bench is now over a third of the whole, and its two transistor runs set the wall time.
+
+.. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on 11d02b4
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+     - Wall minutes
+     - Plan's budget a corner
+   * - ``vco``
+     - 12.4, 11.4, 12.7
+     - 9.4, 8.4, 9.3
+     - 6
+   * - ``vco_noise``
+     - 1.8, 1.9, 1.9
+     - 2.2, 2.5, 4.6
+     - 3
+   * - ``vco_startup``
+     - 7.8, 8.7, 8.3
+     - 11.4, 10.3, 10.2
+     - 5
+   * - ``vco_drift``
+     - 20.6, 22.3, 17.8
+     - 13.6, 9.8, 8.1
+     - 8
+   * - ``divider``
+     - 5.7, 5.6, 5.3
+     - 5.7, 5.6, 4.9
+     - 2
+   * - ``pfd_cp``
+     - 2.5, 2.4, 4.2 (1.7 to 2.5 a mismatch sample)
+     - 4.3, 3.5, 7.2
+     - 2 (1 a sample)
+   * - ``model``
+     - 8.9, 8.1, 8.7
+     - 10.2, 9.3, 10.9
+     - 4
+   * - ``loop``
+     - 34.1, 31.9, 33.6
+     - 37.2, 34.4, 37.3
+     - 22
+   * - ``flow`` and ``logic`` (no corner), the fault's rerun
+     - 10.5 and 0.3, 0.2
+     - 10.7 and 0.7, 0.2
+     -
+
+The loop bench's ten-cycle run took 1615 to 1827 s and its settling run 1716 to 1857 s of ngspice in that run, against 753 and 761 s in ``signoff sim`` at tt beside fewer runs, so both lose about half their speed to the load of the other runs. The next cuts are the settling run's events a reference cycle, the ten-cycle run's 48 ns of settling before the pump, the class-C tuning points of ``vco``, which run the 30 ns settle that the model's points no longer need, and the held points of ``vco_drift``.

@@ -288,6 +288,6 @@ Each point of a whole run engages its filter 2 ns after the settle aids end, at 
      - 17.4 (21.5)
      - 9.1 (4.2)
 
-Every part of lock_time_us is unchanged. The bandwidth figures move by up to 0.6% because the three points nearest to an extreme's lock point now lie elsewhere: at 3.21 GHz in band 5, Kvco reads 204.6 MHz/V against 205.8 MHz/V. A replay of the ss and ff runs of the same CI run, with a spline through their recorded points standing in for the VCO, gave 20 points instead of 24 at ss and 25 instead of 32 at ff. The bandwidths moved by at most 1.4% (bw_max_mhz 1.296 to 1.278 at ss), and the acquisition by -0.08 µs at ss and +0.03 µs at ff. That replay is an estimate, not a run.
+Every part of lock_time_us is unchanged. The bandwidth figures move by up to 0.6% because the three points nearest to an extreme's lock point now lie elsewhere: at 3.21 GHz in band 5, Kvco reads 204.6 MHz/V against 205.8 MHz/V. A replay of the ss and ff runs of the same CI run, with a spline through their recorded points standing in for the VCO, gave 20 points instead of 24 at ss and 25 instead of 32 at ff. The bandwidths moved by at most 1.4% (bw_max_mhz 1.296 to 1.278 at ss), and the acquisition by -0.08 µs at ss and +0.03 µs at ff. That replay is an estimate, not a run. The .ci/run on 11d02b4 then read, at tt, ss and ff, bw_min_mhz 0.958, 0.944 and 0.984, bw_max_mhz 1.197, 1.273 and 1.135, jitter_ps 1.446, 1.730 and 1.258 and lock_time_us 15.096, 15.848 and 15.144, against 0.964, 0.943 and 1.004, 1.199, 1.296 and 1.101, 1.447, 1.721 and 1.256, and 15.096, 15.928 and 15.112 on f64eefb. The highest bandwidth at ff moved by 3%, more than the replay gave, and the bench took 8.1 to 8.9 CPU-minutes a corner.
 
 Of the 9.1 CPU-minutes at tt, the 22 VCO points take about 325 CPU-seconds. The VCO noise estimate takes about 135 CPU-seconds (by difference), mostly in its reference and kicked runs at 200 steps a cycle, and it repeats the ``vco_noise`` bench's estimate in the same band exactly (-111.87 dBc/Hz in both). The kick run takes about 30 CPU-seconds. The Python takes about 55 CPU-seconds, half of it in the acquisition study. A profile of the Python alone puts most of it in the time-domain loop's per-segment exponentials. The device noise at 64 bias points of the cycle takes under a second, so fewer bias points would save nothing.

@@ -16,9 +16,9 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part resets the margin register to 3, the margin that the `vco_drift` bench needs at its worst corner, so every class-C code sits one code lower than in the fourth version. The band search's half step (24 sixteenths of a count) and its acceptance limit (71) follow the band spacing that the `vco` bench measures. A floor held without a drop counts as failing one code below the floor. A return from the walk's drop waits for no rail. The cold start is counted from the RTL's cycles, each corner's own walk and an estimate of the VCO's start from device noise, with no allowance left in it (design review R41 to R45; design notes, section Margin, band search and cold start). Every bench that runs a band search, and the model, run the logic's search through `model/control.py`, which reads the logic's constants from the RTL.
+This part cuts the sign-off's cost and starts the ten-cycle run in lock. The ten-cycle run now settles the core with the pump off and the loop filter held at the lock point, trims the held level from its own count of VCO cycles, and enables the pump in one pass (design review R38 and R39), so agreement_step is met at every corner. The drift, start-up, tuning, noise, model and divider benches simulate fewer or shorter runs and judge the same points (cost notes, section Second cuts). The margin of 3, the band search sized to the measured band spacing and the cold start from the RTL's cycles are those of the part before (design review R41 to R45).
 
-The figures below come from `.ci/run` on f64eefb in a fresh clone with an empty HOME on this machine (8 cores, nothing else running), on the schematic cells (no layout is drawn yet). Phase noise, jitter and the start from noise are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+The figures below come from `.ci/run` on 11d02b4 in a fresh clone with an empty HOME on this machine (8 cores, nothing else running), on the schematic cells (no layout is drawn yet). Phase noise, jitter and the start from noise are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
@@ -30,7 +30,7 @@ The figures below come from `.ci/run` on f64eefb in a fresh clone with an empty 
 | Narrowest band step, MHz, and band 7's span, MHz | | 35.4, 105.5 | 38.0, 106.4 | 32.5, 103.9 | `vco` |
 | Room left to the search's half step and acceptance, sixteenths (own rows) | ≥ 0 | 3, 1 | 5, 2 | 0, 0 | `vco` |
 | Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.4 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 2.94 | 2.58 | 3.11 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.93 | 2.57 | 3.10 | `vco_noise` |
 | Class-C current cut, % | ≥ 35 | 43.2 | 39.1 | 48.1 | `vco_startup` |
 | Class-C amplitude, V diff peak | ≥ 0.6 | 2.01 | 1.70 | 2.17 | `vco_startup` |
 | Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
@@ -48,48 +48,36 @@ The figures below come from `.ci/run` on f64eefb in a fresh clone with an empty 
 | Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 249 | `pfd_cp` |
 | Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
 | vtune offset from the preset in the band search, mV (own row) | ≤ 10 | 0.000 | 0.003 | 0.000 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.45 | 1.72 | 1.26 | `model` |
-| Cold-start lock time, µs (model, from the RTL's cycles, with the start from noise an estimate) | ≤ 20 | 15.10 | 15.93 | 15.11 | `model` |
-| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.30 | 1.00, 1.10 | `model` |
-| Peaking, dB (model) | ≤ 2 | 1.12 | 0.99 | 1.26 | `model` |
-| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.0 | -67.1 | -66.0 | `model` |
-| Settling, ppm | ≤ 50 | 6.1 | 20.2 | 4.4 | `loop` |
+| Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.45 | 1.73 | 1.26 | `model` |
+| Cold-start lock time, µs (model, from the RTL's cycles, with the start from noise an estimate) | ≤ 20 | 15.10 | 15.85 | 15.14 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.27 | 0.98, 1.13 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.12 | 0.98 | 1.27 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.1 | -67.0 | -66.0 | `model` |
+| Settling, ppm | ≤ 50 | 6.1 | 20.2 | 3.6 | `loop` |
 | Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 23.7 | 11.2 | 23.6 | `loop` |
+| Ten-cycle start against the target, ppm (own row) | ≤ 50 | 31.7 | 12.5 | 50.02 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 4.50 | 9.21 | 2.82 | `loop` |
 | Model against settling run, % | ≤ 20 | 11.2 | 11.0 | 12.8 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.45 | 6.80 | 8.14 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.52 | 6.83 | 8.23 | `loop` |
 | clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
 
-The cold start in that run is the sum of these parts, in µs at tt, ss and ff: start-up 0.304 (38 cycles of the RTL, through the rail wait), start from noise 0 (the estimate of 75, 119 and 50 ns ends within the 280 ns by which the rail wait expects amp_ok), walk 2.424, 1.912 and 3.192 at the corner's own failing code (7, 9 and 4, from the `vco_startup` bench), returns to the start-up code 0.200, 0.240 and 0.176, band search 6.856 (857 cycles), recheck 0.224 (28 cycles) and acquisition 5.088, 6.392 and 4.360 (the model's time-domain loop). The logic bench prints the cycles that it measures for each step, and they equal the model's. The acquisition's tail is not cut: the model sized a wider loop during acquisition and a trimmed preset (model notes, section Cold start), and neither is built.
+In the same run the logic bench passed its 33 cases with no unknown output after reset, the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. 43 of the 45 specification items passed. core_power missed at ff (3.10 mW) and the new own row ten_start_ppm at ff (50.02 ppm, trimmed from 549 ppm); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.73 ps. The ten-cycle run's judged cycles ran 98 to 1612 ppm from the target at tt, against 3015 to 4517 ppm on f64eefb. The model's bandwidth figures moved by up to 3% from f64eefb (the highest at ff, 1.10 to 1.13 MHz) because its VCO fit now takes points about the lock points instead of the ends of vtune.
 
-In the same run the logic bench passed its 33 cases with no unknown output after reset (failures 0, unknown outputs 0), the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. That `.ci/run` ended with SIGNOFF OPEN and exit 0 after 3431 s. 42 of the 44 specification items passed. core_power missed at ff (3.11 mW) and agreement_step at tt and ff (23.7 and 23.6%); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.72 ps.
+That run took 2524 s. Its signoff run took 41.6 minutes, and its 33 timed runs (the logic, the flow and the fault's rerun now among them) 301.0 CPU-minutes, against 408.5 on f64eefb without the logic and the flow and the plan's 180. A corner took, in CPU-minutes: `vco` 11.4 to 12.7, `vco_noise` 1.8 to 1.9, `vco_startup` 7.8 to 8.7, `vco_drift` 17.8 to 22.3, `divider` 5.3 to 5.7, `pfd_cp` 2.4 to 4.2 (1.7 to 2.5 a mismatch sample), `model` 8.1 to 8.9 and `loop` 31.9 to 34.1; the flow took 10.5 and the logic 0.3. The longest single runs were the three `loop` runs, 34.4 to 37.3 minutes of wall time, against the plan's 20. On a machine of 2 cores the sign-off would take about 155 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
 
-Its signoff run took 56.6 minutes, and its 30 timed bench runs took 408.5 CPU-minutes, within the 395 to 454 of the fourth version's runs and above the plan's 180. A corner took, in CPU-minutes: `vco` 13.6 to 15.1, `vco_noise` 4.3 to 4.4, `vco_startup` 10.5 to 11.1, `vco_drift` 32.0 to 37.3, `divider` 8.7 to 9.7, `pfd_cp` 2.7 to 4.0 (1.7 to 2.6 a mismatch sample), `model` 15.0 to 18.1 and `loop` 37.0 to 40.0. The longest single runs were the three `loop` runs, 36.9 to 40.2 minutes of wall time. The logic and the flow printed no time. On a machine of 2 cores the sign-off would take about 205 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
-
-The table below is of the fourth version (`.ci/run` on 8ddc352, margin 4, the search's half step a whole band spacing) and is kept for comparison. Its runs took 3609 and 3725 s and 433.2 and 453.8 CPU-minutes (the second on 47f1f1a, with the same figures).
+The table below is of the part before (`.ci/run` on f64eefb, 3431 s and 408.5 CPU-minutes) where its figures differ, and is kept for comparison.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
-| VCO range low, GHz | ≤ 3.20 | 3.037 | 2.978 | 3.114 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.425 | 3.392 | 3.475 | `vco` |
-| Band overlap, % | ≥ 30 | 67.3 | 65.2 | 68.6 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.835 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.3 | -112.8 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 3.13 | 2.74 | 3.32 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 39.5 | 35.2 | 44.6 | `vco_startup` |
-| Class-C amplitude, V diff peak | ≥ 0.6 | 2.06 | 1.77 | 2.25 | `vco_startup` |
-| Failing code of band 7 and class-C code | | 7, 11 | 9, 13 | 4, 8 | `vco_startup` |
-| Drift: lowest and highest lock vtune, V | 0.30 to 0.85 | 0.432, 0.652 | 0.443, 0.780 | 0.429, 0.590 | `vco_drift` |
-| Reference spur, dBc | ≤ -42 | -59.6 | -63.1 | -56.9 | `pfd_cp` |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.47 | 1.76 | 1.24 | `model` |
-| Cold-start lock time, µs (model, with allowances) | ≤ 20 | 18.4 | 19.7 | 17.6 | `model` |
-| Settling, ppm | ≤ 50 | 6.9 | 6.4 | 6.4 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 35.8 | 28.9 | 33.9 | `loop` |
-| Model against settling run, % | ≤ 20 | 11.7 | 14.0 | 10.2 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.64 | 6.97 | 8.35 | `loop` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.94 | 2.58 | 3.11 | `vco_noise` |
+| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.45 | 1.72 | 1.26 | `model` |
+| Cold-start lock time, µs (model) | ≤ 20 | 15.10 | 15.93 | 15.11 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.30 | 1.00, 1.10 | `model` |
+| Settling, ppm | ≤ 50 | 6.1 | 20.2 | 4.4 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 23.7 | 11.2 | 23.6 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.45 | 6.80 | 8.14 | `loop` |
 
-The third version's CI run on e744af6 (3247 s, 402.4 CPU-minutes) and the runs before it are described in the design notes and the cost notes; their tables are in this README's history.
+The fourth version's runs (8ddc352 and 47f1f1a, 433.2 and 453.8 CPU-minutes) and the third version's (e744af6, 402.4) are described in the design notes and the cost notes; their tables are in this README's history.
 
 ## Getting started
 
