@@ -281,12 +281,12 @@ The third version was run through sign-off at every corner (36 of 41 items passe
    * - R38
      - Presetting vtune alone cannot start the ten-cycle run in lock, because the tank's pull on vgate moves the VCO by about 3600 ppm.
      - high
-     - The ten-cycle run settles the core in the same transient as the VCO points do, with the pump off, the vgate filter bypassed until 30 ns and the loop filter held at the lock point while the varactors draw charge. The run counts the VCO's cycles after the engage and trims the held level by the error over Kvco, because the whole loop ran about 380 ppm faster than the VCO point at the same vtune (tt). Then it releases the filter, places the reference from a divider edge of the same run and enables the pump, in one pass. At tt the judged cycles ran 102 to 1625 ppm from the target against 3015 to 4517 before, and agreement_step read 4.71% (``signoff sim``, schematic; loop notes, section Ten-cycle run in one pass).
+     - The ten-cycle run settles the core in the same transient as the VCO points do, with the pump off, the vgate filter bypassed until 30 ns and the loop filter held at the lock point while the varactors draw charge. The run counts the VCO's cycles after the engage and trims the held level by the error over Kvco, because the whole loop ran about 380 ppm faster than the VCO point at the same vtune (tt). Then it releases the filter, places the reference from a divider edge of the same run and enables the pump, in one pass. In the .ci/run on 11d02b4 the judged cycles ran 98 to 1612 ppm from the target at tt against 3015 to 4517 before, and agreement_step read 4.50, 9.21 and 2.82% at tt, ss and ff (schematic; loop notes, section Ten-cycle run in one pass).
      - Row agreement_step. Own row ten_start_ppm. ``tests/test_loop_bench.py`` (the trim's and the placement's log lines, the start window) and ``tests/test_agreement.py``, in which a model of half or twice the loop gain fails both agreement measures.
    * - R39
      - A start within 50 ppm of the target over one reference cycle in lock lies below the modulator's own wander.
      - medium
-     - The start is judged with the pump still off, as the mean frequency over the 2 ns before the pump is enabled against the target, so no modulator wander enters it. It read 12.9 ppm at tt (``signoff sim``, schematic).
+     - The start is judged with the pump still off, as the mean frequency over the 2 ns before the pump is enabled against the target, so no modulator wander enters it. It read 31.7, 12.5 and 50.02 ppm at tt, ss and ff in the .ci/run on 11d02b4 (schematic), so ff misses by 0.02 ppm and ``signoff/pending`` lists the row with its first attempt.
      - Own row ten_start_ppm (at most 50 ppm, every corner). ``tests/test_loop_lib.py`` (the window's frequency: known answers, a factor of 2, the sign, and garbled input that must fail).
    * - R40
      - A drop in the recheck repeats the rail wait and the band search, about 7.3 µs, while the walk ran on band 4 and the bands of lower tank resistance fail at higher codes.
