@@ -125,4 +125,6 @@ A variant that trimmed from the 4 ns before the chosen fb edge and held the filt
 
 With these changes ``signoff sim signoff/jiafrac.toml loop --corner tt`` (schematic, band 2, class-C code 10) trimmed 378 ppm (4.9 mV) and read ten_start_ppm 12.9 and step_error_pct 4.71. count_errors stayed 0, wrong_sign_cycles 0 (10 cycles judged), power_mw 7.516 against 7.455 and duty_pct 49.53. The phase error fell from 2476 ps by about 125 ps a cycle, and the frequency rose from 102 to 1625 ppm over the ten cycles. The ten-cycle run took 753 s of ngspice in one pass (38,259 time points at 6 ps), against 389 s and 1446 s for the two passes in the CI run on f64eefb (41,159 time points at 3 ps). The settling run, whose deck did not change, took the same 221,016 time points in 761 s against 1903 s in CI. These are the bench's wall times of each ngspice process, and the CI machine was loaded. The whole bench took 29.2 CPU-minutes and 16.2 minutes of wall time, against 38.0 and 37.4 in CI, and an earlier run of the same deck gave the same figures in 27.4 CPU-minutes. Counted in time points, which do not depend on the load, the one-pass ten-cycle run is only 7% shorter than the two passes, because the core's settling and the trim take the 48 ns before the pump is enabled, so part of the saving in CPU-minutes may be the lighter load.
 
+In the .ci/run on 464d45f the run at ff stopped at its operating point: ``vbuf`` was held from time zero through 10 ohm, which opens the unity-gain buffer's feedback, and gmin and source stepping both failed. The hold now closes one edge after the operating point, where the buffer's own level is the held one. In the .ci/run on 11d02b4 the run then trimmed 381, 155 and 549 ppm at tt, ss and ff and read ten_start_ppm 31.7, 12.5 and 50.02 ppm and step_error_pct 4.50, 9.21 and 2.82%. ff misses the 50 ppm by 0.02, and ``signoff/pending`` lists it. The run took 1615 to 1827 s of ngspice there.
+
 The settling run was not changed. Copies of its first microsecond at tt took 27,779 time points and 124 CPU-seconds at the 250 ps maximum step, and 26,764 points and 124 s at 2 ns. A tstep of 1 ns in place of 100 ps, or 100 ps edges in place of 1 ps on the behavioural divider's ratio bridge, gave 27,814 and 27,829 points. In the last 0.5 µs of the 250 ps copy a reference cycle took about 170 points, of which only 15 were steps at the maximum. The rest sit at the reference, fb and pump edges, where ngspice restarts its step after every breakpoint and XSPICE event, so a longer maximum step saves nothing.
