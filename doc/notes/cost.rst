@@ -206,7 +206,7 @@ These cuts simulate less and judge the same points. Each was run with ``signoff 
 
 Not cut yet: ``pfd_cp`` (its four VCO points take 81 of its 148 CPU-seconds at tt, and its lock runs are repeated call for call by the loop bench's agreement measure), and the class-C tuning points of ``vco``, which every row reads. A 25 ps step on the rail run would halve it again but moves its level by 0.12 mV, so it is not taken.
 
-The .ci/run on 11d02b4, with these cuts and nothing else on the machine, took 2524 s. Its signoff run took 41.6 minutes and its 33 timed runs 301.0 CPU-minutes, now with the logic, the flow and the fault's rerun, which printed no time before. On 2 cores that is about 155 minutes of wall time, an estimate from the CPU-minutes and not a run. The loop bench is now over a third of the whole, and its two transistor runs set the wall time.
+The .ci/run on 11d02b4, with these cuts and nothing else on the machine, took 2524 s. Its signoff run took 41.6 minutes and its 33 timed runs 301.0 CPU-minutes, now with the logic, the flow and the fault's rerun, which printed no time before. On 2 cores that is about 155 minutes of wall time, an estimate from the CPU-minutes and not a run. The .ci/run on 7785870, which changed only the pending list, gave the same figures in 2306 s and 287.8 CPU-minutes, so the same work moved by about 4% between the two runs. The loop bench is now over a third of the whole, and its two transistor runs set the wall time.
 
 .. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on 11d02b4
    :header-rows: 1

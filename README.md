@@ -63,7 +63,7 @@ The figures below come from `.ci/run` on 11d02b4 in a fresh clone with an empty 
 
 In the same run the logic bench passed its 33 cases with no unknown output after reset, the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. 43 of the 45 specification items passed. core_power missed at ff (3.10 mW) and the new own row ten_start_ppm at ff (50.02 ppm, trimmed from 549 ppm); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.73 ps. The ten-cycle run's judged cycles ran 98 to 1612 ppm from the target at tt, against 3015 to 4517 ppm on f64eefb. The model's bandwidth figures moved by up to 3% from f64eefb (the highest at ff, 1.10 to 1.13 MHz) because its VCO fit now takes points about the lock points instead of the ends of vtune.
 
-That run took 2524 s. Its signoff run took 41.6 minutes, and its 33 timed runs (the logic, the flow and the fault's rerun now among them) 301.0 CPU-minutes, against 408.5 on f64eefb without the logic and the flow and the plan's 180. A corner took, in CPU-minutes: `vco` 11.4 to 12.7, `vco_noise` 1.8 to 1.9, `vco_startup` 7.8 to 8.7, `vco_drift` 17.8 to 22.3, `divider` 5.3 to 5.7, `pfd_cp` 2.4 to 4.2 (1.7 to 2.5 a mismatch sample), `model` 8.1 to 8.9 and `loop` 31.9 to 34.1; the flow took 10.5 and the logic 0.3. The longest single runs were the three `loop` runs, 34.4 to 37.3 minutes of wall time, against the plan's 20. On a machine of 2 cores the sign-off would take about 155 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
+That run ended with SIGNOFF FAIL and exit 1, because ten_start_ppm was not yet in `signoff/pending`, and took 2524 s. The `.ci/run` on 7785870, which adds that pending row and nothing else that runs, gave the same figures to the last digit, ended with SIGNOFF OPEN and exit 0 after 2306 s, and took 287.8 CPU-minutes in a signoff run of 38.1 minutes. The run on 11d02b4 took 41.6 minutes in its signoff run, and its 33 timed runs (the logic, the flow and the fault's rerun now among them) 301.0 CPU-minutes, against 408.5 on f64eefb without the logic and the flow and the plan's 180. A corner took, in CPU-minutes: `vco` 11.4 to 12.7, `vco_noise` 1.8 to 1.9, `vco_startup` 7.8 to 8.7, `vco_drift` 17.8 to 22.3, `divider` 5.3 to 5.7, `pfd_cp` 2.4 to 4.2 (1.7 to 2.5 a mismatch sample), `model` 8.1 to 8.9 and `loop` 31.9 to 34.1; the flow took 10.5 and the logic 0.3. The longest single runs were the three `loop` runs, 34.4 to 37.3 minutes of wall time, against the plan's 20. On a machine of 2 cores the sign-off would take about 155 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
 
 The table below is of the part before (`.ci/run` on f64eefb, 3431 s and 408.5 CPU-minutes) where its figures differ, and is kept for comparison.
 
