@@ -312,15 +312,8 @@ class HoldBench:
         """Thevenin equivalents of the ladder and quiet output stages at codes not solved yet."""
         with self.solving:
             new = sorted(code for code in set(codes) if not self.solved(code))
-            if not new:
-                return
-            before = self.points.cpu
-            try:
-                self.points.equivalents(new)
-            finally:
-                spent = self.points.cpu - before
-                with self.lock:
-                    self.cpu += spent
+            if new:
+                self.charged(lambda: self.points.equivalents(new))
 
     def solved(self, code):
         quiet = code == STARTUP_CODE or code in self.setup.get("quiet", {})
@@ -329,13 +322,17 @@ class HoldBench:
     def boost(self):
         """Settled rail at the start-up code, from its own run the first time it is needed."""
         with self.solving:
-            before = self.points.cpu
-            try:
-                self.points.boost_level()
-            finally:
-                spent = self.points.cpu - before
-                with self.lock:
-                    self.cpu += spent
+            self.charged(self.points.boost_level)
+
+    def charged(self, work):
+        """Run work on the point bench and add the CPU it spent to this bench's, also when it fails."""
+        before = self.points.cpu
+        try:
+            work()
+        finally:
+            spent = self.points.cpu - before
+            with self.lock:
+                self.cpu += spent
 
     def run(self, holds):
         """Results of holds, run in parallel within the slots."""

@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -15,6 +14,7 @@ import corner  # noqa: E402
 import hold_lib  # noqa: E402
 import startup_walk  # noqa: E402
 import vco_startup as bench  # noqa: E402
+from test_hold_lib import bare_bench  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
 VDD = 1.2
@@ -392,22 +392,6 @@ def test_stop_reason(tmp_path):
     met = "7 : condition met: stop  when time > 4e-09 when v(amp_ok) > 0.6\n"
     assert hold_lib.stop_reason(Job(tmp_path, met, 9e-9, 1.5e-6), start, VDD) is None
     assert hold_lib.stop_reason(Job(tmp_path, "ok\n", 9e-9, 1.5e-6), start, VDD) == "wave short of its stop"
-
-
-def bare_bench(tmp_path):
-    """A HoldBench with its ladder equivalents known, which needs no netlist."""
-    bench_ = object.__new__(hold_lib.HoldBench)
-    bench_.workdir = tmp_path
-    bench_.setup = {"equivalents": {code: {} for code in range(16)}, "quiet": {code: "" for code in range(16)}}
-    bench_.vdd = VDD
-    bench_.slots = threading.Semaphore(2)
-    bench_.echo = lambda line: None
-    bench_.lock = threading.Lock()
-    bench_.solving = threading.Lock()
-    bench_.entries = {}
-    bench_.cpu = 0.0
-    bench_.simulated = 0.0
-    return bench_
 
 
 def test_each_point_runs_once(tmp_path, monkeypatch):
