@@ -155,9 +155,39 @@ def startup_hold(band, vtune, limit=START_LIMIT):
 
 # Deck
 
+WIRE_LINES = (
+    "* wire estimates at the ports",
+    "cwirep outp 0 20f",
+    "cwiren outn 0 20f",
+    "cwirect ct 0 10f",
+    "cwiregate vgate 0 5f",
+    "cwireref ibgate 0 5f",
+    "cwirediv ibdiv 0 5f",
+    "cwirepk vpk 0 5f",
+    "cwirevref vref 0 5f",
+    "cwireok amp_ok 0 5f",
+)
+DIVIDER_LOAD_LINES = (
+    "* next-stage estimates",
+    "cdivip divip 0 10f",
+    "cdivin divin 0 10f",
+    "cdivqp divqp 0 10f",
+    "cdivqn divqn 0 10f",
+)
+
+
 def detector_clock_lines(vdd):
     """Reference clock and the clocked comparator behind the peak detector."""
     return [*vco_point.reference_lines(vdd), "xcomp vpk vref ref_clk amp_ok vdd 0 comparator"]
+
+
+def latch_reset_lines(vdd):
+    """Comparator latch reset in the operating point.
+
+    The SR latch has no defined state there (0.8 V at amp_ok at tt), and at
+    ff it kept amp_ok high until the first clock edge.
+    """
+    return ["* comparator latch reset in the operating point", f".ic v(xcomp.q)=0 v(xcomp.qb)={vdd:g}"]
 
 
 def hold_deck(setup, hold, wave, reltol=None):
@@ -184,16 +214,7 @@ def hold_deck(setup, hold, wave, reltol=None):
         bypass = f"vbypass bypasssrc 0 pwl(0 {vdd:g} {hold.engage:.6e} {vdd:g} {edge:.6e} 0)"
     lines += [
         "",
-        "* wire estimates at the ports",
-        "cwirep outp 0 20f",
-        "cwiren outn 0 20f",
-        "cwirect ct 0 10f",
-        "cwiregate vgate 0 5f",
-        "cwireref ibgate 0 5f",
-        "cwirediv ibdiv 0 5f",
-        "cwirepk vpk 0 5f",
-        "cwirevref vref 0 5f",
-        "cwireok amp_ok 0 5f",
+        *WIRE_LINES,
         "",
         "* vtune at the core pin",
         f"vtunesrc vtune 0 {hold.vtune:g}",
@@ -203,11 +224,7 @@ def hold_deck(setup, hold, wave, reltol=None):
         bypass,
         "rbypass bypasssrc bypass 1k",
         "",
-        "* next-stage estimates",
-        "cdivip divip 0 10f",
-        "cdivin divin 0 10f",
-        "cdivqp divqp 0 10f",
-        "cdivqn divqn 0 10f",
+        *DIVIDER_LOAD_LINES,
         "",
         *detector_clock_lines(vdd),
         "",
@@ -215,10 +232,7 @@ def hold_deck(setup, hold, wave, reltol=None):
         "",
         *([*vco_point.aid_lines(setup["core_nets"]), ""] if hold.engage is not None and hold.code != STARTUP_CODE
           else []),
-        "* comparator latch reset in the operating point",
-        "* The SR latch has no defined state there (0.8 V at amp_ok at tt), and at ff it",
-        "* kept amp_ok high until the first clock edge.",
-        f".ic v(xcomp.q)=0 v(xcomp.qb)={vdd:g}",
+        *latch_reset_lines(vdd),
         "",
         "* kick the tank",
         vco_point.kick_line(hold.kick),
@@ -357,34 +371,46 @@ class HoldBench:
         return entry["result"]
 
     def simulate(self, hold):
-        folder = self.workdir / hold.name
-        cpu = 0.0
-        for reltol in (None, RETRY_RELTOL):
-            stem = "retry" if reltol else "point"
-            job = vco_point.write_job(folder, hold.name, hold_deck(self.setup, hold, "@WAVE@", reltol), hold.stop,
-                                      stem)
-            with self.slots:
-                process, log = corner.start_ngspice(job.deck, job.folder, job.log.name)
-                # Reap the process here, so that its own CPU time is known
-                _, status, usage = os.wait4(process.pid, 0)
-                process.returncode = os.waitstatus_to_exitcode(status)
-                log.close()
-            cpu += usage.ru_utime + usage.ru_stime
-            reason = stop_reason(job, hold, self.vdd)
-            if process.returncode == 0 and not reason:
-                break
-            reason = reason or f"ngspice exited with {process.returncode}"
-            if reltol:
-                raise MeasureError(f"{hold.name} stopped at both reltols ({reason}, see {job.log})")
-            self.echo(f"hold: {hold.name} stopped ({reason}), runs again at reltol {RETRY_RELTOL:g}")
+        job, cpu, reltol = self.execute(hold.name, lambda reltol: hold_deck(self.setup, hold, "@WAVE@", reltol),
+                                        hold.stop, lambda job: stop_reason(job, hold, self.vdd))
         result = measure(hold, read_wave(job.wave), self.vdd)
         result.update(cpu=cpu, reltol=reltol)
         with self.lock:
-            self.cpu += cpu
             self.simulated += result["end"]
         self.echo(f"hold: {hold.name} {describe(result)}, {cpu:.0f} CPU-s"
                   + (f", reltol {reltol:g}" if reltol else ""))
         return result
+
+    def execute(self, name, deck, stop, reason_of):
+        """Run deck(reltol) in its own folder within the slots, again at RETRY_RELTOL if it stops short.
+
+        reason_of(job) says why a run stopped short, or None. Returns the last
+        job, the CPU seconds of every run, which the bench's total also gets,
+        and the reltol of the last run.
+        """
+        folder = self.workdir / name
+        cpu = 0.0
+        try:
+            for reltol in (None, RETRY_RELTOL):
+                stem = "retry" if reltol else "point"
+                job = vco_point.write_job(folder, name, deck(reltol), stop, stem)
+                with self.slots:
+                    process, log = corner.start_ngspice(job.deck, job.folder, job.log.name)
+                    # Reap the process here, so that its own CPU time is known
+                    _, status, usage = os.wait4(process.pid, 0)
+                    process.returncode = os.waitstatus_to_exitcode(status)
+                    log.close()
+                cpu += usage.ru_utime + usage.ru_stime
+                reason = reason_of(job)
+                if process.returncode == 0 and not reason:
+                    return job, cpu, reltol
+                reason = reason or f"ngspice exited with {process.returncode}"
+                if reltol:
+                    raise MeasureError(f"{name} stopped at both reltols ({reason}, see {job.log})")
+                self.echo(f"hold: {name} stopped ({reason}), runs again at reltol {RETRY_RELTOL:g}")
+        finally:
+            with self.lock:
+                self.cpu += cpu
 
 
 def describe(result):

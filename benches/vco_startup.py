@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner  # noqa: E402
 import hold_lib  # noqa: E402
+import step_lib  # noqa: E402
 import vco_lib  # noqa: E402
 from corner import MeasureError, print_figure  # noqa: E402
 from hold_lib import PRESET_VTUNE, STARTUP_CODE, TARGETS_HZ  # noqa: E402
@@ -234,7 +235,11 @@ def measure():
               f"acceptance {control.ACCEPT}, table class-C code {table_code}", flush=True)
         bench = hold_lib.HoldBench(site.workdir, site.header, site.netlist, site.vdd)
 
-        with ThreadPoolExecutor(max_workers=1 + len(TARGETS_HZ)) as pool:
+        with ThreadPoolExecutor(max_workers=3 + len(TARGETS_HZ)) as pool:
+            # walk stepped under a running tank, and the search's band changes at the table's code
+            stepped = pool.submit(step_lib.stepped_walk, bench, guess_failing(site.name))
+            speculated = pool.submit(step_lib.band_changes, bench, table_code)
+
             # start from a small kick while the walk runs
             starts = pool.submit(bench.run, [hold_lib.startup_hold(band, vtune) for band, vtune in STARTUP_CASES])
             failing = walk(bench, guess_failing(site.name))
@@ -252,6 +257,13 @@ def measure():
             holds = dict(zip(every, bench.run([hold_lib.engaged_hold(band, PRESET_VTUNE, code, failing)
                                                for band in every])))
             starts = starts.result()
+
+            # band changes again where the stepped walk ends at another code
+            walked = stepped.result()
+            stepped_code = control.classc_code(walked["failing"])
+            changes = speculated.result()
+            if stepped_code != table_code:
+                changes = step_lib.band_changes(bench, stepped_code)
     except (MeasureError, OSError, ValueError) as error:
         print(f"vco_startup: failed, {error}", file=sys.stderr)
         return 1
@@ -292,7 +304,18 @@ def measure():
         state = "holds" if result["held"] else f"drops ({result['reason']})"
         print(f"vco_startup: band {band} at the walk's class-C code {code}: {state}", flush=True)
     print_figure("band_drops", band_drops({band: result["held"] for band, result in holds.items()}))
-    print_figure("classc_code_error", code_error(table_code, [end["code"] for end in ends.values()]))
+    print_figure("stepped_failing_code", walked["failing"])
+    print_figure("stepped_classc_code", stepped_code)
+    print_figure("classc_code_error", code_error(table_code, [end["code"] for end in ends.values()] + [stepped_code]))
+
+    # band changes of the search under a running tank
+    for result in changes:
+        change = result["change"]
+        state = "holds" if result["held"] else f"drops ({result['reason']})"
+        print(f"vco_startup: band {change.first} to {change.second} at code {change.code}: {state}", flush=True)
+        print_figure(f"band_change_v_{change.label}", result["amplitude"], decimals=4)
+        print_figure(f"band_change_dip_v_{change.label}", result["dip"], decimals=4)
+    print_figure("band_change_drops", step_lib.drops(changes))
 
     # cut and amplitude at every band returned, the worse where a target has two
     figures = {}

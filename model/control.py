@@ -70,6 +70,16 @@ def counts(frequency, f_ref=F_REF):
     return sorted({math.floor(edges), math.ceil(edges)})
 
 
+def trial_band(step, result):
+    """Band that a trial of the search counts: the bits decided so far, then 0 and ones below."""
+    if not 0 <= step < SEARCH_STEPS:
+        raise ValueError(f"trial {step} outside 0 to {SEARCH_STEPS - 1}")
+    bit = SEARCH_STEPS - 1 - step
+    if result & ((1 << (bit + 1)) - 1):
+        raise ValueError(f"result {result:03b} has bits that trial {step} has not decided")
+    return result | ((1 << bit) - 1)
+
+
 def search_outcomes(frequency_of, target, half_step=HALF_STEP, accept=ACCEPT, f_ref=F_REF):
     """Every (band, fail) the search can end at, over the counter's phase.
 
@@ -86,7 +96,7 @@ def search_outcomes(frequency_of, target, half_step=HALF_STEP, accept=ACCEPT, f_
                 outcomes.add((result, error > accept or error < -accept))
             return
         bit = SEARCH_STEPS - 1 - step
-        band = result | ((1 << bit) - 1)
+        band = trial_band(step, result)
         for above in sorted({16 * count - target > half_step for count in counts(frequency_of(band), f_ref)}):
             trial(step + 1, result | (int(above) << bit))
 
@@ -121,6 +131,26 @@ def startup_cycles():
     synchronizer to the START cycle that takes it.
     """
     return RESET_SYNC_CYCLES + 1 + BOOST_CYCLES + AMP_OK_SYNC_CYCLES + 1
+
+
+def walk_failing_code(samples, codes, sync=AMP_OK_SYNC_CYCLES):
+    """Ladder code that the walk marks as failing, or None while amp_ok holds.
+
+    samples[k] is amp_ok at the pin just before reference edge k, and codes[k]
+    the ladder code that edge k leaves. A low sample passes the synchronizer,
+    so the sequencer takes it sync edges later, with the code that the edge
+    before left.
+    """
+    samples = [bool(sample) for sample in samples]
+    codes = [int(code) for code in codes]
+    if not samples or len(codes) != len(samples) + sync - 1:
+        raise ValueError(f"{len(samples)} samples need {len(samples) + sync - 1} codes, {len(codes)} given")
+    if sync < 1:
+        raise ValueError(f"a synchronizer of {sync} flops")
+    for edge, sample in enumerate(samples):
+        if not sample:
+            return codes[edge + sync - 1]
+    return None
 
 
 def walk_cycles(failing, startup=STARTUP_CODE, floor=FLOOR_CODE, margin=MARGIN):

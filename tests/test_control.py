@@ -116,3 +116,34 @@ def test_search_steps_from_the_bands():
     assert control.search_steps(16.6e6, 103e6) == (25, 71)
     with pytest.raises(ValueError):
         control.search_steps(0.0, 103e6)
+
+
+def test_trial_bands_follow_the_decided_bits():
+    print("trials 011, then 1x1 or 0x1, then the last bit")
+    assert control.trial_band(0, 0) == 3
+    assert (control.trial_band(1, 0b100), control.trial_band(1, 0b000)) == (5, 1)
+    assert (control.trial_band(2, 0b110), control.trial_band(2, 0b010)) == (6, 2)
+    for step, result in ((3, 0), (-1, 0), (0, 0b100), (1, 0b010)):
+        with pytest.raises(ValueError):
+            control.trial_band(step, result)
+
+
+def test_walk_marks_the_code_after_the_synchronizer():
+    print("amp_ok low before edge 3: the code that edge 4 leaves is marked")
+    codes = [9, 9, 9, 9, 8, 8, 8]
+    assert control.walk_failing_code([1, 1, 1, 0, 0, 0], codes) == 8
+    assert control.walk_failing_code([1, 1, 0, 0, 0, 0], codes) == 9
+    print("one flop marks the code of the low edge itself")
+    assert control.walk_failing_code([1, 1, 1, 0, 0, 0, 0], codes, sync=1) == 9
+    print("amp_ok never low")
+    assert control.walk_failing_code([1] * 6, codes) is None
+
+
+def test_walk_refuses_codes_that_do_not_cover_the_samples():
+    print("missing codes, empty samples and no synchronizer")
+    with pytest.raises(ValueError):
+        control.walk_failing_code([1, 0], [9, 9])
+    with pytest.raises(ValueError):
+        control.walk_failing_code([], [9])
+    with pytest.raises(ValueError):
+        control.walk_failing_code([1, 0], [9, 9], sync=0)

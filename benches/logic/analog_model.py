@@ -450,3 +450,42 @@ class LoopModel:
             self.filter(I_PUMP * self.error)
         self.frequency = self.vco(band)
         return self.frequency
+
+
+@dataclass
+class DropAmplitude:
+    """amp_ok that falls a set number of cycles after the ladder first reaches a code.
+
+    The bench calls answer() at each falling edge with the logic's outputs of
+    that cycle. The tank stops once, after cycles at or below code, and runs
+    again, with amp_ok, in the first cycle that shows the start-up code with
+    the rail up (rail() gives the sequencer's rail flag). arm() readies the
+    next drop.
+    """
+
+    code: int = 4
+    after: int = 1
+    startup_code: int = control.STARTUP_CODE
+    rail: object = None
+    running: bool = False
+    amp_ok: bool = False
+    cycles: int = 0
+    dropped: bool = False
+    start_timer: int = 0
+    gate_code: float = None
+
+    def arm(self, after):
+        self.after, self.cycles, self.dropped = after, 0, False
+
+    def step(self, ladder, band, bypass=True):
+        return self.amp_ok
+
+    def answer(self, ladder, band):
+        if self.running and not self.dropped and (self.cycles or ladder <= self.code):
+            self.cycles += 1
+            if self.cycles >= self.after:
+                self.running, self.dropped = False, True
+        elif not self.running and ladder >= self.startup_code and self.rail():
+            self.running = True
+        self.amp_ok = self.running
+        return self.amp_ok

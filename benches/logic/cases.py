@@ -374,6 +374,43 @@ async def cold_start_cycles(dut):
     bench.finish()
 
 
+
+@cocotb.test()
+async def walk_drop_phase(dut):
+    """The walk marks the code that control.walk_failing_code reads from amp_ok at the pin.
+
+    amp_ok falls at cycles on both sides of a step, where the synchronizer
+    decides between the dwell's code and the next one. The benches read the
+    walk's failing code from a stepped transistor run through that function.
+    """
+    amplitude = am.DropAmplitude(code=DEFAULT_FAILING + 1)
+    amplitude.rail = lambda: int(dut.sequencer.rail_ready.value)
+    bench = Bench(dut, "walk_drop_phase", amplitude=amplitude)
+    await bench.start()
+    for after in (1, DWELL_CYCLES - control.AMP_OK_SYNC_CYCLES, DWELL_CYCLES - control.AMP_OK_SYNC_CYCLES + 1,
+                  DWELL_CYCLES, DWELL_CYCLES + 1):
+        amplitude.arm(after)
+        since = bench.ref_cycles
+        await bench.write(CONTROL, RUN | RESTART)
+        reached = await bench.run_until({SEARCH, BAND_FAIL, NO_START}, round(20e-6 / am.T_REF))
+        await bench.cycles(2)
+        where = f"amp_ok low {after} cycles after code {amplitude.code}"
+        walk = first_cycle(bench, lambda entry: entry[1] == WALK, since)
+        back = None if walk is None else first_cycle(bench, lambda entry: entry[1] == START, walk)
+        if not (reached and back):
+            bench.check(False, f"{where}: walk and return traced ({STATE_NAMES[bench.state()]})")
+            continue
+
+        # The trace holds each pin and code before its edge, so entry k + 1 holds the code edge k leaves
+        entries = [entry for entry in bench.trace if walk <= entry[0] <= back]
+        samples = [entry[13] for entry in entries[:-1]]
+        codes = [entry[4] for entry in entries[1:]] + [entries[-1][4]] * (control.AMP_OK_SYNC_CYCLES - 1)
+        expected = control.walk_failing_code(samples, codes)
+        status = status_fields(await bench.read(STATUS))
+        bench.check(status["failing_seen"] == 1 and status["failing"] == expected,
+                    f"{where}: status reads failing code {expected} ({status['failing']})")
+    bench.finish()
+
 async def expect_band_fail(dut, name, n):
     bench = Bench(dut, name)
     await bench.start()

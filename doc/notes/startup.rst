@@ -62,6 +62,8 @@ The bench follows the sequencer from reset:
 #. Recheck. The point of each returned band at the class-C code stands for the recheck. A trial band or a returned band that does not hold, on either reading's path, is a drop, since ``amp_ok`` would fall in the search or in the recheck at some counter phase. The sequencer then returns to the start-up code, comes down one code higher and searches again, and a drop at the start-up code ends in NO_START. The bench prints the code that the sequencer ends at and the bands it returns for each target.
 #. Cut and amplitude. On each returned band the start-up code runs bypassed, and its core current is compared with that of the recheck point at the class-C code (filter engaged). The worst band gives the rows. The pumped rail runs at the start-up code: it is held at its own settled level, taken from a run of the rail and the whole gate bias at the corner, until the point's hold ends, and is then left to the running pump.
 #. Every band. The walk's class-C code is held, engaged at the preset vtune, on every band from the lowest to the highest band returned for 3.20 and 3.36 GHz, and ``band_drops`` counts the bands that lose it (own row classc_every_band).
+#. Stepped walk. Beside the holds, the walk also runs as the logic steps it, in one transient on the whole ``gate_bias`` with the pumped rail on. The ladder and band bits pass through ``sg13g2_buf_1`` cells as the top level buffers them, vtune sits at the loop filter's preset tap (0.48 of vdd) and the comparator is clocked by the reference. The run starts one code above the corner's entry in ``vco_lib.FAILING_CODES``, settled from its own operating point as a class-C point is, steps down one code every 28 reference cycles from 64 ns and stops once amp_ok falls. Its failing code is the one that ``control.walk_failing_code`` reads from amp_ok at the pin 0.1 ns before each reference edge, through the logic's two synchronizer flops. The ``logic`` bench case walk_drop_phase holds that function to the RTL with amp_ok falling on both sides of a step. A start code that is not steady over the 10 ns before the first step, or a drop marked at the start code, starts the walk two codes higher. The stepped walk's class-C code is one of the codes that the classc_code row holds the table to.
+#. Band changes. At the stepped walk's class-C code the search's first two band changes run under a running tank, on the ladder's equivalent at that code: band 7 to band 3 (the first trial) and band 3 to band 5 (the second trial after a count above the target). Each starts settled on its first band with the vgate filter engaged at 30 ns, and the band bits change through the kit buffers at the first reference edge from 50 ns. The tank holds a change when amp_ok is high before every reference edge after it and the window from 150 to 160 ns after it is held at or above the detector's trip of 0.8 V. ``band_change_drops`` counts the changes that do not hold (own row band_change). The changes start at the table's class-C code beside the walk, and run again at the walk's code where the two differ.
 
 .. list-table:: Figures
    :header-rows: 1
@@ -82,8 +84,14 @@ The bench follows the sequencer from reset:
      - band the search returns (the second only where the two readings of a count part), code the sequencer ends at, and raises after a drop, for 3.20 and 3.36 GHz
    * - ``sequencer_stops``
      - targets that end in BAND_FAIL or NO_START, each of which also fails the bench
+   * - ``stepped_failing_code``, ``stepped_classc_code``
+     - failing code of the walk stepped under a running tank, as the logic marks it, and its class-C code
    * - ``classc_code_error``
-     - largest difference between the corner's entry in ``vco_lib.CLASSC_CODES`` and the codes the sequencer ends at (row ``classc_code``)
+     - largest difference between the corner's entry in ``vco_lib.CLASSC_CODES`` and the codes the sequencer ends at, the stepped walk's included (row ``classc_code``)
+   * - ``band_change_v_AtoB``, ``band_change_dip_v_AtoB``
+     - amplitude over the window 150 to 160 ns after the change from band A to band B (0 where no whole cycle is left), and the lowest cycle amplitude in the 60 ns after it
+   * - ``band_change_drops``
+     - band changes after which amp_ok falls or the tank does not hold at or above 0.8 V (row ``band_change``)
    * - ``current_cut_pct``, ``amplitude_diff_v``
      - core current saved by the class-C code against the start-up code, and the class-C amplitude (0 when not held), the worst returned band (rows ``classc_cut`` and ``classc_amplitude``)
    * - ``startup_ma_bandN``, ``classc_ma_bandN``, ``startup_amplitude_v_bandN``, ``classc_amplitude_v_bandN``, ``current_cut_pct_bandN``
