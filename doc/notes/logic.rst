@@ -131,6 +131,8 @@ The behavioural loop takes its eight bands from the ``vco`` bench's presets at t
 
 cold_start_cycles runs on a model without analog delay instead (``StepAmplitude``). Its amp_ok answers within the cycle from the ladder and the sequencer's rail flag, falls in the last cycle of the dwell at the failing code and comes back in the first cycle that shows the start-up code with the rail up. Every cycle the case measures is then the logic's own, and each step must equal the count of ``model/control.py``. The feedback clock's first edge comes a set delay after the reference edge at which the tank starts, and band_search_tt_presets sweeps that delay over 12 steps of a feedback period to set the counter's phase.
 
+walk_drop_phase also runs without analog delay (``DropAmplitude``). amp_ok falls a set number of cycles after the ladder first reaches a code, once, and comes back at the start-up code with the rail up. The case compares the failing code in STATUS with what ``control.walk_failing_code`` reads from the same trace, amp_ok before each edge and the code after it, for drops on both sides of a step, where the two synchronizer flops decide between the dwell's code and the next one. The ``vco_startup`` bench reads the failing code of its stepped transistor walk through that function.
+
 The cases named slow_fade_walk_ss, slow_fade_walk_tt, recheck_raise_searches_again, recheck_raises_to_ceiling, slow_core_cold_start and boost_wait_after_recheck_drop run on a core model with transistor timing instead (``CoreAmplitude``). While the filter is bypassed its gate follows the ladder with the time constant that settles a one-code step within 10% in 80 ns, the slow end of the 40 to 80 ns above. A running tank holds while the gate stays a tenth of a code above its band's failing code. Below that its amplitude decays, so that amp_ok falls 95 ns later. A failing code therefore drops amp_ok 175 ns after its step, the slowest settling and the slowest fade added together. The tank restarts as in the simpler model, amp_ok rises after 8 cycles above 0.8 V, and the VCO can move by ``CODE_STEP_HZ`` (-30 MHz) a code when a case sets it.
 
 The walk cases take their core from ``HOLD_RUNS`` in ``benches/logic/analog_model.py``, one row a corner with the failing code and the class-C amplitude of each band. The rows are meant to hold what the transistor hold runs of the ``vco_startup`` bench give. Every value in them is still a placeholder, so the walk_tt, walk_ss, walk_ff and slow_fade_walk results below say that the logic follows its rule on such a core, not that a real part locks. When you replace a row, keep -1 for a band that holds at every code down to the floor.
@@ -144,6 +146,9 @@ cold_start_cycles             amp_ok without delay: startup 38, walk 399 at a dr
                               search 857 and recheck 28 cycles, and walks of 476, 527 and 115
                               cycles with the floor holding and drops at 0 and 13, each equal to
                               ``model/control.py``
+walk_drop_phase               amp_ok falls 1, 26, 27, 28 and 29 cycles after the ladder reaches    passed
+                              code 5: STATUS reads failing code 5, 5, 4, 4 and 4, each equal to
+                              ``control.walk_failing_code`` on the pin's samples and the codes
 band_fail_above               N = 14.5 ends in BAND_FAIL and stays preset                          passed
 band_fail_below               N = 11.8 ends in BAND_FAIL and stays preset                          passed
 band_search_tt_presets        tt presets, counter phase swept over 12 steps: band 5 at N = 12.8    passed
@@ -216,7 +221,7 @@ reset_in_walk                 reset for 10 cycles at code 10 of the walk with th
 
 Each walk case also checks the STATUS readback of the failing code and the class-C code, that the ladder went back to the start-up code after a drop, and that ``vgate_bypass`` and ``boost_en`` were high in exactly their start-up states on every cycle. The boost cases check every entry into START with ``boost_en`` high throughout. After a drop with ``boost_en`` low, the dropped code is held for exactly ``BOOST_CYCLES`` before the start-up code and amp_ok is taken no earlier than ``BOOST_CYCLES`` + 1 cycles in. After a drop with ``boost_en`` still high, the start-up code comes in the first START cycle and START ends exactly 3 cycles after amp_ok is back. After reset or a restart the ladder is already at the start-up code. The lock times count from reset or from the restart write, so they include the model's 100-cycle start.
 
-These results are from the behavioural model, not from circuit simulation, in the ``signoff sim signoff/jiafrac.toml logic`` run of this version (33 cases, about 30 s). The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. In recheck_raise_searches_again the case makes the chosen band fail at the ladder code as the recheck starts, which stands in for a band that is weak at that code. The target lies 1.2 counts on one side of the decision between bands 5 and 6 at code 7, and one code higher moves it about 1.7 counts past that decision, so a search that was not rerun would lock on the wrong band. Because the walk now runs on band 7, a weakness of band 7 that is present from the start is found by the walk itself, so amp_drop_in_search weakens band 7 only once the search has started. With the planted fault ``tests/faults/sequencer_backs_up_one_code.patch`` applied to a copy, which backs the ladder up one code after a drop instead of returning to the start-up code, 29 of the 33 cases fail (``benches/logic.py`` on a patched copy). On scratch copies, a return that always waits for the rail fails 6 cases (among them cold_start_cycles and no_rail_wait_after_walk_drop), and a floor that holds kept as the class-C code fails 3 (cold_start_cycles, walk_floor and walk_raised_floor).
+These results are from the behavioural model, not from circuit simulation, in the ``signoff sim signoff/jiafrac.toml logic`` run of this version (34 cases, about 40 s). The amp_drop_in_recheck case relies on the search timing (about 215 cycles on band 7 before the recheck) and checks that the drop was met in RECHECK, so a change of that timing shows up as a miss. In recheck_raise_searches_again the case makes the chosen band fail at the ladder code as the recheck starts, which stands in for a band that is weak at that code. The target lies 1.2 counts on one side of the decision between bands 5 and 6 at code 7, and one code higher moves it about 1.7 counts past that decision, so a search that was not rerun would lock on the wrong band. Because the walk now runs on band 7, a weakness of band 7 that is present from the start is found by the walk itself, so amp_drop_in_search weakens band 7 only once the search has started. With the planted fault ``tests/faults/sequencer_backs_up_one_code.patch`` applied to a copy, which backs the ladder up one code after a drop instead of returning to the start-up code, 30 of the 34 cases fail (``benches/logic.py`` on a patched copy). On scratch copies, a return that always waits for the rail fails 6 cases (among them cold_start_cycles and no_rail_wait_after_walk_drop), and a floor that holds kept as the class-C code fails 3 (cold_start_cycles, walk_floor and walk_raised_floor).
 
 The dwell was checked against the slow core by building the bench with other values of ``DWELL_CYCLES`` (scratch runs of slow_fade_walk_ss, slow_fade_walk_tt and slow_core_cold_start). With 16 and with 24 cycles all three fail, and every band records its failing code one low. With 25 cycles they pass, so the product's 28 cycles leave 3 cycles.
 
