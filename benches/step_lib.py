@@ -250,8 +250,11 @@ def walk_result(walk, wave, vdd):
     dwell without a drop counts as failing one code below the floor.
     """
     time = wave["time"]
-    samples = pin_samples(wave, vdd, ARM)
     first = walk.first_step
+    if time[-1] < first:
+        return {"failing": None, "started": False,
+                "reason": f"amp_ok low at {time[-1] * 1e9:.1f} ns, before the first step"}
+    samples = pin_samples(wave, vdd, ARM)
     before = [high for number, high in samples.items() if edge_time(number) <= first]
     if not all(before):
         return {"failing": None, "started": False, "reason": "amp_ok low before the first step"}

@@ -183,6 +183,9 @@ def test_walk_starts_higher_after_a_drop_or_a_fade_at_its_start_code():
                                                         envelope=lambda t: np.exp(-1e7 * t)), after_edge(20) + 1e-10),
                                   VDD)
     assert not result["started"] and "drifting" in result["reason"]
+    print("a run stopped at ARM, amp_ok already low there")
+    result = step_lib.walk_result(walk, stopped(wave_of(19e-9, walk.stop, 0.0), step_lib.ARM), VDD)
+    assert not result["started"] and "before the first step" in result["reason"]
     print("a drop marked at the start code itself")
     edge = 8 - control.AMP_OK_SYNC_CYCLES
     drop = after_edge(edge)
