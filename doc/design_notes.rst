@@ -91,3 +91,12 @@ This part cuts the benches' runs without changing what they judge (cost notes, s
 - A trim too close to the start window. Cause: a trim taken from the 4 ns before the chosen fb edge, with the filter held until the pump was enabled, still read 144 ppm 2 ns later, because the frequency takes several nanoseconds to follow the new level. Fix: the trim is taken about 10 ns ahead and the filter released 2 ns after it, which read 13 to 28 ppm at tt.
 - Operating point of the ten-cycle run at ff. Cause: the first build held ``vbuf`` at the ladder's own level from time zero through a 10 ohm switch, which opens the unity-gain buffer's feedback, and at ff the operating point then failed in gmin and source stepping in the .ci/run on 464d45f (tt and ss ran). Fix: the hold closes one edge after the operating point, where the buffer's free level is the held one to about 1 µV (a run of the ff deck by hand converged). The start read 31.7 ppm at tt after the change against 12.9 before.
 - Ten-cycle start at its limit at ff. Cause: after one trim of 549 ppm the start window read 50.02 ppm against 50 (.ci/run on 11d02b4), from vgate's creep after the trim and the count's wander. Not fixed: ten_start_ppm stays in ``signoff/pending`` with this first attempt.
+
+Band changes of the search
+==========================
+
+This part runs the walk as the logic steps it and the search's first two band changes under a running tank in the ``vco_startup`` bench (own row band_change), and mends the bank's bias (VCO notes, section Band changes under a running tank). These are the failures met on the way, each from ``signoff sim`` on the schematic or from scratch decks of the bench's parts.
+
+- Band 7 to band 3 stopped the tank at ff. Cause: a bank that turns off leaves its inner nodes about 0.45 V below vss, and they came back only through 50 kohm feeds and a 1 um PMOS with 0.4 V of drive from ``vbank``, so the off switches conducted on the tank's negative swings. ``signoff sim`` of ``vco_startup`` at ff read amp_ok low 88 ns after the change at code 7, and a scratch run at tt, code 9, fell below 0.1 V within 28 ns. Fix: every bank's off-state bias comes through an NMOS from ``vbank`` driven by an inverted band bit, bank 2's feeds are 20 kohm, and ``vbank`` has 2 pF.
+- Bank 1 and bank 2's turn-on at ss and -40 °C. Cause: band 3 to band 5 turns bank 1 off and bank 2 on, and at 1.14 V and code 11 bank 2's switches stay partly on until their nodes fall from ``vbank`` to vss through the feeds. The tank stopped with the new bias on bank 2 alone and with it on every bank while the feeds were still 50 kohm. Fix: both, the NMOS bias on every bank and 20 kohm on bank 2, which held the change at 1.20 V at its lowest (scratch runs).
+- Slow gate edge, tried and taken out. A 50 kohm rhigh in series with bank 2's switch gates halved the nodes' dip at tt, but at ff, code 6, the switch stayed long enough near the on-resistance at which the bank capacitor loses most that the tank fell below 0.1 V within 16 ns (scratch runs). The switches keep the kit buffers' edges.

@@ -202,8 +202,8 @@ C {sg13g2_pr/cap_cmim.sym} 600 2100 0 0 {name=C12 model=cap_cmim w=36.51e-6 l=36
 T {2 pF, 10 ns} 640 2080 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1200 2070 0 0 {name=l101 lab=vbank}
 C {devices/lab_pin.sym} 1200 2130 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=C14 model=cap_cmim w=18.26e-6 l=18.26e-6 m=1 spiceprefix=X}
-T {0.5 pF} 1240 2080 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 2100 0 0 {name=C14 model=cap_cmim w=36.51e-6 l=36.51e-6 m=1 spiceprefix=X}
+T {2 pF, takes the channel charge of a bank switching off with under 0.1 V of dip} 1240 2080 0 0 0.2 0.2 {}
 T {local return on vtune} 0 2340 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 2470 0 0 {name=l103 lab=vtune}
 C {devices/lab_pin.sym} 0 2530 0 0 {name=l104 lab=vss}
@@ -250,17 +250,30 @@ C {devices/lab_pin.sym} 0 3170 0 0 {name=l125 lab=bankn0}
 C {devices/lab_pin.sym} 0 3230 0 0 {name=l126 lab=bandb0}
 C {sg13g2_pr/rhigh.sym} 0 3200 0 0 {name=R22 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {50 kohm} 40 3180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 3230 0 0 {name=l127 lab=bandb0}
-C {devices/lab_pin.sym} 580 3200 0 0 {name=l128 lab=band0}
-C {devices/lab_pin.sym} 620 3170 0 0 {name=l129 lab=vbank}
-C {devices/lab_pin.sym} 620 3200 0 0 {name=l130 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3200 0 0 {name=M30 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias inverter from vbank} 640 3180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3230 0 0 {name=l210 lab=vbank}
+C {devices/lab_pin.sym} 580 3200 0 0 {name=l211 lab=band0n}
+C {devices/lab_pin.sym} 620 3170 0 0 {name=l212 lab=bandb0}
+C {devices/lab_pin.sym} 620 3200 0 0 {name=l213 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3200 0 0 {name=M30 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off nodes held at vbank with 0.8 V of gate drive, where a PMOS had 0.4 V} 640 3180 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 3170 0 0 {name=l131 lab=bandb0}
 C {devices/lab_pin.sym} 1180 3200 0 0 {name=l132 lab=band0}
 C {devices/lab_pin.sym} 1220 3230 0 0 {name=l133 lab=vss}
 C {devices/lab_pin.sym} 1220 3200 0 0 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3200 0 0 {name=M31 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the on nodes at vss} 1240 3180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 3230 0 0 {name=l214 lab=band0n}
+C {devices/lab_pin.sym} 1780 3200 0 0 {name=l215 lab=band0}
+C {devices/lab_pin.sym} 1820 3170 0 0 {name=l216 lab=vdd}
+C {devices/lab_pin.sym} 1820 3200 0 0 {name=l217 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3200 0 0 {name=M36 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band bit inverted for the bias switch} 1840 3180 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 3170 0 0 {name=l218 lab=band0n}
+C {devices/lab_pin.sym} 2380 3200 0 0 {name=l219 lab=band0}
+C {devices/lab_pin.sym} 2420 3230 0 0 {name=l220 lab=vss}
+C {devices/lab_pin.sym} 2420 3200 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3200 0 0 {name=M37 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 2440 3180 0 0 0.2 0.2 {}
 T {band bit 1, 2 units} 0 3440 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 3570 0 0 {name=l135 lab=outp}
 C {devices/lab_pin.sym} 0 3630 0 0 {name=l136 lab=bankp1}
@@ -302,17 +315,30 @@ C {devices/lab_pin.sym} 0 3870 0 0 {name=l151 lab=bankn1}
 C {devices/lab_pin.sym} 0 3930 0 0 {name=l152 lab=bandb1}
 C {sg13g2_pr/rhigh.sym} 0 3900 0 0 {name=R25 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 T {50 kohm} 40 3880 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 3930 0 0 {name=l153 lab=bandb1}
-C {devices/lab_pin.sym} 580 3900 0 0 {name=l154 lab=band1}
-C {devices/lab_pin.sym} 620 3870 0 0 {name=l155 lab=vbank}
-C {devices/lab_pin.sym} 620 3900 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 3900 0 0 {name=M32 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias inverter from vbank} 640 3880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 3930 0 0 {name=l222 lab=vbank}
+C {devices/lab_pin.sym} 580 3900 0 0 {name=l223 lab=band1n}
+C {devices/lab_pin.sym} 620 3870 0 0 {name=l224 lab=bandb1}
+C {devices/lab_pin.sym} 620 3900 0 0 {name=l225 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 3900 0 0 {name=M32 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off nodes held at vbank with 0.8 V of gate drive, where a PMOS had 0.4 V} 640 3880 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 3870 0 0 {name=l157 lab=bandb1}
 C {devices/lab_pin.sym} 1180 3900 0 0 {name=l158 lab=band1}
 C {devices/lab_pin.sym} 1220 3930 0 0 {name=l159 lab=vss}
 C {devices/lab_pin.sym} 1220 3900 0 0 {name=l160 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 3900 0 0 {name=M33 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the on nodes at vss} 1240 3880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 3930 0 0 {name=l226 lab=band1n}
+C {devices/lab_pin.sym} 1780 3900 0 0 {name=l227 lab=band1}
+C {devices/lab_pin.sym} 1820 3870 0 0 {name=l228 lab=vdd}
+C {devices/lab_pin.sym} 1820 3900 0 0 {name=l229 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 3900 0 0 {name=M38 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band bit inverted for the bias switch} 1840 3880 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 3870 0 0 {name=l230 lab=band1n}
+C {devices/lab_pin.sym} 2380 3900 0 0 {name=l231 lab=band1}
+C {devices/lab_pin.sym} 2420 3930 0 0 {name=l232 lab=vss}
+C {devices/lab_pin.sym} 2420 3900 0 0 {name=l233 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 3900 0 0 {name=M39 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 2440 3880 0 0 0.2 0.2 {}
 T {band bit 2, 4 units} 0 4140 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 4270 0 0 {name=l161 lab=outp}
 C {devices/lab_pin.sym} 0 4330 0 0 {name=l162 lab=bankp2}
@@ -336,12 +362,12 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 4300 0 0 {name=M25 l=0.13u w=64u ng=16 m=1 m
 T {matches} 1840 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 4270 0 0 {name=l173 lab=bankp2}
 C {devices/lab_pin.sym} 2400 4330 0 0 {name=l174 lab=bandb2}
-C {sg13g2_pr/rhigh.sym} 2400 4300 0 0 {name=R26 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm, off nodes at vbank so no pair exceeds 1.6 V} 2440 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2400 4300 0 0 {name=R26 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {20 kohm, moves the four-unit nodes to vbank or vss within a few ns of a band change} 2440 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 4270 0 0 {name=l175 lab=mid2}
 C {devices/lab_pin.sym} 3000 4330 0 0 {name=l176 lab=bandb2}
-C {sg13g2_pr/rhigh.sym} 3000 4300 0 0 {name=R27 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm} 3040 4280 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 3000 4300 0 0 {name=R27 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {20 kohm} 3040 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3600 4270 0 0 {name=l202 lab=bankp2}
 C {devices/lab_pin.sym} 3600 4330 0 0 {name=l203 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 3600 4300 0 0 {name=C26 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
@@ -352,16 +378,29 @@ C {sg13g2_pr/cap_cmim.sym} 4200 4300 0 0 {name=C27 model=cap_cmim w=1.5e-6 l=1.5
 T {matches} 4240 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 0 4570 0 0 {name=l177 lab=bankn2}
 C {devices/lab_pin.sym} 0 4630 0 0 {name=l178 lab=bandb2}
-C {sg13g2_pr/rhigh.sym} 0 4600 0 0 {name=R28 w=0.5e-6 l=16.8e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {50 kohm} 40 4580 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 620 4630 0 0 {name=l179 lab=bandb2}
-C {devices/lab_pin.sym} 580 4600 0 0 {name=l180 lab=band2}
-C {devices/lab_pin.sym} 620 4570 0 0 {name=l181 lab=vbank}
-C {devices/lab_pin.sym} 620 4600 0 0 {name=l182 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 4600 0 0 {name=M34 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {bias inverter from vbank} 640 4580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 4600 0 0 {name=R28 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {20 kohm} 40 4580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 4630 0 0 {name=l234 lab=vbank}
+C {devices/lab_pin.sym} 580 4600 0 0 {name=l235 lab=band2n}
+C {devices/lab_pin.sym} 620 4570 0 0 {name=l236 lab=bandb2}
+C {devices/lab_pin.sym} 620 4600 0 0 {name=l237 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 4600 0 0 {name=M34 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {off nodes held at vbank with 0.8 V of gate drive, where a PMOS had 0.4 V} 640 4580 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1220 4570 0 0 {name=l183 lab=bandb2}
 C {devices/lab_pin.sym} 1180 4600 0 0 {name=l184 lab=band2}
 C {devices/lab_pin.sym} 1220 4630 0 0 {name=l185 lab=vss}
 C {devices/lab_pin.sym} 1220 4600 0 0 {name=l186 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 4600 0 0 {name=M35 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {holds the on nodes at vss} 1240 4580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1820 4630 0 0 {name=l238 lab=band2n}
+C {devices/lab_pin.sym} 1780 4600 0 0 {name=l239 lab=band2}
+C {devices/lab_pin.sym} 1820 4570 0 0 {name=l240 lab=vdd}
+C {devices/lab_pin.sym} 1820 4600 0 0 {name=l241 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 4600 0 0 {name=M40 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {band bit inverted for the bias switch} 1840 4580 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 2420 4570 0 0 {name=l242 lab=band2n}
+C {devices/lab_pin.sym} 2380 4600 0 0 {name=l243 lab=band2}
+C {devices/lab_pin.sym} 2420 4630 0 0 {name=l244 lab=vss}
+C {devices/lab_pin.sym} 2420 4600 0 0 {name=l245 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 4600 0 0 {name=M41 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {inverter pull-down} 2440 4580 0 0 0.2 0.2 {}

@@ -99,6 +99,8 @@ The bench follows the sequencer from reset:
    * - ``cpu_seconds``, ``wall_seconds``
      - ngspice CPU time and elapsed time of the bench
 
+In ``signoff sim`` of ``vco_startup`` on the schematic the stepped walk marks failing codes 7, 9 and 4 at tt, ss and ff, the codes of the hold runs, with amp_ok falling 57, 73 and 72 ns after the step into the failing code. At each step the ladder's buffer undershoots the new level by about a code for some tens of nanoseconds (vgate 0.696 V against 0.728 V settled after a step from code 9 to code 8 at tt, in a scratch run of the whole ``gate_bias``). The stepped walk and the two band changes took 11.6 to 13.1 CPU-minutes a corner in those runs, which ran the three corners at once on 8 cores.
+
 Every other bench takes its class-C code from ``vco_lib.CLASSC_CODES``, which is ``control.classc_code`` of each corner's entry in ``vco_lib.FAILING_CODES``, so the ``classc_code`` row keeps that table on the codes the sequencer ends at. The margin, floor, start-up code, half step and acceptance are read from the RTL's parameter defaults through ``model/control.py``, and no bench holds a copy of them.
 
 Drift bench

@@ -95,6 +95,9 @@ The second core replaces the thin-oxide pair with a thick-oxide one, raises the 
    * - Bank
      - 22, 44 and 88 fF a side, two sg13_lv_nmos switches in series (16 um a unit)
      - off nodes held at 0.33 vdd (0.375 before), with 3.6 and 2.1 fF to vss on the bank-2 and bank-1 nodes, so no switch pair exceeds 1.6 V
+   * - Bank bias
+     - per bank a 2/0.13 um NMOS from ``vbank`` driven by a local inverter of the band bit, 50 kohm feeds on banks 0 and 1 and 20 kohm on bank 2, 2 pF on ``vbank``
+     - the off nodes return to ``vbank`` and the on nodes to vss within a few nanoseconds of a band change, so a tank at its class-C code holds through the search (section Band changes under a running tank)
    * - Local vtune return C13
      - 1 pF cap_cmim
      - leaves 7 to 14 mV peak to peak on vtune at the class-C code
@@ -274,6 +277,43 @@ At the start-up code the tail-less pair is voltage-limited: at ff (1.26 V, -40 �
 - Bank nodes. With section A lowered, the off bank-2 switch's drain-bulk was next, at 1.632 V at ff (``signoff sim`` of ``vco`` at ff, band 0 at vtune 0.85 V, start-up code). The off node swings about 1.94 V peak to peak around the bank bias, and its negative peak (-0.31 V) lets the node's mean ride about 0.05 V above the bias. In scratch runs of the ff point decks of that ``signoff sim`` run (section bias and trim in), the bank bias alone at 0.33 and 0.30 of vdd gave 1.614 and 1.600 V, cmims to vss alone (1.5 um on the bank-2 nodes, 1.14 um on the bank-1 nodes) gave 1.589 V, and both together 1.562 V, with the bands 0.1 to 0.2% lower. Both were kept: the bank bias is 0.33 of vdd and the bank nodes carry 3.6 and 2.1 fF to vss.
 
 With the tank trim still in, ``signoff sim`` of ``vco`` read stress_thin 1.578 V at ff (section A's gate-bulk at the start-up code, band 0, vtune 0.85 V; 1.488 V at the class-C code) and 1.530 V at tt, and Kvco over the bands at ff was 174 to 235 MHz/V against 172 to 251 before; ``vco_startup`` kept the class-C codes at tt (11) and ff (8) with cuts of 39.6 and 44.6%. On the final core, without the trim, ``signoff sim`` of ``vco`` at ss read stress_thin 1.458 V, a range of 2.978 to 3.392 GHz and a band overlap of 65.2%, and ``vco_drift`` read lock vtunes of 0.443 to 0.775 V at ss and 0.435 to 0.649 V at tt with no amplitude lost. ``vco_startup`` at ss (13, cut 35.2%) and the model at ss (lock time 19.85 us, smallest bandwidth 0.95 MHz) ran with the section bias and the trim, before the bank change. All of these are on the schematic; the .ci/run figures are in the README.
+
+Band changes under a running tank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The band search changes the bank under a running tank at the class-C code, first from band 7 to band 3 and then to band 5 or 1. When a bank turns off, its switches' falling gates put their channel and overlap charge on the bank's three inner nodes, which the on switches had held at vss. In the first bank those nodes came back to their bias only through 50 kohm feeds from an inverter whose 1 um PMOS ran from ``vbank`` (about 0.4 V), so with 0.4 V of gate drive. In a scratch run of band 7 to band 3 at tt, code 9, vtune 0.575 V (the ladder's equivalent at the code, filter engaged, band bits through ``sg13g2_buf_1``, on the schematic), bank 2's nodes fell to -0.40 to -0.48 V and the inverter's output to -0.43 V, and 170 ns later they still read -0.31 V. Below vss the off switches conduct on the tank's negative swings and the nodes' junctions rectify, so the tank lost about a fifth of its amplitude in the first 12 ns after the change and fell below 0.1 V within 28 ns. At code 10 the same change held, but band 3 then ran at 1.65 V with the inverter's output still at -0.30 V 170 ns later, against 2.04 V from its own operating point.
+
+Each bank now takes its off-state bias from a 2/0.13 um NMOS from ``vbank`` whose gate is the band bit inverted by a local inverter, so it has about 0.8 V of gate drive. The bank-2 feeds are 20 kohm, because its nodes carry four units of capacitance, and ``vbank`` has 2 pF (0.5 pF before), because a bank that turns off draws its nodes' charge through the new switch from ``vbank``, which then dipped by 38 to 107 mV for some tens of nanoseconds (scratch runs of the new bank at tt, code 10, ss, code 12, ff, code 6, and ss, -40 °C and 1.14 V, code 11, the largest at ff in band 7 to band 3). The feeds matter in both directions. When bank 2 turns on, its nodes must fall from ``vbank`` to vss through them, and until they do the switches, whose gates are already at vdd, are only partly on. At ss, -40 °C and 1.14 V, code 11, band 3 to band 5 stopped the tank with the new bias on every bank and the 50 kohm feeds, and it stopped with 20 kohm feeds and the new bias on bank 2 alone, because bank 1 turns off in the same change. With both it held, at 1.20 V at its lowest and 1.95 V 180 ns later (scratch runs as above, vtune 0.547 V). In the off state bank 2's outer nodes swing about 0.66 V peak around ``vbank``, so the 20 kohm feeds take an estimated 13 µW more from the tank than 50 kohm did, under 1% of its loss.
+
+A slower gate edge on bank 2 (a 50 kohm rhigh in series with the switch gates, about 10 ns with their capacitance) was tried first, to let the feeds carry the charge away during the turn-off. It halved the nodes' dip at tt, but at ff, code 6, vtune 0.605 V, band 7 to band 3 took the tank below 0.1 V within 16 ns, with or without the 2 pF on ``vbank``, where the new bias alone held it at 2.18 V. A slow edge keeps the switch near the on-resistance at which the bank capacitor loses most, so the switches keep the fast edges of the kit buffers.
+
+The own row band_change holds these changes at every corner at the class-C code of a walk that steps the ladder under a running tank (start-up notes, section Start-up bench). The stepped walk marks the same failing codes as the hold runs at tt, ss and ff (7, 9 and 4), so the class-C codes stay at 10, 12 and 7. With the first bank, ``signoff sim`` of ``vco_startup`` at ff stopped the tank 88 ns after band 7 to band 3 at code 7, where band 3 to band 5 held at 2.04 V. With the new bank both changes hold at every corner:
+
+.. list-table:: Band changes at the class-C code (``signoff sim`` of ``vco_startup``, schematic)
+   :header-rows: 1
+
+   * - Corner, code
+     - 7 to 3, at 150 to 160 ns
+     - 7 to 3, lowest
+     - 3 to 5, at 150 to 160 ns
+     - 3 to 5, lowest
+   * - tt, 10
+     - 2.03 V
+     - 1.75 V
+     - 2.01 V
+     - 1.56 V
+   * - ss, 12
+     - 1.71 V
+     - 1.41 V
+     - 1.68 V
+     - 1.17 V
+   * - ff, 7
+     - 2.22 V
+     - 1.94 V
+     - 2.20 V
+     - 1.85 V
+
+The amplitudes are differential peak, the lowest is the smallest cycle in the 60 ns after the change, and the detector trips at about 0.8 V.
 
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
