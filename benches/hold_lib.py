@@ -156,13 +156,7 @@ def startup_hold(band, vtune, limit=START_LIMIT):
 # Deck
 
 WIRE_LINES = (
-    "* wire estimates at the ports",
-    "cwirep outp 0 20f",
-    "cwiren outn 0 20f",
-    "cwirect ct 0 10f",
-    "cwiregate vgate 0 5f",
-    "cwireref ibgate 0 5f",
-    "cwirediv ibdiv 0 5f",
+    *vco_point.PORT_WIRE_LINES,
     "cwirepk vpk 0 5f",
     "cwirevref vref 0 5f",
     "cwireok amp_ok 0 5f",
@@ -190,6 +184,20 @@ def latch_reset_lines(vdd):
     return ["* comparator latch reset in the operating point", f".ic v(xcomp.q)=0 v(xcomp.qb)={vdd:g}"]
 
 
+def clocked_tank_lines(vdd, kick):
+    """Divider loads, the clocked detector with its latch reset, and the tank's kick."""
+    return [
+        *DIVIDER_LOAD_LINES,
+        "",
+        *detector_clock_lines(vdd),
+        "",
+        *latch_reset_lines(vdd),
+        "",
+        "* kick the tank",
+        vco_point.kick_line(kick),
+    ]
+
+
 def hold_deck(setup, hold, wave, reltol=None):
     """Transient deck of one hold point on the ladder's Thevenin equivalent."""
     vdd = setup["vdd"]
@@ -198,15 +206,7 @@ def hold_deck(setup, hold, wave, reltol=None):
     lines = vco_point.deck_head(setup, f"vco hold point {hold.name}", reltol)
     lines += ["", *vco_point.equivalent_lines(setup, hold.code)]
     if hold.release > 0:
-        release = hold.release
-        lines += [
-            "",
-            "* vbuf held at its own level while the tank settles",
-            f"vhold hold 0 {equivalent['vth']:.9g}",
-            f"shold hold {vco_point.LINK_NET} holdctl 0 swhold",
-            f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + vco_point.ENGAGE_EDGE:.6e} 0)",
-            ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-        ]
+        lines += ["", *vco_point.vbuf_hold_lines(equivalent["vth"], vco_point.LINK_NET, hold.release)]
     if hold.engage is None:
         bypass = f"vbypass bypasssrc 0 {vdd:g}"
     else:
@@ -224,18 +224,11 @@ def hold_deck(setup, hold, wave, reltol=None):
         bypass,
         "rbypass bypasssrc bypass 1k",
         "",
-        *DIVIDER_LOAD_LINES,
-        "",
-        *detector_clock_lines(vdd),
-        "",
         *vco_point.boost_lines(setup, hold.code, hold.release if hold.release > 0 else None),
         "",
         *([*vco_point.aid_lines(setup["core_nets"]), ""] if hold.engage is not None and hold.code != STARTUP_CODE
           else []),
-        *latch_reset_lines(vdd),
-        "",
-        "* kick the tank",
-        vco_point.kick_line(hold.kick),
+        *clocked_tank_lines(vdd, hold.kick),
         "",
         ".control",
         *corner.CONTROL_LINES,

@@ -6,8 +6,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-import corner
 import hold_lib
+import pump_lib
 import vco_lib
 import vco_point
 from corner import MeasureError
@@ -157,11 +157,7 @@ def walk_deck(setup, walk, wave, reltol=None):
         *bus_lines("band", [(None, control.WALK_BAND)], 3, vdd),
         *level_lines("bypass", 1, vdd),
         "",
-        "* vbuf held at the start code's level while the tank settles",
-        f"vhold hold 0 {setup['equivalents'][walk.start]['vth']:.9g}",
-        f"shold hold xgate.{vco_point.LINK_NET} holdctl 0 swhold",
-        f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + vco_point.ENGAGE_EDGE:.6e} 0)",
-        ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        *vco_point.vbuf_hold_lines(setup["equivalents"][walk.start]["vth"], f"xgate.{vco_point.LINK_NET}", release),
         "",
         "* pumped rail, on through the walk",
         *level_lines("boost_en", 1, vdd),
@@ -170,50 +166,31 @@ def walk_deck(setup, walk, wave, reltol=None):
         "",
         *vco_point.aid_lines(setup["core_nets"]),
         "",
+        *tank_lines(vdd, walk.vtune),
+    ]
+    stop = f"stop when v(amp_ok) lt {vdd / 2 - hold_lib.STOP_MARGIN:.6g} when time ge {ARM:.12g}"
+    tran = f"tran {vco_point.STEP:g} {walk.stop:.6e} {ARM - 1e-9:.6e} {vco_point.STEP:g}"
+    return "\n".join(lines + ["", *vco_point.control_lines(WALK_SAVED, tran, wave, walk.name, stop)])
+
+
+def tank_lines(vdd, vtune):
+    """Wire estimates, vtune at the core pin, the loads, the clocked detector and the kick."""
+    return [
         *hold_lib.WIRE_LINES,
         "",
         "* vtune at the core pin",
-        f"vtunesrc vtune 0 {walk.vtune:g}",
+        f"vtunesrc vtune 0 {vtune:g}",
         "",
-        *hold_lib.DIVIDER_LOAD_LINES,
-        "",
-        *hold_lib.detector_clock_lines(vdd),
-        "",
-        *hold_lib.latch_reset_lines(vdd),
-        "",
-        "* kick the tank",
-        vco_point.kick_line(vco_point.CLASSC_KICK),
-        "",
-        ".control",
-        *corner.CONTROL_LINES,
-        "save " + " ".join(WALK_SAVED),
-        f"stop when v(amp_ok) lt {vdd / 2 - hold_lib.STOP_MARGIN:.6g} when time ge {ARM:.12g}",
-        f"tran {vco_point.STEP:g} {walk.stop:.6e} {ARM - 1e-9:.6e} {vco_point.STEP:g}",
-        f"wrdata {wave} " + " ".join(WALK_SAVED),
-        f"echo walk: {walk.name} written",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *hold_lib.clocked_tank_lines(vdd, vco_point.CLASSC_KICK),
     ]
-    return "\n".join(lines)
 
 
-def clock_edges(time, clock, vdd):
-    """Rising crossings of a clock through half the supply."""
-    time = np.asarray(time, dtype=float)
-    level = np.asarray(clock, dtype=float) - vdd / 2
-    if time.shape != level.shape or time.size < 2:
-        raise MeasureError("clock and time differ in shape")
-    rises = np.nonzero((level[:-1] < 0) & (level[1:] >= 0))[0]
-    fraction = -level[rises] / (level[rises + 1] - level[rises])
-    return time[rises] + fraction * (time[rises + 1] - time[rises])
 
 
 def numbered_edges(time, clock, vdd):
     """{edge number: time} of the reference edges in a wave, each within EDGE_TOLERANCE of its place."""
     edges = {}
-    for when in clock_edges(time, clock, vdd):
+    for when in pump_lib.crossings(time, clock, vdd / 2):
         number = round((when - FIRST_EDGE) / T_REF)
         if abs(when - edge_time(number)) > EDGE_TOLERANCE or number in edges:
             raise MeasureError(f"reference edge at {when * 1e9:.3f} ns is out of place")
@@ -284,19 +261,12 @@ def walk_result(walk, wave, vdd):
     return {"failing": failing, "started": True, "reason": "", "dwells": dwells, "end": float(time[-1])}
 
 
-def walk_reason(job, vdd):
+def walk_reason(job):
     """Why a walk run stopped short, or None when it ran to its end or stopped at the drop."""
-    try:
-        log = job.log.read_text(errors="replace")
-    except OSError:
-        return "no log"
-    if vco_point.STOP_MESSAGE in log.lower():
-        return "timestep too small"
-    if "condition met" in log:
+    reason = vco_point.stop_reason(job)
+    if reason == "wave short of its stop" and "condition met" in job.log.read_text(errors="replace"):
         return None
-    if not vco_lib.wave_complete(str(job.wave), job.stop):
-        return "wave short of its stop"
-    return None
+    return reason
 
 
 def read_wave(path):
@@ -317,7 +287,7 @@ def stepped_walk(bench, guess, echo=print):
         bench.prepare((walk.start,))
         job, cpu, reltol = bench.execute(walk.name, lambda reltol, walk=walk: walk_deck(bench.setup, walk, "@WAVE@",
                                                                                           reltol),
-                                         walk.stop, lambda job: walk_reason(job, bench.vdd))
+                                         walk.stop, walk_reason)
         result = walk_result(walk, read_wave(job.wave), bench.vdd)
         result.update(cpu=cpu, reltol=reltol, start=walk.start)
         if result["started"]:
@@ -373,16 +343,7 @@ def change_deck(setup, change, wave, reltol=None):
         "",
         *vco_point.equivalent_lines(setup, change.code),
         "",
-        "* vbuf held at its own level while the tank settles",
-        f"vhold hold 0 {setup['equivalents'][change.code]['vth']:.9g}",
-        f"shold hold {vco_point.LINK_NET} holdctl 0 swhold",
-        f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + vco_point.ENGAGE_EDGE:.6e} 0)",
-        ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
-        "",
-        *hold_lib.WIRE_LINES,
-        "",
-        "* vtune at the core pin",
-        f"vtunesrc vtune 0 {change.vtune:g}",
+        *vco_point.vbuf_hold_lines(setup["equivalents"][change.code]["vth"], vco_point.LINK_NET, release),
         "",
         *bus_lines("band", [(None, change.first), (change.edge, change.second)], 3, vdd),
         "",
@@ -390,31 +351,14 @@ def change_deck(setup, change, wave, reltol=None):
         f"vbypass bypasssrc 0 pwl(0 {vdd:g} {engage:.6e} {vdd:g} {engage + vco_point.ENGAGE_EDGE:.6e} 0)",
         "rbypass bypasssrc bypass 1k",
         "",
-        *hold_lib.DIVIDER_LOAD_LINES,
-        "",
-        *hold_lib.detector_clock_lines(vdd),
-        "",
         *vco_point.boost_lines(setup, change.code),
         "",
         *vco_point.aid_lines(setup["core_nets"]),
         "",
-        *hold_lib.latch_reset_lines(vdd),
-        "",
-        "* kick the tank",
-        vco_point.kick_line(vco_point.CLASSC_KICK),
-        "",
-        ".control",
-        *corner.CONTROL_LINES,
-        "save " + " ".join(WALK_SAVED),
-        f"tran {vco_point.STEP:g} {change.stop:.6e} {change.at - CHANGE_LEAD:.6e} {vco_point.STEP:g}",
-        f"wrdata {wave} " + " ".join(WALK_SAVED),
-        f"echo change: {change.name} written",
-        "quit",
-        ".endc",
-        ".end",
-        "",
+        *tank_lines(vdd, change.vtune),
     ]
-    return "\n".join(lines)
+    tran = f"tran {vco_point.STEP:g} {change.stop:.6e} {change.at - CHANGE_LEAD:.6e} {vco_point.STEP:g}"
+    return "\n".join(lines + ["", *vco_point.control_lines(WALK_SAVED, tran, wave, change.name)])
 
 
 def change_result(change, wave, vdd):
@@ -449,7 +393,7 @@ def band_change(bench, change, echo=print):
     """Simulate and judge one band change."""
     bench.prepare((change.code,))
     job, cpu, reltol = bench.execute(change.name, lambda reltol: change_deck(bench.setup, change, "@WAVE@", reltol),
-                                     change.stop, lambda job: vco_point.stop_reason(job))
+                                     change.stop, vco_point.stop_reason)
     result = change_result(change, read_wave(job.wave), bench.vdd)
     result.update(cpu=cpu, reltol=reltol, change=change)
     with bench.lock:

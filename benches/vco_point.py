@@ -363,11 +363,12 @@ def read_equivalent(path, currents=TEST_CURRENTS):
 
 # decks
 
-def control_lines(saved, analysis, wave, tag):
+def control_lines(saved, analysis, wave, tag, stop=None):
     return [
         ".control",
         *corner.CONTROL_LINES,
         "save " + " ".join(saved),
+        *([stop] if stop else []),
         analysis,
         f"wrdata {wave} " + " ".join(saved),
         f"echo vco: {tag} written",
@@ -620,6 +621,28 @@ def deck_head(setup, title, reltol=None):
     ]
 
 
+PORT_WIRE_LINES = (
+    "* wire estimates at the ports",
+    "cwirep outp 0 20f",
+    "cwiren outn 0 20f",
+    "cwirect ct 0 10f",
+    "cwiregate vgate 0 5f",
+    "cwireref ibgate 0 5f",
+    "cwirediv ibdiv 0 5f",
+)
+
+
+def vbuf_hold_lines(level, node, release):
+    """vbuf held at level through a switch that opens at release."""
+    return [
+        "* vbuf held at its own level while the tank settles",
+        f"vhold hold 0 {level:.9g}",
+        f"shold hold {node} holdctl 0 swhold",
+        f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + ENGAGE_EDGE:.6e} 0)",
+        ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+    ]
+
+
 def point_deck(setup, point, wave, reltol=None):
     """Transient deck of one point, from its operating point at its final code."""
     vdd = setup["vdd"]
@@ -649,11 +672,7 @@ def point_deck(setup, point, wave, reltol=None):
     release = hold_release(point.code, engage)
     lines += [
         "",
-        "* vbuf held while the point settles",
-        f"vhold hold 0 {setup['equivalents'][point.code]['vth']:.9g}",
-        f"shold hold {hold} holdctl 0 swhold",
-        f"vholdctl holdctl 0 pwl(0 1 {release:.6e} 1 {release + ENGAGE_EDGE:.6e} 0)",
-        ".model swhold sw vt=0.5 vh=0.1 ron=10 roff=1e12",
+        *vbuf_hold_lines(setup["equivalents"][point.code]["vth"], hold, release),
         "",
         *reference_lines(vdd),
         *boost_lines(setup, point.code, release),
@@ -662,13 +681,7 @@ def point_deck(setup, point, wave, reltol=None):
         lines += ["", *aid_lines(setup["core_nets"])]
     lines += [
         "",
-        "* wire estimates at the ports",
-        "cwirep outp 0 20f",
-        "cwiren outn 0 20f",
-        "cwirect ct 0 10f",
-        "cwiregate vgate 0 5f",
-        "cwireref ibgate 0 5f",
-        "cwirediv ibdiv 0 5f",
+        *PORT_WIRE_LINES,
         "",
         "* vtune at the core pin",
         f"vtunesrc vtune 0 {point.vtune:g}",

@@ -299,3 +299,21 @@ def test_change_deck_engages_the_filter_before_the_change(tmp_path):
     assert "vband0 bandsrc0 0 1.2\n" in deck
     assert "vboosten boostensrc 0 0" in deck and "stop when" not in deck
     assert ".option method=trap rshunt=1e12 reltol=0.0001" in deck
+
+
+class Job:
+    def __init__(self, folder, log_text, end, stop=300e-9):
+        self.log = folder / "point.log"
+        self.wave = folder / "point.txt"
+        self.stop = stop
+        self.log.write_text(log_text)
+        self.wave.write_text("time v(outp)\n" + "".join(f"{t:.6e} 1.0\n" for t in np.linspace(0, end, 20)))
+
+
+def test_walk_run_may_stop_only_at_its_condition(tmp_path):
+    met = "condition met: stop  when v(amp_ok) < 0.599 when time >= 2e-08\ntran simulation interrupted\n"
+    print("stopped at the drop, run to the end, cut short, timestep too small")
+    assert step_lib.walk_reason(Job(tmp_path, met, 150e-9)) is None
+    assert step_lib.walk_reason(Job(tmp_path, "", 300e-9)) is None
+    assert step_lib.walk_reason(Job(tmp_path, "", 150e-9)) == "wave short of its stop"
+    assert step_lib.walk_reason(Job(tmp_path, "Timestep too small\n", 150e-9)) == "timestep too small"
