@@ -315,6 +315,8 @@ The own row band_change holds these changes at every corner at the class-C code 
 
 The amplitudes are differential peak, the lowest is the smallest cycle in the 60 ns after the change, and the detector trips at about 0.8 V.
 
+At two crossings (``signoff sim`` of ``vco_startup`` with ``--at``, schematic) the new bank holds both changes as well. At ss, -40 °C and 1.14 V the stepped walk ends at code 11, where band 7 to band 3 ends at 1.98 V (1.67 V at its lowest) and band 3 to band 5 at 1.95 V (1.19 V), and at code 12 at 2.02 V (1.75 V) and 1.99 V (1.50 V). At ff, 125 °C and 1.14 V it ends at code 9, with 1.72 V (1.49 V) and 1.70 V (1.40 V), and at code 7 with 1.56 V (1.23 V) and 1.53 V (1.11 V). The classc_code row misses in both runs, because the table holds each sign-off corner's own code.
+
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
