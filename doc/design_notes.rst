@@ -100,3 +100,4 @@ This part runs the walk as the logic steps it and the search's first two band ch
 - Band 7 to band 3 stopped the tank at ff. Cause: a bank that turns off leaves its inner nodes about 0.45 V below vss, and they came back only through 50 kohm feeds and a 1 um PMOS with 0.4 V of drive from ``vbank``, so the off switches conducted on the tank's negative swings. ``signoff sim`` of ``vco_startup`` at ff read amp_ok low 88 ns after the change at code 7, and a scratch run at tt, code 9, fell below 0.1 V within 28 ns. Fix: every bank's off-state bias comes through an NMOS from ``vbank`` driven by an inverted band bit, bank 2's feeds are 20 kohm, and ``vbank`` has 2 pF.
 - Bank 1 and bank 2's turn-on at ss and -40 °C. Cause: band 3 to band 5 turns bank 1 off and bank 2 on, and at 1.14 V and code 11 bank 2's switches stay partly on until their nodes fall from ``vbank`` to vss through the feeds. The tank stopped with the new bias on bank 2 alone and with it on every bank while the feeds were still 50 kohm. Fix: both, the NMOS bias on every bank and 20 kohm on bank 2, which held the change at 1.20 V at its lowest (scratch runs).
 - Slow gate edge, tried and taken out. A 50 kohm rhigh in series with bank 2's switch gates halved the nodes' dip at tt, but at ff, code 6, the switch stayed long enough near the on-resistance at which the bank capacitor loses most that the tank fell below 0.1 V within 16 ns (scratch runs). The switches keep the kit buffers' edges.
+- Ten-cycle start at ff moved. With the new bank the loop bench's ten-cycle run at ff trimmed 551 ppm and read 64.6 ppm over its start window in the .ci/run on 47901ac, and with the first bank bias on the same code 549 ppm and 50.0 ppm (``signoff sim`` of ``loop`` at ff), against 50 ppm. At tt and ss the same run read 0.9 and 2.4 ppm against 31.7 and 12.5 before. The window holds the count's wander of about 30 ppm and vgate's creep after the trim, and the two trims differ by 2 ppm while the two starts differ by 14.6 ppm. Not fixed: ten_start_ppm stays in ``signoff/pending`` with its first attempt and this figure.

@@ -363,7 +363,7 @@ T {matches} 1840 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 2400 4270 0 0 {name=l173 lab=bankp2}
 C {devices/lab_pin.sym} 2400 4330 0 0 {name=l174 lab=bandb2}
 C {sg13g2_pr/rhigh.sym} 2400 4300 0 0 {name=R26 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
-T {20 kohm, moves the four-unit nodes to vbank or vss within a few ns of a band change} 2440 4280 0 0 0.2 0.2 {}
+T {20 kohm, takes the four-unit nodes to vbank or vss within about 20 ns of a band change} 2440 4280 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3000 4270 0 0 {name=l175 lab=mid2}
 C {devices/lab_pin.sym} 3000 4330 0 0 {name=l176 lab=bandb2}
 C {sg13g2_pr/rhigh.sym} 3000 4300 0 0 {name=R27 w=0.5e-6 l=6.6e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}

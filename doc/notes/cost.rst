@@ -253,3 +253,56 @@ The .ci/run on 11d02b4, with these cuts and nothing else on the machine, took 25
      -
 
 The loop bench's ten-cycle run took 1615 to 1827 s and its settling run 1716 to 1857 s of ngspice in that run, against 753 and 761 s in ``signoff sim`` at tt beside fewer runs, so both lose about half their speed to the load of the other runs. The next cuts are the settling run's events a reference cycle, the ten-cycle run's 48 ns of settling before the pump, the class-C tuning points of ``vco``, which run the 30 ns settle that the model's points no longer need, and the held points of ``vco_drift``.
+
+Band changes
+------------
+
+The ``vco_startup`` bench now runs the walk as the logic steps it, on the whole ``gate_bias`` with the pumped rail on, and two band changes at the walk's class-C code on the ladder's equivalent. The walk starts one code above the corner's known failing code after a 64 ns settle and stops once amp_ok falls, so it simulates 120 to 140 ns, at about 2 CPU-seconds a nanosecond for the whole ``gate_bias``. Each band change runs 212 ns, 52 ns of settle and 160 ns after the change. In ``signoff sim`` of the three corners at once on the schematic the walk took 281 to 320 CPU-seconds and the changes 200 to 236 each, 11.6 to 13.1 CPU-minutes a corner in all. The first build changed the band at 150 ns and read it 180 ns later, which took 270 to 333 CPU-seconds a change.
+
+The .ci/run on 47901ac took 4480 s, its signoff run 73.9 minutes and its 33 timed runs 563.6 CPU-minutes. The machine of that run ran the benches that this part left unchanged 1.5 to 2 times slower than the machine of the .ci/run on 11d02b4 (table below against the table of the part before), so the two runs' totals do not compare. ``vco_startup`` took 28.1 to 28.9 CPU-minutes a corner, against its 7.8 to 8.7 there.
+
+.. list-table:: CPU-minutes a corner (tt, ss, ff) in the .ci/run on 47901ac
+   :header-rows: 1
+
+   * - Bench
+     - CPU-minutes
+     - Wall minutes
+     - Plan's budget a corner
+   * - ``vco``
+     - 22.8, 21.0, 23.5
+     - 16.7, 15.5, 17.7
+     - 6
+   * - ``vco_noise``
+     - 3.5, 3.5, 3.8
+     - 4.5, 4.7, 10.1
+     - 3
+   * - ``vco_startup``
+     - 28.1, 28.1, 28.9
+     - 27.7, 22.0, 22.2
+     - 5
+   * - ``vco_drift``
+     - 47.1, 37.2, 35.5
+     - 24.0, 17.5, 15.0
+     - 8
+   * - ``divider``
+     - 9.4, 9.2, 9.0
+     - 12.1, 12.0, 8.1
+     - 2
+   * - ``pfd_cp``
+     - 4.2, 3.9, 4.0 (2.5 to 3.8 a mismatch sample)
+     - 5.9, 5.8, 5.8
+     - 2 (1 a sample)
+   * - ``model``
+     - 14.6, 14.2, 17.3
+     - 16.0, 14.2, 18.9
+     - 4
+   * - ``loop``
+     - 54.4, 51.1, 55.5
+     - 61.8, 56.6, 63.5
+     - 22
+   * - ``flow`` and ``logic`` (no corner), the fault's rerun
+     - 15.8 and 0.7, 0.6
+     - 14.7 and 1.5, 0.6
+     -
+
+The loop bench's ten-cycle run took 2539 to 2618 s of ngspice and its settling run 2770 to 3111 s in that run, against 1615 to 1827 and 1716 to 1857 s on 11d02b4, and its three runs lasted up to 63.5 minutes of wall time against the bench's time-out of 100 minutes. A machine 1.6 times slower again would run the loop bench past that time-out.

@@ -97,7 +97,7 @@ The second core replaces the thin-oxide pair with a thick-oxide one, raises the 
      - off nodes held at 0.33 vdd (0.375 before), with 3.6 and 2.1 fF to vss on the bank-2 and bank-1 nodes, so no switch pair exceeds 1.6 V
    * - Bank bias
      - per bank a 2/0.13 um NMOS from ``vbank`` driven by a local inverter of the band bit, 50 kohm feeds on banks 0 and 1 and 20 kohm on bank 2, 2 pF on ``vbank``
-     - the off nodes return to ``vbank`` and the on nodes to vss within a few nanoseconds of a band change, so a tank at its class-C code holds through the search (section Band changes under a running tank)
+     - the nodes of a bank that turns off are back above vss within about 10 ns and at ``vbank`` within about 20 ns, and those of a bank that turns on reach vss as fast, so a tank at its class-C code holds through the search (section Band changes under a running tank)
    * - Local vtune return C13
      - 1 pF cap_cmim
      - leaves 7 to 14 mV peak to peak on vtune at the class-C code

@@ -16,68 +16,82 @@ jiafrac is a fractional-N clock synthesizer IP on IHP SG13G2 (1.2 V ±5%, -40 to
 
 ## Results
 
-This part cuts the sign-off's cost and starts the ten-cycle run in lock. The ten-cycle run now settles the core with the pump off and the loop filter held at the lock point, trims the held level from its own count of VCO cycles, and enables the pump in one pass (design review R38 and R39), so agreement_step is met at every corner. The drift, start-up, tuning, noise, model and divider benches simulate fewer or shorter runs and judge the same points (cost notes, section Second cuts). The margin of 3, the band search sized to the measured band spacing and the cold start from the RTL's cycles are those of the part before (design review R41 to R45).
+This part makes the tank hold the band search's changes of band at its class-C code. With the first bank, a bank that turned off left its inner nodes about 0.45 V below vss, and at ff the search's first change, band 7 to band 3 at code 7, stopped the tank. Each bank's off nodes now take their bias from `vbank` through an NMOS driven by the inverted band bit, bank 2's feeds are 20 kΩ and `vbank` has 2 pF (VCO notes, section Band changes under a running tank). The `vco_startup` bench now also runs the walk as the logic steps it, under a running tank with the whole `gate_bias`, and the search's first two changes at that walk's class-C code (own row band_change). The stepped walk marks the same failing codes as the hold points, so the class-C codes that the chip reaches are 10, 12 and 7 at tt, ss and ff, no search or recheck raises them, and the core power and cold-start lock time below are those of these codes.
 
-The figures below come from `.ci/run` on 11d02b4 in a fresh clone with an empty HOME on this machine (8 cores, nothing else running), on the schematic cells (no layout is drawn yet). Phase noise, jitter and the start from noise are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
+The figures below come from `.ci/run` on 47901ac in a fresh clone with an empty HOME on this machine (8 cores, nothing else running), on the schematic cells (no layout is drawn yet). Phase noise, jitter and the start from noise are estimates from simulated sensitivities and device noise. Open rows are in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench |
 |---|---|---|---|---|---|
 | VCO range low, GHz | ≤ 3.20 | 3.056 | 2.993 | 3.135 | `vco` |
-| VCO range high, GHz | ≥ 3.36 | 3.450 | 3.413 | 3.503 | `vco` |
-| Band overlap, % | ≥ 30 | 67.5 | 65.4 | 69.0 | `vco` |
-| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
-| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.833 | `vco` |
-| Narrowest band step, MHz, and band 7's span, MHz | | 35.4, 105.5 | 38.0, 106.4 | 32.5, 103.9 | `vco` |
+| VCO range high, GHz | ≥ 3.36 | 3.452 | 3.414 | 3.505 | `vco` |
+| Band overlap, % | ≥ 30 | 66.5 | 64.5 | 68.3 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.529 | 1.457 | 1.577 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.477 | 2.291 | 2.827 | `vco` |
+| Narrowest band step, MHz, and band 7's span, MHz | | 35.45, 105.5 | 38.0, 106.4 | 32.5, 103.9 | `vco` |
 | Room left to the search's half step and acceptance, sixteenths (own rows) | ≥ 0 | 3, 1 | 5, 2 | 0, 0 | `vco` |
-| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.4 | `vco_noise` |
-| VCO core power at the class-C code, mW | ≤ 3 | 2.93 | 2.57 | 3.10 | `vco_noise` |
-| Class-C current cut, % | ≥ 35 | 43.2 | 39.1 | 48.1 | `vco_startup` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.7 | -111.1 | -112.4 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.94 | 2.58 | 3.10 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 43.3 | 39.2 | 48.3 | `vco_startup` |
 | Class-C amplitude, V diff peak | ≥ 0.6 | 2.01 | 1.70 | 2.17 | `vco_startup` |
 | Start-up failures from a 30 fC kick (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
-| Failing code of band 7 and class-C code (own row classc_code, error 0) | | 7, 10 | 9, 12 | 4, 7 | `vco_startup` |
+| Failing code of band 7 and class-C code, hold points and stepped walk (own row classc_code, error 0) | | 7, 10 | 9, 12 | 4, 7 | `vco_startup` |
 | Bands that lose the class-C code (own row) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Band changes 7 to 3 and 3 to 5 that stop the tank (own row band_change) | 0 | 0 | 0 | 0 | `vco_startup` |
+| Amplitude 150 to 160 ns after 7 to 3 and after 3 to 5, V diff peak | | 2.03, 2.01 | 1.71, 1.68 | 2.22, 2.20 | `vco_startup` |
 | Growth after the kick at the start-up code, e-folds a ns | | 1.045 | 0.714 | 1.252 | `vco_startup` |
-| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.512 | 0.457 | 0.457 | `vco_drift` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.507 | 0.510 | 0.448 | `vco_drift` |
 | Drift: highest lock vtune, V (own row) | ≤ 0.85 | 0.742 | 0.782 | 0.726 | `vco_drift` |
 | Drift: cases with amp_ok lost, floor case included (own row) | 0 | 0 | 0 | 0 | `vco_drift` |
 | Drift: margin needed, codes | ≤ 3 | 3 | 2 | 3 | `vco_drift` |
 | MMD ratio errors | 0 | 0 | 0 | 0 | `divider` |
-| Reference spur, dBc | ≤ -42 | -59.6 | -61.9 | -56.9 | `pfd_cp` |
+| Reference spur, dBc | ≤ -42 | -59.6 | -61.8 | -56.9 | `pfd_cp` |
 | Reference spur, 6 mismatch samples at tt, dBc | ≤ -42 | -60.0 to -59.5 | | | `pfd_cp` |
-| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.453 | 0.554 | `pfd_cp` |
-| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 249 | `pfd_cp` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.472 | 0.554 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 235 | 249 | `pfd_cp` |
 | Smallest pump offset, % (own row) | ≥ 15 | 20.30 | 20.01 | 20.22 | `pfd_cp` |
 | vtune offset from the preset in the band search, mV (own row) | ≤ 10 | 0.000 | 0.003 | 0.000 | `pfd_cp` |
 | Integrated jitter, ps (model, estimate, with a 0.3 ps allowance for the dividers, PFD and buffers, not simulated) | ≤ 2.0 | 1.45 | 1.73 | 1.26 | `model` |
-| Cold-start lock time, µs (model, from the RTL's cycles, with the start from noise an estimate) | ≤ 20 | 15.10 | 15.85 | 15.14 | `model` |
+| Cold-start lock time, µs (model, from the RTL's cycles, with the start from noise an estimate) | ≤ 20 | 15.04 | 15.82 | 15.14 | `model` |
+| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.96, 1.29 | 0.98, 1.12 | `model` |
+| Peaking, dB (model) | ≤ 2 | 1.13 | 0.98 | 1.27 | `model` |
+| Fractional spur, dBc (model, stretch) | ≤ -40 | -67.0 | -67.0 | -66.0 | `model` |
+| Settling, ppm | ≤ 50 | 5.6 | 15.5 | 5.4 | `loop` |
+| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
+| Ten-cycle start against the target, ppm (own row) | ≤ 50 | 0.9 | 2.4 | 64.6 | `loop` |
+| Model against ten-cycle run, % | ≤ 20 | 6.01 | 6.43 | 2.89 | `loop` |
+| Model against settling run, % | ≤ 20 | 11.5 | 10.7 | 12.8 | `loop` |
+| Total power in lock, mW | ≤ 50 | 7.52 | 6.83 | 8.23 | `loop` |
+| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
+
+In the same run the logic bench passed its 34 cases with no unknown output after reset, the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. 44 of the 46 specification items passed. core_power missed at ff (3.10 mW) and the own row ten_start_ppm at ff (64.6 ppm, trimmed from 551 ppm); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.73 ps. ten_start_ppm moved from 31.7, 12.5 and 50.02 ppm at tt, ss and ff in the part before to 0.9, 2.4 and 64.6 ppm. `signoff sim` of the loop bench at ff on the same code with the first bank bias read 50.0 ppm, so the new bank moved the ff figure by 14.6 ppm, inside the ten-cycle start's wander of about 30 ppm over its 2 ns window (pending row ten_start_ppm). The other figures that moved are in the table below.
+
+The run ended with SIGNOFF OPEN and exit 0 after 4480 s. Its signoff run took 73.9 minutes and its 33 timed runs 563.6 CPU-minutes, against 38.1 minutes and 287.8 CPU-minutes in the `.ci/run` on 7785870 on the machine of the part before. This machine ran the unchanged benches 1.5 to 2 times slower: `vco` took 21.0 to 23.5 CPU-minutes a corner against 11.4 to 12.7, `divider` 9.0 to 9.4 against 5.3 to 5.7 and `loop` 51.1 to 55.5 against 31.9 to 34.1. `vco_startup` took 28.1 to 28.9 against 7.8 to 8.7, and in `signoff sim` runs of the three corners at once its stepped walk and band changes took 11.6 to 13.1 CPU-minutes a corner (cost notes, section Band changes). A corner took, in CPU-minutes: `vco` 21.0 to 23.5, `vco_noise` 3.5 to 3.8, `vco_startup` 28.1 to 28.9, `vco_drift` 35.5 to 47.1, `divider` 9.0 to 9.4, `pfd_cp` 3.9 to 4.2 (2.5 to 3.8 a mismatch sample), `model` 14.2 to 17.3 and `loop` 51.1 to 55.5; the flow took 15.8 and the logic 0.7. The longest single runs were the three `loop` runs, 56.6 to 63.5 minutes of wall time, against the plan's 20. On a machine of 2 cores the sign-off would take far beyond CI's 120 minutes, and `signoff/pending` lists it (ci-duration).
+
+The table below is of the part before (`.ci/run` on 11d02b4, whose figures the `.ci/run` on 7785870 repeated) where its figures differ, and is kept for comparison.
+
+| Row | Limit | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| VCO range high, GHz | ≥ 3.36 | 3.450 | 3.413 | 3.503 | `vco` |
+| Band overlap, % | ≥ 30 | 67.5 | 65.4 | 69.0 | `vco` |
+| Thin-oxide stress, V (own row) | ≤ 1.6 | 1.530 | 1.458 | 1.578 | `vco` |
+| Thick-oxide stress, V (own row) | ≤ 3.0 | 2.481 | 2.294 | 2.833 | `vco` |
+| Phase noise at 1 MHz, dBc/Hz (estimate) | ≤ -106 | -111.9 | -111.2 | -112.4 | `vco_noise` |
+| VCO core power at the class-C code, mW | ≤ 3 | 2.93 | 2.57 | 3.10 | `vco_noise` |
+| Class-C current cut, % | ≥ 35 | 43.2 | 39.1 | 48.1 | `vco_startup` |
+| Drift: lowest lock vtune, V (own row) | ≥ 0.30 | 0.512 | 0.457 | 0.457 | `vco_drift` |
+| Reference spur, dBc | ≤ -42 | -59.6 | -61.9 | -56.9 | `pfd_cp` |
+| Lock window margin, ns (own row) | ≥ 0.2 | 0.600 | 0.453 | 0.554 | `pfd_cp` |
+| Cycles for 1000 ppm to leave the window (own row) | ≤ 500 | 231 | 238 | 249 | `pfd_cp` |
+| Cold-start lock time, µs (model) | ≤ 20 | 15.10 | 15.85 | 15.14 | `model` |
 | Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.27 | 0.98, 1.13 | `model` |
 | Peaking, dB (model) | ≤ 2 | 1.12 | 0.98 | 1.27 | `model` |
 | Fractional spur, dBc (model, stretch) | ≤ -40 | -67.1 | -67.0 | -66.0 | `model` |
 | Settling, ppm | ≤ 50 | 6.1 | 20.2 | 3.6 | `loop` |
-| Ten-cycle count errors, wrong-sign cycles | 0 | 0, 0 | 0, 0 | 0, 0 | `loop` |
 | Ten-cycle start against the target, ppm (own row) | ≤ 50 | 31.7 | 12.5 | 50.02 | `loop` |
 | Model against ten-cycle run, % | ≤ 20 | 4.50 | 9.21 | 2.82 | `loop` |
 | Model against settling run, % | ≤ 20 | 11.2 | 11.0 | 12.8 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.52 | 6.83 | 8.23 | `loop` |
-| clk_out duty cycle, % | 45 to 55 | 49.5 | 49.9 | 49.5 | `loop` |
 
-In the same run the logic bench passed its 33 cases with no unknown output after reset, the planted logic fault was caught, and the OpenROAD flow routed the logic with no violation, with 0.688 ns of setup slack and 0.095 ns of hold slack. 43 of the 45 specification items passed. core_power missed at ff (3.10 mW) and the new own row ten_start_ppm at ff (50.02 ppm, trimmed from 549 ppm); both are in `signoff/pending` with their attempts. The stretch row on jitter (at most 1.5 ps) is missed at ss with 1.73 ps. The ten-cycle run's judged cycles ran 98 to 1612 ppm from the target at tt, against 3015 to 4517 ppm on f64eefb. The model's bandwidth figures moved by up to 3% from f64eefb (the highest at ff, 1.10 to 1.13 MHz) because its VCO fit now takes points about the lock points instead of the ends of vtune.
-
-That run ended with SIGNOFF FAIL and exit 1, because ten_start_ppm was not yet in `signoff/pending`, and took 2524 s. The `.ci/run` on 7785870, which adds that pending row and nothing else that runs, gave the same figures to the last digit, ended with SIGNOFF OPEN and exit 0 after 2306 s, and took 287.8 CPU-minutes in a signoff run of 38.1 minutes. The run on 11d02b4 took 41.6 minutes in its signoff run, and its 33 timed runs (the logic, the flow and the fault's rerun now among them) 301.0 CPU-minutes, against 408.5 on f64eefb without the logic and the flow and the plan's 180. A corner took, in CPU-minutes: `vco` 11.4 to 12.7, `vco_noise` 1.8 to 1.9, `vco_startup` 7.8 to 8.7, `vco_drift` 17.8 to 22.3, `divider` 5.3 to 5.7, `pfd_cp` 2.4 to 4.2 (1.7 to 2.5 a mismatch sample), `model` 8.1 to 8.9 and `loop` 31.9 to 34.1; the flow took 10.5 and the logic 0.3. The longest single runs were the three `loop` runs, 34.4 to 37.3 minutes of wall time, against the plan's 20. On a machine of 2 cores the sign-off would take about 155 minutes of wall time, an estimate from the CPU-minutes and not a run, beyond CI's 120 minutes; `signoff/pending` lists it (ci-duration).
-
-The table below is of the part before (`.ci/run` on f64eefb, 3431 s and 408.5 CPU-minutes) where its figures differ, and is kept for comparison.
-
-| Row | Limit | tt | ss | ff | Bench |
-|---|---|---|---|---|---|
-| VCO core power at the class-C code, mW | ≤ 3 | 2.94 | 2.58 | 3.11 | `vco_noise` |
-| Integrated jitter, ps (model, estimate) | ≤ 2.0 | 1.45 | 1.72 | 1.26 | `model` |
-| Cold-start lock time, µs (model) | ≤ 20 | 15.10 | 15.93 | 15.11 | `model` |
-| Loop bandwidth, lowest and highest, MHz (model) | 0.7 to 1.4 | 0.96, 1.20 | 0.94, 1.30 | 1.00, 1.10 | `model` |
-| Settling, ppm | ≤ 50 | 6.1 | 20.2 | 4.4 | `loop` |
-| Model against ten-cycle run, % | ≤ 20 | 23.7 | 11.2 | 23.6 | `loop` |
-| Total power in lock, mW | ≤ 50 | 7.45 | 6.80 | 8.14 | `loop` |
-
-The fourth version's runs (8ddc352 and 47f1f1a, 433.2 and 453.8 CPU-minutes) and the third version's (e744af6, 402.4) are described in the design notes and the cost notes; their tables are in this README's history.
+The runs of earlier parts (f64eefb, 408.5 CPU-minutes; the fourth version's 8ddc352 and 47f1f1a, 433.2 and 453.8; the third version's e744af6, 402.4) are described in the design notes and the cost notes; their tables are in this README's history.
 
 ## Getting started
 
