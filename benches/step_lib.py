@@ -185,8 +185,6 @@ def tank_lines(vdd, vtune):
     ]
 
 
-
-
 def numbered_edges(time, clock, vdd):
     """{edge number: time} of the reference edges in a wave, each within EDGE_TOLERANCE of its place."""
     edges = {}
@@ -285,14 +283,14 @@ def stepped_walk(bench, guess, echo=print):
         if walk.start >= control.STARTUP_CODE:
             raise MeasureError(f"the stepped walk cannot start below the start-up code (from {guess})")
         bench.prepare((walk.start,))
-        job, cpu, reltol = bench.execute(walk.name, lambda reltol, walk=walk: walk_deck(bench.setup, walk, "@WAVE@",
-                                                                                          reltol),
+        job, cpu, reltol = bench.execute(walk.name, lambda reltol: walk_deck(bench.setup, walk, "@WAVE@", reltol),
                                          walk.stop, walk_reason)
-        result = walk_result(walk, read_wave(job.wave), bench.vdd)
+        wave = read_wave(job.wave)
+        with bench.lock:
+            bench.simulated += float(wave["time"][-1])
+        result = walk_result(walk, wave, bench.vdd)
         result.update(cpu=cpu, reltol=reltol, start=walk.start)
         if result["started"]:
-            with bench.lock:
-                bench.simulated += result["end"]
             dwells = ", ".join(f"code {code} {amplitude:.3f} V" for code, amplitude, _ in result["dwells"])
             echo(f"walk: stepped from code {walk.start}, amp_ok falls at code {result['failing']} "
                  f"({dwells or 'no whole dwell'}), {cpu:.0f} CPU-s")

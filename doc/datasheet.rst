@@ -7,7 +7,7 @@ jiafrac is a charge-pump fractional-N synthesizer for IHP SG13G2 at 1.2 V ±5% a
 Operation
 =========
 
-After reset the logic holds the VCO in band 7, the band of lowest frequency and lowest tank resistance, with the gate bias at the start-up code 15, which is above threshold. It bypasses the filter on vgate and presets the loop filter to about 0.57 V. Code 15 takes its start level from the pumped rail of ``gate_boost``, which the logic's ``boost_en`` output turns on from reset, and the logic waits 32 reference cycles (256 ns) for the rail before it takes amp_ok. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The rail is still on, so the ladder returns to the start-up code at once, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register counts as failing one code below the floor, so its class-C code is the floor minus one plus the margin. The walk runs on band 7 so that this code holds on every band the search can choose, and it holds through the search's changes of band as well, because each bank's inner nodes are back above vss within about 10 ns of a change and at their bias within about 20 ns. ``boost_en`` then falls and the filter on vgate is engaged. The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles and picks the band nearest the target in three comparisons. A fourth count of that band fails the search if it lies more than 71 sixteenths of a count from the target. The amplitude is then checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. The pump stays disabled and the filter on its preset until the modulator's ratio N has reached the divider, which is 6 reference cycles after the loop closes in the logic bench. The pump is then enabled and preset released in the same cycle, and opening the loop reverses both at once. Lock is reported after 512 reference cycles, counted from that release, in which the lock sampler flagged no phase error outside its window.
+After reset the logic holds the VCO in band 7, the band of lowest frequency and lowest tank resistance, with the gate bias at the start-up code 15, which is above threshold. It bypasses the filter on vgate and presets the loop filter to about 0.57 V. Code 15 takes its start level from the pumped rail of ``gate_boost``, which the logic's ``boost_en`` output turns on from reset, and the logic waits 32 reference cycles (256 ns) for the rail before it takes amp_ok. When the amplitude detector reports amp_ok, the ladder steps down one code every 28 reference cycles, which covers a code step's settling and the fade of a failing tank. The first code at which amp_ok drops is the part's failing code. The rail is still on, so the ladder returns to the start-up code at once, waits for amp_ok and steps down at 4 reference cycles a code to the failing code plus a margin (register, 3 codes), which is the part's own class-C code. A part that holds amp_ok down to the floor register counts as failing one code below the floor, so its class-C code is the floor minus one plus the margin. The walk runs on band 7 so that this code holds on every band the search can choose, and it holds through the search's changes of band as well, because each bank's inner nodes are back above vss within about 10 ns of a change and at their bias within about 20 ns (scratch runs on the schematic; VCO notes, section Band changes under a running tank). ``boost_en`` then falls and the filter on vgate is engaged. The band search counts fb_clk with the divider at ratio 8 over 192 reference cycles and picks the band nearest the target in three comparisons. A fourth count of that band fails the search if it lies more than 71 sixteenths of a count from the target. The amplitude is then checked once more on that band for 28 cycles, and the loop is closed with the MASH 1-1-1 running. The pump stays disabled and the filter on its preset until the modulator's ratio N has reached the divider, which is 6 reference cycles after the loop closes in the logic bench. The pump is then enabled and preset released in the same cycle, and opening the loop reverses both at once. Lock is reported after 512 reference cycles, counted from that release, in which the lock sampler flagged no phase error outside its window.
 
 ``boost_en`` stays low in the band search, the recheck, acquisition and lock. If amp_ok drops after the class-C code is set, in the search or the recheck, ``boost_en`` rises again, the ladder holds the dropped code for the 32-cycle rail wait, returns to the start-up code, comes down to one code above the code that dropped, and the band search runs again, because one code moves the frequency by 25 to 35 MHz, about one band step. A drop at the start-up code itself ends in NO_START with the ceiling flag set. A loss of amp_ok in acquisition or in lock reruns the whole sequence, walk included, with the same rail wait before the return, and the class-C code of the rerun is at least one code above the code that lost amp_ok, so a part that has drifted since its calibration gets a new code and a weak band cannot make the sequence loop.
 
