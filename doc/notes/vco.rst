@@ -317,6 +317,8 @@ The amplitudes are differential peak, the lowest is the smallest cycle in the 60
 
 At two crossings (``signoff sim`` of ``vco_startup`` with ``--at``, schematic) the new bank holds both changes as well. At ss, -40 °C and 1.14 V the stepped walk ends at code 11, where band 7 to band 3 ends at 1.98 V (1.67 V at its lowest) and band 3 to band 5 at 1.95 V (1.19 V), and at code 12 at 2.02 V (1.75 V) and 1.99 V (1.50 V). At ff, 125 °C and 1.14 V it ends at code 9, with 1.72 V (1.49 V) and 1.70 V (1.40 V), and at code 7 with 1.56 V (1.23 V) and 1.53 V (1.11 V). The classc_code row misses in both runs, because the table holds each sign-off corner's own code.
 
+The same bench, run by hand on f274852 with headers of the two crossings of passives against the process (ss at -40 °C and 1.14 V with bcs res and cap, ff at 125 °C and 1.14 V with wcs), holds both changes there too. At the slow one the stepped walk ends at code 11, with 1.95 V (1.71 V at its lowest) and 1.92 V (1.41 V), and at code 12 1.98 V (1.77 V) and 1.96 V (1.58 V). At the fast one it ends at code 9, with 1.76 V (1.42 V) and 1.73 V (1.35 V), and at code 7 1.62 V (1.12 V) and 1.58 V (0.99 V). The stepped walk at the fast one first started at code 5, where amp_ok was already low before the first step, and ran again from code 7. ``vco_noise``, the core's shortest bench, run the same way at all four crossings at the sign-off corner's class-C code (12 at the slow ones, 7 at the fast ones, not the crossing's own walk code), read -112.80, -111.37, -110.48 and -111.76 dBc/Hz at 1 MHz (estimates) and 2.50, 2.66, 2.34 and 2.22 mW of core power at ss with bcs, ss cold, ff with wcs and ff hot at low supply.
+
 Loop filter C3 moved into the core
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
